@@ -1,0 +1,112 @@
+"""Run ngspice decks for the command benches under signoff's corner settings."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+KIT = "ihp-sg13g2"
+
+
+def corner():
+    """Corner settings that signoff passes to a command bench."""
+    needed = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        raise SimulationError("not run by signoff: " + ", ".join(missing) + " unset")
+    return {
+        "name": os.environ["SIGNOFF_CORNER"],
+        "process": os.environ.get("SIGNOFF_PROCESS", ""),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+        "header": Path(os.environ["SIGNOFF_HEADER"]),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        "dir": Path(os.environ["SIGNOFF_DIR"]),
+    }
+
+
+def write_spiceinit(folder):
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT / "libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    for name in OSDI:
+        if not (osdi / name).exists():
+            raise SimulationError(f"missing model library {osdi / name}")
+        lines.append(f"osdi {osdi / name}")
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+ERROR = re.compile(r"^\s*(error|fatal)|no such vector|could not find|singular matrix|timestep too small"
+                   r"|unknown subckt|unable to find definition", re.IGNORECASE | re.MULTILINE)
+
+
+def run(name, body, signals, folder, header=None, netlist=None, minutes=60):
+    """Run one transient deck and return its saved signals as arrays.
+
+    body holds instances, sources and the .tran line; signals are ngspice
+    vector expressions written with wrdata after the run.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    data = folder / f"{name}.data"
+    if data.exists():
+        data.unlink()
+    includes = []
+    if header:
+        includes.append(f".include {header}")
+    if netlist:
+        includes.append(f".include {netlist}")
+    control = [
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=10",
+        "run",
+        f"wrdata {data} " + " ".join(signals),
+        ".endc",
+    ]
+    deck = [f"{name}"] + includes + [body.strip()] + control + [".end"]
+    path = folder / f"{name}.sp"
+    path.write_text("\n".join(deck) + "\n")
+    log = folder / f"{name}.log"
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+                                text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from error
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exit {result.returncode}, see {log}")
+    found = ERROR.search(result.stdout + result.stderr)
+    if found:
+        raise SimulationError(f"{name}: ngspice said '{found.group(0).strip()}', see {log}")
+    return read_wrdata(data, signals)
+
+
+def read_wrdata(path, signals):
+    """Read a wrdata file with one time column and a column for each signal."""
+    count = len(signals)
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"no waveform file {path}")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise SimulationError(f"{path}: no samples")
+    names = lines[0].split()
+    if len(names) != count + 1:
+        raise SimulationError(f"{path}: {len(names)} columns, expected {count + 1}")
+    try:
+        table = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise SimulationError(f"{path}: unparsed line ({error})") from error
+    if table.ndim != 2 or table.shape[1] != count + 1 or not np.all(np.isfinite(table)):
+        raise SimulationError(f"{path}: garbled table")
+    return {"time": table[:, 0], **{signal: table[:, index + 1] for index, signal in enumerate(signals)}}
