@@ -11,9 +11,16 @@ class NoOscillation(MeasurementError):
     pass
 
 
+def _numeric(value):
+    try:
+        return np.asarray(value, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"not a numeric array ({error})") from error
+
+
 def _checked(time, *values):
-    time = np.asarray(time, dtype=float)
-    arrays = [np.asarray(value, dtype=float) for value in values]
+    time = _numeric(time)
+    arrays = [_numeric(value) for value in values]
     if time.ndim != 1 or time.size < 2:
         raise MeasurementError("need a time vector of at least two samples")
     for array in arrays:
@@ -93,7 +100,7 @@ def phase_errors(time, reference, feedback, level, start=None, stop=None, hyster
 
 def worst_abs(values):
     """Largest magnitude, with its sign dropped."""
-    values = np.asarray(values, dtype=float)
+    values = _numeric(values)
     if values.size == 0 or not np.all(np.isfinite(values)):
         raise MeasurementError("no values to take the worst of")
     return float(np.max(np.abs(values)))
@@ -105,8 +112,10 @@ def average_power(time, current, voltage, start, stop):
     current is ngspice's branch current of the supply source, which is
     negative while the source delivers power.
     """
-    time, current = _checked(time, current)
-    voltage = np.broadcast_to(np.asarray(voltage, dtype=float), time.shape)
+    voltage = _numeric(voltage)
+    if voltage.ndim == 0:
+        voltage = np.full(np.shape(time), voltage)
+    time, current, voltage = _checked(time, current, voltage)
     if not start < stop or start < time[0] or stop > time[-1]:
         raise MeasurementError("power window outside the waveform")
     inside = (time >= start) & (time <= stop)

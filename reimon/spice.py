@@ -109,4 +109,7 @@ def read_wrdata(path, signals):
         raise SimulationError(f"{path}: unparsed line ({error})") from error
     if table.ndim != 2 or table.shape[1] != count + 1 or not np.all(np.isfinite(table)):
         raise SimulationError(f"{path}: garbled table")
+    # breakpoints repeat a time point; keep the later sample
+    keep = np.append(np.diff(table[:, 0]) > 0, True)
+    table = table[keep]
     return {"time": table[:, 0], **{signal: table[:, index + 1] for index, signal in enumerate(signals)}}

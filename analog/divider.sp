@@ -1,0 +1,2 @@
+.subckt divider a vdd vss
+.ends

@@ -1,0 +1,2 @@
+.subckt pfd a vdd vss
+.ends

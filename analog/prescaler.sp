@@ -1,0 +1,2 @@
+.subckt prescaler a vdd vss
+.ends

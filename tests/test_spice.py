@@ -1,0 +1,73 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from reimon.spice import SimulationError, read_wrdata
+
+CASE = Path(__file__).parent / "cases" / "two_signals.data"
+SIGNALS = ["v(ref)", "i(vdd)"]
+
+
+def test_reads_time_and_each_signal():
+    waves = read_wrdata(CASE, SIGNALS)
+    assert list(waves) == ["time", *SIGNALS]
+    assert waves["time"] == pytest.approx([0.0, 1e-10, 2e-10, 2.5e-10], abs=1e-22)
+    assert waves["v(ref)"] == pytest.approx([0.0, 0.6, 1.2, 1.2], abs=1e-15)
+    assert waves["i(vdd)"] == pytest.approx([-1e-3, -1.25e-3, -1.5e-3, -1e-3], abs=1e-18)
+    assert all(isinstance(wave, np.ndarray) for wave in waves.values())
+
+
+def test_reads_a_path_given_as_text():
+    assert read_wrdata(str(CASE), SIGNALS)["time"].size == 4
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(SimulationError):
+        read_wrdata(tmp_path / "absent.data", SIGNALS)
+
+
+def lines():
+    return CASE.read_text().splitlines()
+
+
+def replace_word(row, column, word):
+    def change(text):
+        words = text[row].split()
+        words[column] = word
+        text[row] = " ".join(words)
+        return text
+    return change
+
+
+FAULTS = {
+    "empty": lambda text: [],
+    "header only": lambda text: text[:1],
+    "one sample": lambda text: text[:2],
+    "signal missing": lambda text: [" ".join(line.split()[:2]) for line in text],
+    "extra column": lambda text: [line + " 0.0" for line in text],
+    "time column per signal": lambda text: [" ".join([line.split()[0], line.split()[1], *line.split()]) for line in text],
+    "header short of data": lambda text: [" ".join(text[0].split()[:2])] + text[1:],
+    "data short of header": lambda text: text[:1] + [" ".join(line.split()[:2]) for line in text[1:]],
+    "truncated last row": lambda text: text[:-1] + [" ".join(text[-1].split()[:2])],
+    "blank row": lambda text: text[:2] + [""] + text[2:],
+    "word in data": replace_word(2, 1, "high"),
+    "fortran exponent": replace_word(3, 2, "-1.5D-03"),
+    "nan sample": replace_word(2, 1, "nan"),
+    "inf sample": replace_word(3, 2, "-inf"),
+}
+
+
+@pytest.mark.parametrize("fault", list(FAULTS))
+def test_damaged_files_are_refused(tmp_path, fault):
+    path = tmp_path / "damaged.data"
+    path.write_text("\n".join(FAULTS[fault](lines())) + "\n")
+    with pytest.raises(SimulationError):
+        read_wrdata(path, SIGNALS)
+
+
+def test_wrong_signal_count_is_refused():
+    with pytest.raises(SimulationError):
+        read_wrdata(CASE, SIGNALS[:1])
+    with pytest.raises(SimulationError):
+        read_wrdata(CASE, [*SIGNALS, "v(fb)"])
