@@ -1,4 +1,3 @@
-* beta multiplier, core current 10 uA at typical, 1/(mu r^2)
 .subckt bias en ibias_cp ibias_reg vdd vss
 
 * enable inverter

@@ -43,8 +43,8 @@ def write_spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-ERROR = re.compile(r"^\s*(error|fatal)|no such vector|could not find|singular matrix|timestep too small"
-                   r"|unknown subckt|unable to find definition", re.IGNORECASE | re.MULTILINE)
+ERROR = re.compile(r"^\s*(error|fatal)|no such vector|could not find|timestep too small|simulation interrupted"
+                   r"|unknown subckt|unable to find definition|iteration limit reached", re.IGNORECASE | re.MULTILINE)
 
 
 def run(name, body, signals, folder, header=None, netlist=None, minutes=60):
@@ -109,6 +109,8 @@ def read_wrdata(path, signals):
         raise SimulationError(f"{path}: unparsed line ({error})") from error
     if table.ndim != 2 or table.shape[1] != count + 1 or not np.all(np.isfinite(table)):
         raise SimulationError(f"{path}: garbled table")
+    if np.any(np.diff(table[:, 0]) < 0):
+        raise SimulationError(f"{path}: time runs backwards")
     # breakpoints repeat a time point; keep the later sample
     keep = np.append(np.diff(table[:, 0]) > 0, True)
     table = table[keep]

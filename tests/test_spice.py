@@ -55,6 +55,7 @@ FAULTS = {
     "fortran exponent": replace_word(3, 2, "-1.5D-03"),
     "nan sample": replace_word(2, 1, "nan"),
     "inf sample": replace_word(3, 2, "-inf"),
+    "time backwards": replace_word(3, 0, "5.0000000000e-11"),
 }
 
 
@@ -71,3 +72,14 @@ def test_wrong_signal_count_is_refused():
         read_wrdata(CASE, SIGNALS[:1])
     with pytest.raises(SimulationError):
         read_wrdata(CASE, [*SIGNALS, "v(fb)"])
+
+
+def test_repeated_time_point_keeps_the_later_sample(tmp_path):
+    text = lines()
+    text.insert(3, " 1.0000000000e-10  6.5000000000e-01 -1.3000000000e-03")
+    path = tmp_path / "breakpoint.data"
+    path.write_text("\n".join(text) + "\n")
+    waves = read_wrdata(path, SIGNALS)
+    assert waves["time"] == pytest.approx([0.0, 1e-10, 2e-10, 2.5e-10], abs=1e-22)
+    assert waves["v(ref)"] == pytest.approx([0.0, 0.65, 1.2, 1.2], abs=1e-15)
+    assert waves["i(vdd)"][1] == pytest.approx(-1.3e-3, abs=1e-18)

@@ -33,6 +33,7 @@ rbias ibias vdd 100k
 rfilter vctrl plate {rz}
 cone plate vss {c1}
 ctwo vctrl vss {c2}
+rleak plate vss 1e12
 btap tap vss v={v(vdd)*(0.30 + 0.40/31*((v(tap_sel0)>0.6) + 2*(v(tap_sel1)>0.6) + 4*(v(tap_sel2)>0.6) + 8*(v(tap_sel3)>0.6) + 16*(v(tap_sel4)>0.6)))}
 bplate vss plate i={(v(preset)>0.6)*(v(tap)-v(plate))/700}
 bvctrl vss vctrl i={(v(preset)>0.6)*(v(tap)-v(vctrl))/700}

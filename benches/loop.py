@@ -1,0 +1,207 @@
+"""Transistor loop at 600 MHz from preset codes and voltages with a phase error."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from benches import sources
+from reimon import measure, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+MACRO = ROOT / "analog/pll.sp"
+
+FREF = 50e6
+RATIO = 12
+TARGET = FREF * RATIO
+TAPS = 32
+FN = 0.55e6
+C1 = 70e-12
+CAP_FACTOR = {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}
+LAG = 2e-9
+HELD = 20
+LOCK_PS = 100.0
+
+PLL_PORTS = ("ref rst en_bias en_reg en_cp trim0 trim1 trim2 trim3 tap_sel0 tap_sel1 tap_sel2 tap_sel3 "
+             "tap_sel4 tap_en preset above band0 band1 band2 ratio0 ratio1 ratio2 ratio3 restart fb "
+             "clk_out mon_clk vdd 0")
+
+# tuning run: every band at two taps, loop open
+TUNE_TAPS = (8, 23)
+START = 300e-9
+BAND_TIME = 80e-9
+COUNT_TIME = 50e-9
+PRESET_TIME = 300e-9
+
+# trim run: up current per code
+CODE_TIME = 30e-9
+
+# loop run
+CLOSE = 200e-9
+WINDOW = 3.4e-6
+
+
+def log(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def tap_voltage(vdd, tap):
+    return vdd * (0.30 + 0.40 * tap / (TAPS - 1))
+
+
+def macro_body(controls, stop, step, extra=""):
+    return "\n".join([
+        f".include {MACRO}",
+        "vdd vdd 0 {vdd}",
+        "vref ref_drive 0 pulse(0 {vdd} 0 80p 80p 9.92n 20n)",
+        "rref ref_drive ref 200",
+        *controls,
+        f"xpll {PLL_PORTS} pll",
+        "cload clk_out 0 100f",
+        "cmonitor mon_clk 0 5f",
+        "cabove above 0 5f",
+        ".ic v(xpll.ring0)=0",
+        extra,
+        ".options method=trap reltol=1e-3",
+        f".tran {step:g} {stop:g} 0 {step:g}",
+    ])
+
+
+def tune(corner, folder):
+    """Frequency of every band at two taps, with the loop open."""
+    schedule_band, schedule_tap, windows = [(0, 0)], [(0, TUNE_TAPS[0])], []
+    time = START
+    for number, tap in enumerate(TUNE_TAPS):
+        if number:
+            schedule_tap.append((time, tap))
+            schedule_band.append((time, 0))
+            time += PRESET_TIME
+        for band in range(8):
+            schedule_band.append((time, band))
+            windows.append((band, tap, time + BAND_TIME - COUNT_TIME, time + BAND_TIME))
+            time += BAND_TIME
+    controls = (sources.static("rst", 1) + sources.static("en_bias", 1) + sources.static("en_reg", 1)
+                + sources.static("en_cp", 0) + sources.static_code("trim", 8, 4)
+                + sources.scheduled_code("tap_sel", schedule_tap, 5) + sources.static("tap_en", 1)
+                + sources.static("preset", 1) + sources.scheduled_code("band", schedule_band, 3)
+                + sources.static_code("ratio", RATIO, 4) + sources.static("restart", 1))
+    body = macro_body(controls, time, 20e-12, ".save v(clk_out) v(xpll.vctrl)")
+    wave = spice.run("tune", body, ["v(clk_out)", "v(xpll.vctrl)"], folder, corner["header"], corner["netlist"])
+    frequency = {}
+    for band, tap, start, stop in windows:
+        frequency[band, tap] = measure.frequency(wave["time"], wave["v(clk_out)"], corner["vdd"] / 2, start, stop)
+        log(f"band {band} tap {tap}: {frequency[band, tap] / 1e6:.1f} MHz")
+    return frequency
+
+
+def choose(corner, frequency):
+    """Band and tap for the target: the candidate whose tap lies nearest the middle of the string."""
+    low, high = TUNE_TAPS
+    best = None
+    for band in range(8):
+        slope = (frequency[band, high] - frequency[band, low]) / (high - low)
+        if slope <= 0:
+            continue
+        tap = low + (TARGET - frequency[band, low]) / slope
+        if 0 <= tap <= TAPS - 1 and (best is None or abs(tap - 15.5) < abs(best[1] - 15.5)):
+            best = (band, tap, slope)
+    if best is None:
+        raise measure.MeasurementError("no band reaches the target inside the tap string")
+    band, tap, slope = best
+    step = tap_voltage(corner["vdd"], 1) - tap_voltage(corner["vdd"], 0)
+    return band, int(round(tap)), slope / step
+
+
+def trim(corner, folder, vctrl, kvco):
+    """Pump code whose up current gives the first-cut natural frequency."""
+    schedule = [(0, 0)] + [(CODE_TIME * code, code) for code in range(1, 16)]
+    controls = (sources.static("en", 1) + sources.static("up", 1) + sources.static("upb", 0)
+                + sources.static("dn", 0) + sources.static("dnb", 1) + sources.scheduled_code("trim", schedule, 4))
+    body = "\n".join([
+        "vdd vdd 0 {vdd}",
+        f"vctrl vctrl 0 {vctrl:.6f}",
+        "xbias en ibias_cp ibias_reg vdd 0 bias",
+        "xcp up upb dn dnb trim0 trim1 trim2 trim3 en ibias_cp vctrl vdd 0 chargepump",
+        "rreg ibias_reg vdd 50k",
+        *controls,
+        ".options method=trap reltol=1e-3",
+        f".tran 50p {CODE_TIME * 16:g}",
+    ])
+    wave = spice.run("trim", body, ["i(vctrl)"], folder, corner["header"], corner["netlist"])
+    capacitance = C1 * CAP_FACTOR.get(os.environ.get("SIGNOFF_CAP", "typ"), 1.0)
+    wanted = (2 * math.pi * FN) ** 2 * RATIO * capacitance / kvco
+    currents = []
+    for code in range(16):
+        inside = (wave["time"] > CODE_TIME * (code + 0.6)) & (wave["time"] < CODE_TIME * (code + 1))
+        if not np.any(inside):
+            raise measure.MeasurementError(f"no samples for trim code {code}")
+        # current flowing into vctrl enters the source's positive node
+        currents.append(float(np.mean(wave["i(vctrl)"][inside])))
+    currents = np.array(currents)
+    if np.any(currents <= 0):
+        raise measure.MeasurementError("pump current not into vctrl with up high")
+    code = int(np.argmin(np.abs(np.log(currents / wanted))))
+    log(f"pump: wanted {wanted * 1e6:.2f} uA, code {code} gives {currents[code] * 1e6:.2f} uA")
+    return code, currents[code]
+
+
+def close_loop(corner, folder, band, tap, code):
+    """The whole loop from the preset, closed with the divider restarted LAG late."""
+    release = CLOSE + LAG
+    stop = CLOSE + WINDOW
+    controls = (sources.scheduled("rst", [(0, 1), (release + 3e-9, 0)]) + sources.static("en_bias", 1)
+                + sources.static("en_reg", 1) + sources.static("en_cp", 1) + sources.static_code("trim", code, 4)
+                + sources.static_code("tap_sel", tap, 5) + sources.static("tap_en", 1)
+                + sources.scheduled("preset", [(0, 1), (release, 0)]) + sources.static_code("band", band, 3)
+                + sources.static_code("ratio", RATIO, 4) + sources.scheduled("restart", [(0, 1), (release, 0)]))
+    signals = ["v(ref)", "v(fb)", "v(xpll.vctrl)", "v(xpll.vreg)", "i(vdd)"]
+    body = macro_body(controls, stop, 25e-12, ".save " + " ".join(signals))
+    return spice.run("loop", body, signals, folder, corner["header"], corner["netlist"], minutes=55), release
+
+
+def judge(corner, wave, release):
+    time = wave["time"]
+    level = corner["vdd"] / 2
+    errors = measure.phase_errors(time, wave["v(ref)"], wave["v(fb)"], level, start=release + 10e-9)
+    ref_edges = measure.edges(time, wave["v(ref)"], level, start=release + 10e-9, minimum=HELD + 1)
+    if errors.size < HELD + 1:
+        raise measure.MeasurementError("fewer reference cycles than the hold window")
+    last = errors[-HELD:]
+    outside = np.nonzero(np.abs(errors) * 1e12 >= LOCK_PS)[0]
+    settled = 0 if outside.size == 0 else outside[-1] + 1
+    figures = {
+        "phase_error_ps": measure.worst_abs(last) * 1e12,
+        "phase_error_initial_ps": errors[0] * 1e12,
+    }
+    if settled < errors.size - HELD + 1:
+        figures["settle_us"] = (ref_edges[settled] - release) * 1e6
+    start, stop = ref_edges[-HELD - 1], ref_edges[-1]
+    figures["power_mw"] = measure.average_power(time, wave["i(vdd)"], corner["vdd"], start, stop) * 1e3
+    inside = (time >= start) & (time <= stop)
+    figures["headroom_v"] = corner["vdd"] - float(np.mean(wave["v(xpll.vreg)"][inside]))
+    figures["vctrl_v"] = float(np.mean(wave["v(xpll.vctrl)"][inside]))
+    return figures
+
+
+def main():
+    corner = spice.corner()
+    folder = corner["dir"]
+    frequency = tune(corner, folder)
+    band, tap, kvco = choose(corner, frequency)
+    code, current = trim(corner, folder, tap_voltage(corner["vdd"], tap), kvco)
+    log(f"preset: band {band}, tap {tap}, kvco {kvco / 1e9:.3f} GHz/V, trim {code}")
+    wave, release = close_loop(corner, folder, band, tap, code)
+    figures = judge(corner, wave, release)
+    figures.update({"band": band, "tap": tap, "trim": code, "kvco_ghz_per_v": kvco / 1e9, "icp_ua": current * 1e6})
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasurementError, spice.SimulationError) as error:
+        log(f"loop: {error}")
+        sys.exit(1)
