@@ -147,10 +147,10 @@ def trim(corner, folder, vctrl, kvco):
     return code, currents[code]
 
 
-def close_loop(corner, folder, band, tap, code):
+def close_loop(corner, folder, band, tap, code, window=WINDOW):
     """The whole loop from the preset, closed with the divider restarted LAG late."""
     release = CLOSE + LAG
-    stop = CLOSE + WINDOW
+    stop = CLOSE + window
     controls = (sources.scheduled("rst", [(0, 1), (release + 3e-9, 0)]) + sources.static("en_bias", 1)
                 + sources.static("en_reg", 1) + sources.static("en_cp", 1) + sources.static_code("trim", code, 4)
                 + sources.static_code("tap_sel", tap, 5) + sources.static("tap_en", 1)
@@ -161,22 +161,26 @@ def close_loop(corner, folder, band, tap, code):
     return spice.run("loop", body, signals, folder, corner["header"], corner["netlist"], minutes=55), release
 
 
-def judge(corner, wave, release):
-    time = wave["time"]
-    level = corner["vdd"] / 2
-    errors = measure.phase_errors(time, wave["v(ref)"], wave["v(fb)"], level, start=release + 10e-9)
-    ref_edges = measure.edges(time, wave["v(ref)"], level, start=release + 10e-9, minimum=HELD + 1)
+def lock_figures(time, reference, feedback, level, release):
+    """Phase error over the last HELD reference cycles, the first error and the settling time."""
+    errors = measure.phase_errors(time, reference, feedback, level, start=release + 10e-9)
+    ref_edges = measure.edges(time, reference, level, start=release + 10e-9, minimum=HELD + 1)
     if errors.size < HELD + 1:
         raise measure.MeasurementError("fewer reference cycles than the hold window")
-    last = errors[-HELD:]
     outside = np.nonzero(np.abs(errors) * 1e12 >= LOCK_PS)[0]
     settled = 0 if outside.size == 0 else outside[-1] + 1
     figures = {
-        "phase_error_ps": measure.worst_abs(last) * 1e12,
+        "phase_error_ps": measure.worst_abs(errors[-HELD:]) * 1e12,
         "phase_error_initial_ps": errors[0] * 1e12,
     }
     if settled < errors.size - HELD + 1:
         figures["settle_us"] = (ref_edges[settled] - release) * 1e6
+    return figures, ref_edges
+
+
+def judge(corner, wave, release):
+    time = wave["time"]
+    figures, ref_edges = lock_figures(time, wave["v(ref)"], wave["v(fb)"], corner["vdd"] / 2, release)
     start, stop = ref_edges[-HELD - 1], ref_edges[-1]
     figures["power_mw"] = measure.average_power(time, wave["i(vdd)"], corner["vdd"], start, stop) * 1e3
     inside = (time >= start) & (time <= stop)
@@ -185,9 +189,22 @@ def judge(corner, wave, release):
     return figures
 
 
+def cputime(corner, folder, stretch):
+    """CPU time of a stretch of the whole deck, from a fixed mid preset."""
+    import resource
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    close_loop(corner, folder, 4, 15, 8, CLOSE + stretch - CLOSE)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    print(f"stretch_us = {(CLOSE + stretch) * 1e6:.6g}")
+    print(f"cpu_s = {after - before:.6g}")
+
+
 def main():
     corner = spice.corner()
     folder = corner["dir"]
+    if len(sys.argv) > 1 and sys.argv[1] == "--cputime":
+        cputime(corner, folder, float(sys.argv[2]) - CLOSE)
+        return
     frequency = tune(corner, folder)
     band, tap, kvco = choose(corner, frequency)
     code, current = trim(corner, folder, tap_voltage(corner["vdd"], tap), kvco)

@@ -15,11 +15,11 @@ rrestart restartsrc restart 1k
 rpreset presetsrc preset 1k
 rrst rstsrc rst 1k
 
-* static codes: band 4, trim 8, tap 15, ratio 12
+* static codes: band 4, trim 5, tap 17, ratio 12, as the loop bench picks for these cells
 vhigh high 0 {vdd}
 rhigh high hi 1k
 rlow 0 lo 1k
-xpll ref rst hi hi hi lo lo lo hi hi hi hi hi lo hi preset above lo lo hi lo lo hi hi restart fb clk_out mon_clk vdd 0 pll
+xpll ref rst hi hi hi hi lo hi lo hi lo lo lo hi hi preset above lo lo hi lo lo hi hi restart fb clk_out mon_clk vdd 0 pll
 cload clk_out 0 100f
 
 .options method=trap reltol=1e-4

@@ -1,0 +1,32 @@
+CONFIG := signoff/reimon.toml
+CORNER ?= typical
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: setup test loop ring pump preset divider signoff loop-behavioural cputime
+
+$(PYTHON): requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $(PYTHON)
+
+setup: $(PYTHON)
+
+test: $(PYTHON)
+	$(PYTHON) -m pytest -q tests
+
+loop ring pump preset divider: $(PYTHON)
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+signoff: $(PYTHON)
+	signoff run $(CONFIG)
+
+loop-behavioural: $(PYTHON)
+	mkdir -p build/behavioural
+	cd build/behavioural && ngspice -b $(CURDIR)/benches/loop_behavioural.sp > ngspice.log
+	$(PYTHON) -m benches.lock_report build/behavioural/loop_behavioural.data
+
+cputime: $(PYTHON)
+	signoff sim $(CONFIG) cputime --corner typical
