@@ -4,7 +4,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test loop ring pump preset divider signoff loop-behavioural cputime
+.PHONY: setup test check loop ring pump preset divider signoff loop-behavioural cputime
 
 $(PYTHON): requirements.txt
 	python3 -m venv $(VENV)
@@ -22,6 +22,13 @@ loop ring pump preset divider: $(PYTHON)
 
 signoff: $(PYTHON)
 	signoff run $(CONFIG)
+
+# the tests, then the whole sign-off; open items must all be on signoff/pending
+check: $(PYTHON)
+	$(PYTHON) -m pytest -q tests
+	@echo "open items (signoff/pending):" && cat signoff/pending
+	signoff run $(CONFIG) | tee build/signoff.log
+	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 loop-behavioural: $(PYTHON)
 	mkdir -p build/behavioural
