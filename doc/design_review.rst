@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan was reviewed before design work began, and a second reading of the plan and the specification added R13 to R18. Each finding below gives its failing case, its severity, the fix, and the test or run that covers it. A run named as "to come" does not exist yet, and its item stands on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Gain trim that measures only the ring's gain misses the pump's 1/(mu R^2) spread, so bandwidth reaches 3.7 to 3.9 MHz at slow and 0.9 to 1.1 MHz at fast.
+     - high
+     - Gain trim also counts the frequency rise while the pump charges the open loop, which measures Icp·Kvco/(C1 + C2), and holds ωn at one target.
+     - To come: model bench rows bandwidth_min, bandwidth_max and peaking at every corner, and logic-bench cases with the unit current scaled by 0.68 and 1.57.
+   * - R2
+     - The earlier first cut (16 kOhm, 50 pF, 6 uA) had ζ of 1.26 to 1.55 and relocked in 3.3 us from a 5 % error, and the second-order formulas understate bandwidth and peaking by a third.
+     - high
+     - First cut fn = 0.55 MHz and ζ = 1.1 (8 uA, 9 kOhm, 70 pF, C2 = C1/50), sized from the full sampled loop.
+     - Loop bench at typical (``signoff sim signoff/reimon.toml loop --corner typical``) runs these values on transistors, and ``make loop-behavioural`` on behavioural cells. To come: model rows relock, bandwidth_min, bandwidth_max and peaking, and a model unit test on a linear case.
+   * - R3
+     - A band alone leaves the preset up to 12 % off, and a preset switch on vctrl alone charges C1 through R with a time constant of 0.8 us.
+     - high
+     - A (band, tap) pair is stored per ratio on a 32-tap string at most 30 mV apart, and the preset drives both the C1 plate and vctrl from at most 1.5 kOhm.
+     - Preset bench, row preset_settle (both nodes within 5 mV of the tap 300 ns after the largest step) at every corner. The loop bench chooses its band and tap the same way and prints the first phase error. To come: model relock printing the preset error of every ratio change.
+   * - R4
+     - At slow with vreg near 1.0 V the pass device is in triode, supply rejection falls to −9 to −15 dB at 10 MHz and period jitter reaches 23 to 44 ps.
+     - high
+     - The top band reaches 600 MHz at slow with vreg at most 0.85 V, so every lock point leaves the pass device saturated.
+     - Ring bench figure headroom_600_v at every corner, and the loop bench's headroom_v (vdd − vreg at lock). To come: ripple bench at 300 and 600 MHz printing vreg ripple beside the period jitter.
+   * - R5
+     - A ratio change in mid-window raised a false deviation flag, and lock tied to the count returned 5 to 10 us later.
+     - medium
+     - A ratio write aborts the monitor window and lock is declared on phase.
+     - To come: logic bench, all 42 ratio changes at random window phases, and a 2 % error flagged within two windows.
+   * - R6
+     - Codes stored cold leave a hot preset 25 to 30 % off.
+     - medium
+     - The stored tap of the running ratio follows the C1 plate through the tap comparator, and row relock_drift holds relock across the temperature range.
+     - Preset bench figure above_ok (the comparator on both sides of a tap). To come: row relock_drift and a logic-bench case of the tap update.
+   * - R7
+     - A weak part whose top band ends below the target rails vctrl and never locks, with no error raised.
+     - medium
+     - The chosen band is counted at the control limit on the target's side, and a target beyond it raises the calibration error.
+     - To come: logic-bench cases 3 % beyond band 7's high limit and the mirror at the low limit, row calibration_failure.
+   * - R8
+     - A ring that stops prints 0 MHz and passes range_low, no bench starts from a supply ramp, a dead monitor clock could hang calibration, and no mode change runs on transistors.
+     - medium
+     - A measurement that finds no oscillation fails the run, the ring bench starts from a vdd ramp with en high, the count crosses as a Gray-coded snapshot, and one ratio change runs on transistors as a make target.
+     - Unit tests of ``reimon.measure`` on flat and short waveforms (``tests/test_measure.py``), and the ring bench at every corner and both temperature ends. To come: logic-bench cases with mon_clk dead, and the recorded ratio-change target.
+   * - R9
+     - A linear 4-bit trim cannot give both a 3:1 span and steps under 10 %.
+     - medium
+     - The 16 codes follow a near-geometric progression with steps of at most 8 %.
+     - Pump bench rows pump_step and pump_match, with the current of every code, at every corner.
+   * - R10
+     - The filter resistor and the regulator noise were budgeted low.
+     - medium
+     - Jitter re-budgeted to 7.3 ps against 12 ps.
+     - To come: model bench printing jitter by source at typical.
+   * - R11
+     - The transistor loop could overrun 30 minutes a corner.
+     - medium
+     - The whole deck's CPU time is measured on a short stretch before the bench is built out, the bench measures only what it needs, and the two-run method replaces a corner that would overrun.
+     - ``make cputime`` (0.2 us of the whole deck), recorded in the loop bench section of the datasheet; the loop bench's ``minutes``.
+   * - R12
+     - The top margin was smaller than the usual extraction loss, and the logic power budget equalled its row.
+     - low
+     - Top band at least 720 MHz at slow before extraction, logic budget 0.5 mW.
+     - Ring bench row range_high with f_high_mhz at slow, both temperature ends. To come: the extracted core and the flow's power row.
+   * - R13
+     - Drift tracking moves only the running ratio's tap, so a later write of another ratio presets from a stale tap and relock after warming takes about 3.3 us.
+     - medium
+     - The tracked shift of the running ratio must correct every stored tap, and relock_drift must use exactly the taps the logic leaves after dwelling at one ratio.
+     - Not built yet: the rule stands in the pending item tap_tracking.
+   * - R14
+     - Band search takes the candidate nearest in frequency, which can be a lower band near the top of its tap range, leaving 0.17 V across the pass device at the ripple trough.
+     - medium
+     - Lock taps are kept to a window that leaves the pass device saturated with drift margin, and the most central candidate is preferred. The loop bench already prefers the most central tap.
+     - Not built yet in the logic: pending item band_search. To come: the ripple bench run at the pairs that the search picks.
+   * - R15
+     - With no PFD reset, the restart edge sets UP with no feedback edge to clear it, so the detector reports a 19 ns late feedback for a 0.4 ns early one and the loop slips a cycle.
+     - medium
+     - The PFD has an input rst that holds both flip-flops reset. The loop bench holds it while the loop is open and releases it after the divider's restart.
+     - PFD start bench (see the datasheet). To come in the logic: pending item pfd_reset_sequence.
+   * - R16
+     - Reference-clocked logic cannot tell a 3 ns UP pulse from a locked one, so lock on "pulses under 1 ns" would be declared wrongly.
+     - medium
+     - A transistor lock-window detector is added as a leaf cell, with its threshold bounded at every corner and its load included in the PFD and loop benches.
+     - Not built yet: pending item lock_window_cell.
+   * - R17
+     - Lock returns on a wrong frequency because it is declared on phase alone, and a window never starts if lock never comes.
+     - medium
+     - Monitor windows start a fixed relock time after loop closure and run continuously, locked or not, and after a bad count lock returns only after a good window.
+     - Not built yet: pending item monitor_counter.
+   * - R18
+     - The tap string divides vdd while the ring follows the absolute filter voltage, so a supply change from 1.26 V to 1.14 V moves a stored preset by 65 mV (13 %).
+     - medium
+     - The tap string must be fed from a supply-independent reference, with a model case that calibrates at one supply limit and relocks at the other.
+     - Still open: pending item tap_reference.
