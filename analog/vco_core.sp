@@ -1,0 +1,89 @@
+.subckt vco_core gate vreg band0 band1 band2 ring0 ring1 ring2 vdd vss
+
+* pass device
+* wide so that 1 to 2 mA leaves it near weak inversion, vdsat about 0.1 V
+xpass vreg gate vdd vdd sg13_lv_pmos w=400u l=0.26u ng=80
+
+* vreg decoupling
+* 60 pF makes vreg the dominant pole of the regulator loop
+xdec0 vreg vss cap_cmim w=100u l=100u
+xdec1 vreg vss cap_cmim w=100u l=100u
+xdec2 vreg vss cap_cmim w=100u l=100u
+xdec3 vreg vss cap_cmim w=100u l=100u
+
+* ring
+xn0 ring1 ring0 vss vss sg13_lv_nmos w=48u l=0.26u ng=24
+xp0 ring1 ring0 vreg vreg sg13_lv_pmos w=128u l=0.26u ng=64
+xn1 ring2 ring1 vss vss sg13_lv_nmos w=48u l=0.26u ng=24
+xp1 ring2 ring1 vreg vreg sg13_lv_pmos w=128u l=0.26u ng=64
+xn2 ring0 ring2 vss vss sg13_lv_nmos w=48u l=0.26u ng=24
+xp2 ring0 ring2 vreg vreg sg13_lv_pmos w=128u l=0.26u ng=64
+
+* fixed load
+* sets the top band to 600 MHz near vreg = 0.8 V at the slow corner
+xcf0 ring0 vss cap_cmim w=15.7u l=15.7u
+xcf1 ring1 vss cap_cmim w=15.7u l=15.7u
+xcf2 ring2 vss cap_cmim w=15.7u l=15.7u
+
+* band select, high removes capacitance
+xsn0 sel0 band0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xsp0 sel0 band0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xsn1 sel1 band1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xsp1 sel1 band1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xsn2 sel2 band2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xsp2 sel2 band2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+
+* band bank, 225 fF unit
+* the weak pull-ups hold an open switch node near vdd, so its junction never forward biases
+xc00 ring0 sw00 cap_cmim w=12.25u l=12.25u
+xs00 sw00 sel0 vss vss sg13_lv_nmos w=12u l=0.13u ng=6
+xu00 sw00 sel0 vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1
+xc01 ring0 sw01 cap_cmim w=17.3u l=17.3u
+xs01 sw01 sel1 vss vss sg13_lv_nmos w=24u l=0.13u ng=12
+xu01 sw01 sel1 vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1
+xc02 ring0 sw02 cap_cmim w=24.5u l=24.5u
+xs02 sw02 sel2 vss vss sg13_lv_nmos w=48u l=0.13u ng=24
+xu02 sw02 sel2 vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1
+xc10 ring1 sw10 cap_cmim w=12.25u l=12.25u
+xs10 sw10 sel0 vss vss sg13_lv_nmos w=12u l=0.13u ng=6
+xu10 sw10 sel0 vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1
+xc11 ring1 sw11 cap_cmim w=17.3u l=17.3u
+xs11 sw11 sel1 vss vss sg13_lv_nmos w=24u l=0.13u ng=12
+xu11 sw11 sel1 vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1
+xc12 ring1 sw12 cap_cmim w=24.5u l=24.5u
+xs12 sw12 sel2 vss vss sg13_lv_nmos w=48u l=0.13u ng=24
+xu12 sw12 sel2 vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1
+xc20 ring2 sw20 cap_cmim w=12.25u l=12.25u
+xs20 sw20 sel0 vss vss sg13_lv_nmos w=12u l=0.13u ng=6
+xu20 sw20 sel0 vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1
+xc21 ring2 sw21 cap_cmim w=17.3u l=17.3u
+xs21 sw21 sel1 vss vss sg13_lv_nmos w=24u l=0.13u ng=12
+xu21 sw21 sel1 vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1
+xc22 ring2 sw22 cap_cmim w=24.5u l=24.5u
+xs22 sw22 sel2 vss vss sg13_lv_nmos w=48u l=0.13u ng=24
+xu22 sw22 sel2 vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1
+
+* wire loads
+* bottom plates face the switches, so their parasitics sit on the sw nets
+cw_vreg vreg vss 120f
+cw_gate gate vss 40f
+cw_ring0 ring0 vss 30f
+cw_ring1 ring1 vss 30f
+cw_ring2 ring2 vss 30f
+cw_sel0 sel0 vss 10f
+cw_sel1 sel1 vss 14f
+cw_sel2 sel2 vss 20f
+cw_sw00 sw00 vss 6f
+cw_sw01 sw01 vss 10f
+cw_sw02 sw02 vss 19f
+cw_sw10 sw10 vss 6f
+cw_sw11 sw11 vss 10f
+cw_sw12 sw12 vss 19f
+cw_sw20 sw20 vss 6f
+cw_sw21 sw21 vss 10f
+cw_sw22 sw22 vss 19f
+cw_band0 band0 vss 5f
+cw_band1 band1 vss 5f
+cw_band2 band2 vss 5f
+
+.ends vco_core
