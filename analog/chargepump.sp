@@ -14,60 +14,60 @@ xntrim3 trim3b trim3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * bias input
 xpinsw pin enb ibias vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xpin pin pin vdd vdd sg13_lv_pmos w=22u l=2u ng=22
+xpin pin pin vdd vdd sg13_lv_pmos w=23u l=0.5u ng=23
 xpinoff pin en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * trim3, x16/9
-xp3base n3c pin vdd vdd sg13_lv_pmos w=9u l=2u ng=9
-xp3leg p3leg pin vdd vdd sg13_lv_pmos w=7u l=2u ng=7
+xp3base n3c pin vdd vdd sg13_lv_pmos w=9u l=0.5u ng=9
+xp3leg p3leg pin vdd vdd sg13_lv_pmos w=7u l=0.5u ng=7
 xn3sw n3c trim3 p3leg vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xp3sw n3c trim3b p3leg vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-xn3c n3c n3c n3 vss sg13_lv_nmos w=3u l=1u ng=3
-xn3 n3 n3 vss vss sg13_lv_nmos w=3u l=2u ng=3
+xn3c n3c n3c n3 vss sg13_lv_nmos w=3u l=0.5u ng=3
+xn3 n3 n3 vss vss sg13_lv_nmos w=3u l=0.5u ng=3
 
 * trim2, x4/3
-xn2base n2base n3 vss vss sg13_lv_nmos w=3u l=2u ng=3
-xn2basec p2 n3c n2base vss sg13_lv_nmos w=3u l=1u ng=3
-xn2leg n2leg n3 vss vss sg13_lv_nmos w=1u l=2u ng=1
-xn2legc n2legc n3c n2leg vss sg13_lv_nmos w=1u l=1u ng=1
+xn2base n2base n3 vss vss sg13_lv_nmos w=3u l=0.5u ng=3
+xn2basec p2 n3c n2base vss sg13_lv_nmos w=3u l=0.5u ng=3
+xn2leg n2leg n3 vss vss sg13_lv_nmos w=1u l=0.5u ng=1
+xn2legc n2legc n3c n2leg vss sg13_lv_nmos w=1u l=0.5u ng=1
 xp2sw p2 trim2b n2legc vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-xp2 p2 p2 vdd vdd sg13_lv_pmos w=13u l=2u ng=13
+xp2 p2 p2 vdd vdd sg13_lv_pmos w=13u l=0.5u ng=13
 
 * trim1, x15/13
-xp1base n1c p2 vdd vdd sg13_lv_pmos w=13u l=2u ng=13
-xp1leg p1leg p2 vdd vdd sg13_lv_pmos w=2u l=2u ng=2
+xp1base n1c p2 vdd vdd sg13_lv_pmos w=13u l=0.5u ng=13
+xp1leg p1leg p2 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=2
 xn1sw n1c trim1 p1leg vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xp1sw n1c trim1b p1leg vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-xn1c n1c n1c n1 vss sg13_lv_nmos w=13u l=1u ng=13
-xn1 n1 n1 vss vss sg13_lv_nmos w=13u l=2u ng=13
+xn1c n1c n1c n1 vss sg13_lv_nmos w=13u l=0.5u ng=13
+xn1 n1 n1 vss vss sg13_lv_nmos w=13u l=0.5u ng=13
 
 * trim0, x14/13
-xn0base n0base n1 vss vss sg13_lv_nmos w=13u l=2u ng=13
-xn0basec vbp n1c n0base vss sg13_lv_nmos w=13u l=1u ng=13
-xn0leg n0leg n1 vss vss sg13_lv_nmos w=1u l=2u ng=1
-xn0legc n0legc n1c n0leg vss sg13_lv_nmos w=1u l=1u ng=1
+xn0base n0base n1 vss vss sg13_lv_nmos w=13u l=0.5u ng=13
+xn0basec vbp n1c n0base vss sg13_lv_nmos w=13u l=0.5u ng=13
+xn0leg n0leg n1 vss vss sg13_lv_nmos w=1u l=0.5u ng=1
+xn0legc n0legc n1c n0leg vss sg13_lv_nmos w=1u l=0.5u ng=1
 xp0sw vbp trim0b n0legc vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 * up reference, half the pump current
 xpvbpen vbps enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xpvbp vbp vbp vbps vdd sg13_lv_pmos w=16u l=1u ng=4
+xpvbp vbp vbp vbps vdd sg13_lv_pmos w=8u l=0.5u ng=4
 xpvbpoff vbp en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * down reference, a quarter of the pump current plus the replica correction
 xpvbnen vbnps enb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xpvbn vbn vbp vbnps vdd sg13_lv_pmos w=8u l=1u ng=2
+xpvbn vbn vbp vbnps vdd sg13_lv_pmos w=4u l=0.5u ng=2
 xnvbn vbn vbn vbns vss sg13_lv_nmos w=4u l=1u ng=2
 xnvbnen vbns en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xnvbnoff vbn enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * amplifier tail reference, 1 uA
-xptail ntail pin vdd vdd sg13_lv_pmos w=4u l=2u ng=4
-xntail ntail ntail vss vss sg13_lv_nmos w=1u l=2u ng=1
+xptail ntail pin vdd vdd sg13_lv_pmos w=4u l=0.5u ng=4
+xntail ntail ntail vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 xntailoff ntail enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * replica branch at a quarter scale
 xprepen repps enb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xprep repp vbp repps vdd sg13_lv_pmos w=8u l=1u ng=2
+xprep repp vbp repps vdd sg13_lv_pmos w=4u l=0.5u ng=2
 xprepsw rep vss repp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xnrepsw rep vdd repn vss sg13_lv_nmos w=0.25u l=0.13u ng=1
 xnrep repn vbn repns vss sg13_lv_nmos w=4u l=1u ng=2
@@ -77,7 +77,7 @@ xnrepoff rep enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xcrep rep vss cap_cmim w=26u l=26u
 
 * replica amplifier, steers current into vbn until rep sits at vctrl
-xnrepa_tail repa_s ntail vss vss sg13_lv_nmos w=4u l=2u ng=4
+xnrepa_tail repa_s ntail vss vss sg13_lv_nmos w=4u l=0.5u ng=4
 xnrepa_plus repa_plus rep repa_s vss sg13_lv_nmos w=8u l=1u ng=4
 xnrepa_minus repa_minus vctrl repa_s vss sg13_lv_nmos w=8u l=1u ng=4
 xprepa_plus repa_plus repa_plus vdd vdd sg13_lv_pmos w=2u l=1u ng=1
@@ -89,7 +89,7 @@ xnrepa_out vbn repa_fold vss vss sg13_lv_nmos w=1u l=1u ng=1
 
 * output sources
 xpupen ups enb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
-xpup pup vbp ups vdd sg13_lv_pmos w=32u l=1u ng=8
+xpup pup vbp ups vdd sg13_lv_pmos w=16u l=0.5u ng=8
 xndn ndn vbn dns vss sg13_lv_nmos w=16u l=1u ng=8
 xndnen dns en vss vss sg13_lv_nmos w=4u l=0.13u ng=4
 
@@ -122,7 +122,7 @@ xndnon vctrl dnong ndn vss sg13_lv_nmos w=1u l=0.13u ng=4
 xndnoff dump dnoffg ndn vss sg13_lv_nmos w=1u l=0.13u ng=4
 
 * dump buffer, unity gain, 16 uA tail
-xndump_tail dump_s ntail vss vss sg13_lv_nmos w=16u l=2u ng=16
+xndump_tail dump_s ntail vss vss sg13_lv_nmos w=16u l=0.5u ng=16
 xndump_plus dump_m vctrl dump_s vss sg13_lv_nmos w=16u l=0.5u ng=4
 xndump_minus dump dump dump_s vss sg13_lv_nmos w=16u l=0.5u ng=4
 xpdump_diode dump_m dump_m vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2

@@ -2,42 +2,47 @@
 
 * tail bias
 * the replica current rises with vreg, so the comparators speed up with the ring
-xbn nb vreg vss vss sg13_lv_nmos w=1u l=0.26u ng=1
+xbn nb vreg vss vss sg13_lv_nmos w=2u l=1.0u ng=1
 xrb nb vss vss rppd w=0.5u l=96u b=0
-xbp nb nb vdd vdd sg13_lv_pmos w=4u l=0.26u ng=2
+xbp nb nb vdd vdd sg13_lv_pmos w=16u l=0.26u ng=8
 
-* comparators on adjacent ring nodes, both polarities
-* every ring node carries two diode-side and two output-side input gates
-xtop tailop nb vdd vdd sg13_lv_pmos w=4u l=0.26u ng=2
-xaop dop ring0 tailop tailop sg13_lv_pmos w=4u l=0.13u ng=2
-xbop op ring1 tailop tailop sg13_lv_pmos w=4u l=0.13u ng=2
-xmaop dop dop vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xmbop op dop vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xton tailon nb vdd vdd sg13_lv_pmos w=4u l=0.26u ng=2
-xaon don ring1 tailon tailon sg13_lv_pmos w=4u l=0.13u ng=2
-xbon on ring0 tailon tailon sg13_lv_pmos w=4u l=0.13u ng=2
-xmaon don don vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xmbon on don vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xtdp taildp nb vdd vdd sg13_lv_pmos w=4u l=0.26u ng=2
-xadp ddp ring1 taildp taildp sg13_lv_pmos w=4u l=0.13u ng=2
-xbdp dp ring2 taildp taildp sg13_lv_pmos w=4u l=0.13u ng=2
-xmadp ddp ddp vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xmbdp dp ddp vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xtdn taildn nb vdd vdd sg13_lv_pmos w=4u l=0.26u ng=2
-xadn ddn ring2 taildn taildn sg13_lv_pmos w=4u l=0.13u ng=2
-xbdn dn ring1 taildn taildn sg13_lv_pmos w=4u l=0.13u ng=2
-xmadn ddn ddn vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xmbdn dn ddn vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xtmp tailmp nb vdd vdd sg13_lv_pmos w=4u l=0.26u ng=2
-xamp dmp ring2 tailmp tailmp sg13_lv_pmos w=4u l=0.13u ng=2
-xbmp mp ring0 tailmp tailmp sg13_lv_pmos w=4u l=0.13u ng=2
-xmamp dmp dmp vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xmbmp mp dmp vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xtmn tailmn nb vdd vdd sg13_lv_pmos w=4u l=0.26u ng=2
-xamn dmn ring0 tailmn tailmn sg13_lv_pmos w=4u l=0.13u ng=2
-xbmn mn ring2 tailmn tailmn sg13_lv_pmos w=4u l=0.13u ng=2
-xmamn dmn dmn vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xmbmn mn dmn vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+* mid-swing reference
+xr1 vreg mid vss rppd w=0.5u l=30u b=0
+xr2 mid vss vss rppd w=0.5u l=30u b=0
+xcm mid vss cap_cmim w=12u l=12u
+
+* comparators against mid-swing, both polarities
+* each ring node feeds one channel, so all three carry the same two input gates
+xtop tailop nb vdd vdd sg13_lv_pmos w=16u l=0.26u ng=8
+xaop dop ring0 tailop tailop sg13_lv_pmos w=20u l=0.13u ng=10
+xbop op mid tailop tailop sg13_lv_pmos w=20u l=0.13u ng=10
+xmaop dop dop vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+xmbop op dop vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+xton tailon nb vdd vdd sg13_lv_pmos w=16u l=0.26u ng=8
+xaon don mid tailon tailon sg13_lv_pmos w=20u l=0.13u ng=10
+xbon on ring0 tailon tailon sg13_lv_pmos w=20u l=0.13u ng=10
+xmaon don don vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+xmbon on don vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+xtdp taildp nb vdd vdd sg13_lv_pmos w=16u l=0.26u ng=8
+xadp ddp ring1 taildp taildp sg13_lv_pmos w=20u l=0.13u ng=10
+xbdp dp mid taildp taildp sg13_lv_pmos w=20u l=0.13u ng=10
+xmadp ddp ddp vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+xmbdp dp ddp vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+xtdn taildn nb vdd vdd sg13_lv_pmos w=16u l=0.26u ng=8
+xadn ddn mid taildn taildn sg13_lv_pmos w=20u l=0.13u ng=10
+xbdn dn ring1 taildn taildn sg13_lv_pmos w=20u l=0.13u ng=10
+xmadn ddn ddn vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+xmbdn dn ddn vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+xtmp tailmp nb vdd vdd sg13_lv_pmos w=16u l=0.26u ng=8
+xamp dmp ring2 tailmp tailmp sg13_lv_pmos w=20u l=0.13u ng=10
+xbmp mp mid tailmp tailmp sg13_lv_pmos w=20u l=0.13u ng=10
+xmamp dmp dmp vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+xmbmp mp dmp vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+xtmn tailmn nb vdd vdd sg13_lv_pmos w=16u l=0.26u ng=8
+xamn dmn mid tailmn tailmn sg13_lv_pmos w=20u l=0.13u ng=10
+xbmn mn ring2 tailmn tailmn sg13_lv_pmos w=20u l=0.13u ng=10
+xmamn dmn dmn vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+xmbmn mn dmn vss vss sg13_lv_nmos w=3u l=0.13u ng=1
 
 * edge alignment
 * the latch takes each output edge from the rising edges of both comparators, so the slower
@@ -85,6 +90,7 @@ xm6p mqd mnb vdd vdd sg13_lv_pmos w=7.5u l=0.13u ng=3
 
 * wire loads
 cw_nb nb vss 8f
+cw_mid mid vss 10f
 cw_tailop tailop vss 2f
 cw_dop dop vss 1f
 cw_op op vss 2f
