@@ -2,6 +2,7 @@ import sys
 
 import numpy as np
 
+from benches import sources
 from reimon import measure, spice
 
 SPEED_HZ = {"typical": 1.4e9, "slow": 1.1e9, "fast": 1.8e9}
@@ -10,9 +11,9 @@ HOLD = 5
 PERIODS = 3
 OFFSETS = {"late": 2e-9, "early": -2e-9, "late_5ps": 5e-12, "early_5ps": -5e-12}
 REF_PERIOD = 20e-9
-FIRST_EDGE = 5e-9
+REF_EDGES = 5e-9 + REF_PERIOD * np.arange(3)
 RST_RELEASE = 12e-9
-STOP_PFD = 50e-9
+STOP_PFD = REF_EDGES[-1] + 5e-9
 
 
 def note(text):
@@ -31,17 +32,8 @@ def schedule(period):
     return segments, (start + 0.5) * period
 
 
-def pwl(name, node, changes, edge):
-    """Logic source from 0 V: each change is (time, new level, old level), levels in units of vdd."""
-    points = ["0 0 100p {vdd*%d}" % changes[0][1]]
-    for time, level, previous in changes[1:]:
-        points.append(f"{time:.6g} {{vdd*{previous}}} {time + edge:.6g} {{vdd*{level}}}")
-    return f"{name} {node} 0 pwl({' '.join(points)})"
-
-
 def divider_deck(period):
     segments, stop = schedule(period)
-    edge = 100e-12
     lines = [
         "vdd vdd 0 pwl(0 0 100p {vdd})",
         "vss vss 0 0",
@@ -50,23 +42,18 @@ def divider_deck(period):
         "rclk_pre clk_src clk_pre 200",
     ]
 
-    changes = [(0, 1, 0)]
+    restart = [(0, 1)]
     for segment in segments:
         if segment["assert"]:
-            changes.append((segment["assert"] * period, 1, 0))
-        changes.append((segment["release"] * period, 0, 1))
-    lines += [pwl("vrestart", "restart_src", changes, edge), "rrestart restart_src restart 1k"]
-
-    for bit in range(4):
-        changes = [(0, segments[0]["ratio"] >> bit & 1, 0)]
-        for previous, segment in zip(segments, segments[1:]):
-            changes.append(((segment["assert"] + 1) * period, segment["ratio"] >> bit & 1, previous["ratio"] >> bit & 1))
-        lines += [pwl(f"vratio{bit}", f"ratio{bit}_src", changes, edge), f"rratio{bit} ratio{bit}_src ratio{bit} 1k"]
+            restart.append((segment["assert"] * period, 1))
+        restart.append((segment["release"] * period, 0))
+    codes = [(0, segments[0]["ratio"])] + [((segment["assert"] + 1) * period, segment["ratio"]) for segment in segments[1:]]
+    lines += sources.scheduled("restart", restart) + sources.scheduled_code("ratio", codes, 4)
 
     lines += [
         "xdivider clk ratio0 ratio1 ratio2 ratio3 restart fb vdd vss divider",
         "* the detector's fb input is the real load; its reference side is parked in reset",
-        "rload_rst vdd load_rst 1k",
+        *sources.static("load_rst", 1),
         "xload vss fb load_rst load_up load_upb load_dn load_dnb vdd vss pfd",
         "xprescaler clk_pre mon_clk vdd vss prescaler",
         "* monitor counter clock pin and route",
@@ -90,14 +77,16 @@ def count_divider(waves, vdd, period, segments):
         stray = np.count_nonzero((rises > held) & (rises <= release))
         found = rises[(rises > release) & (rises <= end)]
         first = np.count_nonzero((clock > release) & (clock <= found[0])) if found.size else 0
+        delay = found[0] - clock[clock <= found[0]][-1] if first else float("nan")
         periods = np.diff(found) / period
         wrong = np.count_nonzero(np.abs(periods - ratio) > 0.25)
         high = [falls[falls > rise][0] - rise for rise in found[:2] if np.any(falls > rise)]
         short = sum(1 for width in high if width < 1.75 * period)
         missing = max(PERIODS - found.size, 0)
         errors += stray + wrong + short + missing + (first != ratio)
-        note(f"N = {ratio}: first edge after {first} clock edges, periods {np.round(periods, 3).tolist()}, "
-             f"high {np.round(np.array(high) / period, 2).tolist()} clock periods, stray {stray}, missing {missing}")
+        note(f"N = {ratio}: first edge after {first} clock edges and {delay * 1e12:.0f} ps, "
+             f"periods {np.round(periods, 3).tolist()}, high {np.round(np.array(high) / period, 2).tolist()} "
+             f"clock periods, stray {stray}, missing {missing}")
     return errors
 
 
@@ -110,22 +99,21 @@ def count_prescaler(waves, vdd, period):
     return wrong
 
 
-def pfd_deck(vdd):
+def pfd_deck():
     lines = [
         "vdd vdd 0 {vdd}",
         "vss vss 0 0",
-        f"vrst rst_src 0 pwl(0 {{vdd}} {RST_RELEASE:.6g} {{vdd}} {RST_RELEASE + 70e-12:.6g} 0)",
     ]
     for name, offset in OFFSETS.items():
-        ref_delay = FIRST_EDGE + max(0.0, -offset)
-        fb_delay = FIRST_EDGE + max(0.0, offset)
+        ref_delay = REF_EDGES[0] + max(0.0, -offset)
+        fb_delay = REF_EDGES[0] + max(0.0, offset)
         high = REF_PERIOD / 2 - 50e-12
         lines += [
             f"vref_{name} ref_{name}_src 0 pulse(0 {{vdd}} {ref_delay:.6g} 50p 50p {high:.6g} {REF_PERIOD:.6g})",
             f"rref_{name} ref_{name}_src ref_{name} 200",
             f"vfb_{name} fb_{name}_src 0 pulse(0 {{vdd}} {fb_delay:.6g} 50p 50p {high:.6g} {REF_PERIOD:.6g})",
             f"rfb_{name} fb_{name}_src fb_{name} 200",
-            f"rrst_{name} rst_src rst_{name} 1k",
+            *sources.scheduled(f"rst_{name}", [(0, 1), (RST_RELEASE, 0)]),
             f"xpfd_{name} ref_{name} fb_{name} rst_{name} up_{name} upb_{name} dn_{name} dnb_{name} vdd vss pfd",
         ]
         for output in ("up", "upb", "dn", "dnb"):
@@ -148,7 +136,7 @@ def judge_pfd(waves, vdd):
     time = waves["time"]
     after = RST_RELEASE + 1e-9
     longest, swing, skew, rst_errors, deadzone_ok = 0.0, 100.0, 0.0, 0, 1
-    expected = sum(1 for edge in FIRST_EDGE + REF_PERIOD * np.arange(3) if after < edge < STOP_PFD - 3e-9)
+    expected = np.count_nonzero(REF_EDGES > RST_RELEASE)
     for name, offset in OFFSETS.items():
         up = pulses(time, waves[f"v(up_{name})"], vdd, after)
         dn = pulses(time, waves[f"v(dn_{name})"], vdd, after)
@@ -195,7 +183,7 @@ def main():
         count_errors = count_divider(waves, vdd, period, segments) + count_prescaler(waves, vdd, period)
 
         outputs = [f"v({output}_{name})" for name in OFFSETS for output in ("up", "upb", "dn", "dnb")]
-        waves = spice.run("pfd", pfd_deck(vdd), outputs, corner["dir"], corner["header"], corner["netlist"])
+        waves = spice.run("pfd", pfd_deck(), outputs, corner["dir"], corner["header"], corner["netlist"])
         longest, deadzone_ok, swing, skew, rst_errors = judge_pfd(waves, vdd)
     except (spice.SimulationError, measure.MeasurementError) as error:
         note(f"failed: {error}")
