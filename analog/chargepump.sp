@@ -72,11 +72,12 @@ xprepsw rep vss repp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xnrepsw rep vdd repn vss sg13_lv_nmos w=0.25u l=0.13u ng=1
 xnrep repn vbn repns vss sg13_lv_nmos w=4u l=1u ng=2
 xnrepen repns en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* rep is clamped while disabled, since a floating 1 pf node upset the dc solution
 xnrepoff rep enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 * dominant pole of the replica loop
 xcrep rep vss cap_cmim w=26u l=26u
 
-* replica amplifier, steers current into vbn until rep sits at vctrl
+* replica amplifier, pushes current into vbn until rep sits at vctrl
 xnrepa_tail repa_s ntail vss vss sg13_lv_nmos w=4u l=0.5u ng=4
 xnrepa_plus repa_plus rep repa_s vss sg13_lv_nmos w=8u l=1u ng=4
 xnrepa_minus repa_minus vctrl repa_s vss sg13_lv_nmos w=8u l=1u ng=4
@@ -93,27 +94,31 @@ xpup pup vbp ups vdd sg13_lv_pmos w=16u l=0.5u ng=8
 xndn ndn vbn dns vss sg13_lv_nmos w=16u l=1u ng=8
 xndnen dns en vss vss sg13_lv_nmos w=4u l=0.13u ng=4
 
-* off state, both sources reverse biased so that vctrl leaks under 1 nA at 125 c
+* off state, both sources reverse biased
 xnupoff ups enb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 xpdnoff dns en vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
 
-* switch drivers, gated by en so that vctrl is isolated while disabled
+* switch drivers
+* the drivers gate every switch with en, because a disabled pump with up high
+* otherwise leaked the up source's drain junction into vctrl (3 na at slow).
+* nor pull-ups are wide and nand pull-downs narrow so that both vctrl switches
+* turn on within a few ps of each other.
 xpupon_a upong up vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xpupon_b upong en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xnupon_a upong up upon_x vss sg13_lv_nmos w=0.8u l=0.13u ng=1
-xnupon_b upon_x en vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
-xpupoff_a upoff_x upb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-xpupoff_b upoffg enb upoff_x vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-xnupoff_a upoffg upb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
-xnupoff_b upoffg enb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
-xpdnon_a dnon_x dnb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-xpdnon_b dnong enb dnon_x vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-xndnon_a dnong dnb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
-xndnon_b dnong enb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
+xnupon_a upong up upon_x vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xnupon_b upon_x en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xpupoff_a upoff_x upb vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
+xpupoff_b upoffg enb upoff_x vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
+xnupoff_a upoffg upb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xnupoff_b upoffg enb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xpdnon_a dnon_x dnb vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
+xpdnon_b dnong enb dnon_x vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
+xndnon_a dnong dnb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xndnon_b dnong enb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 xpdnoff_a dnoffg dn vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xpdnoff_b dnoffg en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xndnoff_a dnoffg dn dnoff_x vss sg13_lv_nmos w=0.8u l=0.13u ng=1
-xndnoff_b dnoff_x en vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
+xndnoff_a dnoffg dn dnoff_x vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xndnoff_b dnoff_x en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * steering switches
 xpupon vctrl upong pup vdd sg13_lv_pmos w=2u l=0.13u ng=4

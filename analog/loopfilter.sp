@@ -93,7 +93,7 @@ cw_tap_sel4 tap_sel4 vss 3f
 cw_tap_sel4b tap_sel4b vss 3f
 
 * tap string
-xpst string_top tap_enb vdd vdd sg13_lv_pmos w=16u l=0.13u ; keeps the end switches under 1 mv of tap error
+xpst string_top tap_enb vdd vdd sg13_lv_pmos w=16u l=0.13u ; wide enough that the end switches move no tap by 1 mv
 xrtop string_top t31 vss rppd w=1u l=238.6u b=0 ; 23.25 segments
 xrs31 t31 t30 vss rppd w=1u l=10u b=0 ; 2.64 kohm, about 6 ua through the string
 xrs30 t30 t29 vss rppd w=1u l=10u b=0
@@ -338,7 +338,7 @@ cw_pcas pcas vss 3f
 * buffer input pair
 xntail tail nbias tail_sw vss sg13_lv_nmos w=6.4u l=1u ; 16 ua
 xnten tail_sw buffer_en vss vss sg13_lv_nmos w=4u l=0.13u
-xnka tail nbias vss vss sg13_lv_nmos w=0.4u l=1u ; 1 ua keeps the tail near its level, so waking the buffer does not kick the tap
+xnka tail nbias vss vss sg13_lv_nmos w=0.4u l=1u ; 1 ua holds the tail near its working level, and waking the buffer then hardly kicks the tap
 xnin1 source_gate tap tail vss sg13_lv_nmos w=30u l=0.3u ng=6 ; weak inversion, so t0 leaves the tail 0.1 v
 xnin2 sense_load sense tail vss sg13_lv_nmos w=30u l=0.3u ng=6
 
@@ -362,12 +362,12 @@ xpq1 source_gate buffer_en pref vdd sg13_lv_pmos w=0.5u l=0.13u
 xnq2 sense_load buffer_enb pref vss sg13_lv_nmos w=0.5u l=0.13u
 xpq2 sense_load buffer_en pref vdd sg13_lv_pmos w=0.5u l=0.13u
 xnq3 sink_gate buffer_enb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xnbl1 drive drive bleed vss sg13_lv_nmos w=0.15u l=1u ; weak diodes pull the idle drive node away from vdd, where the open pmos switches would conduct
-xnbl2 bleed bleed vss vss sg13_lv_nmos w=0.15u l=1u
+xnbl1 drive drive bleed vss sg13_lv_nmos w=0.15u l=4u ; weak diodes pull the idle drive node away from vdd, where the open pmos switches would conduct
+xnbl2 bleed bleed vss vss sg13_lv_nmos w=0.15u l=4u
 cw_bleed bleed vss 0.5f
 
 * buffer output, 20 times the mirrors
-xphd out_head buffer_enb vdd vdd sg13_lv_pmos w=80u l=0.13u ng=4 ; stacked off, so the idle output leaks little
+xphd out_head buffer_enb vdd vdd sg13_lv_pmos w=80u l=0.13u ng=4 ; the off header and footer stack with the output devices and cut their leakage into drive
 xpout source_out source_gate out_head vdd sg13_lv_pmos w=200u l=0.3u ng=20
 xpoc drive pcas source_out vdd sg13_lv_pmos w=400u l=0.5u ng=20
 xnoc drive ncas sink_out vss sg13_lv_nmos w=160u l=0.5u ng=20
@@ -401,7 +401,7 @@ xpsv drive buffer_enb vctrl vdd sg13_lv_pmos w=6u l=0.13u ng=2
 * plate sense
 xnss plate_sense buffer_en plate vss sg13_lv_nmos w=0.5u l=0.13u
 xpss plate_sense buffer_enb plate vdd sg13_lv_pmos w=0.5u l=0.13u
-xra drive sense vss rppd w=0.5u l=320u b=0 ; sense is 0.8 plate and 0.2 drive, which takes most of the switch inside the loop
+xra drive sense vss rppd w=0.5u l=320u b=0 ; sense is 0.8 plate and 0.2 drive, which puts most of the switch resistance inside the loop
 xrb sense plate_sense vss rppd w=0.5u l=80u b=0
 cw_sense sense vss 2f
 cw_plate_sense plate_sense vss 2f

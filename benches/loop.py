@@ -36,7 +36,7 @@ COUNT_TIME = 50e-9
 PRESET_TIME = 300e-9
 
 # trim run: up current per code
-CODE_TIME = 30e-9
+CODE_TIME = 80e-9
 
 # loop run
 CLOSE = 200e-9

@@ -1,4 +1,4 @@
-"""Preset bench for the loop filter: settling of both filter nodes and the tap comparator."""
+"""Loop filter preset settling and tap comparator bench."""
 
 import sys
 from pathlib import Path
@@ -12,19 +12,21 @@ SETTLED = 5e-3
 WINDOW = 300e-9
 PUMP = Path("analog/chargepump.sp")
 
-# sequence
-# The deck starts in a preset to T0 at its operating point, then steps to T31
-# and back. Each comparator check presets the plate to one tap and selects
-# the tap above it and the tap below it in turn.
-STEPS = [(0, 0, 1), (200e-9, 0, 0), (300e-9, 31, 0), (500e-9, 31, 1), (1300e-9, 31, 0),
-         (1400e-9, 0, 0), (1600e-9, 0, 1), (2400e-9, 0, 0)]
+# preset sequence as (time, selected tap, preset)
+# The filter starts discharged with tap_en low, so the operating point has
+# the buffer off and the first preset (to T0) also checks the wake-up.
+TAP_EN = 50e-9
+STEPS = [(0, 0, 0), (300e-9, 0, 1), (1100e-9, 0, 0), (1200e-9, 31, 0), (1400e-9, 31, 1),
+         (2200e-9, 31, 0), (2300e-9, 0, 0), (2500e-9, 0, 1), (3300e-9, 0, 0)]
+
+# comparator checks
 CHECK_TAPS = [1, 16, 30]
-CHECK_START = 2500e-9
+CHECK_START = 3400e-9
 CHECK_LENGTH = 1100e-9
 
 
 def schedule():
-    """Select and preset events, and the instants at which above is read."""
+    """Select and preset events, the instants at which above is read, and the stop time."""
     steps = list(STEPS)
     reads = []
     for index, tap in enumerate(CHECK_TAPS):
@@ -32,8 +34,7 @@ def schedule():
         steps += [(start, tap, 0), (start + 100e-9, tap, 1), (start + 600e-9, tap, 0),
                   (start + 700e-9, tap + 1, 0), (start + 900e-9, tap - 1, 0)]
         reads += [(start + 880e-9, 0), (start + 1080e-9, 1)]
-    stop = CHECK_START + len(CHECK_TAPS) * CHECK_LENGTH
-    return steps, reads, stop
+    return steps, reads, CHECK_START + len(CHECK_TAPS) * CHECK_LENGTH
 
 
 def pwl(times, levels):
@@ -45,13 +46,12 @@ def pwl(times, levels):
 
 
 def logic_source(name, times, bits, vdd):
-    """A logic output: real edges through 1 kOhm."""
     return [f"v{name} {name}_drive 0 {pwl(times, [vdd * bit for bit in bits])}",
             f"r{name} {name}_drive {name} 1k"]
 
 
 def pump_lines(vdd):
-    """The disabled charge pump on vctrl, once its netlist exists."""
+    """The charge pump on vctrl, disabled, once its netlist exists."""
     if not PUMP.exists():
         return []
     lines = [f".include {PUMP.resolve()}"]
@@ -67,15 +67,21 @@ def deck(vdd, netlist):
     steps, reads, stop = schedule()
     times = [step[0] for step in steps]
     lines = [f"vdd vdd 0 {vdd:g}"]
-    lines += logic_source("tap_en", times, [1] * len(steps), vdd)
+
+    # logic
+    lines += logic_source("tap_en", [0, TAP_EN], [0, 1], vdd)
     lines += logic_source("preset", times, [step[2] for step in steps], vdd)
     for bit in range(5):
         lines += logic_source(f"tap_sel{bit}", times, [(step[1] >> bit) & 1 for step in steps], vdd)
+
+    # filter and its loads
     lines.append("xfilter vctrl tap_sel0 tap_sel1 tap_sel2 tap_sel3 tap_sel4 preset tap_en above vdd 0 loopfilter")
     lines.append("cload_vctrl vctrl 0 50f")
     lines.append("cload_above above 0 5f")
     if "subckt chargepump" not in netlist.read_text().lower():
         lines += pump_lines(vdd)
+
+    lines.append(".ic v(vctrl)=0 v(xfilter.plate)=0")
     lines.append(".options method=trap")
     lines.append(f".tran 0.5n {stop:.6g}")
     return "\n".join(lines), reads
@@ -109,9 +115,10 @@ def main():
     time = wave["time"]
     vctrl, plate, tap = wave["v(vctrl)"], wave["v(xfilter.plate)"], wave["v(xfilter.tap)"]
 
+    # settling
     rises = measure.crossings(time, wave["v(preset)"], vdd / 2, rising=True, hysteresis=0.1 * vdd)
     falls = measure.crossings(time, wave["v(preset)"], vdd / 2, rising=False, hysteresis=0.1 * vdd)
-    if rises.size != len(CHECK_TAPS) + 2:
+    if rises.size != len(CHECK_TAPS) + 3:
         raise measure.MeasurementError(f"{rises.size} preset rises found")
     errors, settles = [], []
     for rise in rises:
@@ -122,6 +129,7 @@ def main():
         print(f"preset at {rise * 1e9:.0f} ns: error {error * 1e3:.2f} mV, settled in {settle * 1e9:.0f} ns",
               file=sys.stderr)
 
+    # comparator
     right = []
     for instant, expected in reads:
         level = np.interp(instant, time, wave["v(above)"])

@@ -135,11 +135,11 @@ def main():
     mismatch = []
     for code in range(CODES):
         for point in range(len(POINTS)):
-            high, low = current[code, point, "up"], current[code, point, "dn"]
-            if high <= 0 or low <= 0:
+            source, sink = current[code, point, "up"], current[code, point, "dn"]
+            if source <= 0 or sink <= 0:
                 raise measure.MeasurementError(f"code {code} point {point}: a current has the wrong sign")
-            mismatch.append(100 * abs(high - low) / ((high + low) / 2))
-            log(f"code {code:2d} at {POINTS[point]:.2f} vdd: up {high * 1e6:.3f} uA, dn {low * 1e6:.3f} uA")
+            mismatch.append(100 * abs(source - sink) / ((source + sink) / 2))
+            log(f"code {code:2d} at {POINTS[point]:.2f} vdd: up {source * 1e6:.3f} uA, dn {sink * 1e6:.3f} uA")
     leak = leak_run(corner)
 
     figures = {f"i_code{code:02d}_ua": up[code] * 1e6 for code in range(CODES)}

@@ -18,7 +18,7 @@ The output flip-flop samples "count is 2 or 1", so fb is high for exactly two cl
 
 | Quantity | slow | typical | fast |
 |---|---|---|---|
-| clock edge to fb rising (ps) | 361 | to be filled | to be filled |
+| clock edge to fb rising (ps) | 361 | 259 | 191 |
 
 The TSPC output nodes hold their state dynamically while the clock is low. The divider and the prescaler were checked by hand at 300 MHz at the ff process with 125 C, where leakage is highest, and counted correctly.
 
@@ -58,7 +58,7 @@ The count is judged at half the supply with 10 % hysteresis. A dead fb or mon_cl
 | complement_skew_ps | 14.0 | 9.8 | 6.2 |
 | rst_errors | 0 | 0 | 0 |
 
-At ±5 ps the up and dn widths differ by 5.6 ps at every corner, with the right sign. The rows run only the corners themselves, not the temperature ends.
+At ±5 ps the up and dn widths differ by 5.5 to 5.8 ps at every corner, with the right sign. The rows run only the corners themselves, not the temperature ends.
 
 Hand runs outside the bench show the speed margin. With ratios 6 to 12 the divider counted correctly at 1.5 GHz at slow and 2.4 GHz at fast. The prescaler counted correctly at 2.2 GHz at slow. At 600 MHz at typical, with N = 12, the divider drew 88 uA (0.11 mW, including its PFD load) and the prescaler 29 uA (0.035 mW).
 
