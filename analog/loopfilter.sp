@@ -65,10 +65,10 @@ xpnd1 buffer_enb preset vdd vdd sg13_lv_pmos w=1u l=0.13u
 xpnd2 buffer_enb tap_en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xnbe buffer_en buffer_enb vss vss sg13_lv_nmos w=1u l=0.13u
 xpbe buffer_en buffer_enb vdd vdd sg13_lv_pmos w=2u l=0.13u
-xns0 tap_sel0b tap_sel0 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xps0 tap_sel0b tap_sel0 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xns1 tap_sel1b tap_sel1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xps1 tap_sel1b tap_sel1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xns0 tap_sel0b tap_sel0 vss vss sg13_lv_nmos w=1u l=0.13u
+xps0 tap_sel0b tap_sel0 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xns1 tap_sel1b tap_sel1 vss vss sg13_lv_nmos w=1u l=0.13u
+xps1 tap_sel1b tap_sel1 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xns2 tap_sel2b tap_sel2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xps2 tap_sel2b tap_sel2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xns3 tap_sel3b tap_sel3 vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -81,10 +81,10 @@ cw_tap_enb tap_enb vss 5f
 cw_nand_mid nand_mid vss 0.5f
 cw_buffer_enb buffer_enb vss 5f
 cw_buffer_en buffer_en vss 5f
-cw_tap_sel0 tap_sel0 vss 3f
-cw_tap_sel0b tap_sel0b vss 3f
-cw_tap_sel1 tap_sel1 vss 3f
-cw_tap_sel1b tap_sel1b vss 3f
+cw_tap_sel0 tap_sel0 vss 10f
+cw_tap_sel0b tap_sel0b vss 10f
+cw_tap_sel1 tap_sel1 vss 6f
+cw_tap_sel1b tap_sel1b vss 6f
 cw_tap_sel2 tap_sel2 vss 3f
 cw_tap_sel2b tap_sel2b vss 3f
 cw_tap_sel3 tap_sel3 vss 3f
@@ -164,130 +164,130 @@ cw_t30 t30 vss 2f
 cw_t31 t31 vss 2f
 
 * tap select
-xnm0_0a t0 tap_sel0b mux1_0 vss sg13_lv_nmos w=0.5u l=0.13u
-xpm0_0a t0 tap_sel0 mux1_0 vdd sg13_lv_pmos w=0.5u l=0.13u
-xnm0_0b t1 tap_sel0 mux1_0 vss sg13_lv_nmos w=0.5u l=0.13u
-xpm0_0b t1 tap_sel0b mux1_0 vdd sg13_lv_pmos w=0.5u l=0.13u
-xnm0_1a t2 tap_sel0b mux1_1 vss sg13_lv_nmos w=0.5u l=0.13u
-xpm0_1a t2 tap_sel0 mux1_1 vdd sg13_lv_pmos w=0.5u l=0.13u
-xnm0_1b t3 tap_sel0 mux1_1 vss sg13_lv_nmos w=0.5u l=0.13u
-xpm0_1b t3 tap_sel0b mux1_1 vdd sg13_lv_pmos w=0.5u l=0.13u
-xnm0_2a t4 tap_sel0b mux1_2 vss sg13_lv_nmos w=0.5u l=0.13u
-xpm0_2a t4 tap_sel0 mux1_2 vdd sg13_lv_pmos w=0.5u l=0.13u
-xnm0_2b t5 tap_sel0 mux1_2 vss sg13_lv_nmos w=0.5u l=0.13u
-xpm0_2b t5 tap_sel0b mux1_2 vdd sg13_lv_pmos w=0.5u l=0.13u
-xnm0_3a t6 tap_sel0b mux1_3 vss sg13_lv_nmos w=0.5u l=0.13u
-xpm0_3a t6 tap_sel0 mux1_3 vdd sg13_lv_pmos w=0.5u l=0.13u
-xnm0_3b t7 tap_sel0 mux1_3 vss sg13_lv_nmos w=0.5u l=0.13u
-xpm0_3b t7 tap_sel0b mux1_3 vdd sg13_lv_pmos w=0.5u l=0.13u
-xnm0_4a t8 tap_sel0b mux1_4 vss sg13_lv_nmos w=0.5u l=0.13u
-xpm0_4a t8 tap_sel0 mux1_4 vdd sg13_lv_pmos w=0.5u l=0.13u
-xnm0_4b t9 tap_sel0 mux1_4 vss sg13_lv_nmos w=0.5u l=0.13u
-xpm0_4b t9 tap_sel0b mux1_4 vdd sg13_lv_pmos w=0.5u l=0.13u
-xnm0_5a t10 tap_sel0b mux1_5 vss sg13_lv_nmos w=0.5u l=0.13u
-xpm0_5a t10 tap_sel0 mux1_5 vdd sg13_lv_pmos w=0.5u l=0.13u
-xnm0_5b t11 tap_sel0 mux1_5 vss sg13_lv_nmos w=0.5u l=0.13u
-xpm0_5b t11 tap_sel0b mux1_5 vdd sg13_lv_pmos w=0.5u l=0.13u
-xnm0_6a t12 tap_sel0b mux1_6 vss sg13_lv_nmos w=0.5u l=0.13u
-xpm0_6a t12 tap_sel0 mux1_6 vdd sg13_lv_pmos w=0.5u l=0.13u
-xnm0_6b t13 tap_sel0 mux1_6 vss sg13_lv_nmos w=0.5u l=0.13u
-xpm0_6b t13 tap_sel0b mux1_6 vdd sg13_lv_pmos w=0.5u l=0.13u
-xnm0_7a t14 tap_sel0b mux1_7 vss sg13_lv_nmos w=0.5u l=0.13u
-xpm0_7a t14 tap_sel0 mux1_7 vdd sg13_lv_pmos w=0.5u l=0.13u
-xnm0_7b t15 tap_sel0 mux1_7 vss sg13_lv_nmos w=0.5u l=0.13u
-xpm0_7b t15 tap_sel0b mux1_7 vdd sg13_lv_pmos w=0.5u l=0.13u
-xnm0_8a t16 tap_sel0b mux1_8 vss sg13_lv_nmos w=0.5u l=0.13u
-xpm0_8a t16 tap_sel0 mux1_8 vdd sg13_lv_pmos w=0.5u l=0.13u
-xnm0_8b t17 tap_sel0 mux1_8 vss sg13_lv_nmos w=0.5u l=0.13u
-xpm0_8b t17 tap_sel0b mux1_8 vdd sg13_lv_pmos w=0.5u l=0.13u
-xnm0_9a t18 tap_sel0b mux1_9 vss sg13_lv_nmos w=0.5u l=0.13u
-xpm0_9a t18 tap_sel0 mux1_9 vdd sg13_lv_pmos w=0.5u l=0.13u
-xnm0_9b t19 tap_sel0 mux1_9 vss sg13_lv_nmos w=0.5u l=0.13u
-xpm0_9b t19 tap_sel0b mux1_9 vdd sg13_lv_pmos w=0.5u l=0.13u
-xnm0_10a t20 tap_sel0b mux1_10 vss sg13_lv_nmos w=0.5u l=0.13u
-xpm0_10a t20 tap_sel0 mux1_10 vdd sg13_lv_pmos w=0.5u l=0.13u
-xnm0_10b t21 tap_sel0 mux1_10 vss sg13_lv_nmos w=0.5u l=0.13u
-xpm0_10b t21 tap_sel0b mux1_10 vdd sg13_lv_pmos w=0.5u l=0.13u
-xnm0_11a t22 tap_sel0b mux1_11 vss sg13_lv_nmos w=0.5u l=0.13u
-xpm0_11a t22 tap_sel0 mux1_11 vdd sg13_lv_pmos w=0.5u l=0.13u
-xnm0_11b t23 tap_sel0 mux1_11 vss sg13_lv_nmos w=0.5u l=0.13u
-xpm0_11b t23 tap_sel0b mux1_11 vdd sg13_lv_pmos w=0.5u l=0.13u
-xnm0_12a t24 tap_sel0b mux1_12 vss sg13_lv_nmos w=0.5u l=0.13u
-xpm0_12a t24 tap_sel0 mux1_12 vdd sg13_lv_pmos w=0.5u l=0.13u
-xnm0_12b t25 tap_sel0 mux1_12 vss sg13_lv_nmos w=0.5u l=0.13u
-xpm0_12b t25 tap_sel0b mux1_12 vdd sg13_lv_pmos w=0.5u l=0.13u
-xnm0_13a t26 tap_sel0b mux1_13 vss sg13_lv_nmos w=0.5u l=0.13u
-xpm0_13a t26 tap_sel0 mux1_13 vdd sg13_lv_pmos w=0.5u l=0.13u
-xnm0_13b t27 tap_sel0 mux1_13 vss sg13_lv_nmos w=0.5u l=0.13u
-xpm0_13b t27 tap_sel0b mux1_13 vdd sg13_lv_pmos w=0.5u l=0.13u
-xnm0_14a t28 tap_sel0b mux1_14 vss sg13_lv_nmos w=0.5u l=0.13u
-xpm0_14a t28 tap_sel0 mux1_14 vdd sg13_lv_pmos w=0.5u l=0.13u
-xnm0_14b t29 tap_sel0 mux1_14 vss sg13_lv_nmos w=0.5u l=0.13u
-xpm0_14b t29 tap_sel0b mux1_14 vdd sg13_lv_pmos w=0.5u l=0.13u
-xnm0_15a t30 tap_sel0b mux1_15 vss sg13_lv_nmos w=0.5u l=0.13u
-xpm0_15a t30 tap_sel0 mux1_15 vdd sg13_lv_pmos w=0.5u l=0.13u
-xnm0_15b t31 tap_sel0 mux1_15 vss sg13_lv_nmos w=0.5u l=0.13u
-xpm0_15b t31 tap_sel0b mux1_15 vdd sg13_lv_pmos w=0.5u l=0.13u
-xnm1_0a mux1_0 tap_sel1b mux2_0 vss sg13_lv_nmos w=0.5u l=0.13u
-xpm1_0a mux1_0 tap_sel1 mux2_0 vdd sg13_lv_pmos w=0.5u l=0.13u
-xnm1_0b mux1_1 tap_sel1 mux2_0 vss sg13_lv_nmos w=0.5u l=0.13u
-xpm1_0b mux1_1 tap_sel1b mux2_0 vdd sg13_lv_pmos w=0.5u l=0.13u
-xnm1_1a mux1_2 tap_sel1b mux2_1 vss sg13_lv_nmos w=0.5u l=0.13u
-xpm1_1a mux1_2 tap_sel1 mux2_1 vdd sg13_lv_pmos w=0.5u l=0.13u
-xnm1_1b mux1_3 tap_sel1 mux2_1 vss sg13_lv_nmos w=0.5u l=0.13u
-xpm1_1b mux1_3 tap_sel1b mux2_1 vdd sg13_lv_pmos w=0.5u l=0.13u
-xnm1_2a mux1_4 tap_sel1b mux2_2 vss sg13_lv_nmos w=0.5u l=0.13u
-xpm1_2a mux1_4 tap_sel1 mux2_2 vdd sg13_lv_pmos w=0.5u l=0.13u
-xnm1_2b mux1_5 tap_sel1 mux2_2 vss sg13_lv_nmos w=0.5u l=0.13u
-xpm1_2b mux1_5 tap_sel1b mux2_2 vdd sg13_lv_pmos w=0.5u l=0.13u
-xnm1_3a mux1_6 tap_sel1b mux2_3 vss sg13_lv_nmos w=0.5u l=0.13u
-xpm1_3a mux1_6 tap_sel1 mux2_3 vdd sg13_lv_pmos w=0.5u l=0.13u
-xnm1_3b mux1_7 tap_sel1 mux2_3 vss sg13_lv_nmos w=0.5u l=0.13u
-xpm1_3b mux1_7 tap_sel1b mux2_3 vdd sg13_lv_pmos w=0.5u l=0.13u
-xnm1_4a mux1_8 tap_sel1b mux2_4 vss sg13_lv_nmos w=0.5u l=0.13u
-xpm1_4a mux1_8 tap_sel1 mux2_4 vdd sg13_lv_pmos w=0.5u l=0.13u
-xnm1_4b mux1_9 tap_sel1 mux2_4 vss sg13_lv_nmos w=0.5u l=0.13u
-xpm1_4b mux1_9 tap_sel1b mux2_4 vdd sg13_lv_pmos w=0.5u l=0.13u
-xnm1_5a mux1_10 tap_sel1b mux2_5 vss sg13_lv_nmos w=0.5u l=0.13u
-xpm1_5a mux1_10 tap_sel1 mux2_5 vdd sg13_lv_pmos w=0.5u l=0.13u
-xnm1_5b mux1_11 tap_sel1 mux2_5 vss sg13_lv_nmos w=0.5u l=0.13u
-xpm1_5b mux1_11 tap_sel1b mux2_5 vdd sg13_lv_pmos w=0.5u l=0.13u
-xnm1_6a mux1_12 tap_sel1b mux2_6 vss sg13_lv_nmos w=0.5u l=0.13u
-xpm1_6a mux1_12 tap_sel1 mux2_6 vdd sg13_lv_pmos w=0.5u l=0.13u
-xnm1_6b mux1_13 tap_sel1 mux2_6 vss sg13_lv_nmos w=0.5u l=0.13u
-xpm1_6b mux1_13 tap_sel1b mux2_6 vdd sg13_lv_pmos w=0.5u l=0.13u
-xnm1_7a mux1_14 tap_sel1b mux2_7 vss sg13_lv_nmos w=0.5u l=0.13u
-xpm1_7a mux1_14 tap_sel1 mux2_7 vdd sg13_lv_pmos w=0.5u l=0.13u
-xnm1_7b mux1_15 tap_sel1 mux2_7 vss sg13_lv_nmos w=0.5u l=0.13u
-xpm1_7b mux1_15 tap_sel1b mux2_7 vdd sg13_lv_pmos w=0.5u l=0.13u
-xnm2_0a mux2_0 tap_sel2b mux3_0 vss sg13_lv_nmos w=0.5u l=0.13u
-xpm2_0a mux2_0 tap_sel2 mux3_0 vdd sg13_lv_pmos w=0.5u l=0.13u
-xnm2_0b mux2_1 tap_sel2 mux3_0 vss sg13_lv_nmos w=0.5u l=0.13u
-xpm2_0b mux2_1 tap_sel2b mux3_0 vdd sg13_lv_pmos w=0.5u l=0.13u
-xnm2_1a mux2_2 tap_sel2b mux3_1 vss sg13_lv_nmos w=0.5u l=0.13u
-xpm2_1a mux2_2 tap_sel2 mux3_1 vdd sg13_lv_pmos w=0.5u l=0.13u
-xnm2_1b mux2_3 tap_sel2 mux3_1 vss sg13_lv_nmos w=0.5u l=0.13u
-xpm2_1b mux2_3 tap_sel2b mux3_1 vdd sg13_lv_pmos w=0.5u l=0.13u
-xnm2_2a mux2_4 tap_sel2b mux3_2 vss sg13_lv_nmos w=0.5u l=0.13u
-xpm2_2a mux2_4 tap_sel2 mux3_2 vdd sg13_lv_pmos w=0.5u l=0.13u
-xnm2_2b mux2_5 tap_sel2 mux3_2 vss sg13_lv_nmos w=0.5u l=0.13u
-xpm2_2b mux2_5 tap_sel2b mux3_2 vdd sg13_lv_pmos w=0.5u l=0.13u
-xnm2_3a mux2_6 tap_sel2b mux3_3 vss sg13_lv_nmos w=0.5u l=0.13u
-xpm2_3a mux2_6 tap_sel2 mux3_3 vdd sg13_lv_pmos w=0.5u l=0.13u
-xnm2_3b mux2_7 tap_sel2 mux3_3 vss sg13_lv_nmos w=0.5u l=0.13u
-xpm2_3b mux2_7 tap_sel2b mux3_3 vdd sg13_lv_pmos w=0.5u l=0.13u
-xnm3_0a mux3_0 tap_sel3b mux4_0 vss sg13_lv_nmos w=0.5u l=0.13u
-xpm3_0a mux3_0 tap_sel3 mux4_0 vdd sg13_lv_pmos w=0.5u l=0.13u
-xnm3_0b mux3_1 tap_sel3 mux4_0 vss sg13_lv_nmos w=0.5u l=0.13u
-xpm3_0b mux3_1 tap_sel3b mux4_0 vdd sg13_lv_pmos w=0.5u l=0.13u
-xnm3_1a mux3_2 tap_sel3b mux4_1 vss sg13_lv_nmos w=0.5u l=0.13u
-xpm3_1a mux3_2 tap_sel3 mux4_1 vdd sg13_lv_pmos w=0.5u l=0.13u
-xnm3_1b mux3_3 tap_sel3 mux4_1 vss sg13_lv_nmos w=0.5u l=0.13u
-xpm3_1b mux3_3 tap_sel3b mux4_1 vdd sg13_lv_pmos w=0.5u l=0.13u
-xnm4_0a mux4_0 tap_sel4b tap vss sg13_lv_nmos w=0.5u l=0.13u
-xpm4_0a mux4_0 tap_sel4 tap vdd sg13_lv_pmos w=0.5u l=0.13u
-xnm4_0b mux4_1 tap_sel4 tap vss sg13_lv_nmos w=0.5u l=0.13u
-xpm4_0b mux4_1 tap_sel4b tap vdd sg13_lv_pmos w=0.5u l=0.13u
+xnm0_0a t0 tap_sel0b mux1_0 vss sg13_lv_nmos w=2u l=0.13u ; wide enough for mid-rail taps at slow and cold, yet its junction leakage at 125 c moves no tap by 1.5 mv
+xpm0_0a t0 tap_sel0 mux1_0 vdd sg13_lv_pmos w=2u l=0.13u
+xnm0_0b t1 tap_sel0 mux1_0 vss sg13_lv_nmos w=2u l=0.13u
+xpm0_0b t1 tap_sel0b mux1_0 vdd sg13_lv_pmos w=2u l=0.13u
+xnm0_1a t2 tap_sel0b mux1_1 vss sg13_lv_nmos w=2u l=0.13u
+xpm0_1a t2 tap_sel0 mux1_1 vdd sg13_lv_pmos w=2u l=0.13u
+xnm0_1b t3 tap_sel0 mux1_1 vss sg13_lv_nmos w=2u l=0.13u
+xpm0_1b t3 tap_sel0b mux1_1 vdd sg13_lv_pmos w=2u l=0.13u
+xnm0_2a t4 tap_sel0b mux1_2 vss sg13_lv_nmos w=2u l=0.13u
+xpm0_2a t4 tap_sel0 mux1_2 vdd sg13_lv_pmos w=2u l=0.13u
+xnm0_2b t5 tap_sel0 mux1_2 vss sg13_lv_nmos w=2u l=0.13u
+xpm0_2b t5 tap_sel0b mux1_2 vdd sg13_lv_pmos w=2u l=0.13u
+xnm0_3a t6 tap_sel0b mux1_3 vss sg13_lv_nmos w=2u l=0.13u
+xpm0_3a t6 tap_sel0 mux1_3 vdd sg13_lv_pmos w=2u l=0.13u
+xnm0_3b t7 tap_sel0 mux1_3 vss sg13_lv_nmos w=2u l=0.13u
+xpm0_3b t7 tap_sel0b mux1_3 vdd sg13_lv_pmos w=2u l=0.13u
+xnm0_4a t8 tap_sel0b mux1_4 vss sg13_lv_nmos w=2u l=0.13u
+xpm0_4a t8 tap_sel0 mux1_4 vdd sg13_lv_pmos w=2u l=0.13u
+xnm0_4b t9 tap_sel0 mux1_4 vss sg13_lv_nmos w=2u l=0.13u
+xpm0_4b t9 tap_sel0b mux1_4 vdd sg13_lv_pmos w=2u l=0.13u
+xnm0_5a t10 tap_sel0b mux1_5 vss sg13_lv_nmos w=2u l=0.13u
+xpm0_5a t10 tap_sel0 mux1_5 vdd sg13_lv_pmos w=2u l=0.13u
+xnm0_5b t11 tap_sel0 mux1_5 vss sg13_lv_nmos w=2u l=0.13u
+xpm0_5b t11 tap_sel0b mux1_5 vdd sg13_lv_pmos w=2u l=0.13u
+xnm0_6a t12 tap_sel0b mux1_6 vss sg13_lv_nmos w=2u l=0.13u
+xpm0_6a t12 tap_sel0 mux1_6 vdd sg13_lv_pmos w=2u l=0.13u
+xnm0_6b t13 tap_sel0 mux1_6 vss sg13_lv_nmos w=2u l=0.13u
+xpm0_6b t13 tap_sel0b mux1_6 vdd sg13_lv_pmos w=2u l=0.13u
+xnm0_7a t14 tap_sel0b mux1_7 vss sg13_lv_nmos w=2u l=0.13u
+xpm0_7a t14 tap_sel0 mux1_7 vdd sg13_lv_pmos w=2u l=0.13u
+xnm0_7b t15 tap_sel0 mux1_7 vss sg13_lv_nmos w=2u l=0.13u
+xpm0_7b t15 tap_sel0b mux1_7 vdd sg13_lv_pmos w=2u l=0.13u
+xnm0_8a t16 tap_sel0b mux1_8 vss sg13_lv_nmos w=2u l=0.13u
+xpm0_8a t16 tap_sel0 mux1_8 vdd sg13_lv_pmos w=2u l=0.13u
+xnm0_8b t17 tap_sel0 mux1_8 vss sg13_lv_nmos w=2u l=0.13u
+xpm0_8b t17 tap_sel0b mux1_8 vdd sg13_lv_pmos w=2u l=0.13u
+xnm0_9a t18 tap_sel0b mux1_9 vss sg13_lv_nmos w=2u l=0.13u
+xpm0_9a t18 tap_sel0 mux1_9 vdd sg13_lv_pmos w=2u l=0.13u
+xnm0_9b t19 tap_sel0 mux1_9 vss sg13_lv_nmos w=2u l=0.13u
+xpm0_9b t19 tap_sel0b mux1_9 vdd sg13_lv_pmos w=2u l=0.13u
+xnm0_10a t20 tap_sel0b mux1_10 vss sg13_lv_nmos w=2u l=0.13u
+xpm0_10a t20 tap_sel0 mux1_10 vdd sg13_lv_pmos w=2u l=0.13u
+xnm0_10b t21 tap_sel0 mux1_10 vss sg13_lv_nmos w=2u l=0.13u
+xpm0_10b t21 tap_sel0b mux1_10 vdd sg13_lv_pmos w=2u l=0.13u
+xnm0_11a t22 tap_sel0b mux1_11 vss sg13_lv_nmos w=2u l=0.13u
+xpm0_11a t22 tap_sel0 mux1_11 vdd sg13_lv_pmos w=2u l=0.13u
+xnm0_11b t23 tap_sel0 mux1_11 vss sg13_lv_nmos w=2u l=0.13u
+xpm0_11b t23 tap_sel0b mux1_11 vdd sg13_lv_pmos w=2u l=0.13u
+xnm0_12a t24 tap_sel0b mux1_12 vss sg13_lv_nmos w=2u l=0.13u
+xpm0_12a t24 tap_sel0 mux1_12 vdd sg13_lv_pmos w=2u l=0.13u
+xnm0_12b t25 tap_sel0 mux1_12 vss sg13_lv_nmos w=2u l=0.13u
+xpm0_12b t25 tap_sel0b mux1_12 vdd sg13_lv_pmos w=2u l=0.13u
+xnm0_13a t26 tap_sel0b mux1_13 vss sg13_lv_nmos w=2u l=0.13u
+xpm0_13a t26 tap_sel0 mux1_13 vdd sg13_lv_pmos w=2u l=0.13u
+xnm0_13b t27 tap_sel0 mux1_13 vss sg13_lv_nmos w=2u l=0.13u
+xpm0_13b t27 tap_sel0b mux1_13 vdd sg13_lv_pmos w=2u l=0.13u
+xnm0_14a t28 tap_sel0b mux1_14 vss sg13_lv_nmos w=2u l=0.13u
+xpm0_14a t28 tap_sel0 mux1_14 vdd sg13_lv_pmos w=2u l=0.13u
+xnm0_14b t29 tap_sel0 mux1_14 vss sg13_lv_nmos w=2u l=0.13u
+xpm0_14b t29 tap_sel0b mux1_14 vdd sg13_lv_pmos w=2u l=0.13u
+xnm0_15a t30 tap_sel0b mux1_15 vss sg13_lv_nmos w=2u l=0.13u
+xpm0_15a t30 tap_sel0 mux1_15 vdd sg13_lv_pmos w=2u l=0.13u
+xnm0_15b t31 tap_sel0 mux1_15 vss sg13_lv_nmos w=2u l=0.13u
+xpm0_15b t31 tap_sel0b mux1_15 vdd sg13_lv_pmos w=2u l=0.13u
+xnm1_0a mux1_0 tap_sel1b mux2_0 vss sg13_lv_nmos w=2u l=0.13u
+xpm1_0a mux1_0 tap_sel1 mux2_0 vdd sg13_lv_pmos w=2u l=0.13u
+xnm1_0b mux1_1 tap_sel1 mux2_0 vss sg13_lv_nmos w=2u l=0.13u
+xpm1_0b mux1_1 tap_sel1b mux2_0 vdd sg13_lv_pmos w=2u l=0.13u
+xnm1_1a mux1_2 tap_sel1b mux2_1 vss sg13_lv_nmos w=2u l=0.13u
+xpm1_1a mux1_2 tap_sel1 mux2_1 vdd sg13_lv_pmos w=2u l=0.13u
+xnm1_1b mux1_3 tap_sel1 mux2_1 vss sg13_lv_nmos w=2u l=0.13u
+xpm1_1b mux1_3 tap_sel1b mux2_1 vdd sg13_lv_pmos w=2u l=0.13u
+xnm1_2a mux1_4 tap_sel1b mux2_2 vss sg13_lv_nmos w=2u l=0.13u
+xpm1_2a mux1_4 tap_sel1 mux2_2 vdd sg13_lv_pmos w=2u l=0.13u
+xnm1_2b mux1_5 tap_sel1 mux2_2 vss sg13_lv_nmos w=2u l=0.13u
+xpm1_2b mux1_5 tap_sel1b mux2_2 vdd sg13_lv_pmos w=2u l=0.13u
+xnm1_3a mux1_6 tap_sel1b mux2_3 vss sg13_lv_nmos w=2u l=0.13u
+xpm1_3a mux1_6 tap_sel1 mux2_3 vdd sg13_lv_pmos w=2u l=0.13u
+xnm1_3b mux1_7 tap_sel1 mux2_3 vss sg13_lv_nmos w=2u l=0.13u
+xpm1_3b mux1_7 tap_sel1b mux2_3 vdd sg13_lv_pmos w=2u l=0.13u
+xnm1_4a mux1_8 tap_sel1b mux2_4 vss sg13_lv_nmos w=2u l=0.13u
+xpm1_4a mux1_8 tap_sel1 mux2_4 vdd sg13_lv_pmos w=2u l=0.13u
+xnm1_4b mux1_9 tap_sel1 mux2_4 vss sg13_lv_nmos w=2u l=0.13u
+xpm1_4b mux1_9 tap_sel1b mux2_4 vdd sg13_lv_pmos w=2u l=0.13u
+xnm1_5a mux1_10 tap_sel1b mux2_5 vss sg13_lv_nmos w=2u l=0.13u
+xpm1_5a mux1_10 tap_sel1 mux2_5 vdd sg13_lv_pmos w=2u l=0.13u
+xnm1_5b mux1_11 tap_sel1 mux2_5 vss sg13_lv_nmos w=2u l=0.13u
+xpm1_5b mux1_11 tap_sel1b mux2_5 vdd sg13_lv_pmos w=2u l=0.13u
+xnm1_6a mux1_12 tap_sel1b mux2_6 vss sg13_lv_nmos w=2u l=0.13u
+xpm1_6a mux1_12 tap_sel1 mux2_6 vdd sg13_lv_pmos w=2u l=0.13u
+xnm1_6b mux1_13 tap_sel1 mux2_6 vss sg13_lv_nmos w=2u l=0.13u
+xpm1_6b mux1_13 tap_sel1b mux2_6 vdd sg13_lv_pmos w=2u l=0.13u
+xnm1_7a mux1_14 tap_sel1b mux2_7 vss sg13_lv_nmos w=2u l=0.13u
+xpm1_7a mux1_14 tap_sel1 mux2_7 vdd sg13_lv_pmos w=2u l=0.13u
+xnm1_7b mux1_15 tap_sel1 mux2_7 vss sg13_lv_nmos w=2u l=0.13u
+xpm1_7b mux1_15 tap_sel1b mux2_7 vdd sg13_lv_pmos w=2u l=0.13u
+xnm2_0a mux2_0 tap_sel2b mux3_0 vss sg13_lv_nmos w=2u l=0.13u
+xpm2_0a mux2_0 tap_sel2 mux3_0 vdd sg13_lv_pmos w=2u l=0.13u
+xnm2_0b mux2_1 tap_sel2 mux3_0 vss sg13_lv_nmos w=2u l=0.13u
+xpm2_0b mux2_1 tap_sel2b mux3_0 vdd sg13_lv_pmos w=2u l=0.13u
+xnm2_1a mux2_2 tap_sel2b mux3_1 vss sg13_lv_nmos w=2u l=0.13u
+xpm2_1a mux2_2 tap_sel2 mux3_1 vdd sg13_lv_pmos w=2u l=0.13u
+xnm2_1b mux2_3 tap_sel2 mux3_1 vss sg13_lv_nmos w=2u l=0.13u
+xpm2_1b mux2_3 tap_sel2b mux3_1 vdd sg13_lv_pmos w=2u l=0.13u
+xnm2_2a mux2_4 tap_sel2b mux3_2 vss sg13_lv_nmos w=2u l=0.13u
+xpm2_2a mux2_4 tap_sel2 mux3_2 vdd sg13_lv_pmos w=2u l=0.13u
+xnm2_2b mux2_5 tap_sel2 mux3_2 vss sg13_lv_nmos w=2u l=0.13u
+xpm2_2b mux2_5 tap_sel2b mux3_2 vdd sg13_lv_pmos w=2u l=0.13u
+xnm2_3a mux2_6 tap_sel2b mux3_3 vss sg13_lv_nmos w=2u l=0.13u
+xpm2_3a mux2_6 tap_sel2 mux3_3 vdd sg13_lv_pmos w=2u l=0.13u
+xnm2_3b mux2_7 tap_sel2 mux3_3 vss sg13_lv_nmos w=2u l=0.13u
+xpm2_3b mux2_7 tap_sel2b mux3_3 vdd sg13_lv_pmos w=2u l=0.13u
+xnm3_0a mux3_0 tap_sel3b mux4_0 vss sg13_lv_nmos w=2u l=0.13u
+xpm3_0a mux3_0 tap_sel3 mux4_0 vdd sg13_lv_pmos w=2u l=0.13u
+xnm3_0b mux3_1 tap_sel3 mux4_0 vss sg13_lv_nmos w=2u l=0.13u
+xpm3_0b mux3_1 tap_sel3b mux4_0 vdd sg13_lv_pmos w=2u l=0.13u
+xnm3_1a mux3_2 tap_sel3b mux4_1 vss sg13_lv_nmos w=2u l=0.13u
+xpm3_1a mux3_2 tap_sel3 mux4_1 vdd sg13_lv_pmos w=2u l=0.13u
+xnm3_1b mux3_3 tap_sel3 mux4_1 vss sg13_lv_nmos w=2u l=0.13u
+xpm3_1b mux3_3 tap_sel3b mux4_1 vdd sg13_lv_pmos w=2u l=0.13u
+xnm4_0a mux4_0 tap_sel4b tap vss sg13_lv_nmos w=2u l=0.13u
+xpm4_0a mux4_0 tap_sel4 tap vdd sg13_lv_pmos w=2u l=0.13u
+xnm4_0b mux4_1 tap_sel4 tap vss sg13_lv_nmos w=2u l=0.13u
+xpm4_0b mux4_1 tap_sel4b tap vdd sg13_lv_pmos w=2u l=0.13u
 cw_mux1_0 mux1_0 vss 1f
 cw_mux1_1 mux1_1 vss 1f
 cw_mux1_2 mux1_2 vss 1f
@@ -339,8 +339,23 @@ cw_pcas pcas vss 3f
 xntail tail nbias tail_sw vss sg13_lv_nmos w=6.4u l=1u ; 16 ua
 xnten tail_sw buffer_en vss vss sg13_lv_nmos w=4u l=0.13u
 xnka tail nbias vss vss sg13_lv_nmos w=0.4u l=1u ; 1 ua holds the tail near its working level, and waking the buffer then hardly kicks the tap
-xnin1 source_gate tap tail vss sg13_lv_nmos w=30u l=0.3u ng=6 ; weak inversion, so t0 leaves the tail 0.1 v
+xnin1 source_gate tap tail vss sg13_lv_nmos w=30u l=0.3u ng=6 ; weak inversion, for tail headroom at the low taps
 xnin2 sense_load sense tail vss sg13_lv_nmos w=30u l=0.3u ng=6
+
+* buffer low-range pair
+xppe ptail_sw buffer_enb vdd vdd sg13_lv_pmos w=4u l=0.13u
+xpptl ptail pref ptail_sw vdd sg13_lv_pmos w=2.4u l=0.3u ; 4 ua
+xppka ptail pref vdd vdd sg13_lv_pmos w=0.3u l=0.3u ; keep-alive, as xnka
+xpin1 fold_tap tap ptail ptail sg13_lv_pmos w=30u l=0.3u ng=6 ; takes over near t0, where the nmos tail starves at slow and cold, and sits in its own well tied to the tail
+xpin2 fold_sense sense ptail ptail sg13_lv_pmos w=30u l=0.3u ng=6
+xnfd1 fold_tap fold_tap vss vss sg13_lv_nmos w=1u l=1u
+xnfd2 fold_sense fold_sense vss vss sg13_lv_nmos w=1u l=1u
+xnfo1 sense_load fold_tap vss vss sg13_lv_nmos w=1u l=1u ; crossed, because the pmos current falls as its gate rises
+xnfo2 source_gate fold_sense vss vss sg13_lv_nmos w=1u l=1u
+cw_ptail_sw ptail_sw vss 1f
+cw_ptail ptail vss 2f
+cw_fold_tap fold_tap vss 1f
+cw_fold_sense fold_sense vss 1f
 
 * buffer mirrors
 xph1 source_head buffer_enb vdd vdd sg13_lv_pmos w=4u l=0.13u ; replica of the output header
@@ -395,7 +410,7 @@ cw_drive drive vss 15f
 * preset switches
 xnsw drive buffer_en plate vss sg13_lv_nmos w=20u l=0.13u ng=2
 xpsw drive buffer_enb plate vdd sg13_lv_pmos w=5u l=0.13u ng=2 ; its drain junction sets the plate leakage at 125 c
-xnsv drive buffer_en vctrl vss sg13_lv_nmos w=12u l=0.13u ng=2 ; under 1.4 kohm over the control window
+xnsv drive buffer_en vctrl vss sg13_lv_nmos w=20u l=0.13u ng=2 ; with the buffer, at most 1.25 kohm into vctrl over the window at slow
 xpsv drive buffer_enb vctrl vdd sg13_lv_pmos w=6u l=0.13u ng=2
 
 * plate sense

@@ -38,8 +38,11 @@ PRESET_TIME = 300e-9
 # trim run: up current per code
 CODE_TIME = 80e-9
 
+# first guess of vreg, as a share of vdd, for a run's start
+VREG_START = 0.6
+
 # loop run
-CLOSE = 200e-9
+CLOSE = 300e-9
 WINDOW = 3.4e-6
 
 
@@ -51,7 +54,14 @@ def tap_voltage(vdd, tap):
     return vdd * (0.30 + 0.40 * tap / (TAPS - 1))
 
 
-def macro_body(controls, stop, step, extra=""):
+def macro_body(controls, stop, step, extra="", start=None):
+    """The macro under the bench's sources, started by uic from the preset filter voltages.
+
+    The whole macro has no operating point that ngspice finds, so the run
+    starts with the supply on, the filter nodes and vreg at their preset
+    values and every other node at zero.
+    """
+    vctrl, vreg = start
     return "\n".join([
         f".include {MACRO}",
         "vdd vdd 0 {vdd}",
@@ -62,10 +72,10 @@ def macro_body(controls, stop, step, extra=""):
         "cload clk_out 0 100f",
         "cmonitor mon_clk 0 5f",
         "cabove above 0 5f",
-        ".ic v(xpll.ring0)=0",
+        f".ic v(xpll.vctrl)={vctrl:.4f} v(xpll.xlf.plate)={vctrl:.4f} v(xpll.vreg)={vreg:.4f}",
         extra,
         ".options method=trap reltol=1e-3",
-        f".tran {step:g} {stop:g} 0 {step:g}",
+        f".tran {step:g} {stop:g} 0 {step:g} uic",
     ])
 
 
@@ -87,16 +97,19 @@ def tune(corner, folder):
                 + sources.scheduled_code("tap_sel", schedule_tap, 5) + sources.static("tap_en", 1)
                 + sources.static("preset", 1) + sources.scheduled_code("band", schedule_band, 3)
                 + sources.static_code("ratio", RATIO, 4) + sources.static("restart", 1))
-    body = macro_body(controls, time, 20e-12, ".save v(clk_out) v(xpll.vctrl)")
-    wave = spice.run("tune", body, ["v(clk_out)", "v(xpll.vctrl)"], folder, corner["header"], corner["netlist"])
-    frequency = {}
+    start = (tap_voltage(corner["vdd"], TUNE_TAPS[0]), VREG_START * corner["vdd"])
+    body = macro_body(controls, time, 20e-12, ".save v(clk_out) v(xpll.vreg)", start)
+    wave = spice.run("tune", body, ["v(clk_out)", "v(xpll.vreg)"], folder, corner["header"], corner["netlist"])
+    frequency, vreg = {}, {}
     for band, tap, start, stop in windows:
         frequency[band, tap] = measure.frequency(wave["time"], wave["v(clk_out)"], corner["vdd"] / 2, start, stop)
-        log(f"band {band} tap {tap}: {frequency[band, tap] / 1e6:.1f} MHz")
-    return frequency
+        inside = (wave["time"] >= start) & (wave["time"] <= stop)
+        vreg[band, tap] = float(np.mean(wave["v(xpll.vreg)"][inside]))
+        log(f"band {band} tap {tap}: {frequency[band, tap] / 1e6:.1f} MHz, vreg {vreg[band, tap]:.3f} V")
+    return frequency, vreg
 
 
-def choose(corner, frequency):
+def choose(corner, frequency, vreg):
     """Band and tap for the target: the candidate whose tap lies nearest the middle of the string."""
     low, high = TUNE_TAPS
     best = None
@@ -111,7 +124,8 @@ def choose(corner, frequency):
         raise measure.MeasurementError("no band reaches the target inside the tap string")
     band, tap, slope = best
     step = tap_voltage(corner["vdd"], 1) - tap_voltage(corner["vdd"], 0)
-    return band, int(round(tap)), slope / step
+    vreg_tap = vreg[band, low] + (vreg[band, high] - vreg[band, low]) * (tap - low) / (high - low)
+    return band, int(round(tap)), slope / step, vreg_tap
 
 
 def trim(corner, folder, vctrl, kvco):
@@ -147,7 +161,7 @@ def trim(corner, folder, vctrl, kvco):
     return code, currents[code]
 
 
-def close_loop(corner, folder, band, tap, code, window=WINDOW):
+def close_loop(corner, folder, band, tap, code, vreg, window=WINDOW):
     """The whole loop from the preset, closed with the divider restarted LAG late."""
     release = CLOSE + LAG
     stop = CLOSE + window
@@ -157,7 +171,7 @@ def close_loop(corner, folder, band, tap, code, window=WINDOW):
                 + sources.scheduled("preset", [(0, 1), (release, 0)]) + sources.static_code("band", band, 3)
                 + sources.static_code("ratio", RATIO, 4) + sources.scheduled("restart", [(0, 1), (release, 0)]))
     signals = ["v(ref)", "v(fb)", "v(xpll.vctrl)", "v(xpll.vreg)", "i(vdd)"]
-    body = macro_body(controls, stop, 25e-12, ".save " + " ".join(signals))
+    body = macro_body(controls, stop, 25e-12, ".save " + " ".join(signals), (tap_voltage(corner["vdd"], tap), vreg))
     return spice.run("loop", body, signals, folder, corner["header"], corner["netlist"], minutes=55), release
 
 
@@ -193,9 +207,9 @@ def cputime(corner, folder, stretch):
     """CPU time of a stretch of the whole deck, from a fixed mid preset."""
     import resource
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    close_loop(corner, folder, 4, 15, 8, CLOSE + stretch - CLOSE)
+    close_loop(corner, folder, 4, 15, 8, VREG_START * corner["vdd"], stretch)
     after = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    print(f"stretch_us = {(CLOSE + stretch) * 1e6:.6g}")
+    print(f"simulated_us = {(CLOSE + stretch) * 1e6:.6g}")
     print(f"cpu_s = {after - before:.6g}")
 
 
@@ -203,13 +217,13 @@ def main():
     corner = spice.corner()
     folder = corner["dir"]
     if len(sys.argv) > 1 and sys.argv[1] == "--cputime":
-        cputime(corner, folder, float(sys.argv[2]) - CLOSE)
+        cputime(corner, folder, float(sys.argv[2]))
         return
-    frequency = tune(corner, folder)
-    band, tap, kvco = choose(corner, frequency)
+    frequency, vreg = tune(corner, folder)
+    band, tap, kvco, vreg_tap = choose(corner, frequency, vreg)
     code, current = trim(corner, folder, tap_voltage(corner["vdd"], tap), kvco)
     log(f"preset: band {band}, tap {tap}, kvco {kvco / 1e9:.3f} GHz/V, trim {code}")
-    wave, release = close_loop(corner, folder, band, tap, code)
+    wave, release = close_loop(corner, folder, band, tap, code, vreg_tap)
     figures = judge(corner, wave, release)
     figures.update({"band": band, "tap": tap, "trim": code, "kvco_ghz_per_v": kvco / 1e9, "icp_ua": current * 1e6})
     for name, value in figures.items():

@@ -13,8 +13,9 @@ WINDOW = 300e-9
 PUMP = Path("analog/chargepump.sp")
 
 # preset sequence as (time, selected tap, preset)
-# The filter starts discharged with tap_en low, so the operating point has
-# the buffer off and the first preset (to T0) also checks the wake-up.
+# The filter starts discharged with tap_en low. The operating point then has
+# the buffer off, which converges at every corner, and the first preset (to T0)
+# also checks the wake-up.
 TAP_EN = 50e-9
 STEPS = [(0, 0, 0), (300e-9, 0, 1), (1100e-9, 0, 0), (1200e-9, 31, 0), (1400e-9, 31, 1),
          (2200e-9, 31, 0), (2300e-9, 0, 0), (2500e-9, 0, 1), (3300e-9, 0, 0)]

@@ -1,0 +1,101 @@
+# Loop filter
+
+The loop filter cell holds the loop's R, C1 and C2, the 32-tap string that gives the preset voltages, a buffer that presets both filter nodes to the selected tap, and the comparator that tells the logic whether the C1 plate lies above that tap. Everything except R, C1 and C2 draws current only while tap_en is high.
+
+| Port | Direction | Use |
+|---|---|---|
+| vctrl | inout | loop filter voltage, the regulator's reference and the pump output |
+| tap_sel0 to tap_sel4 | in | selected tap T0 to T31 |
+| preset | in | high drives vctrl and the C1 plate from the selected tap |
+| tap_en | in | high powers the string, the bias, the buffer and the comparator |
+| above | out | high when the C1 plate lies above the selected tap, low while tap_en is low |
+
+## Filter
+
+R is a 9 kOhm rppd (2 um by 69.4 um) from vctrl to the C1 plate, the internal node `plate`. C1 is 50 cap_cmim units of 30.55 um by 30.55 um (1.40 pF each, 70 pF), and C2 is one more unit from vctrl to vss, so C2 stays C1/50 at every corner. The bottom plates of both capacitors are on vss, and the plate carries a 60 fF routing estimate.
+
+## Tap string and select
+
+The string runs from a 16 um PMOS switch at vdd to an 8 um NMOS switch at vss, both gated by tap_en. It has a top and a bottom resistor of 23.25 segments each and 31 segments of 2.64 kOhm (rppd, 1 um by 10 um) between T0 and T31. That is 204 kOhm in all, about 6 uA, and Tk lies at vdd·(0.30 + 0.40·k/31). A five-level tree of transmission gates (2 um devices) picks the tap, with tap_sel0 at the level next to the string, and its output node `tap` feeds both the buffer and the comparator.
+
+| Tap error against the formula (hand-run, DC) | slow | typical | fast |
+|---|---|---|---|
+| T0 | +1.3 mV | +0.1 mV | −0.6 mV |
+| T31 | −0.7 mV | −0.4 mV | +0.4 mV |
+
+## Preset buffer
+
+The buffer is powered only while both preset and tap_en are high. It is a single-stage current-mirror amplifier whose output node `drive` is connected to the plate (NMOS 20 um, PMOS 5 um) and to vctrl (NMOS 20 um, PMOS 6 um) by transmission gates. C1 is the dominant pole, so the buffer needs no compensation capacitor. A hand-run DC test that drew 2 uA from each node during a preset found at most 0.57 kOhm into the plate and 1.22 kOhm into vctrl, both at the slow corner near T25, against the 1.5 kOhm allowed.
+
+An NMOS pair (16 uA) serves the upper taps and a PMOS pair (4 uA, in its own well tied to its tail) serves the lower ones, because at the slow process and −40 C the NMOS tail runs out of headroom near T0. Both pairs work in weak inversion. Their currents meet in two PMOS mirrors with wide-swing cascodes, and the output mirrors are 20 times larger, so the buffer sources or sinks up to about 300 uA. The cascodes keep each output device at the drain voltage of its diode, which holds the systematic offset between +0.2 and −2.2 mV (largest at T31, hand-run DC at the corners and the two crossings below).
+
+The feedback input is not `drive` itself but `sense`, which a 4:1 rppd divider (164 kOhm and 41 kOhm) and a small sense switch make 0.8·plate + 0.2·drive. Most of the switch resistance therefore sits inside the loop, and the buffer overdrives `drive` while the plate lags. The 0.2 share of `drive` keeps the sense node defined while the sense switch is open.
+
+While preset is low the output header and footer are off and stack with the output devices, the mirror gates rest at the PMOS reference level `pref`, and each input tail keeps a small current. Waking the buffer then hardly disturbs the tap. Two weak diodes pull the idle `drive` node to between 0.15 V (27 C) and 0.6 V (125 C), away from vdd, where the open PMOS switches would conduct.
+
+The reference (about 5 uA through 177 kOhm of rppd) and the cascode bias run whenever tap_en is high, so the buffer only has to start its pairs and mirrors when preset rises. tap_en must be high at least 200 ns before preset rises. In hand-runs a 150 ns lead settled the T0 to T31 preset as fast as a 2 us lead.
+
+## Tap comparator
+
+The comparator is an NMOS pair (2.5 uA tail from the reference) with a PMOS mirror load, a second gain stage and an inverter. `above` is high when the plate lies above the tap, and a PMOS pull-up on the second stage holds it low while tap_en is low. A hand-run DC sweep put its trip point within 0.9 mV of the tap at T0, T1, T16, T30 and T31 at every corner, against 15.5 mV between taps.
+
+## Supply current and leakage
+
+| Condition (hand-run, DC) | slow | typical | fast |
+|---|---|---|---|
+| tap_en high, preset low | 17 to 20 uA | 21 to 23 uA | 26 to 29 uA |
+| tap_en low | 0.08 uA | under 0.01 uA | under 0.01 uA |
+
+While preset is high the buffer adds about 300 uA. The current into the filter (vctrl and plate together) with preset low was taken from a source holding vctrl, at the slow corner and 125 C.
+
+| Filter voltage | tap_en high | tap_en low |
+|---|---|---|
+| T0 level (0.34 V) | 0.87 nA | 0.87 nA |
+| T31 level (0.80 V) | 0.38 nA | 0.38 nA |
+
+The current flows into the filter and comes almost entirely from the reverse-biased drain junctions of the PMOS switches (5 um, 6 um and 0.5 um) to their n-well at vdd, about 75 pA per um at 0.8 V. The PMOS widths are held down for this reason, and wider switches would cross the 1 nA target. At typical and fast the leakage is under 0.03 nA.
+
+## Testbench
+
+`benches/preset.py` drives tap_en, preset and tap_sel0 to tap_sel4 as logic through 1 kOhm with 100 ps edges. vctrl carries 50 fF for the regulator and pump inputs (`cload_vctrl`) and the charge pump itself, disabled, which the bench includes from `analog/chargepump.sp` whenever that file exists (it did in every run below). `above` carries 5 fF for the logic input. The filter starts discharged with tap_en low. tap_en rises at 50 ns, and presets follow at 300 ns (to T0), 1400 ns (T0 to T31) and 2500 ns (T31 to T0). Each is held for 800 ns, and the selection changes 200 ns before the second and the third. Three comparator checks follow, at T1, T16 and T30. Each presets the plate to the tap for 500 ns, releases it, selects the tap above and then the tap below, and reads `above` 180 ns after each change.
+
+| Figure | Meaning |
+|---|---|
+| error_mv | the largest of abs(vctrl − tap) and abs(plate − tap) 300 ns after each preset rise, with tap read from the selected tap node |
+| settle_ns | the longest time from a preset rise until both nodes stay within 5 mV of the tap |
+| above_ok | 1 if all six readings of `above` were right, else 0 |
+
+## Results
+
+`signoff sim signoff/reimon.toml preset --corner CORNER` gave:
+
+| Corner | error_mv | settle_ns | above_ok |
+|---|---|---|---|
+| typical | 1.484 | 128.5 | 1 |
+| slow | 2.32 | 198.6 | 1 |
+| fast | 1.184 | 124.4 | 1 |
+
+The row preset_settle (at most 5 mV) is met at all three. The same bench was also run at two crossings outside the rows, slow at −40 C (`--at temp=-40`) and fast at 125 C and 1.14 V (`--at temp=125 --at vdd=1.14`).
+
+| Crossing | error_mv | settle_ns | above_ok |
+|---|---|---|---|
+| slow, −40 C | 1.418 | 236.3 | 1 |
+| fast, 125 C, 1.14 V | 2.3 | 137.5 | 1 |
+
+Against the formula rather than the tap node, both filter nodes were within 3.0 mV of Tk 300 ns after every preset rise in all five runs. Mismatch was not simulated, and the random offset of the buffer and the comparator pairs comes on top of the figures above.
+
+## Design failures
+
+The first buffer was a two-stage Miller amplifier. With 70 pF behind the switch its inner Miller loop had right-half-plane poles for compensation capacitors below about 2 pF, and with 2.4 pF its 10 uA first stage slewed at 4 V/us, so the T0 to T31 preset took 600 ns at slow. A single-stage current-mirror amplifier with C1 as the dominant pole replaced it.
+
+The first current-mirror buffer had plain mirrors whose output devices used wider fingers than their diodes, and its offset reached −24 mV at T31. Equal finger widths brought that to −6 mV at slow, where channel-length modulation remained, because the output devices' drain voltages followed the output across the window. Wide-swing cascodes, which hold each output device at its diode's drain voltage, brought the worst case to about −2 mV.
+
+The cascode bias was first powered from preset. The cascode gates carry about 2 pF, so the bias took about 100 ns to settle after preset rose and the slow corner needed 340 ns. The reference and cascode bias now run whenever tap_en is high.
+
+The sense divider was first 40 kOhm and 10 kOhm with a 0.5 um sense switch, whose resistance near the top of the window was comparable to the 10 kOhm leg. The blend was then mostly `drive`, and the plate crept to its last millivolts. Raising the divider to 164 kOhm and 41 kOhm fixed it.
+
+The idle `drive` node was first held at the selected tap, which hung about 1 pF on the tap node and left it about 300 ns to settle after a select change. Holding it at `pref` instead cured that but let `drive` float to 1.08 V with tap_en low, where the PMOS switches leaked 1.4 nA into the filter. Two weak diodes to vss now hold it.
+
+With only the NMOS pair, the slow process at −40 C starved its tail at T0, and a preset from a discharged filter to T0 took 480 ns. The PMOS pair for the lower taps fixed this. The select tree then had 0.5 um gates, whose resistance at mid-rail taps reached 200 kOhm per level at the slow corner and −40 C, so the tap node was still 15 mV off 300 ns after a preset to T16. 2 um gates cut that to under 1 mV, and 4 um gates were dropped because their junction leakage at 125 C moved T0 by 2 mV.
+
+The bench first started from a DC operating point with the preset to T0 already applied. At the slow process and −40 C that operating point did not converge, so the bench now starts with tap_en low and a discharged filter.
