@@ -28,22 +28,26 @@ PLL_PORTS = ("ref rst en_bias en_reg en_cp trim0 trim1 trim2 trim3 tap_sel0 tap_
              "tap_sel4 tap_en preset above band0 band1 band2 ratio0 ratio1 ratio2 ratio3 restart fb "
              "clk_out mon_clk vdd 0")
 
-# tuning run: every band at two taps, loop open
+# every run starts from an unpowered operating point and a supply ramp
+RAMP = 50e-9
+
+# tuning run: the oscillator chain with vctrl from a source, every band at two taps
 TUNE_TAPS = (8, 23)
-START = 300e-9
-BAND_TIME = 80e-9
-COUNT_TIME = 50e-9
-PRESET_TIME = 300e-9
+START = 250e-9
+BAND_TIME = 60e-9
+COUNT_TIME = 30e-9
 
 # trim run: up current per code
 CODE_TIME = 80e-9
 
-# first guess of vreg, as a share of vdd, for a run's start
-VREG_START = 0.6
+# loop run: the preset settles, then the loop closes
+CLOSE = 450e-9
+WINDOW = 2.4e-6
+# 40 steps a cycle at 600 MHz
+STEP = 40e-12
 
-# loop run
-CLOSE = 300e-9
-WINDOW = 3.4e-6
+# the whole loop runs at typical; slow and fast need the two-run method
+WHOLE_LOOP_CORNERS = ("typical",)
 
 
 def log(text):
@@ -54,62 +58,54 @@ def tap_voltage(vdd, tap):
     return vdd * (0.30 + 0.40 * tap / (TAPS - 1))
 
 
-def macro_body(controls, stop, step, extra="", start=None):
-    """The macro under the bench's sources, started by uic from the preset filter voltages.
-
-    The whole macro has no operating point that ngspice finds, so the run
-    starts with the supply on, the filter nodes and vreg at their preset
-    values and every other node at zero.
-    """
-    vctrl, vreg = start
-    return "\n".join([
-        f".include {MACRO}",
-        "vdd vdd 0 {vdd}",
-        "vref ref_drive 0 pulse(0 {vdd} 0 80p 80p 9.92n 20n)",
-        "rref ref_drive ref 200",
-        *controls,
-        f"xpll {PLL_PORTS} pll",
-        "cload clk_out 0 100f",
-        "cmonitor mon_clk 0 5f",
-        "cabove above 0 5f",
-        f".ic v(xpll.vctrl)={vctrl:.4f} v(xpll.xlf.plate)={vctrl:.4f} v(xpll.vreg)={vreg:.4f}",
-        extra,
-        ".options method=trap reltol=1e-3",
-        f".tran {step:g} {stop:g} 0 {step:g} uic",
-    ])
+def supply():
+    return f"vdd vdd 0 pwl(0 0 {RAMP:g} {{vdd}})"
 
 
 def tune(corner, folder):
-    """Frequency of every band at two taps, with the loop open."""
-    schedule_band, schedule_tap, windows = [(0, 0)], [(0, TUNE_TAPS[0])], []
+    """Frequency of every band at two taps, with the loop open and vctrl from a source."""
+    schedule_band, vctrl_points, windows = [(0, 0)], [], []
     time = START
     for number, tap in enumerate(TUNE_TAPS):
-        if number:
-            schedule_tap.append((time, tap))
-            schedule_band.append((time, 0))
-            time += PRESET_TIME
+        level = tap_voltage(corner["vdd"], tap)
+        vctrl_points.append(f"{time + 1e-9:.6e} {level:.4f}" if number else f"0 {level:.4f}")
         for band in range(8):
             schedule_band.append((time, band))
             windows.append((band, tap, time + BAND_TIME - COUNT_TIME, time + BAND_TIME))
             time += BAND_TIME
-    controls = (sources.static("rst", 1) + sources.static("en_bias", 1) + sources.static("en_reg", 1)
-                + sources.static("en_cp", 0) + sources.static_code("trim", 8, 4)
-                + sources.scheduled_code("tap_sel", schedule_tap, 5) + sources.static("tap_en", 1)
-                + sources.static("preset", 1) + sources.scheduled_code("band", schedule_band, 3)
-                + sources.static_code("ratio", RATIO, 4) + sources.static("restart", 1))
-    start = (tap_voltage(corner["vdd"], TUNE_TAPS[0]), VREG_START * corner["vdd"])
-    body = macro_body(controls, time, 20e-12, ".save v(clk_out) v(xpll.vreg)", start)
-    wave = spice.run("tune", body, ["v(clk_out)", "v(xpll.vreg)"], folder, corner["header"], corner["netlist"])
-    frequency, vreg = {}, {}
+        vctrl_points.append(f"{time:.6e} {level:.4f}")
+    controls = (sources.static("en", 1, RAMP) + sources.scheduled_code("band", schedule_band, 3, RAMP)
+                + sources.static_code("ratio", RATIO, 4, RAMP) + sources.static("restart", 1, RAMP))
+    body = "\n".join([
+        supply(),
+        f"vctrl_drive vctrl_drive 0 pwl({' '.join(vctrl_points)})",
+        "rfilter vctrl_drive vctrl 9k",
+        *controls,
+        "xbias en ibias_cp ibias_reg vdd 0 bias",
+        "rpump ibias_cp vdd 50k",
+        "xreg vctrl en ibias_reg vreg gate vdd 0 regulator",
+        "xvco gate vreg band0 band1 band2 ring0 ring1 ring2 vdd 0 vco_core",
+        "xbuf ring0 ring1 ring2 vreg clk_out clk_div clk_mon vdd 0 outbuf",
+        "xdiv clk_div ratio0 ratio1 ratio2 ratio3 restart fb vdd 0 divider",
+        "xpre clk_mon mon_clk vdd 0 prescaler",
+        "cload clk_out 0 100f",
+        "cmonitor mon_clk 0 5f",
+        "cfb fb 0 5f",
+        ".save v(clk_out) v(vreg)",
+        ".options method=trap reltol=1e-3",
+        f".tran 20p {time:g} 0 20p",
+    ])
+    wave = spice.run("tune", body, ["v(clk_out)", "v(vreg)"], folder, corner["header"], corner["netlist"])
+    frequency = {}
     for band, tap, start, stop in windows:
         frequency[band, tap] = measure.frequency(wave["time"], wave["v(clk_out)"], corner["vdd"] / 2, start, stop)
         inside = (wave["time"] >= start) & (wave["time"] <= stop)
-        vreg[band, tap] = float(np.mean(wave["v(xpll.vreg)"][inside]))
-        log(f"band {band} tap {tap}: {frequency[band, tap] / 1e6:.1f} MHz, vreg {vreg[band, tap]:.3f} V")
-    return frequency, vreg
+        vreg = float(np.mean(wave["v(vreg)"][inside]))
+        log(f"band {band} tap {tap}: {frequency[band, tap] / 1e6:.1f} MHz, vreg {vreg:.3f} V")
+    return frequency
 
 
-def choose(corner, frequency, vreg):
+def choose(corner, frequency):
     """Band and tap for the target: the candidate whose tap lies nearest the middle of the string."""
     low, high = TUNE_TAPS
     best = None
@@ -124,8 +120,7 @@ def choose(corner, frequency, vreg):
         raise measure.MeasurementError("no band reaches the target inside the tap string")
     band, tap, slope = best
     step = tap_voltage(corner["vdd"], 1) - tap_voltage(corner["vdd"], 0)
-    vreg_tap = vreg[band, low] + (vreg[band, high] - vreg[band, low]) * (tap - low) / (high - low)
-    return band, int(round(tap)), slope / step, vreg_tap
+    return band, int(round(tap)), slope / step
 
 
 def trim(corner, folder, vctrl, kvco):
@@ -161,17 +156,31 @@ def trim(corner, folder, vctrl, kvco):
     return code, currents[code]
 
 
-def close_loop(corner, folder, band, tap, code, vreg, window=WINDOW):
+def close_loop(corner, folder, band, tap, code, window=WINDOW):
     """The whole loop from the preset, closed with the divider restarted LAG late."""
     release = CLOSE + LAG
     stop = CLOSE + window
-    controls = (sources.scheduled("rst", [(0, 1), (release + 3e-9, 0)]) + sources.static("en_bias", 1)
-                + sources.static("en_reg", 1) + sources.static("en_cp", 1) + sources.static_code("trim", code, 4)
-                + sources.static_code("tap_sel", tap, 5) + sources.static("tap_en", 1)
-                + sources.scheduled("preset", [(0, 1), (release, 0)]) + sources.static_code("band", band, 3)
-                + sources.static_code("ratio", RATIO, 4) + sources.scheduled("restart", [(0, 1), (release, 0)]))
+    controls = (sources.scheduled("rst", [(0, 1), (release + 3e-9, 0)], RAMP) + sources.static("en_bias", 1, RAMP)
+                + sources.static("en_reg", 1, RAMP) + sources.static("en_cp", 1, RAMP)
+                + sources.static_code("trim", code, 4, RAMP) + sources.static_code("tap_sel", tap, 5, RAMP)
+                + sources.static("tap_en", 1, RAMP) + sources.scheduled("preset", [(0, 1), (release, 0)], RAMP)
+                + sources.static_code("band", band, 3, RAMP) + sources.static_code("ratio", RATIO, 4, RAMP)
+                + sources.scheduled("restart", [(0, 1), (release, 0)], RAMP))
     signals = ["v(ref)", "v(fb)", "v(xpll.vctrl)", "v(xpll.vreg)", "i(vdd)"]
-    body = macro_body(controls, stop, 25e-12, ".save " + " ".join(signals), (tap_voltage(corner["vdd"], tap), vreg))
+    body = "\n".join([
+        f".include {MACRO}",
+        supply(),
+        "vref ref_drive 0 pulse(0 {vdd} 0 80p 80p 9.92n 20n)",
+        "rref ref_drive ref 200",
+        *controls,
+        f"xpll {PLL_PORTS} pll",
+        "cload clk_out 0 100f",
+        "cmonitor mon_clk 0 5f",
+        "cabove above 0 5f",
+        ".save " + " ".join(signals),
+        ".options method=trap reltol=1e-3",
+        f".tran {STEP:g} {stop:g} 0 {STEP:g}",
+    ])
     return spice.run("loop", body, signals, folder, corner["header"], corner["netlist"], minutes=55), release
 
 
@@ -204,10 +213,10 @@ def judge(corner, wave, release):
 
 
 def cputime(corner, folder, stretch):
-    """CPU time of a stretch of the whole deck, from a fixed mid preset."""
+    """CPU time of the whole deck from a fixed mid preset, run to CLOSE + stretch."""
     import resource
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    close_loop(corner, folder, 4, 15, 8, VREG_START * corner["vdd"], stretch)
+    close_loop(corner, folder, 4, 15, 8, stretch)
     after = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     print(f"simulated_us = {(CLOSE + stretch) * 1e6:.6g}")
     print(f"cpu_s = {after - before:.6g}")
@@ -219,11 +228,14 @@ def main():
     if len(sys.argv) > 1 and sys.argv[1] == "--cputime":
         cputime(corner, folder, float(sys.argv[2]))
         return
-    frequency, vreg = tune(corner, folder)
-    band, tap, kvco, vreg_tap = choose(corner, frequency, vreg)
+    if corner["name"] not in WHOLE_LOOP_CORNERS:
+        raise measure.MeasurementError(f"not run at {corner['name']}: the whole transistor loop takes over "
+                                       "30 minutes a corner, and the two-run method is not built yet")
+    frequency = tune(corner, folder)
+    band, tap, kvco = choose(corner, frequency)
     code, current = trim(corner, folder, tap_voltage(corner["vdd"], tap), kvco)
     log(f"preset: band {band}, tap {tap}, kvco {kvco / 1e9:.3f} GHz/V, trim {code}")
-    wave, release = close_loop(corner, folder, band, tap, code, vreg_tap)
+    wave, release = close_loop(corner, folder, band, tap, code)
     figures = judge(corner, wave, release)
     figures.update({"band": band, "tap": tap, "trim": code, "kvco_ghz_per_v": kvco / 1e9, "icp_ua": current * 1e6})
     for name, value in figures.items():

@@ -64,25 +64,3 @@ These decks were run by hand in /tmp/work/pump at the corner settings, with the 
 - After a code change the UP current settles within about 40 ns, with one overshoot near 30 ns. Stepping the code every 30 ns and averaging the last 12 ns, as the loop bench does, reads up to 2 % low at the codes where trim1 turns on.
 
 Not run: the pump with the real PFD and loop filter cells (the pfdcp bench), mismatch samples, and the pump bench at the temperature crossings.
-
-## Design failures
-
-A test deck with the resistor length written as `l={rlen}u` gave a 5 GOhm rppd, because ngspice does not attach a unit suffix to a brace expression. The length is now written as `{rlen*1u}`.
-
-The first trim chain used plain NMOS mirrors, and the lv NMOS output conductance at low drain voltage gave each mirror a gain that fell as its current rose. Code 8 came out at 13.5 uA instead of 8 uA and the span at 2.2 instead of 2.95. Cascoding every NMOS mirror of the chain fixed both.
-
-An NMOS switch between a PMOS trim leg and the cascoded NMOS diode (about 0.68 V) barely conducted because of body effect, so code 8 gave less current than code 7 at typical and slow. Transmission gates replaced the single switches.
-
-The first replica loop drove the UP side from the chain's NMOS output, and the chain's NMOS mirror errors (10 to 15 %) exceeded what a 1 uA amplifier tail could correct. The replica node sat 40 to 100 mV away from vctrl and the mismatch at T0 reached 5 %. The UP source now mirrors the chain's PMOS diode directly and the amplifier only trims the DN side.
-
-With en low the DN sink (16/1 um) leaked 52 nA at 125 C with its gate at ground. Pulling its source to vdd through an enable switch reverse biases it. The UP drain junction then still leaked 3 nA into vctrl when up was high, so the switch drivers were gated with en.
-
-The enable switches added to the sources of the UP and DN devices dropped a few millivolts that the reference diodes did not see, which compressed the span from 2.87 to 2.79. Matching switches, scaled by finger count, were added to the diodes.
-
-The first leakage sweep reported 1.5 nA at a single point at typical, where the DC solution of the floating 1 pF replica node jumped. Clamping that node while disabled gave a smooth sweep of a few pA.
-
-The first code run sampled the vctrl source current at points and reported 1.16 % mismatch where a .dc sweep gave 0.5 %. Trapezoidal integration rings in the current of a source holding a node, so the bench now divides the charge over each window by its length.
-
-The NAND in the UP driver path turned its switch on 24 ps before the NOR in the DN path, so equal 300 ps pulses left 0.19 fC per cycle on vctrl. Widening the NOR pull-ups and narrowing the NAND pull-downs brought this to 0.03 fC at typical.
-
-With 2 um unit lengths the chain took more than 30 ns to settle after a code change and read 13 % low in the loop bench's 30 ns window at code 8. Units of 0.5 um length settle in about 40 ns.

@@ -61,17 +61,3 @@ The count is judged at half the supply with 10 % hysteresis. A dead fb or mon_cl
 At ±5 ps the up and dn widths differ by 5.5 to 5.8 ps at every corner, with the right sign. The rows run only the corners themselves, not the temperature ends.
 
 Hand runs outside the bench show the speed margin. With ratios 6 to 12 the divider counted correctly at 1.5 GHz at slow and 2.4 GHz at fast. The prescaler counted correctly at 2.2 GHz at slow. At 600 MHz at typical, with N = 12, the divider drew 88 uA (0.11 mW, including its PFD load) and the prescaler 29 uA (0.035 mW).
-
-## Design failures
-
-The first divider used minimum evaluation transistors in its TSPC flip-flops and minimum decode gates. It counted at 1.1 GHz at slow but failed at 1.6 GHz, because the path from clock through the three-input OR into bit 3 took 620 ps. The flip-flop outputs also dipped for 30 ps on each clock edge, because the precharged node had not fallen when the output stage began to evaluate. Wider evaluation transistors and a wider OR stack removed the dip and cut the path to 530 ps.
-
-The first PFD had NAND-latch flip-flops, reset through a chain of four inverters and the `rst` merge. Its reset pulse was 724 ps at slow and 366 ps at fast, because each gate takes 60 to 90 ps at the slow corner and the loop had nine of them. NOR latches that `clear` resets directly, a chain of two inverters and wider gates on `clear` brought the loop to five gates and the pulse to 294 ps at slow.
-
-A single NAND for the reset detection made up wider than dn by 2.7 ps at equal inputs, because its two inputs sit at different places in the stack. Two half-size NANDs with their inputs swapped made the dead-zone response symmetric.
-
-Moving the output stages onto a buffered copy of q, to take their load off the reset loop, left upb 27 ps behind up at slow. A smaller transmission gate on the up side and a wider first inverter on the upb side brought the skew to 14 ps.
-
-In ngspice the PFD deck stopped with "timestep too small" at 7 ns, where two pulse edges start, when the largest step was 2 ps. A largest step of 3 ps ran cleanly, and 20 ps gave the same widths within 2 ps and ran in a fifth of the time. The bench uses 10 ps.
-
-The first divider deck had seven dividers side by side and a DC operating point. The operating point alone took 30 s (about 2000 iterations). The bench now starts from a 100 ps supply ramp with `uic` and writes the ratios in turn to one divider, as the logic does.

@@ -1,6 +1,6 @@
 # Tests of the measurement code
 
-The unit tests in `tests/test_measure.py` and `tests/test_spice.py` check `reimon.measure` and `reimon.spice.read_wrdata` on waveforms whose answers are known in closed form. Every waveform is built in the test itself, apart from one short wrdata file in `tests/cases`, and no test runs ngspice. The suite runs in about one second with `cd /work/main && python3 -m pytest -q tests`.
+The unit tests in `tests/test_measure.py` and `tests/test_spice.py` check `reimon.measure` and `reimon.spice.read_wrdata` on waveforms whose answers are known in closed form. Every waveform is built in the test itself, apart from one short wrdata file in `tests/cases`, and no test runs ngspice. The suite runs in about one second with `make test`.
 
 ## Coverage
 
@@ -23,13 +23,7 @@ Without hysteresis the bounce on a falling edge counts as a rising crossing, so 
 
 `phase_errors` pairs each reference edge with the nearest feedback edge, so a feedback clock late by more than half a reference period is reported as early. A missing feedback edge is refused because its neighbours lie a whole period away.
 
-`read_wrdata` checks the number of columns against the signals asked for, but not the column names. Where a time point repeats it keeps the later sample. A sample followed by an earlier time is dropped in the same way, so a file written out of order is not refused.
-
-## Faults found
-
-`average_power` did not check its voltage argument. A voltage array holding nan returned nan instead of raising, and a voltage array of the wrong length raised numpy's plain `ValueError`. The voltage is now expanded to the time shape when it is a scalar and checked with the current by `_checked`.
-
-Non-numeric input (text in a waveform or in the values given to `worst_abs`) raised numpy's plain `ValueError`, which a bench catching `MeasurementError` would not see. Conversion to float now goes through a new helper `_numeric`, which raises `MeasurementError`.
+`read_wrdata` checks the number of columns against the signals asked for, but not the column names. Where a time point repeats it keeps the later sample, and a file whose time runs backwards is refused.
 
 ## What was run
 

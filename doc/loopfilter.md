@@ -83,19 +83,3 @@ The row preset_settle (at most 5 mV) is met at all three. The same bench was als
 | fast, 125 C, 1.14 V | 2.3 | 137.5 | 1 |
 
 Against the formula rather than the tap node, both filter nodes were within 3.0 mV of Tk 300 ns after every preset rise in all five runs. Mismatch was not simulated, and the random offset of the buffer and the comparator pairs comes on top of the figures above.
-
-## Design failures
-
-The first buffer was a two-stage Miller amplifier. With 70 pF behind the switch its inner Miller loop had right-half-plane poles for compensation capacitors below about 2 pF, and with 2.4 pF its 10 uA first stage slewed at 4 V/us, so the T0 to T31 preset took 600 ns at slow. A single-stage current-mirror amplifier with C1 as the dominant pole replaced it.
-
-The first current-mirror buffer had plain mirrors whose output devices used wider fingers than their diodes, and its offset reached −24 mV at T31. Equal finger widths brought that to −6 mV at slow, where channel-length modulation remained, because the output devices' drain voltages followed the output across the window. Wide-swing cascodes, which hold each output device at its diode's drain voltage, brought the worst case to about −2 mV.
-
-The cascode bias was first powered from preset. The cascode gates carry about 2 pF, so the bias took about 100 ns to settle after preset rose and the slow corner needed 340 ns. The reference and cascode bias now run whenever tap_en is high.
-
-The sense divider was first 40 kOhm and 10 kOhm with a 0.5 um sense switch, whose resistance near the top of the window was comparable to the 10 kOhm leg. The blend was then mostly `drive`, and the plate crept to its last millivolts. Raising the divider to 164 kOhm and 41 kOhm fixed it.
-
-The idle `drive` node was first held at the selected tap, which hung about 1 pF on the tap node and left it about 300 ns to settle after a select change. Holding it at `pref` instead cured that but let `drive` float to 1.08 V with tap_en low, where the PMOS switches leaked 1.4 nA into the filter. Two weak diodes to vss now hold it.
-
-With only the NMOS pair, the slow process at −40 C starved its tail at T0, and a preset from a discharged filter to T0 took 480 ns. The PMOS pair for the lower taps fixed this. The select tree then had 0.5 um gates, whose resistance at mid-rail taps reached 200 kOhm per level at the slow corner and −40 C, so the tap node was still 15 mV off 300 ns after a preset to T16. 2 um gates cut that to under 1 mV, and 4 um gates were dropped because their junction leakage at 125 C moved T0 by 2 mV.
-
-The bench first started from a DC operating point with the preset to T0 already applied. At the slow process and −40 C that operating point did not converge, so the bench now starts with tap_en low and a discharged filter.
