@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import sources
+from benches import chain, sources
+from benches.chain import TAPS, tap_voltage
 from reimon import measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,7 +17,6 @@ MACRO = ROOT / "analog/pll.sp"
 FREF = 50e6
 RATIO = 12
 TARGET = FREF * RATIO
-TAPS = 32
 FN = 0.55e6
 C1 = 70e-12
 CAP_FACTOR = {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}
@@ -54,55 +54,16 @@ def log(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def tap_voltage(vdd, tap):
-    return vdd * (0.30 + 0.40 * tap / (TAPS - 1))
-
-
 def supply():
     return f"vdd vdd 0 pwl(0 0 {RAMP:g} {{vdd}})"
 
 
 def tune(corner, folder):
     """Frequency of every band at two taps, with the loop open and vctrl from a source."""
-    schedule_band, vctrl_points, windows = [(0, 0)], [], []
-    time = START
-    for number, tap in enumerate(TUNE_TAPS):
-        level = tap_voltage(corner["vdd"], tap)
-        vctrl_points.append(f"{time + 1e-9:.6e} {level:.4f}" if number else f"0 {level:.4f}")
-        for band in range(8):
-            schedule_band.append((time, band))
-            windows.append((band, tap, time + BAND_TIME - COUNT_TIME, time + BAND_TIME))
-            time += BAND_TIME
-        vctrl_points.append(f"{time:.6e} {level:.4f}")
-    controls = (sources.static("en", 1, RAMP) + sources.scheduled_code("band", schedule_band, 3, RAMP)
-                + sources.static_code("ratio", RATIO, 4, RAMP) + sources.static("restart", 1, RAMP))
-    body = "\n".join([
-        supply(),
-        f"vctrl_drive vctrl_drive 0 pwl({' '.join(vctrl_points)})",
-        "rfilter vctrl_drive vctrl 9k",
-        *controls,
-        "xbias en ibias_cp ibias_reg vdd 0 bias",
-        "rpump ibias_cp vdd 50k",
-        "xreg vctrl en ibias_reg vreg gate vdd 0 regulator",
-        "xvco gate vreg band0 band1 band2 ring0 ring1 ring2 vdd 0 vco_core",
-        "xbuf ring0 ring1 ring2 vreg clk_out clk_div clk_mon vdd 0 outbuf",
-        "xdiv clk_div ratio0 ratio1 ratio2 ratio3 restart fb vdd 0 divider",
-        "xpre clk_mon mon_clk vdd 0 prescaler",
-        "cload clk_out 0 100f",
-        "cmonitor mon_clk 0 5f",
-        "cfb fb 0 5f",
-        ".save v(clk_out) v(vreg)",
-        ".options method=trap reltol=1e-3",
-        f".tran 20p {time:g} 0 20p",
-    ])
-    wave = spice.run("tune", body, ["v(clk_out)", "v(vreg)"], folder, corner["header"], corner["netlist"])
-    frequency = {}
-    for band, tap, start, stop in windows:
-        frequency[band, tap] = measure.frequency(wave["time"], wave["v(clk_out)"], corner["vdd"] / 2, start, stop)
-        inside = (wave["time"] >= start) & (wave["time"] <= stop)
-        vreg = float(np.mean(wave["v(vreg)"][inside]))
-        log(f"band {band} tap {tap}: {frequency[band, tap] / 1e6:.1f} MHz, vreg {vreg:.3f} V")
-    return frequency
+    result = chain.sweep(corner, folder, "tune", TUNE_TAPS, RAMP, START, BAND_TIME, COUNT_TIME, RATIO)
+    for (band, tap), value in sorted(result.items()):
+        log(f"band {band} tap {tap}: {value['frequency'] / 1e6:.1f} MHz, vreg {value['vreg']:.3f} V")
+    return {key: value["frequency"] for key, value in result.items()}
 
 
 def choose(corner, frequency):

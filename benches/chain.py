@@ -1,0 +1,68 @@
+"""The oscillator chain (bias, regulator, vco_core, outbuf with the divider and prescaler as loads) under a vctrl source."""
+
+import numpy as np
+
+from benches import sources
+from reimon import measure, spice
+
+TAPS = 32
+
+
+def tap_voltage(vdd, tap):
+    return vdd * (0.30 + 0.40 * tap / (TAPS - 1))
+
+
+def sweep(corner, folder, name, taps, ramp, start, band_time, count_time, ratio=12):
+    """Frequency, vreg and duty cycle at clk_out for every band at each tap, in one transient.
+
+    The supply and the logic levels rise from zero over ramp with en high, and
+    vctrl comes from a source through the filter's 9 kOhm.
+    """
+    schedule_band, vctrl_points, windows = [(0, 0)], [], []
+    time = start
+    for number, tap in enumerate(taps):
+        level = tap_voltage(corner["vdd"], tap)
+        vctrl_points.append(f"{time + 1e-9:.6e} {level:.4f}" if number else f"0 {level:.4f}")
+        for band in range(8):
+            schedule_band.append((time, band))
+            windows.append((band, tap, time + band_time - count_time, time + band_time))
+            time += band_time
+        vctrl_points.append(f"{time:.6e} {level:.4f}")
+    controls = (sources.static("en", 1, ramp) + sources.scheduled_code("band", schedule_band, 3, ramp)
+                + sources.static_code("ratio", ratio, 4, ramp) + sources.static("restart", 0))
+    body = "\n".join([
+        f"vdd vdd 0 pwl(0 0 {ramp:g} {{vdd}})",
+        f"vctrl_drive vctrl_drive 0 pwl({' '.join(vctrl_points)})",
+        "rfilter vctrl_drive vctrl 9k",
+        *controls,
+        "xbias en ibias_cp ibias_reg vdd 0 bias",
+        "rpump ibias_cp vdd 50k",
+        "xreg vctrl en ibias_reg vreg gate vdd 0 regulator",
+        "xvco gate vreg band0 band1 band2 ring0 ring1 ring2 vdd 0 vco_core",
+        "xbuf ring0 ring1 ring2 vreg clk_out clk_div clk_mon vdd 0 outbuf",
+        "xdiv clk_div ratio0 ratio1 ratio2 ratio3 restart fb vdd 0 divider",
+        "xpre clk_mon mon_clk vdd 0 prescaler",
+        "cload clk_out 0 100f",
+        "cmonitor mon_clk 0 5f",
+        "cfb fb 0 5f",
+        ".save v(clk_out) v(vreg) i(vdd)",
+        ".options method=trap reltol=1e-3",
+        f".tran 20p {time:g} 0 20p",
+    ])
+    wave = spice.run(name, body, ["v(clk_out)", "v(vreg)", "i(vdd)"], folder, corner["header"], corner["netlist"])
+    level = corner["vdd"] / 2
+    result = {}
+    for band, tap, first, last in windows:
+        frequency = measure.frequency(wave["time"], wave["v(clk_out)"], level, first, last)
+        rising = measure.edges(wave["time"], wave["v(clk_out)"], level, first, last, rising=True)
+        falling = measure.edges(wave["time"], wave["v(clk_out)"], level, rising[0], last, rising=False)
+        count = min(rising.size - 1, falling.size)
+        duty = float(np.mean((falling[:count] - rising[:count]) * frequency)) * 100
+        inside = (wave["time"] >= first) & (wave["time"] <= last)
+        result[band, tap] = {
+            "frequency": frequency,
+            "vreg": float(np.mean(wave["v(vreg)"][inside])),
+            "duty": duty,
+            "power": measure.average_power(wave["time"], wave["i(vdd)"], corner["vdd"], first, last),
+        }
+    return result
