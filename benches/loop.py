@@ -32,7 +32,7 @@ PLL_PORTS = ("ref rst en_bias en_reg en_cp trim0 trim1 trim2 trim3 tap_sel0 tap_
 RAMP = 50e-9
 
 # tuning run: the oscillator chain with vctrl from a source, every band at two taps
-TUNE_TAPS = (8, 23)
+TUNE_TAPS = (8, 16, 24)
 START = 250e-9
 BAND_TIME = 60e-9
 COUNT_TIME = 30e-9
@@ -43,8 +43,8 @@ CODE_TIME = 80e-9
 # loop run: the preset settles, then the loop closes
 CLOSE = 450e-9
 WINDOW = 2.4e-6
-# 40 steps a cycle at 600 MHz
-STEP = 40e-12
+# 50 steps a cycle at 600 MHz
+STEP = 33e-12
 
 # the whole loop runs at typical; slow and fast need the two-run method
 WHOLE_LOOP_CORNERS = ("typical",)
@@ -67,21 +67,27 @@ def tune(corner, folder):
 
 
 def choose(corner, frequency):
-    """Band and tap for the target: the candidate whose tap lies nearest the middle of the string."""
-    low, high = TUNE_TAPS
+    """Band and tap for the target, interpolated between the measured taps.
+
+    Among the bands that reach the target inside the string, the one whose
+    tap lies nearest the middle is taken, so that drift has room both ways.
+    """
     best = None
     for band in range(8):
-        slope = (frequency[band, high] - frequency[band, low]) / (high - low)
-        if slope <= 0:
+        curve = [frequency[band, tap] for tap in TUNE_TAPS]
+        if np.any(np.diff(curve) <= 0) or not curve[0] <= TARGET <= curve[-1]:
             continue
-        tap = low + (TARGET - frequency[band, low]) / slope
-        if 0 <= tap <= TAPS - 1 and (best is None or abs(tap - 15.5) < abs(best[1] - 15.5)):
-            best = (band, tap, slope)
+        tap = float(np.interp(TARGET, curve, TUNE_TAPS))
+        if best is None or abs(tap - 15.5) < abs(best[1] - 15.5):
+            best = (band, tap)
     if best is None:
-        raise measure.MeasurementError("no band reaches the target inside the tap string")
-    band, tap, slope = best
-    step = tap_voltage(corner["vdd"], 1) - tap_voltage(corner["vdd"], 0)
-    return band, int(round(tap)), slope / step
+        raise measure.MeasurementError("no band reaches the target between the measured taps")
+    band, tap = best
+    segment = min(np.searchsorted(TUNE_TAPS, tap), len(TUNE_TAPS) - 1)
+    low, high = TUNE_TAPS[max(segment - 1, 0)], TUNE_TAPS[max(segment, 1)]
+    gain = (frequency[band, high] - frequency[band, low]) / (tap_voltage(corner["vdd"], high)
+                                                             - tap_voltage(corner["vdd"], low))
+    return band, int(round(tap)), gain
 
 
 def trim(corner, folder, vctrl, kvco):

@@ -19,20 +19,21 @@ LOAD_RISE = 5e-9
 STEPS_PER_CYCLE = 50
 CONTROL_EDGE = 2e-9
 
-# settling and measuring windows
-FIRST_SETTLE = 200e-9
-BAND_SETTLE = 60e-9
-CONTROL_SETTLE = 100e-9
-WINDOW = 25e-9
+# windows, in ring periods where the frequency can be estimated beforehand
+FASTEST = 2.5e9
+START_SETTLE = 30e-9
+TOP_WINDOW = 8e-9
+BAND_SETTLE = 8e-9
+CONTROL_SETTLE = 40e-9
+PAIR_SETTLE = 25e-9
+PERIODS = 6
 LOW_SETTLE = 150e-9
 LOW_PERIODS = 8
+MIDDLE = 0.50
+FINE_STEP = 8e-3
 
 # loads of clk_div and clk_mon; the bench's cell list leaves them out, so they are included here
 LOADS = [Path("analog/divider.sp"), Path("analog/prescaler.sp")]
-
-# coarse curve of the top band, as fractions of vdd, then the fine pair around 600 MHz
-COARSE = (0.60, 0.52, 0.44, 0.36)
-FINE_STEP = 8e-3
 
 
 def log(text):
@@ -93,6 +94,7 @@ def body(vdd, ramp, controls, bands, tmax, tstop):
         "c_fb fb 0 5f",
         "c_mon_clk mon_clk 0 5f",
         *start,
+        ".save v(clk_out) v(vreg) i(vdd_ring)",
         ".options method=trap",
         f".tran {tmax:.4e} {tstop:.6e}",
     ]
@@ -143,6 +145,11 @@ def step_for(frequency):
     return 1.0 / (STEPS_PER_CYCLE * frequency)
 
 
+def band_guess(top, band):
+    """Lower bound on a band's frequency from the top band's at the same control voltage."""
+    return top * (0.3 + 0.7 * band / (BANDS - 1))
+
+
 def crossing(values, target, key):
     """Linear interpolation of key where f crosses target, from points sorted by vctrl."""
     values = sorted(values, key=lambda point: point["vctrl"])
@@ -156,67 +163,76 @@ def crossing(values, target, key):
 def main():
     corner = spice.corner()
     vdd = corner["vdd"]
-    low, high = LOW * vdd, HIGH * vdd
+    low, high, middle = LOW * vdd, HIGH * vdd, MIDDLE * vdd
     log(f"corner {corner['name']}, vdd {vdd} V, {corner['temp']} C, T0 {low:.4f} V, T31 {high:.4f} V")
 
-    # high limit for every band, then the top band's coarse curve; the first
-    # window uses a step short enough for the fastest ring at any corner
-    points = [(FIRST_SETTLE, WINDOW, high, BANDS - 1)]
-    points += [(BAND_SETTLE, WINDOW, high, band) for band in range(BANDS - 2, -1, -1)]
-    points += [(CONTROL_SETTLE, WINDOW, fraction * vdd, BANDS - 1) for fraction in COARSE]
-    upper = run(corner, "ring_high", False, points, step_for(2.6e9))
-    f_high = {point["band"]: point["f"] for point in upper[:BANDS]}
-    top_curve = [point for point in upper[BANDS:]] + [upper[0]]
+    # top band at the high limit alone, with a step short enough for the fastest ring at any
+    # corner; its frequency then sets the step of the other runs
+    top = run(corner, "ring_top", False, [(START_SETTLE, TOP_WINDOW, high, BANDS - 1)], step_for(FASTEST))[0]
+    f_top = top["f"]
 
-    # low limit, starting from the supply ramp; windows from the expected
-    # frequency, which scales with each band's frequency at the high limit
-    curve = sorted(top_curve, key=lambda point: point["vctrl"])
-    slope = np.log(curve[1]["f"] / curve[0]["f"]) / (curve[1]["vctrl"] - curve[0]["vctrl"])
-    guess = curve[0]["f"] * np.exp(slope * (low - curve[0]["vctrl"]))
-    for attempt in range(3):
+    # the other bands at the high limit, then the top band at mid-window
+    points = [(START_SETTLE if band == BANDS - 2 else BAND_SETTLE, PERIODS / band_guess(f_top, band), high, band)
+              for band in range(BANDS - 2, -1, -1)]
+    points.append((CONTROL_SETTLE, PERIODS / band_guess(f_top, 0), middle, BANDS - 1))
+    upper = [top] + run(corner, "ring_high", False, points, step_for(1.05 * f_top))
+    f_high = {point["band"]: point["f"] for point in upper[:BANDS]}
+    top_curve = [upper[0], upper[-1]]
+
+    # low limit from the supply ramp; the expected frequency follows the top band's curve
+    # down to T0 and scales with each band's frequency at the high limit
+    slope = np.log(top_curve[0]["f"] / top_curve[1]["f"]) / (high - middle)
+    guess = top_curve[1]["f"] * np.exp(slope * (low - middle))
+    for attempt in range(4):
         expected = {band: guess * f_high[band] / f_high[BANDS - 1] for band in range(BANDS)}
         points = [(max(LOW_SETTLE, 3 / expected[band]), LOW_PERIODS / expected[band], low, band)
                   for band in range(BANDS)]
         try:
-            lower = run(corner, "ring_low", True, points, step_for(2 * expected[BANDS - 1]))
-            f_low_bands = {point["band"]: point["f"] for point in lower}
-            if max(f_low_bands.values()) <= 2 * expected[BANDS - 1]:
-                break
-            guess = f_low_bands[BANDS - 1]
-            log(f"low-limit frequencies above the step's range, rerun from {guess / 1e6:.2f} MHz")
+            lower = run(corner, "ring_low", True, points, step_for(1.5 * expected[BANDS - 1]))
         except measure.NoOscillation as error:
             guess /= 4
-            log(f"low limit: {error}, rerun with windows for {guess / 1e6:.2f} MHz")
+            log(f"low limit: {error}; windows for {guess / 1e6:.3f} MHz next")
+            continue
+        f_low_bands = {point["band"]: point["f"] for point in lower}
+        if f_low_bands[BANDS - 1] <= 1.5 * expected[BANDS - 1]:
+            break
+        guess = f_low_bands[BANDS - 1]
+        log(f"low limit above the step's range; step for {guess / 1e6:.3f} MHz next")
     else:
-        raise measure.MeasurementError("low-limit windows did not fit the ring's frequency")
+        raise measure.MeasurementError("the low-limit windows never fitted the ring's frequency")
 
-    # band nearest 600 MHz: each band follows the top band's curve scaled by its
-    # ratio at the high limit; the nearest one crosses 600 MHz closest to mid-window
+    # each band follows the top band's curve scaled by its ratio at the high limit; the band
+    # nearest 600 MHz crosses it closest to mid-window
     def crossing_control(band):
-        scaled = [dict(point, f=point["f"] * f_high[band] / f_high[BANDS - 1]) for point in top_curve]
+        ratio = f_high[band] / f_high[BANDS - 1]
+        scaled = [dict(point, f=point["f"] * ratio) for point in top_curve]
         scaled.append({"vctrl": low, "f": f_low_bands[band]})
-        return crossing(scaled, TARGET, "vctrl")
+        values = sorted(scaled, key=lambda point: point["vctrl"])
+        for below, above in zip(values[:-1], values[1:]):
+            if below["f"] <= TARGET <= above["f"]:
+                share = np.log(TARGET / below["f"]) / np.log(above["f"] / below["f"])
+                return below["vctrl"] + share * (above["vctrl"] - below["vctrl"])
+        return None
 
     candidates = {band: crossing_control(band) for band in range(BANDS)}
     candidates = {band: value for band, value in candidates.items() if value is not None}
-    if not candidates or BANDS - 1 not in candidates:
-        raise measure.MeasurementError("no band crosses 600 MHz inside the control window")
-    middle = 0.5 * (low + high)
+    if BANDS - 1 not in candidates:
+        raise measure.MeasurementError("the top band does not reach 600 MHz inside the control window")
     nearest = min(candidates, key=lambda band: abs(candidates[band] - middle))
-    log(f"600 MHz near vctrl {candidates[nearest]:.4f} V in band {nearest}, "
+    log(f"600 MHz expected at vctrl {candidates[nearest]:.4f} V in band {nearest}, "
         f"{candidates[BANDS - 1]:.4f} V in band {BANDS - 1}")
 
     # fine pairs around 600 MHz: the nearest band for the gain, the top band for headroom and power
     fine = []
     for band in (nearest, BANDS - 1):
         for offset in (-FINE_STEP, FINE_STEP):
-            fine.append((CONTROL_SETTLE, WINDOW, candidates[band] + offset, band))
-    pairs = run(corner, "ring_600", False, fine, step_for(1.3 * TARGET))
+            settle = START_SETTLE if not fine else CONTROL_SETTLE if offset < 0 else PAIR_SETTLE
+            fine.append((settle, PERIODS / (0.8 * TARGET), candidates[band] + offset, band))
+    pairs = run(corner, "ring_600", False, fine, step_for(1.25 * TARGET))
     gain_pair, top_pair = pairs[:2], pairs[2:]
     kvco = (gain_pair[1]["f"] - gain_pair[0]["f"]) / (gain_pair[1]["vctrl"] - gain_pair[0]["vctrl"])
-    top_points = top_pair + top_curve
-    vreg_600 = crossing(top_pair, TARGET, "vreg") or crossing(top_points, TARGET, "vreg")
-    current_600 = crossing(top_pair, TARGET, "current") or crossing(top_points, TARGET, "current")
+    vreg_600 = crossing(top_pair, TARGET, "vreg") or crossing(top_pair + top_curve, TARGET, "vreg")
+    current_600 = crossing(top_pair, TARGET, "current") or crossing(top_pair + top_curve, TARGET, "current")
     if vreg_600 is None or current_600 is None:
         raise measure.MeasurementError("the top band does not cross 600 MHz near its expected control voltage")
 

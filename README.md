@@ -19,7 +19,40 @@ Reimon is a per-tile integer-N clock generator for a many-core accelerator on IH
                                         └───────────┘
 ```
 
-RESULTS_TABLE
+## Results
+
+Every row of the specification, with the project's own block rows below them. "Schematic" means the SPICE netlists of `analog/` with their wire-load estimates. No layout is drawn yet, so no figure is extracted. Rows marked pending stand on `signoff/pending` with the same reason.
+
+| Row | Limit | Value | Corner | Source | Run |
+|---|---|---|---|---|---|
+| range_low: lowest band at the low control limit | at most 300 MHz | RANGE_LOW | every corner, −40 and 125 C | schematic | ring bench |
+| range_high: top band at the high control limit | at least 600 MHz | RANGE_HIGH | every corner, −40 and 125 C | schematic | ring bench |
+| band_overlap: smallest overlap of adjacent bands | at least 5 % | OVERLAP | every corner, −40 and 125 C | schematic | ring bench |
+| period_jitter with 30 mV at 10 MHz on vdd | at most 20 ps pp | pending: the ripple bench is not built yet | every corner | | |
+| relock after any ratio change | at most 3 us | pending: the loop model is not built yet | every corner | model | |
+| relock_drift across −40 to 125 C | at most 3 us | pending: the loop model is not built yet | every corner | model | |
+| bandwidth_min, bandwidth_max | 1.2 to 3 MHz | pending: the loop model is not built yet | every corner | model | |
+| peaking | at most 2 dB | pending: the loop model is not built yet | every corner | model | |
+| jitter_rms, 10 kHz to 25 MHz at 600 MHz | at most 12 ps rms | pending: the model and the ring's impulse sensitivity run are not built yet | typical | model | |
+| spur at 600 MHz, with mismatch | at most −35 dBc | pending: the detector-and-pump bench is not built yet | slow | schematic | |
+| monitor_count at 300 and 600 MHz | within ±1 of 32N | pending: the monitor bench and counter are not built yet | every corner | schematic | |
+| lock_typical: phase error, last 20 reference cycles | at most 100 ps | LOCK_TYPICAL | typical | schematic | loop bench |
+| lock: the same at every corner | at most 100 ps | LOCK_ALL | slow, fast | schematic | loop bench |
+| model_agreement with the transistor loop | within 20 % | pending: the loop model is not built yet | every corner | model and schematic | |
+| power at 600 MHz with the monitor running | at most 14 mW | POWER | typical | schematic | loop bench |
+| logic bench, calibration failure, reset unknowns, monitor ratios, monitor flag | 0 failures, flag within 2 windows | pending: the logic is not built yet | | | |
+| setup and hold slack, route violations, logic power | no negative slack, 0 violations, 1 mW | pending: the logic and its flow are not built yet | | | |
+| total power (transistor blocks and routed logic) | at most 14 mW | pending: needs the routed logic's power | typical | | |
+| Stretch: relock within 1.5 us, period jitter at most 10 ps pp | | pending with their rows | | | |
+| pump_step: largest step between trim codes | at most 8 % | 7.62, 7.59, 7.63 % | typical, slow, fast | schematic | pump bench |
+| pump_match: up against down over the window | at most 3 % | 0.81, 0.68, 0.73 % | typical, slow, fast | schematic | pump bench |
+| preset_settle: both filter nodes 300 ns after the largest step | at most 5 mV | 1.48, 2.32, 1.18 mV | typical, slow, fast | schematic | preset bench |
+| divider_count: miscounts at N = 6 to 12 and of the prescaler | 0 | 0, 0, 0 | typical, slow, fast | schematic | divider bench |
+| pfd_reset: longest reset pulse | at most 400 ps | 210, 294, 150 ps | typical, slow, fast | schematic | divider bench |
+| pfd_start: sign of the first comparison after loop closure | 1 | 1, 1, 1 | typical, slow, fast | schematic | pfdstart bench |
+
+The block rows were made by `signoff sim signoff/reimon.toml BENCH --corner CORNER` on the netlists of this revision, and `make check` runs them all again.
+
 
 ## Running it
 
