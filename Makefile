@@ -4,7 +4,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test check loop ring pump preset divider signoff loop-behavioural cputime
+.PHONY: setup test check loop ring pump preset divider pfdstart signoff loop-behavioural cputime
 
 $(PYTHON): requirements.txt
 	python3 -m venv $(VENV)
@@ -17,8 +17,12 @@ setup: $(PYTHON)
 test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-loop ring pump preset divider: $(PYTHON)
+ring pump preset divider pfdstart: $(PYTHON)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# the whole transistor loop, over an hour of CPU at typical
+loop: $(PYTHON)
+	REIMON_WHOLE_LOOP=1 signoff sim $(CONFIG) loop --corner $(CORNER)
 
 signoff: $(PYTHON)
 	signoff run $(CONFIG)

@@ -32,7 +32,7 @@ PLL_PORTS = ("ref rst en_bias en_reg en_cp trim0 trim1 trim2 trim3 tap_sel0 tap_
 RAMP = 50e-9
 
 # tuning run: the oscillator chain with vctrl from a source, every band at two taps
-TUNE_TAPS = (8, 16, 24)
+TUNE_TAPS = (8, 23)
 START = 250e-9
 BAND_TIME = 60e-9
 COUNT_TIME = 30e-9
@@ -43,11 +43,12 @@ CODE_TIME = 80e-9
 # loop run: the preset settles, then the loop closes
 CLOSE = 450e-9
 WINDOW = 2.4e-6
-# 50 steps a cycle at 600 MHz
-STEP = 33e-12
+# 42 steps a cycle at 600 MHz: the 50 that suit frequency work would add a fifth to a run near an hour
+STEP = 40e-12
 
-# the whole loop runs at typical; slow and fast need the two-run method
-WHOLE_LOOP_CORNERS = ("typical",)
+# The whole loop takes over 30 minutes a corner, where the specification puts the two-run method
+# in its place. It therefore runs only when asked for by name (make loop), never inside signoff run.
+WHOLE_LOOP = os.environ.get("REIMON_WHOLE_LOOP") == "1"
 
 
 def log(text):
@@ -148,7 +149,7 @@ def close_loop(corner, folder, band, tap, code, window=WINDOW):
         ".options method=trap reltol=1e-3",
         f".tran {STEP:g} {stop:g} 0 {STEP:g}",
     ])
-    return spice.run("loop", body, signals, folder, corner["header"], corner["netlist"], minutes=55), release
+    return spice.run("loop", body, signals, folder, corner["header"], corner["netlist"], minutes=85), release
 
 
 def lock_figures(time, reference, feedback, level, release):
@@ -195,9 +196,10 @@ def main():
     if len(sys.argv) > 1 and sys.argv[1] == "--cputime":
         cputime(corner, folder, float(sys.argv[2]))
         return
-    if corner["name"] not in WHOLE_LOOP_CORNERS:
+    if not WHOLE_LOOP:
         raise measure.MeasurementError(f"not run at {corner['name']}: the whole transistor loop takes over "
-                                       "30 minutes a corner, and the two-run method is not built yet")
+                                       "30 minutes a corner, and the two-run method is not built yet "
+                                       "(REIMON_WHOLE_LOOP=1 runs the whole loop)")
     frequency = tune(corner, folder)
     band, tap, kvco = choose(corner, frequency)
     code, current = trim(corner, folder, tap_voltage(corner["vdd"], tap), kvco)

@@ -36,10 +36,10 @@ Every row of the specification, with the project's own block rows below them. "S
 | jitter_rms, 10 kHz to 25 MHz at 600 MHz | at most 12 ps rms | pending: the model and the ring's impulse sensitivity run are not built yet | typical | model | |
 | spur at 600 MHz, with mismatch | at most −35 dBc | pending: the detector-and-pump bench is not built yet | slow | schematic | |
 | monitor_count at 300 and 600 MHz | within ±1 of 32N | pending: the monitor bench and counter are not built yet | every corner | schematic | |
-| lock_typical: phase error, last 20 reference cycles | at most 100 ps | LOCK_TYPICAL | typical | schematic | loop bench |
-| lock: the same at every corner | at most 100 ps | LOCK_ALL | slow, fast | schematic | loop bench |
+| lock_typical: phase error, last 20 reference cycles | at most 100 ps | pending: the whole transistor loop takes over an hour of CPU, and its first full run was stopped by its time limit before it ended, so no figure exists yet; past 30 minutes a corner the two-run method replaces it, and that method is not built yet | typical | schematic | `make loop` |
+| lock: the same at every corner | at most 100 ps | pending: the two-run method is not built yet | every corner | schematic | |
 | model_agreement with the transistor loop | within 20 % | pending: the loop model is not built yet | every corner | model and schematic | |
-| power at 600 MHz with the monitor running | at most 14 mW | POWER | typical | schematic | loop bench |
+| power at 600 MHz with the monitor running | at most 14 mW | pending: it comes from the locked whole-loop run | typical | schematic | `make loop` |
 | logic bench, calibration failure, reset unknowns, monitor ratios, monitor flag | 0 failures, flag within 2 windows | pending: the logic is not built yet | | | |
 | setup and hold slack, route violations, logic power | no negative slack, 0 violations, 1 mW | pending: the logic and its flow are not built yet | | | |
 | total power (transistor blocks and routed logic) | at most 14 mW | pending: needs the routed logic's power | typical | | |
@@ -60,7 +60,7 @@ The project needs the tools of the `chip` machine image on PATH: ngspice 45 with
 
 | Command | What it does |
 |---|---|
-| `make loop` | sets up the Python environment and runs the transistor loop at the typical corner, printing its figures |
+| `make loop` | sets up the Python environment and runs the whole transistor loop at the typical corner, printing its figures (over an hour of CPU; `signoff run` does not make this run) |
 | `make check` | the unit tests, then `signoff run signoff/reimon.toml` whole; fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN (this is what `.ci/run` calls) |
 
 Other targets run one bench at one corner (`make ring CORNER=slow`, also `pump`, `preset`, `divider`), the loop on behavioural cells (`make loop-behavioural`) and the CPU time of 0.2 us of the whole loop deck (`make cputime`).
