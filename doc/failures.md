@@ -20,7 +20,7 @@ The regulator is a single stage whose dominant pole is vreg with its 60 pF, so a
 
 The first full loop run at typical was stopped by the bench's 60-minute limit with the loop run still going, after 9 minutes of tuning and about 50 minutes of the loop run at a 40 ps step. The CPU time of 0.5 us had been scaled by the step alone, but the closed loop's pump and detector edges hold the step short whatever its limit. Since the whole loop takes over 30 minutes a corner, `signoff run` now leaves it to the two-run method, which is not built yet, and `make loop` runs it alone.
 
-That run's tuning measured 2.61 GHz/V in band 7 between T8 and T23 at typical, against the 1.0 to 1.5 GHz/V that the loop was sized for, so the wanted pump current (3.84 uA) fell below the lowest trim code (4.68 uA). The ring's frequency is steep in vreg, and the band bank's steps of 12 to 20 % leave only band 7 with 600 MHz near the middle of the string. Fewer, larger bands or a flatter ring are still open, and the loop gain at typical is about 20 % above its target until then.
+That run's tuning measured 2.61 GHz/V in band 7 between T8 and T23 at typical, against the 1.0 to 1.5 GHz/V that the loop was sized for, so the wanted pump current (3.84 uA) fell below the lowest trim code (4.68 uA). Band 7 moved 2.4 GHz/V in vreg there, and vreg moved about as much as vctrl, so the gain the loop sees is twice its plan. A flatter ring or a wider trim span is still open, and the loop gain at typical is about 20 % above its target until then.
 
 ## Bias and charge pump
 
