@@ -16,17 +16,20 @@ def sweep(corner, folder, name, taps, ramp, start, band_time, count_time, ratio=
     """Frequency, vreg and duty cycle at clk_out for every band at each tap, in one transient.
 
     The supply and the logic levels rise from zero over ramp with en high, and
-    vctrl comes from a source through the filter's 9 kOhm.
+    vctrl comes from a source through the filter's 9 kOhm. band_time and
+    count_time are in seconds, or a list with one for each tap.
     """
     schedule_band, vctrl_points, windows = [(0, 0)], [], []
     time = start
     for number, tap in enumerate(taps):
         level = tap_voltage(corner["vdd"], tap)
+        dwell = band_time[number] if isinstance(band_time, (list, tuple)) else band_time
+        count = count_time[number] if isinstance(count_time, (list, tuple)) else count_time
         vctrl_points.append(f"{time + 1e-9:.6e} {level:.4f}" if number else f"0 {level:.4f}")
         for band in range(8):
             schedule_band.append((time, band))
-            windows.append((band, tap, time + band_time - count_time, time + band_time))
-            time += band_time
+            windows.append((band, tap, time + dwell - count, time + dwell))
+            time += dwell
         vctrl_points.append(f"{time:.6e} {level:.4f}")
     controls = (sources.static("en", 1, ramp) + sources.scheduled_code("band", schedule_band, 3, ramp)
                 + sources.static_code("ratio", ratio, 4, ramp) + sources.static("restart", 0))

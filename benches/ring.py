@@ -9,8 +9,9 @@ from reimon import measure, spice
 
 RAMP = 1e-6
 START = 1.3e-6
-BAND_TIME = 60e-9
-COUNT_TIME = 30e-9
+# the low limit can run the ring near 30 MHz, so it is counted over longer windows
+BAND_TIME = (150e-9, 60e-9)
+COUNT_TIME = (120e-9, 30e-9)
 TARGET = 600e6
 
 
