@@ -25,9 +25,9 @@ Every row of the specification, with the project's own block rows below them. "S
 
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
-| range_low: lowest band at the low control limit | at most 300 MHz | RANGE_LOW | every corner, −40 and 125 C | schematic | ring bench |
-| range_high: top band at the high control limit | at least 600 MHz | RANGE_HIGH | every corner, −40 and 125 C | schematic | ring bench |
-| band_overlap: smallest overlap of adjacent bands | at least 5 % | OVERLAP | every corner, −40 and 125 C | schematic | ring bench |
+| range_low: lowest band at the low control limit | at most 300 MHz | 152, 67 (fast), 31 (slow, 125 C), 75 (typical, 125 C) MHz; no figure at typical and slow at −40 C, where the ring is too slow to count at T0 (pending) | every corner, −40 and 125 C | schematic | ring bench |
+| range_high: top band at the high control limit | at least 600 MHz | 2077, 1627 (fast), 958 (slow, 125 C), 1271 (typical, 125 C) MHz; no figure at typical and slow at −40 C (pending) | every corner, −40 and 125 C | schematic | ring bench |
+| band_overlap: smallest overlap of adjacent bands | at least 5 % | 307 % or more where measured, because every band spans most of the range; no figure at typical and slow at −40 C (pending) | every corner, −40 and 125 C | schematic | ring bench |
 | period_jitter with 30 mV at 10 MHz on vdd | at most 20 ps pp | pending: the ripple bench is not built yet | every corner | | |
 | relock after any ratio change | at most 3 us | pending: the loop model is not built yet | every corner | model | |
 | relock_drift across −40 to 125 C | at most 3 us | pending: the loop model is not built yet | every corner | model | |
@@ -51,7 +51,7 @@ Every row of the specification, with the project's own block rows below them. "S
 | pfd_reset: longest reset pulse | at most 400 ps | 210, 294, 150 ps | typical, slow, fast | schematic | divider bench |
 | pfd_start: sign of the first comparison after loop closure | 1 | 1, 1, 1 | typical, slow, fast | schematic | pfdstart bench |
 
-The block rows were made by `signoff sim signoff/reimon.toml BENCH --corner CORNER` on the netlists of this revision, and `make check` runs them all again.
+Every figure above was printed by one `signoff run signoff/reimon.toml` (through `make check`) on the committed netlists of this revision, in a fresh clone with an empty HOME. It ended SIGNOFF OPEN.
 
 
 ## Running it
