@@ -12,6 +12,8 @@ The whole macro has no DC operating point that ngspice finds, although each cell
 
 The CPU time of 0.5 us of the whole deck at typical was 652 s with a 25 ps largest step, and 623 s with the KLU solver, so nearly all of it is device evaluation. The tuning run therefore uses the oscillator chain alone, with vctrl from a source, and the loop run uses a 40 ps largest step (40 steps a cycle at 600 MHz).
 
+The ring bench first counted every window over 30 ns. At slow and 125 C band 0 runs near 30 MHz at the low control limit, so a window held only one or two edges and the run failed as if the ring had stopped. The low limit is now counted over 120 ns. At −40 C at the typical and slow corners that is still too short, or the ring stops there, and the range rows stand on the pending list.
+
 ## Regulator
 
 The first regulator had a PMOS input pair only. Its tail source ran out of headroom once vctrl passed about 0.6 V at 1.2 V, so vreg stopped at 0.82 V however high vctrl went. An NMOS pair in parallel, whose reference-side current is folded into the same sum node, now covers the upper half of the control window.
