@@ -41,4 +41,4 @@ Every block is one `.subckt` in `analog/NAME.sp`, with ports in the order below 
 
 ## Control window
 
-The tap string divides vdd. Tap Tk lies at vdd·(0.30 + 0.40·k/31), so T0 is 0.36 V and T31 0.84 V at 1.2 V, 15.5 mV apart. The regulator holds vreg at 1.25·vctrl.
+The tap string divides vdd. Tap Tk lies at vdd·(0.30 + 0.40·k/31), so T0 is 0.36 V and T31 0.84 V at 1.2 V, 15.5 mV apart. The regulator's divider would set vreg to 1.56·vctrl with unlimited loop gain. Its finite gain leaves vreg between about 0.44 V at T0 and 1.1 V at T31, depending on the corner and the band.
