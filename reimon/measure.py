@@ -1,5 +1,3 @@
-"""Edges, frequency, phase error and power from simulated waveforms."""
-
 import numpy as np
 
 
@@ -77,25 +75,94 @@ def periods(time, value, level, start=None, stop=None, hysteresis=0.0):
     return np.diff(edges(time, value, level, start, stop, True, hysteresis))
 
 
-def phase_errors(time, reference, feedback, level, start=None, stop=None, hysteresis=0.0):
-    """Feedback edge time less reference edge time, for each reference rising edge.
+def _moment(value, name):
+    value = _numeric(value)
+    if value.ndim != 0 or not np.isfinite(value):
+        raise MeasurementError(f"{name} is not a finite time")
+    return float(value)
 
-    Positive means the feedback edge is late. Each reference edge is paired
-    with the nearest feedback edge; a pair further apart than half the mean
-    reference period means a missing or slipped edge and is refused.
+
+def paired_edges(time, reference, feedback, level, start, stop=None, hysteresis=0.0):
+    """Rising reference and feedback edges between start and stop, paired by count.
+
+    start is where the phase detector's reset is released. From there the
+    detector pairs its k-th reference edge with its k-th feedback edge however
+    far apart they lie, and so does this; the longer list is cut to the
+    shorter. A missing or extra edge shifts every later pair by a period.
     """
+    start = _moment(start, "start")
+    if stop is not None:
+        stop = _moment(stop, "stop")
     ref_edges = edges(time, reference, level, start, stop, True, hysteresis, minimum=2)
-    fb_edges = edges(time, feedback, level, None, None, True, hysteresis, minimum=1)
-    half = 0.5 * np.mean(np.diff(ref_edges))
-    nearest = np.searchsorted(fb_edges, ref_edges)
-    errors = []
-    for ref_time, index in zip(ref_edges, nearest):
-        candidates = fb_edges[max(index - 1, 0):index + 1]
-        error = candidates[np.argmin(np.abs(candidates - ref_time))] - ref_time
-        if abs(error) >= half:
-            raise MeasurementError(f"no feedback edge within half a period of {ref_time:.4g} s")
-        errors.append(error)
-    return np.array(errors)
+    fb_edges = edges(time, feedback, level, start, stop, True, hysteresis, minimum=2)
+    count = min(ref_edges.size, fb_edges.size)
+    return ref_edges[:count], fb_edges[:count]
+
+
+def phase_errors(time, reference, feedback, level, start, stop=None, hysteresis=0.0):
+    """Feedback edge time less reference edge time for each pair of paired_edges.
+
+    Positive means the feedback edge is late.
+    """
+    ref_edges, fb_edges = paired_edges(time, reference, feedback, level, start, stop, hysteresis)
+    return fb_edges - ref_edges
+
+
+def period_errors(ref_edges, fb_edges, tolerance=0.01):
+    """Cycles whose feedback period differs from the reference period by more than tolerance of it."""
+    ref_edges, fb_edges = _numeric(ref_edges), _numeric(fb_edges)
+    if ref_edges.ndim != 1 or ref_edges.shape != fb_edges.shape or ref_edges.size < 2:
+        raise MeasurementError("need two equal lists of at least two paired edges")
+    if not (np.all(np.isfinite(ref_edges)) and np.all(np.isfinite(fb_edges))):
+        raise MeasurementError("edges hold nan or inf")
+    ref_periods, fb_periods = np.diff(ref_edges), np.diff(fb_edges)
+    if np.any(ref_periods <= 0) or np.any(fb_periods <= 0):
+        raise MeasurementError("edges are not strictly increasing")
+    tolerance = _numeric(tolerance)
+    if tolerance.ndim != 0 or not tolerance >= 0 or not np.isfinite(tolerance):
+        raise MeasurementError("tolerance is not a finite non-negative number")
+    return int(np.count_nonzero(np.abs(fb_periods - ref_periods) > tolerance * ref_periods))
+
+
+def _integral(time, value, start, stop):
+    if not start < stop or start < time[0] or stop > time[-1]:
+        raise MeasurementError(f"window {start:.4g} s to {stop:.4g} s outside the waveform")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError(f"window {start:.4g} s to {stop:.4g} s holds fewer than two samples")
+    grid = np.concatenate(([start], time[inside], [stop]))
+    return float(np.trapezoid(np.interp(grid, time, value), grid))
+
+
+def window_charges(time, current, centres, half_width):
+    """Integral of current over half_width either side of each centre."""
+    time, current = _checked(time, current)
+    centres = _numeric(centres)
+    if centres.ndim != 1 or centres.size == 0 or not np.all(np.isfinite(centres)):
+        raise MeasurementError("need a list of finite window centres")
+    half_width = _numeric(half_width)
+    if half_width.ndim != 0 or not half_width > 0 or not np.isfinite(half_width):
+        raise MeasurementError("half width is not a finite positive time")
+    return np.array([_integral(time, current, centre - half_width, centre + half_width) for centre in centres])
+
+
+def correction_signs(errors, charges, threshold):
+    """Cycles with a phase error beyond threshold, and those among them whose charge does not oppose it.
+
+    A late feedback edge, a positive error, needs positive charge into the
+    control node. A judged cycle with no net charge counts as wrong.
+    """
+    errors, charges = _numeric(errors), _numeric(charges)
+    if errors.ndim != 1 or errors.shape != charges.shape or errors.size == 0:
+        raise MeasurementError("need equal lists of errors and charges")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise MeasurementError("errors or charges hold nan or inf")
+    threshold = _numeric(threshold)
+    if threshold.ndim != 0 or not threshold >= 0 or not np.isfinite(threshold):
+        raise MeasurementError("threshold is not a finite non-negative number")
+    judged = np.abs(errors) > threshold
+    wrong = judged & (errors * charges <= 0)
+    return int(np.count_nonzero(judged)), int(np.count_nonzero(wrong))
 
 
 def worst_abs(values):
@@ -116,11 +183,4 @@ def average_power(time, current, voltage, start, stop):
     if voltage.ndim == 0:
         voltage = np.full(np.shape(time), voltage)
     time, current, voltage = _checked(time, current, voltage)
-    if not start < stop or start < time[0] or stop > time[-1]:
-        raise MeasurementError("power window outside the waveform")
-    inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 2:
-        raise MeasurementError("power window holds fewer than two samples")
-    grid = np.concatenate(([start], time[inside], [stop]))
-    power = -np.interp(grid, time, current * voltage)
-    return float(np.trapezoid(power, grid) / (stop - start))
+    return -_integral(time, current * voltage, start, stop) / (stop - start)

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from reimon.measure import (MeasurementError, NoOscillation, average_power, crossings, edges, frequency,
-                            periods, phase_errors, worst_abs)
+from reimon.measure import (MeasurementError, NoOscillation, average_power, correction_signs, crossings, edges,
+                            frequency, paired_edges, period_errors, periods, phase_errors, window_charges, worst_abs)
 
 VDD = 1.2
 MID = 0.6
@@ -191,36 +191,194 @@ def feedback(errors, keep=None):
     return square(PHASE_TIME, rises, falls)
 
 
-@pytest.mark.parametrize("delay", [300 * PS, -250 * PS])
+@pytest.mark.parametrize("delay", [300 * PS, -250 * PS, 12 * NS])
 def test_phase_error_sign_follows_feedback(delay):
-    errors = phase_errors(PHASE_TIME, REFERENCE, feedback(np.full(8, delay)), MID)
+    # nearest-edge pairing would read 12 ns late as 8 ns early
+    errors = phase_errors(PHASE_TIME, REFERENCE, feedback(np.full(8, delay)), MID, start=0.0)
     assert errors == pytest.approx(np.full(8, delay), abs=0.01 * PS)
 
 
 def test_phase_errors_edge_by_edge():
     wanted = np.array([100, -200, 50, 0, -300, 400, -50, 150]) * PS
-    errors = phase_errors(PHASE_TIME, REFERENCE, feedback(wanted), MID)
+    errors = phase_errors(PHASE_TIME, REFERENCE, feedback(wanted), MID, 0.0)
     assert errors == pytest.approx(wanted, abs=0.01 * PS)
     windowed = phase_errors(PHASE_TIME, REFERENCE, feedback(wanted), MID, start=40 * NS, stop=110 * NS)
     assert windowed == pytest.approx(wanted[2:6], abs=0.01 * PS)
 
 
+def test_paired_edges_are_the_edges_phase_errors_subtracts():
+    value = feedback(np.full(8, 12 * NS))
+    ref_edges, fb_edges = paired_edges(PHASE_TIME, REFERENCE, value, MID, start=0.0, stop=150 * NS)
+    # the eighth feedback edge, at 157 ns, lies after stop
+    assert ref_edges == pytest.approx(REF_RISES[:7], abs=0.01 * PS)
+    assert fb_edges == pytest.approx(REF_RISES[:7] + 12 * NS, abs=0.01 * PS)
+    errors = phase_errors(PHASE_TIME, REFERENCE, value, MID, start=0.0, stop=150 * NS)
+    assert errors == pytest.approx(fb_edges - ref_edges, abs=0.01 * PS)
+
+
+def test_phase_errors_pass_hysteresis_on():
+    # the feedback bounces deeper than the reference, so without hysteresis the extra crossings pair unevenly
+    reference = ringing(RING_TIME, RING_RISES, RING_FALLS, 0.58)
+    late = ringing(RING_TIME, RING_RISES + 300 * PS, RING_FALLS + 300 * PS, 0.50)
+    errors = phase_errors(RING_TIME, reference, late, MID, start=0.0, hysteresis=0.15)
+    assert errors == pytest.approx(np.full(5, 300 * PS), abs=0.01 * PS)
+    assert np.ptp(phase_errors(RING_TIME, reference, late, MID, start=0.0)) > 1 * PS
+
+
+@pytest.mark.parametrize("delay, release", [(-250 * PS, 4.9 * NS), (300 * PS, 5.1 * NS)])
+def test_release_between_feedback_and_reference_edge(delay, release):
+    # the edge that came before the release is not seen, so each pair spans most of a period
+    errors = phase_errors(PHASE_TIME, REFERENCE, feedback(np.full(8, delay)), MID, start=release)
+    expected = 20 * NS + delay if delay < 0 else delay - 20 * NS
+    assert errors == pytest.approx(np.full(7, expected), abs=0.01 * PS)
+
+
 @pytest.mark.parametrize("missing", [0, 3, 7])
-def test_phase_errors_refuse_a_missing_feedback_edge(missing):
+def test_missing_feedback_edge_slips_a_whole_period(missing):
     keep = np.arange(8) != missing
     value = feedback(np.full(8, 300 * PS), keep)
-    raises_exactly(MeasurementError, phase_errors, PHASE_TIME, REFERENCE, value, MID)
+    errors = phase_errors(PHASE_TIME, REFERENCE, value, MID, start=0.0)
+    expected = 300 * PS + np.where(np.arange(7) >= missing, 20 * NS, 0.0)
+    assert errors == pytest.approx(expected, abs=0.01 * PS)
+    # a slip between two pairs is one feedback period twice as long
+    slips = 1 if 0 < missing < 7 else 0
+    assert period_errors(*paired_edges(PHASE_TIME, REFERENCE, value, MID, start=0.0)) == slips
 
 
 def test_phase_errors_need_edges():
     flat = np.zeros_like(PHASE_TIME)
-    raises_exactly(NoOscillation, phase_errors, PHASE_TIME, REFERENCE, flat, MID)
-    raises_exactly(NoOscillation, phase_errors, PHASE_TIME, flat, REFERENCE, MID)
+    raises_exactly(NoOscillation, phase_errors, PHASE_TIME, REFERENCE, flat, MID, 0.0)
+    raises_exactly(NoOscillation, phase_errors, PHASE_TIME, flat, REFERENCE, MID, 0.0)
     raises_exactly(NoOscillation, phase_errors, PHASE_TIME, REFERENCE, REFERENCE, MID, start=140 * NS)
-    raises_exactly(MeasurementError, phase_errors, PHASE_TIME, REFERENCE, REFERENCE[:-1], MID)
+    single = feedback(np.zeros(8), keep=[0, 1])
+    raises_exactly(NoOscillation, paired_edges, PHASE_TIME, REFERENCE, single, MID, start=10 * NS)
+    raises_exactly(MeasurementError, phase_errors, PHASE_TIME, REFERENCE, REFERENCE[:-1], MID, 0.0)
     broken = REFERENCE.copy()
     broken[100] = np.nan
-    raises_exactly(MeasurementError, phase_errors, PHASE_TIME, REFERENCE, broken, MID)
+    raises_exactly(MeasurementError, phase_errors, PHASE_TIME, REFERENCE, broken, MID, 0.0)
+
+
+@pytest.mark.parametrize("start, stop", [(None, None), (np.nan, None), ("late", None), ([0.0, 1.0], None),
+                                         (0.0, np.nan)])
+def test_phase_errors_need_a_release_time(start, stop):
+    raises_exactly(MeasurementError, phase_errors, PHASE_TIME, REFERENCE, REFERENCE, MID, start, stop)
+    raises_exactly(MeasurementError, paired_edges, PHASE_TIME, REFERENCE, REFERENCE, MID, start, stop)
+    with pytest.raises(TypeError):
+        phase_errors(PHASE_TIME, REFERENCE, REFERENCE, MID)
+
+
+# period errors
+
+PAIRED = 5 * NS + 20 * NS * np.arange(8)
+
+
+def stretched(cycle, fraction):
+    # lengthens one period and moves every later edge with it
+    return PAIRED + 300 * PS + np.where(np.arange(8) > cycle, fraction * 20 * NS, 0.0)
+
+
+@pytest.mark.parametrize("fraction, count", [(0.015, 1), (-0.015, 1), (0.005, 0), (-0.005, 0)])
+@pytest.mark.parametrize("cycle", [0, 3, 6])
+def test_period_errors_count_one_odd_period(cycle, fraction, count):
+    assert period_errors(PAIRED, stretched(cycle, fraction)) == count
+    assert period_errors(stretched(cycle, fraction), PAIRED) == count
+
+
+def test_period_errors_tolerance():
+    fb_edges = stretched(3, 0.015)
+    assert period_errors(PAIRED, fb_edges, tolerance=0.02) == 0
+    assert period_errors(PAIRED, fb_edges, tolerance=0.01) == 1
+    assert period_errors(PAIRED, fb_edges, tolerance=0.014) == 1
+    assert period_errors(PAIRED, fb_edges, tolerance=0.016) == 0
+
+
+def test_period_errors_compare_cycle_by_cycle():
+    # a reference alternating 20 ns and 21 ns, followed exactly, then one edge moved late
+    ref_edges = 5 * NS + np.concatenate([[0.0], np.cumsum(np.tile([20, 21], 4) * NS)])
+    assert period_errors(ref_edges, ref_edges - 250 * PS) == 0
+    moved = ref_edges.copy()
+    moved[4] += 300 * PS
+    assert period_errors(ref_edges, moved) == 2
+    assert period_errors(ref_edges, np.concatenate([[0.0], np.cumsum(np.full(8, 20.5 * NS))]) + 5 * NS) == 8
+
+
+@pytest.mark.parametrize("ref_edges, fb_edges", [
+    (PAIRED, PAIRED[:-1]), (PAIRED[:-1], PAIRED), (PAIRED[:1], PAIRED[:1]), ([], []),
+    (PAIRED, PAIRED[::-1]), (PAIRED[::-1], PAIRED), (PAIRED, np.where(np.arange(8) == 4, PAIRED[3], PAIRED)),
+    (PAIRED, np.where(np.arange(8) == 4, np.nan, PAIRED)), (np.where(np.arange(8) == 0, -np.inf, PAIRED), PAIRED),
+    (np.stack([PAIRED, PAIRED]), np.stack([PAIRED, PAIRED])), (PAIRED, ["late"] * 8)])
+def test_period_errors_refuse_bad_edges(ref_edges, fb_edges):
+    raises_exactly(MeasurementError, period_errors, ref_edges, fb_edges)
+
+
+@pytest.mark.parametrize("tolerance", [-0.01, np.nan, np.inf, [0.01, 0.02], "tight"])
+def test_period_errors_refuse_bad_tolerance(tolerance):
+    raises_exactly(MeasurementError, period_errors, PAIRED, PAIRED, tolerance)
+
+
+# window charges
+
+CHARGE_TIME = grid(10 * NS, 10 * PS)
+# 8 uA for 500 ps from 2 ns, and -8 uA for 500 ps from 6 ns
+PULSES = (square(CHARGE_TIME, [2 * NS], [2.5 * NS], high=8e-6, edge=20 * PS)
+          - square(CHARGE_TIME, [6 * NS], [6.5 * NS], high=8e-6, edge=20 * PS))
+FC = 1e-15
+
+
+def test_window_charges_of_rectangular_pulses():
+    centres = [2.25 * NS, 6.25 * NS, 4.25 * NS, 2.25 * NS, 2.5 * NS, 6.0 * NS]
+    half_widths = [1 * NS, 1 * NS, 1 * NS, 125 * PS, 100 * PS, 100 * PS]
+    expected = [4 * FC, -4 * FC, 0.0, 2 * FC, 0.8 * FC, -0.8 * FC]
+    for centre, half_width, charge in zip(centres, half_widths, expected):
+        assert window_charges(CHARGE_TIME, PULSES, [centre], half_width) == pytest.approx([charge], abs=1e-6 * FC)
+
+
+def test_window_charges_keep_their_order():
+    charges = window_charges(CHARGE_TIME, PULSES, [6.25 * NS, 2.25 * NS, 4.25 * NS], 500 * PS)
+    assert charges == pytest.approx([-4 * FC, 4 * FC, 0.0], abs=1e-6 * FC)
+    # windows edging onto a pulse, ends between samples
+    charges = window_charges(CHARGE_TIME, PULSES, [1.705 * NS, 6.885 * NS], 0.5 * NS)
+    assert charges == pytest.approx([8e-6 * 205 * PS, -8e-6 * 115 * PS], abs=1e-6 * FC)
+
+
+@pytest.mark.parametrize("centres, half_width", [
+    ([0.5 * NS], 1 * NS), ([9.5 * NS], 1 * NS), ([2 * NS, 9.5 * NS], 1 * NS), ([2 * NS], 0.0), ([2 * NS], -1 * NS),
+    ([2 * NS], np.nan), ([2 * NS], np.inf), ([2 * NS], [1 * NS, 2 * NS]), ([2.005 * NS], 3 * PS),
+    ([CHARGE_TIME[200]], 3 * PS), ([np.nan], 1 * NS),
+    ([], 1 * NS), (2 * NS, 1 * NS), ([[2 * NS]], 1 * NS), (["x"], 1 * NS)])
+def test_window_charges_refuse_bad_windows(centres, half_width):
+    raises_exactly(MeasurementError, window_charges, CHARGE_TIME, PULSES, centres, half_width)
+
+
+def test_window_charges_refuse_bad_waveforms():
+    holed = PULSES.copy()
+    holed[210] = np.nan
+    raises_exactly(MeasurementError, window_charges, CHARGE_TIME, holed, [5 * NS], 1 * NS)
+    raises_exactly(MeasurementError, window_charges, CHARGE_TIME, PULSES[:-1], [5 * NS], 1 * NS)
+    raises_exactly(MeasurementError, window_charges, CHARGE_TIME[::-1], PULSES, [5 * NS], 1 * NS)
+
+
+# correction signs
+
+@pytest.mark.parametrize("order", [[0, 1, 2, 3, 4, 5, 6], [6, 5, 4, 3, 2, 1, 0], [3, 0, 6, 1, 5, 2, 4]])
+def test_correction_signs_count_judged_and_wrong(order):
+    # late and pushed up, early and pushed down, late and pushed down, early with no charge,
+    # then below, at and just above the threshold
+    errors = np.array([300, -200, 150, -120, 40, -50, 60]) * PS
+    charges = np.array([2, -1, -3, 0, -1, 1, 1]) * FC
+    assert correction_signs(errors[order], charges[order], 50 * PS) == (5, 2)
+    assert correction_signs(errors[order], -charges[order], 50 * PS) == (5, 4)
+    assert correction_signs(errors[order], charges[order], 200 * PS) == (1, 0)
+    assert correction_signs(errors[order], charges[order], 0.0) == (7, 4)
+
+
+@pytest.mark.parametrize("errors, charges, threshold", [
+    ([1 * PS, 2 * PS], [1 * FC], 0.0), ([1 * PS], [1 * FC, 2 * FC], 0.0), ([], [], 0.0),
+    ([np.nan, 1 * PS], [1 * FC, 1 * FC], 0.0), ([1 * PS, 1 * PS], [1 * FC, np.inf], 0.0),
+    ([1 * PS], [1 * FC], np.nan), ([1 * PS], [1 * FC], -1 * PS), ([[1 * PS]], [[1 * FC]], 0.0),
+    (["late"], [1 * FC], 0.0)])
+def test_correction_signs_refuse_bad_input(errors, charges, threshold):
+    raises_exactly(MeasurementError, correction_signs, errors, charges, threshold)
 
 
 # worst magnitude
@@ -335,5 +493,7 @@ def test_garbled_waveforms_are_refused(name):
     time, value = garbled_waveforms()[name]
     for function in [crossings, edges, frequency, periods]:
         raises_exactly(MeasurementError, function, time, value, MID)
-    raises_exactly(MeasurementError, phase_errors, time, value, value, MID)
+    raises_exactly(MeasurementError, phase_errors, time, value, value, MID, 0.0)
+    raises_exactly(MeasurementError, paired_edges, time, value, value, MID, 0.0)
+    raises_exactly(MeasurementError, window_charges, time, value, [5 * NS], 1 * NS)
     raises_exactly(MeasurementError, average_power, time, value, VDD, 1 * NS, 9 * NS)

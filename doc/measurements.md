@@ -10,21 +10,29 @@ The unit tests in `tests/test_measure.py` and `tests/test_spice.py` check `reimo
 | edges | start and stop window, the minimum edge count |
 | frequency | sine, square, a phase-continuous step from 300 MHz to 500 MHz, ringing with hysteresis |
 | periods | alternating 2 ns and 3 ns periods, in order |
-| phase_errors | feedback 300 ps late and 250 ps early, a different error on each edge, a window, a missing feedback edge |
+| phase_errors | feedback 300 ps late, 250 ps early and 12 ns late in a 20 ns period, a different error on each edge, a window, a reset release between a feedback edge and its reference edge in both orders, a missing first, middle and last feedback edge, ringing with and without hysteresis |
+| paired_edges | the edges behind `phase_errors`, with the last feedback edge beyond `stop` |
+| period_errors | one feedback period 1.5 % and 0.5 % long and short at the start, middle and end, with the lists in both orders, a reference alternating 20 ns and 21 ns periods, tolerances either side of the error, a slipped cycle |
+| window_charges | 8 µA for 500 ps giving 4 fC and the same pulse negative, half of a pulse, windows reaching onto a pulse with their ends between samples, several windows in order |
+| correction_signs | correct, wrong and zero charge in three orders, the charges inverted, errors below, at and above the threshold |
 | worst_abs | the largest magnitude placed first, in the middle and last, positive and negative |
 | average_power | constant, ramped and rippled supply current, a window between samples, an absorbing source |
 | read_wrdata | a file in ngspice's `wr_singlescale` and `wr_vecnames` layout, a repeated time point, and damaged copies of the file |
 
-The expected times are exact to 0.01 ps on piecewise-linear edges and 0.1 ps on sines, so a swapped edge, a factor of 2 or a flipped sign fails a test. A flat signal, a signal that never reaches the level and one with too few edges must raise `NoOscillation`. Short, misshapen, unsorted, nan-holding or non-numeric inputs must raise `MeasurementError` and nothing more specific. A missing, short, wrong-column or unparsed wrdata file must raise `SimulationError`.
+The expected times are exact to 0.01 ps on piecewise-linear edges and 0.1 ps on sines, so a swapped edge, a factor of 2 or a flipped sign fails a test. A flat signal, a signal that never reaches the level and one with too few edges must raise `NoOscillation`. Short, misshapen, unsorted, nan-holding or non-numeric inputs must raise `MeasurementError` and nothing more specific, and so must a missing or non-finite release time, paired edges of unequal length, a charge window that reaches outside the waveform or holds fewer than two samples, and a negative tolerance or threshold. A missing, short, wrong-column or unparsed wrdata file must raise `SimulationError`.
 
 ## Behaviour a bench must allow for
 
 Without hysteresis the bounce on a falling edge counts as a rising crossing, so a ringing output doubles its apparent frequency. Benches that measure a ringing node should pass a hysteresis larger than the ringing amplitude.
 
-`phase_errors` pairs each reference edge with the nearest feedback edge, so a feedback clock late by more than half a reference period is reported as early. A missing feedback edge is refused because its neighbours lie a whole period away.
+`phase_errors` and `paired_edges` count rising edges from `start`, the moment the phase detector's reset is released, and pair the k-th reference edge with the k-th feedback edge as the detector does. A feedback clock late by more than half a period therefore reads as late. A feedback edge that arrives just before the release is not counted, so its reference edge is paired with the next feedback edge almost a period later. Edges after `stop` are dropped and the longer list is cut to the shorter. A missing or extra feedback edge is not refused. It shifts every later pair, so a cycle slip shows as an error that grows by a whole reference period, and a slip between two pairs counts as one cycle in `period_errors`.
+
+`window_charges` integrates each window on its own, so overlapping windows count the same charge twice. `correction_signs` counts a judged cycle with no net charge as wrong, and does not judge an error exactly at the threshold.
 
 `read_wrdata` checks the number of columns against the signals asked for, but not the column names. Where a time point repeats it keeps the later sample, and a file whose time runs backwards is refused.
 
 ## What was run
 
 The suite was run against the current `reimon` and against the version before these fixes, where exactly the three tests of the faults above failed. Each of nineteen deliberate single-line changes to `measure.py` and `spice.py` (swapped edge direction, doubled frequency, inverted phase or power sign, dropped hysteresis, dropped nan and column checks, among others) made at least one test fail.
+
+After the change to count pairing the suite was run again and passed. Thirty-one single-line changes to the new functions and to `average_power` were then tried one at a time on a copy of the code. They included an inverted phase or power sign, feedback edges counted from before the release, hysteresis dropped for either clock, `stop` dropped for the feedback, a halved or doubled tolerance or window, a sign test that passes zero charge, a threshold that judges an error equal to it, and dropped length, order and finiteness checks. Each made at least one test fail except one that accepts a zero half width, which the window check refuses in any case.
