@@ -4,7 +4,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test check loop ring pump preset divider pfdstart signoff loop-behavioural cputime
+.PHONY: setup test check loop ring pump preset divider pfdstart signoff loop-behavioural whole-loop
 
 $(PYTHON): requirements.txt
 	python3 -m venv $(VENV)
@@ -20,8 +20,12 @@ test: $(PYTHON)
 ring pump preset divider pfdstart: $(PYTHON)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-# the whole transistor loop, over an hour of CPU at typical
+# the two-run lock: settling run on the fitted oscillator, then ten cycles of the whole deck
 loop: $(PYTHON)
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# the whole transistor loop from the preset, near an hour of CPU at typical
+whole-loop: $(PYTHON)
 	REIMON_WHOLE_LOOP=1 signoff sim $(CONFIG) loop --corner $(CORNER)
 
 signoff: $(PYTHON)
@@ -38,6 +42,3 @@ loop-behavioural: $(PYTHON)
 	mkdir -p build/behavioural
 	cd build/behavioural && ngspice -b $(CURDIR)/benches/loop_behavioural.sp > ngspice.log
 	$(PYTHON) -m benches.lock_report build/behavioural/loop_behavioural.data
-
-cputime: $(PYTHON)
-	signoff sim $(CONFIG) cputime --corner typical

@@ -1,94 +1,227 @@
-"""Transistor loop at 600 MHz from preset codes and voltages with a phase error."""
+"""Loop at 600 MHz on transistors: calibration, the settling run and the transistor run."""
 
 import math
 import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from benches import chain, sources
+from benches import chain, macro, sources
 from benches.chain import TAPS, tap_voltage
 from reimon import measure, spice
 
-ROOT = Path(__file__).resolve().parent.parent
-MACRO = ROOT / "analog/pll.sp"
-
 FREF = 50e6
+PERIOD = 1 / FREF
 RATIO = 12
 TARGET = FREF * RATIO
 FN = 0.55e6
 C1 = 70e-12
 CAP_FACTOR = {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}
-LAG = 2e-9
 HELD = 20
 LOCK_PS = 100.0
 
-PLL_PORTS = ("ref rst en_bias en_reg en_cp trim0 trim1 trim2 trim3 tap_sel0 tap_sel1 tap_sel2 tap_sel3 "
-             "tap_sel4 tap_en preset above band0 band1 band2 ratio0 ratio1 ratio2 ratio3 restart fb "
-             "clk_out mon_clk vdd 0")
+# reference source: 80 ps edges, so an edge crosses mid-swing 40 ps after its start
+EDGE = 80e-12
+REF_SOURCE = "rref ref_drive ref 200"
 
-# every run starts from an unpowered operating point and a supply ramp
+# band search: the oscillator chain under the regulator, every band at the middle tap
 RAMP = 50e-9
+MIDDLE_TAP = 16
+SEARCH_START = 180e-9
+SEARCH_BAND = 30e-9
+SEARCH_COUNT = 20e-9
 
-# tuning run: the oscillator chain with vctrl from a source, every band at two taps
-TUNE_TAPS = (8, 23)
-START = 250e-9
-BAND_TIME = 60e-9
-COUNT_TIME = 30e-9
+# fit: the chosen band with vreg from a source, around the vreg expected at the target
+FIT_OFFSETS = (-0.09, -0.06, -0.03, 0.0, 0.03, 0.06, 0.09)
+RELATIVE_GAIN = 3.0
+FIT_START = 60e-9
+FIT_SETTLE = 8e-9
+FIT_COUNT = 20e-9
+FIT_SOURCE = 10
 
-# trim run: up current per code
+# regulator: vctrl stepped over taps around the middle, with the fitted ring load
+REGULATOR_TAPS = tuple(range(MIDDLE_TAP - 10, MIDDLE_TAP + 11, 2))
+REGULATOR_STEP = 150e-9
+
+# trim: up current per code
 CODE_TIME = 80e-9
 
-# loop run: the preset settles, then the loop closes
+# settling run
 CLOSE = 450e-9
-WINDOW = 2.4e-6
-# 42 steps a cycle at 600 MHz: the 50 that suit frequency work would add a fifth to a run near an hour
-STEP = 40e-12
+LAG = 2e-9
+HOLD_BEFORE = 5e-9
+START_PHASE = 0.02
+SETTLE_WINDOW = 2.4e-6
+SETTLE_STEP = 200e-12
 
-# The whole loop takes over 30 minutes a corner, where the specification puts the two-run method
-# in its place. It therefore runs only when asked for by name (make loop), never inside signoff run.
+# transistor run
+WHOLE_RAMP = 20e-9
+PRESET_NETS = ("drive", "sense", "plate_sense")
+RESTART = 200e-9
+WHOLE_LAG = 0.5e-9
+CYCLES = 10
+WHOLE_STEP = 1 / (50 * TARGET)
+JUDGED_PS = 50.0
+JUDGED_MIN = 5
+AGREEMENT_PCT = 0.5
+
+# The whole loop from the preset takes over 30 minutes a corner, so signoff run uses the two runs
+# above; make loop asks for the whole loop by name.
 WHOLE_LOOP = os.environ.get("REIMON_WHOLE_LOOP") == "1"
+WHOLE_WINDOW = 2.4e-6
+WHOLE_LOOP_STEP = 40e-12
 
 
 def log(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def supply():
-    return f"vdd vdd 0 pwl(0 0 {RAMP:g} {{vdd}})"
+def reference_edge(after):
+    """Mid-swing time of the first reference edge at or after a time."""
+    return math.ceil((after - EDGE / 2) / PERIOD) * PERIOD + EDGE / 2
 
 
-def tune(corner, folder):
-    """Frequency of every band at two taps, with the loop open and vctrl from a source."""
-    result = chain.sweep(corner, folder, "tune", TUNE_TAPS, RAMP, START, BAND_TIME, COUNT_TIME, RATIO)
-    for (band, tap), value in sorted(result.items()):
-        log(f"band {band} tap {tap}: {value['frequency'] / 1e6:.1f} MHz, vreg {value['vreg']:.3f} V")
-    return {key: value["frequency"] for key, value in result.items()}
+def reference(delay=0.0):
+    return [f"vref ref_drive 0 pulse(0 {{vdd}} {delay:.6e} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})",
+            REF_SOURCE]
 
 
-def choose(corner, frequency):
-    """Band and tap for the target, interpolated between the measured taps.
+# calibration
 
-    Among the bands that reach the target inside the string, the one whose
-    tap lies nearest the middle is taken, so that drift has room both ways.
+def search(corner, folder):
+    """Every band counted at the middle tap under the regulator; the band nearest the target is taken."""
+    result = chain.sweep(corner, folder, "search", (MIDDLE_TAP,), RAMP, SEARCH_START, SEARCH_BAND, SEARCH_COUNT,
+                         RATIO)
+    for (band, _), value in sorted(result.items()):
+        log(f"search: band {band} at T{MIDDLE_TAP}: {value['frequency'] / 1e6:.1f} MHz, vreg {value['vreg']:.4f} V")
+    band = min(range(8), key=lambda number: abs(math.log(result[number, MIDDLE_TAP]["frequency"] / TARGET)))
+    return band, result[band, MIDDLE_TAP]
+
+
+def fit(corner, folder, band, guess):
+    """Frequency, ring supply current and divider delay of one band against vreg from a source.
+
+    The pass device is held off, so the source's current is the ring's and
+    the output buffer's load on vreg.
     """
-    best = None
-    for band in range(8):
-        curve = [frequency[band, tap] for tap in TUNE_TAPS]
-        if np.any(np.diff(curve) <= 0) or not curve[0] <= TARGET <= curve[-1]:
-            continue
-        tap = float(np.interp(TARGET, curve, TUNE_TAPS))
-        if best is None or abs(tap - 15.5) < abs(best[1] - 15.5):
-            best = (band, tap)
-    if best is None:
-        raise measure.MeasurementError("no band reaches the target between the measured taps")
-    band, tap = best
-    segment = min(np.searchsorted(TUNE_TAPS, tap), len(TUNE_TAPS) - 1)
-    low, high = TUNE_TAPS[max(segment - 1, 0)], TUNE_TAPS[max(segment, 1)]
-    gain = (frequency[band, high] - frequency[band, low]) / (tap_voltage(corner["vdd"], high)
-                                                             - tap_voltage(corner["vdd"], low))
-    return band, int(round(tap)), gain
+    vdd = corner["vdd"]
+    center = guess["vreg"] + math.log(TARGET / guess["frequency"]) / RELATIVE_GAIN
+    levels = [min(center + offset, vdd - 0.05) for offset in FIT_OFFSETS]
+    points, windows = [f"0 0 {RAMP:g} {levels[0]:.5f}"], []
+    time = FIT_START
+    for number, level in enumerate(levels):
+        if number:
+            points.append(f"{time:.6e} {levels[number - 1]:.5f} {time + 1e-9:.6e} {level:.5f}")
+            time += FIT_SETTLE
+        windows.append((time, time + FIT_COUNT))
+        time += FIT_COUNT
+    controls = (sources.static("en", 1, RAMP) + sources.static_code("band", band, 3, RAMP)
+                + sources.static_code("ratio", RATIO, 4, RAMP) + sources.static("restart", 0)
+                + sources.static("gate", 1, RAMP))
+    signals = ["v(clk_out)", "v(clk_div)", "v(fb)", "v(vreg)", "i(v_vreg)"]
+    body = "\n".join([
+        f"vdd vdd 0 pwl(0 0 {RAMP:g} {{vdd}})",
+        f"v_vreg vreg_drive 0 pwl({' '.join(points)})",
+        f"r_vreg vreg_drive vreg {FIT_SOURCE}",
+        *controls,
+        "xvco gate vreg band0 band1 band2 ring0 ring1 ring2 vdd 0 vco_core",
+        "xbuf ring0 ring1 ring2 vreg clk_out clk_div clk_mon vdd 0 outbuf",
+        "xdiv clk_div ratio0 ratio1 ratio2 ratio3 restart fb vdd 0 divider",
+        "xpre clk_mon mon_clk vdd 0 prescaler",
+        "cload clk_out 0 100f",
+        "cmonitor mon_clk 0 5f",
+        "cfb fb 0 5f",
+        ".save " + " ".join(signals),
+        ".options method=trap reltol=1e-4",
+        f".tran {1 / (50 * 1.4 * TARGET):.4g} {time:.6e}",
+    ])
+    wave = spice.run("fit", body, signals, folder, corner["header"], corner["netlist"])
+    level = vdd / 2
+    table = []
+    for (start, stop), _ in zip(windows, levels):
+        inside = (wave["time"] >= start) & (wave["time"] <= stop)
+        vreg = float(np.mean(wave["v(vreg)"][inside]))
+        frequency = measure.frequency(wave["time"], wave["v(clk_out)"], level, start, stop)
+        # delivered power from a 1 V source is the load current
+        current = measure.average_power(wave["time"], wave["i(v_vreg)"], 1.0, start, stop)
+        table.append((vreg, frequency, current))
+        log(f"fit: band {band}, vreg {vreg:.4f} V: {frequency / 1e6:.2f} MHz, ring load {current * 1e3:.3f} mA")
+    clock = measure.edges(wave["time"], wave["v(clk_div)"], level, FIT_START)
+    divided = measure.edges(wave["time"], wave["v(fb)"], level, FIT_START)
+    delays = [edge - clock[clock < edge][-1] for edge in divided if np.any(clock < edge)]
+    delay = float(np.median(delays))
+    log(f"fit: divider delay {delay * 1e12:.1f} ps")
+    table.sort()
+    if np.any(np.diff([row[1] for row in table]) <= 0):
+        raise measure.MeasurementError("band frequency does not rise with vreg over the fit")
+    return {"band": band, "table": table, "delay": delay}
+
+
+def ring_load(table):
+    """Fitted ring current against vreg as a B-source expression, never below zero."""
+    pairs = ", ".join(f"{vreg:.5f}, {current:.6e}" for vreg, _, current in table)
+    return f"max(pwl(v(vreg), {pairs}), 0)"
+
+
+def regulator_curve(corner, folder, oscillator):
+    """vreg at each regulator tap, with the fitted ring as the load."""
+    vdd = corner["vdd"]
+    taps = [tap for tap in REGULATOR_TAPS if 0 <= tap < TAPS]
+    points = [f"0 {tap_voltage(vdd, taps[0]):.5f}"]
+    windows = []
+    for number, tap in enumerate(taps):
+        start = RAMP + number * REGULATOR_STEP
+        if number:
+            points.append(f"{start:.6e} {tap_voltage(vdd, taps[number - 1]):.5f} "
+                          f"{start + 1e-9:.6e} {tap_voltage(vdd, tap):.5f}")
+        windows.append((start + REGULATOR_STEP - 20e-9, start + REGULATOR_STEP))
+    stop = windows[-1][1]
+    body = "\n".join([
+        macro.supply_stage(corner["netlist"].read_text()),
+        f"vdd vdd 0 pwl(0 0 {RAMP:g} {{vdd}})",
+        f"v_vctrl vctrl_drive 0 pwl({' '.join(points)})",
+        "r_vctrl vctrl_drive vctrl 9k",
+        *sources.static("en", 1, RAMP),
+        "xbias en ibias_cp ibias_reg vdd 0 bias",
+        "r_pump ibias_cp vdd 50k",
+        "xreg vctrl en ibias_reg vreg gate vdd 0 regulator",
+        "xsupply gate vreg vdd 0 vco_supply",
+        f"b_ring vreg 0 i={ring_load(oscillator['table'])}",
+        ".save v(vreg) v(vctrl)",
+        ".options method=trap reltol=1e-4",
+        f".tran 0.5n {stop:.6e}",
+    ])
+    wave = spice.run("regulator", body, ["v(vreg)", "v(vctrl)"], folder, corner["header"], corner["netlist"])
+    curve = []
+    for tap, (start, stop) in zip(taps, windows):
+        inside = (wave["time"] >= start) & (wave["time"] <= stop)
+        curve.append((tap, float(np.mean(wave["v(vctrl)"][inside])), float(np.mean(wave["v(vreg)"][inside]))))
+        log(f"regulator: T{tap} vctrl {curve[-1][1]:.4f} V, vreg {curve[-1][2]:.4f} V")
+    return curve
+
+
+def choose_tap(corner, oscillator, curve):
+    """Nearest tap to the target, and the gain there from vctrl to the output."""
+    vregs, frequencies = zip(*[(vreg, frequency) for vreg, frequency, _ in oscillator["table"]])
+    taps = np.array([tap for tap, _, _ in curve], dtype=float)
+    vctrl = np.array([value for _, value, _ in curve])
+    vreg = np.array([value for _, _, value in curve])
+    inside = (vreg >= vregs[0]) & (vreg <= vregs[-1])
+    if np.count_nonzero(inside) < 2:
+        raise measure.MeasurementError("fewer than two regulator taps inside the fitted vreg range")
+    frequency = np.interp(vreg[inside], vregs, frequencies)
+    if not frequency[0] <= TARGET <= frequency[-1]:
+        raise measure.MeasurementError(f"band {oscillator['band']} does not reach the target between the "
+                                       "regulator taps inside the fit")
+    exact = float(np.interp(TARGET, frequency, taps[inside]))
+    tap = int(round(exact))
+    segment = min(max(np.searchsorted(taps[inside], exact), 1), np.count_nonzero(inside) - 1)
+    gain = ((frequency[segment] - frequency[segment - 1])
+            / (vctrl[inside][segment] - vctrl[inside][segment - 1]))
+    vreg_target = float(np.interp(TARGET, frequencies, vregs))
+    log(f"tap: target at T{exact:.2f}, preset T{tap} ({tap_voltage(corner['vdd'], tap):.4f} V), "
+        f"gain {gain / 1e9:.3f} GHz/V, vreg at the target {vreg_target:.4f} V")
+    return tap, gain
 
 
 def trim(corner, folder, vctrl, kvco):
@@ -124,38 +257,107 @@ def trim(corner, folder, vctrl, kvco):
     return code, currents[code]
 
 
-def close_loop(corner, folder, band, tap, code, window=WINDOW):
-    """The whole loop from the preset, closed with the divider restarted LAG late."""
-    release = CLOSE + LAG
-    stop = CLOSE + window
-    controls = (sources.scheduled("rst", [(0, 1), (release + 3e-9, 0)], RAMP) + sources.static("en_bias", 1, RAMP)
+def calibrate(corner, folder):
+    band, guess = search(corner, folder)
+    oscillator = fit(corner, folder, band, guess)
+    curve = regulator_curve(corner, folder, oscillator)
+    tap, gain = choose_tap(corner, oscillator, curve)
+    code, current = trim(corner, folder, tap_voltage(corner["vdd"], tap), gain)
+    return {"band": band, "tap": tap, "trim": code, "gain": gain, "current": current, "oscillator": oscillator}
+
+
+# settling run
+
+def fitted_oscillator(corner, oscillator):
+    """Ring, output buffer and divider as one behavioural cell fitted at this corner.
+
+    The phase theta counts feedback cycles. It integrates f(vreg)/N while
+    restart is low and holds while it is high. fb is high for the first two
+    of every N ring cycles, as the divider's output is, and lags by the
+    measured divider delay at the running frequency.
+    """
+    table = oscillator["table"]
+    frequency = ", ".join(f"{vreg:.5f}, {value / 1e9:.6f}" for vreg, value, _ in table)
+    points = ", ".join(f"{vreg:.4f} V {value / 1e6:.1f} MHz {current * 1e3:.3f} mA" for vreg, value, current in table)
+    half = corner["vdd"] / 2
+    # two ring cycles of N, centred on this phase
+    center = 2 * math.pi / RATIO
+    return "\n".join([
+        f"* fitted by the loop bench's fit run at the {corner['name']} corner, band {oscillator['band']}:",
+        f"* {points}; divider delay {oscillator['delay'] * 1e12:.1f} ps",
+        ".subckt oscillator vreg restart fb vdd vss",
+        f"b_frequency ghz vss v=max(pwl(v(vreg), {frequency}), 0)",
+        f"b_load vreg vss i={ring_load(table)}",
+        f"b_run run vss v=0.5*(1 - tanh((v(restart) - {half:.4f})/0.05))",
+        f"b_phase vss theta i=1e-12*v(run)*v(ghz)*1e9/{RATIO}",
+        "c_phase theta vss 1p",
+        f"b_lagged lagged vss v=v(theta) - v(ghz)*1e9*{oscillator['delay']:.5e}/{RATIO}",
+        f"b_out out vss v={half:.4f}*(1 + tanh(100*(cos(2*pi*v(lagged) - {center:.6f}) - cos({center:.6f}))))",
+        "r_out out fb 500",
+        ".ends oscillator",
+    ])
+
+
+def settling_macro():
+    """The macro with the ring, output buffer and dividers replaced by the fitted oscillator, and its ports.
+
+    The pass device and vreg decoupling stay as kit devices, because they are
+    the regulator's output stage and its dominant pole.
+    """
+    ports = [port for port in macro.macro_ports()
+             if port not in ("clk_out", "mon_clk", "band0", "band1", "band2", "ratio0", "ratio1", "ratio2", "ratio3")]
+    return ports, macro.variant(
+        "pll_settling", ports,
+        drop=("xbuf", "xdiv", "xpre", "cw_ring0", "cw_ring1", "cw_ring2", "cw_clk_div", "cw_clk_mon"),
+        replace={"xvco": "xsupply gate vreg vdd vss vco_supply"},
+        add=("xosc vreg restart fb vdd vss oscillator",))
+
+
+def settling(corner, folder, preset):
+    """The loop from the preset, the feedback LAG late at the first comparison, until held."""
+    vdd = corner["vdd"]
+    first = reference_edge(CLOSE + HOLD_BEFORE)
+    release = first - HOLD_BEFORE
+    restart = first + LAG - START_PHASE * RATIO / TARGET - preset["oscillator"]["delay"]
+    stop = release + SETTLE_WINDOW
+    controls = (sources.scheduled("rst", [(0, 1), (release, 0)], RAMP) + sources.static("en_bias", 1, RAMP)
                 + sources.static("en_reg", 1, RAMP) + sources.static("en_cp", 1, RAMP)
-                + sources.static_code("trim", code, 4, RAMP) + sources.static_code("tap_sel", tap, 5, RAMP)
+                + sources.static_code("trim", preset["trim"], 4, RAMP)
+                + sources.static_code("tap_sel", preset["tap"], 5, RAMP)
                 + sources.static("tap_en", 1, RAMP) + sources.scheduled("preset", [(0, 1), (release, 0)], RAMP)
-                + sources.static_code("band", band, 3, RAMP) + sources.static_code("ratio", RATIO, 4, RAMP)
-                + sources.scheduled("restart", [(0, 1), (release, 0)], RAMP))
-    signals = ["v(ref)", "v(fb)", "v(xpll.vctrl)", "v(xpll.vreg)", "i(vdd)"]
+                # held from the start, so the fitted phase stays put while the supply ramps
+                + sources.scheduled("restart", [(0, 1), (restart, 0)]))
+    ports, cell = settling_macro()
+    signals = ["v(ref)", "v(fb)", "v(xpll.vctrl)", "v(xpll.xlf.plate)", "v(xpll.vreg)"]
     body = "\n".join([
-        f".include {MACRO}",
-        supply(),
-        "vref ref_drive 0 pulse(0 {vdd} 0 80p 80p 9.92n 20n)",
-        "rref ref_drive ref 200",
+        macro.supply_stage(corner["netlist"].read_text()),
+        fitted_oscillator(corner, preset["oscillator"]),
+        cell,
+        f"vdd vdd 0 pwl(0 0 {RAMP:g} {{vdd}})",
+        *reference(),
         *controls,
-        f"xpll {PLL_PORTS} pll",
-        "cload clk_out 0 100f",
-        "cmonitor mon_clk 0 5f",
+        f"xpll {' '.join(ports).replace('vss', '0')} pll_settling",
         "cabove above 0 5f",
         ".save " + " ".join(signals),
-        ".options method=trap reltol=1e-3",
-        f".tran {STEP:g} {stop:g} 0 {STEP:g}",
+        f".ic v(xpll.xosc.theta)={-START_PHASE}",
+        ".options method=trap reltol=1e-4",
+        f".tran {SETTLE_STEP:g} {stop:.6e} 0 {SETTLE_STEP:g}",
     ])
-    return spice.run("loop", body, signals, folder, corner["header"], corner["netlist"], minutes=85), release
+    wave = spice.run("settling", body, signals, folder, corner["header"], corner["netlist"], minutes=40)
+    figures, window = lock_figures(wave["time"], wave["v(ref)"], wave["v(fb)"], vdd / 2, release)
+    inside = (wave["time"] >= window[0]) & (wave["time"] <= window[1])
+    vreg = float(np.mean(wave["v(xpll.vreg)"][inside]))
+    figures["vctrl_v"] = float(np.mean(wave["v(xpll.vctrl)"][inside]))
+    figures["plate_v"] = float(np.mean(wave["v(xpll.xlf.plate)"][inside]))
+    figures["headroom_v"] = vdd - vreg
+    figures["vreg_ratio"] = vreg / figures["vctrl_v"]
+    return figures
 
 
-def lock_figures(time, reference, feedback, level, release):
+def lock_figures(time, ref, fb, level, release):
     """Phase error over the last HELD reference cycles, the first error and the settling time."""
-    errors = measure.phase_errors(time, reference, feedback, level, start=release + 10e-9)
-    ref_edges = measure.edges(time, reference, level, start=release + 10e-9, minimum=HELD + 1)
+    ref_edges, fb_edges = measure.paired_edges(time, ref, fb, level, release)
+    errors = fb_edges - ref_edges
     if errors.size < HELD + 1:
         raise measure.MeasurementError("fewer reference cycles than the hold window")
     outside = np.nonzero(np.abs(errors) * 1e12 >= LOCK_PS)[0]
@@ -165,48 +367,165 @@ def lock_figures(time, reference, feedback, level, release):
         "phase_error_initial_ps": errors[0] * 1e12,
     }
     if settled < errors.size - HELD + 1:
-        figures["settle_us"] = (ref_edges[settled] - release) * 1e6
-    return figures, ref_edges
+        figures["settle_us"] = (ref_edges[settled] - ref_edges[0]) * 1e6
+    return figures, (ref_edges[-HELD - 1], ref_edges[-1])
 
 
-def judge(corner, wave, release):
+# transistor run
+
+def probed_macro():
+    """The macro with a current probe between the pump and vctrl."""
+    line = macro.instance_line("xcp").split()
+    if line[-4] != "vctrl":
+        raise measure.MeasurementError("the pump's output is not its port before vdd vss in analog/pll.sp")
+    line[-4] = "pump_out"
+    return macro.variant("pll_probed", replace={"xcp": " ".join(line)}, add=("v_pump pump_out vctrl 0",))
+
+
+def whole(corner, folder, preset, vctrl, reference_delay, release, stop, name):
+    """The whole transistor macro started at a set control voltage with the pump idle.
+
+    Every cap_cmim unit of C1 and C2 starts at vctrl on both of its nodes,
+    since the model keeps its charge behind a series resistor, and so do the
+    preset buffer's output and sense nets: their switches conduct until the
+    supply has risen, and from zero they drew 2.4 mV off the plate. The
+    supply then ramps with uic; the PFD is held in reset until release.
+    """
+    netlist = corner["netlist"].read_text()
+    start = [f"v(xpll.{node})={vctrl:.6f}" for node in ("vctrl", "xlf.plate")]
+    start += [f"v(xpll.xlf.{unit}.1)={vctrl:.6f}" for unit in macro.filter_capacitors(netlist)]
+    start += [f"v(xpll.xlf.{net})={vctrl:.6f}" for net in macro.nets(netlist, "loopfilter", PRESET_NETS)]
+    controls = (sources.scheduled("rst", [(0, 1), (release, 0)], WHOLE_RAMP)
+                + sources.static("en_bias", 1, WHOLE_RAMP) + sources.static("en_reg", 1, WHOLE_RAMP)
+                + sources.static("en_cp", 1, WHOLE_RAMP) + sources.static_code("trim", preset["trim"], 4, WHOLE_RAMP)
+                + sources.static_code("tap_sel", preset["tap"], 5, WHOLE_RAMP)
+                + sources.static("tap_en", 1, WHOLE_RAMP) + sources.static("preset", 0)
+                + sources.static_code("band", preset["band"], 3, WHOLE_RAMP)
+                + sources.static_code("ratio", RATIO, 4, WHOLE_RAMP)
+                + sources.scheduled("restart", [(0, 1), (RESTART, 0)], WHOLE_RAMP))
+    signals = ["v(ref)", "v(fb)", "v(xpll.vctrl)", "v(xpll.vreg)", "i(vdd)", "i(v.xpll.v_pump)"]
+    body = "\n".join([
+        probed_macro(),
+        f"vdd vdd 0 pwl(0 0 {WHOLE_RAMP:g} {{vdd}})",
+        *reference(reference_delay),
+        *controls,
+        f"xpll {' '.join(macro.macro_ports()).replace('vss', '0')} pll_probed",
+        "cload clk_out 0 100f",
+        "cmonitor mon_clk 0 5f",
+        "cabove above 0 5f",
+        ".save " + " ".join(signals),
+        ".ic " + " ".join(start),
+        ".options method=trap reltol=1e-3",
+        f".tran {WHOLE_STEP:.4g} {stop:.6e} 0 {WHOLE_STEP:.4g} uic",
+    ])
+    return spice.run(name, body, signals, folder, corner["header"], corner["netlist"], minutes=40)
+
+
+def transistor(corner, folder, preset, vctrl):
+    """Ten reference cycles of the whole transistor loop started in lock, the feedback WHOLE_LAG late.
+
+    The first pass finds the first feedback edge after the divider's restart;
+    the second, identical up to the PFD's release, places the reference
+    WHOLE_LAG ahead of it.
+    """
+    vdd = corner["vdd"]
+    level = vdd / 2
+    probe_stop = RESTART + 1.5 * PERIOD
+    wave = whole(corner, folder, preset, vctrl, 0.0, probe_stop, probe_stop, "start")
+    first_fb = measure.edges(wave["time"], wave["v(fb)"], level, RESTART, minimum=1)[0]
+    first_ref = first_fb - WHOLE_LAG
+    release = first_ref - HOLD_BEFORE
+    delay = (first_ref - EDGE / 2) % PERIOD
+    stop = first_ref + (CYCLES + 0.5) * PERIOD
+    log(f"transistor run: first feedback edge {first_fb * 1e9:.4f} ns, reference delay {delay * 1e9:.4f} ns")
+    wave = whole(corner, folder, preset, vctrl, delay, release, stop, "whole")
     time = wave["time"]
-    figures, ref_edges = lock_figures(time, wave["v(ref)"], wave["v(fb)"], corner["vdd"] / 2, release)
-    start, stop = ref_edges[-HELD - 1], ref_edges[-1]
-    figures["power_mw"] = measure.average_power(time, wave["i(vdd)"], corner["vdd"], start, stop) * 1e3
+    ref_edges, fb_edges = measure.paired_edges(time, wave["v(ref)"], wave["v(fb)"], level, release)
+    if ref_edges.size < CYCLES + 1:
+        raise measure.MeasurementError(f"{ref_edges.size} paired edges where {CYCLES + 1} are needed")
+    ref_edges, fb_edges = ref_edges[:CYCLES + 1], fb_edges[:CYCLES + 1]
+    errors = fb_edges - ref_edges
+    charges = measure.window_charges(time, wave["i(v.xpll.v_pump)"], (ref_edges + fb_edges) / 2, 0.4 * PERIOD)
+    judged, wrong = measure.correction_signs(errors, charges, JUDGED_PS * 1e-12)
+    for error, charge in zip(errors, charges):
+        log(f"transistor run: error {error * 1e12:8.1f} ps, net pump charge {charge * 1e15:8.3f} fC")
+    if judged < JUDGED_MIN:
+        raise measure.MeasurementError(f"only {judged} cycles with over {JUDGED_PS:g} ps of error to judge")
+    start, stop = ref_edges[0], ref_edges[-1]
     inside = (time >= start) & (time <= stop)
+    vctrl_run = float(np.mean(wave["v(xpll.vctrl)"][inside]))
+    return {
+        "count_errors": measure.period_errors(ref_edges, fb_edges, 0.01),
+        "correction_sign_errors": wrong,
+        "judged_cycles": judged,
+        "transistor_error_initial_ps": errors[0] * 1e12,
+        "power_mw": measure.average_power(time, wave["i(vdd)"], vdd, start, stop) * 1e3,
+        "vctrl_start_v": float(np.interp(release, time, wave["v(xpll.vctrl)"])),
+        "vreg_ratio_transistor": float(np.mean(wave["v(xpll.vreg)"][inside])) / vctrl_run,
+    }
+
+
+# whole loop from the preset, by request
+
+def whole_loop(corner, folder, preset):
+    """The whole transistor loop from the preset, closed as in the settling run."""
+    first = reference_edge(CLOSE + HOLD_BEFORE)
+    release = first - HOLD_BEFORE
+    # the divider's first edge follows the Nth clock edge after restart, so it lands within a
+    # ring period of this
+    restart = first + LAG - RATIO / TARGET - preset["oscillator"]["delay"]
+    stop = release + WHOLE_WINDOW
+    controls = (sources.scheduled("rst", [(0, 1), (release, 0)], RAMP) + sources.static("en_bias", 1, RAMP)
+                + sources.static("en_reg", 1, RAMP) + sources.static("en_cp", 1, RAMP)
+                + sources.static_code("trim", preset["trim"], 4, RAMP)
+                + sources.static_code("tap_sel", preset["tap"], 5, RAMP)
+                + sources.static("tap_en", 1, RAMP) + sources.scheduled("preset", [(0, 1), (release, 0)], RAMP)
+                + sources.static_code("band", preset["band"], 3, RAMP) + sources.static_code("ratio", RATIO, 4, RAMP)
+                + sources.scheduled("restart", [(0, 1), (restart, 0)], RAMP))
+    signals = ["v(ref)", "v(fb)", "v(xpll.vctrl)", "v(xpll.vreg)", "i(vdd)"]
+    body = "\n".join([
+        f".include {macro.MACRO}",
+        f"vdd vdd 0 pwl(0 0 {RAMP:g} {{vdd}})",
+        *reference(),
+        *controls,
+        f"xpll {' '.join(macro.macro_ports()).replace('vss', '0')} pll",
+        "cload clk_out 0 100f",
+        "cmonitor mon_clk 0 5f",
+        "cabove above 0 5f",
+        ".save " + " ".join(signals),
+        ".options method=trap reltol=1e-3",
+        f".tran {WHOLE_LOOP_STEP:g} {stop:g} 0 {WHOLE_LOOP_STEP:g}",
+    ])
+    wave = spice.run("loop", body, signals, folder, corner["header"], corner["netlist"], minutes=85)
+    time = wave["time"]
+    figures, (start, stop) = lock_figures(time, wave["v(ref)"], wave["v(fb)"], corner["vdd"] / 2, release)
+    inside = (time >= start) & (time <= stop)
+    figures["power_mw"] = measure.average_power(time, wave["i(vdd)"], corner["vdd"], start, stop) * 1e3
     figures["headroom_v"] = corner["vdd"] - float(np.mean(wave["v(xpll.vreg)"][inside]))
     figures["vctrl_v"] = float(np.mean(wave["v(xpll.vctrl)"][inside]))
     return figures
 
 
-def cputime(corner, folder, stretch):
-    """CPU time of the whole deck from a fixed mid preset, run to CLOSE + stretch."""
-    import resource
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    close_loop(corner, folder, 4, 15, 8, stretch)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    print(f"simulated_us = {(CLOSE + stretch) * 1e6:.6g}")
-    print(f"cpu_s = {after - before:.6g}")
-
-
 def main():
     corner = spice.corner()
     folder = corner["dir"]
-    if len(sys.argv) > 1 and sys.argv[1] == "--cputime":
-        cputime(corner, folder, float(sys.argv[2]))
-        return
-    if not WHOLE_LOOP:
-        raise measure.MeasurementError(f"not run at {corner['name']}: the whole transistor loop takes over "
-                                       "30 minutes a corner, and the two-run method is not built yet "
-                                       "(REIMON_WHOLE_LOOP=1 runs the whole loop)")
-    frequency = tune(corner, folder)
-    band, tap, kvco = choose(corner, frequency)
-    code, current = trim(corner, folder, tap_voltage(corner["vdd"], tap), kvco)
-    log(f"preset: band {band}, tap {tap}, kvco {kvco / 1e9:.3f} GHz/V, trim {code}")
-    wave, release = close_loop(corner, folder, band, tap, code)
-    figures = judge(corner, wave, release)
-    figures.update({"band": band, "tap": tap, "trim": code, "kvco_ghz_per_v": kvco / 1e9, "icp_ua": current * 1e6})
+    preset = calibrate(corner, folder)
+    log(f"preset: band {preset['band']}, tap {preset['tap']}, gain {preset['gain'] / 1e9:.3f} GHz/V, "
+        f"trim {preset['trim']}")
+    figures = {"band": preset["band"], "tap": preset["tap"], "trim": preset["trim"],
+               "kvco_ghz_per_v": preset["gain"] / 1e9, "icp_ua": preset["current"] * 1e6}
+    if WHOLE_LOOP:
+        figures.update(whole_loop(corner, folder, preset))
+    else:
+        settled = settling(corner, folder, preset)
+        figures.update(settled)
+        figures["vreg_ratio_settling"] = figures.pop("vreg_ratio")
+        for name, value in settled.items():
+            log(f"settling run: {name} = {value:.6g}")
+        locked = transistor(corner, folder, preset, settled["plate_v"])
+        figures.update(locked)
+        figures["vreg_ratio_difference_pct"] = 100 * abs(locked["vreg_ratio_transistor"]
+                                                         / figures["vreg_ratio_settling"] - 1)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -102,3 +102,68 @@ The plan was reviewed before design work began, and a second reading of the plan
      - medium
      - The tap string must be fed from a supply-independent reference, with a model case that calibrates at one supply limit and relocks at the other.
      - Still open: pending item tap_reference.
+
+Review of the first landing
+---------------------------
+
+The first transistor landing was reviewed once more, with every leaf netlist and bench read, the whole CI run repeated and the whole transistor loop run at typical. Its findings are L1 to L10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The whole transistor deck costs about 700 to 1,300 s of CPU per simulated microsecond, so the loop bench could not finish inside a CI run and no lock row had a figure.
+     - critical
+     - The two-run method at every corner: a settling run on the transistor detector, pump, filter, bias, regulator, pass device and decoupling around a fitted oscillator and divider, then ten reference cycles of the whole transistor deck started in lock. The whole loop stays a make target.
+     - Loop bench at every corner, rows lock_typical, lock, lock_count, lock_correction and power. ``make whole-loop`` for the whole loop at typical. Row model_agreement waits for the model.
+   * - L2
+     - The control window reaches down to vreg 0.44 V, where the ring crawls or stops cold, and a window set at 1.14 V sits 10 % higher at 1.26 V.
+     - high
+     - Low limit near vreg 0.6 V, sized at fast, 1.26 V and 125 C, with more capacitance in band 0 if needed, and the string centred on the lock window.
+     - To come: ring bench at every corner and both temperature ends with the revised window, and the crossings run. The range rows stay pending until then.
+   * - L3
+     - The gain at lock is 2.55 GHz/V at typical, so the wanted pump current (3.9 uA) lies below the lowest trim code (4.7 uA).
+     - high
+     - The loop and the trim span are sized from the measured gain at every corner, band and ratio, with 20 % to spare.
+     - To come: the model bench's wanted code range and rows bandwidth_min, bandwidth_max and peaking. The loop bench prints the wanted and chosen pump current at its corner.
+   * - L4
+     - The regulator's loop gain was judged too low to hold vreg at its set ratio, and its note and netlist disagreed. Period jitter under 30 mV of ripple at 10 MHz was 33 to 61 ps pp.
+     - high
+     - vreg within 2 % of its set ratio over every band and corner, the input range covering the window, and 15 to 20 dB more rejection at 10 MHz.
+     - To come: regulator bench and ripple bench. The loop bench prints vreg/vctrl at lock in both of its runs.
+   * - L5
+     - At the measured gain the resistor and regulator terms break the integrated jitter budget, and period jitter at 300 MHz reaches 22 to 32 ps.
+     - high
+     - C1 and Icp doubled and R halved, preset drive at most 0.7 kOhm, regulator noise under 5 nV/rtHz and rejection at least 35 dB at 10 MHz.
+     - To come: model bench jitter by source at typical and the ripple bench at every corner.
+   * - L6
+     - Counting N output periods per feedback period cannot fail, because the divider always does it.
+     - high
+     - Row lock_count counts reference cycles whose feedback period differs from the reference period by more than 1 %, so the transistor run must start truly in lock.
+     - Loop bench, row lock_count at every corner, with ``reimon.measure.period_errors`` tested on a period 1.5 % long and 0.5 % long in both directions.
+   * - L7
+     - A settling run without the pass device and its decoupling does not contain the regulator that was built.
+     - high
+     - The settling run keeps the pass device, decoupling and their wire loads as kit devices, read from vco_core in the corner's netlist. Both runs print vreg/vctrl.
+     - Loop bench figures vreg_ratio_settling and vreg_ratio_transistor, and the project's own row loop_vreg_agreement (at most 0.5 %).
+   * - L8
+     - Near lock the detector's and pump's own offsets set the sign of the net charge, so a sign test on small errors fails a correct loop.
+     - medium
+     - The transistor run starts 500 ps off, only cycles with more than 50 ps of error are judged, and fewer than five judged cycles fail the run.
+     - Loop bench, row lock_correction, with ``reimon.measure.correction_signs`` and ``window_charges`` under unit test.
+   * - L9
+     - The README's main command ran the whole transistor loop for over an hour, and the output buffer's duty cycle fell to 38 to 44 % at some band and limit pairs.
+     - low
+     - The main command runs the two-run lock at typical, and the duty cycle is judged at the lock points.
+     - ``make loop`` runs the loop bench at typical. To come: the ring bench's duty cycle at the 600 MHz lock point.
+   * - L10
+     - The whole loop was released 12 ns after a reference edge, and the nearest-edge pairing printed −8.1 ns for a feedback 12 ns late.
+     - medium
+     - The release is placed from the reference's own timing, and edges are paired by count from the detector's reset release.
+     - ``reimon.measure.paired_edges`` and ``phase_errors`` under unit test (feedback 12 ns late in a 20 ns period reads +12 ns). The loop bench prints the first error as the detector sees it (phase_error_initial_ps).
