@@ -57,6 +57,8 @@ SETTLE_STEP = 200e-12
 # transistor run
 WHOLE_RAMP = 20e-9
 PRESET_NETS = ("drive", "sense", "plate_sense")
+# slow inner states handed from the settling run to the transistor run, by instance and cell
+HELD_STATES = (("xcp", "chargepump"), ("xreg", "regulator"))
 RESTART = 200e-9
 WHOLE_LAG = 0.5e-9
 CYCLES = 10
@@ -306,11 +308,21 @@ def settling_macro():
     """
     ports = [port for port in macro.macro_ports()
              if port not in ("clk_out", "mon_clk", "band0", "band1", "band2", "ratio0", "ratio1", "ratio2", "ratio3")]
+    pump, probe = probed_pump()
     return ports, macro.variant(
         "pll_settling", ports,
         drop=("xbuf", "xdiv", "xpre", "cw_ring0", "cw_ring1", "cw_ring2", "cw_clk_div", "cw_clk_mon"),
-        replace={"xvco": "xsupply gate vreg vdd vss vco_supply"},
-        add=("xosc vreg restart fb vdd vss oscillator",))
+        replace={"xvco": "xsupply gate vreg vdd vss vco_supply", "xcp": pump},
+        add=("xosc vreg restart fb vdd vss oscillator", probe))
+
+
+def held_states(netlist_text):
+    """Nodes of every grounded cap_cmim of the pump and regulator, outer and inner, as macro paths."""
+    found = []
+    for instance, cell in HELD_STATES:
+        for outer, unit in macro.grounded_capacitors(netlist_text, cell):
+            found += [f"{instance}.{outer}", f"{instance}.{unit}.1"]
+    return found
 
 
 def settling(corner, folder, preset):
@@ -328,7 +340,9 @@ def settling(corner, folder, preset):
                 # held from the start, so the fitted phase stays put while the supply ramps
                 + sources.scheduled("restart", [(0, 1), (restart, 0)]))
     ports, cell = settling_macro()
-    signals = ["v(ref)", "v(fb)", "v(xpll.vctrl)", "v(xpll.xlf.plate)", "v(xpll.vreg)"]
+    held = held_states(corner["netlist"].read_text())
+    signals = ["v(ref)", "v(fb)", "v(xpll.vctrl)", "v(xpll.xlf.plate)", "v(xpll.vreg)", "i(v.xpll.v_pump)"]
+    signals += [f"v(xpll.{node})" for node in held]
     body = "\n".join([
         macro.supply_stage(corner["netlist"].read_text()),
         fitted_oscillator(corner, preset["oscillator"]),
@@ -351,7 +365,8 @@ def settling(corner, folder, preset):
     figures["plate_v"] = float(np.mean(wave["v(xpll.xlf.plate)"][inside]))
     figures["headroom_v"] = vdd - vreg
     figures["vreg_ratio"] = vreg / figures["vctrl_v"]
-    return figures
+    state = {node: float(np.mean(wave[f"v(xpll.{node})"][inside])) for node in held}
+    return figures, state
 
 
 def lock_figures(time, ref, fb, level, release):
@@ -373,28 +388,37 @@ def lock_figures(time, ref, fb, level, release):
 
 # transistor run
 
-def probed_macro():
-    """The macro with a current probe between the pump and vctrl."""
+def probed_pump():
+    """The pump's instance line with its output on pump_out, and the 0 V probe from there to vctrl."""
     line = macro.instance_line("xcp").split()
     if line[-4] != "vctrl":
         raise measure.MeasurementError("the pump's output is not its port before vdd vss in analog/pll.sp")
     line[-4] = "pump_out"
-    return macro.variant("pll_probed", replace={"xcp": " ".join(line)}, add=("v_pump pump_out vctrl 0",))
+    return " ".join(line), "v_pump pump_out vctrl 0"
 
 
-def whole(corner, folder, preset, vctrl, reference_delay, release, stop, name):
+def probed_macro():
+    """The macro with a current probe between the pump and vctrl."""
+    pump, probe = probed_pump()
+    return macro.variant("pll_probed", replace={"xcp": pump}, add=(probe,))
+
+
+def whole(corner, folder, preset, vctrl, state, reference_delay, release, stop, name):
     """The whole transistor macro started at a set control voltage with the pump idle.
 
     Every cap_cmim unit of C1 and C2 starts at vctrl on both of its nodes,
     since the model keeps its charge behind a series resistor, and so do the
     preset buffer's output and sense nets: their switches conduct until the
     supply has risen, and from zero they drew 2.4 mV off the plate. The
-    supply then ramps with uic; the PFD is held in reset until release.
+    supply then ramps with uic; the PFD is held in reset until release. The
+    pump's replica capacitor charges at about 1 uA, so the grounded cap_cmim
+    nodes of the pump and regulator start where the settling run left them.
     """
     netlist = corner["netlist"].read_text()
     start = [f"v(xpll.{node})={vctrl:.6f}" for node in ("vctrl", "xlf.plate")]
     start += [f"v(xpll.xlf.{unit}.1)={vctrl:.6f}" for unit in macro.filter_capacitors(netlist)]
     start += [f"v(xpll.xlf.{net})={vctrl:.6f}" for net in macro.nets(netlist, "loopfilter", PRESET_NETS)]
+    start += [f"v(xpll.{node})={value:.6f}" for node, value in state.items()]
     controls = (sources.scheduled("rst", [(0, 1), (release, 0)], WHOLE_RAMP)
                 + sources.static("en_bias", 1, WHOLE_RAMP) + sources.static("en_reg", 1, WHOLE_RAMP)
                 + sources.static("en_cp", 1, WHOLE_RAMP) + sources.static_code("trim", preset["trim"], 4, WHOLE_RAMP)
@@ -421,7 +445,7 @@ def whole(corner, folder, preset, vctrl, reference_delay, release, stop, name):
     return spice.run(name, body, signals, folder, corner["header"], corner["netlist"], minutes=40)
 
 
-def transistor(corner, folder, preset, vctrl):
+def transistor(corner, folder, preset, vctrl, state):
     """Ten reference cycles of the whole transistor loop started in lock, the feedback WHOLE_LAG late.
 
     The first pass finds the first feedback edge after the divider's restart;
@@ -431,21 +455,23 @@ def transistor(corner, folder, preset, vctrl):
     vdd = corner["vdd"]
     level = vdd / 2
     probe_stop = RESTART + 1.5 * PERIOD
-    wave = whole(corner, folder, preset, vctrl, 0.0, probe_stop, probe_stop, "start")
+    wave = whole(corner, folder, preset, vctrl, state, 0.0, probe_stop, probe_stop, "start")
     first_fb = measure.edges(wave["time"], wave["v(fb)"], level, RESTART, minimum=1)[0]
     first_ref = first_fb - WHOLE_LAG
     release = first_ref - HOLD_BEFORE
     delay = (first_ref - EDGE / 2) % PERIOD
-    stop = first_ref + (CYCLES + 0.5) * PERIOD
+    stop = first_ref + CYCLES * PERIOD + 2e-9
     log(f"transistor run: first feedback edge {first_fb * 1e9:.4f} ns, reference delay {delay * 1e9:.4f} ns")
-    wave = whole(corner, folder, preset, vctrl, delay, release, stop, "whole")
+    wave = whole(corner, folder, preset, vctrl, state, delay, release, stop, "whole")
     time = wave["time"]
     ref_edges, fb_edges = measure.paired_edges(time, wave["v(ref)"], wave["v(fb)"], level, release)
     if ref_edges.size < CYCLES + 1:
         raise measure.MeasurementError(f"{ref_edges.size} paired edges where {CYCLES + 1} are needed")
     ref_edges, fb_edges = ref_edges[:CYCLES + 1], fb_edges[:CYCLES + 1]
-    errors = fb_edges - ref_edges
-    charges = measure.window_charges(time, wave["i(v.xpll.v_pump)"], (ref_edges + fb_edges) / 2, 0.4 * PERIOD)
+    # each of the ten cycles is one comparison and the feedback period after it
+    errors = (fb_edges - ref_edges)[:CYCLES]
+    centres = ((ref_edges + fb_edges) / 2)[:CYCLES]
+    charges = measure.window_charges(time, wave["i(v.xpll.v_pump)"], centres, 0.4 * PERIOD)
     judged, wrong = measure.correction_signs(errors, charges, JUDGED_PS * 1e-12)
     for error, charge in zip(errors, charges):
         log(f"transistor run: error {error * 1e12:8.1f} ps, net pump charge {charge * 1e15:8.3f} fC")
@@ -517,12 +543,12 @@ def main():
     if WHOLE_LOOP:
         figures.update(whole_loop(corner, folder, preset))
     else:
-        settled = settling(corner, folder, preset)
+        settled, state = settling(corner, folder, preset)
         figures.update(settled)
         figures["vreg_ratio_settling"] = figures.pop("vreg_ratio")
-        for name, value in settled.items():
+        for name, value in {**settled, **state}.items():
             log(f"settling run: {name} = {value:.6g}")
-        locked = transistor(corner, folder, preset, settled["plate_v"])
+        locked = transistor(corner, folder, preset, settled["plate_v"], state)
         figures.update(locked)
         figures["vreg_ratio_difference_pct"] = 100 * abs(locked["vreg_ratio_transistor"]
                                                          / figures["vreg_ratio_settling"] - 1)

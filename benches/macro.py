@@ -113,3 +113,16 @@ def nets(netlist_text, cell, wanted):
     if missing:
         raise measure.MeasurementError(f"{cell} has no net " + ", ".join(missing))
     return list(wanted)
+
+
+def grounded_capacitors(netlist_text, cell):
+    """(outer net, unit) of each cap_cmim of a cell whose other plate is vss."""
+    _, body = subckt(netlist_text, cell)
+    found = []
+    for line in body:
+        words = line.split()
+        if words[0][0].lower() == "x" and [word for word in words if "=" not in word][-1] == "cap_cmim":
+            outer, other = nodes(line)
+            if other == "vss":
+                found.append((outer, words[0]))
+    return found

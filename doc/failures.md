@@ -14,6 +14,12 @@ The CPU time of 0.5 us of the whole deck at typical was 652 s with a 25 ps large
 
 The ring bench first counted every window over 30 ns. At slow and 125 C band 0 runs near 30 MHz at the low control limit, so a window held only one or two edges and the run failed as if the ring had stopped. The low limit is now counted over 120 ns. At −40 C at the typical and slow corners that is still too short, or the ring stops there, and the range rows stand on the pending list.
 
+The loop bench first waited for the whole loop, which takes over 30 minutes a corner, so no lock row had a figure in CI. It now uses the two-run method. Its first settling run, with a 50 ps largest step, took 934 s of CPU at typical for 2.85 us, at 14 ms a step, because the loop filter and regulator stay transistors. A 200 ps step (100 steps a reference cycle) took 544 s, and its figures agreed with the 50 ps run within 0.6 ps of phase error and 0.01 mV of plate voltage.
+
+The first transistor run started C1 and C2 at the settled voltage on both nodes of every cap_cmim unit and left every other net at zero under `uic`. The preset switches then conducted between the plate, vctrl and the preset buffer's output until the supply had risen, and vctrl settled 2.4 mV low, which is 0.4 % in vreg and about 1 % in frequency, the whole tolerance of row lock_count. The buffer's output and sense nets now start at the same voltage, and vctrl then settled within 0.1 mV of its start.
+
+The first transistor run judged all eleven comparisons of its run, and the net pump charge of the last, integrated over 8 ns either side of it, ran past the waveform, which stops 2 ns after that edge, so the run failed. Only the ten comparisons that open the ten counted feedback periods are judged now.
+
 ## Regulator
 
 The first regulator had a PMOS input pair only. Its tail source ran out of headroom once vctrl passed about 0.6 V at 1.2 V, so vreg stopped at 0.82 V however high vctrl went. An NMOS pair in parallel, whose reference-side current is folded into the same sum node, now covers the upper half of the control window.
