@@ -7,6 +7,17 @@ from reimon import measure, spice
 
 TAPS = 32
 
+# vco_core, outbuf, the divider and the prescaler with their loads
+OSCILLATOR = (
+    "xvco gate vreg band0 band1 band2 ring0 ring1 ring2 vdd 0 vco_core",
+    "xbuf ring0 ring1 ring2 vreg clk_out clk_div clk_mon vdd 0 outbuf",
+    "xdiv clk_div ratio0 ratio1 ratio2 ratio3 restart fb vdd 0 divider",
+    "xpre clk_mon mon_clk vdd 0 prescaler",
+    "cload clk_out 0 100f",
+    "cmonitor mon_clk 0 5f",
+    "cfb fb 0 5f",
+)
+
 
 def tap_voltage(vdd, tap):
     return vdd * (0.30 + 0.40 * tap / (TAPS - 1))
@@ -41,13 +52,7 @@ def sweep(corner, folder, name, taps, ramp, start, band_time, count_time, ratio=
         "xbias en ibias_cp ibias_reg vdd 0 bias",
         "rpump ibias_cp vdd 50k",
         "xreg vctrl en ibias_reg vreg gate vdd 0 regulator",
-        "xvco gate vreg band0 band1 band2 ring0 ring1 ring2 vdd 0 vco_core",
-        "xbuf ring0 ring1 ring2 vreg clk_out clk_div clk_mon vdd 0 outbuf",
-        "xdiv clk_div ratio0 ratio1 ratio2 ratio3 restart fb vdd 0 divider",
-        "xpre clk_mon mon_clk vdd 0 prescaler",
-        "cload clk_out 0 100f",
-        "cmonitor mon_clk 0 5f",
-        "cfb fb 0 5f",
+        *OSCILLATOR,
         ".save v(clk_out) v(vreg) i(vdd)",
         ".options method=trap reltol=1e-3",
         f".tran 20p {time:g} 0 20p",

@@ -126,13 +126,7 @@ def fit(corner, folder, band, guess):
         f"v_vreg vreg_drive 0 pwl({' '.join(points)})",
         f"r_vreg vreg_drive vreg {FIT_SOURCE}",
         *controls,
-        "xvco gate vreg band0 band1 band2 ring0 ring1 ring2 vdd 0 vco_core",
-        "xbuf ring0 ring1 ring2 vreg clk_out clk_div clk_mon vdd 0 outbuf",
-        "xdiv clk_div ratio0 ratio1 ratio2 ratio3 restart fb vdd 0 divider",
-        "xpre clk_mon mon_clk vdd 0 prescaler",
-        "cload clk_out 0 100f",
-        "cmonitor mon_clk 0 5f",
-        "cfb fb 0 5f",
+        *chain.OSCILLATOR,
         ".save " + " ".join(signals),
         ".options method=trap reltol=1e-4",
         f".tran {1 / (50 * 1.4 * TARGET):.4g} {time:.6e}",
@@ -300,6 +294,14 @@ def fitted_oscillator(corner, oscillator):
     ])
 
 
+def closing(preset, release, ramp):
+    """The logic's levels for a loop closed from the preset: rst and preset fall together at release."""
+    return (sources.scheduled("rst", [(0, 1), (release, 0)], ramp) + sources.static("en_bias", 1, ramp)
+            + sources.static("en_reg", 1, ramp) + sources.static("en_cp", 1, ramp)
+            + sources.static_code("trim", preset["trim"], 4, ramp) + sources.static_code("tap_sel", preset["tap"], 5, ramp)
+            + sources.static("tap_en", 1, ramp) + sources.scheduled("preset", [(0, 1), (release, 0)], ramp))
+
+
 def settling_macro():
     """The macro with the ring, output buffer and dividers replaced by the fitted oscillator, and its ports.
 
@@ -332,13 +334,8 @@ def settling(corner, folder, preset):
     release = first - HOLD_BEFORE
     restart = first + LAG - START_PHASE * RATIO / TARGET - preset["oscillator"]["delay"]
     stop = release + SETTLE_WINDOW
-    controls = (sources.scheduled("rst", [(0, 1), (release, 0)], RAMP) + sources.static("en_bias", 1, RAMP)
-                + sources.static("en_reg", 1, RAMP) + sources.static("en_cp", 1, RAMP)
-                + sources.static_code("trim", preset["trim"], 4, RAMP)
-                + sources.static_code("tap_sel", preset["tap"], 5, RAMP)
-                + sources.static("tap_en", 1, RAMP) + sources.scheduled("preset", [(0, 1), (release, 0)], RAMP)
-                # held from the start, so the fitted phase stays put while the supply ramps
-                + sources.scheduled("restart", [(0, 1), (restart, 0)]))
+    # restart is held from the start, so the fitted phase stays put while the supply ramps
+    controls = closing(preset, release, RAMP) + sources.scheduled("restart", [(0, 1), (restart, 0)])
     ports, cell = settling_macro()
     held = held_states(corner["netlist"].read_text())
     signals = ["v(ref)", "v(fb)", "v(xpll.vctrl)", "v(xpll.xlf.plate)", "v(xpll.vreg)", "i(v.xpll.v_pump)"]
@@ -501,13 +498,8 @@ def whole_loop(corner, folder, preset):
     # ring period of this
     restart = first + LAG - RATIO / TARGET - preset["oscillator"]["delay"]
     stop = release + WHOLE_WINDOW
-    controls = (sources.scheduled("rst", [(0, 1), (release, 0)], RAMP) + sources.static("en_bias", 1, RAMP)
-                + sources.static("en_reg", 1, RAMP) + sources.static("en_cp", 1, RAMP)
-                + sources.static_code("trim", preset["trim"], 4, RAMP)
-                + sources.static_code("tap_sel", preset["tap"], 5, RAMP)
-                + sources.static("tap_en", 1, RAMP) + sources.scheduled("preset", [(0, 1), (release, 0)], RAMP)
-                + sources.static_code("band", preset["band"], 3, RAMP) + sources.static_code("ratio", RATIO, 4, RAMP)
-                + sources.scheduled("restart", [(0, 1), (restart, 0)], RAMP))
+    controls = (closing(preset, release, RAMP) + sources.static_code("band", preset["band"], 3, RAMP)
+                + sources.static_code("ratio", RATIO, 4, RAMP) + sources.scheduled("restart", [(0, 1), (restart, 0)], RAMP))
     signals = ["v(ref)", "v(fb)", "v(xpll.vctrl)", "v(xpll.vreg)", "i(vdd)"]
     body = "\n".join([
         f".include {macro.MACRO}",

@@ -66,7 +66,7 @@ The plan was reviewed before design work began, and a second reading of the plan
      - The transistor loop could overrun 30 minutes a corner.
      - medium
      - The whole deck's CPU time is measured on a short stretch before the bench is built out, the bench measures only what it needs, and the two-run method replaces a corner that would overrun.
-     - ``make cputime`` (0.2 us of closed loop on the whole deck), recorded in the loop bench document with the step that followed from it; the loop bench's ``minutes``. Slow and fast wait for the two-run method (pending row lock).
+     - CPU time of 0.5 us of the whole deck, recorded in the loop bench document; the loop bench's two-run method at every corner and its ``minutes``; the CPU time of each bench and corner from the sign-off run, recorded in the loop bench document.
    * - R12
      - The top margin was smaller than the usual extraction loss, and the logic power budget equalled its row.
      - low
@@ -85,7 +85,7 @@ The plan was reviewed before design work began, and a second reading of the plan
    * - R15
      - With no PFD reset, the restart edge sets UP with no feedback edge to clear it, so the detector reports a 19 ns late feedback for a 0.4 ns early one and the loop slips a cycle.
      - medium
-     - The PFD has an input rst that holds both flip-flops reset. The loop bench holds it while the loop is open and releases it after the divider's restart.
+     - The PFD has an input rst that holds both flip-flops reset. The loop bench's transistor run holds it while the loop is open and releases it after the divider's restart, 5 ns before the first paired reference edge.
      - pfdstart bench, row pfd_start at every corner (feedback 0.4 ns early after the restart: the first net pump time is about −410 ps with the reset sequenced, and about +19 ns with rst held low). To come in the logic: pending item pfd_reset_sequence.
    * - R16
      - Reference-clocked logic cannot tell a 3 ns UP pulse from a locked one, so lock on "pulses under 1 ns" would be declared wrongly.

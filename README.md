@@ -60,10 +60,10 @@ The project needs the tools of the `chip` machine image on PATH: ngspice 45 with
 
 | Command | What it does |
 |---|---|
-| `make loop` | sets up the Python environment and runs the whole transistor loop at the typical corner, printing its figures (over an hour of CPU; `signoff run` does not make this run) |
+| `make loop` | sets up the Python environment and runs the loop bench at the typical corner: calibration, the settling run and ten cycles of the whole transistor deck started in lock, printing their figures (about half an hour of CPU) |
 | `make check` | the unit tests, then `signoff run signoff/reimon.toml` whole; fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN (this is what `.ci/run` calls) |
 
-Other targets run one bench at one corner (`make ring CORNER=slow`, also `pump`, `preset`, `divider`), the loop on behavioural cells (`make loop-behavioural`) and the CPU time of 0.2 us of the whole loop deck (`make cputime`).
+Other targets run one bench at one corner (`make ring CORNER=slow`, also `pump`, `preset`, `divider`, `pfdstart`, `loop`), the whole transistor loop from the preset (`make whole-loop`, near an hour of CPU, never part of `signoff run`) and the loop on behavioural cells (`make loop-behavioural`).
 
 ## Layout of the repository
 

@@ -20,6 +20,8 @@ The first transistor run started C1 and C2 at the settled voltage on both nodes 
 
 The first transistor run judged all eleven comparisons of its run, and the net pump charge of the last, integrated over 8 ns either side of it, ran past the waveform, which stops 2 ns after that edge, so the run failed. Only the ten comparisons that open the ten counted feedback periods are judged now.
 
+The transistor run then showed 1.2 to 1.9 fC more up charge at each comparison than its pulse widths gave, at every corner, and at typical one cycle with the feedback 61 ps early still drew net up charge, so row lock_correction failed there. The detector's up and down pulses were right (down 68 ps longer than up in that cycle). The pump's replica branch, which sets the down source's gate, charges its 1.4 pF capacitor at about 1 uA, so it takes over a microsecond to settle after the supply comes up, and the transistor run closed the loop 220 ns after its start. The settling run showed the same excess during its first microsecond and none once settled. Every grounded cap_cmim of the pump and the regulator now starts the transistor run at the settling run's locked voltage, on both nodes.
+
 ## Regulator
 
 The first regulator had a PMOS input pair only. Its tail source ran out of headroom once vctrl passed about 0.6 V at 1.2 V, so vreg stopped at 0.82 V however high vctrl went. An NMOS pair in parallel, whose reference-side current is folded into the same sum node, now covers the upper half of the control window.

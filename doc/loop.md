@@ -17,13 +17,13 @@ The preset tap is the tap nearest the point where the chosen band reaches 600 MH
 
 ## Settling run
 
-The pfd, chargepump, loopfilter, bias and regulator are transistors, and so are vco_core's pass device, vreg decoupling and their wire loads, which the bench reads out of vco_core in the corner's netlist, because they are the regulator's output stage and its dominant pole. The rest of the macro (`analog/pll.sp`) is replaced by one behavioural cell, written into the deck with the fit run's table in its comments. Its phase, counted in feedback cycles, integrates f(vreg)/N while restart is low. Its output is high for two of every N ring cycles, lags by the fitted divider delay, and drives fb through 500 Ohm. It draws the fitted ring current from vreg. It has no other ideal element.
+The pfd, chargepump, loopfilter, bias and regulator are transistors, and so are vco_core's pass device, vreg decoupling and their wire loads, which the bench reads out of vco_core in the corner's netlist, because they are the regulator's output stage and its dominant pole. The pump drives vctrl through the same 0 V current probe as in the transistor run. The rest of the macro (`analog/pll.sp`) is replaced by one behavioural cell, written into the deck with the fit run's table in its comments. Its phase, counted in feedback cycles, integrates f(vreg)/N while restart is low. Its output is high for two of every N ring cycles, lags by the fitted divider delay, and drives fb through 500 Ohm. It draws the fitted ring current from vreg. It has no other ideal element.
 
 The supply and logic levels rise over 50 ns with the preset on. The PFD's rst and the preset are released 5 ns before the first reference edge after 450 ns, and restart is released so that the first feedback edge follows that reference edge by 2 ns. The run goes on for 2.4 us with a 200 ps largest step (100 steps a reference cycle). The phase error is the feedback edge time less the reference edge time at the PFD inputs at vdd/2, with edges paired by count from the release of rst, as the detector pairs them.
 
 ## Transistor run
 
-The whole macro, with a 0 V probe between the pump's output and vctrl, starts with `uic` from a 20 ns supply ramp. Every cap_cmim unit of C1 and C2 starts at the settled plate voltage of the settling run on both of its nodes, and so do the preset buffer's output and sense nets. The preset is off, and the pump sees no pulse while rst is high. restart is released at 200 ns, once the regulator has settled.
+The whole macro, with a 0 V current probe between the pump's output and vctrl in the bench's copy of the macro, starts with `uic` from a 20 ns supply ramp. Every cap_cmim unit of C1 and C2 starts at the settled plate voltage of the settling run on both of its nodes, and so do the preset buffer's output and sense nets. Every grounded cap_cmim of the pump and the regulator starts at its voltage over the settling run's last 20 cycles, on both nodes, because the pump's replica capacitor would otherwise take over a microsecond to settle. The preset is off, and the pump sees no pulse while rst is high. restart is released at 200 ns, once the regulator has settled.
 
 A first pass runs to the first feedback edge after the restart. The second pass, identical up to the PFD's release, delays the reference so that its edge comes 500 ps before that feedback edge, releases rst 5 ns earlier, and runs eleven reference edges with a 33 ps largest step (50 steps a cycle at 600 MHz). From the ten cycles it gives the count errors (feedback periods more than 1 % off the reference period), the correction-sign errors (cycles with over 50 ps of error whose net pump charge, integrated over 8 ns either side of the pair, does not oppose the error; fewer than five such cycles fail the run) and the supply power.
 
