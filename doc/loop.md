@@ -27,6 +27,8 @@ The whole macro, with a 0 V current probe between the pump's output and vctrl in
 
 A first pass runs to the first feedback edge after the restart. The second pass, identical up to the PFD's release, delays the reference so that its edge comes 500 ps before that feedback edge, releases rst 5 ns earlier, and runs eleven reference edges with a 33 ps largest step (50 steps a cycle at 600 MHz). From the ten cycles it gives the count errors (feedback periods more than 1 % off the reference period), the correction-sign errors (cycles with over 50 ps of error whose net pump charge, integrated over 8 ns either side of the pair, does not oppose the error; fewer than five such cycles fail the run) and the supply power.
 
+The bench reads the cells it rebuilds (the supply stage of vco_core, the filter's capacitors, the pump's and regulator's grounded capacitors) from the corner's netlist, and builds its variants of the macro from `analog/pll.sp` by instance name, so a changed cell or macro changes the bench's decks too, and a missing instance or net fails the run. `tests/test_macro.py` checks that parsing on a small netlist in `tests/cases/cells.spice`.
+
 ## Figures
 
 | Figure | Run | Meaning |
@@ -54,5 +56,7 @@ RESULTS
 ## CPU time
 
 0.5 us of the whole deck at typical (0.3 us of preset and 0.2 us of closed loop) took 652 s of CPU with a 25 ps largest step on the deck version that started with `uic`, and 623 s with the KLU solver. The whole loop from the preset at typical took 42 minutes of CPU and locked to 18 ps (8 minutes of tuning, 34 in the loop), run by hand on the first landing.
+
+The whole-loop mode of this bench was run once at typical, outside signoff, on the same netlists and corner header that signoff gives the bench (the schematics of this revision, with the whole-loop code as committed). It took 67.7 minutes of CPU, about 7 of them in the calibration runs and 60 in the loop run with a 40 ps largest step. It chose band 6, tap 16 and pump code 0 (4.67 uA, where 3.77 uA was wanted at 2.66 GHz/V). The first comparison saw the feedback 1.55 ns late, the error stayed under 100 ps for good 1.9 us later, and the largest error over the last 20 of 120 comparisons was 67.9 ps, still falling (18.4 ps at the last). Locked, vctrl was 0.6154 V, vdd − vreg 0.432 V and the supply power 3.68 mW. The settling run of the two-run method at the same corner settles its vctrl within 0.5 mV of this and gives the same power within 0.02 mW.
 
 CPUTIME
