@@ -65,10 +65,9 @@ CYCLES = 10
 WHOLE_STEP = 1 / (50 * TARGET)
 JUDGED_PS = 50.0
 JUDGED_MIN = 5
-AGREEMENT_PCT = 0.5
 
 # The whole loop from the preset takes over 30 minutes a corner, so signoff run uses the two runs
-# above; make loop asks for the whole loop by name.
+# above; make whole-loop asks for the whole loop by name.
 WHOLE_LOOP = os.environ.get("REIMON_WHOLE_LOOP") == "1"
 WHOLE_WINDOW = 2.4e-6
 WHOLE_LOOP_STEP = 40e-12

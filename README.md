@@ -36,10 +36,12 @@ Every row of the specification, with the project's own block rows below them. "S
 | jitter_rms, 10 kHz to 25 MHz at 600 MHz | at most 12 ps rms | pending: the model and the ring's impulse sensitivity run are not built yet | typical | model | |
 | spur at 600 MHz, with mismatch | at most −35 dBc | pending: the detector-and-pump bench is not built yet | slow | schematic | |
 | monitor_count at 300 and 600 MHz | within ±1 of 32N | pending: the monitor bench and counter are not built yet | every corner | schematic | |
-| lock_typical: phase error, last 20 reference cycles | at most 100 ps | pending: the whole transistor loop takes over an hour of CPU, and its first full run was stopped by its time limit before it ended, so no figure exists yet; past 30 minutes a corner the two-run method replaces it, and that method is not built yet | typical | schematic | `make loop` |
-| lock: the same at every corner | at most 100 ps | pending: the two-run method is not built yet | every corner | schematic | |
+| lock_typical: phase error, last 20 reference cycles | at most 100 ps | 41.6 ps | typical | schematic, settling run (fitted oscillator and dividers) | loop bench |
+| lock: the same at every corner | at most 100 ps | 41.6, 20.0 (slow), 39.5 (fast) ps | every corner | schematic, settling run (fitted oscillator and dividers) | loop bench |
+| lock_count: cycles of ten whose feedback period is more than 1 % off | 0 | 0, 0, 0 | typical, slow, fast | schematic, transistor run (whole macro started in lock) | loop bench |
+| lock_correction: judged cycles whose net pump charge does not oppose the error | 0 | 0 of 10, 0 of 10, 0 of 10 | typical, slow, fast | schematic, transistor run | loop bench |
 | model_agreement with the transistor loop | within 20 % | pending: the loop model is not built yet | every corner | model and schematic | |
-| power at 600 MHz with the monitor running | at most 14 mW | pending: it comes from the locked whole-loop run | typical | schematic | `make loop` |
+| power at 600 MHz with the monitor running | at most 14 mW | 3.69 mW (analog macro; the logic is not built) | typical | schematic, transistor run | loop bench |
 | logic bench, calibration failure, reset unknowns, monitor ratios, monitor flag | 0 failures, flag within 2 windows | pending: the logic is not built yet | | | |
 | setup and hold slack, route violations, logic power | no negative slack, 0 violations, 1 mW | pending: the logic and its flow are not built yet | | | |
 | total power (transistor blocks and routed logic) | at most 14 mW | pending: needs the routed logic's power | typical | | |
@@ -50,6 +52,9 @@ Every row of the specification, with the project's own block rows below them. "S
 | divider_count: miscounts at N = 6 to 12 and of the prescaler | 0 | 0, 0, 0 | typical, slow, fast | schematic | divider bench |
 | pfd_reset: longest reset pulse | at most 400 ps | 210, 294, 150 ps | typical, slow, fast | schematic | divider bench |
 | pfd_start: sign of the first comparison after loop closure | 1 | 1, 1, 1 | typical, slow, fast | schematic | pfdstart bench |
+| loop_vreg_agreement: vreg/vctrl at lock, settling run against transistor run | at most 0.5 % | 0.005, 0.014, 0.002 % | typical, slow, fast | schematic | loop bench |
+
+The lock rows come from the loop bench's two runs (`doc/loop.md`). The settling run keeps the detector, pump, filter, bias, regulator, pass device and decoupling as transistors around an oscillator and divider fitted at the same corner, and gives the phase error after settling. The transistor run starts the whole macro in lock 500 ps off and runs ten reference cycles, and gives the count, the sign of the correction and the power.
 
 Every figure above was printed by one `signoff run signoff/reimon.toml` (through `make check`) on the committed netlists of this revision, in a fresh clone with an empty HOME. It ended SIGNOFF OPEN.
 
@@ -70,8 +75,8 @@ Other targets run one bench at one corner (`make ring CORNER=slow`, also `pump`,
 | Folder | Contents |
 |---|---|
 | `analog/` | one leaf cell a file, and `pll.sp`, the analog macro that the benches include |
-| `benches/` | command benches run by `signoff` (`ring`, `pump`, `preset`, `divider`, `loop`), the bench sources, and the behavioural cells with their loop deck |
+| `benches/` | command benches run by `signoff` (`ring`, `pump`, `preset`, `divider`, `pfdstart`, `loop`), the bench sources, the loop bench's variants of the macro, and the behavioural cells with their loop deck |
 | `reimon/` | the deck runner and the waveform measurements that the benches use |
 | `signoff/` | the configuration `reimon.toml`, the locked limits and the pending list |
-| `tests/` | unit tests of the measurements, with their cases |
+| `tests/` | unit tests of the measurements and of the loop bench's netlist parsing, with their cases |
 | `doc/` | block interfaces, the design review, design failures and the datasheet |

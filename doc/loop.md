@@ -17,7 +17,7 @@ The preset tap is the tap nearest the point where the chosen band reaches 600 MH
 
 ## Settling run
 
-The pfd, chargepump, loopfilter, bias and regulator are transistors, and so are vco_core's pass device, vreg decoupling and their wire loads, which the bench reads out of vco_core in the corner's netlist, because they are the regulator's output stage and its dominant pole. The pump drives vctrl through the same 0 V current probe as in the transistor run. The rest of the macro (`analog/pll.sp`) is replaced by one behavioural cell, written into the deck with the fit run's table in its comments. Its phase, counted in feedback cycles, integrates f(vreg)/N while restart is low. Its output is high for two of every N ring cycles, lags by the fitted divider delay, and drives fb through 500 Ohm. It draws the fitted ring current from vreg. It has no other ideal element.
+The pfd, chargepump, loopfilter, bias and regulator are transistors, and so are vco_core's pass device, vreg decoupling and their wire loads, which the bench reads out of vco_core in the corner's netlist, because they are the regulator's output stage and its dominant pole. The pump drives vctrl through the same 0 V current probe as in the transistor run. The rest of the macro (`analog/pll.sp`) is replaced by one behavioural cell, written into the deck with the fit run's table in its comments. Its phase, counted in feedback cycles, integrates f(vreg)/N while restart is low. Its output is high for two of every N ring cycles, lags by the fitted divider delay, and drives fb through 500 Ohm. It draws the fitted ring current from vreg. Apart from this cell and the current probe, which holds 0 V, the run has no ideal element between the blocks.
 
 The supply and logic levels rise over 50 ns with the preset on. The PFD's rst and the preset are released 5 ns before the first reference edge after 450 ns, and restart is released so that the first feedback edge follows that reference edge by 2 ns. The run goes on for 2.4 us with a 200 ps largest step (100 steps a reference cycle). The phase error is the feedback edge time less the reference edge time at the PFD inputs at vdd/2, with edges paired by count from the release of rst, as the detector pairs them.
 
@@ -35,7 +35,7 @@ The bench reads the cells it rebuilds (the supply stage of vco_core, the filter'
 |---|---|---|
 | phase_error_ps | settling | largest error over the last 20 reference cycles (rows lock_typical, lock) |
 | phase_error_initial_ps | settling | first error the detector sees |
-| settle_us | settling | time from the first comparison to the last error of 100 ps or more |
+| settle_us | settling | time from the first comparison to the first after which every error stays under 100 ps |
 | vctrl_v, plate_v, headroom_v | settling | vctrl, C1 plate and vdd − vreg over the last 20 cycles |
 | vreg_ratio_settling, vreg_ratio_transistor | both | vreg/vctrl at lock; their difference is vreg_ratio_difference_pct (row loop_vreg_agreement, at most 0.5 %) |
 | count_errors | transistor | row lock_count |
@@ -51,7 +51,28 @@ The bench reads the cells it rebuilds (the supply stage of vco_core, the filter'
 
 ## Results
 
-RESULTS
+Figures of the loop bench at each corner, from `signoff sim signoff/reimon.toml loop --corner CORNER` on the schematics of this revision.
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| band, tap, pump code | 6, T16, 0 | 7, T20, 0 | 2, T17, 0 |
+| gain from vctrl (GHz/V) | 2.66 | 2.22 | 2.38 |
+| pump current, code 0 (uA) | 4.67 | 5.29 | 4.75 |
+| phase_error_ps | 41.6 | 20.0 | 39.5 |
+| phase_error_initial_ps | 2074 | 2056 | 2050 |
+| settle_us | 1.78 | 1.06 | 1.50 |
+| vctrl at lock (V) | 0.6149 | 0.6374 | 0.6482 |
+| vdd − vreg at lock (V) | 0.433 | 0.345 | 0.453 |
+| vreg/vctrl, settling run | 1.2474 | 1.2475 | 1.2457 |
+| vreg/vctrl, transistor run | 1.2473 | 1.2473 | 1.2457 |
+| count_errors | 0 | 0 | 0 |
+| correction_sign_errors (judged cycles) | 0 (10) | 0 (10) | 0 (10) |
+| transistor_error_initial_ps | 494.7 | 500.5 | 496.3 |
+| power_mw | 3.69 | 3.13 | 5.70 |
+
+At every corner the pump's lowest code gives more current than the first-cut target asks for (3.8 uA at typical), so the loop runs about 20 % above its planned gain, as the first landing found. The trim span is sized again with the measured gain in the repairs that follow.
+
+In a settling run at typical carried on to 6 us, outside signoff, the error came to rest at −31 ps, where the pump's own up and down charges balance, and the net pump charge per comparison fell from 0.22 fC at 0 ps to 0.01 fC there.
 
 ## CPU time
 
@@ -59,4 +80,4 @@ RESULTS
 
 The whole-loop mode of this bench was run once at typical, outside signoff, on the same netlists and corner header that signoff gives the bench (the schematics of this revision, with the whole-loop code as committed). It took 67.7 minutes of CPU, about 7 of them in the calibration runs and 60 in the loop run with a 40 ps largest step. It chose band 6, tap 16 and pump code 0 (4.67 uA, where 3.77 uA was wanted at 2.66 GHz/V). The first comparison saw the feedback 1.55 ns late, the error stayed under 100 ps for good 1.9 us later, and the largest error over the last 20 of 120 comparisons was 67.9 ps, still falling (18.4 ps at the last). Locked, vctrl was 0.6154 V, vdd − vreg 0.432 V and the supply power 3.68 mW. The settling run of the two-run method at the same corner settles its vctrl within 0.5 mV of this and gives the same power within 0.02 mW.
 
-CPUTIME
+Each corner of the loop bench took about 35 minutes of CPU in those runs, side by side on one thread each: about 6 minutes of calibration, 9 to 15 minutes of settling run and 12 to 14 minutes for the two passes of the transistor run, whose whole deck runs at about 1,000 s of CPU per simulated microsecond.
