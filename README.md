@@ -56,7 +56,7 @@ Every row of the specification, with the project's own block rows below them. "S
 
 The lock rows come from the loop bench's two runs (`doc/loop.md`). The settling run keeps the detector, pump, filter, bias, regulator, pass device and decoupling as transistors around an oscillator and divider fitted at the same corner, and gives the phase error after settling. The transistor run starts the whole macro in lock 500 ps off and runs ten reference cycles, and gives the count, the sign of the correction and the power.
 
-Every figure above was printed by one `signoff run signoff/reimon.toml` (through `make check`) on the committed netlists of this revision, in a fresh clone with an empty HOME. It ended SIGNOFF OPEN.
+Every figure above was printed by one `signoff run signoff/reimon.toml` (through `make check`) on the committed netlists of this revision, in a fresh clone with an empty HOME. It ended SIGNOFF OPEN, with 12 of the 34 items of its spec check passed, after 57.5 minutes on 8 cores.
 
 
 ## Running it

@@ -51,7 +51,7 @@ The bench reads the cells it rebuilds (the supply stage of vco_core, the filter'
 
 ## Results
 
-Figures of the loop bench at each corner, from `signoff sim signoff/reimon.toml loop --corner CORNER` on the schematics of this revision.
+Figures of the loop bench at each corner, from `signoff sim signoff/reimon.toml loop --corner CORNER` on the schematics of this revision. The full sign-off run of `.ci/run` in a fresh clone printed the same lock, count, correction, power and agreement figures.
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
@@ -80,4 +80,4 @@ In a settling run at typical carried on to 6 us, outside signoff, the error came
 
 The whole-loop mode of this bench was run once at typical, outside signoff, on the same netlists and corner header that signoff gives the bench (the schematics of this revision, with the whole-loop code as committed). It took 67.7 minutes of CPU, about 7 of them in the calibration runs and 60 in the loop run with a 40 ps largest step. It chose band 6, tap 16 and pump code 0 (4.67 uA, where 3.77 uA was wanted at 2.66 GHz/V). The first comparison saw the feedback 1.55 ns late, the error stayed under 100 ps for good 1.9 us later, and the largest error over the last 20 of 120 comparisons was 67.9 ps, still falling (18.4 ps at the last). Locked, vctrl was 0.6154 V, vdd − vreg 0.432 V and the supply power 3.68 mW. The settling run of the two-run method at the same corner settles its vctrl within 0.5 mV of this and gives the same power within 0.02 mW.
 
-Each corner of the loop bench took about 35 minutes of CPU in those runs, side by side on one thread each: about 6 minutes of calibration, 9 to 15 minutes of settling run and 12 to 14 minutes for the two passes of the transistor run, whose whole deck runs at about 1,000 s of CPU per simulated microsecond.
+The full sign-off run took 57.5 minutes on 8 cores (279 minutes of CPU). Its six ring runs and the loop bench's three corners were the longest jobs, so the third loop corner started only once the ring runs had finished. Each corner of the loop bench took about 35 minutes of CPU in the `signoff sim` runs, side by side on one thread each: about 6 minutes of calibration, 9 to 15 minutes of settling run and 12 to 14 minutes for the two passes of the transistor run, whose whole deck runs at about 1,000 s of CPU per simulated microsecond.
