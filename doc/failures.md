@@ -14,7 +14,7 @@ The CPU time of 0.5 us of the whole deck at typical was 652 s with a 25 ps large
 
 The ring bench first counted every window over 30 ns. At slow and 125 C band 0 runs near 30 MHz at the low control limit, so a window held only one or two edges and the run failed as if the ring had stopped. The low limit is now counted over 120 ns. At −40 C at the typical and slow corners that is still too short, or the ring stops there, and the range rows stand on the pending list.
 
-The loop bench first waited for the whole loop, which takes over 30 minutes a corner, so no lock row had a figure in CI. It now uses the two-run method. Its first settling run, with a 50 ps largest step, took 934 s of CPU at typical for 2.85 us, at 14 ms a step, because the loop filter and regulator stay transistors. A 200 ps step (100 steps a reference cycle) took 544 s, and its figures agreed with the 50 ps run within 0.6 ps of phase error and 0.01 mV of plate voltage.
+The loop bench first waited for the whole loop, which takes over 30 minutes a corner, so no lock row had a figure in CI. It now uses the two-run method. Its first settling run, run by hand at typical with a 50 ps largest step, took 934 s of CPU for 2.85 us, at 14 ms a step, because the loop filter and regulator stay transistors. A 200 ps step (100 steps a reference cycle) took 544 s, and its figures agreed with the 50 ps run within 0.6 ps of phase error and 0.01 mV of plate voltage.
 
 The first transistor run started C1 and C2 at the settled voltage on both nodes of every cap_cmim unit and left every other net at zero under `uic`. The preset switches then conducted between the plate, vctrl and the preset buffer's output until the supply had risen, and vctrl settled 2.4 mV low, which is 0.4 % in vreg and about 1 % in frequency, the whole tolerance of row lock_count. The buffer's output and sense nets now start at the same voltage, and vctrl then settled within 0.1 mV of its start.
 
@@ -28,7 +28,7 @@ The first regulator had a PMOS input pair only. Its tail source ran out of headr
 
 The regulator is a single stage whose dominant pole is vreg with its 60 pF, so a 30 MHz loop leaves a DC loop gain of only about 3 to 7. vreg then follows vctrl with a slope near 0.5 rather than 1.25, and it depends on the ring's load. The ring still covers the range rows through this compression, and the loop is designed from the measured gain. A higher-gain regulator is still open.
 
-The first full loop run at typical was stopped by the bench's 60-minute limit with the loop run still going, after 9 minutes of tuning and about 50 minutes of the loop run at a 40 ps step. The CPU time of 0.5 us had been scaled by the step alone, but the closed loop's pump and detector edges hold the step short whatever its limit. Since the whole loop takes over 30 minutes a corner, `signoff run` now leaves it to the two-run method, which is not built yet, and `make loop` runs it alone.
+The first full loop run at typical was stopped by the bench's 60-minute limit with the loop run still going, after 9 minutes of tuning and about 50 minutes of the loop run at a 40 ps step. The CPU time of 0.5 us had been scaled by the step alone, but the closed loop's pump and detector edges hold the step short whatever its limit. Since the whole loop takes over 30 minutes a corner, `signoff run` now leaves it to the two-run method, and `make whole-loop` runs it alone.
 
 That run's tuning measured 2.61 GHz/V in band 7 between T8 and T23 at typical, against the 1.0 to 1.5 GHz/V that the loop was sized for, so the wanted pump current (3.84 uA) fell below the lowest trim code (4.68 uA). Band 7 moved 2.4 GHz/V in vreg there, and vreg moved about as much as vctrl, so the gain the loop sees is twice its plan. A flatter ring or a wider trim span is still open, and the loop gain at typical is about 20 % above its target until then.
 
