@@ -293,12 +293,18 @@ def fitted_oscillator(corner, oscillator):
     ])
 
 
-def closing(preset, release, ramp):
-    """The logic's levels for a loop closed from the preset: rst and preset fall together at release."""
+def closing(preset, release, ramp, held=True):
+    """The logic's levels for a loop closed at release, when rst falls.
+
+    With held the filter is preset until release; without it the preset
+    stays off from the start.
+    """
+    levels = (sources.scheduled("preset", [(0, 1), (release, 0)], ramp) if held
+              else sources.static("preset", 0))
     return (sources.scheduled("rst", [(0, 1), (release, 0)], ramp) + sources.static("en_bias", 1, ramp)
             + sources.static("en_reg", 1, ramp) + sources.static("en_cp", 1, ramp)
             + sources.static_code("trim", preset["trim"], 4, ramp) + sources.static_code("tap_sel", preset["tap"], 5, ramp)
-            + sources.static("tap_en", 1, ramp) + sources.scheduled("preset", [(0, 1), (release, 0)], ramp))
+            + sources.static("tap_en", 1, ramp) + levels)
 
 
 def settling_macro():
@@ -346,7 +352,7 @@ def settling(corner, folder, preset):
         f"vdd vdd 0 pwl(0 0 {RAMP:g} {{vdd}})",
         *reference(),
         *controls,
-        f"xpll {' '.join(ports).replace('vss', '0')} pll_settling",
+        f"xpll {macro.instance_ports(ports)} pll_settling",
         "cabove above 0 5f",
         ".save " + " ".join(signals),
         f".ic v(xpll.xosc.theta)={-START_PHASE}",
@@ -415,11 +421,7 @@ def whole(corner, folder, preset, vctrl, state, reference_delay, release, stop, 
     start += [f"v(xpll.xlf.{unit}.1)={vctrl:.6f}" for unit in macro.filter_capacitors(netlist)]
     start += [f"v(xpll.xlf.{net})={vctrl:.6f}" for net in macro.nets(netlist, "loopfilter", PRESET_NETS)]
     start += [f"v(xpll.{node})={value:.6f}" for node, value in state.items()]
-    controls = (sources.scheduled("rst", [(0, 1), (release, 0)], WHOLE_RAMP)
-                + sources.static("en_bias", 1, WHOLE_RAMP) + sources.static("en_reg", 1, WHOLE_RAMP)
-                + sources.static("en_cp", 1, WHOLE_RAMP) + sources.static_code("trim", preset["trim"], 4, WHOLE_RAMP)
-                + sources.static_code("tap_sel", preset["tap"], 5, WHOLE_RAMP)
-                + sources.static("tap_en", 1, WHOLE_RAMP) + sources.static("preset", 0)
+    controls = (closing(preset, release, WHOLE_RAMP, held=False)
                 + sources.static_code("band", preset["band"], 3, WHOLE_RAMP)
                 + sources.static_code("ratio", RATIO, 4, WHOLE_RAMP)
                 + sources.scheduled("restart", [(0, 1), (RESTART, 0)], WHOLE_RAMP))
@@ -429,7 +431,7 @@ def whole(corner, folder, preset, vctrl, state, reference_delay, release, stop, 
         f"vdd vdd 0 pwl(0 0 {WHOLE_RAMP:g} {{vdd}})",
         *reference(reference_delay),
         *controls,
-        f"xpll {' '.join(macro.macro_ports()).replace('vss', '0')} pll_probed",
+        f"xpll {macro.instance_ports(macro.macro_ports())} pll_probed",
         "cload clk_out 0 100f",
         "cmonitor mon_clk 0 5f",
         "cabove above 0 5f",
@@ -505,7 +507,7 @@ def whole_loop(corner, folder, preset):
         f"vdd vdd 0 pwl(0 0 {RAMP:g} {{vdd}})",
         *reference(),
         *controls,
-        f"xpll {' '.join(macro.macro_ports()).replace('vss', '0')} pll",
+        f"xpll {macro.instance_ports(macro.macro_ports())} pll",
         "cload clk_out 0 100f",
         "cmonitor mon_clk 0 5f",
         "cabove above 0 5f",

@@ -58,12 +58,16 @@ def supply_stage(netlist_text):
     return "\n".join([".subckt vco_supply gate vreg vdd vss", *kept, ".ends vco_supply"])
 
 
+def capacitor(line):
+    """True for a cap_cmim instance."""
+    words = line.split()
+    return words[0][0].lower() == "x" and [word for word in words if "=" not in word][-1] == "cap_cmim"
+
+
 def filter_capacitors(netlist_text):
     """Instance names of the loop filter's cap_cmim units on the C1 plate and on vctrl."""
     _, body = subckt(netlist_text, "loopfilter")
-    found = [line.split()[0] for line in body if line.split()[0][0].lower() == "x"
-             and [word for word in line.split() if "=" not in word][-1] == "cap_cmim"
-             and nodes(line)[0] in ("plate", "vctrl")]
+    found = [line.split()[0] for line in body if capacitor(line) and nodes(line)[0] in ("plate", "vctrl")]
     if not found:
         raise measure.MeasurementError("no cap_cmim on the loop filter's plate or vctrl")
     return found
@@ -97,6 +101,11 @@ def macro_ports():
     return header[2:]
 
 
+def instance_ports(ports):
+    """Ports as a bench instance connects them, with vss on ground."""
+    return " ".join("0" if port == "vss" else port for port in ports)
+
+
 def instance_line(name):
     _, body = subckt(MACRO.read_text(), "pll")
     for line in body:
@@ -119,10 +128,8 @@ def grounded_capacitors(netlist_text, cell):
     """(outer net, unit) of each cap_cmim of a cell whose other plate is vss."""
     _, body = subckt(netlist_text, cell)
     found = []
-    for line in body:
-        words = line.split()
-        if words[0][0].lower() == "x" and [word for word in words if "=" not in word][-1] == "cap_cmim":
-            outer, other = nodes(line)
-            if other == "vss":
-                found.append((outer, words[0]))
+    for line in filter(capacitor, body):
+        outer, other = nodes(line)
+        if other == "vss":
+            found.append((outer, line.split()[0]))
     return found
