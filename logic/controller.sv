@@ -1,0 +1,605 @@
+module controller #(
+    parameter int BIAS_CYCLES = 64,
+    parameter int TAP_LEAD_CYCLES = 12,
+    parameter int SOFT_STEP_CYCLES = 16,
+    parameter int PRESET_CYCLES = 16,
+    parameter int SETTLE_CYCLES = 16,
+    parameter int CHARGE_CYCLES = 48,
+    parameter int RELOCK_CYCLES = 160,
+    parameter int MID_TAP = 16,
+    parameter int LOCK_TAP_LOW = 12,
+    parameter int LOCK_TAP_HIGH = 20,
+    parameter int TRIAL_CODE = 8,
+    // charge rise in counts per unit of N, in sixteenths, at the wanted loop gain
+    parameter int RISE_PER_RATIO = 123
+) (
+    input  logic        clk_ref,
+    input  logic        rst_n,
+
+    input  logic        enable,
+    input  logic        skip_calibration,
+    input  logic        calibrate,
+    input  logic        clear_error,
+    input  logic        ratio_write,
+    input  logic [3:0]  ratio_data,
+    input  logic        code_write,
+    input  logic [3:0]  code_ratio,
+    input  logic [11:0] code_data,
+    input  logic [3:0]  read_ratio,
+    output logic [11:0] read_code,
+
+    input  logic        above,
+    input  logic        lock,
+    input  logic        window_done,
+    input  logic [11:0] window_count,
+
+    output logic        en_bias,
+    output logic        en_reg,
+    output logic        en_cp,
+    output logic [3:0]  trim,
+    output logic [4:0]  tap_sel,
+    output logic        tap_en,
+    output logic        preset,
+    output logic [2:0]  band,
+    output logic [3:0]  ratio,
+    output logic        restart,
+    output logic        pfd_hold,
+
+    output logic        window_abort,
+    output logic        window_valid,
+    output logic        closed,
+    output logic        relock_clear,
+    output logic        busy,
+    output logic        cal_error,
+    output logic        refused,
+    output logic [6:0]  valid
+);
+
+    typedef enum logic [4:0] {
+        S_OFF, S_BIAS, S_TAP_LEAD, S_SOFT,
+        S_SCAN, S_RATIO, S_SELECT, S_LIMIT, S_LIMIT_CHECK,
+        S_GAIN_HIGH, S_GAIN_LOW, S_CHARGE, S_RISE, S_TRIM,
+        S_STORE, S_FAIL,
+        S_OPEN, S_RELOCK, S_RUN,
+        S_MEASURE_SETTLE, S_MEASURE_WAIT
+    } state_t;
+
+    state_t state, resume;
+    logic [15:0] timer;
+
+    // stored codes, index N - 6
+    logic [2:0] band_store [0:6];
+    logic [4:0] tap_store [0:6];
+    logic [3:0] trim_store [0:6];
+
+    // band scan counts at T12, T16 and T20, index 3 * band + point
+    logic [11:0] scan_count [0:23];
+    logic [2:0]  scan_band;
+    logic [1:0]  scan_point;
+
+    logic [3:0]  selected;
+    logic [2:0]  slot;
+    logic [11:0] measured;
+    logic        measure_preset;
+
+    // ratio under calibration
+    logic [2:0]  cal_slot;
+    logic [3:0]  cal_ratio;
+    logic [11:0] target;
+
+    assign cal_ratio = {1'b0, cal_slot} + 4'd6;
+    assign target = {3'b0, cal_ratio, 5'b0};
+    assign slot = selected[2:0] - 3'd6;
+
+    function automatic logic [4:0] scan_tap(input logic [1:0] point);
+        case (point)
+            2'd0: scan_tap = 5'(LOCK_TAP_LOW);
+            2'd1: scan_tap = 5'(MID_TAP);
+            default: scan_tap = 5'(LOCK_TAP_HIGH);
+        endcase
+    endfunction
+
+    // candidate (band, tap) from the scan counts
+    logic [2:0]  cand_band;
+    logic [4:0]  cand_tap;
+    logic [11:0] cand_base, cand_next;
+    logic signed [13:0] cand_delta;
+    logic signed [6:0]  cand_offset;
+    logic signed [23:0] cand_pred;
+    logic signed [23:0] cand_diff;
+    logic [23:0] cand_err;
+    logic [4:0]  cand_dist;
+    logic        cand_ok;
+
+    always_comb begin
+        if (cand_tap <= 5'(MID_TAP)) begin
+            cand_base = scan_count[3 * cand_band];
+            cand_next = scan_count[3 * cand_band + 1];
+            cand_offset = $signed({2'b0, cand_tap}) - 7'(LOCK_TAP_LOW);
+        end else begin
+            cand_base = scan_count[3 * cand_band + 1];
+            cand_next = scan_count[3 * cand_band + 2];
+            cand_offset = $signed({2'b0, cand_tap}) - 7'(MID_TAP);
+        end
+        cand_delta = $signed({2'b0, cand_next}) - $signed({2'b0, cand_base});
+        cand_pred = $signed({9'b0, cand_base, 3'b0}) + 24'(2 * cand_delta * cand_offset);
+        cand_diff = cand_pred - $signed({9'b0, target, 3'b0});
+        cand_err = cand_diff < 0 ? 24'(-cand_diff) : 24'(cand_diff);
+        cand_dist = cand_tap >= 5'(MID_TAP) ? cand_tap - 5'(MID_TAP) : 5'(MID_TAP) - cand_tap;
+        cand_ok = cand_tap >= 5'(LOCK_TAP_LOW) && cand_tap <= 5'(LOCK_TAP_HIGH)
+                  && cand_delta > 0 && cand_err <= 24'(cand_delta);
+    end
+
+    logic        best_ok;
+    logic [23:0] best_err;
+    logic [4:0]  best_dist;
+    logic [2:0]  best_band;
+    logic [4:0]  best_tap;
+    logic signed [23:0] best_pred;
+    logic        best_better;
+    logic        side_high;
+
+    always_comb begin
+        if (cand_ok != best_ok)
+            best_better = cand_ok;
+        else if (cand_ok)
+            best_better = cand_dist < best_dist || (cand_dist == best_dist && cand_err < best_err);
+        else
+            best_better = cand_err < best_err;
+    end
+
+    // gain trim
+    logic [11:0] gain_high, gain_low;
+    logic [4:0]  gain_tap_low;
+    logic signed [12:0] rise;
+    logic [4:0]  trim_step;
+    logic [3:0]  trim_code;
+    logic        trim_fault;
+    logic [23:0] wanted;
+    logic [23:0] scaled;
+
+    assign gain_tap_low = best_tap < 5'd2 ? 5'd0 : (best_tap > 5'd29 ? 5'd27 : best_tap - 5'd2);
+    assign wanted = 24'(cal_ratio) * 24'(RISE_PER_RATIO) * 24'd64;
+    assign scaled = 24'(rise[11:0]) * 24'(trim_bound(trim_step));
+
+    // code boundaries: geometric means of adjacent code currents against code 8, in 1/1024,
+    // from the pump's stage ratios 14/13, 15/13, 4/3 and 16/9; the ends lie half a step outside
+    function automatic logic [10:0] trim_bound(input logic [4:0] step);
+        case (step)
+            5'd0:  trim_bound = 11'd555;
+            5'd1:  trim_bound = 11'd598;
+            5'd2:  trim_bound = 11'd642;
+            5'd3:  trim_bound = 11'd690;
+            5'd4:  trim_bound = 11'd741;
+            5'd5:  trim_bound = 11'd797;
+            5'd6:  trim_bound = 11'd856;
+            5'd7:  trim_bound = 11'd920;
+            5'd8:  trim_bound = 11'd988;
+            5'd9:  trim_bound = 11'd1063;
+            5'd10: trim_bound = 11'd1141;
+            5'd11: trim_bound = 11'd1226;
+            5'd12: trim_bound = 11'd1318;
+            5'd13: trim_bound = 11'd1417;
+            5'd14: trim_bound = 11'd1522;
+            5'd15: trim_bound = 11'd1635;
+            default: trim_bound = 11'd1760;
+        endcase
+    endfunction
+
+    // tap tracking
+    logic probe_up, probe_armed;
+    logic [4:0] run_tap;
+    logic [4:0] probe_tap;
+
+    assign run_tap = tap_store[slot];
+    always_comb begin
+        if (probe_up)
+            probe_tap = run_tap == 5'd31 ? 5'd31 : run_tap + 5'd1;
+        else
+            probe_tap = run_tap == 5'd0 ? 5'd0 : run_tap - 5'd1;
+    end
+
+    logic ratio_ok;
+    assign ratio_ok = ratio_data >= 4'd6 && ratio_data <= 4'd12;
+
+    assign read_code = (read_ratio >= 4'd6 && read_ratio <= 4'd12)
+                       ? {trim_store[read_ratio[2:0] - 3'd6], tap_store[read_ratio[2:0] - 3'd6],
+                          band_store[read_ratio[2:0] - 3'd6]}
+                       : 12'd0;
+
+    assign busy = state != S_OFF && state != S_RUN;
+    assign window_valid = state == S_RUN;
+    assign relock_clear = state == S_OPEN;
+
+    logic running;
+    assign running = state == S_OPEN || state == S_RELOCK || state == S_RUN;
+
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            state <= S_OFF;
+            resume <= S_OFF;
+            timer <= '0;
+            en_bias <= 1'b0;
+            en_reg <= 1'b0;
+            en_cp <= 1'b0;
+            trim <= 4'(TRIAL_CODE);
+            tap_sel <= '0;
+            tap_en <= 1'b0;
+            preset <= 1'b0;
+            band <= '0;
+            ratio <= 4'd6;
+            restart <= 1'b1;
+            pfd_hold <= 1'b1;
+            window_abort <= 1'b1;
+            closed <= 1'b0;
+            cal_error <= 1'b0;
+            refused <= 1'b0;
+            valid <= '0;
+            selected <= 4'd6;
+            measured <= '0;
+            measure_preset <= 1'b1;
+            scan_band <= '0;
+            scan_point <= '0;
+            cal_slot <= '0;
+            cand_band <= '0;
+            cand_tap <= '0;
+            best_ok <= 1'b0;
+            best_err <= '1;
+            best_dist <= '1;
+            best_band <= '0;
+            best_tap <= 5'(MID_TAP);
+            best_pred <= '0;
+            side_high <= 1'b0;
+            gain_high <= '0;
+            gain_low <= '0;
+            rise <= '0;
+            trim_step <= '0;
+            trim_code <= '0;
+            trim_fault <= 1'b0;
+            probe_up <= 1'b0;
+            probe_armed <= 1'b0;
+            for (int i = 0; i < 7; i++) begin
+                band_store[i] <= 3'd4;
+                tap_store[i] <= 5'(MID_TAP);
+                trim_store[i] <= 4'(TRIAL_CODE);
+            end
+            for (int i = 0; i < 24; i++)
+                scan_count[i] <= '0;
+        end else begin
+            if (timer != 0)
+                timer <= timer - 1'b1;
+
+            if (clear_error) begin
+                cal_error <= 1'b0;
+                refused <= 1'b0;
+            end
+
+            // bus writes of codes outside a calibration
+            if (code_write) begin
+                if (busy && !running)
+                    refused <= 1'b1;
+                else if (code_ratio >= 4'd6 && code_ratio <= 4'd12) begin
+                    band_store[code_ratio[2:0] - 3'd6] <= code_data[2:0];
+                    tap_store[code_ratio[2:0] - 3'd6] <= code_data[7:3];
+                    trim_store[code_ratio[2:0] - 3'd6] <= code_data[11:8];
+                    valid[code_ratio[2:0] - 3'd6] <= 1'b1;
+                end
+            end
+
+            case (state)
+                S_OFF: begin
+                    en_bias <= 1'b0;
+                    en_reg <= 1'b0;
+                    en_cp <= 1'b0;
+                    tap_en <= 1'b0;
+                    preset <= 1'b0;
+                    restart <= 1'b1;
+                    pfd_hold <= 1'b1;
+                    window_abort <= 1'b1;
+                    closed <= 1'b0;
+                    if (enable) begin
+                        en_bias <= 1'b1;
+                        timer <= 16'(BIAS_CYCLES);
+                        state <= S_BIAS;
+                    end
+                end
+
+                // soft start
+                S_BIAS: if (timer == 0) begin
+                    en_reg <= 1'b1;
+                    tap_en <= 1'b1;
+                    tap_sel <= '0;
+                    timer <= 16'(TAP_LEAD_CYCLES);
+                    state <= S_TAP_LEAD;
+                end
+
+                S_TAP_LEAD: if (timer == 0) begin
+                    preset <= 1'b1;
+                    timer <= 16'(SOFT_STEP_CYCLES);
+                    state <= S_SOFT;
+                end
+
+                S_SOFT: if (timer == 0) begin
+                    if (tap_sel == 5'(MID_TAP)) begin
+                        en_cp <= 1'b1;
+                        if (skip_calibration) begin
+                            timer <= 16'(PRESET_CYCLES);
+                            state <= S_OPEN;
+                        end else begin
+                            scan_band <= '0;
+                            scan_point <= '0;
+                            band <= '0;
+                            tap_sel <= scan_tap(2'd0);
+                            measure_preset <= 1'b1;
+                            resume <= S_SCAN;
+                            state <= S_MEASURE_SETTLE;
+                            timer <= 16'(SETTLE_CYCLES);
+                        end
+                    end else begin
+                        tap_sel <= tap_sel + 1'b1;
+                        timer <= 16'(SOFT_STEP_CYCLES);
+                    end
+                end
+
+                // band scan: every band at three taps
+                S_SCAN: begin
+                    scan_count[3 * scan_band + scan_point] <= measured;
+                    if (scan_point == 2'd2 && scan_band == 3'd7) begin
+                        cal_slot <= '0;
+                        state <= S_RATIO;
+                    end else begin
+                        if (scan_point == 2'd2) begin
+                            scan_point <= '0;
+                            scan_band <= scan_band + 1'b1;
+                            band <= scan_band + 1'b1;
+                            tap_sel <= scan_tap(2'd0);
+                        end else begin
+                            scan_point <= scan_point + 1'b1;
+                            tap_sel <= scan_tap(scan_point + 1'b1);
+                        end
+                        measure_preset <= 1'b1;
+                        resume <= S_SCAN;
+                        timer <= 16'(SETTLE_CYCLES);
+                        state <= S_MEASURE_SETTLE;
+                    end
+                end
+
+                S_RATIO: begin
+                    cand_band <= '0;
+                    cand_tap <= '0;
+                    best_ok <= 1'b0;
+                    best_err <= '1;
+                    best_dist <= '1;
+                    state <= S_SELECT;
+                end
+
+                // one candidate a cycle, 8 bands by 32 taps
+                S_SELECT: begin
+                    if (best_better) begin
+                        best_ok <= cand_ok;
+                        best_err <= cand_err;
+                        best_dist <= cand_dist;
+                        best_band <= cand_band;
+                        best_tap <= cand_tap;
+                        best_pred <= cand_pred;
+                    end
+                    cand_tap <= cand_tap + 1'b1;
+                    if (cand_tap == 5'd31) begin
+                        cand_band <= cand_band + 1'b1;
+                        if (cand_band == 3'd7)
+                            state <= S_LIMIT;
+                    end
+                end
+
+                // the chosen band at the control limit on the target's side
+                S_LIMIT: begin
+                    side_high <= $signed({9'b0, target, 3'b0}) >= best_pred;
+                    band <= best_band;
+                    tap_sel <= $signed({9'b0, target, 3'b0}) >= best_pred ? 5'd31 : 5'd0;
+                    measure_preset <= 1'b1;
+                    resume <= S_LIMIT_CHECK;
+                    timer <= 16'(SETTLE_CYCLES);
+                    state <= S_MEASURE_SETTLE;
+                end
+
+                S_LIMIT_CHECK: begin
+                    if (measured == 0 || (side_high ? measured < target : measured > target))
+                        state <= S_FAIL;
+                    else begin
+                        tap_sel <= gain_tap_low + 5'd4;
+                        resume <= S_GAIN_HIGH;
+                        timer <= 16'(SETTLE_CYCLES);
+                        state <= S_MEASURE_SETTLE;
+                    end
+                end
+
+                // gain trim: the ring's gain over four taps, then the pump's rise
+                S_GAIN_HIGH: begin
+                    gain_high <= measured;
+                    tap_sel <= gain_tap_low;
+                    resume <= S_GAIN_LOW;
+                    timer <= 16'(SETTLE_CYCLES);
+                    state <= S_MEASURE_SETTLE;
+                end
+
+                S_GAIN_LOW: begin
+                    gain_low <= measured;
+                    if (gain_high <= measured || {gain_high - measured, 5'b0} < {5'b0, target})
+                        state <= S_FAIL;
+                    else begin
+                        trim <= 4'(TRIAL_CODE);
+                        preset <= 1'b0;
+                        pfd_hold <= 1'b0;
+                        timer <= 16'(CHARGE_CYCLES);
+                        state <= S_CHARGE;
+                    end
+                end
+
+                // the detector's reset falls at the next falling edge, the reference then holds
+                // up on with the divider in restart, so the pump runs for CHARGE_CYCLES - 0.5 cycles
+                S_CHARGE: if (timer == 0) begin
+                    pfd_hold <= 1'b1;
+                    measure_preset <= 1'b0;
+                    resume <= S_RISE;
+                    timer <= 16'(SETTLE_CYCLES);
+                    state <= S_MEASURE_SETTLE;
+                end
+
+                S_RISE: begin
+                    rise <= $signed({1'b0, measured}) - $signed({1'b0, gain_low});
+                    measure_preset <= 1'b1;
+                    trim_step <= '0;
+                    trim_code <= '0;
+                    trim_fault <= 1'b0;
+                    state <= S_TRIM;
+                end
+
+                // count the boundaries that the wanted current exceeds
+                S_TRIM: begin
+                    if (rise <= 0)
+                        trim_fault <= 1'b1;
+                    else if (trim_step == 5'd0)
+                        trim_fault <= wanted <= scaled;
+                    else if (trim_step == 5'd16)
+                        trim_fault <= trim_fault || wanted > scaled;
+                    else if (wanted > scaled)
+                        trim_code <= trim_code + 1'b1;
+                    trim_step <= trim_step + 1'b1;
+                    if (trim_step == 5'd16 || rise <= 0) begin
+                        if (trim_fault || rise <= 0 || wanted > scaled)
+                            state <= S_FAIL;
+                        else
+                            state <= S_STORE;
+                    end
+                end
+
+                S_STORE, S_FAIL: begin
+                    if (state == S_STORE) begin
+                        band_store[cal_slot] <= best_band;
+                        tap_store[cal_slot] <= best_tap;
+                        trim_store[cal_slot] <= trim_code;
+                        valid[cal_slot] <= 1'b1;
+                    end else begin
+                        valid[cal_slot] <= 1'b0;
+                        cal_error <= 1'b1;
+                    end
+                    measure_preset <= 1'b1;
+                    if (cal_slot == 3'd6) begin
+                        timer <= 16'(PRESET_CYCLES);
+                        state <= S_OPEN;
+                    end else begin
+                        cal_slot <= cal_slot + 1'b1;
+                        state <= S_RATIO;
+                    end
+                end
+
+                // load the stored codes and preset with the loop open
+                S_OPEN: begin
+                    closed <= 1'b0;
+                    restart <= 1'b1;
+                    pfd_hold <= 1'b1;
+                    window_abort <= 1'b1;
+                    en_cp <= 1'b1;
+                    tap_en <= 1'b1;
+                    preset <= 1'b1;
+                    ratio <= selected;
+                    band <= band_store[slot];
+                    tap_sel <= tap_store[slot];
+                    trim <= trim_store[slot];
+                    probe_armed <= 1'b0;
+                    if (timer == 0) begin
+                        preset <= 1'b0;
+                        restart <= 1'b0;
+                        pfd_hold <= 1'b0;
+                        closed <= 1'b1;
+                        timer <= 16'(RELOCK_CYCLES);
+                        state <= S_RELOCK;
+                    end
+                end
+
+                // windows start a fixed time after closure
+                S_RELOCK: if (timer == 0) begin
+                    window_abort <= 1'b0;
+                    state <= S_RUN;
+                end
+
+                S_RUN: begin
+                    tap_sel <= lock ? probe_tap : run_tap;
+                    if (!lock)
+                        probe_armed <= 1'b0;
+                    else if (window_done) begin
+                        probe_armed <= 1'b1;
+                        if (probe_armed) begin
+                            probe_up <= !probe_up;
+                            for (int i = 0; i < 7; i++) begin
+                                if (probe_up && above && tap_store[i] != 5'd31)
+                                    tap_store[i] <= tap_store[i] + 5'd1;
+                                if (!probe_up && !above && tap_store[i] != 5'd0)
+                                    tap_store[i] <= tap_store[i] - 5'd1;
+                            end
+                        end
+                    end
+                end
+
+                // count one window at the present band and tap
+                S_MEASURE_SETTLE: begin
+                    preset <= measure_preset;
+                    window_abort <= 1'b1;
+                    if (timer == 0) begin
+                        window_abort <= 1'b0;
+                        state <= S_MEASURE_WAIT;
+                    end
+                end
+
+                S_MEASURE_WAIT: if (window_done) begin
+                    measured <= window_count;
+                    window_abort <= 1'b1;
+                    state <= resume;
+                end
+
+                default: state <= S_OFF;
+            endcase
+
+            // requests that override the sequence
+            if (ratio_write) begin
+                if (state == S_OFF && ratio_ok) begin
+                    selected <= ratio_data;
+                    refused <= 1'b0;
+                end else if (running && ratio_ok && valid[ratio_data[2:0] - 3'd6]) begin
+                    selected <= ratio_data;
+                    refused <= 1'b0;
+                    window_abort <= 1'b1;
+                    closed <= 1'b0;
+                    restart <= 1'b1;
+                    pfd_hold <= 1'b1;
+                    timer <= 16'(PRESET_CYCLES);
+                    state <= S_OPEN;
+                end else begin
+                    refused <= 1'b1;
+                    if (ratio_ok && !valid[ratio_data[2:0] - 3'd6])
+                        cal_error <= 1'b1;
+                end
+            end
+
+            if (calibrate && running) begin
+                window_abort <= 1'b1;
+                closed <= 1'b0;
+                restart <= 1'b1;
+                pfd_hold <= 1'b1;
+                preset <= 1'b1;
+                scan_band <= '0;
+                scan_point <= '0;
+                band <= '0;
+                tap_sel <= scan_tap(2'd0);
+                measure_preset <= 1'b1;
+                resume <= S_SCAN;
+                timer <= 16'(SETTLE_CYCLES);
+                state <= S_MEASURE_SETTLE;
+            end
+
+            if (!enable)
+                state <= S_OFF;
+        end
+    end
+
+endmodule
