@@ -11,7 +11,7 @@ module controller #(
     parameter int LOCK_TAP_HIGH = 20,
     parameter int TRIAL_CODE = 8,
     // charge rise in counts per unit of N, in sixteenths, at the wanted loop gain
-    parameter int RISE_PER_RATIO = 123
+    parameter int RISE_PER_RATIO = 119
 ) (
     input  logic        clk_ref,
     input  logic        rst_n,

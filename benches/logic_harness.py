@@ -1,0 +1,192 @@
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+
+from model.plant import Controls, Plant
+
+PERIOD_NS = 20
+CONTROL, RATIO, STATUS, COUNT, VALID = 0, 1, 2, 3, 4
+ENABLE, CALIBRATE, CLEAR_ERROR, SKIP_CALIBRATION = 1, 2, 4, 8
+LOCK, CAL_ERROR, DEVIATION, BUSY, REFUSED = 1, 2, 4, 8, 16
+
+CONTROL_NAMES = ("en_bias", "en_reg", "en_cp", "trim", "tap_sel", "tap_en",
+                 "preset", "band", "ratio", "restart")
+
+
+class Timeout(Exception):
+    pass
+
+
+class Harness:
+    """Closes the logic's loops around the plant, one reference cycle at a time."""
+
+    def __init__(self, dut, plant=None):
+        self.dut = dut
+        self.plant = plant if plant is not None else Plant()
+        self.cycle = 0
+        self.done_count = 0
+        self.stop_mon_at = None
+        self.closures = []
+        self.windows = []
+        self.restart_last = 1
+
+    async def start(self):
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.addr.value = 0
+        dut.wdata.value = 0
+        dut.we.value = 0
+        dut.above.value = 0
+        dut.wide.value = 0
+        dut.mon_clk.value = 0
+        cocotb.start_soon(Clock(dut.clk_ref, PERIOD_NS, unit="ns").start())
+        cocotb.start_soon(self._plant_loop())
+        cocotb.start_soon(self._mon_clock())
+        cocotb.start_soon(self._window_counter())
+        for _ in range(4):
+            await RisingEdge(dut.clk_ref)
+        await FallingEdge(dut.clk_ref)
+        dut.rst_n.value = 1
+        for _ in range(4):
+            await RisingEdge(dut.clk_ref)
+
+    async def reset(self, plant):
+        """Hold the logic in reset and swap in a fresh plant."""
+        dut = self.dut
+        await FallingEdge(dut.clk_ref)
+        dut.rst_n.value = 0
+        self.plant = plant
+        self.stop_mon_at = None
+        self.closures.clear()
+        self.windows.clear()
+        self.restart_last = 1
+        await self.cycles(4)
+        await FallingEdge(dut.clk_ref)
+        dut.rst_n.value = 1
+        await self.cycles(4)
+
+    async def _plant_loop(self):
+        dut = self.dut
+        while True:
+            plant = self.plant
+            await FallingEdge(dut.clk_ref)
+            dut.wide.value = plant.wide
+            dut.above.value = plant.above()
+            await ReadOnly()
+            self.cycle += 1
+            try:
+                values = {name: int(getattr(dut, name).value) for name in CONTROL_NAMES}
+                rst = int(dut.rst.value)
+            except ValueError:
+                values = dict(Controls().__dict__)
+                rst = 1
+            values["rst"] = rst
+            if self.restart_last and not values["restart"]:
+                self.closures.append((plant.rst_state, rst))
+            self.restart_last = values["restart"]
+            if self.stop_mon_at is not None and self.cycle >= self.stop_mon_at:
+                plant.mon_dead = True
+            plant.step(Controls(**values), rst)
+
+    async def _mon_clock(self):
+        # edges placed on a continuous time line so the rounding to 1 ps does not accumulate
+        dut = self.dut
+        now_ps = 0.0
+        edge_ps = 0.0
+        level = 0
+        while True:
+            hz = self.plant.mon_hz()
+            if hz <= 0:
+                if level:
+                    level = 0
+                    dut.mon_clk.value = 0
+                await Timer(PERIOD_NS, unit="ns")
+                now_ps += PERIOD_NS * 1000
+                edge_ps = now_ps
+                continue
+            edge_ps += 0.5e12 / hz
+            wait = max(1, int(round(edge_ps - now_ps)))
+            await Timer(wait, unit="ps")
+            now_ps += wait
+            level ^= 1
+            dut.mon_clk.value = level
+
+    async def _window_counter(self):
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.clk_ref)
+            await ReadOnly()
+            if dut.window_done.value == 1:
+                self.done_count += 1
+                self.windows.append({
+                    "cycle": self.cycle,
+                    "count": int(dut.window_count.value),
+                    "ratio": int(dut.ratio.value),
+                    "valid": int(dut.sequencer.window_valid.value),
+                    "deviation": int(dut.window_deviation.value),
+                    "lock": int(dut.lock.value),
+                })
+
+    # bus
+    async def write(self, addr, data):
+        dut = self.dut
+        await FallingEdge(dut.clk_ref)
+        dut.addr.value = addr
+        dut.wdata.value = data
+        dut.we.value = 1
+        await FallingEdge(dut.clk_ref)
+        dut.we.value = 0
+
+    async def read(self, addr):
+        dut = self.dut
+        await FallingEdge(dut.clk_ref)
+        dut.addr.value = addr
+        await RisingEdge(dut.clk_ref)
+        await ReadOnly()
+        value = dut.rdata.value
+        await FallingEdge(dut.clk_ref)
+        return int(value)
+
+    async def status(self):
+        return await self.read(STATUS)
+
+    async def cycles(self, count):
+        for _ in range(count):
+            await RisingEdge(self.dut.clk_ref)
+
+    async def wait_for(self, predicate, limit, step=8):
+        """Wait until predicate() holds, checked every step cycles; returns the cycles waited."""
+        waited = 0
+        while waited <= limit:
+            await ReadOnly()
+            held = predicate()
+            await Timer(1, unit="ps")
+            if held:
+                return waited
+            await self.cycles(step)
+            waited += step
+        raise Timeout(f"condition not met in {limit} cycles")
+
+    def busy(self):
+        return int(self.dut.sequencer.busy.value) == 1
+
+    def locked(self):
+        return int(self.dut.lock.value) == 1
+
+    async def codes(self):
+        result = {}
+        for n in range(6, 13):
+            word = await self.read(n)
+            result[n] = {"band": word & 7, "tap": word >> 3 & 31, "trim": word >> 8 & 15,
+                         "valid": word >> 15 & 1}
+        return result
+
+    async def load_codes(self, codes):
+        for n, code in codes.items():
+            await self.write(n, code["band"] | code["tap"] << 3 | code["trim"] << 8)
+
+    async def power_up(self, ratio=6, skip=False, limit=40000):
+        await self.write(RATIO, ratio)
+        await self.write(CONTROL, ENABLE | (SKIP_CALIBRATION if skip else 0))
+        await self.cycles(4)
+        return await self.wait_for(lambda: not self.busy(), limit, step=64)
