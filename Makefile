@@ -4,7 +4,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test check loop ring pump preset divider pfdstart signoff loop-behavioural whole-loop
+.PHONY: setup test check loop ring pump preset divider pfdstart logic synth signoff loop-behavioural whole-loop
 
 $(PYTHON): requirements.txt
 	python3 -m venv $(VENV)
@@ -19,6 +19,17 @@ test: $(PYTHON)
 
 ring pump preset divider pfdstart: $(PYTHON)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# the logic closed around its plant in Icarus; no corner bears on it
+logic: $(PYTHON)
+	signoff sim $(CONFIG) logic --corner typical
+
+# generic synthesis of the logic, failing on any latch
+LOGIC_SOURCES := logic/synchronizer.sv logic/lock_detect.sv logic/monitor.sv logic/controller.sv logic/reimon_logic.sv
+synth:
+	mkdir -p build/synth
+	yosys -q -l build/synth/yosys.log -p "read_slang $(LOGIC_SOURCES) --top reimon_logic; synth -top reimon_logic; check -assert; select -assert-none t:\$$dlatch t:\$$adlatch t:\$$dlatchsr t:\$$_DLATCH_* t:\$$_DLATCHSR_*; stat" 
+	@echo "synthesis: no latches"
 
 # the two-run lock: settling run on the fitted oscillator, then ten cycles of the whole deck
 loop: $(PYTHON)
