@@ -89,3 +89,9 @@ The bench first started from a DC operating point with the preset to T0 already 
 `average_power` did not check its voltage argument. A voltage array holding nan returned nan instead of raising, and a voltage array of the wrong length raised numpy's plain `ValueError`. The voltage is now expanded to the time shape when it is a scalar and checked with the current by `_checked`.
 
 Non-numeric input (text in a waveform or in the values given to `worst_abs`) raised numpy's plain `ValueError`, which a bench catching `MeasurementError` would not see. Conversion to float now goes through a new helper `_numeric`, which raises `MeasurementError`.
+
+## Logic
+
+The first trim target was set at 123/16 counts of rise per unit of N, from a hand estimate of the ring's gain. Against the plant's typical data that sat 3 % above code 8, so N = 8 trimmed to code 9. The target is now 119/16, the rise that code 8 gives when each ratio's chosen band and tap are charged on the plant, and every ratio trims to 7 or 8.
+
+The logic bench's first plant measured each detector pulse from a start time kept within its own reference cycle. A pulse that crossed a cycle boundary then read about −20 ns, so `wide` stayed low and lock came at once whatever the phase error. Pulse times are now absolute, and a unit test holds a 1.5 ns pulse wide and a 0.5 ns pulse narrow.
