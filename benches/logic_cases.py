@@ -132,12 +132,22 @@ async def calibration(dut):
     harness = Harness(dut)
     plant = harness.plant
     await harness.start()
-    await harness.power_up(6)
+    await harness.write(RATIO, 6)
+    await harness.write(CONTROL, ENABLE)
+    await harness.cycles(2000)
+    await harness.write(RATIO, 9)
+    await harness.write(9, 0x7FF)
+    during = await harness.status()
+    await harness.wait_for(lambda: not harness.busy(), 40000, step=64)
     status = await harness.status()
     codes = await harness.codes()
     problems = []
+    if not during & BUSY or not during & REFUSED:
+        problems.append("writes during the calibration not refused")
     if status & CAL_ERROR:
         problems.append("calibration error raised")
+    if await harness.read(RATIO) != 6:
+        problems.append("ratio changed by a write during the calibration")
     for n, code in codes.items():
         hz = plant.ring_hz(code["band"], plant.tap_voltage(code["tap"]))
         error = hz / (n * 50e6) - 1
@@ -245,22 +255,22 @@ async def frequency_error(dut):
     assert worst <= 2 and not problems, "; ".join(problems) or f"flagged after {worst} windows"
 
 
-@cocotb.test()
-async def tap_tracking(dut):
+async def tracked_drift(dut, scale):
     harness = await running_harness(dut, 9)
     plant = harness.plant
     before = await harness.codes()
-    plant.ring_scale = 0.90
+    plant.ring_scale = scale
     await harness.cycles(12 * 256)
     after = await harness.codes()
     shifts = {n: after[n]["tap"] - before[n]["tap"] for n in RATIOS}
     plate_tap = (plant.plate / plant.vdd - plant.tap_low) / (plant.tap_high - plant.tap_low) * 31
-    dut._log.info("plate at tap %.2f, stored taps moved %s", plate_tap, shifts)
+    dut._log.info("ring x%.2f: plate at tap %.2f, stored taps moved %s", scale, plate_tap, shifts)
     problems = []
     if abs(after[9]["tap"] - plate_tap) > 1.5:
         problems.append(f"running tap {after[9]['tap']} against the plate at {plate_tap:.2f}")
-    if len(set(shifts.values())) != 1 or shifts[9] < 1:
-        problems.append(f"stored taps moved unequally: {shifts}")
+    direction = 1 if scale < 1 else -1
+    if len(set(shifts.values())) != 1 or shifts[9] * direction < 1:
+        problems.append(f"stored taps moved unequally or the wrong way: {shifts}")
 
     # another ratio written after the drift presets from its corrected tap
     await harness.write(RATIO, 11)
@@ -269,6 +279,41 @@ async def tap_tracking(dut):
     wanted = nearest_tap(plant, code["band"], 550e6)
     if abs(code["tap"] - wanted) > 1:
         problems.append(f"N=11 preset tap {code['tap']}, nearest {wanted}")
+    assert not problems, "; ".join(problems)
+
+
+@cocotb.test()
+async def tap_tracking_slow(dut):
+    await tracked_drift(dut, 0.90)
+
+
+@cocotb.test()
+async def tap_tracking_fast(dut):
+    await tracked_drift(dut, 1.10)
+
+
+@cocotb.test()
+async def power_down(dut):
+    harness = await running_harness(dut, 10)
+    before = await harness.codes()
+    await harness.write(CONTROL, 0)
+    await harness.cycles(3)
+    await ReadOnly()
+    off = {name: int(getattr(dut, name).value) for name in
+           ("en_bias", "en_reg", "en_cp", "tap_en", "preset", "restart", "rst", "lock")}
+    await harness.cycles(1)
+    problems = []
+    if off != {"en_bias": 0, "en_reg": 0, "en_cp": 0, "tap_en": 0, "preset": 0, "restart": 1, "rst": 1,
+               "lock": 0}:
+        problems.append(f"not off: {off}")
+    if await harness.codes() != before:
+        problems.append("codes lost")
+    await harness.write(CONTROL, ENABLE | SKIP_CALIBRATION)
+    await harness.cycles(4)
+    await harness.wait_for(lambda: not harness.busy(), 2000, step=16)
+    await harness.wait_for(harness.locked, LOCK_LIMIT, step=4)
+    if await harness.read(RATIO) != 10:
+        problems.append("ratio lost")
     assert not problems, "; ".join(problems)
 
 

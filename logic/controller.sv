@@ -576,7 +576,7 @@ module controller #(
                     state <= S_OPEN;
                 end else begin
                     refused <= 1'b1;
-                    if (ratio_ok && !valid[ratio_data[2:0] - 3'd6])
+                    if (running && ratio_ok)
                         cal_error <= 1'b1;
                 end
             end
