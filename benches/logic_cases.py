@@ -317,10 +317,11 @@ async def power_down(dut):
     assert not problems, "; ".join(problems)
 
 
-async def failing_calibration(dut, name, change, invalid):
+async def failing_calibration(dut, name, change, invalid, cause):
     """Recalibrate a running part after a change that no calibration can meet."""
     harness = await running_harness(dut, 8)
     before = await harness.codes()
+    harness.failures.clear()
     change(harness)
     await harness.write(CONTROL, ENABLE | CALIBRATE)
     await harness.cycles(8)
@@ -330,6 +331,10 @@ async def failing_calibration(dut, name, change, invalid):
     raised = bool(status & CAL_ERROR) and all(not after[n]["valid"] for n in invalid)
     record(cal_cases={name: int(not raised)})
     problems = [] if raised else ["no calibration error"]
+    causes = dict(harness.failures)
+    dut._log.info("%s: failed ratios and checks %s", name, causes)
+    if any(causes.get(n) != cause for n in invalid):
+        problems.append(f"failed {causes}, expected {invalid} at the {cause} check")
     for n in invalid:
         if {k: after[n][k] for k in ("band", "tap", "trim")} != {k: before[n][k] for k in ("band", "tap", "trim")}:
             problems.append(f"N={n} codes not kept")
@@ -354,40 +359,40 @@ def scale_ring(target_hz, band, tap):
 
 @cocotb.test()
 async def beyond_band7_high(dut):
-    await failing_calibration(dut, "beyond_band7_high", scale_ring(600e6 / 1.03, 7, 31), [12])
+    await failing_calibration(dut, "beyond_band7_high", scale_ring(600e6 / 1.03, 7, 31), [12], "limit")
 
 
 @cocotb.test()
 async def beyond_band0_low(dut):
-    await failing_calibration(dut, "beyond_band0_low", scale_ring(300e6 * 1.03, 0, 0), [6])
+    await failing_calibration(dut, "beyond_band0_low", scale_ring(300e6 * 1.03, 0, 0), [6], "limit")
 
 
 @cocotb.test()
 async def mon_clk_dead(dut):
     def change(harness):
         harness.plant.mon_dead = True
-    await failing_calibration(dut, "mon_clk_dead", change, list(RATIOS))
+    await failing_calibration(dut, "mon_clk_dead", change, list(RATIOS), "limit")
 
 
 @cocotb.test()
 async def mon_clk_stops(dut):
     def change(harness):
         harness.stop_mon_at = harness.cycle + 10 * 280 + 130
-    await failing_calibration(dut, "mon_clk_stops", change, list(RATIOS))
+    await failing_calibration(dut, "mon_clk_stops", change, list(RATIOS), "limit")
 
 
 @cocotb.test()
 async def unit_current_below_span(dut):
     def change(harness):
         harness.plant.unit_scale = 0.4
-    await failing_calibration(dut, "unit_current_below_span", change, list(RATIOS))
+    await failing_calibration(dut, "unit_current_below_span", change, list(RATIOS), "trim")
 
 
 @cocotb.test()
 async def unit_current_above_span(dut):
     def change(harness):
         harness.plant.unit_scale = 2.5
-    await failing_calibration(dut, "unit_current_above_span", change, list(RATIOS))
+    await failing_calibration(dut, "unit_current_above_span", change, list(RATIOS), "trim")
 
 
 async def trimmed_calibration(dut, unit_scale):

@@ -9,6 +9,10 @@ CONTROL, RATIO, STATUS, COUNT, VALID = 0, 1, 2, 3, 4
 ENABLE, CALIBRATE, CLEAR_ERROR, SKIP_CALIBRATION = 1, 2, 4, 8
 LOCK, CAL_ERROR, DEVIATION, BUSY, REFUSED = 1, 2, 4, 8, 16
 
+# controller states that can end a ratio's calibration in failure
+FAIL_STATE = 15
+FAIL_CAUSES = {8: "limit", 10: "gain", 13: "trim"}
+
 CONTROL_NAMES = ("en_bias", "en_reg", "en_cp", "trim", "tap_sel", "tap_en",
                  "preset", "band", "ratio", "restart")
 
@@ -29,6 +33,8 @@ class Harness:
         self.closures = []
         self.windows = []
         self.restart_last = 1
+        self.failures = []
+        self.state_last = 0
 
     async def start(self):
         dut = self.dut
@@ -60,6 +66,7 @@ class Harness:
         self.closures.clear()
         self.windows.clear()
         self.restart_last = 1
+        self.failures.clear()
         await self.cycles(4)
         await FallingEdge(dut.clk_ref)
         dut.rst_n.value = 1
@@ -84,6 +91,11 @@ class Harness:
             if self.restart_last and not values["restart"]:
                 self.closures.append((plant.rst_state, rst))
             self.restart_last = values["restart"]
+            state = int(dut.sequencer.state.value)
+            if state == FAIL_STATE and self.state_last != FAIL_STATE:
+                cause = FAIL_CAUSES.get(self.state_last, str(self.state_last))
+                self.failures.append((int(dut.sequencer.cal_slot.value) + 6, cause))
+            self.state_last = state
             if self.stop_mon_at is not None and self.cycle >= self.stop_mon_at:
                 plant.mon_dead = True
             plant.step(Controls(**values), rst)

@@ -135,7 +135,6 @@ module controller #(
     logic [4:0]  best_dist;
     logic [2:0]  best_band;
     logic [4:0]  best_tap;
-    logic signed [23:0] best_pred;
     logic        best_better;
     logic        side_high;
 
@@ -248,7 +247,6 @@ module controller #(
             best_dist <= '1;
             best_band <= '0;
             best_tap <= 5'(MID_TAP);
-            best_pred <= '0;
             side_high <= 1'b0;
             gain_high <= '0;
             gain_low <= '0;
@@ -381,7 +379,6 @@ module controller #(
                         best_dist <= cand_dist;
                         best_band <= cand_band;
                         best_tap <= cand_tap;
-                        best_pred <= cand_pred;
                     end
                     cand_tap <= cand_tap + 1'b1;
                     if (cand_tap == 5'd31) begin
@@ -392,10 +389,12 @@ module controller #(
                 end
 
                 // the chosen band at the control limit on the target's side
+                // The side is taken against the band's count at mid string, since a prediction
+                // extrapolated far from T12 to T20 can fall on the wrong side of the target.
                 S_LIMIT: begin
-                    side_high <= $signed({9'b0, target, 3'b0}) >= best_pred;
+                    side_high <= target >= scan_count[3 * best_band + 1];
                     band <= best_band;
-                    tap_sel <= $signed({9'b0, target, 3'b0}) >= best_pred ? 5'd31 : 5'd0;
+                    tap_sel <= target >= scan_count[3 * best_band + 1] ? 5'd31 : 5'd0;
                     measure_preset <= 1'b1;
                     resume <= S_LIMIT_CHECK;
                     timer <= 16'(SETTLE_CYCLES);
