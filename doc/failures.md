@@ -95,3 +95,5 @@ Non-numeric input (text in a waveform or in the values given to `worst_abs`) rai
 The first trim target was set at 123/16 counts of rise per unit of N, from a hand estimate of the ring's gain. Against the plant's typical data that sat 3 % above code 8, so N = 8 trimmed to code 9. The target is now 119/16, the rise that code 8 gives when each ratio's chosen band and tap are charged on the plant, and every ratio trims to 7 or 8.
 
 The logic bench's first plant measured each detector pulse from a start time kept within its own reference cycle. A pulse that crossed a cycle boundary then read about −20 ns, so `wide` stayed low and lock came at once whatever the phase error. Pulse times are now absolute, and a unit test holds a 1.5 ns pulse wide and a 0.5 ns pulse narrow.
+
+The limit check first took the target's side from the interpolated count at the chosen tap. With the ring scaled so that band 0 at T0 lay 3 % above 300 MHz, the search extrapolated far below T12, predicted the target slightly above the chosen tap, and counted band 0 at T31, which passed. Only the trim then failed N = 6. The side now comes from the band's measured count at T16, and the failure cases check that the limit check is the one that fails.

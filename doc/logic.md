@@ -87,7 +87,7 @@ Every count in the calibration is one monitor window. The controller sets band a
 
 Each band is counted at T12, T16 and T20, which is 24 windows for all ratios. For a ratio N with target count 32N, the controller then visits every (band, tap) pair in turn, one a cycle, and predicts its count by linear interpolation between the two nearest measured taps of that band, extrapolating outside T12 to T20. A pair is a candidate when its tap lies in the lock window T12 to T20 and its prediction lies within half a tap step of the target. Among the candidates the pair with the tap nearest T16 wins, and between equal distances the smaller error. When no pair qualifies, the pair with the smallest error over the whole string is taken, and the limit check decides.
 
-The chosen band is then counted at the control limit on the target's side of its prediction, T31 above and T0 below. A limit count short of the target, or a count of 0, fails the ratio.
+The chosen band is then counted at the control limit on the target's side, T31 when the target lies above the band's count at T16 and T0 otherwise. A limit count short of the target, or a count of 0, fails the ratio.
 
 ### Gain trim
 
@@ -124,16 +124,17 @@ While locked, the comparator is set one tap above and one tap below the running 
 | Case | Passes when |
 |---|---|
 | reset_unknowns | no output and no register read is x or z during and after reset |
-| calibration | no error, every ratio valid, preset within 3 % of N·50 MHz, tap in T12 to T20, trim within 1 of the nearest code, then lock |
+| calibration | ratio and code writes refused while it runs, no error, every ratio valid, preset within 3 % of N·50 MHz, tap in T12 to T20, trim within 1 of the nearest code, then lock |
 | ratio_changes | all 42 changes, each at a random point of a window (seed 20261221), relock, no deviation, every count within 1 of 32N, rst released half a cycle after restart at every closure, ratio 13 refused |
 | frequency_error | a 2 % error of mon_clk (both signs, N = 6 and 12) is flagged within two windows and drops lock, and lock returns only after a good window |
-| tap_tracking | after the ring slows by 10 %, the running tap lies within 1.5 taps of the plate, every stored tap moved by the same step, and ratio 11 presets within one tap of its nearest |
-| beyond_band7_high, beyond_band0_low | ring scaled so that band 7 at T31 lies 3 % under 600 MHz, or band 0 at T0 3 % over 300 MHz; the recalibration raises the error, marks N = 12 (or 6) invalid, keeps its codes and refuses its write |
-| mon_clk_dead, mon_clk_stops | mon_clk absent, or stopping in the eleventh window of the recalibration; every ratio invalid with its codes kept |
-| unit_current_below_span, unit_current_above_span | pump unit current scaled by 0.4 or 2.5, beyond the trim span; every ratio invalid with its codes kept |
+| tap_tracking_slow, tap_tracking_fast | after the ring slows or speeds up by 10 % at N = 9, the running tap lies within 1.5 taps of the plate, every stored tap moved by the same step in the right direction, and ratio 11 presets within one tap of its nearest |
+| power_down | enable cleared while locked switches every block off and keeps the codes, and enable with skip_calibration relocks at the same ratio |
+| beyond_band7_high, beyond_band0_low | ring scaled so that band 7 at T31 lies 3 % under 600 MHz, or band 0 at T0 3 % over 300 MHz; the recalibration raises the error, fails N = 12 (or 6) at the limit check, keeps its codes and refuses its write |
+| mon_clk_dead, mon_clk_stops | mon_clk absent, or stopping in the eleventh window of the recalibration; every ratio fails at the limit check and keeps its codes |
+| unit_current_below_span, unit_current_above_span | pump unit current scaled by 0.4 or 2.5, beyond the trim span; every ratio fails at the trim and keeps its codes |
 | unit_current_low, unit_current_high | pump unit current scaled by 0.68 or 1.57; no error and every trim within 1 of the nearest code (13 and 2) |
 
-The failure cases start from good codes loaded over the bus, run at N = 8, change the plant and write `calibrate`. The bench prints the figures below and lists each failed case as a miss. A missing simulator, a crash or a missing results file fails the run.
+The failure cases start from good codes loaded over the bus, run at N = 8, change the plant and write `calibrate`. The bench reads which check failed each ratio from the controller's state. With the ring scaled down for band 7, N = 10 also fails, at the trim, because its lock point then lies near T31 where the ring's gain is too low for code 15. The bench prints the figures below and lists each failed case as a miss. A missing simulator, a crash or a missing results file fails the run.
 
 | Figure | Meaning |
 |---|---|
