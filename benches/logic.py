@@ -1,5 +1,3 @@
-"""Logic bench: the RTL in Icarus under cocotb, closed around the plant."""
-
 import json
 import os
 import shutil

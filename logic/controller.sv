@@ -161,8 +161,9 @@ module controller #(
     assign wanted = 24'(cal_ratio) * 24'(RISE_PER_RATIO) * 24'd64;
     assign scaled = 24'(rise[11:0]) * 24'(trim_bound(trim_step));
 
-    // code boundaries: geometric means of adjacent code currents against code 8, in 1/1024,
-    // from the pump's stage ratios 14/13, 15/13, 4/3 and 16/9; the ends lie half a step outside
+    // Boundaries between codes, in 1/1024 of the code 8 current, are the geometric means of
+    // adjacent codes from the pump's stage ratios 14/13, 15/13, 4/3 and 16/9. The first and
+    // last lie half a step outside codes 0 and 15.
     function automatic logic [10:0] trim_bound(input logic [4:0] step);
         case (step)
             5'd0:  trim_bound = 11'd555;
@@ -185,7 +186,8 @@ module controller #(
         endcase
     endfunction
 
-    // tap tracking
+    // Tracking sets the comparator one tap either side of the stored tap in turn. Against
+    // the stored tap itself the tap would toggle every window while the plate lies between two.
     logic probe_up, probe_armed;
     logic [4:0] run_tap;
     logic [4:0] probe_tap;
@@ -339,7 +341,7 @@ module controller #(
                     end
                 end
 
-                // band scan: every band at three taps
+                // every band at three taps
                 S_SCAN: begin
                     scan_count[3 * scan_band + scan_point] <= measured;
                     if (scan_point == 2'd2 && scan_band == 3'd7) begin
@@ -388,9 +390,8 @@ module controller #(
                     end
                 end
 
-                // the chosen band at the control limit on the target's side
-                // The side is taken against the band's count at mid string, since a prediction
-                // extrapolated far from T12 to T20 can fall on the wrong side of the target.
+                // The target's side is taken from the band's count at mid string, because a
+                // prediction extrapolated far beyond T12 to T20 can fall on the wrong side.
                 S_LIMIT: begin
                     side_high <= target >= scan_count[3 * best_band + 1];
                     band <= best_band;
@@ -412,7 +413,7 @@ module controller #(
                     end
                 end
 
-                // gain trim: the ring's gain over four taps, then the pump's rise
+                // ring gain over four taps
                 S_GAIN_HIGH: begin
                     gain_high <= measured;
                     tap_sel <= gain_tap_low;
@@ -434,8 +435,9 @@ module controller #(
                     end
                 end
 
-                // the detector's reset falls at the next falling edge, the reference then holds
-                // up on with the divider in restart, so the pump runs for CHARGE_CYCLES - 0.5 cycles
+                // The detector's reset falls on the next falling edge. The next reference edge then
+                // sets up, and with the divider in restart nothing clears it, so the pump charges
+                // for CHARGE_CYCLES - 0.5 cycles.
                 S_CHARGE: if (timer == 0) begin
                     pfd_hold <= 1'b1;
                     measure_preset <= 1'b0;

@@ -15,7 +15,7 @@ module lock_detect #(
 
     logic [$clog2(LOCK_CYCLES+1)-1:0] quiet;
 
-    // phase: consecutive comparisons under the window
+    // consecutive quiet comparisons
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n)
             quiet <= '0;
@@ -25,7 +25,7 @@ module lock_detect #(
             quiet <= quiet + 1'b1;
     end
 
-    // frequency: a deviating window holds lock off until a good window
+    // a deviating window holds lock off until a good one
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n)
             deviation <= 1'b0;
