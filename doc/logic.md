@@ -146,7 +146,7 @@ The failure cases start from good codes loaded over the bus, run at N = 8, chang
 
 ## Results
 
-`signoff sim signoff/reimon.toml logic --corner typical` took 92 s of CPU time.
+`signoff sim signoff/reimon.toml logic --corner typical` took 111 s of CPU time.
 
 | Figure | Value |
 |---|---|
@@ -158,7 +158,7 @@ The failure cases start from good codes loaded over the bus, run at N = 8, chang
 
 The calibration put every preset within 2.3 % of its target with trim 7 or 8 at the typical plant, and trims 13 to 14 and 1 to 2 with the unit current at 0.68 and 1.57. After a ratio change lock came 82 to 126 cycles after the write. A 2 % error at N = 6 is flagged in the second window when it starts late in the first, since a part window then counts less than 3 away from 32N.
 
-`make synth` reads the sources with yosys `read_slang`, runs a generic `synth`, and fails on any latch. It gives about 5,760 cells with 676 flip-flops and no latch.
+`make synth` reads the sources with yosys `read_slang`, runs a generic `synth`, and fails on any latch. It gives 6,236 generic cells with 659 flip-flops and no latch.
 
 ## Not built
 
