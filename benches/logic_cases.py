@@ -8,9 +8,9 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge
 
-from benches.logic_harness import (BUSY, CAL_ERROR, CALIBRATE, CLEAR_ERROR, CONTROL, DEVIATION, ENABLE,
-                                   LOCK, PERIOD_NS, RATIO, REFUSED, SKIP_CALIBRATION, STATUS, Harness,
-                                   Timeout)
+from benches.logic_harness import (BUSY, CAL_ERROR, CALIBRATE, CLEAR_ERROR, CONTROL, EDGE_COUNT, EDGE_INDEX,
+                                   ENABLE, PERIOD_NS, RATIO, REFUSED, SELF_TEST, SKIP_CALIBRATION, TEST_DONE,
+                                   Harness, Timeout)
 from model.plant import Plant
 
 RATIOS = range(6, 13)
@@ -313,6 +313,35 @@ async def power_down(dut):
     await harness.wait_for(lambda: not harness.busy(), 2000, step=16)
     await harness.wait_for(harness.locked, LOCK_LIMIT, step=4)
     if await harness.read(RATIO) != 10:
+        problems.append("ratio lost")
+    assert not problems, "; ".join(problems)
+
+
+@cocotb.test()
+async def self_test(dut):
+    harness = await running_harness(dut, 8)
+    plant = harness.plant
+    window = 256 * PERIOD_NS * 1e-9
+    await harness.write(CONTROL, ENABLE | SELF_TEST)
+    await harness.cycles(4)
+    started = await harness.status()
+    await harness.wait_for(lambda: not harness.busy(), 6000, step=64)
+    status = await harness.status()
+    problems = []
+    if not started & BUSY or started & TEST_DONE or not status & TEST_DONE:
+        problems.append(f"status {started:#x} while running, {status:#x} after")
+    counts = []
+    for index in range(16):
+        await harness.write(EDGE_INDEX, index)
+        count = await harness.read(EDGE_COUNT)
+        counts.append(count)
+        band, tap = index >> 1, 31 * (index & 1)
+        expected = plant.ring_hz(band, plant.tap_voltage(tap)) / 8 * window
+        if abs(count - expected) > max(2, 0.005 * expected):
+            problems.append(f"band {band} at T{tap}: {count} against {expected:.1f}")
+    dut._log.info("band edges in counts, T0 and T31 of bands 0 to 7: %s", counts)
+    await harness.wait_for(harness.locked, LOCK_LIMIT, step=4)
+    if await harness.read(RATIO) != 8:
         problems.append("ratio lost")
     assert not problems, "; ".join(problems)
 

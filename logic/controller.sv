@@ -19,6 +19,7 @@ module controller #(
     input  logic        enable,
     input  logic        skip_calibration,
     input  logic        calibrate,
+    input  logic        self_test,
     input  logic        clear_error,
     input  logic        ratio_write,
     input  logic [3:0]  ratio_data,
@@ -27,6 +28,9 @@ module controller #(
     input  logic [11:0] code_data,
     input  logic [3:0]  read_ratio,
     output logic [11:0] read_code,
+    input  logic [3:0]  read_edge,
+    output logic [11:0] edge_count,
+    output logic        test_done,
 
     input  logic        above,
     input  logic        lock,
@@ -61,7 +65,7 @@ module controller #(
         S_GAIN_HIGH, S_GAIN_LOW, S_CHARGE, S_RISE, S_TRIM,
         S_STORE, S_FAIL,
         S_OPEN, S_RELOCK, S_RUN,
-        S_MEASURE_SETTLE, S_MEASURE_WAIT
+        S_MEASURE_SETTLE, S_MEASURE_WAIT, S_TEST
     } state_t;
 
     state_t state, resume;
@@ -76,6 +80,12 @@ module controller #(
     logic [11:0] scan_count [0:23];
     logic [2:0]  scan_band;
     logic [1:0]  scan_point;
+
+    // self-test counts, index 2 * band + limit (0 at T0, 1 at T31)
+    logic [11:0] edge_store [0:15];
+    logic [3:0]  edge_index;
+
+    assign edge_count = edge_store[read_edge];
 
     logic [3:0]  selected;
     logic [2:0]  slot;
@@ -258,6 +268,8 @@ module controller #(
             trim_fault <= 1'b0;
             probe_up <= 1'b0;
             probe_armed <= 1'b0;
+            edge_index <= '0;
+            test_done <= 1'b0;
             for (int i = 0; i < 7; i++) begin
                 band_store[i] <= 3'd4;
                 tap_store[i] <= 5'(MID_TAP);
@@ -265,6 +277,8 @@ module controller #(
             end
             for (int i = 0; i < 24; i++)
                 scan_count[i] <= '0;
+            for (int i = 0; i < 16; i++)
+                edge_store[i] <= '0;
         end else begin
             if (timer != 0)
                 timer <= timer - 1'b1;
@@ -542,6 +556,23 @@ module controller #(
                     end
                 end
 
+                // self-test: every band at both control limits
+                S_TEST: begin
+                    edge_store[edge_index] <= measured;
+                    if (edge_index == 4'd15) begin
+                        test_done <= 1'b1;
+                        timer <= 16'(PRESET_CYCLES);
+                        state <= S_OPEN;
+                    end else begin
+                        edge_index <= edge_index + 1'b1;
+                        band <= edge_index[3:1] + {2'b0, edge_index[0]};
+                        tap_sel <= edge_index[0] ? 5'd0 : 5'd31;
+                        resume <= S_TEST;
+                        timer <= 16'(SETTLE_CYCLES);
+                        state <= S_MEASURE_SETTLE;
+                    end
+                end
+
                 // count one window at the present band and tap
                 S_MEASURE_SETTLE: begin
                     preset <= measure_preset;
@@ -582,20 +613,41 @@ module controller #(
                 end
             end
 
-            if (calibrate && running) begin
-                window_abort <= 1'b1;
-                closed <= 1'b0;
-                restart <= 1'b1;
-                pfd_hold <= 1'b1;
-                preset <= 1'b1;
-                scan_band <= '0;
-                scan_point <= '0;
-                band <= '0;
-                tap_sel <= scan_tap(2'd0);
-                measure_preset <= 1'b1;
-                resume <= S_SCAN;
-                timer <= 16'(SETTLE_CYCLES);
-                state <= S_MEASURE_SETTLE;
+            if (calibrate) begin
+                if (running) begin
+                    window_abort <= 1'b1;
+                    closed <= 1'b0;
+                    restart <= 1'b1;
+                    pfd_hold <= 1'b1;
+                    preset <= 1'b1;
+                    scan_band <= '0;
+                    scan_point <= '0;
+                    band <= '0;
+                    tap_sel <= scan_tap(2'd0);
+                    measure_preset <= 1'b1;
+                    resume <= S_SCAN;
+                    timer <= 16'(SETTLE_CYCLES);
+                    state <= S_MEASURE_SETTLE;
+                end else
+                    refused <= 1'b1;
+            end
+
+            if (self_test) begin
+                if (running) begin
+                    window_abort <= 1'b1;
+                    closed <= 1'b0;
+                    restart <= 1'b1;
+                    pfd_hold <= 1'b1;
+                    test_done <= 1'b0;
+                    edge_index <= '0;
+                    band <= '0;
+                    tap_sel <= '0;
+                    measure_preset <= 1'b1;
+                    resume <= S_TEST;
+                    timer <= 16'(SETTLE_CYCLES);
+                    state <= S_MEASURE_SETTLE;
+                end else
+                    refused <= 1'b1;
             end
 
             if (!enable)

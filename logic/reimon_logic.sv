@@ -35,6 +35,8 @@ module reimon_logic (
     localparam logic [3:0] ADDR_STATUS = 4'h2;
     localparam logic [3:0] ADDR_COUNT = 4'h3;
     localparam logic [3:0] ADDR_VALID = 4'h4;
+    localparam logic [3:0] ADDR_EDGE_INDEX = 4'h5;
+    localparam logic [3:0] ADDR_EDGE_COUNT = 4'hD;
 
     // reset release
     logic reset_meta, reset_n;
@@ -60,20 +62,24 @@ module reimon_logic (
 
     // registers
     logic enable, skip_calibration;
-    logic calibrate, clear_error, ratio_write, code_write;
+    logic calibrate, clear_error, self_test, ratio_write, code_write;
+    logic [3:0] edge_index;
 
     always_ff @(posedge clk_ref or negedge reset_n) begin
         if (!reset_n) begin
             enable <= 1'b0;
             skip_calibration <= 1'b0;
+            edge_index <= '0;
         end else if (we && addr == ADDR_CONTROL) begin
             enable <= wdata[0];
             skip_calibration <= wdata[3];
-        end
+        end else if (we && addr == ADDR_EDGE_INDEX)
+            edge_index <= wdata[3:0];
     end
 
     assign calibrate = we && addr == ADDR_CONTROL && wdata[1];
     assign clear_error = we && addr == ADDR_CONTROL && wdata[2];
+    assign self_test = we && addr == ADDR_CONTROL && wdata[4];
     assign ratio_write = we && addr == ADDR_RATIO;
     assign code_write = we && addr >= 4'd6 && addr <= 4'd12;
 
@@ -95,7 +101,8 @@ module reimon_logic (
     // sequencer and calibration
     logic        pfd_hold, closed, relock_clear, busy, refused, deviation;
     logic [6:0]  valid;
-    logic [11:0] read_code;
+    logic [11:0] read_code, edge_count;
+    logic        test_done;
 
     controller sequencer (
         .clk_ref(clk_ref),
@@ -103,6 +110,7 @@ module reimon_logic (
         .enable(enable),
         .skip_calibration(skip_calibration),
         .calibrate(calibrate),
+        .self_test(self_test),
         .clear_error(clear_error),
         .ratio_write(ratio_write),
         .ratio_data(wdata[3:0]),
@@ -111,6 +119,9 @@ module reimon_logic (
         .code_data(wdata[11:0]),
         .read_ratio(addr),
         .read_code(read_code),
+        .read_edge(edge_index),
+        .edge_count(edge_count),
+        .test_done(test_done),
         .above(above_sync),
         .lock(lock),
         .window_done(window_done),
@@ -166,9 +177,11 @@ module reimon_logic (
             case (addr)
                 ADDR_CONTROL: rdata <= {12'd0, skip_calibration, 2'd0, enable};
                 ADDR_RATIO:   rdata <= {12'd0, ratio};
-                ADDR_STATUS:  rdata <= {11'd0, refused, busy, deviation, cal_error, lock};
+                ADDR_STATUS:  rdata <= {10'd0, test_done, refused, busy, deviation, cal_error, lock};
                 ADDR_COUNT:   rdata <= {4'd0, window_count};
                 ADDR_VALID:   rdata <= {3'd0, valid, 6'd0};
+                ADDR_EDGE_INDEX: rdata <= {12'd0, edge_index};
+                ADDR_EDGE_COUNT: rdata <= {4'd0, edge_count};
                 default:      rdata <= (addr >= 4'd6 && addr <= 4'd12)
                                        ? {valid[addr[2:0] - 3'd6], 3'd0, read_code} : 16'd0;
             endcase

@@ -5,7 +5,7 @@ The logic starts the macro, calibrates a band and pump code for every ratio, clo
 | Module | File | Function |
 |---|---|---|
 | reimon_logic | reimon_logic.sv | top level, reset release, register bus, detector reset |
-| controller | controller.sv | sequencer, band search, gain trim, stored codes, tap tracking |
+| controller | controller.sv | sequencer, band search, gain trim, stored codes, tap tracking, self-test |
 | lock_detect | lock_detect.sv | lock on phase, loss of lock on phase or count |
 | monitor | monitor.sv | ring/8 count over 256 reference cycles, deviation from 32N |
 | synchronizer | synchronizer.sv | two-flop synchronizer for `wide` and `above` |
@@ -45,12 +45,14 @@ The bus is synchronous to clk_ref. A write takes effect at the rising edge where
 
 | Address | Name | Access | Bits |
 |---|---|---|---|
-| 0x0 | CONTROL | read/write | [0] enable, [1] calibrate, [2] clear_error, [3] skip_calibration |
+| 0x0 | CONTROL | read/write | [0] enable, [1] calibrate, [2] clear_error, [3] skip_calibration, [4] self_test |
 | 0x1 | RATIO | read/write | [3:0] divide ratio |
-| 0x2 | STATUS | read | [0] lock, [1] cal_error, [2] deviation, [3] busy, [4] refused |
+| 0x2 | STATUS | read | [0] lock, [1] cal_error, [2] deviation, [3] busy, [4] refused, [5] test_done |
 | 0x3 | COUNT | read | [11:0] count of the last complete monitor window |
 | 0x4 | VALID | read | bit N is set when ratio N (6 to 12) holds valid codes |
+| 0x5 | EDGE_INDEX | read/write | [3:0] self-test result shown at EDGE_COUNT, 2·band + limit (limit 0 at T0, 1 at T31) |
 | 0x6 to 0xC | CODES | read/write | at address N: [2:0] band, [7:3] tap, [11:8] trim, [15] valid (read only) |
+| 0xD | EDGE_COUNT | read | [11:0] self-test count selected by EDGE_INDEX |
 
 | Field | Meaning |
 |---|---|
@@ -58,12 +60,14 @@ The bus is synchronous to clk_ref. A write takes effect at the rising edge where
 | calibrate | writing 1 while running opens the loop and calibrates every ratio again; reads 0 |
 | clear_error | writing 1 clears cal_error and refused; reads 0 |
 | skip_calibration | at start-up, close the loop on codes written over the bus instead of calibrating |
+| self_test | writing 1 while running opens the loop and counts every band at both control limits; reads 0 |
 | RATIO write | requests ratio N; a read returns the ratio driven to the divider |
 | lock | 64 consecutive comparisons under the lock window with no deviating monitor window since |
 | cal_error | a ratio failed calibration, or a write asked for a ratio without valid codes |
 | deviation | the last monitor window of the running loop counted more than 2 away from 32N |
 | busy | start-up, calibration or loop closure in progress |
-| refused | the last ratio or code write was refused |
+| refused | the last ratio or code write was refused, or a calibrate or self_test request came while the macro was not running |
+| test_done | a self-test has finished since the last one started |
 
 A RATIO write is accepted while the macro is off if N lies in 6 to 12, and while it runs if ratio N also holds valid codes. Any other RATIO write, and a CODES write during start-up or calibration, is refused and sets `refused`. A refused write of a ratio whose codes are invalid also sets cal_error. A CODES write marks the ratio valid and is used at the next loop closure of that ratio.
 
@@ -99,6 +103,10 @@ The wanted rise is N·119/16 counts, the rise that code 8 gives with the typical
 
 A ratio that passes stores its band, tap and trim and is marked valid. A ratio that fails is marked invalid, sets the sticky cal_error, and keeps its previous codes. At the end the selected ratio is loaded and the loop closed, on its kept codes if it failed.
 
+## Self-test
+
+A self_test request while running opens the loop and counts each band preset at T0 and then at T31, band 0 first, one window each (16 windows, about 4,400 cycles). The counts are kept for reading through EDGE_INDEX and EDGE_COUNT, and a count of 32·N at a limit is the limit's frequency N·50 MHz. The loop then closes again on the running ratio. The trim codes of the last calibration are read from the CODES registers.
+
 ## Loop closure and ratio change
 
 A ratio write while running, and the end of a calibration, run the same sequence.
@@ -128,6 +136,7 @@ While locked, the comparator is set one tap above and one tap below the running 
 | ratio_changes | all 42 changes, each at a random point of a window (seed 20261221), relock, no deviation, every count within 1 of 32N, rst released half a cycle after restart at every closure, ratio 13 refused |
 | frequency_error | a 2 % error of mon_clk (both signs, N = 6 and 12) is flagged within two windows and drops lock, and lock returns only after a good window |
 | tap_tracking_slow, tap_tracking_fast | after the ring slows or speeds up by 10 % at N = 9, the running tap lies within 1.5 taps of the plate, every stored tap moved by the same step in the right direction, and ratio 11 presets within one tap of its nearest |
+| self_test | every self-test count within 2 counts or 0.5 % of the plant's band edge, test_done set, and lock again at the running ratio |
 | power_down | enable cleared while locked switches every block off and keeps the codes, and enable with skip_calibration relocks at the same ratio |
 | beyond_band7_high, beyond_band0_low | ring scaled so that band 7 at T31 lies 3 % under 600 MHz, or band 0 at T0 3 % over 300 MHz; the recalibration raises the error, fails N = 12 (or 6) at the limit check, keeps its codes and refuses its write |
 | mon_clk_dead, mon_clk_stops | mon_clk absent, or stopping in the eleventh window of the recalibration; every ratio fails at the limit check and keeps its codes |
