@@ -81,11 +81,11 @@ module controller #(
     logic [2:0]  scan_band;
     logic [1:0]  scan_point;
 
-    // self-test counts, index 2 * band + limit (0 at T0, 1 at T31)
-    logic [11:0] edge_store [0:15];
+    // The self-test keeps its counts in the scan store, index 2 * band + limit (0 at T0,
+    // 1 at T31), so they last until the next calibration.
     logic [3:0]  edge_index;
 
-    assign edge_count = edge_store[read_edge];
+    assign edge_count = scan_count[read_edge];
 
     logic [3:0]  selected;
     logic [2:0]  slot;
@@ -277,8 +277,7 @@ module controller #(
             end
             for (int i = 0; i < 24; i++)
                 scan_count[i] <= '0;
-            for (int i = 0; i < 16; i++)
-                edge_store[i] <= '0;
+
         end else begin
             if (timer != 0)
                 timer <= timer - 1'b1;
@@ -340,6 +339,7 @@ module controller #(
                             timer <= 16'(PRESET_CYCLES);
                             state <= S_OPEN;
                         end else begin
+                            test_done <= 1'b0;
                             scan_band <= '0;
                             scan_point <= '0;
                             band <= '0;
@@ -558,7 +558,7 @@ module controller #(
 
                 // self-test: every band at both control limits
                 S_TEST: begin
-                    edge_store[edge_index] <= measured;
+                    scan_count[edge_index] <= measured;
                     if (edge_index == 4'd15) begin
                         test_done <= 1'b1;
                         timer <= 16'(PRESET_CYCLES);
@@ -615,6 +615,7 @@ module controller #(
 
             if (calibrate) begin
                 if (running) begin
+                    test_done <= 1'b0;
                     window_abort <= 1'b1;
                     closed <= 1'b0;
                     restart <= 1'b1;

@@ -105,7 +105,7 @@ A ratio that passes stores its band, tap and trim and is marked valid. A ratio t
 
 ## Self-test
 
-A self_test request while running opens the loop and counts each band preset at T0 and then at T31, band 0 first, one window each (16 windows, about 4,400 cycles). The counts are kept for reading through EDGE_INDEX and EDGE_COUNT, and a count of 32·N at a limit is the limit's frequency N·50 MHz. The loop then closes again on the running ratio. The trim codes of the last calibration are read from the CODES registers.
+A self_test request while running opens the loop and counts each band preset at T0 and then at T31, band 0 first, one window each (16 windows, about 4,400 cycles). The counts are read through EDGE_INDEX and EDGE_COUNT, where a count of 32·N stands for N·50 MHz. They share the store of the band search, so they stay valid until the next calibration, which clears test_done. The loop then closes again on the running ratio. The trim codes of the last calibration are read from the CODES registers.
 
 ## Loop closure and ratio change
 
@@ -167,8 +167,8 @@ The failure cases start from good codes loaded over the bus, run at N = 8, chang
 
 The calibration put every preset within 2.3 % of its target with trim 7 or 8 at the typical plant, and trims 13 to 14 and 1 to 2 with the unit current at 0.68 and 1.57. After a ratio change lock came 82 to 126 cycles after the write. A 2 % error at N = 6 is flagged in the second window when it starts late in the first, since a part window then counts less than 3 away from 32N.
 
-`make synth` reads the sources with yosys `read_slang`, runs a generic `synth`, and fails on any latch. It gives 6,236 generic cells with 659 flip-flops and no latch.
+`make synth` reads the sources with yosys `read_slang`, runs a generic `synth`, and fails on any latch. It gives 7,063 generic cells with 669 flip-flops and no latch.
 
 ## Not built
 
-The self-test through the monitor is not built. The OpenROAD flow of the logic is not part of this document.
+The OpenROAD flow of the logic is not part of this document, and the logic has not been through it.
