@@ -30,7 +30,7 @@ The logic starts the macro, calibrates a band and pump code for every ratio, clo
 | band | out | 3 | ring band, 7 fastest |
 | ratio | out | 4 | divide ratio N |
 | restart | out | 1 | holds the divider in its start state |
-| rst | out | 1 | holds the PFD reset; changes on the falling edge of clk_ref |
+| rst | out | 1 | PFD reset, high holds both flip-flops, changed on the falling edge of clk_ref |
 | above | in | 1 | comparator, C1 plate above the selected tap (asynchronous) |
 | wide | in | 1 | lock-window cell, last up or down pulse longer than about 1 ns (asynchronous) |
 | mon_clk | in | 1 | prescaler output, ring/8 |
@@ -56,12 +56,12 @@ The bus is synchronous to clk_ref. A write takes effect at the rising edge where
 
 | Field | Meaning |
 |---|---|
-| enable | 1 runs the start-up sequence and keeps the macro running; 0 switches every block off at once, keeping the stored codes |
-| calibrate | writing 1 while running opens the loop and calibrates every ratio again; reads 0 |
-| clear_error | writing 1 clears cal_error and refused; reads 0 |
+| enable | 1 runs the start-up sequence and keeps the macro running, 0 switches every block off at once and keeps the stored codes |
+| calibrate | writing 1 while running opens the loop and calibrates every ratio again (reads 0) |
+| clear_error | writing 1 clears cal_error and refused (reads 0) |
 | skip_calibration | at start-up, close the loop on codes written over the bus instead of calibrating |
-| self_test | writing 1 while running opens the loop and counts every band at both control limits; reads 0 |
-| RATIO write | requests ratio N; a read returns the ratio driven to the divider |
+| self_test | writing 1 while running opens the loop and counts every band at both control limits (reads 0) |
+| RATIO | a write requests ratio N, and a read returns the ratio driven to the divider |
 | lock | 64 consecutive comparisons under the lock window with no deviating monitor window since |
 | cal_error | a ratio failed calibration, or a write asked for a ratio without valid codes |
 | deviation | the last monitor window of the running loop counted more than 2 away from 32N |
@@ -89,7 +89,7 @@ Every count in the calibration is one monitor window. The controller sets band a
 
 ### Band search
 
-Each band is counted at T12, T16 and T20, which is 24 windows for all ratios. For a ratio N with target count 32N, the controller then visits every (band, tap) pair in turn, one a cycle, and predicts its count by linear interpolation between the two nearest measured taps of that band, extrapolating outside T12 to T20. A pair is a candidate when its tap lies in the lock window T12 to T20 and its prediction lies within half a tap step of the target. Among the candidates the pair with the tap nearest T16 wins, and between equal distances the smaller error. When no pair qualifies, the pair with the smallest error over the whole string is taken, and the limit check decides.
+Each band is counted at T12, T16 and T20, which is 24 windows for all ratios. For a ratio N with target count 32N, the controller then visits every (band, tap) pair in turn, one a cycle, and predicts its count by linear interpolation between the two nearest measured taps of that band, extrapolating outside T12 to T20. A pair is a candidate when its tap lies in the lock window T12 to T20, where the pass device keeps its headroom, and its prediction lies within half a tap step of the target. Among the candidates the pair with the tap nearest T16 wins, and between equal distances the smaller error. When no pair qualifies, the pair with the smallest error over the whole string is taken, and the limit check decides.
 
 The chosen band is then counted at the control limit on the target's side, T31 when the target lies above the band's count at T16 and T0 otherwise. A limit count short of the target, or a count of 0, fails the ratio.
 
@@ -138,10 +138,10 @@ While locked, the comparator is set one tap above and one tap below the running 
 | tap_tracking_slow, tap_tracking_fast | after the ring slows or speeds up by 10 % at N = 9, the running tap lies within 1.5 taps of the plate, every stored tap moved by the same step in the right direction, and ratio 11 presets within one tap of its nearest |
 | self_test | every self-test count within 2 counts or 0.5 % of the plant's band edge, test_done set, and lock again at the running ratio |
 | power_down | enable cleared while locked switches every block off and keeps the codes, and enable with skip_calibration relocks at the same ratio |
-| beyond_band7_high, beyond_band0_low | ring scaled so that band 7 at T31 lies 3 % under 600 MHz, or band 0 at T0 3 % over 300 MHz; the recalibration raises the error, fails N = 12 (or 6) at the limit check, keeps its codes and refuses its write |
-| mon_clk_dead, mon_clk_stops | mon_clk absent, or stopping in the eleventh window of the recalibration; every ratio fails at the limit check and keeps its codes |
-| unit_current_below_span, unit_current_above_span | pump unit current scaled by 0.4 or 2.5, beyond the trim span; every ratio fails at the trim and keeps its codes |
-| unit_current_low, unit_current_high | pump unit current scaled by 0.68 or 1.57; no error and every trim within 1 of the nearest code (13 and 2) |
+| beyond_band7_high, beyond_band0_low | with the ring scaled so that band 7 at T31 lies 3 % under 600 MHz (or band 0 at T0 3 % over 300 MHz), the recalibration raises the error, fails N = 12 (or 6) at the limit check, keeps its codes and refuses its write |
+| mon_clk_dead, mon_clk_stops | with mon_clk absent, or stopping in the eleventh window of the recalibration, every ratio fails at the limit check and keeps its codes |
+| unit_current_below_span, unit_current_above_span | with the pump's unit current scaled by 0.4 or 2.5, beyond the trim span, every ratio fails at the trim and keeps its codes |
+| unit_current_low, unit_current_high | with the pump's unit current scaled by 0.68 or 1.57, no error and every trim within 1 of the nearest code (13 and 2) |
 
 The failure cases start from good codes loaded over the bus, run at N = 8, change the plant and write `calibrate`. The bench reads which check failed each ratio from the controller's state. With the ring scaled down for band 7, N = 10 also fails, at the trim, because its lock point then lies near T31 where the ring's gain is too low for code 15. The bench prints the figures below and lists each failed case as a miss. A missing simulator, a crash or a missing results file fails the run.
 
