@@ -1,3 +1,5 @@
+`timescale 1ns / 1ps
+
 module controller #(
     parameter int BIAS_CYCLES = 64,
     parameter int TAP_LEAD_CYCLES = 12,

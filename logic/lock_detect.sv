@@ -1,3 +1,5 @@
+`timescale 1ns / 1ps
+
 module lock_detect #(
     parameter int LOCK_CYCLES = 64
 ) (

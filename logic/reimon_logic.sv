@@ -1,3 +1,5 @@
+`timescale 1ns / 1ps
+
 module reimon_logic (
     input  logic        clk_ref,
     input  logic        rst_n,

@@ -1,3 +1,5 @@
+`timescale 1ns / 1ps
+
 module synchronizer #(
     parameter logic RESET_VALUE = 1'b0
 ) (
