@@ -155,7 +155,7 @@ The failure cases start from good codes loaded over the bus, run at N = 8, chang
 
 ## Results
 
-`signoff sim signoff/reimon.toml logic --corner typical` took 111 s of CPU time.
+`signoff sim signoff/reimon.toml logic --corner typical` took 96 s of CPU time.
 
 | Figure | Value |
 |---|---|
