@@ -59,7 +59,7 @@ WHOLE_RAMP = 20e-9
 PRESET_NETS = ("drive", "sense", "plate_sense")
 # slow inner states handed from the settling run to the transistor run, by instance and cell
 HELD_STATES = (("xcp", "chargepump"), ("xreg", "regulator"))
-RESTART = 200e-9
+RESTART = 100e-9
 WHOLE_LAG = 0.5e-9
 CYCLES = 10
 WHOLE_STEP = 1 / (50 * TARGET)
