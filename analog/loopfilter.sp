@@ -94,8 +94,8 @@ cw_tap_sel4b tap_sel4b vss 3f
 
 * tap string
 xpst string_top tap_enb vdd vdd sg13_lv_pmos w=16u l=0.13u ; wide enough that the end switches move no tap by 1 mv
-xrtop string_top t31 vss rppd w=1u l=238.6u b=0 ; 23.25 segments
-xrs31 t31 t30 vss rppd w=1u l=10u b=0 ; 2.64 kohm, about 6 ua through the string
+xrtop string_top t31 vss rppd w=1u l=304.05u b=0 ; 29.62 segments
+xrs31 t31 t30 vss rppd w=1u l=10u b=0 ; 2.64 kohm, 98.7 segments in all, about 4.6 ua through the string
 xrs30 t30 t29 vss rppd w=1u l=10u b=0
 xrs29 t29 t28 vss rppd w=1u l=10u b=0
 xrs28 t28 t27 vss rppd w=1u l=10u b=0
@@ -126,7 +126,7 @@ xrs4 t4 t3 vss rppd w=1u l=10u b=0
 xrs3 t3 t2 vss rppd w=1u l=10u b=0
 xrs2 t2 t1 vss rppd w=1u l=10u b=0
 xrs1 t1 t0 vss rppd w=1u l=10u b=0
-xrbot t0 string_bottom vss rppd w=1u l=238.6u b=0 ; 23.25 segments
+xrbot t0 string_bottom vss rppd w=1u l=391.3u b=0 ; 38.11 segments, t0 at 0.386 vdd and t31 at 0.70 vdd
 xnst string_bottom tap_en vss vss sg13_lv_nmos w=8u l=0.13u
 cw_string_top string_top vss 1f
 cw_string_bottom string_bottom vss 1f

@@ -6,6 +6,7 @@ from benches import sources
 from reimon import measure, spice
 
 TAPS = 32
+WINDOW = (0.386, 0.70)
 
 # vco_core, outbuf, the divider and the prescaler with their loads
 OSCILLATOR = (
@@ -20,7 +21,8 @@ OSCILLATOR = (
 
 
 def tap_voltage(vdd, tap):
-    return vdd * (0.30 + 0.40 * tap / (TAPS - 1))
+    low, high = WINDOW
+    return vdd * (low + (high - low) * tap / (TAPS - 1))
 
 
 def sweep(corner, folder, name, taps, ramp, start, band_time, count_time, ratio=12):

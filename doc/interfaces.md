@@ -41,4 +41,11 @@ Every block is one `.subckt` in `analog/NAME.sp`, with ports in the order below 
 
 ## Control window
 
-The tap string divides vdd. Tap Tk lies at vdd·(0.30 + 0.40·k/31), so T0 is 0.36 V and T31 0.84 V at 1.2 V, 15.5 mV apart. The regulator's divider would set vreg to 1.56·vctrl with unlimited loop gain. Its finite gain leaves vreg between about 0.44 V at T0 and 1.1 V at T31, depending on the corner and the band.
+The tap string divides vdd. Tap Tk lies at vdd·(0.386 + 0.314·k/31), so the 32 taps run from 0.386·vdd at T0 to 0.70·vdd at T31, 11.5 mV apart at 1.14 V and 12.8 mV at 1.26 V. The regulator sets vreg to 1.25·vctrl, which puts the ring supply between the limits below.
+
+| Limit | Fraction of vdd | vctrl at 1.14 V | vreg at 1.14 V | vctrl at 1.26 V | vreg at 1.26 V |
+|---|---|---|---|---|---|
+| T0 | 0.386 | 0.440 V | 0.550 V | 0.486 V | 0.608 V |
+| T31 | 0.70 | 0.798 V | 0.998 V | 0.882 V | 1.103 V |
+
+T0 is set by the fast corner at 1.26 V and 125 C, where band 0 must stay at or below 270 MHz, and by the slow corner at 1.14 V and −40 C, where every band must still oscillate. T31 is the regulator's top at 1.14 V. The lock points of every ratio lie inside the window, and band search keeps them near its middle.
