@@ -1,0 +1,350 @@
+reimon ring bench, every band at both control limits and at the 300 and 600 MHz lock points
+
+* options
+.csparam supply={vdd}
+.csparam tap_low=0.386
+.csparam tap_high=0.70
+.csparam set_ratio=1.25
+.param tap_low=0.386 ramp=50n
+.options method=trap reltol=1e-3 rshunt=1e13 xmu=0.4
+
+* supply and ammeter of the ring's own supply pin
+vdd vdd 0 pwl(0 0 {ramp} {vdd})
+vring_sense vdd ring_supply 0
+
+* logic levels through their output resistance
+v_en en_drive 0 pwl(0 0 {ramp} {vdd})
+r_en en_drive en 1k
+v_band0 band0_drive 0 dc 0
+r_band0 band0_drive band0 1k
+v_band1 band1_drive 0 dc 0
+r_band1 band1_drive band1 1k
+v_band2 band2_drive 0 dc 0
+r_band2 band2_drive band2 1k
+v_ratio0 ratio0_drive 0 dc 0
+r_ratio0 ratio0_drive ratio0 1k
+v_ratio1 ratio1_drive 0 dc 0
+r_ratio1 ratio1_drive ratio1 1k
+v_ratio2 ratio2_drive 0 pwl(0 0 {ramp} {vdd})
+r_ratio2 ratio2_drive ratio2 1k
+v_ratio3 ratio3_drive 0 pwl(0 0 {ramp} {vdd})
+r_ratio3 ratio3_drive ratio3 1k
+v_restart restart_drive 0 dc 0
+r_restart restart_drive restart 1k
+
+* control voltage
+* the tap follows the supply from zero, and vctrl_step moves it from T0 to the other points
+v_tap tap 0 pwl(0 0 {ramp} {tap_low*vdd})
+vctrl_step vctrl_drive tap dc 0
+rfilter vctrl_drive vctrl 9k
+
+* cells under test
+xbias en ibias_cp ibias_reg vdd 0 bias
+xreg vctrl en ibias_reg vreg gate vdd 0 regulator
+xvco gate vreg band0 band1 band2 ring0 ring1 ring2 ring_supply 0 vco_core
+xbuf ring0 ring1 ring2 vreg clk_out clk_div clk_mon vdd 0 outbuf
+xdiv clk_div ratio0 ratio1 ratio2 ratio3 restart fb vdd 0 divider
+xpre clk_mon mon_clk vdd 0 prescaler
+
+* loads
+* the pump takes ibias_cp through its own diode, about 50 kohm at the bias point
+rpump ibias_cp vdd 50k
+cload clk_out 0 100f
+cmonitor mon_clk 0 5f
+cfb fb 0 5f
+cw_en en 0 10f
+cw_band0 band0 0 10f
+cw_band1 band1 0 10f
+cw_band2 band2 0 10f
+cw_ratio0 ratio0 0 10f
+cw_ratio1 ratio1 0 10f
+cw_ratio2 ratio2 0 10f
+cw_ratio3 ratio3 0 10f
+cw_restart restart 0 10f
+cw_vctrl vctrl 0 10f
+cw_ibias_cp ibias_cp 0 6f
+cw_ibias_reg ibias_reg 0 6f
+cw_gate gate 0 5f
+cw_vreg vreg 0 10f
+cw_ring0 ring0 0 3f
+cw_ring1 ring1 0 3f
+cw_ring2 ring2 0 3f
+cw_clk_div clk_div 0 8f
+cw_clk_mon clk_mon 0 8f
+cw_fb fb 0 8f
+
+* measures
+.control
+set noaskquit
+
+let vth = supply/2
+let v_low = tap_low*supply
+let v_high = tap_high*supply
+let v_mid = (v_low + v_high)/2
+let level = vector(3)
+let level[0] = v_low
+let level[1] = v_high
+let level[2] = v_mid
+
+* bands: frequency, vreg, duty, ring supply current, at T0, T31 and mid-window
+let f = vector(24)*0
+let vr = vector(24)*0
+let dc = vector(24)*0
+let ir = vector(24)*0
+let steps_min = 1e9
+
+* lock points: target, control voltage, band, and the two measured points
+let target = vector(2)
+let target[0] = 600e6
+let target[1] = 300e6
+let lock_f = vector(4)*0
+let lock_vctrl = vector(4)*0
+let lock_vr = vector(4)*0
+let lock_dc = vector(4)*0
+let lock_ir = vector(4)*0
+let lock_band = vector(2)*0
+let lock_gain = vector(2)*0
+
+* run to the end of each window, then measure it
+let now = 0
+let started = 0
+let point = 0
+while point < 28
+  let phase = floor(point/8)
+  if phase < 3
+    let band = point - 8*phase
+    let vctrl_now = level[phase]
+    if band = 0
+      if phase = 0
+        let guess = 25e6
+        let settle = 300n
+      end
+      if phase = 1
+        let guess = 1.5*f[0]
+        let settle = 70n
+      end
+      if phase = 2
+        let guess = f[0]
+        let settle = 60n
+      end
+    else
+      let guess = f[point - 1]
+      let settle = 2n + 0.5/guess
+    end
+  else
+    let lock = floor((point - 24)/2)
+    let second = point - 24 - 2*lock
+    let band = lock_band[lock]
+    if second = 0
+      let vctrl_now = lock_vctrl[2*lock]
+      let guess = 0.8*target[lock]
+      let settle = 70n
+    else
+      let vctrl_now = lock_vctrl[2*lock + 1]
+      let guess = 0.8*target[lock]
+      let settle = 40n
+    end
+  end
+
+  * band bits and control step
+  let bit2 = floor(band/4)
+  let bit1 = floor(band/2) - 2*bit2
+  let bit0 = band - 2*floor(band/2)
+  let level0 = bit0*supply
+  let level1 = bit1*supply
+  let level2 = bit2*supply
+  let step = vctrl_now - v_low
+  alter v_band0 dc = $&level0
+  alter v_band1 dc = $&level1
+  alter v_band2 dc = $&level2
+  alter vctrl_step dc = $&step
+
+  let window_start = now + settle
+  let now = window_start + 3.3/guess
+  set stop_time = "$&now"
+  delete all
+  stop when time > $stop_time
+  if started = 0
+    tran 100p 20u
+    let started = 1
+  else
+    resume
+  end
+
+  let fresh = 0
+  meas tran rise_a when v(clk_out)=$&vth rise=1 from=$&window_start
+  meas tran rise_c when v(clk_out)=$&vth rise=3 from=$&window_start
+  meas tran fall_a when v(clk_out)=$&vth fall=1 from=$&rise_a
+  meas tran fall_b when v(clk_out)=$&vth fall=2 from=$&rise_a
+  meas tran vreg_mean avg v(vreg) from=$&rise_a to=$&rise_c
+  meas tran ring_current avg i(vring_sense) from=$&rise_a to=$&rise_c
+  let fresh = (rise_a ge window_start) and (fall_a gt rise_a) and (fall_b gt fall_a) and (rise_c gt fall_b)
+  if fresh = 0
+    echo "ring: no clock at clk_out in the window from $&window_start s"
+    quit 1
+  end
+  let period = (rise_c - rise_a)/2
+  let high_time = (fall_a - rise_a + fall_b - rise_a - period)/2
+  let inside = (time ge rise_a) and (time le rise_c)
+  let steps = mean(inside)*length(time)/2
+  if steps < steps_min
+    let steps_min = steps
+  end
+
+  if phase < 3
+    let f[point] = 1/period
+    let vr[point] = vreg_mean
+    let dc[point] = 100*high_time/period
+    let ir[point] = ring_current
+  else
+    let index = point - 24
+    let lock_f[index] = 1/period
+    let lock_vr[index] = vreg_mean
+    let lock_dc[index] = 100*high_time/period
+    let lock_ir[index] = ring_current
+  end
+
+  * lock points: the band whose crossing lies nearest mid-window, then a second point one newton step on
+  if point = 23
+    let lock = 0
+    while lock < 2
+      let best = 1e9
+      let candidate = 0
+      while candidate < 8
+        let f_low_band = f[candidate]
+        let f_high_band = f[candidate + 8]
+        let f_mid_band = f[candidate + 16]
+        let crossing = -1
+        let slope = 0
+        if (target[lock] ge f_low_band) and (target[lock] le f_mid_band)
+          let slope = ln(f_mid_band/f_low_band)/(v_mid - v_low)
+          let crossing = v_low + ln(target[lock]/f_low_band)/slope
+        end
+        if (target[lock] gt f_mid_band) and (target[lock] le f_high_band)
+          let slope = ln(f_high_band/f_mid_band)/(v_high - v_mid)
+          let crossing = v_mid + ln(target[lock]/f_mid_band)/slope
+        end
+        if crossing > 0
+          if abs(crossing - v_mid) < best
+            let best = abs(crossing - v_mid)
+            let lock_band[lock] = candidate
+            let lock_vctrl[2*lock] = crossing
+            let lock_slope = slope
+          end
+        end
+        let candidate = candidate + 1
+      end
+      if best > 1
+        echo "ring: no band crosses the lock point inside the control window"
+        quit 1
+      end
+      let lock_gain[lock] = lock_slope
+      let lock = lock + 1
+    end
+  end
+  if (point = 24) or (point = 26)
+    let index = point - 24
+    let lock = index/2
+    let move = ln(target[lock]/lock_f[index])/lock_gain[lock]
+    if (move ge 0) and (move < 0.01)
+      let move = 0.01
+    end
+    if (move < 0) and (move > -0.01)
+      let move = -0.01
+    end
+    if move > 0.04
+      let move = 0.04
+    end
+    if move < -0.04
+      let move = -0.04
+    end
+    let lock_vctrl[index + 1] = lock_vctrl[index] + move
+  end
+  let point = point + 1
+end
+
+* per-band results
+let band = 0
+while band < 8
+  let f_low_mhz_band = f[band]/1e6
+  let f_high_mhz_band = f[band + 8]/1e6
+  let f_mid_mhz_band = f[band + 16]/1e6
+  let vr_low = vr[band]
+  let vr_high = vr[band + 8]
+  let vr_mid = vr[band + 16]
+  echo "band $&band: T0 $&f_low_mhz_band MHz (vreg $&vr_low V), mid $&f_mid_mhz_band MHz (vreg $&vr_mid V), T31 $&f_high_mhz_band MHz (vreg $&vr_high V)"
+  let band = band + 1
+end
+
+* band order and overlap
+if vecmin(f) le 0
+  echo "ring: a band point has no frequency"
+  quit 1
+end
+let overlap_min_pct = 1e9
+let band = 0
+while band < 7
+  if f[band + 9] le f[band + 8]
+    echo "ring: band $&band is not slower than the next band at T31"
+    quit 1
+  end
+  let overlap = 100*(f[band + 8] - f[band + 1])/f[band + 1]
+  if overlap < overlap_min_pct
+    let overlap_min_pct = overlap
+  end
+  let band = band + 1
+end
+
+* lock points, interpolated to the target
+let lock = 0
+while lock < 2
+  let low_index = 2*lock
+  let share = (target[lock] - lock_f[low_index])/(lock_f[low_index + 1] - lock_f[low_index])
+  let gain = (lock_f[low_index + 1] - lock_f[low_index])/(lock_vctrl[low_index + 1] - lock_vctrl[low_index])
+  let vctrl_at = lock_vctrl[low_index] + share*(lock_vctrl[low_index + 1] - lock_vctrl[low_index])
+  let vreg_at = lock_vr[low_index] + share*(lock_vr[low_index + 1] - lock_vr[low_index])
+  let duty_at = lock_dc[low_index] + share*(lock_dc[low_index + 1] - lock_dc[low_index])
+  let current_at = lock_ir[low_index] + share*(lock_ir[low_index + 1] - lock_ir[low_index])
+  let lock_band_now = lock_band[lock]
+  let mhz = target[lock]/1e6
+  let f_a = lock_f[low_index]/1e6
+  let f_b = lock_f[low_index + 1]/1e6
+  echo "lock point $&mhz MHz: band $&lock_band_now, $&f_a and $&f_b MHz measured, share $&share"
+  if abs(share - 0.5) > 1.5
+    echo "ring: the $&mhz MHz lock point lies too far outside its measured pair"
+    quit 1
+  end
+  let kvco = gain/1e9
+  let relative = gain/target[lock]
+  let headroom = supply - vreg_at
+  let power = supply*current_at*1e3
+  let tap_at = (vctrl_at/supply - tap_low)*31/(tap_high - tap_low)
+  if lock = 0
+    echo "kvco_600_ghz_per_v = $&kvco"
+    echo "gain_600_per_v = $&relative"
+    echo "headroom_600_v = $&headroom"
+    echo "duty_600_pct = $&duty_at"
+    echo "ring_power_600_mw = $&power"
+    echo "vctrl_600_v = $&vctrl_at"
+    echo "tap_600 = $&tap_at"
+    echo "band_600 = $&lock_band_now"
+  else
+    echo "kvco_300_ghz_per_v = $&kvco"
+    echo "gain_300_per_v = $&relative"
+    echo "headroom_300_v = $&headroom"
+    echo "duty_300_pct = $&duty_at"
+    echo "vctrl_300_v = $&vctrl_at"
+    echo "tap_300 = $&tap_at"
+    echo "band_300 = $&lock_band_now"
+  end
+  let lock = lock + 1
+end
+
+let f_low_mhz = f[0]/1e6
+let f_high_mhz = f[15]/1e6
+echo "f_low_mhz = $&f_low_mhz"
+echo "f_high_mhz = $&f_high_mhz"
+echo "overlap_min_pct = $&overlap_min_pct"
+echo "steps_per_cycle_min = $&steps_min"
+.endc
+.end
