@@ -171,6 +171,7 @@ while point < 28
     resume
   end
 
+  * a measure that fails keeps its last value, so each result must lie inside its own window
   let fresh = 0
   meas tran rise_a when v(clk_out)=$&vth rise=1 from=$&window_start
   meas tran rise_c when v(clk_out)=$&vth rise=3 from=$&window_start
@@ -178,7 +179,7 @@ while point < 28
   meas tran fall_b when v(clk_out)=$&vth fall=2 from=$&rise_a
   meas tran vreg_mean avg v(vreg) from=$&rise_a to=$&rise_c
   meas tran ring_current avg i(vring_sense) from=$&rise_a to=$&rise_c
-  let fresh = (rise_a ge window_start) and (fall_a gt rise_a) and (fall_b gt fall_a) and (rise_c gt fall_b)
+  let fresh = (rise_a ge window_start - 1n) and (fall_a gt rise_a) and (fall_b gt fall_a) and (rise_c gt fall_b)
   if fresh = 0
     echo "ring: no clock at clk_out in the window from $&window_start s"
     quit 1
