@@ -84,6 +84,18 @@ With only the NMOS pair, the slow process at −40 C starved its tail at T0, and
 
 The bench first started from a DC operating point with the preset to T0 already applied. At the slow process and −40 C that operating point did not converge, so the bench now starts with tap_en low and a discharged filter.
 
+## Ring and control window
+
+The control window first ran from 0.30·vdd to 0.70·vdd, which put vreg near 0.44 V at T0, at the threshold voltage. There the ring crawled at 31 to 152 MHz at 125 C and stopped at −40 C at the typical and slow corners, and band 0 gained about 4 per volt. T0 now lies at 0.386·vdd (vreg 0.55 V at 1.14 V, 0.61 V at 1.26 V), which keeps band 0 under 270 MHz at the fast corner and 125 C and every band running at the slow corner and −40 C.
+
+The ring bench first ran every band at both limits in one transient with a 20 ps largest step, and took about 20 minutes of CPU a corner. A step costs about 13 ms, 90 % of it in device evaluation, so the number of steps sets the time. The bench is now a plain deck that pauses one transient at the end of each window, sizes each window from the previous band's frequency and leaves the step to the truncation-error control.
+
+With trtol = 1 the truncation-error control took 90 to 136 steps a period, and the bench would again have taken about 20 minutes. The default trtol gives 28 to 50 steps a period. At typical, band 5 to 7 at T31 read within 0.3 % of a run with a 20 ps largest step (36 to 52 steps a period), so the default stays, and the deck prints its fewest steps a period as steps_per_cycle_min. A check that failed the run below 50 steps a period was dropped for that reason.
+
+Without a step ceiling, ngspice stopped with "timestep too small" at node ratio0 during start-up: at 144 ns at typical and 27 C with trtol = 3, at 135 ns at typical and −40 C with the default, at 284 ns after 10 fF wire loads were added to the logic inputs, and at 345 ns at the fast corner and −40 C with xmu = 0.4 as well. A 100 ps ceiling on the step, with xmu = 0.4 and 1e13 Ohm shunts, ran through.
+
+A measure in the control block that finds no crossing leaves the vector of its previous run in place, so a stopped ring could have reported the last band's frequency. Each result must now lie inside its own window, and the run ends with exit code 1 otherwise. The first form of that check compared the first edge with the window start exactly, and failed a good run at the fast corner and −40 C, because the measure reports a crossing in the step that contains its start time. A 1 ns allowance now covers that, far less than the 40 ns between windows.
+
 ## Measurements
 
 `average_power` did not check its voltage argument. A voltage array holding nan returned nan instead of raising, and a voltage array of the wrong length raised numpy's plain `ValueError`. The voltage is now expanded to the time shape when it is a scalar and checked with the current by `_checked`.
