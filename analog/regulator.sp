@@ -1,55 +1,69 @@
 .subckt regulator vctrl en ibias vreg gate vdd vss
 
-* bias input and tail
-xbias ibias ibias vdd vdd sg13_lv_pmos w=4u l=1u ng=1
-xtail tail ibias vdd vdd sg13_lv_pmos w=80u l=1u ng=20
+* bias
+xbias ibias ibias vdd vdd sg13_lv_pmos w=8u l=2u ng=2
+xbiasn nbias ibias vdd vdd sg13_lv_pmos w=8u l=2u ng=2
+xnbias nbias nbias vss vss sg13_lv_nmos w=8u l=0.5u ng=1
+xtail tail nbias vss vss sg13_lv_nmos w=352u l=0.5u ng=88
+xbiasc pcas nbias vss vss sg13_lv_nmos w=8u l=0.5u ng=1
+xpcas pcas pcas vdd vdd sg13_lv_pmos w=1u l=1.5u ng=1
 
 * enable
 xeninvn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xeninvp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xoffbias ibias en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xoffgate gate en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xoffnbias nbias enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xoffamp amp enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xoffgate gate en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 
 * error amplifier
-* pmos pair because vctrl reaches down to 0.34 V; wide and long for noise and flicker
-xinref ref vctrl tail tail sg13_lv_pmos w=200u l=0.5u ng=40
-xinfb amp fb tail tail sg13_lv_pmos w=200u l=0.5u ng=40
-xloadref ref ref vss vss sg13_lv_nmos w=32u l=2u ng=8
-xloadfb amp ref vss vss sg13_lv_nmos w=32u l=2u ng=8
+xinref fref vctrl tail vss sg13_lv_nmos w=400u l=1u ng=80
+xinfb ffb fb tail vss sg13_lv_nmos w=400u l=1u ng=80
+xsrcref fref ibias vdd vdd sg13_lv_pmos w=192u l=2u ng=48
+xsrcfb ffb ibias vdd vdd sg13_lv_pmos w=192u l=2u ng=48
+xcasref mir pcas fref vdd sg13_lv_pmos w=32u l=0.5u ng=8
+xcasfb amp pcas ffb vdd sg13_lv_pmos w=32u l=0.5u ng=8
+xmirdiode mir mir vss vss sg13_lv_nmos w=8u l=2u ng=4
+xmirout amp mir vss vss sg13_lv_nmos w=8u l=2u ng=4
 
-* lag-lead network
-* the zero sits on the vreg pole of a 600 MHz load (9 mS on 60 pF), so the loop crosses
-* near 50 MHz as an integrator, while the amplifier keeps its dc gain
-xrz amp zero vss rppd w=4u l=15.4u b=0
-xcz zero vss cap_cmim w=93u l=93u
+* lag-lead
+xrz amp zero vss rppd w=4u l=24u b=0
+xcz zero vss cap_cmim w=100u l=100u
 
 * pass gate driver
-* the diode mirrors into the pass device about 1:16, so the gate is low impedance and rides on vdd
-xdrv gate amp vss vss sg13_lv_nmos w=10u l=0.26u ng=2
+xsink gate amp vss vss sg13_lv_nmos w=8u l=0.5u ng=2
 xdiode gate gate vdd vdd sg13_lv_pmos w=25u l=0.26u ng=5
 
-* feedback divider, vreg = 1.25 vctrl
-xrfb1 vreg fb vss rppd w=2u l=9.6u b=0
-xrfb2 fb div1 vss rppd w=2u l=9.6u b=0
-xrfb3 div1 div2 vss rppd w=2u l=9.6u b=0
-xrfb4 div2 div3 vss rppd w=2u l=9.6u b=0
-xrfb5 div3 vss vss rppd w=2u l=9.6u b=0
+* feedback divider
+xrfb1 vreg fb vss rppd w=1u l=400u b=0
+xrfb2 fb div1 vss rppd w=1u l=400u b=0
+xrfb3 div1 div2 vss rppd w=1u l=400u b=0
+xrfb4 div2 div3 vss rppd w=1u l=400u b=0
+xrfb5 div3 vss vss rppd w=1u l=400u b=0
+xcfb1 vreg fb cap_cmim w=82u l=82u
+xcfb2 vreg fb cap_cmim w=82u l=82u
+xcfb3 vreg fb cap_cmim w=82u l=82u
+xcfb4 vreg fb cap_cmim w=82u l=82u
+xcfb5 fb vss cap_cmim w=82u l=82u
 
 * wire loads
-cw_ibias ibias vss 5f
-cw_tail tail vss 10f
+cw_ibias ibias vss 10f
+cw_nbias nbias vss 10f
+cw_pcas pcas vss 10f
+cw_tail tail vss 40f
 cw_enb enb vss 2f
 cw_en en vss 2f
-cw_ref ref vss 5f
-cw_amp amp vss 8f
-cw_zero zero vss 30f
+cw_fref fref vss 30f
+cw_ffb ffb vss 30f
+cw_mir mir vss 8f
+cw_amp amp vss 10f
+cw_zero zero vss 20f
 cw_gate gate vss 20f
-cw_fb fb vss 10f
-cw_div1 div1 vss 3f
-cw_div2 div2 vss 3f
-cw_div3 div3 vss 3f
-cw_vreg vreg vss 10f
-cw_vctrl vctrl vss 5f
+cw_fb fb vss 60f
+cw_div1 div1 vss 15f
+cw_div2 div2 vss 15f
+cw_div3 div3 vss 15f
+cw_vreg vreg vss 20f
+cw_vctrl vctrl vss 20f
 
 .ends regulator

@@ -5,11 +5,14 @@
 xpass vreg gate vdd vdd sg13_lv_pmos w=400u l=0.26u ng=80
 
 * vreg decoupling
-* 60 pF makes vreg the dominant pole of the regulator loop
 xdec0 vreg vss cap_cmim w=100u l=100u
 xdec1 vreg vss cap_cmim w=100u l=100u
 xdec2 vreg vss cap_cmim w=100u l=100u
 xdec3 vreg vss cap_cmim w=100u l=100u
+xdec4 vreg vss cap_cmim w=100u l=100u
+xdec5 vreg vss cap_cmim w=100u l=100u
+xdec6 vreg vss cap_cmim w=100u l=100u
+xdec7 vreg vss cap_cmim w=100u l=100u
 
 * ring
 xn0 ring1 ring0 vss vss sg13_lv_nmos w=48u l=0.26u ng=24

@@ -1,0 +1,300 @@
+Regulator: set ratio, input range, loop, supply rejection and noise with every band as load
+
+* options
+* window ends as fractions of vdd, lock points as vreg
+.csparam window_low = 0.386
+.csparam window_high = 0.70
+.csparam vsupply = {vdd}
+.option sparse noopiter
+
+* sources
+vdd_t vdd_t 0 {vdd}
+rhi hi vdd_t 1k
+rlo lo 0 1k
+
+vb0 b0_drive 0 0
+vb1 b1_drive 0 0
+vb2 b2_drive 0 0
+rb0 b0_drive b0 1k
+rb1 b1_drive b1 1k
+rb2 b2_drive b2 1k
+
+* regulator and bias on vddr, everything else on vddv
+vddr vddr 0 {vdd} ac 0
+vddv vddv 0 {vdd} ac 0
+ven en_drive 0 {vdd}
+ren en_drive en 1k
+vctrl vctrl 0 0.6 ac 0
+
+* loop injection at the sense input
+vinject vreg sense 0 ac 0
+iinject 0 sense 0 ac 0
+
+* ring load transient, vreg forced
+vload0 vload0 0 pwl(0 0.6 40n 0.6 41n 0.7 58n 0.7 59n 0.8 76n 0.8 77n 0.9)
+vload1 vload1 0 pwl(0 0.6 40n 0.6 41n 0.7 58n 0.7 59n 0.8 76n 0.8 77n 0.9)
+vload2 vload2 0 pwl(0 0.6 40n 0.6 41n 0.7 58n 0.7 59n 0.8 76n 0.8 77n 0.9)
+vload3 vload3 0 pwl(0 0.6 40n 0.6 41n 0.7 58n 0.7 59n 0.8 76n 0.8 77n 0.9)
+vload4 vload4 0 pwl(0 0.6 40n 0.6 41n 0.7 58n 0.7 59n 0.8 76n 0.8 77n 0.9)
+vload5 vload5 0 pwl(0 0.6 40n 0.6 41n 0.7 58n 0.7 59n 0.8 76n 0.8 77n 0.9)
+vload6 vload6 0 pwl(0 0.6 40n 0.6 41n 0.7 58n 0.7 59n 0.8 76n 0.8 77n 0.9)
+vload7 vload7 0 pwl(0 0.6 40n 0.6 41n 0.7 58n 0.7 59n 0.8 76n 0.8 77n 0.9)
+
+* cells under test
+xbias en icp ibias vddr 0 bias
+xreg vctrl en ibias sense gate vddr 0 regulator
+xvco gate vreg b0 b1 b2 ring0 ring1 ring2 vddv 0 vco_core
+xbuf ring0 ring1 ring2 vreg clk div mon vddv 0 outbuf
+
+* one ring per band for the load transient, pass device off
+xring0 vdd_t vload0 lo lo lo rr0_0 rr1_0 rr2_0 vdd_t 0 vco_core
+xring1 vdd_t vload1 hi lo lo rr0_1 rr1_1 rr2_1 vdd_t 0 vco_core
+xring2 vdd_t vload2 lo hi lo rr0_2 rr1_2 rr2_2 vdd_t 0 vco_core
+xring3 vdd_t vload3 hi hi lo rr0_3 rr1_3 rr2_3 vdd_t 0 vco_core
+xring4 vdd_t vload4 lo lo hi rr0_4 rr1_4 rr2_4 vdd_t 0 vco_core
+xring5 vdd_t vload5 hi lo hi rr0_5 rr1_5 rr2_5 vdd_t 0 vco_core
+xring6 vdd_t vload6 lo hi hi rr0_6 rr1_6 rr2_6 vdd_t 0 vco_core
+xring7 vdd_t vload7 hi hi hi rr0_7 rr1_7 rr2_7 vdd_t 0 vco_core
+.ic v(rr0_0)=0 v(rr0_1)=0 v(rr0_2)=0 v(rr0_3)=0 v(rr0_4)=0 v(rr0_5)=0 v(rr0_6)=0 v(rr0_7)=0
+
+* loads
+* the pump's bias input device takes ibias_cp
+xcpin icp icp vddv vddv sg13_lv_pmos w=23u l=0.5u ng=23
+cclk clk 0 100f
+cdiv div 0 10f
+cmon mon 0 10f
+
+* ring load model for the small-signal runs
+* The ring nodes follow vreg so the ring itself draws nothing, and a current source with a
+* transconductance stands for the ring's average current against vreg, measured per band by
+* the transient above.
+epark0 ring0 0 vreg 0 1
+epark1 ring1 0 vreg 0 1
+epark2 ring2 0 vreg 0 1
+gring vreg 0 vreg 0 5m
+iring vreg 0 0
+
+* measures
+.control
+set num_threads=1
+let ratio_set = 1.25
+let levels_count = 4
+compose levels values 0.6 0.7 0.8 0.9
+compose lockpoints values 0.6 0.68 0.77 0.85
+let current = vector(32)
+let failures = 0
+let ratio_worst = 0
+let margin_worst = 1
+let phase_worst = 360
+let bandwidth_worst = 1e6
+let rejection_worst = 1000
+let noise_worst = 0
+let power_worst = 0
+let ratio_error = 0
+let power = 0
+let crossover = 0
+let margin = 0
+let bandwidth = 0
+let rejection = 0
+let noise = 0
+let tail_margin = 0
+let output = 0
+
+* ring current per band and level, over whole periods
+compose starts values 0e-9 40e-9 58e-9 76e-9 94e-9
+tran 25p 94n 0 25p
+foreach band 0 1 2 3 4 5 6 7
+  let b = $band
+  let j = 0
+  while j < levels_count
+    let threshold = levels[j] / 2
+    let delay = starts[j] + 5e-9
+    let stop = starts[j + 1] - 0.5e-9
+    meas tran edge_first when v(rr0_$band)=$&threshold rise=1 td=$&delay
+    meas tran edge_second when v(rr0_$band)=$&threshold rise=2 td=$&delay
+    let periods = floor((stop - edge_first) / (edge_second - edge_first))
+    if periods < 2
+      let level = levels[j]
+      echo "regulator: band $band ring too slow or stopped at vreg $&level V"
+      let const.failures = const.failures + 1
+      let periods = 2
+    end
+    let edge_count = periods + 1
+    meas tran edge_last when v(rr0_$band)=$&threshold rise=$&edge_count td=$&delay
+    meas tran load_average avg i(vload$band) from=$&edge_first to=$&edge_last
+    let const.current[b * levels_count + j] = -load_average
+    let j = j + 1
+  end
+end
+setplot const
+destroy all
+
+* set ratio with every band, small-signal runs with the lightest and heaviest band
+let k = 0
+while k < 4
+  let point = lockpoints[k]
+  let control = point / ratio_set
+  alter vctrl dc = $&control
+  let j = 0
+  repeat 2
+    if point > levels[j + 1]
+      let j = j + 1
+    end
+  end
+  let load_low = 1
+  let load_high = 0
+  let band_low = 0
+  let band_high = 0
+  let pass = 0
+  while pass < 10
+    if pass < 8
+      let b = pass
+    else
+      if pass = 8
+        let b = band_low
+      else
+        let b = band_high
+      end
+    end
+    let bit0 = b - 2 * floor(b / 2)
+    let bit1 = floor(b / 2) - 2 * floor(b / 4)
+    let bit2 = floor(b / 4)
+    let level0 = bit0 * vsupply
+    let level1 = bit1 * vsupply
+    let level2 = bit2 * vsupply
+    alter vb0 dc = $&level0
+    alter vb1 dc = $&level1
+    alter vb2 dc = $&level2
+
+    * load model on the measured segment
+    let first = b * levels_count + j
+    let slope = (current[first + 1] - current[first]) / (levels[j + 1] - levels[j])
+    let offset = current[first] - slope * levels[j]
+    let load = offset + slope * point
+    alter @gring[gain] = $&slope
+    alter iring dc = $&offset
+
+    if pass < 8
+      * set ratio and power
+      op
+      let const.ratio_error = 100 * abs(v(vreg) / v(vctrl) / const.ratio_set - 1)
+      let const.power = -const.vsupply * i(vddr) * 1e3
+      setplot const
+      destroy all
+      let ratio_worst = max(ratio_worst, ratio_error)
+      let power_worst = max(power_worst, power)
+      if load < load_low
+        let load_low = load
+        let band_low = b
+      end
+      if load > load_high
+        let load_high = load
+        let band_high = b
+      end
+      echo "band $&b vreg $&point V: ring load $&load A, ratio error $&ratio_error %, power $&power mW"
+    else
+      * loop gain by voltage and current injection
+      alter vinject acmag = 1
+      ac dec 20 1meg 1g
+      let voltage_ratio = -v(vreg) / v(sense)
+      alter vinject acmag = 0
+      alter iinject acmag = 1
+      ac dec 20 1meg 1g
+      alter iinject acmag = 0
+      let current_ratio = -i(vinject) / (i(vinject) + 1)
+      let loop = (ac1.voltage_ratio * current_ratio - 1) / (ac1.voltage_ratio + current_ratio + 2)
+      let loop_db = db(loop)
+      let loop_phase = 180 / pi * cph(loop)
+      let loop_phase = loop_phase - 360 * floor(loop_phase[0] / 360 + 0.5)
+      meas ac crossover when loop_db=0 fall=1
+      meas ac crossover_phase find loop_phase at=$&crossover
+      let const.crossover = crossover / 1e6
+      let const.margin = 180 + crossover_phase
+
+      * closed-loop bandwidth
+      alter vctrl acmag = 1
+      ac dec 20 1meg 1g
+      alter vctrl acmag = 0
+      let response_db = db(v(vreg))
+      let corner_db = response_db[0] - 3
+      meas ac bandwidth when response_db=$&corner_db fall=1
+      let const.bandwidth = bandwidth / 1e6
+
+      * supply rejection
+      alter vddr acmag = 1
+      alter vddv acmag = 1
+      ac lin 1 10meg 10meg
+      alter vddr acmag = 0
+      alter vddv acmag = 0
+      let const.rejection = -db(v(vreg))
+      setplot const
+      destroy all
+
+      * output noise
+      noise v(vreg) vctrl dec 10 1meg 25meg
+      setplot noise1
+      let const.noise = vecmax(onoise_spectrum) * 1e9
+      setplot const
+      destroy all
+
+      let phase_worst = min(phase_worst, margin)
+      let bandwidth_worst = min(bandwidth_worst, bandwidth)
+      let rejection_worst = min(rejection_worst, rejection)
+      let noise_worst = max(noise_worst, noise)
+      echo "band $&b vreg $&point V: crossover $&crossover MHz, phase margin $&margin deg, bandwidth $&bandwidth MHz, rejection $&rejection dB, noise $&noise nV/rtHz"
+    end
+    let pass = pass + 1
+  end
+  let k = k + 1
+end
+
+* input stage at the window ends, band 7 as load
+let m = 0
+while m < 2
+  let control = (window_low + m * (window_high - window_low)) * vsupply
+  let point = control * ratio_set
+  let j = m * (levels_count - 2)
+  let first = 7 * levels_count + j
+  let slope = (current[first + 1] - current[first]) / (levels[j + 1] - levels[j])
+  let offset = current[first] - slope * levels[j]
+  alter @gring[gain] = $&slope
+  alter iring dc = $&offset
+  alter vctrl dc = $&control
+  op
+  let const.tail_margin = @n.xreg.xtail.nsg13_lv_nmos[vds] - @n.xreg.xtail.nsg13_lv_nmos[vdss]
+  let const.output = v(vreg)
+  setplot const
+  destroy all
+  let margin_worst = min(margin_worst, tail_margin)
+  echo "window end: vctrl $&control V, vreg $&output V, tail margin $&tail_margin V"
+  let m = m + 1
+end
+
+let j = 0
+while j < levels_count
+  let level = levels[j]
+  let c0 = current[j] * 1e3
+  let c1 = current[levels_count + j] * 1e3
+  let c2 = current[2 * levels_count + j] * 1e3
+  let c3 = current[3 * levels_count + j] * 1e3
+  let c4 = current[4 * levels_count + j] * 1e3
+  let c5 = current[5 * levels_count + j] * 1e3
+  let c6 = current[6 * levels_count + j] * 1e3
+  let c7 = current[7 * levels_count + j] * 1e3
+  echo "ring current in mA at vreg $&level V, bands 0 to 7: $&c0 $&c1 $&c2 $&c3 $&c4 $&c5 $&c6 $&c7"
+  let j = j + 1
+end
+
+if failures = 0
+  echo "ratio_error_max_pct = $&ratio_worst"
+  echo "input_margin_min_v = $&margin_worst"
+  echo "phase_margin_min_deg = $&phase_worst"
+  echo "bandwidth_min_mhz = $&bandwidth_worst"
+  echo "rejection_10mhz_min_db = $&rejection_worst"
+  echo "noise_max_nv = $&noise_worst"
+  echo "power_mw = $&power_worst"
+end
+rusage
+.endc
+
+.end
