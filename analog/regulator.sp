@@ -27,12 +27,14 @@ xmirdiode mir mir vss vss sg13_lv_nmos w=8u l=2u ng=4
 xmirout amp mir vss vss sg13_lv_nmos w=8u l=2u ng=4
 
 * lag-lead
-xrz amp zero vss rppd w=4u l=24u b=0
+xrz amp zero vss rppd w=4u l=44u b=0
 xcz zero vss cap_cmim w=100u l=100u
 
 * pass gate driver
-xsink gate amp vss vss sg13_lv_nmos w=8u l=0.5u ng=2
-xdiode gate gate vdd vdd sg13_lv_pmos w=25u l=0.26u ng=5
+xsink gate amp sink vss sg13_lv_nmos w=16u l=0.5u ng=4
+xrsink sink vss vss rppd w=2u l=11u b=0
+xcsink sink vss cap_cmim w=26u l=26u
+xdiode gate gate vdd vdd sg13_lv_pmos w=35u l=0.26u ng=7
 
 * feedback divider
 xrfb1 vreg fb vss rppd w=1u l=400u b=0
@@ -59,6 +61,7 @@ cw_mir mir vss 8f
 cw_amp amp vss 10f
 cw_zero zero vss 20f
 cw_gate gate vss 20f
+cw_sink sink vss 5f
 cw_fb fb vss 60f
 cw_div1 div1 vss 15f
 cw_div2 div2 vss 15f

@@ -2,7 +2,7 @@
 
 * pass device
 * wide so that 1 to 2 mA leaves it near weak inversion, vdsat about 0.1 V
-xpass vreg gate vdd vdd sg13_lv_pmos w=400u l=0.26u ng=80
+xpass vreg gate vdd vdd sg13_lv_pmos w=600u l=0.26u ng=120
 
 * vreg decoupling
 xdec0 vreg vss cap_cmim w=100u l=100u

@@ -31,14 +31,14 @@ vinject vreg sense 0 ac 0
 iinject 0 sense 0 ac 0
 
 * ring load transient, vreg forced
-vload0 vload0 0 pwl(0 0.6 40n 0.6 41n 0.7 58n 0.7 59n 0.8 76n 0.8 77n 0.9)
-vload1 vload1 0 pwl(0 0.6 40n 0.6 41n 0.7 58n 0.7 59n 0.8 76n 0.8 77n 0.9)
-vload2 vload2 0 pwl(0 0.6 40n 0.6 41n 0.7 58n 0.7 59n 0.8 76n 0.8 77n 0.9)
-vload3 vload3 0 pwl(0 0.6 40n 0.6 41n 0.7 58n 0.7 59n 0.8 76n 0.8 77n 0.9)
-vload4 vload4 0 pwl(0 0.6 40n 0.6 41n 0.7 58n 0.7 59n 0.8 76n 0.8 77n 0.9)
-vload5 vload5 0 pwl(0 0.6 40n 0.6 41n 0.7 58n 0.7 59n 0.8 76n 0.8 77n 0.9)
-vload6 vload6 0 pwl(0 0.6 40n 0.6 41n 0.7 58n 0.7 59n 0.8 76n 0.8 77n 0.9)
-vload7 vload7 0 pwl(0 0.6 40n 0.6 41n 0.7 58n 0.7 59n 0.8 76n 0.8 77n 0.9)
+vload0 vload0 0 pwl(0 0.6 45n 0.6 46n 0.7 73n 0.7 74n 0.8 96n 0.8 97n 0.9 118n 0.9)
+vload1 vload1 0 pwl(0 0.6 45n 0.6 46n 0.7 73n 0.7 74n 0.8 96n 0.8 97n 0.9 118n 0.9)
+vload2 vload2 0 pwl(0 0.6 45n 0.6 46n 0.7 73n 0.7 74n 0.8 96n 0.8 97n 0.9 118n 0.9)
+vload3 vload3 0 pwl(0 0.6 45n 0.6 46n 0.7 73n 0.7 74n 0.8 96n 0.8 97n 0.9 118n 0.9)
+vload4 vload4 0 pwl(0 0.6 45n 0.6 46n 0.7 73n 0.7 74n 0.8 96n 0.8 97n 0.9 118n 0.9)
+vload5 vload5 0 pwl(0 0.6 45n 0.6 46n 0.7 73n 0.7 74n 0.8 96n 0.8 97n 0.9 118n 0.9)
+vload6 vload6 0 pwl(0 0.6 45n 0.6 46n 0.7 73n 0.7 74n 0.8 96n 0.8 97n 0.9 118n 0.9)
+vload7 vload7 0 pwl(0 0.6 45n 0.6 46n 0.7 73n 0.7 74n 0.8 96n 0.8 97n 0.9 118n 0.9)
 
 * cells under test
 xbias en icp ibias vddr 0 bias
@@ -99,16 +99,17 @@ let rejection = 0
 let noise = 0
 let tail_margin = 0
 let output = 0
+let headroom = 0
 
 * ring current per band and level, over whole periods
-compose starts values 0e-9 40e-9 58e-9 76e-9 94e-9
-tran 25p 94n 0 25p
+compose starts values 0e-9 45e-9 73e-9 96e-9 118e-9
+tran 25p 118n 0 25p
 foreach band 0 1 2 3 4 5 6 7
   let b = $band
   let j = 0
   while j < levels_count
     let threshold = levels[j] / 2
-    let delay = starts[j] + 5e-9
+    let delay = starts[j] + 4e-9
     let stop = starts[j + 1] - 0.5e-9
     meas tran edge_first when v(rr0_$band)=$&threshold rise=1 td=$&delay
     meas tran edge_second when v(rr0_$band)=$&threshold rise=2 td=$&delay
@@ -179,6 +180,7 @@ while k < 4
       op
       let const.ratio_error = 100 * abs(v(vreg) / v(vctrl) / const.ratio_set - 1)
       let const.power = -const.vsupply * i(vddr) * 1e3
+      let const.headroom = @n.xvco.xpass.nsg13_lv_pmos[vds] - @n.xvco.xpass.nsg13_lv_pmos[vdss]
       setplot const
       destroy all
       let ratio_worst = max(ratio_worst, ratio_error)
@@ -191,7 +193,7 @@ while k < 4
         let load_high = load
         let band_high = b
       end
-      echo "band $&b vreg $&point V: ring load $&load A, ratio error $&ratio_error %, power $&power mW"
+      echo "band $&b vreg $&point V: ring load $&load A, ratio error $&ratio_error %, power $&power mW, pass device saturation margin $&headroom V"
     else
       * loop gain by voltage and current injection
       alter vinject acmag = 1
