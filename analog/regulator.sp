@@ -1,11 +1,14 @@
 .subckt regulator vctrl en ibias vreg gate vdd vss
 
 * bias
+* the tail and fold sources run at low current density, so their vdsat leaves the tail
+* saturated at the low control limit
 xbias ibias ibias vdd vdd sg13_lv_pmos w=8u l=2u ng=2
 xbiasn nbias ibias vdd vdd sg13_lv_pmos w=8u l=2u ng=2
 xnbias nbias nbias vss vss sg13_lv_nmos w=8u l=0.5u ng=1
 xtail tail nbias vss vss sg13_lv_nmos w=352u l=0.5u ng=88
 xbiasc pcas nbias vss vss sg13_lv_nmos w=8u l=0.5u ng=1
+* pcas hangs from vdd, so the fold sources keep their drain voltage at 1.14 V
 xpcas pcas pcas vdd vdd sg13_lv_pmos w=1u l=1.5u ng=1
 
 * enable
@@ -17,8 +20,10 @@ xoffamp amp enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xoffgate gate en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 
 * error amplifier
+* nmos pair, wide for weak inversion, long for flicker, about 175 uA a side at typical for noise
 xinref fref vctrl tail vss sg13_lv_nmos w=400u l=1u ng=80
 xinfb ffb fb tail vss sg13_lv_nmos w=400u l=1u ng=80
+* fold sources 24 times ibias, about 60 uA above the pair current at typical
 xsrcref fref ibias vdd vdd sg13_lv_pmos w=192u l=2u ng=48
 xsrcfb ffb ibias vdd vdd sg13_lv_pmos w=192u l=2u ng=48
 xcasref mir pcas fref vdd sg13_lv_pmos w=32u l=0.5u ng=8
@@ -27,16 +32,23 @@ xmirdiode mir mir vss vss sg13_lv_nmos w=8u l=2u ng=4
 xmirout amp mir vss vss sg13_lv_nmos w=8u l=2u ng=4
 
 * lag-lead
+* zero near 3.5 MHz, and the mid-band gain puts the crossover at 20 to 90 MHz over corners and load
 xrz amp zero vss rppd w=4u l=44u b=0
 xcz zero vss cap_cmim w=100u l=100u
 
 * pass gate driver
+* The sink's 1.5 kOhm degeneration caps its transconductance at high load, where the pass
+* device's gm would otherwise triple the crossover. The 1 pF across it restores gain above
+* about 100 MHz and gives phase lead at the crossover.
 xsink gate amp sink vss sg13_lv_nmos w=16u l=0.5u ng=4
 xrsink sink vss vss rppd w=2u l=11u b=0
 xcsink sink vss cap_cmim w=26u l=26u
+* diode to pass device 1:17, so the gate is a low-impedance node that rides on vdd
 xdiode gate gate vdd vdd sg13_lv_pmos w=35u l=0.26u ng=7
 
-* feedback divider
+* feedback divider, vreg = 1.25 vctrl
+* 100 kOhm units keep the current near 2 uA; the 4:1 capacitors match the resistor ratio and
+* short the resistor noise above about 40 kHz
 xrfb1 vreg fb vss rppd w=1u l=400u b=0
 xrfb2 fb div1 vss rppd w=1u l=400u b=0
 xrfb3 div1 div2 vss rppd w=1u l=400u b=0

@@ -1,10 +1,11 @@
 .subckt vco_core gate vreg band0 band1 band2 ring0 ring1 ring2 vdd vss
 
 * pass device
-* wide so that 1 to 2 mA leaves it near weak inversion, vdsat about 0.1 V
+* wide so that 2 mA at the slow corner still leaves it saturated at vreg 0.85 V
 xpass vreg gate vdd vdd sg13_lv_pmos w=600u l=0.26u ng=120
 
 * vreg decoupling
+* 120 pF, because the supply division at 10 MHz and the noise of the pass gate both fall with it
 xdec0 vreg vss cap_cmim w=100u l=100u
 xdec1 vreg vss cap_cmim w=100u l=100u
 xdec2 vreg vss cap_cmim w=100u l=100u

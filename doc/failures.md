@@ -24,9 +24,25 @@ The transistor run then showed 1.2 to 1.9 fC more up charge at each comparison t
 
 ## Regulator
 
-The first regulator had a PMOS input pair only. Its tail source ran out of headroom once vctrl passed about 0.6 V at 1.2 V, so vreg stopped at 0.82 V however high vctrl went. An NMOS pair in parallel, whose reference-side current is folded into the same sum node, now covers the upper half of the control window.
+The first regulator had a PMOS input pair only. Its tail ran out of headroom once vctrl passed about 0.6 V at 1.2 V, so vreg stopped near 0.82 V however high vctrl went. Its notes described an NMOS pair in parallel that the netlist never had, and said that vreg followed vctrl with a slope near 0.5, which the loop bench contradicted (vreg/vctrl 1.247 from T6 to T26 at typical). The error amplifier is now an NMOS pair alone, which covers the control window from 0.386·vdd to 0.70·vdd at every corner.
 
-The regulator is a single stage whose dominant pole is vreg with its 60 pF, so a 30 MHz loop leaves a DC loop gain of only about 3 to 7. vreg then follows vctrl with a slope near 0.5 rather than 1.25, and it depends on the ring's load. The ring still covers the range rows through this compression, and the loop is designed from the measured gain. A higher-gain regulator is still open.
+An NMOS pair with a PMOS mirror load gave an amplifier gain of only 13 to 16, because the lv NMOS at 0.28 V of drain voltage has a gm/gds near 20, and the loop gain was 21 to 28 dB. Its output also sits one PMOS gate voltage below vdd, which would push the input pair into triode near the top of the window. A folded cascode with the output referred to vss replaced it.
+
+The cascode gate was first taken from an NMOS diode to vss. At the slow corner the fold nodes then sat so high that the fold sources ran in triode and the amplifier gain fell. The cascode gate now hangs from vdd through a weak PMOS diode, so the fold sources keep their drain voltage as vdd moves.
+
+The first fold sources carried 18 times ibias against a tail of 32 times ibias. The two mirrors do not track across corners, and the cascode branches fell to 8 uA and 1.5 uA. Fold sources at 24 times and a tail at 44 times, both at low current density, leave about 60 uA in each branch.
+
+With a tail of 176/1 um the tail sat 30 mV inside triode at the low control limit at the slow corner. A tail of 352/0.5 um with a matching wider diode lowered its vdsat enough to keep it saturated.
+
+The first divider was five 1.25 kOhm units. Its top resistor alone put 4.5 nV/rtHz on vreg, and the divider drew 135 uA. Units of 100 kOhm with 40 pF across the top and 10 pF across the bottom keep the 4:1 ratio at every frequency, draw about 2 uA and leave about 2 nV/rtHz at 1 MHz.
+
+A pass-gate mirror of 1:40 put the noise of the gate diode and of its sink on vreg multiplied by the mirror ratio, about 10 nV/rtHz at 25 MHz with 60 pF of decoupling. A 1:17 mirror and 120 pF bring that term to about 3 nV/rtHz at 20 MHz at typical.
+
+Without degeneration in the pass-gate sink, the crossover followed the pass device's gm and rose from 18 MHz at the slow corner and vreg 0.6 V to 127 MHz at the fast corner and vreg 0.85 V, where the phase margin was 29 degrees. The sink's 1.5 kOhm degeneration caps its transconductance at high load, and 1 pF across it gives phase lead near the crossover, which brought the fast corner to 59 degrees. The same change lowered the loop gain at 10 MHz at high load, and with the 400/0.26 um pass device the rejection at vreg 0.85 V fell to 28 dB at typical. A 600/0.26 um pass device, further from triode at that current, brought it back to 34 dB or more at typical and fast.
+
+The first regulator bench held three copies of the regulator (open loop, vctrl drive and supply drive) and a ring for every band in one deck. Its transient and 48 small-signal points ran for over 11 minutes at typical. One copy with voltage and current injection at the sense input replaced the three copies. Every ac analysis repeats the operating point, which costs about 1 s with the eight rings of the transient in the deck, so all 32 band and lock-point pairs took 15 s each. The set ratio is now taken for every band, and the small-signal runs for the lightest and heaviest band at each lock point, because the eight bands draw the same current within 1 %. A single ring switched through the bands took longer in the transient than eight rings side by side, because the small-signal copy is simulated through the whole transient.
+
+The first transient windows of 18 ns at vreg 0.7 V were too short for band 0 at the slow corner, where the ring runs under 160 MHz, so the bench stopped with a ring counted as stopped. The windows are now 45, 28, 23 and 22 ns long.
 
 The first full loop run at typical was stopped by the bench's 60-minute limit with the loop run still going, after 9 minutes of tuning and about 50 minutes of the loop run at a 40 ps step. The CPU time of 0.5 us had been scaled by the step alone, but the closed loop's pump and detector edges hold the step short whatever its limit. Since the whole loop takes over 30 minutes a corner, `signoff run` now leaves it to the two-run method, and `make whole-loop` runs it alone.
 
