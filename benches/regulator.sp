@@ -31,14 +31,14 @@ vinject vreg sense 0 ac 0
 iinject 0 sense 0 ac 0
 
 * ring load transient, vreg forced
-vload0 vload0 0 pwl(0 0.6 45n 0.6 46n 0.7 73n 0.7 74n 0.8 96n 0.8 97n 0.9 118n 0.9)
-vload1 vload1 0 pwl(0 0.6 45n 0.6 46n 0.7 73n 0.7 74n 0.8 96n 0.8 97n 0.9 118n 0.9)
-vload2 vload2 0 pwl(0 0.6 45n 0.6 46n 0.7 73n 0.7 74n 0.8 96n 0.8 97n 0.9 118n 0.9)
-vload3 vload3 0 pwl(0 0.6 45n 0.6 46n 0.7 73n 0.7 74n 0.8 96n 0.8 97n 0.9 118n 0.9)
-vload4 vload4 0 pwl(0 0.6 45n 0.6 46n 0.7 73n 0.7 74n 0.8 96n 0.8 97n 0.9 118n 0.9)
-vload5 vload5 0 pwl(0 0.6 45n 0.6 46n 0.7 73n 0.7 74n 0.8 96n 0.8 97n 0.9 118n 0.9)
-vload6 vload6 0 pwl(0 0.6 45n 0.6 46n 0.7 73n 0.7 74n 0.8 96n 0.8 97n 0.9 118n 0.9)
-vload7 vload7 0 pwl(0 0.6 45n 0.6 46n 0.7 73n 0.7 74n 0.8 96n 0.8 97n 0.9 118n 0.9)
+vload0 vload0 0 pwl(0 0.6 70n 0.6 71n 0.7 98n 0.7 99n 0.8 121n 0.8 122n 0.9 143n 0.9)
+vload1 vload1 0 pwl(0 0.6 70n 0.6 71n 0.7 98n 0.7 99n 0.8 121n 0.8 122n 0.9 143n 0.9)
+vload2 vload2 0 pwl(0 0.6 70n 0.6 71n 0.7 98n 0.7 99n 0.8 121n 0.8 122n 0.9 143n 0.9)
+vload3 vload3 0 pwl(0 0.6 70n 0.6 71n 0.7 98n 0.7 99n 0.8 121n 0.8 122n 0.9 143n 0.9)
+vload4 vload4 0 pwl(0 0.6 70n 0.6 71n 0.7 98n 0.7 99n 0.8 121n 0.8 122n 0.9 143n 0.9)
+vload5 vload5 0 pwl(0 0.6 70n 0.6 71n 0.7 98n 0.7 99n 0.8 121n 0.8 122n 0.9 143n 0.9)
+vload6 vload6 0 pwl(0 0.6 70n 0.6 71n 0.7 98n 0.7 99n 0.8 121n 0.8 122n 0.9 143n 0.9)
+vload7 vload7 0 pwl(0 0.6 70n 0.6 71n 0.7 98n 0.7 99n 0.8 121n 0.8 122n 0.9 143n 0.9)
 
 * cells under test
 xbias en icp ibias vddr 0 bias
@@ -102,8 +102,8 @@ let output = 0
 let headroom = 0
 
 * ring current per band and level, over whole periods
-compose starts values 0e-9 45e-9 73e-9 96e-9 118e-9
-tran 25p 118n 0 25p
+compose starts values 0 70e-9 98e-9 121e-9 143e-9
+tran 25p 143n 0 25p
 foreach band 0 1 2 3 4 5 6 7
   let b = $band
   let j = 0

@@ -38,11 +38,11 @@ The first divider was five 1.25 kOhm units. Its top resistor alone put 4.5 nV/rt
 
 A pass-gate mirror of 1:40 put the noise of the gate diode and of its sink on vreg multiplied by the mirror ratio, about 10 nV/rtHz at 25 MHz with 60 pF of decoupling. A 1:17 mirror and 120 pF bring that term to about 3 nV/rtHz at 20 MHz at typical.
 
-Without degeneration in the pass-gate sink, the crossover followed the pass device's gm and rose from 18 MHz at the slow corner and vreg 0.6 V to 127 MHz at the fast corner and vreg 0.85 V, where the phase margin was 29 degrees. The sink's 1.5 kOhm degeneration caps its transconductance at high load, and 1 pF across it gives phase lead near the crossover, which brought the fast corner to 59 degrees. The same change lowered the loop gain at 10 MHz at high load, and with the 400/0.26 um pass device the rejection at vreg 0.85 V fell to 28 dB at typical. A 600/0.26 um pass device, further from triode at that current, brought it back to 34 dB or more at typical and fast.
+Without degeneration in the pass-gate sink, the crossover followed the pass device's gm and rose from 18 MHz at the slow corner and vreg 0.6 V to 127 MHz at the fast corner and vreg 0.85 V, where the phase margin was 29 degrees. The sink's 1.5 kOhm degeneration caps its transconductance at high load, and 1 pF across it gives phase lead near the crossover, which brought the fast corner to 59 degrees. The same change lowered the loop gain at 10 MHz at high load, and with the 400/0.26 um pass device the rejection at vreg 0.85 V fell from 35 dB to 28 dB at typical. A 600/0.26 um pass device, further from triode at that current, brought it to 30 dB at typical and 34 dB at fast, still short of 35 dB.
 
 The first regulator bench held three copies of the regulator (open loop, vctrl drive and supply drive) and a ring for every band in one deck. Its transient and 48 small-signal points ran for over 11 minutes at typical. One copy with voltage and current injection at the sense input replaced the three copies. Every ac analysis repeats the operating point, which costs about 1 s with the eight rings of the transient in the deck, so all 32 band and lock-point pairs took 15 s each. The set ratio is now taken for every band, and the small-signal runs for the lightest and heaviest band at each lock point, because the eight bands draw the same current within 1 %. A single ring switched through the bands took longer in the transient than eight rings side by side, because the small-signal copy is simulated through the whole transient.
 
-The first transient windows of 18 ns at vreg 0.7 V were too short for band 0 at the slow corner, where the ring runs under 160 MHz, so the bench stopped with a ring counted as stopped. The windows are now 45, 28, 23 and 22 ns long.
+The first transient windows of 18 ns at vreg 0.7 V were too short for band 0 at the slow corner, where the ring runs under 160 MHz, so the bench stopped with a ring counted as stopped. At the slow corner and −40 C band 0 runs at 64 MHz at vreg 0.6 V and first rises 17 ns after the start, so a first window of 45 ns also held too few periods. The windows are now 70, 28, 23 and 22 ns long.
 
 The first full loop run at typical was stopped by the bench's 60-minute limit with the loop run still going, after 9 minutes of tuning and about 50 minutes of the loop run at a 40 ps step. The CPU time of 0.5 us had been scaled by the step alone, but the closed loop's pump and detector edges hold the step short whatever its limit. Since the whole loop takes over 30 minutes a corner, `signoff run` now leaves it to the two-run method, and `make whole-loop` runs it alone.
 

@@ -1,0 +1,88 @@
+# Regulator
+
+## Design
+
+The regulator sets the ring supply vreg to 1.25 times the loop filter voltage vctrl. An error amplifier compares vctrl with vreg/1.25 from an rppd divider and drives the pass gate through a current mirror. The pass device and the vreg decoupling sit in vco_core, beside the ring they supply, and form the regulator's output stage.
+
+| Port | Direction | Function |
+|---|---|---|
+| vctrl | in | reference, the loop filter node (gate load only) |
+| en | in | high enables the regulator |
+| ibias | in | bias current sunk by the bias block (about 10 uA at typical) |
+| vreg | in | sense input, the top of the feedback divider |
+| gate | out | gate of the pass device in vco_core |
+| vdd, vss | supply | |
+
+### Error amplifier
+
+The input pair is NMOS (400/1 um each), wide enough to stay in weak inversion at about 175 uA a side at typical. An NMOS pair covers the whole control window, from 0.386·vdd to 0.70·vdd, at every corner. A PMOS pair runs out of headroom above about 0.6 V at 1.14 V. The tail (352/0.5 um) and the fold sources (192/2 um) run at a low current density, so the tail stays saturated at the low control limit, where vctrl is 0.44 V at 1.14 V.
+
+The pair drains fold into PMOS cascodes, and an NMOS mirror (8/2 um) turns the difference into the single-ended output amp, which is referred to vss. The cascode gate pcas hangs from vdd through a weak PMOS diode, so the fold sources keep their drain voltage as vdd moves. The DC loop gain leaves vreg within 1 % of its set ratio at every lock point.
+
+### Pass gate driver and compensation
+
+amp drives an NMOS sink whose drain current flows through a PMOS diode at vdd. The diode and the pass device (600/0.26 um in vco_core) form a 1:17 mirror, so the pass gate is a low-impedance node that follows vdd at 10 MHz, and the pass current follows the sink current.
+
+A series rppd and cap_cmim (about 3 kOhm and 15 pF) from amp to vss form a lag-lead network with its zero near 3.5 MHz. Above the zero the amplifier has a flat gain, and the loop crosses over on the vreg node, which integrates above its own pole at 5 to 20 MHz. The sink has 1.5 kOhm of rppd in its source. This caps its transconductance at high load, where the pass device's gm would otherwise triple the crossover, and 1 pF across the resistor gives phase lead near the crossover. The crossover then lies between 20 MHz (slow corner, vreg 0.6 V) and 90 MHz (fast corner, vreg 0.85 V).
+
+### Feedback divider
+
+Five rppd units of 100 kOhm set vreg = 1.25·vctrl and draw about 2 uA. The resistors alone would put about 45 nV/rtHz on vreg, so cap_cmim of 40 pF across the top unit and 10 pF from fb to vss hold the same 4:1 ratio at every frequency and short that noise above about 40 kHz. Because the ratio does not change with frequency, the divider adds no pole or zero to the loop or to the response from vctrl.
+
+### Pass device and decoupling
+
+The pass device is 600/0.26 um, wide enough that it stays saturated at the slow corner up to vreg near 0.85 V (about 80 mV of margin there at 2 mA). vreg carries 120 pF of cap_cmim (eight units of 100 um square). The supply rejection at 10 MHz is the pass device's output conductance against the ring's load and this capacitance, divided by |1 + T|.
+
+### Enable
+
+With en low, ibias and the pass gate are pulled to vdd and the tail bias and amp to vss. The pass device, the pair and the sink then carry leakage only.
+
+## Bench
+
+benches/regulator.sp is a plain deck with the bias block, the regulator, vco_core and outbuf (clk_out loaded with 100 fF, the divider and prescaler inputs with 10 fF each, ibias_cp with the pump's input device). It runs in four steps.
+
+1. A transient of 143 ns forces vreg from a source to 0.6, 0.7, 0.8 and 0.9 V on eight copies of vco_core, one per band, with their pass devices off. The ring current of each band at each level is the average source current over a whole number of ring periods. A level fails the run if the ring gives fewer than two periods in its window.
+2. At each lock point (vreg 0.6, 0.68, 0.77 and 0.85 V, vctrl = vreg/1.25) every band is applied as a load in turn and an operating point gives the set-ratio error and the power. The ring is parked (its nodes follow vreg, so it draws nothing) and a current source with a transconductance stands for its measured current, interpolated between the levels.
+3. For the lightest and the heaviest band at each lock point, ac analyses give the loop gain, the closed-loop bandwidth from vctrl to vreg and the rejection from vdd to vreg at 10 MHz, and a noise analysis gives the output noise from 1 to 25 MHz. The loop gain comes from voltage and current injection at the sense input (Middlebrook's method), so the loop is never opened and the divider still loads vreg. The eight bands draw the same current within 1 % at every level, so these two bound the load.
+4. At both ends of the control window, with band 7 as load, an operating point gives the tail's saturation margin (Vds minus the model's vdsat).
+
+The noise run uses the sparse solver, because KLU breaks .noise. The bench prints each lock point and the ring currents in the log and these figures:
+
+| Figure | Meaning |
+|---|---|
+| ratio_error_max_pct | largest deviation of vreg/vctrl from 1.25 over every band and lock point |
+| input_margin_min_v | smaller tail saturation margin of the two window ends |
+| phase_margin_min_deg | smallest phase margin over the small-signal points |
+| bandwidth_min_mhz | smallest −3 dB frequency from vctrl to vreg |
+| rejection_10mhz_min_db | smallest rejection from vdd to vreg at 10 MHz |
+| noise_max_nv | largest output noise density from 1 to 25 MHz |
+| power_mw | largest vdd power of the regulator and the bias block |
+
+The judged range is the lock window, vreg from 0.6 to 0.85 V. Near the top of the control window vreg reaches the regulator's top (0.96 V at the slow corner, 1.02 V at the fast corner), which is range margin only.
+
+## Results
+
+The runs were `signoff sim signoff/reimon.toml regulator --corner typical` (and slow, fast), and `signoff sim /work/main/benches/crossings.toml regulator --corner NAME` for the crossing corners.
+
+| Figure | Limit | Typical | Slow | Fast |
+|---|---|---|---|---|
+| ratio_error_max_pct | at most 2 | 0.26 | 0.99 | 0.16 |
+| input_margin_min_v | at least 0 | 0.086 | 0.046 | 0.129 |
+| phase_margin_min_deg | at least 55 | 65.5 | 72.2 | 59.4 |
+| bandwidth_min_mhz | at least 30 | 67.4 | 32.3 | 113.8 |
+| rejection_10mhz_min_db | at least 35 | 30.3 | 25.4 | 34.4 |
+| noise_max_nv | at most 5 | 5.79 | 11.8 | 4.64 |
+| power_mw | budget 0.5 | 0.85 | 0.85 | 0.94 |
+| CPU time | | 128 s | 90 s | 131 s |
+
+CROSSINGS
+
+At the slow corner the phase margin runs from 72 degrees (vreg 0.68 V) to 88 degrees (0.85 V) and the bandwidth from 32 MHz (0.6 V) to 50 MHz. At the fast corner the phase margin runs from 59 degrees (0.6 V) to 68 degrees (0.85 V) and the crossover from 59 to 88 MHz.
+
+The rejection falls toward the top of the lock window, where the pass device nears triode. At the slow corner it is 35.0 dB at vreg 0.6 V, 37.0 dB at 0.68 V, 34.5 dB at 0.77 V and 25.4 dB at 0.85 V, where the pass device has 79 mV of saturation margin. The frequency plan keeps lock points where vdd − vreg is at least vdsat + 0.1 V, which at the slow corner ends near vreg 0.83 V. At the fast corner it is 41.0 dB at 0.6 V and 34.4 dB at 0.85 V.
+
+The noise is highest at the low end of the lock window and at the slow corner, where the input pair and fold sources run at 125 C and the loop gain at 25 MHz is lowest. It is 11.8 nV/rtHz at vreg 0.6 V and 8.0 nV/rtHz at 0.85 V at the slow corner, and 4.3 to 4.6 nV/rtHz at the fast corner.
+
+## Open points
+
+The rejection row (35 dB) is missed at every corner near the top of the lock window, and the noise row (5 nV/rtHz) is met at the fast corner only. The input pair and the fold sources set the noise below 10 MHz, and they already take most of the 0.85 mW, which is above the 0.5 mW budget. The levers that remain are a larger pass device or more decoupling for the rejection near the top of the window, and more amplifier current for the noise.
