@@ -5,6 +5,7 @@ Regulator: set ratio, input range, loop, supply rejection and noise with every b
 .csparam window_low = 0.386
 .csparam window_high = 0.70
 .csparam vsupply = {vdd}
+* sparse solver, because KLU breaks .noise
 .option sparse noopiter
 
 * sources

@@ -24,7 +24,7 @@ The transistor run then showed 1.2 to 1.9 fC more up charge at each comparison t
 
 ## Regulator
 
-The first regulator had a PMOS input pair only. Its tail ran out of headroom once vctrl passed about 0.6 V at 1.2 V, so vreg stopped near 0.82 V however high vctrl went. Its notes described an NMOS pair in parallel that the netlist never had, and said that vreg followed vctrl with a slope near 0.5, which the loop bench contradicted (vreg/vctrl 1.247 from T6 to T26 at typical). The error amplifier is now an NMOS pair alone, which covers the control window from 0.386·vdd to 0.70·vdd at every corner.
+The first regulator had a PMOS input pair only. Its tail ran out of headroom once vctrl passed about 0.6 V at 1.2 V, so vreg stopped near 0.82 V however high vctrl went. Its notes described an NMOS pair in parallel that the netlist never had, and said that vreg followed vctrl with a slope near 0.5, which the loop bench contradicted (vreg/vctrl of 1.247 at lock at typical). The error amplifier is now an NMOS pair alone, which covers the control window from 0.386·vdd to 0.70·vdd at every corner.
 
 An NMOS pair with a PMOS mirror load gave an amplifier gain of only 13 to 16, because the lv NMOS at 0.28 V of drain voltage has a gm/gds near 20, and the loop gain was 21 to 28 dB. Its output also sits one PMOS gate voltage below vdd, which would push the input pair into triode near the top of the window. A folded cascode with the output referred to vss replaced it.
 
