@@ -65,17 +65,18 @@ xptail ntail pin vdd vdd sg13_lv_pmos w=4u l=0.5u ng=4
 xntail ntail ntail vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 xntailoff ntail enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
-* replica branch at a quarter scale
-xprepen repps enb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xprep repp vbp repps vdd sg13_lv_pmos w=4u l=0.5u ng=2
-xprepsw rep vss repp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-xnrepsw rep vdd repn vss sg13_lv_nmos w=0.25u l=0.13u ng=1
-xnrep repn vbn repns vss sg13_lv_nmos w=4u l=1u ng=2
-xnrepen repns en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-* rep is clamped while disabled, since a floating 1 pf node upset the dc solution
-xnrepoff rep enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+* replica branch at half scale
+xprepen repps enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xprep repp vbp repps vdd sg13_lv_pmos w=8u l=0.5u ng=4
+xprepsw rep vss repp vdd sg13_lv_pmos w=1u l=0.13u ng=2
+xnrepsw rep vdd repn vss sg13_lv_nmos w=0.5u l=0.13u ng=2
+xnrep repn vbn repns vss sg13_lv_nmos w=8u l=1u ng=4
+xnrepen repns en vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+* rep follows vctrl while disabled, so the replica loop starts balanced
+xnrepset rep enb vctrl vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xprepset rep en vctrl vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 * dominant pole of the replica loop
-xcrep rep vss cap_cmim w=26u l=26u
+xcrep rep vss cap_cmim w=18u l=18u
 
 * replica amplifier, pushes current into vbn until rep sits at vctrl
 xnrepa_tail repa_s ntail vss vss sg13_lv_nmos w=4u l=0.5u ng=4

@@ -1,60 +1,61 @@
 .subckt loopfilter vctrl tap_sel0 tap_sel1 tap_sel2 tap_sel3 tap_sel4 preset tap_en above vdd vss
 
 * loop filter
-xr1 vctrl plate vss rppd w=2u l=69.4u b=0 ; 9 kohm
-xc1_1 plate vss cap_cmim w=30.55u l=30.55u ; 1.4 pf unit, 50 of them make c1
-xc1_2 plate vss cap_cmim w=30.55u l=30.55u
-xc1_3 plate vss cap_cmim w=30.55u l=30.55u
-xc1_4 plate vss cap_cmim w=30.55u l=30.55u
-xc1_5 plate vss cap_cmim w=30.55u l=30.55u
-xc1_6 plate vss cap_cmim w=30.55u l=30.55u
-xc1_7 plate vss cap_cmim w=30.55u l=30.55u
-xc1_8 plate vss cap_cmim w=30.55u l=30.55u
-xc1_9 plate vss cap_cmim w=30.55u l=30.55u
-xc1_10 plate vss cap_cmim w=30.55u l=30.55u
-xc1_11 plate vss cap_cmim w=30.55u l=30.55u
-xc1_12 plate vss cap_cmim w=30.55u l=30.55u
-xc1_13 plate vss cap_cmim w=30.55u l=30.55u
-xc1_14 plate vss cap_cmim w=30.55u l=30.55u
-xc1_15 plate vss cap_cmim w=30.55u l=30.55u
-xc1_16 plate vss cap_cmim w=30.55u l=30.55u
-xc1_17 plate vss cap_cmim w=30.55u l=30.55u
-xc1_18 plate vss cap_cmim w=30.55u l=30.55u
-xc1_19 plate vss cap_cmim w=30.55u l=30.55u
-xc1_20 plate vss cap_cmim w=30.55u l=30.55u
-xc1_21 plate vss cap_cmim w=30.55u l=30.55u
-xc1_22 plate vss cap_cmim w=30.55u l=30.55u
-xc1_23 plate vss cap_cmim w=30.55u l=30.55u
-xc1_24 plate vss cap_cmim w=30.55u l=30.55u
-xc1_25 plate vss cap_cmim w=30.55u l=30.55u
-xc1_26 plate vss cap_cmim w=30.55u l=30.55u
-xc1_27 plate vss cap_cmim w=30.55u l=30.55u
-xc1_28 plate vss cap_cmim w=30.55u l=30.55u
-xc1_29 plate vss cap_cmim w=30.55u l=30.55u
-xc1_30 plate vss cap_cmim w=30.55u l=30.55u
-xc1_31 plate vss cap_cmim w=30.55u l=30.55u
-xc1_32 plate vss cap_cmim w=30.55u l=30.55u
-xc1_33 plate vss cap_cmim w=30.55u l=30.55u
-xc1_34 plate vss cap_cmim w=30.55u l=30.55u
-xc1_35 plate vss cap_cmim w=30.55u l=30.55u
-xc1_36 plate vss cap_cmim w=30.55u l=30.55u
-xc1_37 plate vss cap_cmim w=30.55u l=30.55u
-xc1_38 plate vss cap_cmim w=30.55u l=30.55u
-xc1_39 plate vss cap_cmim w=30.55u l=30.55u
-xc1_40 plate vss cap_cmim w=30.55u l=30.55u
-xc1_41 plate vss cap_cmim w=30.55u l=30.55u
-xc1_42 plate vss cap_cmim w=30.55u l=30.55u
-xc1_43 plate vss cap_cmim w=30.55u l=30.55u
-xc1_44 plate vss cap_cmim w=30.55u l=30.55u
-xc1_45 plate vss cap_cmim w=30.55u l=30.55u
-xc1_46 plate vss cap_cmim w=30.55u l=30.55u
-xc1_47 plate vss cap_cmim w=30.55u l=30.55u
-xc1_48 plate vss cap_cmim w=30.55u l=30.55u
-xc1_49 plate vss cap_cmim w=30.55u l=30.55u
-xc1_50 plate vss cap_cmim w=30.55u l=30.55u
-xc2 vctrl vss cap_cmim w=30.55u l=30.55u ; one unit, so c2 tracks c1/50
-cw_plate plate vss 60f ; top-plate routing across the c1 array
-cw_vctrl vctrl vss 20f
+xr1 vctrl plate vss rppd w=2u l=34.45u b=0 ; 4.5 kohm
+xc1_1 plate vss cap_cmim w=43.15u l=43.15u ; 2.8 pf unit, 50 of them make c1
+xc1_2 plate vss cap_cmim w=43.15u l=43.15u
+xc1_3 plate vss cap_cmim w=43.15u l=43.15u
+xc1_4 plate vss cap_cmim w=43.15u l=43.15u
+xc1_5 plate vss cap_cmim w=43.15u l=43.15u
+xc1_6 plate vss cap_cmim w=43.15u l=43.15u
+xc1_7 plate vss cap_cmim w=43.15u l=43.15u
+xc1_8 plate vss cap_cmim w=43.15u l=43.15u
+xc1_9 plate vss cap_cmim w=43.15u l=43.15u
+xc1_10 plate vss cap_cmim w=43.15u l=43.15u
+xc1_11 plate vss cap_cmim w=43.15u l=43.15u
+xc1_12 plate vss cap_cmim w=43.15u l=43.15u
+xc1_13 plate vss cap_cmim w=43.15u l=43.15u
+xc1_14 plate vss cap_cmim w=43.15u l=43.15u
+xc1_15 plate vss cap_cmim w=43.15u l=43.15u
+xc1_16 plate vss cap_cmim w=43.15u l=43.15u
+xc1_17 plate vss cap_cmim w=43.15u l=43.15u
+xc1_18 plate vss cap_cmim w=43.15u l=43.15u
+xc1_19 plate vss cap_cmim w=43.15u l=43.15u
+xc1_20 plate vss cap_cmim w=43.15u l=43.15u
+xc1_21 plate vss cap_cmim w=43.15u l=43.15u
+xc1_22 plate vss cap_cmim w=43.15u l=43.15u
+xc1_23 plate vss cap_cmim w=43.15u l=43.15u
+xc1_24 plate vss cap_cmim w=43.15u l=43.15u
+xc1_25 plate vss cap_cmim w=43.15u l=43.15u
+xc1_26 plate vss cap_cmim w=43.15u l=43.15u
+xc1_27 plate vss cap_cmim w=43.15u l=43.15u
+xc1_28 plate vss cap_cmim w=43.15u l=43.15u
+xc1_29 plate vss cap_cmim w=43.15u l=43.15u
+xc1_30 plate vss cap_cmim w=43.15u l=43.15u
+xc1_31 plate vss cap_cmim w=43.15u l=43.15u
+xc1_32 plate vss cap_cmim w=43.15u l=43.15u
+xc1_33 plate vss cap_cmim w=43.15u l=43.15u
+xc1_34 plate vss cap_cmim w=43.15u l=43.15u
+xc1_35 plate vss cap_cmim w=43.15u l=43.15u
+xc1_36 plate vss cap_cmim w=43.15u l=43.15u
+xc1_37 plate vss cap_cmim w=43.15u l=43.15u
+xc1_38 plate vss cap_cmim w=43.15u l=43.15u
+xc1_39 plate vss cap_cmim w=43.15u l=43.15u
+xc1_40 plate vss cap_cmim w=43.15u l=43.15u
+xc1_41 plate vss cap_cmim w=43.15u l=43.15u
+xc1_42 plate vss cap_cmim w=43.15u l=43.15u
+xc1_43 plate vss cap_cmim w=43.15u l=43.15u
+xc1_44 plate vss cap_cmim w=43.15u l=43.15u
+xc1_45 plate vss cap_cmim w=43.15u l=43.15u
+xc1_46 plate vss cap_cmim w=43.15u l=43.15u
+xc1_47 plate vss cap_cmim w=43.15u l=43.15u
+xc1_48 plate vss cap_cmim w=43.15u l=43.15u
+xc1_49 plate vss cap_cmim w=43.15u l=43.15u
+xc1_50 plate vss cap_cmim w=43.15u l=43.15u
+xc2 vctrl vss cap_cmim w=43.15u l=43.15u ; one unit, so c2 tracks c1/50
+* bottom plates sit on vss, so only the top-plate routing loads the two nodes
+cw_plate plate vss 120f
+cw_vctrl vctrl vss 30f
 
 * control
 xnen tap_enb tap_en vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -336,15 +337,15 @@ cw_pref pref vss 2f
 cw_pcas pcas vss 3f
 
 * buffer input pair
-xntail tail nbias tail_sw vss sg13_lv_nmos w=6.4u l=1u ; 16 ua
-xnten tail_sw buffer_en vss vss sg13_lv_nmos w=4u l=0.13u
+xntail tail nbias tail_sw vss sg13_lv_nmos w=12.8u l=1u ng=2 ; 32 ua, so the output slews 4.5 v/us into c1 and c2
+xnten tail_sw buffer_en vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 xnka tail nbias vss vss sg13_lv_nmos w=0.4u l=1u ; 1 ua holds the tail near its working level, and waking the buffer then hardly kicks the tap
 xnin1 source_gate tap tail vss sg13_lv_nmos w=30u l=0.3u ng=6 ; weak inversion, for tail headroom at the low taps
 xnin2 sense_load sense tail vss sg13_lv_nmos w=30u l=0.3u ng=6
 
 * buffer low-range pair
-xppe ptail_sw buffer_enb vdd vdd sg13_lv_pmos w=4u l=0.13u
-xpptl ptail pref ptail_sw vdd sg13_lv_pmos w=2.4u l=0.3u ; 4 ua
+xppe ptail_sw buffer_enb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xpptl ptail pref ptail_sw vdd sg13_lv_pmos w=4.8u l=0.3u ng=2 ; 8 ua
 xppka ptail pref vdd vdd sg13_lv_pmos w=0.3u l=0.3u ; keep-alive, as xnka
 xpin1 fold_tap tap ptail ptail sg13_lv_pmos w=30u l=0.3u ng=6 ; takes over near t0, where the nmos tail starves at slow and cold, and sits in its own well tied to the tail
 xpin2 fold_sense sense ptail ptail sg13_lv_pmos w=30u l=0.3u ng=6
