@@ -14,7 +14,7 @@ xntrim3 trim3b trim3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * bias input
 xpinsw pin enb ibias vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xpin pin pin vdd vdd sg13_lv_pmos w=23u l=0.5u ng=23
+xpin pin pin vdd vdd sg13_lv_pmos w=27u l=0.5u ng=27 ; 27 fingers against 9 + 7 place the codes across the wanted current
 xpinoff pin en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * trim3, x16/9
@@ -61,7 +61,7 @@ xnvbnen vbns en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xnvbnoff vbn enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * amplifier tail reference, 1 uA
-xptail ntail pin vdd vdd sg13_lv_pmos w=4u l=0.5u ng=4
+xptail ntail pin vdd vdd sg13_lv_pmos w=5u l=0.5u ng=5
 xntail ntail ntail vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 xntailoff ntail enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
@@ -72,9 +72,9 @@ xprepsw rep vss repp vdd sg13_lv_pmos w=1u l=0.13u ng=2
 xnrepsw rep vdd repn vss sg13_lv_nmos w=0.5u l=0.13u ng=2
 xnrep repn vbn repns vss sg13_lv_nmos w=8u l=1u ng=4
 xnrepen repns en vss vss sg13_lv_nmos w=2u l=0.13u ng=2
-* rep follows vctrl while disabled, so the replica loop starts balanced
-xnrepset rep enb vctrl vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xprepset rep en vctrl vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+* rep is clamped while disabled, since a floating node upset the dc solution. a switch to vctrl
+* here instead passed 1.2 na of replica leakage into vctrl at 125 c.
+xnrepoff rep enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 * dominant pole of the replica loop
 xcrep rep vss cap_cmim w=18u l=18u
 

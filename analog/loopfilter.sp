@@ -337,15 +337,15 @@ cw_pref pref vss 2f
 cw_pcas pcas vss 3f
 
 * buffer input pair
-xntail tail nbias tail_sw vss sg13_lv_nmos w=12.8u l=1u ng=2 ; 32 ua, so the output slews 4.5 v/us into c1 and c2
-xnten tail_sw buffer_en vss vss sg13_lv_nmos w=8u l=0.13u ng=2
+xntail tail nbias tail_sw vss sg13_lv_nmos w=6.4u l=1u ; 16 ua
+xnten tail_sw buffer_en vss vss sg13_lv_nmos w=4u l=0.13u
 xnka tail nbias vss vss sg13_lv_nmos w=0.4u l=1u ; 1 ua holds the tail near its working level, and waking the buffer then hardly kicks the tap
 xnin1 source_gate tap tail vss sg13_lv_nmos w=30u l=0.3u ng=6 ; weak inversion, for tail headroom at the low taps
 xnin2 sense_load sense tail vss sg13_lv_nmos w=30u l=0.3u ng=6
 
 * buffer low-range pair
-xppe ptail_sw buffer_enb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xpptl ptail pref ptail_sw vdd sg13_lv_pmos w=4.8u l=0.3u ng=2 ; 8 ua
+xppe ptail_sw buffer_enb vdd vdd sg13_lv_pmos w=4u l=0.13u
+xpptl ptail pref ptail_sw vdd sg13_lv_pmos w=2.4u l=0.3u ; 4 ua
 xppka ptail pref vdd vdd sg13_lv_pmos w=0.3u l=0.3u ; keep-alive, as xnka
 xpin1 fold_tap tap ptail ptail sg13_lv_pmos w=30u l=0.3u ng=6 ; takes over near t0, where the nmos tail starves at slow and cold, and sits in its own well tied to the tail
 xpin2 fold_sense sense ptail ptail sg13_lv_pmos w=30u l=0.3u ng=6
@@ -382,13 +382,14 @@ xnbl1 drive drive bleed vss sg13_lv_nmos w=0.15u l=4u ; weak diodes pull the idl
 xnbl2 bleed bleed vss vss sg13_lv_nmos w=0.15u l=4u
 cw_bleed bleed vss 0.5f
 
-* buffer output, 20 times the mirrors
-xphd out_head buffer_enb vdd vdd sg13_lv_pmos w=80u l=0.13u ng=4 ; the off header and footer stack with the output devices and cut their leakage into drive
-xpout source_out source_gate out_head vdd sg13_lv_pmos w=200u l=0.3u ng=20
-xpoc drive pcas source_out vdd sg13_lv_pmos w=400u l=0.5u ng=20
-xnoc drive ncas sink_out vss sg13_lv_nmos w=160u l=0.5u ng=20
-xnout sink_out sink_gate out_foot vss sg13_lv_nmos w=20u l=1u ng=20
-xnfd out_foot buffer_en vss vss sg13_lv_nmos w=20u l=0.13u ng=4
+* buffer output, 40 times the mirrors
+* the input tails stay at 16 and 4 ua, because larger tails kicked the tap node by 25 mv as the buffer woke
+xphd out_head buffer_enb vdd vdd sg13_lv_pmos w=160u l=0.13u ng=8 ; the off header and footer stack with the output devices and cut their leakage into drive
+xpout source_out source_gate out_head vdd sg13_lv_pmos w=400u l=0.3u ng=40
+xpoc drive pcas source_out vdd sg13_lv_pmos w=800u l=0.5u ng=40
+xnoc drive ncas sink_out vss sg13_lv_nmos w=320u l=0.5u ng=40
+xnout sink_out sink_gate out_foot vss sg13_lv_nmos w=40u l=1u ng=40
+xnfd out_foot buffer_en vss vss sg13_lv_nmos w=40u l=0.13u ng=8
 cw_tail tail vss 2f
 cw_tail_sw tail_sw vss 1f
 cw_source_gate source_gate vss 8f
@@ -402,17 +403,17 @@ cw_turn_mid turn_mid vss 1f
 cw_sink_gate sink_gate vss 5f
 cw_sink_mid sink_mid vss 1f
 cw_sink_foot sink_foot vss 0.5f
-cw_out_head out_head vss 5f
-cw_source_out source_out vss 5f
-cw_sink_out sink_out vss 5f
-cw_out_foot out_foot vss 5f
-cw_drive drive vss 15f
+cw_out_head out_head vss 10f
+cw_source_out source_out vss 10f
+cw_sink_out sink_out vss 10f
+cw_out_foot out_foot vss 10f
+cw_drive drive vss 25f
 
 * preset switches
 xnsw drive buffer_en plate vss sg13_lv_nmos w=20u l=0.13u ng=2
-xpsw drive buffer_enb plate vdd sg13_lv_pmos w=5u l=0.13u ng=2 ; its drain junction sets the plate leakage at 125 c
-xnsv drive buffer_en vctrl vss sg13_lv_nmos w=20u l=0.13u ng=2 ; with the buffer, at most 1.25 kohm into vctrl over the window at slow
-xpsv drive buffer_enb vctrl vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xpsw drive buffer_enb plate vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; its drain junction sets the plate leakage at 125 c
+xnsv drive buffer_en vctrl vss sg13_lv_nmos w=60u l=0.13u ng=6 ; the pmos stays narrow for leakage, so the nmos alone brings vctrl under 0.7 kohm at mid-window
+xpsv drive buffer_enb vctrl vdd sg13_lv_pmos w=10u l=0.13u ng=4
 
 * plate sense
 xnss plate_sense buffer_en plate vss sg13_lv_nmos w=0.5u l=0.13u

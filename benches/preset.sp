@@ -52,7 +52,7 @@ ipump_bias pump_bias 0 0
 tran 0.5n 6700n
 let vctrl_error = abs(v(vctrl) - v(xfilter.tap))
 let plate_error = abs(v(xfilter.plate) - v(xfilter.tap))
-let error = vctrl_error * (vctrl_error > plate_error) + plate_error * (vctrl_error <= plate_error)
+let error = (vctrl_error + plate_error + abs(vctrl_error - plate_error)) / 2
 
 * error 300 ns after each preset rise, and the time until both nodes stay within 5 mV
 compose rises values 300n 1400n 2500n 3500n 4600n 5700n
@@ -60,16 +60,16 @@ compose falls values 1100n 2200n 3300n 4000n 5100n 6200n
 let error_mv = 0
 let settle_ns = 0
 let index = 0
-while index < 6
-  let rise = rises[index] + 50p
+while index lt 6
+  let rise = rises[index] + 50e-12
   let fall = falls[index]
-  let at = rise + 300n
+  let at = rise + 300e-9
   meas tran sample find error at=$&at
   let error_mv = max(error_mv, 1e3 * sample)
-  meas tran last_in when error=5m fall=last from=$&rise to=$&fall
+  meas tran last_in when error=5e-3 fall=last from=$&rise to=$&fall
   meas tran end_error find error at=$&fall
   let settled = last_in - rise
-  if end_error > 5m
+  if end_error gt 5e-3
     let settled = fall - rise
   end
   let settle_ns = max(settle_ns, 1e9 * settled)
@@ -81,11 +81,11 @@ compose reads values 4280n 4480n 5380n 5580n 6480n 6680n
 compose expected values 0 1 0 1 0 1
 let above_ok = 1
 let index = 0
-while index < 6
+while index lt 6
   let at = reads[index]
   meas tran level find v(above) at=$&at
-  let high = level > supply / 2
-  if high != expected[index]
+  let high = level gt supply / 2
+  if high ne expected[index]
     let above_ok = 0
   end
   let index = index + 1

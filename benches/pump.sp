@@ -49,10 +49,10 @@ let mismatch_max_pct = 0
 let code = 0
 
 * up and down at every code, each a dc sweep over the window
-while code < 16
+while code lt 16
   let bit = code
   let index = 0
-  while index < 4
+  while index lt 4
     let level = supply * (bit - 2 * floor(bit / 2))
     alter vtrim$&index dc = $&level
     let bit = floor(bit / 2)
@@ -78,7 +78,7 @@ while code < 16
   setplot const
   let source = {$up_plot}.source
   let sink = {$dn_plot}.sink
-  if vecmin(source) <= 0 or vecmin(sink) <= 0
+  if vecmin(source) le 0 or vecmin(sink) le 0
     echo "error: code $&code drives a current of the wrong sign"
     quit 1
   end
@@ -88,7 +88,7 @@ while code < 16
   let dn_current[code] = sink[middle]
   let up_ua = 1e6 * source[middle]
   let dn_ua = 1e6 * sink[middle]
-  if code < 10
+  if code lt 10
     echo "up_ua_code0$&code = $&up_ua"
     echo "dn_ua_code0$&code = $&dn_ua"
   else

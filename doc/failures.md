@@ -54,6 +54,8 @@ The NAND in the UP driver path turned its switch on 24 ps before the NOR in the 
 
 With 2 um unit lengths the chain took more than 30 ns to settle after a code change and read 13 % low in the loop bench's 30 ns window at code 8. Units of 0.5 um length settle in about 40 ns.
 
+The replica node carried a 1 pF cap_cmim (with its wiring and gates about 1.4 pF) and was charged by the quarter-scale replica source, about 2 uA at code 8. After enable the down source stayed off until that node reached vctrl. In a hand run at typical (supply and en rising together over 50 ns, vctrl held at 0.66 V, up and down both on at code 8) the full up current flowed as net current until 450 ns, and the net current came within 1 nA of its final value at 520 ns, so a loop closed 220 ns after its start saw extra up charge. The replica branch now runs at half scale with a 0.5 pF capacitor, which charges the node four times faster. The same run now settles within 1 nA by 322 ns, of which about 100 ns is the bias start. With en rising 400 ns after the supply the down source now turns on 150 ns after en, against 400 ns before. A switch that held the replica node at vctrl while en was low would have removed the charging time, but it passed 1.2 nA of replica leakage into vctrl at the slow corner, so the node is still clamped to vss. A slower drift of the net current, about 2 % of the pump current over the first microsecond after enable, is seen in both versions and has not been traced.
+
 ## PFD, divider and prescaler
 
 The first divider used minimum evaluation transistors in its TSPC flip-flops and minimum decode gates. It counted at 1.1 GHz at slow but failed at 1.6 GHz, because the path from clock through the three-input OR into bit 3 took 620 ps. The flip-flop outputs also dipped for 30 ps on each clock edge, because the precharged node had not fallen when the output stage began to evaluate. Wider evaluation transistors and a wider OR stack removed the dip and cut the path to 530 ps.

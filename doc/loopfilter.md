@@ -12,7 +12,9 @@ The loop filter cell holds the loop's R, C1 and C2, the 32-tap string that gives
 
 ## Filter
 
-R is a 9 kOhm rppd (2 um by 69.4 um) from vctrl to the C1 plate, the internal node `plate`. C1 is 50 cap_cmim units of 30.55 um by 30.55 um (1.40 pF each, 70 pF), and C2 is one more unit from vctrl to vss, so C2 stays C1/50 at every corner. The bottom plates of both capacitors are on vss, and the plate carries a 60 fF routing estimate.
+R is a 4.5 kOhm rppd (2 um by 34.45 um) from vctrl to the C1 plate, the internal node `plate`. C1 is 50 cap_cmim units of 43.15 um by 43.15 um (2.80 pF each, 140 pF), and C2 is one more unit from vctrl to vss, so C2 stays C1/50 at every corner. The array takes about 0.095 mm². The values come from the loop budget, where C1 and the pump current were doubled and R halved from the first cut, which keeps the natural frequency and damping and lowers the resistor's noise. A change of C1 is made by changing the unit side on all 51 lines, and a change of R by the resistor's length (260 Ohm a square at typical, plus about 35 Ohm of heads).
+
+The bottom plates of both capacitors are on vss, so their substrate capacitance is shorted. The top-plate routing is estimated at 120 fF on the plate and 30 fF on vctrl (`cw_plate`, `cw_vctrl`).
 
 ## Tap string and select
 
