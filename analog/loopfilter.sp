@@ -411,8 +411,8 @@ cw_drive drive vss 25f
 
 * preset switches
 xnsw drive buffer_en plate vss sg13_lv_nmos w=20u l=0.13u ng=2
-xpsw drive buffer_enb plate vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; its drain junction sets the plate leakage at 125 c
-xnsv drive buffer_en vctrl vss sg13_lv_nmos w=60u l=0.13u ng=6 ; the pmos stays narrow for leakage, so the nmos alone brings vctrl under 0.7 kohm at mid-window
+xpsw drive buffer_enb plate vdd sg13_lv_pmos w=6u l=0.13u ng=2 ; at the top taps only the pmos conducts, and narrower let the plate lag 11 mv after 300 ns at slow
+xnsv drive buffer_en vctrl vss sg13_lv_nmos w=60u l=0.13u ng=6 ; vctrl is outside the loop, so its own switch must stay under 0.7 kohm. the nmos is widened, since each um of pmos adds about 75 pa of leakage at 125 c
 xpsv drive buffer_enb vctrl vdd sg13_lv_pmos w=10u l=0.13u ng=4
 
 * plate sense

@@ -27,9 +27,9 @@ The string runs from a 16 um PMOS switch at vdd to an 8 um NMOS switch at vss, b
 
 ## Preset buffer
 
-The buffer is powered only while both preset and tap_en are high. It is a single-stage current-mirror amplifier whose output node `drive` is connected to the plate (NMOS 20 um, PMOS 5 um) and to vctrl (NMOS 20 um, PMOS 6 um) by transmission gates. C1 is the dominant pole, so the buffer needs no compensation capacitor. A hand-run DC test that drew 2 uA from each node during a preset found at most 0.57 kOhm into the plate and 1.22 kOhm into vctrl, both at the slow corner near T25, against the 1.5 kOhm allowed.
+The buffer is powered only while both preset and tap_en are high. It is a single-stage current-mirror amplifier whose output node `drive` is connected to the plate (NMOS 20 um, PMOS 3 um) and to vctrl (NMOS 60 um, PMOS 10 um) by transmission gates. C1 is the dominant pole, so the buffer needs no compensation capacitor. The preset must drive each node from at most 0.7 kOhm. A hand-run DC test at the slow corner that drew 2 uA from each node during a preset, at every fourth tap and at T31, found at most 0.51 kOhm into the plate and 0.59 kOhm into vctrl, both near T28. vctrl lies outside the buffer's loop, so its switch alone sets its resistance, and the NMOS was widened rather than the PMOS to keep the leakage down.
 
-An NMOS pair (16 uA) serves the upper taps and a PMOS pair (4 uA, in its own well tied to its tail) serves the lower ones, because at the slow process and −40 C the NMOS tail runs out of headroom near T0. Both pairs work in weak inversion. Their currents meet in two PMOS mirrors with wide-swing cascodes, and the output mirrors are 20 times larger, so the buffer sources or sinks up to about 300 uA. The cascodes keep each output device at the drain voltage of its diode, which holds the systematic offset between +0.2 and −2.2 mV (largest at T31, hand-run DC at the corners and the two crossings below).
+An NMOS pair (16 uA) serves the upper taps and a PMOS pair (4 uA, in its own well tied to its tail) serves the lower ones, because at the slow process and −40 C the NMOS tail runs out of headroom near T0. Both pairs work in weak inversion. Their currents meet in two PMOS mirrors with wide-swing cascodes, and the output mirrors are 40 times larger, so the buffer sources or sinks up to about 640 uA, which slews C1 and C2 at about 4.5 V/us. The input tails were kept at their first values, because doubling them instead kicked the tap node by 25 mV as the buffer woke, and the plate then followed the tap's slow recovery. The cascodes keep each output device at the drain voltage of its diode, which holds the systematic offset between +0.2 and −2.2 mV (largest at T31, hand-run DC at the corners and the two crossings below).
 
 The feedback input is not `drive` itself but `sense`, which a 4:1 rppd divider (164 kOhm and 41 kOhm) and a small sense switch make 0.8·plate + 0.2·drive. Most of the switch resistance therefore sits inside the loop, and the buffer overdrives `drive` while the plate lags. The 0.2 share of `drive` keeps the sense node defined while the sense switch is open.
 
@@ -48,18 +48,19 @@ The comparator is an NMOS pair (2.5 uA tail from the reference) with a PMOS mirr
 | tap_en high, preset low | 17 to 20 uA | 21 to 23 uA | 26 to 29 uA |
 | tap_en low | 0.08 uA | under 0.01 uA | under 0.01 uA |
 
-While preset is high the buffer adds about 300 uA. The current into the filter (vctrl and plate together) with preset low was taken from a source holding vctrl, at the slow corner and 125 C.
+While preset is high the buffer adds about 550 uA at typical. The current into the filter (vctrl and plate together) with preset low was taken from a source holding vctrl, at the slow corner and 125 C.
 
 | Filter voltage | tap_en high | tap_en low |
 |---|---|---|
-| T0 level (0.34 V) | 0.87 nA | 0.87 nA |
-| T31 level (0.80 V) | 0.38 nA | 0.38 nA |
+| 0.34 V | 1.02 nA | 1.02 nA |
+| 0.46 V (low end of the moved window) | 0.87 nA | 0.87 nA |
+| 0.81 V | 0.41 nA | 0.41 nA |
 
-The current flows into the filter and comes almost entirely from the reverse-biased drain junctions of the PMOS switches (5 um, 6 um and 0.5 um) to their n-well at vdd, about 75 pA per um at 0.8 V. The PMOS widths are held down for this reason, and wider switches would cross the 1 nA target. At typical and fast the leakage is under 0.03 nA.
+The current flows into the filter and comes almost entirely from the reverse-biased drain junctions of the PMOS switches (3 um, 10 um and 0.5 um) to their n-well at vdd, about 75 pA per um. The PMOS widths are held down for this reason. The plate switch's PMOS was narrowed from 5 um to 3 um when the vctrl switch's PMOS was widened from 6 um to 10 um, which keeps the leakage under 1 nA over the moved window. These figures come from a .dc sweep of a source on vctrl at the slow corner.
 
 ## Testbench
 
-`benches/preset.py` drives tap_en, preset and tap_sel0 to tap_sel4 as logic through 1 kOhm with 100 ps edges. vctrl carries 50 fF for the regulator and pump inputs (`cload_vctrl`) and the charge pump itself, disabled, which the bench includes from `analog/chargepump.sp` whenever that file exists (it did in every run below). `above` carries 5 fF for the logic input. The filter starts discharged with tap_en low. tap_en rises at 50 ns, and presets follow at 300 ns (to T0), 1400 ns (T0 to T31) and 2500 ns (T31 to T0). Each is held for 800 ns, and the selection changes 200 ns before the second and the third. Three comparator checks follow, at T1, T16 and T30. Each presets the plate to the tap for 500 ns, releases it, selects the tap above and then the tap below, and reads `above` 180 ns after each change.
+`benches/preset.sp` is a plain deck. It drives tap_en, preset and tap_sel0 to tap_sel4 as logic through 1 kOhm with 100 ps edges. vctrl carries 50 fF for the regulator's input (`cload_vctrl`) and the charge pump itself, disabled. `above` carries 5 fF for the logic input. The filter starts discharged with tap_en low, where the operating point has the buffer off at every corner. tap_en rises at 50 ns, and presets follow at 300 ns (to T0), 1400 ns (T0 to T31) and 2500 ns (T31 to T0). Each is held for 800 ns, and the selection changes 200 ns before the second and the third. Three comparator checks follow, at T1, T16 and T30. Each presets the plate to the tap for 500 ns, releases it, selects the tap above and then the tap below, and reads `above` 180 ns after each change.
 
 | Figure | Meaning |
 |---|---|

@@ -17,7 +17,7 @@ The currents were taken with a PMOS diode of 4/2 um (two fingers) at vdd on each
 
 ### Current reference and trim
 
-The pump takes ibias_cp through a PMOS diode of 23 unit fingers. A chain of four switched mirror stages multiplies that current by a fixed ratio for each trim bit, so the codes form a geometric progression without a decoder. Each stage has a base leg and a leg switched by its bit. The unit fingers of a stage are identical, so the ratio is set by finger counts alone.
+The pump takes ibias_cp through a PMOS diode of 27 unit fingers, which sets the scale of every code (see Trim span). A chain of four switched mirror stages multiplies that current by a fixed ratio for each trim bit, so the codes form a geometric progression without a decoder. Each stage has a base leg and a leg switched by its bit. The unit fingers of a stage are identical, so the ratio is set by finger counts alone.
 
 | Bit | Stage | Ratio |
 |---|---|---|
@@ -30,9 +30,9 @@ The ideal steps lie between 7.1 and 7.7 % and the ideal span is 2.95. The NMOS m
 
 ### Output stage and up/down match
 
-The UP source (eight fingers) mirrors vbp at twice the diode current. The DN sink is not mirrored from the chain. A replica branch at a quarter scale, with a PMOS copy of the UP source, an NMOS copy of the DN sink and on-state copies of both steering switches, is held at vctrl by the replica amplifier. That amplifier (NMOS input pair, folded push-pull output) adds its output current to a diode-connected NMOS at vbn, which sets the gates of the replica and of the DN sink. The DN sink therefore carries the UP current at whatever drain voltage vctrl gives, so the match does not depend on the headroom at T0 and T31. A 1 pF cap_cmim on the replica node sets the dominant pole of that loop.
+The UP source (eight fingers) mirrors vbp at twice the diode current. The DN sink is not mirrored from the chain. A replica branch at half scale, with a PMOS copy of the UP source, an NMOS copy of the DN sink and on-state copies of both steering switches, is held at vctrl by the replica amplifier. That amplifier (NMOS input pair, folded push-pull output) adds its output current to a diode-connected NMOS at vbn, which sets the gates of the replica and of the DN sink. The DN sink therefore carries the UP current at whatever drain voltage vctrl gives, so the match does not depend on the headroom at T0 and T31. A 0.5 pF cap_cmim (18 um square) on the replica node sets the dominant pole of that loop. The replica was first at a quarter scale with 1 pF, and its node then took about 450 ns to charge to vctrl after enable.
 
-Current steering switches send each source either to vctrl or to the dump node. A unity-gain buffer (NMOS input, 16 uA tail) holds the dump node at vctrl, about 8 mV above it while both sources are idle. The pump draws about 58 uA from vdd at typical with code 8, besides the 5 uA of ibias_cp.
+Current steering switches send each source either to vctrl or to the dump node. A unity-gain buffer (NMOS input, 16 uA tail) holds the dump node at vctrl, about 8 mV above it while both sources are idle. The pump draws about 60 uA from vdd at typical with code 8, besides the 5 uA of ibias_cp.
 
 ### Enable
 
