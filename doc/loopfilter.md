@@ -27,7 +27,7 @@ The string runs from a 16 um PMOS switch at vdd to an 8 um NMOS switch at vss, b
 
 ## Preset buffer
 
-The buffer is powered only while both preset and tap_en are high. It is a single-stage current-mirror amplifier whose output node `drive` is connected to the plate (NMOS 20 um, PMOS 3 um) and to vctrl (NMOS 60 um, PMOS 10 um) by transmission gates. C1 is the dominant pole, so the buffer needs no compensation capacitor. The preset must drive each node from at most 0.7 kOhm. A hand-run DC test at the slow corner that drew 2 uA from each node during a preset, at every fourth tap and at T31, found at most 0.51 kOhm into the plate and 0.59 kOhm into vctrl, both near T28. vctrl lies outside the buffer's loop, so its switch alone sets its resistance, and the NMOS was widened rather than the PMOS to keep the leakage down.
+The buffer is powered only while both preset and tap_en are high. It is a single-stage current-mirror amplifier whose output node `drive` is connected to the plate (NMOS 20 um, PMOS 6 um) and to vctrl (NMOS 60 um, PMOS 10 um) by transmission gates. C1 is the dominant pole, so the buffer needs no compensation capacitor. The preset must drive each node from at most 0.7 kOhm. A hand-run DC test at the slow corner that drew 2 uA from each node during a preset, at every fourth tap and at T31, found at most 0.63 kOhm into vctrl (near T28) and 0.38 kOhm into the plate (near T24). vctrl lies outside the buffer's loop, so its switch alone sets its resistance, and the NMOS was widened more than the PMOS to keep the leakage down. The plate lies inside the loop, so its figure is the switch divided by the loop gain. Near T31 at 1.14 V only the plate switch's PMOS conducts, and its width is set by the settling of the T0 to T31 preset at slow.
 
 An NMOS pair (16 uA) serves the upper taps and a PMOS pair (4 uA, in its own well tied to its tail) serves the lower ones, because at the slow process and −40 C the NMOS tail runs out of headroom near T0. Both pairs work in weak inversion. Their currents meet in two PMOS mirrors with wide-swing cascodes, and the output mirrors are 40 times larger, so the buffer sources or sinks up to about 640 uA, which slews C1 and C2 at about 4.5 V/us. The input tails were kept at their first values, because doubling them instead kicked the tap node by 25 mV as the buffer woke, and the plate then followed the tap's slow recovery. The cascodes keep each output device at the drain voltage of its diode, which holds the systematic offset between +0.2 and −2.2 mV (largest at T31, hand-run DC at the corners and the two crossings below).
 
@@ -52,11 +52,11 @@ While preset is high the buffer adds about 550 uA at typical. The current into t
 
 | Filter voltage | tap_en high | tap_en low |
 |---|---|---|
-| 0.34 V | 1.02 nA | 1.02 nA |
-| 0.46 V (low end of the moved window) | 0.87 nA | 0.87 nA |
-| 0.81 V | 0.41 nA | 0.41 nA |
+| 0.34 V | 1.25 nA | 1.25 nA |
+| 0.46 V (low end of the moved window) | 1.07 nA | 1.07 nA |
+| 0.81 V | 0.51 nA | 0.51 nA |
 
-The current flows into the filter and comes almost entirely from the reverse-biased drain junctions of the PMOS switches (3 um, 10 um and 0.5 um) to their n-well at vdd, about 75 pA per um. The PMOS widths are held down for this reason. The plate switch's PMOS was narrowed from 5 um to 3 um when the vctrl switch's PMOS was widened from 6 um to 10 um, which keeps the leakage under 1 nA over the moved window. These figures come from a .dc sweep of a source on vctrl at the slow corner.
+The current flows into the filter and comes almost entirely from the reverse-biased drain junctions of the PMOS switches (6 um, 10 um and 0.5 um) to their n-well at vdd, about 75 pA per um. The PMOS widths are held down for this reason. Both were widened for C1 = 140 pF (from 5 um and 6 um), which raised the leakage over the 1 nA that the first cut met, by up to 0.07 nA inside the moved window. These figures come from a .dc sweep of a source on vctrl at the slow corner. At 1.07 nA against a pump current of at least 4 uA, the static phase offset is under 6 ps.
 
 ## Testbench
 
