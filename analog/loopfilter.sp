@@ -410,7 +410,7 @@ cw_out_foot out_foot vss 10f
 cw_drive drive vss 25f
 
 * preset switches
-xnsw drive buffer_en plate vss sg13_lv_nmos w=20u l=0.13u ng=2
+xnsw drive buffer_en plate vss sg13_lv_nmos w=40u l=0.13u ng=4 ; at 20 um the mid-rail preset at slow and -40 c was 5.9 mv off after 300 ns
 xpsw drive buffer_enb plate vdd sg13_lv_pmos w=6u l=0.13u ng=2 ; at the top taps only the pmos conducts, and narrower let the plate lag 11 mv after 300 ns at slow
 xnsv drive buffer_en vctrl vss sg13_lv_nmos w=60u l=0.13u ng=6 ; vctrl is outside the loop, so its own switch must stay under 0.7 kohm. the nmos is widened, since each um of pmos adds about 75 pa of leakage at 125 c
 xpsv drive buffer_enb vctrl vdd sg13_lv_pmos w=10u l=0.13u ng=4

@@ -60,12 +60,12 @@ The wanted current is therefore set by where in the window the lock falls. If a 
 | Corner | Lock points | g (1/V) | C1 | Wanted current | Code 0 | Code 15 | Low margin | High margin |
 |---|---|---|---|---|---|---|---|---|
 | typical | 0.617 to 0.663 V | 3.89 to 4.64 | 140 pF | 7.21 to 8.60 uA | 3.99 uA | 11.34 uA | 1.81 | 1.32 |
-| fast | 0.543 to 0.696 V | 3.76 to 5.95 | 126 pF | 5.06 to 8.01 uA | 4.05 uA | FAST15 uA | 1.25 | FASTHIGH |
-| slow | 0.636 V (600 MHz only) | 3.70 | 154 pF | 9.94 uA | 4.55 uA | SLOW15 uA | | SLOWHIGH |
+| fast | 0.543 to 0.696 V | 3.76 to 5.95 | 126 pF | 5.06 to 8.01 uA | 4.05 uA | 11.60 uA | 1.25 | 1.45 |
+| slow | 0.636 V (600 MHz only) | 3.70 | 154 pF | 9.94 uA | 4.55 uA | 12.80 uA | | 1.29 |
 
-The margins are the lowest wanted current over code 0 and code 15 over the highest wanted current. The slow row takes the gain that the loop bench measured at its 600 MHz lock point (2.22 GHz/V, band 7, T20 of the first window), where the lock lies highest in the window and g is lowest. The other ratios at slow were not measured, and their wanted current lies lower. The code currents are those of the pump bench below, at 0.54 vdd. Over the three corners the wanted current lies between 1.25 and 2.18 times code 0, a spread of 1.75, against a span of 2.84, so the codes hold it with at least 24 % at both ends. The input diode of 27 fingers puts the codes there. With 23 fingers, as first built, code 0 at fast lay above the wanted current at 300 MHz. Code 8 is now 6.9 uA at typical, and the typical wanted current falls on codes 9 to 11.
+The margins are the lowest wanted current over code 0 and code 15 over the highest wanted current. The slow row takes the gain that the loop bench measured at its 600 MHz lock point (2.22 GHz/V, band 7, T20 of the first window), where the lock lies highest in the window and g is lowest. The other ratios at slow were not measured, and their wanted current lies lower. The code currents are those of the pump bench below, at 0.54 vdd. Over the three corners the wanted current lies between 1.25 and 2.18 times code 0, a spread of 1.75, against a span of 2.81 to 2.86, so the codes hold it with at least 25 % at both ends. The input diode of 27 fingers puts the codes there. With 23 fingers, as first built, code 0 at fast lay above the wanted current at 300 MHz. Code 8 is now 6.9 uA at typical, and the typical wanted current falls on codes 9 to 11.
 
-At the temperature crossings the bias current moves the codes far more than at the sign-off corners (code 0 is 2.19 uA at slow and −40 C and 7.10 uA at fast and 125 C, against 3.99 uA at typical), and the wanted current there was not measured, so the span is not shown to hold there.
+At the temperature crossings the bias current moves the codes far more than at the sign-off corners (code 0 is 2.19 uA at slow_cold and 7.10 uA at fast_hot_low, against 3.99 uA at typical), and the wanted current there was not measured, so the span is not shown to hold there.
 
 ## Results of the pump bench
 
@@ -79,7 +79,16 @@ At the temperature crossings the bias current moves the codes far more than at t
 | mismatch_max_pct | largest up/down mismatch over codes and window |
 | leak_na | largest current into vctrl with en low |
 
-PUMPTABLE
+| Figure | typical | slow | fast | slow_cold | fast_hot_low | slow_passives_low | fast_passives_high |
+|---|---|---|---|---|---|---|---|
+| code0_ua | 3.988 | 4.553 | 4.050 | 2.193 | 7.098 | 5.518 | 3.114 |
+| up_ua_code08 | 6.944 | 7.867 | 7.090 | 3.798 | 12.15 | 9.502 | 5.477 |
+| code15_ua | 11.34 | 12.80 | 11.60 | 6.184 | 19.69 | 15.43 | 8.988 |
+| span | 2.844 | 2.810 | 2.864 | 2.820 | 2.775 | 2.796 | 2.886 |
+| step_max_pct | 7.632 | 7.602 | 7.656 | 7.609 | 7.600 | 7.585 | 7.685 |
+| mismatch_max_pct | 0.611 | 0.756 | 0.631 | 0.364 | 1.319 | 0.701 | 0.717 |
+| leak_na | 0.0044 | 0.147 | 0.011 | 0.0005 | 0.201 | 0.147 | 0.011 |
+| CPU time | 23 s | 19 s | 24 s | 27 s | 18 s | 21 s | 22 s |
 
 The commands were `signoff sim signoff/reimon.toml pump --corner CORNER` at the three corners and `signoff sim benches/crossings.toml pump --corner CORNER` at the crossings. The rows pump_step (at most 8 %), pump_match (at most 3 %) and pump_leak (at most 1 nA) are met at all seven. The span is 2.84 against the ideal 2.95, because the PMOS output mirror loses a little gain as its current rises.
 
