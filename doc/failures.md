@@ -86,7 +86,7 @@ With only the NMOS pair, the slow process at −40 C starved its tail at T0, and
 
 The bench first started from a DC operating point with the preset to T0 already applied. At the slow process and −40 C that operating point did not converge, so the bench now starts with tap_en low and a discharged filter.
 
-When C1 was doubled to 140 pF, the buffer's input tails were doubled first, to keep the slew rate. The larger tails kicked the tap node by 25 mV as the buffer woke, and the plate followed the tap's slow recovery, so the T0 to T31 preset was still 5.7 mV off after 300 ns at typical. The tails went back to 16 and 4 uA and the output mirrors to 40 times instead. At slow the same preset was then 15 mV off, because the plate switch's PMOS had been narrowed to 3 um for leakage, and near T31 at 1.14 V only the PMOS conducts. Its resistance there (about 1.4 kOhm) limited the plate current once `drive` reached the top of its swing. A 6 um PMOS brought the error to 3.2 mV in a hand run. The DC test of the drive resistance had not shown this, because the plate lies inside the buffer's loop and the test reads the switch divided by the loop gain.
+When C1 was doubled to 140 pF, the buffer's input tails were doubled first, to keep the slew rate. The larger tails kicked the tap node by 25 mV as the buffer woke, and the plate followed the tap's slow recovery, so the T0 to T31 preset was still 5.7 mV off after 300 ns at typical. The tails went back to 16 and 4 uA and the output mirrors to 40 times instead. At slow the same preset was then 15 mV off, because the plate switch's PMOS had been narrowed to 3 um for leakage, and near T31 at 1.14 V only the PMOS conducts. Its resistance there (about 1.4 kOhm) limited the plate current once `drive` reached the top of its swing. A 6 um PMOS brought the error to 3.2 mV. At slow and −40 C the preset from T1 to T16 was then 5.9 mV off after 300 ns, where the mid-rail plate switch is weakest, and a 40 um NMOS (from 20 um) brought it to 1.2 mV in a hand run. The DC test of the drive resistance had not shown this, because the plate lies inside the buffer's loop and the test reads the switch divided by the loop gain.
 
 ## Measurements
 
