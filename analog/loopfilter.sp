@@ -1,60 +1,61 @@
 .subckt loopfilter vctrl tap_sel0 tap_sel1 tap_sel2 tap_sel3 tap_sel4 preset tap_en above vdd vss
 
 * loop filter
-xr1 vctrl plate vss rppd w=2u l=69.4u b=0 ; 9 kohm
-xc1_1 plate vss cap_cmim w=30.55u l=30.55u ; 1.4 pf unit, 50 of them make c1
-xc1_2 plate vss cap_cmim w=30.55u l=30.55u
-xc1_3 plate vss cap_cmim w=30.55u l=30.55u
-xc1_4 plate vss cap_cmim w=30.55u l=30.55u
-xc1_5 plate vss cap_cmim w=30.55u l=30.55u
-xc1_6 plate vss cap_cmim w=30.55u l=30.55u
-xc1_7 plate vss cap_cmim w=30.55u l=30.55u
-xc1_8 plate vss cap_cmim w=30.55u l=30.55u
-xc1_9 plate vss cap_cmim w=30.55u l=30.55u
-xc1_10 plate vss cap_cmim w=30.55u l=30.55u
-xc1_11 plate vss cap_cmim w=30.55u l=30.55u
-xc1_12 plate vss cap_cmim w=30.55u l=30.55u
-xc1_13 plate vss cap_cmim w=30.55u l=30.55u
-xc1_14 plate vss cap_cmim w=30.55u l=30.55u
-xc1_15 plate vss cap_cmim w=30.55u l=30.55u
-xc1_16 plate vss cap_cmim w=30.55u l=30.55u
-xc1_17 plate vss cap_cmim w=30.55u l=30.55u
-xc1_18 plate vss cap_cmim w=30.55u l=30.55u
-xc1_19 plate vss cap_cmim w=30.55u l=30.55u
-xc1_20 plate vss cap_cmim w=30.55u l=30.55u
-xc1_21 plate vss cap_cmim w=30.55u l=30.55u
-xc1_22 plate vss cap_cmim w=30.55u l=30.55u
-xc1_23 plate vss cap_cmim w=30.55u l=30.55u
-xc1_24 plate vss cap_cmim w=30.55u l=30.55u
-xc1_25 plate vss cap_cmim w=30.55u l=30.55u
-xc1_26 plate vss cap_cmim w=30.55u l=30.55u
-xc1_27 plate vss cap_cmim w=30.55u l=30.55u
-xc1_28 plate vss cap_cmim w=30.55u l=30.55u
-xc1_29 plate vss cap_cmim w=30.55u l=30.55u
-xc1_30 plate vss cap_cmim w=30.55u l=30.55u
-xc1_31 plate vss cap_cmim w=30.55u l=30.55u
-xc1_32 plate vss cap_cmim w=30.55u l=30.55u
-xc1_33 plate vss cap_cmim w=30.55u l=30.55u
-xc1_34 plate vss cap_cmim w=30.55u l=30.55u
-xc1_35 plate vss cap_cmim w=30.55u l=30.55u
-xc1_36 plate vss cap_cmim w=30.55u l=30.55u
-xc1_37 plate vss cap_cmim w=30.55u l=30.55u
-xc1_38 plate vss cap_cmim w=30.55u l=30.55u
-xc1_39 plate vss cap_cmim w=30.55u l=30.55u
-xc1_40 plate vss cap_cmim w=30.55u l=30.55u
-xc1_41 plate vss cap_cmim w=30.55u l=30.55u
-xc1_42 plate vss cap_cmim w=30.55u l=30.55u
-xc1_43 plate vss cap_cmim w=30.55u l=30.55u
-xc1_44 plate vss cap_cmim w=30.55u l=30.55u
-xc1_45 plate vss cap_cmim w=30.55u l=30.55u
-xc1_46 plate vss cap_cmim w=30.55u l=30.55u
-xc1_47 plate vss cap_cmim w=30.55u l=30.55u
-xc1_48 plate vss cap_cmim w=30.55u l=30.55u
-xc1_49 plate vss cap_cmim w=30.55u l=30.55u
-xc1_50 plate vss cap_cmim w=30.55u l=30.55u
-xc2 vctrl vss cap_cmim w=30.55u l=30.55u ; one unit, so c2 tracks c1/50
-cw_plate plate vss 60f ; top-plate routing across the c1 array
-cw_vctrl vctrl vss 20f
+xr1 vctrl plate vss rppd w=2u l=34.45u b=0 ; 4.5 kohm
+xc1_1 plate vss cap_cmim w=43.15u l=43.15u ; 2.8 pf unit, 50 of them make c1
+xc1_2 plate vss cap_cmim w=43.15u l=43.15u
+xc1_3 plate vss cap_cmim w=43.15u l=43.15u
+xc1_4 plate vss cap_cmim w=43.15u l=43.15u
+xc1_5 plate vss cap_cmim w=43.15u l=43.15u
+xc1_6 plate vss cap_cmim w=43.15u l=43.15u
+xc1_7 plate vss cap_cmim w=43.15u l=43.15u
+xc1_8 plate vss cap_cmim w=43.15u l=43.15u
+xc1_9 plate vss cap_cmim w=43.15u l=43.15u
+xc1_10 plate vss cap_cmim w=43.15u l=43.15u
+xc1_11 plate vss cap_cmim w=43.15u l=43.15u
+xc1_12 plate vss cap_cmim w=43.15u l=43.15u
+xc1_13 plate vss cap_cmim w=43.15u l=43.15u
+xc1_14 plate vss cap_cmim w=43.15u l=43.15u
+xc1_15 plate vss cap_cmim w=43.15u l=43.15u
+xc1_16 plate vss cap_cmim w=43.15u l=43.15u
+xc1_17 plate vss cap_cmim w=43.15u l=43.15u
+xc1_18 plate vss cap_cmim w=43.15u l=43.15u
+xc1_19 plate vss cap_cmim w=43.15u l=43.15u
+xc1_20 plate vss cap_cmim w=43.15u l=43.15u
+xc1_21 plate vss cap_cmim w=43.15u l=43.15u
+xc1_22 plate vss cap_cmim w=43.15u l=43.15u
+xc1_23 plate vss cap_cmim w=43.15u l=43.15u
+xc1_24 plate vss cap_cmim w=43.15u l=43.15u
+xc1_25 plate vss cap_cmim w=43.15u l=43.15u
+xc1_26 plate vss cap_cmim w=43.15u l=43.15u
+xc1_27 plate vss cap_cmim w=43.15u l=43.15u
+xc1_28 plate vss cap_cmim w=43.15u l=43.15u
+xc1_29 plate vss cap_cmim w=43.15u l=43.15u
+xc1_30 plate vss cap_cmim w=43.15u l=43.15u
+xc1_31 plate vss cap_cmim w=43.15u l=43.15u
+xc1_32 plate vss cap_cmim w=43.15u l=43.15u
+xc1_33 plate vss cap_cmim w=43.15u l=43.15u
+xc1_34 plate vss cap_cmim w=43.15u l=43.15u
+xc1_35 plate vss cap_cmim w=43.15u l=43.15u
+xc1_36 plate vss cap_cmim w=43.15u l=43.15u
+xc1_37 plate vss cap_cmim w=43.15u l=43.15u
+xc1_38 plate vss cap_cmim w=43.15u l=43.15u
+xc1_39 plate vss cap_cmim w=43.15u l=43.15u
+xc1_40 plate vss cap_cmim w=43.15u l=43.15u
+xc1_41 plate vss cap_cmim w=43.15u l=43.15u
+xc1_42 plate vss cap_cmim w=43.15u l=43.15u
+xc1_43 plate vss cap_cmim w=43.15u l=43.15u
+xc1_44 plate vss cap_cmim w=43.15u l=43.15u
+xc1_45 plate vss cap_cmim w=43.15u l=43.15u
+xc1_46 plate vss cap_cmim w=43.15u l=43.15u
+xc1_47 plate vss cap_cmim w=43.15u l=43.15u
+xc1_48 plate vss cap_cmim w=43.15u l=43.15u
+xc1_49 plate vss cap_cmim w=43.15u l=43.15u
+xc1_50 plate vss cap_cmim w=43.15u l=43.15u
+xc2 vctrl vss cap_cmim w=43.15u l=43.15u ; one unit, so c2 tracks c1/50
+* bottom plates sit on vss, so only the top-plate routing loads the two nodes
+cw_plate plate vss 120f
+cw_vctrl vctrl vss 30f
 
 * control
 xnen tap_enb tap_en vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -381,13 +382,14 @@ xnbl1 drive drive bleed vss sg13_lv_nmos w=0.15u l=4u ; weak diodes pull the idl
 xnbl2 bleed bleed vss vss sg13_lv_nmos w=0.15u l=4u
 cw_bleed bleed vss 0.5f
 
-* buffer output, 20 times the mirrors
-xphd out_head buffer_enb vdd vdd sg13_lv_pmos w=80u l=0.13u ng=4 ; the off header and footer stack with the output devices and cut their leakage into drive
-xpout source_out source_gate out_head vdd sg13_lv_pmos w=200u l=0.3u ng=20
-xpoc drive pcas source_out vdd sg13_lv_pmos w=400u l=0.5u ng=20
-xnoc drive ncas sink_out vss sg13_lv_nmos w=160u l=0.5u ng=20
-xnout sink_out sink_gate out_foot vss sg13_lv_nmos w=20u l=1u ng=20
-xnfd out_foot buffer_en vss vss sg13_lv_nmos w=20u l=0.13u ng=4
+* buffer output, 40 times the mirrors
+* the input tails stay at 16 and 4 ua, because larger tails kicked the tap node by 25 mv as the buffer woke
+xphd out_head buffer_enb vdd vdd sg13_lv_pmos w=160u l=0.13u ng=8 ; the off header and footer stack with the output devices and cut their leakage into drive
+xpout source_out source_gate out_head vdd sg13_lv_pmos w=400u l=0.3u ng=40
+xpoc drive pcas source_out vdd sg13_lv_pmos w=800u l=0.5u ng=40
+xnoc drive ncas sink_out vss sg13_lv_nmos w=320u l=0.5u ng=40
+xnout sink_out sink_gate out_foot vss sg13_lv_nmos w=40u l=1u ng=40
+xnfd out_foot buffer_en vss vss sg13_lv_nmos w=40u l=0.13u ng=8
 cw_tail tail vss 2f
 cw_tail_sw tail_sw vss 1f
 cw_source_gate source_gate vss 8f
@@ -401,17 +403,17 @@ cw_turn_mid turn_mid vss 1f
 cw_sink_gate sink_gate vss 5f
 cw_sink_mid sink_mid vss 1f
 cw_sink_foot sink_foot vss 0.5f
-cw_out_head out_head vss 5f
-cw_source_out source_out vss 5f
-cw_sink_out sink_out vss 5f
-cw_out_foot out_foot vss 5f
-cw_drive drive vss 15f
+cw_out_head out_head vss 10f
+cw_source_out source_out vss 10f
+cw_sink_out sink_out vss 10f
+cw_out_foot out_foot vss 10f
+cw_drive drive vss 25f
 
 * preset switches
-xnsw drive buffer_en plate vss sg13_lv_nmos w=20u l=0.13u ng=2
-xpsw drive buffer_enb plate vdd sg13_lv_pmos w=5u l=0.13u ng=2 ; its drain junction sets the plate leakage at 125 c
-xnsv drive buffer_en vctrl vss sg13_lv_nmos w=20u l=0.13u ng=2 ; with the buffer, at most 1.25 kohm into vctrl over the window at slow
-xpsv drive buffer_enb vctrl vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xnsw drive buffer_en plate vss sg13_lv_nmos w=40u l=0.13u ng=4 ; at 20 um the mid-rail preset at slow and -40 c was 5.9 mv off after 300 ns
+xpsw drive buffer_enb plate vdd sg13_lv_pmos w=6u l=0.13u ng=2 ; at the top taps only the pmos conducts, and narrower let the plate lag 11 mv after 300 ns at slow
+xnsv drive buffer_en vctrl vss sg13_lv_nmos w=60u l=0.13u ng=6 ; vctrl is outside the loop, so its own switch must stay under 0.7 kohm. the nmos is widened, since each um of pmos adds about 75 pa of leakage at 125 c
+xpsv drive buffer_enb vctrl vdd sg13_lv_pmos w=10u l=0.13u ng=4
 
 * plate sense
 xnss plate_sense buffer_en plate vss sg13_lv_nmos w=0.5u l=0.13u

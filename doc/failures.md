@@ -70,6 +70,8 @@ The NAND in the UP driver path turned its switch on 24 ps before the NOR in the 
 
 With 2 um unit lengths the chain took more than 30 ns to settle after a code change and read 13 % low in the loop bench's 30 ns window at code 8. Units of 0.5 um length settle in about 40 ns.
 
+The replica node carried a 1 pF cap_cmim (with its wiring and gates about 1.4 pF) and was charged by the quarter-scale replica source, about 2 uA at code 8. After enable the down source stayed off until that node reached vctrl. In a hand run at typical (supply and en rising together over 50 ns, vctrl held at 0.66 V, up and down both on at code 8) the full up current flowed as net current until 450 ns, and the net current came within 1 nA of its final value at 520 ns, so a loop closed 220 ns after its start saw extra up charge. The replica branch now runs at half scale with a 0.5 pF capacitor, which charges the node four times faster. The same run now settles within 1 nA by 322 ns, of which about 100 ns is the bias start. With en rising 400 ns after the supply the down source now turns on 150 ns after en, against 400 ns before. A switch that held the replica node at vctrl while en was low would have removed the charging time, but it passed 1.2 nA of replica leakage into vctrl at the slow corner, so the node is still clamped to vss. A slower drift of the net current, about 2 % of the pump current over the first microsecond after enable, is seen in both versions and has not been traced.
+
 ## PFD, divider and prescaler
 
 The first divider used minimum evaluation transistors in its TSPC flip-flops and minimum decode gates. It counted at 1.1 GHz at slow but failed at 1.6 GHz, because the path from clock through the three-input OR into bit 3 took 620 ps. The flip-flop outputs also dipped for 30 ps on each clock edge, because the precharged node had not fallen when the output stage began to evaluate. Wider evaluation transistors and a wider OR stack removed the dip and cut the path to 530 ps.
@@ -99,6 +101,8 @@ The idle `drive` node was first held at the selected tap, which hung about 1 pF 
 With only the NMOS pair, the slow process at −40 C starved its tail at T0, and a preset from a discharged filter to T0 took 480 ns. The PMOS pair for the lower taps fixed this. The select tree then had 0.5 um gates, whose resistance at mid-rail taps reached 200 kOhm per level at the slow corner and −40 C, so the tap node was still 15 mV off 300 ns after a preset to T16. 2 um gates cut that to under 1 mV, and 4 um gates were dropped because their junction leakage at 125 C moved T0 by 2 mV.
 
 The bench first started from a DC operating point with the preset to T0 already applied. At the slow process and −40 C that operating point did not converge, so the bench now starts with tap_en low and a discharged filter.
+
+When C1 was doubled to 140 pF, the buffer's input tails were doubled first, to keep the slew rate. The larger tails kicked the tap node by 25 mV as the buffer woke, and the plate followed the tap's slow recovery, so the T0 to T31 preset was still 5.7 mV off after 300 ns at typical. The tails went back to 16 and 4 uA and the output mirrors to 40 times instead. At slow the same preset was then 15 mV off, because the plate switch's PMOS had been narrowed to 3 um for leakage, and near T31 at 1.14 V only the PMOS conducts. Its resistance there (about 1.4 kOhm) limited the plate current once `drive` reached the top of its swing. A 6 um PMOS brought the error to 3.2 mV. At slow and −40 C the preset from T1 to T16 was then 5.9 mV off after 300 ns, where the mid-rail plate switch is weakest, and a 40 um NMOS (from 20 um) brought it to 1.2 mV in a hand run. The DC test of the drive resistance had not shown this, because the plate lies inside the buffer's loop and the test reads the switch divided by the loop gain.
 
 ## Ring and control window
 
