@@ -1,0 +1,134 @@
+import math
+import sys
+
+import numpy as np
+
+from benches.chain import TAPS, tap_voltage
+from model import blocks, calibration
+from model.loop import ModelError, bandwidth_peaking, relock
+from reimon import measure, spice
+
+ENDS = (-40.0, 125.0)
+PRESET = 0.3e-6
+LOCK_PS = 100.0
+WINDOW = 20e-6
+
+
+def log(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def poles(corner, data, stored):
+    """Regulator-and-ring pole at every ratio's lock point on one set of blocks."""
+    points = []
+    for ratio, setting in stored.items():
+        points.append((f"n{ratio}", *calibration.lock_point(data, ratio, setting["band"])))
+    result = blocks.regulator(corner, points)
+    return {ratio: result[f"n{ratio}"]["pole"] for ratio in stored}
+
+
+def relock_all(data, stored, pole, source=None, tracked=True):
+    """Worst relock over every ratio change on data, from codes stored on source (data itself by default).
+
+    With codes from another temperature, the running ratio's stored tap has
+    followed its plate while locked, and that shift is applied to every stored
+    tap.
+    """
+    source = source or stored
+    vdd = data["vdd"]
+    worst, worst_change = 0.0, None
+    for old in calibration.RATIOS:
+        old_curve = calibration.curves(data)[source[old]["band"]]
+        old_lock = old_curve.inverse(calibration.FREF * old)
+        shift = 0
+        if tracked and source is not stored:
+            nearest = min(range(TAPS), key=lambda tap: abs(tap_voltage(vdd, tap) - old_lock))
+            shift = nearest - source[old]["tap"]
+        for new in calibration.RATIOS:
+            if new == old:
+                continue
+            setting = dict(source[new])
+            setting["tap"] = min(max(setting["tap"] + shift, 0), TAPS - 1)
+            loop, lock = calibration.locked_loop(data, new, setting, pole[new])
+            preset = tap_voltage(vdd, setting["tap"])
+            follow = math.exp(-2 * math.pi * pole[new] * PRESET)
+            start = (preset, preset, preset + (old_lock - preset) * follow)
+            result = relock(loop, loop.curve, start, preset_time=PRESET, lock_ps=LOCK_PS, window=WINDOW)
+            time = result["relock"]
+            if time is None:
+                # counted as the whole window, so the row fails with a finite figure
+                log(f"relock {old} -> {new}: no relock within {WINDOW * 1e6:g} us")
+                time = PRESET + WINDOW
+            log(f"relock {old} -> {new}: band {setting['band']} T{setting['tap']} code {setting['trim']}, "
+                f"preset {1e3 * (preset - lock):+.1f} mV from lock, {time * 1e6:.3f} us")
+            if time > worst:
+                worst, worst_change = time, (old, new)
+    return worst, worst_change
+
+
+def main():
+    corner = spice.corner()
+    home = blocks.measure_all(corner)
+    first_tap, last_tap = blocks.SWEEP_TAPS[0], blocks.SWEEP_TAPS[-1]
+    stored = calibration.calibrate(home, first_tap, last_tap)
+    pole = poles(corner, home, stored)
+
+    figures = {}
+    bandwidths, peaks = [], []
+    for ratio, setting in stored.items():
+        loop, lock = calibration.locked_loop(home, ratio, setting, pole[ratio])
+        bandwidth, peaking = bandwidth_peaking(loop)
+        bandwidths.append(bandwidth)
+        peaks.append(peaking)
+        log(f"N {ratio}: band {setting['band']} T{setting['tap']} ({tap_voltage(home['vdd'], setting['tap']):.4f} V), "
+            f"lock {lock:.4f} V, gain {loop.kvco / 1e9:.3f} GHz/V, wanted {setting['wanted'] * 1e6:.2f} uA, "
+            f"code {setting['trim']} ({loop.icp_up * 1e6:.2f} uA up, {loop.icp_down * 1e6:.2f} uA down), "
+            f"pole {pole[ratio] / 1e6:.1f} MHz, bandwidth {bandwidth / 1e6:.3f} MHz, peaking {peaking:.3f} dB")
+    figures["bw_min_mhz"] = min(bandwidths) / 1e6
+    figures["bw_max_mhz"] = max(bandwidths) / 1e6
+    figures["peaking_db"] = max(peaks)
+    codes = [setting["trim"] for setting in stored.values()]
+    figures["trim_code_min"] = min(codes)
+    figures["trim_code_max"] = max(codes)
+
+    worst, change = relock_all(home, stored, pole)
+    figures["relock_us"] = worst * 1e6
+    log(f"worst relock {worst * 1e6:.3f} us, {change[0]} -> {change[1]}")
+
+    # drift: both temperature ends of this corner, each calibrated on one and relocked on the other
+    sets = {corner["temp"]: (home, stored, pole)} if corner["temp"] in ENDS else {}
+    for temp in ENDS:
+        if temp in sets:
+            continue
+        other = blocks.at_temperature(corner, temp)
+        data = blocks.measure_all(other)
+        kept = calibration.calibrate(data, first_tap, last_tap)
+        sets[temp] = (data, kept, poles(other, data, kept))
+    drift = 0.0
+    for cold, hot in ((ENDS[0], ENDS[1]), (ENDS[1], ENDS[0])):
+        data, _, pole_there = sets[hot]
+        _, source, _ = sets[cold]
+        worst, change = relock_all(data, None, pole_there, source=source)
+        untracked, _ = relock_all(data, None, pole_there, source=source, tracked=False)
+        log(f"calibrated at {cold:g} C, relocked at {hot:g} C: worst {worst * 1e6:.3f} us ({change[0]} -> {change[1]}),"
+            f" {untracked * 1e6:.3f} us with the stored taps left as calibrated")
+        drift = max(drift, worst)
+    figures["relock_drift_us"] = drift * 1e6
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+    outside = [ratio for ratio, setting in stored.items() if not setting["inside"]]
+    if outside:
+        currents = home["pump"]["up"][:, 1]
+        raise ModelError(f"wanted pump current outside the codes' {currents.min() * 1e6:.2f} to "
+                         f"{currents.max() * 1e6:.2f} uA at N = " + ", ".join(
+                             f"{ratio} ({stored[ratio]['wanted'] * 1e6:.2f} uA)" for ratio in outside))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasurementError, spice.SimulationError, ModelError) as error:
+        log(f"model: {error}")
+        sys.exit(1)

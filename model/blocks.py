@@ -1,0 +1,208 @@
+"""Block measurements for the loop model, at the corner signoff hands over or at another temperature."""
+
+import math
+import re
+import sys
+
+import numpy as np
+from scipy import optimize
+
+from benches import chain, divider, macro, pump, sources
+from benches.chain import tap_voltage
+from reimon import measure, spice
+
+FREF = 50e6
+RATIOS = tuple(range(6, 13))
+
+# band sweep: every band at three taps under the regulator
+SWEEP_TAPS = (6, 16, 26)
+SWEEP_RAMP = 40e-9
+SWEEP_START = 60e-9
+SWEEP_DWELL = 20e-9
+SWEEP_COUNT = 12e-9
+
+# small-signal runs
+FILTER_POINTS = (1e4, 1e8)
+REGULATOR_POINTS = (1e5, 3e8)
+# the loop crosses over near here, so the ring's lag is matched to one pole at this frequency
+POLE_FIT = 3e6
+
+
+def log(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def at_temperature(corner, temp):
+    """The corner with its header moved to another temperature, in a folder of its own."""
+    text = corner["header"].read_text()
+    if not re.search(r"^\.temp\s", text, re.MULTILINE | re.IGNORECASE):
+        raise measure.MeasurementError(f"no .temp line in {corner['header']}")
+    folder = corner["dir"] / f"temp_{temp:g}"
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(re.sub(r"^\.temp\s.*$", f".temp {temp:g}", text, flags=re.MULTILINE | re.IGNORECASE))
+    return {**corner, "temp": float(temp), "header": header, "dir": folder}
+
+
+def bands(corner):
+    """Frequency, vreg and supply current of every band at the sweep taps, as arrays against vctrl."""
+    result = chain.sweep(corner, corner["dir"], "bands", SWEEP_TAPS, SWEEP_RAMP, SWEEP_START, SWEEP_DWELL,
+                         SWEEP_COUNT)
+    table = {}
+    for band in range(8):
+        rows = [(tap_voltage(corner["vdd"], tap), result[band, tap]) for tap in SWEEP_TAPS]
+        table[band] = {
+            "vctrl": np.array([vctrl for vctrl, _ in rows]),
+            "frequency": np.array([value["frequency"] for _, value in rows]),
+            "vreg": np.array([value["vreg"] for _, value in rows]),
+            "current": np.array([value["power"] / corner["vdd"] for _, value in rows]),
+        }
+        log(f"band {band}: " + ", ".join(f"{v:.3f} V {f / 1e6:.1f} MHz vreg {r:.3f} V"
+                                         for v, f, r in zip(table[band]["vctrl"], table[band]["frequency"],
+                                                            table[band]["vreg"])))
+    return table
+
+
+def fit_filter(frequency, admittance):
+    """R, C1 and C2 from the admittance into vctrl, Y = jwC2 + jwC1/(1 + jwRC1)."""
+    omega = 2 * math.pi * np.asarray(frequency)
+    admittance = np.asarray(admittance)
+    if omega.size < 5 or not np.all(np.isfinite(admittance)):
+        raise measure.MeasurementError("filter admittance missing or not finite")
+    total = float(np.imag(admittance[0]) / omega[0])
+    high = float(np.imag(admittance[-1]) / omega[-1])
+    conductance = float(np.real(admittance[-1]))
+    if not total > high > 0 or conductance <= 0:
+        raise measure.MeasurementError("filter admittance is not that of a series RC beside C2")
+    guess = np.log([1 / conductance, total - high, high])
+
+    def residual(x):
+        r, c1, c2 = np.exp(x)
+        model = 1j * omega * c2 + 1j * omega * c1 / (1 + 1j * omega * r * c1)
+        difference = (model - admittance) / np.abs(admittance)
+        return np.concatenate([difference.real, difference.imag])
+
+    solution = optimize.least_squares(residual, guess)
+    worst = float(np.max(np.abs(residual(solution.x))))
+    if worst > 0.02:
+        raise measure.MeasurementError(f"filter admittance fits R, C1 and C2 only to {100 * worst:.1f} %")
+    return tuple(float(value) for value in np.exp(solution.x))
+
+
+def filter_values(corner):
+    """R, C1 and C2 of the loop filter cell at the corner, from an AC run into vctrl."""
+    body = "\n".join([
+        "vdd vdd 0 {vdd}",
+        "vtest vctrl 0 dc {0.5*vdd} ac 1",
+        "xlf vctrl 0 0 0 0 0 0 0 above vdd 0 loopfilter",
+        "cabove above 0 5f",
+        f".ac dec 20 {FILTER_POINTS[0]:g} {FILTER_POINTS[1]:g}",
+    ])
+    wave = spice.run("filter", body, ["real(i(vtest))", "imag(i(vtest))"], corner["dir"], corner["header"],
+                     corner["netlist"], minutes=5)
+    # current leaves the source's positive node into the filter
+    admittance = -(wave["real(i(vtest))"] + 1j * wave["imag(i(vtest))"])
+    r, c1, c2 = fit_filter(wave["time"], admittance)
+    log(f"filter: R {r / 1e3:.3f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF")
+    return {"resistance": r, "c1": c1, "c2": c2}
+
+
+def fit_pole(frequency, response):
+    """DC gain, -3 dB frequency and the single pole whose phase lag matches at POLE_FIT."""
+    frequency = np.asarray(frequency)
+    response = np.asarray(response)
+    if frequency.size < 5 or not np.all(np.isfinite(response)) or frequency[0] > POLE_FIT:
+        raise measure.MeasurementError("regulator response missing or not finite")
+    gain = float(np.abs(response[0]))
+    if gain <= 0:
+        raise measure.MeasurementError("no regulator response at low frequency")
+    if response[0].real <= 0:
+        raise measure.MeasurementError("regulator response inverted at low frequency")
+    lag = -np.unwrap(np.angle(response))
+    if not np.all((lag > 0)[frequency >= POLE_FIT / 10]) or lag[frequency <= POLE_FIT][-1] >= math.pi / 2:
+        raise measure.MeasurementError(f"regulator response lags by {math.degrees(lag[-1]):.1f} degrees at "
+                                       f"{frequency[-1] / 1e6:g} MHz, not as a low-pass")
+    # tan(lag)/f is flat for one pole, so it interpolates without the grid's error
+    time_constant = float(np.interp(math.log(POLE_FIT), np.log(frequency), np.tan(np.minimum(lag, 1.5)) / frequency))
+    below = np.nonzero(np.abs(response) < gain / math.sqrt(2))[0]
+    corner_frequency = float("nan")
+    if below.size and below[0] > 0:
+        index = below[0]
+        level = 20 * np.log10(np.abs(response[index - 1:index + 1]) / gain) + 3.0103
+        share = level[0] / (level[0] - level[1])
+        corner_frequency = float(frequency[index - 1] * (frequency[index] / frequency[index - 1]) ** share)
+    return gain, corner_frequency, 1 / time_constant
+
+
+def regulator(corner, points):
+    """vreg/vctrl against frequency at each lock point, with the ring as a linear load on vreg.
+
+    points holds (name, vctrl, vreg, load current, load conductance). Every
+    point gets its own bias, regulator and vco_core supply stage in one AC run.
+    """
+    lines = [macro.supply_stage(corner["netlist"].read_text()), "vdd vdd 0 {vdd}", *sources.static("en", 1)]
+    signals = []
+    for name, vctrl, vreg, current, conductance in points:
+        lines += [
+            f"vctrl_{name} vctrl_{name} 0 dc {vctrl:.6f} ac 1",
+            f"xbias_{name} en ibias_cp_{name} ibias_reg_{name} vdd 0 bias",
+            f"r_pump_{name} ibias_cp_{name} vdd 50k",
+            f"xreg_{name} vctrl_{name} en ibias_reg_{name} vreg_{name} gate_{name} vdd 0 regulator",
+            f"xsupply_{name} gate_{name} vreg_{name} vdd 0 vco_supply",
+            f"g_ring_{name} vreg_{name} 0 vreg_{name} 0 {conductance:.6e}",
+            f"i_ring_{name} vreg_{name} 0 dc {current - conductance * vreg:.6e}",
+        ]
+        signals += [f"real(v(vreg_{name}))", f"imag(v(vreg_{name}))"]
+    lines.append(f".ac dec 20 {REGULATOR_POINTS[0]:g} {REGULATOR_POINTS[1]:g}")
+    wave = spice.run("regulator", "\n".join(lines), signals, corner["dir"], corner["header"], corner["netlist"],
+                     minutes=5)
+    result = {}
+    for name, vctrl, _, current, conductance in points:
+        response = wave[f"real(v(vreg_{name}))"] + 1j * wave[f"imag(v(vreg_{name}))"]
+        gain, corner_frequency, pole = fit_pole(wave["time"], response)
+        result[name] = {"gain": gain, "corner": corner_frequency, "pole": pole}
+        log(f"regulator at {name}: vctrl {vctrl:.3f} V, load {current * 1e3:.2f} mA and {conductance * 1e3:.2f} mS, "
+            f"gain {gain:.3f}, -3 dB at {corner_frequency / 1e6:.1f} MHz, pole {pole / 1e6:.1f} MHz")
+    return result
+
+
+def pump_currents(corner):
+    """Up and down current of every code at the pump bench's window points, as arrays [code, point]."""
+    current = pump.code_run(corner)
+    points = np.array(pump.POINTS) * corner["vdd"]
+    up = np.array([[current[code, point, "up"] for point in range(len(points))] for code in range(pump.CODES)])
+    down = np.array([[current[code, point, "dn"] for point in range(len(points))] for code in range(pump.CODES)])
+    if np.any(up <= 0) or np.any(down <= 0):
+        raise measure.MeasurementError("a pump current has the wrong sign")
+    log("pump up at mid window: " + ", ".join(f"{value * 1e6:.2f}" for value in up[:, 1]) + " uA")
+    return {"vctrl": points, "up": up, "down": down}
+
+
+def divider_delay(corner):
+    """Clock-to-feedback delay of the divider at 600 MHz, median over every ratio's edges."""
+    period = 1 / (FREF * max(RATIOS))
+    deck, _ = divider.divider_deck(period)
+    wave = spice.run("divider", deck, ["v(clk)", "v(fb)"], corner["dir"], corner["header"], corner["netlist"],
+                     minutes=10)
+    level = corner["vdd"] / 2
+    clock = measure.edges(wave["time"], wave["v(clk)"], level, period)
+    divided = measure.edges(wave["time"], wave["v(fb)"], level, period)
+    delays = [edge - clock[clock < edge][-1] for edge in divided if np.any(clock < edge)]
+    if len(delays) < 10:
+        raise measure.MeasurementError("fewer than ten divider output edges")
+    delay = float(np.median(delays))
+    log(f"divider delay {delay * 1e12:.1f} ps over {len(delays)} edges")
+    return delay
+
+
+def measure_all(corner):
+    """Every block figure the model needs at one temperature."""
+    log(f"blocks at {corner['name']}, {corner['temp']:g} C")
+    return {
+        "vdd": corner["vdd"],
+        "temp": corner["temp"],
+        "filter": filter_values(corner),
+        "pump": pump_currents(corner),
+        "delay": divider_delay(corner),
+        "bands": bands(corner),
+    }

@@ -1,0 +1,202 @@
+import math
+
+import numpy as np
+import pytest
+
+from model import agreement, blocks, calibration
+from model.loop import Curve, Loop, ModelError, bandwidth_peaking, relock, second_order
+
+ICP = 8e-6
+C1 = 70e-12
+KVCO = 2.6e9
+RATIO = 12
+
+
+def natural(icp=ICP, c1=C1, kvco=KVCO, ratio=RATIO):
+    return math.sqrt(icp * kvco / (ratio * c1)) / (2 * math.pi)
+
+
+def continuous_loop(resistance, icp=ICP):
+    # a fast reference, no C2, no pole and no delay leave the linear second-order loop
+    return Loop(fref=20e9, ratio=RATIO, icp_up=icp, icp_down=icp, resistance=resistance, c1=C1, c2=0.0,
+                kvco=KVCO)
+
+
+def sampled_loop(**changes):
+    values = dict(fref=50e6, ratio=RATIO, icp_up=ICP, icp_down=ICP, resistance=9e3, c1=C1, c2=C1 / 50,
+                  kvco=KVCO, pole=30e6, delay=150e-12)
+    values.update(changes)
+    return Loop(**values)
+
+
+def line_curve(lock=0.6, frequency=600e6, relative=4.0):
+    vctrl = np.array([lock - 0.15, lock, lock + 0.15])
+    return Curve(vctrl, frequency * np.exp(relative * (vctrl - lock)))
+
+
+@pytest.mark.parametrize("resistance", [5e3, 9e3, 16e3])
+def test_second_order_matches_closed_form(resistance):
+    fn = natural()
+    zeta = resistance * C1 * 2 * math.pi * fn / 2
+    expected_bandwidth, expected_peaking = second_order(fn, zeta)
+    bandwidth, peaking = bandwidth_peaking(continuous_loop(resistance))
+    assert bandwidth == pytest.approx(expected_bandwidth, rel=0.01)
+    assert peaking == pytest.approx(expected_peaking, abs=0.02)
+
+
+def test_closed_form_values():
+    # zeta = 1/sqrt(2): bandwidth 2.06 fn, and the peak power gain is the golden ratio (2.09 dB)
+    bandwidth, peaking = second_order(1e6, 1 / math.sqrt(2))
+    assert bandwidth == pytest.approx(2.058e6, rel=1e-3)
+    assert peaking == pytest.approx(10 * math.log10((1 + math.sqrt(5)) / 2), abs=1e-3)
+
+
+def test_bandwidth_follows_pump_current():
+    single, _ = bandwidth_peaking(continuous_loop(9e3))
+    double, _ = bandwidth_peaking(continuous_loop(9e3, icp=2 * ICP))
+    assert double / single == pytest.approx(second_order(natural(2 * ICP), 9e3 * C1 * math.pi * natural(2 * ICP))[0]
+                                            / second_order(natural(), 9e3 * C1 * math.pi * natural())[0], rel=0.01)
+    assert double > 1.3 * single
+
+
+def test_pole_and_delay_raise_peaking():
+    _, plain = bandwidth_peaking(sampled_loop(pole=None, delay=0.0))
+    _, lagging = bandwidth_peaking(sampled_loop(pole=10e6, delay=1e-9))
+    assert lagging > plain + 0.1
+
+
+@pytest.mark.parametrize("change", [dict(icp_up=float("nan")), dict(c1=0.0), dict(kvco=-1.0),
+                                    dict(delay=25e-9), dict(pole=0.0), dict(c2=float("nan"))])
+def test_garbled_loop_fails(change):
+    with pytest.raises(ModelError):
+        bandwidth_peaking(sampled_loop(**change))
+
+
+@pytest.mark.parametrize("step", [2e-9, -2e-9])
+def test_step_response_starts_with_its_sign_and_settles(step):
+    curve = line_curve()
+    loop = sampled_loop(kvco=curve.gain(0.6), curve=curve)
+    lock = curve.inverse(600e6)
+    result = relock(loop, curve, (lock, lock, lock), initial_error=step, preset_time=0.3e-6, hold=100)
+    errors = np.array([error for _, error in result["errors"]])
+    assert errors[0] == pytest.approx(step, rel=0.02)
+    assert np.all(np.abs(errors[-100:]) < 100e-12)
+    assert abs(errors[-1]) < 20e-12
+    assert 0.3e-6 < result["relock"] < 0.3e-6 + 3e-6
+    paired = result["fb"] - result["ref"]
+    assert paired[0] == pytest.approx(step, rel=0.02)
+
+
+def test_frequency_error_relocks_later_when_larger():
+    curve = line_curve()
+    loop = sampled_loop(kvco=curve.gain(0.6), curve=curve)
+    lock = curve.inverse(600e6)
+    times = []
+    for offset in (0.005, 0.02):
+        start = lock - offset
+        times.append(relock(loop, curve, (start, start, start))["relock"])
+    assert times[1] > times[0]
+    # a preset below the lock point runs slow, so the feedback arrives late
+    result = relock(loop, curve, (lock - 0.02,) * 3)
+    assert result["errors"][0][1] > 0
+
+
+def test_curve_rejects_garbled_points():
+    with pytest.raises(ModelError):
+        Curve([0.5, 0.6, 0.7], [600e6, 500e6, 700e6])
+    with pytest.raises(ModelError):
+        Curve([0.5], [600e6])
+    with pytest.raises(ModelError):
+        Curve([0.5, 0.6], [600e6, float("nan")])
+    curve = line_curve()
+    assert curve.inverse(float(curve(0.63))) == pytest.approx(0.63, abs=1e-9)
+    assert curve.inverse(float(curve(0.8))) == pytest.approx(0.8, abs=1e-9)
+    assert curve.scalar(0.8) == pytest.approx(float(curve(0.8)), rel=1e-9)
+    assert curve.gain(0.6) == pytest.approx(4.0 * 600e6, rel=1e-3)
+
+
+def test_filter_fit_recovers_values():
+    frequency = np.logspace(4, 8, 81)
+    omega = 2 * math.pi * frequency
+    r, c1, c2 = 4.5e3, 140e-12, 2.8e-12
+    admittance = 1j * omega * c2 + 1j * omega * c1 / (1 + 1j * omega * r * c1)
+    fitted = blocks.fit_filter(frequency, admittance)
+    assert fitted == pytest.approx((r, c1, c2), rel=1e-3)
+
+
+def test_filter_fit_fails_on_garbled_data():
+    frequency = np.logspace(4, 8, 81)
+    with pytest.raises(blocks.measure.MeasurementError):
+        blocks.fit_filter(frequency[:3], 1j * frequency[:3])
+    admittance = 1j * 2 * math.pi * frequency * 70e-12
+    admittance[10] = np.nan
+    with pytest.raises(blocks.measure.MeasurementError):
+        blocks.fit_filter(frequency, admittance)
+    # a bare capacitor has no series resistor
+    with pytest.raises(blocks.measure.MeasurementError):
+        blocks.fit_filter(frequency, 1j * 2 * math.pi * frequency * 70e-12)
+
+
+def test_pole_fit():
+    frequency = np.logspace(5, 8.5, 71)
+    response = 1.25 / (1 + 1j * frequency / 30e6)
+    gain, corner, pole = blocks.fit_pole(frequency, response)
+    assert gain == pytest.approx(1.25, rel=1e-3)
+    assert pole == pytest.approx(30e6, rel=1e-3)
+    assert corner == pytest.approx(30e6, rel=0.05)
+    with pytest.raises(blocks.measure.MeasurementError):
+        blocks.fit_pole(frequency, np.full(frequency.size, np.nan))
+    with pytest.raises(blocks.measure.MeasurementError):
+        # a lead instead of a lag
+        blocks.fit_pole(frequency, 1.25 * (1 + 1j * frequency / 30e6))
+
+
+def measured_blocks(scale=1.0):
+    vdd = 1.2
+    taps = np.array(blocks.SWEEP_TAPS)
+    vctrl = calibration.tap_voltage(vdd, taps)
+    table = {}
+    for band in range(8):
+        frequency = 280e6 * 1.12 ** band * np.exp(2.5 * (vctrl - vctrl[0]))
+        table[band] = {"vctrl": vctrl, "frequency": frequency, "vreg": 1.25 * vctrl,
+                       "current": 1e-3 * (1 + band * 0.1) * vctrl}
+    codes = 4e-6 * 1.07 ** np.arange(16) * scale
+    up = np.repeat(codes[:, None], 3, axis=1)
+    return {"vdd": vdd, "temp": 27.0, "filter": {"resistance": 9e3, "c1": 70e-12, "c2": 1.4e-12},
+            "pump": {"vctrl": np.array([0.36, 0.6, 0.84]), "up": up, "down": up.copy()}, "delay": 150e-12,
+            "bands": table}
+
+
+def test_calibration_picks_nearest_band_and_code():
+    data = measured_blocks()
+    stored = calibration.calibrate(data, blocks.SWEEP_TAPS[0], blocks.SWEEP_TAPS[-1])
+    curves = calibration.curves(data)
+    for ratio, setting in stored.items():
+        target = calibration.FREF * ratio
+        found = float(curves[setting["band"]](calibration.tap_voltage(1.2, setting["tap"])))
+        assert abs(math.log(found / target)) < 0.02
+        currents = data["pump"]["up"][:, 0]
+        assert setting["trim"] == int(np.argmin(np.abs(np.log(currents / setting["wanted"]))))
+        assert setting["inside"]
+
+
+def test_calibration_flags_current_outside_codes():
+    stored = calibration.calibrate(measured_blocks(scale=10.0), blocks.SWEEP_TAPS[0], blocks.SWEEP_TAPS[-1])
+    assert not any(setting["inside"] for setting in stored.values())
+    assert all(setting["trim"] == 0 for setting in stored.values())
+
+
+def test_agreement_error():
+    measured = np.array([2e-9, 1.5e-9, 1e-9, 0.5e-9])
+    assert agreement.error_pct(measured, measured * 1.0) == 0
+    assert agreement.error_pct(measured, measured + np.array([0, 0.1e-9, -0.3e-9, 0])) == pytest.approx(15)
+    assert agreement.error_pct(-measured, -measured + np.array([0, 0.4e-9, 0, 0])) == pytest.approx(20)
+    with pytest.raises(ModelError):
+        agreement.error_pct(measured, measured[:2])
+    with pytest.raises(ModelError):
+        agreement.error_pct(np.array([2e-9, np.nan]), measured)
+
+
+def test_missing_settling_waveform_fails(tmp_path):
+    with pytest.raises(ModelError):
+        agreement.settling_errors(tmp_path / "settling.data", 0.6, 0.0)
