@@ -8,6 +8,7 @@ import numpy as np
 
 from benches import chain, macro, sources
 from benches.chain import TAPS, tap_voltage
+from model import agreement
 from reimon import measure, spice
 
 FREF = 50e6
@@ -541,6 +542,7 @@ def main():
         figures["vreg_ratio_settling"] = figures.pop("vreg_ratio")
         for name, value in {**settled, **state}.items():
             log(f"settling run: {name} = {value:.6g}")
+        figures["model_error_pct"] = agreement.model_error_pct(corner, folder, preset)
         locked = transistor(corner, folder, preset, settled["plate_v"], state)
         figures.update(locked)
         figures["vreg_ratio_difference_pct"] = 100 * abs(locked["vreg_ratio_transistor"]

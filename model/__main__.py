@@ -4,7 +4,7 @@ import sys
 import numpy as np
 
 from benches.chain import TAPS, tap_voltage
-from model import blocks, calibration
+from model import blocks, calibration, jitter
 from model.loop import ModelError, bandwidth_peaking, relock
 from reimon import measure, spice
 
@@ -12,19 +12,18 @@ ENDS = (-40.0, 125.0)
 PRESET = 0.3e-6
 LOCK_PS = 100.0
 WINDOW = 20e-6
+JITTER_CORNER = "typical"
 
 
 def log(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def poles(corner, data, stored):
-    """Regulator-and-ring pole at every ratio's lock point on one set of blocks."""
-    points = []
-    for ratio, setting in stored.items():
-        points.append((f"n{ratio}", *calibration.lock_point(data, ratio, setting["band"])))
-    result = blocks.regulator(corner, points)
-    return {ratio: result[f"n{ratio}"]["pole"] for ratio in stored}
+def regulation(corner, data, stored):
+    """Lock point, regulator gain and regulator-and-ring pole of every ratio on one set of blocks."""
+    points = {ratio: calibration.lock_point(data, ratio, setting["band"]) for ratio, setting in stored.items()}
+    result = blocks.regulator(corner, [(f"n{ratio}", *point) for ratio, point in points.items()])
+    return {ratio: {**result[f"n{ratio}"], "lock": points[ratio]} for ratio in stored}
 
 
 def relock_all(data, stored, pole, source=None, tracked=True):
@@ -71,7 +70,8 @@ def main():
     home = blocks.measure_all(corner)
     first_tap, last_tap = blocks.SWEEP_TAPS[0], blocks.SWEEP_TAPS[-1]
     stored = calibration.calibrate(home, first_tap, last_tap)
-    pole = poles(corner, home, stored)
+    regulated = regulation(corner, home, stored)
+    pole = {ratio: value["pole"] for ratio, value in regulated.items()}
 
     figures = {}
     bandwidths, peaks = [], []
@@ -103,7 +103,7 @@ def main():
         other = blocks.at_temperature(corner, temp)
         data = blocks.measure_all(other)
         kept = calibration.calibrate(data, first_tap, last_tap)
-        sets[temp] = (data, kept, poles(other, data, kept))
+        sets[temp] = (data, kept, {ratio: value["pole"] for ratio, value in regulation(other, data, kept).items()})
     drift = 0.0
     for cold, hot in ((ENDS[0], ENDS[1]), (ENDS[1], ENDS[0])):
         data, _, pole_there = sets[hot]
@@ -114,6 +114,14 @@ def main():
             f" {untracked * 1e6:.3f} us with the stored taps left as calibrated")
         drift = max(drift, worst)
     figures["relock_drift_us"] = drift * 1e6
+
+    if corner["name"] == JITTER_CORNER:
+        ratio = max(calibration.RATIOS)
+        loop, _ = calibration.locked_loop(home, ratio, stored[ratio], pole[ratio])
+        terms = jitter.estimate(corner, loop, stored[ratio], (*regulated[ratio]["lock"], regulated[ratio]["gain"]))
+        figures["jitter_rms_ps"] = terms.pop("rms") * 1e12
+        for name, value in terms.items():
+            figures[f"jitter_{name}_ps"] = value * 1e12
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

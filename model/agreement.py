@@ -43,12 +43,11 @@ def oscillator_curve(oscillator, curve):
     return Curve(vctrl, np.interp(vreg, vregs, frequencies)), (vctrl, vreg)
 
 
-def model_error_pct(corner, folder, preset, bench):
-    """Compare the settling run at this corner with the model built from the loop bench's own calibration.
+def model_error_pct(corner, folder, preset):
+    """Compare the settling run at this corner with the model built from the loop bench's own calibration."""
+    # imported here because the loop bench imports this module
+    from benches import loop as bench
 
-    bench is the loop bench module, which holds the closing times and the
-    regulator run.
-    """
     vdd = corner["vdd"]
     release = bench.reference_edge(bench.CLOSE + bench.HOLD_BEFORE) - bench.HOLD_BEFORE
     measured = settling_errors(folder / "settling.data", vdd / 2, release)

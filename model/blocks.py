@@ -7,19 +7,21 @@ import sys
 import numpy as np
 from scipy import optimize
 
-from benches import chain, divider, macro, pump, sources
+from benches import chain, macro, pump, sources
 from benches.chain import tap_voltage
 from reimon import measure, spice
 
 FREF = 50e6
 RATIOS = tuple(range(6, 13))
 
-# band sweep: every band at three taps under the regulator
-SWEEP_TAPS = (6, 16, 26)
+# band sweep: every band at two taps under the regulator; the regulator needs about 100 ns to start
+SWEEP_TAPS = (10, 22)
 SWEEP_RAMP = 40e-9
-SWEEP_START = 60e-9
-SWEEP_DWELL = 20e-9
+SWEEP_START = 110e-9
+SWEEP_DWELL = 22e-9
 SWEEP_COUNT = 12e-9
+
+DIVIDER_CYCLES = 3
 
 # small-signal runs
 FILTER_POINTS = (1e4, 1e8)
@@ -179,18 +181,32 @@ def pump_currents(corner):
 
 
 def divider_delay(corner):
-    """Clock-to-feedback delay of the divider at 600 MHz, median over every ratio's edges."""
-    period = 1 / (FREF * max(RATIOS))
-    deck, _ = divider.divider_deck(period)
-    wave = spice.run("divider", deck, ["v(clk)", "v(fb)"], corner["dir"], corner["header"], corner["netlist"],
+    """Clock-to-feedback delay of the divider at N = 12 and 600 MHz, with the detector as its load."""
+    ratio = max(RATIOS)
+    period = 1 / (FREF * ratio)
+    release = 4 * period
+    stop = release + (DIVIDER_CYCLES * ratio + 1) * period
+    body = "\n".join([
+        "vdd vdd 0 pwl(0 0 100p {vdd})",
+        f"vclk clk_src 0 pulse(0 {{vdd}} {period / 2:.6g} 50p 50p {period / 2 - 50e-12:.6g} {period:.6g})",
+        "rclk clk_src clk 200",
+        *sources.scheduled("restart", [(0, 1), (release, 0)]),
+        *sources.static_code("ratio", ratio, 4),
+        *sources.static("load_rst", 1),
+        "xdivider clk ratio0 ratio1 ratio2 ratio3 restart fb vdd 0 divider",
+        "xload 0 fb load_rst load_up load_upb load_dn load_dnb vdd 0 pfd",
+        ".options method=trap",
+        f".tran {period / 50:.6g} {stop:.6g} 0 {period / 50:.6g} uic",
+    ])
+    wave = spice.run("divider", body, ["v(clk)", "v(fb)"], corner["dir"], corner["header"], corner["netlist"],
                      minutes=10)
     level = corner["vdd"] / 2
-    clock = measure.edges(wave["time"], wave["v(clk)"], level, period)
-    divided = measure.edges(wave["time"], wave["v(fb)"], level, period)
+    clock = measure.edges(wave["time"], wave["v(clk)"], level, release)
+    divided = measure.edges(wave["time"], wave["v(fb)"], level, release, minimum=DIVIDER_CYCLES)
     delays = [edge - clock[clock < edge][-1] for edge in divided if np.any(clock < edge)]
-    if len(delays) < 10:
-        raise measure.MeasurementError("fewer than ten divider output edges")
     delay = float(np.median(delays))
+    if not 0 < delay < period:
+        raise measure.MeasurementError(f"divider delay of {delay * 1e12:.1f} ps")
     log(f"divider delay {delay * 1e12:.1f} ps over {len(delays)} edges")
     return delay
 

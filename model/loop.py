@@ -8,8 +8,10 @@ import control
 import numpy as np
 from scipy import linalg
 
+from reimon.measure import MeasurementError
 
-class ModelError(RuntimeError):
+
+class ModelError(MeasurementError):
     pass
 
 
