@@ -9,7 +9,8 @@ from model.loop import ModelError, bandwidth_peaking, relock
 from reimon import measure, spice
 
 ENDS = (-40.0, 125.0)
-PRESET = 0.3e-6
+# the logic presets for 16 reference cycles
+PRESET = 16 / calibration.FREF
 LOCK_PS = 100.0
 WINDOW = 20e-6
 JITTER_CORNER = "typical"
@@ -68,8 +69,7 @@ def relock_all(data, stored, pole, source=None, tracked=True):
 def main():
     corner = spice.corner()
     home = blocks.measure_all(corner)
-    first_tap, last_tap = blocks.SWEEP_TAPS[0], blocks.SWEEP_TAPS[-1]
-    stored = calibration.calibrate(home, first_tap, last_tap)
+    stored = calibration.calibrate(home)
     regulated = regulation(corner, home, stored)
     pole = {ratio: value["pole"] for ratio, value in regulated.items()}
 
@@ -102,7 +102,7 @@ def main():
             continue
         other = blocks.at_temperature(corner, temp)
         data = blocks.measure_all(other)
-        kept = calibration.calibrate(data, first_tap, last_tap)
+        kept = calibration.calibrate(data)
         sets[temp] = (data, kept, {ratio: value["pole"] for ratio, value in regulation(other, data, kept).items()})
     drift = 0.0
     for cold, hot in ((ENDS[0], ENDS[1]), (ENDS[1], ENDS[0])):

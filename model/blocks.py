@@ -14,12 +14,13 @@ from reimon import measure, spice
 FREF = 50e6
 RATIOS = tuple(range(6, 13))
 
-# band sweep: every band at two taps under the regulator; the regulator needs about 100 ns to start
+# band sweep: every band at two taps under the regulator, which takes about 120 ns to start; the
+# low tap runs near 170 MHz and needs four periods for the duty cycle
 SWEEP_TAPS = (10, 22)
 SWEEP_RAMP = 40e-9
-SWEEP_START = 110e-9
-SWEEP_DWELL = 22e-9
-SWEEP_COUNT = 12e-9
+SWEEP_START = 140e-9
+SWEEP_DWELL = (32e-9, 28e-9)
+SWEEP_COUNT = (22e-9, 10e-9)
 
 DIVIDER_CYCLES = 3
 

@@ -10,7 +10,9 @@ from model.loop import Curve, Loop, ModelError
 FREF = 50e6
 RATIOS = tuple(range(6, 13))
 FN = 0.55e6
-MIDDLE = (TAPS - 1) / 2
+# the logic's lock window and its centre
+LOCK_WINDOW = (12, 20)
+CENTRE = 16
 
 
 def curves(blocks):
@@ -23,40 +25,58 @@ def pump_current(blocks, code, vctrl):
             float(np.interp(vctrl, pump["vctrl"], pump["down"][code])))
 
 
-def search(blocks, ratio, first_tap, last_tap):
-    """Band and preset tap whose frequency is nearest the target; the more central tap wins a tie."""
+def search(blocks, ratio):
+    """Band and preset tap as the logic picks them.
+
+    A pair is a candidate when its tap lies in the lock window and its
+    frequency within half a tap step of the target; the candidate nearest
+    the window's centre wins, then the smaller error. Without a candidate the
+    smallest error over the whole string is taken.
+    """
     target = FREF * ratio
-    banded = curves(blocks)
-    best = None
-    for band, curve in banded.items():
-        for tap in range(first_tap, last_tap + 1):
-            distance = abs(math.log(float(curve(tap_voltage(blocks["vdd"], tap))) / target))
-            key = (round(distance, 4), abs(tap - MIDDLE))
-            if best is None or key < best[0]:
-                best = (key, band, tap)
-    _, band, tap = best
+    vdd = blocks["vdd"]
+    best, fallback = None, None
+    for band, curve in curves(blocks).items():
+        frequencies = curve(tap_voltage(vdd, np.arange(TAPS)))
+        for tap in range(TAPS):
+            error = abs(frequencies[tap] - target)
+            step = (frequencies[min(tap + 1, TAPS - 1)] - frequencies[max(tap - 1, 0)]) / 2
+            if fallback is None or error < fallback[0]:
+                fallback = (error, band, tap)
+            if LOCK_WINDOW[0] <= tap <= LOCK_WINDOW[1] and error <= step / 2:
+                key = (abs(tap - CENTRE), error)
+                if best is None or key < best[0]:
+                    best = (key, band, tap)
+    _, band, tap = best or (None, *fallback[1:])
     return band, tap
 
 
 def trim(blocks, ratio, band, tap):
-    """Pump code nearest the current that puts fn at FN, with the gain counted at the taps either side."""
+    """Pump code nearest the current that puts fn at FN, with the gain counted two taps either side.
+
+    A wanted current more than half a step beyond the end codes cannot be
+    held, as in the logic.
+    """
     curve = curves(blocks)[band]
     vdd = blocks["vdd"]
-    low, high = max(tap - 1, 0), min(tap + 1, TAPS - 1)
+    low = min(max(tap - 2, 0), TAPS - 5)
+    high = low + 4
     gain = float((curve(tap_voltage(vdd, high)) - curve(tap_voltage(vdd, low)))
                  / (tap_voltage(vdd, high) - tap_voltage(vdd, low)))
     wanted = (2 * math.pi * FN) ** 2 * ratio * blocks["filter"]["c1"] / gain
     currents = np.array([pump_current(blocks, code, tap_voltage(vdd, tap))[0] for code in range(16)])
     code = int(np.argmin(np.abs(np.log(currents / wanted))))
-    inside = currents.min() <= wanted <= currents.max()
+    margin_low = math.sqrt(currents[1] / currents[0])
+    margin_high = math.sqrt(currents[15] / currents[14])
+    inside = currents[0] / margin_low <= wanted <= currents[15] * margin_high
     return code, wanted, gain, inside
 
 
-def calibrate(blocks, first_tap, last_tap):
+def calibrate(blocks):
     """Stored (band, tap, code) of every ratio, with the wanted current and whether the codes hold it."""
     stored = {}
     for ratio in RATIOS:
-        band, tap = search(blocks, ratio, first_tap, last_tap)
+        band, tap = search(blocks, ratio)
         code, wanted, gain, inside = trim(blocks, ratio, band, tap)
         stored[ratio] = {"band": band, "tap": tap, "trim": code, "wanted": wanted, "gain": gain, "inside": inside}
     return stored

@@ -169,7 +169,7 @@ def measured_blocks(scale=1.0):
 
 def test_calibration_picks_nearest_band_and_code():
     data = measured_blocks()
-    stored = calibration.calibrate(data, blocks.SWEEP_TAPS[0], blocks.SWEEP_TAPS[-1])
+    stored = calibration.calibrate(data)
     curves = calibration.curves(data)
     for ratio, setting in stored.items():
         target = calibration.FREF * ratio
@@ -181,7 +181,7 @@ def test_calibration_picks_nearest_band_and_code():
 
 
 def test_calibration_flags_current_outside_codes():
-    stored = calibration.calibrate(measured_blocks(scale=10.0), blocks.SWEEP_TAPS[0], blocks.SWEEP_TAPS[-1])
+    stored = calibration.calibrate(measured_blocks(scale=10.0))
     assert not any(setting["inside"] for setting in stored.values())
     assert all(setting["trim"] == 0 for setting in stored.values())
 
