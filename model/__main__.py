@@ -4,7 +4,7 @@ import sys
 import numpy as np
 
 from benches.chain import TAPS, tap_voltage
-from model import blocks, calibration, jitter
+from model import blocks, calibration
 from model.loop import ModelError, bandwidth_peaking, relock
 from reimon import measure, spice
 
@@ -13,7 +13,6 @@ ENDS = (-40.0, 125.0)
 PRESET = 16 / calibration.FREF
 LOCK_PS = 100.0
 WINDOW = 20e-6
-JITTER_CORNER = "typical"
 
 
 def log(text):
@@ -114,14 +113,6 @@ def main():
             f" {untracked * 1e6:.3f} us with the stored taps left as calibrated")
         drift = max(drift, worst)
     figures["relock_drift_us"] = drift * 1e6
-
-    if corner["name"] == JITTER_CORNER:
-        ratio = max(calibration.RATIOS)
-        loop, _ = calibration.locked_loop(home, ratio, stored[ratio], pole[ratio])
-        terms = jitter.estimate(corner, loop, stored[ratio], (*regulated[ratio]["lock"], regulated[ratio]["gain"]))
-        figures["jitter_rms_ps"] = terms.pop("rms") * 1e12
-        for name, value in terms.items():
-            figures[f"jitter_{name}_ps"] = value * 1e12
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

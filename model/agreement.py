@@ -4,10 +4,11 @@ import sys
 
 import numpy as np
 
-from benches.chain import tap_voltage
 from model import blocks
 from model.loop import Curve, Loop, ModelError, relock
 from reimon import measure, spice
+
+START_AFTER = 1e-9
 
 
 def error_pct(measured, modelled):
@@ -21,15 +22,15 @@ def error_pct(measured, modelled):
     return float(100 * np.max(np.abs(modelled[:measured.size] - measured)) / abs(measured[0]))
 
 
-def settling_errors(path, level, release):
-    """Phase errors of the settling run, paired by count from the detector's release."""
+def settling_run(path, level, release):
+    """Waveforms of the settling run and its phase errors, paired by count from the detector's release."""
     lines = path.read_text().splitlines() if path.exists() else []
     if not lines:
         raise ModelError(f"no settling run waveform at {path}")
     names = lines[0].split()[1:]
     wave = spice.read_wrdata(path, names)
     ref, fb = measure.paired_edges(wave["time"], wave["v(ref)"], wave["v(fb)"], level, release)
-    return fb - ref
+    return wave, fb - ref
 
 
 def oscillator_curve(oscillator, curve):
@@ -50,7 +51,7 @@ def model_error_pct(corner, folder, preset):
 
     vdd = corner["vdd"]
     release = bench.reference_edge(bench.CLOSE + bench.HOLD_BEFORE) - bench.HOLD_BEFORE
-    measured = settling_errors(folder / "settling.data", vdd / 2, release)
+    wave, measured = settling_run(folder / "settling.data", vdd / 2, release)
 
     oscillator = preset["oscillator"]
     regulator_curve = bench.regulator_curve(corner, folder, oscillator)
@@ -66,9 +67,16 @@ def model_error_pct(corner, folder, preset):
     # the pump's down current is taken equal to the chosen code's up current
     loop = Loop(fref=1 / bench.PERIOD, ratio=bench.RATIO, icp_up=preset["current"], icp_down=preset["current"],
                 kvco=curve.gain(lock), pole=pole, delay=oscillator["delay"], curve=curve, **passives)
-    start = tap_voltage(vdd, preset["tap"])
+
+    # both start from the run's own state just after the release, which holds the preset buffer's
+    # offset and the charge its switches leave on vctrl
+    moment = release + START_AFTER
+    state = [float(np.interp(moment, wave["time"], wave[name]))
+             for name in ("v(xpll.vctrl)", "v(xpll.xlf.plate)", "v(xpll.vreg)")]
+    state[2] = float(np.interp(state[2], vregs, vctrls))
+    begin = bench.PERIOD - bench.HOLD_BEFORE + START_AFTER
     window = (measured.size + 2) * bench.PERIOD
-    result = relock(loop, curve, (start, start, start), window=window, hold=10 ** 6, initial_error=measured[0])
+    result = relock(loop, curve, state, window=window, hold=10 ** 6, initial_error=measured[0], begin=begin)
     modelled = result["fb"] - result["ref"]
     for index in range(min(measured.size, modelled.size)):
         print(f"agreement: comparison {index + 1}: settling {measured[index] * 1e12:8.1f} ps, "

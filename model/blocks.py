@@ -157,7 +157,7 @@ def regulator(corner, points):
         ]
         signals += [f"real(v(vreg_{name}))", f"imag(v(vreg_{name}))"]
     lines.append(f".ac dec 20 {REGULATOR_POINTS[0]:g} {REGULATOR_POINTS[1]:g}")
-    wave = spice.run("regulator", "\n".join(lines), signals, corner["dir"], corner["header"], corner["netlist"],
+    wave = spice.run("regulator_ac", "\n".join(lines), signals, corner["dir"], corner["header"], corner["netlist"],
                      minutes=5)
     result = {}
     for name, vctrl, _, current, conductance in points:

@@ -161,14 +161,15 @@ class Curve:
         return float((self(vctrl + step) - self(vctrl - step)) / (2 * step))
 
 
-def relock(loop, curve, start, preset_time=0.0, stored=None, lock_ps=100.0, hold=20, window=20e-6,
-           steps=100, initial_error=None):
+def relock(loop, curve, start, preset_time=0.0, lock_ps=100.0, hold=20, window=20e-6, steps=100,
+           initial_error=None, begin=0.0):
     """Transient from the loop's closure after a preset.
 
     start is (vctrl, plate, vf) at closure, where vf is the regulator-and-ring
     state referred to vctrl. The divider restarts on the reference edge at
     closure, so the first feedback edge comes N ring cycles and the divider
     delay later, or initial_error after the first reference edge when given.
+    With begin the run starts that long after closure, from start.
     Returns the detector's errors as (time, error) pairs, the edges paired by
     count, and the relock time after closure plus preset_time (None when the
     error never stays under lock_ps for hold comparisons inside window).
@@ -198,7 +199,7 @@ def relock(loop, curve, start, preset_time=0.0, stored=None, lock_ps=100.0, hold
     phase = 0.0
     if initial_error is not None:
         # set the phase so the first crossing falls at T + initial_error - d
-        phase = loop.ratio - curve.scalar(state[-1]) * (period + initial_error - loop.delay)
+        phase = loop.ratio - curve.scalar(state[-1]) * (period + initial_error - loop.delay - begin)
     frequency = curve.scalar(state[-1])
     ratio = loop.ratio
     up, down = loop.icp_up, loop.icp_down
@@ -211,8 +212,10 @@ def relock(loop, curve, start, preset_time=0.0, stored=None, lock_ps=100.0, hold
     next_ref = period
     bad_time = 0.0
     good = 0
-    time = 0.0
-    limit = int(round(window / h))
+    if not 0 <= begin < period:
+        raise ModelError(f"start {begin} s after closure is not inside the first reference period")
+    time = begin
+    limit = int(round((window - begin) / h))
 
     def event(kind, when):
         nonlocal detector, last_ref, last_fb, bad_time, good

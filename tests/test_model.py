@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from model import agreement, blocks, calibration, jitter
+from model import agreement, blocks, calibration
 from model.loop import Curve, Loop, ModelError, bandwidth_peaking, relock, second_order
 
 ICP = 8e-6
@@ -199,66 +199,5 @@ def test_agreement_error():
 
 def test_missing_settling_waveform_fails(tmp_path):
     with pytest.raises(ModelError):
-        agreement.settling_errors(tmp_path / "settling.data", 0.6, 0.0)
+        agreement.settling_run(tmp_path / "settling.data", 0.6, 0.0)
 
-
-def test_kick_sensitivity_recovers_steps_and_sign():
-    period = 1e-9
-    kicks = 10.3e-9 + np.arange(20) * 8e-9 + np.arange(20) / 20 * period
-    phases = (kicks / period) % 1.0
-    steps = 1e13 * np.sin(2 * np.pi * phases) + 3e12
-    charge = 1e-15
-    edges = np.arange(200) * period
-    for kick, step in zip(kicks, steps):
-        # an advance of the phase brings later edges earlier
-        edges = edges - (edges > kick) * step * charge / (2 * np.pi) * period
-    found_phases, found_steps, found_period = jitter.sensitivity(edges, kicks, charge, 1.5)
-    assert found_period == pytest.approx(period, rel=1e-6)
-    assert np.all(np.abs((found_phases - phases + 0.5) % 1.0 - 0.5) < 1e-3)
-    assert found_steps == pytest.approx(steps, rel=1e-3, abs=1e9)
-
-
-def test_kick_sensitivity_fails_without_edges():
-    with pytest.raises(ModelError):
-        jitter.sensitivity(np.arange(10) * 1e-9, np.array([3e-9, 6e-9]), 1e-15, 1.5)
-
-
-def test_integrated_jitter_closed_form():
-    frequency = np.logspace(3, 10, 71)
-    level = 1e-2
-    phase_noise = level / frequency ** 2
-    expected = math.sqrt(level * (1 / jitter.BAND[0] - 1 / jitter.BAND[1])) / (2 * math.pi * 600e6)
-    assert jitter.integrated(frequency, phase_noise, 600e6) == pytest.approx(expected, rel=0.005)
-    with pytest.raises(ModelError):
-        jitter.integrated(frequency[frequency < 1e6], phase_noise[frequency < 1e6], 600e6)
-    with pytest.raises(ModelError):
-        jitter.integrated(frequency, np.full(frequency.size, np.nan), 600e6)
-
-
-def test_ring_phase_noise_counts_flicker_by_the_isf_mean():
-    frequency = np.logspace(3, 10, 71)
-    cycle = (np.arange(8) + 0.5) / 8
-    white = np.full((8, frequency.size), 1e-24)
-    flat = jitter.ring_phase_noise(frequency, white, cycle, (cycle, np.full(8, 2e13)), [])
-    assert flat == pytest.approx(4e26 * 1e-24 / (2 * np.pi * frequency) ** 2, rel=1e-9)
-    # flicker on an ISF of zero mean reaches the phase only through its white part
-    flicker = white + 1e-18 / frequency
-    isf = (cycle, 2e13 * np.sin(2 * np.pi * cycle))
-    odd = jitter.ring_phase_noise(frequency, flicker, cycle, isf, [])
-    # the white level is read at 1 GHz, where the flicker adds 0.1 %
-    assert odd == pytest.approx(jitter.ring_phase_noise(frequency, white, cycle, isf, []), rel=2e-3)
-    even = jitter.ring_phase_noise(frequency, flicker, cycle, (cycle, np.full(8, 2e13)), [])
-    assert even[0] > 100 * flat[0]
-    three = jitter.ring_phase_noise(frequency, white, cycle, (cycle, np.full(8, 2e13)), [1 / 3, 2 / 3])
-    assert three == pytest.approx(3 * flat, rel=1e-9)
-
-
-def test_vco_noise_is_suppressed_inside_the_loop():
-    loop = sampled_loop()
-    frequency = np.logspace(4, math.log10(25e6), 50)
-    terms = jitter.output_terms(loop, frequency, {"ring": ("ring", np.ones(frequency.size)),
-                                                  "resistor": ("vctrl", np.ones(frequency.size))})
-    assert terms["ring"][0] < 1e-3
-    assert terms["ring"][-1] == pytest.approx(1, rel=0.25)
-    with pytest.raises(ModelError):
-        jitter.output_terms(loop, frequency, {"x": ("other", np.ones(frequency.size))})

@@ -89,3 +89,13 @@ The bench first started from a DC operating point with the preset to T0 already 
 `average_power` did not check its voltage argument. A voltage array holding nan returned nan instead of raising, and a voltage array of the wrong length raised numpy's plain `ValueError`. The voltage is now expanded to the time shape when it is a scalar and checked with the current by `_checked`.
 
 Non-numeric input (text in a waveform or in the values given to `worst_abs`) raised numpy's plain `ValueError`, which a bench catching `MeasurementError` would not see. Conversion to float now goes through a new helper `_numeric`, which raises `MeasurementError`.
+
+## Loop model
+
+The model's band sweep first counted from 60 ns after a 40 ns supply ramp. The regulator brings vreg up only about 120 ns after the ramp starts, so the first bands showed no edges and the run failed. The sweep now starts counting after 140 ns.
+
+At T10 band 0 runs near 170 MHz, and a 12 ns count held too few falling edges for the chain sweep's duty cycle, which failed the run. The low tap now counts for 22 ns. The first band after the tap step from T10 to T22 read vreg 0.7 % low after 10 ns, so that tap settles for 18 ns.
+
+The divider bench's own deck, which runs every ratio with the prescaler, took about 3 minutes of CPU for one delay figure. The model runs N = 12 alone for three output cycles instead (about 30 s).
+
+The regulator pole was first fitted to the phase taken relative to the 100 kHz point, whose own lag of 0.2 degrees made the pole 3 % high. The fit now uses the absolute phase and tan(lag)/f, which is flat for one pole and interpolates exactly.
