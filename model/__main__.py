@@ -1,8 +1,6 @@
 import math
 import sys
 
-import numpy as np
-
 from benches.chain import TAPS, tap_voltage
 from model import blocks, calibration
 from model.loop import ModelError, bandwidth_peaking, relock
@@ -19,34 +17,32 @@ def log(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def regulation(corner, data, stored):
-    """Lock point, regulator gain and regulator-and-ring pole of every ratio on one set of blocks."""
-    points = {ratio: calibration.lock_point(data, ratio, setting["band"]) for ratio, setting in stored.items()}
-    result = blocks.regulator(corner, [(f"n{ratio}", *point) for ratio, point in points.items()])
-    return {ratio: {**result[f"n{ratio}"], "lock": points[ratio]} for ratio in stored}
+def poles(corner, data, stored):
+    """Regulator-and-ring pole at every ratio's lock point on one set of blocks."""
+    points = [(f"n{ratio}", *calibration.lock_point(data, ratio, setting["band"])) for ratio, setting in stored.items()]
+    result = blocks.regulator(corner, points)
+    return {ratio: result[f"n{ratio}"]["pole"] for ratio in stored}
 
 
-def relock_all(data, stored, pole, source=None, tracked=True):
-    """Worst relock over every ratio change on data, from codes stored on source (data itself by default).
+def relock_all(data, stored, pole, tracked=False):
+    """Worst relock over every ratio change on data, with the stored codes.
 
-    With codes from another temperature, the running ratio's stored tap has
-    followed its plate while locked, and that shift is applied to every stored
-    tap.
+    With tracked, the running ratio's stored tap has followed its plate to
+    the tap nearest its lock point on data, and the same shift is applied to
+    every stored tap, as after a temperature swing.
     """
-    source = source or stored
     vdd = data["vdd"]
     worst, worst_change = 0.0, None
     for old in calibration.RATIOS:
-        old_curve = calibration.curves(data)[source[old]["band"]]
-        old_lock = old_curve.inverse(calibration.FREF * old)
+        old_lock = calibration.curves(data)[stored[old]["band"]].inverse(calibration.FREF * old)
         shift = 0
-        if tracked and source is not stored:
+        if tracked:
             nearest = min(range(TAPS), key=lambda tap: abs(tap_voltage(vdd, tap) - old_lock))
-            shift = nearest - source[old]["tap"]
+            shift = nearest - stored[old]["tap"]
         for new in calibration.RATIOS:
             if new == old:
                 continue
-            setting = dict(source[new])
+            setting = dict(stored[new])
             setting["tap"] = min(max(setting["tap"] + shift, 0), TAPS - 1)
             loop, lock = calibration.locked_loop(data, new, setting, pole[new])
             preset = tap_voltage(vdd, setting["tap"])
@@ -69,8 +65,7 @@ def main():
     corner = spice.corner()
     home = blocks.measure_all(corner)
     stored = calibration.calibrate(home)
-    regulated = regulation(corner, home, stored)
-    pole = {ratio: value["pole"] for ratio, value in regulated.items()}
+    pole = poles(corner, home, stored)
 
     figures = {}
     bandwidths, peaks = [], []
@@ -102,15 +97,15 @@ def main():
         other = blocks.at_temperature(corner, temp)
         data = blocks.measure_all(other)
         kept = calibration.calibrate(data)
-        sets[temp] = (data, kept, {ratio: value["pole"] for ratio, value in regulation(other, data, kept).items()})
+        sets[temp] = (data, kept, poles(other, data, kept))
     drift = 0.0
-    for cold, hot in ((ENDS[0], ENDS[1]), (ENDS[1], ENDS[0])):
-        data, _, pole_there = sets[hot]
-        _, source, _ = sets[cold]
-        worst, change = relock_all(data, None, pole_there, source=source)
-        untracked, _ = relock_all(data, None, pole_there, source=source, tracked=False)
-        log(f"calibrated at {cold:g} C, relocked at {hot:g} C: worst {worst * 1e6:.3f} us ({change[0]} -> {change[1]}),"
-            f" {untracked * 1e6:.3f} us with the stored taps left as calibrated")
+    for calibrated, relocked in (ENDS, ENDS[::-1]):
+        data, _, pole_there = sets[relocked]
+        stored_there = sets[calibrated][1]
+        worst, change = relock_all(data, stored_there, pole_there, tracked=True)
+        untracked, _ = relock_all(data, stored_there, pole_there)
+        log(f"calibrated at {calibrated:g} C, relocked at {relocked:g} C: worst {worst * 1e6:.3f} us "
+            f"({change[0]} -> {change[1]}), {untracked * 1e6:.3f} us with the stored taps left as calibrated")
         drift = max(drift, worst)
     figures["relock_drift_us"] = drift * 1e6
 
