@@ -196,11 +196,13 @@ def relock(loop, curve, start, preset_time=0.0, lock_ps=100.0, hold=20, window=2
     drive = exact[:size, size].tolist()
 
     state = [float(start[0]), float(start[1])] + ([float(start[2])] if wp else [])
+    # the ring follows the pole's output, or vctrl itself without a pole
+    tuned = 2 if wp else 0
     phase = 0.0
     if initial_error is not None:
         # set the phase so the first crossing falls at T + initial_error - d
-        phase = loop.ratio - curve.scalar(state[-1]) * (period + initial_error - loop.delay - begin)
-    frequency = curve.scalar(state[-1])
+        phase = loop.ratio - curve.scalar(state[tuned]) * (period + initial_error - loop.delay - begin)
+    frequency = curve.scalar(state[tuned])
     ratio = loop.ratio
     up, down = loop.icp_up, loop.icp_down
 
@@ -279,7 +281,7 @@ def relock(loop, curve, start, preset_time=0.0, lock_ps=100.0, hold=20, window=2
             i = q / h
             new = [sum(transition[row][col] * state[col] for col in range(size)) + drive[row] * i
                    for row in range(size)]
-            new_frequency = curve.scalar(new[-1])
+            new_frequency = curve.scalar(new[tuned])
             advance = 0.5 * h * (frequency + new_frequency)
             crossed = phase + advance >= ratio * next_count
             if not crossed or attempt:

@@ -87,6 +87,17 @@ def test_step_response_starts_with_its_sign_and_settles(step):
     assert paired[0] == pytest.approx(step, rel=0.02)
 
 
+def test_ring_follows_vctrl_without_a_pole():
+    curve = line_curve()
+    start = curve.inverse(600e6) - 0.01
+    plain = relock(sampled_loop(kvco=curve.gain(0.6), pole=None), curve, (start, start), hold=60)
+    fast = relock(sampled_loop(kvco=curve.gain(0.6), pole=1e12), curve, (start, start, start), hold=60)
+    count = min(len(plain["errors"]), len(fast["errors"]))
+    first = np.array([error for _, error in plain["errors"][:count]])
+    second = np.array([error for _, error in fast["errors"][:count]])
+    assert np.max(np.abs(first - second)) < 1e-12
+
+
 def test_frequency_error_relocks_later_when_larger():
     curve = line_curve()
     loop = sampled_loop(kvco=curve.gain(0.6), curve=curve)

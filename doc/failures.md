@@ -99,3 +99,5 @@ At T10 band 0 runs near 170 MHz, and a 12 ns count held too few falling edges fo
 The divider bench's own deck, which runs every ratio with the prescaler, took about 3 minutes of CPU for one delay figure. The model runs N = 12 alone for three output cycles instead (about 30 s).
 
 The regulator pole was first fitted to the phase taken relative to the 100 kHz point, whose own lag of 0.2 degrees made the pole 3 % high. The fit now uses the absolute phase and tan(lag)/f, which is flat for one pole and interpolates exactly.
+
+A first estimate of the ring's impulse sensitivity function kicked ring0 with 24 charges of 1 fC, four periods apart, at a held vreg, and fitted the rising edges with one period and a step after each kick. A kick moved the phase by only about 0.002 rad, while the ring's period still drifted by 0.16 % over 60 periods as the chain settled, so the fitted steps held no shape of an ISF. The jitter estimate was withdrawn from the model bench. It needs a reference run without kicks (or a drift term) and larger kicks. The kick run took 6.5 minutes of CPU with the whole chain at 200 steps a cycle, and one .noise point of the whole chain with the ring nodes held took over a minute, so its noise runs need the ring and its buffer alone.

@@ -1,6 +1,6 @@
 # Loop model
 
-The loop model is a sampled charge-pump loop in numpy, scipy and control (package `model`). It is built at each corner from block runs made at that corner, mirrors the logic's calibration of every ratio, and gives the closed-loop bandwidth and peaking, the relock time after every ratio change, the relock time after a temperature swing, and at the typical corner the integrated jitter. The same code serves the loop bench, which compares the model's phase-step response with its settling run.
+The loop model is a sampled charge-pump loop in numpy, scipy and control (package `model`). It is built at each corner from block runs made at that corner, mirrors the logic's calibration of every ratio, and gives the closed-loop bandwidth and peaking, the relock time after every ratio change and the relock time after a temperature swing. The same code serves the loop bench, which compares the model's phase-step response with its settling run. The integrated jitter is not estimated yet (see the end of this document).
 
 ## Measured inputs
 
@@ -47,26 +47,9 @@ A ratio write loads the stored codes and presets vctrl and the C1 plate to the s
 
 For relock_drift_us the codes are calibrated on the blocks at one temperature end and the loop is relocked on the blocks at the other, both ways round. While the old ratio runs, its stored tap has followed the C1 plate to the tap nearest its new lock point, and the same shift is applied to every stored tap, as the logic's tap tracking must do. The log also gives the worst relock with the taps left as calibrated.
 
-## Jitter
-
-At the typical corner the model estimates the integrated jitter at N = 12 (600 MHz) from 10 kHz to 25 MHz. ngspice devices are silent in a transient, so every term comes from .noise and from simulated sensitivities.
-
-| Source | Run | Reaches the output through |
-|---|---|---|
-| ring | `kicks` and `ring_noise0` to `ring_noise7` | 1/(1 + L) |
-| resistor | `filter_noise`: the loopfilter cell, vctrl held through a noiseless 1 GOhm | 2π·Kvco·P/s, then 1/(1 + L) |
-| pump | `pump_noise`: up and down both on, times the detector's on-time (`detector`) per reference period | Z, 2π·Kvco·P/s, then 1/(1 + L) |
-| regulator | `regulator_noise`: bias, regulator and supply stage with the linear ring load | 2π·Kvco/(gain·s), then 1/(1 + L) |
-
-The ring's impulse sensitivity function comes from 24 kicks of 1 fC on ring0 in one transient, spread over the cycle four periods apart, with vreg held at the lock point through 10 Ohm. A least-squares line through ring0's rising edges, with a step after each kick, gives each kick's phase step. The noise current into ring0 comes from .noise with the three ring nodes held at eight points of the cycle. The other two nodes carry the same functions shifted by their measured lag. The white part of the noise (read at 1 GHz) counts with the whole ISF, and the flicker part only with the mean of ISF times noise amplitude, as it reaches the phase at low frequency:
-
-Sφ(f) = Σ over nodes [mean(Γ²·Sw) + mean(Γ·Sf^½)²]/(2πf)²,
-
-with Γ in rad/C. Every term's phase noise is integrated at the output and divided by 2π·600 MHz, and the terms add in power.
-
 ## Comparison with the loop bench
 
-In the loop bench, after the settling run, `model.agreement` builds the model from that bench's own calibration: its band, the fitted frequency against vreg mapped to vctrl through its regulator curve (the regulator run is repeated, which takes seconds), its pump code with the down current taken equal to the up current, its divider delay, and R, C1, C2 and the regulator's pole from the runs above with the fitted ring current as the load. The model starts at the preset tap with the settling run's first error and runs as many comparisons as the settling run. model_error_pct is the largest difference between the two error sequences, paired by count, in percent of the first error.
+In the loop bench, after the settling run, `model.agreement` builds the model from that bench's own calibration: its band, the fitted frequency against vreg mapped to vctrl through its regulator curve (the regulator run is repeated, which takes seconds), its pump code with the down current taken equal to the up current, its divider delay, and R, C1, C2 and the regulator's pole from the runs above with the fitted ring current as the load. The model starts from the settling run's vctrl, plate and vreg 1 ns after the detector's release, so both start with the preset buffer's offset and the charge that its switches leave on vctrl. The first feedback edge is placed at the settling run's first error, and the model runs as many comparisons as the settling run. model_error_pct is the largest difference between the two error sequences, paired by count, in percent of the first error.
 
 ## Figures
 
@@ -77,8 +60,6 @@ In the loop bench, after the settling run, `model.agreement` builds the model fr
 | relock_us | worst relock over the 42 ratio changes (rows relock, relock_stretch) |
 | relock_drift_us | worst relock with codes from the other temperature end (row relock_drift) |
 | trim_code_min, trim_code_max | range of pump codes taken |
-| jitter_rms_ps | integrated jitter at typical (row jitter_rms) |
-| jitter_ring_ps, jitter_resistor_ps, jitter_pump_ps, jitter_regulator_ps | each source's share |
 | loop.model_error_pct | model against the settling run (row model_agreement) |
 
 ## Results
