@@ -14,13 +14,13 @@ from reimon import measure, spice
 FREF = 50e6
 RATIOS = tuple(range(6, 13))
 
-# band sweep: every band at two taps under the regulator, which takes about 120 ns to start; the
-# low tap runs near 170 MHz and needs four periods for the duty cycle
-SWEEP_TAPS = (10, 22)
+# band sweep: every band at two taps under the regulator, which takes about 120 ns to start; band 0
+# at the low tap runs near 110 MHz at slow and 125 C, and needs four periods for the duty cycle
+SWEEP_TAPS = (14, 26)
 SWEEP_RAMP = 40e-9
 SWEEP_START = 140e-9
-SWEEP_DWELL = (32e-9, 28e-9)
-SWEEP_COUNT = (22e-9, 10e-9)
+SWEEP_DWELL = (40e-9, 30e-9)
+SWEEP_COUNT = (32e-9, 12e-9)
 
 DIVIDER_CYCLES = 3
 

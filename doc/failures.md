@@ -94,7 +94,7 @@ Non-numeric input (text in a waveform or in the values given to `worst_abs`) rai
 
 The model's band sweep first counted from 60 ns after a 40 ns supply ramp. The regulator brings vreg up only about 120 ns after the ramp starts, so the first bands showed no edges and the run failed. The sweep now starts counting after 140 ns.
 
-At T10 band 0 runs near 170 MHz, and a 12 ns count held too few falling edges for the chain sweep's duty cycle, which failed the run. The low tap now counts for 22 ns. The first band after the tap step from T10 to T22 read vreg 0.7 % low after 10 ns, so that tap settles for 18 ns.
+At T10 band 0 runs near 170 MHz at typical and 110 MHz at slow and 125 C, and a 12 ns count held too few falling edges for the chain sweep's duty cycle, which failed the run. At slow and 125 C band 0 reached only 267 MHz at T22, so 300 MHz lay above both taps. The sweep now runs at T14 and T26 and counts the low tap for 32 ns. The first band after the step between the taps read vreg 0.7 % low after 10 ns, so each tap settles for at least 8 ns after a band change and 18 ns after the tap step.
 
 The divider bench's own deck, which runs every ratio with the prescaler, took about 3 minutes of CPU for one delay figure. The model runs N = 12 alone for three output cycles instead (about 30 s).
 

@@ -11,7 +11,7 @@ The loop model is a sampled charge-pump loop in numpy, scipy and control (packag
 | R, C1, C2 | `filter`, AC into vctrl from 10 kHz to 100 MHz | loopfilter, tap string off | least-squares fit of Y = jωC2 + jωC1/(1 + jωRC1) |
 | pump current per code | `pump_codes` of the pump bench | bias, chargepump | up and down current of all 16 codes at 0.3, 0.5 and 0.7 vdd, interpolated to the lock point |
 | divider delay | `divider`, N = 12 at 600 MHz from a 200 Ohm clock, the detector as load | divider, pfd | median clock-to-fb delay |
-| band curves | `bands`, the chain sweep of the loop bench | bias, regulator, vco_core, outbuf, divider, prescaler | every band's frequency, vreg and supply current at T10 and T22 |
+| band curves | `bands`, the chain sweep of the loop bench | bias, regulator, vco_core, outbuf, divider, prescaler | every band's frequency, vreg and supply current at T14 and T26 |
 | regulator response | `regulator_ac`, AC of vreg/vctrl at every ratio's lock point | bias, regulator, vco_core's supply stage | DC gain, and the pole whose phase lag matches at 3 MHz |
 
 The band curves are interpolated linearly in log frequency against vctrl, which is how a ring near threshold behaves, and carried on beyond the two taps with the same slope. In the regulator run the ring is a linear load on vreg, whose current and conductance are the chain's supply current and its slope against vreg between the two taps. That current also holds the regulator's own, the bias and the dividers, so the load is somewhat overstated. The pole is fitted at 3 MHz because the loop crosses over near there, and it stands for the regulator's whole lag at the loop's frequencies.
