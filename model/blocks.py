@@ -18,7 +18,8 @@ RATIOS = tuple(range(6, 13))
 # at the low tap runs near 110 MHz at slow and 125 C, and needs four periods for the duty cycle
 SWEEP_TAPS = (14, 26)
 SWEEP_RAMP = 40e-9
-SWEEP_START = 140e-9
+# a femtosecond short, so the last window ends inside the stop time that the sweep rounds for .tran
+SWEEP_START = 140e-9 - 1e-15
 SWEEP_DWELL = (40e-9, 30e-9)
 SWEEP_COUNT = (32e-9, 12e-9)
 

@@ -69,3 +69,7 @@ RESULTS
 ## CPU time
 
 CPU
+
+## Not yet modelled
+
+The integrated jitter (row jitter_rms) is not estimated. A first run of the impulse sensitivity function is recorded in the failure notes. The pump's up and down currents are taken from the pump bench's fixed points, not from the detector's pulses, so the reference spur and the detector's dead zone are outside the model. The supply is the corner's vdd throughout, so the tap string's dependence on vdd is not covered.
