@@ -129,3 +129,15 @@ The first trim target was set at 123/16 counts of rise per unit of N, from a han
 The logic bench's first plant measured each detector pulse from a start time kept within its own reference cycle. A pulse that crossed a cycle boundary then read about −20 ns, so `wide` stayed low and lock came at once whatever the phase error. Pulse times are now absolute, and a unit test holds a 1.5 ns pulse wide and a 0.5 ns pulse narrow.
 
 The limit check first took the target's side from the interpolated count at the chosen tap. With the ring scaled so that band 0 at T0 lay 3 % above 300 MHz, the search extrapolated far below T12, predicted the target slightly above the chosen tap, and counted band 0 at T31, which passed. Only the trim then failed N = 6. The side now comes from the band's measured count at T16, and the failure cases check that the limit check is the one that fails.
+
+## Loop model
+
+The model's band sweep first counted from 60 ns after a 40 ns supply ramp. The regulator brings vreg up only about 120 ns after the ramp starts, so the first bands showed no edges and the run failed. The sweep now starts counting after 140 ns.
+
+At T10 band 0 runs near 170 MHz at typical and 110 MHz at slow and 125 C, and a 12 ns count held too few falling edges for the chain sweep's duty cycle, which failed the run. At slow and 125 C band 0 reached only 267 MHz at T22, so 300 MHz lay above both taps. The sweep now runs at T14 and T26 and counts the low tap for 32 ns. The first band after the step between the taps read vreg 0.7 % low after 10 ns, so each tap settles for at least 8 ns after a band change and 18 ns after the tap step.
+
+The divider bench's own deck, which runs every ratio with the prescaler, took about 3 minutes of CPU for one delay figure. The model runs N = 12 alone for three output cycles instead (about 30 s).
+
+The regulator pole was first fitted to the phase taken relative to the 100 kHz point, whose own lag of 0.2 degrees made the pole 3 % high. The fit now uses the absolute phase and tan(lag)/f, which is flat for one pole and interpolates exactly.
+
+A first estimate of the ring's impulse sensitivity function kicked ring0 with 24 charges of 1 fC, four periods apart, at a held vreg, and fitted the rising edges with one period and a step after each kick. A kick moved the phase by only about 0.002 rad, while the ring's period still drifted by 0.16 % over 60 periods as the chain settled, so the fitted steps held no shape of an ISF. The jitter estimate was withdrawn from the model bench. It needs a reference run without kicks (or a drift term) and larger kicks. The kick run took 6.5 minutes of CPU with the whole chain at 200 steps a cycle, and one .noise point of the whole chain with the ring nodes held took over a minute, so its noise runs need the ring and its buffer alone.
