@@ -1,9 +1,10 @@
 * reimon analog macro
 .subckt pll ref rst en_bias en_reg en_cp trim0 trim1 trim2 trim3
-+ tap_sel0 tap_sel1 tap_sel2 tap_sel3 tap_sel4 tap_en preset above
++ tap_sel0 tap_sel1 tap_sel2 tap_sel3 tap_sel4 tap_en preset above wide
 + band0 band1 band2 ratio0 ratio1 ratio2 ratio3 restart fb clk_out mon_clk vdd vss
 
 xpfd ref fb rst up upb dn dnb vdd vss pfd
+xlw up dn wide vdd vss lockwindow
 xcp up upb dn dnb trim0 trim1 trim2 trim3 en_cp ibias_cp vctrl vdd vss chargepump
 xlf vctrl tap_sel0 tap_sel1 tap_sel2 tap_sel3 tap_sel4 preset tap_en above vdd vss loopfilter
 xbias en_bias ibias_cp ibias_reg vdd vss bias
@@ -29,4 +30,5 @@ cw_ring2 ring2 vss 3f
 cw_clk_div clk_div vss 8f
 cw_clk_mon clk_mon vss 8f
 cw_fb fb vss 8f
+cw_wide wide vss 4f
 .ends pll

@@ -115,6 +115,8 @@ def pfd_deck():
             f"rfb_{name} fb_{name}_src fb_{name} 200",
             *sources.scheduled(f"rst_{name}", [(0, 1), (RST_RELEASE, 0)]),
             f"xpfd_{name} ref_{name} fb_{name} rst_{name} up_{name} upb_{name} dn_{name} dnb_{name} vdd vss pfd",
+            f"xlw_{name} up_{name} dn_{name} wide_{name} vdd vss lockwindow",
+            f"cg_wide_{name} wide_{name} vss 5f",
         ]
         for output in ("up", "upb", "dn", "dnb"):
             lines.append(f"cg_{output}_{name} {output}_{name} vss 5f")

@@ -19,7 +19,7 @@ rrst rstsrc rst 1k
 vhigh high 0 {vdd}
 rhigh high hi 1k
 rlow 0 lo 1k
-xpll ref rst hi hi hi hi lo hi lo hi lo lo lo hi hi preset above lo lo hi lo lo hi hi restart fb clk_out mon_clk vdd 0 pll
+xpll ref rst hi hi hi hi lo hi lo hi lo lo lo hi hi preset above wide lo lo hi lo lo hi hi restart fb clk_out mon_clk vdd 0 pll
 cload clk_out 0 100f
 
 .options method=trap reltol=1e-4

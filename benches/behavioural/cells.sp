@@ -87,3 +87,8 @@ adiv clkd mond div8
 .model div8 d_fdiv(div_factor=8 high_cycles=4 i_count=0 rise_delay=20p fall_delay=20p)
 aout [mond] [mon_clk] rb_dac
 .ends prescaler
+
+.subckt lockwindow up dn wide vdd vss
+* load only; wide stays low
+rwide wide vss 1meg
+.ends lockwindow
