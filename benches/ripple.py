@@ -1,0 +1,84 @@
+"""Period jitter of the oscillator chain with 30 mV peak at 10 MHz on the supply, at 300 and 600 MHz."""
+
+import math
+import sys
+
+import numpy as np
+
+from benches import search, sources
+from reimon import measure, spice, tone
+
+TARGETS = (300e6, 600e6)
+RIPPLE_PEAK = 30e-3
+RIPPLE_HZ = 10e6
+SUPPLY_OHMS = 0.5
+STEPS = 200
+SETTLE = 150e-9
+RIPPLE_CYCLES = 1
+
+
+def jitter_run(corner, folder, target, band, vctrl):
+    """The chain at one band and plate voltage under supply ripple; jitter, vreg ripple and rejection."""
+    netlist = corner["netlist"].read_text()
+    ratio = round(target / search.FREF)
+    step = 1 / (STEPS * target)
+    stop = SETTLE + RIPPLE_CYCLES / RIPPLE_HZ
+    signals = ["v(clk_out)", "v(vdd)", "v(xchain.vreg)"]
+    body = "\n".join([
+        *search.chain(dividers=True, ratio=ratio),
+        f"v_supply supply_dc 0 pwl(0 0 {search.RAMP:g} {{vdd}})",
+        f"v_ripple supply supply_dc sin(0 {RIPPLE_PEAK:g} {RIPPLE_HZ:g})",
+        f"r_supply supply vdd {SUPPLY_OHMS:g}",
+        f"v_plate plate 0 {vctrl:.5f}",
+        *search.filter_elements(netlist, "plate"),
+        *sources.static_code("band", band, 3, search.RAMP),
+        ".save " + " ".join(signals),
+        ".options method=trap reltol=1e-4",
+        f".tran {step:.4g} {stop:.6e} 0 {step:.4g}",
+    ])
+    name = f"ripple_{target / 1e6:.0f}"
+    wave = spice.run(name, body, signals, folder, corner["header"], corner["netlist"], minutes=20)
+    time = wave["time"]
+    # clk_out swings to the rippled supply, so it is cut at half of it
+    edges = measure.edges(time, wave["v(clk_out)"] - wave["v(vdd)"] / 2, 0.0, SETTLE, stop)
+    periods = np.diff(edges)
+    supply = tone.phasor(time, wave["v(vdd)"], RIPPLE_HZ, SETTLE, RIPPLE_CYCLES)
+    vreg = tone.phasor(time, wave["v(xchain.vreg)"], RIPPLE_HZ, SETTLE, RIPPLE_CYCLES)
+    if abs(vreg) == 0:
+        raise measure.MeasurementError("no ripple on vreg")
+    inside = (time >= SETTLE) & (time <= stop)
+    return {
+        "frequency_mhz": 1e-6 / float(np.mean(periods)),
+        "period_jitter_ps": tone.spread(periods) * 1e12,
+        "vdd_ripple_mv": 2 * abs(supply) * 1e3,
+        "vreg_ripple_mv": 2 * abs(vreg) * 1e3,
+        "rejection_db": 20 * math.log10(abs(supply) / abs(vreg)),
+        "vreg_v": float(np.mean(wave["v(xchain.vreg)"][inside])),
+    }
+
+
+def main():
+    corner = spice.corner()
+    folder = corner["dir"]
+    picked, levels = search.search(corner, folder, TARGETS)
+    figures = {}
+    for target in TARGETS:
+        band, tap = picked[target]
+        result = jitter_run(corner, folder, target, band, float(levels[tap]))
+        label = f"{target / 1e6:.0f}"
+        figures[f"band_{label}"] = band
+        figures[f"tap_{label}"] = tap
+        for name, value in result.items():
+            stem, unit = name.rsplit("_", 1)
+            figures[f"{stem}_{label}_{unit}"] = value
+    figures["period_jitter_pp_ps"] = max(figures[f"period_jitter_{target / 1e6:.0f}_ps"] for target in TARGETS)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasurementError, spice.SimulationError) as error:
+        print(f"ripple: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,72 @@
+import math
+
+import pytest
+
+from benches import pfdcp, search
+from reimon.measure import MeasurementError
+
+TAPS = (8, 23)
+WINDOW = (8, 23)
+
+
+def band_counts(low):
+    """Eight bands, each three times faster across the window, 12 % apart."""
+    return [(low * 1.12 ** band, 3 * low * 1.12 ** band) for band in range(8)]
+
+
+def test_most_central_band_is_kept():
+    frequencies = band_counts(200e6)
+    band, tap, exact = search.choose(frequencies, TAPS, 600e6, WINDOW)
+    centres = [8 + 15 * math.log(600e6 / low) / math.log(3) for low, _ in frequencies]
+    best = min(range(8), key=lambda number: abs(centres[number] - 15.5) if 8 <= round(centres[number]) <= 23 else 99)
+    assert band == best
+    assert exact == pytest.approx(centres[best])
+    assert tap == round(centres[best])
+
+
+def test_target_between_the_counts():
+    frequencies = [(100e6, 400e6)] * 8
+    _, tap, exact = search.choose(frequencies, TAPS, 200e6, WINDOW)
+    assert exact == pytest.approx(15.5)
+
+
+def test_band_without_count_is_skipped():
+    frequencies = band_counts(200e6)
+    band, _, _ = search.choose(frequencies, TAPS, 600e6, WINDOW)
+    frequencies[band] = (None, frequencies[band][1])
+    other, _, _ = search.choose(frequencies, TAPS, 600e6, WINDOW)
+    assert other != band
+
+
+def test_unreachable_target_and_falling_band():
+    with pytest.raises(MeasurementError):
+        search.choose(band_counts(200e6), TAPS, 5e9, WINDOW)
+    with pytest.raises(MeasurementError):
+        search.choose([(400e6, 300e6)] * 8, TAPS, 350e6, WINDOW)
+    with pytest.raises(MeasurementError):
+        search.choose(band_counts(200e6), (23, 8), 600e6, WINDOW)
+
+
+def test_spur_formula():
+    # 2.5 GHz/V and 40 uV at 50 MHz: 20 log10(1e-3)
+    assert pfdcp.spur_dbc(2.5e9, 40e-6, 50e6) == pytest.approx(-60.0)
+    assert pfdcp.spur_dbc(5e9, 40e-6, 50e6) == pytest.approx(-60.0 + 20 * math.log10(2))
+    with pytest.raises(MeasurementError):
+        pfdcp.spur_dbc(2.5e9, 0.0, 50e6)
+
+
+def test_balance_finds_zero_charge_in_either_order():
+    offsets = (-30e-12, 0.0, 30e-12)
+    # 8 uA of slope; zero charge 12 ps late; the tone moves linearly with the offset
+    blocks = [(offset, 8e-6 * (offset - 12e-12), complex(10e-6 + offset * 1e5, -2e-6)) for offset in offsets]
+    for order in (blocks, blocks[::-1]):
+        static, value = pfdcp.balance(order)
+        assert static == pytest.approx(12e-12)
+        assert value.real == pytest.approx(10e-6 + 12e-12 * 1e5)
+        assert value.imag == pytest.approx(-2e-6)
+
+
+def test_balance_refuses_a_reversed_pump():
+    blocks = [(offset, -8e-6 * offset, 1e-6 + 0j) for offset in (-30e-12, 0.0, 30e-12)]
+    with pytest.raises(MeasurementError):
+        pfdcp.balance(blocks)
