@@ -29,7 +29,7 @@ LEAD_CYCLES = 2
 OFFSETS = (-30e-12, 0.0, 30e-12)
 BLOCK = 3
 MEASURED = 2
-SPUR_STEP = 20e-12
+SPUR_STEP = 50e-12
 
 
 def note(text):

@@ -13,7 +13,7 @@ RIPPLE_PEAK = 30e-3
 RIPPLE_HZ = 10e6
 SUPPLY_OHMS = 0.5
 STEPS = 200
-SETTLE = 150e-9
+SETTLE = search.START
 RIPPLE_CYCLES = 1
 
 
@@ -33,7 +33,7 @@ def jitter_run(corner, folder, target, band, vctrl):
         *search.filter_elements(netlist, "plate"),
         *sources.static_code("band", band, 3, search.RAMP),
         ".save " + " ".join(signals),
-        ".options method=trap reltol=1e-4",
+        ".options method=trap reltol=1e-3",
         f".tran {step:.4g} {stop:.6e} 0 {step:.4g}",
     ])
     name = f"ripple_{target / 1e6:.0f}"

@@ -10,10 +10,11 @@ from reimon import measure, spice
 
 FREF = 50e6
 RAMP = 50e-9
-START = 150e-9
+# the bias starts near 110 ns and vreg has settled by 190 ns
+START = 200e-9
 SETTLE = 9e-9
-# the low tap can leave band 0 near 100 MHz, so it is counted longer
-COUNT = (40e-9, 16e-9)
+# the low tap can leave band 0 near 150 MHz, so it is counted longer
+COUNT = (30e-9, 16e-9)
 STEP = 40e-12
 # a tap change moves vctrl through the filter's R and C2, so it settles longer
 TAP_SETTLE = 40e-9
@@ -167,8 +168,10 @@ def search(corner, folder, targets):
     """Band and tap for each target, with the tap levels of this corner."""
     levels = tap_levels(corner, folder)
     count_taps = len(levels)
-    # the middle half of the string is the lock window; counts at its two ends give each band's gain
-    low, high = count_taps // 4, count_taps - 1 - count_taps // 4
+    # the middle half of the string is the lock window; each band is counted at two taps about
+    # its middle, since a ring's frequency is far from exponential over the whole window
+    lowest, highest = count_taps // 4, count_taps - 1 - count_taps // 4
+    low, high = (3 * lowest + highest + 2) // 4, (lowest + 3 * highest + 2) // 4
     windows = [(band, levels[tap], length) for tap, length in zip((low, high), COUNT) for band in range(8)]
     counted = count(corner, folder, "search", windows)
     frequencies = [(counted[band][0], counted[8 + band][0]) for band in range(8)]
@@ -177,7 +180,7 @@ def search(corner, folder, targets):
         note(f"search: band {band} at T{low} and T{high}: {shown}")
     picked = {}
     for target in targets:
-        band, tap, exact = choose(frequencies, (low, high), target, (low, high))
+        band, tap, exact = choose(frequencies, (low, high), target, (lowest, highest))
         note(f"search: {target / 1e6:.0f} MHz in band {band} at T{tap} (T{exact:.2f}), "
                    f"vctrl {levels[tap]:.4f} V")
         picked[target] = (band, tap)
