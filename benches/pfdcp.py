@@ -25,9 +25,11 @@ EDGE = 60e-12
 SOURCE_OHMS = 200
 PRESET_RELEASE = 2e-9
 FIRST_EDGE = 10e-9
-LEAD_CYCLES = 2
-OFFSETS = (-30e-12, 0.0, 30e-12)
-BLOCK = 3
+LEAD_CYCLES = 1
+OFFSETS = (-20e-12, 0.0, 20e-12)
+# vctrl settles with R C2 (about 13 ns) after an offset step, so two cycles of each block go
+# before the two that are measured
+BLOCK = 4
 MEASURED = 2
 SPUR_STEP = 50e-12
 
@@ -105,9 +107,9 @@ def code_currents(corner, folder, vctrl):
     return currents
 
 
-def feedback_source(stop):
+def feedback_source():
     """Reference and feedback clocks, the feedback shifted by the block's offset, and their edges."""
-    offsets = [0.0] * LEAD_CYCLES + [offset for offset in OFFSETS for _ in range(BLOCK)]
+    offsets = [OFFSETS[0]] * LEAD_CYCLES + [offset for offset in OFFSETS for _ in range(BLOCK)]
     references = FIRST_EDGE + PERIOD * np.arange(len(offsets))
     points = ["0 0"]
     for edge, offset in zip(references, offsets):
@@ -127,7 +129,7 @@ def feedback_source(stop):
 def spur_run(corner, folder, lock, code):
     """Net pump charge and the vctrl tone at the reference rate for each offset block."""
     netlist = corner["netlist"].read_text()
-    clocks, references, offsets = feedback_source(0)
+    clocks, references, offsets = feedback_source()
     stop = references[-1] + PERIOD / 2
     release = FIRST_EDGE - 5e-9
     ring_load = lock["vreg"] / lock["current"]
