@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import pytest
 
@@ -70,3 +71,24 @@ def test_balance_refuses_a_reversed_pump():
     blocks = [(offset, -8e-6 * offset, 1e-6 + 0j) for offset in (-30e-12, 0.0, 30e-12)]
     with pytest.raises(MeasurementError):
         pfdcp.balance(blocks)
+
+
+def test_filter_elements_on_vctrl_with_the_plate_on_a_source():
+    cells = (Path(__file__).parent / "cases/cells.spice").read_text()
+    assert search.filter_elements(cells, "plate_source") == [
+        "xr1 vctrl plate_source 0 rppd w=2u l=69.4u b=0",
+        "xc2 vctrl 0 cap_cmim w=30.55u l=30.55u",
+    ]
+    with pytest.raises(MeasurementError):
+        search.filter_elements(cells.replace("xr1 vctrl plate", "xr1 vctrl other"), "plate_source")
+
+
+def test_chain_keeps_the_oscillator_and_drops_the_loop():
+    lines = "\n".join(search.chain(dividers=True, ratio=6)).splitlines()
+    names = {line.split()[0] for line in lines}
+    assert {"xbias", "xreg", "xvco", "xbuf", "xdiv", "xpre", "xchain"} <= names
+    assert not names & {"xpfd", "xlw", "xcp", "xlf"}
+    counting = "\n".join(search.chain(dividers=False)).splitlines()
+    header = counting[0].split()
+    assert header[:2] == [".subckt", "chain"] and "fb" not in header and "mon_clk" not in header
+    assert not {line.split()[0] for line in counting} & {"xdiv", "xpre", "cw_fb"}

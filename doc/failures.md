@@ -89,3 +89,17 @@ The bench first started from a DC operating point with the preset to T0 already 
 `average_power` did not check its voltage argument. A voltage array holding nan returned nan instead of raising, and a voltage array of the wrong length raised numpy's plain `ValueError`. The voltage is now expanded to the time shape when it is a scalar and checked with the current by `_checked`.
 
 Non-numeric input (text in a waveform or in the values given to `worst_abs`) raised numpy's plain `ValueError`, which a bench catching `MeasurementError` would not see. Conversion to float now goes through a new helper `_numeric`, which raises `MeasurementError`.
+
+## Lock window, ripple and spur benches
+
+The first lock window had the drain and gate of its two transmission gates swapped in the netlist, so the master and slave nodes sat near mid-rail and `wide` never moved. The lines now read drain, gate, source.
+
+Its first sizing, with two inverters between the delay node and the master, put the threshold near 0.75 ns at typical, 1.05 ns at slow and 0.57 ns at fast, over the 1.0 ns limit at slow. One inverter there brought it to 0.72, 0.95 and 0.52 ns. Two inverters more in the sampling clock gave 0.62, 0.90 and 0.47 ns, and a stronger driver into twice the resistance and half the capacitance gave 0.57, 0.80 and 0.42 ns, so both moved the threshold without narrowing its spread and were dropped. About half of the threshold is gate delay, which is why it spreads further than the passives alone (about ±20 %).
+
+The first lock-window deck walked the phase error in 50 ps steps at the 50 MHz reference rate with a 10 ps largest step, and took 380 s of CPU at typical. With a 100 ps largest step the pulse widths came out up to 50 ps off. The deck now runs the reference at 100 MHz in 100 ps steps with a 40 ps largest step, in about 60 s.
+
+Band search first counted every band at T8 and T23 and interpolated in log frequency between them. For 300 MHz at typical it kept T16 in band 2, where the ring ran at 356 MHz, because the ring's frequency is far from exponential across the window. Counting at T12 and T19, about the window's middle, fixed it. Band 0 at T8 also gave fewer than three edges in a 16 ns window.
+
+The first jitter run began its window at 150 ns. The bias starts near 110 ns and vreg settles by about 190 ns, so the periods drifted through the window and read 113 ps peak to peak at 300 MHz. The window now opens at 200 ns.
+
+The first spur run stepped the feedback offset by 30 ps and measured the second and third cycles of each block. vctrl settles with R·C2 (about 13 ns) after a step, so about a fifth of the step in vctrl's tone (30 to 40 µV) was still present at the start of the measured cycles, against a result near 1.5 µV. The offsets are now 20 ps apart and each block has two settling cycles.

@@ -1,0 +1,78 @@
+# Ripple and spur benches
+
+Two command benches hold the oscillator's period jitter under supply ripple and the reference spur to the specification's rows. Both start from the lock point that band search keeps, so they share one search (`benches/search.py`) that counts the oscillator chain as the logic will.
+
+## Band search
+
+The oscillator chain is the macro (`analog/pll.sp`) without the detector, lock window, pump and filter: bias, regulator, vco_core and outbuf with their wire loads, clk_out loaded by 100 fF, and the pump's bias input replaced by 50 kOhm to vdd. vctrl comes from a source standing for the C1 plate through the loop filter's own elements on vctrl, which the bench copies out of the corner's netlist (the rppd R, the cap_cmim C2 and the wire load). C1 is left out because its reactance at 10 MHz and at the reference rate is small against R and the loop holds its voltage.
+
+The tap voltages are read from a short run of the loop filter cell at the corner's supply. The middle half of the string (T8 to T23) is the lock window. Each band is counted at T12 and T19 in one transient that starts from a 50 ns supply ramp with en high. The first window opens at 200 ns, since the bias starts near 110 ns and vreg has settled by 190 ns. Windows last 30 ns at T12 and 16 ns at T19 after 9 ns of settling (40 ns more after a tap change), with a 40 ps largest step. The counting runs leave out the divider and the prescaler, which load only clk_div and clk_mon and cost more than half of the run. For each band the tap that gives the target is interpolated in log frequency, the bands whose tap falls inside the lock window are candidates, and the one nearest the window's middle is kept. A target that no band reaches inside the window fails the run, and so does a band whose frequency falls as the tap rises. A band that gives fewer than three edges in a window is no candidate.
+
+## Period jitter under supply ripple
+
+The ripple bench (`benches/ripple.py`, bench `ripple`) runs the chain at the band and tap that band search keeps for 300 and 600 MHz, with the divider (N = 6 or 12) and the prescaler loading outbuf as in the macro. The supply is a ramp to vdd in series with 30 mV peak at 10 MHz, through 0.5 Ohm. The run measures over one ripple period after 200 ns, with a largest step of 1/200 of the ring period and the trapezoidal method.
+
+| Figure | Meaning |
+|---|---|
+| period_jitter_pp_ps | worst of the two frequencies (rows period_jitter, at most 20 ps, and period_jitter_stretch, 10 ps) |
+| period_jitter_300_ps, period_jitter_600_ps | largest less smallest period of clk_out, cut at half the instantaneous supply |
+| vreg_ripple_300_mv, vreg_ripple_600_mv | vreg's 10 MHz component, peak to peak |
+| rejection_300_db, rejection_600_db | vdd's 10 MHz component over vreg's |
+| vdd_ripple_300_mv, vdd_ripple_600_mv | vdd's 10 MHz component at the macro's pin, peak to peak |
+| frequency_300_mhz, frequency_600_mhz | mean frequency over the window |
+| band_300, tap_300, band_600, tap_600 | the band and tap that band search kept |
+
+The 10 MHz components are the Fourier coefficients of vdd and vreg over the one ripple period. The runs are noiseless, so the figure is the deterministic jitter that the ripple causes and not random jitter.
+
+## Reference spur
+
+The spur bench (`benches/pfdcp.py`, bench `pfdcp`) runs at the slow corner with eight fixed-seed mismatch samples, one sample a run. The spur is the narrowband FM sideband of the ring modulated by vctrl's tone at the reference rate:
+
+spur = 20·log10(Kvco·Vm / (2·fref))
+
+where Kvco is the gain from vctrl to the output in Hz/V at the 600 MHz lock point, regulator included, Vm is the peak amplitude of vctrl's component at fref, and fref is 50 MHz.
+
+Each sample makes five runs:
+
+| Run | Cells | What it gives |
+|---|---|---|
+| taps, search | loopfilter; the oscillator chain | the band and tap for 600 MHz |
+| kvco | the oscillator chain in that band at the tap and its two neighbours (30 ns windows) | the lock vctrl, interpolated where the band crosses 600 MHz; Kvco on that segment; vreg and the chain's supply current there |
+| capacitance | loopfilter with preset low and tap_en high | C1 + C2 from the reactance at vctrl at 9 to 11 kHz |
+| codes | bias and chargepump with up held, vctrl from a source at the lock vctrl | the up current of every trim code |
+| spur | pfd, lockwindow, chargepump, loopfilter, bias, regulator, vco_core's pass device and decoupling; the ring as a resistor from vreg (vreg over the chain's supply current) | net pump charge and vctrl's tone for each feedback offset |
+
+The trim code is the one nearest the current that gain trim would set, Icp = (2π·0.55 MHz)²·N·(C1 + C2)/Kvco. The spur run starts from its operating point with the filter preset to the kept tap and the detector in reset. The preset is released at 2 ns and rst at 5 ns. The reference and feedback clocks come through 200 Ohm with 60 ps edges, and the feedback edge follows the reference edge by −20, 0 and +20 ps for four cycles each. The last two cycles of each block give the net pump charge (through a 0 V probe between the pump and vctrl) and vctrl's tone at 50 MHz, with the steady drift of each block taken off. A straight line through the three blocks gives the static phase offset, where the net charge is zero, and the tone there, which is Vm. The largest step is 50 ps.
+
+| Figure | Meaning |
+|---|---|
+| spur_dbc | the spur at the static phase offset (row spur, at most −35 dBc, slow corner, eight samples) |
+| static_offset_ps | feedback lag at which the net pump charge is zero |
+| vctrl_tone_uv | Vm |
+| kvco_ghz_per_v, icp_ua, trim, band, tap | the lock point and the pump code |
+| vctrl_v, vreg_v | vctrl and vreg over the measured cycles |
+
+## Results
+
+Every figure below comes from the schematics.
+
+### Ripple
+
+| Corner | Frequency (MHz) | Band, tap | Period jitter (ps pp) | vreg ripple (mV pp) | Rejection (dB) | CPU |
+|---|---|---|---|---|---|---|
+| typical | 297.5 | 1, T15 | 68.7 | 4.84 | 21.9 | 640 s (both) |
+| typical | 595.8 | 7, T14 | 31.7 | 4.44 | 22.6 | |
+
+The typical rows were run by hand with `python3 -m benches.ripple` under the typical corner's settings, with the jitter runs at reltol 1e-4; the bench now uses 1e-3.
+
+### Spur
+
+| Sample | spur_dbc | static_offset_ps | vctrl_tone_uv | Kvco (GHz/V) | Icp (uA), code | CPU |
+|---|---|---|---|---|---|---|
+| 1 | −89.7 | −5.0 | 1.48 | 2.21 | 5.06, 1 | 212 s |
+
+Sample 1 was run by hand with `python3 -m benches.pfdcp` under the slow corner's mismatch settings (seed 1), with offsets of ±30 ps in blocks of three cycles.
+
+## Open points
+
+Period jitter misses the 20 ps row at typical by a factor of three at 300 MHz, because today's regulator rejects only about 22 dB at 10 MHz against the 35 dB of the loop budget. The regulator is being repaired, and the row stays pending until the bench meets it at every corner.
