@@ -130,7 +130,7 @@ def spur_run(corner, folder, lock, code):
     """Net pump charge and the vctrl tone at the reference rate for each offset block."""
     netlist = corner["netlist"].read_text()
     clocks, references, offsets = feedback_source()
-    stop = references[-1] + PERIOD / 2
+    stop = references[-1] + PERIOD
     release = FIRST_EDGE - 5e-9
     ring_load = lock["vreg"] / lock["current"]
     pump = macro.instance_line("xcp").split()
