@@ -53,6 +53,11 @@ module monitor (
     end
 
     // window timer and result
+    // The snapshot trails mon_clk by two reference cycles and holds the reset
+    // value until the synchroniser has filled. The first window after reset is
+    // therefore held for three cycles, as abort holds it, so that it starts at
+    // the first reference edge after the release.
+    logic [1:0] settle;
     logic [7:0] cycle;
     logic [Width-1:0] window_start;
     logic [Width-1:0] difference;
@@ -65,12 +70,14 @@ module monitor (
 
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
+            settle <= 2'd3;
             cycle <= '0;
             window_start <= '0;
             count <= '0;
             done <= 1'b0;
             deviation <= 1'b0;
-        end else if (abort) begin
+        end else if (abort || settle != 2'd0) begin
+            settle <= settle - (settle != 2'd0);
             cycle <= '0;
             window_start <= snapshot;
             done <= 1'b0;
