@@ -1,0 +1,296 @@
+"""Prescaler and output buffer on transistors with the synthesised monitor counter co-simulated in Icarus."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from benches import chain, sources
+from reimon import count, measure, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCE = ROOT / "logic" / "monitor.sv"
+CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell"
+LIBERTY = {"tt": "typ_1p20V_25C", "ss": "slow_1p08V_125C", "ff": "fast_1p32V_m40C"}
+
+REFERENCE_PERIOD = 1 / count.REFERENCE_HZ
+RATIOS = (6, 12)
+
+# vreg that the ring needs at each frequency, printed by the level search
+LEVELS = {
+    "typical": {6: 0.767, 12: 0.767},
+    "slow": {6: 0.795, 12: 0.795},
+    "fast": {6: 0.807, 12: 0.807},
+}
+
+# level search, as in the loop bench
+MIDDLE_TAP = 16
+RELATIVE_GAIN = 3.0
+LEVEL_RAMP = 50e-9
+LEVEL_START = 180e-9
+LEVEL_BAND = 30e-9
+LEVEL_COUNT = 20e-9
+
+# about the on-resistance of the ring's inverters at these vreg levels
+RING_SOURCE = 100
+VREG_SOURCE = 10
+REFERENCE_SOURCE = 200
+# largest time step, in ring periods; a hand run at 50 gave the same counts
+STEPS = 25
+REFERENCE_EDGE = 80e-12
+RAMP = 20e-9
+RELEASE = 95e-9
+# three cycles of settling after the release, then the window and its done pulse
+WINDOWS_END = RELEASE + (3 + count.WINDOW_CYCLES + 3) * REFERENCE_PERIOD
+
+# loads outside the cells
+CLK_OUT_LOAD = "100f"
+CLK_DIV_LOAD = "3f"
+MON_CLK_WIRE = 10e-15
+REFERENCE_PIN = "5f"
+
+OUTPUTS = ["count" + str(bit) for bit in range(count.WIDTH - 1, -1, -1)] + ["done", "deviation"]
+
+
+def log(text):
+    print(text, file=sys.stderr)
+
+
+def synthesise(folder, process):
+    """monitor.sv mapped to the kit's standard cells and compiled for Icarus."""
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / CELLS
+    liberty = kit / "lib" / f"sg13g2_stdcell_{LIBERTY.get(process, LIBERTY['tt'])}.lib"
+    models = [kit / "verilog" / "sg13g2_stdcell.v", kit / "verilog" / "sg13g2_udp.v"]
+    for path in [SOURCE, liberty, *models]:
+        if not path.exists():
+            raise spice.SimulationError(f"missing {path}")
+    netlist = folder / "monitor_netlist.v"
+    script = folder / "monitor_synth.ys"
+    script.write_text("\n".join([
+        f"read_liberty -lib {liberty}",
+        f"read_slang {SOURCE}",
+        "synth -top monitor -flatten",
+        f"dfflibmap -liberty {liberty}",
+        f"abc -liberty {liberty}",
+        "hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO",
+        "opt_clean -purge",
+        "check -assert",
+        "select -assert-none t:$_DLATCH* t:$dlatch t:sg13g2_dl*",
+        f"stat -liberty {liberty}",
+        "write_verilog -noattr -noexpr " + str(netlist.with_suffix(".raw")),
+    ]) + "\n")
+    run_tool(["yosys", "-q", "-l", "monitor_synth.log", "-s", script.name], folder, "yosys")
+    # Icarus needs a timescale on the top module for d_cosim
+    netlist.write_text("`timescale 1ns / 1ps\n" + netlist.with_suffix(".raw").read_text())
+    compiled = folder / "monitor.vvp"
+    run_tool(["iverilog", "-g2012", "-s", "monitor", "-o", compiled.name, netlist.name, *map(str, models)],
+             folder, "iverilog")
+    if not compiled.exists():
+        raise spice.SimulationError("iverilog wrote no monitor.vvp")
+    return netlist, compiled, liberty
+
+
+def run_tool(command, folder, name):
+    try:
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=300)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise spice.SimulationError(f"{name}: {error}") from error
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise spice.SimulationError(f"{name}: exit {result.returncode}, see {folder / name}.log")
+
+
+def clock_load(netlist, liberty):
+    """Clock pin capacitance of the flops on mon_clk, from the Liberty file."""
+    pins = re.findall(r"^\s*(sg13g2_\w+)\s+\S+\s*\((?:(?!\);).)*?\.CLK\(mon_clk\)", netlist.read_text(),
+                      re.MULTILINE | re.DOTALL)
+    if not pins:
+        raise spice.SimulationError("no flop on mon_clk in the synthesised netlist")
+    text = liberty.read_text()
+    total = 0.0
+    for cell in pins:
+        block = re.search(r"cell\s*\(\s*\"?" + cell + r"\"?\s*\)(.*?)\bcell\s*\(", text, re.DOTALL)
+        pin = block and re.search(r"pin\s*\(\s*\"?CLK\"?\s*\)\s*\{[^}]*?\bcapacitance\s*:\s*([0-9.eE+-]+)",
+                                  block.group(1), re.DOTALL)
+        if not pin:
+            raise spice.SimulationError(f"no CLK capacitance for {cell} in {liberty.name}")
+        # the kit's Liberty files give capacitance in pF
+        total += float(pin.group(1)) * 1e-12
+    return len(pins), total
+
+
+def ring_drive(name, frequency, delay):
+    """One ring node between vss and vreg with a ring's rounded edges, through the source impedance.
+
+    tanh(4 sin) rises from 10 to 90 % in 0.12 of a period, about a stage delay.
+    A smooth source sets no breakpoints, so the time step follows the circuit.
+    """
+    phase = f"2 * pi * {frequency:.9e} * (time - {delay:.9e})"
+    return [f"b_{name} {name}_drive 0 v = v(vreg_drive) * 0.5 * (1 + tanh(4 * sin({phase})) / tanh(4))",
+            f"r_{name} {name}_drive {name} {RING_SOURCE}"]
+
+
+def deck(corner, ratio, vreg, compiled, mon_clk_load):
+    frequency = ratio * count.REFERENCE_HZ
+    period = 1 / frequency
+    start = RAMP + 2e-9
+    high = REFERENCE_PERIOD / 2 - REFERENCE_EDGE
+    reference_delay = 10e-9
+    lines = [
+        f"vdd vdd 0 pwl(0 0 {RAMP:g} {{vdd}})",
+        f"v_vreg vreg_drive 0 pwl(0 0 {RAMP:g} {vreg:.4f})",
+        f"r_vreg vreg_drive vreg {VREG_SOURCE}",
+
+        "* ring nodes, ring1 lagging ring0 by two thirds of a period and ring2 by one third",
+        *ring_drive("ring0", frequency, start),
+        *ring_drive("ring1", frequency, start + 2 * period / 3),
+        *ring_drive("ring2", frequency, start + period / 3),
+
+        "* reference and the logic's own inputs",
+        f"v_ref ref_drive 0 pulse(0 {{vdd}} {reference_delay:g} {REFERENCE_EDGE:g} {REFERENCE_EDGE:g} "
+        f"{high:.6e} {REFERENCE_PERIOD:.6e})",
+        f"r_ref ref_drive ref {REFERENCE_SOURCE}",
+        f"c_ref ref 0 {REFERENCE_PIN}",
+        *sources.scheduled("rst_n", [(0, 0), (RELEASE, 1)]),
+        *sources.static_code("ratio", ratio, 4),
+        *sources.static("abort", 0),
+
+        "* cells under test",
+        "xbuf ring0 ring1 ring2 vreg clk_out clk_div clk_mon vdd 0 outbuf",
+        "xpre clk_mon mon_clk vdd 0 prescaler",
+
+        "* loads, with the wires between the blocks as in the macro",
+        f"c_clk_out clk_out 0 {CLK_OUT_LOAD}",
+        f"c_clk_div clk_div 0 {CLK_DIV_LOAD}",
+        "cw_clk_div clk_div 0 8f",
+        "cw_clk_mon clk_mon 0 8f",
+        "cw_ring0 ring0 0 3f",
+        "cw_ring1 ring1 0 3f",
+        "cw_ring2 ring2 0 3f",
+        "cw_vreg vreg 0 10f",
+        f"c_mon_clk mon_clk 0 {mon_clk_load:.4g}",
+
+        "* counter",
+        "* The bridges switch at mid-supply with no band, so a slow edge never reaches the flops as x.",
+        f".model logic_in adc_bridge in_low={corner['vdd'] / 2:.4f} in_high={corner['vdd'] / 2:.4f} "
+        "rise_delay=1e-12 fall_delay=1e-12",
+        "a_inputs [ref rst_n mon_clk ratio3 ratio2 ratio1 ratio0 abort] "
+        "[d_ref d_rst_n d_mon_clk d_ratio3 d_ratio2 d_ratio1 d_ratio0 d_abort] logic_in",
+        f".model counter d_cosim simulation=\"ivlng\" sim_args=[\"{compiled.name}\"]",
+        "a_counter [d_ref d_rst_n d_mon_clk d_ratio3 d_ratio2 d_ratio1 d_ratio0 d_abort] "
+        "[" + " ".join(OUTPUTS) + "] counter",
+
+        ".save v(mon_clk) v(ref)",
+        ".options method=trap",
+        f".tran {period / STEPS:.4g} {WINDOWS_END:.6e} 0 {period / STEPS:.4g} uic",
+    ]
+    return "\n".join(lines)
+
+
+def simulate(name, body, folder, corner):
+    """One transient with the counter's outputs written as VCD and mon_clk and ref as samples."""
+    spice.write_spiceinit(folder)
+    data, vcd = folder / f"{name}.data", folder / f"{name}.vcd"
+    for path in (data, vcd):
+        if path.exists():
+            path.unlink()
+    signals = ["v(mon_clk)", "v(ref)"]
+    # ngspice drops trtol to 1 once there is an XSPICE device, which doubles the time points
+    control = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10", "set xtrtol=7", "run",
+               f"wrdata {data} " + " ".join(signals), f"eprvcd {' '.join(OUTPUTS)} > {vcd}", ".endc"]
+    text = [name, f".include {corner['header']}", f".include {corner['netlist']}", body, *control, ".end"]
+    path = folder / f"{name}.sp"
+    path.write_text("\n".join(text) + "\n")
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                                timeout=30 * 60)
+    except subprocess.TimeoutExpired as error:
+        raise spice.SimulationError(f"{name}: ngspice ran past 30 minutes") from error
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise spice.SimulationError(f"{name}: ngspice exit {result.returncode}, see {name}.log")
+    found = spice.ERROR.search(result.stdout + result.stderr)
+    if found:
+        raise spice.SimulationError(f"{name}: ngspice said '{found.group(0).strip()}', see {name}.log")
+    return spice.read_wrdata(data, signals), count.windows(count.read_vcd(vcd))
+
+
+def judge(corner, ratio, waves, windows):
+    """The first window's count, and the mon_clk edges that the window spanned."""
+    if not windows:
+        raise measure.MeasurementError(f"N = {ratio}: the counter finished no window")
+    first = windows[0]
+    vdd = corner["vdd"]
+    time = waves["time"]
+    references = measure.crossings(time, waves["v(ref)"], vdd / 2, True, 0.1 * vdd)
+    # done rises on the cycle's last reference edge; the snapshots trail it by two edges
+    last = np.searchsorted(references, first["time"] - REFERENCE_PERIOD) - 1
+    if last < count.WINDOW_CYCLES + 2:
+        raise measure.MeasurementError(f"N = {ratio}: done came before a whole window of reference edges")
+    stop, start = references[last - 2], references[last - 2 - count.WINDOW_CYCLES]
+    edges = count.rising_edges(time, waves["v(mon_clk)"], vdd / 2, start, stop, 0.1 * vdd)
+    log(f"N = {ratio}: count {first['count']}, deviation {first['deviation']}, "
+        f"mon_clk rising edges {edges} from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+    return first["count"], edges
+
+
+def level_search(corner):
+    """vreg for each ratio, as the loop bench's band search would place it.
+
+    Every band is counted under the regulator at the middle tap, the band
+    nearest the target is taken, and vreg is moved by the ring's relative gain.
+    """
+    result = chain.sweep(corner, corner["dir"], "levels", (MIDDLE_TAP,), LEVEL_RAMP, LEVEL_START, LEVEL_BAND,
+                         LEVEL_COUNT)
+    for (band, _), value in sorted(result.items()):
+        log(f"band {band} at T{MIDDLE_TAP}: {value['frequency'] / 1e6:.1f} MHz, vreg {value['vreg']:.4f} V")
+    for ratio in RATIOS:
+        target = ratio * count.REFERENCE_HZ
+        band = min(range(8), key=lambda number: abs(np.log(result[number, MIDDLE_TAP]["frequency"] / target)))
+        found = result[band, MIDDLE_TAP]
+        vreg = found["vreg"] + np.log(target / found["frequency"]) / RELATIVE_GAIN
+        print(f"vreg_n{ratio} = {vreg:.4f}")
+        log(f"N = {ratio}: band {band}, vreg {vreg:.4f} V")
+    return 0
+
+
+def main():
+    corner = spice.corner()
+    folder = corner["dir"]
+    if os.environ.get("REIMON_MONITOR_LEVELS") == "1":
+        try:
+            return level_search(corner)
+        except (spice.SimulationError, measure.MeasurementError) as error:
+            log(f"monitor: {error}")
+            return 1
+    levels = LEVELS.get(corner["name"])
+    if levels is None:
+        log(f"no vreg levels for corner {corner['name']}")
+        return 1
+    try:
+        netlist, compiled, liberty = synthesise(folder, corner["process"])
+        flops, pins = clock_load(netlist, liberty)
+        log(f"counter: {flops} flops on mon_clk, {pins * 1e15:.1f} fF of clock pins")
+        counts, edges = {}, {}
+        for ratio in RATIOS:
+            body = deck(corner, ratio, levels[ratio], compiled, pins + MON_CLK_WIRE)
+            waves, windows = simulate(f"monitor_n{ratio}", body, folder, corner)
+            counts[ratio], edges[ratio] = judge(corner, ratio, waves, windows)
+        error = count.count_error(counts)
+    except (spice.SimulationError, measure.MeasurementError) as error:
+        log(f"monitor: {error}")
+        return 1
+
+    print(f"count_error = {error}")
+    for ratio in RATIOS:
+        target = ratio * count.REFERENCE_HZ / 1e6
+        print(f"count_{target:.0f}mhz = {counts[ratio]}")
+        print(f"edges_{target:.0f}mhz = {edges[ratio]}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

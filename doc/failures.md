@@ -89,3 +89,11 @@ The bench first started from a DC operating point with the preset to T0 already 
 `average_power` did not check its voltage argument. A voltage array holding nan returned nan instead of raising, and a voltage array of the wrong length raised numpy's plain `ValueError`. The voltage is now expanded to the time shape when it is a scalar and checked with the current by `_checked`.
 
 Non-numeric input (text in a waveform or in the values given to `worst_abs`) raised numpy's plain `ValueError`, which a bench catching `MeasurementError` would not see. Conversion to float now goes through a new helper `_numeric`, which raises `MeasurementError`.
+
+## Monitor
+
+The first counter started its first window at the release of rst_n and ended it on a snapshot that trailed the boundary by two reference cycles, so the first window after reset was two cycles short and read 190 instead of 192 at 300 MHz in an RTL run. The window is now held for three cycles after reset, as abort holds it, and the first window reads 192.
+
+The first bench deck drove the ring nodes with trapezoid pulses whose edges took a sixth of a period. The end of one node's rise then fell on the start of another node's fall, and the two breakpoints, a rounding error apart, drove ngspice to steps of 1e-16 s. Without the counter, 400 ns at 300 MHz took 54 s of CPU. Smooth tanh drives set no breakpoints, and the same stretch took 20 s.
+
+ngspice lowers trtol from 7 to 1 as soon as the deck holds an XSPICE device, which cut the time step of the whole analog deck. The bench sets `xtrtol=7` before the run.

@@ -1,0 +1,70 @@
+# Monitor
+
+The monitor counts the ring clock at any time, locked or not. The transistor prescaler divides clk_mon from the output buffer by 8, and its output mon_clk drives a synthesised counter in `logic/monitor.sv`. The counter counts mon_clk over windows of 256 reference cycles, so a correct ring at ratio N gives 32N, and it flags a count more than 2 away from 32N.
+
+## Counter
+
+| Port | Direction | Domain | Description |
+|---|---|---|---|
+| clk_ref | in | | 50 MHz reference clock |
+| rst_n | in | async | low resets every register and holds every output low |
+| mon_clk | in | | ring clock divided by 8, up to the ring's highest frequency over 8 (about 150 MHz) |
+| ratio[3:0] | in | clk_ref | divide ratio N that the count is compared with |
+| abort | in | clk_ref | high stops the current window, and a new one starts when it falls |
+| count[11:0] | out | clk_ref | mon_clk rising edges in the last complete window |
+| done | out | clk_ref | high for one cycle when count and deviation update |
+| deviation | out | clk_ref | \|count − 32·ratio\| > 2 for the last window |
+
+A 12-bit binary counter runs free on mon_clk, and a register beside it holds the Gray code of the counter's next value, so the Gray register changes one bit on each mon_clk edge. Two flip-flops on clk_ref synchronise the Gray word, and the second is decoded back to binary as the snapshot. An 8-bit timer on clk_ref marks a window boundary every 256 cycles. At each boundary the count is the snapshot less the snapshot of the previous boundary, modulo 4096, and done is asserted for one cycle with count and deviation. A sampled Gray word is either the value before an edge or the one after, so each boundary is exact to within one mon_clk edge, and the same delay of two reference cycles lies at both ends of a window.
+
+Windows run back to back for as long as abort is low. While abort is high the timer holds at zero and the window's start snapshot follows the synchroniser, so the first window after abort falls is a whole 256 cycles. After reset the synchroniser still reads zero for two cycles, so the first window is held for three cycles in the same way and starts at the first reference edge after the release.
+
+A stopped mon_clk freezes the Gray word, and the next window gives a count of 0 (or the few edges before the stop) with deviation set. Nothing waits on mon_clk, so the counter never hangs. The mon_clk registers take rst_n without a synchroniser on their own clock. The first increment after the release changes one bit of each register, so a release that misses its recovery time can only delay the count by one edge.
+
+### Timing
+
+The largest count is 768 at 150 MHz, well inside 12 bits. The Gray word crosses clock domains, so its twelve paths from the mon_clk registers to the first synchroniser stage must be matched to within one mon_clk period (6.7 ns at 150 MHz). The flow constrains them with a maximum delay and does not time them as a synchronous path. mon_clk itself is constrained at 150 MHz, so that the counter still counts when the loop runs away.
+
+### Synthesis
+
+Yosys synthesises the counter with `read_slang` and `synth`, and maps it with `dfflibmap` and `abc` to the kit's sg13g2 standard cells. The typical library gives 81 `sg13g2_dfrbpq_1` flip-flops (23 of them on mon_clk) and about 220 logic cells, 6230 um² of cell area, with no latch.
+
+## Testbench
+
+The monitor bench (`benches/monitor.py`, bench `monitor`) runs outbuf and the prescaler as transistors, loaded as in the macro, and co-simulates the synthesised counter in Icarus through ngspice's d_cosim. It runs one deck for each ratio.
+
+At run time the bench synthesises `logic/monitor.sv` into `$SIGNOFF_DIR`, mapped to the corner's Liberty file (typ_1p20V_25C, slow_1p08V_125C or fast_1p32V_m40C), and compiles the gate netlist with the kit's cell Verilog models. The netlist is never committed.
+
+| Node | Source |
+|---|---|
+| ring0, ring1, ring2 | vss to vreg at exactly 6 or 12 times 50 MHz, through 100 Ohm, with ring1 lagging ring0 by two thirds of a period and ring2 by one third |
+| vreg | a source at the level the ring needs at that frequency, through 10 Ohm |
+| vdd | the corner's supply, rising from zero over 20 ns with vreg |
+| ref | 50 MHz, 80 ps edges, through 200 Ohm, with 5 fF for the counter's clock pin |
+| rst_n, ratio[3:0], abort | logic levels through 1 kOhm; rst_n is released at 95 ns, abort stays low |
+
+Each ring node follows vreg·(1 + tanh(4 sin ωt)/tanh 4)/2, which rises from 10 to 90 % in 0.12 of a period, about one stage delay of the ring. A smooth source sets no breakpoints, so the time step follows the circuit. The loads are 100 fF on clk_out, 8 fF of wire and 3 fF of the divider's input on clk_div, 8 fF of wire on clk_mon and 3 fF on each ring node, as in the macro. mon_clk carries the clock-pin capacitance of every flip-flop on mon_clk in the synthesised netlist, read from the Liberty file (63.7 fF at typical), and 10 fF of wire.
+
+Analog nodes reach the counter through adc_bridge models that switch at vdd/2 with 1 ps delays and no undefined band, so a slow edge never reaches a flip-flop as x. The counter's outputs are written as VCD by `eprvcd`, and count and deviation are read when done falls. The first window after the release is used. Its mon_clk rising edges are also counted on the analog waveform between the reference edges that the two snapshots sampled, which tells a prescaler error from a counter error.
+
+| vreg (V) | typical | slow | fast |
+|---|---|---|---|
+| N = 6, 300 MHz | | | |
+| N = 12, 600 MHz | | | |
+
+The vreg levels come from the bench's level search, `REIMON_MONITOR_LEVELS=1 signoff sim signoff/reimon.toml monitor --corner CORNER`. It counts every band under the regulator at the middle tap T16, as the loop bench's band search does, takes the band nearest each target and moves vreg by ln(target/f)/3 V, the ring's relative gain.
+
+| Figure | Meaning |
+|---|---|
+| count_error | largest \|count − 32N\| over N = 6 and 12 (row monitor_count, at most 1) |
+| count_300mhz, count_600mhz | the counter's count in each window |
+| edges_300mhz, edges_600mhz | mon_clk rising edges in the same window on the analog waveform |
+
+A run in which the counter finishes no window fails, and so does a synthesis, compilation or simulation that fails.
+
+## Count-to-frequency script
+
+`reimon/count.py` turns a count into the ring frequency, f = count · 8 · 50 MHz / 256, so one count is 1.5625 MHz. A count of zero is a stopped clock and raises `NoOscillation`, and a count that is not a whole number fails. `python3 -m reimon.count 384` prints `frequency_mhz = 600.0000`. The same module counts rising edges of a sampled waveform in a window, reads the counter's windows from a VCD file and gives the worst |count − 32N|, and the bench uses all three. `tests/test_count.py` checks them on waveforms and VCD files that the tests write.
+
+## Results
+
