@@ -226,8 +226,8 @@ def judge(corner, ratio, waves, windows):
     vdd = corner["vdd"]
     time = waves["time"]
     references = measure.crossings(time, waves["v(ref)"], vdd / 2, True, 0.1 * vdd)
-    # done rises on the cycle's last reference edge; the snapshots trail it by two edges
-    last = np.searchsorted(references, first["time"] - REFERENCE_PERIOD) - 1
+    # done falls one cycle after the boundary edge, and the snapshots trail that edge by two
+    last = int(np.argmin(np.abs(references - (first["time"] - REFERENCE_PERIOD))))
     if last < count.WINDOW_CYCLES + 2:
         raise measure.MeasurementError(f"N = {ratio}: done came before a whole window of reference edges")
     stop, start = references[last - 2], references[last - 2 - count.WINDOW_CYCLES]
