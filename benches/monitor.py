@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -21,9 +22,9 @@ RATIOS = (6, 12)
 
 # vreg that the ring needs at each frequency, printed by the level search
 LEVELS = {
-    "typical": {6: 0.767, 12: 0.767},
-    "slow": {6: 0.795, 12: 0.795},
-    "fast": {6: 0.807, 12: 0.807},
+    "typical": {6: 0.7643, 12: 0.7695},
+    "slow": {6: 0.7344, 12: 0.8036},
+    "fast": {6: 0.6342, 12: 0.8087},
 }
 
 # level search, as in the loop bench
@@ -204,12 +205,14 @@ def simulate(name, body, folder, corner):
     text = [name, f".include {corner['header']}", f".include {corner['netlist']}", body, *control, ".end"]
     path = folder / f"{name}.sp"
     path.write_text("\n".join(text) + "\n")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     try:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
                                 timeout=30 * 60)
     except subprocess.TimeoutExpired as error:
         raise spice.SimulationError(f"{name}: ngspice ran past 30 minutes") from error
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    log(f"{name}: {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before:.0f} s of CPU")
     if result.returncode != 0:
         raise spice.SimulationError(f"{name}: ngspice exit {result.returncode}, see {name}.log")
     found = spice.ERROR.search(result.stdout + result.stderr)
@@ -221,7 +224,7 @@ def simulate(name, body, folder, corner):
 def judge(corner, ratio, waves, windows):
     """The first window's count, and the mon_clk edges that the window spanned."""
     if not windows:
-        raise measure.MeasurementError(f"N = {ratio}: the counter finished no window")
+        raise measure.MeasurementError(f"ratio {ratio}: the counter finished no window")
     first = windows[0]
     vdd = corner["vdd"]
     time = waves["time"]
@@ -229,10 +232,10 @@ def judge(corner, ratio, waves, windows):
     # done falls one cycle after the boundary edge, and the snapshots trail that edge by two
     last = int(np.argmin(np.abs(references - (first["time"] - REFERENCE_PERIOD))))
     if last < count.WINDOW_CYCLES + 2:
-        raise measure.MeasurementError(f"N = {ratio}: done came before a whole window of reference edges")
+        raise measure.MeasurementError(f"ratio {ratio}: done came before a whole window of reference edges")
     stop, start = references[last - 2], references[last - 2 - count.WINDOW_CYCLES]
     edges = count.rising_edges(time, waves["v(mon_clk)"], vdd / 2, start, stop, 0.1 * vdd)
-    log(f"N = {ratio}: count {first['count']}, deviation {first['deviation']}, "
+    log(f"ratio {ratio}: count {first['count']}, deviation {first['deviation']}, "
         f"mon_clk rising edges {edges} from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
     return first["count"], edges
 
@@ -253,7 +256,7 @@ def level_search(corner):
         found = result[band, MIDDLE_TAP]
         vreg = found["vreg"] + np.log(target / found["frequency"]) / RELATIVE_GAIN
         print(f"vreg_n{ratio} = {vreg:.4f}")
-        log(f"N = {ratio}: band {band}, vreg {vreg:.4f} V")
+        log(f"ratio {ratio}: band {band}, vreg {vreg:.4f} V")
     return 0
 
 
