@@ -39,7 +39,8 @@ LEVEL_COUNT = 20e-9
 RING_SOURCE = 100
 VREG_SOURCE = 10
 REFERENCE_SOURCE = 200
-# largest time step, in ring periods; a hand run at 50 gave the same counts
+# Largest time step of a ring period over 25. Half that step moved the mon_clk edges by
+# under 40 ps and cost a fifth more CPU.
 STEPS = 25
 REFERENCE_EDGE = 80e-12
 RAMP = 20e-9
@@ -63,7 +64,9 @@ def log(text):
 def synthesise(folder, process):
     """monitor.sv mapped to the kit's standard cells and compiled for Icarus."""
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / CELLS
-    liberty = kit / "lib" / f"sg13g2_stdcell_{LIBERTY.get(process, LIBERTY['tt'])}.lib"
+    if process not in LIBERTY:
+        raise spice.SimulationError(f"no standard-cell library for process {process!r}")
+    liberty = kit / "lib" / f"sg13g2_stdcell_{LIBERTY[process]}.lib"
     models = [kit / "verilog" / "sg13g2_stdcell.v", kit / "verilog" / "sg13g2_udp.v"]
     for path in [SOURCE, liberty, *models]:
         if not path.exists():
@@ -282,12 +285,12 @@ def main():
             body = deck(corner, ratio, levels[ratio], compiled, pins + MON_CLK_WIRE)
             waves, windows = simulate(f"monitor_n{ratio}", body, folder, corner)
             counts[ratio], edges[ratio] = judge(corner, ratio, waves, windows)
-        error = count.count_error(counts)
+        worst = count.count_error(counts)
     except (spice.SimulationError, measure.MeasurementError) as error:
         log(f"monitor: {error}")
         return 1
 
-    print(f"count_error = {error}")
+    print(f"count_error = {worst}")
     for ratio in RATIOS:
         target = ratio * count.REFERENCE_HZ / 1e6
         print(f"count_{target:.0f}mhz = {counts[ratio]}")

@@ -124,3 +124,21 @@ def test_clock_load_needs_a_flop_and_its_pin(tmp_path):
     liberty.write_text(LIBERTY.replace('cell ("sg13g2_dfrbpq_2")', 'cell ("sg13g2_other")'))
     with pytest.raises(monitor.spice.SimulationError):
         monitor.clock_load(netlist, liberty)
+
+
+def test_synthesis_for_the_bench(tmp_path):
+    netlist, compiled, liberty = monitor.synthesise(tmp_path, "tt")
+    assert compiled.exists()
+    assert "`timescale" in netlist.read_text().splitlines()[0]
+    flops, capacitance = monitor.clock_load(netlist, liberty)
+    # twelve binary and eleven Gray registers, the Gray top bit being the binary one
+    assert flops == 23
+    assert 40e-15 < capacitance < 100e-15
+
+
+def test_synthesis_needs_the_kit(tmp_path, monkeypatch):
+    with pytest.raises(monitor.spice.SimulationError):
+        monitor.synthesise(tmp_path, "nokit")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(monitor.spice.SimulationError):
+        monitor.synthesise(tmp_path, "tt")

@@ -47,12 +47,15 @@ Each ring node follows vreg·(1 + tanh(4 sin ωt)/tanh 4)/2, which rises from 10
 
 Analog nodes reach the counter through adc_bridge models that switch at vdd/2 with 1 ps delays and no undefined band, so a slow edge never reaches a flip-flop as x. The counter's outputs are written as VCD by `eprvcd`, and count and deviation are read when done falls. The first window after the release is used. Its mon_clk rising edges are also counted on the analog waveform between the reference edges that the two snapshots sampled, which tells a prescaler error from a counter error.
 
-| vreg (V) | typical | slow | fast |
-|---|---|---|---|
-| N = 6, 300 MHz | | | |
-| N = 12, 600 MHz | | | |
+The vreg levels are constants of the bench, printed by its level search (`REIMON_MONITOR_LEVELS=1 signoff sim signoff/reimon.toml monitor --corner CORNER`). The search counts every band under the regulator at the middle tap T16, as the loop bench's band search does, takes the band nearest each target and moves vreg from its T16 value by ln(target/f)/3 V, where 3 per volt is the ring's relative gain that the loop bench also assumes. It prints only the levels, so signoff reports the row as not measured and the run exits 1. The search took 197 s of CPU at typical, 201 s at slow and 260 s at fast.
 
-The vreg levels come from the bench's level search, `REIMON_MONITOR_LEVELS=1 signoff sim signoff/reimon.toml monitor --corner CORNER`. It counts every band under the regulator at the middle tap T16, as the loop bench's band search does, takes the band nearest each target and moves vreg by ln(target/f)/3 V, the ring's relative gain.
+| Corner | Band at 300 MHz | vreg at 300 MHz (V) | Band at 600 MHz | vreg at 600 MHz (V) |
+|---|---|---|---|---|
+| typical | 0 (294.5 MHz at T16) | 0.7643 | 6 (579.9 MHz) | 0.7695 |
+| slow | 4 (289.4 MHz) | 0.7344 | 7 (469.7 MHz) | 0.8036 |
+| fast | 0 (485.9 MHz) | 0.6342 | 2 (575.8 MHz) | 0.8087 |
+
+At fast even band 0 runs at 486 MHz at T16, so the 300 MHz level lies far below the middle tap and rests on the relative gain alone.
 
 | Figure | Meaning |
 |---|---|
