@@ -23,7 +23,7 @@ A stopped mon_clk freezes the Gray word, and the next window gives a count of 0 
 
 ### Timing
 
-The largest count is 768 at 150 MHz, well inside 12 bits. The Gray word crosses clock domains, so its twelve paths from the mon_clk registers to the first synchroniser stage must be matched to within one mon_clk period (6.7 ns at 150 MHz). The flow constrains them with a maximum delay and does not time them as a synchronous path. mon_clk itself is constrained at 150 MHz, so that the counter still counts when the loop runs away.
+The largest count is 768 at 150 MHz, well inside 12 bits. The Gray word crosses clock domains, so its twelve paths from the mon_clk registers to the first synchroniser stage must differ in delay by less than one mon_clk period (6.7 ns at 150 MHz). The flow must give them a maximum delay of that order instead of timing them as synchronous paths. mon_clk is constrained at 150 MHz, so that the counter still counts when the loop runs away.
 
 ### Synthesis
 
