@@ -29,6 +29,10 @@ The largest count is 768 at 150 MHz, well inside 12 bits. The Gray word crosses 
 
 Yosys synthesises the counter with `read_slang` and `synth`, and maps it with `dfflibmap` and `abc` to the kit's sg13g2 standard cells. The typical library gives 81 `sg13g2_dfrbpq_1` flip-flops (23 of them on mon_clk) and about 220 logic cells, 6230 um² of cell area, with no latch.
 
+### Counter tests
+
+`tests/test_monitor_rtl.py` runs the self-checking bench `tests/cases/monitor_tb.sv` in Icarus, once on the source and once on the gate netlist with the kit's cell models. It checks that every output is 0 right after rst_n falls, that the first window after reset and the windows after it read 192 at 300 MHz and 384 at 600 MHz, that 386 passes at N = 12 while 387 and 381 are flagged, that a 150 MHz mon_clk reads 768, that no done comes while abort is high and the first window after it reads 192, and that a stopped mon_clk gives a flagged count and then 0 without hanging. Every ratio, and a 2 % error flagged within two windows, are judged on the logic bench (rows monitor_ratios and monitor_flag).
+
 ## Testbench
 
 The monitor bench (`benches/monitor.py`, bench `monitor`) runs outbuf and the prescaler as transistors, loaded as in the macro, and co-simulates the synthesised counter in Icarus through ngspice's d_cosim. It runs one deck for each ratio.
