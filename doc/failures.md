@@ -155,3 +155,11 @@ Band search first counted every band at T8 and T23 and interpolated in log frequ
 The first jitter run began its window at 150 ns. The bias starts near 110 ns and vreg settles by about 190 ns, so the periods drifted through the window and read 113 ps peak to peak at 300 MHz. The window now opens at 200 ns.
 
 The first spur run stepped the feedback offset by 30 ps and measured the second and third cycles of each block. vctrl settles with R·C2 (about 13 ns) after a step, so about a fifth of the step in vctrl's tone (30 to 40 µV) was still present at the start of the measured cycles, against a result near 1.5 µV. The offsets are now 20 ps apart and each block has two settling cycles.
+
+## Monitor
+
+The first counter started its first window at the release of rst_n and ended it on a snapshot that trailed the boundary by two reference cycles, so the first window after reset was two cycles short and read 190 instead of 192 at 300 MHz in an RTL run. The window is now held for three cycles after reset, as abort holds it, and the first window reads 192.
+
+The first bench deck drove the ring nodes with trapezoid pulses whose edges took a sixth of a period. The end of one node's rise then fell on the start of another node's fall, and the two breakpoints, a rounding error apart, drove ngspice to steps of 1e-16 s. Without the counter, 400 ns at 300 MHz took 54 s of CPU. Smooth tanh drives set no breakpoints, and the same stretch took 20 s.
+
+ngspice lowers trtol from 7 to 1 as soon as the deck holds an XSPICE device, which cut the time step of the whole analog deck. The bench sets `xtrtol=7` before the run.
