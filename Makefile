@@ -4,7 +4,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test check loop ring pump preset divider pfdstart logic synth signoff loop-behavioural whole-loop
+.PHONY: setup test check loop ring pump preset divider pfdstart regulator lockwindow ripple pfdcp monitor model logic synth signoff loop-behavioural whole-loop
 
 $(PYTHON): requirements.txt
 	python3 -m venv $(VENV)
@@ -17,7 +17,7 @@ setup: $(PYTHON)
 test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-ring pump preset divider pfdstart: $(PYTHON)
+ring pump preset divider pfdstart regulator lockwindow ripple pfdcp monitor model: $(PYTHON)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # the logic closed around its plant in Icarus; no corner bears on it
