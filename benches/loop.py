@@ -16,7 +16,7 @@ PERIOD = 1 / FREF
 RATIO = 12
 TARGET = FREF * RATIO
 FN = 0.55e6
-C1 = 70e-12
+C1 = 140e-12
 CAP_FACTOR = {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}
 HELD = 20
 LOCK_PS = 100.0
@@ -25,10 +25,13 @@ LOCK_PS = 100.0
 EDGE = 80e-12
 REF_SOURCE = "rref ref_drive ref 200"
 
-# band search: the oscillator chain under the regulator, every band at the middle tap
+# the bias settles within 1 us of en, and the regulator's mirrors hang on its output
 RAMP = 50e-9
+BIAS_SETTLE = 1e-6
+
+# band search: the oscillator chain under the regulator, every band at the middle tap
 MIDDLE_TAP = 16
-SEARCH_START = 180e-9
+SEARCH_START = BIAS_SETTLE
 SEARCH_BAND = 30e-9
 SEARCH_COUNT = 20e-9
 
@@ -48,7 +51,7 @@ REGULATOR_STEP = 150e-9
 CODE_TIME = 80e-9
 
 # settling run
-CLOSE = 450e-9
+CLOSE = BIAS_SETTLE + 0.2e-6
 LAG = 2e-9
 HOLD_BEFORE = 5e-9
 START_PHASE = 0.02
@@ -60,6 +63,9 @@ WHOLE_RAMP = 20e-9
 PRESET_NETS = ("drive", "sense", "plate_sense")
 # slow inner states handed from the settling run to the transistor run, by instance and cell
 HELD_STATES = (("xcp", "chargepump"), ("xreg", "regulator"))
+# every net of these, since the bias line takes several hundred ns to settle from zero
+HELD_NETS = (("xbias", "bias"), ("xreg", "regulator"))
+NOT_HELD = ("vdd", "vss", "vctrl", "en_bias", "en_reg", "en_cp")
 RESTART = 100e-9
 WHOLE_LAG = 0.5e-9
 CYCLES = 10
@@ -166,7 +172,7 @@ def regulator_curve(corner, folder, oscillator):
     points = [f"0 {tap_voltage(vdd, taps[0]):.5f}"]
     windows = []
     for number, tap in enumerate(taps):
-        start = RAMP + number * REGULATOR_STEP
+        start = BIAS_SETTLE + number * REGULATOR_STEP
         if number:
             points.append(f"{start:.6e} {tap_voltage(vdd, taps[number - 1]):.5f} "
                           f"{start + 1e-9:.6e} {tap_voltage(vdd, tap):.5f}")
@@ -325,11 +331,13 @@ def settling_macro():
 
 
 def held_states(netlist_text):
-    """Nodes of every grounded cap_cmim of the pump and regulator, outer and inner, as macro paths."""
+    """Nets whose slow states the transistor run takes from the settling run, as macro paths."""
     found = []
     for instance, cell in HELD_STATES:
         for outer, unit in macro.grounded_capacitors(netlist_text, cell):
             found += [f"{instance}.{outer}", f"{instance}.{unit}.1"]
+    for instance, cell in HELD_NETS:
+        found += [net for net in macro.inner_nets(netlist_text, instance, cell, NOT_HELD) if net not in found]
     return found
 
 

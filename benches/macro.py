@@ -124,6 +124,18 @@ def nets(netlist_text, cell, wanted):
     return list(wanted)
 
 
+def inner_nets(netlist_text, instance, cell, skip=("vdd", "vss")):
+    """Every net of one instance of the macro as a macro path, its ports by their outer names."""
+    header, body = subckt(netlist_text, cell)
+    ports = dict(zip(header[2:], nodes(instance_line(instance))))
+    found = []
+    for net in sorted({net for line in body for net in nodes(line)}):
+        name = ports.get(net, f"{instance}.{net}")
+        if name not in skip and name not in found:
+            found.append(name)
+    return found
+
+
 def grounded_capacitors(netlist_text, cell):
     """(outer net, unit) of each cap_cmim of a cell whose other plate is vss."""
     _, body = subckt(netlist_text, cell)
