@@ -59,7 +59,6 @@ SETTLE_WINDOW = 2.4e-6
 SETTLE_STEP = 200e-12
 
 # transistor run
-WHOLE_RAMP = 20e-9
 PRESET_NETS = ("drive", "sense", "plate_sense")
 # slow inner states handed from the settling run to the transistor run, by instance and cell
 HELD_STATES = (("xcp", "chargepump"), ("xreg", "regulator"))
@@ -417,27 +416,28 @@ def probed_macro():
 def whole(corner, folder, preset, vctrl, state, reference_delay, release, stop, name):
     """The whole transistor macro started at a set control voltage with the pump idle.
 
-    Every cap_cmim unit of C1 and C2 starts at vctrl on both of its nodes,
-    since the model keeps its charge behind a series resistor, and so do the
-    preset buffer's output and sense nets: their switches conduct until the
-    supply has risen, and from zero they drew 2.4 mV off the plate. The
-    supply then ramps with uic; the PFD is held in reset until release. The
-    pump's replica capacitor charges at about 1 uA, so the grounded cap_cmim
-    nodes of the pump and regulator start where the settling run left them.
+    The run starts from an operating point with the supply up, in which C1,
+    C2, the preset buffer's nets and the slow nets of the bias, pump and
+    regulator are held where the settling run left them. A supply ramp with
+    uic instead left the bias line and the regulator's mirrors to start from
+    zero, which takes several hundred ns, and vreg fell to 0.15 V. ring0 is
+    held low in the operating point, so the ring starts from an unbalanced
+    state. The PFD is held in reset until release.
     """
     netlist = corner["netlist"].read_text()
     start = [f"v(xpll.{node})={vctrl:.6f}" for node in ("vctrl", "xlf.plate")]
     start += [f"v(xpll.xlf.{unit}.1)={vctrl:.6f}" for unit in macro.filter_capacitors(netlist)]
     start += [f"v(xpll.xlf.{net})={vctrl:.6f}" for net in macro.nets(netlist, "loopfilter", PRESET_NETS)]
     start += [f"v(xpll.{node})={value:.6f}" for node, value in state.items()]
-    controls = (closing(preset, release, WHOLE_RAMP, held=False)
-                + sources.static_code("band", preset["band"], 3, WHOLE_RAMP)
-                + sources.static_code("ratio", RATIO, 4, WHOLE_RAMP)
-                + sources.scheduled("restart", [(0, 1), (RESTART, 0)], WHOLE_RAMP))
+    start += ["v(xpll.ring0)=0"]
+    controls = (closing(preset, release, None, held=False)
+                + sources.static_code("band", preset["band"], 3)
+                + sources.static_code("ratio", RATIO, 4)
+                + sources.scheduled("restart", [(0, 1), (RESTART, 0)]))
     signals = ["v(ref)", "v(fb)", "v(xpll.vctrl)", "v(xpll.vreg)", "i(vdd)", "i(v.xpll.v_pump)"]
     body = "\n".join([
         probed_macro(),
-        f"vdd vdd 0 pwl(0 0 {WHOLE_RAMP:g} {{vdd}})",
+        "vdd vdd 0 {vdd}",
         *reference(reference_delay),
         *controls,
         f"xpll {macro.instance_ports(macro.macro_ports())} pll_probed",
@@ -447,7 +447,7 @@ def whole(corner, folder, preset, vctrl, state, reference_delay, release, stop, 
         ".save " + " ".join(signals),
         ".ic " + " ".join(start),
         ".options method=trap reltol=1e-3",
-        f".tran {WHOLE_STEP:.4g} {stop:.6e} 0 {WHOLE_STEP:.4g} uic",
+        f".tran {WHOLE_STEP:.4g} {stop:.6e} 0 {WHOLE_STEP:.4g}",
     ])
     return spice.run(name, body, signals, folder, corner["header"], corner["netlist"], minutes=40)
 
