@@ -22,6 +22,10 @@ The first transistor run judged all eleven comparisons of its run, and the net p
 
 The transistor run then showed 1.2 to 1.9 fC more up charge at each comparison than its pulse widths gave, at every corner, and at typical one cycle with the feedback 61 ps early still drew net up charge, so row lock_correction failed there. The detector's up and down pulses were right (down 68 ps longer than up in that cycle). The pump's replica branch, which sets the down source's gate, charges its 1.4 pF capacitor at about 1 uA, so it takes over a microsecond to settle after the supply comes up, and the transistor run closed the loop 220 ns after its start. The settling run showed the same excess during its first microsecond and none once settled. Every grounded cap_cmim of the pump and the regulator now starts the transistor run at the settling run's locked voltage, on both nodes.
 
+With the folded-cascode regulator the loop bench's band search found no edges in its first window at typical. The regulator's fold sources and mirrors hang on the bias line, so vreg rose only 250 ns after the supply at typical and 450 ns after it at slow and −40 C, while the search counted from 180 ns. Calibration runs and the settling run now start counting and close the loop after the bias's own settling time of 1 us.
+
+The transistor run then started with vreg at 0.15 V and found no feedback edge, because under `uic` the bias line and the regulator's mirrors started from zero with the supply ramp. The run now starts from an operating point with the supply up, in which every net of the bias and the regulator, the grounded cap_cmim nodes of the pump and regulator, C1, C2 and the preset buffer's nets are held at the settling run's locked values, and ring0 is held low so that the ring starts unbalanced. With the nets of the bias and regulator held, the operating point converged where the whole macro's had not, and vreg stayed within 1 mV of its locked value through the start pass at typical (4.5 minutes of CPU for 130 ns).
+
 ## Regulator
 
 The first regulator had a PMOS input pair only. Its tail ran out of headroom once vctrl passed about 0.6 V at 1.2 V, so vreg stopped near 0.82 V however high vctrl went. Its notes described an NMOS pair in parallel that the netlist never had, and said that vreg followed vctrl with a slope near 0.5, which the loop bench contradicted (vreg/vctrl of 1.247 at lock at typical). The error amplifier is now an NMOS pair alone, which covers the control window from 0.386·vdd to 0.70·vdd at every corner.
