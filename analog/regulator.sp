@@ -9,7 +9,7 @@ xnbias nbias nbias vss vss sg13_lv_nmos w=8u l=0.5u ng=1
 xtail tail nbias vss vss sg13_lv_nmos w=352u l=0.5u ng=88
 xbiasc pcas nbias vss vss sg13_lv_nmos w=8u l=0.5u ng=1
 * pcas hangs from vdd, so the fold sources keep their drain voltage at 1.14 V
-xpcas pcas pcas vdd vdd sg13_lv_pmos w=1u l=1.5u ng=1
+xpcas pcas pcas vdd vdd sg13_lv_pmos w=1.5u l=1.5u ng=1
 
 * enable
 xeninvn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -26,23 +26,23 @@ xinfb ffb fb tail vss sg13_lv_nmos w=400u l=1u ng=80
 * fold sources 24 times ibias, about 60 uA above the pair current at typical
 xsrcref fref ibias vdd vdd sg13_lv_pmos w=192u l=2u ng=48
 xsrcfb ffb ibias vdd vdd sg13_lv_pmos w=192u l=2u ng=48
-xcasref mir pcas fref vdd sg13_lv_pmos w=32u l=0.5u ng=8
-xcasfb amp pcas ffb vdd sg13_lv_pmos w=32u l=0.5u ng=8
-xmirdiode mir mir vss vss sg13_lv_nmos w=8u l=2u ng=4
-xmirout amp mir vss vss sg13_lv_nmos w=8u l=2u ng=4
+xcasref mir pcas fref vdd sg13_lv_pmos w=64u l=0.5u ng=16
+xcasfb amp pcas ffb vdd sg13_lv_pmos w=64u l=0.5u ng=16
+xmirdiode mir mir vss vss sg13_lv_nmos w=16u l=2u ng=8
+xmirout amp mir vss vss sg13_lv_nmos w=16u l=2u ng=8
 
 * lag-lead
 * zero near 3.5 MHz, and the mid-band gain puts the crossover at 20 to 90 MHz over corners and load
-xrz amp zero vss rppd w=4u l=44u b=0
-xcz zero vss cap_cmim w=100u l=100u
+xrz amp zero vss rppd w=4u l=62u b=0
+xcz zero vss cap_cmim w=79u l=79u
 
 * pass gate driver
 * The sink's 1.5 kOhm degeneration caps its transconductance at high load, where the pass
 * device's gm would otherwise triple the crossover. The 1 pF across it restores gain above
 * about 100 MHz and gives phase lead at the crossover.
-xsink gate amp sink vss sg13_lv_nmos w=16u l=0.5u ng=4
+xsink gate amp sink vss sg13_lv_nmos w=32u l=0.5u ng=8
 xrsink sink vss vss rppd w=2u l=11u b=0
-xcsink sink vss cap_cmim w=26u l=26u
+xcsink sink vss cap_cmim w=32u l=32u
 * diode to pass device 1:17, so the gate is a low-impedance node that rides on vdd
 xdiode gate gate vdd vdd sg13_lv_pmos w=35u l=0.26u ng=7
 

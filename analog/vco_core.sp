@@ -14,6 +14,14 @@ xdec4 vreg vss cap_cmim w=100u l=100u
 xdec5 vreg vss cap_cmim w=100u l=100u
 xdec6 vreg vss cap_cmim w=100u l=100u
 xdec7 vreg vss cap_cmim w=100u l=100u
+xdec8 vreg vss cap_cmim w=100u l=100u
+xdec9 vreg vss cap_cmim w=100u l=100u
+xdec10 vreg vss cap_cmim w=100u l=100u
+xdec11 vreg vss cap_cmim w=100u l=100u
+xdec12 vreg vss cap_cmim w=100u l=100u
+xdec13 vreg vss cap_cmim w=100u l=100u
+xdec14 vreg vss cap_cmim w=100u l=100u
+xdec15 vreg vss cap_cmim w=100u l=100u
 
 * ring
 xn0 ring1 ring0 vss vss sg13_lv_nmos w=48u l=0.26u ng=24
