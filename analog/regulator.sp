@@ -6,7 +6,7 @@
 xbias ibias ibias vdd vdd sg13_lv_pmos w=8u l=2u ng=2
 xbiasn nbias ibias vdd vdd sg13_lv_pmos w=8u l=2u ng=2
 xnbias nbias nbias vss vss sg13_lv_nmos w=8u l=0.5u ng=1
-xtail tail nbias vss vss sg13_lv_nmos w=352u l=0.5u ng=88
+xtail tail nbias vss vss sg13_lv_nmos w=320u l=0.5u ng=80
 xbiasc pcas nbias vss vss sg13_lv_nmos w=8u l=0.5u ng=1
 * pcas hangs from vdd, so the fold sources keep their drain voltage at 1.14 V
 xpcas pcas pcas vdd vdd sg13_lv_pmos w=1.5u l=1.5u ng=1
@@ -21,11 +21,11 @@ xoffgate gate en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 
 * error amplifier
 * nmos pair, wide for weak inversion, long for flicker, about 175 uA a side at typical for noise
-xinref fref vctrl tail vss sg13_lv_nmos w=400u l=1u ng=80
-xinfb ffb fb tail vss sg13_lv_nmos w=400u l=1u ng=80
+xinref fref vctrl tail vss sg13_lv_nmos w=800u l=1u ng=160
+xinfb ffb fb tail vss sg13_lv_nmos w=800u l=1u ng=160
 * fold sources 24 times ibias, about 60 uA above the pair current at typical
-xsrcref fref ibias vdd vdd sg13_lv_pmos w=192u l=2u ng=48
-xsrcfb ffb ibias vdd vdd sg13_lv_pmos w=192u l=2u ng=48
+xsrcref fref ibias vdd vdd sg13_lv_pmos w=168u l=2u ng=42
+xsrcfb ffb ibias vdd vdd sg13_lv_pmos w=168u l=2u ng=42
 xcasref mir pcas fref vdd sg13_lv_pmos w=64u l=0.5u ng=16
 xcasfb amp pcas ffb vdd sg13_lv_pmos w=64u l=0.5u ng=16
 xmirdiode mir mir vss vss sg13_lv_nmos w=16u l=2u ng=8
@@ -33,8 +33,8 @@ xmirout amp mir vss vss sg13_lv_nmos w=16u l=2u ng=8
 
 * lag-lead
 * zero near 3.5 MHz, and the mid-band gain puts the crossover at 20 to 90 MHz over corners and load
-xrz amp zero vss rppd w=4u l=62u b=0
-xcz zero vss cap_cmim w=79u l=79u
+xrz amp zero vss rppd w=4u l=54u b=0
+xcz zero vss cap_cmim w=84.6u l=84.6u
 
 * pass gate driver
 * The sink's 1.5 kOhm degeneration caps its transconductance at high load, where the pass
