@@ -3,8 +3,8 @@
 * bias
 * the tail and fold sources run at low current density, so their vdsat leaves the tail
 * saturated at the low control limit
-xbias ibias ibias vdd vdd sg13_lv_pmos w=8u l=2u ng=2
-xbiasn nbias ibias vdd vdd sg13_lv_pmos w=8u l=2u ng=2
+xbias ibias ibias vdd vdd sg13_lv_pmos w=5.34u l=2u ng=2
+xbiasn nbias ibias vdd vdd sg13_lv_pmos w=5.34u l=2u ng=2
 xnbias nbias nbias vss vss sg13_lv_nmos w=8u l=0.5u ng=1
 xtail tail nbias vss vss sg13_lv_nmos w=320u l=0.5u ng=80
 xbiasc pcas nbias vss vss sg13_lv_nmos w=8u l=0.5u ng=1
@@ -24,17 +24,17 @@ xoffgate gate en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 xinref fref vctrl tail vss sg13_lv_nmos w=800u l=1u ng=160
 xinfb ffb fb tail vss sg13_lv_nmos w=800u l=1u ng=160
 * fold sources 24 times ibias, about 60 uA above the pair current at typical
-xsrcref fref ibias vdd vdd sg13_lv_pmos w=168u l=2u ng=42
-xsrcfb ffb ibias vdd vdd sg13_lv_pmos w=168u l=2u ng=42
+xsrcref fref ibias vdd vdd sg13_lv_pmos w=112u l=2u ng=28
+xsrcfb ffb ibias vdd vdd sg13_lv_pmos w=112u l=2u ng=28
 xcasref mir pcas fref vdd sg13_lv_pmos w=64u l=0.5u ng=16
 xcasfb amp pcas ffb vdd sg13_lv_pmos w=64u l=0.5u ng=16
-xmirdiode mir mir vss vss sg13_lv_nmos w=16u l=2u ng=8
-xmirout amp mir vss vss sg13_lv_nmos w=16u l=2u ng=8
+xmirdiode mir mir vss vss sg13_lv_nmos w=8u l=1u ng=4
+xmirout amp mir vss vss sg13_lv_nmos w=8u l=1u ng=4
 
 * lag-lead
 * zero near 3.5 MHz, and the mid-band gain puts the crossover at 20 to 90 MHz over corners and load
-xrz amp zero vss rppd w=4u l=54u b=0
-xcz zero vss cap_cmim w=84.6u l=84.6u
+xrz amp zero vss rppd w=4u l=50u b=0
+xcz zero vss cap_cmim w=87.9u l=87.9u
 
 * pass gate driver
 * The sink's 1.5 kOhm degeneration caps its transconductance at high load, where the pass
@@ -44,7 +44,7 @@ xsink gate amp sink vss sg13_lv_nmos w=32u l=0.5u ng=8
 xrsink sink vss vss rppd w=2u l=11u b=0
 xcsink sink vss cap_cmim w=32u l=32u
 * diode to pass device 1:17, so the gate is a low-impedance node that rides on vdd
-xdiode gate gate vdd vdd sg13_lv_pmos w=35u l=0.26u ng=7
+xdiode gate gate vdd vdd sg13_lv_pmos w=28.5u l=0.26u ng=6
 
 * feedback divider, vreg = 1.25 vctrl
 * 100 kOhm units keep the current near 2 uA; the 4:1 capacitors match the resistor ratio and
