@@ -1,14 +1,13 @@
 .subckt regulator vctrl en ibias vreg gate vdd vss
 
 * bias
-* the tail and fold sources run at low current density, so their vdsat leaves the tail
-* saturated at the low control limit
+* the tail runs at low current density, so it stays saturated at the low control limit
 xbias ibias ibias vdd vdd sg13_lv_pmos w=5.34u l=2u ng=2
 xbiasn nbias ibias vdd vdd sg13_lv_pmos w=5.34u l=2u ng=2
 xnbias nbias nbias vss vss sg13_lv_nmos w=8u l=0.5u ng=1
 xtail tail nbias vss vss sg13_lv_nmos w=320u l=0.5u ng=80
 xbiasc pcas nbias vss vss sg13_lv_nmos w=8u l=0.5u ng=1
-* pcas hangs from vdd, so the fold sources keep their drain voltage at 1.14 V
+* pcas hangs from vdd, so the fold nodes follow vdd and the cascodes stay saturated at 1.14 V
 xpcas pcas pcas vdd vdd sg13_lv_pmos w=1.5u l=1.5u ng=1
 
 * enable
@@ -20,30 +19,31 @@ xoffamp amp enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xoffgate gate en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 
 * error amplifier
-* nmos pair, wide for weak inversion, long for flicker, about 175 uA a side at typical for noise
+* nmos pair, wide for weak inversion, long for flicker
 xinref fref vctrl tail vss sg13_lv_nmos w=800u l=1u ng=160
 xinfb ffb fb tail vss sg13_lv_nmos w=800u l=1u ng=160
-* fold sources 24 times ibias, about 60 uA above the pair current at typical
+* fold sources 21 times ibias at a high vdsat, which lowers their noise
 xsrcref fref ibias vdd vdd sg13_lv_pmos w=112u l=2u ng=28
 xsrcfb ffb ibias vdd vdd sg13_lv_pmos w=112u l=2u ng=28
 xcasref mir pcas fref vdd sg13_lv_pmos w=64u l=0.5u ng=16
 xcasfb amp pcas ffb vdd sg13_lv_pmos w=64u l=0.5u ng=16
+* short mirror, so its pole stays far above the crossover
 xmirdiode mir mir vss vss sg13_lv_nmos w=8u l=1u ng=4
 xmirout amp mir vss vss sg13_lv_nmos w=8u l=1u ng=4
 
 * lag-lead
-* zero near 3.5 MHz, and the mid-band gain puts the crossover at 20 to 90 MHz over corners and load
+* zero near 4 MHz, and the mid-band gain puts the crossover at 20 to 80 MHz over corners and load
 xrz amp zero vss rppd w=4u l=50u b=0
 xcz zero vss cap_cmim w=87.9u l=87.9u
 
 * pass gate driver
 * The sink's 1.5 kOhm degeneration caps its transconductance at high load, where the pass
-* device's gm would otherwise triple the crossover. The 1 pF across it restores gain above
+* device's gm would otherwise triple the crossover. The 1.5 pF across it restores gain above
 * about 100 MHz and gives phase lead at the crossover.
 xsink gate amp sink vss sg13_lv_nmos w=32u l=0.5u ng=8
 xrsink sink vss vss rppd w=2u l=11u b=0
 xcsink sink vss cap_cmim w=32u l=32u
-* diode to pass device 1:17, so the gate is a low-impedance node that rides on vdd
+* diode to pass device 1:21, so the gate is a low-impedance node that rides on vdd
 xdiode gate gate vdd vdd sg13_lv_pmos w=28.5u l=0.26u ng=6
 
 * feedback divider, vreg = 1.25 vctrl

@@ -5,7 +5,8 @@
 xpass vreg gate vdd vdd sg13_lv_pmos w=600u l=0.26u ng=120
 
 * vreg decoupling
-* 120 pF, because the supply division at 10 MHz and the noise of the pass gate both fall with it
+* 240 pF, with the loop's gain raised to match, so the crossover stays and the supply
+* rejection at 10 MHz rises
 xdec0 vreg vss cap_cmim w=100u l=100u
 xdec1 vreg vss cap_cmim w=100u l=100u
 xdec2 vreg vss cap_cmim w=100u l=100u
