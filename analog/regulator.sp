@@ -39,7 +39,7 @@ xcz zero vss cap_cmim w=87.9u l=87.9u
 * pass gate driver
 * The sink's 1.5 kOhm degeneration caps its transconductance at high load, where the pass
 * device's gm would otherwise triple the crossover. The 1.5 pF across it restores gain above
-* about 100 MHz and gives phase lead at the crossover.
+* about 70 MHz and gives phase lead at the crossover.
 xsink gate amp sink vss sg13_lv_nmos w=32u l=0.5u ng=8
 xrsink sink vss vss rppd w=2u l=11u b=0
 xcsink sink vss cap_cmim w=32u l=32u
