@@ -40,6 +40,28 @@ A pass-gate mirror of 1:40 put the noise of the gate diode and of its sink on vr
 
 Without degeneration in the pass-gate sink, the crossover followed the pass device's gm and rose from 18 MHz at the slow corner and vreg 0.6 V to 127 MHz at the fast corner and vreg 0.85 V, where the phase margin was 29 degrees. The sink's 1.5 kOhm degeneration caps its transconductance at high load, and 1 pF across it gives phase lead near the crossover, which brought the fast corner to 59 degrees. The same change lowered the loop gain at 10 MHz at high load, and with the 400/0.26 um pass device the rejection at vreg 0.85 V fell from 35 dB to 28 dB at typical. A 600/0.26 um pass device, further from triode at that current, brought it to 30 dB at typical and 34 dB at fast, still short of 35 dB.
 
+That design gave 25.4 dB of rejection and 11.8 nV/rtHz of noise at the slow corner. The cascode gate pcas sat there at 0.12 V, because its PMOS diode (1/1.5 um) needed about 1 V at 10 uA. The reference-side cascode was then inside triode at vreg 0.6 V, and the output cascode at 0.85 V. The fold nodes no longer matched, so the tail and bias noise, which should cancel, reached amp, and the bias block's mirror and the tail bias gave four of the largest noise terms at 1 MHz. The amplifier's own supply path also added to the ripple. A trial with a wider pass device (up to 1200 um with the gate diode scaled) did not raise the rejection at vreg 0.85 V and lowered it at 0.6 V, because the larger gate capacitance lowered the loop gain, so the pass device was left at 600/0.26 um.
+
+Three attempts followed. Each was run with `signoff sim signoff/reimon.toml regulator --corner X` at typical, slow and fast.
+
+1. A wider pcas diode (1.5/1.5 um), cascodes of 64/0.5 um, a mirror of 16/2 um and a sink of 32/0.5 um (which lowers amp at high load) put every cascode in saturation at vreg 0.6 V. The decoupling was doubled to 240 pF and the lag-lead resistor lengthened from 44 to 62 um, so the crossover stayed where it was. Rejection was met at typical and fast. At the slow corner it was 37.1 dB up to vreg 0.77 V and 30.1 dB at 0.85 V, where the pass device has 76 mV of saturation margin and the loop gain at 10 MHz is lowest. The noise fell to 7.39 nV/rtHz at slow, with the input pair and the fold sources now giving it in about equal parts.
+2. For the noise, the pair was doubled to 800/1 um, the fold sources cut to 21 times ibias and the tail to 40 times, and the lag-lead resistor shortened to 54 um to hold the phase margin at the fast corner. The noise fell to 5.24 nV/rtHz at typical and 6.38 at slow. The rejection at slow and vreg 0.85 V fell to 28.4 dB, because at about 130 uA of sink current amp sits so high that the output cascode is in triode and the amplifier's gain drops.
+3. The gate diode went to 1:21 (28.5/0.26 um), so the sink carries less current and amp sits lower at high load. The fold sources moved to a higher vdsat (112/2 um, the bias diodes at 5.34/2 um, still 21 times), and the mirror was shortened to 8/1 um, which moved its pole up and bought about 5 degrees at the fast corner. The lag-lead resistor is 50 um. The rejection at slow and vreg 0.85 V rose to 31.5 dB, and the short mirror's flicker noise put the noise at typical back up to 5.33 nV/rtHz.
+
+| Attempt | Corner | Rejection (dB) | Noise (nV/rtHz) | Phase margin (deg) | Bandwidth (MHz) | Power (mW) |
+|---|---|---|---|---|---|---|
+| 1 | typical | 36.1 | 5.71 | 63.3 | 62.3 | 0.85 |
+| 1 | slow | 30.1 | 7.39 | 68.3 | 33.5 | 0.86 |
+| 1 | fast | 38.3 | 4.62 | 57.9 | 106.5 | 0.94 |
+| 2 | typical | 35.8 | 5.24 | 62.4 | 58.4 | 0.78 |
+| 2 | slow | 28.4 | 6.38 | 65.5 | 34.7 | 0.78 |
+| 2 | fast | 38.2 | 4.36 | 57.3 | 98.0 | 0.87 |
+| 3 | typical | 36.3 | 5.33 | 61.4 | 55.7 | 0.72 |
+| 3 | slow | 31.5 | 6.56 | 65.3 | 32.8 | 0.73 |
+| 3 | fast | 38.6 | 4.41 | 56.4 | 95.5 | 0.79 |
+
+The third attempt is the netlist in analog/regulator.sp. The rejection row is still missed at the slow corner at vreg 0.85 V, and the noise row at typical and slow. Both are bound by the fast corner's phase margin. The crossover at the slow corner is 2.5 to 3 times lower than at the fast corner, mostly because the weak-inversion pair loses transconductance at 125 C, and more gain at slow raises the fast crossover, where the margin is 56 degrees. A pass device wide enough for 0.1 V of saturation margin at slow and 0.85 V (1000 um) cost phase margin at the fast corner and rejection at 0.6 V in a trial. The noise is set by the pair and the fold sources in equal parts at a tail current of about 0.3 mA, and more tail and fold current lowers it only slowly, because the fold sources' noise grows with their current as the pair's falls.
+
 The first regulator bench held three copies of the regulator (open loop, vctrl drive and supply drive) and a ring for every band in one deck. Its transient and 48 small-signal points ran for over 11 minutes at typical. One copy with voltage and current injection at the sense input replaced the three copies. Every ac analysis repeats the operating point, which costs about 1 s with the eight rings of the transient in the deck, so all 32 band and lock-point pairs took 15 s each. The set ratio is now taken for every band, and the small-signal runs for the lightest and heaviest band at each lock point, because the eight bands draw the same current within 1 %. A single ring switched through the bands took longer in the transient than eight rings side by side, because the small-signal copy is simulated through the whole transient.
 
 The first transient windows of 18 ns at vreg 0.7 V were too short for band 0 at the slow corner, where the ring runs under 160 MHz, so the bench stopped with a ring counted as stopped. At the slow corner and −40 C band 0 runs at 64 MHz at vreg 0.6 V and first rises 17 ns after the start, so a first window of 45 ns also held too few periods. The windows are now 70, 28, 23 and 22 ns long.

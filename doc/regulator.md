@@ -15,15 +15,15 @@ The regulator sets the ring supply vreg to 1.25 times the loop filter voltage vc
 
 ### Error amplifier
 
-The input pair is NMOS (400/1 um each), wide enough to stay in weak inversion at about 175 uA a side at typical. An NMOS pair covers the whole control window, from 0.386·vdd to 0.70·vdd, at every corner. A PMOS pair runs out of headroom above about 0.6 V at 1.14 V. The tail (352/0.5 um) and the fold sources (192/2 um) run at a low current density, so the tail stays saturated at the low control limit, where vctrl is 0.44 V at 1.14 V.
+The input pair is NMOS (800/1 um each) and runs in weak inversion at about 145 uA a side at typical. An NMOS pair covers the whole control window, from 0.386·vdd to 0.70·vdd, at every corner. A PMOS pair runs out of headroom above about 0.6 V at 1.14 V. The tail (320/0.5 um, 40 times ibias) runs at a low current density, so it stays saturated at the low control limit, where vctrl is 0.44 V at 1.14 V.
 
-The pair drains fold into PMOS cascodes, and an NMOS mirror (8/2 um) turns the difference into the single-ended output amp, which is referred to vss. The cascode gate pcas hangs from vdd through a weak PMOS diode, so the fold sources keep their drain voltage as vdd moves. The DC loop gain leaves vreg within 1 % of its set ratio at every lock point.
+The pair drains fold into PMOS cascodes (64/0.5 um) fed by fold sources of 112/2 um at 21 times ibias. The fold sources run at a high vdsat, which keeps their transconductance and so their noise low. An NMOS mirror (8/1 um) turns the difference into the single-ended output amp, which is referred to vss. The mirror is short so that its pole stays well above the crossover. The cascode gate pcas hangs from vdd through a PMOS diode (1.5/1.5 um), so the fold nodes follow vdd and the cascodes keep their drain voltage at 1.14 V. The stack is tight at the slow corner. At vreg 0.85 V there, amp must sit high to drive the sink, so the output cascode reaches the edge of triode and the amplifier's gain drops. The DC loop gain leaves vreg within 0.4 % of its set ratio at every lock point.
 
 ### Pass gate driver and compensation
 
-amp drives an NMOS sink whose drain current flows through a PMOS diode at vdd. The diode and the pass device (600/0.26 um in vco_core) form a 1:17 mirror, so the pass gate is a low-impedance node that follows vdd at 10 MHz, and the pass current follows the sink current.
+amp drives an NMOS sink (32/0.5 um) whose drain current flows through a PMOS diode at vdd. The diode (28.5/0.26 um) and the pass device (600/0.26 um in vco_core) form a 1:21 mirror, so the pass gate is a low-impedance node that follows vdd at 10 MHz, and the pass current follows the sink current.
 
-A series rppd and cap_cmim (about 3 kOhm and 15 pF) from amp to vss form a lag-lead network with its zero near 3.5 MHz. Above the zero the amplifier has a flat gain, and the loop crosses over on the vreg node, which integrates above its own pole at 5 to 20 MHz. The sink has 1.5 kOhm of rppd in its source. This caps its transconductance at high load, where the pass device's gm would otherwise triple the crossover, and 1 pF across the resistor gives phase lead near the crossover. The crossover then lies between 20 MHz (slow corner, vreg 0.6 V) and 90 MHz (fast corner, vreg 0.85 V).
+A series rppd and cap_cmim (about 3.4 kOhm and 11.6 pF) from amp to vss form a lag-lead network with its zero near 4 MHz. Above the zero the amplifier has a flat gain, and the loop crosses over on the vreg node, which integrates above its own pole at 3 to 11 MHz. The sink has 1.5 kOhm of rppd in its source. This caps its transconductance at high load, where the pass device's gm would otherwise triple the crossover, and 1.5 pF across the resistor gives phase lead near the crossover. The crossover then lies between 19 MHz (slow corner, vreg 0.6 V) and 77 MHz (fast corner, vreg 0.85 V).
 
 ### Feedback divider
 
@@ -31,7 +31,9 @@ Five rppd units of 100 kOhm set vreg = 1.25·vctrl and draw about 2 uA. The resi
 
 ### Pass device and decoupling
 
-The pass device is 600/0.26 um, wide enough that it stays saturated at the slow corner up to vreg near 0.85 V (about 80 mV of margin there at 2 mA). vreg carries 120 pF of cap_cmim (eight units of 100 um square). The supply rejection at 10 MHz is the pass device's output conductance against the ring's load and this capacitance, divided by |1 + T|.
+The pass device is 600/0.26 um. At the slow corner and vreg 0.85 V it carries 2.1 mA with 76 mV of saturation margin, which is short of the 0.1 V that the frequency plan asks at every lock point. vreg carries 240 pF of cap_cmim (16 units of 100 um square, about 0.16 mm²).
+
+The loop has one integrator below the crossover, so its gain at 10 MHz is roughly the crossover frequency over 10 MHz, only 2 to 8. The supply rejection is then set by the pass device's output conductance against the sum of the decoupling's admittance, the ring's load conductance and the loop's transconductance at 10 MHz. More decoupling alone gains little, because the loop gain falls with it. The decoupling was doubled from 120 pF with the loop's gain raised to match, which keeps the crossover and raises the rejection at every lock point.
 
 ### Enable
 
@@ -62,7 +64,7 @@ The judged range is the lock window, vreg from 0.6 to 0.85 V. Near the top of th
 
 ## Results
 
-The runs were `signoff sim signoff/reimon.toml regulator --corner typical` (and slow, fast), and `signoff sim /work/main/benches/crossings.toml regulator --corner NAME` for the crossing corners.
+The runs were `signoff sim signoff/reimon.toml regulator --corner typical` (and slow, fast), and `signoff sim benches/crossings.toml regulator --corner NAME` for the crossing corners.
 
 | Figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
