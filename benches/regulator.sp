@@ -88,6 +88,7 @@ let ratio_worst = 0
 let margin_worst = 1
 let phase_worst = 360
 let bandwidth_worst = 1e6
+let capacitance_worst = 0
 let rejection_worst = 1000
 let noise_worst = 0
 let power_worst = 0
@@ -96,6 +97,7 @@ let power = 0
 let crossover = 0
 let margin = 0
 let bandwidth = 0
+let capacitance = 0
 let rejection = 0
 let noise = 0
 let tail_margin = 0
@@ -214,7 +216,7 @@ while k < 4
       let const.crossover = crossover / 1e6
       let const.margin = 180 + crossover_phase
 
-      * closed-loop bandwidth
+      * closed-loop bandwidth and vctrl load
       alter vctrl acmag = 1
       ac dec 20 1meg 1g
       alter vctrl acmag = 0
@@ -222,6 +224,9 @@ while k < 4
       let corner_db = response_db[0] - 3
       meas ac bandwidth when response_db=$&corner_db fall=1
       let const.bandwidth = bandwidth / 1e6
+      let input_cap = mag(i(vctrl)) / (2 * pi * frequency)
+      meas ac input_capacitance find input_cap at=10e6
+      let const.capacitance = input_capacitance * 1e12
 
       * supply rejection
       alter vddr acmag = 1
@@ -242,9 +247,10 @@ while k < 4
 
       let phase_worst = min(phase_worst, margin)
       let bandwidth_worst = min(bandwidth_worst, bandwidth)
+      let capacitance_worst = max(capacitance_worst, capacitance)
       let rejection_worst = min(rejection_worst, rejection)
       let noise_worst = max(noise_worst, noise)
-      echo "band $&b vreg $&point V: crossover $&crossover MHz, phase margin $&margin deg, bandwidth $&bandwidth MHz, rejection $&rejection dB, noise $&noise nV/rtHz"
+      echo "band $&b vreg $&point V: crossover $&crossover MHz, phase margin $&margin deg, bandwidth $&bandwidth MHz, rejection $&rejection dB, noise $&noise nV/rtHz, vctrl load $&capacitance pF"
     end
     let pass = pass + 1
   end
@@ -293,6 +299,7 @@ if failures = 0
   echo "input_margin_min_v = $&margin_worst"
   echo "phase_margin_min_deg = $&phase_worst"
   echo "bandwidth_min_mhz = $&bandwidth_worst"
+  echo "input_capacitance_max_pf = $&capacitance_worst"
   echo "rejection_10mhz_min_db = $&rejection_worst"
   echo "noise_max_nv = $&noise_worst"
   echo "power_mw = $&power_worst"

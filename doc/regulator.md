@@ -45,7 +45,7 @@ benches/regulator.sp is a plain deck with the bias block, the regulator, vco_cor
 
 1. A transient of 143 ns forces vreg from a source to 0.6, 0.7, 0.8 and 0.9 V on eight copies of vco_core, one per band, with their pass devices off. The ring current of each band at each level is the average source current over a whole number of ring periods. A level fails the run if the ring gives fewer than two periods in its window.
 2. At each lock point (vreg 0.6, 0.68, 0.77 and 0.85 V, vctrl = vreg/1.25) every band is applied as a load in turn and an operating point gives the set-ratio error and the power. The ring is parked (its nodes follow vreg, so it draws nothing) and a current source with a transconductance stands for its measured current, interpolated between the levels.
-3. For the lightest and the heaviest band at each lock point, ac analyses give the loop gain, the closed-loop bandwidth from vctrl to vreg and the rejection from vdd to vreg at 10 MHz, and a noise analysis gives the output noise from 1 to 25 MHz. The loop gain comes from voltage and current injection at the sense input (Middlebrook's method), so the loop is never opened and the divider still loads vreg. The eight bands draw the same current within 1 % at every level, so these two bound the load.
+3. For the lightest and the heaviest band at each lock point, ac analyses give the loop gain, the closed-loop bandwidth from vctrl to vreg, the load on vctrl and the rejection from vdd to vreg at 10 MHz, and a noise analysis gives the output noise from 1 to 25 MHz. The loop gain comes from voltage and current injection at the sense input (Middlebrook's method), so the loop is never opened and the divider still loads vreg. The eight bands draw the same current within 1 % at every level, so these two bound the load.
 4. At both ends of the control window, with band 7 as load, an operating point gives the tail's saturation margin (Vds minus the model's vdsat).
 
 The noise run uses the sparse solver, because KLU breaks .noise. The bench prints each lock point and the ring currents in the log and these figures:
@@ -56,6 +56,7 @@ The noise run uses the sparse solver, because KLU breaks .noise. The bench print
 | input_margin_min_v | smaller tail saturation margin of the two window ends |
 | phase_margin_min_deg | smallest phase margin over the small-signal points |
 | bandwidth_min_mhz | smallest −3 dB frequency from vctrl to vreg |
+| input_capacitance_max_pf | largest capacitance that the regulator puts on vctrl at 10 MHz, the loop closed |
 | rejection_10mhz_min_db | smallest rejection from vdd to vreg at 10 MHz |
 | noise_max_nv | largest output noise density from 1 to 25 MHz |
 | power_mw | largest vdd power of the regulator and the bias block |
