@@ -88,4 +88,6 @@ The noise is highest at the low end of the lock window and at the slow corner, w
 
 ## Open points
 
-The rejection row (35 dB) is missed at every corner near the top of the lock window, and the noise row (5 nV/rtHz) is met at the fast corner only. The input pair and the fold sources set the noise below 10 MHz, and they already take most of the 0.85 mW, which is above the 0.5 mW budget. The levers that remain are a larger pass device or more decoupling for the rejection near the top of the window, and more amplifier current for the noise.
+The rejection row (35 dB) is missed at the slow corner at vreg 0.85 V, and the noise row (5 nV/rtHz) is met at the fast corner only. Three recorded attempts are described in the failure notes. Both rows are bound by the fast corner's phase margin, because the crossover at the slow corner is 2.5 to 3 times lower and any gain added at slow raises the fast crossover. The pass device has 76 mV of saturation margin at slow and vreg 0.85 V, short of the frequency plan's 0.1 V, and a pass device wide enough for it cost phase margin at the fast corner. The levers left are a bias for the pair that rises with temperature, so that the loop gain no longer falls at 125 C, and a second gain stage with its own compensation.
+
+The power of the regulator and the bias block (at most 0.79 mW, at the fast corner) is above its 0.5 mW budget. The 800/1 um input pair puts about 1.7 pF on vctrl, which the loop filter's C2 and its preset deck must allow for.
