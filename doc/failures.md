@@ -40,7 +40,7 @@ A pass-gate mirror of 1:40 put the noise of the gate diode and of its sink on vr
 
 Without degeneration in the pass-gate sink, the crossover followed the pass device's gm and rose from 18 MHz at the slow corner and vreg 0.6 V to 127 MHz at the fast corner and vreg 0.85 V, where the phase margin was 29 degrees. The sink's 1.5 kOhm degeneration caps its transconductance at high load, and 1 pF across it gives phase lead near the crossover, which brought the fast corner to 59 degrees. The same change lowered the loop gain at 10 MHz at high load, and with the 400/0.26 um pass device the rejection at vreg 0.85 V fell from 35 dB to 28 dB at typical. A 600/0.26 um pass device, further from triode at that current, brought it to 30 dB at typical and 34 dB at fast, still short of 35 dB.
 
-That design gave 25.4 dB of rejection and 11.8 nV/rtHz of noise at the slow corner. The cascode gate pcas sat there at 0.12 V, because its PMOS diode (1/1.5 um) needed about 1 V at 10 uA. The reference-side cascode was then inside triode at vreg 0.6 V, and the output cascode at 0.85 V. The fold nodes no longer matched, so the tail and bias noise, which should cancel, reached amp, and the bias block's mirror and the tail bias gave four of the largest noise terms at 1 MHz. The amplifier's own supply path also added to the ripple. A trial with a wider pass device (up to 1200 um with the gate diode scaled) did not raise the rejection at vreg 0.85 V and lowered it at 0.6 V, because the larger gate capacitance lowered the loop gain, so the pass device was left at 600/0.26 um.
+That design gave 25.4 dB of rejection and 11.8 nV/rtHz of noise at the slow corner. An operating point of the bench's deck at that corner, with the bench's load model, showed the cascode gate pcas at 0.12 V, because its PMOS diode (1/1.5 um) needed about 1 V at 10 uA. The reference-side cascode was then inside triode at vreg 0.6 V, and the output cascode at 0.85 V. The fold nodes no longer matched, so the tail and bias noise, which should cancel, reached amp, and the bias block's mirror and the tail bias gave four of the largest noise terms at 1 MHz. The amplifier's own supply path also added to the ripple. A trial with a wider pass device (up to 1200 um with the gate diode scaled) did not raise the rejection at vreg 0.85 V and lowered it at 0.6 V, because the larger gate capacitance lowered the loop gain, so the pass device was left at 600/0.26 um.
 
 Three attempts followed. Each was run with `signoff sim signoff/reimon.toml regulator --corner X` at typical, slow and fast.
 
