@@ -15,15 +15,15 @@ The regulator sets the ring supply vreg to 1.25 times the loop filter voltage vc
 
 ### Error amplifier
 
-The input pair is NMOS (400/1 um each), wide enough to stay in weak inversion at about 175 uA a side at typical. An NMOS pair covers the whole control window, from 0.386·vdd to 0.70·vdd, at every corner. A PMOS pair runs out of headroom above about 0.6 V at 1.14 V. The tail (352/0.5 um) and the fold sources (192/2 um) run at a low current density, so the tail stays saturated at the low control limit, where vctrl is 0.44 V at 1.14 V.
+The input pair is NMOS (800/1 um each) and runs in weak inversion. An NMOS pair covers the whole control window, from 0.386·vdd to 0.70·vdd, at every corner. A PMOS pair runs out of headroom above about 0.6 V at 1.14 V. The tail (320/0.5 um, 40 times ibias) runs at a low current density, so it stays saturated at the low control limit, where vctrl is 0.44 V at 1.14 V.
 
-The pair drains fold into PMOS cascodes, and an NMOS mirror (8/2 um) turns the difference into the single-ended output amp, which is referred to vss. The cascode gate pcas hangs from vdd through a weak PMOS diode, so the fold sources keep their drain voltage as vdd moves. The DC loop gain leaves vreg within 1 % of its set ratio at every lock point.
+The pair drains fold into PMOS cascodes (64/0.5 um) fed by fold sources of 112/2 um at 21 times ibias. The fold sources run at a high vdsat, which keeps their transconductance and so their noise low. An NMOS mirror (8/1 um) turns the difference into the single-ended output amp, which is referred to vss. The mirror is short so that its pole stays well above the crossover. The cascode gate pcas hangs from vdd through a PMOS diode (1.5/1.5 um), so the fold nodes follow vdd and the cascodes keep their drain voltage at 1.14 V. The stack is tight at the slow corner. At vreg 0.85 V there, amp must sit high to drive the sink, so the output cascode reaches the edge of triode and the amplifier's gain drops. The DC loop gain leaves vreg within 0.4 % of its set ratio at every lock point.
 
 ### Pass gate driver and compensation
 
-amp drives an NMOS sink whose drain current flows through a PMOS diode at vdd. The diode and the pass device (600/0.26 um in vco_core) form a 1:17 mirror, so the pass gate is a low-impedance node that follows vdd at 10 MHz, and the pass current follows the sink current.
+amp drives an NMOS sink (32/0.5 um) whose drain current flows through a PMOS diode at vdd. The diode (28.5/0.26 um) and the pass device (600/0.26 um in vco_core) form a 1:21 mirror, so the pass gate is a low-impedance node that follows vdd at 10 MHz, and the pass current follows the sink current.
 
-A series rppd and cap_cmim (about 3 kOhm and 15 pF) from amp to vss form a lag-lead network with its zero near 3.5 MHz. Above the zero the amplifier has a flat gain, and the loop crosses over on the vreg node, which integrates above its own pole at 5 to 20 MHz. The sink has 1.5 kOhm of rppd in its source. This caps its transconductance at high load, where the pass device's gm would otherwise triple the crossover, and 1 pF across the resistor gives phase lead near the crossover. The crossover then lies between 20 MHz (slow corner, vreg 0.6 V) and 90 MHz (fast corner, vreg 0.85 V).
+A series rppd and cap_cmim (about 3.4 kOhm and 11.6 pF) from amp to vss form a lag-lead network with its zero near 4 MHz. Above the zero the amplifier has a flat gain, and the loop crosses over on the vreg node, which integrates above its own pole at 3 to 11 MHz. The sink has 1.5 kOhm of rppd in its source. This caps its transconductance at high load, where the pass device's gm would otherwise triple the crossover, and 1.5 pF across the resistor gives phase lead near the crossover. The crossover then lies between 19 MHz (slow corner, vreg 0.6 V) and 77 MHz (fast corner, vreg 0.85 V).
 
 ### Feedback divider
 
@@ -31,7 +31,9 @@ Five rppd units of 100 kOhm set vreg = 1.25·vctrl and draw about 2 uA. The resi
 
 ### Pass device and decoupling
 
-The pass device is 600/0.26 um, wide enough that it stays saturated at the slow corner up to vreg near 0.85 V (about 80 mV of margin there at 2 mA). vreg carries 120 pF of cap_cmim (eight units of 100 um square). The supply rejection at 10 MHz is the pass device's output conductance against the ring's load and this capacitance, divided by |1 + T|.
+The pass device is 600/0.26 um. At the slow corner and vreg 0.85 V it carries 2.1 mA with 76 mV of saturation margin, which is short of the 0.1 V that the frequency plan asks at every lock point. vreg carries 240 pF of cap_cmim (16 units of 100 um square, about 0.16 mm²).
+
+The loop has one integrator below the crossover, so its gain at 10 MHz is roughly the crossover frequency over 10 MHz, only 2 to 8. The supply rejection is then set by the pass device's output conductance against the sum of the decoupling's admittance, the ring's load conductance and the loop's transconductance at 10 MHz. More decoupling alone gains little, because the loop gain falls with it. The decoupling was doubled from 120 pF with the loop's gain raised to match, which keeps the crossover and raises the rejection at every lock point.
 
 ### Enable
 
@@ -43,7 +45,7 @@ benches/regulator.sp is a plain deck with the bias block, the regulator, vco_cor
 
 1. A transient of 143 ns forces vreg from a source to 0.6, 0.7, 0.8 and 0.9 V on eight copies of vco_core, one per band, with their pass devices off. The ring current of each band at each level is the average source current over a whole number of ring periods. A level fails the run if the ring gives fewer than two periods in its window.
 2. At each lock point (vreg 0.6, 0.68, 0.77 and 0.85 V, vctrl = vreg/1.25) every band is applied as a load in turn and an operating point gives the set-ratio error and the power. The ring is parked (its nodes follow vreg, so it draws nothing) and a current source with a transconductance stands for its measured current, interpolated between the levels.
-3. For the lightest and the heaviest band at each lock point, ac analyses give the loop gain, the closed-loop bandwidth from vctrl to vreg and the rejection from vdd to vreg at 10 MHz, and a noise analysis gives the output noise from 1 to 25 MHz. The loop gain comes from voltage and current injection at the sense input (Middlebrook's method), so the loop is never opened and the divider still loads vreg. The eight bands draw the same current within 1 % at every level, so these two bound the load.
+3. For the lightest and the heaviest band at each lock point, ac analyses give the loop gain, the closed-loop bandwidth from vctrl to vreg, the load on vctrl and the rejection from vdd to vreg at 10 MHz, and a noise analysis gives the output noise from 1 to 25 MHz. The loop gain comes from voltage and current injection at the sense input (Middlebrook's method), so the loop is never opened and the divider still loads vreg. The eight bands draw the same current within 1 % at every level, so these two bound the load.
 4. At both ends of the control window, with band 7 as load, an operating point gives the tail's saturation margin (Vds minus the model's vdsat).
 
 The noise run uses the sparse solver, because KLU breaks .noise. The bench prints each lock point and the ring currents in the log and these figures:
@@ -54,6 +56,7 @@ The noise run uses the sparse solver, because KLU breaks .noise. The bench print
 | input_margin_min_v | smaller tail saturation margin of the two window ends |
 | phase_margin_min_deg | smallest phase margin over the small-signal points |
 | bandwidth_min_mhz | smallest −3 dB frequency from vctrl to vreg |
+| input_capacitance_max_pf | largest capacitance that the regulator puts on vctrl at 10 MHz, the loop closed |
 | rejection_10mhz_min_db | smallest rejection from vdd to vreg at 10 MHz |
 | noise_max_nv | largest output noise density from 1 to 25 MHz |
 | power_mw | largest vdd power of the regulator and the bias block |
@@ -62,7 +65,7 @@ The judged range is the lock window, vreg from 0.6 to 0.85 V. Near the top of th
 
 ## Results
 
-The runs were `signoff sim signoff/reimon.toml regulator --corner typical` (and slow, fast), and `signoff sim /work/main/benches/crossings.toml regulator --corner NAME` for the crossing corners.
+The runs were `signoff sim signoff/reimon.toml regulator --corner typical` (and slow, fast), and `signoff sim benches/crossings.toml regulator --corner NAME` for the crossing corners.
 
 | Figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
@@ -85,4 +88,6 @@ The noise is highest at the low end of the lock window and at the slow corner, w
 
 ## Open points
 
-The rejection row (35 dB) is missed at every corner near the top of the lock window, and the noise row (5 nV/rtHz) is met at the fast corner only. The input pair and the fold sources set the noise below 10 MHz, and they already take most of the 0.85 mW, which is above the 0.5 mW budget. The levers that remain are a larger pass device or more decoupling for the rejection near the top of the window, and more amplifier current for the noise.
+The rejection row (35 dB) is missed at the slow corner at vreg 0.85 V, and the noise row (5 nV/rtHz) is met at the fast corner only. Three recorded attempts are described in the failure notes. Both rows are bound by the fast corner's phase margin, because the crossover at the slow corner is 2.5 to 3 times lower and any gain added at slow raises the fast crossover. The pass device has 76 mV of saturation margin at slow and vreg 0.85 V, short of the frequency plan's 0.1 V, and a pass device wide enough for it cost phase margin at the fast corner. The levers left are a bias for the pair that rises with temperature, so that the loop gain no longer falls at 125 C, and a second gain stage with its own compensation.
+
+The power of the regulator and the bias block (at most 0.79 mW, at the fast corner) is above its 0.5 mW budget. The 800/1 um input pair puts about 1.7 pF on vctrl, which the loop filter's C2 and its preset deck must allow for.
