@@ -104,6 +104,8 @@ The bench first started from a DC operating point with the preset to T0 already 
 
 When C1 was doubled to 140 pF, the buffer's input tails were doubled first, to keep the slew rate. The larger tails kicked the tap node by 25 mV as the buffer woke, and the plate followed the tap's slow recovery, so the T0 to T31 preset was still 5.7 mV off after 300 ns at typical. The tails went back to 16 and 4 uA and the output mirrors to 40 times instead. At slow the same preset was then 15 mV off, because the plate switch's PMOS had been narrowed to 3 um for leakage, and near T31 at 1.14 V only the PMOS conducts. Its resistance there (about 1.4 kOhm) limited the plate current once `drive` reached the top of its swing. A 6 um PMOS brought the error to 3.2 mV. At slow and −40 C the preset from T1 to T16 was then 5.9 mV off after 300 ns, where the mid-rail plate switch is weakest, and a 40 um NMOS (from 20 um) brought it to 1.2 mV in a hand run. The DC test of the drive resistance had not shown this, because the plate lies inside the buffer's loop and the test reads the switch divided by the loop gain.
 
+On the moved string the same preset from T1 to T16 failed again at the slow_cold crossing (slow process, 1.14 V, −40 C), 10.4 mV off after 300 ns and settled only after 407 ns (`signoff sim benches/crossings.toml preset --corner slow_cold`). T16 now lies at 0.625 V, where the 0.5 um sense switch was nearly off. The divider then gave `sense` mostly from `drive`, the buffer held `sense` at the tap while the plate still lagged, and the plate crept up through the plate switch. A 4 um NMOS sense switch brought the error to 1.6 mV in the same run. Its PMOS stays at 0.5 um, because every um of PMOS on the plate adds junction leakage into the filter at 125 C.
+
 ## Ring and control window
 
 The control window first ran from 0.30·vdd to 0.70·vdd, which put vreg near 0.44 V at T0, at the threshold voltage. There the ring crawled at 31 to 152 MHz at 125 C and stopped at −40 C at the typical and slow corners, and band 0 gained about 4 per volt. T0 now lies at 0.386·vdd (vreg 0.55 V at 1.14 V, 0.61 V at 1.26 V), which keeps band 0 under 270 MHz at the fast corner and 125 C and every band running at the slow corner and −40 C.
