@@ -18,20 +18,23 @@ The bottom plates of both capacitors are on vss, so their substrate capacitance 
 
 ## Tap string and select
 
-The string runs from a 16 um PMOS switch at vdd to an 8 um NMOS switch at vss, both gated by tap_en. It has a top and a bottom resistor of 23.25 segments each and 31 segments of 2.64 kOhm (rppd, 1 um by 10 um) between T0 and T31. That is 204 kOhm in all, about 6 uA, and Tk lies at vdd·(0.30 + 0.40·k/31). A five-level tree of transmission gates (2 um devices) picks the tap, with tap_sel0 at the level next to the string, and its output node `tap` feeds both the buffer and the comparator.
+The string runs from a 16 um PMOS switch at vdd to an 8 um NMOS switch at vss, both gated by tap_en. It has 31 segments of 2.64 kOhm (rppd, 1 um by 10 um) between T0 and T31, a top resistor of 29.62 segments and a bottom resistor of 38.11 segments. That is 261 kOhm in all, about 4.6 uA at 1.2 V, and Tk lies at vdd·(0.386 + 0.314·k/31). A five-level tree of transmission gates (2 um devices) picks the tap, with tap_sel0 at the level next to the string, and its output node `tap` feeds both the buffer and the comparator.
 
-| Tap error against the formula (hand-run, DC) | slow | typical | fast |
-|---|---|---|---|
-| T0 | +1.3 mV | +0.1 mV | −0.6 mV |
-| T31 | −0.7 mV | −0.4 mV | +0.4 mV |
+| Tap error against the formula (hand-run, DC) | slow | typical | fast | slow_cold | fast_hot_low |
+|---|---|---|---|---|---|
+| T0 | +1.4 mV | +0.0 mV | −0.7 mV | +0.1 mV | +0.8 mV |
+| T16 | +0.7 mV | −0.2 mV | −0.2 mV | −0.2 mV | +0.6 mV |
+| T31 | −0.3 mV | −0.3 mV | +0.3 mV | −0.4 mV | +0.2 mV |
+
+The crossings are those of the block benches' crossing configuration (slow_cold is the slow process at 1.14 V and −40 C, fast_hot_low the fast process at 1.14 V and 125 C, each with its passives at the same side). The errors were read from an operating point of the cell with tap_en high and preset low.
 
 ## Preset buffer
 
-The buffer is powered only while both preset and tap_en are high. It is a single-stage current-mirror amplifier whose output node `drive` is connected to the plate (NMOS 20 um, PMOS 6 um) and to vctrl (NMOS 60 um, PMOS 10 um) by transmission gates. C1 is the dominant pole, so the buffer needs no compensation capacitor. The preset must drive each node from at most 0.7 kOhm. A hand-run DC test at the slow corner that drew 2 uA from each node during a preset, at every fourth tap and at T31, found at most 0.63 kOhm into vctrl (near T28) and 0.38 kOhm into the plate (near T24). vctrl lies outside the buffer's loop, so its switch alone sets its resistance, and the NMOS was widened more than the PMOS to keep the leakage down. The plate lies inside the loop, so its figure is the switch divided by the loop gain. Near T31 at 1.14 V only the plate switch's PMOS conducts, and its width is set by the settling of the T0 to T31 preset at slow.
+The buffer is powered only while both preset and tap_en are high. It is a single-stage current-mirror amplifier whose output node `drive` is connected to the plate (NMOS 40 um, PMOS 6 um) and to vctrl (NMOS 60 um, PMOS 10 um) by transmission gates. C1 is the dominant pole, so the buffer needs no compensation capacitor. The preset must drive each node from at most 0.7 kOhm. A hand-run DC test at the slow corner that drew 2 uA from each node during a preset, at every fourth tap and at T31, found at most 0.63 kOhm into vctrl (near T28) and 0.38 kOhm into the plate (near T24). vctrl lies outside the buffer's loop, so its switch alone sets its resistance, and the NMOS was widened more than the PMOS to keep the leakage down. The plate lies inside the loop, so its figure is the switch divided by the loop gain. Near T31 at 1.14 V only the plate switch's PMOS conducts, and its width is set by the settling of the T0 to T31 preset at slow.
 
 An NMOS pair (16 uA) serves the upper taps and a PMOS pair (4 uA, in its own well tied to its tail) serves the lower ones, because at the slow process and −40 C the NMOS tail runs out of headroom near T0. Both pairs work in weak inversion. Their currents meet in two PMOS mirrors with wide-swing cascodes, and the output mirrors are 40 times larger, so the buffer sources or sinks up to about 640 uA, which slews C1 and C2 at about 4.5 V/us. The input tails were kept at their first values, because doubling them instead kicked the tap node by 25 mV as the buffer woke, and the plate then followed the tap's slow recovery. The cascodes keep each output device at the drain voltage of its diode, which holds the systematic offset between +0.2 and −2.2 mV (largest at T31, hand-run DC at the corners and the two crossings below).
 
-The feedback input is not `drive` itself but `sense`, which a 4:1 rppd divider (164 kOhm and 41 kOhm) and a small sense switch make 0.8·plate + 0.2·drive. Most of the switch resistance therefore sits inside the loop, and the buffer overdrives `drive` while the plate lags. The 0.2 share of `drive` keeps the sense node defined while the sense switch is open.
+The feedback input is not `drive` itself but `sense`, which a 4:1 rppd divider (164 kOhm and 41 kOhm) and a sense switch (NMOS 4 um, PMOS 0.5 um) make 0.8·plate + 0.2·drive. The sense switch must stay well under the 41 kOhm leg at mid-rail taps at slow and −40 C, or the buffer settles `sense` while the plate still lags. Most of the switch resistance therefore sits inside the loop, and the buffer overdrives `drive` while the plate lags. The 0.2 share of `drive` keeps the sense node defined while the sense switch is open.
 
 While preset is low the output header and footer are off and stack with the output devices, the mirror gates rest at the PMOS reference level `pref`, and each input tail keeps a small current. Waking the buffer then hardly disturbs the tap. Two weak diodes pull the idle `drive` node to between 0.15 V (27 C) and 0.6 V (125 C), away from vdd, where the open PMOS switches would conduct.
 
@@ -70,19 +73,16 @@ The current flows into the filter and comes almost entirely from the reverse-bia
 
 ## Results
 
-`signoff sim signoff/reimon.toml preset --corner CORNER` gave:
+The bench was run on the moved string with `signoff sim signoff/reimon.toml preset --corner CORNER` at the three corners and `signoff sim benches/crossings.toml preset --corner CORNER` at the four crossings, one run at a time. Each run took 2.3 to 2.8 minutes of CPU time.
 
 | Corner | error_mv | settle_ns | above_ok |
 |---|---|---|---|
-| typical | 1.484 | 128.5 | 1 |
-| slow | 2.32 | 198.6 | 1 |
-| fast | 1.184 | 124.4 | 1 |
+| typical | 1.810 | 206.3 | 1 |
+| slow | 2.626 | 241.1 | 1 |
+| fast | 1.161 | 158.1 | 1 |
+| slow_cold | 1.557 | 227.5 | 1 |
+| fast_hot_low | 2.293 | 189.6 | 1 |
+| slow_passives_low | 2.826 | 232.4 | 1 |
+| fast_passives_high | 1.187 | 189.6 | 1 |
 
-The row preset_settle (at most 5 mV) is met at all three. The same bench was also run at two crossings outside the rows, slow at −40 C (`--at temp=-40`) and fast at 125 C and 1.14 V (`--at temp=125 --at vdd=1.14`).
-
-| Crossing | error_mv | settle_ns | above_ok |
-|---|---|---|---|
-| slow, −40 C | 1.418 | 236.3 | 1 |
-| fast, 125 C, 1.14 V | 2.3 | 137.5 | 1 |
-
-Against the formula rather than the tap node, both filter nodes were within 3.0 mV of Tk 300 ns after every preset rise in all five runs. Mismatch was not simulated, and the random offset of the buffer and the comparator pairs comes on top of the figures above.
+The row preset_settle (at most 5 mV) is met at the three corners and at the four crossings. error_mv is the worst of all six presets, not only the largest step. Mismatch was not simulated, and the random offset of the buffer and the comparator pairs comes on top of these figures.
