@@ -17,7 +17,7 @@ The currents were taken with a PMOS diode of 4/2 um (two fingers) at vdd on each
 
 ### Current reference and trim
 
-The pump takes ibias_cp through a PMOS diode of 27 unit fingers, which sets the scale of every code (see Trim span). A chain of four switched mirror stages multiplies that current by a fixed ratio for each trim bit, so the codes form a geometric progression without a decoder. Each stage has a base leg and a leg switched by its bit. The unit fingers of a stage are identical, so the ratio is set by finger counts alone.
+The pump takes ibias_cp through a PMOS diode of 26 unit fingers, which sets the scale of every code (see Trim span). A chain of four switched mirror stages multiplies that current by a fixed ratio for each trim bit, so the codes form a geometric progression without a decoder. Each stage has a base leg and a leg switched by its bit. The unit fingers of a stage are identical, so the ratio is set by finger counts alone.
 
 | Bit | Stage | Ratio |
 |---|---|---|
@@ -81,14 +81,14 @@ At the temperature crossings the bias current moves the codes far more than at t
 
 | Figure | typical | slow | fast | slow_cold | fast_hot_low | slow_passives_low | fast_passives_high |
 |---|---|---|---|---|---|---|---|
-| code0_ua | 3.988 | 4.553 | 4.050 | 2.193 | 7.098 | 5.518 | 3.114 |
-| up_ua_code08 | 6.944 | 7.867 | 7.090 | 3.798 | 12.15 | 9.502 | 5.477 |
-| code15_ua | 11.34 | 12.80 | 11.60 | 6.184 | 19.69 | 15.43 | 8.988 |
-| span | 2.844 | 2.810 | 2.864 | 2.820 | 2.775 | 2.796 | 2.886 |
-| step_max_pct | 7.632 | 7.602 | 7.656 | 7.609 | 7.600 | 7.585 | 7.685 |
-| mismatch_max_pct | 0.611 | 0.756 | 0.631 | 0.364 | 1.319 | 0.701 | 0.717 |
+| code0_ua | 4.136 | 4.720 | 4.203 | 2.271 | 7.352 | 5.717 | 3.232 |
+| up_ua_code08 | 7.198 | 8.150 | 7.352 | 3.931 | 12.58 | 9.840 | 5.682 |
+| code15_ua | 11.75 | 13.25 | 12.02 | 6.399 | 20.39 | 15.97 | 9.320 |
+| span | 2.841 | 2.808 | 2.860 | 2.817 | 2.774 | 2.793 | 2.883 |
+| step_max_pct | 7.629 | 7.599 | 7.651 | 7.606 | 7.597 | 7.582 | 7.681 |
+| mismatch_max_pct | 0.603 | 0.746 | 0.619 | 0.361 | 1.300 | 0.691 | 0.705 |
 | leak_na | 0.0044 | 0.147 | 0.011 | 0.0005 | 0.201 | 0.147 | 0.011 |
-| CPU time | 23 s | 19 s | 24 s | 27 s | 18 s | 21 s | 22 s |
+| CPU time | 18 s | 16 s | 20 s | 24 s | 16 s | 18 s | 20 s |
 
 The commands were `signoff sim signoff/reimon.toml pump --corner CORNER` at the three corners and `signoff sim benches/crossings.toml pump --corner CORNER` at the crossings. The rows pump_step (at most 8 %), pump_match (at most 3 %) and pump_leak (at most 1 nA) are met at all seven. The span is 2.84 against the ideal 2.95, because the PMOS output mirror loses a little gain as its current rises.
 
