@@ -44,28 +44,34 @@ Gain trim holds Icp·Kvco/(N·C1), and so the natural frequency, at fn = 0.55 MH
 
 Icp = (2π·fn)²·N·C1/Kvco = (2π·fn)²·C1/(fref·g),
 
-which is 33.4 uA·V / g at C1 = 140 pF and does not depend on N. The 16 codes must hold this current at every corner, band and ratio with 20 % to spare at both ends.
+which is 33.4 uA·V / g at C1 = 140 pF and does not depend on N. The 16 codes must hold this current at every corner, band and ratio with 20 % to spare, so code 0 must lie at least 1.2 times below the lowest wanted current and code 15 at least 1.2 times above the highest. The low margin below is the lowest wanted current over code 0, and the high margin is code 15 over the highest wanted current.
 
-g was measured on the oscillator chain (bias, regulator, vco_core, outbuf, divider and prescaler) with vctrl from a source through 9 kOhm, every band at a few levels of the moved window (0.386 vdd to 0.70 vdd). The sweep of `benches/chain.py` was called by hand with the corner settings that signoff writes, at typical (levels at 0.386, 0.461, 0.539, 0.614 and 0.70 vdd, 50 ns a band, 22 minutes of CPU) and at fast (0.386, 0.442, 0.500 and 0.558 vdd, 40 ns a band, 16 minutes). g depends on vctrl and hardly on the band.
+g was measured with a copy of the ring bench whose list of lock points holds the target of every ratio (300 to 600 MHz in 50 MHz steps) instead of 300 and 600 MHz alone. The copy was run by hand with the same corner settings that signoff writes. For each target it picks the band whose crossing lies nearest mid-window (0.543·vdd, between T15 and T16), measures two points one Newton step apart and takes g from their slope, as the ring bench does at 600 MHz (`gain_600_per_v`). The logic's band search picks the band with a tap nearest T16 inside T12 to T20, so the two pick the same band except where two bands lie about equally near. At slow_cold the first window at T0 was lengthened from 300 ns to 600 ns, because band 0 runs at 37 MHz there and the bench's own window saw no clock. Each run took 8 to 14 minutes of CPU time. C1 is 140 pF moved by the kit's cap corner (154 pF at wcs, 126 pF at bcs), and the code currents are those of the pump bench below at 0.54·vdd, not at each lock point.
 
-| vctrl (middle of the step) | g, typical (1/V) | vctrl | g, fast (1/V) |
-|---|---|---|---|
-| 0.508 V | 6.7 to 7.0 | 0.522 V | 6.2 to 6.5 |
-| 0.600 V | 4.6 to 4.9 | 0.593 V | 4.6 to 4.9 |
-| 0.693 V | 3.4 to 3.5 | 0.667 V | 3.6 to 3.8 |
-| 0.790 V | 2.3 to 2.6 | | |
-
-The wanted current is therefore set by where in the window the lock falls. If a lock could fall anywhere in the window, g would span 2.3 to 6.8 at typical alone, a factor of 3.0, and 16 codes at steps under 8 % (a span of at most 3.17) cannot hold that with 20 % at both ends, which needs 4.3. Band search takes for each ratio the band nearest the target at the middle tap, so the lock points below were taken that way from the same runs. At fast every ratio falls in band 0, and 300 MHz locks low in the window, where g is near 6.
-
-| Corner | Lock points | g (1/V) | C1 | Wanted current | Code 0 | Code 15 | Low margin | High margin |
+| Corner | C1 | Lock points | g (1/V) | Wanted current | Code 0 | Code 15 | Low margin | High margin |
 |---|---|---|---|---|---|---|---|---|
-| typical | 0.617 to 0.663 V | 3.89 to 4.64 | 140 pF | 7.21 to 8.60 uA | 3.99 uA | 11.34 uA | 1.81 | 1.32 |
-| fast | 0.543 to 0.696 V | 3.76 to 5.95 | 126 pF | 5.06 to 8.01 uA | 4.05 uA | 11.60 uA | 1.25 | 1.45 |
-| slow | 0.636 V (600 MHz only) | 3.70 | 154 pF | 9.94 uA | 4.55 uA | 12.80 uA | | 1.29 |
+| slow | 154 pF | 0.601 to 0.633 V | 3.23 to 4.19 | 8.78 to 11.37 uA | 4.72 uA | 13.25 uA | 1.86 | 1.16 |
+| fast | 126 pF | 0.533 to 0.682 V | 2.98 to 5.90 | 5.10 to 10.10 uA | 4.20 uA | 12.02 uA | 1.21 | 1.19 |
+| slow_cold | 154 pF | 0.599 to 0.636 V | 5.30 to 8.06 | 4.56 to 6.94 uA | 2.27 uA | 6.40 uA | 2.01 | 0.92 |
+| fast_hot_low | 126 pF | 0.509 to 0.626 V | 2.58 to 4.62 | 6.51 to 11.67 uA | 7.35 uA | 20.39 uA | 0.89 | 1.75 |
 
-The margins are the lowest wanted current over code 0 and code 15 over the highest wanted current. The slow row takes the gain that the loop bench measured at its 600 MHz lock point (2.22 GHz/V, band 7, T20 of the first window), where the lock lies highest in the window and g is lowest. The other ratios at slow were not measured, and their wanted current lies lower. The code currents are those of the pump bench below, at 0.54 vdd. Over the three corners the wanted current lies between 1.25 and 2.18 times code 0, a spread of 1.75, against a span of 2.81 to 2.86, so the codes hold it with at least 25 % at both ends. The input diode of 27 fingers puts the codes there. With 23 fingers, as first built, code 0 at fast lay above the wanted current at 300 MHz. Code 8 is now 6.9 uA at typical, and the typical wanted current falls on codes 9 to 11.
+The wanted current of each ratio is given below in uA, followed by the band, the tap nearest the lock point and g in 1/V.
 
-At the temperature crossings the bias current moves the codes far more than at the sign-off corners (code 0 is 2.19 uA at slow_cold and 7.10 uA at fast_hot_low, against 3.99 uA at typical), and the wanted current there was not measured, so the span is not shown to hold there.
+| N | slow | fast | slow_cold | fast_hot_low |
+|---|---|---|---|---|
+| 6 | 9.93 (2, T17, 3.70) | 5.10 (0, T4, 5.90) | 6.91 (3, T15, 5.33) | 6.51 (0, T6, 4.62) |
+| 7 | 9.49 (4, T15, 3.88) | 5.39 (0, T6, 5.58) | 6.73 (4, T16, 5.46) | 7.50 (0, T9, 4.01) |
+| 8 | 9.60 (5, T15, 3.83) | 6.14 (0, T8, 4.90) | 6.53 (5, T16, 5.63) | 8.45 (0, T13, 3.56) |
+| 9 | 8.78 (6, T14, 4.19) | 6.64 (0, T10, 4.53) | 6.94 (6, T15, 5.30) | 11.67 (0, T16, 2.58) |
+| 10 | 11.37 (6, T16, 3.23) | 7.32 (0, T12, 4.11) | 6.40 (7, T14, 5.75) | 9.65 (2, T14, 3.12) |
+| 11 | 9.17 (7, T14, 4.01) | 7.58 (0, T13, 3.97) | 6.16 (7, T15, 5.97) | 11.30 (3, T14, 2.66) |
+| 12 | 10.45 (7, T16, 3.52) | 10.10 (0, T15, 2.98) | 4.56 (7, T17, 8.06) | 9.96 (4, T13, 3.02) |
+
+Note that two lock points at about the same vctrl in neighbouring bands differ in g by up to 15 % (N = 10 and 11 at fast_hot_low, both near 0.603 V). The runs do not separate the band's own effect from the error of a slope taken over 10 to 40 mV with two periods a point, so each figure should be read with an uncertainty of that order.
+
+The input diode was moved from 27 to 26 fingers, which raised every code by 3.7 % at typical. At the slow and fast corners the high end was the tighter one (1.12 at slow and 1.15 at fast with 27 fingers), while fast had 1.26 at the low end, so one finger fewer balances the two. With 26 fingers the codes hold the wanted current at the slow and fast corners with 16 % to spare at the high end of slow (N = 10, band 6, g = 3.23 at 0.629 V) and 19 % at the high end of fast (N = 12, where every ratio lies in band 0 and 600 MHz locks at T15), so the 20 % is not met there. The balance point is 25.5 fingers, which would give about 1.19 at both ends. A wider span would close the gap, but the steps are already 7.6 % against the 8 % limit of row pump_step.
+
+At the crossings the codes cannot hold the wanted current. At slow_cold code 15 lies 8 % below the highest wanted current, and at fast_hot_low code 0 lies 13 % above the lowest (N = 6, band 0 at T6). Over those two runs the wanted current spans 0.89 to 3.06 times code 0, a factor of 3.45, and 16 codes with steps of at most 8 % span no more than 1.08^15 = 3.17. The code currents follow the beta multiplier (1/(mu·R²), with the resistor corner adding to the temperature) and rise 3.2 times from slow_cold to fast_hot_low, while the wanted current moves far less, because cold raises g and the lock points stay near mid-window. Neither stage ratios nor the input diode can close this. The pump needs a reference that tracks C1/g more closely than the beta multiplier does, and this remains open. The gain trim fails a ratio whose wanted current lies more than half a step outside codes 0 and 15. On these estimates that is N = 6 at fast_hot_low and N = 6, 7 and 9 at slow_cold, where the calibration would mark the ratio invalid. The logic measures g as a chord over four taps rather than this local slope, so its own figures will differ somewhat, and the model bench has not been run at the crossings.
 
 ## Results of the pump bench
 
