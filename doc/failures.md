@@ -72,6 +72,8 @@ With 2 um unit lengths the chain took more than 30 ns to settle after a code cha
 
 The replica node carried a 1 pF cap_cmim (with its wiring and gates about 1.4 pF) and was charged by the quarter-scale replica source, about 2 uA at code 8. After enable the down source stayed off until that node reached vctrl. In a hand run at typical (supply and en rising together over 50 ns, vctrl held at 0.66 V, up and down both on at code 8) the full up current flowed as net current until 450 ns, and the net current came within 1 nA of its final value at 520 ns, so a loop closed 220 ns after its start saw extra up charge. The replica branch now runs at half scale with a 0.5 pF capacitor, which charges the node four times faster. The same run now settles within 1 nA by 322 ns, of which about 100 ns is the bias start. With en rising 400 ns after the supply the down source now turns on 150 ns after en, against 400 ns before. A switch that held the replica node at vctrl while en was low would have removed the charging time, but it passed 1.2 nA of replica leakage into vctrl at the slow corner, so the node is still clamped to vss. A slower drift of the net current, about 2 % of the pump current over the first microsecond after enable, is seen in both versions and has not been traced.
 
+The trim span was checked against lock-point gains measured at every ratio (see the pump document, Trim span). With the input diode at 27 fingers, code 15 held the highest wanted current with only 12 % to spare at slow (N = 10) and 15 % at fast (N = 12), while the low end at fast had 26 %. A 26-finger diode raised every code by 3.7 % and brought the high end to 16 % at slow and 19 % at fast, and the low end at fast to 21 %. The 20 % is still not met at the high end, because the span of 2.8 leaves no room once the steps are held under 8 %. At the slow_cold and fast_hot_low crossings the wanted current lies outside the codes altogether (code 15 8 % low at slow_cold, code 0 13 % high at fast_hot_low), because the beta multiplier's current moves 3.2 times between them and the wanted current does not. This needs a different pump reference and is open.
+
 ## PFD, divider and prescaler
 
 The first divider used minimum evaluation transistors in its TSPC flip-flops and minimum decode gates. It counted at 1.1 GHz at slow but failed at 1.6 GHz, because the path from clock through the three-input OR into bit 3 took 620 ps. The flip-flop outputs also dipped for 30 ps on each clock edge, because the precharged node had not fallen when the output stage began to evaluate. Wider evaluation transistors and a wider OR stack removed the dip and cut the path to 530 ps.
@@ -105,6 +107,8 @@ The bench first started from a DC operating point with the preset to T0 already 
 When C1 was doubled to 140 pF, the buffer's input tails were doubled first, to keep the slew rate. The larger tails kicked the tap node by 25 mV as the buffer woke, and the plate followed the tap's slow recovery, so the T0 to T31 preset was still 5.7 mV off after 300 ns at typical. The tails went back to 16 and 4 uA and the output mirrors to 40 times instead. At slow the same preset was then 15 mV off, because the plate switch's PMOS had been narrowed to 3 um for leakage, and near T31 at 1.14 V only the PMOS conducts. Its resistance there (about 1.4 kOhm) limited the plate current once `drive` reached the top of its swing. A 6 um PMOS brought the error to 3.2 mV. At slow and −40 C the preset from T1 to T16 was then 5.9 mV off after 300 ns, where the mid-rail plate switch is weakest, and a 40 um NMOS (from 20 um) brought it to 1.2 mV in a hand run. The DC test of the drive resistance had not shown this, because the plate lies inside the buffer's loop and the test reads the switch divided by the loop gain.
 
 On the moved string the same preset from T1 to T16 failed again at the slow_cold crossing (slow process, 1.14 V, −40 C), 10.4 mV off after 300 ns and settled only after 407 ns (`signoff sim benches/crossings.toml preset --corner slow_cold`). T16 now lies at 0.625 V, where the 0.5 um sense switch was nearly off. The divider then gave `sense` mostly from `drive`, the buffer held `sense` at the tap while the plate still lagged, and the plate crept up through the plate switch. A 4 um NMOS sense switch brought the error to 1.6 mV in the same run. Its PMOS stays at 0.5 um, because every um of PMOS on the plate adds junction leakage into the filter at 125 C.
+
+A DC test of the preset drive on the moved string found 1.20 kOhm into vctrl and 0.78 kOhm into the plate near T20 at slow_cold, against the 0.7 kOhm limit. Both switches are weakest there at 1.14 V and −40 C. Widening the vctrl PMOS enough to meet the limit would add about 1.5 nA of leakage at 125 C, so the switches were kept, and the preset bench still settles within 1.6 mV at that crossing. The case is open.
 
 ## Ring and control window
 

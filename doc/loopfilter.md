@@ -37,7 +37,7 @@ The buffer is powered only while both preset and tap_en are high. It is a single
 | vctrl | 0.45 kOhm (T28) | 0.63 kOhm (T28) | 1.20 kOhm (T20) |
 | plate | 0.24 kOhm (T28) | 0.35 kOhm (T28) | 0.78 kOhm (T20) |
 
-At the slow_cold crossing both nodes exceed 0.7 kOhm between about T16 and T24 (vctrl 1.04 kOhm at T16 and 0.92 kOhm at T24), where the gates have only 0.47 to 0.67 V of drive at 1.14 V and −40 C. Doubling the NMOS switches alone brought vctrl at T20 to 1.11 kOhm, and doubling the PMOS switches alone to 0.80 kOhm. Meeting the limit there would take about three times the vctrl PMOS width, which adds about 1.5 nA of leakage into the filter at 125 C, so the switches were left as they are. The preset still settles within 1.6 mV at slow_cold (see Results). vctrl lies outside the buffer's loop, so its switch alone sets its resistance, and the NMOS was widened more than the PMOS to keep the leakage down. The plate lies inside the loop, so its figure is the switch divided by the loop gain. Near T31 at 1.14 V only the plate switch's PMOS conducts, and its width is set by the settling of the T0 to T31 preset at slow.
+At the slow_cold crossing both nodes exceed 0.7 kOhm between about T16 and T24 (vctrl 1.04 kOhm at T16 and 0.92 kOhm at T24), where the gates have only 0.47 to 0.67 V of drive at 1.14 V and −40 C. Doubling the NMOS switches alone brought vctrl at T20 to 1.11 kOhm, and doubling the PMOS switches alone to 0.80 kOhm. Adding the conductances of those two runs, meeting the limit there would take twice the NMOS width and three times the PMOS width of the vctrl switch. The wider PMOS adds about 1.5 nA of leakage into the filter at 125 C, so the switches were left as they are. The preset still settles within 1.6 mV at slow_cold (see Results). vctrl lies outside the buffer's loop, so its switch alone sets its resistance, and the NMOS was widened more than the PMOS to keep the leakage down. The plate lies inside the loop, so its figure is the switch divided by the loop gain. Near T31 at 1.14 V only the plate switch's PMOS conducts, and its width is set by the settling of the T0 to T31 preset at slow.
 
 An NMOS pair (16 uA) serves the upper taps and a PMOS pair (4 uA, in its own well tied to its tail) serves the lower ones, because at the slow process and −40 C the NMOS tail runs out of headroom near T0. Both pairs work in weak inversion. Their currents meet in two PMOS mirrors with wide-swing cascodes, and the output mirrors are 40 times larger, so the buffer sources or sinks up to about 640 uA, which slews C1 and C2 at about 4.5 V/us. The input tails were kept at their first values, because doubling them instead kicked the tap node by 25 mV as the buffer woke, and the plate then followed the tap's slow recovery. The cascodes keep each output device at the drain voltage of its diode, which holds the systematic offset between +0.2 and −2.2 mV (largest at T31, hand-run DC at the corners and the two crossings below).
 
