@@ -69,7 +69,7 @@ The wanted current of each ratio is given below in uA, followed by the band, the
 
 Note that two lock points at about the same vctrl in neighbouring bands differ in g by up to 15 % (N = 10 and 11 at fast_hot_low, both near 0.603 V). The runs do not separate the band's own effect from the error of a slope taken over 10 to 40 mV with two periods a point, so each figure should be read with an uncertainty of that order.
 
-The input diode was moved from 27 to 26 fingers, which raised every code by 3.7 % at typical. At the slow and fast corners the high end was the tighter one (1.12 at slow and 1.15 at fast with 27 fingers), while fast had 1.26 at the low end, so one finger fewer balances the two. With 26 fingers the codes hold the wanted current at the slow and fast corners with 16 % to spare at the high end of slow (N = 10, band 6, g = 3.23 at 0.629 V) and 19 % at the high end of fast (N = 12, where every ratio lies in band 0 and 600 MHz locks at T15), so the 20 % is not met there. The balance point is 25.5 fingers, which would give about 1.19 at both ends. A wider span would close the gap, but the steps are already 7.6 % against the 8 % limit of row pump_step.
+The input diode was moved from 27 to 26 fingers, which raised every code by 3.7 % at typical. At the slow and fast corners the high end was the tighter one (1.12 at slow and 1.15 at fast with 27 fingers), while fast had 1.26 at the low end, so one finger fewer balances the two. With 26 fingers the codes hold the wanted current at the slow and fast corners with 16 % to spare at the high end of slow (N = 10, band 6, g = 3.23 at 0.629 V) and 19 % at the high end of fast (N = 12, where every ratio lies in band 0 and 600 MHz locks at T15), so the 20 % is not met there. The balance point is 25.5 fingers, which would give about 1.19 at both ends. A span of about 3.0 would close the gap, but it would put the steps near 7.9 %, with no room for mismatch under the 8 % limit of row pump_step, so the stage ratios were kept.
 
 At the crossings the codes cannot hold the wanted current. At slow_cold code 15 lies 8 % below the highest wanted current, and at fast_hot_low code 0 lies 13 % above the lowest (N = 6, band 0 at T6). Over those two runs the wanted current spans 0.89 to 3.06 times code 0, a factor of 3.45, and 16 codes with steps of at most 8 % span no more than 1.08^15 = 3.17. The code currents follow the beta multiplier (1/(mu·R²), with the resistor corner adding to the temperature) and rise 3.2 times from slow_cold to fast_hot_low, while the wanted current moves far less, because cold raises g and the lock points stay near mid-window. Neither stage ratios nor the input diode can close this. The pump needs a reference that tracks C1/g more closely than the beta multiplier does, and this remains open. The gain trim fails a ratio whose wanted current lies more than half a step outside codes 0 and 15. On these estimates that is N = 6 at fast_hot_low and N = 6, 7 and 9 at slow_cold, where the calibration would mark the ratio invalid. The logic measures g as a chord over four taps rather than this local slope, so its own figures will differ somewhat, and the model bench has not been run at the crossings.
 
