@@ -107,4 +107,4 @@ These decks were run by hand at the corner settings, with the bias block as the 
 - With the filter of the first cut (9 kOhm, 70 pF, 1.4 pF) on vctrl and both pulses at 300 ps at typical, the replica node, vbn and vbp stayed within 0.1, 3 and 5 mV over 0.8 us of pulses, with the extremes of vbn and vbp at switching edges.
 - After a code change the UP current settles within about 40 ns, with one overshoot near 30 ns. Stepping the code every 30 ns and averaging the last 12 ns, as the loop bench does, reads up to 2 % low at the codes where trim1 turns on.
 
-Not run: the pump with the real PFD and loop filter cells (the pfdcp bench), mismatch samples, the net charge per cycle on the half-scale replica, and the oscillator's gain at slow for ratios other than 12 and at the crossings.
+Not run: the pump with the real PFD and loop filter cells (the pfdcp bench), mismatch samples, the net charge per cycle on the half-scale replica, and the model bench with the 26-finger diode.
