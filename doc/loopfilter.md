@@ -37,11 +37,13 @@ The buffer is powered only while both preset and tap_en are high. It is a single
 | vctrl | 0.45 kOhm (T28) | 0.63 kOhm (T28) | 1.20 kOhm (T20) |
 | plate | 0.24 kOhm (T28) | 0.35 kOhm (T28) | 0.78 kOhm (T20) |
 
-At the slow_cold crossing both nodes exceed 0.7 kOhm between about T16 and T24 (vctrl 1.04 kOhm at T16 and 0.92 kOhm at T24), where the gates have only 0.47 to 0.67 V of drive at 1.14 V and −40 C. Doubling the NMOS switches alone brought vctrl at T20 to 1.11 kOhm, and doubling the PMOS switches alone to 0.80 kOhm. Adding the conductances of those two runs, meeting the limit there would take twice the NMOS width and three times the PMOS width of the vctrl switch. The wider PMOS adds about 1.5 nA of leakage into the filter at 125 C, so the switches were left as they are. The preset still settles within 1.6 mV at slow_cold (see Results). vctrl lies outside the buffer's loop, so its switch alone sets its resistance, and the NMOS was widened more than the PMOS to keep the leakage down. The plate lies inside the loop, so its figure is the switch divided by the loop gain. Near T31 at 1.14 V only the plate switch's PMOS conducts, and its width is set by the settling of the T0 to T31 preset at slow.
+vctrl lies outside the buffer's loop, so its switch alone sets its resistance, and the NMOS was widened more than the PMOS to keep the leakage down. The plate lies inside the loop, so its figure is the switch divided by the loop gain. Near T31 at 1.14 V only the plate switch's PMOS conducts, and its width is set by the settling of the T0 to T31 preset at slow.
 
-An NMOS pair (16 uA) serves the upper taps and a PMOS pair (4 uA, in its own well tied to its tail) serves the lower ones, because at the slow process and −40 C the NMOS tail runs out of headroom near T0. Both pairs work in weak inversion. Their currents meet in two PMOS mirrors with wide-swing cascodes, and the output mirrors are 40 times larger, so the buffer sources or sinks up to about 640 uA, which slews C1 and C2 at about 4.5 V/us. The input tails were kept at their first values, because doubling them instead kicked the tap node by 25 mV as the buffer woke, and the plate then followed the tap's slow recovery. The cascodes keep each output device at the drain voltage of its diode, which holds the systematic offset between +0.2 and −2.2 mV (largest at T31, hand-run DC at the corners and the two crossings below).
+At the slow_cold crossing both nodes exceed 0.7 kOhm between about T16 and T24 (vctrl 1.04 kOhm at T16 and 0.92 kOhm at T24), where the gates have only 0.47 to 0.67 V of drive at 1.14 V and −40 C. Doubling the NMOS switches alone brought vctrl at T20 to 1.11 kOhm, and doubling the PMOS switches alone to 0.80 kOhm. Adding the conductances of those two runs, meeting the limit there would take twice the NMOS width and three times the PMOS width of the vctrl switch. The wider PMOS adds about 1.5 nA of leakage into the filter at 125 C, so the switches were left as they are. The preset still settles within 1.6 mV at slow_cold (see Results).
 
-The feedback input is not `drive` itself but `sense`, which a 4:1 rppd divider (164 kOhm and 41 kOhm) and a sense switch (NMOS 4 um, PMOS 0.5 um) make 0.8·plate + 0.2·drive. The sense switch must stay well under the 41 kOhm leg at mid-rail taps at slow and −40 C, or the buffer settles `sense` while the plate still lags. Most of the switch resistance therefore sits inside the loop, and the buffer overdrives `drive` while the plate lags. The 0.2 share of `drive` keeps the sense node defined while the sense switch is open.
+An NMOS pair (16 uA) serves the upper taps and a PMOS pair (4 uA, in its own well tied to its tail) serves the lower ones, because at the slow process and −40 C the NMOS tail runs out of headroom near T0. Both pairs work in weak inversion. Their currents meet in two PMOS mirrors with wide-swing cascodes, and the output mirrors are 40 times larger, so the buffer sources or sinks up to about 640 uA, which slews C1 and C2 at about 4.5 V/us. The input tails were kept at their first values, because doubling them instead kicked the tap node by 25 mV as the buffer woke, and the plate then followed the tap's slow recovery. The cascodes keep each output device at the drain voltage of its diode, which holds the systematic offset between +0.2 and −2.2 mV (largest at T31, hand-run DC on the first string at the corners and at two crossings).
+
+The feedback input is not `drive` itself but `sense`, which a 4:1 rppd divider (164 kOhm and 41 kOhm) and a sense switch (NMOS 4 um, PMOS 0.5 um) make 0.8·plate + 0.2·drive. Most of the switch resistance therefore sits inside the loop, and the buffer overdrives `drive` while the plate lags. The 0.2 share of `drive` keeps the sense node defined while the sense switch is open. The sense switch must stay well under the 41 kOhm leg at mid-rail taps at slow and −40 C, or the buffer settles `sense` while the plate still lags.
 
 While preset is low the output header and footer are off and stack with the output devices, the mirror gates rest at the PMOS reference level `pref`, and each input tail keeps a small current. Waking the buffer then hardly disturbs the tap. Two weak diodes pull the idle `drive` node to between 0.15 V (27 C) and 0.6 V (125 C), away from vdd, where the open PMOS switches would conduct.
 
@@ -49,13 +51,13 @@ The reference (about 5 uA through 177 kOhm of rppd) and the cascode bias run whe
 
 ## Tap comparator
 
-The comparator is an NMOS pair (2.5 uA tail from the reference) with a PMOS mirror load, a second gain stage and an inverter. `above` is high when the plate lies above the tap, and a PMOS pull-up on the second stage holds it low while tap_en is low. A hand-run DC sweep put its trip point within 0.9 mV of the tap at T0, T1, T16, T30 and T31 at every corner, against 15.5 mV between taps.
+The comparator is an NMOS pair (2.5 uA tail from the reference) with a PMOS mirror load, a second gain stage and an inverter. `above` is high when the plate lies above the tap, and a PMOS pull-up on the second stage holds it low while tap_en is low. A hand-run DC sweep put its trip point within 0.9 mV of the tap at T0, T1, T16, T30 and T31 at every corner. That sweep was run on the first string, whose taps lay 15.5 mV apart. On the moved string they lie 11.5 to 12.8 mV apart, and the preset bench read `above` correctly at T1, T16 and T30 at every corner and crossing.
 
 ## Supply current and leakage
 
 | Condition (hand-run, DC) | slow | typical | fast |
 |---|---|---|---|
-| tap_en high, preset low | 17 to 20 uA | 21 to 23 uA | 26 to 29 uA |
+| tap_en high, preset low, T0 selected | 16.2 uA | 20.1 uA | 25.2 uA |
 | tap_en low | 0.08 uA | under 0.01 uA | under 0.01 uA |
 
 While preset is high the buffer adds about 550 uA at typical. The current into the filter (vctrl and plate together) with preset low was taken from a source holding vctrl, at the slow corner and 125 C.
