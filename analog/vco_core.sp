@@ -37,33 +37,33 @@ xsp1 sel1 band1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xsn2 sel2 band2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xsp2 sel2 band2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
-* band bank, 225 fF unit
+* band bank, 252 fF unit
 * the weak pull-ups hold an open switch node near vdd, so its junction never forward biases
-xc00 ring0 sw00 cap_cmim w=12.25u l=12.25u
+xc00 ring0 sw00 cap_cmim w=12.96u l=12.96u
 xs00 sw00 sel0 vss vss sg13_lv_nmos w=12u l=0.13u ng=6
 xu00 sw00 sel0 vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1
-xc01 ring0 sw01 cap_cmim w=17.3u l=17.3u
+xc01 ring0 sw01 cap_cmim w=18.33u l=18.33u
 xs01 sw01 sel1 vss vss sg13_lv_nmos w=24u l=0.13u ng=12
 xu01 sw01 sel1 vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1
-xc02 ring0 sw02 cap_cmim w=24.5u l=24.5u
+xc02 ring0 sw02 cap_cmim w=25.92u l=25.92u
 xs02 sw02 sel2 vss vss sg13_lv_nmos w=48u l=0.13u ng=24
 xu02 sw02 sel2 vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1
-xc10 ring1 sw10 cap_cmim w=12.25u l=12.25u
+xc10 ring1 sw10 cap_cmim w=12.96u l=12.96u
 xs10 sw10 sel0 vss vss sg13_lv_nmos w=12u l=0.13u ng=6
 xu10 sw10 sel0 vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1
-xc11 ring1 sw11 cap_cmim w=17.3u l=17.3u
+xc11 ring1 sw11 cap_cmim w=18.33u l=18.33u
 xs11 sw11 sel1 vss vss sg13_lv_nmos w=24u l=0.13u ng=12
 xu11 sw11 sel1 vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1
-xc12 ring1 sw12 cap_cmim w=24.5u l=24.5u
+xc12 ring1 sw12 cap_cmim w=25.92u l=25.92u
 xs12 sw12 sel2 vss vss sg13_lv_nmos w=48u l=0.13u ng=24
 xu12 sw12 sel2 vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1
-xc20 ring2 sw20 cap_cmim w=12.25u l=12.25u
+xc20 ring2 sw20 cap_cmim w=12.96u l=12.96u
 xs20 sw20 sel0 vss vss sg13_lv_nmos w=12u l=0.13u ng=6
 xu20 sw20 sel0 vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1
-xc21 ring2 sw21 cap_cmim w=17.3u l=17.3u
+xc21 ring2 sw21 cap_cmim w=18.33u l=18.33u
 xs21 sw21 sel1 vss vss sg13_lv_nmos w=24u l=0.13u ng=12
 xu21 sw21 sel1 vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1
-xc22 ring2 sw22 cap_cmim w=24.5u l=24.5u
+xc22 ring2 sw22 cap_cmim w=25.92u l=25.92u
 xs22 sw22 sel2 vss vss sg13_lv_nmos w=48u l=0.13u ng=24
 xu22 sw22 sel2 vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1
 
@@ -77,15 +77,15 @@ cw_ring2 ring2 vss 30f
 cw_sel0 sel0 vss 10f
 cw_sel1 sel1 vss 14f
 cw_sel2 sel2 vss 20f
-cw_sw00 sw00 vss 6f
-cw_sw01 sw01 vss 10f
-cw_sw02 sw02 vss 19f
-cw_sw10 sw10 vss 6f
-cw_sw11 sw11 vss 10f
-cw_sw12 sw12 vss 19f
-cw_sw20 sw20 vss 6f
-cw_sw21 sw21 vss 10f
-cw_sw22 sw22 vss 19f
+cw_sw00 sw00 vss 7f
+cw_sw01 sw01 vss 11f
+cw_sw02 sw02 vss 21f
+cw_sw10 sw10 vss 7f
+cw_sw11 sw11 vss 11f
+cw_sw12 sw12 vss 21f
+cw_sw20 sw20 vss 7f
+cw_sw21 sw21 vss 11f
+cw_sw22 sw22 vss 21f
 cw_band0 band0 vss 5f
 cw_band1 band1 vss 5f
 cw_band2 band2 vss 5f

@@ -105,45 +105,72 @@ let lock_ir = vector(4)*0
 let lock_band = vector(2)*0
 let lock_gain = vector(2)*0
 
-* run to the end of each window, then measure it
-let now = 0
+* start-up
+* the regulator comes up a few hundred ns after the supply, later at slow and cold, so the
+* first window waits until vreg is above vctrl and two 60 ns means of it agree within 1.5 mV
 let started = 0
+let now = 300n
+let vreg_last = 0
+let settled = 0
+while settled = 0
+  set stop_time = "$&now"
+  delete all
+  stop when time > $stop_time
+  if started = 0
+    tran 100p 20u
+    let started = 1
+  else
+    resume
+  end
+  let span_start = now - 60n
+  meas tran vreg_span avg v(vreg) from=$&span_start to=$&now
+  if (abs(vreg_span - vreg_last) < 1.5e-3) and (vreg_span > v_low)
+    let settled = 1
+  else
+    let now = now + 60n
+  end
+  let vreg_last = vreg_span
+  if now > 2u
+    echo "ring: vreg had not settled 2 us after the start"
+    quit 1
+  end
+end
+
+* run to the end of each window, then measure it
 let point = 0
-while point < 28
+let lock = 0
+let attempt = 0
+let try_vctrl = 0
+while lock < 2
   let phase = floor(point/8)
+  if phase > 3
+    let phase = 3
+  end
   if phase < 3
     let band = point - 8*phase
     let vctrl_now = level[phase]
     if band = 0
       if phase = 0
-        let guess = 25e6
-        let settle = 300n
+        let guess = 20e6
+        let settle = 2n
       end
       if phase = 1
         let guess = 1.5*f[0]
-        let settle = 70n
+        let settle = 120n
       end
       if phase = 2
         let guess = f[0]
-        let settle = 60n
+        let settle = 150n
       end
     else
       let guess = f[point - 1]
       let settle = 2n + 0.5/guess
     end
   else
-    let lock = floor((point - 24)/2)
-    let second = point - 24 - 2*lock
     let band = lock_band[lock]
-    if second = 0
-      let vctrl_now = lock_vctrl[2*lock]
-      let guess = 0.8*target[lock]
-      let settle = 70n
-    else
-      let vctrl_now = lock_vctrl[2*lock + 1]
-      let guess = 0.8*target[lock]
-      let settle = 40n
-    end
+    let vctrl_now = try_vctrl
+    let guess = 0.8*target[lock]
+    let settle = 80n
   end
 
   * band bits and control step
@@ -198,14 +225,18 @@ while point < 28
     let dc[point] = 100*high_time/period
     let ir[point] = ring_current
   else
-    let index = point - 24
+    let index = 2*lock + attempt
+    if attempt > 1
+      let index = 2*lock + 1
+    end
     let lock_f[index] = 1/period
+    let lock_vctrl[index] = vctrl_now
     let lock_vr[index] = vreg_mean
     let lock_dc[index] = 100*high_time/period
     let lock_ir[index] = ring_current
   end
 
-  * lock points: the band whose crossing lies nearest mid-window, then a second point one newton step on
+  * lock band: the one whose crossing lies nearest mid-window
   if point = 23
     let lock = 0
     while lock < 2
@@ -242,24 +273,64 @@ while point < 28
       let lock_gain[lock] = lock_slope
       let lock = lock + 1
     end
+    let lock = 0
+    let try_vctrl = lock_vctrl[0]
   end
-  if (point = 24) or (point = 26)
-    let index = point - 24
-    let lock = index/2
-    let move = ln(target[lock]/lock_f[index])/lock_gain[lock]
-    if (move ge 0) and (move < 0.01)
-      let move = 0.01
+
+  * lock points: step on until the target lies within half a spacing of the last pair
+  if phase = 3
+    let first = 2*lock
+    let move = 0
+    let next_lock = 0
+    if attempt = 0
+      let move = ln(target[lock]/lock_f[first])/lock_gain[lock]
+    else
+      let share = (target[lock] - lock_f[first])/(lock_f[first + 1] - lock_f[first])
+      if abs(share - 0.5) le 1
+        let next_lock = 1
+      else
+        let slope = ln(lock_f[first + 1]/lock_f[first])/(lock_vctrl[first + 1] - lock_vctrl[first])
+        if slope le 0
+          echo "ring: the lock band does not speed up with vctrl"
+          quit 1
+        end
+        if abs(ln(target[lock]/lock_f[first + 1])) < abs(ln(target[lock]/lock_f[first]))
+          let lock_f[first] = lock_f[first + 1]
+          let lock_vctrl[first] = lock_vctrl[first + 1]
+          let lock_vr[first] = lock_vr[first + 1]
+          let lock_dc[first] = lock_dc[first + 1]
+          let lock_ir[first] = lock_ir[first + 1]
+        end
+        let move = ln(target[lock]/lock_f[first])/slope
+      end
     end
-    if (move < 0) and (move > -0.01)
-      let move = -0.01
+    if next_lock = 1
+      let lock = lock + 1
+      let attempt = 0
+      if lock < 2
+        let try_vctrl = lock_vctrl[2*lock]
+      end
+    else
+      if (move ge 0) and (move < 0.01)
+        let move = 0.01
+      end
+      if (move < 0) and (move > -0.01)
+        let move = -0.01
+      end
+      if move > 0.04
+        let move = 0.04
+      end
+      if move < -0.04
+        let move = -0.04
+      end
+      let try_vctrl = lock_vctrl[first] + move
+      let attempt = attempt + 1
+      if attempt > 5
+        let mhz = target[lock]/1e6
+        echo "ring: the $&mhz MHz lock point was not bracketed in five steps"
+        quit 1
+      end
     end
-    if move > 0.04
-      let move = 0.04
-    end
-    if move < -0.04
-      let move = -0.04
-    end
-    let lock_vctrl[index + 1] = lock_vctrl[index] + move
   end
   let point = point + 1
 end

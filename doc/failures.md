@@ -106,7 +106,7 @@ When C1 was doubled to 140 pF, the buffer's input tails were doubled first, to k
 
 ## Ring and control window
 
-The control window first ran from 0.30·vdd to 0.70·vdd, which put vreg near 0.44 V at T0, at the threshold voltage. There the ring crawled at 31 to 152 MHz at 125 C and stopped at −40 C at the typical and slow corners, and band 0 gained about 4 per volt. T0 now lies at 0.386·vdd (vreg 0.55 V at 1.14 V, 0.61 V at 1.26 V), which keeps band 0 under 270 MHz at the fast corner and 125 C and every band running at the slow corner and −40 C.
+The control window first ran from 0.30·vdd to 0.70·vdd, which put vreg near 0.44 V at T0, at the threshold voltage. There the ring crawled at 31 to 152 MHz at 125 C and stopped at −40 C at the typical and slow corners, and band 0 gained about 4 per volt. T0 was moved to 0.386·vdd (vreg 0.55 V at 1.14 V, 0.61 V at 1.26 V), sized from a check deck for band 0 under 270 MHz at the fast corner and 125 C and every band running at the slow corner and −40 C.
 
 The ring bench first ran every band at both limits in one transient with a 20 ps largest step, and took about 20 minutes of CPU a corner. A step costs about 13 ms, 90 % of it in device evaluation, so the number of steps sets the time. The bench is now a plain deck that pauses one transient at the end of each window, sizes each window from the previous band's frequency and leaves the step to the truncation-error control.
 
@@ -115,6 +115,12 @@ With trtol = 1 the truncation-error control took 90 to 136 steps a period, and t
 Without a step ceiling, ngspice stopped with "timestep too small" at node ratio0 during start-up: at 144 ns at typical and 27 C with trtol = 3, at 135 ns at typical and −40 C with the default, at 284 ns after 10 fF wire loads were added to the logic inputs, and at 345 ns at the fast corner and −40 C with xmu = 0.4 as well. A 100 ps ceiling on the step, with xmu = 0.4 and 1e13 Ohm shunts, ran through.
 
 A measure in the control block that finds no crossing leaves the vector of its previous run in place, so a stopped ring could have reported the last band's frequency. Each result must now lie inside its own window, and the run ends with exit code 1 otherwise. The first form of that check compared the first edge with the window start exactly, and failed a good run at the fast corner and −40 C, because the measure reports a crossing in the step that contains its start time. A 1 ns allowance now covers that, far less than the 40 ns between windows.
+
+In the first runs of the plain ring deck the first window opened 300 ns after the start. The regulator only brings vreg up about 270 ns after the supply ramp begins, and later at the slow corner and −40 C, so band 0 at T0 was counted while vreg was still rising: 50 MHz at vreg 0.572 V at typical and −40 C, where every other band sat at 0.5875 V. A hand run of the same deck showed vreg settling after each vctrl step with a tail of about 60 ns, so band 0 at mid-window, counted 60 ns after the step down from T31, read vreg 11 mV high. A fixed wait of 450 ns was still short at the slow corner and −40 C (band 0 at 31 MHz with vreg 0.542 V against 0.558 V). The first window now opens once vreg lies above vctrl and two 60 ns means of it agree within 1.5 mV, and band 0 is counted 120 ns after the step to T31 and 150 ns after the step to mid-window.
+
+The same run at typical and −40 C ended without figures at the 300 MHz lock point. Its second point was placed one Newton step on with the slope of band 0 between T0 and mid-window (11 per volt, inflated by the unsettled T0 point), the pair read 338 and 320 MHz, and 300 MHz lay 2.1 spacings outside it. The lock points now step on with the slope of the last measured pair until the target lies within half a spacing of the pair, and the run fails after five steps.
+
+At the fast corner, 1.26 V and 125 C, band 0 counted 274 MHz at T0 (vreg 0.621 V), 1.6 % over the 270 MHz that leaves 10 % below the range limit. Moving T0 lower would also move the control window of the regulator, pump and loop-model benches, which are sized at 0.386·vdd, so band 0 got more capacitance instead. The bank of every ring node went from 225, 450 and 900 fF to 252, 504 and 1008 fF, which adds 189 fF a node to band 0 and nothing to band 7. The band frequencies at that corner fit an effective fixed load of 1.32 pF a node, which predicts 258 MHz for band 0.
 
 ## Measurements
 

@@ -4,13 +4,13 @@ The oscillator is a three-stage inverter ring in `vco_core`, supplied from vreg,
 
 ## Ring and band bank
 
-Each stage is an NMOS of 48/0.26 um and a PMOS of 128/0.26 um. Twice the minimum length keeps flicker noise down, and the PMOS is 2.7 times the NMOS so that each node spends close to half of its period above mid-swing. Every ring node carries a fixed 370 fF cap_cmim and a binary bank of 225, 450 and 900 fF, each returned to vss through an NMOS switch of 12, 24 or 48 um. A local inverter turns each band bit into its switch gate, so a high bit opens the switch and removes its capacitance, and band 7 is the fastest. A weak PMOS (0.15/2 um) holds an open switch node near vdd, so the swing coupled through the capacitor never forward biases the switch junction.
+Each stage is an NMOS of 48/0.26 um and a PMOS of 128/0.26 um. Twice the minimum length keeps flicker noise down, and the PMOS is 2.7 times the NMOS so that each node spends close to half of its period above mid-swing. Every ring node carries a fixed 370 fF cap_cmim and a binary bank of 252, 504 and 1008 fF, each returned to vss through an NMOS switch of 12, 24 or 48 um. A local inverter turns each band bit into its switch gate, so a high bit opens the switch and removes its capacitance, and band 7 is the fastest. A weak PMOS (0.15/2 um) holds an open switch node near vdd, so the swing coupled through the capacitor never forward biases the switch junction.
 
 | Band bit | Capacitance a node | Switch |
 |---|---|---|
-| band0 | 225 fF | 12/0.13 um |
-| band1 | 450 fF | 24/0.13 um |
-| band2 | 900 fF | 48/0.13 um |
+| band0 | 252 fF | 12/0.13 um |
+| band1 | 504 fF | 24/0.13 um |
+| band2 | 1008 fF | 48/0.13 um |
 | fixed | 370 fF | none |
 
 At a given vreg the ring draws about the same current in every band, because a band changes the capacitance that the ring charges and not the current it can deliver. Band 0 runs at 0.42 to 0.44 of band 7 at any control voltage, so each band step is 11 to 17 %.
@@ -29,14 +29,16 @@ T31 is the regulator's top, vreg near 1.0 V at 1.14 V. The lock points of every 
 
 One transient runs through every point, and the `.control` block pauses it at the end of each window (`stop when` and `resume`), measures the window and sets the band bits and vctrl for the next point (`alter`). The ring is counted over two periods of clk_out at vdd/2, with the duty cycle, the mean vreg and the ring's own supply current over the same periods. Each window is sized from the frequency of the previous band, which is always slower, so the slow cases get long windows and the fast ones short windows. The points run in this order:
 
-1. every band at T0, band 0 first, 300 ns after the start;
-2. every band at T31, 70 ns after the step;
-3. every band at mid-window (0.543·vdd), 60 ns after the step;
-4. the 600 MHz and 300 MHz lock points, each as a pair.
+1. every band at T0, band 0 first, once vreg has settled after the start;
+2. every band at T31, band 0 counted 120 ns after the step;
+3. every band at mid-window (0.543·vdd), band 0 counted 150 ns after the step;
+4. the 600 MHz and 300 MHz lock points, each from a pair of points 80 ns after each step.
 
-The lock band for each target is the band whose crossing, interpolated in log frequency between the three points of that band, lies nearest mid-window. The first point of a pair is taken at that crossing, and the second one Newton step further, at least 10 mV and at most 40 mV away. The figures at the target are interpolated between the two points, and the gain is the slope between them.
+The regulator brings vreg up a few hundred nanoseconds after the supply, and later at the slow corner and −40 C, so the first window opens only when vreg lies above vctrl and two successive 60 ns means of it agree within 1.5 mV. After a vctrl step vreg settles with a tail of about 60 ns, which sets the waits for band 0 in the later phases. The other bands follow 2 ns and half a period after their band change.
 
-A window without three rising edges and two falling edges of clk_out between them ends the run with exit code 1 and a message, and so does a band that is not faster than the one below it at T31, a target that no band crosses inside the window, and a lock point that lies more than one spacing outside its pair. No figure is printed as zero.
+The lock band for each target is the band whose crossing, interpolated in log frequency between the three points of that band, lies nearest mid-window. The first point is taken at that crossing and the next one Newton step on, at least 10 mV and at most 40 mV away. While the target lies more than half a spacing outside the last pair, the point nearer the target is kept and a new one is placed with the slope of the pair. The figures at the target are interpolated between the last two points, and the gain is the slope between them.
+
+A window without three rising edges and two falling edges of clk_out between them ends the run with exit code 1 and a message, and so does a vreg that has not settled 2 us after the start, a band that is not faster than the one below it at T31, a target that no band crosses inside the window, and a lock point not bracketed after five steps. No figure is printed as zero.
 
 | Figure | Meaning |
 |---|---|
