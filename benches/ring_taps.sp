@@ -81,9 +81,38 @@ let vth = supply/2
 let taps = vector(9)*4
 let taps[8] = 31
 let v_low = tap_low*supply
-let point = 0
-let now = 0
+
+* start-up
+* the first window waits until vreg is above vctrl and two 60 ns means of it agree within 1.5 mV
 let started = 0
+let now = 300n
+let vreg_last = 0
+let settled = 0
+while settled = 0
+  set stop_time = "$&now"
+  delete all
+  stop when time > $stop_time
+  if started = 0
+    tran 100p 20u
+    let started = 1
+  else
+    resume
+  end
+  let span_start = now - 60n
+  meas tran vreg_span avg v(vreg) from=$&span_start to=$&now
+  if (abs(vreg_span - vreg_last) < 1.5e-3) and (vreg_span > v_low)
+    let settled = 1
+  else
+    let now = now + 60n
+  end
+  let vreg_last = vreg_span
+  if now > 2u
+    echo "ring: vreg had not settled 2 us after the start"
+    quit 1
+  end
+end
+
+let point = 0
 while point < 72
   let level = floor(point/8)
   let band = point - 8*level
@@ -91,11 +120,11 @@ while point < 72
   let vctrl_now = supply*(tap_low + (tap_high - tap_low)*tap_now/31)
   if band = 0
     if level = 0
-      let guess = 25e6
-      let settle = 300n
+      let guess = 20e6
+      let settle = 2n
     else
       let guess = f_last0
-      let settle = 60n
+      let settle = 100n
     end
   else
     let guess = f_last

@@ -19,7 +19,7 @@ At a given vreg the ring draws about the same current in every band, because a b
 
 The 32 taps of the loop filter's string run from 0.386·vdd at T0 to 0.70·vdd at T31, and the control window is the same span of vctrl. The table of limits is in the block interfaces document (section Control window).
 
-T0 is set by two cases. At the fast corner, 1.26 V and 125 C, band 0 at T0 must count at most 270 MHz, which leaves 10 % below the specification's 300 MHz. At the slow corner, 1.14 V and −40 C, every band at T0 must still oscillate. Since the taps divide vdd, T0 gives vreg 0.55 V at 1.14 V and 0.61 V at 1.26 V, and both cases are met by the ring as it stands, so band 0 needs no extra capacitance. Below about vreg 0.45 V the ring crawls near the threshold voltage, and its relative gain reaches 4 per volt, which is no use for locking.
+T0 is set by two cases. At the fast corner, 1.26 V and 125 C, band 0 at T0 must count at most 270 MHz, which leaves 10 % below the specification's 300 MHz. At the slow corner, 1.14 V and −40 C, every band at T0 must still oscillate. Since the taps divide vdd, T0 gives vreg 0.55 V at 1.14 V and 0.61 V at 1.26 V (the regulator sets vreg about 1.5 % above its 1.25 ratio there). With the first bank of 225, 450 and 900 fF, band 0 counted 274 MHz in the fast case, so the bank was scaled up by 12 %. That adds capacitance to every band but band 7, most of it to band 0, and leaves the window where the regulator, the pump and the loop model expect it. Below about vreg 0.45 V the ring crawls near the threshold voltage, and its relative gain reaches 4 per volt, which is no use for locking.
 
 T31 is the regulator's top, vreg near 1.0 V at 1.14 V. The lock points of every ratio (300 to 600 MHz) fall well inside the window, and band search picks the band whose lock point lies nearest its middle. There the pass device keeps vdd − vreg above its saturation voltage with 0.1 V to spare at the slow corner.
 
