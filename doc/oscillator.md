@@ -13,7 +13,7 @@ Each stage is an NMOS of 48/0.26 um and a PMOS of 128/0.26 um. Twice the minimum
 | band2 | 1008 fF | 48/0.13 um |
 | fixed | 370 fF | none |
 
-At a given vreg the ring draws about the same current in every band, because a band changes the capacitance that the ring charges and not the current it can deliver. Band 0 runs at 0.42 to 0.44 of band 7 at any control voltage, so each band step is 11 to 17 %.
+At a given vreg the ring draws about the same current in every band, because a band changes the capacitance that the ring charges and not the current it can deliver. Band 0 runs at 0.35 to 0.44 of band 7 over the corners and the control window, so each band step is 8 to 26 %.
 
 ## Control window
 
@@ -34,7 +34,7 @@ One transient runs through every point, and the `.control` block pauses it at th
 3. every band at mid-window (0.543·vdd), band 0 counted 150 ns after the step;
 4. the 600 MHz and 300 MHz lock points, each from a pair of points 80 ns after each step.
 
-The regulator brings vreg up a few hundred nanoseconds after the supply, and later at the slow corner and −40 C, so the first window opens only when vreg lies above vctrl and two successive 60 ns means of it agree within 1.5 mV. After a vctrl step vreg settles with a tail of about 60 ns, which sets the waits for band 0 in the later phases. The other bands follow 2 ns and half a period after their band change.
+The regulator brings vreg up a few hundred nanoseconds after the supply, and later at the slow corner and −40 C, so the first window opens only when vreg lies above vctrl and two successive 60 ns means of it agree within 1.5 mV. After a vctrl step vreg settles with a tail of about 60 ns, which sets the waits for band 0 in the later phases. Near T31 the regulator is short of headroom and vreg creeps up by a few millivolts more across the band sweep, so band 0 at T31 can read up to 5 % low. That only makes overlap_min_pct smaller, and band 7, counted last, is the most settled. The other bands follow 2 ns and half a period after their band change.
 
 The lock band for each target is the band whose crossing, interpolated in log frequency between the three points of that band, lies nearest mid-window. The first point is taken at that crossing and the next one Newton step on, at least 10 mV and at most 40 mV away. While the target lies more than half a spacing outside the last pair, the point nearer the target is kept and a new one is placed with the slope of the pair. The figures at the target are interpolated between the last two points, and the gain is the slope between them.
 
