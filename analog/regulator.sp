@@ -47,18 +47,19 @@ xcsink sink vss cap_cmim w=32u l=32u
 xdiode gate gate vdd vdd sg13_lv_pmos w=28.5u l=0.26u ng=6
 
 * feedback divider, vreg = 1.25 vctrl
-* 100 kOhm units keep the current near 2 uA; the 4:1 capacitors match the resistor ratio and
-* short the resistor noise above about 40 kHz
-xrfb1 vreg fb vss rppd w=1u l=400u b=0
-xrfb2 fb div1 vss rppd w=1u l=400u b=0
-xrfb3 div1 div2 vss rppd w=1u l=400u b=0
-xrfb4 div2 div3 vss rppd w=1u l=400u b=0
-xrfb5 div3 vss vss rppd w=1u l=400u b=0
+* 10 kOhm units, because with 100 kOhm the input pair's gate capacitance on fb left the
+* capacitive ratio 2 % off the resistive one, a doublet that settled over 4 us. xcfb5 is
+* 1 pF short of a quarter of the top capacitance to allow for that gate capacitance.
+xrfb1 vreg fb vss rppd w=2u l=80u b=0
+xrfb2 fb div1 vss rppd w=2u l=80u b=0
+xrfb3 div1 div2 vss rppd w=2u l=80u b=0
+xrfb4 div2 div3 vss rppd w=2u l=80u b=0
+xrfb5 div3 vss vss rppd w=2u l=80u b=0
 xcfb1 vreg fb cap_cmim w=82u l=82u
 xcfb2 vreg fb cap_cmim w=82u l=82u
 xcfb3 vreg fb cap_cmim w=82u l=82u
 xcfb4 vreg fb cap_cmim w=82u l=82u
-xcfb5 fb vss cap_cmim w=82u l=82u
+xcfb5 fb vss cap_cmim w=78u l=78u
 
 * wire loads
 cw_ibias ibias vss 10f

@@ -74,6 +74,8 @@ The first full loop run at typical was stopped by the bench's 60-minute limit wi
 
 That run's tuning measured 2.61 GHz/V in band 7 between T8 and T23 at typical, against the 1.0 to 1.5 GHz/V that the loop was sized for, so the wanted pump current (3.84 uA) fell below the lowest trim code (4.68 uA). Band 7 moved 2.4 GHz/V in vreg there, and vreg moved about as much as vctrl, so the gain the loop sees is twice its plan. A flatter ring or a wider trim span is still open, and the loop gain at typical is about 20 % above its target until then.
 
+The feedback divider was first built from 100 kOhm units with a 40 pF and 10 pF capacitive divider across it. The input pair's gate capacitance on fb made the capacitive ratio about 2 % different from the resistive one, which is a pole-zero doublet with a 4 us time constant. vreg followed a step of vctrl 2 % high and then drifted back over about 10 us, and in the loop bench's settling run the loop still drifted through +318 ps of phase error 2.4 us after closure, while vctrl rose 1.8 mV to make up the regulator's drift. Units of 10 kOhm and a bottom capacitor 1 pF smaller leave a 0.6 % step that settles with a time constant near 0.4 us.
+
 ## Bias and charge pump
 
 A test deck with the resistor length written as `l={rlen}u` gave a 5 GOhm rppd, because ngspice does not attach a unit suffix to a brace expression. The length is now written as `{rlen*1u}`.

@@ -27,7 +27,7 @@ A series rppd and cap_cmim (about 3.4 kOhm and 11.6 pF) from amp to vss form a l
 
 ### Feedback divider
 
-Five rppd units of 100 kOhm set vreg = 1.25·vctrl and draw about 2 uA. The resistors alone would put about 45 nV/rtHz on vreg, so cap_cmim of 40 pF across the top unit and 10 pF from fb to vss hold the same 4:1 ratio at every frequency and short that noise above about 40 kHz. Because the ratio does not change with frequency, the divider adds no pole or zero to the loop or to the response from vctrl.
+Five rppd units of 10 kOhm set vreg = 1.25·vctrl and draw about 16 uA. cap_cmim of 40 pF across the top unit and 9 pF from fb to vss hold the same ratio at high frequency, with the bottom capacitor 1 pF short of a quarter of the top one to allow for the input pair's gate capacitance on fb. A step of vctrl at typical (bias, regulator and the supply stage with the fitted ring load) then gave a fast step in vreg 0.6 % above its final value, settling with a time constant near 0.4 us. The first divider used 100 kOhm units and a bottom capacitor of exactly a quarter, and the gate capacitance left its fast ratio 2 % above the resistive one, settling over about 4 us. That doublet drifted the loop bench's settling run by about 300 ps of phase error after lock. By estimate from their thermal noise (8 kOhm seen from fb), the resistors put about 14 nV/rtHz on vreg below 0.4 MHz, where the loop suppresses it, and about 5 nV/rtHz at 1 MHz; the noise analysis of the regulator bench includes them.
 
 ### Pass device and decoupling
 
