@@ -121,27 +121,27 @@ The first transistor landing was reviewed once more, with every leaf netlist and
      - The whole transistor deck costs about 700 to 1,300 s of CPU per simulated microsecond, so the loop bench could not finish inside a CI run and no lock row had a figure.
      - critical
      - The two-run method at every corner: a settling run on the transistor detector, pump, filter, bias, regulator, pass device and decoupling around a fitted oscillator and divider, then ten reference cycles of the whole transistor deck started in lock. The whole loop stays a make target.
-     - Loop bench at every corner, rows lock_typical, lock, lock_count, lock_correction and power. ``make whole-loop`` for the whole loop at typical. Row model_agreement waits for the model.
+     - Loop bench at every corner, rows lock_typical, lock, lock_count, lock_correction, power and model_agreement (``signoff sim signoff/reimon.toml loop --corner CORNER``, and every corner in ``signoff run``). ``make whole-loop`` for the whole loop at typical.
    * - L2
      - The control window reaches down to vreg 0.44 V, where the ring crawls or stops cold, and a window set at 1.14 V sits 10 % higher at 1.26 V.
      - high
      - Low limit near vreg 0.6 V, sized at fast, 1.26 V and 125 C, with more capacitance in band 0 if needed, and the string centred on the lock window.
-     - To come: ring bench at every corner and both temperature ends with the revised window, and the crossings run. The range rows stay pending until then.
+     - Ring bench (a plain deck, ``benches/ring.sp``) at every corner and both temperature ends, rows range_low, range_high and band_overlap, with every band at T0, mid-window and T31; the crossings run by hand with ``benches/crossings.toml`` and recorded in the oscillator document.
    * - L3
      - The gain at lock is 2.55 GHz/V at typical, so the wanted pump current (3.9 uA) lies below the lowest trim code (4.7 uA).
      - high
      - The loop and the trim span are sized from the measured gain at every corner, band and ratio, with 20 % to spare.
-     - To come: the model bench's wanted code range and rows bandwidth_min, bandwidth_max and peaking. The loop bench prints the wanted and chosen pump current at its corner.
+     - Model bench at every corner: trim_code_min and trim_code_max (the run fails when a wanted current lies outside the span) and rows bandwidth_min, bandwidth_max and peaking. The pump bench prints the current of every code at every corner and crossing. The loop bench prints the wanted and chosen pump current at its corner.
    * - L4
      - The regulator's loop gain was judged too low to hold vreg at its set ratio, and its note and netlist disagreed. Period jitter under 30 mV of ripple at 10 MHz was 33 to 61 ps pp.
      - high
      - vreg within 2 % of its set ratio over every band and corner, the input range covering the window, and 15 to 20 dB more rejection at 10 MHz.
-     - To come: regulator bench and ripple bench. The loop bench prints vreg/vctrl at lock in both of its runs.
+     - Regulator bench (``benches/regulator.sp``) at every corner, own rows regulator_ratio, regulator_input, regulator_phase, regulator_bandwidth, regulator_rejection and regulator_noise; ripple bench at every corner, row period_jitter. The loop bench prints vreg/vctrl at lock in both of its runs (row loop_vreg_agreement).
    * - L5
      - At the measured gain the resistor and regulator terms break the integrated jitter budget, and period jitter at 300 MHz reaches 22 to 32 ps.
      - high
      - C1 and Icp doubled and R halved, preset drive at most 0.7 kOhm, regulator noise under 5 nV/rtHz and rejection at least 35 dB at 10 MHz.
-     - To come: model bench jitter by source at typical and the ripple bench at every corner.
+     - Model bench at typical, row jitter_rms with the jitter of each source; ripple bench at every corner, row period_jitter; regulator bench, rows regulator_rejection and regulator_noise; preset bench, row preset_settle.
    * - L6
      - Counting N output periods per feedback period cannot fail, because the divider always does it.
      - high
@@ -161,7 +161,7 @@ The first transistor landing was reviewed once more, with every leaf netlist and
      - The README's main command ran the whole transistor loop for over an hour, and the output buffer's duty cycle fell to 38 to 44 % at some band and limit pairs.
      - low
      - The main command runs the two-run lock at typical, and the duty cycle is judged at the lock points.
-     - ``make loop`` runs the loop bench at typical. To come: the ring bench's duty cycle at the 600 MHz lock point.
+     - ``make loop`` runs the loop bench at typical. The ring bench prints duty_600_pct, gain_600_per_v and headroom_600_v at the 600 MHz lock point at every corner.
    * - L10
      - The whole loop was released 12 ns after a reference edge, and the nearest-edge pairing printed −8.1 ns for a feedback 12 ns late.
      - medium
