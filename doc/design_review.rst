@@ -16,42 +16,42 @@ The plan was reviewed before design work began, and a second reading of the plan
      - Gain trim that measures only the ring's gain misses the pump's 1/(mu R^2) spread, so bandwidth reaches 3.7 to 3.9 MHz at slow and 0.9 to 1.1 MHz at fast.
      - high
      - Gain trim also counts the frequency rise while the pump charges the open loop, which measures Icp·Kvco/(C1 + C2), and holds ωn at one target.
-     - To come: model bench rows bandwidth_min, bandwidth_max and peaking at every corner, and logic-bench cases with the unit current scaled by 0.68 and 1.57.
+     - Model bench rows bandwidth_min, bandwidth_max and peaking at every corner, with the calibration mirroring the logic's gain trim; logic-bench cases unit_current_low and unit_current_high (×0.68 and ×1.57, trimmed without error) and unit_current_below_span and unit_current_above_span (×0.4 and ×2.5, which must raise the error).
    * - R2
      - The earlier first cut (16 kOhm, 50 pF, 6 uA) had ζ of 1.26 to 1.55 and relocked in 3.3 us from a 5 % error, and the second-order formulas understate bandwidth and peaking by a third.
      - high
      - First cut fn = 0.55 MHz and ζ = 1.1 (8 uA, 9 kOhm, 70 pF, C2 = C1/50), sized from the full sampled loop.
-     - Loop bench at typical (``signoff sim signoff/reimon.toml loop --corner typical``) runs these values on transistors, and ``make loop-behavioural`` on behavioural cells. To come: model rows relock, bandwidth_min, bandwidth_max and peaking, and a model unit test on a linear case.
+     - Loop bench at typical (``signoff sim signoff/reimon.toml loop --corner typical``) runs these values on transistors, and ``make loop-behavioural`` on behavioural cells. Model rows relock, bandwidth_min, bandwidth_max and peaking at every corner, and the model's unit test on a linear second-order case (``tests/test_model.py``).
    * - R3
      - A band alone leaves the preset up to 12 % off, and a preset switch on vctrl alone charges C1 through R with a time constant of 0.8 us.
      - high
      - A (band, tap) pair is stored per ratio on a 32-tap string at most 30 mV apart, and the preset drives both the C1 plate and vctrl from at most 1.5 kOhm.
-     - Preset bench, row preset_settle (both nodes within 5 mV of the tap 300 ns after the largest step) at every corner. The loop bench chooses its band and tap the same way and prints the first phase error. To come: model relock printing the preset error of every ratio change.
+     - Preset bench, row preset_settle (both nodes within 5 mV of the tap 300 ns after the largest step) at every corner. The loop bench chooses its band and tap the same way and prints the first phase error. Model row relock over all 42 ratio changes from stored presets.
    * - R4
      - At slow with vreg near 1.0 V the pass device is in triode, supply rejection falls to −9 to −15 dB at 10 MHz and period jitter reaches 23 to 44 ps.
      - high
      - The top band reaches 600 MHz at slow with vreg at most 0.85 V, so every lock point leaves the pass device saturated.
-     - Ring bench figure headroom_600_v at every corner, and the loop bench's headroom_v (vdd − vreg at lock). To come: ripple bench at 300 and 600 MHz printing vreg ripple beside the period jitter.
+     - Ring bench figure headroom_600_v at every corner, and the loop bench's headroom_v (vdd − vreg at lock). Ripple bench at 300 and 600 MHz at every corner, printing the vreg ripple beside the period jitter (row period_jitter); regulator bench row regulator_rejection.
    * - R5
      - A ratio change in mid-window raised a false deviation flag, and lock tied to the count returned 5 to 10 us later.
      - medium
      - A ratio write aborts the monitor window and lock is declared on phase.
-     - To come: logic bench, all 42 ratio changes at random window phases, and a 2 % error flagged within two windows.
+     - Logic bench cases ratio_changes (all 42 changes at fixed-seed random window phases, no false flag) and frequency_error (a 2 % error flagged within two windows), rows logic_bench, monitor_ratios and monitor_flag.
    * - R6
      - Codes stored cold leave a hot preset 25 to 30 % off.
      - medium
      - The stored tap of the running ratio follows the C1 plate through the tap comparator, and row relock_drift holds relock across the temperature range.
-     - Preset bench figure above_ok (the comparator on both sides of a tap). To come: row relock_drift and a logic-bench case of the tap update.
+     - Preset bench figure above_ok (the comparator on both sides of a tap). Model row relock_drift at every corner, and logic-bench cases tap_tracking_slow and tap_tracking_fast.
    * - R7
      - A weak part whose top band ends below the target rails vctrl and never locks, with no error raised.
      - medium
      - The chosen band is counted at the control limit on the target's side, and a target beyond it raises the calibration error.
-     - To come: logic-bench cases 3 % beyond band 7's high limit and the mirror at the low limit, row calibration_failure.
+     - Logic-bench cases beyond_band7_high and beyond_band0_low, row calibration_failure.
    * - R8
      - A ring that stops prints 0 MHz and passes range_low, no bench starts from a supply ramp, a dead monitor clock could hang calibration, and no mode change runs on transistors.
      - medium
      - A measurement that finds no oscillation fails the run, the ring bench starts from a vdd ramp with en high, the count crosses as a Gray-coded snapshot, and one ratio change runs on transistors as a make target.
-     - Unit tests of ``reimon.measure`` on flat and short waveforms (``tests/test_measure.py``), and the ring bench at every corner and both temperature ends. To come: logic-bench cases with mon_clk dead, and the recorded ratio-change target.
+     - Unit tests of ``reimon.measure`` on flat and short waveforms (``tests/test_measure.py``), and the ring bench at every corner and both temperature ends. Logic-bench cases mon_clk_dead and mon_clk_stops. Still to come: the recorded ratio change on transistors (pending item transistor_ratio_change).
    * - R9
      - A linear 4-bit trim cannot give both a 3:1 span and steps under 10 %.
      - medium
@@ -61,7 +61,7 @@ The plan was reviewed before design work began, and a second reading of the plan
      - The filter resistor and the regulator noise were budgeted low.
      - medium
      - Jitter re-budgeted to 7.3 ps against 12 ps.
-     - To come: model bench printing jitter by source at typical.
+     - Model bench row jitter_rms at typical, printing the jitter of each source.
    * - R11
      - The transistor loop could overrun 30 minutes a corner.
      - medium
@@ -76,27 +76,27 @@ The plan was reviewed before design work began, and a second reading of the plan
      - Drift tracking moves only the running ratio's tap, so a later write of another ratio presets from a stale tap and relock after warming takes about 3.3 us.
      - medium
      - The tracked shift of the running ratio must correct every stored tap, and relock_drift must use exactly the taps the logic leaves after dwelling at one ratio.
-     - Not built yet: the rule stands in the pending item tap_tracking.
+     - Logic-bench cases tap_tracking_slow and tap_tracking_fast (every stored tap moved by the same step), the planted logic fault tap_tracking_own_ratio, and model row relock_drift with the taps the logic leaves.
    * - R14
      - Band search takes the candidate nearest in frequency, which can be a lower band near the top of its tap range, leaving 0.17 V across the pass device at the ripple trough.
      - medium
      - Lock taps are kept to a window that leaves the pass device saturated with drift margin, and the most central candidate is preferred. The loop bench already prefers the most central tap.
-     - Not built yet in the logic: pending item band_search. To come: the ripple bench run at the pairs that the search picks.
+     - Logic-bench case calibration (tap in T12 to T20); the ripple bench runs at the band and tap that its band search picks.
    * - R15
      - With no PFD reset, the restart edge sets UP with no feedback edge to clear it, so the detector reports a 19 ns late feedback for a 0.4 ns early one and the loop slips a cycle.
      - medium
      - The PFD has an input rst that holds both flip-flops reset. The loop bench's transistor run holds it while the loop is open and releases it after the divider's restart, 5 ns before the first paired reference edge.
-     - pfdstart bench, row pfd_start at every corner (feedback 0.4 ns early after the restart: the first net pump time is about −410 ps with the reset sequenced, and about +19 ns with rst held low). To come in the logic: pending item pfd_reset_sequence.
+     - pfdstart bench, row pfd_start at every corner (feedback 0.4 ns early after the restart: the first net pump time is about −410 ps with the reset sequenced, and about +19 ns with rst held low). Logic-bench case ratio_changes checks that rst is released half a reference cycle after restart at every closure. The model's relock does not include this sequence (pending item pfd_reset_sequence).
    * - R16
      - Reference-clocked logic cannot tell a 3 ns UP pulse from a locked one, so lock on "pulses under 1 ns" would be declared wrongly.
      - medium
      - A transistor lock-window detector is added as a leaf cell, with its threshold bounded at every corner and its load included in the PFD and loop benches.
-     - Not built yet: pending item lock_window_cell.
+     - Lock-window cell ``analog/lockwindow.sp`` with its threshold bench, rows lock_window_short and lock_window_wide at every corner; the cell loads the detector in the loop and pfdcp benches.
    * - R17
      - Lock returns on a wrong frequency because it is declared on phase alone, and a window never starts if lock never comes.
      - medium
      - Monitor windows start a fixed relock time after loop closure and run continuously, locked or not, and after a bad count lock returns only after a good window.
-     - Not built yet: pending item monitor_counter.
+     - Logic-bench case frequency_error (lock returns only after a good window) and the counter's own tests (``tests/test_monitor_rtl.py``); monitor bench row monitor_count at every corner.
    * - R18
      - The tap string divides vdd while the ring follows the absolute filter voltage, so a supply change from 1.26 V to 1.14 V moves a stored preset by 65 mV (13 %).
      - medium
