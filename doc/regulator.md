@@ -17,7 +17,7 @@ The regulator sets the ring supply vreg to 1.25 times the loop filter voltage vc
 
 The input pair is NMOS (800/1 um each) and runs in weak inversion. An NMOS pair covers the whole control window, from 0.386·vdd to 0.70·vdd, at every corner. A PMOS pair runs out of headroom above about 0.6 V at 1.14 V. The tail (320/0.5 um, 40 times ibias) runs at a low current density, so it stays saturated at the low control limit, where vctrl is 0.44 V at 1.14 V.
 
-The pair drains fold into PMOS cascodes (64/0.5 um) fed by fold sources of 112/2 um at 21 times ibias. The fold sources run at a high vdsat, which keeps their transconductance and so their noise low. An NMOS mirror (8/1 um) turns the difference into the single-ended output amp, which is referred to vss. The mirror is short so that its pole stays well above the crossover. The cascode gate pcas hangs from vdd through a PMOS diode (1.5/1.5 um), so the fold nodes follow vdd and the cascodes keep their drain voltage at 1.14 V. The stack is tight at the slow corner. At vreg 0.85 V there, amp must sit high to drive the sink, so the output cascode reaches the edge of triode and the amplifier's gain drops. The DC loop gain leaves vreg within 0.4 % of its set ratio at every lock point.
+The pair drains fold into PMOS cascodes (64/0.5 um) fed by fold sources of 112/2 um at 21 times ibias. The fold sources run at a high vdsat, which keeps their transconductance and so their noise low. An NMOS mirror (8/1 um) turns the difference into the single-ended output amp, which is referred to vss. The mirror is short so that its pole stays well above the crossover. The cascode gate pcas hangs from vdd through a PMOS diode (1.5/1.5 um), so the fold nodes follow vdd and the cascodes keep their drain voltage at 1.14 V. The stack is tight at the slow corner. At vreg 0.85 V there, amp must sit high to drive the sink, so the output cascode reaches the edge of triode and the amplifier's gain drops. The DC loop gain leaves vreg within 0.4 % of its set ratio at every lock point of the three sign-off corners.
 
 ### Pass gate driver and compensation
 
@@ -65,29 +65,46 @@ The judged range is the lock window, vreg from 0.6 to 0.85 V. Near the top of th
 
 ## Results
 
-The runs were `signoff sim signoff/reimon.toml regulator --corner typical` (and slow, fast), and `signoff sim benches/crossings.toml regulator --corner NAME` for the crossing corners.
+The runs were `signoff sim signoff/reimon.toml regulator --corner typical` (and slow, fast) on the netlist of the third attempt in the failure notes.
 
 | Figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| ratio_error_max_pct | at most 2 | 0.26 | 0.99 | 0.16 |
-| input_margin_min_v | at least 0 | 0.086 | 0.046 | 0.129 |
-| phase_margin_min_deg | at least 55 | 65.5 | 72.2 | 59.4 |
-| bandwidth_min_mhz | at least 30 | 67.4 | 32.3 | 113.8 |
-| rejection_10mhz_min_db | at least 35 | 30.3 | 25.4 | 34.4 |
-| noise_max_nv | at most 5 | 5.79 | 11.8 | 4.64 |
-| power_mw | budget 0.5 | 0.85 | 0.85 | 0.94 |
-| CPU time | | 128 s | 90 s | 131 s |
+| ratio_error_max_pct | at most 2 | 0.19 | 0.31 | 0.13 |
+| input_margin_min_v | at least 0 | 0.112 | 0.078 | 0.150 |
+| phase_margin_min_deg | at least 55 | 61.4 | 65.3 | 56.4 |
+| bandwidth_min_mhz | at least 30 | 55.7 | 32.8 | 95.5 |
+| input_capacitance_max_pf | | 1.68 | 1.95 | 1.61 |
+| rejection_10mhz_min_db | at least 35 | 36.3 | 31.5 | 38.6 |
+| noise_max_nv | at most 5 | 5.33 | 6.56 | 4.41 |
+| power_mw | budget 0.5 | 0.72 | 0.73 | 0.79 |
+| CPU time | | 173 s | 167 s | 219 s |
 
-CROSSINGS
+At the slow corner the phase margin runs from 65 degrees (vreg 0.6 V) to 78 degrees (0.85 V) and the crossover from 19 to 27 MHz. At the fast corner the phase margin runs from 56 degrees (0.6 V) to 63 degrees (0.85 V) and the crossover from 48 to 77 MHz.
 
-At the slow corner the phase margin runs from 72 degrees (vreg 0.68 V) to 88 degrees (0.85 V) and the bandwidth from 32 MHz (0.6 V) to 50 MHz. At the fast corner the phase margin runs from 59 degrees (0.6 V) to 68 degrees (0.85 V) and the crossover from 59 to 88 MHz.
+The rejection falls at the top of the lock window. At the slow corner it is 37.3 dB at vreg 0.6 V, 37.7 dB at 0.68 V, 36.3 dB at 0.77 V and 31.5 dB at 0.85 V, where the pass device has 76 mV of saturation margin (172 mV at 0.77 V). The frequency plan keeps lock points where vdd − vreg is at least vdsat + 0.1 V, which at the slow corner ends near vreg 0.83 V. At typical the smallest figure is 36.3 dB and at fast 38.6 dB, both at 0.85 V.
 
-The rejection falls toward the top of the lock window, where the pass device nears triode. At the slow corner it is 35.0 dB at vreg 0.6 V, 37.0 dB at 0.68 V, 34.5 dB at 0.77 V and 25.4 dB at 0.85 V, where the pass device has 79 mV of saturation margin. The frequency plan keeps lock points where vdd − vreg is at least vdsat + 0.1 V, which at the slow corner ends near vreg 0.83 V. At the fast corner it is 41.0 dB at 0.6 V and 34.4 dB at 0.85 V.
+The noise is highest at the low end of the lock window and peaks at 1 MHz, where the flicker noise of the mirror adds to the thermal noise of the pair and the fold sources. It runs from 6.56 nV/rtHz (vreg 0.6 V) to 5.91 nV/rtHz (0.85 V) at the slow corner, from 5.33 to 5.02 nV/rtHz at typical and from 4.41 to 4.27 nV/rtHz at fast.
 
-The noise is highest at the low end of the lock window and at the slow corner, where the input pair and fold sources run at 125 C and the loop gain at 25 MHz is lowest. It is 11.8 nV/rtHz at vreg 0.6 V and 8.0 nV/rtHz at 0.85 V at the slow corner, and 4.3 to 4.6 nV/rtHz at the fast corner.
+### Crossing corners
+
+The runs were `signoff sim benches/crossings.toml regulator --corner NAME` on the same netlist.
+
+| Figure | Limit | slow_cold | fast_hot_low | slow_passives_low | fast_passives_high |
+|---|---|---|---|---|---|
+| ratio_error_max_pct | at most 2 | 0.30 | 3.24 | 0.43 | 0.17 |
+| input_margin_min_v | at least 0 | 0.059 | 0.115 | 0.066 | 0.159 |
+| phase_margin_min_deg | at least 55 | 70.5 | 57.1 | 58.4 | 67.8 |
+| bandwidth_min_mhz | at least 30 | 25.8 | 4.9 | 39.0 | 80.2 |
+| input_capacitance_max_pf | | 1.55 | 5.39 | 1.83 | 1.67 |
+| rejection_10mhz_min_db | at least 35 | 33.3 | 17.1 | 32.7 | 37.2 |
+| noise_max_nv | at most 5 | 6.28 | 124 | 6.52 | 4.57 |
+| power_mw | budget 0.5 | 0.46 | 1.03 | 0.86 | 0.66 |
+| CPU time | | 156 s | 136 s | 173 s | 175 s |
+
+Two crossings miss rows that the sign-off corners meet. At fast_hot_low (ff, 125 C, 1.14 V) the regulator tops out at vreg 0.84 V, so the lock point at 0.85 V is beyond its range (ratio error 3.2 %, crossover 2.7 MHz, rejection 17.1 dB) and the one at 0.77 V runs with a crossover of 18 MHz and 26.8 dB of rejection. The tail current there rises well above the fold current's share, so the cascode branches run nearly dry and the pair leaves saturation. At slow_cold (ss, −40 C, 1.14 V) the ring draws only 0.32 mA at vreg 0.6 V, and the bandwidth there is 25.8 MHz (35.7 MHz at 0.68 V).
 
 ## Open points
 
-The rejection row (35 dB) is missed at the slow corner at vreg 0.85 V, and the noise row (5 nV/rtHz) is met at the fast corner only. Three recorded attempts are described in the failure notes. Both rows are bound by the fast corner's phase margin, because the crossover at the slow corner is 2.5 to 3 times lower and any gain added at slow raises the fast crossover. The pass device has 76 mV of saturation margin at slow and vreg 0.85 V, short of the frequency plan's 0.1 V, and a pass device wide enough for it cost phase margin at the fast corner. The levers left are a bias for the pair that rises with temperature, so that the loop gain no longer falls at 125 C, and a second gain stage with its own compensation.
+The rejection row (35 dB) is missed at the slow corner at vreg 0.85 V, and the noise row (5 nV/rtHz) is met at the fast corner only. The fast_hot_low and slow_cold crossings miss further rows (see Crossing corners). Three recorded attempts are described in the failure notes. Both rows are bound by the fast corner's phase margin, because the crossover at the slow corner is 2.5 to 3 times lower and any gain added at slow raises the fast crossover. The pass device has 76 mV of saturation margin at slow and vreg 0.85 V, short of the frequency plan's 0.1 V, and a pass device wide enough for it cost phase margin at the fast corner. The levers left are a bias for the pair that rises with temperature, so that the loop gain no longer falls at 125 C, and a second gain stage with its own compensation.
 
 The power of the regulator and the bias block (at most 0.79 mW, at the fast corner) is above its 0.5 mW budget. The 800/1 um input pair puts about 1.7 pF on vctrl, which the loop filter's C2 and its preset deck must allow for.
