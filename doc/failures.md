@@ -62,7 +62,7 @@ Three attempts followed. Each was run with `signoff sim signoff/reimon.toml regu
 
 The third attempt is the netlist in analog/regulator.sp. The rejection row is still missed at the slow corner at vreg 0.85 V, and the noise row at typical and slow. Both are bound by the fast corner's phase margin. The crossover at the slow corner is 2.5 to 3 times lower than at the fast corner, mostly because the weak-inversion pair loses transconductance at 125 C, and more gain at slow raises the fast crossover, where the margin is 56 degrees. A pass device wide enough for 0.1 V of saturation margin at slow and 0.85 V (1000 um) cost phase margin at the fast corner and rejection at 0.6 V in a trial. The noise is set by the pair and the fold sources in equal parts at a tail current of about 0.3 mA, and more tail and fold current lowers it only slowly, because the fold sources' noise grows with their current as the pair's falls.
 
-The crossing runs of that netlist (`signoff sim benches/crossings.toml regulator --corner NAME`) found two misses that the sign-off corners do not show. At fast_hot_low the tail current rises far above its share of the fold current, because the tail's NMOS mirror and the fold sources' PMOS mirror part at ff and 125 C, and 40 against 21 times ibias leaves less room for that than the first design's 44 against 24. The cascode branches then run nearly dry, the pair leaves saturation and the regulator tops out at vreg 0.84 V, so the lock point at 0.85 V fails the set ratio (3.2 %) and every small-signal row. At slow_cold the bandwidth is 25.8 MHz at vreg 0.6 V, where the ring draws only 0.32 mA and the pass device's gm is lowest. The circuit was frozen by then. The fix is a wider fold-to-tail margin (fold sources near 24 times ibias with the tail at 40 times) checked at fast_hot_low, and a little more mid-band gain at light load checked at slow_cold against the phase margin at fast.
+The crossing runs of that netlist (`signoff sim benches/crossings.toml regulator --corner NAME`) found two misses that the sign-off corners do not show. At fast_hot_low the tail current rises far above its share of the fold current, because the tail's NMOS mirror and the fold sources' PMOS mirror part at ff and 125 C, and 40 against 21 times ibias leaves less room for that than the first design's 44 against 24. The cascode branches then run nearly dry, the pair leaves saturation and the regulator tops out at vreg 0.84 V, so the lock point at 0.85 V fails the set ratio (3.2 %) and every small-signal row. At slow_cold the bandwidth is 25.8 MHz at vreg 0.6 V, where the ring draws only 0.32 mA and the pass device's gm is lowest. The circuit was frozen by then, so the fix is not made. It is a wider fold-to-tail margin (fold sources near 24 times ibias with the tail at 40 times) checked at fast_hot_low, and a little more mid-band gain at light load checked at slow_cold against the phase margin at fast.
 
 The first regulator bench held three copies of the regulator (open loop, vctrl drive and supply drive) and a ring for every band in one deck. Its transient and 48 small-signal points ran for over 11 minutes at typical. One copy with voltage and current injection at the sense input replaced the three copies. Every ac analysis repeats the operating point, which costs about 1 s with the eight rings of the transient in the deck, so all 32 band and lock-point pairs took 15 s each. The set ratio is now taken for every band, and the small-signal runs for the lightest and heaviest band at each lock point, because the eight bands draw the same current within 1 %. A single ring switched through the bands took longer in the transient than eight rings side by side, because the small-signal copy is simulated through the whole transient.
 

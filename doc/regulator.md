@@ -6,7 +6,7 @@ The regulator sets the ring supply vreg to 1.25 times the loop filter voltage vc
 
 | Port | Direction | Function |
 |---|---|---|
-| vctrl | in | reference, the loop filter node (gate load only) |
+| vctrl | in | reference, the loop filter node (a gate load, given as input_capacitance_max_pf in Results) |
 | en | in | high enables the regulator |
 | ibias | in | bias current sunk by the bias block (about 10 uA at typical) |
 | vreg | in | sense input, the top of the feedback divider |
