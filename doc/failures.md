@@ -44,9 +44,9 @@ That design gave 25.4 dB of rejection and 11.8 nV/rtHz of noise at the slow corn
 
 Three attempts followed. Each was run with `signoff sim signoff/reimon.toml regulator --corner X` at typical, slow and fast.
 
-1. A wider pcas diode (1.5/1.5 um), cascodes of 64/0.5 um, a mirror of 16/2 um and a sink of 32/0.5 um (which lowers amp at high load) put every cascode in saturation at vreg 0.6 V. The decoupling was doubled to 240 pF and the lag-lead resistor lengthened from 44 to 62 um, so the crossover stayed where it was. Rejection was met at typical and fast. At the slow corner it was 37.1 dB up to vreg 0.77 V and 30.1 dB at 0.85 V, where the pass device has 76 mV of saturation margin and the loop gain at 10 MHz is lowest. The noise fell to 7.39 nV/rtHz at slow, with the input pair and the fold sources now giving it in about equal parts.
-2. For the noise, the pair was doubled to 800/1 um, the fold sources cut to 21 times ibias and the tail to 40 times, and the lag-lead resistor shortened to 54 um to hold the phase margin at the fast corner. The noise fell to 5.24 nV/rtHz at typical and 6.38 at slow. The rejection at slow and vreg 0.85 V fell to 28.4 dB, because at about 130 uA of sink current amp sits so high that the output cascode is in triode and the amplifier's gain drops.
-3. The gate diode went to 1:21 (28.5/0.26 um), so the sink carries less current and amp sits lower at high load. The fold sources moved to a higher vdsat (112/2 um, the bias diodes at 5.34/2 um, still 21 times), and the mirror was shortened to 8/1 um, which moved its pole up and bought about 5 degrees at the fast corner. The lag-lead resistor is 50 um. The rejection at slow and vreg 0.85 V rose to 31.5 dB, and the short mirror's flicker noise put the noise at typical back up to 5.33 nV/rtHz.
+1. A wider pcas diode (1.5/1.5 um), cascodes of 64/0.5 um, a mirror of 16/2 um and a sink of 32/0.5 um (which lowers amp at high load) put every cascode in saturation at vreg 0.6 V. The decoupling was doubled to 240 pF and the lag-lead resistor lengthened from 44 to 62 um, with its capacitor cut to 79 um square to hold the zero near 4 MHz, so the crossover stayed where it was. The sink's lead capacitor grew from 26 to 32 um square (1.5 pF) for phase at the fast corner. Rejection was met at typical and fast. At the slow corner it was 37.1 dB up to vreg 0.77 V and 30.1 dB at 0.85 V, where the pass device has 76 mV of saturation margin and the loop gain at 10 MHz is lowest. The noise fell to 7.39 nV/rtHz at slow, with the input pair and the fold sources now giving it in about equal parts.
+2. For the noise, the pair was doubled to 800/1 um, the fold sources cut to 21 times ibias and the tail to 40 times, and the lag-lead resistor shortened to 54 um (capacitor 84.6 um square) to hold the phase margin at the fast corner. The noise fell to 5.24 nV/rtHz at typical and 6.38 at slow. The rejection at slow and vreg 0.85 V fell to 28.4 dB, because at about 130 uA of sink current amp sits so high that the output cascode is in triode and the amplifier's gain drops.
+3. The gate diode went to 1:21 (28.5/0.26 um), so the sink carries less current and amp sits lower at high load. The fold sources moved to a higher vdsat (112/2 um, the bias diodes at 5.34/2 um, still 21 times), and the mirror was shortened to 8/1 um, which moved its pole up and bought about 5 degrees at the fast corner. The lag-lead resistor is 50 um, with its capacitor at 87.9 um square. The rejection at slow and vreg 0.85 V rose to 31.5 dB, and the short mirror's flicker noise put the noise at typical back up to 5.33 nV/rtHz.
 
 | Attempt | Corner | Rejection (dB) | Noise (nV/rtHz) | Phase margin (deg) | Bandwidth (MHz) | Power (mW) |
 |---|---|---|---|---|---|---|
