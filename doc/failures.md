@@ -48,9 +48,9 @@ That design gave 25.4 dB of rejection and 11.8 nV/rtHz of noise at the slow corn
 
 Three attempts followed. Each was run with `signoff sim signoff/reimon.toml regulator --corner X` at typical, slow and fast.
 
-1. A wider pcas diode (1.5/1.5 um), cascodes of 64/0.5 um, a mirror of 16/2 um and a sink of 32/0.5 um (which lowers amp at high load) put every cascode in saturation at vreg 0.6 V. The decoupling was doubled to 240 pF and the lag-lead resistor lengthened from 44 to 62 um, so the crossover stayed where it was. Rejection was met at typical and fast. At the slow corner it was 37.1 dB up to vreg 0.77 V and 30.1 dB at 0.85 V, where the pass device has 76 mV of saturation margin and the loop gain at 10 MHz is lowest. The noise fell to 7.39 nV/rtHz at slow, with the input pair and the fold sources now giving it in about equal parts.
-2. For the noise, the pair was doubled to 800/1 um, the fold sources cut to 21 times ibias and the tail to 40 times, and the lag-lead resistor shortened to 54 um to hold the phase margin at the fast corner. The noise fell to 5.24 nV/rtHz at typical and 6.38 at slow. The rejection at slow and vreg 0.85 V fell to 28.4 dB, because at about 130 uA of sink current amp sits so high that the output cascode is in triode and the amplifier's gain drops.
-3. The gate diode went to 1:21 (28.5/0.26 um), so the sink carries less current and amp sits lower at high load. The fold sources moved to a higher vdsat (112/2 um, the bias diodes at 5.34/2 um, still 21 times), and the mirror was shortened to 8/1 um, which moved its pole up and bought about 5 degrees at the fast corner. The lag-lead resistor is 50 um. The rejection at slow and vreg 0.85 V rose to 31.5 dB, and the short mirror's flicker noise put the noise at typical back up to 5.33 nV/rtHz.
+1. A wider pcas diode (1.5/1.5 um), cascodes of 64/0.5 um, a mirror of 16/2 um and a sink of 32/0.5 um (which lowers amp at high load) put every cascode in saturation at vreg 0.6 V. The decoupling was doubled to 240 pF and the lag-lead resistor lengthened from 44 to 62 um, with its capacitor cut to 79 um square to hold the zero near 4 MHz, so the crossover stayed where it was. The sink's lead capacitor grew from 26 to 32 um square (1.5 pF) for phase at the fast corner. Rejection was met at typical and fast. At the slow corner it was 37.1 dB up to vreg 0.77 V and 30.1 dB at 0.85 V, where the pass device has 76 mV of saturation margin and the loop gain at 10 MHz is lowest. The noise fell to 7.39 nV/rtHz at slow, with the input pair and the fold sources now giving it in about equal parts.
+2. For the noise, the pair was doubled to 800/1 um, the fold sources cut to 21 times ibias and the tail to 40 times, and the lag-lead resistor shortened to 54 um (capacitor 84.6 um square) to hold the phase margin at the fast corner. The noise fell to 5.24 nV/rtHz at typical and 6.38 at slow. The rejection at slow and vreg 0.85 V fell to 28.4 dB, because at about 130 uA of sink current amp sits so high that the output cascode is in triode and the amplifier's gain drops.
+3. The gate diode went to 1:21 (28.5/0.26 um), so the sink carries less current and amp sits lower at high load. The fold sources moved to a higher vdsat (112/2 um, the bias diodes at 5.34/2 um, still 21 times), and the mirror was shortened to 8/1 um, which moved its pole up and bought about 5 degrees at the fast corner. The lag-lead resistor is 50 um, with its capacitor at 87.9 um square. The rejection at slow and vreg 0.85 V rose to 31.5 dB, and the short mirror's flicker noise put the noise at typical back up to 5.33 nV/rtHz.
 
 | Attempt | Corner | Rejection (dB) | Noise (nV/rtHz) | Phase margin (deg) | Bandwidth (MHz) | Power (mW) |
 |---|---|---|---|---|---|---|
@@ -65,6 +65,8 @@ Three attempts followed. Each was run with `signoff sim signoff/reimon.toml regu
 | 3 | fast | 38.6 | 4.41 | 56.4 | 95.5 | 0.79 |
 
 The third attempt is the netlist in analog/regulator.sp. The rejection row is still missed at the slow corner at vreg 0.85 V, and the noise row at typical and slow. Both are bound by the fast corner's phase margin. The crossover at the slow corner is 2.5 to 3 times lower than at the fast corner, mostly because the weak-inversion pair loses transconductance at 125 C, and more gain at slow raises the fast crossover, where the margin is 56 degrees. A pass device wide enough for 0.1 V of saturation margin at slow and 0.85 V (1000 um) cost phase margin at the fast corner and rejection at 0.6 V in a trial. The noise is set by the pair and the fold sources in equal parts at a tail current of about 0.3 mA, and more tail and fold current lowers it only slowly, because the fold sources' noise grows with their current as the pair's falls.
+
+The crossing runs of that netlist (`signoff sim benches/crossings.toml regulator --corner NAME`) found two misses that the sign-off corners do not show. At fast_hot_low the tail current rises far above its share of the fold current, because the tail's NMOS mirror and the fold sources' PMOS mirror part at ff and 125 C, and 40 against 21 times ibias leaves less room for that than the first design's 44 against 24. The cascode branches then run nearly dry, the pair leaves saturation and the regulator tops out at vreg 0.84 V, so the lock point at 0.85 V fails the set ratio (3.2 %) and every small-signal row. At slow_cold the bandwidth is 25.8 MHz at vreg 0.6 V, where the ring draws only 0.32 mA and the pass device's gm is lowest. The circuit was frozen by then, so the fix is not made. It is a wider fold-to-tail margin (fold sources near 24 times ibias with the tail at 40 times) checked at fast_hot_low, and a little more mid-band gain at light load checked at slow_cold against the phase margin at fast.
 
 The first regulator bench held three copies of the regulator (open loop, vctrl drive and supply drive) and a ring for every band in one deck. Its transient and 48 small-signal points ran for over 11 minutes at typical. One copy with voltage and current injection at the sense input replaced the three copies. Every ac analysis repeats the operating point, which costs about 1 s with the eight rings of the transient in the deck, so all 32 band and lock-point pairs took 15 s each. The set ratio is now taken for every band, and the small-signal runs for the lightest and heaviest band at each lock point, because the eight bands draw the same current within 1 %. A single ring switched through the bands took longer in the transient than eight rings side by side, because the small-signal copy is simulated through the whole transient.
 
