@@ -22,9 +22,10 @@ xoffgate gate en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 * nmos pair, wide for weak inversion, long for flicker
 xinref fref vctrl tail vss sg13_lv_nmos w=800u l=1u ng=160
 xinfb ffb fb tail vss sg13_lv_nmos w=800u l=1u ng=160
-* fold sources 21 times ibias at a high vdsat, which lowers their noise
-xsrcref fref ibias vdd vdd sg13_lv_pmos w=112u l=2u ng=28
-xsrcfb ffb ibias vdd vdd sg13_lv_pmos w=112u l=2u ng=28
+* fold sources 24 times ibias at a high vdsat, which lowers their noise; at 21 times the
+* cascode branches ran dry at ff, 125 C and 1.14 V, where the tail takes more of the current
+xsrcref fref ibias vdd vdd sg13_lv_pmos w=128u l=2u ng=32
+xsrcfb ffb ibias vdd vdd sg13_lv_pmos w=128u l=2u ng=32
 xcasref mir pcas fref vdd sg13_lv_pmos w=64u l=0.5u ng=16
 xcasfb amp pcas ffb vdd sg13_lv_pmos w=64u l=0.5u ng=16
 * short mirror, so its pole stays far above the crossover

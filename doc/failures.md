@@ -78,6 +78,8 @@ That run's tuning measured 2.61 GHz/V in band 7 between T8 and T23 at typical, a
 
 The feedback divider was first built from 100 kOhm units with a 40 pF and 10 pF capacitive divider across it. The input pair's gate capacitance on fb made the capacitive ratio about 2 % different from the resistive one, which is a pole-zero doublet with a 4 us time constant. vreg followed a step of vctrl 2 % high and then drifted back over about 10 us, and in the loop bench's settling run the loop still drifted through +318 ps of phase error 2.4 us after closure, while vctrl rose 1.8 mV to make up the regulator's drift. Units of 10 kOhm and a bottom capacitor 1 pF smaller leave a 0.6 % step that settles with a time constant near 0.4 us.
 
+At the crossing of the fast process, 125 C and 1.14 V the fold sources at 21 times ibias, with the tail at 40 times, left the cascode branches nearly without current, so the pair left saturation and vreg topped out at 0.84 V (ratio error 3.2 %, bandwidth 4.9 MHz, rejection 17 dB). Fold sources at 24 times gave 0.38 %, 65 MHz, 58.9 degrees and 23.7 dB there (`signoff sim benches/crossings.toml regulator --corner fast_hot_low`), and 57.9 degrees and 39.6 dB at the fast corner.
+
 ## Bias and charge pump
 
 A test deck with the resistor length written as `l={rlen}u` gave a 5 GOhm rppd, because ngspice does not attach a unit suffix to a brace expression. The length is now written as `{rlen*1u}`.

@@ -17,7 +17,7 @@ The regulator sets the ring supply vreg to 1.25 times the loop filter voltage vc
 
 The input pair is NMOS (800/1 um each) and runs in weak inversion. An NMOS pair covers the whole control window, from 0.386·vdd to 0.70·vdd, at every corner. A PMOS pair runs out of headroom above about 0.6 V at 1.14 V. The tail (320/0.5 um, 40 times ibias) runs at a low current density, so it stays saturated at the low control limit, where vctrl is 0.44 V at 1.14 V.
 
-The pair drains fold into PMOS cascodes (64/0.5 um) fed by fold sources of 112/2 um at 21 times ibias. The fold sources run at a high vdsat, which keeps their transconductance and so their noise low. An NMOS mirror (8/1 um) turns the difference into the single-ended output amp, which is referred to vss. The mirror is short so that its pole stays well above the crossover. The cascode gate pcas hangs from vdd through a PMOS diode (1.5/1.5 um), so the fold nodes follow vdd and the cascodes keep their drain voltage at 1.14 V. The stack is tight at the slow corner. At vreg 0.85 V there, amp must sit high to drive the sink, so the output cascode reaches the edge of triode and the amplifier's gain drops. The DC loop gain leaves vreg within 0.4 % of its set ratio at every lock point of the three sign-off corners.
+The pair drains fold into PMOS cascodes (64/0.5 um) fed by fold sources of 128/2 um at 24 times ibias. The fold sources run at a high vdsat, which keeps their transconductance and so their noise low. An NMOS mirror (8/1 um) turns the difference into the single-ended output amp, which is referred to vss. The mirror is short so that its pole stays well above the crossover. The cascode gate pcas hangs from vdd through a PMOS diode (1.5/1.5 um), so the fold nodes follow vdd and the cascodes keep their drain voltage at 1.14 V. The stack is tight at the slow corner. At vreg 0.85 V there, amp must sit high to drive the sink, so the output cascode reaches the edge of triode and the amplifier's gain drops. The DC loop gain leaves vreg within 0.4 % of its set ratio at every lock point of the three sign-off corners.
 
 ### Pass gate driver and compensation
 
