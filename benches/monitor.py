@@ -188,7 +188,9 @@ def deck(corner, ratio, vreg, compiled, mon_clk_load):
         "[" + " ".join(OUTPUTS) + "] counter",
 
         ".save v(mon_clk) v(ref)",
-        ".options method=trap",
+        # Plain trap stopped the fast 600 MHz deck with "timestep too small" at ring0. The ring
+        # bench's xmu and shunts run it through.
+        ".options method=trap xmu=0.4 rshunt=1e13",
         f".tran {period / STEPS:.4g} {WINDOWS_END:.6e} 0 {period / STEPS:.4g} uic",
     ]
     return "\n".join(lines)

@@ -163,3 +163,5 @@ The first counter started its first window at the release of rst_n and ended it 
 The first bench deck drove the ring nodes with trapezoid pulses whose edges took a sixth of a period. The end of one node's rise then fell on the start of another node's fall, and the two breakpoints, a rounding error apart, drove ngspice to steps of 1e-16 s. Without the counter, 400 ns at 300 MHz took 54 s of CPU. Smooth tanh drives set no breakpoints, and the same stretch took 20 s.
 
 ngspice lowers trtol from 7 to 1 as soon as the deck holds an XSPICE device, which cut the time step of the whole analog deck. The bench sets `xtrtol=7` before the run.
+
+At the fast corner the 600 MHz deck stopped at 1.90 us with "timestep too small" at ring0 (step 8e-23 s), after 157 s of CPU. The typical and slow decks and the fast 300 MHz deck ran through. The deck now uses xmu = 0.4 and 1e13 Ohm shunts, as the ring bench does, and the fast 600 MHz deck then ran through in 473 s of CPU and read 384.
