@@ -48,6 +48,11 @@ RELEASE = 95e-9
 # three cycles of settling after the release, then the window and its done pulse
 WINDOWS_END = RELEASE + (3 + count.WINDOW_CYCLES + 3) * REFERENCE_PERIOD
 
+# Newton in the kit's rppd model (outbuf's reference divider) can stall at the fast corner and
+# -40 C, at time points that move with the grid. A deck that stops with "timestep too small" is
+# run once more with the ring bench's options, which change the grid.
+OPTIONS = ("method=trap", "method=trap xmu=0.4 rshunt=1e13")
+
 # loads outside the cells
 CLK_OUT_LOAD = "100f"
 CLK_DIV_LOAD = "3f"
@@ -137,7 +142,11 @@ def ring_drive(name, frequency, delay):
             f"r_{name} {name}_drive {name} {RING_SOURCE}"]
 
 
-def deck(corner, ratio, vreg, compiled, mon_clk_load):
+class TimestepTooSmall(spice.SimulationError):
+    pass
+
+
+def deck(corner, ratio, vreg, compiled, mon_clk_load, options=OPTIONS[0]):
     frequency = ratio * count.REFERENCE_HZ
     period = 1 / frequency
     start = RAMP + 2e-9
@@ -188,9 +197,7 @@ def deck(corner, ratio, vreg, compiled, mon_clk_load):
         "[" + " ".join(OUTPUTS) + "] counter",
 
         ".save v(mon_clk) v(ref)",
-        # Plain trap stopped the fast 600 MHz deck with "timestep too small" at ring0. The ring
-        # bench's xmu and shunts run it through.
-        ".options method=trap xmu=0.4 rshunt=1e13",
+        f".options {options}",
         f".tran {period / STEPS:.4g} {WINDOWS_END:.6e} 0 {period / STEPS:.4g} uic",
     ]
     return "\n".join(lines)
@@ -218,6 +225,9 @@ def simulate(name, body, folder, corner):
         raise spice.SimulationError(f"{name}: ngspice ran past 30 minutes") from error
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     log(f"{name}: {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before:.0f} s of CPU")
+    stalled = re.search(r"timestep too small.*", result.stdout + result.stderr, re.IGNORECASE)
+    if stalled:
+        raise TimestepTooSmall(f"{name}: ngspice said '{stalled.group(0).strip()}'")
     if result.returncode != 0:
         raise spice.SimulationError(f"{name}: ngspice exit {result.returncode}, see {name}.log")
     found = spice.ERROR.search(result.stdout + result.stderr)
@@ -284,8 +294,16 @@ def main():
         log(f"counter: {flops} flops on mon_clk, {pins * 1e15:.1f} fF of clock pins")
         counts, edges = {}, {}
         for ratio in RATIOS:
-            body = deck(corner, ratio, levels[ratio], compiled, pins + MON_CLK_WIRE)
-            waves, windows = simulate(f"monitor_n{ratio}", body, folder, corner)
+            for attempt, options in enumerate(OPTIONS):
+                body = deck(corner, ratio, levels[ratio], compiled, pins + MON_CLK_WIRE, options)
+                try:
+                    waves, windows = simulate(f"monitor_n{ratio}", body, folder, corner)
+                    break
+                except TimestepTooSmall as error:
+                    if attempt == len(OPTIONS) - 1:
+                        raise
+                    log(f"{error}; again with .options {OPTIONS[attempt + 1]}")
+            log(f"ratio {ratio}: run with .options {options}")
             counts[ratio], edges[ratio] = judge(corner, ratio, waves, windows)
         worst = count.count_error(counts)
     except (spice.SimulationError, measure.MeasurementError) as error:

@@ -1,3 +1,6 @@
+import subprocess
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -142,3 +145,38 @@ def test_synthesis_needs_the_kit(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(monitor.spice.SimulationError):
         monitor.synthesise(tmp_path, "tt")
+
+
+STALLED = """No. of Data Rows : 5126
+doAnalyses: TRAN:  Timestep too small; time = 4.38861e-07, timestep = 1.66625e-22: trouble with node "vreg"
+
+run simulation(s) aborted
+"""
+
+
+def ngspice_printing(text, returncode):
+    def run(*args, **kwargs):
+        return subprocess.CompletedProcess(args[0], returncode, stdout=text, stderr="")
+    return run
+
+
+def test_a_stalled_run_is_told_apart(tmp_path, monkeypatch):
+    monkeypatch.setattr(monitor.spice, "write_spiceinit", lambda folder: None)
+    monkeypatch.setattr(monitor.subprocess, "run", ngspice_printing(STALLED, 1))
+    corner = {"header": "header.spice", "netlist": "cells.spice"}
+    with pytest.raises(monitor.TimestepTooSmall):
+        monitor.simulate("monitor_n6", "", tmp_path, corner)
+
+    monkeypatch.setattr(monitor.subprocess, "run", ngspice_printing("Error: unknown subckt outbuf\n", 1))
+    with pytest.raises(monitor.spice.SimulationError) as raised:
+        monitor.simulate("monitor_n6", "", tmp_path, corner)
+    assert not isinstance(raised.value, monitor.TimestepTooSmall)
+
+
+def test_the_second_options_change_only_the_options_line():
+    corner = {"vdd": VDD}
+    first, second = (monitor.deck(corner, 12, 0.77, Path("monitor.vvp"), 70e-15, options).splitlines()
+                      for options in monitor.OPTIONS)
+    changed = [(a, b) for a, b in zip(first, second) if a != b]
+    assert len(first) == len(second)
+    assert changed == [(".options method=trap", ".options method=trap xmu=0.4 rshunt=1e13")]
