@@ -48,9 +48,8 @@ RELEASE = 95e-9
 # three cycles of settling after the release, then the window and its done pulse
 WINDOWS_END = RELEASE + (3 + count.WINDOW_CYCLES + 3) * REFERENCE_PERIOD
 
-# Newton in the kit's rppd model (outbuf's reference divider) can stall at the fast corner and
-# -40 C, at time points that move with the grid. A deck that stops with "timestep too small" is
-# run once more with the ring bench's options, which change the grid.
+# Newton can stall at the fast corner and -40 C, at time points that move with the time grid.
+# A deck that stops with "timestep too small" is run once more with the ring bench's options.
 OPTIONS = ("method=trap", "method=trap xmu=0.4 rshunt=1e13")
 
 # loads outside the cells
