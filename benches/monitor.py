@@ -48,9 +48,11 @@ RELEASE = 95e-9
 # three cycles of settling after the release, then the window and its done pulse
 WINDOWS_END = RELEASE + (3 + count.WINDOW_CYCLES + 3) * REFERENCE_PERIOD
 
-# Newton can stall at the fast corner and -40 C, at time points that move with the time grid.
-# A deck that stops with "timestep too small" is run once more with the ring bench's options.
-OPTIONS = ("method=trap", "method=trap xmu=0.4 rshunt=1e13")
+# Newton stalls at the fast corner and -40 C at time points that move with the time grid. With
+# plain trap the 600 MHz deck stops at 1.90 us, and with the ring bench's options the 300 MHz
+# deck stops at 439 ns, so each deck keeps the options that run it through.
+OPTIONS = "method=trap"
+STALLING = {("fast", 12): "method=trap xmu=0.4 rshunt=1e13"}
 
 # loads outside the cells
 CLK_OUT_LOAD = "100f"
@@ -141,11 +143,7 @@ def ring_drive(name, frequency, delay):
             f"r_{name} {name}_drive {name} {RING_SOURCE}"]
 
 
-class TimestepTooSmall(spice.SimulationError):
-    pass
-
-
-def deck(corner, ratio, vreg, compiled, mon_clk_load, options=OPTIONS[0]):
+def deck(corner, ratio, vreg, compiled, mon_clk_load):
     frequency = ratio * count.REFERENCE_HZ
     period = 1 / frequency
     start = RAMP + 2e-9
@@ -196,7 +194,7 @@ def deck(corner, ratio, vreg, compiled, mon_clk_load, options=OPTIONS[0]):
         "[" + " ".join(OUTPUTS) + "] counter",
 
         ".save v(mon_clk) v(ref)",
-        f".options {options}",
+        f".options {STALLING.get((corner['name'], ratio), OPTIONS)}",
         f".tran {period / STEPS:.4g} {WINDOWS_END:.6e} 0 {period / STEPS:.4g} uic",
     ]
     return "\n".join(lines)
@@ -224,9 +222,6 @@ def simulate(name, body, folder, corner):
         raise spice.SimulationError(f"{name}: ngspice ran past 30 minutes") from error
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     log(f"{name}: {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before:.0f} s of CPU")
-    stalled = re.search(r"timestep too small.*", result.stdout + result.stderr, re.IGNORECASE)
-    if stalled:
-        raise TimestepTooSmall(f"{name}: ngspice said '{stalled.group(0).strip()}'")
     if result.returncode != 0:
         raise spice.SimulationError(f"{name}: ngspice exit {result.returncode}, see {name}.log")
     found = spice.ERROR.search(result.stdout + result.stderr)
@@ -293,16 +288,8 @@ def main():
         log(f"counter: {flops} flops on mon_clk, {pins * 1e15:.1f} fF of clock pins")
         counts, edges = {}, {}
         for ratio in RATIOS:
-            for attempt, options in enumerate(OPTIONS):
-                body = deck(corner, ratio, levels[ratio], compiled, pins + MON_CLK_WIRE, options)
-                try:
-                    waves, windows = simulate(f"monitor_n{ratio}", body, folder, corner)
-                    break
-                except TimestepTooSmall as error:
-                    if attempt == len(OPTIONS) - 1:
-                        raise
-                    log(f"{error}; again with .options {OPTIONS[attempt + 1]}")
-            log(f"ratio {ratio}: run with .options {options}")
+            body = deck(corner, ratio, levels[ratio], compiled, pins + MON_CLK_WIRE)
+            waves, windows = simulate(f"monitor_n{ratio}", body, folder, corner)
             counts[ratio], edges[ratio] = judge(corner, ratio, waves, windows)
         worst = count.count_error(counts)
     except (spice.SimulationError, measure.MeasurementError) as error:

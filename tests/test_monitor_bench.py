@@ -1,4 +1,3 @@
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -147,36 +146,14 @@ def test_synthesis_needs_the_kit(tmp_path, monkeypatch):
         monitor.synthesise(tmp_path, "tt")
 
 
-STALLED = """No. of Data Rows : 5126
-doAnalyses: TRAN:  Timestep too small; time = 4.38861e-07, timestep = 1.66625e-22: trouble with node "vreg"
 
-run simulation(s) aborted
-"""
-
-
-def ngspice_printing(text, returncode):
-    def run(*args, **kwargs):
-        return subprocess.CompletedProcess(args[0], returncode, stdout=text, stderr="")
-    return run
-
-
-def test_a_stalled_run_is_told_apart(tmp_path, monkeypatch):
-    monkeypatch.setattr(monitor.spice, "write_spiceinit", lambda folder: None)
-    monkeypatch.setattr(monitor.subprocess, "run", ngspice_printing(STALLED, 1))
-    corner = {"header": "header.spice", "netlist": "cells.spice"}
-    with pytest.raises(monitor.TimestepTooSmall):
-        monitor.simulate("monitor_n6", "", tmp_path, corner)
-
-    monkeypatch.setattr(monitor.subprocess, "run", ngspice_printing("Error: unknown subckt outbuf\n", 1))
-    with pytest.raises(monitor.spice.SimulationError) as raised:
-        monitor.simulate("monitor_n6", "", tmp_path, corner)
-    assert not isinstance(raised.value, monitor.TimestepTooSmall)
-
-
-def test_the_second_options_change_only_the_options_line():
-    corner = {"vdd": VDD}
-    first, second = (monitor.deck(corner, 12, 0.77, Path("monitor.vvp"), 70e-15, options).splitlines()
-                      for options in monitor.OPTIONS)
-    changed = [(a, b) for a, b in zip(first, second) if a != b]
-    assert len(first) == len(second)
-    assert changed == [(".options method=trap", ".options method=trap xmu=0.4 rshunt=1e13")]
+def test_options_of_the_stalling_deck_only():
+    decks = {(name, ratio): monitor.deck({"vdd": VDD, "name": name}, ratio, 0.77, Path("monitor.vvp"), 70e-15)
+             for name in ("typical", "slow", "fast") for ratio in monitor.RATIOS}
+    options = {key: [line for line in text.splitlines() if line.startswith(".options")] for key, text in decks.items()}
+    assert options.pop(("fast", 12)) == [".options method=trap xmu=0.4 rshunt=1e13"]
+    assert all(lines == [".options method=trap"] for lines in options.values())
+    plain = decks["typical", 12].splitlines()
+    damped = decks["fast", 12].splitlines()
+    assert [(a, b) for a, b in zip(plain, damped) if a != b] == [(".options method=trap",
+                                                                  ".options method=trap xmu=0.4 rshunt=1e13")]

@@ -164,4 +164,4 @@ The first bench deck drove the ring nodes with trapezoid pulses whose edges took
 
 ngspice lowers trtol from 7 to 1 as soon as the deck holds an XSPICE device, which cut the time step of the whole analog deck. The bench sets `xtrtol=7` before the run.
 
-At the fast corner ngspice stopped the 600 MHz deck at 1.90 us with "timestep too small" at ring0, the step having fallen to 8e-23 s. With xmu = 0.4 and 1e13 Ohm shunts, as in the ring bench, the same deck ran through and read 384, but the 300 MHz deck, which had run through with plain trap, then stopped at 439 ns at vreg. Hand runs of that deck without the counter and the bridges still stopped, as they did with gear, KLU, itl4 = 50 or gmin = 1e-10. Two runs with an ideal resistor in place of outbuf's rppd from vreg to ref (xr1) ran past the stall, but so did runs that changed only the vreg source resistance, so the cause is not pinned down beyond a Newton stall whose time moves with the time grid. The bench runs each deck with plain trap and, only when ngspice reports "timestep too small", once more with the ring bench's options. The log names the options of every counted run.
+At the fast corner ngspice stopped the 600 MHz deck at 1.90 us with "timestep too small" at ring0, the step having fallen to 8e-23 s. With xmu = 0.4 and 1e13 Ohm shunts, as in the ring bench, the same deck ran through and read 384, but the 300 MHz deck, which had run through with plain trap, then stopped at 439 ns at vreg. Hand runs of that deck without the counter and the bridges still stopped, as they did with gear, KLU, itl4 = 50 or gmin = 1e-10. Two runs with an ideal resistor in place of outbuf's rppd from vreg to ref (xr1) ran past the stall, but so did runs that changed only the vreg source resistance, so the cause is not pinned down beyond a Newton stall whose time moves with the time grid. A rerun of a stalled deck inside one bench run would still void that run, because signoff voids a run on any ngspice error. The bench therefore keeps plain trap for every deck except the fast 600 MHz deck, which runs with the ring bench's options. Both fast decks then run through, and each reproduces its count exactly.

@@ -51,7 +51,7 @@ Each ring node follows vreg·(1 + tanh(4 sin ωt)/tanh 4)/2, which rises from 10
 
 Analog nodes reach the counter through adc_bridge models that switch at vdd/2 with 1 ps delays and no undefined band, so a slow edge never reaches a flip-flop as x. The counter's outputs are written as VCD by `eprvcd`, and count and deviation are read when done falls. The first window after the release is used. Its mon_clk rising edges are also counted on the analog waveform between the reference edges that the two snapshots sampled, which tells a prescaler error from a counter error.
 
-The transient uses trap with the largest step at a ring period over 25, and `xtrtol=7`. At the fast corner and -40 C Newton can stall at a time point that moves with the time grid, and ngspice then stops with "timestep too small". A deck that stops this way is run once more with xmu = 0.4 and 1e13 Ohm shunts, the ring bench's options, which change the grid. The log names the options of each counted run.
+The transient uses trap with the largest step at a ring period over 25, and `xtrtol=7`. At the fast corner and -40 C Newton stalls at time points that move with the time grid, and ngspice stops with "timestep too small". Plain trap stops the 600 MHz deck there and runs the 300 MHz deck through, while xmu = 0.4 with 1e13 Ohm shunts (the ring bench's options) does the opposite. The fast 600 MHz deck therefore uses the ring bench's options and every other deck uses plain trap.
 
 The vreg levels are constants of the bench, printed by its level search (`REIMON_MONITOR_LEVELS=1 signoff sim signoff/reimon.toml monitor --corner CORNER`). The search counts every band under the regulator at the middle tap T16, as the loop bench's band search does, takes the band nearest each target and moves vreg from its T16 value by ln(target/f)/3 V, where 3 per volt is the ring's relative gain that the loop bench also assumes. It prints only the levels, so signoff reports the row as not measured and the run exits 1. The search took 197 s of CPU at typical, 201 s at slow and 260 s at fast.
 
@@ -69,7 +69,7 @@ At fast even band 0 runs at 486 MHz at T16, so the 300 MHz level lies far below 
 | count_300mhz, count_600mhz | the counter's count in each window |
 | edges_300mhz, edges_600mhz | mon_clk rising edges in the same window on the analog waveform |
 
-A run in which the counter finishes no window fails, and so does a synthesis, compilation or simulation that fails, including a deck that stops again with the second options.
+A run in which the counter finishes no window fails, and so does a synthesis, compilation or simulation that fails.
 
 ## Count-to-frequency script
 
