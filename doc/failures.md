@@ -22,6 +22,10 @@ The first transistor run judged all eleven comparisons of its run, and the net p
 
 The transistor run then showed 1.2 to 1.9 fC more up charge at each comparison than its pulse widths gave, at every corner, and at typical one cycle with the feedback 61 ps early still drew net up charge, so row lock_correction failed there. The detector's up and down pulses were right (down 68 ps longer than up in that cycle). The pump's replica branch, which sets the down source's gate, charges its 1.4 pF capacitor at about 1 uA, so it takes over a microsecond to settle after the supply comes up, and the transistor run closed the loop 220 ns after its start. The settling run showed the same excess during its first microsecond and none once settled. Every grounded cap_cmim of the pump and the regulator now starts the transistor run at the settling run's locked voltage, on both nodes.
 
+With the folded-cascode regulator the loop bench's band search found no edges in its first window at typical. The regulator's fold sources and mirrors hang on the bias line, so vreg rose only 250 ns after the supply at typical and 450 ns after it at slow and −40 C, while the search counted from 180 ns. Calibration runs and the settling run now start counting and close the loop after the bias's own settling time of 1 us.
+
+The transistor run then started with vreg at 0.15 V and found no feedback edge, because under `uic` the bias line and the regulator's mirrors started from zero with the supply ramp. The run now starts from an operating point with the supply up, in which every net of the bias and the regulator, the grounded cap_cmim nodes of the pump and regulator, C1, C2 and the preset buffer's nets are held at the settling run's locked values, and ring0 is held low so that the ring starts unbalanced. With the nets of the bias and regulator held, the operating point converged where the whole macro's had not, and vreg stayed within 1 mV of its locked value through the start pass at typical (4.5 minutes of CPU for 130 ns).
+
 ## Regulator
 
 The first regulator had a PMOS input pair only. Its tail ran out of headroom once vctrl passed about 0.6 V at 1.2 V, so vreg stopped near 0.82 V however high vctrl went. Its notes described an NMOS pair in parallel that the netlist never had, and said that vreg followed vctrl with a slope near 0.5, which the loop bench contradicted (vreg/vctrl of 1.247 at lock at typical). The error amplifier is now an NMOS pair alone, which covers the control window from 0.386·vdd to 0.70·vdd at every corner.
@@ -40,6 +44,28 @@ A pass-gate mirror of 1:40 put the noise of the gate diode and of its sink on vr
 
 Without degeneration in the pass-gate sink, the crossover followed the pass device's gm and rose from 18 MHz at the slow corner and vreg 0.6 V to 127 MHz at the fast corner and vreg 0.85 V, where the phase margin was 29 degrees. The sink's 1.5 kOhm degeneration caps its transconductance at high load, and 1 pF across it gives phase lead near the crossover, which brought the fast corner to 59 degrees. The same change lowered the loop gain at 10 MHz at high load, and with the 400/0.26 um pass device the rejection at vreg 0.85 V fell from 35 dB to 28 dB at typical. A 600/0.26 um pass device, further from triode at that current, brought it to 30 dB at typical and 34 dB at fast, still short of 35 dB.
 
+That design gave 25.4 dB of rejection and 11.8 nV/rtHz of noise at the slow corner. An operating point of the bench's deck at that corner, with the bench's load model, showed the cascode gate pcas at 0.12 V, because its PMOS diode (1/1.5 um) needed about 1 V at 10 uA. The reference-side cascode was then inside triode at vreg 0.6 V, and the output cascode at 0.85 V. The fold nodes no longer matched, so the tail and bias noise, which should cancel, reached amp, and the bias block's mirror and the tail bias gave four of the largest noise terms at 1 MHz. The amplifier's own supply path also added to the ripple. A trial with a wider pass device (up to 1200 um with the gate diode scaled) did not raise the rejection at vreg 0.85 V and lowered it at 0.6 V, because the larger gate capacitance lowered the loop gain, so the pass device was left at 600/0.26 um.
+
+Three attempts followed. Each was run with `signoff sim signoff/reimon.toml regulator --corner X` at typical, slow and fast.
+
+1. A wider pcas diode (1.5/1.5 um), cascodes of 64/0.5 um, a mirror of 16/2 um and a sink of 32/0.5 um (which lowers amp at high load) put every cascode in saturation at vreg 0.6 V. The decoupling was doubled to 240 pF and the lag-lead resistor lengthened from 44 to 62 um, so the crossover stayed where it was. Rejection was met at typical and fast. At the slow corner it was 37.1 dB up to vreg 0.77 V and 30.1 dB at 0.85 V, where the pass device has 76 mV of saturation margin and the loop gain at 10 MHz is lowest. The noise fell to 7.39 nV/rtHz at slow, with the input pair and the fold sources now giving it in about equal parts.
+2. For the noise, the pair was doubled to 800/1 um, the fold sources cut to 21 times ibias and the tail to 40 times, and the lag-lead resistor shortened to 54 um to hold the phase margin at the fast corner. The noise fell to 5.24 nV/rtHz at typical and 6.38 at slow. The rejection at slow and vreg 0.85 V fell to 28.4 dB, because at about 130 uA of sink current amp sits so high that the output cascode is in triode and the amplifier's gain drops.
+3. The gate diode went to 1:21 (28.5/0.26 um), so the sink carries less current and amp sits lower at high load. The fold sources moved to a higher vdsat (112/2 um, the bias diodes at 5.34/2 um, still 21 times), and the mirror was shortened to 8/1 um, which moved its pole up and bought about 5 degrees at the fast corner. The lag-lead resistor is 50 um. The rejection at slow and vreg 0.85 V rose to 31.5 dB, and the short mirror's flicker noise put the noise at typical back up to 5.33 nV/rtHz.
+
+| Attempt | Corner | Rejection (dB) | Noise (nV/rtHz) | Phase margin (deg) | Bandwidth (MHz) | Power (mW) |
+|---|---|---|---|---|---|---|
+| 1 | typical | 36.1 | 5.71 | 63.3 | 62.3 | 0.85 |
+| 1 | slow | 30.1 | 7.39 | 68.3 | 33.5 | 0.86 |
+| 1 | fast | 38.3 | 4.62 | 57.9 | 106.5 | 0.94 |
+| 2 | typical | 35.8 | 5.24 | 62.4 | 58.4 | 0.78 |
+| 2 | slow | 28.4 | 6.38 | 65.5 | 34.7 | 0.78 |
+| 2 | fast | 38.2 | 4.36 | 57.3 | 98.0 | 0.87 |
+| 3 | typical | 36.3 | 5.33 | 61.4 | 55.7 | 0.72 |
+| 3 | slow | 31.5 | 6.56 | 65.3 | 32.8 | 0.73 |
+| 3 | fast | 38.6 | 4.41 | 56.4 | 95.5 | 0.79 |
+
+The third attempt is the netlist in analog/regulator.sp. The rejection row is still missed at the slow corner at vreg 0.85 V, and the noise row at typical and slow. Both are bound by the fast corner's phase margin. The crossover at the slow corner is 2.5 to 3 times lower than at the fast corner, mostly because the weak-inversion pair loses transconductance at 125 C, and more gain at slow raises the fast crossover, where the margin is 56 degrees. A pass device wide enough for 0.1 V of saturation margin at slow and 0.85 V (1000 um) cost phase margin at the fast corner and rejection at 0.6 V in a trial. The noise is set by the pair and the fold sources in equal parts at a tail current of about 0.3 mA, and more tail and fold current lowers it only slowly, because the fold sources' noise grows with their current as the pair's falls.
+
 The first regulator bench held three copies of the regulator (open loop, vctrl drive and supply drive) and a ring for every band in one deck. Its transient and 48 small-signal points ran for over 11 minutes at typical. One copy with voltage and current injection at the sense input replaced the three copies. Every ac analysis repeats the operating point, which costs about 1 s with the eight rings of the transient in the deck, so all 32 band and lock-point pairs took 15 s each. The set ratio is now taken for every band, and the small-signal runs for the lightest and heaviest band at each lock point, because the eight bands draw the same current within 1 %. A single ring switched through the bands took longer in the transient than eight rings side by side, because the small-signal copy is simulated through the whole transient.
 
 The first transient windows of 18 ns at vreg 0.7 V were too short for band 0 at the slow corner, where the ring runs under 160 MHz, so the bench stopped with a ring counted as stopped. At the slow corner and −40 C band 0 runs at 64 MHz at vreg 0.6 V and first rises 17 ns after the start, so a first window of 45 ns also held too few periods. The windows are now 70, 28, 23 and 22 ns long.
@@ -47,6 +73,8 @@ The first transient windows of 18 ns at vreg 0.7 V were too short for band 0 at 
 The first full loop run at typical was stopped by the bench's 60-minute limit with the loop run still going, after 9 minutes of tuning and about 50 minutes of the loop run at a 40 ps step. The CPU time of 0.5 us had been scaled by the step alone, but the closed loop's pump and detector edges hold the step short whatever its limit. Since the whole loop takes over 30 minutes a corner, `signoff run` now leaves it to the two-run method, and `make whole-loop` runs it alone.
 
 That run's tuning measured 2.61 GHz/V in band 7 between T8 and T23 at typical, against the 1.0 to 1.5 GHz/V that the loop was sized for, so the wanted pump current (3.84 uA) fell below the lowest trim code (4.68 uA). Band 7 moved 2.4 GHz/V in vreg there, and vreg moved about as much as vctrl, so the gain the loop sees is twice its plan. A flatter ring or a wider trim span is still open, and the loop gain at typical is about 20 % above its target until then.
+
+The feedback divider was first built from 100 kOhm units with a 40 pF and 10 pF capacitive divider across it. The input pair's gate capacitance on fb made the capacitive ratio about 2 % different from the resistive one, which is a pole-zero doublet with a 4 us time constant. vreg followed a step of vctrl 2 % high and then drifted back over about 10 us, and in the loop bench's settling run the loop still drifted through +318 ps of phase error 2.4 us after closure, while vctrl rose 1.8 mV to make up the regulator's drift. Units of 10 kOhm and a bottom capacitor 1 pF smaller leave a 0.6 % step that settles with a time constant near 0.4 us.
 
 ## Bias and charge pump
 
@@ -71,6 +99,8 @@ The NAND in the UP driver path turned its switch on 24 ps before the NOR in the 
 With 2 um unit lengths the chain took more than 30 ns to settle after a code change and read 13 % low in the loop bench's 30 ns window at code 8. Units of 0.5 um length settle in about 40 ns.
 
 The replica node carried a 1 pF cap_cmim (with its wiring and gates about 1.4 pF) and was charged by the quarter-scale replica source, about 2 uA at code 8. After enable the down source stayed off until that node reached vctrl. In a hand run at typical (supply and en rising together over 50 ns, vctrl held at 0.66 V, up and down both on at code 8) the full up current flowed as net current until 450 ns, and the net current came within 1 nA of its final value at 520 ns, so a loop closed 220 ns after its start saw extra up charge. The replica branch now runs at half scale with a 0.5 pF capacitor, which charges the node four times faster. The same run now settles within 1 nA by 322 ns, of which about 100 ns is the bias start. With en rising 400 ns after the supply the down source now turns on 150 ns after en, against 400 ns before. A switch that held the replica node at vctrl while en was low would have removed the charging time, but it passed 1.2 nA of replica leakage into vctrl at the slow corner, so the node is still clamped to vss. A slower drift of the net current, about 2 % of the pump current over the first microsecond after enable, is seen in both versions and has not been traced.
+
+The trim span was checked against lock-point gains measured at every ratio (see the pump document, Trim span). With the input diode at 27 fingers, code 15 held the highest wanted current with only 12 % to spare at slow (N = 10) and 15 % at fast (N = 12), while the low end at fast had 26 %. A 26-finger diode raised every code by 3.7 % and brought the high end to 16 % at slow and 19 % at fast, and the low end at fast to 21 %. The 20 % is still not met at the high end. A span of about 3.0 would meet it at both corners, but would put the steps near 7.9 %, with no room for mismatch under the 8 % limit, so the stage ratios were kept. At the slow_cold and fast_hot_low crossings the wanted current lies outside the codes altogether (code 15 8 % low at slow_cold, code 0 13 % high at fast_hot_low), because the beta multiplier's current moves 3.2 times between them and the wanted current does not. This needs a different pump reference and is open.
 
 ## PFD, divider and prescaler
 
@@ -104,9 +134,13 @@ The bench first started from a DC operating point with the preset to T0 already 
 
 When C1 was doubled to 140 pF, the buffer's input tails were doubled first, to keep the slew rate. The larger tails kicked the tap node by 25 mV as the buffer woke, and the plate followed the tap's slow recovery, so the T0 to T31 preset was still 5.7 mV off after 300 ns at typical. The tails went back to 16 and 4 uA and the output mirrors to 40 times instead. At slow the same preset was then 15 mV off, because the plate switch's PMOS had been narrowed to 3 um for leakage, and near T31 at 1.14 V only the PMOS conducts. Its resistance there (about 1.4 kOhm) limited the plate current once `drive` reached the top of its swing. A 6 um PMOS brought the error to 3.2 mV. At slow and −40 C the preset from T1 to T16 was then 5.9 mV off after 300 ns, where the mid-rail plate switch is weakest, and a 40 um NMOS (from 20 um) brought it to 1.2 mV in a hand run. The DC test of the drive resistance had not shown this, because the plate lies inside the buffer's loop and the test reads the switch divided by the loop gain.
 
+On the moved string the same preset from T1 to T16 failed again at the slow_cold crossing (slow process, 1.14 V, −40 C), 10.4 mV off after 300 ns and settled only after 407 ns (`signoff sim benches/crossings.toml preset --corner slow_cold`). T16 now lies at 0.625 V, where the 0.5 um sense switch was nearly off. The divider then gave `sense` mostly from `drive`, the buffer held `sense` at the tap while the plate still lagged, and the plate crept up through the plate switch. A 4 um NMOS sense switch brought the error to 1.6 mV in the same run. Its PMOS stays at 0.5 um, because every um of PMOS on the plate adds junction leakage into the filter at 125 C.
+
+A DC test of the preset drive on the moved string found 1.20 kOhm into vctrl and 0.78 kOhm into the plate near T20 at slow_cold, against the 0.7 kOhm limit. Both switches are weakest there at 1.14 V and −40 C. Widening the vctrl PMOS enough to meet the limit would add about 1.5 nA of leakage at 125 C, so the switches were kept, and the preset bench still settles within 1.6 mV at that crossing. The case is open.
+
 ## Ring and control window
 
-The control window first ran from 0.30·vdd to 0.70·vdd, which put vreg near 0.44 V at T0, at the threshold voltage. There the ring crawled at 31 to 152 MHz at 125 C and stopped at −40 C at the typical and slow corners, and band 0 gained about 4 per volt. T0 now lies at 0.386·vdd (vreg 0.55 V at 1.14 V, 0.61 V at 1.26 V), which keeps band 0 under 270 MHz at the fast corner and 125 C and every band running at the slow corner and −40 C.
+The control window first ran from 0.30·vdd to 0.70·vdd, which put vreg near 0.44 V at T0, at the threshold voltage. There the ring crawled at 31 to 152 MHz at 125 C and stopped at −40 C at the typical and slow corners, and band 0 gained about 4 per volt. T0 was moved to 0.386·vdd (vreg 0.55 V at 1.14 V, 0.61 V at 1.26 V), sized from a check deck for band 0 under 270 MHz at the fast corner and 125 C and every band running at the slow corner and −40 C.
 
 The ring bench first ran every band at both limits in one transient with a 20 ps largest step, and took about 20 minutes of CPU a corner. A step costs about 13 ms, 90 % of it in device evaluation, so the number of steps sets the time. The bench is now a plain deck that pauses one transient at the end of each window, sizes each window from the previous band's frequency and leaves the step to the truncation-error control.
 
@@ -115,6 +149,12 @@ With trtol = 1 the truncation-error control took 90 to 136 steps a period, and t
 Without a step ceiling, ngspice stopped with "timestep too small" at node ratio0 during start-up: at 144 ns at typical and 27 C with trtol = 3, at 135 ns at typical and −40 C with the default, at 284 ns after 10 fF wire loads were added to the logic inputs, and at 345 ns at the fast corner and −40 C with xmu = 0.4 as well. A 100 ps ceiling on the step, with xmu = 0.4 and 1e13 Ohm shunts, ran through.
 
 A measure in the control block that finds no crossing leaves the vector of its previous run in place, so a stopped ring could have reported the last band's frequency. Each result must now lie inside its own window, and the run ends with exit code 1 otherwise. The first form of that check compared the first edge with the window start exactly, and failed a good run at the fast corner and −40 C, because the measure reports a crossing in the step that contains its start time. A 1 ns allowance now covers that, far less than the 40 ns between windows.
+
+In the first runs of the plain ring deck the first window opened 300 ns after the start. The regulator only brings vreg up about 270 ns after the supply ramp begins, and later at the slow corner and −40 C, so band 0 at T0 was counted while vreg was still rising: 50 MHz at vreg 0.572 V at typical and −40 C, where every other band sat at 0.5875 V. A hand run of the same deck showed vreg settling after each vctrl step with a tail of about 60 ns, so band 0 at mid-window, counted 60 ns after the step down from T31, read vreg 11 mV high. A fixed wait of 450 ns was still short at the slow corner and −40 C (band 0 at 31 MHz with vreg 0.542 V against 0.558 V). The first window now opens once vreg lies above vctrl and two 60 ns means of it agree within 1.5 mV, and band 0 is counted 120 ns after the step to T31 and 150 ns after the step to mid-window.
+
+The same run at typical and −40 C ended without figures at the 300 MHz lock point. Its second point was placed one Newton step on with the slope of band 0 between T0 and mid-window (11 per volt, inflated by the unsettled T0 point), the pair read 338 and 320 MHz, and 300 MHz lay 2.1 spacings outside it. The lock points now step on with the slope of the last measured pair until the target lies within half a spacing of the pair, and the run fails after five steps.
+
+At the fast corner, 1.26 V and 125 C, band 0 counted 274 MHz at T0 (vreg 0.621 V), 1.6 % over the 270 MHz that leaves 10 % below the range limit. Moving T0 lower would also move the control window of the regulator, pump and loop-model benches, which are sized at 0.386·vdd, so band 0 got more capacitance instead. The bank of every ring node went from 225, 450 and 900 fF to 252, 504 and 1008 fF, which adds 189 fF a node to band 0 and nothing to band 7. The band frequencies at that corner fit an effective fixed load of 1.32 pF a node, which predicts 258 MHz for band 0.
 
 ## Measurements
 
