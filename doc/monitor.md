@@ -77,7 +77,7 @@ A run in which the counter finishes no window fails, and so does a synthesis, co
 
 ## Results
 
-Each corner was run with `signoff sim signoff/reimon.toml monitor --corner CORNER` (or `make monitor CORNER=CORNER`), one run at a time. The typical and slow runs used the blocks as merged with the frozen regulator and window. The fast run came just before that merge, from the same bench, and its deck, outbuf, prescaler and counter source are the same after it, because of the cells that signoff supplies to this bench the merge changed only regulator and vco_core, which the deck does not instantiate. Runs before the merge gave the same counts at typical and slow.
+Each corner was run with `signoff sim signoff/reimon.toml monitor --corner CORNER` (or `make monitor CORNER=CORNER`), one run at a time. The typical and slow runs used the blocks as merged with the frozen regulator and window. The fast run came just before that merge, from the same bench. Among the cells that signoff supplies to this bench the merge changed only regulator and vco_core, and the deck instantiates neither, so the fast deck, outbuf, prescaler and counter are the same after it. Runs before the merge gave the same counts at typical and slow.
 
 | Corner | count_300mhz | edges_300mhz | count_600mhz | edges_600mhz | count_error | CPU, 300 and 600 MHz decks | Wall time |
 |---|---|---|---|---|---|---|---|
@@ -87,5 +87,5 @@ Each corner was run with `signoff sim signoff/reimon.toml monitor --corner CORNE
 
 Row monitor_count (at most 1 count) is met at every corner. In every window the counter's count equals the mon_clk edges on the analog waveform, so neither the prescaler nor the counter lost or gained an edge. The fast 600 MHz deck ran with xmu = 0.4 and shunts, as described under Testbench. Wall times include synthesis and the load of the other simulations on the machine.
 
-The vreg levels come from the level search before the merge, which changed the regulator and the band bank. The search has not been run on the merged blocks, so the levels are now only close to what the ring needs at 300 and 600 MHz. The ring nodes are driven at exactly 6 and 12 times 50 MHz in any case.
+The vreg levels come from the level search before the merge, which changed the regulator and the band bank. The search has not been run on the merged blocks, so the levels may no longer be exactly what the ring needs at 300 and 600 MHz. The ring nodes are driven at exactly 6 and 12 times 50 MHz in any case.
 
