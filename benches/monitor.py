@@ -48,6 +48,12 @@ RELEASE = 95e-9
 # three cycles of settling after the release, then the window and its done pulse
 WINDOWS_END = RELEASE + (3 + count.WINDOW_CYCLES + 3) * REFERENCE_PERIOD
 
+# Newton stalls at the fast corner and -40 C at time points that move with the time grid. With
+# plain trap the 600 MHz deck stops at 1.90 us, and with the ring bench's options the 300 MHz
+# deck stops at 439 ns, so each deck keeps the options that run it through.
+OPTIONS = "method=trap"
+STALLING = {("fast", 12): "method=trap xmu=0.4 rshunt=1e13"}
+
 # loads outside the cells
 CLK_OUT_LOAD = "100f"
 CLK_DIV_LOAD = "3f"
@@ -188,7 +194,7 @@ def deck(corner, ratio, vreg, compiled, mon_clk_load):
         "[" + " ".join(OUTPUTS) + "] counter",
 
         ".save v(mon_clk) v(ref)",
-        ".options method=trap",
+        f".options {STALLING.get((corner['name'], ratio), OPTIONS)}",
         f".tran {period / STEPS:.4g} {WINDOWS_END:.6e} 0 {period / STEPS:.4g} uic",
     ]
     return "\n".join(lines)

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -142,3 +144,16 @@ def test_synthesis_needs_the_kit(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(monitor.spice.SimulationError):
         monitor.synthesise(tmp_path, "tt")
+
+
+
+def test_options_of_the_stalling_deck_only():
+    decks = {(name, ratio): monitor.deck({"vdd": VDD, "name": name}, ratio, 0.77, Path("monitor.vvp"), 70e-15)
+             for name in ("typical", "slow", "fast") for ratio in monitor.RATIOS}
+    options = {key: [line for line in text.splitlines() if line.startswith(".options")] for key, text in decks.items()}
+    assert options.pop(("fast", 12)) == [".options method=trap xmu=0.4 rshunt=1e13"]
+    assert all(lines == [".options method=trap"] for lines in options.values())
+    plain = decks["typical", 12].splitlines()
+    damped = decks["fast", 12].splitlines()
+    assert [(a, b) for a, b in zip(plain, damped) if a != b] == [(".options method=trap",
+                                                                  ".options method=trap xmu=0.4 rshunt=1e13")]

@@ -51,6 +51,8 @@ Each ring node follows vreg·(1 + tanh(4 sin ωt)/tanh 4)/2, which rises from 10
 
 Analog nodes reach the counter through adc_bridge models that switch at vdd/2 with 1 ps delays and no undefined band, so a slow edge never reaches a flip-flop as x. The counter's outputs are written as VCD by `eprvcd`, and count and deviation are read when done falls. The first window after the release is used. Its mon_clk rising edges are also counted on the analog waveform between the reference edges that the two snapshots sampled, which tells a prescaler error from a counter error.
 
+The transient uses trap with the largest step at a ring period over 25, and `xtrtol=7`. At the fast corner and -40 C Newton stalls at time points that move with the time grid, and ngspice stops with "timestep too small". Plain trap stops the 600 MHz deck there and runs the 300 MHz deck through, while xmu = 0.4 with 1e13 Ohm shunts (the ring bench's options) does the opposite. The fast 600 MHz deck therefore uses the ring bench's options and every other deck uses plain trap.
+
 The vreg levels are constants of the bench, printed by its level search (`REIMON_MONITOR_LEVELS=1 signoff sim signoff/reimon.toml monitor --corner CORNER`). The search counts every band under the regulator at the middle tap T16, as the loop bench's band search does, takes the band nearest each target and moves vreg from its T16 value by ln(target/f)/3 V, where 3 per volt is the ring's relative gain that the loop bench also assumes. It prints only the levels, so signoff reports the row as not measured and the run exits 1. The search took 197 s of CPU at typical, 201 s at slow and 260 s at fast.
 
 | Corner | Band at 300 MHz | vreg at 300 MHz (V) | Band at 600 MHz | vreg at 600 MHz (V) |
@@ -74,4 +76,16 @@ A run in which the counter finishes no window fails, and so does a synthesis, co
 `reimon/count.py` turns a count into the ring frequency, f = count · 8 · 50 MHz / 256, so one count is 1.5625 MHz. A count of zero is a stopped clock and raises `NoOscillation`, and a count that is not a whole number fails. `python3 -m reimon.count 384` prints `frequency_mhz = 600.0000`. The same module counts rising edges of a sampled waveform in a window, reads the counter's windows from a VCD file and gives the worst |count − 32N|, and the bench uses all three. `tests/test_count.py` checks them on waveforms and VCD files that the tests write.
 
 ## Results
+
+Each corner was run with `signoff sim signoff/reimon.toml monitor --corner CORNER` (or `make monitor CORNER=CORNER`), one run at a time. The typical and slow runs used the blocks as merged with the frozen regulator and window. The fast run came just before that merge, from the same bench. Among the cells that signoff supplies to this bench the merge changed only regulator and vco_core, and the deck instantiates neither, so the fast deck, outbuf, prescaler and counter are the same after it. Runs before the merge gave the same counts at typical and slow.
+
+| Corner | count_300mhz | edges_300mhz | count_600mhz | edges_600mhz | count_error | CPU, 300 and 600 MHz decks | Wall time |
+|---|---|---|---|---|---|---|---|
+| typical | 192 | 192 | 384 | 384 | 0 | 335 s, 472 s | 16 min |
+| slow | 192 | 192 | 384 | 384 | 0 | 264 s, 411 s | 14 min |
+| fast | 192 | 192 | 384 | 384 | 0 | 363 s, 547 s | 17 min |
+
+Row monitor_count (at most 1 count) is met at every corner. In every window the counter's count equals the mon_clk edges on the analog waveform, so neither the prescaler nor the counter lost or gained an edge. The fast 600 MHz deck ran with xmu = 0.4 and shunts, as described under Testbench. Wall times include synthesis and the load of the other simulations on the machine.
+
+The vreg levels come from the level search before the merge, which changed the regulator and the band bank. The search has not been run on the merged blocks, so the levels may no longer be exactly what the ring needs at 300 and 600 MHz. The ring nodes are driven at exactly 6 and 12 times 50 MHz in any case.
 
