@@ -10,8 +10,11 @@ from reimon import measure, spice
 
 FREF = 50e6
 RAMP = 50e-9
-# the bias starts near 110 ns and vreg has settled by 190 ns
-START = 200e-9
+# the bias starts near 210 ns at slow and vreg has settled by about 300 ns
+START = 350e-9
+# vreg must hold within this over the span before the first window, or the chain had not started
+STARTED_SPAN = 40e-9
+STARTED_MV = 5
 SETTLE = 9e-9
 # the low tap can leave band 0 near 150 MHz, so it is counted longer
 COUNT = (30e-9, 16e-9)
@@ -120,6 +123,7 @@ def count(corner, folder, name, windows):
         f".tran {STEP:g} {time:.6e} 0 {STEP:g}",
     ])
     wave = spice.run(name, body, signals, folder, corner["header"], corner["netlist"], minutes=20)
+    started(wave["time"], wave["v(xchain.vreg)"], START)
     level = corner["vdd"] / 2
     found = []
     for first, last in spans:
@@ -132,6 +136,22 @@ def count(corner, folder, name, windows):
         current = measure.average_power(wave["time"], wave["i(vdd)"], 1.0, first, last)
         found.append((frequency, float(np.mean(wave["v(xchain.vreg)"][inside])), current))
     return found
+
+
+def started(time, vreg, first):
+    """Fails unless vreg's mean moves less than STARTED_MV between the two halves of the span before first."""
+    halves = []
+    for begin in (first - STARTED_SPAN, first - STARTED_SPAN / 2):
+        inside = (time >= begin) & (time <= begin + STARTED_SPAN / 2)
+        if np.count_nonzero(inside) < 2:
+            raise measure.MeasurementError(f"no samples of vreg between {begin * 1e9:.0f} and "
+                                           f"{(begin + STARTED_SPAN / 2) * 1e9:.0f} ns")
+        halves.append(float(np.mean(vreg[inside])))
+    drift = abs(halves[1] - halves[0]) * 1e3
+    if not drift < STARTED_MV:
+        raise measure.MeasurementError(f"vreg still moves by {drift:.1f} mV in the {STARTED_SPAN * 1e9:.0f} ns "
+                                       f"before {first * 1e9:.0f} ns, so the chain had not started")
+    return drift
 
 
 def choose(frequencies, taps, target, window):

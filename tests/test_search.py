@@ -1,6 +1,7 @@
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from benches import pfdcp, search
@@ -92,3 +93,17 @@ def test_chain_keeps_the_oscillator_and_drops_the_loop():
     header = counting[0].split()
     assert header[:2] == [".subckt", "chain"] and "fb" not in header and "mon_clk" not in header
     assert not {line.split()[0] for line in counting} & {"xdiv", "xpre", "cw_fb"}
+
+
+def test_started_passes_a_settled_supply_and_fails_a_late_one():
+    time = np.linspace(0, 400e-9, 4001)
+    settled = 0.8 * (1 - np.exp(-np.clip(time - 100e-9, 0, None) / 20e-9))
+    assert search.started(time, settled, 350e-9) < 1
+    late = 0.8 * (1 - np.exp(-np.clip(time - 260e-9, 0, None) / 20e-9))
+    with pytest.raises(MeasurementError):
+        search.started(time, late, 350e-9)
+    falling = 0.8 + 0.5 * np.exp(-np.clip(time - 260e-9, 0, None) / 20e-9)
+    with pytest.raises(MeasurementError):
+        search.started(time, falling, 350e-9)
+    with pytest.raises(MeasurementError):
+        search.started(time[:100], settled[:100], 350e-9)
