@@ -5,7 +5,8 @@ import numpy as np
 from benches import sources
 from reimon import measure, spice
 
-SPEED_HZ = {"typical": 1.4e9, "slow": 1.1e9, "fast": 1.8e9}
+# clock target of each process corner; a crossing corner takes its process's target
+SPEED_HZ = {"tt": 1.4e9, "ss": 1.1e9, "ff": 1.8e9}
 RATIOS = range(6, 13)
 HOLD = 5
 PERIODS = 3
@@ -176,7 +177,10 @@ def judge_pfd(waves, vdd):
 
 def main():
     corner = spice.corner()
-    vdd, period = corner["vdd"], 1 / SPEED_HZ[corner["name"]]
+    if corner["process"] not in SPEED_HZ:
+        note(f"no clock target for process '{corner['process']}'")
+        return 1
+    vdd, period = corner["vdd"], 1 / SPEED_HZ[corner["process"]]
     note(f"{corner['name']}: clock {1e-9 / period:.2f} GHz, vdd {vdd} V, {corner['temp']} C")
     try:
         body, segments = divider_deck(period)
