@@ -67,11 +67,22 @@ The typical rows were run by hand with `python3 -m benches.ripple` under the typ
 
 ### Spur
 
-| Sample | spur_dbc | static_offset_ps | vctrl_tone_uv | Kvco (GHz/V) | Icp (uA), code | CPU |
-|---|---|---|---|---|---|---|
-| 1 | −89.7 | −5.0 | 1.48 | 2.21 | 5.06, 1 | 212 s |
+`signoff sim signoff/reimon.toml pfdcp --corner slow`, eight fixed-seed mismatch samples, one run each (34 min of CPU in all):
 
-Sample 1 was run by hand with `python3 -m benches.pfdcp` under the slow corner's mismatch settings (seed 1), with offsets of ±30 ps in blocks of three cycles.
+| Sample | spur_dbc | static_offset_ps | vctrl_tone_uv | kvco_ghz_per_v | icp_ua | trim | vctrl_v | vreg_v |
+|---|---|---|---|---|---|---|---|---|
+| 1 | −88.3 | 3.6 | 1.87 | 2.064 | 11.16 | 14 | 0.6356 | 0.7851 |
+| 2 | −100.4 | 8.2 | 0.47 | 2.046 | 11.03 | 12 | 0.6384 | 0.7854 |
+| 3 | −68.5 | −42.1 | 18.44 | 2.047 | 10.95 | 12 | 0.6360 | 0.7845 |
+| 4 | −90.5 | 1.6 | 1.45 | 2.050 | 11.13 | 14 | 0.6374 | 0.7872 |
+| 5 | −76.3 | −10.6 | 7.44 | 2.065 | 11.03 | 14 | 0.6308 | 0.7777 |
+| 6 | −74.4 | −18.0 | 9.12 | 2.081 | 10.87 | 13 | 0.6350 | 0.7831 |
+| 7 | −102.1 | 10.7 | 0.38 | 2.096 | 10.92 | 13 | 0.6387 | 0.7883 |
+| 8 | −76.7 | −12.2 | 7.01 | 2.083 | 10.88 | 12 | 0.6349 | 0.7825 |
+
+The row spur (at most −35 dBc) is met by every sample, the worst being sample 3 at −68.5 dBc. Every sample locked in band 7 at T17, and gain trim wanted 10.76 to 11.02 µA. The tone grows with the static phase offset, which the detector's and pump's mismatch sets. In sample 3 the offset (−42 ps) lies outside the ±20 ps that the run steps through, so its charge and tone there are extrapolated along the fitted lines.
+
+The first run of this command failed in all eight samples, because band search counted the first bands before the chain had started at slow (see the band search above).
 
 ## Open points
 

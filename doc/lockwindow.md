@@ -38,6 +38,25 @@ Results on the schematic, from `signoff sim signoff/reimon.toml lockwindow --cor
 
 At typical an up pulse and a dn pulse of the same width (0.718 ns) were judged differently, which places the threshold there.
 
-The margins are thin. The threshold sits about 5 % inside the window at slow (near 0.95 ns) and at fast (near 0.52 ns). The crossings of the specification's ranges were not run on this cell.
+The same deck was run once at the crossings of the specification's ranges with `signoff sim benches/crossings.toml lockwindow --corner CORNER`:
+
+| Crossing | Process, supply, temperature, passives | shortest_wide_ns | longest_short_ns |
+|---|---|---|---|
+| slow_cold | ss, 1.14 V, −40 C, wcs | 1.087 | 0.989 |
+| fast_hot_low | ff, 1.14 V, 125 C, bcs | 0.599 | 0.501 |
+| slow_passives_low | ss, 1.14 V, 125 C, bcs | 0.796 | 0.797 |
+| fast_passives_high | ff, 1.26 V, −40 C, wcs | 0.668 | 0.666 |
+
+Both rows hold at every crossing. The threshold is highest at slow_cold, above its value at slow, which differs from it only in temperature, so the gates of this cell are slower at −40 C than at 125 C at the ss process and 1.14 V.
+
+The margins are thin at the two ends, so the threshold was located more finely there by hand. A copy of the deck with a feedback period of 10.01 ns, and its first feedback edge moved so that the walk crosses the threshold, stepped the phase error by 10 ps, and was run through `signoff sim` at each corner:
+
+| Corner | Longest judged short (ns) | Shortest judged wide (ns) |
+|---|---|---|
+| slow_cold | 0.987 | 0.999 |
+| fast_hot_low | 0.558 | 0.568 |
+| fast | 0.505 | 0.518 |
+
+The threshold therefore spans 0.505 to 0.999 ns over the corners and crossings, a ratio of about 1.96 against the window's 2.0. It is about 1 % inside the limit at slow_cold and 1 to 4 % inside it at fast, so the cell can't be recentred, and a narrower spread needs a delay that depends less on the gates. Mismatch was not run on this cell.
 
 The deck's largest time step is 40 ps. On an earlier sizing of the cell, a 20 ps step gave pulse widths about 10 ps shorter at typical and the same judgements, at twice the CPU time.
