@@ -84,6 +84,30 @@ The row spur (at most −35 dBc) is met by every sample, the worst being sample 
 
 The first run of this command failed in all eight samples, because band search counted the first bands before the chain had started at slow (see the band search above).
 
+## Crossings
+
+Each block's shortest bench that no other document records was run once at the four crossings of the specification's ranges, with `signoff sim benches/crossings.toml BENCH --corner CORNER`. The crossings are slow_cold (ss, 1.14 V, −40 C, wcs passives), fast_hot_low (ff, 1.14 V, 125 C, bcs), slow_passives_low (ss, 1.14 V, 125 C, bcs) and fast_passives_high (ff, 1.26 V, −40 C, wcs).
+
+| Figure (row, limit) | slow_cold | fast_hot_low | slow_passives_low | fast_passives_high |
+|---|---|---|---|---|
+| lockwindow.shortest_wide_ns (lock_window_short, at least 0.5) | 1.087 | 0.599 | 0.796 | 0.668 |
+| lockwindow.longest_short_ns (lock_window_wide, at most 1.0) | 0.989 | 0.501 | 0.797 | 0.666 |
+| divider.count_errors (divider_count, 0) | 0 | 0 | 0 | 0 |
+| divider.reset_pulse_ps (pfd_reset, at most 400) | 284.8 | 186.8 | 290.4 | 148.2 |
+| divider.deadzone_ok | 1 | 1 | 1 | 1 |
+| divider.pulse_swing_pct | 100 | 99.5 | 100 | 100 |
+| divider.complement_skew_ps | 31.1 | 19.5 | 31.4 | 15.4 |
+| divider.rst_errors | 0 | 0 | 0 | 0 |
+| pfdstart.start_sign_ok (pfd_start, at least 1) | 1 | 1 | 1 | 1 |
+| pfdstart.start_net_up_ps | −411.4 | −408.2 | −412.1 | −406.1 |
+| pfdstart.unreset_net_up_ps | 19156 | 18976 | 19167 | 18908 |
+
+Every row holds at every crossing. Each lock-window run took under a minute of CPU, each pfdstart run about 70 s and each divider run about 4.5 minutes.
+
+The divider bench clocks the divider at a target set by the process, 1.1 GHz for ss and 1.8 GHz for ff, so a crossing takes its process corner's target. That target is 1.2 times the ring's top frequency at the sign-off corner. The ring's top frequency at the crossings was not measured here, so at slow_cold, where the ring can run faster than at slow, the divider is not shown to keep 20 % over the ring.
+
+The lock window's threshold is highest at slow_cold and lowest at fast. Located in 10 ps steps by hand, it lies between 0.987 and 0.999 ns at slow_cold, between 0.558 and 0.568 ns at fast_hot_low and between 0.505 and 0.518 ns at fast, so both ends of the 0.5 to 1.0 ns window are held by 1 to 4 % only. The lock-window document gives the runs.
+
 ## Open points
 
 Period jitter misses the 20 ps row at typical by a factor of three at 300 MHz, because today's regulator rejects only about 22 dB at 10 MHz against the 35 dB of the loop budget. The regulator is being repaired, and the row stays pending until the bench meets it at every corner.
