@@ -1,15 +1,14 @@
 .subckt regulator vctrl en ibias vreg gate vdd vss
 
 * bias
-* the tail and fold sources run at low current density, so their vdsat leaves the tail
-* saturated at the low control limit
-xbias ibias ibias vdd vdd sg13_lv_pmos w=8u l=2u ng=2
-xbiasn nbias ibias vdd vdd sg13_lv_pmos w=8u l=2u ng=2
+* the tail runs at low current density, so it stays saturated at the low control limit
+xbias ibias ibias vdd vdd sg13_lv_pmos w=5.34u l=2u ng=2
+xbiasn nbias ibias vdd vdd sg13_lv_pmos w=5.34u l=2u ng=2
 xnbias nbias nbias vss vss sg13_lv_nmos w=8u l=0.5u ng=1
-xtail tail nbias vss vss sg13_lv_nmos w=352u l=0.5u ng=88
+xtail tail nbias vss vss sg13_lv_nmos w=320u l=0.5u ng=80
 xbiasc pcas nbias vss vss sg13_lv_nmos w=8u l=0.5u ng=1
-* pcas hangs from vdd, so the fold sources keep their drain voltage at 1.14 V
-xpcas pcas pcas vdd vdd sg13_lv_pmos w=1u l=1.5u ng=1
+* pcas hangs from vdd, so the fold nodes follow vdd and the cascodes stay saturated at 1.14 V
+xpcas pcas pcas vdd vdd sg13_lv_pmos w=1.5u l=1.5u ng=1
 
 * enable
 xeninvn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -20,45 +19,47 @@ xoffamp amp enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xoffgate gate en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 
 * error amplifier
-* nmos pair, wide for weak inversion, long for flicker, about 175 uA a side at typical for noise
-xinref fref vctrl tail vss sg13_lv_nmos w=400u l=1u ng=80
-xinfb ffb fb tail vss sg13_lv_nmos w=400u l=1u ng=80
-* fold sources 24 times ibias, about 60 uA above the pair current at typical
-xsrcref fref ibias vdd vdd sg13_lv_pmos w=192u l=2u ng=48
-xsrcfb ffb ibias vdd vdd sg13_lv_pmos w=192u l=2u ng=48
-xcasref mir pcas fref vdd sg13_lv_pmos w=32u l=0.5u ng=8
-xcasfb amp pcas ffb vdd sg13_lv_pmos w=32u l=0.5u ng=8
-xmirdiode mir mir vss vss sg13_lv_nmos w=8u l=2u ng=4
-xmirout amp mir vss vss sg13_lv_nmos w=8u l=2u ng=4
+* nmos pair, wide for weak inversion, long for flicker
+xinref fref vctrl tail vss sg13_lv_nmos w=800u l=1u ng=160
+xinfb ffb fb tail vss sg13_lv_nmos w=800u l=1u ng=160
+* fold sources 21 times ibias at a high vdsat, which lowers their noise
+xsrcref fref ibias vdd vdd sg13_lv_pmos w=112u l=2u ng=28
+xsrcfb ffb ibias vdd vdd sg13_lv_pmos w=112u l=2u ng=28
+xcasref mir pcas fref vdd sg13_lv_pmos w=64u l=0.5u ng=16
+xcasfb amp pcas ffb vdd sg13_lv_pmos w=64u l=0.5u ng=16
+* short mirror, so its pole stays far above the crossover
+xmirdiode mir mir vss vss sg13_lv_nmos w=8u l=1u ng=4
+xmirout amp mir vss vss sg13_lv_nmos w=8u l=1u ng=4
 
 * lag-lead
-* zero near 3.5 MHz, and the mid-band gain puts the crossover at 20 to 90 MHz over corners and load
-xrz amp zero vss rppd w=4u l=44u b=0
-xcz zero vss cap_cmim w=100u l=100u
+* zero near 4 MHz, and the mid-band gain puts the crossover at 20 to 80 MHz over corners and load
+xrz amp zero vss rppd w=4u l=50u b=0
+xcz zero vss cap_cmim w=87.9u l=87.9u
 
 * pass gate driver
 * The sink's 1.5 kOhm degeneration caps its transconductance at high load, where the pass
-* device's gm would otherwise triple the crossover. The 1 pF across it restores gain above
-* about 100 MHz and gives phase lead at the crossover.
-xsink gate amp sink vss sg13_lv_nmos w=16u l=0.5u ng=4
+* device's gm would otherwise triple the crossover. The 1.5 pF across it restores gain above
+* about 70 MHz and gives phase lead at the crossover.
+xsink gate amp sink vss sg13_lv_nmos w=32u l=0.5u ng=8
 xrsink sink vss vss rppd w=2u l=11u b=0
-xcsink sink vss cap_cmim w=26u l=26u
-* diode to pass device 1:17, so the gate is a low-impedance node that rides on vdd
-xdiode gate gate vdd vdd sg13_lv_pmos w=35u l=0.26u ng=7
+xcsink sink vss cap_cmim w=32u l=32u
+* diode to pass device 1:21, so the gate is a low-impedance node that rides on vdd
+xdiode gate gate vdd vdd sg13_lv_pmos w=28.5u l=0.26u ng=6
 
 * feedback divider, vreg = 1.25 vctrl
-* 100 kOhm units keep the current near 2 uA; the 4:1 capacitors match the resistor ratio and
-* short the resistor noise above about 40 kHz
-xrfb1 vreg fb vss rppd w=1u l=400u b=0
-xrfb2 fb div1 vss rppd w=1u l=400u b=0
-xrfb3 div1 div2 vss rppd w=1u l=400u b=0
-xrfb4 div2 div3 vss rppd w=1u l=400u b=0
-xrfb5 div3 vss vss rppd w=1u l=400u b=0
+* 10 kOhm units, because with 100 kOhm the input pair's gate capacitance on fb left the
+* capacitive ratio 2 % off the resistive one, a doublet that settled over 4 us. xcfb5 is
+* 1 pF short of a quarter of the top capacitance to allow for that gate capacitance.
+xrfb1 vreg fb vss rppd w=2u l=80u b=0
+xrfb2 fb div1 vss rppd w=2u l=80u b=0
+xrfb3 div1 div2 vss rppd w=2u l=80u b=0
+xrfb4 div2 div3 vss rppd w=2u l=80u b=0
+xrfb5 div3 vss vss rppd w=2u l=80u b=0
 xcfb1 vreg fb cap_cmim w=82u l=82u
 xcfb2 vreg fb cap_cmim w=82u l=82u
 xcfb3 vreg fb cap_cmim w=82u l=82u
 xcfb4 vreg fb cap_cmim w=82u l=82u
-xcfb5 fb vss cap_cmim w=82u l=82u
+xcfb5 fb vss cap_cmim w=78u l=78u
 
 * wire loads
 cw_ibias ibias vss 10f
