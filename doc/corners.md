@@ -82,6 +82,8 @@ The typical rows were run by hand with `python3 -m benches.ripple` under the typ
 
 The row spur (at most −35 dBc) is met by every sample, the worst being sample 3 at −68.5 dBc. Every sample locked in band 7 at T17, and gain trim wanted 10.76 to 11.02 µA. The tone grows with the static phase offset, which the detector's and pump's mismatch sets. In sample 3 the offset (−42 ps) lies outside the ±20 ps that the run steps through, so its charge and tone there are extrapolated along the fitted lines.
 
+These samples were run on the circuits as they stood before the last regulator and ring-core sizing, the pump's input mirror at 26 fingers and the wider plate-sense switch of the loop filter. The spur was not run again on the present circuits.
+
 The first run of this command failed in all eight samples, because band search counted the first bands before the chain had started at slow (see the band search above).
 
 ## Crossings
