@@ -104,7 +104,7 @@ Each block's shortest bench that no other document records was run once at the f
 | pfdstart.start_net_up_ps | −411.4 | −408.2 | −412.1 | −406.1 |
 | pfdstart.unreset_net_up_ps | 19156 | 18976 | 19167 | 18908 |
 
-Every row holds at every crossing. Each lock-window run took under a minute of CPU, each pfdstart run about 70 s and each divider run about 4.5 minutes.
+Every row holds at every crossing. These runs were made before the pump's input mirror went from 27 to 26 fingers, which changes the pump current in the lock-window and pfdstart decks but not the pump's load on the detector. The pfd, lockwindow, divider, prescaler and bias cells are unchanged since. Each lock-window run took under a minute of CPU, each pfdstart run about 70 s and each divider run about 4.5 minutes.
 
 The divider bench clocks the divider at a target set by the process, 1.1 GHz for ss and 1.8 GHz for ff, so a crossing takes its process corner's target. That target is 1.2 times the ring's top frequency at the sign-off corner. The ring's top frequency at the crossings was not measured here, so at slow_cold, where the ring may run faster than at slow, the divider is not shown to keep 20 % over the ring. A hand run of the same bench at slow_cold with the clock raised to 1.5 GHz (1.2 times 1.25 GHz) also gave no count error, with the prescaler correct too.
 
