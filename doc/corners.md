@@ -58,12 +58,20 @@ Every figure below comes from the schematics.
 
 ### Ripple
 
-| Corner | Frequency (MHz) | Band, tap | Period jitter (ps pp) | vreg ripple (mV pp) | Rejection (dB) | CPU |
-|---|---|---|---|---|---|---|
-| typical | 297.5 | 1, T15 | 68.7 | 4.84 | 21.9 | 640 s (both) |
-| typical | 595.8 | 7, T14 | 31.7 | 4.44 | 22.6 | |
+`signoff sim signoff/reimon.toml ripple --corner CORNER`, on the present circuits:
 
-The typical rows were run by hand with `python3 -m benches.ripple` under the typical corner's settings, with the jitter runs at reltol 1e-4; the bench now uses 1e-3.
+| Corner | Target (MHz) | Band, tap | Frequency (MHz) | Period jitter (ps pp) | vreg (V) | vreg ripple (mV pp) | Rejection (dB) | CPU |
+|---|---|---|---|---|---|---|---|---|
+| typical | 300 | 0, T13 | 296.5 | 60.5 | 0.779 | 5.08 | 21.4 | 16 min (whole bench) |
+| typical | 600 | 5, T16 | 604.6 | 27.7 | 0.825 | 5.56 | 20.7 | |
+| slow | 300 | 3, T16 | 301.5 | 66.9 | 0.785 | 6.52 | 19.3 | 14 min |
+| slow | 600 | 7, T17 | 605.7 | 34.0 | 0.800 | 6.97 | 18.7 | |
+RIPPLE_ROWS
+The row period_jitter (at most 20 ps) and its stretch row (10 ps) are missed at typical and slow, by a factor of about three at 300 MHz. The jitter follows the ripple left on vreg. At 300 MHz, 5.08 mV pp on vreg moves the 3.37 ns period by 60 ps pp, about 1.8 %.
+
+With the ring oscillating, the rejection at 10 MHz measured here is about 21 dB at typical and 19 dB at slow, some 9 dB below the smallest that the regulator's own ac analysis gives at the typical lock points (30.3 dB) and 14 dB below the 35 dB of the loop budget. The regulator bench's ac analysis linearises the ring at its operating point, where it does not oscillate, so it leaves out whatever the running ring adds. That difference has not been traced.
+
+The same bench at slow on the regulator before its last sizing (the one that gave 68.7 ps at typical by hand) gave 24.6 ps at 300 MHz and 14.6 ps at 600 MHz, with 29.9 and 26.4 dB of rejection. The present regulator therefore rejects about 10 dB less at slow in this bench than that one did.
 
 ### Spur
 
@@ -112,4 +120,4 @@ The lock window's threshold is highest at slow_cold and lowest at fast. Located 
 
 ## Open points
 
-Period jitter misses the 20 ps row at typical by a factor of three at 300 MHz, because today's regulator rejects only about 22 dB at 10 MHz against the 35 dB of the loop budget. The regulator is being repaired, and the row stays pending until the bench meets it at every corner.
+Period jitter misses its row at typical and slow because the regulator leaves 19 to 21 dB of rejection at 10 MHz with the ring running, against the 35 dB of the loop budget. The row stays pending until the bench meets it at every corner. The spur was run before the last changes to the regulator, ring core, pump and loop filter, and has not been run again on them.

@@ -196,6 +196,8 @@ The first jitter run began its window at 150 ns. The bias starts near 110 ns and
 
 At the slow corner the bias starts near 210 ns and vreg overshoots and settles by about 360 ns, so the first spur runs counted the first bands while the chain was still starting. Band 0 gave no count at T12, the gain run found no edges in its first window, and all eight mismatch samples failed with "band 7 stops near T17". Band search now opens its first window at 400 ns and fails the run when vreg still moves by 5 mV or more in the 40 ns before it. The ripple window opens at the same time.
 
+The ripple bench misses period jitter at typical (60.5 ps at 300 MHz) and at slow (66.9 ps), against 20 ps. vreg keeps 5 to 7 mV pp of the 60 mV pp supply ripple, 19 to 21 dB of rejection with the ring running, where the regulator's ac analysis gives at least 30 dB at typical. No fix is in place, and the cause of the gap between the two benches has not been found.
+
 The first spur run stepped the feedback offset by 30 ps and measured the second and third cycles of each block. vctrl settles with R·C2 (about 13 ns) after a step, so about a fifth of the step in vctrl's tone (30 to 40 µV) was still present at the start of the measured cycles, against a result near 1.5 µV. The offsets are now 20 ps apart and each block has two settling cycles.
 
 ## Monitor
