@@ -1,4 +1,4 @@
-# Ripple and spur benches
+# Ripple, spur and crossing benches
 
 Two command benches hold the oscillator's period jitter under supply ripple and the reference spur to the specification's rows. Both start from the lock point that band search keeps, so they share one search (`benches/search.py`) that counts the oscillator chain as the logic will.
 
@@ -114,7 +114,7 @@ Each block's shortest bench that no other document records was run once at the f
 
 Every row holds at every crossing. These runs were made before the pump's input mirror went from 27 to 26 fingers, which changes the pump current in the lock-window and pfdstart decks but not the pump's load on the detector. The pfd, lockwindow, divider, prescaler and bias cells are unchanged since. Each lock-window run took under a minute of CPU, each pfdstart run about 70 s and each divider run about 4.5 minutes.
 
-The divider bench clocks the divider at a target set by the process, 1.1 GHz for ss and 1.8 GHz for ff, so a crossing takes its process corner's target. That target is 1.2 times the ring's top frequency at the sign-off corner. The ring's top frequency at the crossings was not measured here, so at slow_cold, where the ring may run faster than at slow, the divider is not shown to keep 20 % over the ring. A hand run of the same bench at slow_cold with the clock raised to 1.5 GHz (1.2 times 1.25 GHz) also gave no count error, with the prescaler correct too.
+The divider bench clocks the divider at a target set by the process, 1.1 GHz for ss and 1.8 GHz for ff, so a crossing takes its process corner's target. Each target is meant to be 1.2 times the ring's top frequency at its sign-off corner. The ring's top frequency at the crossings was not measured here, so at slow_cold, where the ring may run faster than at slow, the divider is not shown to keep 20 % over the ring. A hand run of the same bench at slow_cold with the clock raised to 1.5 GHz (1.2 times 1.25 GHz) also gave no count error, with the prescaler correct too.
 
 The lock window's threshold is highest at slow_cold and lowest at fast. Located in 10 ps steps by hand, it lies between 0.987 and 0.999 ns at slow_cold, between 0.558 and 0.568 ns at fast_hot_low and between 0.505 and 0.518 ns at fast, so both ends of the 0.5 to 1.0 ns window are held by 1 to 4 % only. The lock-window document gives the runs.
 
