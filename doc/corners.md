@@ -66,8 +66,10 @@ Every figure below comes from the schematics.
 | typical | 600 | 5, T16 | 604.6 | 27.7 | 0.825 | 5.56 | 20.7 | |
 | slow | 300 | 3, T16 | 301.5 | 66.9 | 0.785 | 6.52 | 19.3 | 14 min |
 | slow | 600 | 7, T17 | 605.7 | 34.0 | 0.800 | 6.97 | 18.7 | |
-RIPPLE_ROWS
-The row period_jitter (at most 20 ps) and its stretch row (10 ps) are missed at typical and slow, by a factor of about three at 300 MHz. The jitter follows the ripple left on vreg. At 300 MHz, 5.08 mV pp on vreg moves the 3.37 ns period by 60 ps pp, about 1.8 %.
+| fast | 300, 600 | no figure | | | | | | 2 min |
+
+At fast the bench failed in band search with "no band reaches 300 MHz between taps 8 and 23". Band 0 counted 465.9 MHz at T12 and 628.1 MHz at T19, so 300 MHz lies near T2 by extrapolation, far below the lock window, and no jitter run was made.
+The row period_jitter (at most 20 ps) and its stretch row (10 ps) are missed at typical and slow, by a factor of about three at 300 MHz, and have no figure at fast. The jitter follows the ripple left on vreg. At 300 MHz, 5.08 mV pp on vreg moves the 3.37 ns period by 60 ps pp, about 1.8 %.
 
 With the ring oscillating, the rejection at 10 MHz measured here is about 21 dB at typical and 19 dB at slow, some 9 dB below the smallest that the regulator's own ac analysis gives at the typical lock points (30.3 dB) and 14 dB below the 35 dB of the loop budget. The regulator bench's ac analysis linearises the ring at its operating point, where it does not oscillate, so it leaves out whatever the running ring adds. That difference has not been traced.
 
@@ -120,4 +122,4 @@ The lock window's threshold is highest at slow_cold and lowest at fast. Located 
 
 ## Open points
 
-Period jitter misses its row at typical and slow because the regulator leaves 19 to 21 dB of rejection at 10 MHz with the ring running, against the 35 dB of the loop budget. The row stays pending until the bench meets it at every corner. The spur was run before the last changes to the regulator, ring core, pump and loop filter, and has not been run again on them.
+Period jitter misses its row at typical and slow because the regulator leaves 19 to 21 dB of rejection at 10 MHz with the ring running, against the 35 dB of the loop budget. The row stays pending until the bench meets it at every corner. At fast the ring is so fast that 300 MHz falls near T2, outside the middle half of the string, so the frequency plan's lock window does not hold the lowest ratio there. The spur was run before the last changes to the regulator, ring core, pump and loop filter, and has not been run again on them.
