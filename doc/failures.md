@@ -198,6 +198,8 @@ At the slow corner the bias starts near 210 ns and vreg overshoots and settles b
 
 The ripple bench misses period jitter at typical (60.5 ps at 300 MHz) and at slow (66.9 ps), against 20 ps. vreg keeps 5 to 7 mV pp of the 60 mV pp supply ripple, 19 to 21 dB of rejection with the ring running, where the regulator's ac analysis gives at least 30 dB at typical. No fix is in place, and the cause of the gap between the two benches has not been found.
 
+At fast the ripple bench gives no figure. Band 0 runs at 466 MHz at T12, so 300 MHz lies near T2, below the lock window (T8 to T23), and band search fails. No fix is in place.
+
 The first spur run stepped the feedback offset by 30 ps and measured the second and third cycles of each block. vctrl settles with R·C2 (about 13 ns) after a step, so about a fifth of the step in vctrl's tone (30 to 40 µV) was still present at the start of the measured cycles, against a result near 1.5 µV. The offsets are now 20 ps apart and each block has two settling cycles.
 
 ## Monitor
