@@ -1,4 +1,4 @@
-# Ripple and spur benches
+# Ripple, spur and crossing benches
 
 Two command benches hold the oscillator's period jitter under supply ripple and the reference spur to the specification's rows. Both start from the lock point that band search keeps, so they share one search (`benches/search.py`) that counts the oscillator chain as the logic will.
 
@@ -6,11 +6,11 @@ Two command benches hold the oscillator's period jitter under supply ripple and 
 
 The oscillator chain is the macro (`analog/pll.sp`) without the detector, lock window, pump and filter: bias, regulator, vco_core and outbuf with their wire loads, clk_out loaded by 100 fF, and the pump's bias input replaced by 50 kOhm to vdd. vctrl comes from a source standing for the C1 plate through the loop filter's own elements on vctrl, which the bench copies out of the corner's netlist (the rppd R, the cap_cmim C2 and the wire load). C1 is left out because its reactance at 10 MHz and at the reference rate is small against R and the loop holds its voltage.
 
-The tap voltages are read from a short run of the loop filter cell at the corner's supply. The middle half of the string (T8 to T23) is the lock window. Each band is counted at T12 and T19 in one transient that starts from a 50 ns supply ramp with en high. The first window opens at 200 ns, since the bias starts near 110 ns and vreg has settled by 190 ns. Windows last 30 ns at T12 and 16 ns at T19 after 9 ns of settling (40 ns more after a tap change), with a 40 ps largest step. The counting runs leave out the divider and the prescaler, which load only clk_div and clk_mon and cost more than half of the run. For each band the tap that gives the target is interpolated in log frequency, the bands whose tap falls inside the lock window are candidates, and the one nearest the window's middle is kept. A target that no band reaches inside the window fails the run, and so does a band whose frequency falls as the tap rises. A band that gives fewer than three edges in a window is no candidate.
+The tap voltages are read from a short run of the loop filter cell at the corner's supply. The middle half of the string (T8 to T23) is the lock window. Each band is counted at T12 and T19 in one transient that starts from a 50 ns supply ramp with en high. The first window opens at 400 ns, because at the slow corner the bias starts near 210 ns and vreg settles within 2 mV by about 360 ns. The run fails when vreg's mean moves by 5 mV or more between the two 20 ns halves before the first window, so a late start cannot pass as a slow band. Windows last 30 ns at T12 and 16 ns at T19 after 9 ns of settling (40 ns more after a tap change), with a 40 ps largest step. The counting runs leave out the divider and the prescaler, which load only clk_div and clk_mon and cost more than half of the run. For each band the tap that gives the target is interpolated in log frequency, the bands whose tap falls inside the lock window are candidates, and the one nearest the window's middle is kept. A target that no band reaches inside the window fails the run, and so does a band whose frequency falls as the tap rises. A band that gives fewer than three edges in a window is no candidate.
 
 ## Period jitter under supply ripple
 
-The ripple bench (`benches/ripple.py`, bench `ripple`) runs the chain at the band and tap that band search keeps for 300 and 600 MHz, with the divider (N = 6 or 12) and the prescaler loading outbuf as in the macro. The supply is a ramp to vdd in series with 30 mV peak at 10 MHz, through 0.5 Ohm. The run measures over one ripple period after 200 ns, with a largest step of 1/200 of the ring period and the trapezoidal method.
+The ripple bench (`benches/ripple.py`, bench `ripple`) runs the chain at the band and tap that band search keeps for 300 and 600 MHz, with the divider (N = 6 or 12) and the prescaler loading outbuf as in the macro. The supply is a ramp to vdd in series with 30 mV peak at 10 MHz, through 0.5 Ohm. The run measures over one ripple period after 400 ns, with a largest step of 1/200 of the ring period and the trapezoidal method.
 
 | Figure | Meaning |
 |---|---|
@@ -58,21 +58,68 @@ Every figure below comes from the schematics.
 
 ### Ripple
 
-| Corner | Frequency (MHz) | Band, tap | Period jitter (ps pp) | vreg ripple (mV pp) | Rejection (dB) | CPU |
-|---|---|---|---|---|---|---|
-| typical | 297.5 | 1, T15 | 68.7 | 4.84 | 21.9 | 640 s (both) |
-| typical | 595.8 | 7, T14 | 31.7 | 4.44 | 22.6 | |
+`signoff sim signoff/reimon.toml ripple --corner CORNER`, on the present circuits:
 
-The typical rows were run by hand with `python3 -m benches.ripple` under the typical corner's settings, with the jitter runs at reltol 1e-4; the bench now uses 1e-3.
+| Corner | Target (MHz) | Band, tap | Frequency (MHz) | Period jitter (ps pp) | vreg (V) | vreg ripple (mV pp) | Rejection (dB) | CPU |
+|---|---|---|---|---|---|---|---|---|
+| typical | 300 | 0, T13 | 296.5 | 60.5 | 0.779 | 5.08 | 21.4 | 16 min (whole bench) |
+| typical | 600 | 5, T16 | 604.6 | 27.7 | 0.825 | 5.56 | 20.7 | |
+| slow | 300 | 3, T16 | 301.5 | 66.9 | 0.785 | 6.52 | 19.3 | 14 min |
+| slow | 600 | 7, T17 | 605.7 | 34.0 | 0.800 | 6.97 | 18.7 | |
+| fast | 300, 600 | no figure | | | | | | 2 min |
+
+At fast the bench failed in band search with "no band reaches 300 MHz between taps 8 and 23". Band 0 counted 465.9 MHz at T12 and 628.1 MHz at T19, so 300 MHz lies near T2 by extrapolation, far below the lock window, and no jitter run was made.
+The row period_jitter (at most 20 ps) and its stretch row (10 ps) are missed at typical and slow, by a factor of about three at 300 MHz, and have no figure at fast. The jitter follows the ripple left on vreg. At 300 MHz, 5.08 mV pp on vreg moves the 3.37 ns period by 60 ps pp, about 1.8 %.
+
+With the ring oscillating, the rejection at 10 MHz measured here is about 21 dB at typical and 19 dB at slow, some 9 dB below the smallest that the regulator's own ac analysis gives at the typical lock points (30.3 dB) and 14 dB below the 35 dB of the loop budget. The regulator bench's ac analysis linearises the ring at its operating point, where it does not oscillate, so it leaves out whatever the running ring adds. That difference has not been traced.
+
+The same bench at slow on the regulator before its last sizing (the one that gave 68.7 ps at typical by hand) gave 24.6 ps at 300 MHz and 14.6 ps at 600 MHz, with 29.9 and 26.4 dB of rejection. The present regulator therefore rejects about 10 dB less at slow in this bench than that one did.
 
 ### Spur
 
-| Sample | spur_dbc | static_offset_ps | vctrl_tone_uv | Kvco (GHz/V) | Icp (uA), code | CPU |
-|---|---|---|---|---|---|---|
-| 1 | −89.7 | −5.0 | 1.48 | 2.21 | 5.06, 1 | 212 s |
+`signoff sim signoff/reimon.toml pfdcp --corner slow`, eight fixed-seed mismatch samples, one run each (34 min of CPU in all):
 
-Sample 1 was run by hand with `python3 -m benches.pfdcp` under the slow corner's mismatch settings (seed 1), with offsets of ±30 ps in blocks of three cycles.
+| Sample | spur_dbc | static_offset_ps | vctrl_tone_uv | kvco_ghz_per_v | icp_ua | trim | vctrl_v | vreg_v |
+|---|---|---|---|---|---|---|---|---|
+| 1 | −88.3 | 3.6 | 1.87 | 2.064 | 11.16 | 14 | 0.6356 | 0.7851 |
+| 2 | −100.4 | 8.2 | 0.47 | 2.046 | 11.03 | 12 | 0.6384 | 0.7854 |
+| 3 | −68.5 | −42.1 | 18.44 | 2.047 | 10.95 | 12 | 0.6360 | 0.7845 |
+| 4 | −90.5 | 1.6 | 1.45 | 2.050 | 11.13 | 14 | 0.6374 | 0.7872 |
+| 5 | −76.3 | −10.6 | 7.44 | 2.065 | 11.03 | 14 | 0.6308 | 0.7777 |
+| 6 | −74.4 | −18.0 | 9.12 | 2.081 | 10.87 | 13 | 0.6350 | 0.7831 |
+| 7 | −102.1 | 10.7 | 0.38 | 2.096 | 10.92 | 13 | 0.6387 | 0.7883 |
+| 8 | −76.7 | −12.2 | 7.01 | 2.083 | 10.88 | 12 | 0.6349 | 0.7825 |
+
+The row spur (at most −35 dBc) is met by every sample, the worst being sample 3 at −68.5 dBc. Every sample locked in band 7 at T17, and gain trim wanted 10.76 to 11.02 µA. The tone grows with the static phase offset, which the detector's and pump's mismatch sets. In sample 3 the offset (−42 ps) lies outside the ±20 ps that the run steps through, so its charge and tone there are extrapolated along the fitted lines.
+
+These samples were run on the circuits as they stood before the last regulator and ring-core sizing, the pump's input mirror at 26 fingers and the wider plate-sense switch of the loop filter. The spur was not run again on the present circuits.
+
+The first run of this command failed in all eight samples, because band search counted the first bands before the chain had started at slow (see the band search above).
+
+## Crossings
+
+Each block's shortest bench that no other document records was run once at the four crossings of the specification's ranges, with `signoff sim benches/crossings.toml BENCH --corner CORNER`. The crossings are slow_cold (ss, 1.14 V, −40 C, wcs passives), fast_hot_low (ff, 1.14 V, 125 C, bcs), slow_passives_low (ss, 1.14 V, 125 C, bcs) and fast_passives_high (ff, 1.26 V, −40 C, wcs).
+
+| Figure (row, limit) | slow_cold | fast_hot_low | slow_passives_low | fast_passives_high |
+|---|---|---|---|---|
+| lockwindow.shortest_wide_ns (lock_window_short, at least 0.5) | 1.087 | 0.599 | 0.796 | 0.668 |
+| lockwindow.longest_short_ns (lock_window_wide, at most 1.0) | 0.989 | 0.501 | 0.797 | 0.666 |
+| divider.count_errors (divider_count, 0) | 0 | 0 | 0 | 0 |
+| divider.reset_pulse_ps (pfd_reset, at most 400) | 284.8 | 186.8 | 290.4 | 148.2 |
+| divider.deadzone_ok | 1 | 1 | 1 | 1 |
+| divider.pulse_swing_pct | 100 | 99.5 | 100 | 100 |
+| divider.complement_skew_ps | 31.1 | 19.5 | 31.4 | 15.4 |
+| divider.rst_errors | 0 | 0 | 0 | 0 |
+| pfdstart.start_sign_ok (pfd_start, at least 1) | 1 | 1 | 1 | 1 |
+| pfdstart.start_net_up_ps | −411.4 | −408.2 | −412.1 | −406.1 |
+| pfdstart.unreset_net_up_ps | 19156 | 18976 | 19167 | 18908 |
+
+Every row holds at every crossing. These runs were made before the pump's input mirror went from 27 to 26 fingers, which changes the pump current in the lock-window and pfdstart decks but not the pump's load on the detector. The pfd, lockwindow, divider, prescaler and bias cells are unchanged since. Each lock-window run took under a minute of CPU, each pfdstart run about 70 s and each divider run about 4.5 minutes.
+
+The divider bench clocks the divider at a target set by the process, 1.1 GHz for ss and 1.8 GHz for ff, so a crossing takes its process corner's target. Each target is meant to be 1.2 times the ring's top frequency at its sign-off corner. The ring's top frequency at the crossings was not measured here, so at slow_cold, where the ring may run faster than at slow, the divider is not shown to keep 20 % over the ring. A hand run of the same bench at slow_cold with the clock raised to 1.5 GHz (1.2 times 1.25 GHz) also gave no count error, with the prescaler correct too.
+
+The lock window's threshold is highest at slow_cold and lowest at fast. Located in 10 ps steps by hand, it lies between 0.987 and 0.999 ns at slow_cold, between 0.558 and 0.568 ns at fast_hot_low and between 0.505 and 0.518 ns at fast, so both ends of the 0.5 to 1.0 ns window are held by 1 to 4 % only. The lock-window document gives the runs.
 
 ## Open points
 
-Period jitter misses the 20 ps row at typical by a factor of three at 300 MHz, because today's regulator rejects only about 22 dB at 10 MHz against the 35 dB of the loop budget. The regulator is being repaired, and the row stays pending until the bench meets it at every corner.
+Period jitter misses its row at typical and slow because the regulator leaves 19 to 21 dB of rejection at 10 MHz with the ring running, against the 35 dB of the loop budget. The row stays pending until the bench meets it at every corner. At fast the ring is so fast that 300 MHz falls near T2, outside the middle half of the string, so the frequency plan's lock window does not hold the lowest ratio there. The spur was run before the last changes to the regulator, ring core, pump and loop filter, and has not been run again on them.
