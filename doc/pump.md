@@ -46,32 +46,40 @@ Icp = (2π·fn)²·N·C1/Kvco = (2π·fn)²·C1/(fref·g),
 
 which is 33.4 uA·V / g at C1 = 140 pF and does not depend on N. The 16 codes must hold this current at every corner, band and ratio with 20 % to spare, so code 0 must lie at least 1.2 times below the lowest wanted current and code 15 at least 1.2 times above the highest. The low margin below is the lowest wanted current over code 0, and the high margin is code 15 over the highest wanted current.
 
-g was measured with a copy of the ring bench whose list of lock points holds the target of every ratio (300 to 600 MHz in 50 MHz steps) instead of 300 and 600 MHz alone. The copy was run by hand with the same corner settings that signoff writes. For each target it picks the band whose crossing lies nearest mid-window (0.543·vdd, between T15 and T16), measures two points one Newton step apart and takes g from their slope, as the ring bench does at 600 MHz (`gain_600_per_v`). The logic's band search picks the band with a tap nearest T16 inside T12 to T20, so the two pick the same band except where two bands lie about equally near. At slow_cold the first window at T0 was lengthened from 300 ns to 600 ns, because band 0 runs at 37 MHz there and the bench's own window saw no clock. Each run took 8 to 14 minutes of CPU time. C1 is 140 pF moved by the kit's cap corner (154 pF at wcs, 126 pF at bcs), and the code currents are those of the pump bench below at 0.54·vdd, not at each lock point.
+g was measured with a copy of the ring bench whose list of lock points holds the target of every ratio (300 to 600 MHz in 50 MHz steps) instead of 300 and 600 MHz alone. The copy was run by hand with the same corner settings that signoff writes. For each target it picks the band whose crossing lies nearest mid-window (0.543·vdd, between T15 and T16), brackets the target with two points and takes g from their slope, as the ring bench does at 600 MHz (`gain_600_per_v`). The logic's band search picks the band with a tap nearest T16 inside T12 to T20, so the two pick the same band except where two bands lie about equally near. C1 is 140 pF moved by the kit's cap corner (154 pF at wcs, 126 pF at bcs), and the code currents are those of the pump bench below at 0.54·vdd, not at each lock point.
+
+At the slow and fast corners the copy was made from the current ring bench, which waits for vreg to settle and brackets each lock point, and run on the current schematics. Each run took 12 to 17 minutes of CPU time. The typical corner is given further below.
 
 | Corner | C1 | Lock points | g (1/V) | Wanted current | Code 0 | Code 15 | Low margin | High margin |
 |---|---|---|---|---|---|---|---|---|
-| slow | 154 pF | 0.601 to 0.633 V | 3.23 to 4.19 | 8.78 to 11.37 uA | 4.72 uA | 13.25 uA | 1.86 | 1.16 |
-| fast | 126 pF | 0.533 to 0.682 V | 2.98 to 5.90 | 5.10 to 10.10 uA | 4.20 uA | 12.02 uA | 1.21 | 1.19 |
-| slow_cold | 154 pF | 0.599 to 0.636 V | 5.30 to 8.06 | 4.56 to 6.94 uA | 2.27 uA | 6.40 uA | 2.01 | 0.92 |
-| fast_hot_low | 126 pF | 0.509 to 0.626 V | 2.58 to 4.62 | 6.51 to 11.67 uA | 7.35 uA | 20.39 uA | 0.89 | 1.75 |
+| slow | 154 pF | 0.591 to 0.636 V | 3.98 to 4.45 | 8.27 to 9.24 uA | 4.72 uA | 13.25 uA | 1.75 | 1.43 |
+| fast | 126 pF | 0.552 to 0.687 V | 3.28 to 5.86 | 5.13 to 9.18 uA | 4.20 uA | 12.02 uA | 1.22 | 1.31 |
 
 The wanted current of each ratio is given below in uA, followed by the band, the tap nearest the lock point and g in 1/V.
 
-| N | slow | fast | slow_cold | fast_hot_low |
-|---|---|---|---|---|
-| 6 | 9.93 (2, T17, 3.70) | 5.10 (0, T4, 5.90) | 6.91 (3, T15, 5.33) | 6.51 (0, T6, 4.62) |
-| 7 | 9.49 (4, T15, 3.88) | 5.39 (0, T6, 5.58) | 6.73 (4, T16, 5.46) | 7.50 (0, T9, 4.01) |
-| 8 | 9.60 (5, T15, 3.83) | 6.14 (0, T8, 4.90) | 6.53 (5, T16, 5.63) | 8.45 (0, T13, 3.56) |
-| 9 | 8.78 (6, T14, 4.19) | 6.64 (0, T10, 4.53) | 6.94 (6, T15, 5.30) | 11.67 (0, T16, 2.58) |
-| 10 | 11.37 (6, T16, 3.23) | 7.32 (0, T12, 4.11) | 6.40 (7, T14, 5.75) | 9.65 (2, T14, 3.12) |
-| 11 | 9.17 (7, T14, 4.01) | 7.58 (0, T13, 3.97) | 6.16 (7, T15, 5.97) | 11.30 (3, T14, 2.66) |
-| 12 | 10.45 (7, T16, 3.52) | 10.10 (0, T15, 2.98) | 4.56 (7, T17, 8.06) | 9.96 (4, T13, 3.02) |
+| N | slow | fast |
+|---|---|---|
+| 6 | 8.65 (3, T16, 4.25) | 5.13 (0, T5, 5.86) |
+| 7 | 8.59 (5, T14, 4.28) | 5.87 (0, T7, 5.13) |
+| 8 | 8.93 (5, T16, 4.12) | 6.67 (0, T9, 4.51) |
+| 9 | 8.63 (6, T15, 4.26) | 7.05 (0, T12, 4.27) |
+| 10 | 8.27 (7, T13, 4.45) | 6.97 (0, T14, 4.32) |
+| 11 | 9.12 (7, T15, 4.03) | 9.18 (0, T16, 3.28) |
+| 12 | 9.24 (7, T17, 3.98) | 7.26 (1, T16, 4.14) |
 
-Note that two lock points at about the same vctrl in neighbouring bands differ in g by up to 15 % (N = 10 and 11 at fast_hot_low, both near 0.603 V). The runs do not separate the band's own effect from the error of a slope taken over 10 to 40 mV with two periods a point, so each figure should be read with an uncertainty of that order.
+With 26 fingers at the input diode the codes hold the wanted current at slow and fast with at least 22 % to spare. The tightest end is the low end of fast (N = 6, band 0 at T5), and the high end of fast follows (N = 11, 31 %). At fast two lock points near 0.686 V, in bands 0 and 1, differ in g by 26 % (N = 11 and 12), so a single figure can be off by that much, and the fast high end rests on the lower of the two.
 
-The input diode was moved from 27 to 26 fingers, which raised every code by 3.7 % at typical. At the slow and fast corners the high end was the tighter one (1.12 at slow and 1.15 at fast with 27 fingers), while fast had 1.26 at the low end, so one finger fewer balances the two. With 26 fingers the codes hold the wanted current at the slow and fast corners with 16 % to spare at the high end of slow (N = 10, band 6, g = 3.23 at 0.629 V) and 19 % at the high end of fast (N = 12, where every ratio lies in band 0 and 600 MHz locks at T15), so the 20 % is not met there. The balance point is 25.5 fingers, which would give about 1.19 at both ends. A span of about 3.0 would close the gap, but it would put the steps near 7.9 %, with no room for mismatch under the 8 % limit of row pump_step, so the stage ratios were kept.
+The input diode was moved from 27 to 26 fingers on the earlier runs described below, where the high end at slow had only 12 % to spare. The move raised every code by 3.7 %. On the current runs 27 fingers would have balanced the two ends of fast better (1.27 and 1.26 instead of 1.22 and 1.31), and both choices meet the 20 %.
 
-At the crossings the codes cannot hold the wanted current. At slow_cold code 15 lies 8 % below the highest wanted current, and at fast_hot_low code 0 lies 13 % above the lowest (N = 6, band 0 at T6). Over those two runs the wanted current spans 0.89 to 3.06 times code 0, a factor of 3.45, and 16 codes with steps of at most 8 % span no more than 1.08^15 = 3.17. The code currents follow the beta multiplier (1/(mu·R²), with the resistor corner adding to the temperature) and rise 3.2 times from slow_cold to fast_hot_low, while the wanted current moves far less, because cold raises g and the lock points stay near mid-window. Neither stage ratios nor the input diode can close this. The pump needs a reference that tracks C1/g more closely than the beta multiplier does, and this remains open. The gain trim fails a ratio whose wanted current lies more than half a step outside codes 0 and 15. On these estimates that is N = 6 at fast_hot_low and N = 6, 7 and 9 at slow_cold, where the calibration would mark the ratio invalid. The logic measures g as a chord over four taps rather than this local slope, so its own figures will differ somewhat, and the model bench has not been run at the crossings.
+The crossings were run earlier, before the band bank was made 12 % larger and the regulator's divider was changed, with a copy of the ring bench as it stood then. That bench took each lock point from one fixed step after a short wait, and two lock points at about the same vctrl in neighbouring bands differed in g by up to 15 % (N = 10 and 11 at fast_hot_low, both near 0.603 V), so these figures carry an uncertainty of that order. At slow_cold its first window at T0 was lengthened from 300 ns to 600 ns, because band 0 runs at 37 MHz there and the bench's own window saw no clock. At fast_passives_high it stopped at band 0 at T31 with no clock at clk_out, and gave no lock points.
+
+| Corner | C1 | Lock points | g (1/V) | Wanted current | Code 0 | Code 15 | Low margin | High margin |
+|---|---|---|---|---|---|---|---|---|
+| slow_cold | 154 pF | 0.599 to 0.636 V | 5.30 to 8.06 | 4.56 to 6.94 uA | 2.27 uA | 6.40 uA | 2.01 | 0.92 |
+| fast_hot_low | 126 pF | 0.509 to 0.626 V | 2.58 to 4.62 | 6.51 to 11.67 uA | 7.35 uA | 20.39 uA | 0.89 | 1.75 |
+| slow_passives_low | 126 pF | 0.601 to 0.626 V | 3.62 to 4.20 | 7.16 to 8.32 uA | 5.72 uA | 15.97 uA | 1.25 | 1.92 |
+
+At the crossings the codes cannot hold the wanted current. At slow_cold code 15 lies 8 % below the highest wanted current (N = 9), and at fast_hot_low code 0 lies 13 % above the lowest (N = 6, band 0 at T6). Over those two runs the wanted current spans 0.89 to 3.06 times code 0, a factor of 3.45, and 16 codes with steps of at most 8 % span no more than 1.08^15 = 3.17. The code currents follow the beta multiplier (1/(mu·R²), with the resistor corner adding to the temperature) and rise 3.2 times from slow_cold to fast_hot_low, while the wanted current moves far less, because cold raises g and the lock points stay near mid-window. Neither stage ratios nor the input diode can close this. The pump needs a reference that tracks C1/g more closely than the beta multiplier does, and this remains open. The gain trim fails a ratio whose wanted current lies more than half a step outside codes 0 and 15. On these estimates that is N = 6 at fast_hot_low and N = 6, 7 and 9 at slow_cold, where the calibration would mark the ratio invalid. The logic measures g as a chord over four taps rather than this local slope, so its own figures will differ somewhat, and the model bench has not been run at the crossings.
 
 ## Results of the pump bench
 
