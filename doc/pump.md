@@ -71,6 +71,8 @@ With 26 fingers at the input diode the codes hold the wanted current at slow and
 
 The input diode was moved from 27 to 26 fingers on the earlier runs described below, where the high end at slow had only 12 % to spare. The move raised every code by 3.7 %. On the current runs 27 fingers would have balanced the two ends of fast better (1.27 and 1.26 instead of 1.22 and 1.31), and both choices meet the 20 %.
 
+At typical the current copy is still running, and the earlier run (before the band bank and regulator changes) gave lock points from 0.604 to 0.656 V, g from 3.45 to 5.33 and a wanted current of 6.28 to 9.68 uA against codes of 4.14 and 11.75 uA, so 1.52 at the low end and 1.21 at the high end.
+
 The crossings were run earlier, before the band bank was made 12 % larger and the regulator's divider was changed, with a copy of the ring bench as it stood then. That bench took each lock point from one fixed step after a short wait, and two lock points at about the same vctrl in neighbouring bands differed in g by up to 15 % (N = 10 and 11 at fast_hot_low, both near 0.603 V), so these figures carry an uncertainty of that order. At slow_cold its first window at T0 was lengthened from 300 ns to 600 ns, because band 0 runs at 37 MHz there and the bench's own window saw no clock. At fast_passives_high it stopped at band 0 at T31 with no clock at clk_out, and gave no lock points.
 
 | Corner | C1 | Lock points | g (1/V) | Wanted current | Code 0 | Code 15 | Low margin | High margin |
