@@ -81,7 +81,7 @@ The crossings were run earlier, before the band bank was made 12 % larger and th
 | fast_hot_low | 126 pF | 0.509 to 0.626 V | 2.58 to 4.62 | 6.51 to 11.67 uA | 7.35 uA | 20.39 uA | 0.89 | 1.75 |
 | slow_passives_low | 126 pF | 0.601 to 0.626 V | 3.62 to 4.20 | 7.16 to 8.32 uA | 5.72 uA | 15.97 uA | 1.25 | 1.92 |
 
-At the crossings the codes cannot hold the wanted current. At slow_cold code 15 lies 8 % below the highest wanted current (N = 9), and at fast_hot_low code 0 lies 13 % above the lowest (N = 6, band 0 at T6). Over those two runs the wanted current spans 0.89 to 3.06 times code 0, a factor of 3.45, and 16 codes with steps of at most 8 % span no more than 1.08^15 = 3.17. The code currents follow the beta multiplier (1/(mu·R²), with the resistor corner adding to the temperature) and rise 3.2 times from slow_cold to fast_hot_low, while the wanted current moves far less, because cold raises g and the lock points stay near mid-window. Neither stage ratios nor the input diode can close this. The pump needs a reference that tracks C1/g more closely than the beta multiplier does, and this remains open. The gain trim fails a ratio whose wanted current lies more than half a step outside codes 0 and 15. On these estimates that is N = 6 at fast_hot_low and N = 6, 7 and 9 at slow_cold, where the calibration would mark the ratio invalid. The logic measures g as a chord over four taps rather than this local slope, so its own figures will differ somewhat, and the model bench has not been run at the crossings.
+At slow_passives_low the codes hold the wanted current with 25 % to spare, but at the other two crossings they cannot hold it. At slow_cold code 15 lies 8 % below the highest wanted current (N = 9), and at fast_hot_low code 0 lies 13 % above the lowest (N = 6, band 0 at T6). Over those two runs the wanted current spans 0.89 to 3.06 times code 0, a factor of 3.45, and 16 codes with steps of at most 8 % span no more than 1.08^15 = 3.17. The code currents follow the beta multiplier (1/(mu·R²), with the resistor corner adding to the temperature) and rise 3.2 times from slow_cold to fast_hot_low, while the wanted current moves far less, because cold raises g and the lock points stay near mid-window. Neither stage ratios nor the input diode can close this. The pump needs a reference that tracks C1/g more closely than the beta multiplier does, and this remains open. The larger band bank slows band 0, which should move the 300 MHz lock point at fast_hot_low up the window and lower its g, so the low end there may improve, but it has not been rerun. The gain trim fails a ratio whose wanted current lies more than half a step outside codes 0 and 15. On these estimates that is N = 6 at fast_hot_low and N = 6, 7 and 9 at slow_cold, where the calibration would mark the ratio invalid. The logic measures g as a chord over four taps rather than this local slope, so its own figures will differ somewhat, and the model bench has not been run at the crossings.
 
 ## Results of the pump bench
 
