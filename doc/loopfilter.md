@@ -68,7 +68,7 @@ While preset is high the buffer adds about 550 uA at typical. The current into t
 | 0.46 V (low end of the moved window) | 1.07 nA | 1.07 nA |
 | 0.81 V | 0.51 nA | 0.51 nA |
 
-The current flows into the filter and comes almost entirely from the reverse-biased drain junctions of the PMOS switches (6 um, 10 um and 0.5 um) to their n-well at vdd, about 75 pA per um. The PMOS widths are held down for this reason. Both were widened for C1 = 140 pF (from 5 um and 6 um), which raised the leakage over the 1 nA that the first cut met, by up to 0.07 nA inside the moved window. These figures come from a .dc sweep of a source on vctrl at the slow corner. At 1.07 nA against a pump current of at least 4 uA, the static phase offset is under 6 ps.
+The current flows into the filter and comes almost entirely from the reverse-biased drain junctions of the PMOS switches (6 um, 10 um and 0.5 um) to their n-well at vdd, about 75 pA per um. The PMOS widths are held down for this reason. Both were widened for C1 = 140 pF (from 5 um and 6 um), which raised the leakage over the 1 nA that the first cut met, by up to 0.07 nA inside the moved window. These figures come from a .dc sweep of a source on vctrl at the slow corner, taken before the sense switch's NMOS was widened to 4 um. The sweep was not repeated, and the wider NMOS drain draws a little current out of the plate rather than into it. At 1.07 nA against a pump current of at least 4 uA, the static phase offset is under 6 ps.
 
 ## Testbench
 
