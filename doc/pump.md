@@ -48,30 +48,29 @@ which is 33.4 uA·V / g at C1 = 140 pF and does not depend on N. The 16 codes mu
 
 g was measured with a copy of the ring bench whose list of lock points holds the target of every ratio (300 to 600 MHz in 50 MHz steps) instead of 300 and 600 MHz alone. The copy was run by hand with the same corner settings that signoff writes. For each target it picks the band whose crossing lies nearest mid-window (0.543·vdd, between T15 and T16), brackets the target with two points and takes g from their slope, as the ring bench does at 600 MHz (`gain_600_per_v`). The logic's band search picks the band with a tap nearest T16 inside T12 to T20, so the two pick the same band except where two bands lie about equally near. C1 is 140 pF moved by the kit's cap corner (154 pF at wcs, 126 pF at bcs), and the code currents are those of the pump bench below at 0.54·vdd, not at each lock point.
 
-At the slow and fast corners the copy was made from the current ring bench, which waits for vreg to settle and brackets each lock point, and run on the current schematics. Each run took 12 to 17 minutes of CPU time. The typical corner is given further below.
+At the three corners the copy was made from the current ring bench, which waits for vreg to settle and brackets each lock point, and run on the current schematics. Each run took 12 to 17 minutes of CPU time.
 
 | Corner | C1 | Lock points | g (1/V) | Wanted current | Code 0 | Code 15 | Low margin | High margin |
 |---|---|---|---|---|---|---|---|---|
+| typical | 140 pF | 0.626 to 0.657 V | 3.84 to 4.83 | 6.93 to 8.71 uA | 4.14 uA | 11.75 uA | 1.68 | 1.35 |
 | slow | 154 pF | 0.591 to 0.636 V | 3.98 to 4.45 | 8.27 to 9.24 uA | 4.72 uA | 13.25 uA | 1.75 | 1.43 |
 | fast | 126 pF | 0.552 to 0.687 V | 3.28 to 5.86 | 5.13 to 9.18 uA | 4.20 uA | 12.02 uA | 1.22 | 1.31 |
 
 The wanted current of each ratio is given below in uA, followed by the band, the tap nearest the lock point and g in 1/V.
 
-| N | slow | fast |
-|---|---|---|
-| 6 | 8.65 (3, T16, 4.25) | 5.13 (0, T5, 5.86) |
-| 7 | 8.59 (5, T14, 4.28) | 5.87 (0, T7, 5.13) |
-| 8 | 8.93 (5, T16, 4.12) | 6.67 (0, T9, 4.51) |
-| 9 | 8.63 (6, T15, 4.26) | 7.05 (0, T12, 4.27) |
-| 10 | 8.27 (7, T13, 4.45) | 6.97 (0, T14, 4.32) |
-| 11 | 9.12 (7, T15, 4.03) | 9.18 (0, T16, 3.28) |
-| 12 | 9.24 (7, T17, 3.98) | 7.26 (1, T16, 4.14) |
+| N | typical | slow | fast |
+|---|---|---|---|
+| 6 | 7.71 (0, T13, 4.34) | 8.65 (3, T16, 4.25) | 5.13 (0, T5, 5.86) |
+| 7 | 7.92 (1, T15, 4.22) | 8.59 (5, T14, 4.28) | 5.87 (0, T7, 5.13) |
+| 8 | 8.71 (2, T15, 3.84) | 8.93 (5, T16, 4.12) | 6.67 (0, T9, 4.51) |
+| 9 | 6.93 (3, T16, 4.83) | 8.63 (6, T15, 4.26) | 7.05 (0, T12, 4.27) |
+| 10 | 8.46 (4, T15, 3.95) | 8.27 (7, T13, 4.45) | 6.97 (0, T14, 4.32) |
+| 11 | 7.79 (5, T14, 4.29) | 9.12 (7, T15, 4.03) | 9.18 (0, T16, 3.28) |
+| 12 | 8.46 (5, T16, 3.95) | 9.24 (7, T17, 3.98) | 7.26 (1, T16, 4.14) |
 
-With 26 fingers at the input diode the codes hold the wanted current at slow and fast with at least 22 % to spare. The tightest end is the low end of fast (N = 6, band 0 at T5), and the high end of fast follows (N = 11, 31 %). At fast two lock points near 0.686 V, in bands 0 and 1, differ in g by 26 % (N = 11 and 12), so a single figure can be off by that much, and the fast high end rests on the lower of the two.
+With 26 fingers at the input diode the codes hold the wanted current at the three corners with at least 22 % to spare. The tightest end is the low end of fast (N = 6, band 0 at T5), and the high end of fast follows (N = 11, 31 %). At fast two lock points near 0.686 V, in bands 0 and 1, differ in g by 26 % (N = 11 and 12), so a single figure can be off by that much, and the fast high end rests on the lower of the two.
 
 The input diode was moved from 27 to 26 fingers on the earlier runs described below, where the high end at slow had only 12 % to spare. The move raised every code by 3.7 %. On the current runs 27 fingers would have balanced the two ends of fast better (1.27 and 1.26 instead of 1.22 and 1.31), and both choices meet the 20 %.
-
-At typical the current copy is still running, and the earlier run (before the band bank and regulator changes) gave lock points from 0.604 to 0.656 V, g from 3.45 to 5.33 and a wanted current of 6.28 to 9.68 uA against codes of 4.14 and 11.75 uA, so 1.52 at the low end and 1.21 at the high end.
 
 The crossings were run earlier, before the band bank was made 12 % larger and the regulator's divider was changed, with a copy of the ring bench as it stood then. That bench took each lock point from one fixed step after a short wait, and two lock points at about the same vctrl in neighbouring bands differed in g by up to 15 % (N = 10 and 11 at fast_hot_low, both near 0.603 V), so these figures carry an uncertainty of that order. At slow_cold its first window at T0 was lengthened from 300 ns to 600 ns, because band 0 runs at 37 MHz there and the bench's own window saw no clock. At fast_passives_high it stopped at band 0 at T31 with no clock at clk_out, and gave no lock points.
 
