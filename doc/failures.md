@@ -100,7 +100,7 @@ With 2 um unit lengths the chain took more than 30 ns to settle after a code cha
 
 The replica node carried a 1 pF cap_cmim (with its wiring and gates about 1.4 pF) and was charged by the quarter-scale replica source, about 2 uA at code 8. After enable the down source stayed off until that node reached vctrl. In a hand run at typical (supply and en rising together over 50 ns, vctrl held at 0.66 V, up and down both on at code 8) the full up current flowed as net current until 450 ns, and the net current came within 1 nA of its final value at 520 ns, so a loop closed 220 ns after its start saw extra up charge. The replica branch now runs at half scale with a 0.5 pF capacitor, which charges the node four times faster. The same run now settles within 1 nA by 322 ns, of which about 100 ns is the bias start. With en rising 400 ns after the supply the down source now turns on 150 ns after en, against 400 ns before. A switch that held the replica node at vctrl while en was low would have removed the charging time, but it passed 1.2 nA of replica leakage into vctrl at the slow corner, so the node is still clamped to vss. A slower drift of the net current, about 2 % of the pump current over the first microsecond after enable, is seen in both versions and has not been traced.
 
-The trim span was checked against lock-point gains measured at every ratio (see the pump document, Trim span). On the ring and regulator before the band bank grew by 12 %, code 15 held the highest wanted current with only 12 % to spare at slow (N = 10) and 15 % at fast (N = 12), with the input diode at 27 fingers. A 26-finger diode raised every code by 3.7 %. Rerun on the current ring and regulator, slow and fast meet the 20 % at both ends (22 % at the low end of fast). At the slow_cold and fast_hot_low crossings, run only on the earlier schematics, the wanted current lies outside the codes altogether (code 15 8 % low at slow_cold, code 0 13 % high at fast_hot_low), because the beta multiplier's current moves 3.2 times between them and the wanted current does not. This needs a different pump reference and is open.
+The trim span was checked against lock-point gains measured at every ratio (see the pump document, Trim span). On the ring and regulator before the band bank grew by 12 %, code 15 held the highest wanted current with only 12 % to spare at slow (N = 10) and 15 % at fast (N = 12), with the input diode at 27 fingers. A 26-finger diode raised every code by 3.7 %. Rerun on the current ring and regulator, typical, slow and fast meet the 20 % at both ends (22 % at the low end of fast). At the slow_cold and fast_hot_low crossings, run only on the earlier schematics, the wanted current lies outside the codes altogether (code 15 8 % low at slow_cold, code 0 13 % high at fast_hot_low), because the beta multiplier's current moves 3.2 times between them and the wanted current does not. This needs a different pump reference and is open.
 
 ## PFD, divider and prescaler
 
