@@ -8,6 +8,8 @@ module controller #(
     parameter int SETTLE_CYCLES = 16,
     parameter int CHARGE_CYCLES = 48,
     parameter int RELOCK_CYCLES = 160,
+    // preset opens this long before the loop closes, so its switches' charge settles into C1
+    parameter int FLOAT_CYCLES = 4,
     parameter int MID_TAP = 16,
     parameter int LOCK_TAP_LOW = 12,
     parameter int LOCK_TAP_HIGH = 20,
@@ -66,7 +68,7 @@ module controller #(
         S_SCAN, S_RATIO, S_SELECT, S_LIMIT, S_LIMIT_CHECK,
         S_GAIN_HIGH, S_GAIN_LOW, S_CHARGE, S_RISE, S_TRIM,
         S_STORE, S_FAIL,
-        S_OPEN, S_RELOCK, S_RUN,
+        S_OPEN, S_FLOAT, S_RELOCK, S_RUN,
         S_MEASURE_SETTLE, S_MEASURE_WAIT, S_TEST
     } state_t;
 
@@ -222,10 +224,10 @@ module controller #(
 
     assign busy = state != S_OFF && state != S_RUN;
     assign window_valid = state == S_RUN;
-    assign relock_clear = state == S_OPEN;
+    assign relock_clear = state == S_OPEN || state == S_FLOAT;
 
     logic running;
-    assign running = state == S_OPEN || state == S_RELOCK || state == S_RUN;
+    assign running = state == S_OPEN || state == S_FLOAT || state == S_RELOCK || state == S_RUN;
 
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
@@ -526,12 +528,18 @@ module controller #(
                     probe_armed <= 1'b0;
                     if (timer == 0) begin
                         preset <= 1'b0;
-                        restart <= 1'b0;
-                        pfd_hold <= 1'b0;
-                        closed <= 1'b1;
-                        timer <= 16'(RELOCK_CYCLES);
-                        state <= S_RELOCK;
+                        timer <= 16'(FLOAT_CYCLES);
+                        state <= S_FLOAT;
                     end
+                end
+
+                // preset off with the loop still open
+                S_FLOAT: if (timer == 0) begin
+                    restart <= 1'b0;
+                    pfd_hold <= 1'b0;
+                    closed <= 1'b1;
+                    timer <= 16'(RELOCK_CYCLES);
+                    state <= S_RELOCK;
                 end
 
                 // windows start a fixed time after closure

@@ -112,8 +112,9 @@ A self_test request while running opens the loop and counts each band preset at 
 A ratio write while running, and the end of a calibration, run the same sequence.
 
 1. The window is aborted, the loop opened (restart and rst high), the ratio's band, trim, tap and N loaded, and the filter preset for 16 cycles.
-2. preset and restart fall together on a rising edge of clk_ref, and rst falls on the next falling edge. The divider's first feedback edge comes N ring cycles after its release, close to the next reference edge, so the PFD's first comparison pairs those two edges. A reset released with the restart still held would let the reference set up with no feedback edge to clear it, and the loop would start a cycle off.
-3. The monitor window stays in abort for 160 cycles (3.2 us) after closure and then runs continuously, locked or not.
+2. preset falls, and the loop stays open for 4 more cycles. The preset switch on vctrl leaves its channel charge on C2 (about 6 mV at the slow corner, which the loop bench's settling run showed as about 300 ps of extra phase error in the first comparisons), and in those cycles it spreads into C1 through R.
+3. restart falls on a rising edge of clk_ref, and rst falls on the next falling edge. The divider's first feedback edge comes N ring cycles after its release, close to the next reference edge, so the PFD's first comparison pairs those two edges. A reset released with the restart still held would let the reference set up with no feedback edge to clear it, and the loop would start a cycle off.
+4. The monitor window stays in abort for 160 cycles (3.2 us) after closure and then runs continuously, locked or not.
 
 Since every write aborts the running window, a ratio change never shows as a deviation.
 
