@@ -51,6 +51,8 @@ REGULATOR_STEP = 150e-9
 CODE_TIME = 80e-9
 
 # settling run
+# the logic opens the preset four reference periods before it closes the loop
+FLOAT_CYCLES = 4
 CLOSE = BIAS_SETTLE + 0.2e-6
 LAG = 2e-9
 HOLD_BEFORE = 5e-9
@@ -302,10 +304,11 @@ def fitted_oscillator(corner, oscillator):
 def closing(preset, release, ramp, held=True):
     """The logic's levels for a loop closed at release, when rst falls.
 
-    With held the filter is preset until release; without it the preset
-    stays off from the start.
+    With held the filter is preset until FLOAT_CYCLES reference periods
+    before release, as the logic does; without it the preset stays off from
+    the start.
     """
-    levels = (sources.scheduled("preset", [(0, 1), (release, 0)], ramp) if held
+    levels = (sources.scheduled("preset", [(0, 1), (release - FLOAT_CYCLES * PERIOD, 0)], ramp) if held
               else sources.static("preset", 0))
     return (sources.scheduled("rst", [(0, 1), (release, 0)], ramp) + sources.static("en_bias", 1, ramp)
             + sources.static("en_reg", 1, ramp) + sources.static("en_cp", 1, ramp)
