@@ -154,7 +154,7 @@ In the first runs of the plain ring deck the first window opened 300 ns after th
 
 The same run at typical and −40 C ended without figures at the 300 MHz lock point. Its second point was placed one Newton step on with the slope of band 0 between T0 and mid-window (11 per volt, inflated by the unsettled T0 point), the pair read 338 and 320 MHz, and 300 MHz lay 2.1 spacings outside it. The lock points now step on with the slope of the last measured pair until the target lies within half a spacing of the pair, and the run fails after five steps.
 
-At the fast corner, 1.26 V and 125 C, band 0 counted 274 MHz at T0 (vreg 0.621 V), 1.6 % over the 270 MHz that leaves 10 % below the range limit. Moving T0 lower would also move the control window of the regulator, pump and loop-model benches, which are sized at 0.386·vdd, so band 0 got more capacitance instead. The bank of every ring node went from 225, 450 and 900 fF to 252, 504 and 1008 fF, which adds 189 fF a node to band 0 and nothing to band 7. The band frequencies at that corner fit an effective fixed load of 1.32 pF a node, which predicts 258 MHz for band 0.
+At the fast corner, 1.26 V and 125 C, band 0 counted 274 MHz at T0 (vreg 0.621 V), 1.6 % over the 270 MHz that leaves 10 % below the range limit. Moving T0 lower would also move the control window of the regulator, pump and loop-model benches, which are sized at 0.386·vdd, so band 0 got more capacitance instead. The bank of every ring node went from 225, 450 and 900 fF to 252, 504 and 1008 fF, which adds 189 fF a node to band 0 and nothing to band 7. The band frequencies at that corner fit an effective fixed load of 1.32 pF a node, which predicts 258 MHz for band 0. The same run then gave 257 MHz, and 249 MHz once the regulator of the frozen revision was merged (`signoff sim -j 1 signoff/reimon.toml ring --corner fast --at temp=125`).
 
 ## Measurements
 

@@ -21,7 +21,7 @@ The 32 taps of the loop filter's string run from 0.386·vdd at T0 to 0.70·vdd a
 
 T0 is set by two cases. At the fast corner, 1.26 V and 125 C, band 0 at T0 must count at most 270 MHz, which leaves 10 % below the specification's 300 MHz. At the slow corner, 1.14 V and −40 C, every band at T0 must still oscillate. Since the taps divide vdd, T0 gives vreg 0.55 V at 1.14 V and 0.61 V at 1.26 V (the regulator sets vreg about 1.5 % above its 1.25 ratio there). With the first bank of 225, 450 and 900 fF, band 0 counted 274 MHz in the fast case, so the bank was scaled up by 12 %. That adds capacitance to every band but band 7, most of it to band 0, and leaves the window where the regulator, the pump and the loop model expect it. Below about vreg 0.45 V the ring crawls near the threshold voltage, and its relative gain reaches 4 per volt, which is no use for locking.
 
-T31 is the regulator's top, vreg near 1.0 V at 1.14 V. The lock points of every ratio (300 to 600 MHz) fall well inside the window, and band search picks the band whose lock point lies nearest its middle. There the pass device keeps vdd − vreg above its saturation voltage with 0.1 V to spare at the slow corner.
+T31 is the regulator's top, vreg near 1.0 V at 1.14 V. The 600 MHz lock point lies at taps 13 to 17 in every run of the ring bench, in band 7 at the slow corner and in a low band at the fast corner, so the string is centred on it. Band search picks the band whose lock point lies nearest mid-window. The 300 MHz point can only go as low as band 0 allows, so at the fast corner and 125 C it lies near T4.
 
 ## Ring bench
 
@@ -54,16 +54,46 @@ A window without three rising edges and two falling edges of clk_out between the
 | kvco_300_ghz_per_v, gain_300_per_v, headroom_300_v, duty_300_pct, vctrl_300_v, tap_300, band_300 | the same at 300 MHz |
 | steps_per_cycle_min | fewest time steps in a counted period |
 
-The time step is left to ngspice's truncation-error control with a 100 ps ceiling, which gives 28 to 50 steps a period. Each line of the per-band table in the run's log gives the frequency and vreg at T0, mid-window and T31.
+The time step is left to ngspice's truncation-error control with a 100 ps ceiling. Each line of the per-band table in the run's log gives the frequency and vreg at T0, mid-window and T31.
+
+`benches/ring_taps.sp` counts every band at nine taps in the same way, and `doc/plots/tuning.py` runs it at the typical corner and 27 C and draws the tuning curves into `doc/tuning.png`.
 
 ## Results
 
-RESULTS
+Every run is `signoff sim -j 1 signoff/reimon.toml ring` on the schematic with the options given, at the revision that carries the frozen regulator and pump. The range rows are judged at −40 and 125 C at each corner's own process and supply, so `--corner typical` alone makes both typical runs.
+
+| Corner | vdd | Temperature | f_low_mhz | f_high_mhz | overlap_min_pct | steps_per_cycle_min | Options of the run |
+|---|---|---|---|---|---|---|---|
+| typical | 1.2 V | 125 C | 145.3 | 1077 | 143 | 28.5 | `--corner typical` |
+| slow | 1.14 V | -40 C | 33.7 | 1140 | 880 | 31.0 | `--corner slow --at temp=-40` |
+| slow | 1.14 V | 125 C | 76.6 | 945 | 271 | 29.5 | `--corner slow --at temp=125` |
+| fast | 1.26 V | 125 C | 249.1 | 1155 | 73 | 27.0 | `--corner fast --at temp=125` |
+
+Every run meets range_low, range_high and band_overlap. At the fast corner and 125 C band 0 counts 249 MHz at T0, 17 % under the range limit, and at the slow corner and −40 C every band runs at T0, band 0 at 34 MHz. The top band reaches 945 MHz at the slow corner and 125 C, clear of the 720 MHz that leaves room for the extraction loss.
+
+The regulator falls short of its set ratio at T31 when hot. vreg at T31 with band 7 measured 0.989 V at the slow corner and −40 C (set value 0.998 V), 0.982 V at the slow corner and 125 C, 0.945 V at typical and 125 C (1.05 V) and 0.875 V at the fast corner and 125 C (1.10 V). In the last case vreg stops at about 0.86 V from mid-window up, so band 7 counts 1124 MHz at mid-window and 1155 MHz at T31, and the upper half of the window adds almost no range.
+
+The run at the fast corner and −40 C was not repeated on this revision in time. On the revision before the merge (vco_core as here, the previous regulator) it gave f_low_mhz 205.8, f_high_mhz 1768 and overlap_min_pct 202, with the 600 MHz point in band 1 at tap 15.0 (2.16 GHz/V, headroom 0.404 V, duty cycle 48.4 %) and the 300 MHz point in band 0 at tap 4.6 (1.90 GHz/V, duty cycle 47.9 %).
+
 
 ## Lock-point gain
 
-GAINS
+Band search and the preset put the loop at these points, so their gain, headroom and duty cycle are the ones that the loop and the supply rejection see.
 
-## Tuning curves at typical
+| Corner | Temperature | band_600 | tap_600 | vctrl_600_v | kvco_600_ghz_per_v | gain_600_per_v | headroom_600_v | duty_600_pct | ring_power_600_mw |
+|---|---|---|---|---|---|---|---|---|---|
+| typical | 125 C | 5 | 16.5 | 0.664 | 1.92 | 3.21 | 0.370 | 48.7 | 2.96 |
+| slow | -40 C | 7 | 17.0 | 0.637 | 3.12 | 5.21 | 0.345 | 53.0 | 1.89 |
+| slow | 125 C | 7 | 17.0 | 0.636 | 2.39 | 3.98 | 0.344 | 50.9 | 1.91 |
+| fast | 125 C | 3 | 13.3 | 0.656 | 2.87 | 4.78 | 0.438 | 47.9 | 3.77 |
 
-TAPS
+| Corner | Temperature | band_300 | tap_300 | vctrl_300_v | kvco_300_ghz_per_v | gain_300_per_v | headroom_300_v | duty_300_pct |
+|---|---|---|---|---|---|---|---|---|
+| typical | 125 C | 0 | 13.1 | 0.622 | 0.99 | 3.30 | 0.422 | 47.1 |
+| slow | -40 C | 4 | 14.7 | 0.610 | 1.90 | 6.35 | 0.377 | 49.8 |
+| slow | 125 C | 3 | 16.1 | 0.626 | 1.24 | 4.13 | 0.357 | 48.5 |
+| fast | 125 C | 0 | 3.9 | 0.536 | 0.89 | 2.96 | 0.594 | 45.9 |
+
+The 600 MHz point lies at taps 13.3 to 17.0. Its gain is 1.9 to 3.1 GHz/V (3.2 to 5.2 per volt), highest at the slow corner and −40 C, where band 7 is needed. The 300 MHz point has 0.9 to 1.9 GHz/V. The duty cycle at clk_out stays between 45.9 and 53.0 %, inside the 50 ± 5 % budget, with the least margin at 300 MHz at the fast corner and 125 C.
+
+At the slow corner vdd − vreg at 600 MHz is 0.344 V. The bench does not print the pass device's saturation voltage, so the rule that this headroom exceed Vdsat by 0.1 V is not judged here. vreg at that point is 0.80 V, below the 0.85 V that the frequency plan allows for the top band at the slow corner.
