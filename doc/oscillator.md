@@ -13,13 +13,13 @@ Each stage is an NMOS of 48/0.26 um and a PMOS of 128/0.26 um. Twice the minimum
 | band2 | 1008 fF | 48/0.13 um |
 | fixed | 370 fF | none |
 
-At a given vreg the ring draws about the same current in every band, because a band changes the capacitance that the ring charges and not the current it can deliver. Band 0 runs at 0.35 to 0.44 of band 7 over the corners and the control window, so each band step is 8 to 26 %.
+At a given vreg the ring draws about the same current in every band, because a band changes the capacitance that the ring charges and not the current it can deliver. Band 0 runs at 0.35 to 0.45 of band 7 over the corners and the control window, and each band step is 8 to 27 %, larger towards band 7.
 
 ## Control window
 
 The 32 taps of the loop filter's string run from 0.386·vdd at T0 to 0.70·vdd at T31, and the control window is the same span of vctrl. The table of limits is in the block interfaces document (section Control window).
 
-T0 is set by two cases. At the fast corner, 1.26 V and 125 C, band 0 at T0 must count at most 270 MHz, which leaves 10 % below the specification's 300 MHz. At the slow corner, 1.14 V and −40 C, every band at T0 must still oscillate. Since the taps divide vdd, T0 gives vreg 0.55 V at 1.14 V and 0.61 V at 1.26 V (the regulator sets vreg about 1.5 % above its 1.25 ratio there). With the first bank of 225, 450 and 900 fF, band 0 counted 274 MHz in the fast case, so the bank was scaled up by 12 %. That adds capacitance to every band but band 7, most of it to band 0, and leaves the window where the regulator, the pump and the loop model expect it. Below about vreg 0.45 V the ring crawls near the threshold voltage, and its relative gain reaches 4 per volt, which is no use for locking.
+T0 is set by two cases. At the fast corner, 1.26 V and 125 C, band 0 at T0 must count at most 270 MHz, which leaves 10 % below the specification's 300 MHz. At the slow corner, 1.14 V and −40 C, every band at T0 must still oscillate. Since the taps divide vdd, T0 gives vreg 0.55 V at 1.14 V and 0.61 V at 1.26 V (the regulator holds vreg about 0.5 % above its 1.25 ratio there). With the first bank of 225, 450 and 900 fF, band 0 counted 274 MHz in the fast case, so the bank was scaled up by 12 %. That adds capacitance to every band but band 7, most of it to band 0, and leaves the window where the regulator, the pump and the loop model expect it. Below about vreg 0.45 V the ring crawls near the threshold voltage and stops at −40 C.
 
 T31 is the regulator's top, vreg near 1.0 V at 1.14 V. The 600 MHz lock point lies at taps 13 to 17 in every run of the ring bench, in band 7 at the slow corner and in a low band at the fast corner, so the string is centred on it. Band search picks the band whose lock point lies nearest mid-window. The 300 MHz point can only go as low as band 0 allows, so at the fast corner and 125 C it lies near T4.
 
