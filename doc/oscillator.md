@@ -68,14 +68,12 @@ Every run is `signoff sim -j 1 signoff/reimon.toml ring` on the schematic with t
 | typical | 1.2 V | 125 C | 145.3 | 1077 | 143 | 28.5 | `--corner typical` |
 | slow | 1.14 V | -40 C | 33.7 | 1140 | 880 | 31.0 | `--corner slow --at temp=-40` |
 | slow | 1.14 V | 125 C | 76.6 | 945 | 271 | 29.5 | `--corner slow --at temp=125` |
+| fast | 1.26 V | -40 C | 199.0 | 1910 | 241 | 31.0 | `--corner fast --at temp=-40` |
 | fast | 1.26 V | 125 C | 249.1 | 1155 | 73 | 27.0 | `--corner fast --at temp=125` |
 
 Every run meets range_low, range_high and band_overlap. At the fast corner and 125 C band 0 counts 249 MHz at T0, 17 % under the range limit, and at the slow corner and −40 C every band runs at T0, band 0 at 34 MHz. The top band reaches 945 MHz at the slow corner and 125 C, clear of the 720 MHz that leaves room for the extraction loss.
 
 The regulator falls short of its set ratio at T31 when hot. vreg at T31 with band 7 measured 0.989 V at the slow corner and −40 C (set value 0.998 V), 0.982 V at the slow corner and 125 C, 1.026 V at typical and −40 C and 0.945 V at typical and 125 C (1.05 V) and 0.875 V at the fast corner and 125 C (1.10 V). In the last case vreg stops at about 0.86 V from mid-window up, so band 7 counts 1124 MHz at mid-window and 1155 MHz at T31, and the upper half of the window adds almost no range.
-
-The run at the fast corner and −40 C was not repeated on this revision in time. On the revision before the merge (vco_core as here, the previous regulator) it gave f_low_mhz 205.8, f_high_mhz 1768 and overlap_min_pct 202, with the 600 MHz point in band 1 at tap 15.0 (2.16 GHz/V, headroom 0.404 V, duty cycle 48.4 %) and the 300 MHz point in band 0 at tap 4.6 (1.90 GHz/V, duty cycle 47.9 %).
-
 
 ## Lock-point gain
 
@@ -87,6 +85,7 @@ Band search and the preset put the loop at these points, so their gain, headroom
 | typical | 125 C | 5 | 16.5 | 0.664 | 1.92 | 3.21 | 0.370 | 48.7 | 2.96 |
 | slow | -40 C | 7 | 17.0 | 0.637 | 3.12 | 5.21 | 0.345 | 53.0 | 1.89 |
 | slow | 125 C | 7 | 17.0 | 0.636 | 2.39 | 3.98 | 0.344 | 50.9 | 1.91 |
+| fast | -40 C | 1 | 15.7 | 0.687 | 2.49 | 4.14 | 0.402 | 48.7 | 4.77 |
 | fast | 125 C | 3 | 13.3 | 0.656 | 2.87 | 4.78 | 0.438 | 47.9 | 3.77 |
 
 | Corner | Temperature | band_300 | tap_300 | vctrl_300_v | kvco_300_ghz_per_v | gain_300_per_v | headroom_300_v | duty_300_pct |
@@ -95,6 +94,7 @@ Band search and the preset put the loop at these points, so their gain, headroom
 | typical | 125 C | 0 | 13.1 | 0.622 | 0.99 | 3.30 | 0.422 | 47.1 |
 | slow | -40 C | 4 | 14.7 | 0.610 | 1.90 | 6.35 | 0.377 | 49.8 |
 | slow | 125 C | 3 | 16.1 | 0.626 | 1.24 | 4.13 | 0.357 | 48.5 |
+| fast | -40 C | 0 | 5.1 | 0.552 | 1.81 | 6.02 | 0.571 | 48.0 |
 | fast | 125 C | 0 | 3.9 | 0.536 | 0.89 | 2.96 | 0.594 | 45.9 |
 
 The 600 MHz point lies at taps 13.3 to 17.0. Its gain is 1.9 to 3.1 GHz/V (3.2 to 5.2 per volt), highest at the slow corner and −40 C, where band 7 is needed. The 300 MHz point has 0.9 to 1.9 GHz/V. The duty cycle at clk_out stays between 45.9 and 53.0 %, inside the 50 ± 5 % budget, with the least margin at 300 MHz at the fast corner and 125 C.
