@@ -154,34 +154,39 @@ def started(time, vreg, first):
     return drift
 
 
-def choose(frequencies, taps, target, window):
+def choose(frequencies, taps, target, window, string=(0, 31)):
     """The (band, tap) pair that band search keeps for a target.
 
     frequencies[band] holds each band's count at the two taps, None where
     the ring gave no count; such a band is no candidate. Each band's
     tap for the target is interpolated in log frequency. Bands whose tap
     lies inside window (lowest, highest) are candidates, and the one nearest
-    the window's middle is kept; a target that no band reaches inside the
-    window is an error.
+    the window's middle is kept. As in the logic, a target that no band
+    reaches inside the window takes the pair of smallest predicted error
+    over the whole string, and one beyond the string is an error.
     """
     low, high = taps
     lowest, highest = window
     if not low < high or not lowest <= highest or target <= 0:
         raise measure.MeasurementError("band search needs two rising taps, a window and a positive target")
     middle = (lowest + highest) / 2
-    best = None
+    best, fallback = None, None
     for band, (f_low, f_high) in enumerate(frequencies):
         if f_low is None or f_high is None:
             continue
         if not 0 < f_low < f_high:
             raise measure.MeasurementError(f"band {band} does not rise in frequency from tap {low} to {high}")
-        exact = low + (high - low) * math.log(target / f_low) / math.log(f_high / f_low)
+        slope = math.log(f_high / f_low) / (high - low)
+        exact = low + math.log(target / f_low) / slope
         tap = int(round(exact))
         if lowest <= tap <= highest and (best is None or abs(exact - middle) < abs(best[2] - middle)):
             best = (band, tap, exact)
-    if best is None:
-        raise measure.MeasurementError(f"no band reaches {target / 1e6:.0f} MHz between taps {lowest} and {highest}")
-    return best
+        error = abs(exact - tap) * slope
+        if string[0] <= tap <= string[1] and (fallback is None or error < fallback[0]):
+            fallback = (error, (band, tap, exact))
+    if best is None and fallback is None:
+        raise measure.MeasurementError(f"no band reaches {target / 1e6:.0f} MHz between taps {string[0]} and {string[1]}")
+    return best if best is not None else fallback[1]
 
 
 def search(corner, folder, targets):

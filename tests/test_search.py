@@ -40,6 +40,17 @@ def test_band_without_count_is_skipped():
     assert other != band
 
 
+def test_target_below_the_window_takes_the_string():
+    frequencies = [(400e6 * 1.12 ** band, 1200e6 * 1.12 ** band) for band in range(8)]
+    band, tap, exact = search.choose(frequencies, TAPS, 300e6, WINDOW)
+    exacts = [8 + 15 * math.log(300e6 / low) / math.log(3) for low, _ in frequencies]
+    inside = [number for number in range(8) if 0 <= round(exacts[number]) <= 31]
+    expected = min(inside, key=lambda number: abs(exacts[number] - round(exacts[number])))
+    assert band == expected
+    assert 0 <= tap < WINDOW[0]
+    assert exact == pytest.approx(exacts[expected])
+
+
 def test_unreachable_target_and_falling_band():
     with pytest.raises(MeasurementError):
         search.choose(band_counts(200e6), TAPS, 5e9, WINDOW)
