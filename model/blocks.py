@@ -7,8 +7,8 @@ import sys
 import numpy as np
 from scipy import optimize
 
-from benches import chain, macro, pump, sources
-from benches.chain import tap_voltage
+from benches import chain, macro, sources
+from benches.chain import TAPS, tap_voltage
 from reimon import measure, spice
 
 FREF = 50e6
@@ -24,6 +24,10 @@ SWEEP_DWELL = (40e-9, 30e-9)
 SWEEP_COUNT = (32e-9, 12e-9)
 
 DIVIDER_CYCLES = 3
+
+PUMP_CODES = 16
+PUMP_MARGIN = 0.05
+PUMP_STEP = 0.01
 
 # small-signal runs
 FILTER_POINTS = (1e4, 1e8)
@@ -171,15 +175,50 @@ def regulator(corner, points):
 
 
 def pump_currents(corner):
-    """Up and down current of every code at the pump bench's window points, as arrays [code, point]."""
-    current = pump.code_run(corner)
-    points = np.array(pump.POINTS) * corner["vdd"]
-    up = np.array([[current[code, point, "up"] for point in range(len(points))] for code in range(pump.CODES)])
-    down = np.array([[current[code, point, "dn"] for point in range(len(points))] for code in range(pump.CODES)])
+    """Up and down current of every code over the control window, as arrays [code, point].
+
+    Each code and direction has its own bias and pump, all sensed at one vctrl
+    that a dc sweep moves across the tap string and a little beyond.
+    """
+    vdd = corner["vdd"]
+    low, high = tap_voltage(vdd, 0) - PUMP_MARGIN, tap_voltage(vdd, TAPS - 1) + PUMP_MARGIN
+    lines = ["vdd vdd 0 {vdd}", "vctrl vctrl 0 {0.5*vdd}", *sources.static("high", 1), *sources.static("low", 0)]
+    signals = []
+    for code in range(PUMP_CODES):
+        trim = " ".join("high" if sources.bit(code, bit) else "low" for bit in range(4))
+        for direction in ("up", "dn"):
+            name = f"{direction}{code}"
+            switches = "high low low high" if direction == "up" else "low high high low"
+            lines += [
+                f"vsense_{name} vctrl out_{name} 0",
+                f"xbias_{name} high ibias_cp_{name} ibias_reg_{name} vdd 0 bias",
+                f"xcp_{name} {switches} {trim} high ibias_cp_{name} out_{name} vdd 0 chargepump",
+                # the regulator's input diode and its wire
+                f"xregload_{name} ibias_reg_{name} ibias_reg_{name} vdd vdd sg13_lv_pmos w=4u l=2u ng=2",
+                f"cregload_{name} ibias_reg_{name} 0 10f",
+            ]
+            signals.append(f"i(vsense_{name})")
+    lines += [".options reltol=1e-4 gmin=1e-15", f".dc vctrl {low:.6f} {high + 1e-6:.6f} {PUMP_STEP * vdd:.6f}"]
+    wave = spice.run("pump_codes", "\n".join(lines), signals, corner["dir"], corner["header"], corner["netlist"],
+                     minutes=10)
+
+    # the sense source carries the pump's output current from vctrl, so an up current reads negative
+    up = np.array([-wave[f"i(vsense_up{code})"] for code in range(PUMP_CODES)])
+    down = np.array([wave[f"i(vsense_dn{code})"] for code in range(PUMP_CODES)])
+    check_pump(wave["time"], up, down)
+    middle = int(np.argmin(np.abs(wave["time"] - tap_voltage(vdd, 16))))
+    log("pump up at T16: " + ", ".join(f"{value * 1e6:.2f}" for value in up[:, middle]) + " uA")
+    return {"vctrl": wave["time"], "up": up, "down": down}
+
+
+def check_pump(vctrl, up, down):
+    if up.shape != (PUMP_CODES, np.size(vctrl)) or down.shape != up.shape or np.size(vctrl) < 2:
+        raise measure.MeasurementError(f"pump currents of shape {up.shape} and {down.shape} against "
+                                       f"{np.size(vctrl)} points")
+    if not (np.all(np.isfinite(up)) and np.all(np.isfinite(down))):
+        raise measure.MeasurementError("pump current not finite")
     if np.any(up <= 0) or np.any(down <= 0):
         raise measure.MeasurementError("a pump current has the wrong sign")
-    log("pump up at mid window: " + ", ".join(f"{value * 1e6:.2f}" for value in up[:, 1]) + " uA")
-    return {"vctrl": points, "up": up, "down": down}
 
 
 def divider_delay(corner):
