@@ -7,8 +7,7 @@ from model.loop import ModelError, bandwidth_peaking, relock
 from reimon import measure, spice
 
 ENDS = (-40.0, 125.0)
-# the logic presets for 16 reference cycles
-PRESET = 16 / calibration.FREF
+PRESET = calibration.LOGIC["PRESET_CYCLES"] / calibration.FREF
 LOCK_PS = 100.0
 WINDOW = 20e-6
 
@@ -61,10 +60,21 @@ def relock_all(data, stored, pole, tracked=False):
     return worst, worst_change
 
 
+def stored_codes(data, where):
+    """Stored codes of every ratio; a ratio that the logic would fail stops the run."""
+    stored, faults = calibration.calibrate(data)
+    for ratio, setting in stored.items():
+        log(f"{where}: N {ratio}: band {setting['band']} T{setting['tap']} code {setting['trim']}, "
+            f"rise {setting['rise']} counts, {setting['asked'] * 1e6:.2f} uA asked")
+    if faults:
+        raise ModelError(f"calibration at {where} fails " + "; ".join(faults.values()))
+    return stored
+
+
 def main():
     corner = spice.corner()
     home = blocks.measure_all(corner)
-    stored = calibration.calibrate(home)
+    stored = stored_codes(home, f"{corner['temp']:g} C")
     pole = poles(corner, home, stored)
 
     figures = {}
@@ -75,7 +85,7 @@ def main():
         bandwidths.append(bandwidth)
         peaks.append(peaking)
         log(f"N {ratio}: band {setting['band']} T{setting['tap']} ({tap_voltage(home['vdd'], setting['tap']):.4f} V), "
-            f"lock {lock:.4f} V, gain {loop.kvco / 1e9:.3f} GHz/V, wanted {setting['wanted'] * 1e6:.2f} uA, "
+            f"lock {lock:.4f} V, gain {loop.kvco / 1e9:.3f} GHz/V, asked {setting['asked'] * 1e6:.2f} uA, "
             f"code {setting['trim']} ({loop.icp_up * 1e6:.2f} uA up, {loop.icp_down * 1e6:.2f} uA down), "
             f"pole {pole[ratio] / 1e6:.1f} MHz, bandwidth {bandwidth / 1e6:.3f} MHz, peaking {peaking:.3f} dB")
     figures["bw_min_mhz"] = min(bandwidths) / 1e6
@@ -96,7 +106,7 @@ def main():
             continue
         other = blocks.at_temperature(corner, temp)
         data = blocks.measure_all(other)
-        kept = calibration.calibrate(data)
+        kept = stored_codes(data, f"{temp:g} C")
         sets[temp] = (data, kept, poles(other, data, kept))
     drift = 0.0
     for calibrated, relocked in (ENDS, ENDS[::-1]):
@@ -111,13 +121,6 @@ def main():
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-
-    outside = [ratio for ratio, setting in stored.items() if not setting["inside"]]
-    if outside:
-        currents = home["pump"]["up"][:, 1]
-        raise ModelError(f"wanted pump current outside the codes' {currents.min() * 1e6:.2f} to "
-                         f"{currents.max() * 1e6:.2f} uA at N = " + ", ".join(
-                             f"{ratio} ({stored[ratio]['wanted'] * 1e6:.2f} uA)" for ratio in outside))
 
 
 if __name__ == "__main__":

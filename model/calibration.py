@@ -1,6 +1,8 @@
 """The logic's calibration on measured blocks, and the locked loop of each ratio."""
 
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 
@@ -9,14 +11,56 @@ from model.loop import Curve, Loop, ModelError
 
 FREF = 50e6
 RATIOS = tuple(range(6, 13))
-FN = 0.55e6
-# the logic's lock window and its centre
-LOCK_WINDOW = (12, 20)
-CENTRE = 16
+CONTROLLER = Path(__file__).resolve().parent.parent / "logic" / "controller.sv"
+
+# monitor window in reference cycles, and the prescaler ahead of it
+WINDOW_CYCLES = 256
+PRESCALE = 8
+
+# filter steps per reference cycle in the trim's charge
+CHARGE_STEPS = 40
+
+
+def controller_constants(path=CONTROLLER):
+    """Parameters and code boundaries of the controller, read from its source."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ModelError(f"cannot read the controller source: {error}") from error
+    names = ("MID_TAP", "LOCK_TAP_LOW", "LOCK_TAP_HIGH", "TRIAL_CODE", "CHARGE_CYCLES", "RISE_PER_RATIO",
+             "PRESET_CYCLES")
+    constants = {}
+    for name in names:
+        found = re.search(rf"parameter int {name} = (\d+)", text)
+        if not found:
+            raise ModelError(f"no parameter {name} in {path}")
+        constants[name] = int(found.group(1))
+    start = text.find("function automatic logic [10:0] trim_bound")
+    body = text[start:text.find("endfunction", start)] if start >= 0 else ""
+    bounds = [int(value) for value in re.findall(r"trim_bound = 11'd(\d+);", body)]
+    if len(bounds) != 17 or any(b >= a for a, b in zip(bounds[1:], bounds)):
+        raise ModelError(f"{path}: trim boundaries not 17 rising values")
+    if (constants["MID_TAP"] - constants["LOCK_TAP_LOW"], constants["LOCK_TAP_HIGH"] - constants["MID_TAP"]) != (4, 4):
+        raise ModelError(f"{path}: the band search interpolates over four taps, and its scan taps are not so spaced")
+    constants["bounds"] = bounds
+    return constants
+
+
+LOGIC = controller_constants()
+SCAN_TAPS = (LOGIC["LOCK_TAP_LOW"], LOGIC["MID_TAP"], LOGIC["LOCK_TAP_HIGH"])
+
+
+class CalibrationFault(ModelError):
+    pass
 
 
 def curves(blocks):
     return {band: Curve(value["vctrl"], value["frequency"]) for band, value in blocks["bands"].items()}
+
+
+def count(frequency):
+    """Monitor count of one window for a ring frequency."""
+    return int(math.floor(frequency * WINDOW_CYCLES / (PRESCALE * FREF)))
 
 
 def pump_current(blocks, code, vctrl):
@@ -25,61 +69,113 @@ def pump_current(blocks, code, vctrl):
             float(np.interp(vctrl, pump["vctrl"], pump["down"][code])))
 
 
-def search(blocks, ratio):
-    """Band and preset tap as the logic picks them.
-
-    A pair is a candidate when its tap lies in the lock window and its
-    frequency within half a tap step of the target; the candidate nearest
-    the window's centre wins, then the smaller error. Without a candidate the
-    smallest error over the whole string is taken.
-    """
-    target = FREF * ratio
-    vdd = blocks["vdd"]
-    best, fallback = None, None
-    for band, curve in curves(blocks).items():
-        frequencies = curve(tap_voltage(vdd, np.arange(TAPS)))
+def search(counts, target):
+    """Band and tap that the logic's search picks from the scan counts [band][point]."""
+    low, middle, high = SCAN_TAPS
+    best = None
+    for band in range(len(counts)):
         for tap in range(TAPS):
-            error = abs(frequencies[tap] - target)
-            step = (frequencies[min(tap + 1, TAPS - 1)] - frequencies[max(tap - 1, 0)]) / 2
-            if fallback is None or error < fallback[0]:
-                fallback = (error, band, tap)
-            if LOCK_WINDOW[0] <= tap <= LOCK_WINDOW[1] and error <= step / 2:
-                key = (abs(tap - CENTRE), error)
-                if best is None or key < best[0]:
-                    best = (key, band, tap)
-    _, band, tap = best or (None, *fallback[1:])
-    return band, tap
+            if tap <= middle:
+                base, following, offset = counts[band][0], counts[band][1], tap - low
+            else:
+                base, following, offset = counts[band][1], counts[band][2], tap - middle
+            delta = following - base
+            # prediction and error in eighths of a count
+            error = abs(8 * base + 2 * delta * offset - 8 * target)
+            distance = abs(tap - middle)
+            ok = low <= tap <= high and delta > 0 and error <= delta
+            if best is None:
+                better = True
+            elif ok != best["ok"]:
+                better = ok
+            elif ok:
+                better = distance < best["distance"] or (distance == best["distance"] and error < best["error"])
+            else:
+                better = error < best["error"]
+            if better:
+                best = {"ok": ok, "error": error, "distance": distance, "band": band, "tap": tap}
+    return best["band"], best["tap"]
 
 
-def trim(blocks, ratio, band, tap):
-    """Pump code nearest the current that puts fn at FN, with the gain counted two taps either side.
+def charge(blocks, vctrl, code, duration):
+    """Filter voltage after the open-loop pump charges it from a preset at vctrl, once settled."""
+    flt = blocks["filter"]
+    r, c1, c2 = flt["resistance"], flt["c1"], flt["c2"]
+    total = c1 + c2
+    series = r * c1 * c2 / total
+    steps = int(math.ceil(duration * FREF * CHARGE_STEPS))
+    h = duration / steps
+    keep = math.exp(-h / series)
+    node, plate = vctrl, vctrl
+    for _ in range(steps):
+        current = pump_current(blocks, code, node)[0]
+        held = c1 * plate + c2 * node + current * h
+        steady = current * series / c2
+        difference = steady + (node - plate - steady) * keep
+        plate = (held - c2 * difference) / total
+        node = plate + difference
+    return (c1 * plate + c2 * node) / total
 
-    A wanted current more than half a step beyond the end codes cannot be
-    held, as in the logic.
+
+def calibrate_ratio(blocks, ratio):
+    """One ratio through band search, limit check and gain trim as the logic runs them.
+
+    Counts come from each band's measured curve. Returns the stored codes
+    with the trim's rise and the current it asked for, and raises
+    CalibrationFault where the logic would fail the ratio.
     """
-    curve = curves(blocks)[band]
     vdd = blocks["vdd"]
-    low = min(max(tap - 2, 0), TAPS - 5)
-    high = low + 4
-    gain = float((curve(tap_voltage(vdd, high)) - curve(tap_voltage(vdd, low)))
-                 / (tap_voltage(vdd, high) - tap_voltage(vdd, low)))
-    wanted = (2 * math.pi * FN) ** 2 * ratio * blocks["filter"]["c1"] / gain
-    currents = np.array([pump_current(blocks, code, tap_voltage(vdd, tap))[0] for code in range(16)])
-    code = int(np.argmin(np.abs(np.log(currents / wanted))))
-    margin_low = math.sqrt(currents[1] / currents[0])
-    margin_high = math.sqrt(currents[15] / currents[14])
-    inside = currents[0] / margin_low <= wanted <= currents[15] * margin_high
-    return code, wanted, gain, inside
+    band_curves = curves(blocks)
+    target = 32 * ratio
+
+    def counted(band, tap):
+        return count(float(band_curves[band](tap_voltage(vdd, tap))))
+
+    counts = [[counted(band, tap) for tap in SCAN_TAPS] for band in sorted(band_curves)]
+    band, tap = search(counts, target)
+
+    # limit check on the target's side of mid string
+    side_high = target >= counts[band][1]
+    limit = counted(band, TAPS - 1 if side_high else 0)
+    if limit == 0 or (limit < target if side_high else limit > target):
+        raise CalibrationFault(f"N = {ratio}: band {band} counts {limit} at its limit, against {target}")
+
+    # ring gain over four taps around the chosen one
+    low = 0 if tap < 2 else (TAPS - 5 if tap > TAPS - 3 else tap - 2)
+    gain_low, gain_high = counted(band, low), counted(band, low + 4)
+    if gain_high <= gain_low or 32 * (gain_high - gain_low) < target:
+        raise CalibrationFault(f"N = {ratio}: band {band} counts {gain_low} at T{low} and {gain_high} at T{low + 4}")
+
+    # the trial code charges the filter from the lower tap for all but half a cycle of the hold
+    duration = (LOGIC["CHARGE_CYCLES"] - 0.5) / FREF
+    charged = charge(blocks, tap_voltage(vdd, low), LOGIC["TRIAL_CODE"], duration)
+    rise = count(float(band_curves[band](charged))) - gain_low
+
+    # boundaries are in 1/1024 of the trial code's current, the wanted rise in sixteenths of a count
+    wanted = ratio * LOGIC["RISE_PER_RATIO"] * 64
+    bounds = LOGIC["bounds"]
+    trial = pump_current(blocks, LOGIC["TRIAL_CODE"], tap_voltage(vdd, low))[0]
+    asked = trial * wanted / (1024 * rise) if rise > 0 else math.inf
+    setting = {"band": band, "tap": tap, "rise": rise, "asked": asked, "charged": charged,
+               "gain": (float(band_curves[band](tap_voltage(vdd, low + 4)))
+                        - float(band_curves[band](tap_voltage(vdd, low))))
+                       / (tap_voltage(vdd, low + 4) - tap_voltage(vdd, low))}
+    if rise <= 0 or wanted <= rise * bounds[0] or wanted > rise * bounds[-1]:
+        raise CalibrationFault(f"N = {ratio}: trim rise of {rise} counts asks for {asked * 1e6:.2f} uA, "
+                               f"beyond the codes' span")
+    setting["trim"] = sum(wanted > rise * bound for bound in bounds[1:-1])
+    return setting
 
 
 def calibrate(blocks):
-    """Stored (band, tap, code) of every ratio, with the wanted current and whether the codes hold it."""
-    stored = {}
+    """Stored (band, tap, trim) of every ratio, and the faults of those the logic would fail."""
+    stored, faults = {}, {}
     for ratio in RATIOS:
-        band, tap = search(blocks, ratio)
-        code, wanted, gain, inside = trim(blocks, ratio, band, tap)
-        stored[ratio] = {"band": band, "tap": tap, "trim": code, "wanted": wanted, "gain": gain, "inside": inside}
-    return stored
+        try:
+            stored[ratio] = calibrate_ratio(blocks, ratio)
+        except CalibrationFault as fault:
+            faults[ratio] = str(fault)
+    return stored, faults
 
 
 def lock_point(blocks, ratio, band):

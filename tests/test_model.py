@@ -5,6 +5,7 @@ import pytest
 
 from model import agreement, blocks, calibration
 from model.loop import Curve, Loop, ModelError, bandwidth_peaking, relock, second_order
+from model.plant import Plant
 
 ICP = 8e-6
 C1 = 70e-12
@@ -178,23 +179,118 @@ def measured_blocks(scale=1.0):
             "bands": table}
 
 
-def test_calibration_picks_nearest_band_and_code():
-    data = measured_blocks()
-    stored = calibration.calibrate(data)
-    curves = calibration.curves(data)
+def plant_blocks(unit_scale=1.0, order=None):
+    """The logic bench's typical plant as measured blocks, its curves sampled at every tap."""
+    plant = Plant(unit_scale=unit_scale)
+    vctrl = np.array([plant.tap_voltage(tap) for tap in range(32)])
+    table = {band: {"vctrl": vctrl, "frequency": np.array([plant.ring_hz(band, v) for v in vctrl]),
+                    "vreg": 1.25 * vctrl, "current": 1e-3 * vctrl} for band in range(8)}
+    # order maps a code on the trim pins to the code the pump's stages see
+    order = order or (lambda code: code)
+    currents = np.array([plant.pump_amps(order(code)) for code in range(16)])
+    up = np.repeat(currents[:, None], 2, axis=1)
+    return {"vdd": plant.vdd, "temp": 27.0, "delay": 150e-12, "bands": table,
+            "filter": {"resistance": plant.r, "c1": plant.c1, "c2": plant.c2},
+            "pump": {"vctrl": np.array([0.0, plant.vdd]), "up": up, "down": up.copy()}}
+
+
+def reversed_bits(code):
+    return int(f"{code:04b}"[::-1], 2)
+
+
+def test_controller_constants_are_read():
+    assert calibration.LOGIC["TRIAL_CODE"] == 8
+    assert calibration.SCAN_TAPS == (12, 16, 20)
+    assert calibration.LOGIC["bounds"][0] == 555 and calibration.LOGIC["bounds"][-1] == 1760
+
+
+def test_garbled_controller_source_fails(tmp_path):
+    with pytest.raises(ModelError):
+        calibration.controller_constants(tmp_path / "controller.sv")
+    text = calibration.CONTROLLER.read_text()
+    garbled = tmp_path / "garbled.sv"
+    garbled.write_text(text.replace("5'd7:  trim_bound = 11'd920;", "5'd7:  trim_bound = 11'd9;"))
+    with pytest.raises(ModelError):
+        calibration.controller_constants(garbled)
+    garbled.write_text(text.replace("parameter int TRIAL_CODE = 8", "parameter int TRIAL = 8"))
+    with pytest.raises(ModelError):
+        calibration.controller_constants(garbled)
+
+
+def test_search_prefers_the_tap_nearest_mid_string():
+    # band 1 meets 32 * 8 = 256 counts at T16 exactly, band 0 at T20 and band 2 at T12
+    counts = [[216, 236, 256], [236, 256, 276], [256, 276, 296]] + [[400, 420, 440]] * 5
+    assert calibration.search(counts, 256) == (1, 16)
+    # no pair within half a tap step inside the lock window: the smallest error over the string
+    assert calibration.search([[100, 104, 108]] * 8, 256)[1] == 31
+
+
+@pytest.mark.parametrize("unit_scale, codes", [(1.0, {7, 8}), (0.68, {13, 14}), (1.57, {1, 2})])
+def test_calibration_matches_the_logic_bench(unit_scale, codes):
+    # the logic bench's trims on its typical plant, where a count's window phase can move a code by one
+    stored, faults = calibration.calibrate(plant_blocks(unit_scale))
+    assert not faults
+    assert all(min(codes) - 1 <= setting["trim"] <= max(codes) + 1 for setting in stored.values())
+    data = plant_blocks(unit_scale)
     for ratio, setting in stored.items():
-        target = calibration.FREF * ratio
-        found = float(curves[setting["band"]](calibration.tap_voltage(1.2, setting["tap"])))
-        assert abs(math.log(found / target)) < 0.02
-        currents = data["pump"]["up"][:, 0]
-        assert setting["trim"] == int(np.argmin(np.abs(np.log(currents / setting["wanted"]))))
-        assert setting["inside"]
+        found = float(calibration.curves(data)[setting["band"]](calibration.tap_voltage(1.2, setting["tap"])))
+        assert abs(found / (calibration.FREF * ratio) - 1) < 0.03
+        assert 12 <= setting["tap"] <= 20
 
 
-def test_calibration_flags_current_outside_codes():
-    stored = calibration.calibrate(measured_blocks(scale=10.0))
-    assert not any(setting["inside"] for setting in stored.values())
-    assert all(setting["trim"] == 0 for setting in stored.values())
+def test_reversed_trim_bits_give_a_wrong_current():
+    right, _ = calibration.calibrate(plant_blocks())
+    wrong, faults = calibration.calibrate(plant_blocks(order=reversed_bits))
+    assert len(wrong) >= 5
+    assert all("span" in text for text in faults.values())
+    plant = Plant()
+    for ratio in wrong:
+        asked = right[ratio]["asked"]
+        assert abs(math.log(plant.pump_amps(right[ratio]["trim"]) / asked)) < 0.05
+        # the trial code runs at 14/13 of code 0 instead of 16/9, so a larger code is asked for
+        assert wrong[ratio]["trim"] > right[ratio]["trim"]
+        assert plant.pump_amps(reversed_bits(wrong[ratio]["trim"])) / asked > 1.4
+
+
+@pytest.mark.parametrize("unit_scale", [0.4, 2.5])
+def test_current_beyond_the_span_fails_every_ratio(unit_scale):
+    stored, faults = calibration.calibrate(plant_blocks(unit_scale))
+    assert not stored
+    assert all("span" in text for text in faults.values())
+
+
+def test_slow_ring_fails_the_limit_check():
+    # band 7 at T31 scaled to 3 % under 600 MHz, as in the logic bench's failure case
+    data = plant_blocks()
+    scale = 0.97 * 600e6 / data["bands"][7]["frequency"][-1]
+    for band in data["bands"].values():
+        band["frequency"] = band["frequency"] * scale
+    stored, faults = calibration.calibrate(data)
+    assert "limit" in faults[12]
+    assert 6 in stored
+
+
+def test_charge_holds_its_charge():
+    data = measured_blocks()
+    current = data["pump"]["up"][8, 0]
+    duration = 47.5 / calibration.FREF
+    expected = 0.6 + current * duration / (70e-12 + 1.4e-12)
+    assert calibration.charge(data, 0.6, 8, duration) == pytest.approx(expected, rel=1e-3)
+
+
+def test_garbled_pump_data_fails():
+    vctrl = np.linspace(0.4, 0.9, 5)
+    good = np.full((16, 5), 5e-6)
+    blocks.check_pump(vctrl, good, good)
+    with pytest.raises(blocks.measure.MeasurementError):
+        blocks.check_pump(vctrl, good[:15], good[:15])
+    bad = good.copy()
+    bad[3, 2] = np.nan
+    with pytest.raises(blocks.measure.MeasurementError):
+        blocks.check_pump(vctrl, bad, good)
+    bad[3, 2] = -1e-6
+    with pytest.raises(blocks.measure.MeasurementError):
+        blocks.check_pump(vctrl, good, bad)
 
 
 def test_agreement_error():
