@@ -9,19 +9,20 @@ from scipy import optimize
 
 from benches import chain, macro, sources
 from benches.chain import TAPS, tap_voltage
+from model.calibration import SCAN_TAPS
 from reimon import measure, spice
 
 FREF = 50e6
 RATIOS = tuple(range(6, 13))
 
-# band sweep: every band at two taps under the regulator, which takes about 120 ns to start; band 0
-# at the low tap runs near 110 MHz at slow and 125 C, and needs four periods for the duty cycle
-SWEEP_TAPS = (14, 26)
+# band sweep at the band search's own taps. The regulator brings vreg up about 220 ns into the run
+# at typical, and the low tap's count is longest because band 0 there is the slowest point.
+SWEEP_TAPS = SCAN_TAPS
 SWEEP_RAMP = 40e-9
 # a femtosecond short, so the last window ends inside the stop time that the sweep rounds for .tran
-SWEEP_START = 140e-9 - 1e-15
-SWEEP_DWELL = (40e-9, 30e-9)
-SWEEP_COUNT = (32e-9, 12e-9)
+SWEEP_START = 400e-9 - 1e-15
+SWEEP_DWELL = (40e-9, 30e-9, 30e-9)
+SWEEP_COUNT = (32e-9, 12e-9, 12e-9)
 
 DIVIDER_CYCLES = 3
 
