@@ -2,7 +2,7 @@ import math
 import sys
 
 from benches.chain import TAPS, tap_voltage
-from model import blocks, calibration
+from model import blocks, calibration, jitter
 from model.loop import ModelError, bandwidth_peaking, relock
 from reimon import measure, spice
 
@@ -10,6 +10,7 @@ ENDS = (-40.0, 125.0)
 PRESET = calibration.LOGIC["PRESET_CYCLES"] / calibration.FREF
 LOCK_PS = 100.0
 WINDOW = 20e-6
+JITTER_CORNER = "typical"
 
 
 def log(text):
@@ -118,6 +119,17 @@ def main():
             f"({change[0]} -> {change[1]}), {untracked * 1e6:.3f} us with the stored taps left as calibrated")
         drift = max(drift, worst)
     figures["relock_drift_us"] = drift * 1e6
+
+    # jitter at 600 MHz, where the row is set
+    if corner["name"] == JITTER_CORNER:
+        ratio = max(calibration.RATIOS)
+        loop, _ = calibration.locked_loop(home, ratio, stored[ratio], pole[ratio])
+        lock = calibration.lock_point(home, ratio, stored[ratio]["band"])
+        gain = blocks.regulator(corner, [("jitter", *lock)])["jitter"]["gain"]
+        terms = jitter.estimate(corner, loop, stored[ratio], (*lock, gain))
+        figures["jitter_rms_ps"] = terms.pop("rms") * 1e12
+        for name, value in terms.items():
+            figures[f"jitter_{name}_ps"] = value * 1e12
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from model import agreement, blocks, calibration
+from model import agreement, blocks, calibration, jitter
 from model.loop import Curve, Loop, ModelError, bandwidth_peaking, relock, second_order
 from model.plant import Plant
 
@@ -308,3 +308,69 @@ def test_missing_settling_waveform_fails(tmp_path):
     with pytest.raises(ModelError):
         agreement.settling_run(tmp_path / "settling.data", 0.6, 0.0)
 
+
+
+def test_kick_sensitivity_recovers_steps_and_sign():
+    period = 1e-9
+    # the reference run drifts, and the kick run drifts with it
+    reference = np.cumsum(np.full(200, period) * (1 + 1e-3 * np.linspace(0, 1, 200)))
+    kicks = 10.3e-9 + np.arange(20) * 8e-9 + np.arange(20) / 20 * period
+    steps = 1e13 * np.sin(2 * np.pi * np.arange(20) / 20) + 3e12
+    charge = 20e-15
+    kicked = reference.copy()
+    for kick, step in zip(kicks, steps):
+        # an advance of the phase brings later edges earlier
+        kicked = kicked - (reference > kick) * step * charge / (2 * np.pi) * period
+    phases, found, found_period = jitter.sensitivity(reference, kicked, kicks, charge, 1.5)
+    assert found_period == pytest.approx(period, rel=2e-3)
+    assert found == pytest.approx(steps, rel=5e-3, abs=1e10)
+    assert np.all((phases >= 0) & (phases < 1))
+
+
+def test_kick_sensitivity_fails_without_edges():
+    edges = np.arange(10) * 1e-9
+    with pytest.raises(ModelError):
+        jitter.sensitivity(edges, edges, np.array([3e-9, 6e-9]), 20e-15, 1.5)
+    with pytest.raises(ModelError):
+        jitter.sensitivity(edges, edges[:5], np.array([3e-9, 6e-9]), 20e-15, 1.5)
+
+
+def test_integrated_jitter_closed_form():
+    frequency = np.logspace(3, 10, 71)
+    level = 1e-2
+    phase_noise = level / frequency ** 2
+    expected = math.sqrt(level * (1 / jitter.BAND[0] - 1 / jitter.BAND[1])) / (2 * math.pi * 600e6)
+    assert jitter.integrated(frequency, phase_noise, 600e6) == pytest.approx(expected, rel=0.005)
+    with pytest.raises(ModelError):
+        jitter.integrated(frequency[frequency < 1e6], phase_noise[frequency < 1e6], 600e6)
+    with pytest.raises(ModelError):
+        jitter.integrated(frequency, np.full(frequency.size, np.nan), 600e6)
+
+
+def test_ring_phase_noise_counts_flicker_by_the_isf_mean():
+    frequency = np.logspace(3, 10, 71)
+    cycle = (np.arange(8) + 0.5) / 8
+    white = np.full((8, frequency.size), 1e-24)
+    flat = jitter.ring_phase_noise(frequency, white, cycle, (cycle, np.full(8, 2e13)), [])
+    assert flat == pytest.approx(4e26 * 1e-24 / (2 * np.pi * frequency) ** 2, rel=1e-9)
+    # flicker on an ISF of zero mean reaches the phase only through its white part
+    flicker = white + 1e-18 / frequency
+    isf = (cycle, 2e13 * np.sin(2 * np.pi * cycle))
+    odd = jitter.ring_phase_noise(frequency, flicker, cycle, isf, [])
+    # the white level is read at 1 GHz, where the flicker adds 0.1 %
+    assert odd == pytest.approx(jitter.ring_phase_noise(frequency, white, cycle, isf, []), rel=2e-3)
+    even = jitter.ring_phase_noise(frequency, flicker, cycle, (cycle, np.full(8, 2e13)), [])
+    assert even[0] > 100 * flat[0]
+    three = jitter.ring_phase_noise(frequency, white, cycle, (cycle, np.full(8, 2e13)), [1 / 3, 2 / 3])
+    assert three == pytest.approx(3 * flat, rel=1e-9)
+
+
+def test_vco_noise_is_suppressed_inside_the_loop():
+    loop = sampled_loop()
+    frequency = np.logspace(4, math.log10(25e6), 50)
+    terms = jitter.output_terms(loop, frequency, {"ring": ("ring", np.ones(frequency.size)),
+                                                  "resistor": ("vctrl", np.ones(frequency.size))})
+    assert terms["ring"][0] < 1e-3
+    assert terms["ring"][-1] == pytest.approx(1, rel=0.25)
+    with pytest.raises(ModelError):
+        jitter.output_terms(loop, frequency, {"x": ("other", np.ones(frequency.size))})
