@@ -62,20 +62,21 @@ def relock_all(data, stored, pole, tracked=False):
 
 
 def stored_codes(data, where):
-    """Stored codes of every ratio; a ratio that the logic would fail stops the run."""
+    """Stored codes of every ratio, a failed ratio on the codes that the logic keeps, and the failures."""
     stored, faults = calibration.calibrate(data)
     for ratio, setting in stored.items():
         log(f"{where}: N {ratio}: band {setting['band']} T{setting['tap']} code {setting['trim']}, "
             f"rise {setting['rise']} counts, {setting['asked'] * 1e6:.2f} uA asked")
-    if faults:
-        raise ModelError(f"calibration at {where} fails " + "; ".join(faults.values()))
-    return stored
+    for text in faults.values():
+        log(f"{where}: calibration fails {text}; the ratio keeps band {calibration.LOGIC['reset']['band']}, "
+            f"T{calibration.LOGIC['reset']['tap']} and code {calibration.LOGIC['reset']['trim']}")
+    return calibration.kept(stored, faults), len(faults)
 
 
 def main():
     corner = spice.corner()
     home = blocks.measure_all(corner)
-    stored = stored_codes(home, f"{corner['temp']:g} C")
+    stored, failures = stored_codes(home, f"{corner['temp']:g} C")
     pole = poles(corner, home, stored)
 
     figures = {}
@@ -107,7 +108,8 @@ def main():
             continue
         other = blocks.at_temperature(corner, temp)
         data = blocks.measure_all(other)
-        kept = stored_codes(data, f"{temp:g} C")
+        kept, more = stored_codes(data, f"{temp:g} C")
+        failures += more
         sets[temp] = (data, kept, poles(other, data, kept))
     drift = 0.0
     for calibrated, relocked in (ENDS, ENDS[::-1]):
@@ -119,6 +121,7 @@ def main():
             f"({change[0]} -> {change[1]}), {untracked * 1e6:.3f} us with the stored taps left as calibrated")
         drift = max(drift, worst)
     figures["relock_drift_us"] = drift * 1e6
+    figures["cal_failed_ratios"] = failures
 
     # jitter at 600 MHz, where the row is set
     if corner["name"] == JITTER_CORNER:

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 from scipy import optimize
 
-from benches import chain, macro, sources
+from benches import macro, sources
 from benches.chain import TAPS, tap_voltage
 from model.calibration import SCAN_TAPS
 from reimon import measure, spice
@@ -23,6 +23,19 @@ SWEEP_RAMP = 40e-9
 SWEEP_START = 400e-9 - 1e-15
 SWEEP_DWELL = (40e-9, 30e-9, 30e-9)
 SWEEP_COUNT = (32e-9, 12e-9, 12e-9)
+
+# the ring and its buffer, with the divider's and prescaler's input inverters as the buffer's loads
+RING = (
+    "xvco gate vreg band0 band1 band2 ring0 ring1 ring2 vdd 0 vco_core",
+    "xbuf ring0 ring1 ring2 vreg clk_out clk_div clk_mon vdd 0 outbuf",
+    "cload clk_out 0 100f",
+    "xdivin_n div_in clk_div 0 0 sg13_lv_nmos w=0.75u l=0.13u ng=1",
+    "xdivin_p div_in clk_div vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1",
+    "cdivin div_in 0 3f",
+    "xprein_n pre_in clk_mon 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1",
+    "xprein_p pre_in clk_mon vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1",
+    "cprein pre_in 0 3f",
+)
 
 DIVIDER_CYCLES = 3
 
@@ -53,10 +66,53 @@ def at_temperature(corner, temp):
     return {**corner, "temp": float(temp), "header": header, "dir": folder}
 
 
+def sweep(corner, name):
+    """Frequency, vreg and supply current at clk_out for every band at each sweep tap, in one transient.
+
+    The supply and the logic levels rise from zero over the ramp with en
+    high, and vctrl comes from a source through the filter's 9 kOhm.
+    """
+    vdd = corner["vdd"]
+    schedule, vctrl_points, windows = [(0, 0)], [], []
+    time = SWEEP_START
+    for number, tap in enumerate(SWEEP_TAPS):
+        level = tap_voltage(vdd, tap)
+        vctrl_points.append(f"{time + 1e-9:.6e} {level:.4f}" if number else f"0 {level:.4f}")
+        for band in range(8):
+            schedule.append((time, band))
+            windows.append((band, tap, time + SWEEP_DWELL[number] - SWEEP_COUNT[number], time + SWEEP_DWELL[number]))
+            time += SWEEP_DWELL[number]
+        vctrl_points.append(f"{time:.6e} {level:.4f}")
+    body = "\n".join([
+        f"vdd vdd 0 pwl(0 0 {SWEEP_RAMP:g} {{vdd}})",
+        f"vctrl_drive vctrl_drive 0 pwl({' '.join(vctrl_points)})",
+        "rfilter vctrl_drive vctrl 9k",
+        *sources.static("en", 1, SWEEP_RAMP),
+        *sources.scheduled_code("band", schedule, 3, SWEEP_RAMP),
+        "xbias en ibias_cp ibias_reg vdd 0 bias",
+        "rpump ibias_cp vdd 50k",
+        "xreg vctrl en ibias_reg vreg gate vdd 0 regulator",
+        *RING,
+        ".save v(clk_out) v(vreg) i(vdd)",
+        ".options method=trap reltol=1e-3",
+        f".tran 20p {time:g} 0 20p",
+    ])
+    wave = spice.run(name, body, ["v(clk_out)", "v(vreg)", "i(vdd)"], corner["dir"], corner["header"],
+                     corner["netlist"], minutes=20)
+    result = {}
+    for band, tap, first, last in windows:
+        inside = (wave["time"] >= first) & (wave["time"] <= last)
+        result[band, tap] = {
+            "frequency": measure.frequency(wave["time"], wave["v(clk_out)"], vdd / 2, first, last),
+            "vreg": float(np.mean(wave["v(vreg)"][inside])),
+            "power": measure.average_power(wave["time"], wave["i(vdd)"], vdd, first, last),
+        }
+    return result
+
+
 def bands(corner):
     """Frequency, vreg and supply current of every band at the sweep taps, as arrays against vctrl."""
-    result = chain.sweep(corner, corner["dir"], "bands", SWEEP_TAPS, SWEEP_RAMP, SWEEP_START, SWEEP_DWELL,
-                         SWEEP_COUNT)
+    result = sweep(corner, "bands")
     table = {}
     for band in range(8):
         rows = [(tap_voltage(corner["vdd"], tap), result[band, tap]) for tap in SWEEP_TAPS]

@@ -43,6 +43,12 @@ def controller_constants(path=CONTROLLER):
     if (constants["MID_TAP"] - constants["LOCK_TAP_LOW"], constants["LOCK_TAP_HIGH"] - constants["MID_TAP"]) != (4, 4):
         raise ModelError(f"{path}: the band search interpolates over four taps, and its scan taps are not so spaced")
     constants["bounds"] = bounds
+    reset = re.search(r"band_store\[i\] <= 3'd(\d+);\s*tap_store\[i\] <= 5'\((\w+)\);\s*trim_store\[i\] <= 4'\((\w+)\);",
+                      text)
+    if not reset or reset.group(2) not in constants or reset.group(3) not in constants:
+        raise ModelError(f"{path}: no reset value of the stored codes")
+    constants["reset"] = {"band": int(reset.group(1)), "tap": constants[reset.group(2)],
+                          "trim": constants[reset.group(3)]}
     return constants
 
 
@@ -176,6 +182,15 @@ def calibrate(blocks):
         except CalibrationFault as fault:
             faults[ratio] = str(fault)
     return stored, faults
+
+
+def kept(stored, faults):
+    """Stored codes with a failed ratio on the codes that the logic keeps after reset, as it runs them."""
+    result = dict(stored)
+    for ratio in faults:
+        result[ratio] = {**LOGIC["reset"], "rise": 0, "asked": math.nan, "charged": math.nan, "gain": math.nan,
+                         "kept": True}
+    return dict(sorted(result.items()))
 
 
 def lock_point(blocks, ratio, band):

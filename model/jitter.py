@@ -6,6 +6,7 @@ import sys
 import numpy as np
 
 from benches import sources
+from model import blocks
 from model.loop import ModelError, responses
 from reimon import measure, spice
 
@@ -25,20 +26,6 @@ KICK_RAMP = 20e-9
 KICK_START = 60e-9
 KICK_SETTLE = 1.5
 CYCLE_POINTS = 12
-
-# the ring and its buffer, with the divider's and prescaler's input inverters as the buffer's loads
-RING = (
-    "xvco gate vreg band0 band1 band2 ring0 ring1 ring2 vdd 0 vco_core",
-    "xbuf ring0 ring1 ring2 vreg clk_out clk_div clk_mon vdd 0 outbuf",
-    "cload clk_out 0 100f",
-    "xdivin_n div_in clk_div 0 0 sg13_lv_nmos w=0.75u l=0.13u ng=1",
-    "xdivin_p div_in clk_div vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1",
-    "cdivin div_in 0 3f",
-    "xprein_n pre_in clk_mon 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1",
-    "xprein_p pre_in clk_mon vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1",
-    "cprein pre_in 0 3f",
-)
-
 
 def log(text):
     print(text, file=sys.stderr, flush=True)
@@ -97,7 +84,7 @@ def kick_run(corner, band, vreg, name, charge):
         f"v_vreg vreg_drive 0 pwl(0 0 {KICK_RAMP:g} {vreg:.5f})",
         "r_vreg vreg_drive vreg 10",
         *oscillator_controls(band, KICK_RAMP),
-        *RING,
+        *blocks.RING,
         f"ikick 0 ring0 pwl({' '.join(points)})",
         ".save " + " ".join(signals),
         ".options method=trap reltol=1e-5",
@@ -155,7 +142,7 @@ def ring_noise(corner, band, vreg, voltages):
             "vdd vdd 0 {vdd}",
             f"v_vreg vreg 0 {vreg:.5f}",
             *oscillator_controls(band),
-            *RING,
+            *blocks.RING,
             f"v_ring0 ring0 0 {v0:.5f}",
             f"v_ring1 ring1 0 {v1:.5f}",
             f"v_ring2 ring2 0 {v2:.5f}",

@@ -374,3 +374,10 @@ def test_vco_noise_is_suppressed_inside_the_loop():
     assert terms["ring"][-1] == pytest.approx(1, rel=0.25)
     with pytest.raises(ModelError):
         jitter.output_terms(loop, frequency, {"x": ("other", np.ones(frequency.size))})
+
+
+def test_failed_ratio_keeps_the_reset_codes():
+    stored, faults = calibration.calibrate(plant_blocks(2.5))
+    codes = calibration.kept(stored, faults)
+    assert list(codes) == list(calibration.RATIOS)
+    assert all((setting["band"], setting["tap"], setting["trim"]) == (4, 16, 8) for setting in codes.values())
