@@ -82,7 +82,8 @@ def kick_run(corner, band, vreg, name, charge):
     body = "\n".join([
         f"vdd vdd 0 pwl(0 0 {KICK_RAMP:g} {{vdd}})",
         f"v_vreg vreg_drive 0 pwl(0 0 {KICK_RAMP:g} {vreg:.5f})",
-        "r_vreg vreg_drive vreg 10",
+        # a low source resistance, because the ring draws several mA from vreg
+        "r_vreg vreg_drive vreg 0.1",
         *oscillator_controls(band, KICK_RAMP),
         *blocks.RING,
         f"ikick 0 ring0 pwl({' '.join(points)})",
@@ -143,7 +144,7 @@ def ring_noise(corner, band, vreg, voltages):
             f"v_vreg vreg 0 {vreg:.5f}",
             *oscillator_controls(band),
             *blocks.RING,
-            f"v_ring0 ring0 0 {v0:.5f}",
+            f"v_ring0 ring0 0 {v0:.5f} ac 1",
             f"v_ring1 ring1 0 {v1:.5f}",
             f"v_ring2 ring2 0 {v2:.5f}",
             "h_sense sense 0 v_ring0 1",
@@ -221,7 +222,7 @@ def filter_noise(corner, vctrl):
     """Noise voltage at vctrl of the loop filter cell alone, held at vctrl through a noiseless 1 GOhm."""
     body = "\n".join([
         "vdd vdd 0 {vdd}",
-        f"v_hold hold 0 {vctrl:.5f}",
+        f"v_hold hold 0 {vctrl:.5f} ac 1",
         "r_hold hold vctrl 1g noisy=0",
         "xlf vctrl 0 0 0 0 0 0 0 above vdd 0 loopfilter",
         "cabove above 0 5f",
@@ -233,7 +234,7 @@ def pump_noise(corner, code, vctrl):
     """Output current noise of the pump with up and down both on, into vctrl held by a source."""
     body = "\n".join([
         "vdd vdd 0 {vdd}",
-        f"v_hold vctrl 0 {vctrl:.5f}",
+        f"v_hold vctrl 0 {vctrl:.5f} ac 1",
         "h_sense sense 0 v_hold 1",
         *sources.static("en", 1), *sources.static("up", 1), *sources.static("upb", 0),
         *sources.static("dn", 1), *sources.static("dnb", 0), *sources.static_code("trim", code, 4),
@@ -250,7 +251,7 @@ def regulator_noise(corner, supply_stage, vctrl, vreg, current, conductance):
         supply_stage,
         "vdd vdd 0 {vdd}",
         *sources.static("en", 1),
-        f"v_vctrl vctrl 0 {vctrl:.5f}",
+        f"v_vctrl vctrl 0 {vctrl:.5f} ac 1",
         "xbias en ibias_cp ibias_reg vdd 0 bias",
         "r_pump ibias_cp vdd 50k",
         "xreg vctrl en ibias_reg vreg gate vdd 0 regulator",

@@ -1,6 +1,6 @@
 # Loop model
 
-The loop model is a sampled charge-pump loop in numpy, scipy and control (package `model`). It is built at each corner from block runs made at that corner, mirrors the logic's calibration of every ratio, and gives the closed-loop bandwidth and peaking, the relock time after every ratio change and the relock time after a temperature swing. The same code serves the loop bench, which compares the model's phase-step response with its settling run. The integrated jitter is not estimated yet (see the end of this document).
+The loop model is a sampled charge-pump loop in numpy, scipy and control (package `model`). It is built at each corner from block runs made at that corner, calibrates every ratio with the logic's own arithmetic, and gives the closed-loop bandwidth and peaking, the relock time after every ratio change, the relock time after a temperature swing and, at the typical corner, the integrated jitter at 600 MHz. The same code serves the loop bench, which compares the model's phase-step response with its settling run.
 
 ## Measured inputs
 
@@ -9,23 +9,30 @@ The loop model is a sampled charge-pump loop in numpy, scipy and control (packag
 | Input | Run | Cells | Taken as |
 |---|---|---|---|
 | R, C1, C2 | `filter`, AC into vctrl from 10 kHz to 100 MHz | loopfilter, tap string off | least-squares fit of Y = jωC2 + jωC1/(1 + jωRC1) |
-| pump current per code | `pump_codes` of the pump bench | bias, chargepump | up and down current of all 16 codes at 0.3, 0.5 and 0.7 vdd, interpolated to the lock point |
+| pump current per code | `pump_codes`, one DC sweep of vctrl from 0.05 V below T0 to 0.05 V above T31 | 32 copies of bias and chargepump, one for each code and direction | up and down current of all 16 codes, interpolated in vctrl |
 | divider delay | `divider`, N = 12 at 600 MHz from a 200 Ohm clock, the detector as load | divider, pfd | median clock-to-fb delay |
-| band curves | `bands`, the chain sweep of the loop bench | bias, regulator, vco_core, outbuf, divider, prescaler | every band's frequency, vreg and supply current at T14 and T26 |
+| band curves | `bands`, every band at T12, T16 and T20 in one transient | bias, regulator, vco_core, outbuf | every band's frequency, vreg and supply current at the three taps |
 | regulator response | `regulator_ac`, AC of vreg/vctrl at every ratio's lock point | bias, regulator, vco_core's supply stage | DC gain, and the pole whose phase lag matches at 3 MHz |
 
-The band curves are interpolated linearly in log frequency against vctrl, which is how a ring near threshold behaves, and carried on beyond the two taps with the same slope. In the regulator run the ring is a linear load on vreg, whose current and conductance are the chain's supply current and its slope against vreg between the two taps. That current also holds the regulator's own, the bias and the dividers, so the load is somewhat overstated. The pole is fitted at 3 MHz because the loop crosses over near there, and it stands for the regulator's whole lag at the loop's frequencies.
+The pump copies drive the trim pins with the code's bits, so the currents are those of the codes as the logic writes them. In the band sweep the buffer drives the input inverters of the divider and the prescaler in place of those cells. Counting starts 400 ns into the run, because the regulator brings vreg up only about 220 ns after the supply ramp. T12 is counted over 32 ns, since band 0 is slowest there, and T16 and T20 over 12 ns.
+
+The band curves are interpolated linearly in log frequency against vctrl and carried on beyond T12 and T20 with the end segments' slopes. In the regulator run the ring is a linear load on vreg, whose current and conductance are the sweep's supply current and its slope against vreg. That current also holds the regulator's own and the bias, so the load is somewhat overstated. The pole is fitted at 3 MHz because the loop crosses over near there, and it stands for the regulator's whole lag at the loop's frequencies.
 
 At the other temperature end of the corner (−40 C or 125 C, and both at the typical corner) the same runs are repeated with the header's `.temp` changed.
 
 ## Calibration
 
-The model calibrates every ratio N = 6 to 12 as the logic does, on the band curves of the blocks in hand.
+The model runs the logic's calibration on the blocks in hand. It reads the controller's parameters (scan taps, trial code, charge cycles, rise per ratio, preset cycles), its 17 trim boundaries and the reset values of the stored codes from the controller source, so the two cannot drift apart. A count is the ring frequency times 256 reference cycles over the prescaler's 8, rounded down.
 
-1. Band search predicts every (band, tap) pair's frequency. A pair is a candidate when its tap lies in the lock window T12 to T20 and its frequency within half a tap step of N·fref. The candidate nearest T16 wins, then the one with the smaller error. Without a candidate the pair with the smallest error over the whole string is taken.
-2. Gain trim counts the chosen band two taps either side of the preset tap (four taps apart, moved inside the string at its ends), and takes the code whose up current lies nearest the wanted Icp = (2π·0.55 MHz)²·N·C1/Kvco, in ratio.
+1. Band search counts every band at T12, T16 and T20 from the band curves. For each (band, tap) pair it predicts the count by the logic's linear interpolation in eighths of a count, and picks the pair exactly as the controller does: a tap in T12 to T20 within half a tap step of 32N wins by its distance from T16, then by its error, and without such a pair the smallest error over the string is taken.
+2. The limit check counts the chosen band at T31 when 32N lies at or above its T16 count, and at T0 otherwise, from the band curve. A count of 0 or one short of 32N fails the ratio.
+3. Gain trim counts the band at T(t−2) and T(t+2), moved inside the string at its ends. A rise under 32N/32 counts fails the ratio.
+4. The pump at the trial code 8 charges the filter from the lower tap for 47.5 reference cycles. The filter's two nodes are integrated exactly over 40 steps a cycle with the up current measured at the present vctrl, and the rise is the count at the settled voltage less the lower tap's count.
+5. The code is the number of the 15 inner boundaries that N·119·64 exceeds after each boundary is multiplied by the rise. A value at or below the lowest boundary, or above the highest, fails the ratio.
 
-A wanted current more than half a code step beyond code 0 or code 15 cannot be held. The run then fails after its figures are printed. trim_code_min and trim_code_max give the range of codes taken.
+The boundaries follow the pump's designed stage ratios (14/13, 15/13, 4/3 and 16/9), not the currents measured per code. A pump whose codes do not follow those ratios therefore gets a wrong code, as the logic would give it, and the loop then runs on the current that the code really delivers.
+
+A ratio that fails is run on the codes that the logic keeps for it, which after reset are band 4, T16 and code 8. The logic refuses a write of such a ratio while running, so its figures stand for the loop closed at start-up. `cal_failed_ratios` counts the failures at the corner and at both temperature ends that are calibrated (row model_calibration).
 
 ## Small-signal loop
 
@@ -37,7 +44,7 @@ The pump delivers Icp·θe/(2π·fref) once a reference period, and the detector
 
 L(z) = Icp·T/(2π) · C·exp(A(T − d))·(zI − exp(AT))⁻¹·B.
 
-The reference-to-output phase transfer, referred to the reference, is H(jω) = Icp·G(jω)/(2π·(1 + L(exp(jωT)))), with Icp the mean of the up and down currents. The bandwidth is the −3 dB frequency of H and the peaking its maximum above the value at 1 kHz. With C2, the pole and the delay set to zero and fref far above the loop, H is the second-order type-2 response, with ωn² = Icp·Kvco/(N·C1), ζ = R·C1·ωn/2, a bandwidth of ωn·(1 + 2ζ² + ((1 + 2ζ²)² + 1)^½)^½ and a peak power gain of (1 + 4ζ²x)/((1 − x)² + 4ζ²x) at x = ((1 + 8ζ²)^½ − 1)/(4ζ²). `tests/test_model.py` holds the model to these formulas within 1 %.
+The reference-to-output phase transfer, referred to the reference, is H(jω) = Icp·G(jω)/(2π·(1 + L(exp(jωT)))), with Icp the mean of the up and down currents of the stored code at the lock point. The bandwidth is the −3 dB frequency of H and the peaking its maximum above the value at 1 kHz. With C2, the pole and the delay set to zero and fref far above the loop, H is the second-order type-2 response, with ωn² = Icp·Kvco/(N·C1), ζ = R·C1·ωn/2, a bandwidth of ωn·(1 + 2ζ² + ((1 + 2ζ²)² + 1)^½)^½ and a peak power gain of (1 + 4ζ²x)/((1 − x)² + 4ζ²x) at x = ((1 + 8ζ²)^½ − 1)/(4ζ²). `tests/test_model.py` holds the model to these formulas within 1 %.
 
 ## Relock
 
@@ -45,7 +52,22 @@ The relock transient is stepped at 100 steps a reference period. The filter and 
 
 A ratio write loads the stored codes and presets vctrl and the C1 plate to the stored tap for 16 reference cycles (0.32 us), as the logic does. The pole's state starts at the old ratio's lock point and follows the preset, so vreg settling is counted. The divider restarts on the reference edge that closes the loop. relock_us is the time from the write to the comparison after which the detector's error stays under 100 ps for 20 comparisons, worst over the 42 ratio changes. A change that does not relock within 20 us of closure is counted as 20.32 us.
 
-For relock_drift_us the codes are calibrated on the blocks at one temperature end and the loop is relocked on the blocks at the other, both ways round. While the old ratio runs, its stored tap has followed the C1 plate to the tap nearest its new lock point, and the same shift is applied to every stored tap, as the logic's tap tracking must do. The log also gives the worst relock with the taps left as calibrated.
+For relock_drift_us the codes are calibrated on the blocks at one temperature end and the loop is relocked on the blocks at the other, both ways round. While the old ratio runs, its stored tap has followed the C1 plate to the tap nearest its new lock point, and the same shift is applied to every stored tap, as the logic's tap tracking does. The log also gives the worst relock with the taps left as calibrated.
+
+## Jitter
+
+At the typical corner the model estimates the rms jitter from 10 kHz to 25 MHz at 600 MHz (N = 12, with its stored codes). Every source is a separate term, and the terms add in power.
+
+| Source | Run | Reaches the output through |
+|---|---|---|
+| ring | `kicks_reference` and `kicks`, `ring_noise0` to `ring_noise11` | 1/(1 + L) |
+| resistor | `filter_noise`, open-circuit noise at vctrl of the filter cell | 2π·Kvco·P(s)/(s·(1 + L)) |
+| regulator | `regulator_noise`, vreg noise of bias, regulator and pass device with the ring as a linear load | 2π·Kvco/(g·s·(1 + L)), g the regulator's DC gain |
+| pump | `pump_noise` with up and down on, times the detector's on-time (`detector`) in fref | Z(s)·2π·Kvco·P(s)/(s·(1 + L)) |
+
+The ring and its buffer run alone at the lock point's vreg, held from the bench with the pass device off. The kick run places 32 charges of 20 fC on ring0, four periods apart and 1/32 of a period later each time, and the reference run is the same deck with zero charge, so both take the same steps and drift alike. The difference of their rising edges is a staircase, and each step, read 1.5 periods after its kick, gives the impulse sensitivity at that phase. ring1 and ring2 carry the same function, shifted by their measured lags. For the device noise the three ring nodes are held at their voltages at 12 points of one cycle, and .noise gives the current noise into ring0 through its holding source. The white level is read at 1 GHz and counts with the whole sensitivity function. What lies above it at lower frequencies is taken as flicker and counts with the function's mean, weighted by its root at each point.
+
+The divider and the reference are taken as noiseless. The jitter is a model estimate from .noise and simulated sensitivities, since the devices in an ngspice transient are silent.
 
 ## Comparison with the loop bench
 
@@ -59,10 +81,15 @@ In the loop bench, after the settling run, `model.agreement` builds the model fr
 | peaking_db | largest peaking over the ratios (row peaking) |
 | relock_us | worst relock over the 42 ratio changes (rows relock, relock_stretch) |
 | relock_drift_us | worst relock with codes from the other temperature end (row relock_drift) |
-| trim_code_min, trim_code_max | range of pump codes taken |
+| cal_failed_ratios | ratios that fail calibration, over the temperatures calibrated (row model_calibration) |
+| trim_code_min, trim_code_max | range of pump codes stored |
+| jitter_rms_ps | integrated jitter at 600 MHz, typical corner only (row jitter_rms) |
+| jitter_ring_ps, jitter_resistor_ps, jitter_regulator_ps, jitter_pump_ps | each source's share |
 | loop.model_error_pct | model against the settling run (row model_agreement) |
 
-## Results
+## Planted fault
+
+`tests/faults/trim_bits_reversed.patch` wires the pump's trim inputs in reverse order. The trial code 8 then drives the 14/13 stage instead of the 16/9 stage, so the gain trim measures a rise about 0.6 times the designed one and asks for more current than code 15 gives.
 
 RESULTS
 
@@ -72,4 +99,4 @@ CPU
 
 ## Not yet modelled
 
-The integrated jitter (row jitter_rms) is not estimated. A first run of the impulse sensitivity function is recorded in the failure notes. The pump's up and down currents are taken from the pump bench's fixed points, not from the detector's pulses, so the reference spur and the detector's dead zone are outside the model. The supply is the corner's vdd throughout, so the tap string's dependence on vdd is not covered.
+The pump's up and down currents are taken from DC sweeps, not from the detector's pulses, so the reference spur and the detector's dead zone are outside the model. The supply is the corner's vdd throughout, so the tap string's dependence on vdd is not covered. The limit check and the gain taps outside T12 to T20 use the band curves' extrapolation, not counts at those taps.
