@@ -180,7 +180,7 @@ def integrated(frequency, phase_noise, carrier):
     """rms jitter (s) of a single-sided phase noise over BAND."""
     frequency = np.asarray(frequency)
     phase_noise = np.asarray(phase_noise)
-    if frequency[0] > BAND[0] or frequency[-1] < BAND[1] or not np.all(np.isfinite(phase_noise)):
+    if frequency[0] > BAND[0] * (1 + 1e-9) or frequency[-1] < BAND[1] * (1 - 1e-9) or not np.all(np.isfinite(phase_noise)):
         raise ModelError("phase noise does not cover the band or is not finite")
     grid = np.logspace(math.log10(BAND[0]), math.log10(BAND[1]), 400)
     values = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(np.maximum(phase_noise, 1e-300))))
