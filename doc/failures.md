@@ -142,6 +142,12 @@ The regulator pole was first fitted to the phase taken relative to the 100 kHz p
 
 A first estimate of the ring's impulse sensitivity function kicked ring0 with 24 charges of 1 fC, four periods apart, at a held vreg, and fitted the rising edges with one period and a step after each kick. A kick moved the phase by only about 0.002 rad, while the ring's period still drifted by 0.16 % over 60 periods as the chain settled, so the fitted steps held no shape of an ISF. The jitter estimate was withdrawn from the model bench. It needs a reference run without kicks (or a drift term) and larger kicks. The kick run took 6.5 minutes of CPU with the whole chain at 200 steps a cycle, and one .noise point of the whole chain with the ring nodes held took over a minute, so its noise runs need the ring and its buffer alone.
 
+The model's first gain trim took the code whose measured current lay nearest the wanted one. A pump with its trim bits wired in reverse therefore still got the right current, and no model row could see the fault. The trim now runs the logic's arithmetic on the trial code's charge and the designed stage ratios, so such a pump gets the code that the logic would give it.
+
+With the regulator of the pump and regulator merge, vreg came up about 220 ns after the start of the band sweep, and the sweep, which counted from 140 ns, found no edges in band 0 ("0 edges through 0.6 where 3 are needed"). The sweep now counts from 400 ns, at the band search's taps T12, T16 and T20. It runs the ring and its buffer with the divider's and prescaler's input inverters as loads, which changed no band frequency by more than 0.2 % and took 4.5 minutes of CPU instead of about 10.
+
+The jitter runs were brought back with a reference run beside the kick run and kicks of 20 fC. Their first run held vreg through 10 Ohm, which dropped 36 mV under the ring's 3.6 mA, so the ring ran at 563 MHz instead of 603 MHz; the source now has 0.1 Ohm. The .noise runs had no AC value on their input source, so ngspice stopped before any noise was computed, which the first estimate had never reached.
+
 ## Lock window, ripple and spur benches
 
 The first lock window had the drain and gate of its two transmission gates swapped in the netlist, so the master and slave nodes sat near mid-rail and `wide` never moved. The lines now read drain, gate, source.
