@@ -10,14 +10,13 @@ from model import blocks
 from model.loop import ModelError, responses
 from reimon import measure, spice
 
-BOLTZMANN = 1.380649e-23
 BAND = (1e4, 25e6)
 SPOTS = (1e3, 1e10)
 # well above the flicker corner, where the ring's device noise is white
 WHITE = 1e9
 
-# charge kicks on ring0, spread over the cycle. A ring node holds about 0.5 pC of swing, so a kick
-# of 20 fC moves the phase by a few hundredths of a radian.
+# charge kicks on ring0, spread over the cycle. A ring node swings close to 1 pC, so kicks of 1 fC
+# moved the phase too little to read, and 20 fC still lies in the linear range.
 KICKS = 32
 KICK_CHARGE = 20e-15
 KICK_WIDTH = 20e-12
@@ -26,6 +25,7 @@ KICK_RAMP = 20e-9
 KICK_START = 60e-9
 KICK_SETTLE = 1.5
 CYCLE_POINTS = 12
+
 
 def log(text):
     print(text, file=sys.stderr, flush=True)
@@ -154,26 +154,24 @@ def ring_noise(corner, band, vreg, voltages):
     return frequency, np.array(result)
 
 
-def ring_phase_noise(frequency, power, cycle, isf, shifts):
-    """Single-sided phase noise (rad^2/Hz) of the free-running ring from its nodes' ISF and noise.
+def ring_phase_noise(frequency, power, cycle, isf, nodes):
+    """Single-sided phase noise (rad^2/Hz) of the free-running ring from ring0's ISF and noise.
 
     power[k] is the current noise into ring0 at cycle point k against
-    frequency. The other nodes carry the same function shifted by their lag.
-    Noise at WHITE counts with the whole ISF, and the flicker above it only
-    with its mean, as it reaches the phase at low frequency.
+    frequency. Each of the ring's nodes carries the same function and the
+    same noise, shifted by its lag, so each adds the same term. Noise at
+    WHITE counts with the whole ISF, and the flicker above it only with its
+    mean, as it reaches the phase at low frequency.
     """
     phases, steps = isf
     order = np.argsort(phases)
     phases, steps = np.asarray(phases)[order], np.asarray(steps)[order]
-    gamma = lambda x: np.interp(np.asarray(x) % 1.0, phases, steps, period=1.0)
+    h = np.interp(np.asarray(cycle) % 1.0, phases, steps, period=1.0)
     white_index = int(np.argmin(np.abs(np.log(frequency / WHITE))))
     white = power[:, white_index]
     flicker = np.clip(power - white[:, None], 0, None)
-    total = np.zeros(frequency.size)
-    for shift in [0.0, *shifts]:
-        h = gamma(np.asarray(cycle) - shift)
-        total += np.mean(h ** 2 * white) + np.mean(h[:, None] * np.sqrt(flicker), axis=0) ** 2
-    return total / (2 * math.pi * frequency) ** 2
+    one = np.mean(h ** 2 * white) + np.mean(h[:, None] * np.sqrt(flicker), axis=0) ** 2
+    return nodes * one / (2 * math.pi * frequency) ** 2
 
 
 def integrated(frequency, phase_noise, carrier):
@@ -301,7 +299,8 @@ def estimate(corner, loop, setting, lock):
     carrier = loop.ratio * loop.fref
     isf = kicks(corner, setting["band"], vreg)
     frequency, ring_power = ring_noise(corner, setting["band"], vreg, isf["voltages"])
-    ring = ring_phase_noise(frequency, ring_power, isf["cycle"], (isf["phases"], isf["steps"]), isf["shifts"])
+    nodes = 1 + len(isf["shifts"])
+    ring = ring_phase_noise(frequency, ring_power, isf["cycle"], (isf["phases"], isf["steps"]), nodes)
     _, filter_power = filter_noise(corner, vctrl)
     _, pump_power = pump_noise(corner, setting["trim"], vctrl)
     duty = detector_on_time(corner) * loop.fref

@@ -351,17 +351,17 @@ def test_ring_phase_noise_counts_flicker_by_the_isf_mean():
     frequency = np.logspace(3, 10, 71)
     cycle = (np.arange(8) + 0.5) / 8
     white = np.full((8, frequency.size), 1e-24)
-    flat = jitter.ring_phase_noise(frequency, white, cycle, (cycle, np.full(8, 2e13)), [])
+    flat = jitter.ring_phase_noise(frequency, white, cycle, (cycle, np.full(8, 2e13)), 1)
     assert flat == pytest.approx(4e26 * 1e-24 / (2 * np.pi * frequency) ** 2, rel=1e-9)
     # flicker on an ISF of zero mean reaches the phase only through its white part
     flicker = white + 1e-18 / frequency
     isf = (cycle, 2e13 * np.sin(2 * np.pi * cycle))
-    odd = jitter.ring_phase_noise(frequency, flicker, cycle, isf, [])
+    odd = jitter.ring_phase_noise(frequency, flicker, cycle, isf, 1)
     # the white level is read at 1 GHz, where the flicker adds 0.1 %
-    assert odd == pytest.approx(jitter.ring_phase_noise(frequency, white, cycle, isf, []), rel=2e-3)
-    even = jitter.ring_phase_noise(frequency, flicker, cycle, (cycle, np.full(8, 2e13)), [])
+    assert odd == pytest.approx(jitter.ring_phase_noise(frequency, white, cycle, isf, 1), rel=2e-3)
+    even = jitter.ring_phase_noise(frequency, flicker, cycle, (cycle, np.full(8, 2e13)), 1)
     assert even[0] > 100 * flat[0]
-    three = jitter.ring_phase_noise(frequency, white, cycle, (cycle, np.full(8, 2e13)), [1 / 3, 2 / 3])
+    three = jitter.ring_phase_noise(frequency, white, cycle, (cycle, np.full(8, 2e13)), 3)
     assert three == pytest.approx(3 * flat, rel=1e-9)
 
 
