@@ -91,6 +91,10 @@ In the loop bench, after the settling run, `model.agreement` builds the model fr
 
 `tests/faults/trim_bits_reversed.patch` wires the pump's trim inputs in reverse order. The trial code 8 then drives the 14/13 stage instead of the 16/9 stage, so the gain trim measures a rise about 0.6 times the designed one and asks for more current than code 15 gives.
 
+On a patched copy, `signoff sim signoff/reimon.toml model --corner typical` (before the blocks were frozen) failed the trim of every ratio at 27 C and of 20 of the 21 calibrations at the three temperatures. Every ratio then ran on band 4, T16 and code 8, which delivers 4.3 uA instead of about 9 uA. bw_min_mhz fell to 0.793 MHz (N = 12, row bandwidth_min, which the fault entry names), peaking_db rose to 2.24 dB and relock_us to 10.1 us. The same run without the patch gave 1.735 MHz, 1.23 dB and 2.34 us.
+
+## Results
+
 RESULTS
 
 ## CPU time
