@@ -25,8 +25,8 @@ At the other temperature end of the corner (−40 C or 125 C, and both at the ty
 The model runs the logic's calibration on the blocks in hand. It reads the controller's parameters (scan taps, trial code, charge cycles, rise per ratio, preset cycles), its 17 trim boundaries and the reset values of the stored codes from the controller source, so the two cannot drift apart. A count is the ring frequency times 256 reference cycles over the prescaler's 8, rounded down.
 
 1. Band search counts every band at T12, T16 and T20 from the band curves. For each (band, tap) pair it predicts the count by the logic's linear interpolation in eighths of a count, and picks the pair exactly as the controller does: a tap in T12 to T20 within half a tap step of 32N wins by its distance from T16, then by its error, and without such a pair the smallest error over the string is taken.
-2. The limit check counts the chosen band at T31 when 32N lies at or above its T16 count, and at T0 otherwise, from the band curve. A count of 0 or one short of 32N fails the ratio.
-3. Gain trim counts the band at T(t−2) and T(t+2), moved inside the string at its ends. A rise under 32N/32 counts fails the ratio.
+2. The limit check counts the chosen band at T31 when 32N lies at or above its T16 count, and at T0 otherwise, from the band curve. A count of 0, or one that does not reach 32N on that side, fails the ratio.
+3. Gain trim counts the band at T(t−2) and T(t+2), moved inside the string at its ends. A difference under N counts between the two taps fails the ratio.
 4. The pump at the trial code 8 charges the filter from the lower tap for 47.5 reference cycles. The filter's two nodes are integrated exactly over 40 steps a cycle with the up current measured at the present vctrl, and the rise is the count at the settled voltage less the lower tap's count.
 5. The code is the number of the 15 inner boundaries that N·119·64 exceeds after each boundary is multiplied by the rise. A value at or below the lowest boundary, or above the highest, fails the ratio.
 
