@@ -32,14 +32,15 @@ def relock_all(data, stored, pole, tracked=False):
     every stored tap, as after a temperature swing.
     """
     vdd = data["vdd"]
+    ratios = [ratio for ratio in stored if ratio in pole]
     worst, worst_change = 0.0, None
-    for old in calibration.RATIOS:
+    for old in ratios:
         old_lock = calibration.curves(data)[stored[old]["band"]].inverse(calibration.FREF * old)
         shift = 0
         if tracked:
             nearest = min(range(TAPS), key=lambda tap: abs(tap_voltage(vdd, tap) - old_lock))
             shift = nearest - stored[old]["tap"]
-        for new in calibration.RATIOS:
+        for new in ratios:
             if new == old:
                 continue
             setting = dict(stored[new])
@@ -70,7 +71,19 @@ def stored_codes(data, where):
     for text in faults.values():
         log(f"{where}: calibration fails {text}; the ratio keeps band {calibration.LOGIC['reset']['band']}, "
             f"T{calibration.LOGIC['reset']['tap']} and code {calibration.LOGIC['reset']['trim']}")
-    return calibration.kept(stored, faults), len(faults)
+    codes = calibration.kept(stored, faults)
+
+    # a kept band whose lock point lies off the tap string cannot hold the ratio, so it is left out
+    vdd = data["vdd"]
+    for ratio in faults:
+        lock = calibration.curves(data)[codes[ratio]["band"]].inverse(calibration.FREF * ratio)
+        if not tap_voltage(vdd, 0) <= lock <= tap_voltage(vdd, TAPS - 1):
+            log(f"{where}: N {ratio} on band {codes[ratio]['band']} would lock at {lock:.3f} V, off the tap string, "
+                f"and is left out")
+            del codes[ratio]
+    if not codes:
+        raise ModelError(f"no ratio can be run at {where}")
+    return codes, len(faults)
 
 
 def main():
@@ -126,6 +139,8 @@ def main():
     # jitter at 600 MHz, where the row is set
     if corner["name"] == JITTER_CORNER:
         ratio = max(calibration.RATIOS)
+        if ratio not in stored:
+            raise ModelError(f"N = {ratio} cannot be run, so there is no jitter estimate")
         loop, _ = calibration.locked_loop(home, ratio, stored[ratio], pole[ratio])
         lock = calibration.lock_point(home, ratio, stored[ratio]["band"])
         gain = blocks.regulator(corner, [("jitter", *lock)])["jitter"]["gain"]

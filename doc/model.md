@@ -14,7 +14,7 @@ The loop model is a sampled charge-pump loop in numpy, scipy and control (packag
 | band curves | `bands`, every band at T12, T16 and T20 in one transient | bias, regulator, vco_core, outbuf | every band's frequency, vreg and supply current at the three taps |
 | regulator response | `regulator_ac`, AC of vreg/vctrl at every ratio's lock point | bias, regulator, vco_core's supply stage | DC gain, and the pole whose phase lag matches at 3 MHz |
 
-The pump copies drive the trim pins with the code's bits, so the currents are those of the codes as the logic writes them. In the band sweep the buffer drives the input inverters of the divider and the prescaler in place of those cells. Counting starts 400 ns into the run, because the regulator brings vreg up only about 220 ns after the supply ramp. T12 is counted over 32 ns, since band 0 is slowest there, and T16 and T20 over 12 ns.
+The pump copies drive the trim pins with the code's bits, so the currents are those of the codes as the logic writes them. In the band sweep the buffer drives the input inverters of the divider and the prescaler in place of those cells. Counting starts 600 ns into the run, because the regulator brings vreg up only about 220 ns after the supply ramp at typical and 370 ns at slow and −40 C. T12 is counted over 32 ns, since band 0 is slowest there, and T16 and T20 over 12 ns.
 
 The band curves are interpolated linearly in log frequency against vctrl and carried on beyond T12 and T20 with the end segments' slopes. In the regulator run the ring is a linear load on vreg, whose current and conductance are the sweep's supply current and its slope against vreg. That current also holds the regulator's own and the bias, so the load is somewhat overstated. The pole is fitted at 3 MHz because the loop crosses over near there, and it stands for the regulator's whole lag at the loop's frequencies.
 
@@ -32,7 +32,7 @@ The model runs the logic's calibration on the blocks in hand. It reads the contr
 
 The boundaries follow the pump's designed stage ratios (14/13, 15/13, 4/3 and 16/9), not the currents measured per code. A pump whose codes do not follow those ratios therefore gets a wrong code, as the logic would give it, and the loop then runs on the current that the code really delivers.
 
-A ratio that fails is run on the codes that the logic keeps for it, which after reset are band 4, T16 and code 8. The logic refuses a write of such a ratio while running, so its figures stand for the loop closed at start-up. `cal_failed_ratios` counts the failures at the corner and at both temperature ends that are calibrated (row model_calibration).
+A ratio that fails is run on the codes that the logic keeps for it, which after reset are band 4, T16 and code 8. The logic refuses a write of such a ratio while running, so its figures stand for the loop closed at start-up. When the kept band would lock off the tap string, the ratio is left out of every figure, since the model's band curves do not reach there. `cal_failed_ratios` counts the failures at the corner and at both temperature ends that are calibrated (row model_calibration).
 
 ## Small-signal loop
 
