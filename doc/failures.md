@@ -184,7 +184,7 @@ A first estimate of the ring's impulse sensitivity function kicked ring0 with 24
 
 The model's first gain trim took the code whose measured current lay nearest the wanted one. A pump with its trim bits wired in reverse therefore still got the right current, and no model row could see the fault. The trim now runs the logic's arithmetic on the trial code's charge and the designed stage ratios, so such a pump gets the code that the logic would give it.
 
-After the regulator changed, vreg came up about 220 ns after the start of the band sweep, and the sweep, which counted from 140 ns, found no edges in band 0 ("0 edges through 0.6 where 3 are needed"). Counting from 400 ns then failed at slow and −40 C, where vreg comes up near 370 ns. The sweep now counts from 600 ns, at the band search's taps T12, T16 and T20. It runs the ring and its buffer with the divider's and prescaler's input inverters as loads, which changed no band frequency by more than 0.2 %. The sweep of 1.2 us then took 4.5 minutes, where 0.7 us with both cells had taken 5.5 minutes.
+After the regulator changed, vreg came up about 220 ns after the start of the band sweep, and the sweep, which counted from 140 ns, found no edges in band 0 ("0 edges through 0.6 where 3 are needed"). Counting from 400 ns then failed at slow and −40 C, where vreg comes up near 370 ns. With the frozen ring, band 0 at T16 ran at 215 MHz at slow and 125 C, and a 12 ns count held two rising edges. The sweep now counts from 600 ns, T16 and T20 over 20 ns, at the band search's taps T12, T16 and T20. It runs the ring and its buffer with the divider's and prescaler's input inverters as loads, which changed no band frequency by more than 0.2 %. The sweep of 1.2 us then took 4.5 minutes, where 0.7 us with both cells had taken 5.5 minutes.
 
 At fast and −40 C the limit check failed N = 6, because band 0 counts 197 at T0 against 192. The model ran that ratio on the kept band 4, whose lock point for 300 MHz lay far below T0, and the regulator run there returned a response inverted at low frequency, which stopped the bench. A failed ratio whose kept band locks off the tap string is now left out of the figures, and the failure is still counted.
 
