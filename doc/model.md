@@ -95,11 +95,37 @@ On a patched copy, `signoff sim signoff/reimon.toml model --corner typical` fail
 
 ## Results
 
-RESULTS
+The runs below were made on the frozen regulator, pump and window, each with `signoff sim signoff/reimon.toml model --corner CORNER` (typical in the project tree, slow and fast in a scratch worktree of the same commit).
+
+| Figure | Typical | Slow | Fast | Limit |
+|---|---|---|---|---|
+| bw_min_mhz | 1.674 | 1.952 | 1.267 | at least 1.2 |
+| bw_max_mhz | 1.835 | 2.231 | 1.503 | at most 3.0 |
+| peaking_db | 1.216 | 0.947 | 1.796 | at most 2.0 |
+| relock_us | 2.20 | 2.46 | 2.60 | at most 3 (stretch 1.5) |
+| relock_drift_us | 2.72 | 7.74 | 4.64 | at most 3 |
+| cal_failed_ratios | 0 | 4 | 3 | 0 |
+| trim codes | 11 to 13 | 10 to 11 | 8 to 13 | |
+
+TYPJITTER
+
+Every corner meets bandwidth, peaking and relock, and none meets the relock stretch of 1.5 us. The rows missed are these.
+
+- relock_drift at slow (7.74 us, calibrated at −40 C and relocked at 125 C, 6 to 12). At slow and −40 C the trim of N = 7, 8, 10 and 12 asks for 6.9 to 7.3 uA, above the 6.39 uA of code 15, because the pump's current falls with the bias at −40 C. Those ratios keep band 4, T16 and code 8, and relock slowly at 125 C.
+- model_calibration at slow (4, the trims above) and at fast (3). At fast the limit check fails N = 6 at −40 C and N = 6 and 7 at 125 C, because band 0 at T0 already runs above 300 and 350 MHz. At fast and −40 C band 0 runs at 464 MHz at T12, so N = 7 to 9 are placed at T5 to T10, outside the lock window, by the search's fallback.
+- relock_drift at fast (4.64 us, calibrated at −40 C and relocked at 125 C, 8 to 12), where the presets of N = 7 to 9 lie outside the lock window as above and N = 6 and 7 are left out at 125 C.
 
 ## CPU time
 
-CPU
+The CPU time is the user and system time of `signoff sim` as given by `/usr/bin/time`, with other runs sharing the machine.
+
+| Corner | CPU | Wall clock |
+|---|---|---|
+| typical | TYPCPU | TYPWALL |
+| slow | 728 s | 13 min 34 s |
+| fast | 894 s | 14 min 53 s |
+
+The band sweeps take most of it, about 4.5 minutes for each temperature. At typical the jitter runs add about 6 minutes.
 
 ## Not yet modelled
 
