@@ -65,7 +65,7 @@ At the typical corner the model estimates the rms jitter from 10 kHz to 25 MHz a
 | regulator | `regulator_noise`, vreg noise of bias, regulator and pass device with the ring as a linear load | 2π·Kvco/(g·s·(1 + L)), g the regulator's DC gain |
 | pump | `pump_noise` with up and down on, times the detector's on-time (`detector`) in fref | Z(s)·2π·Kvco·P(s)/(s·(1 + L)) |
 
-The ring and its buffer run alone at the lock point's vreg, held from the bench with the pass device off. The kick run places 32 charges of 20 fC on ring0, four periods apart and 1/32 of a period later each time, and the reference run is the same deck with zero charge, so both take the same steps and drift alike. The difference of their rising edges is a staircase, and each step, read 1.5 periods after its kick, gives the impulse sensitivity at that phase. At typical a run with 40 fC kicks gave an rms sensitivity within 1 % of the 20 fC run and a mean 20 % lower, so the 20 fC kicks lie in the linear range for the white noise, and the mean, which carries the flicker, is known to about 20 %. ring1 and ring2 carry the same function and the same noise, shifted by their lags of a third of a cycle, so each adds the same term as ring0. For the device noise the three ring nodes are held at their voltages at 12 points of one cycle, and .noise gives the current noise into ring0 through its holding source. The white level is read at 1 GHz and counts with the whole sensitivity function. What lies above it at lower frequencies is taken as flicker and counts with the function's mean, weighted by its root at each point.
+The ring and its buffer run alone at the lock point's vreg, held from the bench with the pass device off. The kick run places 32 charges of 20 fC on ring0, four periods apart and 1/32 of a period later each time, and the reference run is the same deck with zero charge, so both take the same steps and drift alike. The difference of their rising edges is a staircase, and each step, read 1.5 periods after its kick, gives the impulse sensitivity at that phase. A hand run of the kick pair at typical with 40 fC kicks, on the blocks before the freeze, gave an rms sensitivity within 1 % of the 20 fC run and a mean 20 % lower, so the 20 fC kicks lie in the linear range for the white noise, and the mean, which carries the flicker, is known to about 20 %. ring1 and ring2 carry the same function and the same noise, shifted by their lags of a third of a cycle, so each adds the same term as ring0. For the device noise the three ring nodes are held at their voltages at 12 points of one cycle, and .noise gives the current noise into ring0 through its holding source. The white level is read at 1 GHz and counts with the whole sensitivity function. What lies above it at lower frequencies is taken as flicker and counts with the function's mean, weighted by its root at each point.
 
 The divider and the reference are taken as noiseless. The jitter is a model estimate from .noise and simulated sensitivities, since the devices in an ngspice transient are silent.
 
