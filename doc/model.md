@@ -107,7 +107,15 @@ The runs below were made on the frozen regulator, pump and window, each with `si
 | cal_failed_ratios | 0 | 4 | 3 | 0 |
 | trim codes | 11 to 13 | 10 to 11 | 8 to 13 | |
 
-TYPJITTER
+The jitter at typical (N = 12, band 5, T16, code 11) is 7.92 ps, which meets the row of 12 ps. The resistor, the regulator and the pump each lie over their share of the budget.
+
+| Source | Jitter | Budget |
+|---|---|---|
+| ring | 1.42 ps | 3.0 ps |
+| resistor | 6.13 ps | 5.0 ps |
+| regulator | 4.40 ps | 4.0 ps |
+| pump | 1.98 ps | 1.5 ps (others) |
+| total | 7.92 ps | 12 ps |
 
 Every corner meets bandwidth, peaking and relock, and none meets the relock stretch of 1.5 us. The rows missed are these.
 
@@ -121,7 +129,7 @@ The CPU time is the user and system time of `signoff sim` as given by `/usr/bin/
 
 | Corner | CPU | Wall clock |
 |---|---|---|
-| typical | TYPCPU | TYPWALL |
+| typical | 1351 s | 23 min 8 s |
 | slow | 728 s | 13 min 34 s |
 | fast | 894 s | 14 min 53 s |
 
