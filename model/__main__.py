@@ -2,15 +2,15 @@ import math
 import sys
 
 from benches.chain import TAPS, tap_voltage
-from model import blocks, calibration
+from model import blocks, calibration, jitter
 from model.loop import ModelError, bandwidth_peaking, relock
 from reimon import measure, spice
 
 ENDS = (-40.0, 125.0)
-# the logic presets for 16 reference cycles
-PRESET = 16 / calibration.FREF
+PRESET = calibration.LOGIC["PRESET_CYCLES"] / calibration.FREF
 LOCK_PS = 100.0
 WINDOW = 20e-6
+JITTER_CORNER = "typical"
 
 
 def log(text):
@@ -32,14 +32,15 @@ def relock_all(data, stored, pole, tracked=False):
     every stored tap, as after a temperature swing.
     """
     vdd = data["vdd"]
+    ratios = [ratio for ratio in stored if ratio in pole]
     worst, worst_change = 0.0, None
-    for old in calibration.RATIOS:
+    for old in ratios:
         old_lock = calibration.curves(data)[stored[old]["band"]].inverse(calibration.FREF * old)
         shift = 0
         if tracked:
             nearest = min(range(TAPS), key=lambda tap: abs(tap_voltage(vdd, tap) - old_lock))
             shift = nearest - stored[old]["tap"]
-        for new in calibration.RATIOS:
+        for new in ratios:
             if new == old:
                 continue
             setting = dict(stored[new])
@@ -61,10 +62,34 @@ def relock_all(data, stored, pole, tracked=False):
     return worst, worst_change
 
 
+def stored_codes(data, where):
+    """Stored codes of every ratio, a failed ratio on the codes that the logic keeps, and the failures."""
+    stored, faults = calibration.calibrate(data)
+    for ratio, setting in stored.items():
+        log(f"{where}: N {ratio}: band {setting['band']} T{setting['tap']} code {setting['trim']}, "
+            f"rise {setting['rise']} counts, {setting['asked'] * 1e6:.2f} uA asked")
+    for text in faults.values():
+        log(f"{where}: calibration fails {text}; the ratio keeps band {calibration.LOGIC['reset']['band']}, "
+            f"T{calibration.LOGIC['reset']['tap']} and code {calibration.LOGIC['reset']['trim']}")
+    codes = calibration.kept(stored, faults)
+
+    # a kept band whose lock point lies off the tap string cannot hold the ratio, so it is left out
+    vdd = data["vdd"]
+    for ratio in faults:
+        lock = calibration.curves(data)[codes[ratio]["band"]].inverse(calibration.FREF * ratio)
+        if not tap_voltage(vdd, 0) <= lock <= tap_voltage(vdd, TAPS - 1):
+            log(f"{where}: N {ratio} on band {codes[ratio]['band']} would lock at {lock:.3f} V, off the tap string, "
+                f"and is left out")
+            del codes[ratio]
+    if not codes:
+        raise ModelError(f"no ratio can be run at {where}")
+    return codes, len(faults)
+
+
 def main():
     corner = spice.corner()
     home = blocks.measure_all(corner)
-    stored = calibration.calibrate(home)
+    stored, failures = stored_codes(home, f"{corner['temp']:g} C")
     pole = poles(corner, home, stored)
 
     figures = {}
@@ -75,7 +100,7 @@ def main():
         bandwidths.append(bandwidth)
         peaks.append(peaking)
         log(f"N {ratio}: band {setting['band']} T{setting['tap']} ({tap_voltage(home['vdd'], setting['tap']):.4f} V), "
-            f"lock {lock:.4f} V, gain {loop.kvco / 1e9:.3f} GHz/V, wanted {setting['wanted'] * 1e6:.2f} uA, "
+            f"lock {lock:.4f} V, gain {loop.kvco / 1e9:.3f} GHz/V, asked {setting['asked'] * 1e6:.2f} uA, "
             f"code {setting['trim']} ({loop.icp_up * 1e6:.2f} uA up, {loop.icp_down * 1e6:.2f} uA down), "
             f"pole {pole[ratio] / 1e6:.1f} MHz, bandwidth {bandwidth / 1e6:.3f} MHz, peaking {peaking:.3f} dB")
     figures["bw_min_mhz"] = min(bandwidths) / 1e6
@@ -96,7 +121,8 @@ def main():
             continue
         other = blocks.at_temperature(corner, temp)
         data = blocks.measure_all(other)
-        kept = calibration.calibrate(data)
+        kept, more = stored_codes(data, f"{temp:g} C")
+        failures += more
         sets[temp] = (data, kept, poles(other, data, kept))
     drift = 0.0
     for calibrated, relocked in (ENDS, ENDS[::-1]):
@@ -108,16 +134,23 @@ def main():
             f"({change[0]} -> {change[1]}), {untracked * 1e6:.3f} us with the stored taps left as calibrated")
         drift = max(drift, worst)
     figures["relock_drift_us"] = drift * 1e6
+    figures["cal_failed_ratios"] = failures
+
+    # jitter at 600 MHz, where the row is set
+    if corner["name"] == JITTER_CORNER:
+        ratio = max(calibration.RATIOS)
+        if ratio not in stored:
+            raise ModelError(f"N = {ratio} cannot be run, so there is no jitter estimate")
+        loop, _ = calibration.locked_loop(home, ratio, stored[ratio], pole[ratio])
+        lock = calibration.lock_point(home, ratio, stored[ratio]["band"])
+        gain = blocks.regulator(corner, [("jitter", *lock)])["jitter"]["gain"]
+        terms = jitter.estimate(corner, loop, stored[ratio], (*lock, gain))
+        figures["jitter_rms_ps"] = terms.pop("rms") * 1e12
+        for name, value in terms.items():
+            figures[f"jitter_{name}_ps"] = value * 1e12
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-
-    outside = [ratio for ratio, setting in stored.items() if not setting["inside"]]
-    if outside:
-        currents = home["pump"]["up"][:, 1]
-        raise ModelError(f"wanted pump current outside the codes' {currents.min() * 1e6:.2f} to "
-                         f"{currents.max() * 1e6:.2f} uA at N = " + ", ".join(
-                             f"{ratio} ({stored[ratio]['wanted'] * 1e6:.2f} uA)" for ratio in outside))
 
 
 if __name__ == "__main__":

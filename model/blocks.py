@@ -7,23 +7,42 @@ import sys
 import numpy as np
 from scipy import optimize
 
-from benches import chain, macro, pump, sources
-from benches.chain import tap_voltage
+from benches import macro, sources
+from benches.chain import TAPS, tap_voltage
+from model.calibration import SCAN_TAPS
 from reimon import measure, spice
 
 FREF = 50e6
 RATIOS = tuple(range(6, 13))
 
-# band sweep: every band at two taps under the regulator, which takes about 120 ns to start; band 0
-# at the low tap runs near 110 MHz at slow and 125 C, and needs four periods for the duty cycle
-SWEEP_TAPS = (14, 26)
+# band sweep at the band search's own taps. The regulator brings vreg up about 220 ns into the run
+# at typical and 370 ns at slow and -40 C. Band 0 runs near 180 MHz at T12 and 215 MHz at T16 at
+# slow and 125 C, so every count holds four periods there.
+SWEEP_TAPS = SCAN_TAPS
 SWEEP_RAMP = 40e-9
 # a femtosecond short, so the last window ends inside the stop time that the sweep rounds for .tran
-SWEEP_START = 140e-9 - 1e-15
-SWEEP_DWELL = (40e-9, 30e-9)
-SWEEP_COUNT = (32e-9, 12e-9)
+SWEEP_START = 600e-9 - 1e-15
+SWEEP_DWELL = (40e-9, 38e-9, 38e-9)
+SWEEP_COUNT = (32e-9, 20e-9, 20e-9)
+
+# the ring and its buffer, with the divider's and prescaler's input inverters as the buffer's loads
+RING = (
+    "xvco gate vreg band0 band1 band2 ring0 ring1 ring2 vdd 0 vco_core",
+    "xbuf ring0 ring1 ring2 vreg clk_out clk_div clk_mon vdd 0 outbuf",
+    "cload clk_out 0 100f",
+    "xdivin_n div_in clk_div 0 0 sg13_lv_nmos w=0.75u l=0.13u ng=1",
+    "xdivin_p div_in clk_div vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1",
+    "cdivin div_in 0 3f",
+    "xprein_n pre_in clk_mon 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1",
+    "xprein_p pre_in clk_mon vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1",
+    "cprein pre_in 0 3f",
+)
 
 DIVIDER_CYCLES = 3
+
+PUMP_CODES = 16
+PUMP_MARGIN = 0.05
+PUMP_STEP = 0.01
 
 # small-signal runs
 FILTER_POINTS = (1e4, 1e8)
@@ -48,10 +67,53 @@ def at_temperature(corner, temp):
     return {**corner, "temp": float(temp), "header": header, "dir": folder}
 
 
+def sweep(corner, name):
+    """Frequency, vreg and supply current at clk_out for every band at each sweep tap, in one transient.
+
+    The supply and the logic levels rise from zero over the ramp with en
+    high, and vctrl comes from a source through the filter's 9 kOhm.
+    """
+    vdd = corner["vdd"]
+    schedule, vctrl_points, windows = [(0, 0)], [], []
+    time = SWEEP_START
+    for number, tap in enumerate(SWEEP_TAPS):
+        level = tap_voltage(vdd, tap)
+        vctrl_points.append(f"{time + 1e-9:.6e} {level:.4f}" if number else f"0 {level:.4f}")
+        for band in range(8):
+            schedule.append((time, band))
+            windows.append((band, tap, time + SWEEP_DWELL[number] - SWEEP_COUNT[number], time + SWEEP_DWELL[number]))
+            time += SWEEP_DWELL[number]
+        vctrl_points.append(f"{time:.6e} {level:.4f}")
+    body = "\n".join([
+        f"vdd vdd 0 pwl(0 0 {SWEEP_RAMP:g} {{vdd}})",
+        f"vctrl_drive vctrl_drive 0 pwl({' '.join(vctrl_points)})",
+        "rfilter vctrl_drive vctrl 9k",
+        *sources.static("en", 1, SWEEP_RAMP),
+        *sources.scheduled_code("band", schedule, 3, SWEEP_RAMP),
+        "xbias en ibias_cp ibias_reg vdd 0 bias",
+        "rpump ibias_cp vdd 50k",
+        "xreg vctrl en ibias_reg vreg gate vdd 0 regulator",
+        *RING,
+        ".save v(clk_out) v(vreg) i(vdd)",
+        ".options method=trap reltol=1e-3",
+        f".tran 20p {time:g} 0 20p",
+    ])
+    wave = spice.run(name, body, ["v(clk_out)", "v(vreg)", "i(vdd)"], corner["dir"], corner["header"],
+                     corner["netlist"], minutes=20)
+    result = {}
+    for band, tap, first, last in windows:
+        inside = (wave["time"] >= first) & (wave["time"] <= last)
+        result[band, tap] = {
+            "frequency": measure.frequency(wave["time"], wave["v(clk_out)"], vdd / 2, first, last),
+            "vreg": float(np.mean(wave["v(vreg)"][inside])),
+            "power": measure.average_power(wave["time"], wave["i(vdd)"], vdd, first, last),
+        }
+    return result
+
+
 def bands(corner):
     """Frequency, vreg and supply current of every band at the sweep taps, as arrays against vctrl."""
-    result = chain.sweep(corner, corner["dir"], "bands", SWEEP_TAPS, SWEEP_RAMP, SWEEP_START, SWEEP_DWELL,
-                         SWEEP_COUNT)
+    result = sweep(corner, "bands")
     table = {}
     for band in range(8):
         rows = [(tap_voltage(corner["vdd"], tap), result[band, tap]) for tap in SWEEP_TAPS]
@@ -171,15 +233,50 @@ def regulator(corner, points):
 
 
 def pump_currents(corner):
-    """Up and down current of every code at the pump bench's window points, as arrays [code, point]."""
-    current = pump.code_run(corner)
-    points = np.array(pump.POINTS) * corner["vdd"]
-    up = np.array([[current[code, point, "up"] for point in range(len(points))] for code in range(pump.CODES)])
-    down = np.array([[current[code, point, "dn"] for point in range(len(points))] for code in range(pump.CODES)])
+    """Up and down current of every code over the control window, as arrays [code, point].
+
+    Each code and direction has its own bias and pump, all sensed at one vctrl
+    that a dc sweep moves across the tap string and a little beyond.
+    """
+    vdd = corner["vdd"]
+    low, high = tap_voltage(vdd, 0) - PUMP_MARGIN, tap_voltage(vdd, TAPS - 1) + PUMP_MARGIN
+    lines = ["vdd vdd 0 {vdd}", "vctrl vctrl 0 {0.5*vdd}", *sources.static("high", 1), *sources.static("low", 0)]
+    signals = []
+    for code in range(PUMP_CODES):
+        trim = " ".join("high" if sources.bit(code, bit) else "low" for bit in range(4))
+        for direction in ("up", "dn"):
+            name = f"{direction}{code}"
+            switches = "high low low high" if direction == "up" else "low high high low"
+            lines += [
+                f"vsense_{name} vctrl out_{name} 0",
+                f"xbias_{name} high ibias_cp_{name} ibias_reg_{name} vdd 0 bias",
+                f"xcp_{name} {switches} {trim} high ibias_cp_{name} out_{name} vdd 0 chargepump",
+                # the regulator's input diode and its wire
+                f"xregload_{name} ibias_reg_{name} ibias_reg_{name} vdd vdd sg13_lv_pmos w=4u l=2u ng=2",
+                f"cregload_{name} ibias_reg_{name} 0 10f",
+            ]
+            signals.append(f"i(vsense_{name})")
+    lines += [".options reltol=1e-4 gmin=1e-15", f".dc vctrl {low:.6f} {high + 1e-6:.6f} {PUMP_STEP * vdd:.6f}"]
+    wave = spice.run("pump_codes", "\n".join(lines), signals, corner["dir"], corner["header"], corner["netlist"],
+                     minutes=10)
+
+    # the sense source carries the pump's output current from vctrl, so an up current reads negative
+    up = np.array([-wave[f"i(vsense_up{code})"] for code in range(PUMP_CODES)])
+    down = np.array([wave[f"i(vsense_dn{code})"] for code in range(PUMP_CODES)])
+    check_pump(wave["time"], up, down)
+    middle = int(np.argmin(np.abs(wave["time"] - tap_voltage(vdd, 16))))
+    log("pump up at T16: " + ", ".join(f"{value * 1e6:.2f}" for value in up[:, middle]) + " uA")
+    return {"vctrl": wave["time"], "up": up, "down": down}
+
+
+def check_pump(vctrl, up, down):
+    if up.shape != (PUMP_CODES, np.size(vctrl)) or down.shape != up.shape or np.size(vctrl) < 2:
+        raise measure.MeasurementError(f"pump currents of shape {up.shape} and {down.shape} against "
+                                       f"{np.size(vctrl)} points")
+    if not (np.all(np.isfinite(up)) and np.all(np.isfinite(down))):
+        raise measure.MeasurementError("pump current not finite")
     if np.any(up <= 0) or np.any(down <= 0):
         raise measure.MeasurementError("a pump current has the wrong sign")
-    log("pump up at mid window: " + ", ".join(f"{value * 1e6:.2f}" for value in up[:, 1]) + " uA")
-    return {"vctrl": points, "up": up, "down": down}
 
 
 def divider_delay(corner):
