@@ -14,7 +14,7 @@ xntrim3 trim3b trim3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * bias input
 xpinsw pin enb ibias vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xpin pin pin vdd vdd sg13_lv_pmos w=26u l=0.5u ng=26 ; 26 fingers against 9 + 7 place the codes across the wanted current of every ratio
+xpin pin pin vdd vdd sg13_lv_pmos w=22u l=0.5u ng=22 ; 22 fingers against 9 + 7 place the codes across the current that the gain trim asks at every corner and temperature end
 xpinoff pin en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * trim3, x16/9

@@ -106,6 +106,8 @@ The replica node carried a 1 pF cap_cmim (with its wiring and gates about 1.4 pF
 
 The trim span was checked against lock-point gains measured at every ratio (see the pump document, Trim span). On the ring and regulator before the band bank grew by 12 %, code 15 held the highest wanted current with only 12 % to spare at slow (N = 10) and 15 % at fast (N = 12), with the input diode at 27 fingers. A 26-finger diode raised every code by 3.7 %. Rerun on the current ring and regulator, typical, slow and fast meet the 20 % at both ends (22 % at the low end of fast). At the slow_cold and fast_hot_low crossings, run only on the earlier schematics, the wanted current lies outside the codes altogether (code 15 8 % low at slow_cold, code 0 13 % high at fast_hot_low), because the beta multiplier's current moves 3.2 times between them and the wanted current does not. This needs a different pump reference and is open.
 
+The pump's codes were first centred on the wanted current from the ring's measured gain (26 fingers at the input diode). The logic's gain trim, mirrored by the loop model, asks for its own rise target instead, and at the slow corner and −40 C it asked above code 15 for four ratios, which then kept their reset codes and relocked in up to 7.7 us after a temperature swing. The input diode went to 22 fingers, so every code rose by 17 %.
+
 ## PFD, divider and prescaler
 
 The first divider used minimum evaluation transistors in its TSPC flip-flops and minimum decode gates. It counted at 1.1 GHz at slow but failed at 1.6 GHz, because the path from clock through the three-input OR into bit 3 took 620 ps. The flip-flop outputs also dipped for 30 ps on each clock edge, because the precharged node had not fallen when the output stage began to evaluate. Wider evaluation transistors and a wider OR stack removed the dip and cut the path to 530 ps.

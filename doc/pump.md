@@ -70,6 +70,8 @@ The wanted current of each ratio is given below in uA, followed by the band, the
 
 With 26 fingers at the input diode the codes hold the wanted current at the three corners with at least 22 % to spare. The tightest end is the low end of fast (N = 6, band 0 at T5), and the high end of fast follows (N = 11, 31 %). At fast two lock points near 0.686 V, in bands 0 and 1, differ in g by 26 % (N = 11 and 12), so a single figure can be off by that much, and the fast high end rests on the lower of the two.
 
+The loop model, which mirrors the logic's gain trim, then asked 6.9 to 7.3 uA at the slow corner and −40 C for N = 7, 8, 10 and 12, above code 15's 6.39 uA there, and codes 8 to 13 at the fast corner (`signoff sim signoff/reimon.toml model --corner slow` and `fast`). The input diode therefore went to 22 fingers, which raises every code by 17 % (code 8 from 7.20 to 8.43 uA at typical in `signoff sim signoff/reimon.toml pump --corner typical`). The analysis above was made with 26 fingers, so its low-end margin at fast falls by that factor (from 1.22 to about 1.04), and the tables below hold the 26-finger figures except where a run names 22. The three corners' figures on 22 fingers come from the sign-off run.
+
 The input diode was moved from 27 to 26 fingers on the earlier runs described below, where the high end at slow had only 12 % to spare. The move raised every code by 3.7 %. On the current runs 27 fingers would have balanced the two ends of fast better (1.27 and 1.26 instead of 1.22 and 1.31), and both choices meet the 20 %.
 
 The crossings were run earlier, before the band bank was made 12 % larger and the regulator's divider was changed, with a copy of the ring bench as it stood then. That bench took each lock point from one fixed step after a short wait, and two lock points at about the same vctrl in neighbouring bands differed in g by up to 15 % (N = 10 and 11 at fast_hot_low, both near 0.603 V), so these figures carry an uncertainty of that order. At slow_cold its first window at T0 was lengthened from 300 ns to 600 ns, because band 0 runs at 37 MHz there and the bench's own window saw no clock. At fast_passives_high it stopped at band 0 at T31 with no clock at clk_out, and gave no lock points.
