@@ -15,15 +15,16 @@ from reimon import measure, spice
 FREF = 50e6
 RATIOS = tuple(range(6, 13))
 
-# band sweep at the band search's own taps. The regulator brings vreg up about 220 ns into the run
-# at typical and 370 ns at slow and -40 C. Band 0 runs near 180 MHz at T12 and 215 MHz at T16 at
-# slow and 125 C, so every count holds four periods there.
-SWEEP_TAPS = SCAN_TAPS
+# band sweep at the control limits and the band search's own taps, so that the limit check counts
+# measured frequencies. The regulator brings vreg up about 220 ns into the run at typical and 370 ns
+# at slow and -40 C, where band 0 runs near 34 MHz at T0, so the T0 counts last 120 ns. Band 0 runs
+# near 180 MHz at T12 and 215 MHz at T16 at slow and 125 C, so every count holds four periods there.
+SWEEP_TAPS = (0,) + SCAN_TAPS + (TAPS - 1,)
 SWEEP_RAMP = 40e-9
 # a femtosecond short, so the last window ends inside the stop time that the sweep rounds for .tran
 SWEEP_START = 600e-9 - 1e-15
-SWEEP_DWELL = (40e-9, 38e-9, 38e-9)
-SWEEP_COUNT = (32e-9, 20e-9, 20e-9)
+SWEEP_DWELL = (150e-9, 60e-9, 38e-9, 38e-9, 40e-9)
+SWEEP_COUNT = (120e-9, 32e-9, 20e-9, 20e-9, 20e-9)
 
 # the ring and its buffer, with the divider's and prescaler's input inverters as the buffer's loads
 RING = (
