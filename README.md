@@ -61,22 +61,24 @@ Every figure above was printed by one `signoff run signoff/reimon.toml` (through
 
 ## Running it
 
-The project needs the tools of the `chip` machine image on PATH: ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, GNU make, Python 3 with venv, and `signoff`, the project's sign-off command. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on `signoff/pending`.
+The project needs the tools of the `chip` machine image on PATH: ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Icarus Verilog, Yosys with read_slang, GNU make, Python 3 with venv, and `signoff`, the project's sign-off command. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on `signoff/pending`. The Python packages (numpy, scipy, control, cocotb, pytest) are installed by the Makefile into `build/venv`.
 
 | Command | What it does |
 |---|---|
 | `make loop` | sets up the Python environment and runs the loop bench at the typical corner: calibration, the settling run and ten cycles of the whole transistor deck started in lock, printing their figures (about half an hour of CPU) |
 | `make check` | the unit tests, then `signoff run signoff/reimon.toml` whole; fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN (this is what `.ci/run` calls) |
 
-Other targets run one bench at one corner (`make ring CORNER=slow`, also `pump`, `preset`, `divider`, `pfdstart`, `loop`), the whole transistor loop from the preset (`make whole-loop`, near an hour of CPU, never part of `signoff run`) and the loop on behavioural cells (`make loop-behavioural`).
+Other targets run one bench at one corner (`make ring CORNER=slow`, also `pump`, `preset`, `divider`, `pfdstart`, `regulator`, `lockwindow`, `ripple`, `pfdcp`, `monitor`, `model` and `loop`), the logic bench (`make logic`), the logic's generic synthesis with a latch check (`make synth`), the whole transistor loop from the preset (`make whole-loop`, near an hour of CPU, never part of `signoff run`) and the loop on behavioural cells (`make loop-behavioural`). The crossings of the corners (slow and cold, fast and hot at low supply, passives against transistors) run one bench at a time with `signoff sim benches/crossings.toml BENCH --corner NAME`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `analog/` | one leaf cell a file, and `pll.sp`, the analog macro that the benches include |
-| `benches/` | command benches run by `signoff` (`ring`, `pump`, `preset`, `divider`, `pfdstart`, `loop`), the bench sources, the loop bench's variants of the macro, and the behavioural cells with their loop deck |
-| `reimon/` | the deck runner and the waveform measurements that the benches use |
+| `logic/` | the synthesisable SystemVerilog: sequencer and calibrations, lock detection, the monitor counter and the register block |
+| `model/` | the sampled loop model, its block measurements, the calibration that mirrors the logic, the jitter estimate, and the logic bench's plant |
+| `benches/` | plain ngspice decks (`ring`, `pump`, `preset`, `regulator`, `lockwindow`) and command benches (`divider`, `pfdstart`, `loop`, `ripple`, `pfdcp`, `monitor`, `logic`), with the bench sources, the loop bench's variants of the macro, and the behavioural cells with their loop deck |
+| `reimon/` | the deck runner, the waveform measurements, tone and spread measurements and the count-to-frequency script |
 | `signoff/` | the configuration `reimon.toml`, the locked limits and the pending list |
-| `tests/` | unit tests of the measurements and of the loop bench's netlist parsing, with their cases |
-| `doc/` | block interfaces, the design review, design failures and the datasheet |
+| `tests/` | unit tests, the planted faults (`tests/faults`) and the test cases |
+| `doc/` | block documents, the design review, the design failures and the plots |
