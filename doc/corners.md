@@ -122,4 +122,4 @@ The lock window's threshold is highest at slow_cold and lowest at fast. Located 
 
 ## Open points
 
-Period jitter misses its row at typical and slow because the regulator leaves 19 to 21 dB of rejection at 10 MHz with the ring running, against the 35 dB of the loop budget. The row stays pending until the bench meets it at every corner. At fast the ring is so fast that 300 MHz falls near T2, outside the middle half of the string, so the frequency plan's lock window does not hold the lowest ratio there. The spur was run before the last changes to the regulator, ring core, pump and loop filter, and has not been run again on them.
+Period jitter misses its row at typical and slow because the regulator leaves 19 to 21 dB of rejection at 10 MHz with the ring running, against the 35 dB of the loop budget. The row stays pending until the bench meets it at every corner. At fast the ring is so fast that 300 MHz falls near T2, outside the middle half of the string, so the frequency plan's lock window does not hold the lowest ratio there. That run failed in band search, which then allowed only the middle half of the string. Band search now takes the pair of smallest predicted error over the whole string when no band reaches a target inside the lock window, as the logic does, so the fast corner gets a figure at the tap that the logic would preset. The spur was run before the last changes to the regulator, ring core, pump and loop filter, and has not been run again on them.
