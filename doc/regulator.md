@@ -65,7 +65,26 @@ The judged range is the lock window, vreg from 0.6 to 0.85 V. Near the top of th
 
 ## Results
 
-The runs were `signoff sim signoff/reimon.toml regulator --corner typical` (and slow, fast) on the netlist of the third attempt in the failure notes.
+The final netlist has the 10 kOhm feedback divider and the fold sources at 24 times ibias, both made after the third attempt (see the failure notes). The runs were `signoff sim signoff/reimon.toml regulator --corner typical` (and slow, fast) and `signoff sim benches/crossings.toml regulator --corner NAME`.
+
+| Figure | Limit | typical | slow | fast | slow_cold | fast_hot_low | slow_passives_low | fast_passives_high |
+|---|---|---|---|---|---|---|---|---|
+| ratio_error_max_pct | at most 2 | 0.32 | 0.62 | 0.18 | 0.40 | 0.38 | 0.92 | 0.20 |
+| input_margin_min_v | at least 0 | 0.113 | 0.081 | 0.150 | 0.059 | 0.118 | 0.069 | 0.160 |
+| phase_margin_min_deg | at least 55 | 62.7 | 68.2 | 57.9 | 71.3 | 58.9 | 60.5 | 69.3 |
+| bandwidth_min_mhz | at least 30 | 56.4 | 29.9 | 97.7 | 25.9 | 65.1 | 34.2 | 81.2 |
+| input_capacitance_max_pf |  | 1.59 | 1.80 | 1.54 | 1.53 | 2.23 | 1.79 | 1.58 |
+| rejection_10mhz_min_db | at least 35 | 37.3 | 33.4 | 39.6 | 33.4 | 23.7 | 35.3 | 37.9 |
+| noise_max_nv | at most 5 | 7.35 | 8.87 | 6.62 | 7.59 | 9.62 | 10.15 | 6.05 |
+| power_mw | budget 0.5 | 0.79 | 0.81 | 0.86 | 0.50 | 1.15 | 0.95 | 0.71 |
+
+The bandwidth at the slow corner (29.9 MHz) now misses its 30 MHz row by 0.1 MHz, where the third attempt gave 32.8 MHz, and the noise rose by about 2 nV/rtHz at every corner, most of it from the divider's resistors near 1 MHz. The rejection row is met at typical and fast and missed at slow (33.4 dB). At fast_hot_low the regulator now holds its ratio (0.38 %, from 3.24 %), but the rejection there is 23.7 dB.
+
+### Third attempt
+
+The figures below were taken on the netlist of the third attempt (100 kOhm divider, fold sources at 21 times ibias).
+
+The runs were `signoff sim signoff/reimon.toml regulator --corner typical` (and slow, fast).
 
 | Figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
@@ -85,7 +104,7 @@ The rejection falls at the top of the lock window. At the slow corner it is 37.3
 
 The noise is highest at the low end of the lock window and peaks at 1 MHz, where the flicker noise of the mirror adds to the thermal noise of the pair and the fold sources. It runs from 6.56 nV/rtHz (vreg 0.6 V) to 5.91 nV/rtHz (0.85 V) at the slow corner, from 5.33 to 5.02 nV/rtHz at typical and from 4.41 to 4.27 nV/rtHz at fast.
 
-### Crossing corners
+#### Crossing corners
 
 The runs were `signoff sim benches/crossings.toml regulator --corner NAME` on the same netlist.
 
