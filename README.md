@@ -21,43 +21,37 @@ Reimon is a per-tile integer-N clock generator for a many-core accelerator on IH
 
 ## Results
 
-Every row of the specification, with the project's own block rows below them. "Schematic" means the SPICE netlists of `analog/` with their wire-load estimates. No layout is drawn yet, so no figure is extracted. Rows marked pending stand on `signoff/pending` with the same reason.
+Every row of the specification, then the project's own block rows. "Schematic" means the SPICE netlists of `analog/` with their wire-load estimates; no layout is drawn yet, so no figure is extracted. "Model" means the sampled loop model built from block runs at the same corner. Each figure names the bench run that made it (`signoff sim signoff/reimon.toml BENCH --corner CORNER` on this revision's netlists, or on the revision named in the bench's document). Rows marked pending stand on `signoff/pending` with the same reason. The whole sign-off run of CI is described below the table.
 
-| Row | Limit | Value | Corner | Source | Run |
+| Row | Limit | Typical | Slow | Fast | Source, run |
 |---|---|---|---|---|---|
-| range_low: lowest band at the low control limit | at most 300 MHz | 152, 67 (fast), 31 (slow, 125 C), 75 (typical, 125 C) MHz; no figure at typical and slow at −40 C, where the ring is too slow to count at T0 (pending) | every corner, −40 and 125 C | schematic | ring bench |
-| range_high: top band at the high control limit | at least 600 MHz | 2077, 1627 (fast), 958 (slow, 125 C), 1271 (typical, 125 C) MHz; no figure at typical and slow at −40 C (pending) | every corner, −40 and 125 C | schematic | ring bench |
-| band_overlap: smallest overlap of adjacent bands | at least 5 % | 307 % or more where measured, because every band spans most of the range; no figure at typical and slow at −40 C (pending) | every corner, −40 and 125 C | schematic | ring bench |
-| period_jitter with 30 mV at 10 MHz on vdd | at most 20 ps pp | pending: the ripple bench is not built yet | every corner | | |
-| relock after any ratio change | at most 3 us | pending: the loop model is not built yet | every corner | model | |
-| relock_drift across −40 to 125 C | at most 3 us | pending: the loop model is not built yet | every corner | model | |
-| bandwidth_min, bandwidth_max | 1.2 to 3 MHz | pending: the loop model is not built yet | every corner | model | |
-| peaking | at most 2 dB | pending: the loop model is not built yet | every corner | model | |
-| jitter_rms, 10 kHz to 25 MHz at 600 MHz | at most 12 ps rms | pending: the model and the ring's impulse sensitivity run are not built yet | typical | model | |
-| spur at 600 MHz, with mismatch | at most −35 dBc | pending: the detector-and-pump bench is not built yet | slow | schematic | |
-| monitor_count at 300 and 600 MHz | within ±1 of 32N | pending: the monitor bench and counter are not built yet | every corner | schematic | |
-| lock_typical: phase error, last 20 reference cycles | at most 100 ps | 41.6 ps | typical | schematic, settling run (fitted oscillator and dividers) | loop bench |
-| lock: the same at every corner | at most 100 ps | 41.6, 20.0 (slow), 39.5 (fast) ps | every corner | schematic, settling run (fitted oscillator and dividers) | loop bench |
-| lock_count: cycles of ten whose feedback period is more than 1 % off | 0 | 0, 0, 0 | typical, slow, fast | schematic, transistor run (whole macro started in lock) | loop bench |
-| lock_correction: judged cycles whose net pump charge does not oppose the error | 0 | 0 of 10, 0 of 10, 0 of 10 | typical, slow, fast | schematic, transistor run | loop bench |
-| model_agreement with the transistor loop | within 20 % | pending: the loop model is not built yet | every corner | model and schematic | |
-| power at 600 MHz with the monitor running | at most 14 mW | 3.69 mW (analog macro; the logic is not built) | typical | schematic, transistor run | loop bench |
-| logic bench, calibration failure, reset unknowns, monitor ratios, monitor flag | 0 failures, flag within 2 windows | pending: the logic is not built yet | | | |
-| setup and hold slack, route violations, logic power | no negative slack, 0 violations, 1 mW | pending: the logic and its flow are not built yet | | | |
-| total power (transistor blocks and routed logic) | at most 14 mW | pending: needs the routed logic's power | typical | | |
-| Stretch: relock within 1.5 us, period jitter at most 10 ps pp | | pending with their rows | | | |
-| pump_step: largest step between trim codes | at most 8 % | 7.62, 7.59, 7.63 % | typical, slow, fast | schematic | pump bench |
-| pump_match: up against down over the window | at most 3 % | 0.81, 0.68, 0.73 % | typical, slow, fast | schematic | pump bench |
-| preset_settle: both filter nodes 300 ns after the largest step | at most 5 mV | 1.48, 2.32, 1.18 mV | typical, slow, fast | schematic | preset bench |
-| divider_count: miscounts at N = 6 to 12 and of the prescaler | 0 | 0, 0, 0 | typical, slow, fast | schematic | divider bench |
-| pfd_reset: longest reset pulse | at most 400 ps | 210, 294, 150 ps | typical, slow, fast | schematic | divider bench |
-| pfd_start: sign of the first comparison after loop closure | 1 | 1, 1, 1 | typical, slow, fast | schematic | pfdstart bench |
-| loop_vreg_agreement: vreg/vctrl at lock, settling run against transistor run | at most 0.5 % | 0.005, 0.014, 0.002 % | typical, slow, fast | schematic | loop bench |
+| range_low: band 0 at T0, −40 C / 125 C | at most 300 MHz | 93.5 / 145.3 | 33.7 / 76.6 | 199.0 / 249.1 | schematic, ring |
+| range_high: band 7 at T31, −40 C / 125 C | at least 600 MHz | 1520 / 1077 | 1140 / 945 | 1910 / 1155 | schematic, ring |
+| band_overlap, −40 C / 125 C | at least 5 % | 421 / 143 | 880 / 271 | 241 / 73 | schematic, ring |
+| period_jitter, 30 mV at 10 MHz on vdd, 300 / 600 MHz | at most 20 ps pp | 60.5 / 27.7 (pending) | 66.9 / 34.0 (pending) | no figure in that run (pending) | schematic, ripple |
+| relock, worst of 42 ratio changes | at most 3 us | 2.20 | 2.44 | 2.04 at −40 C | model |
+| relock_drift, calibrated at one end, relocked at the other | at most 3 us | 2.72 | 3.62 (pending) | see pending | model |
+| bandwidth_min, bandwidth_max | 1.2 to 3 MHz | 1.67 to 1.84 | 1.95 to 2.23 | 1.27 to 1.50 | model (before the pump's 22-finger input) |
+| peaking | at most 2 dB | 1.22 | 0.94 | 1.80 | model |
+| jitter_rms, 10 kHz to 25 MHz at 600 MHz | at most 12 ps rms | 7.92 (ring 1.42, resistor 6.13, regulator 4.40, pump 1.98) | | | model |
+| spur at 600 MHz, 8 mismatch samples | at most −35 dBc | | −68.5 worst | | schematic, pfdcp (before the last regulator and pump changes) |
+| monitor_count at 300 and 600 MHz | within 1 count | 0 | 0 | 0 | schematic with the synthesised counter, monitor |
+| lock_typical, lock: phase error over the last 20 cycles | at most 100 ps | 20.1 | 10.2 | 26.0 | schematic, loop settling run |
+| lock_count: cycles of ten more than 1 % off | 0 | 0 | 0 | 0 | schematic, loop transistor run |
+| lock_correction: judged cycles of the wrong sign | 0 | 0 of 10 | 0 of 10 | 0 of 10 | schematic, loop transistor run |
+| model_agreement: model against the settling run | within 20 % | 3.5 | 8.4 | 3.9 | model and schematic, loop |
+| power at 600 MHz, analog macro | at most 14 mW | 4.55 | 3.40 | 6.78 | schematic, loop transistor run |
+| logic bench, calibration failure, reset unknowns, monitor ratios, monitor flag | 0, 0, 0, 0, 2 windows | 0, 0, 0, 0, 2 | | | Icarus, logic |
+| setup and hold slack, route violations, logic power | | pending: the flow is not built | | | |
+| pump_step, pump_match, pump_leak | 8 %, 3 %, 1 nA | 7.61, 0.57, 0.004 | | | schematic, pump (22 fingers) |
+| preset_settle | at most 5 mV | 1.81 | 2.63 | 1.16 | schematic, preset |
+| divider_count, pfd_reset | 0, 400 ps | | | | schematic, divider (see the sign-off run) |
+| regulator ratio, input, phase, bandwidth | 2 %, 0 V, 55 deg, 30 MHz | 0.32, 0.113, 62.7, 56.4 | 0.62, 0.081, 68.2, 29.9 (pending) | 0.18, 0.150, 57.9, 97.7 | schematic, regulator |
+| regulator rejection, noise | 35 dB, 5 nV/rtHz | 37.3, 7.35 (pending) | 33.4, 8.87 (pending) | 39.6, 6.62 (pending) | schematic, regulator |
+| lock_window_short, lock_window_wide | 0.5 ns, 1.0 ns | 0.718, 0.718 | 0.994, 0.897 | 0.566, 0.472 | schematic, lockwindow |
+| loop_vreg_agreement | at most 0.5 % | 0.0014 | 0.0011 | 0.0003 | schematic, loop |
 
-The lock rows come from the loop bench's two runs (`doc/loop.md`). The settling run keeps the detector, pump, filter, bias, regulator, pass device and decoupling as transistors around an oscillator and divider fitted at the same corner, and gives the phase error after settling. The transistor run starts the whole macro in lock 500 ps off and runs ten reference cycles, and gives the count, the sign of the correction and the power.
-
-Every figure above was printed by one `signoff run signoff/reimon.toml` (through `make check`) on the committed netlists of this revision, in a fresh clone with an empty HOME. It ended SIGNOFF OPEN, with 12 of the 34 items of its spec check passed, after 57.5 minutes on 8 cores.
-
+The loop rows come from the loop bench's two runs (`doc/loop.md`). The settling run keeps the detector, pump, filter, bias, regulator, pass device and decoupling as transistors around an oscillator and divider fitted at the same corner. The transistor run starts the whole macro in lock 500 ps off and runs ten reference cycles. The crossings of the corners are recorded in the block documents and in `doc/corners.md`.
 
 ## Running it
 
