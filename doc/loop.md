@@ -13,17 +13,17 @@ Four short runs give the preset codes, much as the logic's calibration will.
 | regulator | bias, regulator, pass device and decoupling, the fitted ring current as the load; vctrl stepped over T6 to T26 | vreg at each tap |
 | trim | bias and chargepump with vctrl from a source | the up current of every pump code |
 
-The preset tap is the tap nearest the point where the chosen band reaches 600 MHz, interpolated over the regulator curve, and the gain from vctrl is taken there. The pump code is the one whose current is nearest the first-cut target Icp = (2π·0.55 MHz)²·N·C1/Kvco.
+Every count and every regulator tap is taken after 1 us, the bias block's own settling time, because the regulator's mirrors hang on the bias line and vreg comes up 250 to 450 ns after the supply. The preset tap is the tap nearest the point where the chosen band reaches 600 MHz, interpolated over the regulator curve, and the gain from vctrl is taken there. The pump code is the one whose current is nearest the first-cut target Icp = (2π·0.55 MHz)²·N·C1/Kvco.
 
 ## Settling run
 
 The pfd, chargepump, loopfilter, bias and regulator are transistors, and so are vco_core's pass device, vreg decoupling and their wire loads, which the bench reads out of vco_core in the corner's netlist, because they are the regulator's output stage and its dominant pole. The pump drives vctrl through the same 0 V current probe as in the transistor run. The rest of the macro (`analog/pll.sp`) is replaced by one behavioural cell, written into the deck with the fit run's table in its comments. Its phase, counted in feedback cycles, integrates f(vreg)/N while restart is low. Its output is high for two of every N ring cycles, lags by the fitted divider delay, and drives fb through 500 Ohm. It draws the fitted ring current from vreg. Apart from this cell and the current probe, which holds 0 V, the run has no ideal element between the blocks.
 
-The supply and logic levels rise over 50 ns with the preset on. The PFD's rst and the preset are released 5 ns before the first reference edge after 450 ns, and restart is released so that the first feedback edge follows that reference edge by 2 ns. The run goes on for 2.4 us with a 200 ps largest step (100 steps a reference cycle). The phase error is the feedback edge time less the reference edge time at the PFD inputs at vdd/2, with edges paired by count from the release of rst, as the detector pairs them.
+The supply and logic levels rise over 50 ns with the preset on. The PFD's rst is released 5 ns before the first reference edge after 1.2 us and the preset four reference cycles before that, as the logic does, and restart is released so that the first feedback edge follows that reference edge by 2 ns. The run goes on for 2.4 us with a 200 ps largest step (100 steps a reference cycle). The phase error is the feedback edge time less the reference edge time at the PFD inputs at vdd/2, with edges paired by count from the release of rst, as the detector pairs them.
 
 ## Transistor run
 
-The whole macro, with a 0 V current probe between the pump's output and vctrl in the bench's copy of the macro, starts with `uic` from a 20 ns supply ramp. Every cap_cmim unit of C1 and C2 starts at the settled plate voltage of the settling run on both of its nodes, and so do the preset buffer's output and sense nets. Every grounded cap_cmim of the pump and the regulator starts at its voltage over the settling run's last 20 cycles, on both nodes, because the pump's replica capacitor would otherwise take over a microsecond to settle. The preset is off, and the pump sees no pulse while rst is high. restart is released at 200 ns, once the regulator has settled.
+The whole macro, with a 0 V current probe between the pump's output and vctrl in the bench's copy of the macro, starts from an operating point with the supply up. In that operating point every cap_cmim unit of C1 and C2 is held at the settled plate voltage of the settling run on both of its nodes, and so are the preset buffer's output and sense nets. Every grounded cap_cmim of the pump and the regulator, and every net of the bias block and the regulator, is held at its voltage over the settling run's last 20 cycles, because the pump's replica capacitor would otherwise take over a microsecond to settle and the bias line several hundred nanoseconds. ring0 is held low, so the ring starts from an unbalanced state. The preset is off, and the pump sees no pulse while rst is high. restart is released at 100 ns.
 
 A first pass runs to the first feedback edge after the restart. The second pass, identical up to the PFD's release, delays the reference so that its edge comes 500 ps before that feedback edge, releases rst 5 ns earlier, and runs eleven reference edges with a 33 ps largest step (50 steps a cycle at 600 MHz). From the ten cycles it gives the count errors (feedback periods more than 1 % off the reference period), the correction-sign errors (cycles with over 50 ps of error whose net pump charge, integrated over 8 ns either side of the pair, does not oppose the error; fewer than five such cycles fail the run) and the supply power.
 
@@ -51,28 +51,17 @@ The bench reads the cells it rebuilds (the supply stage of vco_core, the filter'
 
 ## Results
 
-Figures of the loop bench at each corner, from `signoff sim signoff/reimon.toml loop --corner CORNER` on the schematics of this revision. The full sign-off run of `.ci/run` in a fresh clone printed the same lock, count, correction, power and agreement figures.
+Figures of the loop bench at each corner, from `signoff sim signoff/reimon.toml loop --corner CORNER` on the revision before the pump's input diode went to 22 fingers and the regulator's fold sources to 24 times ibias (the sign-off run of this revision repeats them).
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
-| band, tap, pump code | 6, T16, 0 | 7, T20, 0 | 2, T17, 0 |
-| gain from vctrl (GHz/V) | 2.66 | 2.22 | 2.38 |
-| pump current, code 0 (uA) | 4.67 | 5.29 | 4.75 |
-| phase_error_ps | 41.6 | 20.0 | 39.5 |
-| phase_error_initial_ps | 2074 | 2056 | 2050 |
-| settle_us | 1.78 | 1.06 | 1.50 |
-| vctrl at lock (V) | 0.6149 | 0.6374 | 0.6482 |
-| vdd − vreg at lock (V) | 0.433 | 0.345 | 0.453 |
-| vreg/vctrl, settling run | 1.2474 | 1.2475 | 1.2457 |
-| vreg/vctrl, transistor run | 1.2473 | 1.2473 | 1.2457 |
-| count_errors | 0 | 0 | 0 |
-| correction_sign_errors (judged cycles) | 0 (10) | 0 (10) | 0 (10) |
-| transistor_error_initial_ps | 494.7 | 500.5 | 496.3 |
-| power_mw | 3.69 | 3.13 | 5.70 |
+| band, tap, pump code | 5, T16, 11 | 7, T17, 11 | 1, T16, 10 |
+| gain from vctrl (GHz/V) | 2.30 | 2.23 | 2.10 |
+| phase_error_ps | 20.1 | 10.2 | 26.0 |
+| settle_us | 0.98 | 0.74 | 1.34 |
+| largest model difference over the 2 ns step | 71.6 ps (3.5 %) | 173 ps (8.4 %) | 79.6 ps (3.9 %) |
 
-At every corner the pump's lowest code gives more current than the first-cut target asks for (3.8 uA at typical), so the loop runs about 20 % above its planned gain, as the first landing found. The trim span is sized again with the measured gain in the repairs that follow.
-
-In a settling run at typical carried on to 6 us, outside signoff, the error came to rest at −31 ps, where the pump's own up and down charges balance, and the net pump charge per comparison fell from 0.22 fC at 0 ps to 0.01 fC there.
+The transistor runs of the run before, with the preset released at closure, gave count_errors 0, correction_sign_errors 0 of 10 judged cycles, vreg/vctrl agreeing within 0.0014 % and power 4.55, 3.40 and 6.78 mW at typical, slow and fast. That run's model differences were 31, 33 and 23 %, all in the first comparisons: when the preset opened at closure its switch left about 6 mV on vctrl, which slowed the ring for a reference cycle. The logic and the bench now open the preset four cycles before closing the loop.
 
 ## CPU time
 
