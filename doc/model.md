@@ -91,7 +91,7 @@ In the loop bench, after the settling run, `model.agreement` builds the model fr
 
 `tests/faults/trim_bits_reversed.patch` wires the pump's trim inputs in reverse order. The trial code 8 then drives the 14/13 stage instead of the 16/9 stage, so the gain trim measures a rise about 0.6 times the designed one and asks for more current than code 15 gives.
 
-On a patched copy, `signoff sim signoff/reimon.toml model --corner typical` failed the trim of every ratio at 27 C, asking for 8.7 to 10.5 uA where the logic's span, scaled from the trial code's 4.45 uA, ends at 7.65 uA. Every ratio then ran on band 4, T16 and code 8, which delivers 4.4 uA instead of about 9 uA, and the smallest bandwidth fell to 0.845 MHz (N = 11 and 12) with 2.10 dB of peaking. The run was stopped after its 27 C figures and its first temperature end, to free the machine for the corner runs, so these are the per-ratio figures from its log rather than printed figures. A complete run before the blocks were frozen printed bw_min_mhz = 0.793 (row bandwidth_min, which the fault entry names), peaking_db = 2.24 and relock_us = 10.1, against 1.735 MHz, 1.23 dB and 2.34 us without the patch.
+On a patched copy, `signoff sim signoff/reimon.toml model --corner typical` failed the trim of every ratio at 27 C, asking for 8.7 to 10.5 uA where the logic's span, scaled from the trial code's 4.45 uA, ends at 7.65 uA. Every ratio then ran on band 4, T16 and code 8, which delivers 4.4 uA instead of about 9 uA, and the smallest bandwidth fell to 0.845 MHz (N = 11 and 12) with 2.10 dB of peaking. The run was stopped after its 27 C figures and its first temperature end, to free the machine for the corner runs, so these are the per-ratio figures from its log rather than printed figures. With the pump's input diode at 22 fingers the same patched run at typical failed the trim of N = 6, 7 and 11 at 27 C (asking 9.4 to 9.7 uA) and trimmed the others to code 15. N = 11 then ran on band 4, T16 and code 8 (5.2 uA) with a bandwidth of 0.966 MHz, under the 1.2 MHz of row bandwidth_min, while N = 8 to 10 on code 15 reached 2.93 MHz. That run was also stopped after its 27 C figures. A complete run before the blocks were frozen printed bw_min_mhz = 0.793 (row bandwidth_min, which the fault entry names), peaking_db = 2.24 and relock_us = 10.1, against 1.735 MHz, 1.23 dB and 2.34 us without the patch.
 
 ## Results
 
