@@ -21,37 +21,35 @@ Reimon is a per-tile integer-N clock generator for a many-core accelerator on IH
 
 ## Results
 
-Every row of the specification, then the project's own block rows. "Schematic" means the SPICE netlists of `analog/` with their wire-load estimates; no layout is drawn yet, so no figure is extracted. "Model" means the sampled loop model built from block runs at the same corner. Each figure names the bench run that made it (`signoff sim signoff/reimon.toml BENCH --corner CORNER` on this revision's netlists, or on the revision named in the bench's document). Rows marked pending stand on `signoff/pending` with the same reason. The whole sign-off run of CI is described below the table.
+Every row of the specification, then the project's own block rows, as the sign-off run of CI (`make check`, that is `signoff run signoff/reimon.toml`, in a fresh clone with an empty HOME) printed them for the revision "Pending list: the rows and parts still open after the logic, model and corner benches". "Schematic" means the SPICE netlists of `analog/` with their wire-load estimates; no layout is drawn yet, so no figure is extracted. "Model" means the sampled loop model built from block runs at the same corner. Rows marked pending stand on `signoff/pending` with their reasons.
 
-| Row | Limit | Typical | Slow | Fast | Source, run |
+| Row | Limit | Typical | Slow | Fast | Source, bench |
 |---|---|---|---|---|---|
-| range_low: band 0 at T0, −40 C / 125 C | at most 300 MHz | 93.5 / 145.3 | 33.7 / 76.6 | 199.0 / 249.1 | schematic, ring |
-| range_high: band 7 at T31, −40 C / 125 C | at least 600 MHz | 1520 / 1077 | 1140 / 945 | 1910 / 1155 | schematic, ring |
-| band_overlap, −40 C / 125 C | at least 5 % | 421 / 143 | 880 / 271 | 241 / 73 | schematic, ring |
-| period_jitter, 30 mV at 10 MHz on vdd, 300 / 600 MHz | at most 20 ps pp | 60.5 / 27.7 (pending) | 66.9 / 34.0 (pending) | no figure in that run (pending) | schematic, ripple |
-| relock, worst of 42 ratio changes | at most 3 us | 2.20 | 2.44 | 2.04 at −40 C | model |
-| relock_drift, calibrated at one end, relocked at the other | at most 3 us | 2.72 | 3.62 (pending) | see pending | model |
-| bandwidth_min, bandwidth_max | 1.2 to 3 MHz | 1.67 to 1.84 | 1.95 to 2.23 | 1.27 to 1.50 | model (before the pump's 22-finger input) |
-| peaking | at most 2 dB | 1.22 | 0.94 | 1.80 | model |
-| jitter_rms, 10 kHz to 25 MHz at 600 MHz | at most 12 ps rms | 7.92 (ring 1.42, resistor 6.13, regulator 4.40, pump 1.98) | | | model |
-| spur at 600 MHz, 8 mismatch samples | at most −35 dBc | | −68.5 worst | | schematic, pfdcp (before the last regulator and pump changes) |
+| range_low: band 0 at T0, −40 C / 125 C | at most 300 MHz | 93.8 / 147.1 | 34.1 / 78.1 | 199.2 / 249.7 | schematic, ring |
+| range_high: band 7 at T31, −40 C / 125 C | at least 600 MHz | 1524 / 1236 | 1136 / 949 | 1955 / 1483 | schematic, ring |
+| band_overlap, −40 C / 125 C | at least 5 % | 422 / 179 | 865 / 267 | 247 / 117 | schematic, ring |
+| period_jitter, 30 mV at 10 MHz on vdd, worst of 300 and 600 MHz | at most 20 ps pp | 58.0 (pending) | 58.9 (pending) | 125.4 (pending) | schematic, ripple |
+| relock, worst of 42 ratio changes | at most 3 us | 2.22 | 2.44 | 2.04 | model |
+| relock_drift, calibrated at one end, relocked at the other | at most 3 us | 2.76 | 3.62 (pending) | 3.60 (pending) | model |
+| bandwidth_min, bandwidth_max | 1.2 to 3 MHz | 1.62 to 1.86 | 1.97 to 2.26 | 1.36 to 1.80 | model |
+| peaking | at most 2 dB | 1.23 | 0.94 | 1.69 | model |
+| jitter_rms, 10 kHz to 25 MHz at 600 MHz | at most 12 ps rms | 7.84 | | | model, with .noise and the ring's impulse sensitivity |
+| spur at 600 MHz, mismatch samples | at most −35 dBc | | −68.8 worst | | schematic, pfdcp |
 | monitor_count at 300 and 600 MHz | within 1 count | 0 | 0 | 0 | schematic with the synthesised counter, monitor |
-| lock_typical, lock: phase error over the last 20 cycles | at most 100 ps | 20.1 | 10.2 | 26.0 | schematic, loop settling run |
-| lock_count: cycles of ten more than 1 % off | 0 | 0 | 0 | 0 | schematic, loop transistor run |
-| lock_correction: judged cycles of the wrong sign | 0 | 0 of 10 | 0 of 10 | 0 of 10 | schematic, loop transistor run |
-| model_agreement: model against the settling run | within 20 % | 3.5 | 8.4 | 3.9 | model and schematic, loop |
-| power at 600 MHz, analog macro | at most 14 mW | 4.55 | 3.40 | 6.78 | schematic, loop transistor run |
+| lock_typical, lock | at most 100 ps | see doc/loop.md | | | schematic, loop settling run |
+| lock_count, lock_correction, model_agreement, power | 0, 0, 20 %, 14 mW | see doc/loop.md | | | loop |
 | logic bench, calibration failure, reset unknowns, monitor ratios, monitor flag | 0, 0, 0, 0, 2 windows | 0, 0, 0, 0, 2 | | | Icarus, logic |
-| setup and hold slack, route violations, logic power | | pending: the flow is not built | | | |
-| pump_step, pump_match, pump_leak | 8 %, 3 %, 1 nA | 7.61, 0.57, 0.004 | | | schematic, pump (22 fingers) |
+| setup and hold slack, route violations, logic power, total power | | pending: the flow is not built | | | |
+| model_calibration: ratios that the logic's calibration fails | 0 | 0 | 0 | 2 (pending) | model |
+| pump_step, pump_match, pump_leak | 8 %, 3 %, 1 nA | 7.61, 0.57, 0.004 | 7.58, 0.70, 0.147 | 7.63, 0.57, 0.011 | schematic, pump |
 | preset_settle | at most 5 mV | 1.81 | 2.63 | 1.16 | schematic, preset |
-| divider_count, pfd_reset | 0, 400 ps | | | | schematic, divider (see the sign-off run) |
+| divider_count, pfd_reset | 0, 400 ps | 0, 207 | 0, 290 | 0, 148 | schematic, divider |
+| pfd_start | 1 | 1 | 1 | 1 | schematic, pfdstart |
 | regulator ratio, input, phase, bandwidth | 2 %, 0 V, 55 deg, 30 MHz | 0.32, 0.113, 62.7, 56.4 | 0.62, 0.081, 68.2, 29.9 (pending) | 0.18, 0.150, 57.9, 97.7 | schematic, regulator |
 | regulator rejection, noise | 35 dB, 5 nV/rtHz | 37.3, 7.35 (pending) | 33.4, 8.87 (pending) | 39.6, 6.62 (pending) | schematic, regulator |
 | lock_window_short, lock_window_wide | 0.5 ns, 1.0 ns | 0.718, 0.718 | 0.994, 0.897 | 0.566, 0.472 | schematic, lockwindow |
-| loop_vreg_agreement | at most 0.5 % | 0.0014 | 0.0011 | 0.0003 | schematic, loop |
 
-The loop rows come from the loop bench's two runs (`doc/loop.md`). The settling run keeps the detector, pump, filter, bias, regulator, pass device and decoupling as transistors around an oscillator and divider fitted at the same corner. The transistor run starts the whole macro in lock 500 ps off and runs ten reference cycles. The crossings of the corners are recorded in the block documents and in `doc/corners.md`.
+The loop rows come from the loop bench's two runs (`doc/loop.md`, which holds their figures at each corner). The settling run keeps the detector, pump, filter, bias, regulator, pass device and decoupling as transistors around an oscillator and divider fitted at the same corner. The transistor run starts the whole macro in lock 500 ps off and runs ten reference cycles. The crossings of the corners are recorded in the block documents and in `doc/corners.md`.
 
 ## Running it
 
