@@ -36,8 +36,11 @@ Every row of the specification, then the project's own block rows, as the sign-o
 | jitter_rms, 10 kHz to 25 MHz at 600 MHz | at most 12 ps rms | 7.84 | | | model, with .noise and the ring's impulse sensitivity |
 | spur at 600 MHz, mismatch samples | at most −35 dBc | | −68.8 worst | | schematic, pfdcp |
 | monitor_count at 300 and 600 MHz | within 1 count | 0 | 0 | 0 | schematic with the synthesised counter, monitor |
-| lock_typical, lock | at most 100 ps | see doc/loop.md | | | schematic, loop settling run |
-| lock_count, lock_correction, model_agreement, power | 0, 0, 20 %, 14 mW | see doc/loop.md | | | loop |
+| lock_typical, lock: phase error over the last 20 cycles | at most 100 ps | 19.9 | 9.8 | 25.8 | schematic, loop settling run |
+| lock_count: cycles of ten more than 1 % off | 0 | 0 | 0 | see doc/loop.md | schematic, loop transistor run |
+| lock_correction: judged cycles of the wrong sign | 0 | 0 of 10 | 0 of 10 | see doc/loop.md | schematic, loop transistor run |
+| model_agreement: model against the settling run | within 20 % | 3.4 | 8.3 | 3.9 | model and schematic, loop |
+| power at 600 MHz, analog macro | at most 14 mW | 4.63 | 3.49 | see doc/loop.md | schematic, loop transistor run |
 | logic bench, calibration failure, reset unknowns, monitor ratios, monitor flag | 0, 0, 0, 0, 2 windows | 0, 0, 0, 0, 2 | | | Icarus, logic |
 | setup and hold slack, route violations, logic power, total power | | pending: the flow is not built | | | |
 | model_calibration: ratios that the logic's calibration fails | 0 | 0 | 0 | 2 (pending) | model |
