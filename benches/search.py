@@ -10,8 +10,8 @@ from reimon import measure, spice
 
 FREF = 50e6
 RAMP = 50e-9
-# at slow the bias starts near 210 ns and vreg settles within 2 mV by about 360 ns
-START = 400e-9
+# the bias block's own settling time; one mismatch sample at slow still moved 8 mV just before 400 ns
+START = 1e-6
 # vreg must hold within this over the span before the first window, or the chain had not started
 STARTED_SPAN = 40e-9
 STARTED_MV = 5

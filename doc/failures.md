@@ -216,6 +216,8 @@ At fast the ripple bench gives no figure. Band 0 runs at 466 MHz at T12, so 300 
 
 The first spur run stepped the feedback offset by 30 ps and measured the second and third cycles of each block. vctrl settles with R·C2 (about 13 ns) after a step, so about a fifth of the step in vctrl's tone (30 to 40 µV) was still present at the start of the measured cycles, against a result near 1.5 µV. The offsets are now 20 ps apart and each block has two settling cycles.
 
+The corner benches' band search first opened its first window at 400 ns. In the sign-off run at slow, mismatch sample 4 of the spur bench still had vreg moving by 8.1 mV in the 40 ns before it, so the start check failed the run and the spur row had no figure for that sample. The first window now opens after the bias block's own settling time of 1 us, as in the loop bench. This was not yet run again.
+
 ## Monitor
 
 The first counter started its first window at the release of rst_n and ended it on a snapshot that trailed the boundary by two reference cycles, so the first window after reset was two cycles short and read 190 instead of 192 at 300 MHz in an RTL run. The window is now held for three cycles after reset, as abort holds it, and the first window reads 192.
