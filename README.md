@@ -34,7 +34,7 @@ Every row of the specification, then the project's own block rows, as the sign-o
 | bandwidth_min, bandwidth_max | 1.2 to 3 MHz | 1.62 to 1.86 | 1.97 to 2.26 | 1.36 to 1.80 | model |
 | peaking | at most 2 dB | 1.23 | 0.94 | 1.69 | model |
 | jitter_rms, 10 kHz to 25 MHz at 600 MHz | at most 12 ps rms | 7.84 | | | model, with .noise and the ring's impulse sensitivity |
-| spur at 600 MHz, mismatch samples | at most −35 dBc | | −68.8 worst | | schematic, pfdcp |
+| spur at 600 MHz, mismatch samples | at most −35 dBc | | −68.8 worst of 7; sample 4 gave no figure (its chain had not settled when the band search began counting) | | schematic, pfdcp |
 | monitor_count at 300 and 600 MHz | within 1 count | 0 | 0 | 0 | schematic with the synthesised counter, monitor |
 | lock_typical, lock: phase error over the last 20 cycles | at most 100 ps | 19.9 | 9.8 | 25.8 | schematic, loop settling run |
 | lock_count: cycles of ten more than 1 % off | 0 | 0 | 0 | see doc/loop.md | schematic, loop transistor run |
