@@ -8,6 +8,17 @@ from reimon import measure, spice
 TAPS = 32
 WINDOW = (0.386, 0.70)
 
+# Every counting run starts the chain from its DC operating point with the supply and the logic
+# levels up, so the bias and the regulator begin at their working point instead of taking the bias
+# block's 1 us start-up from a supply ramp. The operating point holds ring0 low (kick), so the ring
+# starts at once; vreg then recovers from the ring's load step within about 100 ns (the model's band
+# sweep at typical, run by hand: band 0 at T0 gave 110.73 MHz from 100 to 200 ns and 110.67 MHz
+# from 200 ns on). Windows begin at START, and
+# started() fails a run whose vreg still moves just before it.
+START = 150e-9
+STARTED_SPAN = 40e-9
+STARTED_MV = 5
+
 # vco_core, outbuf, the divider and the prescaler with their loads
 OSCILLATOR = (
     "xvco gate vreg band0 band1 band2 ring0 ring1 ring2 vdd 0 vco_core",
@@ -25,15 +36,37 @@ def tap_voltage(vdd, tap):
     return vdd * (low + (high - low) * tap / (TAPS - 1))
 
 
-def sweep(corner, folder, name, taps, ramp, start, band_time, count_time, ratio=12):
+def kick(path=""):
+    """The .ic line that holds ring0 low in the operating point, with the instance path to the ring's nets."""
+    return f".ic v({path}ring0)=0"
+
+
+def started(time, vreg, first):
+    """Fails unless vreg's mean moves less than STARTED_MV between the two halves of the span before first."""
+    halves = []
+    for begin in (first - STARTED_SPAN, first - STARTED_SPAN / 2):
+        inside = (time >= begin) & (time <= begin + STARTED_SPAN / 2)
+        if np.count_nonzero(inside) < 2:
+            raise measure.MeasurementError(f"no samples of vreg between {begin * 1e9:.0f} and "
+                                           f"{(begin + STARTED_SPAN / 2) * 1e9:.0f} ns")
+        halves.append(float(np.mean(vreg[inside])))
+    drift = abs(halves[1] - halves[0]) * 1e3
+    if not drift < STARTED_MV:
+        raise measure.MeasurementError(f"vreg still moves by {drift:.1f} mV in the {STARTED_SPAN * 1e9:.0f} ns "
+                                       f"before {first * 1e9:.0f} ns, so the chain had not started")
+    return drift
+
+
+def sweep(corner, folder, name, taps, band_time, count_time, ratio=12, oscillator=OSCILLATOR):
     """Frequency, vreg and duty cycle at clk_out for every band at each tap, in one transient.
 
-    The supply and the logic levels rise from zero over ramp with en high, and
+    The chain starts from its operating point (START), with en high, and
     vctrl comes from a source through the filter's 9 kOhm. band_time and
-    count_time are in seconds, or a list with one for each tap.
+    count_time are in seconds, or a list with one for each tap. oscillator
+    holds the ring's lines with their loads.
     """
     schedule_band, vctrl_points, windows = [(0, 0)], [], []
-    time = start
+    time = START
     for number, tap in enumerate(taps):
         level = tap_voltage(corner["vdd"], tap)
         dwell = band_time[number] if isinstance(band_time, (list, tuple)) else band_time
@@ -44,22 +77,24 @@ def sweep(corner, folder, name, taps, ramp, start, band_time, count_time, ratio=
             windows.append((band, tap, time + dwell - count, time + dwell))
             time += dwell
         vctrl_points.append(f"{time:.6e} {level:.4f}")
-    controls = (sources.static("en", 1, ramp) + sources.scheduled_code("band", schedule_band, 3, ramp)
-                + sources.static_code("ratio", ratio, 4, ramp) + sources.static("restart", 0))
+    controls = (sources.static("en", 1) + sources.scheduled_code("band", schedule_band, 3)
+                + sources.static_code("ratio", ratio, 4) + sources.static("restart", 0))
     body = "\n".join([
-        f"vdd vdd 0 pwl(0 0 {ramp:g} {{vdd}})",
+        "vdd vdd 0 {vdd}",
         f"vctrl_drive vctrl_drive 0 pwl({' '.join(vctrl_points)})",
         "rfilter vctrl_drive vctrl 9k",
         *controls,
         "xbias en ibias_cp ibias_reg vdd 0 bias",
         "rpump ibias_cp vdd 50k",
         "xreg vctrl en ibias_reg vreg gate vdd 0 regulator",
-        *OSCILLATOR,
+        *oscillator,
         ".save v(clk_out) v(vreg) i(vdd)",
+        kick(),
         ".options method=trap reltol=1e-3",
-        f".tran 20p {time:g} 0 20p",
+        f".tran 20p {time:.10g} 0 20p",
     ])
     wave = spice.run(name, body, ["v(clk_out)", "v(vreg)", "i(vdd)"], folder, corner["header"], corner["netlist"])
+    started(wave["time"], wave["v(vreg)"], START)
     level = corner["vdd"] / 2
     result = {}
     for band, tap, first, last in windows:

@@ -25,15 +25,16 @@ LOCK_PS = 100.0
 EDGE = 80e-12
 REF_SOURCE = "rref ref_drive ref 200"
 
-# the bias settles within 1 us of en, and the regulator's mirrors hang on its output
-RAMP = 50e-9
-BIAS_SETTLE = 1e-6
-
-# band search: the oscillator chain under the regulator, every band at the middle tap
+# band search: the oscillator chain under the regulator, every band at the middle tap, from the
+# chain's operating point
 MIDDLE_TAP = 16
-SEARCH_START = BIAS_SETTLE
 SEARCH_BAND = 30e-9
 SEARCH_COUNT = 20e-9
+
+# supply ramp of the fit run, whose vreg comes from a source, and of the whole loop from power-up,
+# where the bias settles within 1 us of en and the regulator's mirrors hang on its output
+RAMP = 50e-9
+BIAS_SETTLE = 1e-6
 
 # fit: the chosen band with vreg from a source, around the vreg expected at the target
 FIT_OFFSETS = (-0.09, -0.06, -0.03, 0.0, 0.03, 0.06, 0.09)
@@ -51,9 +52,10 @@ REGULATOR_STEP = 150e-9
 CODE_TIME = 80e-9
 
 # settling run
-# the logic opens the preset four reference periods before it closes the loop
+# The run starts from its operating point with the preset holding the filter at the tap, as the
+# regulator curve does; the logic opens the preset four reference periods before it closes the loop.
 FLOAT_CYCLES = 4
-CLOSE = BIAS_SETTLE + 0.2e-6
+CLOSE = 0.2e-6
 LAG = 2e-9
 HOLD_BEFORE = 5e-9
 START_PHASE = 0.02
@@ -99,8 +101,7 @@ def reference(delay=0.0):
 
 def search(corner, folder):
     """Every band counted at the middle tap under the regulator; the band nearest the target is taken."""
-    result = chain.sweep(corner, folder, "search", (MIDDLE_TAP,), RAMP, SEARCH_START, SEARCH_BAND, SEARCH_COUNT,
-                         RATIO)
+    result = chain.sweep(corner, folder, "search", (MIDDLE_TAP,), SEARCH_BAND, SEARCH_COUNT, RATIO)
     for (band, _), value in sorted(result.items()):
         log(f"search: band {band} at T{MIDDLE_TAP}: {value['frequency'] / 1e6:.1f} MHz, vreg {value['vreg']:.4f} V")
     band = min(range(8), key=lambda number: abs(math.log(result[number, MIDDLE_TAP]["frequency"] / TARGET)))
@@ -173,7 +174,7 @@ def regulator_curve(corner, folder, oscillator):
     points = [f"0 {tap_voltage(vdd, taps[0]):.5f}"]
     windows = []
     for number, tap in enumerate(taps):
-        start = BIAS_SETTLE + number * REGULATOR_STEP
+        start = number * REGULATOR_STEP
         if number:
             points.append(f"{start:.6e} {tap_voltage(vdd, taps[number - 1]):.5f} "
                           f"{start + 1e-9:.6e} {tap_voltage(vdd, tap):.5f}")
@@ -181,10 +182,10 @@ def regulator_curve(corner, folder, oscillator):
     stop = windows[-1][1]
     body = "\n".join([
         macro.supply_stage(corner["netlist"].read_text()),
-        f"vdd vdd 0 pwl(0 0 {RAMP:g} {{vdd}})",
+        "vdd vdd 0 {vdd}",
         f"v_vctrl vctrl_drive 0 pwl({' '.join(points)})",
         "r_vctrl vctrl_drive vctrl 9k",
-        *sources.static("en", 1, RAMP),
+        *sources.static("en", 1),
         "xbias en ibias_cp ibias_reg vdd 0 bias",
         "r_pump ibias_cp vdd 50k",
         "xreg vctrl en ibias_reg vreg gate vdd 0 regulator",
@@ -350,8 +351,8 @@ def settling(corner, folder, preset):
     release = first - HOLD_BEFORE
     restart = first + LAG - START_PHASE * RATIO / TARGET - preset["oscillator"]["delay"]
     stop = release + SETTLE_WINDOW
-    # restart is held from the start, so the fitted phase stays put while the supply ramps
-    controls = closing(preset, release, RAMP) + sources.scheduled("restart", [(0, 1), (restart, 0)])
+    # restart is held from the start, so the fitted phase stays put until the divider restarts
+    controls = closing(preset, release, None) + sources.scheduled("restart", [(0, 1), (restart, 0)])
     ports, cell = settling_macro()
     held = held_states(corner["netlist"].read_text())
     signals = ["v(ref)", "v(fb)", "v(xpll.vctrl)", "v(xpll.xlf.plate)", "v(xpll.vreg)", "i(v.xpll.v_pump)"]
@@ -360,7 +361,7 @@ def settling(corner, folder, preset):
         macro.supply_stage(corner["netlist"].read_text()),
         fitted_oscillator(corner, preset["oscillator"]),
         cell,
-        f"vdd vdd 0 pwl(0 0 {RAMP:g} {{vdd}})",
+        "vdd vdd 0 {vdd}",
         *reference(),
         *controls,
         f"xpll {macro.instance_ports(ports)} pll_settling",
@@ -504,8 +505,8 @@ def transistor(corner, folder, preset, vctrl, state):
 # whole loop from the preset, by request
 
 def whole_loop(corner, folder, preset):
-    """The whole transistor loop from the preset, closed as in the settling run."""
-    first = reference_edge(CLOSE + HOLD_BEFORE)
+    """The whole transistor loop from power-up and the preset, closed once the bias has settled."""
+    first = reference_edge(BIAS_SETTLE + CLOSE + HOLD_BEFORE)
     release = first - HOLD_BEFORE
     # the divider's first edge follows the Nth clock edge after restart, so it lands within a
     # ring period of this

@@ -30,8 +30,6 @@ LEVELS = {
 # level search, as in the loop bench
 MIDDLE_TAP = 16
 RELATIVE_GAIN = 3.0
-LEVEL_RAMP = 50e-9
-LEVEL_START = 180e-9
 LEVEL_BAND = 30e-9
 LEVEL_COUNT = 20e-9
 
@@ -255,8 +253,7 @@ def level_search(corner):
     Every band is counted under the regulator at the middle tap, the band
     nearest the target is taken, and vreg is moved by the ring's relative gain.
     """
-    result = chain.sweep(corner, corner["dir"], "levels", (MIDDLE_TAP,), LEVEL_RAMP, LEVEL_START, LEVEL_BAND,
-                         LEVEL_COUNT)
+    result = chain.sweep(corner, corner["dir"], "levels", (MIDDLE_TAP,), LEVEL_BAND, LEVEL_COUNT)
     for (band, _), value in sorted(result.items()):
         log(f"band {band} at T{MIDDLE_TAP}: {value['frequency'] / 1e6:.1f} MHz, vreg {value['vreg']:.4f} V")
     for ratio in RATIOS:

@@ -5,15 +5,16 @@ reimon ring bench, every band at both control limits and at the 300 and 600 MHz 
 .csparam tap_low=0.386
 .csparam tap_high=0.70
 .csparam set_ratio=1.25
-.param tap_low=0.386 ramp=50n
+.param tap_low=0.386
 .options method=trap reltol=1e-3 rshunt=1e13 xmu=0.4
 
-* supply and ammeter of the ring's own supply pin
-vdd vdd 0 pwl(0 0 {ramp} {vdd})
+* supply and ammeter of the ring's own supply pin; the run starts from the operating point with the
+* supply up, so the bias and the regulator begin at their working point
+vdd vdd 0 {vdd}
 vring_sense vdd ring_supply 0
 
 * logic levels through their output resistance
-v_en en_drive 0 pwl(0 0 {ramp} {vdd})
+v_en en_drive 0 dc {vdd}
 r_en en_drive en 1k
 v_band0 band0_drive 0 dc 0
 r_band0 band0_drive band0 1k
@@ -25,16 +26,16 @@ v_ratio0 ratio0_drive 0 dc 0
 r_ratio0 ratio0_drive ratio0 1k
 v_ratio1 ratio1_drive 0 dc 0
 r_ratio1 ratio1_drive ratio1 1k
-v_ratio2 ratio2_drive 0 pwl(0 0 {ramp} {vdd})
+v_ratio2 ratio2_drive 0 dc {vdd}
 r_ratio2 ratio2_drive ratio2 1k
-v_ratio3 ratio3_drive 0 pwl(0 0 {ramp} {vdd})
+v_ratio3 ratio3_drive 0 dc {vdd}
 r_ratio3 ratio3_drive ratio3 1k
 v_restart restart_drive 0 dc 0
 r_restart restart_drive restart 1k
 
 * control voltage
-* the tap follows the supply from zero, and vctrl_step moves it from T0 to the other points
-v_tap tap 0 pwl(0 0 {ramp} {tap_low*vdd})
+* the tap stands at T0, and vctrl_step moves it to the other points
+v_tap tap 0 dc {tap_low*vdd}
 vctrl_step vctrl_drive tap dc 0
 rfilter vctrl_drive vctrl 9k
 
@@ -73,6 +74,9 @@ cw_clk_div clk_div 0 8f
 cw_clk_mon clk_mon 0 8f
 cw_fb fb 0 8f
 
+* the ring starts from an unbalanced operating point
+.ic v(ring0)=0
+
 * measures
 .control
 set noaskquit
@@ -106,10 +110,11 @@ let lock_band = vector(2)*0
 let lock_gain = vector(2)*0
 
 * start-up
-* the regulator comes up a few hundred ns after the supply, later at slow and cold, so the
-* first window waits until vreg is above vctrl and two 60 ns means of it agree within 1.5 mV
+* the operating point holds ring0 low (.ic below), so the ring starts at once and vreg recovers from
+* its load step; the first window waits until vreg is above vctrl and two 60 ns means of it agree
+* within 1.5 mV
 let started = 0
-let now = 300n
+let now = 120n
 let vreg_last = 0
 let settled = 0
 while settled = 0

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from benches import search, sources
+from benches import chain, search, sources
 from reimon import measure, spice, tone
 
 TARGETS = (300e6, 600e6)
@@ -13,7 +13,8 @@ RIPPLE_PEAK = 30e-3
 RIPPLE_HZ = 10e6
 SUPPLY_OHMS = 0.5
 STEPS = 200
-SETTLE = search.START
+# the ripple starts with the run, from the chain's operating point
+SETTLE = chain.START
 RIPPLE_CYCLES = 1
 
 
@@ -26,13 +27,14 @@ def jitter_run(corner, folder, target, band, vctrl):
     signals = ["v(clk_out)", "v(vdd)", "v(xchain.vreg)"]
     body = "\n".join([
         *search.chain(dividers=True, ratio=ratio),
-        f"v_supply supply_dc 0 pwl(0 0 {search.RAMP:g} {{vdd}})",
+        "v_supply supply_dc 0 {vdd}",
         f"v_ripple supply supply_dc sin(0 {RIPPLE_PEAK:g} {RIPPLE_HZ:g})",
         f"r_supply supply vdd {SUPPLY_OHMS:g}",
         f"v_plate plate 0 {vctrl:.5f}",
         *search.filter_elements(netlist, "plate"),
-        *sources.static_code("band", band, 3, search.RAMP),
+        *sources.static_code("band", band, 3),
         ".save " + " ".join(signals),
+        chain.kick("xchain."),
         ".options method=trap reltol=1e-3",
         f".tran {step:.4g} {stop:.6e} 0 {step:.4g}",
     ])

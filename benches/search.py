@@ -5,16 +5,10 @@ import sys
 
 import numpy as np
 
-from benches import macro, sources
+from benches import chain as oscillator, macro, sources
 from reimon import measure, spice
 
 FREF = 50e6
-RAMP = 50e-9
-# the bias block's own settling time; one mismatch sample at slow still moved 8 mV just before 400 ns
-START = 1e-6
-# vreg must hold within this over the span before the first window, or the chain had not started
-STARTED_SPAN = 40e-9
-STARTED_MV = 5
 SETTLE = 9e-9
 # the low tap can leave band 0 near 150 MHz, so it is counted longer
 COUNT = (30e-9, 16e-9)
@@ -39,9 +33,9 @@ def chain(dividers=True, ratio=12):
     ports = [port for port in CHAIN_PORTS if dividers or port not in DIVIDER_PORTS]
     cell = macro.variant("chain", ports, drop=DROPPED + (() if dividers else DIVIDERS))
     lines = [cell, f"xchain {macro.instance_ports(ports)} chain", *LOADS]
-    lines += sources.static("en_bias", 1, RAMP) + sources.static("en_reg", 1, RAMP)
+    lines += sources.static("en_bias", 1) + sources.static("en_reg", 1)
     if dividers:
-        lines += [*DIVIDER_LOADS, *sources.static_code("ratio", ratio, 4, RAMP), *sources.static("restart", 0)]
+        lines += [*DIVIDER_LOADS, *sources.static_code("ratio", ratio, 4), *sources.static("restart", 0)]
     return lines
 
 
@@ -94,12 +88,12 @@ def tap_levels(corner, folder):
 def count(corner, folder, name, windows):
     """Frequency, vreg and supply current of the chain for each (band, vctrl, count time) window.
 
-    One transient from a supply ramp serves every window. A window in which
-    the ring gives fewer than three edges reads None.
+    One transient from the chain's operating point serves every window. A
+    window in which the ring gives fewer than three edges reads None.
     """
     netlist = corner["netlist"].read_text()
     schedule_band, points, spans = [(0, windows[0][0])], [], []
-    time = START
+    time = oscillator.START
     level = windows[0][1]
     points.append(f"0 {level:.5f}")
     for number, (band, vctrl, length) in enumerate(windows):
@@ -114,16 +108,17 @@ def count(corner, folder, name, windows):
     signals = ["v(clk_out)", "v(xchain.vreg)", "i(vdd)"]
     body = "\n".join([
         *chain(dividers=False),
-        f"vdd vdd 0 pwl(0 0 {RAMP:g} {{vdd}})",
+        "vdd vdd 0 {vdd}",
         f"v_plate plate 0 pwl({' '.join(points)})",
         *filter_elements(netlist, "plate"),
-        *sources.scheduled_code("band", schedule_band, 3, RAMP),
+        *sources.scheduled_code("band", schedule_band, 3),
         ".save " + " ".join(signals),
+        oscillator.kick("xchain."),
         ".options method=trap reltol=1e-3",
         f".tran {STEP:g} {time:.6e} 0 {STEP:g}",
     ])
     wave = spice.run(name, body, signals, folder, corner["header"], corner["netlist"], minutes=20)
-    started(wave["time"], wave["v(xchain.vreg)"], START)
+    oscillator.started(wave["time"], wave["v(xchain.vreg)"], oscillator.START)
     level = corner["vdd"] / 2
     found = []
     for first, last in spans:
@@ -136,22 +131,6 @@ def count(corner, folder, name, windows):
         current = measure.average_power(wave["time"], wave["i(vdd)"], 1.0, first, last)
         found.append((frequency, float(np.mean(wave["v(xchain.vreg)"][inside])), current))
     return found
-
-
-def started(time, vreg, first):
-    """Fails unless vreg's mean moves less than STARTED_MV between the two halves of the span before first."""
-    halves = []
-    for begin in (first - STARTED_SPAN, first - STARTED_SPAN / 2):
-        inside = (time >= begin) & (time <= begin + STARTED_SPAN / 2)
-        if np.count_nonzero(inside) < 2:
-            raise measure.MeasurementError(f"no samples of vreg between {begin * 1e9:.0f} and "
-                                           f"{(begin + STARTED_SPAN / 2) * 1e9:.0f} ns")
-        halves.append(float(np.mean(vreg[inside])))
-    drift = abs(halves[1] - halves[0]) * 1e3
-    if not drift < STARTED_MV:
-        raise measure.MeasurementError(f"vreg still moves by {drift:.1f} mV in the {STARTED_SPAN * 1e9:.0f} ns "
-                                       f"before {first * 1e9:.0f} ns, so the chain had not started")
-    return drift
 
 
 def choose(frequencies, taps, target, window, string=(0, 31)):

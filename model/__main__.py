@@ -1,5 +1,6 @@
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from benches.chain import TAPS, tap_voltage
 from model import blocks, calibration, jitter
@@ -86,8 +87,27 @@ def stored_codes(data, where):
     return codes, len(faults)
 
 
+def measure_end(corner, temp):
+    """The blocks at one temperature end of the corner, in a folder of their own."""
+    other = blocks.at_temperature(corner, temp)
+    return other, blocks.measure_all(other, tagged=True)
+
+
 def main():
     corner = spice.corner()
+    # the temperature ends are measured beside the corner's own blocks, one ngspice run each at a time
+    pool = ThreadPoolExecutor(max_workers=len(ENDS))
+    try:
+        ends = {temp: pool.submit(measure_end, corner, temp) for temp in ENDS if temp != corner["temp"]}
+        figures = run(corner, ends)
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def run(corner, ends):
+    """Every figure of the corner; ends holds the futures of the temperature ends' blocks."""
     home = blocks.measure_all(corner)
     stored, failures = stored_codes(home, f"{corner['temp']:g} C")
     pole = poles(corner, home, stored)
@@ -114,13 +134,25 @@ def main():
     figures["relock_us"] = worst * 1e6
     log(f"worst relock {worst * 1e6:.3f} us, {change[0]} -> {change[1]}")
 
+    # jitter at 600 MHz, where the row is set
+    if corner["name"] == JITTER_CORNER:
+        ratio = max(calibration.RATIOS)
+        if ratio not in stored:
+            raise ModelError(f"N = {ratio} cannot be run, so there is no jitter estimate")
+        loop, _ = calibration.locked_loop(home, ratio, stored[ratio], pole[ratio])
+        lock = calibration.lock_point(home, ratio, stored[ratio]["band"])
+        gain = blocks.regulator(corner, [("jitter", *lock)])["jitter"]["gain"]
+        terms = jitter.estimate(corner, loop, stored[ratio], (*lock, gain))
+        figures["jitter_rms_ps"] = terms.pop("rms") * 1e12
+        for name, value in terms.items():
+            figures[f"jitter_{name}_ps"] = value * 1e12
+
     # drift: both temperature ends of this corner, each calibrated on one and relocked on the other
     sets = {corner["temp"]: (home, stored, pole)} if corner["temp"] in ENDS else {}
     for temp in ENDS:
         if temp in sets:
             continue
-        other = blocks.at_temperature(corner, temp)
-        data = blocks.measure_all(other)
+        other, data = ends[temp].result()
         kept, more = stored_codes(data, f"{temp:g} C")
         failures += more
         sets[temp] = (data, kept, poles(other, data, kept))
@@ -136,21 +168,7 @@ def main():
     figures["relock_drift_us"] = drift * 1e6
     figures["cal_failed_ratios"] = failures
 
-    # jitter at 600 MHz, where the row is set
-    if corner["name"] == JITTER_CORNER:
-        ratio = max(calibration.RATIOS)
-        if ratio not in stored:
-            raise ModelError(f"N = {ratio} cannot be run, so there is no jitter estimate")
-        loop, _ = calibration.locked_loop(home, ratio, stored[ratio], pole[ratio])
-        lock = calibration.lock_point(home, ratio, stored[ratio]["band"])
-        gain = blocks.regulator(corner, [("jitter", *lock)])["jitter"]["gain"]
-        terms = jitter.estimate(corner, loop, stored[ratio], (*lock, gain))
-        figures["jitter_rms_ps"] = terms.pop("rms") * 1e12
-        for name, value in terms.items():
-            figures[f"jitter_{name}_ps"] = value * 1e12
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    return figures
 
 
 if __name__ == "__main__":

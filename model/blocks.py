@@ -3,11 +3,12 @@
 import math
 import re
 import sys
+import threading
 
 import numpy as np
 from scipy import optimize
 
-from benches import macro, sources
+from benches import chain, macro, sources
 from benches.chain import TAPS, tap_voltage
 from model.calibration import SCAN_TAPS
 from reimon import measure, spice
@@ -16,13 +17,10 @@ FREF = 50e6
 RATIOS = tuple(range(6, 13))
 
 # band sweep at the control limits and the band search's own taps, so that the limit check counts
-# measured frequencies. The regulator brings vreg up about 220 ns into the run at typical and 370 ns
-# at slow and -40 C, where band 0 runs near 34 MHz at T0, so the T0 counts last 120 ns. Band 0 runs
-# near 180 MHz at T12 and 215 MHz at T16 at slow and 125 C, so every count holds four periods there.
+# measured frequencies, from the chain's operating point. Band 0 runs near 34 MHz at T0 at slow and
+# -40 C, so the T0 counts last 120 ns. Band 0 runs near 180 MHz at T12 and 215 MHz at T16 at slow and
+# 125 C, so every count holds four periods there.
 SWEEP_TAPS = (0,) + SCAN_TAPS + (TAPS - 1,)
-SWEEP_RAMP = 40e-9
-# a femtosecond short, so the last window ends inside the stop time that the sweep rounds for .tran
-SWEEP_START = 600e-9 - 1e-15
 SWEEP_DWELL = (150e-9, 60e-9, 38e-9, 38e-9, 40e-9)
 SWEEP_COUNT = (120e-9, 32e-9, 20e-9, 20e-9, 20e-9)
 
@@ -52,8 +50,13 @@ REGULATOR_POINTS = (1e5, 3e8)
 POLE_FIT = 3e6
 
 
+# the temperature ends are measured in threads beside the corner's own, so each line names its set
+_where = threading.local()
+
+
 def log(text):
-    print(text, file=sys.stderr, flush=True)
+    prefix = getattr(_where, "prefix", "")
+    print(f"{prefix}{text}", file=sys.stderr, flush=True)
 
 
 def at_temperature(corner, temp):
@@ -68,53 +71,9 @@ def at_temperature(corner, temp):
     return {**corner, "temp": float(temp), "header": header, "dir": folder}
 
 
-def sweep(corner, name):
-    """Frequency, vreg and supply current at clk_out for every band at each sweep tap, in one transient.
-
-    The supply and the logic levels rise from zero over the ramp with en
-    high, and vctrl comes from a source through the filter's 9 kOhm.
-    """
-    vdd = corner["vdd"]
-    schedule, vctrl_points, windows = [(0, 0)], [], []
-    time = SWEEP_START
-    for number, tap in enumerate(SWEEP_TAPS):
-        level = tap_voltage(vdd, tap)
-        vctrl_points.append(f"{time + 1e-9:.6e} {level:.4f}" if number else f"0 {level:.4f}")
-        for band in range(8):
-            schedule.append((time, band))
-            windows.append((band, tap, time + SWEEP_DWELL[number] - SWEEP_COUNT[number], time + SWEEP_DWELL[number]))
-            time += SWEEP_DWELL[number]
-        vctrl_points.append(f"{time:.6e} {level:.4f}")
-    body = "\n".join([
-        f"vdd vdd 0 pwl(0 0 {SWEEP_RAMP:g} {{vdd}})",
-        f"vctrl_drive vctrl_drive 0 pwl({' '.join(vctrl_points)})",
-        "rfilter vctrl_drive vctrl 9k",
-        *sources.static("en", 1, SWEEP_RAMP),
-        *sources.scheduled_code("band", schedule, 3, SWEEP_RAMP),
-        "xbias en ibias_cp ibias_reg vdd 0 bias",
-        "rpump ibias_cp vdd 50k",
-        "xreg vctrl en ibias_reg vreg gate vdd 0 regulator",
-        *RING,
-        ".save v(clk_out) v(vreg) i(vdd)",
-        ".options method=trap reltol=1e-3",
-        f".tran 20p {time:g} 0 20p",
-    ])
-    wave = spice.run(name, body, ["v(clk_out)", "v(vreg)", "i(vdd)"], corner["dir"], corner["header"],
-                     corner["netlist"], minutes=20)
-    result = {}
-    for band, tap, first, last in windows:
-        inside = (wave["time"] >= first) & (wave["time"] <= last)
-        result[band, tap] = {
-            "frequency": measure.frequency(wave["time"], wave["v(clk_out)"], vdd / 2, first, last),
-            "vreg": float(np.mean(wave["v(vreg)"][inside])),
-            "power": measure.average_power(wave["time"], wave["i(vdd)"], vdd, first, last),
-        }
-    return result
-
-
 def bands(corner):
     """Frequency, vreg and supply current of every band at the sweep taps, as arrays against vctrl."""
-    result = sweep(corner, "bands")
+    result = chain.sweep(corner, corner["dir"], "bands", SWEEP_TAPS, SWEEP_DWELL, SWEEP_COUNT, oscillator=RING)
     table = {}
     for band in range(8):
         rows = [(tap_voltage(corner["vdd"], tap), result[band, tap]) for tap in SWEEP_TAPS]
@@ -311,8 +270,9 @@ def divider_delay(corner):
     return delay
 
 
-def measure_all(corner):
-    """Every block figure the model needs at one temperature."""
+def measure_all(corner, tagged=False):
+    """Every block figure the model needs at one temperature; with tagged, each log line names it."""
+    _where.prefix = f"[{corner['temp']:g} C] " if tagged else ""
     log(f"blocks at {corner['name']}, {corner['temp']:g} C")
     return {
         "vdd": corner["vdd"],

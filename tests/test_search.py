@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import pfdcp, search
+from benches import chain, pfdcp, search
 from reimon.measure import MeasurementError
 
 TAPS = (8, 23)
@@ -109,12 +109,12 @@ def test_chain_keeps_the_oscillator_and_drops_the_loop():
 def test_started_passes_a_settled_supply_and_fails_a_late_one():
     time = np.linspace(0, 400e-9, 4001)
     settled = 0.8 * (1 - np.exp(-np.clip(time - 100e-9, 0, None) / 20e-9))
-    assert search.started(time, settled, 350e-9) < 1
+    assert chain.started(time, settled, 350e-9) < 1
     late = 0.8 * (1 - np.exp(-np.clip(time - 260e-9, 0, None) / 20e-9))
     with pytest.raises(MeasurementError):
-        search.started(time, late, 350e-9)
+        chain.started(time, late, 350e-9)
     falling = 0.8 + 0.5 * np.exp(-np.clip(time - 260e-9, 0, None) / 20e-9)
     with pytest.raises(MeasurementError):
-        search.started(time, falling, 350e-9)
+        chain.started(time, falling, 350e-9)
     with pytest.raises(MeasurementError):
-        search.started(time[:100], settled[:100], 350e-9)
+        chain.started(time[:100], settled[:100], 350e-9)
