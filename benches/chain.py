@@ -16,6 +16,10 @@ WINDOW = (0.386, 0.70)
 # from 200 ns on). Windows begin at START, and
 # started() fails a run whose vreg still moves just before it.
 START = 150e-9
+# The divider is held in restart through the operating point, where its flip-flops have no single DC
+# solution (ripple at 600 MHz, typical: the operating point failed with restart low and converged with
+# it high), and is released RESTART into the run.
+RESTART = 2e-9
 STARTED_SPAN = 40e-9
 STARTED_MV = 5
 
@@ -34,6 +38,11 @@ OSCILLATOR = (
 def tap_voltage(vdd, tap):
     low, high = WINDOW
     return vdd * (low + (high - low) * tap / (TAPS - 1))
+
+
+def restart():
+    """The restart level: high through the operating point, low from RESTART on."""
+    return sources.scheduled("restart", [(0, 1), (RESTART, 0)])
 
 
 def kick(path=""):
@@ -78,7 +87,7 @@ def sweep(corner, folder, name, taps, band_time, count_time, ratio=12, oscillato
             time += dwell
         vctrl_points.append(f"{time:.6e} {level:.4f}")
     controls = (sources.static("en", 1) + sources.scheduled_code("band", schedule_band, 3)
-                + sources.static_code("ratio", ratio, 4) + sources.static("restart", 0))
+                + sources.static_code("ratio", ratio, 4) + restart())
     body = "\n".join([
         "vdd vdd 0 {vdd}",
         f"vctrl_drive vctrl_drive 0 pwl({' '.join(vctrl_points)})",

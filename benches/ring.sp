@@ -30,7 +30,9 @@ v_ratio2 ratio2_drive 0 dc {vdd}
 r_ratio2 ratio2_drive ratio2 1k
 v_ratio3 ratio3_drive 0 dc {vdd}
 r_ratio3 ratio3_drive ratio3 1k
-v_restart restart_drive 0 dc 0
+* the divider is held in restart through the operating point, where its flip-flops have no single
+* DC solution, and released 2 ns in
+v_restart restart_drive 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
 r_restart restart_drive restart 1k
 
 * control voltage

@@ -35,7 +35,7 @@ def chain(dividers=True, ratio=12):
     lines = [cell, f"xchain {macro.instance_ports(ports)} chain", *LOADS]
     lines += sources.static("en_bias", 1) + sources.static("en_reg", 1)
     if dividers:
-        lines += [*DIVIDER_LOADS, *sources.static_code("ratio", ratio, 4), *sources.static("restart", 0)]
+        lines += [*DIVIDER_LOADS, *sources.static_code("ratio", ratio, 4), *oscillator.restart()]
     return lines
 
 
