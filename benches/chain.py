@@ -1,4 +1,4 @@
-"""The oscillator chain (bias, regulator, vco_core, outbuf with the divider and prescaler as loads) under a vctrl source."""
+"""The oscillator chain (bias, regulator, vco_core and outbuf, with the loads of its next stages) under a vctrl source."""
 
 import numpy as np
 
@@ -34,6 +34,26 @@ OSCILLATOR = (
     "cfb fb 0 5f",
 )
 
+# The ring and its buffer for counting runs, with the divider's and prescaler's input stages as
+# the buffer's loads: the counters behind them draw on vdd, not vreg, and their flip-flops have no
+# single DC solution for the operating point (the ring bench at typical and 125 C failed its
+# operating point with the divider in and converged with these stages in its place).
+COUNTING = (
+    "xvco gate vreg band0 band1 band2 ring0 ring1 ring2 vdd 0 vco_core",
+    "xbuf ring0 ring1 ring2 vreg clk_out clk_div clk_mon vdd 0 outbuf",
+    "cload clk_out 0 100f",
+    "xdivin_n div_in clk_div 0 0 sg13_lv_nmos w=0.75u l=0.13u ng=1",
+    "xdivin_p div_in clk_div vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1",
+    "cdivin div_in 0 3f",
+    "xprein_n pre_in clk_mon 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1",
+    "xprein_p pre_in clk_mon vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1",
+    "cprein pre_in 0 3f",
+)
+# flip-flop outputs of the divider and the prescaler, held low in the operating point of a run
+# that keeps them (with them held, the same ring deck converged)
+DIVIDER_STATE = ("xdiv.bit0_q", "xdiv.bit1_q", "xdiv.bit2_q", "xdiv.bit3_q", "xdiv.loadf_q", "xdiv.outf_q",
+                 "xpre.by2", "xpre.by4", "xpre.by8")
+
 
 def tap_voltage(vdd, tap):
     low, high = WINDOW
@@ -45,9 +65,13 @@ def restart():
     return sources.scheduled("restart", [(0, 1), (RESTART, 0)])
 
 
-def kick(path=""):
-    """The .ic line that holds ring0 low in the operating point, with the instance path to the ring's nets."""
-    return f".ic v({path}ring0)=0"
+def kick(path="", dividers=False):
+    """The .ic line that holds ring0 low in the operating point, with the instance path to the ring's nets.
+
+    With dividers, the divider's and prescaler's flip-flop outputs are held low too.
+    """
+    nodes = ["ring0"] + (list(DIVIDER_STATE) if dividers else [])
+    return ".ic " + " ".join(f"v({path}{node})=0" for node in nodes)
 
 
 def started(time, vreg, first):
@@ -66,13 +90,13 @@ def started(time, vreg, first):
     return drift
 
 
-def sweep(corner, folder, name, taps, band_time, count_time, ratio=12, oscillator=OSCILLATOR):
+def sweep(corner, folder, name, taps, band_time, count_time):
     """Frequency, vreg and duty cycle at clk_out for every band at each tap, in one transient.
 
     The chain starts from its operating point (START), with en high, and
     vctrl comes from a source through the filter's 9 kOhm. band_time and
-    count_time are in seconds, or a list with one for each tap. oscillator
-    holds the ring's lines with their loads.
+    count_time are in seconds, or a list with one for each tap. The ring
+    runs with the counting loads (COUNTING).
     """
     schedule_band, vctrl_points, windows = [(0, 0)], [], []
     time = START
@@ -86,8 +110,7 @@ def sweep(corner, folder, name, taps, band_time, count_time, ratio=12, oscillato
             windows.append((band, tap, time + dwell - count, time + dwell))
             time += dwell
         vctrl_points.append(f"{time:.6e} {level:.4f}")
-    controls = (sources.static("en", 1) + sources.scheduled_code("band", schedule_band, 3)
-                + sources.static_code("ratio", ratio, 4) + restart())
+    controls = sources.static("en", 1) + sources.scheduled_code("band", schedule_band, 3)
     body = "\n".join([
         "vdd vdd 0 {vdd}",
         f"vctrl_drive vctrl_drive 0 pwl({' '.join(vctrl_points)})",
@@ -96,7 +119,7 @@ def sweep(corner, folder, name, taps, band_time, count_time, ratio=12, oscillato
         "xbias en ibias_cp ibias_reg vdd 0 bias",
         "rpump ibias_cp vdd 50k",
         "xreg vctrl en ibias_reg vreg gate vdd 0 regulator",
-        *oscillator,
+        *COUNTING,
         ".save v(clk_out) v(vreg) i(vdd)",
         kick(),
         ".options method=trap reltol=1e-3",

@@ -101,7 +101,7 @@ def reference(delay=0.0):
 
 def search(corner, folder):
     """Every band counted at the middle tap under the regulator; the band nearest the target is taken."""
-    result = chain.sweep(corner, folder, "search", (MIDDLE_TAP,), SEARCH_BAND, SEARCH_COUNT, RATIO)
+    result = chain.sweep(corner, folder, "search", (MIDDLE_TAP,), SEARCH_BAND, SEARCH_COUNT)
     for (band, _), value in sorted(result.items()):
         log(f"search: band {band} at T{MIDDLE_TAP}: {value['frequency'] / 1e6:.1f} MHz, vreg {value['vreg']:.4f} V")
     band = min(range(8), key=lambda number: abs(math.log(result[number, MIDDLE_TAP]["frequency"] / TARGET)))

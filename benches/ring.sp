@@ -22,18 +22,6 @@ v_band1 band1_drive 0 dc 0
 r_band1 band1_drive band1 1k
 v_band2 band2_drive 0 dc 0
 r_band2 band2_drive band2 1k
-v_ratio0 ratio0_drive 0 dc 0
-r_ratio0 ratio0_drive ratio0 1k
-v_ratio1 ratio1_drive 0 dc 0
-r_ratio1 ratio1_drive ratio1 1k
-v_ratio2 ratio2_drive 0 dc {vdd}
-r_ratio2 ratio2_drive ratio2 1k
-v_ratio3 ratio3_drive 0 dc {vdd}
-r_ratio3 ratio3_drive ratio3 1k
-* the divider is held in restart through the operating point, where its flip-flops have no single
-* DC solution, and released 2 ns in
-v_restart restart_drive 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
-r_restart restart_drive restart 1k
 
 * control voltage
 * the tap stands at T0, and vctrl_step moves it to the other points
@@ -46,24 +34,23 @@ xbias en ibias_cp ibias_reg vdd 0 bias
 xreg vctrl en ibias_reg vreg gate vdd 0 regulator
 xvco gate vreg band0 band1 band2 ring0 ring1 ring2 ring_supply 0 vco_core
 xbuf ring0 ring1 ring2 vreg clk_out clk_div clk_mon vdd 0 outbuf
-xdiv clk_div ratio0 ratio1 ratio2 ratio3 restart fb vdd 0 divider
-xpre clk_mon mon_clk vdd 0 prescaler
+* the divider's and prescaler's input stages load clk_div and clk_mon; their counters draw on vdd,
+* not vreg, and their flip-flops have no single DC solution for the operating point
+xdivin_n div_in clk_div 0 0 sg13_lv_nmos w=0.75u l=0.13u ng=1
+xdivin_p div_in clk_div vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+cdivin div_in 0 3f
+xprein_n pre_in clk_mon 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+xprein_p pre_in clk_mon vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+cprein pre_in 0 3f
 
 * loads
 * the pump takes ibias_cp through its own diode, about 50 kohm at the bias point
 rpump ibias_cp vdd 50k
 cload clk_out 0 100f
-cmonitor mon_clk 0 5f
-cfb fb 0 5f
 cw_en en 0 10f
 cw_band0 band0 0 10f
 cw_band1 band1 0 10f
 cw_band2 band2 0 10f
-cw_ratio0 ratio0 0 10f
-cw_ratio1 ratio1 0 10f
-cw_ratio2 ratio2 0 10f
-cw_ratio3 ratio3 0 10f
-cw_restart restart 0 10f
 cw_vctrl vctrl 0 10f
 cw_ibias_cp ibias_cp 0 6f
 cw_ibias_reg ibias_reg 0 6f
@@ -74,7 +61,6 @@ cw_ring1 ring1 0 3f
 cw_ring2 ring2 0 3f
 cw_clk_div clk_div 0 8f
 cw_clk_mon clk_mon 0 8f
-cw_fb fb 0 8f
 
 * the ring starts from an unbalanced operating point
 .ic v(ring0)=0

@@ -34,7 +34,7 @@ def jitter_run(corner, folder, target, band, vctrl):
         *search.filter_elements(netlist, "plate"),
         *sources.static_code("band", band, 3),
         ".save " + " ".join(signals),
-        chain.kick("xchain."),
+        chain.kick("xchain.", dividers=True),
         ".options method=trap reltol=1e-3",
         f".tran {step:.4g} {stop:.6e} 0 {step:.4g}",
     ])

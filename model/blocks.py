@@ -24,19 +24,6 @@ SWEEP_TAPS = (0,) + SCAN_TAPS + (TAPS - 1,)
 SWEEP_DWELL = (150e-9, 60e-9, 38e-9, 38e-9, 40e-9)
 SWEEP_COUNT = (120e-9, 32e-9, 20e-9, 20e-9, 20e-9)
 
-# the ring and its buffer, with the divider's and prescaler's input inverters as the buffer's loads
-RING = (
-    "xvco gate vreg band0 band1 band2 ring0 ring1 ring2 vdd 0 vco_core",
-    "xbuf ring0 ring1 ring2 vreg clk_out clk_div clk_mon vdd 0 outbuf",
-    "cload clk_out 0 100f",
-    "xdivin_n div_in clk_div 0 0 sg13_lv_nmos w=0.75u l=0.13u ng=1",
-    "xdivin_p div_in clk_div vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1",
-    "cdivin div_in 0 3f",
-    "xprein_n pre_in clk_mon 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1",
-    "xprein_p pre_in clk_mon vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1",
-    "cprein pre_in 0 3f",
-)
-
 DIVIDER_CYCLES = 3
 
 PUMP_CODES = 16
@@ -48,6 +35,7 @@ FILTER_POINTS = (1e4, 1e8)
 REGULATOR_POINTS = (1e5, 3e8)
 # the loop crosses over near here, so the ring's lag is matched to one pole at this frequency
 POLE_FIT = 3e6
+LEAD_MAX = 10.0
 
 
 # the temperature ends are measured in threads beside the corner's own, so each line names its set
@@ -73,7 +61,7 @@ def at_temperature(corner, temp):
 
 def bands(corner):
     """Frequency, vreg and supply current of every band at the sweep taps, as arrays against vctrl."""
-    result = chain.sweep(corner, corner["dir"], "bands", SWEEP_TAPS, SWEEP_DWELL, SWEEP_COUNT, oscillator=RING)
+    result = chain.sweep(corner, corner["dir"], "bands", SWEEP_TAPS, SWEEP_DWELL, SWEEP_COUNT)
     table = {}
     for band in range(8):
         rows = [(tap_voltage(corner["vdd"], tap), result[band, tap]) for tap in SWEEP_TAPS]
@@ -145,9 +133,17 @@ def fit_pole(frequency, response):
     if response[0].real <= 0:
         raise measure.MeasurementError("regulator response inverted at low frequency")
     lag = -np.unwrap(np.angle(response))
-    if not np.all((lag > 0)[frequency >= POLE_FIT / 10]) or lag[frequency <= POLE_FIT][-1] >= math.pi / 2:
-        raise measure.MeasurementError(f"regulator response lags by {math.degrees(lag[-1]):.1f} degrees at "
-                                       f"{frequency[-1] / 1e6:g} MHz, not as a low-pass")
+    at_fit = float(np.interp(math.log(POLE_FIT), np.log(frequency), lag))
+    if not 0 < at_fit < math.pi / 2:
+        raise measure.MeasurementError(f"regulator response lags by {math.degrees(at_fit):.1f} degrees at "
+                                       f"{POLE_FIT / 1e6:g} MHz, not as a low-pass")
+    # a doublet may lead by a few degrees below the crossover; a lead beyond LEAD_MAX is no low-pass
+    above = frequency >= POLE_FIT / 10
+    lead = float(np.max(-lag[above]))
+    if lead > math.radians(LEAD_MAX):
+        where = float(frequency[above][np.argmax(-lag[above])])
+        raise measure.MeasurementError(f"regulator response leads by {math.degrees(lead):.1f} degrees at "
+                                       f"{where / 1e6:.3g} MHz, not as a low-pass")
     # tan(lag)/f is flat for one pole, so it interpolates without the grid's error
     time_constant = float(np.interp(math.log(POLE_FIT), np.log(frequency), np.tan(np.minimum(lag, 1.5)) / frequency))
     below = np.nonzero(np.abs(response) < gain / math.sqrt(2))[0]

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from benches import sources
+from benches import chain, sources
 from model import blocks
 from model.loop import ModelError, responses
 from reimon import measure, spice
@@ -85,7 +85,7 @@ def kick_run(corner, band, vreg, name, charge):
         # a low source resistance, because the ring draws several mA from vreg
         "r_vreg vreg_drive vreg 0.1",
         *oscillator_controls(band, KICK_RAMP),
-        *blocks.RING,
+        *chain.COUNTING,
         f"ikick 0 ring0 pwl({' '.join(points)})",
         ".save " + " ".join(signals),
         ".options method=trap reltol=1e-5",
@@ -143,7 +143,7 @@ def ring_noise(corner, band, vreg, voltages):
             "vdd vdd 0 {vdd}",
             f"v_vreg vreg 0 {vreg:.5f}",
             *oscillator_controls(band),
-            *blocks.RING,
+            *chain.COUNTING,
             f"v_ring0 ring0 0 {v0:.5f} ac 1",
             f"v_ring1 ring1 0 {v1:.5f}",
             f"v_ring2 ring2 0 {v2:.5f}",

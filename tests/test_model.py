@@ -161,6 +161,13 @@ def test_pole_fit():
     with pytest.raises(blocks.measure.MeasurementError):
         # a lead instead of a lag
         blocks.fit_pole(frequency, 1.25 * (1 + 1j * frequency / 30e6))
+    with pytest.raises(blocks.measure.MeasurementError):
+        # a lead of 35 degrees at 10 MHz from a zero below the pole
+        blocks.fit_pole(frequency, 1.25 * (1 + 1j * frequency / 10e6) / (1 + 1j * frequency / 100e6))
+    # a doublet's few degrees of lead near 1 MHz pass, and move the fitted pole by under a factor of 2
+    doublet = (1 + 1j * frequency / 0.9e6) / (1 + 1j * frequency / 1e6)
+    gain, corner, pole = blocks.fit_pole(frequency, 1.25 / (1 + 1j * frequency / 30e6) * doublet)
+    assert 15e6 < pole < 60e6
 
 
 def measured_blocks(scale=1.0):
