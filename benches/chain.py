@@ -23,17 +23,6 @@ RESTART = 2e-9
 STARTED_SPAN = 40e-9
 STARTED_MV = 5
 
-# vco_core, outbuf, the divider and the prescaler with their loads
-OSCILLATOR = (
-    "xvco gate vreg band0 band1 band2 ring0 ring1 ring2 vdd 0 vco_core",
-    "xbuf ring0 ring1 ring2 vreg clk_out clk_div clk_mon vdd 0 outbuf",
-    "xdiv clk_div ratio0 ratio1 ratio2 ratio3 restart fb vdd 0 divider",
-    "xpre clk_mon mon_clk vdd 0 prescaler",
-    "cload clk_out 0 100f",
-    "cmonitor mon_clk 0 5f",
-    "cfb fb 0 5f",
-)
-
 # The ring and its buffer for counting runs, with the divider's and prescaler's input stages as
 # the buffer's loads: the counters behind them draw on vdd, not vreg, and their flip-flops have no
 # single DC solution for the operating point (the ring bench at typical and 125 C failed its

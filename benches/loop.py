@@ -8,7 +8,7 @@ import numpy as np
 
 from benches import chain, macro, sources
 from benches.chain import TAPS, tap_voltage
-from model import agreement
+from model import agreement, blocks
 from reimon import measure, spice
 
 FREF = 50e6
@@ -112,7 +112,8 @@ def fit(corner, folder, band, guess):
     """Frequency, ring supply current and divider delay of one band against vreg from a source.
 
     The pass device is held off, so the source's current is the ring's and
-    the output buffer's load on vreg.
+    the output buffer's load on vreg. The ring runs with the counting loads,
+    and the divider's delay comes from its own run, as in the model.
     """
     vdd = corner["vdd"]
     center = guess["vreg"] + math.log(TARGET / guess["frequency"]) / RELATIVE_GAIN
@@ -126,15 +127,14 @@ def fit(corner, folder, band, guess):
         windows.append((time, time + FIT_COUNT))
         time += FIT_COUNT
     controls = (sources.static("en", 1, RAMP) + sources.static_code("band", band, 3, RAMP)
-                + sources.static_code("ratio", RATIO, 4, RAMP) + sources.static("restart", 0)
                 + sources.static("gate", 1, RAMP))
-    signals = ["v(clk_out)", "v(clk_div)", "v(fb)", "v(vreg)", "i(v_vreg)"]
+    signals = ["v(clk_out)", "v(vreg)", "i(v_vreg)"]
     body = "\n".join([
         f"vdd vdd 0 pwl(0 0 {RAMP:g} {{vdd}})",
         f"v_vreg vreg_drive 0 pwl({' '.join(points)})",
         f"r_vreg vreg_drive vreg {FIT_SOURCE}",
         *controls,
-        *chain.OSCILLATOR,
+        *chain.COUNTING,
         ".save " + " ".join(signals),
         ".options method=trap reltol=1e-4",
         f".tran {1 / (50 * 1.4 * TARGET):.4g} {time:.6e}",
@@ -150,11 +150,7 @@ def fit(corner, folder, band, guess):
         current = measure.average_power(wave["time"], wave["i(v_vreg)"], 1.0, start, stop)
         table.append((vreg, frequency, current))
         log(f"fit: band {band}, vreg {vreg:.4f} V: {frequency / 1e6:.2f} MHz, ring load {current * 1e3:.3f} mA")
-    clock = measure.edges(wave["time"], wave["v(clk_div)"], level, FIT_START)
-    divided = measure.edges(wave["time"], wave["v(fb)"], level, FIT_START)
-    delays = [edge - clock[clock < edge][-1] for edge in divided if np.any(clock < edge)]
-    delay = float(np.median(delays))
-    log(f"fit: divider delay {delay * 1e12:.1f} ps")
+    delay = blocks.divider_delay(corner)
     table.sort()
     if np.any(np.diff([row[1] for row in table]) <= 0):
         raise measure.MeasurementError("band frequency does not rise with vreg over the fit")
