@@ -25,8 +25,8 @@ STARTED_MV = 5
 
 # The ring and its buffer for counting runs, with the divider's and prescaler's input stages as
 # the buffer's loads: the counters behind them draw on vdd, not vreg, and their flip-flops have no
-# single DC solution for the operating point (the ring bench at typical and 125 C failed its
-# operating point with the divider in and converged with these stages in its place).
+# single DC solution for the operating point (a copy of the ring deck started from its operating
+# point, typical at 125 C, failed it with the divider in and converged with these stages in its place).
 COUNTING = (
     "xvco gate vreg band0 band1 band2 ring0 ring1 ring2 vdd 0 vco_core",
     "xbuf ring0 ring1 ring2 vreg clk_out clk_div clk_mon vdd 0 outbuf",

@@ -5,16 +5,16 @@ reimon ring bench, every band at both control limits and at the 300 and 600 MHz 
 .csparam tap_low=0.386
 .csparam tap_high=0.70
 .csparam set_ratio=1.25
-.param tap_low=0.386
+.param tap_low=0.386 ramp=50n
 .options method=trap reltol=1e-3 rshunt=1e13 xmu=0.4
 
-* supply and ammeter of the ring's own supply pin; the run starts from the operating point with the
-* supply up, so the bias and the regulator begin at their working point
-vdd vdd 0 {vdd}
+* supply and ammeter of the ring's own supply pin; the supply ramps from zero with en high, so the
+* bias's and the regulator's start-up run in every corner
+vdd vdd 0 pwl(0 0 {ramp} {vdd})
 vring_sense vdd ring_supply 0
 
 * logic levels through their output resistance
-v_en en_drive 0 dc {vdd}
+v_en en_drive 0 pwl(0 0 {ramp} {vdd})
 r_en en_drive en 1k
 v_band0 band0_drive 0 dc 0
 r_band0 band0_drive band0 1k
@@ -24,8 +24,8 @@ v_band2 band2_drive 0 dc 0
 r_band2 band2_drive band2 1k
 
 * control voltage
-* the tap stands at T0, and vctrl_step moves it to the other points
-v_tap tap 0 dc {tap_low*vdd}
+* the tap follows the supply from zero, and vctrl_step moves it from T0 to the other points
+v_tap tap 0 pwl(0 0 {ramp} {tap_low*vdd})
 vctrl_step vctrl_drive tap dc 0
 rfilter vctrl_drive vctrl 9k
 
@@ -34,8 +34,8 @@ xbias en ibias_cp ibias_reg vdd 0 bias
 xreg vctrl en ibias_reg vreg gate vdd 0 regulator
 xvco gate vreg band0 band1 band2 ring0 ring1 ring2 ring_supply 0 vco_core
 xbuf ring0 ring1 ring2 vreg clk_out clk_div clk_mon vdd 0 outbuf
-* the divider's and prescaler's input stages load clk_div and clk_mon; their counters draw on vdd,
-* not vreg, and their flip-flops have no single DC solution for the operating point
+* the divider's and prescaler's input stages load clk_div and clk_mon; the counters behind them draw
+* on vdd, not vreg, and are left out as in the counting runs of the other benches
 xdivin_n div_in clk_div 0 0 sg13_lv_nmos w=0.75u l=0.13u ng=1
 xdivin_p div_in clk_div vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 cdivin div_in 0 3f
@@ -61,9 +61,6 @@ cw_ring1 ring1 0 3f
 cw_ring2 ring2 0 3f
 cw_clk_div clk_div 0 8f
 cw_clk_mon clk_mon 0 8f
-
-* the ring starts from an unbalanced operating point
-.ic v(ring0)=0
 
 * measures
 .control
@@ -98,11 +95,10 @@ let lock_band = vector(2)*0
 let lock_gain = vector(2)*0
 
 * start-up
-* the operating point holds ring0 low (.ic below), so the ring starts at once and vreg recovers from
-* its load step; the first window waits until vreg is above vctrl and two 60 ns means of it agree
-* within 1.5 mV
+* the regulator comes up a few hundred ns after the supply, later at slow and cold, so the
+* first window waits until vreg is above vctrl and two 60 ns means of it agree within 1.5 mV
 let started = 0
-let now = 120n
+let now = 300n
 let vreg_last = 0
 let settled = 0
 while settled = 0
