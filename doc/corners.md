@@ -6,11 +6,11 @@ Two command benches hold the oscillator's period jitter under supply ripple and 
 
 The oscillator chain is the macro (`analog/pll.sp`) without the detector, lock window, pump and filter: bias, regulator, vco_core and outbuf with their wire loads, clk_out loaded by 100 fF, and the pump's bias input replaced by 50 kOhm to vdd. vctrl comes from a source standing for the C1 plate through the loop filter's own elements on vctrl, which the bench copies out of the corner's netlist (the rppd R, the cap_cmim C2 and the wire load). C1 is left out because its reactance at 10 MHz and at the reference rate is small against R and the loop holds its voltage.
 
-The tap voltages are read from a short run of the loop filter cell at the corner's supply. The middle half of the string (T8 to T23) is the lock window. Each band is counted at T12 and T19 in one transient that starts from a 50 ns supply ramp with en high. The first window opens at 1 us, the bias block's own settling time, because at the slow corner the bias starts near 210 ns and one mismatch sample still moved vreg by 8 mV just before 400 ns. The run fails when vreg's mean moves by 5 mV or more between the two 20 ns halves before the first window, so a late start cannot pass as a slow band. Windows last 30 ns at T12 and 16 ns at T19 after 9 ns of settling (40 ns more after a tap change), with a 40 ps largest step. The counting runs leave out the divider and the prescaler, which load only clk_div and clk_mon and cost more than half of the run. For each band the tap that gives the target is interpolated in log frequency, the bands whose tap falls inside the lock window are candidates, and the one nearest the window's middle is kept. A target that no band reaches inside the window takes the pair of smallest predicted error over the whole string, as the logic does, and one beyond the string fails the run, as does a band whose frequency falls as the tap rises. A band that gives fewer than three edges in a window is no candidate.
+The tap voltages are read from a short run of the loop filter cell at the corner's supply. The middle half of the string (T8 to T23) is the lock window. Each band is counted at T12 and T19 in one transient that starts from the chain's DC operating point with the supply and en up, so the bias and the regulator begin at their working point instead of taking the bias block's 1 us start-up (which the ring bench still runs from a supply ramp). ring0 is held low in that operating point, so the ring starts at once, and the first window opens at 150 ns, once vreg has recovered from the ring's load step. The run fails when vreg's mean moves by 5 mV or more between the two 20 ns halves before the first window, so a late start cannot pass as a slow band. Windows last 30 ns at T12 and 16 ns at T19 after 9 ns of settling (40 ns more after a tap change), with a 40 ps largest step. The counting runs leave out the divider and the prescaler, which load only clk_div and clk_mon and cost more than half of the run, and their flip-flops have no single DC solution for the operating point; their input stages load the buffer in their place. For each band the tap that gives the target is interpolated in log frequency, the bands whose tap falls inside the lock window are candidates, and the one nearest the window's middle is kept. A target that no band reaches inside the window takes the pair of smallest predicted error over the whole string, as the logic does, and one beyond the string fails the run, as does a band whose frequency falls as the tap rises. A band that gives fewer than three edges in a window is no candidate.
 
 ## Period jitter under supply ripple
 
-The ripple bench (`benches/ripple.py`, bench `ripple`) runs the chain at the band and tap that band search keeps for 300 and 600 MHz, with the divider (N = 6 or 12) and the prescaler loading outbuf as in the macro. The supply is a ramp to vdd in series with 30 mV peak at 10 MHz, through 0.5 Ohm. The run measures over one ripple period after 400 ns, with a largest step of 1/200 of the ring period and the trapezoidal method.
+The ripple bench (`benches/ripple.py`, bench `ripple`) runs the chain at the band and tap that band search keeps for 300 and 600 MHz, with the divider (N = 6 or 12) and the prescaler loading outbuf as in the macro. The supply is vdd in series with 30 mV peak at 10 MHz, through 0.5 Ohm. The run starts from its DC operating point, with ring0, the divider's and the prescaler's flip-flop outputs held low and the divider in restart for its first 2 ns, and measures over one ripple period after 150 ns, with a largest step of 1/200 of the ring period and the trapezoidal method.
 
 | Figure | Meaning |
 |---|---|

@@ -227,3 +227,13 @@ The first bench deck drove the ring nodes with trapezoid pulses whose edges took
 ngspice lowers trtol from 7 to 1 as soon as the deck holds an XSPICE device, which cut the time step of the whole analog deck. The bench sets `xtrtol=7` before the run.
 
 At the fast corner ngspice stopped the 600 MHz deck at 1.90 us with "timestep too small" at ring0, the step having fallen to 8e-23 s. With xmu = 0.4 and 1e13 Ohm shunts, as in the ring bench, the same deck ran through and read 384, but the 300 MHz deck, which had run through with plain trap, then stopped at 439 ns at vreg. Hand runs of that deck without the counter and the bridges still stopped, as they did with gear, KLU, itl4 = 50 or gmin = 1e-10. Two runs with an ideal resistor in place of outbuf's rppd from vreg to ref (xr1) ran past the stall, but so did runs that changed only the vreg source resistance, so the cause is not pinned down beyond a Newton stall whose time moves with the time grid. A rerun of a stalled deck inside one bench run would still void that run, because signoff voids a run on any ngspice error. The bench therefore keeps plain trap for every deck except the fast 600 MHz deck, which runs with the ring bench's options. Both fast decks then run through, and each reproduces its count exactly.
+
+## Run time
+
+The project's CI run on the previous revision took 6,900 s against a bound of 60 minutes. Every counting run began with a supply ramp and waited out the bias block's 1 us start-up before its first window (the loop bench's band search ran 1.24 us of the chain, 11.5 minutes under the load of an earlier sign-off run), the ring bench and the loop bench's fit carried the divider and prescaler, which cost more than half of each run, and the model measured its temperature ends one after the other. The counting runs (band search, the model's band sweep, the ripple runs and the loop bench's search, regulator and settling runs) now start from their DC operating point with the supply up, ring0 held low so that the ring starts at once, and count from 150 ns; the counting decks and the ring bench load the buffer with the divider's and prescaler's input stages; the fit takes the divider's delay from its own short run; and the model measures the temperature ends in threads beside the corner's own blocks. The ring bench keeps its start from a supply ramp, which the review asks of it.
+
+Started from its operating point, the ripple deck at 600 MHz and typical found no operating point ("Transient op failed, timestep too small"), and a copy of the ring deck started the same way failed at typical and 125 C. The divider's and prescaler's flip-flops have no single DC solution with their clock at rest. With the divider held in restart the ripple deck converged, and the ring deck converged once the divider was replaced by its input stage, or once the divider's and prescaler's flip-flop outputs were held low in the operating point. The counting decks now use the input stages, and the ripple deck, which keeps both counters for their supply current, holds their flip-flop outputs low and the divider in restart for its first 2 ns.
+
+The loop bench's settling run was tried with reltol = 1e-3 in place of 1e-4 at typical, run by hand: it took 406 s of CPU against 556 s, but the mean phase error over the last 20 cycles moved from −23 ps to +83 ps, so reltol stays at 1e-4.
+
+The planted trim fault's model run at fast failed in CI with "regulator response lags by 271.0 degrees at 300 MHz, not as a low-pass". Rerun by hand, the regulator's ac response at N = 6 (band 1 at T2, 125 C) led by 0.03 degrees at one frequency above 300 kHz, a ripple of the ac result, and the pole fit refused any lead there; the message quoted the lag at the top frequency instead. The fit now refuses a lag at 3 MHz outside 0 to 90 degrees or a lead of over 10 degrees above 300 kHz, and says which.

@@ -8,18 +8,19 @@ Four short runs give the preset codes, much as the logic's calibration will.
 
 | Run | Cells | What it gives |
 |---|---|---|
-| search | bias, regulator, vco_core, outbuf, divider, prescaler; vctrl at T16 from a source through 9 kOhm | every band's frequency at the middle tap; the band nearest 600 MHz is taken |
-| fit | vco_core with its pass device held off, outbuf, divider, prescaler; vreg from a source through 10 Ohm | the chosen band's frequency and the ring's supply current at seven vreg levels 30 mV apart around the expected lock point, and the divider's clock-to-output delay |
+| search | bias, regulator, vco_core, outbuf with the divider's and prescaler's input stages as its loads; vctrl at T16 from a source through 9 kOhm | every band's frequency at the middle tap; the band nearest 600 MHz is taken |
+| fit | vco_core with its pass device held off, outbuf with the same loads; vreg from a source through 10 Ohm | the chosen band's frequency and the ring's supply current at seven vreg levels 30 mV apart around the expected lock point |
+| divider | the divider at N = 12 from a 600 MHz clock through 200 Ohm, the PFD as its load (the model's own divider run) | the divider's clock-to-output delay |
 | regulator | bias, regulator, pass device and decoupling, the fitted ring current as the load; vctrl stepped over T6 to T26 | vreg at each tap |
 | trim | bias and chargepump with vctrl from a source | the up current of every pump code |
 
-Every count and every regulator tap is taken after 1 us, the bias block's own settling time, because the regulator's mirrors hang on the bias line and vreg comes up 250 to 450 ns after the supply. The preset tap is the tap nearest the point where the chosen band reaches 600 MHz, interpolated over the regulator curve, and the gain from vctrl is taken there. The pump code is the one whose current is nearest the first-cut target Icp = (2π·0.55 MHz)²·N·C1/Kvco.
+The search and regulator runs start from their DC operating point with the supply up, so the bias and the regulator begin at their working point instead of taking the bias block's 1 us start-up; the search holds ring0 low in that operating point so that the ring starts at once, and counts from 150 ns, after vreg has recovered from the ring's load step (the run fails if vreg still moves by 5 mV in the 40 ns before). The ring bench keeps the start from a supply ramp, so the start-up itself is still run at every corner. The preset tap is the tap nearest the point where the chosen band reaches 600 MHz, interpolated over the regulator curve, and the gain from vctrl is taken there. The pump code is the one whose current is nearest the first-cut target Icp = (2π·0.55 MHz)²·N·C1/Kvco.
 
 ## Settling run
 
 The pfd, chargepump, loopfilter, bias and regulator are transistors, and so are vco_core's pass device, vreg decoupling and their wire loads, which the bench reads out of vco_core in the corner's netlist, because they are the regulator's output stage and its dominant pole. The pump drives vctrl through the same 0 V current probe as in the transistor run. The rest of the macro (`analog/pll.sp`) is replaced by one behavioural cell, written into the deck with the fit run's table in its comments. Its phase, counted in feedback cycles, integrates f(vreg)/N while restart is low. Its output is high for two of every N ring cycles, lags by the fitted divider delay, and drives fb through 500 Ohm. It draws the fitted ring current from vreg. Apart from this cell and the current probe, which holds 0 V, the run has no ideal element between the blocks.
 
-The supply and logic levels rise over 50 ns with the preset on. The PFD's rst is released 5 ns before the first reference edge after 1.2 us and the preset four reference cycles before that, as the logic does, and restart is released so that the first feedback edge follows that reference edge by 2 ns. The run goes on for 2.4 us with a 200 ps largest step (100 steps a reference cycle). The phase error is the feedback edge time less the reference edge time at the PFD inputs at vdd/2, with edges paired by count from the release of rst, as the detector pairs them.
+The run starts from its DC operating point with the supply up and the preset on, so the filter stands at the preset tap and the bias and regulator at their working point. The PFD's rst is released 5 ns before the first reference edge after 200 ns and the preset four reference cycles before that, as the logic does, and restart is released so that the first feedback edge follows that reference edge by 2 ns. The run goes on for 2.4 us with a 200 ps largest step (100 steps a reference cycle). The phase error is the feedback edge time less the reference edge time at the PFD inputs at vdd/2, with edges paired by count from the release of rst, as the detector pairs them.
 
 ## Transistor run
 

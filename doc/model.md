@@ -14,7 +14,7 @@ The loop model is a sampled charge-pump loop in numpy, scipy and control (packag
 | band curves | `bands`, every band at T12, T16 and T20 in one transient | bias, regulator, vco_core, outbuf | every band's frequency, vreg and supply current at the three taps |
 | regulator response | `regulator_ac`, AC of vreg/vctrl at every ratio's lock point | bias, regulator, vco_core's supply stage | DC gain, and the pole whose phase lag matches at 3 MHz |
 
-The pump copies drive the trim pins with the code's bits, so the currents are those of the codes as the logic writes them. In the band sweep the buffer drives the input inverters of the divider and the prescaler in place of those cells. Counting starts 600 ns into the run, because the regulator brings vreg up only about 220 ns after the supply ramp at typical and 370 ns at slow and −40 C. T12 is counted over 32 ns and T16 and T20 over 20 ns, so band 0 at slow and 125 C (about 180 MHz at T12 and 215 MHz at T16) gives at least four periods.
+The pump copies drive the trim pins with the code's bits, so the currents are those of the codes as the logic writes them. In the band sweep the buffer drives the input inverters of the divider and the prescaler in place of those cells. The sweep is the chain's counting run (`benches/chain.py`): it starts from the DC operating point with ring0 held low and counts from 150 ns. T12 is counted over 32 ns and T16 and T20 over 20 ns, so band 0 at slow and 125 C (about 180 MHz at T12 and 215 MHz at T16) gives at least four periods.
 
 The band curves are interpolated linearly in log frequency against vctrl and carried on beyond T12 and T20 with the end segments' slopes. In the regulator run the ring is a linear load on vreg, whose current and conductance are the sweep's supply current and its slope against vreg. That current also holds the regulator's own and the bias, so the load is somewhat overstated. The pole is fitted at 3 MHz because the loop crosses over near there, and it stands for the regulator's whole lag at the loop's frequencies.
 

@@ -25,7 +25,7 @@ T31 is the regulator's top, vreg near 1.0 V at 1.14 V. The 600 MHz lock point li
 
 ## Ring bench
 
-`benches/ring.sp` is a plain deck with the bias, regulator, vco_core, outbuf, divider and prescaler, connected and loaded as in the macro, with the macro's wire loads between them. The supply, en and the logic levels rise from zero over 50 ns, so every run begins with the start-up of the bias and the regulator. vctrl comes from the tap voltage through the filter's 9 kOhm, and the band bits and the ratio (12) come through 1 kOhm.
+`benches/ring.sp` is a plain deck with the bias, regulator, vco_core and outbuf, connected and loaded as in the macro, with the macro's wire loads between them. outbuf drives the input stages of the divider and the prescaler (their first inverters, with 3 fF each behind them) in place of those cells, whose counters draw on vdd and not on vreg, as in the counting runs of the other benches. The supply, en and the logic levels rise from zero over 50 ns, so every run begins with the start-up of the bias and the regulator. vctrl comes from the tap voltage through the filter's 9 kOhm, and the band bits come through 1 kOhm.
 
 One transient runs through every point, and the `.control` block pauses it at the end of each window (`stop when` and `resume`), measures the window and sets the band bits and vctrl for the next point (`alter`). The ring is counted over two periods of clk_out at vdd/2, with the duty cycle, the mean vreg and the ring's own supply current over the same periods. Each window is sized from the frequency of the previous band, which is always slower, so the slow cases get long windows and the fast ones short windows. The points run in this order:
 
