@@ -133,7 +133,7 @@ def count(corner, folder, name, windows):
     return found
 
 
-def choose(frequencies, taps, target, window, string=(0, 31)):
+def choose(frequencies, taps, target, window, string=(0, oscillator.TAPS - 1)):
     """The (band, tap) pair that band search keeps for a target.
 
     frequencies[band] holds each band's count at the two taps, None where
