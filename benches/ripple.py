@@ -13,8 +13,10 @@ RIPPLE_PEAK = 30e-3
 RIPPLE_HZ = 10e6
 SUPPLY_OHMS = 0.5
 STEPS = 200
-# the ripple starts with the run, from the chain's operating point
-SETTLE = chain.START
+# The ripple starts with the run, from the chain's operating point. Run by hand at 300 MHz and
+# typical over 1 us, the jitter of each ripple period read 48.5 ps pp from 150 ns and 49.5 to
+# 50.1 ps from 250 ns on, so the measured period starts at 250 ns.
+SETTLE = 250e-9
 RIPPLE_CYCLES = 1
 
 
