@@ -1,5 +1,7 @@
 """The oscillator chain (bias, regulator, vco_core and outbuf, with the loads of its next stages) under a vctrl source."""
 
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 
 from benches import sources
@@ -79,20 +81,52 @@ def started(time, vreg, first):
     return drift
 
 
-def sweep(corner, folder, name, taps, band_time, count_time):
-    """Frequency, vreg and duty cycle at clk_out for every band at each tap, in one transient.
+def sweep(corner, folder, name, taps, band_time, count_time, parts=1):
+    """Frequency, vreg and duty cycle at clk_out for every band at each tap.
 
     The chain starts from its operating point (START), with en high, and
     vctrl comes from a source through the filter's 9 kOhm. band_time and
     count_time are in seconds, or a list with one for each tap. The ring
-    runs with the counting loads (COUNTING).
+    runs with the counting loads (COUNTING). The taps are split into parts
+    of about equal length, each one transient, run side by side.
     """
+    dwells = list(band_time) if isinstance(band_time, (list, tuple)) else [band_time] * len(taps)
+    counts = list(count_time) if isinstance(count_time, (list, tuple)) else [count_time] * len(taps)
+    groups = split(dwells, parts)
+    if len(groups) == 1:
+        return sweep_run(corner, folder, name, taps, dwells, counts)
+    with ThreadPoolExecutor(max_workers=len(groups)) as pool:
+        runs = [pool.submit(sweep_run, corner, folder, f"{name}{number}", [taps[index] for index in group],
+                            [dwells[index] for index in group], [counts[index] for index in group])
+                for number, group in enumerate(groups)]
+        result = {}
+        for run in runs:
+            result.update(run.result())
+    return result
+
+
+def split(lengths, parts):
+    """Consecutive groups of indices into lengths, at most parts of them, of about equal sum."""
+    total = sum(lengths)
+    groups, current, done = [], [], 0.0
+    for index, length in enumerate(lengths):
+        if current and done + length / 2 > total * (len(groups) + 1) / parts:
+            groups.append(current)
+            current = []
+        current.append(index)
+        done += length
+    groups.append(current)
+    return groups
+
+
+def sweep_run(corner, folder, name, taps, dwells, counts):
+    """One transient of the sweep over the given taps, with each tap's band time and count time."""
     schedule_band, vctrl_points, windows = [(0, 0)], [], []
     time = START
     for number, tap in enumerate(taps):
         level = tap_voltage(corner["vdd"], tap)
-        dwell = band_time[number] if isinstance(band_time, (list, tuple)) else band_time
-        count = count_time[number] if isinstance(count_time, (list, tuple)) else count_time
+        dwell = dwells[number]
+        count = counts[number]
         vctrl_points.append(f"{time + 1e-9:.6e} {level:.4f}" if number else f"0 {level:.4f}")
         for band in range(8):
             schedule_band.append((time, band))

@@ -3,6 +3,7 @@
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -69,7 +70,7 @@ HELD_STATES = (("xcp", "chargepump"), ("xreg", "regulator"))
 # every net of these, since the bias line takes several hundred ns to settle from zero
 HELD_NETS = (("xbias", "bias"), ("xreg", "regulator"))
 NOT_HELD = ("vdd", "vss", "vctrl", "en_bias", "en_reg", "en_cp")
-RESTART = 100e-9
+RESTART = 50e-9
 WHOLE_LAG = 0.5e-9
 CYCLES = 10
 WHOLE_STEP = 1 / (50 * TARGET)
@@ -108,7 +109,7 @@ def search(corner, folder):
     return band, result[band, MIDDLE_TAP]
 
 
-def fit(corner, folder, band, guess):
+def fit(corner, folder, band, guess, delay):
     """Frequency, ring supply current and divider delay of one band against vreg from a source.
 
     The pass device is held off, so the source's current is the ring's and
@@ -150,7 +151,6 @@ def fit(corner, folder, band, guess):
         current = measure.average_power(wave["time"], wave["i(v_vreg)"], 1.0, start, stop)
         table.append((vreg, frequency, current))
         log(f"fit: band {band}, vreg {vreg:.4f} V: {frequency / 1e6:.2f} MHz, ring load {current * 1e3:.3f} mA")
-    delay = blocks.divider_delay(corner)
     table.sort()
     if np.any(np.diff([row[1] for row in table]) <= 0):
         raise measure.MeasurementError("band frequency does not rise with vreg over the fit")
@@ -258,8 +258,11 @@ def trim(corner, folder, vctrl, kvco):
 
 
 def calibrate(corner, folder):
-    band, guess = search(corner, folder)
-    oscillator = fit(corner, folder, band, guess)
+    # the divider's own run needs nothing from the search, so it goes beside it
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        delay = pool.submit(blocks.divider_delay, corner)
+        band, guess = search(corner, folder)
+        oscillator = fit(corner, folder, band, guess, delay.result())
     curve = regulator_curve(corner, folder, oscillator)
     tap, gain = choose_tap(corner, oscillator, curve)
     code, current = trim(corner, folder, tap_voltage(corner["vdd"], tap), gain)

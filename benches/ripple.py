@@ -2,6 +2,7 @@
 
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -65,10 +66,15 @@ def main():
     corner = spice.corner()
     folder = corner["dir"]
     picked, levels = search.search(corner, folder, TARGETS)
+    # the two runs go side by side, one ngspice each
+    with ThreadPoolExecutor(max_workers=len(TARGETS)) as pool:
+        runs = {target: pool.submit(jitter_run, corner, folder, target, picked[target][0],
+                                    float(levels[picked[target][1]])) for target in TARGETS}
+        results = {target: run.result() for target, run in runs.items()}
     figures = {}
     for target in TARGETS:
         band, tap = picked[target]
-        result = jitter_run(corner, folder, target, band, float(levels[tap]))
+        result = results[target]
         label = f"{target / 1e6:.0f}"
         figures[f"band_{label}"] = band
         figures[f"tap_{label}"] = tap

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -40,7 +41,11 @@ def write_spiceinit(folder):
         if not (osdi / name).exists():
             raise SimulationError(f"missing model library {osdi / name}")
         lines.append(f"osdi {osdi / name}")
-    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+    # runs that share a folder start side by side, so the file is replaced whole, never rewritten in place
+    path = Path(folder) / ".spiceinit"
+    partial = path.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+    partial.write_text("\n".join(lines) + "\n")
+    os.replace(partial, path)
 
 
 ERROR = re.compile(r"^\s*(error|fatal)|no such vector|could not find|timestep too small|simulation interrupted"
