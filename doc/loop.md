@@ -24,7 +24,7 @@ The run starts from its DC operating point with the supply up and the preset on,
 
 ## Transistor run
 
-The whole macro, with a 0 V current probe between the pump's output and vctrl in the bench's copy of the macro, starts from an operating point with the supply up. In that operating point every cap_cmim unit of C1 and C2 is held at the settled plate voltage of the settling run on both of its nodes, and so are the preset buffer's output and sense nets. Every grounded cap_cmim of the pump and the regulator, and every net of the bias block and the regulator, is held at its voltage over the settling run's last 20 cycles, because the pump's replica capacitor would otherwise take over a microsecond to settle and the bias line several hundred nanoseconds. ring0 is held low, so the ring starts from an unbalanced state. The preset is off, and the pump sees no pulse while rst is high. restart is released at 100 ns.
+The whole macro, with a 0 V current probe between the pump's output and vctrl in the bench's copy of the macro, starts from an operating point with the supply up. In that operating point every cap_cmim unit of C1 and C2 is held at the settled plate voltage of the settling run on both of its nodes, and so are the preset buffer's output and sense nets. Every grounded cap_cmim of the pump and the regulator, and every net of the bias block and the regulator, is held at its voltage over the settling run's last 20 cycles, because the pump's replica capacitor would otherwise take over a microsecond to settle and the bias line several hundred nanoseconds. ring0 is held low, so the ring starts from an unbalanced state. The preset is off, and the pump sees no pulse while rst is high. restart is released at 50 ns.
 
 A first pass runs to the first feedback edge after the restart. The second pass, identical up to the PFD's release, delays the reference so that its edge comes 500 ps before that feedback edge, releases rst 5 ns earlier, and runs eleven reference edges with a 33 ps largest step (50 steps a cycle at 600 MHz). From the ten cycles it gives the count errors (feedback periods more than 1 % off the reference period), the correction-sign errors (cycles with over 50 ps of error whose net pump charge, integrated over 8 ns either side of the pair, does not oppose the error; fewer than five such cycles fail the run) and the supply power.
 
