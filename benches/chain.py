@@ -146,7 +146,8 @@ def sweep_run(corner, folder, name, taps, dwells, counts):
         ".save v(clk_out) v(vreg) i(vdd)",
         kick(),
         ".options method=trap reltol=1e-3",
-        f".tran 20p {time:.10g} 0 20p",
+        # a nanosecond past the last window, which ngspice's own rounding of the stop time could cut
+        f".tran 20p {time + 1e-9:.10g} 0 20p",
     ])
     wave = spice.run(name, body, ["v(clk_out)", "v(vreg)", "i(vdd)"], folder, corner["header"], corner["netlist"])
     started(wave["time"], wave["v(vreg)"], START)
