@@ -17,13 +17,13 @@ FREF = 50e6
 RATIOS = tuple(range(6, 13))
 
 # band sweep at the control limits and the band search's own taps, so that the limit check counts
-# measured frequencies, from the chain's operating point, in two runs side by side. Band 0 runs near
+# measured frequencies, from the chain's operating point, in three runs side by side. Band 0 runs near
 # 34 MHz at T0 at slow and -40 C, so the T0 counts last 100 ns, and near 150 MHz at T12 and 195 MHz
 # at T16 there, so every count holds three periods or more.
 SWEEP_TAPS = (0,) + SCAN_TAPS + (TAPS - 1,)
 SWEEP_DWELL = (130e-9, 50e-9, 38e-9, 38e-9, 40e-9)
 SWEEP_COUNT = (100e-9, 25e-9, 20e-9, 20e-9, 20e-9)
-SWEEP_PARTS = 2
+SWEEP_PARTS = 3
 
 DIVIDER_CYCLES = 3
 

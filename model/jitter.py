@@ -2,6 +2,7 @@
 
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -97,8 +98,12 @@ def kick_run(corner, band, vreg, name, charge):
 
 def kicks(corner, band, vreg):
     """ISF of ring0 from a kick run against a reference run, and the node voltages over one cycle."""
-    reference, centres = kick_run(corner, band, vreg, "kicks_reference", 0.0)
-    kicked, _ = kick_run(corner, band, vreg, "kicks", KICK_CHARGE)
+    # the two runs share nothing, so they go side by side
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        first_run = pool.submit(kick_run, corner, band, vreg, "kicks_reference", 0.0)
+        second_run = pool.submit(kick_run, corner, band, vreg, "kicks", KICK_CHARGE)
+        reference, centres = first_run.result()
+        kicked, _ = second_run.result()
     level = vreg / 2
     first = KICK_START - 8 / 600e6
     rising = measure.edges(reference["time"], reference["v(ring0)"], level, first)
