@@ -49,9 +49,6 @@ FIT_SOURCE = 10
 REGULATOR_TAPS = tuple(range(MIDDLE_TAP - 10, MIDDLE_TAP + 11, 2))
 REGULATOR_STEP = 150e-9
 
-# trim: up current per code
-CODE_TIME = 80e-9
-
 # settling run
 # The run starts from its operating point with the preset holding the filter at the tap, as the
 # regulator curve does; the logic opens the preset four reference periods before it closes the loop.
@@ -224,48 +221,26 @@ def choose_tap(corner, oscillator, curve):
     return tap, gain
 
 
-def trim(corner, folder, vctrl, kvco):
-    """Pump code whose up current gives the first-cut natural frequency."""
-    schedule = [(0, 0)] + [(CODE_TIME * code, code) for code in range(1, 16)]
-    controls = (sources.static("en", 1) + sources.static("up", 1) + sources.static("upb", 0)
-                + sources.static("dn", 0) + sources.static("dnb", 1) + sources.scheduled_code("trim", schedule, 4))
-    body = "\n".join([
-        "vdd vdd 0 {vdd}",
-        f"vctrl vctrl 0 {vctrl:.6f}",
-        "xbias en ibias_cp ibias_reg vdd 0 bias",
-        "xcp up upb dn dnb trim0 trim1 trim2 trim3 en ibias_cp vctrl vdd 0 chargepump",
-        "rreg ibias_reg vdd 50k",
-        *controls,
-        ".options method=trap reltol=1e-3",
-        f".tran 50p {CODE_TIME * 16:g}",
-    ])
-    wave = spice.run("trim", body, ["i(vctrl)"], folder, corner["header"], corner["netlist"])
+def trim(corner, pump, vctrl, kvco):
+    """Pump code whose up current at vctrl gives the first-cut natural frequency."""
     capacitance = C1 * CAP_FACTOR.get(os.environ.get("SIGNOFF_CAP", "typ"), 1.0)
     wanted = (2 * math.pi * FN) ** 2 * RATIO * capacitance / kvco
-    currents = []
-    for code in range(16):
-        inside = (wave["time"] > CODE_TIME * (code + 0.6)) & (wave["time"] < CODE_TIME * (code + 1))
-        if not np.any(inside):
-            raise measure.MeasurementError(f"no samples for trim code {code}")
-        # current flowing into vctrl enters the source's positive node
-        currents.append(float(np.mean(wave["i(vctrl)"][inside])))
-    currents = np.array(currents)
-    if np.any(currents <= 0):
-        raise measure.MeasurementError("pump current not into vctrl with up high")
+    currents = np.array([float(np.interp(vctrl, pump["vctrl"], up)) for up in pump["up"]])
     code = int(np.argmin(np.abs(np.log(currents / wanted))))
     log(f"pump: wanted {wanted * 1e6:.2f} uA, code {code} gives {currents[code] * 1e6:.2f} uA")
     return code, currents[code]
 
 
 def calibrate(corner, folder):
-    # the divider's own run needs nothing from the search, so it goes beside it
-    with ThreadPoolExecutor(max_workers=1) as pool:
+    # the divider's and the pump's own runs need nothing from the search, so they go beside it
+    with ThreadPoolExecutor(max_workers=2) as pool:
         delay = pool.submit(blocks.divider_delay, corner)
+        pump = pool.submit(blocks.pump_currents, corner)
         band, guess = search(corner, folder)
         oscillator = fit(corner, folder, band, guess, delay.result())
-    curve = regulator_curve(corner, folder, oscillator)
-    tap, gain = choose_tap(corner, oscillator, curve)
-    code, current = trim(corner, folder, tap_voltage(corner["vdd"], tap), gain)
+        curve = regulator_curve(corner, folder, oscillator)
+        tap, gain = choose_tap(corner, oscillator, curve)
+        code, current = trim(corner, pump.result(), tap_voltage(corner["vdd"], tap), gain)
     return {"band": band, "tap": tap, "trim": code, "gain": gain, "current": current, "oscillator": oscillator}
 
 

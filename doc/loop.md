@@ -12,7 +12,7 @@ Four short runs give the preset codes, much as the logic's calibration will.
 | fit | vco_core with its pass device held off, outbuf with the same loads; vreg from a source through 10 Ohm | the chosen band's frequency and the ring's supply current at seven vreg levels 30 mV apart around the expected lock point |
 | divider | the divider at N = 12 from a 600 MHz clock through 200 Ohm, the PFD as its load (the model's own divider run) | the divider's clock-to-output delay |
 | regulator | bias, regulator, pass device and decoupling, the fitted ring current as the load; vctrl stepped over T6 to T26 | vreg at each tap |
-| trim | bias and chargepump with vctrl from a source | the up current of every pump code |
+| pump | a bias and pump copy for every code and direction on one vctrl, swept in DC (the model's own pump run) | the up current of every code at the preset tap |
 
 The search and regulator runs start from their DC operating point with the supply up, so the bias and the regulator begin at their working point instead of taking the bias block's 1 us start-up; the search holds ring0 low in that operating point so that the ring starts at once, and counts from 150 ns, after vreg has recovered from the ring's load step (the run fails if vreg still moves by 5 mV in the 40 ns before). The ring bench keeps the start from a supply ramp, so the start-up itself is still run at every corner. The preset tap is the tap nearest the point where the chosen band reaches 600 MHz, interpolated over the regulator curve, and the gain from vctrl is taken there. The pump code is the one whose current is nearest the first-cut target Icp = (2π·0.55 MHz)²·N·C1/Kvco.
 
