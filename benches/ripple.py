@@ -14,7 +14,8 @@ RIPPLE_PEAK = 30e-3
 RIPPLE_HZ = 10e6
 SUPPLY_OHMS = 0.5
 # largest step a ring period over 100: at 600 MHz and typical, run by hand, the period jitter read
-# 23.81 ps against 23.76 ps at 200 steps, in 503 s of CPU against 854 s
+# 23.81 ps against 23.76 ps at 200 steps, in 503 s of CPU against 854 s; at 300 MHz the sign-off
+# run read 52.1 ps where a 200-step run had read 49.8 ps
 STEPS = 100
 # The ripple starts with the run, from the chain's operating point. Run by hand at 300 MHz and
 # typical over 1 us, the jitter of each ripple period read 48.5 ps pp from 150 ns and 49.5 to
