@@ -21,29 +21,29 @@ Reimon is a per-tile integer-N clock generator for a many-core accelerator on IH
 
 ## Results
 
-Every row of the specification, then the project's own block rows, as the sign-off run of CI (`make check`, that is `signoff run signoff/reimon.toml`, in a fresh clone with an empty HOME) printed them for the revision "Pending list: the rows and parts still open after the logic, model and corner benches". "Schematic" means the SPICE netlists of `analog/` with their wire-load estimates; no layout is drawn yet, so no figure is extracted. "Model" means the sampled loop model built from block runs at the same corner. Rows marked pending stand on `signoff/pending` with their reasons.
+Every row of the specification, then the project's own block rows, as the sign-off run of CI (`make check`, that is `signoff run signoff/reimon.toml`, in a fresh clone with an empty HOME) printed them for the revision "Loop bench: the pump codes from the model's DC pump run, beside the search". "Schematic" means the SPICE netlists of `analog/` with their wire-load estimates; no layout is drawn yet, so no figure is extracted. "Model" means the sampled loop model built from block runs at the same corner. Rows marked pending stand on `signoff/pending` with their reasons.
 
 | Row | Limit | Typical | Slow | Fast | Source, bench |
 |---|---|---|---|---|---|
-| range_low: band 0 at T0, −40 C / 125 C | at most 300 MHz | 93.8 / 147.1 | 34.1 / 78.1 | 199.2 / 249.7 | schematic, ring |
+| range_low: band 0 at T0, −40 C / 125 C | at most 300 MHz | 93.8 / 146.9 | 34.1 / 78.1 | 199.5 / 249.8 | schematic, ring |
 | range_high: band 7 at T31, −40 C / 125 C | at least 600 MHz | 1524 / 1236 | 1136 / 949 | 1955 / 1483 | schematic, ring |
-| band_overlap, −40 C / 125 C | at least 5 % | 422 / 179 | 865 / 267 | 247 / 117 | schematic, ring |
-| period_jitter, 30 mV at 10 MHz on vdd, worst of 300 and 600 MHz | at most 20 ps pp | 58.0 (pending) | 58.9 (pending) | 125.4 (pending) | schematic, ripple |
-| relock, worst of 42 ratio changes | at most 3 us | 2.22 | 2.44 | 2.04 | model |
-| relock_drift, calibrated at one end, relocked at the other | at most 3 us | 2.76 | 3.62 (pending) | 3.60 (pending) | model |
-| bandwidth_min, bandwidth_max | 1.2 to 3 MHz | 1.62 to 1.86 | 1.97 to 2.26 | 1.36 to 1.80 | model |
-| peaking | at most 2 dB | 1.23 | 0.94 | 1.69 | model |
-| jitter_rms, 10 kHz to 25 MHz at 600 MHz | at most 12 ps rms | 7.84 | | | model, with .noise and the ring's impulse sensitivity |
-| spur at 600 MHz, mismatch samples | at most −35 dBc | | −68.8 worst of 7; sample 4 gave no figure (its chain had not settled when the band search began counting) | | schematic, pfdcp |
+| band_overlap, −40 C / 125 C | at least 5 % | 422 / 179 | 867 / 268 | 248 / 116 | schematic, ring |
+| period_jitter, 30 mV at 10 MHz on vdd, worst of 300 and 600 MHz | at most 20 ps pp | 52.1 (pending) | 48.8 (pending) | 107.2 (pending) | schematic, ripple |
+| relock, worst of 42 ratio changes | at most 3 us | 2.26 | 2.52 | 5.94 (pending) | model |
+| relock_drift, calibrated at one end, relocked at the other | at most 3 us | 2.80 | 3.60 (pending) | 5.30 (pending) | model |
+| bandwidth_min, bandwidth_max | 1.2 to 3 MHz | 1.52 to 1.88 | 1.97 to 2.28 | 1.42 to 2.10 | model |
+| peaking | at most 2 dB | 1.32 | 0.94 | 1.62 | model |
+| jitter_rms, 10 kHz to 25 MHz at 600 MHz | at most 12 ps rms | 7.72 | | | model, with .noise and the ring's impulse sensitivity |
+| spur at 600 MHz, mismatch samples | at most −35 dBc | | −66.8, worst of 8 | | schematic, pfdcp |
 | monitor_count at 300 and 600 MHz | within 1 count | 0 | 0 | 0 | schematic with the synthesised counter, monitor |
-| lock_typical, lock: phase error over the last 20 cycles | at most 100 ps | 19.9 | 9.8 | 25.8 | schematic, loop settling run |
-| lock_count: cycles of ten more than 1 % off | 0 | 0 | 0 | see doc/loop.md | schematic, loop transistor run |
-| lock_correction: judged cycles of the wrong sign | 0 | 0 of 10 | 0 of 10 | see doc/loop.md | schematic, loop transistor run |
-| model_agreement: model against the settling run | within 20 % | 3.4 | 8.3 | 3.9 | model and schematic, loop |
-| power at 600 MHz, analog macro | at most 14 mW | 4.63 | 3.49 | see doc/loop.md | schematic, loop transistor run |
+| lock_typical, lock: phase error over the last 20 cycles | at most 100 ps | 24.9 | 22.0 | 26.8 | schematic, loop settling run |
+| lock_count: cycles of ten more than 1 % off | 0 | 0 | 0 | 0 | schematic, loop transistor run |
+| lock_correction: judged cycles of the wrong sign | 0 | 0 | 0 | 0 | schematic, loop transistor run |
+| model_agreement: model against the settling run | within 20 % | 7.7 | 6.4 | 7.1 | model and schematic, loop |
+| power at 600 MHz, analog macro | at most 14 mW | 4.63 | 3.49 | 6.86 | schematic, loop transistor run |
 | logic bench, calibration failure, reset unknowns, monitor ratios, monitor flag | 0, 0, 0, 0, 2 windows | 0, 0, 0, 0, 2 | | | Icarus, logic |
 | setup and hold slack, route violations, logic power, total power | | pending: the flow is not built | | | |
-| model_calibration: ratios that the logic's calibration fails | 0 | 0 | 0 | 2 (pending) | model |
+| model_calibration: ratios that the logic's calibration fails | 0 | 0 | 0 | 4 (pending) | model |
 | pump_step, pump_match, pump_leak | 8 %, 3 %, 1 nA | 7.61, 0.57, 0.004 | 7.58, 0.70, 0.147 | 7.63, 0.57, 0.011 | schematic, pump |
 | preset_settle | at most 5 mV | 1.81 | 2.63 | 1.16 | schematic, preset |
 | divider_count, pfd_reset | 0, 400 ps | 0, 207 | 0, 290 | 0, 148 | schematic, divider |

@@ -230,9 +230,11 @@ At the fast corner ngspice stopped the 600 MHz deck at 1.90 us with "timestep to
 
 ## Run time
 
-The project's CI run on the previous revision took 6,900 s against a bound of 60 minutes. Every counting run began with a supply ramp and waited out the bias block's 1 us start-up before its first window (the loop bench's band search ran 1.24 us of the chain, 11.5 minutes under the load of an earlier sign-off run), the ring bench and the loop bench's fit carried the divider and prescaler, which cost more than half of each run, and the model measured its temperature ends one after the other. The counting runs (band search, the model's band sweep, the ripple runs and the loop bench's search, regulator and settling runs) now start from their DC operating point with the supply up, ring0 held low so that the ring starts at once, and count from 150 ns; the counting decks and the ring bench load the buffer with the divider's and prescaler's input stages; the fit takes the divider's delay from its own short run; and the model measures the temperature ends in threads beside the corner's own blocks. The ring bench keeps its start from a supply ramp, which the review asks of it.
+The project's CI run on the previous revision took 6,900 s against a bound of 60 minutes. Every counting run began with a supply ramp and waited out the bias block's 1 us start-up before its first window (the loop bench's band search ran 1.24 us of the chain, 11.5 minutes under the load of an earlier sign-off run), the ring bench and the loop bench's fit carried the divider and prescaler, which cost more than half of each run, and the model measured its temperature ends one after the other. The counting runs (band search, the model's band sweep, the ripple runs and the loop bench's search, regulator and settling runs) now start from their DC operating point with the supply up, ring0 held low so that the ring starts at once, and count from 150 ns; the counting decks and the ring bench load the buffer with the divider's and prescaler's input stages; the fit takes the divider's delay from its own short run; and the model measures the temperature ends in threads beside the corner's own blocks. The ring bench keeps its start from a supply ramp, which the review asks of it. In the sign-off run after these changes the spec check took 52 minutes instead of 82, and the whole run about 70, still over the bound: the loop bench's corners (24 to 28 minutes) start only after every bench ahead of them in the row order has had its run, and the planted trim fault runs the model again at every corner.
 
 Started from its operating point, the ripple deck at 600 MHz and typical found no operating point ("Transient op failed, timestep too small"), and a copy of the ring deck started the same way failed at typical and 125 C. The divider's and prescaler's flip-flops have no single DC solution with their clock at rest. With the divider held in restart the ripple deck converged, and the ring deck converged once the divider was replaced by its input stage, or once the divider's and prescaler's flip-flop outputs were held low in the operating point. The counting decks now use the input stages, and the ripple deck, which keeps both counters for their supply current, holds their flip-flop outputs low and the divider in restart for its first 2 ns.
+
+Counting from the operating point moved the model's band curves at fast: band 0 at T16 now reads 558 MHz at vreg 0.862 V, as the loop bench's search reads it, where the earlier sweep, which came to T16 from T12 within 28 ns, read 543 MHz at 0.853 V. With the settled counts band search at fast and −40 C keeps band 5 for N = 6, whose count at T0 lies above the target, so that ratio's calibration fails and its relock from the reset codes takes 5.94 us. The row relock is missed at fast and stands on the pending list with model_calibration; the band choice below the lock window at fast is the open finding lock_window_fast_band0.
 
 The loop bench's settling run was tried with reltol = 1e-3 in place of 1e-4 at typical, run by hand: it took 406 s of CPU against 556 s, but the mean phase error over the last 20 cycles moved from −23 ps to +83 ps, so reltol stays at 1e-4.
 

@@ -71,3 +71,5 @@ The transistor runs of the run before, with the preset released at closure, gave
 The whole-loop mode of this bench was run once at typical, outside signoff, on the same netlists and corner header that signoff gives the bench (the schematics of this revision, with the whole-loop code as committed). It took 67.7 minutes of CPU, about 7 of them in the calibration runs and 60 in the loop run with a 40 ps largest step. It chose band 6, tap 16 and pump code 0 (4.67 uA, where 3.77 uA was wanted at 2.66 GHz/V). The first comparison saw the feedback 1.55 ns late, the error stayed under 100 ps for good 1.9 us later, and the largest error over the last 20 of 120 comparisons was 67.9 ps, still falling (18.4 ps at the last). Locked, vctrl was 0.6154 V, vdd − vreg 0.432 V and the supply power 3.68 mW. The settling run of the two-run method at the same corner settles its vctrl within 0.5 mV of this and gives the same power within 0.02 mW.
 
 The full sign-off run took 57.5 minutes on 8 cores (279 minutes of CPU). Its six ring runs and the loop bench's three corners were the longest jobs, so the third loop corner started only once the ring runs had finished. Each corner of the loop bench took about 35 minutes of CPU in the `signoff sim` runs, side by side on one thread each: about 6 minutes of calibration, 9 to 15 minutes of settling run and 12 to 14 minutes for the two passes of the transistor run, whose whole deck runs at about 1,000 s of CPU per simulated microsecond.
+
+With the counting runs started from their operating point, the sign-off run of the revision "Loop bench: the pump codes from the model's DC pump run, beside the search", in a fresh clone on 8 cores, took 52 minutes for its spec check. Its loop corners ran 26, 24 and 28 minutes of wall clock at typical, slow and fast (about 1.5 minutes of calibration, 11 of settling run and 11 for the two passes of the transistor run at typical), but they started only 23 minutes in, once every bench ahead of them in the specification's row order had its run. The figures of that run are in the README's results table.
