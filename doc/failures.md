@@ -236,6 +236,10 @@ Started from its operating point, the ripple deck at 600 MHz and typical found n
 
 Counting from the operating point moved the model's band curves at fast: band 0 at T16 now reads 558 MHz at vreg 0.862 V, as the loop bench's search reads it, where the earlier sweep, which came to T16 from T12 within 28 ns, read 543 MHz at 0.853 V. With the settled counts band search at fast and −40 C keeps band 5 for N = 6, whose count at T0 lies above the target, so that ratio's calibration fails and its relock from the reset codes takes 5.94 us. The row relock is missed at fast and stands on the pending list with model_calibration; the band choice below the lock window at fast is the open finding lock_window_fast_band0.
 
+In a sign-off run made while other benches ran on the same machine, the ripple bench hit its 20-minute limit at every corner: its 600 MHz run, at 200 steps a ring period and after the 300 MHz run, had not finished. The two runs now go side by side at 100 steps a period, and the limit is 30 minutes; the spur bench's limit went from 8 to 15 minutes, since its samples took up to 11 minutes under the same load.
+
+The model's band sweep, first split into runs that each stop at their last window, failed with "window 1.458e-06 s to 1.478e-06 s outside the waveform": the stop time, a sum of window lengths, came out a rounding error short of the last window's end. Each run now goes a nanosecond past its last window.
+
 The loop bench's settling run was tried with reltol = 1e-3 in place of 1e-4 at typical, run by hand: it took 406 s of CPU against 556 s, but the mean phase error over the last 20 cycles moved from −23 ps to +83 ps, so reltol stays at 1e-4.
 
 The planted trim fault's model run at fast failed in CI with "regulator response lags by 271.0 degrees at 300 MHz, not as a low-pass". Rerun by hand, the regulator's ac response at N = 6 (band 1 at T2, 125 C) led by 0.03 degrees at one frequency above 300 kHz, a ripple of the ac result, and the pole fit refused any lead there; the message quoted the lag at the top frequency instead. The fit now refuses a lag at 3 MHz outside 0 to 90 degrees or a lead of over 10 degrees above 300 kHz, and says which.
