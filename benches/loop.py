@@ -241,7 +241,8 @@ def calibrate(corner, folder):
         curve = regulator_curve(corner, folder, oscillator)
         tap, gain = choose_tap(corner, oscillator, curve)
         code, current = trim(corner, pump.result(), tap_voltage(corner["vdd"], tap), gain)
-    return {"band": band, "tap": tap, "trim": code, "gain": gain, "current": current, "oscillator": oscillator}
+    return {"band": band, "tap": tap, "trim": code, "gain": gain, "current": current, "oscillator": oscillator,
+            "curve": curve}
 
 
 # settling run
@@ -528,8 +529,11 @@ def main():
         figures["vreg_ratio_settling"] = figures.pop("vreg_ratio")
         for name, value in {**settled, **state}.items():
             log(f"settling run: {name} = {value:.6g}")
-        figures["model_error_pct"] = agreement.model_error_pct(corner, folder, preset)
-        locked = transistor(corner, folder, preset, settled["plate_v"], state)
+        # the model's comparison needs only the settling run, so it goes beside the transistor run
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            compared = pool.submit(agreement.model_error_pct, corner, folder, preset)
+            locked = transistor(corner, folder, preset, settled["plate_v"], state)
+            figures["model_error_pct"] = compared.result()
         figures.update(locked)
         figures["vreg_ratio_difference_pct"] = 100 * abs(locked["vreg_ratio_transistor"]
                                                          / figures["vreg_ratio_settling"] - 1)

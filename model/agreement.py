@@ -54,8 +54,7 @@ def model_error_pct(corner, folder, preset):
     wave, measured = settling_run(folder / "settling.data", vdd / 2, release)
 
     oscillator = preset["oscillator"]
-    regulator_curve = bench.regulator_curve(corner, folder, oscillator)
-    curve, (vctrls, vregs) = oscillator_curve(oscillator, regulator_curve)
+    curve, (vctrls, vregs) = oscillator_curve(oscillator, preset["curve"])
     lock = curve.inverse(bench.TARGET)
     table = np.array(oscillator["table"])
     vreg = float(np.interp(lock, vctrls, vregs))

@@ -4,6 +4,7 @@ import math
 import re
 import sys
 import threading
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 from scipy import optimize
@@ -268,14 +269,22 @@ def divider_delay(corner):
 
 
 def measure_all(corner, tagged=False):
-    """Every block figure the model needs at one temperature; with tagged, each log line names it."""
-    _where.prefix = f"[{corner['temp']:g} C] " if tagged else ""
+    """Every block figure the model needs at one temperature; with tagged, each log line names it.
+
+    The blocks need nothing from each other, so the pump's and the divider's
+    runs go beside the filter's and the band sweep's.
+    """
+    prefix = f"[{corner['temp']:g} C] " if tagged else ""
+    _where.prefix = prefix
+
+    def beside(function):
+        _where.prefix = prefix
+        return function(corner)
+
     log(f"blocks at {corner['name']}, {corner['temp']:g} C")
-    return {
-        "vdd": corner["vdd"],
-        "temp": corner["temp"],
-        "filter": filter_values(corner),
-        "pump": pump_currents(corner),
-        "delay": divider_delay(corner),
-        "bands": bands(corner),
-    }
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        pump = pool.submit(beside, pump_currents)
+        delay = pool.submit(beside, divider_delay)
+        values = {"filter": filter_values(corner), "bands": bands(corner)}
+        values.update(pump=pump.result(), delay=delay.result())
+    return {"vdd": corner["vdd"], "temp": corner["temp"], **values}

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 import threading
 from pathlib import Path
 
@@ -48,6 +49,8 @@ def write_spiceinit(folder):
     os.replace(partial, path)
 
 
+# ngspice's own CPU time of the analysis, which 'rusage time' prints
+ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.MULTILINE)
 ERROR = re.compile(r"^\s*(error|fatal)|no such vector|could not find|timestep too small|simulation interrupted"
                    r"|unknown subckt|unable to find definition|iteration limit reached", re.IGNORECASE | re.MULTILINE)
 
@@ -76,6 +79,7 @@ def run(name, body, signals, folder, header=None, netlist=None, minutes=60):
         "option numdgt=10",
         "run",
         f"wrdata {data} " + " ".join(signals),
+        "rusage time",
         ".endc",
     ]
     deck = [f"{name}"] + includes + [body.strip()] + control + [".end"]
@@ -93,6 +97,9 @@ def run(name, body, signals, folder, header=None, netlist=None, minutes=60):
     found = ERROR.search(result.stdout + result.stderr)
     if found:
         raise SimulationError(f"{name}: ngspice said '{found.group(0).strip()}', see {log}")
+    analysis = ANALYSIS.search(result.stdout)
+    if analysis:
+        print(f"{folder.name}/{name}: {float(analysis.group(1)):.0f} s of analysis", file=sys.stderr, flush=True)
     return read_wrdata(data, signals)
 
 
