@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import tempfile
 import threading
 from pathlib import Path
 
@@ -49,8 +50,6 @@ def write_spiceinit(folder):
     os.replace(partial, path)
 
 
-# ngspice's own CPU time of the analysis, which 'rusage time' prints
-ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.MULTILINE)
 ERROR = re.compile(r"^\s*(error|fatal)|no such vector|could not find|timestep too small|simulation interrupted"
                    r"|unknown subckt|unable to find definition|iteration limit reached", re.IGNORECASE | re.MULTILINE)
 
@@ -79,28 +78,51 @@ def run(name, body, signals, folder, header=None, netlist=None, minutes=60):
         "option numdgt=10",
         "run",
         f"wrdata {data} " + " ".join(signals),
-        "rusage time",
         ".endc",
     ]
     deck = [f"{name}"] + includes + [body.strip()] + control + [".end"]
     path = folder / f"{name}.sp"
     path.write_text("\n".join(deck) + "\n")
     log = folder / f"{name}.log"
-    try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
-                                text=True, timeout=minutes * 60)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from error
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exit {result.returncode}, see {log}")
-    found = ERROR.search(result.stdout + result.stderr)
+    output, code, cpu = ngspice(path, minutes)
+    log.write_text(output)
+    if code is None:
+        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes")
+    if code != 0:
+        raise SimulationError(f"{name}: ngspice exit {code}, see {log}")
+    found = ERROR.search(output)
     if found:
         raise SimulationError(f"{name}: ngspice said '{found.group(0).strip()}', see {log}")
-    analysis = ANALYSIS.search(result.stdout)
-    if analysis:
-        print(f"{folder.name}/{name}: {float(analysis.group(1)):.0f} s of analysis", file=sys.stderr, flush=True)
+    print(f"{folder.name}/{name}: {cpu:.0f} s of CPU", file=sys.stderr, flush=True)
     return read_wrdata(data, signals)
+
+
+def ngspice(path, minutes):
+    """Run one deck in batch mode in its folder: its output, exit code (None past the time limit) and CPU seconds.
+
+    The run's own CPU time comes from wait4, since runs go side by side in threads.
+    """
+    with tempfile.TemporaryFile(mode="w+") as output:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=output,
+                                   stderr=subprocess.STDOUT, text=True)
+        killed = threading.Event()
+
+        def stop():
+            killed.set()
+            process.kill()
+
+        timer = threading.Timer(minutes * 60, stop)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+        # wait4 reaped the child, so the Popen object is told its code
+        process.returncode = os.waitstatus_to_exitcode(status)
+        output.seek(0)
+        text = output.read()
+    code = None if killed.is_set() else process.returncode
+    return text, code, usage.ru_utime + usage.ru_stime
 
 
 def read_wrdata(path, signals):
