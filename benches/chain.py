@@ -22,8 +22,25 @@ START = 150e-9
 # solution (ripple at 600 MHz, typical: the operating point failed with restart low and converged with
 # it high), and is released RESTART into the run.
 RESTART = 2e-9
+# Largest time step of a counting run. The chain's runs are bound by it: the model's band sweep at
+# typical, run by hand, accepted 59,751 time points over 1.19 us at 20 ps, and 93 % of its CPU
+# went to loading the device models. At 40 ps its counts moved by under 0.013 % at T0 (110 to
+# 290 MHz) and by up to 0.1 % at T12 (280 to 700 MHz) and 0.27 % at T31 (1.4 GHz).
+STEP = 20e-12
 STARTED_SPAN = 40e-9
 STARTED_MV = 5
+
+def input_stages(ground="0"):
+    """The divider's and prescaler's input stages with their wires, as the buffer's loads in place of the counters."""
+    return (
+        f"xdivin_n div_in clk_div {ground} {ground} sg13_lv_nmos w=0.75u l=0.13u ng=1",
+        "xdivin_p div_in clk_div vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1",
+        f"cdivin div_in {ground} 3f",
+        f"xprein_n pre_in clk_mon {ground} {ground} sg13_lv_nmos w=0.5u l=0.13u ng=1",
+        "xprein_p pre_in clk_mon vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1",
+        f"cprein pre_in {ground} 3f",
+    )
+
 
 # The ring and its buffer for counting runs, with the divider's and prescaler's input stages as
 # the buffer's loads: the counters behind them draw on vdd, not vreg, and their flip-flops have no
@@ -33,12 +50,7 @@ COUNTING = (
     "xvco gate vreg band0 band1 band2 ring0 ring1 ring2 vdd 0 vco_core",
     "xbuf ring0 ring1 ring2 vreg clk_out clk_div clk_mon vdd 0 outbuf",
     "cload clk_out 0 100f",
-    "xdivin_n div_in clk_div 0 0 sg13_lv_nmos w=0.75u l=0.13u ng=1",
-    "xdivin_p div_in clk_div vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1",
-    "cdivin div_in 0 3f",
-    "xprein_n pre_in clk_mon 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1",
-    "xprein_p pre_in clk_mon vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1",
-    "cprein pre_in 0 3f",
+    *input_stages(),
 )
 # flip-flop outputs of the divider and the prescaler, held low in the operating point of a run
 # that keeps them (with them held, the same ring deck converged)
@@ -81,28 +93,42 @@ def started(time, vreg, first):
     return drift
 
 
-def sweep(corner, folder, name, taps, band_time, count_time, parts=1):
+def sweep(corner, folder, name, taps, band_time, count_time, parts=1, step=STEP):
     """Frequency, vreg and duty cycle at clk_out for every band at each tap.
 
     The chain starts from its operating point (START), with en high, and
-    vctrl comes from a source through the filter's 9 kOhm. band_time and
-    count_time are in seconds, or a list with one for each tap. The ring
-    runs with the counting loads (COUNTING). The taps are split into parts
-    of about equal length, each one transient, run side by side.
+    vctrl comes from a source through the filter's 9 kOhm. band_time,
+    count_time and step (the largest time step) are in seconds, or a list
+    with one for each tap. The ring runs with the counting loads (COUNTING).
+    The taps are split into parts of about equal time points, each one
+    transient at the smallest step of its taps, run side by side.
     """
-    dwells = list(band_time) if isinstance(band_time, (list, tuple)) else [band_time] * len(taps)
-    counts = list(count_time) if isinstance(count_time, (list, tuple)) else [count_time] * len(taps)
-    groups = split(dwells, parts)
+    dwells = per_tap(band_time, taps)
+    counts = per_tap(count_time, taps)
+    steps = per_tap(step, taps)
+    groups = split([dwell / size for dwell, size in zip(dwells, steps)], parts)
+
+    def part(number, group):
+        return sweep_run(corner, folder, name if len(groups) == 1 else f"{name}{number}",
+                         [taps[index] for index in group], [dwells[index] for index in group],
+                         [counts[index] for index in group], min(steps[index] for index in group))
+
     if len(groups) == 1:
-        return sweep_run(corner, folder, name, taps, dwells, counts)
+        return part(0, groups[0])
     with ThreadPoolExecutor(max_workers=len(groups)) as pool:
-        runs = [pool.submit(sweep_run, corner, folder, f"{name}{number}", [taps[index] for index in group],
-                            [dwells[index] for index in group], [counts[index] for index in group])
-                for number, group in enumerate(groups)]
+        runs = [pool.submit(part, number, group) for number, group in enumerate(groups)]
         result = {}
         for run in runs:
             result.update(run.result())
     return result
+
+
+def per_tap(value, taps):
+    """A list with one value for each tap, from one value or a list of them."""
+    values = list(value) if isinstance(value, (list, tuple)) else [value] * len(taps)
+    if len(values) != len(taps):
+        raise measure.MeasurementError(f"{len(values)} values for {len(taps)} taps")
+    return values
 
 
 def split(lengths, parts):
@@ -119,7 +145,7 @@ def split(lengths, parts):
     return groups
 
 
-def sweep_run(corner, folder, name, taps, dwells, counts):
+def sweep_run(corner, folder, name, taps, dwells, counts, step=STEP):
     """One transient of the sweep over the given taps, with each tap's band time and count time."""
     schedule_band, vctrl_points, windows = [(0, 0)], [], []
     time = START
@@ -147,7 +173,7 @@ def sweep_run(corner, folder, name, taps, dwells, counts):
         kick(),
         ".options method=trap reltol=1e-3",
         # a nanosecond past the last window, which ngspice's own rounding of the stop time could cut
-        f".tran 20p {time + 1e-9:.10g} 0 20p",
+        f".tran {step:.4g} {time + 1e-9:.10g} 0 {step:.4g}",
     ])
     wave = spice.run(name, body, ["v(clk_out)", "v(vreg)", "i(vdd)"], folder, corner["header"], corner["netlist"])
     started(wave["time"], wave["v(vreg)"], START)

@@ -2,9 +2,9 @@
 
 import os
 import re
-import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -212,17 +212,14 @@ def simulate(name, body, folder, corner):
     text = [name, f".include {corner['header']}", f".include {corner['netlist']}", body, *control, ".end"]
     path = folder / f"{name}.sp"
     path.write_text("\n".join(text) + "\n")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                                timeout=30 * 60)
-    except subprocess.TimeoutExpired as error:
-        raise spice.SimulationError(f"{name}: ngspice ran past 30 minutes") from error
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    log(f"{name}: {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before:.0f} s of CPU")
-    if result.returncode != 0:
-        raise spice.SimulationError(f"{name}: ngspice exit {result.returncode}, see {name}.log")
-    found = spice.ERROR.search(result.stdout + result.stderr)
+    output, code, cpu = spice.ngspice(path, 30)
+    (folder / f"{name}.log").write_text(output)
+    log(f"{name}: {cpu:.0f} s of CPU")
+    if code is None:
+        raise spice.SimulationError(f"{name}: ngspice ran past 30 minutes")
+    if code != 0:
+        raise spice.SimulationError(f"{name}: ngspice exit {code}, see {name}.log")
+    found = spice.ERROR.search(output)
     if found:
         raise spice.SimulationError(f"{name}: ngspice said '{found.group(0).strip()}', see {name}.log")
     return spice.read_wrdata(data, signals), count.windows(count.read_vcd(vcd))
@@ -283,11 +280,15 @@ def main():
         netlist, compiled, liberty = synthesise(folder, corner["process"])
         flops, pins = clock_load(netlist, liberty)
         log(f"counter: {flops} flops on mon_clk, {pins * 1e15:.1f} fF of clock pins")
+        # the two ratios' runs go side by side, one ngspice each
+        with ThreadPoolExecutor(max_workers=len(RATIOS)) as pool:
+            runs = {ratio: pool.submit(simulate, f"monitor_n{ratio}",
+                                       deck(corner, ratio, levels[ratio], compiled, pins + MON_CLK_WIRE), folder, corner)
+                    for ratio in RATIOS}
+            finished = {ratio: run.result() for ratio, run in runs.items()}
         counts, edges = {}, {}
         for ratio in RATIOS:
-            body = deck(corner, ratio, levels[ratio], compiled, pins + MON_CLK_WIRE)
-            waves, windows = simulate(f"monitor_n{ratio}", body, folder, corner)
-            counts[ratio], edges[ratio] = judge(corner, ratio, waves, windows)
+            counts[ratio], edges[ratio] = judge(corner, ratio, *finished[ratio])
         worst = count.count_error(counts)
     except (spice.SimulationError, measure.MeasurementError) as error:
         log(f"monitor: {error}")

@@ -2,6 +2,7 @@
 
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -206,8 +207,11 @@ def spur_dbc(kvco, amplitude, reference):
 def main():
     corner = spice.corner()
     folder = corner["dir"]
-    lock = lock_point(corner, folder)
-    capacitance = filter_capacitance(corner, folder)
+    # the filter's capacitance needs nothing from the lock point, so its run goes beside
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        filtered = pool.submit(filter_capacitance, corner, folder)
+        lock = lock_point(corner, folder)
+        capacitance = filtered.result()
     currents = code_currents(corner, folder, lock["vctrl"])
     wanted = (2 * math.pi * NATURAL_HZ) ** 2 * RATIO * capacitance / lock["kvco"]
     code = int(np.argmin(np.abs(np.log(currents / wanted))))

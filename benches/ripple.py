@@ -1,4 +1,9 @@
-"""Period jitter of the oscillator chain with 30 mV peak at 10 MHz on the supply, at 300 and 600 MHz."""
+"""Period jitter of the oscillator chain with 30 mV peak at 10 MHz on the supply, at 300 and 600 MHz.
+
+The chain is the regulator, vco_core and outbuf with the bias, loaded by the
+divider's and prescaler's input stages: the counters behind them draw on vdd,
+where their current through the supply's 0.5 Ohm is small against the ripple.
+"""
 
 import math
 import sys
@@ -27,12 +32,11 @@ RIPPLE_CYCLES = 1
 def jitter_run(corner, folder, target, band, vctrl):
     """The chain at one band and plate voltage under supply ripple; jitter, vreg ripple and rejection."""
     netlist = corner["netlist"].read_text()
-    ratio = round(target / search.FREF)
     step = 1 / (STEPS * target)
     stop = SETTLE + RIPPLE_CYCLES / RIPPLE_HZ
     signals = ["v(clk_out)", "v(vdd)", "v(xchain.vreg)"]
     body = "\n".join([
-        *search.chain(dividers=True, ratio=ratio),
+        *search.chain(dividers=False),
         "v_supply supply_dc 0 {vdd}",
         f"v_ripple supply supply_dc sin(0 {RIPPLE_PEAK:g} {RIPPLE_HZ:g})",
         f"r_supply supply vdd {SUPPLY_OHMS:g}",
@@ -40,7 +44,7 @@ def jitter_run(corner, folder, target, band, vctrl):
         *search.filter_elements(netlist, "plate"),
         *sources.static_code("band", band, 3),
         ".save " + " ".join(signals),
-        chain.kick("xchain.", dividers=True),
+        chain.kick("xchain."),
         ".options method=trap reltol=1e-3",
         f".tran {step:.4g} {stop:.6e} 0 {step:.4g}",
     ])

@@ -18,8 +18,8 @@ TAP_SETTLE = 40e-9
 
 # oscillator chain of the macro: everything but the detector, lock window, pump and filter
 DROPPED = ("xpfd", "xlw", "xcp", "xlf", "cw_up", "cw_upb", "cw_dn", "cw_dnb", "cw_wide")
-# counting runs leave out the divider and prescaler, which load only clk_div and clk_mon and
-# cost more than half of the run; the jitter runs keep them
+# counting and ripple runs leave out the divider and prescaler, which cost more than half of a
+# run, and keep their input stages as the buffer's loads (chain.input_stages)
 DIVIDERS = ("xdiv", "xpre", "cw_fb")
 DIVIDER_PORTS = ("ratio0", "ratio1", "ratio2", "ratio3", "restart", "fb", "mon_clk")
 CHAIN_PORTS = ("vctrl", "en_bias", "en_reg", "band0", "band1", "band2", "ratio0", "ratio1", "ratio2", "ratio3",
@@ -31,7 +31,8 @@ DIVIDER_LOADS = ("cmonitor mon_clk 0 5f", "cfb fb 0 5f")
 def chain(dividers=True, ratio=12):
     """The chain's subcircuit, its instance, its loads and the logic's levels for it."""
     ports = [port for port in CHAIN_PORTS if dividers or port not in DIVIDER_PORTS]
-    cell = macro.variant("chain", ports, drop=DROPPED + (() if dividers else DIVIDERS))
+    cell = macro.variant("chain", ports, drop=DROPPED + (() if dividers else DIVIDERS),
+                         add=(() if dividers else oscillator.input_stages("vss")))
     lines = [cell, f"xchain {macro.instance_ports(ports)} chain", *LOADS]
     lines += sources.static("en_bias", 1) + sources.static("en_reg", 1)
     if dividers:

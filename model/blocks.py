@@ -24,13 +24,17 @@ RATIOS = tuple(range(6, 13))
 SWEEP_TAPS = (0,) + SCAN_TAPS + (TAPS - 1,)
 SWEEP_DWELL = (130e-9, 50e-9, 38e-9, 38e-9, 40e-9)
 SWEEP_COUNT = (100e-9, 25e-9, 20e-9, 20e-9, 20e-9)
-SWEEP_PARTS = 3
+# Largest time step at each tap, which bounds a counting run's CPU (benches.chain.STEP): 86 steps a
+# period of band 7 at T0 and 57 at T12 at typical (290 and 700 MHz), and 20 ps from T16 up
+SWEEP_STEP = (40e-12, 25e-12, 20e-12, 20e-12, 20e-12)
+SWEEP_PARTS = 4
 
 DIVIDER_CYCLES = 3
 
 PUMP_CODES = 16
 PUMP_MARGIN = 0.05
-PUMP_STEP = 0.01
+# the currents are smooth in vctrl, and the model interpolates them between these points
+PUMP_STEP = 0.02
 
 # small-signal runs
 FILTER_POINTS = (1e4, 1e8)
@@ -63,7 +67,8 @@ def at_temperature(corner, temp):
 
 def bands(corner):
     """Frequency, vreg and supply current of every band at the sweep taps, as arrays against vctrl."""
-    result = chain.sweep(corner, corner["dir"], "bands", SWEEP_TAPS, SWEEP_DWELL, SWEEP_COUNT, SWEEP_PARTS)
+    result = chain.sweep(corner, corner["dir"], "bands", SWEEP_TAPS, SWEEP_DWELL, SWEEP_COUNT, SWEEP_PARTS,
+                         SWEEP_STEP)
     table = {}
     for band in range(8):
         rows = [(tap_voltage(corner["vdd"], tap), result[band, tap]) for tap in SWEEP_TAPS]
