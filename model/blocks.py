@@ -33,8 +33,7 @@ DIVIDER_CYCLES = 3
 
 PUMP_CODES = 16
 PUMP_MARGIN = 0.05
-# the currents are smooth in vctrl, and the model interpolates them between these points
-PUMP_STEP = 0.02
+PUMP_STEP = 0.01
 
 # small-signal runs
 FILTER_POINTS = (1e4, 1e8)
