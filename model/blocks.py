@@ -218,7 +218,9 @@ def pump_currents(corner):
                 f"cregload_{name} ibias_reg_{name} 0 10f",
             ]
             signals.append(f"i(vsense_{name})")
-    lines += [".options reltol=1e-4 gmin=1e-15", f".dc vctrl {low:.6f} {high + 1e-6:.6f} {PUMP_STEP * vdd:.6f}"]
+    # The 32 biases' operating point comes only from source stepping: gmin stepping failed twice
+    # first at fast and 125 C, where the run took 131 s of CPU, against 29 s going straight to it
+    lines += [".options reltol=1e-4 gmin=1e-15 gminsteps=0", f".dc vctrl {low:.6f} {high + 1e-6:.6f} {PUMP_STEP * vdd:.6f}"]
     wave = spice.run("pump_codes", "\n".join(lines), signals, corner["dir"], corner["header"], corner["netlist"],
                      minutes=10)
 

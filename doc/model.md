@@ -11,12 +11,12 @@ The loop model is a sampled charge-pump loop in numpy, scipy and control (packag
 | R, C1, C2 | `filter`, AC into vctrl from 10 kHz to 100 MHz | loopfilter, tap string off | least-squares fit of Y = jωC2 + jωC1/(1 + jωRC1) |
 | pump current per code | `pump_codes`, one DC sweep of vctrl from 0.05 V below T0 to 0.05 V above T31 | 32 copies of bias and chargepump, one for each code and direction | up and down current of all 16 codes, interpolated in vctrl |
 | divider delay | `divider`, N = 12 at 600 MHz from a 200 Ohm clock, the detector as load | divider, pfd | median clock-to-fb delay |
-| band curves | `bands`, every band at T12, T16 and T20 in one transient | bias, regulator, vco_core, outbuf | every band's frequency, vreg and supply current at the three taps |
+| band curves | `bands0` to `bands3`, every band at T0, T12, T16, T20 and T31 in four transients side by side (T0; T12; T16 and T20; T31) | bias, regulator, vco_core, outbuf | every band's frequency, vreg and supply current at the five taps |
 | regulator response | `regulator_ac`, AC of vreg/vctrl at every ratio's lock point | bias, regulator, vco_core's supply stage | DC gain, and the pole whose phase lag matches at 3 MHz |
 
-The pump copies drive the trim pins with the code's bits, so the currents are those of the codes as the logic writes them. In the band sweep the buffer drives the input inverters of the divider and the prescaler in place of those cells. The sweep is the chain's counting run (`benches/chain.py`): it starts from the DC operating point with ring0 held low and counts from 150 ns. T12 is counted over 32 ns and T16 and T20 over 20 ns, so band 0 at slow and 125 C (about 180 MHz at T12 and 215 MHz at T16) gives at least four periods.
+The pump copies drive the trim pins with the code's bits, so the currents are those of the codes as the logic writes them. In the band sweep the buffer drives the input inverters of the divider and the prescaler in place of those cells. The sweep is the chain's counting run (`benches/chain.py`): each of its four transients starts from the DC operating point with ring0 held low and counts from 150 ns. T0 is counted over 100 ns, because band 0 runs near 34 MHz there at slow and −40 C, T12 over 25 ns and T16, T20 and T31 over 20 ns, so every count holds three periods or more. The runs are bound by their largest time step, which is 40 ps at T0, 25 ps at T12 and 20 ps from T16 up; run by hand at typical, counts at 40 ps against 20 ps moved by under 0.013 % at T0 and by up to 0.1 % at T12. T31 has a run of its own because a tap step needs time to settle: when T31 followed T20 in one run, band 0 at T31 was counted 20 ns after the step and read 541.4 MHz at typical, against 580.2 MHz from a run that starts at T31, and bands 1 to 7 read 0.65 % to 0.06 % low; T20 after T16, a step of 48 mV, read the same in both.
 
-The band curves are interpolated linearly in log frequency against vctrl and carried on beyond T12 and T20 with the end segments' slopes. In the regulator run the ring is a linear load on vreg, whose current and conductance are the sweep's supply current and its slope against vreg. That current also holds the regulator's own and the bias, so the load is somewhat overstated. The pole is fitted at 3 MHz because the loop crosses over near there, and it stands for the regulator's whole lag at the loop's frequencies.
+The band curves are interpolated linearly in log frequency against vctrl between the five taps. In the regulator run the ring is a linear load on vreg, whose current and conductance are the sweep's supply current and its slope against vreg. That current also holds the regulator's own and the bias, so the load is somewhat overstated. The pole is fitted at 3 MHz because the loop crosses over near there, and it stands for the regulator's whole lag at the loop's frequencies.
 
 At the other temperature end of the corner (−40 C or 125 C, and both at the typical corner) the same runs are repeated with the header's `.temp` changed.
 
@@ -24,8 +24,8 @@ At the other temperature end of the corner (−40 C or 125 C, and both at the ty
 
 The model runs the logic's calibration on the blocks in hand. It reads the controller's parameters (scan taps, trial code, charge cycles, rise per ratio, preset cycles), its 17 trim boundaries and the reset values of the stored codes from the controller source, so the two cannot drift apart. A count is the ring frequency times 256 reference cycles over the prescaler's 8, rounded down.
 
-1. Band search counts every band at T12, T16 and T20 from the band curves. For each (band, tap) pair it predicts the count by the logic's linear interpolation in eighths of a count, and picks the pair exactly as the controller does: a tap in T12 to T20 within half a tap step of 32N wins by its distance from T16, then by its error, and without such a pair the smallest error over the string is taken.
-2. The limit check counts the chosen band at T31 when 32N lies at or above its T16 count, and at T0 otherwise, from the band curve. A count of 0, or one that does not reach 32N on that side, fails the ratio.
+1. Band search counts every band at T12, T16 and T20 from the sweep's counts. For each (band, tap) pair it predicts the count by the logic's linear interpolation in eighths of a count, and picks the pair exactly as the controller does: a tap in T12 to T20 within half a tap step of 32N wins by its distance from T16, then by its error, and without such a pair the smallest error over the string is taken.
+2. The limit check counts the chosen band at T31 when 32N lies at or above its T16 count, and at T0 otherwise, from the sweep's count there. A count of 0, or one that does not reach 32N on that side, fails the ratio.
 3. Gain trim counts the band at T(t−2) and T(t+2), moved inside the string at its ends. A difference under N counts between the two taps fails the ratio.
 4. The pump at the trial code 8 charges the filter from the lower tap for 47.5 reference cycles. The filter's two nodes are integrated exactly over 40 steps a cycle with the up current measured at the present vctrl, and the rise is the count at the settled voltage less the lower tap's count.
 5. The code is the number of the 15 inner boundaries that N·119·64 exceeds after each boundary is multiplied by the rise. A value at or below the lowest boundary, or above the highest, fails the ratio.
@@ -137,4 +137,4 @@ The band sweeps take most of it, about 4.5 minutes for each temperature. At typi
 
 ## Not yet modelled
 
-The pump's up and down currents are taken from DC sweeps, not from the detector's pulses, so the reference spur and the detector's dead zone are outside the model. The supply is the corner's vdd throughout, so the tap string's dependence on vdd is not covered. The limit check and the gain taps outside T12 to T20 use the band curves' extrapolation, not counts at those taps.
+The pump's up and down currents are taken from DC sweeps, not from the detector's pulses, so the reference spur and the detector's dead zone are outside the model. The supply is the corner's vdd throughout, so the tap string's dependence on vdd is not covered. The gain taps between the swept taps use the band curves' interpolation, not counts at those taps.
