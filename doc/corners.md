@@ -10,7 +10,7 @@ The tap voltages are read from a short run of the loop filter cell at the corner
 
 ## Period jitter under supply ripple
 
-The ripple bench (`benches/ripple.py`, bench `ripple`) runs the chain at the band and tap that band search keeps for 300 and 600 MHz, with the divider (N = 6 or 12) and the prescaler loading outbuf as in the macro. The supply is vdd in series with 30 mV peak at 10 MHz, through 0.5 Ohm. The run starts from its DC operating point, with ring0, the divider's and the prescaler's flip-flop outputs held low and the divider in restart for its first 2 ns, and measures over one ripple period after 250 ns (run by hand over 1 us at 300 MHz and typical, the period jitter of each ripple period read 48.5 ps from 150 ns and 49.5 to 50.1 ps from 250 ns on), with a largest step of 1/100 of the ring period (1/200 gave 23.76 ps against 23.81 ps at 600 MHz and typical, run by hand, for 1.7 times the CPU, but at 300 MHz a 200-step run read 49.8 ps where the sign-off run at 100 steps read 52.1 ps) and the trapezoidal method.
+The ripple bench (`benches/ripple.py`, bench `ripple`) runs the chain at the band and tap that band search keeps for 300 and 600 MHz, with the input stages of the divider and the prescaler loading outbuf, as in the counting runs: the counters behind them draw on vdd and cost more than half of a chain run (at typical, run by hand, the period jitter read 49.9 and 23.9 ps without the counters against 52.1 and 23.8 ps with them in the sign-off run of 66e084f). The supply is vdd in series with 30 mV peak at 10 MHz, through 0.5 Ohm. The run starts from its DC operating point, with ring0 held low, and measures over one ripple period after 250 ns (run by hand over 1 us at 300 MHz and typical, the period jitter of each ripple period read 48.5 ps from 150 ns and 49.5 to 50.1 ps from 250 ns on), with a largest step of 1/100 of the ring period (1/200 gave 23.76 ps against 23.81 ps at 600 MHz and typical, run by hand, for 1.7 times the CPU, but at 300 MHz a 200-step run read 49.8 ps where the sign-off run at 100 steps read 52.1 ps) and the trapezoidal method.
 
 | Figure | Meaning |
 |---|---|
