@@ -428,9 +428,7 @@ def whole(corner, folder, preset, vctrl, state, reference_delay, release, stop, 
         "cabove above 0 5f",
         ".save " + " ".join(signals),
         ".ic " + " ".join(start),
-        # the operating point comes only from source stepping: at typical gmin stepping failed twice
-        # first, and the start run took 161 s of CPU, against 61 s going straight to source stepping
-        ".options method=trap reltol=1e-3 gminsteps=0",
+        ".options method=trap reltol=1e-3",
         f".tran {WHOLE_STEP:.4g} {stop:.6e} 0 {WHOLE_STEP:.4g}",
     ])
     return spice.run(name, body, signals, folder, corner["header"], corner["netlist"], minutes=40)

@@ -97,12 +97,20 @@ def run(name, body, signals, folder, header=None, netlist=None, minutes=60):
     return read_wrdata(data, signals)
 
 
+# A bench runs at most this many ngspice processes at once, however many of its runs could go side by
+# side. signoff already keeps eight benches going on the eight cores, and with every thread of the
+# model's sweeps running (up to 18 processes in one bench) a sweep run took 74 to 80 s of CPU where
+# it takes 56 s alone.
+RUNS_AT_ONCE = 4
+_runs = threading.BoundedSemaphore(RUNS_AT_ONCE)
+
+
 def ngspice(path, minutes):
     """Run one deck in batch mode in its folder: its output, exit code (None past the time limit) and CPU seconds.
 
     The run's own CPU time comes from wait4, since runs go side by side in threads.
     """
-    with tempfile.TemporaryFile(mode="w+") as output:
+    with _runs, tempfile.TemporaryFile(mode="w+") as output:
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=output,
                                    stderr=subprocess.STDOUT, text=True)
         killed = threading.Event()

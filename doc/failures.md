@@ -242,7 +242,7 @@ The sign-off run of 66e084f in a fresh clone took about 50 minutes, the spec che
 
 - The model's band sweep was bound by its largest time step: at 20 ps it accepted 59,751 time points over 1.19 us, and 93 % of its CPU went to loading the device models. The sweep now runs in four parts (T0; T12; T16 and T20; T31) with a largest step of 40 ps at T0 and 25 ps at T12. Run by hand at typical, counts at 40 ps against 20 ps moved by under 0.013 % at T0 and by up to 0.1 % at T12; at fast and −40 C, T0 at 80 ps against 40 ps moved by up to 0.1 % and saved only a quarter of the run, so T0 stays at 40 ps.
 - The split showed that the old sweep counted T31 too early: T31 followed T20 in one run, and band 0 there was counted 20 ns after the tap step. It read 541.4 MHz at typical in the sign-off run of 66e084f, against 580.2 MHz from the run that now starts at T31 (run by hand), and bands 1 to 7 read 0.65 % to 0.06 % low. T20 after T16, a step of 48 mV, reads the same either way, and the model's figures at typical moved by under 0.1 % (bw_max 1.8759 against 1.8753 MHz, the others equal).
-- The operating points of the pump sweep (32 biases) and of the whole-macro runs of the loop bench came only from source stepping, after dynamic and true gmin stepping had both failed. Going straight to source stepping (`gminsteps=0`) cut the pump sweep at fast and 125 C from 131 s to 29 s of CPU and the loop bench's start run at typical from 161 s to 61 s. A pump sweep at 0.02 vdd steps in place of 0.01 saved nothing (60 s against 57 to 69 s), so the steps stay.
+- The operating points of the pump sweep (32 biases) and of the whole-macro runs of the loop bench came only from source stepping, after dynamic and true gmin stepping had both failed. Going straight to source stepping (`gminsteps=0`) cut the pump sweep at fast and 125 C from 131 s to 29 s of CPU, and it held in the sign-off run at every corner and temperature end, so the pump sweep keeps it. It cut the loop bench's start run at typical from 161 s to 61 s, but in the next sign-off run source stepping alone failed at slow ("Transient op failed, timestep too small"), where gmin stepping had found the operating point, so the whole-macro runs went back to ngspice's default order. A pump sweep at 0.02 vdd steps in place of 0.01 saved nothing (60 s against 57 to 69 s), so the steps stay.
 - The ripple runs carried the divider and prescaler, whose flip-flops cost more than half of a chain run. They now run with the counters' input stages as the buffer's loads, as the counting runs do. Run by hand at typical, the period jitter read 49.9 ps at 300 MHz and 23.9 ps at 600 MHz, against 52.1 and 23.8 ps with the counters in the sign-off run of 66e084f, and the two runs took 37 and 68 s of CPU.
 - The monitor's two runs (241 and 380 s of CPU at typical) now go side by side, as do the model's pump, divider and band runs, the spur bench's filter run beside its band search, and the loop bench's comparison with the model beside its transistor run, which no longer repeats the regulator run of the calibration.
 - The settling window went from 2.4 to 2.0 us: in that sign-off run the loop settled within 0.9, 0.7 and 1.4 us at typical, slow and fast, so the last 20 cycles still start 0.2 us after the slowest settling. The settling run at typical then took 388 s of CPU.
