@@ -21,14 +21,14 @@ Reimon is a per-tile integer-N clock generator for a many-core accelerator on IH
 
 ## Results
 
-Every row of the specification, then the project's own block rows, as the sign-off run of CI (`make check`, that is `signoff run signoff/reimon.toml`, in a fresh clone with an empty HOME) printed them for the revision "Loop bench: the pump codes from the model's DC pump run, beside the search". "Schematic" means the SPICE netlists of `analog/` with their wire-load estimates; no layout is drawn yet, so no figure is extracted. "Model" means the sampled loop model built from block runs at the same corner. Rows marked pending stand on `signoff/pending` with their reasons.
+Every row of the specification, then the project's own block rows, as the sign-off run of CI (`make check`, that is `signoff run signoff/reimon.toml`, in a fresh clone with an empty HOME) printed them for revision 1ed96f8 ("Loop bench: the whole-macro runs back on ngspice's own operating-point steps, since source stepping alone failed at slow; a bench runs at most four ngspice processes at once"). "Schematic" means the SPICE netlists of `analog/` with their wire-load estimates; no layout is drawn yet, so no figure is extracted. "Model" means the sampled loop model built from block runs at the same corner. Rows marked pending stand on `signoff/pending` with their reasons.
 
 | Row | Limit | Typical | Slow | Fast | Source, bench |
 |---|---|---|---|---|---|
 | range_low: band 0 at T0, −40 C / 125 C | at most 300 MHz | 93.8 / 146.9 | 34.1 / 78.1 | 199.5 / 249.8 | schematic, ring |
 | range_high: band 7 at T31, −40 C / 125 C | at least 600 MHz | 1524 / 1236 | 1136 / 949 | 1955 / 1483 | schematic, ring |
 | band_overlap, −40 C / 125 C | at least 5 % | 422 / 179 | 867 / 268 | 248 / 116 | schematic, ring |
-| period_jitter, 30 mV at 10 MHz on vdd, worst of 300 and 600 MHz | at most 20 ps pp | 52.1 (pending) | 48.8 (pending) | 107.2 (pending) | schematic, ripple |
+| period_jitter, 30 mV at 10 MHz on vdd, worst of 300 and 600 MHz | at most 20 ps pp | 49.9 (pending) | 49.2 (pending) | 104.5 (pending) | schematic, ripple |
 | relock, worst of 42 ratio changes | at most 3 us | 2.26 | 2.52 | 5.94 (pending) | model |
 | relock_drift, calibrated at one end, relocked at the other | at most 3 us | 2.80 | 3.60 (pending) | 5.30 (pending) | model |
 | bandwidth_min, bandwidth_max | 1.2 to 3 MHz | 1.52 to 1.88 | 1.97 to 2.28 | 1.42 to 2.10 | model |
@@ -36,7 +36,7 @@ Every row of the specification, then the project's own block rows, as the sign-o
 | jitter_rms, 10 kHz to 25 MHz at 600 MHz | at most 12 ps rms | 7.72 | | | model, with .noise and the ring's impulse sensitivity |
 | spur at 600 MHz, mismatch samples | at most −35 dBc | | −66.8, worst of 8 | | schematic, pfdcp |
 | monitor_count at 300 and 600 MHz | within 1 count | 0 | 0 | 0 | schematic with the synthesised counter, monitor |
-| lock_typical, lock: phase error over the last 20 cycles | at most 100 ps | 24.9 | 22.0 | 26.8 | schematic, loop settling run |
+| lock_typical, lock: phase error over the last 20 cycles | at most 100 ps | 20.4 | 15.1 | 40.2 | schematic, loop settling run |
 | lock_count: cycles of ten more than 1 % off | 0 | 0 | 0 | 0 | schematic, loop transistor run |
 | lock_correction: judged cycles of the wrong sign | 0 | 0 | 0 | 0 | schematic, loop transistor run |
 | model_agreement: model against the settling run | within 20 % | 7.7 | 6.4 | 7.1 | model and schematic, loop |
@@ -61,7 +61,7 @@ The project needs the tools of the `chip` machine image on PATH: ngspice 45 with
 | Command | What it does |
 |---|---|
 | `make loop` | sets up the Python environment and runs the loop bench at the typical corner: calibration, the settling run and ten cycles of the whole transistor deck started in lock, printing their figures (about half an hour of CPU) |
-| `make check` | the unit tests, then `signoff run signoff/reimon.toml` whole; fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN (this is what `.ci/run` calls) |
+| `make check` | the unit tests, then `signoff run signoff/reimon.toml` whole; fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN (this is what `.ci/run` calls; 35.5 minutes on 8 cores for revision 1ed96f8) |
 
 Other targets run one bench at one corner (`make ring CORNER=slow`, also `pump`, `preset`, `divider`, `pfdstart`, `regulator`, `lockwindow`, `ripple`, `pfdcp`, `monitor`, `model` and `loop`), the logic bench (`make logic`), the logic's generic synthesis with a latch check (`make synth`), the whole transistor loop from the preset (`make whole-loop`, near an hour of CPU, never part of `signoff run`) and the loop on behavioural cells (`make loop-behavioural`). The crossings of the corners (slow and cold, fast and hot at low supply, passives against transistors) run one bench at a time with `signoff sim benches/crossings.toml BENCH --corner NAME`.
 

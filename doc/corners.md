@@ -58,20 +58,21 @@ Every figure below comes from the schematics.
 
 ### Ripple
 
-`signoff sim signoff/reimon.toml ripple --corner CORNER`, on the present circuits:
+The sign-off run of revision 1ed96f8, in a fresh clone:
 
-| Corner | Target (MHz) | Band, tap | Frequency (MHz) | Period jitter (ps pp) | vreg (V) | vreg ripple (mV pp) | Rejection (dB) | CPU |
+| Corner | Target (MHz) | Band, tap | Frequency (MHz) | Period jitter (ps pp) | vreg (V) | vreg ripple (mV pp) | Rejection (dB) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
-| typical | 300 | 0, T13 | 296.5 | 60.5 | 0.779 | 5.08 | 21.4 | 16 min (whole bench) |
-| typical | 600 | 5, T16 | 604.6 | 27.7 | 0.825 | 5.56 | 20.7 | |
-| slow | 300 | 3, T16 | 301.5 | 66.9 | 0.785 | 6.52 | 19.3 | 14 min |
-| slow | 600 | 7, T17 | 605.7 | 34.0 | 0.800 | 6.97 | 18.7 | |
-| fast | 300, 600 | no figure | | | | | | 2 min |
+| typical | 300 | 0, T14 | 309.4 | 49.9 | 0.791 | 4.43 | 22.6 | 34 |
+| typical | 600 | 5, T16 | 598.0 | 23.9 | 0.821 | 4.57 | 22.4 | 53 |
+| slow | 300 | 3, T16 | 298.6 | 49.2 | 0.782 | 4.55 | 22.4 | 30 |
+| slow | 600 | 7, T17 | 600.1 | 23.7 | 0.797 | 4.64 | 22.2 | 57 |
+| fast | 300 | 1, T1 | 233.6 | 104.5 | 0.624 | 3.99 | 23.5 | 28 |
+| fast | 600 | 1, T16 | 606.6 | 21.6 | 0.862 | 4.63 | 22.2 | 56 |
 
-At fast the bench failed in band search with "no band reaches 300 MHz between taps 8 and 23". Band 0 counted 465.9 MHz at T12 and 628.1 MHz at T19, so 300 MHz lies near T2 by extrapolation, far below the lock window, and no jitter run was made.
-The row period_jitter (at most 20 ps) and its stretch row (10 ps) are missed at typical and slow, by a factor of about three at 300 MHz, and have no figure at fast. The jitter follows the ripple left on vreg. At 300 MHz, 5.08 mV pp on vreg moves the 3.37 ns period by 60 ps pp, about 1.8 %.
+The band search took 50 to 77 s of CPU at each corner before the two runs. At fast, band search keeps band 1 at T1 for 300 MHz, far below the lock window, because band 0 runs too fast there (the open finding lock_window_fast_band0), so that run measures the ring at 233.6 MHz, where its relative gain is largest.
+The row period_jitter (at most 20 ps) and its stretch row (10 ps) are missed at every corner, by a factor of about 2.5 at 300 MHz. The jitter follows the ripple left on vreg. At 300 MHz and typical, 4.43 mV pp on vreg moves the 3.23 ns period by 50 ps pp, about 1.5 %.
 
-With the ring oscillating, the rejection at 10 MHz measured here is about 21 dB at typical and 19 dB at slow, some 9 dB below the smallest that the regulator's own ac analysis gives at the typical lock points (30.3 dB) and 14 dB below the 35 dB of the loop budget. The regulator bench's ac analysis linearises the ring at its operating point, where it does not oscillate, so it leaves out whatever the running ring adds. That difference has not been traced.
+With the ring oscillating, the rejection at 10 MHz measured here is 22 to 24 dB at every corner, 10 to 17 dB below the 33.4 to 39.6 dB that the regulator bench's ac analysis gives at the lock points in the same run, and 11 to 13 dB below the 35 dB of the loop budget. The regulator bench's ac analysis linearises the ring at its operating point, where it does not oscillate, so it leaves out whatever the running ring adds. That difference has not been traced.
 
 The same bench at slow on the regulator before its last sizing (the one that gave 68.7 ps at typical by hand) gave 24.6 ps at 300 MHz and 14.6 ps at 600 MHz, with 29.9 and 26.4 dB of rejection. The present regulator therefore rejects about 10 dB less at slow in this bench than that one did.
 

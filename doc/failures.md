@@ -247,6 +247,8 @@ The sign-off run of 66e084f in a fresh clone took about 50 minutes, the spec che
 - The monitor's two runs (241 and 380 s of CPU at typical) now go side by side, as do the model's pump, divider and band runs, the spur bench's filter run beside its band search, and the loop bench's comparison with the model beside its transistor run, which no longer repeats the regulator run of the calibration.
 - The settling window went from 2.4 to 2.0 us: in that sign-off run the loop settled within 0.9, 0.7 and 1.4 us at typical, slow and fast, so the last 20 cycles still start 0.2 us after the slowest settling. The settling run at typical then took 388 s of CPU.
 
+The sign-off run of revision c7ec3b4, with these changes and going straight to source stepping in the whole-macro runs too, took 41 minutes (spec check 1,742 s, faults 668 s) and failed on the loop bench at slow, where source stepping alone found no operating point. With the runs of one bench capped at four ngspice processes at once and the whole-macro runs back on ngspice's own steps, the sign-off run of revision 1ed96f8 in a fresh clone with an empty HOME took 35.5 minutes: the spec check 1,659 s, with the loop corners starting 11.2 to 12.8 minutes in and running 12.7 to 15.7 minutes, and the faults 429 s.
+
 The model's band sweep, first split into runs that each stop at their last window, failed with "window 1.458e-06 s to 1.478e-06 s outside the waveform": the stop time, a sum of window lengths, came out a rounding error short of the last window's end. Each run now goes a nanosecond past its last window.
 
 The loop bench's settling run was tried with reltol = 1e-3 in place of 1e-4 at typical, run by hand: it took 406 s of CPU against 556 s, but the mean phase error over the last 20 cycles moved from −23 ps to +83 ps, so reltol stays at 1e-4.

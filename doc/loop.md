@@ -20,7 +20,7 @@ The search and regulator runs start from their DC operating point with the suppl
 
 The pfd, chargepump, loopfilter, bias and regulator are transistors, and so are vco_core's pass device, vreg decoupling and their wire loads, which the bench reads out of vco_core in the corner's netlist, because they are the regulator's output stage and its dominant pole. The pump drives vctrl through the same 0 V current probe as in the transistor run. The rest of the macro (`analog/pll.sp`) is replaced by one behavioural cell, written into the deck with the fit run's table in its comments. Its phase, counted in feedback cycles, integrates f(vreg)/N while restart is low. Its output is high for two of every N ring cycles, lags by the fitted divider delay, and drives fb through 500 Ohm. It draws the fitted ring current from vreg. Apart from this cell and the current probe, which holds 0 V, the run has no ideal element between the blocks.
 
-The run starts from its DC operating point with the supply up and the preset on, so the filter stands at the preset tap and the bias and regulator at their working point. The PFD's rst is released 5 ns before the first reference edge after 200 ns and the preset four reference cycles before that, as the logic does, and restart is released so that the first feedback edge follows that reference edge by 2 ns. The run goes on for 2.4 us with a 200 ps largest step (100 steps a reference cycle). The phase error is the feedback edge time less the reference edge time at the PFD inputs at vdd/2, with edges paired by count from the release of rst, as the detector pairs them.
+The run starts from its DC operating point with the supply up and the preset on, so the filter stands at the preset tap and the bias and regulator at their working point. The PFD's rst is released 5 ns before the first reference edge after 200 ns and the preset four reference cycles before that, as the logic does, and restart is released so that the first feedback edge follows that reference edge by 2 ns. The run goes on for 2.0 us with a 200 ps largest step (100 steps a reference cycle). The phase error is the feedback edge time less the reference edge time at the PFD inputs at vdd/2, with edges paired by count from the release of rst, as the detector pairs them.
 
 ## Transistor run
 
@@ -52,17 +52,20 @@ The bench reads the cells it rebuilds (the supply stage of vco_core, the filter'
 
 ## Results
 
-Figures of the loop bench at each corner, from `signoff sim signoff/reimon.toml loop --corner CORNER` on the revision before the pump's input diode went to 22 fingers and the regulator's fold sources to 24 times ibias (the sign-off run of this revision repeats them).
+Figures of the loop bench at each corner, from the sign-off run of revision 1ed96f8 in a fresh clone (the settling window of 2.0 us).
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
-| band, tap, pump code | 5, T16, 11 | 7, T17, 11 | 1, T16, 10 |
+| band, tap, pump code | 5, T16, 8 | 7, T17, 9 | 1, T16, 8 |
 | gain from vctrl (GHz/V) | 2.30 | 2.23 | 2.10 |
-| phase_error_ps | 20.1 | 10.2 | 26.0 |
-| settle_us | 0.98 | 0.74 | 1.34 |
-| largest model difference over the 2 ns step | 71.6 ps (3.5 %) | 173 ps (8.4 %) | 79.6 ps (3.9 %) |
+| pump current (uA) | 8.42 | 10.22 | 8.61 |
+| phase_error_ps | 20.4 | 15.1 | 40.2 |
+| settle_us | 0.9 | 0.7 | 1.4 |
+| model_error_pct | 7.7 | 6.4 | 7.1 |
+| count_errors, correction_sign_errors (10 judged cycles) | 0, 0 | 0, 0 | 0, 0 |
+| power_mw | 4.63 | 3.49 | 6.86 |
 
-The transistor runs of the run before, with the preset released at closure, gave count_errors 0, correction_sign_errors 0 of 10 judged cycles, vreg/vctrl agreeing within 0.0014 % and power 4.55, 3.40 and 6.78 mW at typical, slow and fast. That run's model differences were 31, 33 and 23 %, all in the first comparisons: when the preset opened at closure its switch left about 6 mV on vctrl, which slowed the ring for a reference cycle. The logic and the bench now open the preset four cycles before closing the loop.
+An earlier run of the bench, with the preset released at closure, gave count_errors 0, correction_sign_errors 0 of 10 judged cycles, vreg/vctrl agreeing within 0.0014 % and power 4.55, 3.40 and 6.78 mW at typical, slow and fast. That run's model differences were 31, 33 and 23 %, all in the first comparisons: when the preset opened at closure its switch left about 6 mV on vctrl, which slowed the ring for a reference cycle. The logic and the bench now open the preset four cycles before closing the loop.
 
 ## CPU time
 
@@ -73,3 +76,5 @@ The whole-loop mode of this bench was run once at typical, outside signoff, on t
 The full sign-off run took 57.5 minutes on 8 cores (279 minutes of CPU). Its six ring runs and the loop bench's three corners were the longest jobs, so the third loop corner started only once the ring runs had finished. Each corner of the loop bench took about 35 minutes of CPU in the `signoff sim` runs, side by side on one thread each: about 6 minutes of calibration, 9 to 15 minutes of settling run and 12 to 14 minutes for the two passes of the transistor run, whose whole deck runs at about 1,000 s of CPU per simulated microsecond.
 
 With the counting runs started from their operating point, the sign-off run of the revision "Loop bench: the pump codes from the model's DC pump run, beside the search", in a fresh clone on 8 cores, took 52 minutes for its spec check. Its loop corners ran 26, 24 and 28 minutes of wall clock at typical, slow and fast (about 1.5 minutes of calibration, 11 of settling run and 11 for the two passes of the transistor run at typical), but they started only 23 minutes in, once every bench ahead of them in the specification's row order had its run. The figures of that run are in the README's results table.
+
+The sign-off run of revision 1ed96f8 (settling window 2.0 us, at most four ngspice runs at once in a bench) took 1,659 s for its spec check. The loop corners started 11.2, 12.8 and 12.8 minutes in and ran 15.7, 12.7 and 14.8 minutes. At typical the calibration runs took 159 s of CPU side by side, the settling run 374 s and the two passes of the transistor run 112 and 258 s (slow 348, 62 and 201 s; fast 390, 87 and 253 s).
