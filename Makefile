@@ -4,7 +4,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test check loop ring pump preset divider pfdstart regulator lockwindow ripple pfdcp monitor model logic synth signoff loop-behavioural whole-loop
+.PHONY: setup test check gds layout-plot loop ring pump preset divider pfdstart regulator lockwindow ripple pfdcp monitor model logic synth signoff loop-behavioural whole-loop
 
 $(PYTHON): requirements.txt
 	python3 -m venv $(VENV)
@@ -53,3 +53,11 @@ loop-behavioural: $(PYTHON)
 	mkdir -p build/behavioural
 	cd build/behavioural && ngspice -b $(CURDIR)/benches/loop_behavioural.sp > ngspice.log
 	$(PYTHON) -m benches.lock_report build/behavioural/loop_behavioural.data
+
+# the drawn oscillator core, and its plan view for the documents
+PYTHON_EXE ?= python3
+gds:
+	$(PYTHON_EXE) layout/vco_core.py build/gds/vco_core.gds
+
+layout-plot: gds
+	$(PYTHON_EXE) layout/plot.py build/gds/vco_core.gds doc/plots/vco_core_layout.png

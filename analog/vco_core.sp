@@ -7,22 +7,39 @@ xpass vreg gate vdd vdd sg13_lv_pmos w=600u l=0.26u ng=120
 * vreg decoupling
 * 240 pF, with the loop's gain raised to match, so the crossover stays and the supply
 * rejection at 10 MHz rises
-xdec0 vreg vss cap_cmim w=100u l=100u
-xdec1 vreg vss cap_cmim w=100u l=100u
-xdec2 vreg vss cap_cmim w=100u l=100u
-xdec3 vreg vss cap_cmim w=100u l=100u
-xdec4 vreg vss cap_cmim w=100u l=100u
-xdec5 vreg vss cap_cmim w=100u l=100u
-xdec6 vreg vss cap_cmim w=100u l=100u
-xdec7 vreg vss cap_cmim w=100u l=100u
-xdec8 vreg vss cap_cmim w=100u l=100u
-xdec9 vreg vss cap_cmim w=100u l=100u
-xdec10 vreg vss cap_cmim w=100u l=100u
-xdec11 vreg vss cap_cmim w=100u l=100u
-xdec12 vreg vss cap_cmim w=100u l=100u
-xdec13 vreg vss cap_cmim w=100u l=100u
-xdec14 vreg vss cap_cmim w=100u l=100u
-xdec15 vreg vss cap_cmim w=100u l=100u
+* the kit allows at most 5625 um2 in one cap_cmim (MIM.g), so it is drawn as 32 units of 100 x 50 um
+xdec0 vreg vss cap_cmim w=100u l=50u
+xdec1 vreg vss cap_cmim w=100u l=50u
+xdec2 vreg vss cap_cmim w=100u l=50u
+xdec3 vreg vss cap_cmim w=100u l=50u
+xdec4 vreg vss cap_cmim w=100u l=50u
+xdec5 vreg vss cap_cmim w=100u l=50u
+xdec6 vreg vss cap_cmim w=100u l=50u
+xdec7 vreg vss cap_cmim w=100u l=50u
+xdec8 vreg vss cap_cmim w=100u l=50u
+xdec9 vreg vss cap_cmim w=100u l=50u
+xdec10 vreg vss cap_cmim w=100u l=50u
+xdec11 vreg vss cap_cmim w=100u l=50u
+xdec12 vreg vss cap_cmim w=100u l=50u
+xdec13 vreg vss cap_cmim w=100u l=50u
+xdec14 vreg vss cap_cmim w=100u l=50u
+xdec15 vreg vss cap_cmim w=100u l=50u
+xdec16 vreg vss cap_cmim w=100u l=50u
+xdec17 vreg vss cap_cmim w=100u l=50u
+xdec18 vreg vss cap_cmim w=100u l=50u
+xdec19 vreg vss cap_cmim w=100u l=50u
+xdec20 vreg vss cap_cmim w=100u l=50u
+xdec21 vreg vss cap_cmim w=100u l=50u
+xdec22 vreg vss cap_cmim w=100u l=50u
+xdec23 vreg vss cap_cmim w=100u l=50u
+xdec24 vreg vss cap_cmim w=100u l=50u
+xdec25 vreg vss cap_cmim w=100u l=50u
+xdec26 vreg vss cap_cmim w=100u l=50u
+xdec27 vreg vss cap_cmim w=100u l=50u
+xdec28 vreg vss cap_cmim w=100u l=50u
+xdec29 vreg vss cap_cmim w=100u l=50u
+xdec30 vreg vss cap_cmim w=100u l=50u
+xdec31 vreg vss cap_cmim w=100u l=50u
 
 * ring
 xn0 ring1 ring0 vss vss sg13_lv_nmos w=48u l=0.26u ng=24
@@ -47,6 +64,7 @@ xsn2 sel2 band2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xsp2 sel2 band2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * band bank, 252 fF unit
+* bottom plates face the switches, so their parasitics sit on the sw nets
 * the weak pull-ups hold an open switch node near vdd, so its junction never forward biases
 xc00 ring0 sw00 cap_cmim w=12.96u l=12.96u
 xs00 sw00 sel0 vss vss sg13_lv_nmos w=12u l=0.13u ng=6
@@ -75,28 +93,5 @@ xu21 sw21 sel1 vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1
 xc22 ring2 sw22 cap_cmim w=25.92u l=25.92u
 xs22 sw22 sel2 vss vss sg13_lv_nmos w=48u l=0.13u ng=24
 xu22 sw22 sel2 vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1
-
-* wire loads
-* bottom plates face the switches, so their parasitics sit on the sw nets
-cw_vreg vreg vss 120f
-cw_gate gate vss 40f
-cw_ring0 ring0 vss 30f
-cw_ring1 ring1 vss 30f
-cw_ring2 ring2 vss 30f
-cw_sel0 sel0 vss 10f
-cw_sel1 sel1 vss 14f
-cw_sel2 sel2 vss 20f
-cw_sw00 sw00 vss 7f
-cw_sw01 sw01 vss 11f
-cw_sw02 sw02 vss 21f
-cw_sw10 sw10 vss 7f
-cw_sw11 sw11 vss 11f
-cw_sw12 sw12 vss 21f
-cw_sw20 sw20 vss 7f
-cw_sw21 sw21 vss 11f
-cw_sw22 sw22 vss 21f
-cw_band0 band0 vss 5f
-cw_band1 band1 vss 5f
-cw_band2 band2 vss 5f
 
 .ends vco_core
