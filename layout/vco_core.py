@@ -77,7 +77,7 @@ class Mos:
 
 
 # floorplan, left to right: supply and gate pins, pass device, vreg decoupling, ring with its band bank
-DECAP_X, DECAP_COLUMNS, DECAP_ROWS, DECAP_PITCH = 40.0, 4, 8, (102.0, 52.0)
+DECAP_X, DECAP_PITCH = 40.0, (102.0, 52.0)
 PASS_X, PASS_Y, PASS_ROWS = 14.0, 180.0, 4
 STAGE_X, STAGE_PITCH = 477.0, 50.0
 PMOS_Y, NMOS_Y = 250.0, 238.0
@@ -87,14 +87,15 @@ BANK = (("fixed", 15.7, 0, 0), ("band0", 12.96, 12, 6), ("band1", 18.33, 24, 12)
 VDD_Y = 140.0
 TRUNK_VDD, TRUNK_VSS, INVERTER_X, RIGHT = 604.0, 607.0, 613.0, 624.0
 
-# vreg decoupling: 32 units of 100 x 50 um under one TopMetal1 plate (vreg) and one Metal5 plate (vss)
-for column in range(DECAP_COLUMNS):
-    for row in range(DECAP_ROWS):
-        pcell("cmim", DECAP_X + column * DECAP_PITCH[0], row * DECAP_PITCH[1], w="100u", l="50u")
-decap_right = DECAP_X + (DECAP_COLUMNS - 1) * DECAP_PITCH[0] + 100
-decap_top = (DECAP_ROWS - 1) * DECAP_PITCH[1] + 50
-rect("Metal5", DECAP_X - 0.6, -0.6, decap_right + 0.6, decap_top + 0.6)
-rect("TopMetal1", DECAP_X + 0.23, 0.43, decap_right - 0.23, decap_top - 0.43)
+# vreg decoupling: 32 units of 100 x 50 um, a 4 x 7 array and four more above and below the ring,
+# under one TopMetal1 plate (vreg) and one Metal5 plate (vss)
+slots = [(column, row) for column in range(4) for row in range(7)] + [(4, row) for row in (0, 1, 5, 6)]
+for column, row in slots:
+    pcell("cmim", DECAP_X + column * DECAP_PITCH[0], row * DECAP_PITCH[1], w="100u", l="50u")
+decap_right = DECAP_X + 3 * DECAP_PITCH[0] + 100
+for right, bottom, top_edge in ((decap_right, 0, 362), (decap_right + DECAP_PITCH[0], 0, 102), (decap_right + DECAP_PITCH[0], 260, 362)):
+    rect("Metal5", DECAP_X - 0.6, bottom - 0.6, right + 0.6, top_edge + 0.6)
+    rect("TopMetal1", DECAP_X + 0.23, bottom + 0.43, right - 0.23, top_edge - 0.43)
 
 # pass device: four rows of 30 fingers next to the supply pin, drains straight into the decoupling plate
 rect("NWell", PASS_X - 2.6, PASS_Y - 0.9, PASS_X + 21.4, PASS_Y + 9 * (PASS_ROWS - 1) + 5.4)
