@@ -42,10 +42,12 @@ whole-loop: $(PYTHON)
 signoff: $(PYTHON)
 	signoff run $(CONFIG)
 
-# the tests, then the whole sign-off; open items must all be on signoff/pending
-check: $(PYTHON)
+# the tests, then the whole sign-off of the drawn core and of the macro; open items must all be on signoff/pending
+check: $(PYTHON) gds
 	$(PYTHON) -m pytest -q tests
 	@echo "open items (signoff/pending):" && cat signoff/pending
+	signoff run signoff/vco_core.toml | tee build/signoff_vco_core.log
+	tail -n 1 build/signoff_vco_core.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 	signoff run $(CONFIG) | tee build/signoff.log
 	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
@@ -54,10 +56,14 @@ loop-behavioural: $(PYTHON)
 	cd build/behavioural && ngspice -b $(CURDIR)/benches/loop_behavioural.sp > ngspice.log
 	$(PYTHON) -m benches.lock_report build/behavioural/loop_behavioural.data
 
-# the drawn oscillator core, and its plan view for the documents
-PYTHON_EXE ?= python3
+# the drawn oscillator core, run by a Python with the klayout module or by KLayout itself
 gds:
+ifdef PYTHON_EXE
 	$(PYTHON_EXE) layout/vco_core.py build/gds/vco_core.gds
+else
+	klayout -zz -r layout/vco_core.py -rd output=build/gds/vco_core.gds
+endif
 
+# plan view of the drawn core for the oscillator document
 layout-plot: gds
 	$(PYTHON_EXE) layout/plot.py build/gds/vco_core.gds doc/plots/vco_core_layout.png

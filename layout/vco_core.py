@@ -280,6 +280,7 @@ for name, size, width, fingers in BANK:
 rect("Metal4", TRUNK_VDD - 0.75, VDD_Y - 1.0, TRUNK_VDD + 0.75, BANK_TOP - 15.0)
 rect("Metal4", TRUNK_VSS - 0.75, y + BANK_GAP, TRUNK_VSS + 0.75, NMOS_Y - 0.8)
 
-output = sys.argv[1] if len(sys.argv) > 1 else "build/gds/vco_core.gds"
+# the path comes as the first argument, or as -rd output=PATH under klayout -zz -r
+output = globals().get("output") or (sys.argv[1] if len(sys.argv) > 1 and sys.argv[1].endswith(".gds") else "build/gds/vco_core.gds")
 os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
 layout.write(output)
