@@ -76,7 +76,8 @@ class Mos:
         return edge + sign * 0.38
 
 
-# floorplan, left to right: supply and gate pins, pass device, vreg decoupling, ring with its band bank
+# floorplan, left to right: supply and gate pins, pass device, vreg decoupling, ring with its band bank,
+# so the ring's supply current comes from the pass device through the decoupling plate
 DECAP_X, DECAP_PITCH = 40.0, (102.0, 52.0)
 PASS_X, PASS_Y, PASS_ROWS = 14.0, 180.0, 4
 STAGE_X, STAGE_PITCH = 477.0, 50.0
@@ -193,6 +194,7 @@ for stage in range(3):
         y -= size
         pcell("cmim", cap_right - size, y, w=f"{size}u", l=f"{size}u")
         if name == "fixed":
+            # bottom plate up to the vss rail
             rect("Metal5", cap_right - size - 0.6, y + size, middle - 6.0, NMOS_Y - 1.0)
             for x in (-11.0, -8.0):
                 via(middle + x, NMOS_Y - 1.65, "Metal4", "Metal5", 2, 2)
@@ -211,21 +213,21 @@ for stage in range(3):
             via(switch_x + 1.0, base + 1.55, "Metal2", "Metal5", 2, 2)
             rect("Metal5", cap_right, base + 1.0, switch_x + 1.35, base + 2.1)
 
-            pull = switch.right + 1.5
-            pcell("pmos", pull, base + 1.4, w="0.15u", l="2u", ng="1")
-            rect("Metal2", switch_x + 0.5, base + 1.25, pull + 0.3, base + 1.85)
-            via(pull + 0.15, base + 1.55, "Metal1", "Metal2")
-            rect("Metal1", pull + 0.01, base + 1.35, pull + 0.29, base + 1.75)
-            via(pull + 2.59, base + 1.55, "Metal1", "Metal2")
-            rect("Metal2", pull + 2.49, base + 1.45, pull + 2.69, base + 3.15)
-            via(pull + 2.59, base + 3.05, "Metal2", "Metal3")
-            rect("GatPoly", pull + 1.22, base - 0.62, pull + 1.52, base + 1.35)
-            rect("Cont", pull + 1.29, base - 0.46, pull + 1.45, base - 0.30)
-            rect("Metal1", pull + 1.24, base - 0.58, pull + 1.50, base - 0.18)
-            via(pull + 1.37, base - 0.38, "Metal1", "Metal3")
-            tap("ntap1", pull + 3.4, base + 1.05)
-            rect("Metal1", pull + 2.5, base + 1.45, pull + 3.5, base + 1.65)
-            rect("NWell", pull - 0.31, base + 0.75, pull + 4.7, base + 2.35)
+            pull_up = switch.right + 1.5
+            pcell("pmos", pull_up, base + 1.4, w="0.15u", l="2u", ng="1")
+            rect("Metal2", switch_x + 0.5, base + 1.25, pull_up + 0.3, base + 1.85)
+            via(pull_up + 0.15, base + 1.55, "Metal1", "Metal2")
+            rect("Metal1", pull_up + 0.01, base + 1.35, pull_up + 0.29, base + 1.75)
+            via(pull_up + 2.59, base + 1.55, "Metal1", "Metal2")
+            rect("Metal2", pull_up + 2.49, base + 1.45, pull_up + 2.69, base + 3.15)
+            via(pull_up + 2.59, base + 3.05, "Metal2", "Metal3")
+            rect("GatPoly", pull_up + 1.22, base - 0.62, pull_up + 1.52, base + 1.35)
+            rect("Cont", pull_up + 1.29, base - 0.46, pull_up + 1.45, base - 0.30)
+            rect("Metal1", pull_up + 1.24, base - 0.58, pull_up + 1.50, base - 0.18)
+            via(pull_up + 1.37, base - 0.38, "Metal1", "Metal3")
+            tap("ntap1", pull_up + 3.4, base + 1.05)
+            rect("Metal1", pull_up + 2.5, base + 1.45, pull_up + 3.5, base + 1.65)
+            rect("NWell", pull_up - 0.31, base + 0.75, pull_up + 4.7, base + 2.35)
         y -= BANK_GAP
 
     # top plates of the node's four capacitors
