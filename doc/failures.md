@@ -252,3 +252,17 @@ The model's band sweep, first split into runs that each stop at their last windo
 The loop bench's settling run was tried with reltol = 1e-3 in place of 1e-4 at typical, run by hand: it took 406 s of CPU against 556 s, but the mean phase error over the last 20 cycles moved from −23 ps to +83 ps, so reltol stays at 1e-4.
 
 The planted trim fault's model run at fast failed in CI with "regulator response lags by 271.0 degrees at 300 MHz, not as a low-pass". Rerun by hand, the regulator's ac response at N = 6 (band 1 at T2, 125 C) led by 0.03 degrees at one frequency above 300 kHz, a ripple of the ac result, and the pole fit refused any lead there; the message quoted the lag at the top frequency instead. The fit now refuses a lag at 3 MHz outside 0 to 90 degrees or a lead of over 10 degrees above 300 kHz, and says which.
+
+## Layout of vco_core
+
+The schematic's decoupling was 16 units of 100 x 100 um. The kit's extra rule deck limits one MIM device to 5625 um² (MIM.g), so a 10,000 um² unit cannot be drawn. The decoupling is now 32 units of 100 x 50 um, the same 240 pF of area, whose larger perimeter adds about 0.13 pF at the model's 0.04 fF/um.
+
+The first drawn core, checked with the kit's three DRC runs as signoff runs them, had five kinds of error:
+
+- Cnt.d and Cnt.g: the gate's poly strap ended at the first and last fingers' edges, so their contacts had no poly enclosure beyond the finger (0.13 um fingers are narrower than a contact). The strap now runs 0.16 um past the outer fingers' centres.
+- M2.b: the pass device's source strap and its extension to the vdd bar left a 10 nm notch. The extension now overlaps the strap.
+- M1.d: the pull-up's drain strip with its via pad came to about 0.05 um² of Metal1 against the 0.09 um² minimum. A Metal1 pad now covers the strip's via.
+- M2.d: 107 Metal1 to Metal3 via stacks left isolated 0.058 um² Metal2 pads against the 0.144 um² minimum. Every such stack now has a 0.4 um square of Metal2.
+- LU.a: the pass device's rows, 19.4 um long, had a tap at one end only, which left their far ends more than 20 um from an NWell tie. Each row now has a tap at both ends.
+
+The second version passed DRC and LVS (75 devices and 10 ports) with `signoff run signoff/vco_core.toml --only drc,lvs,pex`.
