@@ -21,7 +21,7 @@ Reimon is a per-tile integer-N clock generator for a many-core accelerator on IH
 
 ## Results
 
-Every row of the specification, then the project's own block rows, as the sign-off run of CI (`make check`, that is `signoff run signoff/reimon.toml`, in a fresh clone with an empty HOME) printed them for the revision "Loop bench: the pump codes from the model's DC pump run, beside the search". "Schematic" means the SPICE netlists of `analog/` with their wire-load estimates; no layout is drawn yet, so no figure is extracted. "Model" means the sampled loop model built from block runs at the same corner. Rows marked pending stand on `signoff/pending` with their reasons.
+Every row of the specification, then the project's own block rows, as the sign-off run of CI (`make check`, that is `signoff run signoff/reimon.toml`, in a fresh clone with an empty HOME) printed them for the revision "Loop bench: the pump codes from the model's DC pump run, beside the search". "Schematic" means the SPICE netlists of `analog/` with their wire-load estimates. That run predates the drawn vco_core, whose schematic has since lost its wire-load estimates. The models configuration still simulates that schematic, and the extracted core is judged in a configuration of its own (Oscillator, section Layout). "Model" means the sampled loop model built from block runs at the same corner. Rows marked pending stand on `signoff/pending` with their reasons.
 
 | Row | Limit | Typical | Slow | Fast | Source, bench |
 |---|---|---|---|---|---|
@@ -61,7 +61,8 @@ The project needs the tools of the `chip` machine image on PATH: ngspice 45 with
 | Command | What it does |
 |---|---|
 | `make loop` | sets up the Python environment and runs the loop bench at the typical corner: calibration, the settling run and ten cycles of the whole transistor deck started in lock, printing their figures (about half an hour of CPU) |
-| `make check` | the unit tests, then `signoff run signoff/reimon.toml` whole; fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN (this is what `.ci/run` calls) |
+| `make check` | the unit tests, the core's GDS, then `signoff run signoff/vco_core.toml` and `signoff run signoff/reimon.toml` whole; fails unless each verdict is SIGNOFF PASS or SIGNOFF OPEN (this is what `.ci/run` calls) |
+| `make gds` | writes the drawn vco_core to `build/gds/vco_core.gds` from `layout/vco_core.py` |
 
 Other targets run one bench at one corner (`make ring CORNER=slow`, also `pump`, `preset`, `divider`, `pfdstart`, `regulator`, `lockwindow`, `ripple`, `pfdcp`, `monitor`, `model` and `loop`), the logic bench (`make logic`), the logic's generic synthesis with a latch check (`make synth`), the whole transistor loop from the preset (`make whole-loop`, near an hour of CPU, never part of `signoff run`) and the loop on behavioural cells (`make loop-behavioural`). The crossings of the corners (slow and cold, fast and hot at low supply, passives against transistors) run one bench at a time with `signoff sim benches/crossings.toml BENCH --corner NAME`.
 
@@ -74,6 +75,7 @@ Other targets run one bench at one corner (`make ring CORNER=slow`, also `pump`,
 | `model/` | the sampled loop model, its block measurements, the calibration that mirrors the logic, the jitter estimate, and the logic bench's plant |
 | `benches/` | plain ngspice decks (`ring`, `pump`, `preset`, `regulator`, `lockwindow`) and command benches (`divider`, `pfdstart`, `loop`, `ripple`, `pfdcp`, `monitor`, `logic`), with the bench sources, the loop bench's variants of the macro, and the behavioural cells with their loop deck |
 | `reimon/` | the deck runner, the waveform measurements, tone and spread measurements and the count-to-frequency script |
-| `signoff/` | the configuration `reimon.toml`, the locked limits and the pending list |
+| `layout/` | the layout script of vco_core, its plan-view script and the finger merge of its extracted netlist |
+| `signoff/` | the configurations `reimon.toml` and `vco_core.toml`, the locked limits and the pending list |
 | `tests/` | unit tests, the planted faults (`tests/faults`) and the test cases |
 | `doc/` | block documents, the design review, the design failures and the plots |
