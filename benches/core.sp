@@ -46,19 +46,19 @@ cw_clk_mon clk_mon 0 8f
 
 .control
 set noaskquit
-tran 1p 14n 0 $&tmax
+tran 1p 18n 0 $&tmax
 
-* ten periods of clk_out from 4 ns
+* eight periods of clk_out from 4 ns, which a ring down to 570 MHz gives before the stop
 let vth = supply/2
 meas tran rise_a when v(clk_out)=$&vth rise=1 from=4n
-meas tran rise_k when v(clk_out)=$&vth rise=11 from=4n
-meas tran vreg_mean avg v(vreg) from=4n to=14n
+meas tran rise_k when v(clk_out)=$&vth rise=9 from=4n
+meas tran vreg_mean avg v(vreg) from=4n to=18n
 let fresh = (rise_a ge 4n) and (rise_k gt rise_a)
 if fresh = 0
   echo "core: no clock at clk_out after 4 ns"
   quit 1
 end
-let period = (rise_k - rise_a)/10
+let period = (rise_k - rise_a)/8
 if period < 50*tmax
   echo "core: the largest step is over 1/50 of a period"
   quit 1

@@ -21,7 +21,7 @@ Reimon is a per-tile integer-N clock generator for a many-core accelerator on IH
 
 ## Results
 
-Every row of the specification, then the project's own block rows, as the sign-off run of CI (`make check`, that is `signoff run signoff/reimon.toml`, in a fresh clone with an empty HOME) printed them for revision 1ed96f8 ("Loop bench: the whole-macro runs back on ngspice's own operating-point steps, since source stepping alone failed at slow; a bench runs at most four ngspice processes at once"). "Schematic" means the SPICE netlists of `analog/` with their wire-load estimates; no layout is drawn yet, so no figure is extracted. "Model" means the sampled loop model built from block runs at the same corner. Rows marked pending stand on `signoff/pending` with their reasons.
+Every row of the specification, then the project's own block rows, as the sign-off run of CI (`make check`, that is `signoff run signoff/reimon.toml`, in a fresh clone with an empty HOME) printed them for revision 1ed96f8 ("Loop bench: the whole-macro runs back on ngspice's own operating-point steps, since source stepping alone failed at slow; a bench runs at most four ngspice processes at once"). "Schematic" means the SPICE netlists of `analog/` with their wire-load estimates. vco_core is drawn, and its extracted netlist is judged in `signoff/vco_core.toml` (`make check` runs it first), whose figures are the two rows marked "extracted"; the macro's benches still simulate vco_core's schematic (Oscillator, section Layout). "Model" means the sampled loop model built from block runs at the same corner. Rows marked pending stand on `signoff/pending` with their reasons.
 
 | Row | Limit | Typical | Slow | Fast | Source, bench |
 |---|---|---|---|---|---|
@@ -51,6 +51,8 @@ Every row of the specification, then the project's own block rows, as the sign-o
 | regulator ratio, input, phase, bandwidth | 2 %, 0 V, 55 deg, 30 MHz | 0.32, 0.113, 62.7, 56.4 | 0.62, 0.081, 68.2, 29.9 (pending) | 0.18, 0.150, 57.9, 97.7 | schematic, regulator |
 | regulator rejection, noise | 35 dB, 5 nV/rtHz | 37.3, 7.35 (pending) | 33.4, 8.87 (pending) | 39.6, 6.62 (pending) | schematic, regulator |
 | lock_window_short, lock_window_wide | 0.5 ns, 1.0 ns | 0.718, 0.718 | 0.994, 0.897 | 0.566, 0.472 | schematic, lockwindow |
+| core_top: top band with vreg at 1.0 V, −40 C / 125 C | at least 600 MHz | 1389 / 1150 | 1123 / 943 | 1712 / 1392 | extracted, core |
+| vco_core area, extracted wiring capacitance | | 226,637 um², 1,240 fF | | | extracted, drc, lvs and pex |
 
 The loop rows come from the loop bench's two runs (`doc/loop.md`, which holds their figures at each corner). The settling run keeps the detector, pump, filter, bias, regulator, pass device and decoupling as transistors around an oscillator and divider fitted at the same corner. The transistor run starts the whole macro in lock 500 ps off and runs ten reference cycles. The crossings of the corners are recorded in the block documents and in `doc/corners.md`.
 

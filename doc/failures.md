@@ -268,3 +268,5 @@ The first drawn core, checked with the kit's three DRC runs as signoff runs them
 - LU.a: the pass device's rows, 19.4 um long, had a tap at one end only, which left their far ends more than 20 um from an NWell tie. Each row now has a tap at both ends.
 
 The second version passed DRC and LVS (75 devices and 10 ports) with `signoff run signoff/vco_core.toml --only drc,lvs,pex`.
+
+The first core bench counted ten periods of clk_out between 4 and 14 ns, which needs a ring above 1 GHz. In the first whole run of the drawn core's configuration the top band at slow and 125 C gave no eleventh edge, and the row had no figure there. The bench now runs to 18 ns and counts eight periods, which a ring down to 570 MHz gives.

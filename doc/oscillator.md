@@ -100,3 +100,26 @@ Band search and the preset put the loop at these points, so their gain, headroom
 The 600 MHz point lies at taps 13.3 to 17.0. Its gain is 1.9 to 3.1 GHz/V (3.2 to 5.2 per volt), highest at the slow corner and −40 C, where band 7 is needed. The 300 MHz point has 0.9 to 1.9 GHz/V. The duty cycle at clk_out stays between 45.9 and 53.0 %, inside the 50 ± 5 % budget, with the least margin at 300 MHz at the fast corner and 125 C.
 
 At the slow corner vdd − vreg at 600 MHz is 0.344 V. The bench does not print the pass device's saturation voltage, so the rule that this headroom exceed Vdsat by 0.1 V is not judged here. vreg at that point is 0.80 V, below the 0.85 V that the frequency plan allows for the top band at the slow corner.
+
+## Layout
+
+vco_core is the one drawn block. `layout/vco_core.py` places the kit's PCells (library SG13_dev) and draws their wires, vias and pins, and `make gds` writes `build/gds/vco_core.gds`. From left to right the core holds the supply and gate pins, the pass device (four rows of 30 fingers beside the supply pin, their drains straight into the decoupling plate), the vreg decoupling and the ring with its band bank. The ring's supply current therefore comes from the pass device through the decoupling. The decoupling is 32 cap_cmim units of 100 x 50 um under one TopMetal1 plate (vreg) and one Metal5 plate (vss), because the kit allows at most 5625 um² in one MIM device (MIM.g). The three stages stand side by side, each ring node a full-width Metal4 bus with the same Metal5 drop to its bank, so every node sees the same wire. Each bank capacitor has its switch and pull-up directly beside it.
+
+`signoff/vco_core.toml` judges the drawn core on its own. Its LVS compares the layout with `analog/vco_core.sp` less the wire-load estimates, which `make gds` writes to `build/lvs/vco_core.sp`, because the extraction carries its own. The core bench (`benches/core.sp`) holds vreg at 1.0 V from a source through 0.5 Ohm with the pass device off, sets the top band, loads the ring with outbuf and its loads as in the macro, and counts eight periods of clk_out. `tests/faults/band_switch_open.patch` leaves the band switches' drain vias to their capacitors out, and LVS catches it.
+
+Figures of `signoff run signoff/vco_core.toml` on revision 10917bb with the core bench's eight-period count, run by hand (the extracted core, Magic's netlist with capacitance only):
+
+| Figure | Value |
+|---|---|
+| area | 226,637 um² |
+| extracted wiring capacitance | 1,240 fF |
+| LVS | 75 devices and 10 ports match |
+
+| core_top, f_top_mhz (at least 600) | typical | slow | fast |
+|---|---|---|---|
+| −40 C, extracted | 1389 | 1123 | 1712 |
+| 125 C, extracted | 1150 | 943 | 1392 |
+| −40 C, schematic without wire loads | 1517 | 1235 | 1855 |
+| 125 C, schematic without wire loads | 1253 | 1034 | 1505 |
+
+The extracted core runs at 0.91 to 0.93 of its schematic without wire loads in the top band. Magic's netlist holds one transistor for each finger (525 against the schematic's 31), so the macro's benches still simulate the schematic with its wire-load estimates; the table of every band against its extraction is still to be recorded.
