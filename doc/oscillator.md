@@ -107,7 +107,7 @@ vco_core is the one drawn block. `layout/vco_core.py` places the kit's PCells (l
 
 `signoff/vco_core.toml` judges the drawn core on its own. Its LVS compares the layout with `analog/vco_core.sp` less the wire-load estimates, which `make gds` writes to `build/lvs/vco_core.sp`, because the extraction carries its own. The core bench (`benches/core.sp`) holds vreg at 1.0 V from a source through 0.5 Ohm with the pass device off, sets the top band, loads the ring with outbuf and its loads as in the macro, and counts eight periods of clk_out. `tests/faults/band_switch_open.patch` leaves the band switches' drain vias to their capacitors out, and LVS catches it.
 
-Figures of `signoff run signoff/vco_core.toml` on revision 10917bb with the core bench's eight-period count, run by hand (the extracted core, Magic's netlist with capacitance only):
+Figures of `signoff run signoff/vco_core.toml` on revision 671aab9, run by hand (the extracted core, Magic's netlist with capacitance only):
 
 | Figure | Value |
 |---|---|
