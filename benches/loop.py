@@ -428,7 +428,9 @@ def whole(corner, folder, preset, vctrl, state, reference_delay, release, stop, 
         "cabove above 0 5f",
         ".save " + " ".join(signals),
         ".ic " + " ".join(start),
-        ".options method=trap reltol=1e-3",
+        # xmu and the shunts as in the ring bench: without them the operating point at slow failed
+        # every stepping method once the decoupling was drawn as 32 units
+        ".options method=trap reltol=1e-3 xmu=0.4 rshunt=1e13",
         f".tran {WHOLE_STEP:.4g} {stop:.6e} 0 {WHOLE_STEP:.4g}",
     ])
     return spice.run(name, body, signals, folder, corner["header"], corner["netlist"], minutes=40)
