@@ -21,14 +21,14 @@ Reimon is a per-tile integer-N clock generator for a many-core accelerator on IH
 
 ## Results
 
-Every row of the specification, then the project's own block rows, as the sign-off run of CI (`make check`, that is `signoff run signoff/reimon.toml`, in a fresh clone with an empty HOME) printed them for revision 1ed96f8 ("Loop bench: the whole-macro runs back on ngspice's own operating-point steps, since source stepping alone failed at slow; a bench runs at most four ngspice processes at once"). "Schematic" means the SPICE netlists of `analog/` with their wire-load estimates. vco_core is drawn, and its extracted netlist is judged in `signoff/vco_core.toml` (`make check` runs it first), whose figures are the two rows marked "extracted"; the macro's benches still simulate vco_core's schematic (Oscillator, section Layout). "Model" means the sampled loop model built from block runs at the same corner. Rows marked pending stand on `signoff/pending` with their reasons.
+Every row of the specification, then the project's own block rows, as the sign-off run of CI (`make check`, that is `signoff run signoff/reimon.toml`, in a fresh clone with an empty HOME) printed them for revision e2187ed ("Loop bench: the whole-macro runs with the ring bench's xmu and shunts, whose operating point failed at slow with the drawn decoupling's tiling"). "Schematic" means the SPICE netlists of `analog/` with their wire-load estimates. vco_core is drawn, and its extracted netlist is judged in `signoff/vco_core.toml` (`make check` runs it first), whose figures are the two rows marked "extracted"; the macro's benches still simulate vco_core's schematic (Oscillator, section Layout). "Model" means the sampled loop model built from block runs at the same corner. Rows marked pending stand on `signoff/pending` with their reasons.
 
 | Row | Limit | Typical | Slow | Fast | Source, bench |
 |---|---|---|---|---|---|
-| range_low: band 0 at T0, −40 C / 125 C | at most 300 MHz | 93.8 / 146.9 | 34.1 / 78.1 | 199.5 / 249.8 | schematic, ring |
-| range_high: band 7 at T31, −40 C / 125 C | at least 600 MHz | 1524 / 1236 | 1136 / 949 | 1955 / 1483 | schematic, ring |
-| band_overlap, −40 C / 125 C | at least 5 % | 422 / 179 | 867 / 268 | 248 / 116 | schematic, ring |
-| period_jitter, 30 mV at 10 MHz on vdd, worst of 300 and 600 MHz | at most 20 ps pp | 49.9 (pending) | 49.2 (pending) | 104.5 (pending) | schematic, ripple |
+| range_low: band 0 at T0, −40 C / 125 C | at most 300 MHz | 93.9 / 146.9 | 34.1 / 78.1 | 199.5 / 250.0 | schematic, ring |
+| range_high: band 7 at T31, −40 C / 125 C | at least 600 MHz | 1524 / 1237 | 1136 / 949 | 1955 / 1484 | schematic, ring |
+| band_overlap, −40 C / 125 C | at least 5 % | 422 / 179 | 866 / 267 | 248 / 116 | schematic, ring |
+| period_jitter, 30 mV at 10 MHz on vdd, worst of 300 and 600 MHz | at most 20 ps pp | 50.0 (pending) | 49.3 (pending) | 102.4 (pending) | schematic, ripple |
 | relock, worst of 42 ratio changes | at most 3 us | 2.26 | 2.52 | 5.94 (pending) | model |
 | relock_drift, calibrated at one end, relocked at the other | at most 3 us | 2.80 | 3.60 (pending) | 5.30 (pending) | model |
 | bandwidth_min, bandwidth_max | 1.2 to 3 MHz | 1.52 to 1.88 | 1.97 to 2.28 | 1.42 to 2.10 | model |
@@ -36,11 +36,11 @@ Every row of the specification, then the project's own block rows, as the sign-o
 | jitter_rms, 10 kHz to 25 MHz at 600 MHz | at most 12 ps rms | 7.72 | | | model, with .noise and the ring's impulse sensitivity |
 | spur at 600 MHz, mismatch samples | at most −35 dBc | | −66.8, worst of 8 | | schematic, pfdcp |
 | monitor_count at 300 and 600 MHz | within 1 count | 0 | 0 | 0 | schematic with the synthesised counter, monitor |
-| lock_typical, lock: phase error over the last 20 cycles | at most 100 ps | 20.4 | 15.1 | 40.2 | schematic, loop settling run |
+| lock_typical, lock: phase error over the last 20 cycles | at most 100 ps | 20.4 | 15.1 | 40.0 | schematic, loop settling run |
 | lock_count: cycles of ten more than 1 % off | 0 | 0 | 0 | 0 | schematic, loop transistor run |
 | lock_correction: judged cycles of the wrong sign | 0 | 0 | 0 | 0 | schematic, loop transistor run |
 | model_agreement: model against the settling run | within 20 % | 7.7 | 6.4 | 7.1 | model and schematic, loop |
-| power at 600 MHz, analog macro | at most 14 mW | 4.63 | 3.49 | 6.86 | schematic, loop transistor run |
+| power at 600 MHz, analog macro | at most 14 mW | 4.62 | 3.48 | 6.85 | schematic, loop transistor run |
 | logic bench, calibration failure, reset unknowns, monitor ratios, monitor flag | 0, 0, 0, 0, 2 windows | 0, 0, 0, 0, 2 | | | Icarus, logic |
 | setup and hold slack, route violations, logic power, total power | | pending: the flow is not built | | | |
 | model_calibration: ratios that the logic's calibration fails | 0 | 0 | 0 | 4 (pending) | model |
@@ -63,7 +63,7 @@ The project needs the tools of the `chip` machine image on PATH: ngspice 45 with
 | Command | What it does |
 |---|---|
 | `make loop` | sets up the Python environment and runs the loop bench at the typical corner: calibration, the settling run and ten cycles of the whole transistor deck started in lock, printing their figures (about half an hour of CPU) |
-| `make check` | the unit tests, the core's GDS, then `signoff run signoff/vco_core.toml` and `signoff run signoff/reimon.toml` whole; fails unless each verdict is SIGNOFF PASS or SIGNOFF OPEN (this is what `.ci/run` calls) |
+| `make check` | the unit tests, the core's GDS, then `signoff run signoff/vco_core.toml` and `signoff run signoff/reimon.toml` whole; fails unless each verdict is SIGNOFF PASS or SIGNOFF OPEN (this is what `.ci/run` calls; 23 minutes on 8 cores for revision e2187ed) |
 | `make gds` | writes the drawn vco_core to `build/gds/vco_core.gds` from `layout/vco_core.py` |
 
 Other targets run one bench at one corner (`make ring CORNER=slow`, also `pump`, `preset`, `divider`, `pfdstart`, `regulator`, `lockwindow`, `ripple`, `pfdcp`, `monitor`, `model` and `loop`), the logic bench (`make logic`), the logic's generic synthesis with a latch check (`make synth`), the whole transistor loop from the preset (`make whole-loop`, near an hour of CPU, never part of `signoff run`) and the loop on behavioural cells (`make loop-behavioural`). The crossings of the corners (slow and cold, fast and hot at low supply, passives against transistors) run one bench at a time with `signoff sim benches/crossings.toml BENCH --corner NAME`.

@@ -272,3 +272,5 @@ The second version passed DRC and LVS (75 devices and 10 ports) with `signoff ru
 The first core bench counted ten periods of clk_out between 4 and 14 ns, which needs a ring above 1 GHz. In the first whole run of the drawn core's configuration the top band at slow and 125 C gave no eleventh edge, and the row had no figure there. The bench now runs to 18 ns and counts eight periods, which a ring down to 570 MHz gives.
 
 With the decoupling drawn as 32 units of 100 x 50 um in place of 16 of 100 x 100 um, the sign-off run of 35a6e39 failed the loop bench at slow: the whole macro's operating point failed dynamic and true gmin stepping and source stepping, where the run of 1ed96f8 had found it by dynamic gmin stepping. The `.ic` values of the two runs differed in the sixth digit, so the operating point was on the edge. Run by hand on that run's start decks, rshunt = 1e12 alone, more iterations (itl1 = 1000) and source stepping alone failed again, and xmu = 0.4 with 1e13 Ohm shunts, the ring bench's options, found it by dynamic gmin stepping at every corner. The whole-macro runs now use those options.
+
+With those options the sign-off run of e2187ed in a fresh clone with an empty HOME took 23 minutes: the drawn core's configuration under a minute, the spec check 1,001 s and the faults 304 s. Every whole-macro operating point came from dynamic gmin stepping, and the two passes of the transistor run took 126 to 196 s of CPU for the second pass.
