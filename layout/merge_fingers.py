@@ -1,0 +1,84 @@
+"""Merge the parallel fingers of Magic's extracted netlist: python3 layout/merge_fingers.py IN OUT [--ng]
+
+Fingers with the same model, gate, bulk, source and drain nets, length and finger width become one
+device line. Junction areas and perimeters are summed on the net that they sit on, whichever way
+round each finger was written, and every other line is copied as it stands.
+
+By default a merged device keeps Magic's single fingers as m copies (ng=1), which simulates exactly
+as Magic's netlist. With --ng it becomes one device of ng fingers, which the kit's model gives only
+one finger's outer fringe capacitance (cfrw is divided by ng), so it runs faster than Magic's netlist.
+"""
+import re
+import sys
+from collections import defaultdict
+
+MOS = re.compile(r"(?i)sg13_(lv|hv)_(nmos|pmos)$")
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def value(text):
+    match = re.fullmatch(r"(?i)([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text)
+    if not match:
+        raise ValueError(f"not a number: {text}")
+    return float(match[1]) * UNITS.get((match[2] or "").lower(), 1.0)
+
+
+def logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def merge(text, fingered=False):
+    output, groups = [], defaultdict(list)
+    for line in logical_lines(text):
+        words = line.split()
+        if len(words) > 5 and words[0][0] in "xX" and MOS.match(words[5]):
+            name, drain, gate, source, bulk, model = words[:6]
+            params = dict(word.split("=", 1) for word in words[6:])
+            if value(params.get("m", "1")) != 1 or value(params.get("ng", "1")) != 1:
+                raise ValueError(f"{name} is not a single finger")
+            key = (model.lower(), gate, bulk, tuple(sorted((drain, source))), params["l"], value(params["w"]))
+            if key not in groups:
+                output.append(key)
+            groups[key].append((name, drain, source, params))
+        elif line.strip().lower().startswith(".ends"):
+            output = [merged(item, groups[item], fingered) if isinstance(item, tuple) else item for item in output]
+            groups.clear()
+            output.append(line)
+        else:
+            output.append(line)
+    return "\n".join(output) + "\n"
+
+
+def merged(key, fingers, fingered):
+    model, gate, bulk, (first, second), length, width = key
+    junction = {net: [0.0, 0.0] for net in (first, second)}
+    for _, drain, source, params in fingers:
+        for net, side in ((drain, "d"), (source, "s")):
+            junction[net][0] += value(params.get(f"a{side}", "0"))
+            junction[net][1] += value(params.get(f"p{side}", "0"))
+    if first == second:
+        junction[first] = [part / 2 for part in junction[first]]
+    count = len(fingers)
+    scale, size = (1, f"w={width * count:.6g} l={length} ng={count}") if fingered else (count, f"w={width:.6g} l={length} ng=1 m={count}")
+    (area_d, perimeter_d), (area_s, perimeter_s) = ([part / scale for part in junction[net]] for net in (first, second))
+    rest = "".join(f" {k}={v}" for k, v in fingers[0][3].items() if k not in ("w", "l", "ng", "m", "ad", "as", "pd", "ps"))
+    return (f"{fingers[0][0]} {first} {gate} {second} {bulk} {model} {size} "
+            f"ad={area_d:.6g} pd={perimeter_d:.6g} as={area_s:.6g} ps={perimeter_s:.6g}{rest}")
+
+
+def main():
+    arguments = [word for word in sys.argv[1:] if word != "--ng"]
+    with open(arguments[0]) as handle:
+        text = handle.read()
+    with open(arguments[1], "w") as handle:
+        handle.write(merge(text, fingered="--ng" in sys.argv))
+
+
+if __name__ == "__main__":
+    main()

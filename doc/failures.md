@@ -274,3 +274,5 @@ The first core bench counted ten periods of clk_out between 4 and 14 ns, which n
 With the decoupling drawn as 32 units of 100 x 50 um in place of 16 of 100 x 100 um, the sign-off run of 35a6e39 failed the loop bench at slow: the whole macro's operating point failed dynamic and true gmin stepping and source stepping, where the run of 1ed96f8 had found it by dynamic gmin stepping. The `.ic` values of the two runs differed in the sixth digit, so the operating point was on the edge. Run by hand on that run's start decks, rshunt = 1e12 alone, more iterations (itl1 = 1000) and source stepping alone failed again, and xmu = 0.4 with 1e13 Ohm shunts, the ring bench's options, found it by dynamic gmin stepping at every corner. The whole-macro runs now use those options.
 
 With those options the sign-off run of e2187ed in a fresh clone with an empty HOME took 23 minutes: the drawn core's configuration under a minute, the spec check 1,001 s and the faults 304 s. Every whole-macro operating point came from dynamic gmin stepping, and the two passes of the transistor run took 126 to 196 s of CPU for the second pass.
+
+Magic's netlist of the drawn core holds one transistor for each finger. `layout/merge_fingers.py` merges the parallel fingers and keeps every extracted capacitor. Merged into one device of ng fingers, the core ran 9.6 % faster than Magic's netlist (1523 against 1389 MHz at typical and −40 C), because the kit's model divides the outer fringe capacitance by ng, so a multi-finger device carries it once where Magic's fingers carry it each. Kept as m single fingers, the merged netlist matched Magic's f_top_mhz within 0.002 % at typical at both temperature ends, in 4.6 and 7.1 s of CPU against 32 s (single hand runs while other jobs loaded the machine). The models configuration does not use it yet. Whether the drawn ring follows the fingers' fringe or the multi-finger model is not settled, so the extracted core's figures may read the ring up to about 9 % slow.
