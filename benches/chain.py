@@ -30,8 +30,9 @@ STEP = 20e-12
 STARTED_SPAN = 40e-9
 STARTED_MV = 5
 
+
 def input_stages(ground="0"):
-    """The divider's and prescaler's input stages with their wires, as the buffer's loads in place of the counters."""
+    """The divider's and prescaler's input stages, each with 3 fF behind it, as the buffer's loads in place of the counters."""
     return (
         f"xdivin_n div_in clk_div {ground} {ground} sg13_lv_nmos w=0.75u l=0.13u ng=1",
         "xdivin_p div_in clk_div vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1",

@@ -212,16 +212,7 @@ def simulate(name, body, folder, corner):
     text = [name, f".include {corner['header']}", f".include {corner['netlist']}", body, *control, ".end"]
     path = folder / f"{name}.sp"
     path.write_text("\n".join(text) + "\n")
-    output, code, cpu = spice.ngspice(path, 30)
-    (folder / f"{name}.log").write_text(output)
-    log(f"{name}: {cpu:.0f} s of CPU")
-    if code is None:
-        raise spice.SimulationError(f"{name}: ngspice ran past 30 minutes")
-    if code != 0:
-        raise spice.SimulationError(f"{name}: ngspice exit {code}, see {name}.log")
-    found = spice.ERROR.search(output)
-    if found:
-        raise spice.SimulationError(f"{name}: ngspice said '{found.group(0).strip()}', see {name}.log")
+    spice.checked(name, path, 30)
     return spice.read_wrdata(data, signals), count.windows(count.read_vcd(vcd))
 
 

@@ -83,8 +83,14 @@ def run(name, body, signals, folder, header=None, netlist=None, minutes=60):
     deck = [f"{name}"] + includes + [body.strip()] + control + [".end"]
     path = folder / f"{name}.sp"
     path.write_text("\n".join(deck) + "\n")
-    log = folder / f"{name}.log"
+    checked(name, path, minutes)
+    return read_wrdata(data, signals)
+
+
+def checked(name, path, minutes):
+    """Run a deck, keep its output beside it as NAME.log, and fail on a time-out, an exit code or an error line."""
     output, code, cpu = ngspice(path, minutes)
+    log = path.with_name(f"{name}.log")
     log.write_text(output)
     if code is None:
         raise SimulationError(f"{name}: ngspice ran past {minutes} minutes")
@@ -93,8 +99,7 @@ def run(name, body, signals, folder, header=None, netlist=None, minutes=60):
     found = ERROR.search(output)
     if found:
         raise SimulationError(f"{name}: ngspice said '{found.group(0).strip()}', see {log}")
-    print(f"{folder.name}/{name}: {cpu:.0f} s of CPU", file=sys.stderr, flush=True)
-    return read_wrdata(data, signals)
+    print(f"{path.parent.name}/{name}: {cpu:.0f} s of CPU", file=sys.stderr, flush=True)
 
 
 # A bench runs at most this many ngspice processes at once, however many of its runs could go side by
