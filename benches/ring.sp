@@ -1,11 +1,14 @@
-reimon ring bench, every band at both control limits and at the 300 and 600 MHz lock points
+reimon ring bench, every band at both control limits and both lock-window limits, and the 300 and 600 MHz lock points
 
 * options
 .csparam supply={vdd}
-.csparam tap_low=0.386
-.csparam tap_high=0.70
 .csparam set_ratio=1.25
-.param tap_low=0.386 ramp=50n
+.param ramp=50n
+
+* tap string ends, T0 and T31, in volts of vctrl at nominal vref
+.param tap_low=0.4632 tap_high=0.800
+.csparam tap_low={tap_low}
+.csparam tap_high={tap_high}
 .options method=trap reltol=1e-3 rshunt=1e13 xmu=0.4
 
 * supply and ammeter of the ring's own supply pin; the supply ramps from zero with en high, so the
@@ -24,8 +27,8 @@ v_band2 band2_drive 0 dc 0
 r_band2 band2_drive band2 1k
 
 * control voltage
-* the tap follows the supply from zero, and vctrl_step moves it from T0 to the other points
-v_tap tap 0 pwl(0 0 {ramp} {tap_low*vdd})
+* the tap rises with the supply, and vctrl_step moves it from T0 to the other points
+v_tap tap 0 pwl(0 0 {ramp} {tap_low})
 vctrl_step vctrl_drive tap dc 0
 rfilter vctrl_drive vctrl 9k
 
@@ -67,19 +70,23 @@ cw_clk_mon clk_mon 0 8f
 set noaskquit
 
 let vth = supply/2
-let v_low = tap_low*supply
-let v_high = tap_high*supply
-let v_mid = (v_low + v_high)/2
-let level = vector(3)
+let tap_step = (tap_high - tap_low)/31
+let v_low = tap_low
+let v_high = tap_high
+let v_window_low = tap_low + 12*tap_step
+let v_window_high = tap_low + 20*tap_step
+let v_mid = tap_low + 16*tap_step
+let level = vector(4)
 let level[0] = v_low
 let level[1] = v_high
-let level[2] = v_mid
+let level[2] = v_window_low
+let level[3] = v_window_high
 
-* bands: frequency, vreg, duty, ring supply current, at T0, T31 and mid-window
-let f = vector(24)*0
-let vr = vector(24)*0
-let dc = vector(24)*0
-let ir = vector(24)*0
+* bands: frequency, vreg, duty, ring supply current, at T0, T31, T12 and T20
+let f = vector(32)*0
+let vr = vector(32)*0
+let dc = vector(32)*0
+let ir = vector(32)*0
 let steps_min = 1e9
 
 * lock points: target, control voltage, band, and the two measured points
@@ -132,10 +139,10 @@ let attempt = 0
 let try_vctrl = 0
 while lock < 2
   let phase = floor(point/8)
-  if phase > 3
-    let phase = 3
+  if phase > 4
+    let phase = 4
   end
-  if phase < 3
+  if phase < 4
     let band = point - 8*phase
     let vctrl_now = level[phase]
     if band = 0
@@ -150,6 +157,10 @@ while lock < 2
       if phase = 2
         let guess = f[0]
         let settle = 150n
+      end
+      if phase = 3
+        let guess = f[16]
+        let settle = 120n
       end
     else
       let guess = f[point - 1]
@@ -208,7 +219,7 @@ while lock < 2
     let steps_min = steps
   end
 
-  if phase < 3
+  if phase < 4
     let f[point] = 1/period
     let vr[point] = vreg_mean
     let dc[point] = 100*high_time/period
@@ -225,8 +236,8 @@ while lock < 2
     let lock_ir[index] = ring_current
   end
 
-  * lock band: the one whose crossing lies nearest mid-window
-  if point = 23
+  * lock band: the one whose crossing lies nearest T16, interpolated in log frequency
+  if point = 31
     let lock = 0
     while lock < 2
       let best = 1e9
@@ -234,16 +245,21 @@ while lock < 2
       while candidate < 8
         let f_low_band = f[candidate]
         let f_high_band = f[candidate + 8]
-        let f_mid_band = f[candidate + 16]
+        let f_window_low = f[candidate + 16]
+        let f_window_high = f[candidate + 24]
         let crossing = -1
         let slope = 0
-        if (target[lock] ge f_low_band) and (target[lock] le f_mid_band)
-          let slope = ln(f_mid_band/f_low_band)/(v_mid - v_low)
+        if (target[lock] ge f_low_band) and (target[lock] le f_window_low)
+          let slope = ln(f_window_low/f_low_band)/(v_window_low - v_low)
           let crossing = v_low + ln(target[lock]/f_low_band)/slope
         end
-        if (target[lock] gt f_mid_band) and (target[lock] le f_high_band)
-          let slope = ln(f_high_band/f_mid_band)/(v_high - v_mid)
-          let crossing = v_mid + ln(target[lock]/f_mid_band)/slope
+        if (target[lock] gt f_window_low) and (target[lock] le f_window_high)
+          let slope = ln(f_window_high/f_window_low)/(v_window_high - v_window_low)
+          let crossing = v_window_low + ln(target[lock]/f_window_low)/slope
+        end
+        if (target[lock] gt f_window_high) and (target[lock] le f_high_band)
+          let slope = ln(f_high_band/f_window_high)/(v_high - v_window_high)
+          let crossing = v_window_high + ln(target[lock]/f_window_high)/slope
         end
         if crossing > 0
           if abs(crossing - v_mid) < best
@@ -267,7 +283,7 @@ while lock < 2
   end
 
   * lock points: step on until the target lies within half a spacing of the last pair
-  if phase = 3
+  if phase = 4
     let first = 2*lock
     let move = 0
     let next_lock = 0
@@ -329,12 +345,35 @@ let band = 0
 while band < 8
   let f_low_mhz_band = f[band]/1e6
   let f_high_mhz_band = f[band + 8]/1e6
-  let f_mid_mhz_band = f[band + 16]/1e6
+  let f_window_low_mhz = f[band + 16]/1e6
+  let f_window_high_mhz = f[band + 24]/1e6
   let vr_low = vr[band]
   let vr_high = vr[band + 8]
-  let vr_mid = vr[band + 16]
-  echo "band $&band: T0 $&f_low_mhz_band MHz (vreg $&vr_low V), mid $&f_mid_mhz_band MHz (vreg $&vr_mid V), T31 $&f_high_mhz_band MHz (vreg $&vr_high V)"
+  let vr_window_low = vr[band + 16]
+  let vr_window_high = vr[band + 24]
+  echo "band $&band: T0 $&f_low_mhz_band MHz (vreg $&vr_low V), T31 $&f_high_mhz_band MHz (vreg $&vr_high V)"
+  echo "band $&band window: T12 $&f_window_low_mhz MHz (vreg $&vr_window_low V), T20 $&f_window_high_mhz MHz (vreg $&vr_window_high V)"
   let band = band + 1
+end
+
+* targets that no band holds between T12 and T20
+let window_misses = 0
+let goal = 300e6
+while goal < 601e6
+  let held = 0
+  let band = 0
+  while band < 8
+    if (f[band + 16] le goal) and (f[band + 24] ge goal)
+      let held = 1
+    end
+    let band = band + 1
+  end
+  if held = 0
+    let window_misses = window_misses + 1
+    let mhz = goal/1e6
+    echo "window miss: $&mhz MHz"
+  end
+  let goal = goal + 50e6
 end
 
 * band order and overlap
@@ -379,7 +418,7 @@ while lock < 2
   let relative = gain/target[lock]
   let headroom = supply - vreg_at
   let power = supply*current_at*1e3
-  let tap_at = (vctrl_at/supply - tap_low)*31/(tap_high - tap_low)
+  let tap_at = (vctrl_at - tap_low)/tap_step
   if lock = 0
     echo "kvco_600_ghz_per_v = $&kvco"
     echo "gain_600_per_v = $&relative"
@@ -406,6 +445,7 @@ let f_high_mhz = f[15]/1e6
 echo "f_low_mhz = $&f_low_mhz"
 echo "f_high_mhz = $&f_high_mhz"
 echo "overlap_min_pct = $&overlap_min_pct"
+echo "window_misses = $&window_misses"
 echo "steps_per_cycle_min = $&steps_min"
 .endc
 .end
