@@ -50,10 +50,10 @@ xn2 ring0 ring2 vss vss sg13_lv_nmos w=48u l=0.26u ng=24
 xp2 ring0 ring2 vreg vreg sg13_lv_pmos w=128u l=0.26u ng=64
 
 * fixed load
-* sets the top band to 600 MHz near vreg = 0.8 V at the slow corner
-xcf0 ring0 vss cap_cmim w=15.7u l=15.7u
-xcf1 ring1 vss cap_cmim w=15.7u l=15.7u
-xcf2 ring2 vss cap_cmim w=15.7u l=15.7u
+* band 7 keeps about 5 % above 600 MHz at T20 at the slow corner
+xcf0 ring0 vss cap_cmim w=15.7u l=18.26u
+xcf1 ring1 vss cap_cmim w=15.7u l=18.26u
+xcf2 ring2 vss cap_cmim w=15.7u l=18.26u
 
 * band select, high removes capacitance
 xsn0 sel0 band0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
@@ -63,35 +63,36 @@ xsp1 sel1 band1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xsn2 sel2 band2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xsp2 sel2 band2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
-* band bank, 252 fF unit
+* band bank, 380 fF unit
+* the unit sets band 0 at T12 about 5 % under 300 MHz at the fast corner
 * bottom plates face the switches, so their parasitics sit on the sw nets
 * the weak pull-ups hold an open switch node near vdd, so its junction never forward biases
-xc00 ring0 sw00 cap_cmim w=12.96u l=12.96u
-xs00 sw00 sel0 vss vss sg13_lv_nmos w=12u l=0.13u ng=6
+xc00 ring0 sw00 cap_cmim w=12.96u l=19.55u
+xs00 sw00 sel0 vss vss sg13_lv_nmos w=18u l=0.13u ng=6
 xu00 sw00 sel0 vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1
-xc01 ring0 sw01 cap_cmim w=18.33u l=18.33u
-xs01 sw01 sel1 vss vss sg13_lv_nmos w=24u l=0.13u ng=12
+xc01 ring0 sw01 cap_cmim w=18.33u l=27.64u
+xs01 sw01 sel1 vss vss sg13_lv_nmos w=36u l=0.13u ng=12
 xu01 sw01 sel1 vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1
-xc02 ring0 sw02 cap_cmim w=25.92u l=25.92u
-xs02 sw02 sel2 vss vss sg13_lv_nmos w=48u l=0.13u ng=24
+xc02 ring0 sw02 cap_cmim w=25.92u l=39.09u
+xs02 sw02 sel2 vss vss sg13_lv_nmos w=72u l=0.13u ng=24
 xu02 sw02 sel2 vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1
-xc10 ring1 sw10 cap_cmim w=12.96u l=12.96u
-xs10 sw10 sel0 vss vss sg13_lv_nmos w=12u l=0.13u ng=6
+xc10 ring1 sw10 cap_cmim w=12.96u l=19.55u
+xs10 sw10 sel0 vss vss sg13_lv_nmos w=18u l=0.13u ng=6
 xu10 sw10 sel0 vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1
-xc11 ring1 sw11 cap_cmim w=18.33u l=18.33u
-xs11 sw11 sel1 vss vss sg13_lv_nmos w=24u l=0.13u ng=12
+xc11 ring1 sw11 cap_cmim w=18.33u l=27.64u
+xs11 sw11 sel1 vss vss sg13_lv_nmos w=36u l=0.13u ng=12
 xu11 sw11 sel1 vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1
-xc12 ring1 sw12 cap_cmim w=25.92u l=25.92u
-xs12 sw12 sel2 vss vss sg13_lv_nmos w=48u l=0.13u ng=24
+xc12 ring1 sw12 cap_cmim w=25.92u l=39.09u
+xs12 sw12 sel2 vss vss sg13_lv_nmos w=72u l=0.13u ng=24
 xu12 sw12 sel2 vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1
-xc20 ring2 sw20 cap_cmim w=12.96u l=12.96u
-xs20 sw20 sel0 vss vss sg13_lv_nmos w=12u l=0.13u ng=6
+xc20 ring2 sw20 cap_cmim w=12.96u l=19.55u
+xs20 sw20 sel0 vss vss sg13_lv_nmos w=18u l=0.13u ng=6
 xu20 sw20 sel0 vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1
-xc21 ring2 sw21 cap_cmim w=18.33u l=18.33u
-xs21 sw21 sel1 vss vss sg13_lv_nmos w=24u l=0.13u ng=12
+xc21 ring2 sw21 cap_cmim w=18.33u l=27.64u
+xs21 sw21 sel1 vss vss sg13_lv_nmos w=36u l=0.13u ng=12
 xu21 sw21 sel1 vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1
-xc22 ring2 sw22 cap_cmim w=25.92u l=25.92u
-xs22 sw22 sel2 vss vss sg13_lv_nmos w=48u l=0.13u ng=24
+xc22 ring2 sw22 cap_cmim w=25.92u l=39.09u
+xs22 sw22 sel2 vss vss sg13_lv_nmos w=72u l=0.13u ng=24
 xu22 sw22 sel2 vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1
 
 * wire loads
@@ -99,21 +100,21 @@ xu22 sw22 sel2 vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1
 * extraction carries its own, and its LVS compares the layout with this netlist less these lines
 cw_vreg vreg vss 120f
 cw_gate gate vss 40f
-cw_ring0 ring0 vss 30f
-cw_ring1 ring1 vss 30f
-cw_ring2 ring2 vss 30f
+cw_ring0 ring0 vss 36f
+cw_ring1 ring1 vss 36f
+cw_ring2 ring2 vss 36f
 cw_sel0 sel0 vss 10f
 cw_sel1 sel1 vss 14f
 cw_sel2 sel2 vss 20f
-cw_sw00 sw00 vss 7f
-cw_sw01 sw01 vss 11f
-cw_sw02 sw02 vss 21f
-cw_sw10 sw10 vss 7f
-cw_sw11 sw11 vss 11f
-cw_sw12 sw12 vss 21f
-cw_sw20 sw20 vss 7f
-cw_sw21 sw21 vss 11f
-cw_sw22 sw22 vss 21f
+cw_sw00 sw00 vss 11f
+cw_sw01 sw01 vss 17f
+cw_sw02 sw02 vss 32f
+cw_sw10 sw10 vss 11f
+cw_sw11 sw11 vss 17f
+cw_sw12 sw12 vss 32f
+cw_sw20 sw20 vss 11f
+cw_sw21 sw21 vss 17f
+cw_sw22 sw22 vss 32f
 cw_band0 band0 vss 5f
 cw_band1 band1 vss 5f
 cw_band2 band2 vss 5f
