@@ -43,23 +43,10 @@ def lock_point(corner, folder):
     """Band, tap, lock vctrl, gain and ring current at the target, as band search and a local count find them."""
     picked, levels = search.search(corner, folder, (TARGET,))
     band, tap = picked[TARGET]
-    taps = [number for number in (tap - 1, tap, tap + 1) if 0 <= number < len(levels)]
-    counted = search.count(corner, folder, "kvco", [(band, levels[number], KVCO_COUNT) for number in taps])
-    if any(frequency is None for frequency, _, _ in counted):
-        raise measure.MeasurementError(f"band {band} stops near T{tap}")
-    vctrl = np.array([levels[number] for number in taps])
-    frequency = np.array([value for value, _, _ in counted])
-    if np.any(np.diff(frequency) <= 0) or not frequency[0] <= TARGET <= frequency[-1]:
-        raise measure.MeasurementError(f"band {band} does not cross {TARGET / 1e6:.0f} MHz between "
-                                       f"T{taps[0]} and T{taps[-1]}")
-    segment = min(max(int(np.searchsorted(frequency, TARGET)), 1), len(taps) - 1)
-    kvco = (frequency[segment] - frequency[segment - 1]) / (vctrl[segment] - vctrl[segment - 1])
-    lock = float(np.interp(TARGET, frequency, vctrl))
-    vreg = float(np.interp(TARGET, frequency, [value for _, value, _ in counted]))
-    current = float(np.interp(TARGET, frequency, [value for _, _, value in counted]))
-    note(f"lock: band {band}, T{tap}, vctrl {lock:.4f} V, vreg {vreg:.4f} V, {kvco / 1e9:.3f} GHz/V, "
-         f"chain current {current * 1e3:.3f} mA")
-    return {"band": band, "tap": tap, "vctrl": lock, "kvco": kvco, "vreg": vreg, "current": current}
+    point = search.locate(corner, folder, "kvco", TARGET, band, tap, levels, KVCO_COUNT)
+    note(f"lock: band {band}, T{tap}, vctrl {point['vctrl']:.4f} V, vreg {point['vreg']:.4f} V, "
+         f"{point['kvco'] / 1e9:.3f} GHz/V, chain current {point['current'] * 1e3:.3f} mA")
+    return point
 
 
 def filter_capacitance(corner, folder):

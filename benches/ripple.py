@@ -27,14 +27,22 @@ STEPS = 100
 # 50.1 ps from 250 ns on, so the measured period starts at 250 ns.
 SETTLE = 250e-9
 RIPPLE_CYCLES = 1
+# each point runs at the lock vctrl interpolated from counts at the taps either side of band
+# search's tap, and a point whose measured frequency lies further than this from its target fails
+LOCATE_COUNT = 30e-9
+FREQUENCY_TOLERANCE = 0.02
 
 
 def jitter_run(corner, folder, target, band, vctrl):
-    """The chain at one band and plate voltage under supply ripple; jitter, vreg ripple and rejection."""
+    """The chain at one band and plate voltage under supply ripple.
+
+    Gives the period jitter at clk_out and of the ring itself (ring0 cut at
+    half of vreg), the ripple on vctrl and vreg, and the rejection.
+    """
     netlist = corner["netlist"].read_text()
     step = 1 / (STEPS * target)
     stop = SETTLE + RIPPLE_CYCLES / RIPPLE_HZ
-    signals = ["v(clk_out)", "v(vdd)", "v(xchain.vreg)"]
+    signals = ["v(clk_out)", "v(vdd)", "v(xchain.vreg)", "v(xchain.ring0)", "v(vctrl)"]
     body = "\n".join([
         *search.chain(dividers=False),
         "v_supply supply_dc 0 {vdd}",
@@ -54,15 +62,24 @@ def jitter_run(corner, folder, target, band, vctrl):
     # clk_out swings to the rippled supply, so it is cut at half of it
     edges = measure.edges(time, wave["v(clk_out)"] - wave["v(vdd)"] / 2, 0.0, SETTLE, stop)
     periods = np.diff(edges)
+    ring_periods = np.diff(measure.edges(time, wave["v(xchain.ring0)"] - wave["v(xchain.vreg)"] / 2, 0.0,
+                                         SETTLE, stop))
     supply = tone.phasor(time, wave["v(vdd)"], RIPPLE_HZ, SETTLE, RIPPLE_CYCLES)
     vreg = tone.phasor(time, wave["v(xchain.vreg)"], RIPPLE_HZ, SETTLE, RIPPLE_CYCLES)
+    control = tone.phasor(time, wave["v(vctrl)"], RIPPLE_HZ, SETTLE, RIPPLE_CYCLES)
     if abs(vreg) == 0:
         raise measure.MeasurementError("no ripple on vreg")
     inside = (time >= SETTLE) & (time <= stop)
+    frequency = 1 / float(np.mean(periods))
+    if abs(frequency / target - 1) > FREQUENCY_TOLERANCE:
+        raise measure.MeasurementError(f"the {target / 1e6:.0f} MHz point runs at {frequency / 1e6:.1f} MHz, "
+                                       f"more than {FREQUENCY_TOLERANCE:.0%} from its target")
     return {
-        "frequency_mhz": 1e-6 / float(np.mean(periods)),
+        "frequency_mhz": frequency * 1e-6,
         "period_jitter_ps": tone.spread(periods) * 1e12,
+        "ring_jitter_ps": tone.spread(ring_periods) * 1e12,
         "vdd_ripple_mv": 2 * abs(supply) * 1e3,
+        "vctrl_ripple_mv": 2 * abs(control) * 1e3,
         "vreg_ripple_mv": 2 * abs(vreg) * 1e3,
         "rejection_db": 20 * math.log10(abs(supply) / abs(vreg)),
         "vreg_v": float(np.mean(wave["v(xchain.vreg)"][inside])),
@@ -73,22 +90,28 @@ def main():
     corner = spice.corner()
     folder = corner["dir"]
     picked, levels = search.search(corner, folder, TARGETS)
-    # the two runs go side by side, one ngspice each
+    # the runs of each step go side by side, one ngspice each
     with ThreadPoolExecutor(max_workers=len(TARGETS)) as pool:
-        runs = {target: pool.submit(jitter_run, corner, folder, target, picked[target][0],
-                                    float(levels[picked[target][1]])) for target in TARGETS}
+        runs = {target: pool.submit(search.locate, corner, folder, f"locate_{target / 1e6:.0f}", target,
+                                    *picked[target], levels, LOCATE_COUNT) for target in TARGETS}
+        points = {target: run.result() for target, run in runs.items()}
+        runs = {target: pool.submit(jitter_run, corner, folder, target, points[target]["band"],
+                                    points[target]["vctrl"]) for target in TARGETS}
         results = {target: run.result() for target, run in runs.items()}
     figures = {}
     for target in TARGETS:
-        band, tap = picked[target]
+        point = points[target]
         result = results[target]
         label = f"{target / 1e6:.0f}"
-        figures[f"band_{label}"] = band
-        figures[f"tap_{label}"] = tap
+        figures[f"band_{label}"] = point["band"]
+        figures[f"tap_{label}"] = point["tap"]
+        figures[f"vctrl_{label}_v"] = point["vctrl"]
+        figures[f"gain_{label}_per_v"] = point["kvco"] / target
         for name, value in result.items():
             stem, unit = name.rsplit("_", 1)
             figures[f"{stem}_{label}_{unit}"] = value
     figures["period_jitter_pp_ps"] = max(figures[f"period_jitter_{target / 1e6:.0f}_ps"] for target in TARGETS)
+    figures["ring_jitter_pp_ps"] = max(figures[f"ring_jitter_{target / 1e6:.0f}_ps"] for target in TARGETS)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -192,5 +192,33 @@ def search(corner, folder, targets):
     return picked, levels
 
 
+def locate(corner, folder, name, target, band, tap, levels, length):
+    """Lock vctrl of a band at a target, interpolated between counts at the taps either side of its tap.
+
+    Returns the band, tap, lock vctrl, the gain there in Hz/V, and vreg and
+    the chain's supply current interpolated at the target. A band that stops
+    or does not cross the target between the outer taps fails.
+    """
+    taps = [number for number in (tap - 1, tap, tap + 1) if 0 <= number < len(levels)]
+    counted = count(corner, folder, name, [(band, levels[number], length) for number in taps])
+    if any(frequency is None for frequency, _, _ in counted):
+        raise measure.MeasurementError(f"band {band} stops near T{tap}")
+    vctrl = np.array([levels[number] for number in taps])
+    frequency = np.array([value for value, _, _ in counted])
+    if np.any(np.diff(frequency) <= 0) or not frequency[0] <= target <= frequency[-1]:
+        raise measure.MeasurementError(f"band {band} does not cross {target / 1e6:.0f} MHz between "
+                                       f"T{taps[0]} and T{taps[-1]}")
+    segment = min(max(int(np.searchsorted(frequency, target)), 1), len(taps) - 1)
+    kvco = (frequency[segment] - frequency[segment - 1]) / (vctrl[segment] - vctrl[segment - 1])
+    return {
+        "band": band,
+        "tap": tap,
+        "vctrl": float(np.interp(target, frequency, vctrl)),
+        "kvco": float(kvco),
+        "vreg": float(np.interp(target, frequency, [value for _, value, _ in counted])),
+        "current": float(np.interp(target, frequency, [value for _, _, value in counted])),
+    }
+
+
 def note(text):
     print(text, file=sys.stderr, flush=True)

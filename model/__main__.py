@@ -63,6 +63,23 @@ def relock_all(data, stored, pole, tracked=False):
     return worst, worst_change
 
 
+def trim_spares(data, where):
+    """Smallest spare of the asked pump currents to the codes' span edges, low and high, over every ratio."""
+    spares = []
+    for ratio in calibration.RATIOS:
+        try:
+            spares.append(calibration.calibrate_ratio(data, ratio)["spare"])
+        except calibration.CalibrationFault as fault:
+            if fault.spare is not None:
+                spares.append(fault.spare)
+    if not spares:
+        raise ModelError(f"no ratio reaches the gain trim at {where}")
+    low, high = min(spare[0] for spare in spares), min(spare[1] for spare in spares)
+    log(f"{where}: asked pump currents lie {100 * low:+.1f} % above the span's lower edge and "
+        f"{100 * high:+.1f} % below its upper edge at the closest ({len(spares)} ratios trimmed)")
+    return low, high
+
+
 def stored_codes(data, where):
     """Stored codes of every ratio, a failed ratio on the codes that the logic keeps, and the failures."""
     stored, faults = calibration.calibrate(data)
@@ -129,6 +146,7 @@ def run(corner, ends):
     codes = [setting["trim"] for setting in stored.values()]
     figures["trim_code_min"] = min(codes)
     figures["trim_code_max"] = max(codes)
+    spares = [trim_spares(home, f"{corner['temp']:g} C")]
 
     worst, change = relock_all(home, stored, pole)
     figures["relock_us"] = worst * 1e6
@@ -154,6 +172,7 @@ def run(corner, ends):
             continue
         other, data = ends[temp].result()
         kept, more = stored_codes(data, f"{temp:g} C")
+        spares.append(trim_spares(data, f"{temp:g} C"))
         failures += more
         sets[temp] = (data, kept, poles(other, data, kept))
     drift = 0.0
@@ -167,6 +186,9 @@ def run(corner, ends):
         drift = max(drift, worst)
     figures["relock_drift_us"] = drift * 1e6
     figures["cal_failed_ratios"] = failures
+    figures["trim_spare_low_pct"] = 100 * min(spare[0] for spare in spares)
+    figures["trim_spare_high_pct"] = 100 * min(spare[1] for spare in spares)
+    figures["trim_spare_min_pct"] = min(figures["trim_spare_low_pct"], figures["trim_spare_high_pct"])
 
     return figures
 

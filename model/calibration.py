@@ -57,7 +57,9 @@ SCAN_TAPS = (LOGIC["LOCK_TAP_LOW"], LOGIC["MID_TAP"], LOGIC["LOCK_TAP_HIGH"])
 
 
 class CalibrationFault(ModelError):
-    pass
+    def __init__(self, text, spare=None):
+        super().__init__(text)
+        self.spare = spare
 
 
 def curves(blocks):
@@ -166,11 +168,23 @@ def calibrate_ratio(blocks, ratio):
                "gain": (float(band_curves[band](tap_voltage(vdd, low + 4)))
                         - float(band_curves[band](tap_voltage(vdd, low))))
                        / (tap_voltage(vdd, low + 4) - tap_voltage(vdd, low))}
+    setting["spare"] = trim_spare(wanted, rise, bounds)
     if rise <= 0 or wanted <= rise * bounds[0] or wanted > rise * bounds[-1]:
         raise CalibrationFault(f"N = {ratio}: trim rise of {rise} counts asks for {asked * 1e6:.2f} uA, "
-                               f"beyond the codes' span")
+                               f"beyond the codes' span", setting["spare"])
     setting["trim"] = sum(wanted > rise * bound for bound in bounds[1:-1])
     return setting
+
+
+def trim_spare(wanted, rise, bounds):
+    """Room between the asked current and the lower and upper edges of the codes' span, as fractions.
+
+    A negative value lies outside the span on that side.
+    """
+    if rise <= 0:
+        return (math.inf, -math.inf)
+    asked = wanted / rise
+    return (asked / bounds[0] - 1, bounds[-1] / asked - 1)
 
 
 def calibrate(blocks):

@@ -388,3 +388,18 @@ def test_failed_ratio_keeps_the_reset_codes():
     codes = calibration.kept(stored, faults)
     assert list(codes) == list(calibration.RATIOS)
     assert all((setting["band"], setting["tap"], setting["trim"]) == (4, 16, 8) for setting in codes.values())
+
+
+def test_trim_spare_measures_both_edges():
+    bounds = [100 + 12.5 * step for step in range(17)]
+    low, high = calibration.trim_spare(200 * 40, 40, bounds)
+    assert low == pytest.approx(1.0)
+    assert high == pytest.approx(0.5)
+    low, high = calibration.trim_spare(50 * 40, 40, bounds)
+    assert low == pytest.approx(-0.5)
+    assert high == pytest.approx(5.0)
+
+
+def test_trim_spare_without_rise_is_outside():
+    low, high = calibration.trim_spare(8000, 0, [100 + step for step in range(17)])
+    assert low == math.inf and high == -math.inf
