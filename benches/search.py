@@ -203,16 +203,25 @@ def locate(corner, folder, name, target, band, tap, levels, length):
     counted = count(corner, folder, name, [(band, levels[number], length) for number in taps])
     if any(frequency is None for frequency, _, _ in counted):
         raise measure.MeasurementError(f"band {band} stops near T{tap}")
-    vctrl = np.array([levels[number] for number in taps])
-    frequency = np.array([value for value, _, _ in counted])
-    if np.any(np.diff(frequency) <= 0) or not frequency[0] <= target <= frequency[-1]:
+    point = crossing(target, [levels[number] for number in taps], counted)
+    if point is None:
         raise measure.MeasurementError(f"band {band} does not cross {target / 1e6:.0f} MHz between "
                                        f"T{taps[0]} and T{taps[-1]}")
-    segment = min(max(int(np.searchsorted(frequency, target)), 1), len(taps) - 1)
+    return {"band": band, "tap": tap, **point}
+
+
+def crossing(target, vctrl, counted):
+    """Lock vctrl, gain in Hz/V, vreg and current where rising counts (frequency, vreg, current) cross a target.
+
+    None where the frequencies do not rise or do not span the target.
+    """
+    vctrl = np.asarray(vctrl, dtype=float)
+    frequency = np.array([value for value, _, _ in counted], dtype=float)
+    if np.any(np.diff(vctrl) <= 0) or np.any(np.diff(frequency) <= 0) or not frequency[0] <= target <= frequency[-1]:
+        return None
+    segment = min(max(int(np.searchsorted(frequency, target)), 1), len(vctrl) - 1)
     kvco = (frequency[segment] - frequency[segment - 1]) / (vctrl[segment] - vctrl[segment - 1])
     return {
-        "band": band,
-        "tap": tap,
         "vctrl": float(np.interp(target, frequency, vctrl)),
         "kvco": float(kvco),
         "vreg": float(np.interp(target, frequency, [value for _, value, _ in counted])),

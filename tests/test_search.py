@@ -118,3 +118,21 @@ def test_started_passes_a_settled_supply_and_fails_a_late_one():
         chain.started(time, falling, 350e-9)
     with pytest.raises(MeasurementError):
         chain.started(time[:100], settled[:100], 350e-9)
+
+
+def test_crossing_interpolates_between_counts():
+    counted = [(280e6, 0.70, 1e-3), (310e6, 0.74, 2e-3), (340e6, 0.78, 3e-3)]
+    point = search.crossing(300e6, [0.60, 0.61, 0.62], counted)
+    assert point["vctrl"] == pytest.approx(0.60 + 0.01 * 20 / 30)
+    assert point["kvco"] == pytest.approx(30e6 / 0.01)
+    assert point["vreg"] == pytest.approx(0.70 + 0.04 * 20 / 30)
+    assert point["current"] == pytest.approx(1e-3 + 1e-3 * 20 / 30)
+    upper = search.crossing(330e6, [0.60, 0.61, 0.62], counted)
+    assert upper["vctrl"] == pytest.approx(0.61 + 0.01 * 20 / 30)
+
+
+def test_crossing_refuses_a_target_outside_or_a_falling_count():
+    counted = [(280e6, 0.70, 1e-3), (310e6, 0.74, 2e-3), (340e6, 0.78, 3e-3)]
+    assert search.crossing(350e6, [0.60, 0.61, 0.62], counted) is None
+    assert search.crossing(270e6, [0.60, 0.61, 0.62], counted) is None
+    assert search.crossing(300e6, [0.60, 0.61, 0.62], counted[::-1]) is None
