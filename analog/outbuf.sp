@@ -1,79 +1,52 @@
 .subckt outbuf ring0 ring1 ring2 vreg clk_out clk_div clk_mon vdd vss
 
-* tail bias
-* the replica current rises with vreg, so the comparators speed up with the ring
-xrepn bias vreg vss vss sg13_lv_nmos w=1u l=0.8u ng=1
-xrfloor bias vss vss rppd w=0.5u l=96u b=0
-xmir bias bias vdd vdd sg13_lv_pmos w=12u l=0.26u ng=6
+* input inverter on vreg
+* its switching point sits low so that clk_out keeps a 50 % duty cycle
+xin_n inverted ring0 vss vss sg13_lv_nmos w=5u l=0.13u ng=1
+xin_p inverted ring0 vreg vreg sg13_lv_pmos w=2.5u l=0.13u ng=1
 
-* reference at 0.42 vreg
-* below mid-swing because the ring node rises more slowly than it falls, which would
-* otherwise stretch the high phase of clk_out
-xr1 vreg ref vss rppd w=0.5u l=35u b=0
-xr2 ref vss vss rppd w=0.5u l=25u b=0
-xcr ref vss cap_cmim w=12u l=12u
+* dummy loads
+* ring1 and ring2 carry the same gates as ring0
+xdummy1_n dummy1 ring1 vss vss sg13_lv_nmos w=5u l=0.13u ng=1
+xdummy1_p dummy1 ring1 vreg vreg sg13_lv_pmos w=2.5u l=0.13u ng=1
+xdummy1a vss ring1 vss vss sg13_lv_nmos w=3u l=0.26u ng=1
+xdummy1b vss ring1 vss vss sg13_lv_nmos w=3u l=0.26u ng=1
+xdummy2_n dummy2 ring2 vss vss sg13_lv_nmos w=5u l=0.13u ng=1
+xdummy2_p dummy2 ring2 vreg vreg sg13_lv_pmos w=2.5u l=0.13u ng=1
+xdummy2a vss ring2 vss vss sg13_lv_nmos w=3u l=0.26u ng=1
+xdummy2b vss ring2 vss vss sg13_lv_nmos w=3u l=0.26u ng=1
 
-* comparator pair on ring0, both polarities
-xtp tailp bias vdd vdd sg13_lv_pmos w=12u l=0.26u ng=6
-xap dp ring0 tailp tailp sg13_lv_pmos w=14u l=0.13u ng=7
-xbp cp ref tailp tailp sg13_lv_pmos w=14u l=0.13u ng=7
-xmap dp dp vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xmbp cp dp vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xtn tailn bias vdd vdd sg13_lv_pmos w=12u l=0.26u ng=6
-xan dn ref tailn tailn sg13_lv_pmos w=14u l=0.13u ng=7
-xbn cn ring0 tailn tailn sg13_lv_pmos w=14u l=0.13u ng=7
-xman dn dn vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xmbn cn dn vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-
-* dummy input gates
-* ring1 and ring2 carry the same gate load as ring0
-xg1a vdd ring1 vdd vdd sg13_lv_pmos w=14u l=0.13u ng=7
-xg1b vdd ring1 vdd vdd sg13_lv_pmos w=14u l=0.13u ng=7
-xg2a vdd ring2 vdd vdd sg13_lv_pmos w=14u l=0.13u ng=7
-xg2b vdd ring2 vdd vdd sg13_lv_pmos w=14u l=0.13u ng=7
-
-* edge alignment
-* the latch makes each output edge the mean of the two comparator edges, which cancels
-* the slower mirror side of each comparator
-xi1n pb cp vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xi1p pb cp vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1
-xi2n nb cn vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xi2p nb cn vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1
-xl1n nb pb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xl1p nb pb vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1
-xl2n pb nb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xl2p pb nb vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1
+* level shifter, two current-mirror halves
+* both edges of shifted and shifted_b come from currents that the ring's own levels set, and
+* each drives one output inverter, whose switching then moves little with vdd; a chain of
+* inverters on vdd after the shifter moved clk_out by 0.15 ps per mV of supply
+xpull_a mirror inverted vss vss sg13_lv_nmos w=3u l=0.26u ng=1
+xdiode_a mirror mirror vdd vdd sg13_lv_pmos w=6u l=0.26u ng=3
+xup_a shifted mirror vdd vdd sg13_lv_pmos w=6u l=0.26u ng=3
+xdown_a shifted ring0 vss vss sg13_lv_nmos w=3u l=0.26u ng=1
+xpull_b mirror_b ring0 vss vss sg13_lv_nmos w=3u l=0.26u ng=1
+xdiode_b mirror_b mirror_b vdd vdd sg13_lv_pmos w=6u l=0.26u ng=3
+xup_b shifted_b mirror_b vdd vdd sg13_lv_pmos w=6u l=0.26u ng=3
+xdown_b shifted_b inverted vss vss sg13_lv_nmos w=3u l=0.26u ng=1
 
 * clk_out driver
-xo1n oq pb vss vss sg13_lv_nmos w=3u l=0.13u ng=1
-xo1p oq pb vdd vdd sg13_lv_pmos w=7.5u l=0.13u ng=3
-xo2n clk_out oq vss vss sg13_lv_nmos w=9u l=0.13u ng=3
-xo2p clk_out oq vdd vdd sg13_lv_pmos w=22.5u l=0.13u ng=9
+xout_n clk_out shifted_b vss vss sg13_lv_nmos w=6u l=0.13u ng=2
+xout_p clk_out shifted_b vdd vdd sg13_lv_pmos w=15u l=0.13u ng=6
 
 * clk_div and clk_mon drivers
-xd1n dq nb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-xd1p dq nb vdd vdd sg13_lv_pmos w=3.75u l=0.13u ng=1
-xd2n clk_div dq vss vss sg13_lv_nmos w=3u l=0.13u ng=1
-xd2p clk_div dq vdd vdd sg13_lv_pmos w=7.5u l=0.13u ng=3
-xm1n mq nb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-xm1p mq nb vdd vdd sg13_lv_pmos w=3.75u l=0.13u ng=1
-xm2n clk_mon mq vss vss sg13_lv_nmos w=3u l=0.13u ng=1
-xm2p clk_mon mq vdd vdd sg13_lv_pmos w=7.5u l=0.13u ng=3
+xdiv_n clk_div shifted vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+xdiv_p clk_div shifted vdd vdd sg13_lv_pmos w=7.5u l=0.13u ng=3
+xmon_n clk_mon shifted vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+xmon_p clk_mon shifted vdd vdd sg13_lv_pmos w=7.5u l=0.13u ng=3
 
 * wire loads
-cw_bias bias vss 8f
-cw_ref ref vss 10f
-cw_tailp tailp vss 2f
-cw_tailn tailn vss 2f
-cw_dp dp vss 1f
-cw_dn dn vss 1f
-cw_cp cp vss 2f
-cw_cn cn vss 2f
-cw_pb pb vss 3f
-cw_nb nb vss 3f
-cw_oq oq vss 3f
-cw_dq dq vss 2f
-cw_mq mq vss 2f
+cw_inverted inverted vss 3f
+cw_dummy1 dummy1 vss 2f
+cw_dummy2 dummy2 vss 2f
+cw_mirror mirror vss 1f
+cw_mirror_b mirror_b vss 1f
+cw_shifted shifted vss 2f
+cw_shifted_b shifted_b vss 2f
 cw_clk_out clk_out vss 10f
 cw_clk_div clk_div vss 10f
 cw_clk_mon clk_mon vss 10f
