@@ -2,10 +2,13 @@ reimon ring tuning curves, every band at nine taps
 
 * options
 .csparam supply={vdd}
-.csparam tap_low=0.386
-.csparam tap_high=0.70
 .csparam set_ratio=1.25
-.param tap_low=0.386 ramp=50n
+.param ramp=50n
+
+* tap string ends, T0 and T31, in volts of vctrl at nominal vref
+.param tap_low=0.4632 tap_high=0.800
+.csparam tap_low={tap_low}
+.csparam tap_high={tap_high}
 .options method=trap reltol=1e-3 rshunt=1e13 xmu=0.4
 
 * supply and ammeter of the ring's own supply pin
@@ -33,8 +36,8 @@ v_restart restart_drive 0 dc 0
 r_restart restart_drive restart 1k
 
 * control voltage
-* the tap follows the supply from zero, and vctrl_step moves it from T0 to the other points
-v_tap tap 0 pwl(0 0 {ramp} {tap_low*vdd})
+* the tap rises with the supply, and vctrl_step moves it from T0 to the other points
+v_tap tap 0 pwl(0 0 {ramp} {tap_low})
 vctrl_step vctrl_drive tap dc 0
 rfilter vctrl_drive vctrl 9k
 
@@ -80,7 +83,7 @@ set noaskquit
 let vth = supply/2
 let taps = vector(9)*4
 let taps[8] = 31
-let v_low = tap_low*supply
+let v_low = tap_low
 
 * start-up
 * the first window waits until vreg is above vctrl and two 60 ns means of it agree within 1.5 mV
@@ -117,7 +120,7 @@ while point < 72
   let level = floor(point/8)
   let band = point - 8*level
   let tap_now = taps[level]
-  let vctrl_now = supply*(tap_low + (tap_high - tap_low)*tap_now/31)
+  let vctrl_now = tap_low + (tap_high - tap_low)*tap_now/31
   if band = 0
     if level = 0
       let guess = 20e6

@@ -84,7 +84,9 @@ STAGE_X, STAGE_PITCH = 477.0, 50.0
 PMOS_Y, NMOS_Y = 250.0, 238.0
 BUS_Y = (247.8, 245.8, 243.8)
 BANK_TOP, BANK_GAP = 231.0, 4.0
-BANK = (("fixed", 15.7, 0, 0), ("band0", 12.96, 12, 6), ("band1", 18.33, 24, 12), ("band2", 25.92, 48, 24))
+# name, capacitor width and height, switch width and fingers; the heights grow so the row keeps its pitch
+BANK = (("fixed", 15.7, 18.26, 0, 0), ("band0", 12.96, 19.55, 18, 6), ("band1", 18.33, 27.64, 36, 12),
+        ("band2", 25.92, 39.09, 72, 24))
 VDD_Y = 140.0
 TRUNK_VDD, TRUNK_VSS, INVERTER_X, RIGHT = 604.0, 607.0, 613.0, 624.0
 
@@ -190,16 +192,16 @@ for stage in range(3):
     # band bank under its stage: each capacitor with its switch and pull-up directly beside it
     cap_right, switch_x = middle + 3.0, middle + 5.8
     y = BANK_TOP
-    for name, size, width, fingers in BANK:
-        y -= size
-        pcell("cmim", cap_right - size, y, w=f"{size}u", l=f"{size}u")
+    for name, size, height, width, fingers in BANK:
+        y -= height
+        pcell("cmim", cap_right - size, y, w=f"{size}u", l=f"{height}u")
         if name == "fixed":
             # bottom plate up to the vss rail
-            rect("Metal5", cap_right - size - 0.6, y + size, middle - 6.0, NMOS_Y - 1.0)
+            rect("Metal5", cap_right - size - 0.6, y + height, middle - 6.0, NMOS_Y - 1.0)
             for x in (-11.0, -8.0):
                 via(middle + x, NMOS_Y - 1.65, "Metal4", "Metal5", 2, 2)
         else:
-            base = y + size / 2 - 1.0
+            base = y + height / 2 - 1.0
             switch = Mos("nmos", width, 0.13, fingers, switch_x, base)
             switch.strap(0, base + 0.15, base + 0.75)
             switch.strap(1, base + 1.25, base + 1.85)
@@ -235,10 +237,12 @@ for stage in range(3):
 
 # band rows: select, vss and vdd lines in Metal3 under the plates, to the trunks and the select inverters
 y = BANK_TOP
-for name, size, width, fingers in BANK:
-    y -= size
+lowest = VDD_Y
+for name, size, height, width, fingers in BANK:
+    y -= height
     if name != "fixed":
-        base = y + size / 2 - 1.0
+        base = y + height / 2 - 1.0
+        lowest = min(lowest, base + 2.0)
         bit = name[-1]
         rect("Metal3", STAGE_X - 24.0, base - 0.58, INVERTER_X + 4.81, base - 0.18)
         rect("Metal3", STAGE_X - 24.0, base + 0.15, INVERTER_X + 0.3, base + 0.75)
@@ -279,7 +283,7 @@ for name, size, width, fingers in BANK:
         rect("Metal3", INVERTER_X + 1.3, base + 1.3, RIGHT, base + 1.8)
         pin("Metal3", f"band{bit}", RIGHT - 2.0, base + 1.3, RIGHT, base + 1.8)
     y -= BANK_GAP
-rect("Metal4", TRUNK_VDD - 0.75, VDD_Y - 1.0, TRUNK_VDD + 0.75, BANK_TOP - 15.0)
+rect("Metal4", TRUNK_VDD - 0.75, min(VDD_Y, lowest) - 1.0, TRUNK_VDD + 0.75, BANK_TOP - 15.0)
 rect("Metal4", TRUNK_VSS - 0.75, y + BANK_GAP, TRUNK_VSS + 0.75, NMOS_Y - 0.8)
 
 # the path comes as the first argument, or as -rd output=PATH under klayout -zz -r
