@@ -2,17 +2,17 @@
 
 * input inverter on vreg
 * its switching point sits low so that clk_out keeps a 50 % duty cycle
-xin_n inverted ring0 vss vss sg13_lv_nmos w=5u l=0.13u ng=1
-xin_p inverted ring0 vreg vreg sg13_lv_pmos w=2.5u l=0.13u ng=1
+xin_n inverted ring0 vss vss sg13_lv_nmos w=10u l=0.13u ng=1
+xin_p inverted ring0 vreg vreg sg13_lv_pmos w=4.5u l=0.13u ng=1
 
 * dummy loads
 * ring1 and ring2 carry the same gates as ring0
-xdummy1_n dummy1 ring1 vss vss sg13_lv_nmos w=5u l=0.13u ng=1
-xdummy1_p dummy1 ring1 vreg vreg sg13_lv_pmos w=2.5u l=0.13u ng=1
+xdummy1_n dummy1 ring1 vss vss sg13_lv_nmos w=10u l=0.13u ng=1
+xdummy1_p dummy1 ring1 vreg vreg sg13_lv_pmos w=4.5u l=0.13u ng=1
 xdummy1a vss ring1 vss vss sg13_lv_nmos w=3u l=0.26u ng=1
 xdummy1b vss ring1 vss vss sg13_lv_nmos w=3u l=0.26u ng=1
-xdummy2_n dummy2 ring2 vss vss sg13_lv_nmos w=5u l=0.13u ng=1
-xdummy2_p dummy2 ring2 vreg vreg sg13_lv_pmos w=2.5u l=0.13u ng=1
+xdummy2_n dummy2 ring2 vss vss sg13_lv_nmos w=10u l=0.13u ng=1
+xdummy2_p dummy2 ring2 vreg vreg sg13_lv_pmos w=4.5u l=0.13u ng=1
 xdummy2a vss ring2 vss vss sg13_lv_nmos w=3u l=0.26u ng=1
 xdummy2b vss ring2 vss vss sg13_lv_nmos w=3u l=0.26u ng=1
 

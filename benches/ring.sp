@@ -187,7 +187,7 @@ while lock < 2
   alter vctrl_step dc = $&step
 
   let window_start = now + settle
-  let now = window_start + 3.3/guess
+  let now = window_start + 4.3/guess
   set stop_time = "$&now"
   delete all
   stop when time > $stop_time
@@ -199,9 +199,11 @@ while lock < 2
   end
 
   * a measure that fails keeps its last value, so each result must lie inside its own window
+  * the count starts at the second rising edge, because the first one was once reported 0.24 ns
+  * early, at the window's start, where clk_out lay at zero (fast corner, 125 C, band 5 at T20)
   let fresh = 0
-  meas tran rise_a when v(clk_out)=$&vth rise=1 from=$&window_start
-  meas tran rise_c when v(clk_out)=$&vth rise=3 from=$&window_start
+  meas tran rise_a when v(clk_out)=$&vth rise=2 from=$&window_start
+  meas tran rise_c when v(clk_out)=$&vth rise=4 from=$&window_start
   meas tran fall_a when v(clk_out)=$&vth fall=1 from=$&rise_a
   meas tran fall_b when v(clk_out)=$&vth fall=2 from=$&rise_a
   meas tran vreg_mean avg v(vreg) from=$&rise_a to=$&rise_c
