@@ -4,47 +4,65 @@ The oscillator is a three-stage inverter ring in `vco_core`, supplied from vreg,
 
 ## Ring and band bank
 
-Each stage is an NMOS of 48/0.26 um and a PMOS of 128/0.26 um. Twice the minimum length keeps flicker noise down, and the PMOS is 2.7 times the NMOS so that each node spends close to half of its period above mid-swing. Every ring node carries a fixed 370 fF cap_cmim and a binary bank of 252, 504 and 1008 fF, each returned to vss through an NMOS switch of 12, 24 or 48 um. A local inverter turns each band bit into its switch gate, so a high bit opens the switch and removes its capacitance, and band 7 is the fastest. A weak PMOS (0.15/2 um) holds an open switch node near vdd, so the swing coupled through the capacitor never forward biases the switch junction.
+Each stage is an NMOS of 48/0.26 um and a PMOS of 128/0.26 um. Twice the minimum length keeps flicker noise down, and the PMOS is 2.7 times the NMOS so that each node spends close to half of its period above mid-swing. Every ring node carries a fixed 430 fF cap_cmim and a binary bank of 380, 760 and 1520 fF, each returned to vss through an NMOS switch of 18, 36 or 72 um. A local inverter turns each band bit into its switch gate, so a high bit opens the switch and removes its capacitance, and band 7 is the fastest. A weak PMOS (0.15/2 um) holds an open switch node near vdd, so the swing coupled through the capacitor never forward biases the switch junction.
 
-| Band bit | Capacitance a node | Switch |
-|---|---|---|
-| band0 | 252 fF | 12/0.13 um |
-| band1 | 504 fF | 24/0.13 um |
-| band2 | 1008 fF | 48/0.13 um |
-| fixed | 370 fF | none |
+| Band bit | Capacitance a node | cap_cmim (w x l) | Switch |
+|---|---|---|---|
+| band0 | 380 fF | 12.96 x 19.55 um | 18/0.13 um, 6 fingers |
+| band1 | 760 fF | 18.33 x 27.64 um | 36/0.13 um, 12 fingers |
+| band2 | 1520 fF | 25.92 x 39.09 um | 72/0.13 um, 24 fingers |
+| fixed | 430 fF | 15.7 x 18.26 um | none |
 
-At a given vreg the ring draws about the same current in every band, because a band changes the capacitance that the ring charges and not the current it can deliver. Band 0 runs at 0.35 to 0.45 of band 7 over the corners and the control window, and each band step is 8 to 27 %, larger towards band 7.
+At a given vreg the ring draws about the same current in every band, because a band changes the capacitance that the ring charges and not the current it can deliver. Band 0 runs at 0.31 to 0.36 of band 7 at T12 over the corners and temperature ends, and each band step is 10 to 32 %, larger towards band 7.
+
+The bank is sized by two cases at the lock window's edges. Band 0 at T12 must count under 300 MHz at the fast corner at both temperature ends, and band 7 at T20 must count over 600 MHz at the slow corner at both ends. The ring's frequency at one tap spreads about 2.2 times between those corners, which the unit capacitance covers together with the two-to-one target span, while the fixed load sets the top step. With the first bank (252 fF unit, 370 fF fixed) band 0 counted 375 MHz at T12 at the fast corner and 125 C, so 300 and 350 MHz had no band in the window there. The band frequencies at T12 and T20 fit an effective load of a stage's own devices and wiring of 750 to 960 fF a node beside the cap_cmim, and that fit put both edge cases about 5 % inside. The unit grew by 51 % and the fixed load by 16 %. The switches grew with the unit so that every band keeps its series resistance against its capacitance, and the capacitors keep their widths and grow in height so that the layout keeps its stage pitch. No cap_cmim comes near the kit's 5625 um² (MIM.g).
 
 ## Control window
 
-The 32 taps of the loop filter's string run from 0.386·vdd at T0 to 0.70·vdd at T31, and the control window is the same span of vctrl. The table of limits is in the block interfaces document (section Control window).
+The taps of the loop filter's string hang from the bias block's supply-independent reference, so each tap is one vctrl at every supply. At nominal vref T0 is 0.4632 V and T31 is 0.800 V, in 31 steps of 10.865 mV. The lock window is T12 to T20.
 
-T0 is set by two cases. At the fast corner, 1.26 V and 125 C, band 0 at T0 must count at most 270 MHz, which leaves 10 % below the specification's 300 MHz. At the slow corner, 1.14 V and −40 C, every band at T0 must still oscillate. Since the taps divide vdd, T0 gives vreg 0.55 V at 1.14 V and 0.61 V at 1.26 V (the regulator holds vreg about 0.5 % above its 1.25 ratio there). With the first bank of 225, 450 and 900 fF, band 0 counted 274 MHz in the fast case, so the bank was scaled up by 12 %. That adds capacitance to every band but band 7, most of it to band 0, and leaves the window where the regulator, the pump and the loop model expect it. Below about vreg 0.45 V the ring crawls near the threshold voltage and stops at −40 C.
+| Tap | vctrl | vreg (1.25 vctrl) |
+|---|---|---|
+| T0 | 0.4632 V | 0.579 V |
+| T12 | 0.5936 V | 0.742 V |
+| T16 | 0.6378 V | 0.797 V |
+| T20 | 0.6805 V | 0.851 V |
+| T31 | 0.800 V | 1.000 V |
 
-T31 is the regulator's top, vreg near 1.0 V at 1.14 V. The 600 MHz lock point lies at taps 13 to 17 in every run of the ring bench, in band 7 at the slow corner and in a low band at the fast corner, so the string is centred on it. Band search picks the band whose lock point lies nearest mid-window. The 300 MHz point can only go as low as band 0 allows, so at the fast corner and 125 C it lies near T4.
+Every target from 300 to 600 MHz in 50 MHz steps lies between T12 and T20 of some band at every corner and at both temperature ends, so band search never falls back on a point outside the window. The top band reaches 600 MHz at the slow corner at or below T20, that is with vreg at most 0.85 V. At T0 band 0 counts 168 MHz at the fast corner and 125 C, far below the 270 MHz that leaves 10 % under the range limit, and every band still runs at the slow corner and −40 C (band 0 at 35 MHz). T31 is the regulator's top, vreg 1.0 V.
+
+## Output buffer
+
+The ring swings between vss and vreg, and outbuf shifts it to vdd without letting vdd set its timing. An inverter on vreg (10/4.5 um) gives the complement of ring0. Two current-mirror halves then shift the level. In each half an NMOS on one phase pulls a diode-connected PMOS at vdd, whose mirror pulls the output up, and an NMOS on the other phase pulls the output down. Both edges of the shifted nodes are therefore driven by currents that the ring's own levels set. Each shifted node drives one inverter on vdd: clk_out from a 6/15 um inverter, and clk_div and clk_mon each from a 3/7.5 um inverter. Dummy gates on ring1 and ring2 give the three ring nodes the same load.
+
+The first design compared ring0 with 0.42·vreg in two PMOS-input comparators whose tails were mirrored from a diode at vdd, and it averaged their edges in a cross-coupled latch before a two-stage driver. Under 30 mV peak at 10 MHz on vdd its delay moved 16 ps pp at 300 MHz, which added 3.7 ps pp of period jitter with vreg held clean. Ideal tail currents removed only a quarter of that. Most of it came from the latch and the driver chain, whose delay falls as vdd rises (about 0.15 ps per mV over three stages), so every vdd-side stage after the shifter was removed but the last one, whose input edge is current-driven and whose delay then moves little with vdd. One mirror branch always conducts, about 0.29 mA at typical and vreg 0.82 V (0.35 mW), against about 0.2 mA in the comparators' tails and bias.
+
+The input inverter's switching point sits low. A 5/2.5 um inverter gave a duty cycle of 43.6 % at the slow corner and −40 C, because its own delay at a vreg near 0.8 V adds only to the rising edge of clk_out. The wider inverter shortens that delay.
 
 ## Ring bench
 
-`benches/ring.sp` is a plain deck with the bias, regulator, vco_core and outbuf, connected and loaded as in the macro, with the macro's wire loads between them. outbuf drives the input stages of the divider and the prescaler (their first inverters, with 3 fF each behind them) in place of those cells, whose counters draw on vdd and not on vreg, as in the counting runs of the other benches. The supply, en and the logic levels rise from zero over 50 ns, so every run begins with the start-up of the bias and the regulator. vctrl comes from the tap voltage through the filter's 9 kOhm, and the band bits come through 1 kOhm.
+`benches/ring.sp` is a plain deck with the bias, regulator, vco_core and outbuf, connected and loaded as in the macro, with the macro's wire loads between them. outbuf drives the input stages of the divider and the prescaler (their first inverters, with 3 fF each behind them) in place of those cells, whose counters draw on vdd and not on vreg, as in the counting runs of the other benches. The supply, en and the logic levels rise from zero over 50 ns, so every run begins with the start-up of the bias and the regulator. vctrl comes from the tap voltage through the filter's 9 kOhm, and the band bits come through 1 kOhm. The tap voltages are absolute, with T0 and T31 set once, in the deck's parameters tap_low and tap_high.
 
-One transient runs through every point, and the `.control` block pauses it at the end of each window (`stop when` and `resume`), measures the window and sets the band bits and vctrl for the next point (`alter`). The ring is counted over two periods of clk_out at vdd/2, with the duty cycle, the mean vreg and the ring's own supply current over the same periods. Each window is sized from the frequency of the previous band, which is always slower, so the slow cases get long windows and the fast ones short windows. The points run in this order:
+One transient runs through every point, and the `.control` block pauses it at the end of each window (`stop when` and `resume`), measures the window and sets the band bits and vctrl for the next point (`alter`). The ring is counted over two periods of clk_out at vdd/2, from the second to the fourth rising edge of the window, with the duty cycle, the mean vreg and the ring's own supply current over the same periods. Each window is sized from the frequency of the previous band, which is always slower, so the slow cases get long windows and the fast ones short windows. The points run in this order:
 
 1. every band at T0, band 0 first, once vreg has settled after the start;
 2. every band at T31, band 0 counted 120 ns after the step;
-3. every band at mid-window (0.543·vdd), band 0 counted 150 ns after the step;
-4. the 600 MHz and 300 MHz lock points, each from a pair of points 80 ns after each step.
+3. every band at T12, band 0 counted 150 ns after the step;
+4. every band at T20, band 0 counted 120 ns after the step;
+5. the 600 MHz and 300 MHz lock points, each from a pair of points 80 ns after each step.
 
-The regulator brings vreg up a few hundred nanoseconds after the supply, and later at the slow corner and −40 C, so the first window opens only when vreg lies above vctrl and two successive 60 ns means of it agree within 1.5 mV. After a vctrl step vreg settles with a tail of about 60 ns, which sets the waits for band 0 in the later phases. Near T31 the regulator is short of headroom and vreg creeps up by a few millivolts more across the band sweep, so band 0 at T31 can read up to 5 % low. That only makes overlap_min_pct smaller, and band 7, counted last, is the most settled. The other bands follow 2 ns and half a period after their band change.
+The regulator brings vreg up a few hundred nanoseconds after the supply, and later at the slow corner and −40 C, so the first window opens only when vreg lies above vctrl and two successive 60 ns means of it agree within 1.5 mV. After a vctrl step vreg settles with a tail of about 60 ns, which sets the waits for band 0 in the later phases. The other bands follow 2 ns and half a period after their band change.
 
-The lock band for each target is the band whose crossing, interpolated in log frequency between the three points of that band, lies nearest mid-window. The first point is taken at that crossing and the next one Newton step on, at least 10 mV and at most 40 mV away. While the target lies more than half a spacing outside the last pair, the point nearer the target is kept and a new one is placed with the slope of the pair. The figures at the target are interpolated between the last two points, and the gain is the slope between them.
+The lock band for each target is the band whose crossing, interpolated in log frequency between the four points of that band, lies nearest T16. The first point is taken at that crossing and the next one Newton step on, at least 10 mV and at most 40 mV away. While the target lies more than half a spacing outside the last pair, the point nearer the target is kept and a new one is placed with the slope of the pair. The figures at the target are interpolated between the last two points, and the gain is the slope between them.
 
-A window without three rising edges and two falling edges of clk_out between them ends the run with exit code 1 and a message, and so does a vreg that has not settled 2 us after the start, a band that is not faster than the one below it at T31, a target that no band crosses inside the window, and a lock point not bracketed after five steps. No figure is printed as zero.
+A window without three rising edges and two falling edges of clk_out after its first rising edge ends the run with exit code 1 and a message, and so does a vreg that has not settled 2 us after the start, a band that is not faster than the one below it at T31, a target that no band crosses inside the control window, and a lock point not bracketed after five steps. No figure is printed as zero.
 
 | Figure | Meaning |
 |---|---|
 | f_low_mhz | band 0 at T0 |
 | f_high_mhz | band 7 at T31 |
 | overlap_min_pct | smallest 100·(f(b, T31) − f(b+1, T0))/f(b+1, T0) |
+| window_misses | targets of 300, 350, ..., 600 MHz for which no band has f(T12) ≤ target ≤ f(T20) |
 | kvco_600_ghz_per_v | gain from vctrl at 600 MHz in the lock band |
 | gain_600_per_v | the same divided by 600 MHz, d ln f/d vctrl |
 | headroom_600_v | vdd − vreg at 600 MHz in the lock band |
@@ -54,72 +72,107 @@ A window without three rising edges and two falling edges of clk_out between the
 | kvco_300_ghz_per_v, gain_300_per_v, headroom_300_v, duty_300_pct, vctrl_300_v, tap_300, band_300 | the same at 300 MHz |
 | steps_per_cycle_min | fewest time steps in a counted period |
 
-The time step is left to ngspice's truncation-error control with a 100 ps ceiling. Each line of the per-band table in the run's log gives the frequency and vreg at T0, mid-window and T31.
+The time step is left to ngspice's truncation-error control with a 100 ps ceiling. The run's log gives, for each band, the frequency and vreg at T0 and T31 on one line and at T12 and T20 on the next, and a line for each target that no band holds in the window.
+
+The first rising edge of a window was once reported 0.24 ns early, at the window's start, while clk_out lay at zero (fast corner, 125 C, band 5 at T20). The count then read 628 MHz where the waveform ran at 680 MHz, and the 600 MHz lock point that followed showed a gain of 10.4 per volt. Counting from the second rising edge removed it, and each window is 4.3 periods of its estimate long.
 
 `benches/ring_taps.sp` counts every band at nine taps in the same way, and `doc/plots/tuning.py` runs it at the typical corner and 27 C and draws the tuning curves into `doc/tuning.png`.
 
 ## Results
 
-Every run is `signoff sim -j 1 signoff/reimon.toml ring` on the schematic with the options given, at the revision that carries the frozen regulator and pump. The range rows are judged at −40 and 125 C at each corner's own process and supply, so `--corner typical` alone makes both typical runs.
+Every run is `signoff sim signoff/reimon.toml ring --corner NAME` on the schematic at revision 885c41e. The range rows and lock_window_targets are judged at −40 and 125 C at each corner's own process and supply, so one run of a corner makes both of its temperature ends.
 
-| Corner | vdd | Temperature | f_low_mhz | f_high_mhz | overlap_min_pct | steps_per_cycle_min | Options of the run |
+| Corner | Temperature | f_low_mhz | f_high_mhz | overlap_min_pct | window_misses | steps_per_cycle_min |
+|---|---|---|---|---|---|---|
+| typical | −40 C | 68.8 | 1298 | 364 | 0 | 32.0 |
+| typical | 125 C | 108.7 | 1059 | 149 | 0 | 27.0 |
+| slow | −40 C | 35.4 | 1026 | 545 | 0 | 33.5 |
+| slow | 125 C | 68.0 | 858 | 194 | 0 | 28.0 |
+| fast | −40 C | 123.3 | 1608 | 256 | 0 | 31.0 |
+| fast | 125 C | 167.6 | 1275 | 115 | 0 | 25.0 |
+
+Every run meets range_low, range_high, band_overlap and lock_window_targets. The top band reaches 858 MHz at the slow corner and 125 C, clear of the 720 MHz that leaves room for the extraction loss. Each bench run at a corner takes about a minute for both ends.
+
+Band frequencies at the lock window's edges, f(T12) to f(T20) in MHz, from the same runs:
+
+| Band | typical −40 C | typical 125 C | slow −40 C | slow 125 C | fast −40 C | fast 125 C |
+|---|---|---|---|---|---|---|
+| 0 | 191 to 291 | 201 to 270 | 128 to 208 | 142 to 199 | 282 to 406 | 281 to 364 |
+| 1 | 211 to 322 | 222 to 299 | 141 to 231 | 157 to 221 | 311 to 447 | 310 to 401 |
+| 2 | 236 to 361 | 248 to 334 | 158 to 260 | 176 to 248 | 346 to 499 | 345 to 447 |
+| 3 | 268 to 409 | 282 to 379 | 181 to 296 | 201 to 282 | 391 to 562 | 389 to 503 |
+| 4 | 310 to 473 | 326 to 438 | 211 to 345 | 234 to 329 | 449 to 645 | 447 to 577 |
+| 5 | 369 to 560 | 386 to 516 | 252 to 412 | 280 to 391 | 527 to 755 | 522 to 673 |
+| 6 | 453 to 686 | 472 to 630 | 315 to 512 | 348 to 485 | 639 to 909 | 630 to 808 |
+| 7 | 586 to 879 | 606 to 802 | 417 to 671 | 456 to 631 | 805 to 1138 | 787 to 1005 |
+
+vreg read 0.742 to 0.744 V at T12 and 0.849 to 0.851 V at T20 in every band of every run, so the regulator held its ratio across the window. Every target lies at least 4.9 % inside a band's window (typical at 125 C, 600 MHz in band 6), and band 0 at T12 counts at most 282 MHz at the fast corner. Band 7 at T20 counts 631 MHz at the slow corner and 125 C, 5.2 % over 600 MHz. The gain d ln f/d vctrl across the window is 2.81 to 2.99 per volt at the fast corner and 125 C, the lowest of the six, where adjacent windows among the bands that hold targets overlap by at least 6.8 %. The one overlap under 5 % is band 6 and band 7 at typical and 125 C (3.9 %), which lies above 600 MHz.
+
+The crossings were run at the same revision with `signoff sim benches/crossings.toml ring --corner NAME`. Their range and window rows again run at −40 and 125 C, so slow_cold repeats the slow corner's process and supply and gives the same figures as slow. fast_hot_low (ff, 1.14 V, passives bcs) is the case that the supply-independent taps bear on.
+
+| Crossing | Temperature | f_low_mhz | f_high_mhz | overlap_min_pct | window_misses | band 0 at T12 | band 7 at T20 |
 |---|---|---|---|---|---|---|---|
-| typical | 1.2 V | -40 C | 93.5 | 1520 | 421 | 32.5 | `--corner typical` |
-| typical | 1.2 V | 125 C | 145.3 | 1077 | 143 | 28.5 | `--corner typical` |
-| slow | 1.14 V | -40 C | 33.7 | 1140 | 880 | 31.0 | `--corner slow --at temp=-40` |
-| slow | 1.14 V | 125 C | 76.6 | 945 | 271 | 29.5 | `--corner slow --at temp=125` |
-| fast | 1.26 V | -40 C | 199.0 | 1910 | 241 | 31.0 | `--corner fast --at temp=-40` |
-| fast | 1.26 V | 125 C | 249.1 | 1155 | 73 | 27.0 | `--corner fast --at temp=125` |
-
-Every run meets range_low, range_high and band_overlap. At the fast corner and 125 C band 0 counts 249 MHz at T0, 17 % under the range limit, and at the slow corner and −40 C every band runs at T0, band 0 at 34 MHz. The top band reaches 945 MHz at the slow corner and 125 C, clear of the 720 MHz that leaves room for the extraction loss.
-
-The regulator falls short of its set ratio at T31 when hot. vreg at T31 with band 7 measured 0.989 V at the slow corner and −40 C (set value 0.998 V), 0.982 V at the slow corner and 125 C, 1.026 V at typical and −40 C and 0.945 V at typical and 125 C (1.05 V) and 0.875 V at the fast corner and 125 C (1.10 V). In the last case vreg stops at about 0.86 V from mid-window up, so band 7 counts 1124 MHz at mid-window and 1155 MHz at T31, and the upper half of the window adds almost no range.
+| slow_cold | −40 C | SLOWCOLD_M40 |
+| slow_cold | 125 C | SLOWCOLD_125 |
+| fast_hot_low | −40 C | FHL_M40 |
+| fast_hot_low | 125 C | FHL_125 |
 
 ## Lock-point gain
 
-Band search and the preset put the loop at these points, so their gain, headroom and duty cycle are the ones that the loop and the supply rejection see.
+Band search and the preset put the loop at these points, so their gain, headroom and duty cycle are the ones that the loop and the supply rejection see. Same runs as above.
 
-| Corner | Temperature | band_600 | tap_600 | vctrl_600_v | kvco_600_ghz_per_v | gain_600_per_v | headroom_600_v | duty_600_pct | ring_power_600_mw |
-|---|---|---|---|---|---|---|---|---|---|
-| typical | -40 C | 5 | 15.3 | 0.649 | 2.70 | 4.50 | 0.389 | 50.0 | 2.86 |
-| typical | 125 C | 5 | 16.5 | 0.664 | 1.92 | 3.21 | 0.370 | 48.7 | 2.96 |
-| slow | -40 C | 7 | 17.0 | 0.637 | 3.12 | 5.21 | 0.345 | 53.0 | 1.89 |
-| slow | 125 C | 7 | 17.0 | 0.636 | 2.39 | 3.98 | 0.344 | 50.9 | 1.91 |
-| fast | -40 C | 1 | 15.7 | 0.687 | 2.49 | 4.14 | 0.402 | 48.7 | 4.77 |
-| fast | 125 C | 3 | 13.3 | 0.656 | 2.87 | 4.78 | 0.438 | 47.9 | 3.77 |
+| Corner | Temperature | band_600 | tap_600 | gain_600_per_v | headroom_600_v | duty_600_pct | ring_power_600_mw |
+|---|---|---|---|---|---|---|---|
+| typical | −40 C | 6 | 17.1 | 4.51 | 0.390 | 50.7 | 2.86 |
+| typical | 125 C | 6 | 18.5 | 3.23 | 0.370 | 52.3 | 2.98 |
+| slow | −40 C | 7 | 17.8 | 4.98 | 0.320 | 48.0 | 2.18 |
+| slow | 125 C | 7 | 18.6 | 3.35 | 0.308 | 50.9 | 2.24 |
+| fast | −40 C | 5 | 14.6 | 4.28 | 0.483 | 51.6 | 3.36 |
+| fast | 125 C | 5 | 16.2 | 2.89 | 0.461 | 52.8 | 3.54 |
 
-| Corner | Temperature | band_300 | tap_300 | vctrl_300_v | kvco_300_ghz_per_v | gain_300_per_v | headroom_300_v | duty_300_pct |
-|---|---|---|---|---|---|---|---|---|
-| typical | -40 C | 0 | 13.1 | 0.623 | 1.63 | 5.42 | 0.422 | 48.3 |
-| typical | 125 C | 0 | 13.1 | 0.622 | 0.99 | 3.30 | 0.422 | 47.1 |
-| slow | -40 C | 4 | 14.7 | 0.610 | 1.90 | 6.35 | 0.377 | 49.8 |
-| slow | 125 C | 3 | 16.1 | 0.626 | 1.24 | 4.13 | 0.357 | 48.5 |
-| fast | -40 C | 0 | 5.1 | 0.552 | 1.81 | 6.02 | 0.571 | 48.0 |
-| fast | 125 C | 0 | 3.9 | 0.536 | 0.89 | 2.96 | 0.594 | 45.9 |
+| Corner | Temperature | band_300 | tap_300 | gain_300_per_v | headroom_300_v | duty_300_pct |
+|---|---|---|---|---|---|---|
+| typical | −40 C | 2 | 16.2 | 4.82 | 0.401 | 51.3 |
+| typical | 125 C | 2 | 16.9 | 3.33 | 0.392 | 51.9 |
+| slow | −40 C | 5 | 14.5 | 6.14 | 0.365 | 48.9 |
+| slow | 125 C | 4 | 17.6 | 3.73 | 0.321 | 51.0 |
+| fast | −40 C | 0 | 13.3 | 4.65 | 0.502 | 51.9 |
+| fast | 125 C | 0 | 13.9 | 3.10 | 0.492 | 52.1 |
 
-The 600 MHz point lies at taps 13.3 to 17.0. Its gain is 1.9 to 3.1 GHz/V (3.2 to 5.2 per volt), highest at the slow corner and −40 C, where band 7 is needed. The 300 MHz point has 0.9 to 1.9 GHz/V. The duty cycle at clk_out stays between 45.9 and 53.0 %, inside the 50 ± 5 % budget, with the least margin at 300 MHz at the fast corner and 125 C.
+Every lock point lies between T13.3 and T18.6. The gain is 2.9 to 5.0 per volt at 600 MHz and 3.1 to 6.1 per volt at 300 MHz, highest at the slow corner and −40 C. The duty cycle at clk_out stays between 48.0 and 52.8 %, and the ring draws 2.2 to 3.5 mW at 600 MHz. At the slow corner vdd − vreg at 600 MHz is 0.308 V. The bench does not print the pass device's saturation voltage, so the rule that this headroom exceed Vdsat by 0.1 V is not judged here.
 
-At the slow corner vdd − vreg at 600 MHz is 0.344 V. The bench does not print the pass device's saturation voltage, so the rule that this headroom exceed Vdsat by 0.1 V is not judged here. vreg at that point is 0.80 V, below the 0.85 V that the frequency plan allows for the top band at the slow corner.
+## Supply ripple
+
+`signoff sim signoff/reimon.toml ripple --corner NAME` at revision 885c41e runs the chain with 30 mV peak at 10 MHz on vdd and prints the period jitter at clk_out beside ring0's own (ring0 cut at half of vreg). outbuf's share is the difference. The ripple bench still takes its taps from the loop filter's netlist on this revision, whose string divides vdd, so its taps differ from the fixed taps above.
+
+| Corner | Point | band, tap | clk_out (ps pp) | ring0 (ps pp) | outbuf's share (ps) | vreg ripple (mV pp) |
+|---|---|---|---|---|---|---|
+| typical | 300 MHz | 2, T15 | 48.59 | 48.19 | 0.40 | 4.50 |
+| typical | 600 MHz | 6, T16 | 23.19 | 23.13 | 0.06 | 4.57 |
+| slow | 300 MHz | 5, T15 | 48.32 | 48.30 | 0.02 | 4.44 |
+| slow | 600 MHz | 7, T20 | 22.91 | 22.86 | 0.05 | 4.94 |
+| fast | 300 MHz | 0, T9 | 52.34 | 51.53 | 0.81 | 4.23 |
+| fast | 600 MHz | 4, T14 | 22.15 | 22.03 | 0.12 | 4.46 |
+
+With the comparator buffer the same bench at typical gave 51.36 against 48.17 ps at 300 MHz (3.19 ps) and 23.88 against 22.83 ps at 600 MHz (1.05 ps). Period jitter itself still misses the specification's 20 ps, because vreg keeps 4.4 to 4.9 mV pp of the ripple (22 dB of rejection), which is the regulator's.
 
 ## Layout
 
-vco_core is the one drawn block. `layout/vco_core.py` places the kit's PCells (library SG13_dev) and draws their wires, vias and pins, and `make gds` writes `build/gds/vco_core.gds`. From left to right the core holds the supply and gate pins, the pass device (four rows of 30 fingers beside the supply pin, their drains straight into the decoupling plate), the vreg decoupling and the ring with its band bank. The ring's supply current therefore comes from the pass device through the decoupling. The decoupling is 32 cap_cmim units of 100 x 50 um under one TopMetal1 plate (vreg) and one Metal5 plate (vss), because the kit allows at most 5625 um² in one MIM device (MIM.g). The three stages stand side by side, each ring node a full-width Metal4 bus with the same Metal5 drop to its bank, so every node sees the same wire. Each bank capacitor has its switch and pull-up directly beside it.
+vco_core is the one drawn block. `layout/vco_core.py` places the kit's PCells (library SG13_dev) and draws their wires, vias and pins, and `make gds` writes `build/gds/vco_core.gds`. From left to right the core holds the supply and gate pins, the pass device (four rows of 30 fingers beside the supply pin, their drains straight into the decoupling plate), the vreg decoupling and the ring with its band bank. The ring's supply current therefore comes from the pass device through the decoupling. The decoupling is 32 cap_cmim units of 100 x 50 um under one TopMetal1 plate (vreg) and one Metal5 plate (vss), because the kit allows at most 5625 um² in one MIM device (MIM.g). The three stages stand side by side, each ring node a full-width Metal4 bus with the same Metal5 drop to its bank, so every node sees the same wire. Each bank capacitor has its switch and pull-up directly beside it. The script's BANK table holds each capacitor's width and height and its switch, and `tests/test_vco_core.py` checks it against the schematic.
 
 `signoff/vco_core.toml` judges the drawn core on its own. Its LVS compares the layout with `analog/vco_core.sp` less the wire-load estimates, which `make gds` writes to `build/lvs/vco_core.sp`, because the extraction carries its own. The core bench (`benches/core.sp`) holds vreg at 1.0 V from a source through 0.5 Ohm with the pass device off, sets the top band, loads the ring with outbuf and its loads as in the macro, and counts eight periods of clk_out. `tests/faults/band_switch_open.patch` leaves the band switches' drain vias to their capacitors out, and LVS catches it.
 
-Figures of `signoff run signoff/vco_core.toml` on revision 671aab9, run by hand (the extracted core, Magic's netlist with capacitance only):
+Figures of `signoff run signoff/vco_core.toml` on revision CORE_REV (the extracted core, Magic's netlist with capacitance only):
 
 | Figure | Value |
 |---|---|
-| area | 226,637 um² |
-| extracted wiring capacitance | 1,240 fF |
-| LVS | 75 devices and 10 ports match |
+| area | CORE_AREA um² |
+| extracted capacitance (sum of the netlist's capacitors) | CORE_CAP fF |
+| LVS | CORE_LVS |
 
 | core_top, f_top_mhz (at least 600) | typical | slow | fast |
 |---|---|---|---|
-| −40 C, extracted | 1389 | 1123 | 1712 |
-| 125 C, extracted | 1150 | 943 | 1392 |
-| −40 C, schematic without wire loads | 1517 | 1235 | 1855 |
-| 125 C, schematic without wire loads | 1253 | 1034 | 1505 |
+| −40 C, extracted | CT_T40 | CT_S40 | CT_F40 |
+| 125 C, extracted | CT_T125 | CT_S125 | CT_F125 |
 
-The extracted core runs at 0.91 to 0.93 of its schematic without wire loads in the top band. Magic's netlist holds one transistor for each finger (525 against the schematic's 31), so the macro's benches still simulate the schematic with its wire-load estimates; the table of every band against its extraction is still to be recorded.
+The extracted core ran at 0.91 to 0.93 of its schematic without wire loads in the top band with the first bank, and that comparison was not repeated for this bank. Magic's netlist holds one transistor for each finger, so the macro's benches still simulate the schematic with its wire-load estimates, and the table of every band against its extraction is still to be recorded.
