@@ -108,14 +108,14 @@ Band frequencies at the lock window's edges, f(T12) to f(T20) in MHz, from the s
 
 vreg read 0.742 to 0.744 V at T12 and 0.849 to 0.851 V at T20 in every band of every run, so the regulator held its ratio across the window. Every target lies at least 4.9 % inside a band's window (typical at 125 C, 600 MHz in band 6), and band 0 at T12 counts at most 282 MHz at the fast corner. Band 7 at T20 counts 631 MHz at the slow corner and 125 C, 5.2 % over 600 MHz. The gain d ln f/d vctrl across the window is 2.81 to 2.99 per volt at the fast corner and 125 C, the lowest of the six, where adjacent windows among the bands that hold targets overlap by at least 6.8 %. The one overlap under 5 % is band 6 and band 7 at typical and 125 C (3.9 %), which lies above 600 MHz.
 
-The crossings were run at the same revision with `signoff sim benches/crossings.toml ring --corner NAME`. Their range and window rows again run at −40 and 125 C, so slow_cold repeats the slow corner's process and supply and gives the same figures as slow. fast_hot_low (ff, 1.14 V, passives bcs) is the case that the supply-independent taps bear on.
+The crossings were run at the same revision with `signoff sim benches/crossings.toml ring --corner NAME`. Their range and window rows again run at −40 and 125 C, so slow_cold repeats the slow corner's process and supply and gives the same figures as slow. fast_hot_low (ff, 1.14 V, passives bcs) is the case that the supply-independent taps bear on. There vreg read 0.849 V at T20 at 125 C, and every target again lies at least 5.2 % inside a band's window, with the duty cycle at 52.2 to 53.2 %.
 
 | Crossing | Temperature | f_low_mhz | f_high_mhz | overlap_min_pct | window_misses | band 0 at T12 | band 7 at T20 |
 |---|---|---|---|---|---|---|---|
-| slow_cold | −40 C | SLOWCOLD_M40 |
-| slow_cold | 125 C | SLOWCOLD_125 |
-| fast_hot_low | −40 C | FHL_M40 |
-| fast_hot_low | 125 C | FHL_125 |
+| slow_cold | −40 C | 35.4 | 1026 | 545 | 0 | 128 | 671 |
+| slow_cold | 125 C | 68.0 | 858 | 194 | 0 | 142 | 631 |
+| fast_hot_low | −40 C | 123.6 | 1533 | 240 | 0 | 282 | 1138 |
+| fast_hot_low | 125 C | 167.4 | 1182 | 99 | 0 | 281 | 1000 |
 
 ## Lock-point gain
 
@@ -162,17 +162,17 @@ vco_core is the one drawn block. `layout/vco_core.py` places the kit's PCells (l
 
 `signoff/vco_core.toml` judges the drawn core on its own. Its LVS compares the layout with `analog/vco_core.sp` less the wire-load estimates, which `make gds` writes to `build/lvs/vco_core.sp`, because the extraction carries its own. The core bench (`benches/core.sp`) holds vreg at 1.0 V from a source through 0.5 Ohm with the pass device off, sets the top band, loads the ring with outbuf and its loads as in the macro, and counts eight periods of clk_out. `tests/faults/band_switch_open.patch` leaves the band switches' drain vias to their capacitors out, and LVS catches it.
 
-Figures of `signoff run signoff/vco_core.toml` on revision CORE_REV (the extracted core, Magic's netlist with capacitance only):
+Figures of `signoff run signoff/vco_core.toml` on revision a9d9095, whose circuits are those of 885c41e (the extracted core, Magic's netlist with capacitance only):
 
 | Figure | Value |
 |---|---|
-| area | CORE_AREA um² |
-| extracted capacitance (sum of the netlist's capacitors) | CORE_CAP fF |
-| LVS | CORE_LVS |
+| area | 226,640 um² |
+| extracted capacitance (sum of the netlist's capacitors) | 1,302 fF |
+| LVS | 54 devices and 22 nets match uniquely |
 
 | core_top, f_top_mhz (at least 600) | typical | slow | fast |
 |---|---|---|---|
-| −40 C, extracted | CT_T40 | CT_S40 | CT_F40 |
-| 125 C, extracted | CT_T125 | CT_S125 | CT_F125 |
+| −40 C, extracted | 1272 | 1023 | 1575 |
+| 125 C, extracted | 1053 | 859 | 1279 |
 
-The extracted core ran at 0.91 to 0.93 of its schematic without wire loads in the top band with the first bank, and that comparison was not repeated for this bank. Magic's netlist holds one transistor for each finger, so the macro's benches still simulate the schematic with its wire-load estimates, and the table of every band against its extraction is still to be recorded.
+The extracted top band at 1.0 V runs 0.98 to 1.0 times the ring bench's band 7 at T31 (vreg 0.99 V, with the regulator and wire-load estimates), for example 859 against 858 MHz at the slow corner and 125 C. The first bank's extracted core ran at 0.91 to 0.93 of its schematic without wire loads, and that comparison was not repeated for this bank. Magic's netlist holds one transistor for each finger, so the macro's benches still simulate the schematic with its wire-load estimates, and the table of every band against its extraction is still to be recorded.
