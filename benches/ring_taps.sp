@@ -148,7 +148,7 @@ while point < 72
   alter vctrl_step dc = $&step
 
   let window_start = now + settle
-  let now = window_start + 3.3/guess
+  let now = window_start + 4.3/guess
   set stop_time = "$&now"
   delete all
   stop when time > $stop_time
@@ -159,9 +159,10 @@ while point < 72
     resume
   end
 
+  * counted from the second rising edge, as in the ring bench
   let fresh = 0
-  meas tran rise_a when v(clk_out)=$&vth rise=1 from=$&window_start
-  meas tran rise_c when v(clk_out)=$&vth rise=3 from=$&window_start
+  meas tran rise_a when v(clk_out)=$&vth rise=2 from=$&window_start
+  meas tran rise_c when v(clk_out)=$&vth rise=4 from=$&window_start
   meas tran vreg_mean avg v(vreg) from=$&rise_a to=$&rise_c
   let fresh = (rise_a ge window_start - 1n) and (rise_c gt rise_a)
   if fresh = 0
