@@ -64,7 +64,7 @@ xsn2 sel2 band2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xsp2 sel2 band2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * band bank, 380 fF unit
-* the unit sets band 0 at T12 about 5 % under 300 MHz at the fast corner
+* the unit sets band 0 at T12 about 6 % under 300 MHz at the fast corner
 * bottom plates face the switches, so their parasitics sit on the sw nets
 * the weak pull-ups hold an open switch node near vdd, so its junction never forward biases
 xc00 ring0 sw00 cap_cmim w=12.96u l=19.55u
