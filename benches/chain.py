@@ -94,7 +94,7 @@ def started(time, vreg, first):
     return drift
 
 
-def sweep(corner, folder, name, taps, band_time, count_time, parts=1, step=STEP):
+def sweep(corner, folder, name, taps, band_time, count_time, parts=1, step=STEP, levels=None):
     """Frequency, vreg and duty cycle at clk_out for every band at each tap.
 
     The chain starts from its operating point (START), with en high, and
@@ -102,7 +102,9 @@ def sweep(corner, folder, name, taps, band_time, count_time, parts=1, step=STEP)
     count_time and step (the largest time step) are in seconds, or a list
     with one for each tap. The ring runs with the counting loads (COUNTING).
     The taps are split into parts of about equal time points, each one
-    transient at the smallest step of its taps, run side by side.
+    transient at the smallest step of its taps, run side by side. levels,
+    where given, holds the voltage of every tap of the string (by number);
+    otherwise each tap runs at its nominal voltage.
     """
     dwells = per_tap(band_time, taps)
     counts = per_tap(count_time, taps)
@@ -112,7 +114,7 @@ def sweep(corner, folder, name, taps, band_time, count_time, parts=1, step=STEP)
     def part(number, group):
         return sweep_run(corner, folder, name if len(groups) == 1 else f"{name}{number}",
                          [taps[index] for index in group], [dwells[index] for index in group],
-                         [counts[index] for index in group], min(steps[index] for index in group))
+                         [counts[index] for index in group], min(steps[index] for index in group), levels)
 
     if len(groups) == 1:
         return part(0, groups[0])
@@ -146,12 +148,12 @@ def split(lengths, parts):
     return groups
 
 
-def sweep_run(corner, folder, name, taps, dwells, counts, step=STEP):
+def sweep_run(corner, folder, name, taps, dwells, counts, step=STEP, levels=None):
     """One transient of the sweep over the given taps, with each tap's band time and count time."""
     schedule_band, vctrl_points, windows = [(0, 0)], [], []
     time = START
     for number, tap in enumerate(taps):
-        level = tap_voltage(corner["vdd"], tap)
+        level = tap_voltage(corner["vdd"], tap) if levels is None else float(levels[tap])
         dwell = dwells[number]
         count = counts[number]
         vctrl_points.append(f"{time + 1e-9:.6e} {level:.4f}" if number else f"0 {level:.4f}")

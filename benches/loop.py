@@ -8,7 +8,8 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from benches import chain, macro, sources
-from benches.chain import TAPS, tap_voltage
+from benches.chain import TAPS
+from benches.search import tap_levels
 from model import agreement, blocks
 from reimon import measure, spice
 
@@ -100,9 +101,9 @@ def reference(delay=0.0):
 
 # calibration
 
-def search(corner, folder):
+def search(corner, folder, levels):
     """Every band counted at the middle tap under the regulator; the band nearest the target is taken."""
-    result = chain.sweep(corner, folder, "search", (MIDDLE_TAP,), SEARCH_BAND, SEARCH_COUNT)
+    result = chain.sweep(corner, folder, "search", (MIDDLE_TAP,), SEARCH_BAND, SEARCH_COUNT, levels=levels)
     for (band, _), value in sorted(result.items()):
         log(f"search: band {band} at T{MIDDLE_TAP}: {value['frequency'] / 1e6:.1f} MHz, vreg {value['vreg']:.4f} V")
     band = min(range(8), key=lambda number: abs(math.log(result[number, MIDDLE_TAP]["frequency"] / TARGET)))
@@ -163,17 +164,16 @@ def ring_load(table):
     return f"max(pwl(v(vreg), {pairs}), 0)"
 
 
-def regulator_curve(corner, folder, oscillator):
+def regulator_curve(corner, folder, oscillator, levels):
     """vreg at each regulator tap, with the fitted ring as the load."""
-    vdd = corner["vdd"]
     taps = [tap for tap in REGULATOR_TAPS if 0 <= tap < TAPS]
-    points = [f"0 {tap_voltage(vdd, taps[0]):.5f}"]
+    points = [f"0 {levels[taps[0]]:.5f}"]
     windows = []
     for number, tap in enumerate(taps):
         start = number * REGULATOR_STEP
         if number:
-            points.append(f"{start:.6e} {tap_voltage(vdd, taps[number - 1]):.5f} "
-                          f"{start + 1e-9:.6e} {tap_voltage(vdd, tap):.5f}")
+            points.append(f"{start:.6e} {levels[taps[number - 1]]:.5f} "
+                          f"{start + 1e-9:.6e} {levels[tap]:.5f}")
         windows.append((start + REGULATOR_STEP - 20e-9, start + REGULATOR_STEP))
     stop = windows[-1][1]
     body = "\n".join([
@@ -200,7 +200,7 @@ def regulator_curve(corner, folder, oscillator):
     return curve
 
 
-def choose_tap(corner, oscillator, curve):
+def choose_tap(oscillator, curve):
     """Nearest tap to the target, and the gain there from vctrl to the output."""
     vregs, frequencies = zip(*[(vreg, frequency) for vreg, frequency, _ in oscillator["table"]])
     taps = np.array([tap for tap, _, _ in curve], dtype=float)
@@ -219,7 +219,7 @@ def choose_tap(corner, oscillator, curve):
     gain = ((frequency[segment] - frequency[segment - 1])
             / (vctrl[inside][segment] - vctrl[inside][segment - 1]))
     vreg_target = float(np.interp(TARGET, frequencies, vregs))
-    log(f"tap: target at T{exact:.2f}, preset T{tap} ({tap_voltage(corner['vdd'], tap):.4f} V), "
+    log(f"tap: target at T{exact:.2f}, preset T{tap}, "
         f"gain {gain / 1e9:.3f} GHz/V, vreg at the target {vreg_target:.4f} V")
     return tap, gain
 
@@ -238,12 +238,13 @@ def calibrate(corner, folder):
     # the divider's and the pump's own runs need nothing from the search, so they go beside it
     with ThreadPoolExecutor(max_workers=2) as pool:
         delay = pool.submit(blocks.divider_delay, corner)
-        pump = pool.submit(blocks.pump_currents, corner)
-        band, guess = search(corner, folder)
+        levels = tap_levels(corner, folder)
+        pump = pool.submit(blocks.pump_currents, corner, levels)
+        band, guess = search(corner, folder, levels)
         oscillator = fit(corner, folder, band, guess, delay.result())
-        curve = regulator_curve(corner, folder, oscillator)
-        tap, gain = choose_tap(corner, oscillator, curve)
-        code, current = trim(corner, pump.result(), tap_voltage(corner["vdd"], tap), gain)
+        curve = regulator_curve(corner, folder, oscillator, levels)
+        tap, gain = choose_tap(oscillator, curve)
+        code, current = trim(corner, pump.result(), levels[tap], gain)
     return {"band": band, "tap": tap, "trim": code, "gain": gain, "current": current, "oscillator": oscillator,
             "curve": curve}
 

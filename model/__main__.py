@@ -2,7 +2,7 @@ import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from benches.chain import TAPS, tap_voltage
+from benches.chain import TAPS
 from model import blocks, calibration, jitter
 from model.loop import ModelError, bandwidth_peaking, relock
 from reimon import measure, spice
@@ -32,14 +32,14 @@ def relock_all(data, stored, pole, tracked=False):
     the tap nearest its lock point on data, and the same shift is applied to
     every stored tap, as after a temperature swing.
     """
-    vdd = data["vdd"]
+    taps = data["taps"]
     ratios = [ratio for ratio in stored if ratio in pole]
     worst, worst_change = 0.0, None
     for old in ratios:
         old_lock = calibration.curves(data)[stored[old]["band"]].inverse(calibration.FREF * old)
         shift = 0
         if tracked:
-            nearest = min(range(TAPS), key=lambda tap: abs(tap_voltage(vdd, tap) - old_lock))
+            nearest = min(range(TAPS), key=lambda tap: abs(taps[tap] - old_lock))
             shift = nearest - stored[old]["tap"]
         for new in ratios:
             if new == old:
@@ -47,7 +47,7 @@ def relock_all(data, stored, pole, tracked=False):
             setting = dict(stored[new])
             setting["tap"] = min(max(setting["tap"] + shift, 0), TAPS - 1)
             loop, lock = calibration.locked_loop(data, new, setting, pole[new])
-            preset = tap_voltage(vdd, setting["tap"])
+            preset = float(taps[setting["tap"]])
             follow = math.exp(-2 * math.pi * pole[new] * PRESET)
             start = (preset, preset, preset + (old_lock - preset) * follow)
             result = relock(loop, loop.curve, start, preset_time=PRESET, lock_ps=LOCK_PS, window=WINDOW)
@@ -92,10 +92,10 @@ def stored_codes(data, where):
     codes = calibration.kept(stored, faults)
 
     # a kept band whose lock point lies off the tap string cannot hold the ratio, so it is left out
-    vdd = data["vdd"]
+    taps = data["taps"]
     for ratio in faults:
         lock = calibration.curves(data)[codes[ratio]["band"]].inverse(calibration.FREF * ratio)
-        if not tap_voltage(vdd, 0) <= lock <= tap_voltage(vdd, TAPS - 1):
+        if not taps[0] <= lock <= taps[TAPS - 1]:
             log(f"{where}: N {ratio} on band {codes[ratio]['band']} would lock at {lock:.3f} V, off the tap string, "
                 f"and is left out")
             del codes[ratio]
@@ -136,7 +136,7 @@ def run(corner, ends):
         bandwidth, peaking = bandwidth_peaking(loop)
         bandwidths.append(bandwidth)
         peaks.append(peaking)
-        log(f"N {ratio}: band {setting['band']} T{setting['tap']} ({tap_voltage(home['vdd'], setting['tap']):.4f} V), "
+        log(f"N {ratio}: band {setting['band']} T{setting['tap']} ({home['taps'][setting['tap']]:.4f} V), "
             f"lock {lock:.4f} V, gain {loop.kvco / 1e9:.3f} GHz/V, asked {setting['asked'] * 1e6:.2f} uA, "
             f"code {setting['trim']} ({loop.icp_up * 1e6:.2f} uA up, {loop.icp_down * 1e6:.2f} uA down), "
             f"pole {pole[ratio] / 1e6:.1f} MHz, bandwidth {bandwidth / 1e6:.3f} MHz, peaking {peaking:.3f} dB")

@@ -9,8 +9,8 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 from scipy import optimize
 
-from benches import chain, macro, sources
-from benches.chain import TAPS, tap_voltage
+from benches import chain, macro, search, sources
+from benches.chain import TAPS
 from model.calibration import SCAN_TAPS
 from reimon import measure, spice
 
@@ -64,13 +64,13 @@ def at_temperature(corner, temp):
     return {**corner, "temp": float(temp), "header": header, "dir": folder}
 
 
-def bands(corner):
+def bands(corner, taps):
     """Frequency, vreg and supply current of every band at the sweep taps, as arrays against vctrl."""
     result = chain.sweep(corner, corner["dir"], "bands", SWEEP_TAPS, SWEEP_DWELL, SWEEP_COUNT, SWEEP_PARTS,
-                         SWEEP_STEP)
+                         SWEEP_STEP, levels=taps)
     table = {}
     for band in range(8):
-        rows = [(tap_voltage(corner["vdd"], tap), result[band, tap]) for tap in SWEEP_TAPS]
+        rows = [(float(taps[tap]), result[band, tap]) for tap in SWEEP_TAPS]
         table[band] = {
             "vctrl": np.array([vctrl for vctrl, _ in rows]),
             "frequency": np.array([value["frequency"] for _, value in rows]),
@@ -194,14 +194,14 @@ def regulator(corner, points):
     return result
 
 
-def pump_currents(corner):
+def pump_currents(corner, taps):
     """Up and down current of every code over the control window, as arrays [code, point].
 
     Each code and direction has its own bias and pump, all sensed at one vctrl
     that a dc sweep moves across the tap string and a little beyond.
     """
     vdd = corner["vdd"]
-    low, high = tap_voltage(vdd, 0) - PUMP_MARGIN, tap_voltage(vdd, TAPS - 1) + PUMP_MARGIN
+    low, high = taps[0] - PUMP_MARGIN, taps[TAPS - 1] + PUMP_MARGIN
     lines = ["vdd vdd 0 {vdd}", "vctrl vctrl 0 {0.5*vdd}", *sources.static("high", 1), *sources.static("low", 0)]
     signals = []
     for code in range(PUMP_CODES):
@@ -228,7 +228,7 @@ def pump_currents(corner):
     up = np.array([-wave[f"i(vsense_up{code})"] for code in range(PUMP_CODES)])
     down = np.array([wave[f"i(vsense_dn{code})"] for code in range(PUMP_CODES)])
     check_pump(wave["time"], up, down)
-    middle = int(np.argmin(np.abs(wave["time"] - tap_voltage(vdd, 16))))
+    middle = int(np.argmin(np.abs(wave["time"] - taps[16])))
     log("pump up at T16: " + ", ".join(f"{value * 1e6:.2f}" for value in up[:, middle]) + " uA")
     return {"vctrl": wave["time"], "up": up, "down": down}
 
@@ -283,14 +283,18 @@ def measure_all(corner, tagged=False):
     prefix = f"[{corner['temp']:g} C] " if tagged else ""
     _where.prefix = prefix
 
-    def beside(function):
+    def beside(function, *arguments):
         _where.prefix = prefix
-        return function(corner)
+        return function(corner, *arguments)
 
     log(f"blocks at {corner['name']}, {corner['temp']:g} C")
+    taps = search.tap_levels(corner, corner["dir"])
+    if taps.size != TAPS:
+        raise measure.MeasurementError(f"the tap string has {taps.size} taps, not {TAPS}")
+    log("taps: " + ", ".join(f"T{tap} {taps[tap]:.4f} V" for tap in (0, *SCAN_TAPS, TAPS - 1)))
     with ThreadPoolExecutor(max_workers=2) as pool:
-        pump = pool.submit(beside, pump_currents)
+        pump = pool.submit(beside, pump_currents, taps)
         delay = pool.submit(beside, divider_delay)
-        values = {"filter": filter_values(corner), "bands": bands(corner)}
+        values = {"filter": filter_values(corner), "bands": bands(corner, taps)}
         values.update(pump=pump.result(), delay=delay.result())
-    return {"vdd": corner["vdd"], "temp": corner["temp"], **values}
+    return {"vdd": corner["vdd"], "temp": corner["temp"], "taps": taps, **values}

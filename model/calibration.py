@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.chain import TAPS, tap_voltage
+from benches.chain import TAPS
 from model.loop import Curve, Loop, ModelError
 
 FREF = 50e6
@@ -71,6 +71,11 @@ def count(frequency):
     return int(math.floor(frequency * WINDOW_CYCLES / (PRESCALE * FREF)))
 
 
+def tap_level(blocks, tap):
+    """Voltage of a tap of the string, as measured with the blocks."""
+    return float(blocks["taps"][tap])
+
+
 def pump_current(blocks, code, vctrl):
     pump = blocks["pump"]
     return (float(np.interp(vctrl, pump["vctrl"], pump["up"][code])),
@@ -132,12 +137,11 @@ def calibrate_ratio(blocks, ratio):
     with the trim's rise and the current it asked for, and raises
     CalibrationFault where the logic would fail the ratio.
     """
-    vdd = blocks["vdd"]
     band_curves = curves(blocks)
     target = 32 * ratio
 
     def counted(band, tap):
-        return count(float(band_curves[band](tap_voltage(vdd, tap))))
+        return count(float(band_curves[band](tap_level(blocks, tap))))
 
     counts = [[counted(band, tap) for tap in SCAN_TAPS] for band in sorted(band_curves)]
     band, tap = search(counts, target)
@@ -156,18 +160,18 @@ def calibrate_ratio(blocks, ratio):
 
     # the trial code charges the filter from the lower tap for all but half a cycle of the hold
     duration = (LOGIC["CHARGE_CYCLES"] - 0.5) / FREF
-    charged = charge(blocks, tap_voltage(vdd, low), LOGIC["TRIAL_CODE"], duration)
+    charged = charge(blocks, tap_level(blocks, low), LOGIC["TRIAL_CODE"], duration)
     rise = count(float(band_curves[band](charged))) - gain_low
 
     # boundaries are in 1/1024 of the trial code's current, the wanted rise in sixteenths of a count
     wanted = ratio * LOGIC["RISE_PER_RATIO"] * 64
     bounds = LOGIC["bounds"]
-    trial = pump_current(blocks, LOGIC["TRIAL_CODE"], tap_voltage(vdd, low))[0]
+    trial = pump_current(blocks, LOGIC["TRIAL_CODE"], tap_level(blocks, low))[0]
     asked = trial * wanted / (1024 * rise) if rise > 0 else math.inf
     setting = {"band": band, "tap": tap, "rise": rise, "asked": asked, "charged": charged,
-               "gain": (float(band_curves[band](tap_voltage(vdd, low + 4)))
-                        - float(band_curves[band](tap_voltage(vdd, low))))
-                       / (tap_voltage(vdd, low + 4) - tap_voltage(vdd, low))}
+               "gain": (float(band_curves[band](tap_level(blocks, low + 4)))
+                        - float(band_curves[band](tap_level(blocks, low))))
+                       / (tap_level(blocks, low + 4) - tap_level(blocks, low))}
     setting["spare"] = trim_spare(wanted, rise, bounds)
     if rise <= 0 or wanted <= rise * bounds[0] or wanted > rise * bounds[-1]:
         raise CalibrationFault(f"N = {ratio}: trim rise of {rise} counts asks for {asked * 1e6:.2f} uA, "

@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+from benches import chain
 from model import agreement, blocks, calibration, jitter
 from model.loop import Curve, Loop, ModelError, bandwidth_peaking, relock, second_order
 from model.plant import Plant
@@ -173,7 +174,7 @@ def test_pole_fit():
 def measured_blocks(scale=1.0):
     vdd = 1.2
     taps = np.array(blocks.SWEEP_TAPS)
-    vctrl = calibration.tap_voltage(vdd, taps)
+    vctrl = np.array([chain.tap_voltage(vdd, tap) for tap in taps])
     table = {}
     for band in range(8):
         frequency = 280e6 * 1.12 ** band * np.exp(2.5 * (vctrl - vctrl[0]))
@@ -181,7 +182,8 @@ def measured_blocks(scale=1.0):
                        "current": 1e-3 * (1 + band * 0.1) * vctrl}
     codes = 4e-6 * 1.07 ** np.arange(16) * scale
     up = np.repeat(codes[:, None], 3, axis=1)
-    return {"vdd": vdd, "temp": 27.0, "filter": {"resistance": 9e3, "c1": 70e-12, "c2": 1.4e-12},
+    return {"vdd": vdd, "temp": 27.0, "taps": np.array([chain.tap_voltage(vdd, tap) for tap in range(32)]),
+            "filter": {"resistance": 9e3, "c1": 70e-12, "c2": 1.4e-12},
             "pump": {"vctrl": np.array([0.36, 0.6, 0.84]), "up": up, "down": up.copy()}, "delay": 150e-12,
             "bands": table}
 
@@ -196,7 +198,7 @@ def plant_blocks(unit_scale=1.0, order=None):
     order = order or (lambda code: code)
     currents = np.array([plant.pump_amps(order(code)) for code in range(16)])
     up = np.repeat(currents[:, None], 2, axis=1)
-    return {"vdd": plant.vdd, "temp": 27.0, "delay": 150e-12, "bands": table,
+    return {"vdd": plant.vdd, "temp": 27.0, "taps": vctrl, "delay": 150e-12, "bands": table,
             "filter": {"resistance": plant.r, "c1": plant.c1, "c2": plant.c2},
             "pump": {"vctrl": np.array([0.0, plant.vdd]), "up": up, "down": up.copy()}}
 
@@ -240,7 +242,7 @@ def test_calibration_matches_the_logic_bench(unit_scale, codes):
     assert all(min(codes) - 1 <= setting["trim"] <= max(codes) + 1 for setting in stored.values())
     data = plant_blocks(unit_scale)
     for ratio, setting in stored.items():
-        found = float(calibration.curves(data)[setting["band"]](calibration.tap_voltage(1.2, setting["tap"])))
+        found = float(calibration.curves(data)[setting["band"]](data["taps"][setting["tap"]]))
         assert abs(found / (calibration.FREF * ratio) - 1) < 0.03
         assert 12 <= setting["tap"] <= 20
 
