@@ -58,10 +58,10 @@ CLOSE = 0.2e-6
 LAG = 2e-9
 HOLD_BEFORE = 5e-9
 START_PHASE = 0.02
-# in the sign-off run of revision 66e084f the loop settled (every error under 100 ps) 0.9 us
-# after release at typical, 0.7 us at slow and 1.4 us at fast, so the last 20 cycles (0.4 us)
-# start 0.2 us after the slowest settling
-SETTLE_WINDOW = 2.0e-6
+# The preset lies up to half a tap (about 1.4 % in frequency) off the lock point, on top of the
+# 2 ns phase error. From such a start (T18 for 0.655 V at typical) the phase error overshot to
+# -1.1 ns and still read -55 ps 2.0 us after release, so the window is 2.6 us.
+SETTLE_WINDOW = 2.6e-6
 SETTLE_STEP = 200e-12
 
 # transistor run
