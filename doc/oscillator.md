@@ -35,7 +35,7 @@ Every target from 300 to 600 MHz in 50 MHz steps lies between T12 and T20 of som
 
 The ring swings between vss and vreg, and outbuf shifts it to vdd without letting vdd set its timing. An inverter on vreg (10/4.5 um) gives the complement of ring0. Two current-mirror halves then shift the level. In each half an NMOS on one phase pulls a diode-connected PMOS at vdd, whose mirror pulls the output up, and an NMOS on the other phase pulls the output down. Both edges of the shifted nodes are therefore driven by currents that the ring's own levels set. Each shifted node drives one inverter on vdd: clk_out from a 6/15 um inverter, and clk_div and clk_mon each from a 3/7.5 um inverter. Dummy gates on ring1 and ring2 give the three ring nodes the same load.
 
-The first design compared ring0 with 0.42·vreg in two PMOS-input comparators whose tails were mirrored from a diode at vdd, and it averaged their edges in a cross-coupled latch before a two-stage driver. In a deck run by hand with vco_core and outbuf alone, vreg from a source and 30 mV peak at 10 MHz on vdd (typical, band 2, 294 MHz), its delay moved 16 ps pp, which added 3.7 ps pp of period jitter. Ideal tail currents in the same deck removed only a quarter of that. Most of it came from the latch and the driver chain, whose delay falls as vdd rises (about 0.15 ps per mV over three stages), so every vdd-side stage after the shifter was removed but the last one, whose input edge is current-driven and whose delay then moves little with vdd. One mirror branch always conducts, about 0.29 mA at typical and vreg 0.82 V (0.35 mW), against about 0.2 mA in the comparators' tails and bias. At 604 MHz at typical (band 6, vreg 0.82 V, the same hand-run deck without ripple) outbuf draws 0.45 mA from vdd, 0.53 mW against the 1.0 mW that the power budget gives it.
+The first design compared ring0 with 0.42·vreg in two PMOS-input comparators whose tails were mirrored from a diode at vdd, and it averaged their edges in a cross-coupled latch before a two-stage driver. In a deck run by hand with vco_core and outbuf alone, vreg from a source and 30 mV peak at 10 MHz on vdd (typical, band 2, 294 MHz), its delay moved 16 ps pp, which added 3.7 ps pp of period jitter. Ideal tail currents in the same deck removed only a quarter of that. Most of it came from the latch and the driver chain, whose delay falls as vdd rises (about 0.15 ps per mV over three stages), so every vdd-side stage after the shifter was removed but the last one, whose input edge is current-driven and whose delay then moves little with vdd. One mirror branch always conducts, about 0.29 mA at typical and vreg 0.82 V (0.35 mW), against about 0.2 mA in the comparators' tails and bias. At about 600 MHz at typical (band 6, vreg 0.82 V, the same hand-run deck without ripple) outbuf draws 0.45 mA from vdd, 0.53 mW against the 1.0 mW that the power budget gives it.
 
 The input inverter's switching point sits low. A 5/2.5 um inverter gave a duty cycle of 44.3 % at 600 MHz at the slow corner and −40 C in the ring bench, because its own delay at a vreg near 0.8 V adds only to the rising edge of clk_out. The wider inverter shortens that delay.
 
