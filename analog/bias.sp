@@ -50,7 +50,7 @@ xnref_fb ref_mirror ref_sense ref_tail vss sg13_lv_nmos w=10u l=1u ng=2
 xpref_diode ref_mirror ref_mirror vdd vdd sg13_lv_pmos w=2u l=2u ng=1
 xpref_load ref_out ref_mirror vdd vdd sg13_lv_pmos w=2u l=2u ng=1
 xpref_pass vref ref_out vdd vdd sg13_lv_pmos w=2u l=0.5u ng=2
-xrref_top vref ref_sense vss rppd w=0.5u l=274u b=0
+xrref_top vref ref_sense vss rppd w=0.5u l=271.2u b=0
 xrref_bottom ref_sense vss vss rppd w=0.5u l=315u b=0
 xcref_miller ref_out vref cap_cmim w=15u l=15u
 xpref_off ref_out en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1

@@ -1,4 +1,4 @@
-.subckt loopfilter vctrl tap_sel0 tap_sel1 tap_sel2 tap_sel3 tap_sel4 preset tap_en above vdd vss
+.subckt loopfilter vctrl vref tap_sel0 tap_sel1 tap_sel2 tap_sel3 tap_sel4 preset tap_en above vdd vss
 
 * loop filter
 xr1 vctrl plate vss rppd w=2u l=34.45u b=0 ; 4.5 kohm
@@ -94,9 +94,9 @@ cw_tap_sel4 tap_sel4 vss 3f
 cw_tap_sel4b tap_sel4b vss 3f
 
 * tap string
-xpst string_top tap_enb vdd vdd sg13_lv_pmos w=16u l=0.13u ; wide enough that the end switches move no tap by 1 mv
-xrtop string_top t31 vss rppd w=1u l=304.05u b=0 ; 29.62 segments
-xrs31 t31 t30 vss rppd w=1u l=10u b=0 ; 2.64 kohm, 98.7 segments in all, about 4.6 ua through the string
+* no top switch: the bottom one alone stops the string current, and a top switch's drop would move every tap with the corner
+xrtop vref t31 vss rppd w=1u l=47u b=0 ; 12.15 kohm, t31 at 0.800 v with vref at 0.850 v
+xrs31 t31 t30 vss rppd w=1u l=10u b=0 ; 2.64 kohm, 4.12 ua through the string
 xrs30 t30 t29 vss rppd w=1u l=10u b=0
 xrs29 t29 t28 vss rppd w=1u l=10u b=0
 xrs28 t28 t27 vss rppd w=1u l=10u b=0
@@ -127,9 +127,9 @@ xrs4 t4 t3 vss rppd w=1u l=10u b=0
 xrs3 t3 t2 vss rppd w=1u l=10u b=0
 xrs2 t2 t1 vss rppd w=1u l=10u b=0
 xrs1 t1 t0 vss rppd w=1u l=10u b=0
-xrbot t0 string_bottom vss rppd w=1u l=391.3u b=0 ; 38.11 segments, t0 at 0.386 vdd and t31 at 0.70 vdd
+xrbot t0 string_bottom vss rppd w=1u l=437.39u b=0 ; with the switch 112.5 kohm, t0 at 0.4632 v
 xnst string_bottom tap_en vss vss sg13_lv_nmos w=8u l=0.13u
-cw_string_top string_top vss 1f
+cw_vref vref vss 5f
 cw_string_bottom string_bottom vss 1f
 cw_t0 t0 vss 2f
 cw_t1 t1 vss 2f

@@ -6,8 +6,8 @@
 xpfd ref fb rst up upb dn dnb vdd vss pfd
 xlw up dn wide vdd vss lockwindow
 xcp up upb dn dnb trim0 trim1 trim2 trim3 en_cp ibias_cp vctrl vdd vss chargepump
-xlf vctrl tap_sel0 tap_sel1 tap_sel2 tap_sel3 tap_sel4 preset tap_en above vdd vss loopfilter
-xbias en_bias ibias_cp ibias_reg vdd vss bias
+xlf vctrl vref tap_sel0 tap_sel1 tap_sel2 tap_sel3 tap_sel4 preset tap_en above vdd vss loopfilter
+xbias en_bias ibias_cp ibias_reg vref vdd vss bias
 xreg vctrl en_reg ibias_reg vreg gate vdd vss regulator
 xvco gate vreg band0 band1 band2 ring0 ring1 ring2 vdd vss vco_core
 xbuf ring0 ring1 ring2 vreg clk_out clk_div clk_mon vdd vss outbuf
@@ -22,6 +22,7 @@ cw_dnb dnb vss 4f
 cw_vctrl vctrl vss 10f
 cw_ibias_cp ibias_cp vss 6f
 cw_ibias_reg ibias_reg vss 6f
+cw_vref vref vss 10f
 cw_gate gate vss 5f
 cw_vreg vreg vss 10f
 cw_ring0 ring0 vss 3f

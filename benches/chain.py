@@ -8,7 +8,8 @@ from benches import sources
 from reimon import measure, spice
 
 TAPS = 32
-WINDOW = (0.386, 0.70)
+# T0 and T31 in volts, on the bias block's vref and so the same at every supply
+WINDOW = (0.4632, 0.800)
 
 # Every counting run starts the chain from its DC operating point with the supply and the logic
 # levels up, so the bias and the regulator begin at their working point instead of taking the bias
@@ -60,8 +61,9 @@ DIVIDER_STATE = ("xdiv.bit0_q", "xdiv.bit1_q", "xdiv.bit2_q", "xdiv.bit3_q", "xd
 
 
 def tap_voltage(vdd, tap):
+    """Nominal voltage of a tap; vdd is kept for the callers and has no effect."""
     low, high = WINDOW
-    return vdd * (low + (high - low) * tap / (TAPS - 1))
+    return low + (high - low) * tap / (TAPS - 1)
 
 
 def restart():
@@ -166,7 +168,8 @@ def sweep_run(corner, folder, name, taps, dwells, counts, step=STEP):
         f"vctrl_drive vctrl_drive 0 pwl({' '.join(vctrl_points)})",
         "rfilter vctrl_drive vctrl 9k",
         *controls,
-        "xbias en ibias_cp ibias_reg vdd 0 bias",
+        "xbias en ibias_cp ibias_reg vref vdd 0 bias",
+        "cvref vref 0 0.2p",
         "rpump ibias_cp vdd 50k",
         "xreg vctrl en ibias_reg vreg gate vdd 0 regulator",
         *COUNTING,

@@ -29,7 +29,8 @@ xpfd ref fb rst up upb dn dnb vdd 0 pfd
 xlockwindow up dn wide vdd 0 lockwindow
 
 * loads
-xbias en ibias_cp ibias_reg vdd 0 bias
+xbias en ibias_cp ibias_reg vref vdd 0 bias
+cvref vref 0 0.2p
 rreg ibias_reg vdd 50k
 xcp up upb dn dnb trim0 trim1 trim2 trim3 en ibias_cp vctrl vdd 0 chargepump
 cw_up up 0 4f

@@ -67,7 +67,11 @@ def filter_capacitance(corner, folder):
     body = "\n".join([
         "vdd vdd 0 {vdd}",
         *sources.static("tap_en", 1), *sources.static("preset", 0), *sources.static_code("tap_sel", 16, 5),
-        "xlf vctrl tap_sel0 tap_sel1 tap_sel2 tap_sel3 tap_sel4 preset tap_en above vdd 0 loopfilter",
+        *sources.static("en", 1),
+        "xbias en ibias_cp ibias_reg vref vdd 0 bias",
+        "rpump ibias_cp vdd 50k",
+        "rreg ibias_reg vdd 50k",
+        "xlf vctrl vref tap_sel0 tap_sel1 tap_sel2 tap_sel3 tap_sel4 preset tap_en above vdd 0 loopfilter",
         # dc path for the operating point, 1e4 times the reactance
         "rdc vctrl 0 1e10",
         "iprobe 0 vctrl dc 0 ac 1",
@@ -154,7 +158,7 @@ def spur_run(corner, folder, lock, code):
         "v_pump pump_out vctrl 0",
         "xsupply gate vreg vdd vss vco_supply",
         *[macro.instance_line(name) for name in ("cw_up", "cw_upb", "cw_dn", "cw_dnb", "cw_vctrl", "cw_ibias_cp",
-                                                 "cw_ibias_reg", "cw_gate", "cw_vreg", "cw_wide")],
+                                                 "cw_ibias_reg", "cw_vref", "cw_gate", "cw_vreg", "cw_wide")],
         ".ends detector",
         "xdetector ref fb rst en_bias en_reg en_cp trim0 trim1 trim2 trim3 tap_sel0 tap_sel1 tap_sel2 tap_sel3 "
         "tap_sel4 preset tap_en above wide vctrl vreg vdd 0 detector",

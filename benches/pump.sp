@@ -1,4 +1,4 @@
-* charge pump: current per trim code, up/down match over the window, leakage when disabled
+* charge pump: current per trim code, up/down match over the window, leakage when disabled, and the bias block's vref
 
 * options
 .options reltol=1e-4 gmin=1e-15
@@ -6,7 +6,7 @@
 
 * sources
 vdd vdd 0 {vdd}
-vctrl vctrl 0 {0.54*vdd}
+vctrl vctrl 0 0.6375
 ven_bias en_bias_drive 0 {vdd}
 ren_bias en_bias_drive en_bias 1k
 ven en_drive 0 {vdd}
@@ -29,20 +29,42 @@ vtrim3 trim3_drive 0 0
 rtrim3 trim3_drive trim3 1k
 
 * cells under test
-xbias en_bias ibias_cp ibias_reg vdd 0 bias
+xbias en_bias ibias_cp ibias_reg vref vdd 0 bias
 xcp up upb dn dnb trim0 trim1 trim2 trim3 en ibias_cp vctrl vdd 0 chargepump
 
 * loads
 * the regulator's input diode and its wire
 xregload ibias_reg ibias_reg vdd vdd sg13_lv_pmos w=4u l=2u ng=2
 cregload ibias_reg 0 10f
+* the tap string with tap_en high, 206 kohm of rppd, and its wire
+xstring vref 0 0 rppd w=1u l=803.5u b=0
+cstring vref 0 20f
 
 * measures
 .control
-let low = 0.30 * supply
-let spacing = 0.02 * supply
-let high = 0.70 * supply + spacing / 2
-let middle = 12
+* vref at the corner's supply and its change from 1.14 to 1.26 v
+op
+set nominal_plot = $curplot
+alter vdd dc = 1.14
+alter ven_bias dc = 1.14
+op
+set low_plot = $curplot
+alter vdd dc = 1.26
+alter ven_bias dc = 1.26
+op
+set high_plot = $curplot
+setplot const
+let vref_v = {$nominal_plot}.vref
+let vref_supply_pct = 100 * abs({$high_plot}.vref - {$low_plot}.vref) / vref_v
+destroy $nominal_plot $low_plot $high_plot
+alter vdd dc = $&supply
+alter ven_bias dc = $&supply
+
+* t0 - 50 mv to t31 + 62.5 mv, codes read at 0.6375 v (t16)
+let low = 0.4125
+let spacing = 0.025
+let high = 0.8625 + spacing / 2
+let middle = 9
 let up_current = vector(16)
 let dn_current = vector(16)
 let mismatch_max_pct = 0
@@ -134,6 +156,8 @@ echo "code0_ua = $&code0_ua"
 echo "code15_ua = $&code15_ua"
 echo "span = $&span"
 echo "leak_na = $&leak_na"
+echo "vref_v = $&vref_v"
+echo "vref_supply_pct = $&vref_supply_pct"
 .endc
 
 .end

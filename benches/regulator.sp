@@ -42,7 +42,8 @@ vload6 vload6 0 pwl(0 0.6 70n 0.6 71n 0.7 98n 0.7 99n 0.8 121n 0.8 122n 0.9 143n
 vload7 vload7 0 pwl(0 0.6 70n 0.6 71n 0.7 98n 0.7 99n 0.8 121n 0.8 122n 0.9 143n 0.9)
 
 * cells under test
-xbias en icp ibias vddr 0 bias
+xbias en icp ibias vref vddr 0 bias
+cvref vref 0 0.2p
 xreg vctrl en ibias sense gate vddr 0 regulator
 xvco gate vreg b0 b1 b2 ring0 ring1 ring2 vddv 0 vco_core
 xbuf ring0 ring1 ring2 vreg clk div mon vddv 0 outbuf

@@ -30,7 +30,8 @@ vctrl_step vctrl_drive tap dc 0
 rfilter vctrl_drive vctrl 9k
 
 * cells under test
-xbias en ibias_cp ibias_reg vdd 0 bias
+xbias en ibias_cp ibias_reg vref vdd 0 bias
+cvref vref 0 0.2p
 xreg vctrl en ibias_reg vreg gate vdd 0 regulator
 xvco gate vreg band0 band1 band2 ring0 ring1 ring2 ring_supply 0 vco_core
 xbuf ring0 ring1 ring2 vreg clk_out clk_div clk_mon vdd 0 outbuf

@@ -61,7 +61,7 @@ def filter_elements(netlist_text, source):
 
 
 def tap_levels(corner, folder):
-    """Voltage of every tap of the filter's string, from the corner's netlist at its supply."""
+    """Voltage of every tap of the filter's string on the bias block's vref, at the corner's supply."""
     netlist = corner["netlist"].read_text()
     _, body = macro.subckt(netlist, "loopfilter")
     nets = {net for line in body for net in macro.nodes(line)}
@@ -73,9 +73,12 @@ def tap_levels(corner, folder):
     signals = [f"v(xlf.t{tap})" for tap in range(count)]
     body_lines = [
         "vdd vdd 0 {vdd}",
-        *sources.static("tap_en", 1), *sources.static("preset", 0),
+        *sources.static("tap_en", 1), *sources.static("preset", 0), *sources.static("en_bias", 1),
         *sources.static_code("tap_sel", 0, 5),
-        "xlf vctrl tap_sel0 tap_sel1 tap_sel2 tap_sel3 tap_sel4 preset tap_en above vdd 0 loopfilter",
+        "xbias en_bias ibias_cp ibias_reg vref vdd 0 bias",
+        "r_pump ibias_cp vdd 50k",
+        "r_regulator ibias_reg vdd 50k",
+        "xlf vctrl vref tap_sel0 tap_sel1 tap_sel2 tap_sel3 tap_sel4 preset tap_en above vdd 0 loopfilter",
         "cvctrl vctrl 0 1p",
         ".tran 1n 4n",
     ]

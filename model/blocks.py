@@ -114,7 +114,7 @@ def filter_values(corner):
     body = "\n".join([
         "vdd vdd 0 {vdd}",
         "vtest vctrl 0 dc {0.5*vdd} ac 1",
-        "xlf vctrl 0 0 0 0 0 0 0 above vdd 0 loopfilter",
+        "xlf vctrl 0 0 0 0 0 0 0 0 above vdd 0 loopfilter",
         "cabove above 0 5f",
         f".ac dec 20 {FILTER_POINTS[0]:g} {FILTER_POINTS[1]:g}",
     ])
@@ -173,7 +173,8 @@ def regulator(corner, points):
     for name, vctrl, vreg, current, conductance in points:
         lines += [
             f"vctrl_{name} vctrl_{name} 0 dc {vctrl:.6f} ac 1",
-            f"xbias_{name} en ibias_cp_{name} ibias_reg_{name} vdd 0 bias",
+            f"xbias_{name} en ibias_cp_{name} ibias_reg_{name} vref_{name} vdd 0 bias",
+            f"cvref_{name} vref_{name} 0 0.2p",
             f"r_pump_{name} ibias_cp_{name} vdd 50k",
             f"xreg_{name} vctrl_{name} en ibias_reg_{name} vreg_{name} gate_{name} vdd 0 regulator",
             f"xsupply_{name} gate_{name} vreg_{name} vdd 0 vco_supply",
@@ -211,7 +212,8 @@ def pump_currents(corner):
             switches = "high low low high" if direction == "up" else "low high high low"
             lines += [
                 f"vsense_{name} vctrl out_{name} 0",
-                f"xbias_{name} high ibias_cp_{name} ibias_reg_{name} vdd 0 bias",
+                f"xbias_{name} high ibias_cp_{name} ibias_reg_{name} vref_{name} vdd 0 bias",
+                f"cvref_{name} vref_{name} 0 0.2p",
                 f"xcp_{name} {switches} {trim} high ibias_cp_{name} out_{name} vdd 0 chargepump",
                 # the regulator's input diode and its wire
                 f"xregload_{name} ibias_reg_{name} ibias_reg_{name} vdd vdd sg13_lv_pmos w=4u l=2u ng=2",

@@ -227,7 +227,7 @@ def filter_noise(corner, vctrl):
         "vdd vdd 0 {vdd}",
         f"v_hold hold 0 {vctrl:.5f} ac 1",
         "r_hold hold vctrl 1g noisy=0",
-        "xlf vctrl 0 0 0 0 0 0 0 above vdd 0 loopfilter",
+        "xlf vctrl 0 0 0 0 0 0 0 0 above vdd 0 loopfilter",
         "cabove above 0 5f",
     ])
     return spectrum("filter_noise", corner, body, "v(vctrl)", "v_hold")
@@ -241,7 +241,8 @@ def pump_noise(corner, code, vctrl):
         "h_sense sense 0 v_hold 1",
         *sources.static("en", 1), *sources.static("up", 1), *sources.static("upb", 0),
         *sources.static("dn", 1), *sources.static("dnb", 0), *sources.static_code("trim", code, 4),
-        "xbias en ibias_cp ibias_reg vdd 0 bias",
+        "xbias en ibias_cp ibias_reg vref vdd 0 bias",
+        "cvref vref 0 0.2p",
         "rreg ibias_reg vdd 50k",
         "xcp up upb dn dnb trim0 trim1 trim2 trim3 en ibias_cp vctrl vdd 0 chargepump",
     ])
@@ -255,7 +256,8 @@ def regulator_noise(corner, supply_stage, vctrl, vreg, current, conductance):
         "vdd vdd 0 {vdd}",
         *sources.static("en", 1),
         f"v_vctrl vctrl 0 {vctrl:.5f} ac 1",
-        "xbias en ibias_cp ibias_reg vdd 0 bias",
+        "xbias en ibias_cp ibias_reg vref vdd 0 bias",
+        "cvref vref 0 0.2p",
         "r_pump ibias_cp vdd 50k",
         "xreg vctrl en ibias_reg vreg gate vdd 0 regulator",
         "xsupply gate vreg vdd 0 vco_supply",

@@ -28,7 +28,7 @@ bpump vss vctrl i={(v(en)>0.6)*iunit*pwr(ratio, v(code)-8)*((v(up)>0.6) - (v(dn)
 rbias ibias vdd 100k
 .ends chargepump
 
-.subckt loopfilter vctrl tap_sel0 tap_sel1 tap_sel2 tap_sel3 tap_sel4 preset tap_en above vdd vss
+.subckt loopfilter vctrl vref tap_sel0 tap_sel1 tap_sel2 tap_sel3 tap_sel4 preset tap_en above vdd vss
 .param rz=9k c1=70p c2=1.4p
 rfilter vctrl plate {rz}
 cone plate vss {c1}
@@ -40,9 +40,10 @@ bvctrl vss vctrl i={(v(preset)>0.6)*(v(tap)-v(vctrl))/700}
 babove above vss v={(v(tap_en)>0.6)*v(vdd)*(v(plate)>v(tap))}
 .ends loopfilter
 
-.subckt bias en ibias_cp ibias_reg vdd vss
+.subckt bias en ibias_cp ibias_reg vref vdd vss
 bcp ibias_cp vss i={(v(en)>0.6)*2u}
 breg ibias_reg vss i={(v(en)>0.6)*10u}
+bref vref vss v={(v(en)>0.6)*0.85}
 .ends bias
 
 .subckt regulator vctrl en ibias vreg gate vdd vss

@@ -3,9 +3,14 @@
 r1 d s 1meg
 .ends sg13_lv_pmos
 
-.subckt bias en ibias_cp ibias_reg vdd vss
+.subckt rppd a b bn w=1u l=1u b=0
+r1 a b {257 * l / w}
+.ends rppd
+
+.subckt bias en ibias_cp ibias_reg vref vdd vss
 r1 ibias_cp vdd 1meg
 r2 ibias_reg vss 1meg
+bref vref vss v={0.85 + 0.01 * (v(vdd) - 1.2)}
 .ends bias
 
 .subckt chargepump up upb dn dnb trim0 trim1 trim2 trim3 en ibias vctrl vdd vss
