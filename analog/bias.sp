@@ -57,15 +57,21 @@ xpref_off ref_out en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xnref_off vref enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * pump current, flat over an rppd
+* a pmos source and an nmos mirror, since an nmos follower on the rppd ran out of drain
+* voltage under the pump's input diode at slow and -40 c
 xnpump_tail pump_tail nbias vss vss sg13_lv_nmos w=2u l=4u ng=1
-xnpump_in pump_mirror flat pump_tail vss sg13_lv_nmos w=10u l=1u ng=2
-xnpump_fb pump_gate pump_sense pump_tail vss sg13_lv_nmos w=10u l=1u ng=2
+xnpump_in pump_gate flat pump_tail vss sg13_lv_nmos w=10u l=1u ng=2
+xnpump_fb pump_mirror pump_sense pump_tail vss sg13_lv_nmos w=10u l=1u ng=2
 xppump_diode pump_mirror pump_mirror vdd vdd sg13_lv_pmos w=2u l=2u ng=1
 xppump_load pump_gate pump_mirror vdd vdd sg13_lv_pmos w=2u l=2u ng=1
-xnpump_follow ibias_cp pump_gate pump_sense vss sg13_lv_nmos w=10u l=1u ng=2
-xrpump pump_sense vss vss rppd w=0.5u l=186u b=0
-xcpump pump_gate vss cap_cmim w=15u l=15u
-xnpump_off pump_gate enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xppump_source pump_sense pump_gate vdd vdd sg13_lv_pmos w=2u l=1u ng=1
+xrpump pump_sense vss vss rppd w=0.5u l=220u b=0
+xcpump pump_gate pump_sense cap_cmim w=15u l=15u
+xppump_copy pump_diode pump_gate vdd vdd sg13_lv_pmos w=2u l=1u ng=1
+xnpump_diode pump_diode pump_diode vss vss sg13_lv_nmos w=4u l=2u ng=2
+xnpump_out ibias_cp pump_diode vss vss sg13_lv_nmos w=4u l=2u ng=2
+xppump_off pump_gate en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xnpump_off pump_diode enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * temperature leg
 * a little core current cancels the resistor's rise with temperature at typical
@@ -91,6 +97,7 @@ cw_pump_tail pump_tail vss 1f
 cw_pump_mirror pump_mirror vss 1f
 cw_pump_gate pump_gate vss 2f
 cw_pump_sense pump_sense vss 2f
+cw_pump_diode pump_diode vss 2f
 cw_ibias_cp ibias_cp vss 5f
 cw_ibias_reg ibias_reg vss 5f
 .ends bias

@@ -13,7 +13,7 @@ xptrim3 trim3b trim3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xntrim3 trim3b trim3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * bias input
-xpinsw pin enb ibias vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xpinsw pin enb ibias vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; at 1 um the bias output was squeezed to 0.3 v at slow and -40 c
 xpin pin pin vdd vdd sg13_lv_pmos w=22u l=0.5u ng=22 ; 22 fingers against 9 + 7 place the codes across the current that the gain trim asks at every corner and temperature end
 xpinoff pin en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 

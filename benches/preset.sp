@@ -33,7 +33,11 @@ vtap_sel4 tap_sel4_drive 0 pwl(0 0 1200n 0 1200.1n {vdd} 2300n {vdd} 2300.1n 0 4
 rtap_sel4 tap_sel4_drive tap_sel4 1k
 
 * cells under test
-xfilter vctrl tap_sel0 tap_sel1 tap_sel2 tap_sel3 tap_sel4 preset tap_en above vdd 0 loopfilter
+xfilter vctrl vref tap_sel0 tap_sel1 tap_sel2 tap_sel3 tap_sel4 preset tap_en above vdd 0 loopfilter
+
+* the bias block's vref, through its output resistance at slow (2.1 kohm up to 100 khz)
+vvref vref_drive 0 0.85
+rvref vref_drive vref 2.1k
 
 * loads
 * the regulator's input and its wire, and the disabled pump
