@@ -2,22 +2,43 @@
 
 ## Bias
 
-The bias block is a beta multiplier. Two NMOS devices of width ratio 4 share a gate, the wide one carries an rppd resistor of 46 squares (about 12 kOhm) in its source, and a PMOS mirror forces equal currents in both branches. The core current is therefore set by the resistor and the NMOS transconductance factor and goes as 1/(mu·R²), which rises with temperature roughly as T^1.5. NMOS mirrors of the core diode sink the two outputs.
+The bias block holds a beta multiplier, a flat reference voltage vref for the tap string, and the pump's reference current.
 
-A weak PMOS (0.15/8 um) pulls the start-up node high whenever the core is off, and the start-up NMOS then injects current from the PMOS gate into the NMOS gate. Once the core runs, a sense NMOS on the NMOS gate holds the start-up node near ground. With en low, the PMOS gate is pulled to vdd, the NMOS gate and the start-up node to ground, so the core and both outputs carry leakage only.
+The core has two NMOS devices of width ratio 4 on one gate, an rppd of 46 squares (about 12 kOhm) in the source of the wide one, and a PMOS mirror that forces equal currents in both branches. Its current goes as 1/(mu·R²) and rises with temperature about as T^1.5. The wide device carries an NMOS cascode whose gate is set by a long diode fed from the PMOS mirror, because pbias follows vdd and the wide device's drain otherwise moved with the supply (the core current rose 7 % from 1.14 to 1.26 V, 3.4 % with the cascode). ibias_reg is an NMOS mirror of the core diode, about 9.6 uA at typical.
 
-| Output | Typical | Slow | Fast |
-|---|---|---|---|
-| ibias_cp | 5.17 uA | 5.94 uA | 5.01 uA |
-| ibias_reg | 10.13 uA | 11.56 uA | 9.83 uA |
+A PMOS mirror feeds about 5 uA of core current into a 19 um rppd (0.5 um wide) over a PMOS diode whose well is tied to its source. The diode's source-gate voltage falls with temperature and the core current through the resistor rises, so their sum, the node `flat`, is about 0.456 V at typical and moves about 1.5 % from −40 to 125 C. An amplifier (NMOS pair, PMOS mirror load) drives a PMOS pass device, and an rppd divider of 271.2 um over 315 um feeds vref back, so vref is 1.861 times `flat` (0.850 V at typical). A 0.35 pF Miller capacitor from vref to the pass gate compensates the loop. The tap string's 4.12 uA is the only load that switches, and the divider carries about 1.5 uA at all times.
 
-The currents were taken with a PMOS diode of 4/2 um (two fingers) at vdd on each output. At the temperature crossings ibias_cp is 3.25 uA at slow and -40 C and 8.93 uA at fast and 125 C. After a step on en the outputs are within 1 % of their final value about 0.1 us after the edge at every corner. With en high during a vdd ramp from 0 in 1 us they are within 1 % by 0.99 us, when the ramp ends. Both start-up cases were also run at -40 C and 125 C at each corner. With en low the outputs sink at most 6 nA (slow corner).
+The pump's reference is `flat` forced across a 220 um rppd (0.5 um wide) by a second amplifier and a PMOS source. A copy of that PMOS feeds an NMOS diode, and its mirror sinks ibias_cp. The current therefore goes as `flat`/R. Since `flat` is highest at the slow process where the rppd is highest, the two partly cancel, and the current spreads far less than the beta multiplier's 1/(mu·R²). A 0.15/8 um mirror of the core diode adds a little current that rises with temperature, which cancels the rppd's own rise at typical. An NMOS follower on the rppd was tried first, but under the pump's input diode it had no drain voltage left at slow and −40 C.
+
+With en low the core is off, the pass gate and the pump source's gate are pulled to vdd, and vref, the cascode gate and the NMOS diode of ibias_cp are pulled to vss.
+
+vref was taken from operating points of a hand-run deck with the bias block, the pump's input diode and its enable switch, the regulator's input diode and the tap string's 206 kOhm on vref (typical, ss and ff process at their corner supply).
+
+| vref | −40 C | 27 C | 125 C | Over temperature |
+|---|---|---|---|---|
+| typical (1.2 V) | 0.8522 V | 0.8500 V | 0.8515 V | 0.26 % |
+| ss (1.14 V, wcs) | 0.9188 V | not run | 0.9068 V | 1.3 % |
+| ff (1.26 V, bcs) | 0.7834 V | not run | 0.7964 V | 1.7 % |
+
+vref follows the process by about ±8 %, because the PMOS diode's threshold moves with the corner. The taps therefore sit about 8 % higher at the slow process and 8 % lower at the fast process than their nominal voltages, for example T31 at about 0.86 V at slow and −40 C. The output resistance of vref at low frequency is 0.65 kOhm at ff, 1.1 kOhm at typical and 2.1 kOhm at ss (an AC run of the same deck), and it peaks near 10 MHz at 12 to 31 kOhm.
+
+The pump bench prints vref at the corner's supply and its change from 1.14 to 1.26 V (`signoff sim signoff/reimon.toml pump --corner CORNER`, commit ad226eb, and `signoff sim benches/crossings.toml pump --corner CORNER`).
+
+| Corner | vref_v | vref_supply_pct |
+|---|---|---|
+| typical (27 C) | 0.8500 V | 0.32 % |
+| slow (125 C) | 0.9068 V | 0.45 % |
+| fast (−40 C) | 0.7834 V | 0.31 % |
+| slow_cold (−40 C) | 0.9188 V | 0.32 % |
+| fast_hot_low (125 C) | 0.7929 V | 0.44 % |
+
+The start-up after en and after a supply ramp, and the settling of vref after a step of tap_en, were not run on this bias block. The figures of the earlier beta-multiplier block (outputs within 1 % about 0.1 us after en) no longer apply.
 
 ## Charge pump
 
 ### Current reference and trim
 
-The pump takes ibias_cp through a PMOS diode of 26 unit fingers, which sets the scale of every code (see Trim span). A chain of four switched mirror stages multiplies that current by a fixed ratio for each trim bit, so the codes form a geometric progression without a decoder. Each stage has a base leg and a leg switched by its bit. The unit fingers of a stage are identical, so the ratio is set by finger counts alone.
+The pump takes ibias_cp through a 4 um enable switch and a PMOS diode of 22 unit fingers, which sets the scale of every code (see Trim span). A chain of four switched mirror stages multiplies that current by a fixed ratio for each trim bit, so the codes form a geometric progression without a decoder. Each stage has a base leg and a leg switched by its bit. The unit fingers of a stage are identical, so the ratio is set by finger counts alone.
 
 | Bit | Stage | Ratio |
 |---|---|---|
@@ -84,30 +105,47 @@ The crossings were run earlier, before the band bank was made 12 % larger and th
 
 At slow_passives_low the codes hold the wanted current with 25 % to spare, but at the other two crossings they cannot hold it. At slow_cold code 15 lies 8 % below the highest wanted current (N = 9), and at fast_hot_low code 0 lies 13 % above the lowest (N = 6, band 0 at T6). Over those two runs the wanted current spans 0.89 to 3.06 times code 0, a factor of 3.45, and 16 codes with steps of at most 8 % span no more than 1.08^15 = 3.17. The code currents follow the beta multiplier (1/(mu·R²), with the resistor corner adding to the temperature) and rise 3.2 times from slow_cold to fast_hot_low, while the wanted current moves far less, because cold raises g and the lock points stay near mid-window. Neither stage ratios nor the input diode can close this. The pump needs a reference that tracks C1/g more closely than the beta multiplier does, and this remains open. The larger band bank slows band 0, which should move the 300 MHz lock point at fast_hot_low up the window and lower its g, so the low end there may improve, but it has not been rerun. The gain trim fails a ratio whose wanted current lies more than half a step outside codes 0 and 15. On these estimates that is N = 6 at fast_hot_low and N = 6, 7 and 9 at slow_cold, where the calibration would mark the ratio invalid. The logic measures g as a chord over four taps rather than this local slope, so its own figures will differ somewhat, and the model bench has not been run at the crossings.
 
+## Unit current against the trim span
+
+The codes of the rebuilt reference were read from the pump bench at the three corners and at the two temperature crossings (commit ad226eb). Every code scales with ibias_cp, so code 0 and code 15 stand for the unit current.
+
+| Corner | Process, supply, temperature | Code 0 | Code 8 | Code 15 |
+|---|---|---|---|---|
+| typical | tt, 1.2 V, 27 C | 4.687 uA | 8.138 uA | 13.27 uA |
+| slow | ss, 1.14 V, 125 C | 4.357 uA | 7.534 uA | 12.26 uA |
+| slow_cold | ss, 1.14 V, −40 C | 3.674 uA | 6.304 uA | 10.21 uA |
+| fast | ff, 1.26 V, −40 C | 5.362 uA | 9.330 uA | 15.21 uA |
+| fast_hot_low | ff, 1.14 V, 125 C | 5.674 uA | 9.708 uA | 15.75 uA |
+
+Code 0 spreads 1.54 times over these five runs, against 3.24 times for the beta multiplier (2.27 to 7.35 uA on 26 fingers). From −40 to 125 C it rises 19 % at the slow process and 6 % at the fast process. ibias_cp itself moves less (5.41 to 5.53 uA at ss in the hand-run deck above), and most of the cold drop at slow comes from the pump's own chain, whose code 0 falls from 0.94 to about 0.82 of ibias_cp there. Against the loop model's requests on the earlier reference, code 0 at fast_hot_low now lies 1.38 times below the 7.8 uA asked at fast and 125 C, and code 15 at slow_cold 1.40 times above the 7.3 uA asked at slow and −40 C. The model has not been run on the new reference, and typical at −40 C and 125 C was not run with the pump bench.
+
 ## Results of the pump bench
 
-`benches/pump.sp` is a plain deck with the bias block as the current source and the regulator's input diode on ibias_reg. For each code it sets up and then down and sweeps vctrl by .dc from 0.30 vdd to 0.70 vdd in steps of 0.02 vdd, which covers both the first and the moved control window. The code currents are read at 0.54 vdd, the middle of the moved window. The mismatch is 2·abs(up − down)/(up + down) at every point of every sweep. With en low, one sweep for each up/down state gives the leakage, the largest current into vctrl. Each corner takes about 20 s of CPU time.
+`benches/pump.sp` is a plain deck with the bias block as the current source, the regulator's input diode on ibias_reg and the tap string's 206 kOhm of rppd on vref. It first reads vref from operating points at the corner's supply, at 1.14 V and at 1.26 V. For each code it then sets up and then down and sweeps vctrl by .dc from 0.4125 V to 0.8625 V in steps of 25 mV, which covers T0 to T31 with about 50 mV to spare. The code currents are read at 0.6375 V (T16). The mismatch is 2·abs(up − down)/(up + down) at every point of every sweep. With en low, one sweep for each up/down state gives the leakage, the largest current into vctrl. Each corner takes about 20 s of CPU time.
 
 | Figure | Meaning |
 |---|---|
-| up_ua_codeNN, dn_ua_codeNN | up and down current of code NN at 0.54 vdd |
+| up_ua_codeNN, dn_ua_codeNN | up and down current of code NN at T16 |
 | code0_ua, code15_ua, span | up current of codes 0 and 15, and their ratio |
 | step_max_pct | largest step between adjacent codes, up or down |
 | mismatch_max_pct | largest up/down mismatch over codes and window |
 | leak_na | largest current into vctrl with en low |
+| vref_v | vref at the corner's supply |
+| vref_supply_pct | change of vref from 1.14 to 1.26 V, in % of vref_v |
 
-| Figure | typical | slow | fast | slow_cold | fast_hot_low | slow_passives_low | fast_passives_high |
-|---|---|---|---|---|---|---|---|
-| code0_ua | 4.136 | 4.720 | 4.203 | 2.271 | 7.352 | 5.717 | 3.232 |
-| up_ua_code08 | 7.198 | 8.150 | 7.352 | 3.931 | 12.58 | 9.840 | 5.682 |
-| code15_ua | 11.75 | 13.25 | 12.02 | 6.399 | 20.39 | 15.97 | 9.320 |
-| span | 2.841 | 2.808 | 2.860 | 2.817 | 2.774 | 2.793 | 2.883 |
-| step_max_pct | 7.629 | 7.599 | 7.651 | 7.606 | 7.597 | 7.582 | 7.681 |
-| mismatch_max_pct | 0.603 | 0.746 | 0.619 | 0.361 | 1.300 | 0.691 | 0.705 |
-| leak_na | 0.0044 | 0.147 | 0.011 | 0.0005 | 0.201 | 0.147 | 0.011 |
-| CPU time | 18 s | 16 s | 20 s | 24 s | 16 s | 18 s | 20 s |
+| Figure | typical | slow | fast | slow_cold | fast_hot_low |
+|---|---|---|---|---|---|
+| code0_ua | 4.687 | 4.357 | 5.362 | 3.674 | 5.674 |
+| up_ua_code08 | 8.138 | 7.534 | 9.330 | 6.304 | 9.708 |
+| code15_ua | 13.27 | 12.26 | 15.21 | 10.21 | 15.75 |
+| span | 2.831 | 2.814 | 2.837 | 2.778 | 2.776 |
+| step_max_pct | 7.618 | 7.605 | 7.624 | 7.569 | 7.617 |
+| mismatch_max_pct | 0.580 | 0.771 | 0.549 | 0.303 | 1.439 |
+| leak_na | 0.0035 | 0.134 | 0.0096 | 0.0004 | 0.178 |
+| vref_v | 0.8500 | 0.9068 | 0.7834 | 0.9188 | 0.7929 |
+| vref_supply_pct | 0.32 | 0.45 | 0.31 | 0.32 | 0.44 |
 
-The commands were `signoff sim signoff/reimon.toml pump --corner CORNER` at the three corners and `signoff sim benches/crossings.toml pump --corner CORNER` at the crossings. The rows pump_step (at most 8 %), pump_match (at most 3 %) and pump_leak (at most 1 nA) are met at all seven. The span is 2.84 against the ideal 2.95, because the PMOS output mirror loses a little gain as its current rises.
+The commands were `signoff sim signoff/reimon.toml pump --corner CORNER` at the three corners and `signoff sim benches/crossings.toml pump --corner CORNER` at the two temperature crossings, on commit ad226eb. The rows pump_step (at most 8 %), pump_match (at most 3 %) and pump_leak (at most 1 nA) are met at all five. slow_passives_low and fast_passives_high were not run on the new reference. The span is 2.78 to 2.84 against the ideal 2.95, because the PMOS output mirror loses a little gain as its current rises.
 
 ## Hand runs
 
