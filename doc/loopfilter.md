@@ -5,6 +5,7 @@ The loop filter cell holds the loop's R, C1 and C2, the 32-tap string that gives
 | Port | Direction | Use |
 |---|---|---|
 | vctrl | inout | loop filter voltage, the regulator's reference and the pump output |
+| vref | in | the bias block's reference, the top of the tap string |
 | tap_sel0 to tap_sel4 | in | selected tap T0 to T31 |
 | preset | in | high drives vctrl and the C1 plate from the selected tap |
 | tap_en | in | high powers the string, the bias, the buffer and the comparator |
@@ -18,15 +19,9 @@ The bottom plates of both capacitors are on vss, so their substrate capacitance 
 
 ## Tap string and select
 
-The string runs from a 16 um PMOS switch at vdd to an 8 um NMOS switch at vss, both gated by tap_en. It has 31 segments of 2.64 kOhm (rppd, 1 um by 10 um) between T0 and T31, a top resistor of 29.62 segments and a bottom resistor of 38.11 segments. That is 261 kOhm in all, about 4.6 uA at 1.2 V, and Tk lies at vdd·(0.386 + 0.314·k/31). A five-level tree of transmission gates (2 um devices) picks the tap, with tap_sel0 at the level next to the string, and its output node `tap` feeds both the buffer and the comparator.
+The string hangs from the bias block's vref (0.850 V at typical) and ends in an 8 um NMOS switch at vss gated by tap_en, so it carries current only while tap_en is high. It has no top switch, because its drop would move every tap with the corner. It has 31 segments of 2.639 kOhm (rppd, 1 um by 10 um) between T0 and T31, a top resistor of 47 um (12.15 kOhm) and a bottom resistor of 437.39 um, which with the switch's 75 Ohm makes 112.5 kOhm. That is 206.5 kOhm in all and 4.12 uA, and at nominal vref Tk lies at 0.4632 V + k·10.865 mV, from 0.4632 V (T0) to 0.800 V (T31), at every supply. The taps follow vref over process and temperature (see the pump document, Bias). A five-level tree of transmission gates (2 um devices) picks the tap, with tap_sel0 at the level next to the string, and its output node `tap` feeds both the buffer and the comparator.
 
-| Tap error against the formula (hand-run, DC) | slow | typical | fast | slow_cold | fast_hot_low |
-|---|---|---|---|---|---|
-| T0 | +1.4 mV | +0.0 mV | −0.7 mV | +0.1 mV | +0.8 mV |
-| T16 | +0.7 mV | −0.2 mV | −0.2 mV | −0.2 mV | +0.6 mV |
-| T31 | −0.3 mV | −0.3 mV | +0.3 mV | −0.4 mV | +0.2 mV |
-
-The crossings are those of the block benches' crossing configuration (slow_cold is the slow process at 1.14 V and −40 C, fast_hot_low the fast process at 1.14 V and 125 C, each with its passives at the same side). The errors were read from an operating point of the cell with tap_en high and preset low.
+The tap errors of the vdd-divided string are no longer valid and have not been taken again on the new string.
 
 ## Preset buffer
 
@@ -82,16 +77,10 @@ The current flows into the filter and comes almost entirely from the reverse-bia
 
 ## Results
 
-The bench was run on the moved string with `signoff sim signoff/reimon.toml preset --corner CORNER` at the three corners and `signoff sim benches/crossings.toml preset --corner CORNER` at the four crossings, one run at a time. Each run took 2.3 to 2.8 minutes of CPU time.
+In the preset bench vref comes from a 0.85 V source through 2.1 kOhm, the bias block's output resistance at slow, since the bench's cell list holds only the loop filter and the pump. The bench was run on the string on vref with `signoff sim signoff/reimon.toml preset --corner CORNER` (commit ad226eb). The runs on the vdd-divided string are superseded.
 
 | Corner | error_mv | settle_ns | above_ok |
 |---|---|---|---|
-| typical | 1.810 | 206.3 | 1 |
-| slow | 2.626 | 241.1 | 1 |
-| fast | 1.161 | 158.1 | 1 |
-| slow_cold | 1.557 | 227.5 | 1 |
-| fast_hot_low | 2.293 | 189.6 | 1 |
-| slow_passives_low | 2.826 | 232.4 | 1 |
-| fast_passives_high | 1.187 | 189.6 | 1 |
+| typical | 1.387 | 198.5 | 1 |
 
-The row preset_settle (at most 5 mV) is met at the three corners and at the four crossings. error_mv is the worst of all six presets, not only the largest step. Mismatch was not simulated, and the random offset of the buffer and the comparator pairs comes on top of these figures.
+The row preset_settle (at most 5 mV) is met at typical. slow, fast and the crossings were not run on the new string, nor the bench with the bias block itself driving vref. error_mv is the worst of all six presets, not only the largest step. Mismatch was not simulated, and the random offset of the buffer and the comparator pairs comes on top of these figures.
