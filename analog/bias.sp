@@ -52,7 +52,10 @@ xpref_load ref_out ref_mirror vdd vdd sg13_lv_pmos w=2u l=2u ng=1
 xpref_pass vref ref_out vdd vdd sg13_lv_pmos w=2u l=0.5u ng=2
 xrref_top vref ref_sense vss rppd w=0.5u l=271.2u b=0
 xrref_bottom ref_sense vss vss rppd w=0.5u l=315u b=0
-xcref_miller ref_out vref cap_cmim w=15u l=15u
+* miller capacitor behind an rppd: without it the zero sat near the crossover, and vref
+* and the pump current rang by 6 mv and 6 ua at typical
+xcref_miller ref_out ref_zero cap_cmim w=15u l=15u
+xrref_zero ref_zero vref vss rppd w=0.5u l=30u b=0
 xpref_off ref_out en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xnref_off vref enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
@@ -66,7 +69,8 @@ xppump_diode pump_mirror pump_mirror vdd vdd sg13_lv_pmos w=2u l=2u ng=1
 xppump_load pump_gate pump_mirror vdd vdd sg13_lv_pmos w=2u l=2u ng=1
 xppump_source pump_sense pump_gate vdd vdd sg13_lv_pmos w=2u l=1u ng=1
 xrpump pump_sense vss vss rppd w=0.5u l=220u b=0
-xcpump pump_gate pump_sense cap_cmim w=15u l=15u
+xcpump pump_gate pump_zero cap_cmim w=15u l=15u
+xrpump_zero pump_zero pump_sense vss rppd w=0.5u l=30u b=0
 xppump_copy pump_diode pump_gate vdd vdd sg13_lv_pmos w=2u l=1u ng=1
 xnpump_diode pump_diode pump_diode vss vss sg13_lv_nmos w=4u l=2u ng=2
 xnpump_out ibias_cp pump_diode vss vss sg13_lv_nmos w=4u l=2u ng=2
@@ -93,11 +97,13 @@ cw_ref_out ref_out vss 2f
 cw_ref_mirror ref_mirror vss 1f
 cw_ref_sense ref_sense vss 2f
 cw_vref vref vss 5f
+cw_ref_zero ref_zero vss 1f
 cw_pump_tail pump_tail vss 1f
 cw_pump_mirror pump_mirror vss 1f
 cw_pump_gate pump_gate vss 2f
 cw_pump_sense pump_sense vss 2f
 cw_pump_diode pump_diode vss 2f
+cw_pump_zero pump_zero vss 1f
 cw_ibias_cp ibias_cp vss 5f
 cw_ibias_reg ibias_reg vss 5f
 .ends bias
