@@ -39,7 +39,8 @@ xnreg ibias_reg nbias vss vss sg13_lv_nmos w=4u l=4u ng=2
 * the pmos source-gate voltage falls with temperature and the core current through the
 * resistor rises, so their sum stays within about 1.5 % from -40 to 125 c
 xpflat flat pbias vdd vdd sg13_lv_pmos w=8u l=2u ng=1
-xrflat flat flat_diode vss rppd w=0.5u l=19u b=0
+xrflat flat flat_tap vss rppd w=0.5u l=9.36u b=0
+xrflat_tap flat_tap flat_diode vss rppd w=0.5u l=9.36u b=0
 xpflat_diode vss vss flat_diode flat_diode sg13_lv_pmos w=10u l=0.5u ng=2
 xcflat flat vss cap_cmim w=10u l=10u
 
@@ -59,27 +60,24 @@ xrref_zero ref_zero vref vss rppd w=0.5u l=30u b=0
 xpref_off ref_out en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xnref_off vref enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
-* pump current, flat over an rppd
-* a pmos source and an nmos mirror, since an nmos follower on the rppd ran out of drain
-* voltage under the pump's input diode at slow and -40 c
+* pump current, the flat divider's midpoint over an rppd
+* the midpoint sits higher at the slow process and cold, which offsets the pump's mirror chain
+* (14 % low gain at slow and -40 c). an nmos follower on the rppd ran out of drain voltage
+* there, so a pmos source and an nmos mirror drive ibias_cp
 xnpump_tail pump_tail nbias vss vss sg13_lv_nmos w=2u l=4u ng=1
-xnpump_in pump_gate flat pump_tail vss sg13_lv_nmos w=10u l=1u ng=2
+xnpump_in pump_gate flat_tap pump_tail vss sg13_lv_nmos w=10u l=1u ng=2
 xnpump_fb pump_mirror pump_sense pump_tail vss sg13_lv_nmos w=10u l=1u ng=2
 xppump_diode pump_mirror pump_mirror vdd vdd sg13_lv_pmos w=2u l=2u ng=1
 xppump_load pump_gate pump_mirror vdd vdd sg13_lv_pmos w=2u l=2u ng=1
 xppump_source pump_sense pump_gate vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-xrpump pump_sense vss vss rppd w=0.5u l=220u b=0
+xrpump pump_sense vss vss rppd w=0.5u l=168u b=0
 xcpump pump_gate pump_zero cap_cmim w=15u l=15u
 xrpump_zero pump_zero pump_sense vss rppd w=0.5u l=30u b=0
 xppump_copy pump_diode pump_gate vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-xnpump_diode pump_diode pump_diode vss vss sg13_lv_nmos w=4u l=2u ng=2
-xnpump_out ibias_cp pump_diode vss vss sg13_lv_nmos w=4u l=2u ng=2
+xnpump_diode pump_diode pump_diode vss vss sg13_lv_nmos w=1u l=8u ng=1 ; strong inversion, so that its drain sits near the pump input's
+xnpump_out ibias_cp pump_diode vss vss sg13_lv_nmos w=1u l=8u ng=1
 xppump_off pump_gate en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xnpump_off pump_diode enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-
-* temperature leg
-* a little core current cancels the resistor's rise with temperature at typical
-xnpump_leg ibias_cp nbias vss vss sg13_lv_nmos w=0.15u l=8u ng=1
 
 * wire loads
 cw_en en vss 1f
@@ -91,6 +89,7 @@ cw_wide_drain wide_drain vss 2f
 cw_casc casc vss 2f
 cw_start start vss 1f
 cw_flat flat vss 3f
+cw_flat_tap flat_tap vss 1f
 cw_flat_diode flat_diode vss 1f
 cw_ref_tail ref_tail vss 1f
 cw_ref_out ref_out vss 2f
