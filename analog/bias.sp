@@ -39,8 +39,8 @@ xnreg ibias_reg nbias vss vss sg13_lv_nmos w=4u l=4u ng=2
 * the pmos source-gate voltage falls with temperature and the core current through the
 * resistor rises, so their sum stays within about 1.5 % from -40 to 125 c
 xpflat flat pbias vdd vdd sg13_lv_pmos w=8u l=2u ng=1
-xrflat flat flat_tap vss rppd w=0.5u l=9.36u b=0
-xrflat_tap flat_tap flat_diode vss rppd w=0.5u l=9.36u b=0
+xrflat flat flat_tap vss rppd w=0.5u l=8.8u b=0
+xrflat_tap flat_tap flat_diode vss rppd w=0.5u l=8.8u b=0
 xpflat_diode vss vss flat_diode flat_diode sg13_lv_pmos w=10u l=0.5u ng=2
 xcflat flat vss cap_cmim w=10u l=10u
 
@@ -50,8 +50,8 @@ xnref_in ref_out flat ref_tail vss sg13_lv_nmos w=10u l=1u ng=2
 xnref_fb ref_mirror ref_sense ref_tail vss sg13_lv_nmos w=10u l=1u ng=2
 xpref_diode ref_mirror ref_mirror vdd vdd sg13_lv_pmos w=2u l=2u ng=1
 xpref_load ref_out ref_mirror vdd vdd sg13_lv_pmos w=2u l=2u ng=1
-xpref_pass vref ref_out vdd vdd sg13_lv_pmos w=2u l=0.5u ng=2
-xrref_top vref ref_sense vss rppd w=0.5u l=271.2u b=0
+xpref_pass vref ref_out vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 ; wide, for headroom at the slow process with 1.14 v and low resistors
+xrref_top vref ref_sense vss rppd w=0.5u l=269.4u b=0
 xrref_bottom ref_sense vss vss rppd w=0.5u l=315u b=0
 * miller capacitor behind an rppd: without it the zero sat near the crossover, and vref
 * and the pump current rang by 6 mv and 6 ua at typical
