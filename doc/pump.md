@@ -2,37 +2,60 @@
 
 ## Bias
 
-The bias block holds a beta multiplier, a flat reference voltage vref for the tap string, and the pump's reference current.
+The bias block holds a beta multiplier, a reference voltage vref for the loop filter's tap string, and the pump's reference current.
 
-The core has two NMOS devices of width ratio 4 on one gate, an rppd of 46 squares (about 12 kOhm) in the source of the wide one, and a PMOS mirror that forces equal currents in both branches. Its current goes as 1/(mu·R²) and rises with temperature about as T^1.5. The wide device carries an NMOS cascode whose gate is set by a long diode fed from the PMOS mirror, because pbias follows vdd and the wide device's drain otherwise moved with the supply (the core current rose 7 % from 1.14 to 1.26 V, 3.4 % with the cascode). ibias_reg is an NMOS mirror of the core diode, about 9.6 uA at typical.
+| Port | Direction | Use |
+|---|---|---|
+| en | in | high enables the block |
+| ibias_cp | out (sink) | the pump's reference, about 5 uA at typical |
+| ibias_reg | out (sink) | the regulator's bias, about 9.6 uA at typical |
+| vref | out | 0.850 V at typical, top of the tap string |
 
-A PMOS mirror feeds about 5 uA of core current into a 19 um rppd (0.5 um wide) over a PMOS diode whose well is tied to its source. The diode's source-gate voltage falls with temperature and the core current through the resistor rises, so their sum, the node `flat`, is about 0.456 V at typical and moves about 1.5 % from −40 to 125 C. An amplifier (NMOS pair, PMOS mirror load) drives a PMOS pass device, and an rppd divider of 271.2 um over 315 um feeds vref back, so vref is 1.861 times `flat` (0.850 V at typical). A 0.35 pF Miller capacitor from vref to the pass gate compensates the loop. The tap string's 4.12 uA is the only load that switches, and the divider carries about 1.5 uA at all times.
+### Core
 
-The pump's reference is `flat` forced across a 220 um rppd (0.5 um wide) by a second amplifier and a PMOS source. A copy of that PMOS feeds an NMOS diode, and its mirror sinks ibias_cp. The current therefore goes as `flat`/R. Since `flat` is highest at the slow process where the rppd is highest, the two partly cancel, and the current spreads far less than the beta multiplier's 1/(mu·R²). A 0.15/8 um mirror of the core diode adds a little current that rises with temperature, which cancels the rppd's own rise at typical. An NMOS follower on the rppd was tried first, but under the pump's input diode it had no drain voltage left at slow and −40 C.
+Two NMOS devices of width ratio 4 share a gate, an rppd of 46 squares (about 12 kOhm) sits in the source of the wide one, and a PMOS mirror forces equal currents in both branches. The core current goes as 1/(mu·R²) and rises with temperature about as T^1.5. The wide device has an NMOS cascode whose gate comes from a long NMOS diode fed by the PMOS mirror. pbias follows vdd, and without the cascode the wide device's drain followed it too, so the core current rose 7 % from 1.14 to 1.26 V (3.4 % with the cascode). ibias_reg is a 1:1 mirror of the core diode.
 
-With en low the core is off, the pass gate and the pump source's gate are pulled to vdd, and vref, the cascode gate and the NMOS diode of ibias_cp are pulled to vss.
+A weak PMOS (0.15/8 um) pulls the start-up node high whenever the core is off, and the start-up NMOS then injects current from the PMOS gate into the NMOS gate. Once the core runs, a sense NMOS on the NMOS gate holds the start-up node near ground.
 
-vref was taken from operating points of a hand-run deck with the bias block, the pump's input diode and its enable switch, the regulator's input diode and the tap string's 206 kOhm on vref (typical, ss and ff process at their corner supply).
+### Reference voltage
 
-| vref | −40 C | 27 C | 125 C | Over temperature |
+A PMOS mirror feeds about 5 uA of core current into two 8.8 um rppd (0.5 um wide) in series over a PMOS diode whose well is tied to its source. The diode's source-gate voltage falls with temperature while the core current through the resistors rises, so their sum, the node `flat` (about 0.457 V at typical), stays nearly constant. An amplifier (NMOS pair, PMOS mirror load) drives a PMOS pass device, and an rppd divider of 269.4 um over 315 um feeds vref back to it, so vref is about 1.86 times `flat`. The divider carries about 1.5 uA at all times and the tap string's 4.12 uA is the only load that switches. A 0.35 pF Miller capacitor in series with about 15 kOhm of rppd compensates the loop. Without the resistor the zero of the Miller capacitor sat near the loop's crossover, and vref rang by 6 mV pp at typical once the string was switched in.
+
+vref follows the process, because the diode's threshold does. It is about 8 % higher at the slow process and 8 % lower at the fast process than at typical, and with the passives at the other side it reaches 0.978 V (ss, bcs, 1.14 V, 125 C) and 0.749 V (ff, wcs, 1.26 V, −40 C). Every tap moves with it in proportion.
+
+### Pump reference
+
+A second amplifier forces the midpoint of the `flat` resistors across a 168 um rppd (0.5 um wide, about 86 kOhm) through a PMOS source. A copy of that PMOS feeds an NMOS diode, and its mirror sinks ibias_cp. The current therefore goes as V/R instead of 1/(mu·R²). The midpoint lies higher at the slow process and in the cold, which offsets the pump's own mirror chain, whose gain is lowest at the slow process and −40 C (see Unit current against the trim span). The NMOS mirror is 1/8 um, in strong inversion, so that its diode's drain voltage lies near that of the pump's input. A wide diode in weak inversion at 0.2 to 0.4 V, against 0.66 to 0.90 V at ibias_cp, gave 10 to 25 % more output than input current. An NMOS follower on the rppd was tried first, but under the pump's input diode it had no drain voltage left at the slow process and −40 C (ibias_cp at 0.30 V), and a core-current leg added for temperature made the drift of the pump's codes larger and was removed.
+
+With en low the core is off, both amplifier outputs are pulled to vdd, and vref, the cascode gate and the NMOS diode of ibias_cp are pulled to vss. The block then draws 0.03 uA at most (ss, 125 C), against 52.5 uA enabled at typical with the string on (63.0 uA at slow, 48.0 uA at fast), outputs excluded.
+
+### Results
+
+vref and the taps were taken from operating points of a hand-run deck on commit 69a792f: the bias block, the loop filter with tap_en high, the disabled pump on ibias_cp and the regulator's input diode on ibias_reg, at the corner's own supply.
+
+| vref (T0, T16, T31) | −40 C | 27 C | 125 C | Over temperature |
 |---|---|---|---|---|
-| typical (1.2 V) | 0.8522 V | 0.8500 V | 0.8515 V | 0.26 % |
-| ss (1.14 V, wcs) | 0.9188 V | not run | 0.9068 V | 1.3 % |
-| ff (1.26 V, bcs) | 0.7834 V | not run | 0.7964 V | 1.7 % |
+| typical, 1.2 V | 0.8515 V (0.4636, 0.6380, 0.8014) | 0.8500 V (0.4632, 0.6371, 0.8000) | 0.8524 V (0.4656, 0.6395, 0.8023) | 0.28 % |
+| ss, 1.14 V, wcs | 0.9190 V (0.5009, 0.6888, 0.8650) | 0.9146 V | 0.9097 V (0.4972, 0.6826, 0.8562) | 1.0 % |
+| ff, 1.26 V, bcs | 0.7819 V (0.4252, 0.5856, 0.7360) | 0.7846 V | 0.7963 V (0.4346, 0.5973, 0.7496) | 1.8 % |
 
-vref follows the process by about ±8 %, because the PMOS diode's threshold moves with the corner. The taps therefore sit about 8 % higher at the slow process and 8 % lower at the fast process than their nominal voltages, for example T31 at about 0.86 V at slow and −40 C. The output resistance of vref at low frequency is 0.65 kOhm at ff, 1.1 kOhm at typical and 2.1 kOhm at ss (an AC run of the same deck), and it peaks near 10 MHz at 12 to 31 kOhm.
+At typical the taps move 0.18 % from 1.14 to 1.26 V (T16 from 0.6365 to 0.6376 V, T31 from 0.7993 to 0.8007 V).
 
-The pump bench prints vref at the corner's supply and its change from 1.14 to 1.26 V (`signoff sim signoff/reimon.toml pump --corner CORNER`, commit ad226eb, and `signoff sim benches/crossings.toml pump --corner CORNER`).
+A transient of the same deck with en stepped at 100 ns (1 kOhm, 0.1 ns edge) had vref within 1 % of its final value 222 to 378 ns after en at typical, ss, ff and the four crossings. With en high and vdd ramped from 0 in 1 us, vref was within 1 % by 5 to 18 ns after the ramp's end. When en rises vref first dips below ground, by 42 to 141 mV for a few tens of ns, through the Miller capacitor. When tap_en rises the string's 4.12 uA pulls vref down by 10 to 16 mV, and vref is back within 1 mV after 100 ns. T16 then settles within 0.5 mV 124 to 363 ns after tap_en, and lies 3 to 5 mV high at 150 to 250 ns while vref is already settled. That second step is in the taps alone and may come from the rppd model's self-heating, which the deck did not separate. vref's output resistance at low frequency was 0.65 to 2.1 kOhm in an AC run of an earlier version with the same amplifier (ff to ss).
+
+The pump bench prints vref at the corner's supply and its change from 1.14 to 1.26 V (on commit 69a792f).
 
 | Corner | vref_v | vref_supply_pct |
 |---|---|---|
-| typical (27 C) | 0.8500 V | 0.32 % |
-| slow (125 C) | 0.9068 V | 0.45 % |
-| fast (−40 C) | 0.7834 V | 0.31 % |
-| slow_cold (−40 C) | 0.9188 V | 0.32 % |
-| fast_hot_low (125 C) | 0.7929 V | 0.44 % |
-
-The start-up after en and after a supply ramp, and the settling of vref after a step of tap_en, were not run on this bias block. The figures of the earlier beta-multiplier block (outputs within 1 % about 0.1 us after en) no longer apply.
+| typical | 0.8500 V | 0.18 % |
+| slow | 0.9097 V | 0.22 % |
+| fast | 0.7819 V | 0.21 % |
+| slow_cold | 0.9190 V | 0.20 % |
+| fast_hot_low | 0.7942 V | 0.26 % |
+| slow_passives_low | 0.9776 V | 0.74 % |
+| fast_passives_high | 0.7492 V | 0.21 % |
+| typical at −40 C (hand-run copy) | 0.8515 V | 0.21 % |
+| typical at 125 C (hand-run copy) | 0.8524 V | 0.22 % |
 
 ## Charge pump
 
@@ -67,7 +90,7 @@ Icp = (2π·fn)²·N·C1/Kvco = (2π·fn)²·C1/(fref·g),
 
 which is 33.4 uA·V / g at C1 = 140 pF and does not depend on N. The 16 codes must hold this current at every corner, band and ratio with 20 % to spare, so code 0 must lie at least 1.2 times below the lowest wanted current and code 15 at least 1.2 times above the highest. The low margin below is the lowest wanted current over code 0, and the high margin is code 15 over the highest wanted current.
 
-g was measured with a copy of the ring bench whose list of lock points holds the target of every ratio (300 to 600 MHz in 50 MHz steps) instead of 300 and 600 MHz alone. The copy was run by hand with the same corner settings that signoff writes. For each target it picks the band whose crossing lies nearest mid-window (0.543·vdd, between T15 and T16), brackets the target with two points and takes g from their slope, as the ring bench does at 600 MHz (`gain_600_per_v`). The logic's band search picks the band with a tap nearest T16 inside T12 to T20, so the two pick the same band except where two bands lie about equally near. C1 is 140 pF moved by the kit's cap corner (154 pF at wcs, 126 pF at bcs), and the code currents are those of the pump bench below at 0.54·vdd, not at each lock point.
+The measurements in the rest of this section were made on the beta multiplier's current and with the taps on vdd, before the bias block's V/R reference. g was measured with a copy of the ring bench whose list of lock points holds the target of every ratio (300 to 600 MHz in 50 MHz steps) instead of 300 and 600 MHz alone. The copy was run by hand with the same corner settings that signoff writes. For each target it picks the band whose crossing lies nearest mid-window (0.543·vdd, between T15 and T16), brackets the target with two points and takes g from their slope, as the ring bench does at 600 MHz (`gain_600_per_v`). The logic's band search picks the band with a tap nearest T16 inside T12 to T20, so the two pick the same band except where two bands lie about equally near. C1 is 140 pF moved by the kit's cap corner (154 pF at wcs, 126 pF at bcs), and the code currents are those of the pump bench below at 0.54·vdd, not at each lock point.
 
 At the three corners the copy was made from the current ring bench, which waits for vreg to settle and brackets each lock point, and run on the current schematics. Each run took 12 to 17 minutes of CPU time.
 
@@ -103,21 +126,29 @@ The crossings were run earlier, before the band bank was made 12 % larger and th
 | fast_hot_low | 126 pF | 0.509 to 0.626 V | 2.58 to 4.62 | 6.51 to 11.67 uA | 7.35 uA | 20.39 uA | 0.89 | 1.75 |
 | slow_passives_low | 126 pF | 0.601 to 0.626 V | 3.62 to 4.20 | 7.16 to 8.32 uA | 5.72 uA | 15.97 uA | 1.25 | 1.92 |
 
-At slow_passives_low the codes hold the wanted current with 25 % to spare, but at the other two crossings they cannot hold it. At slow_cold code 15 lies 8 % below the highest wanted current (N = 9), and at fast_hot_low code 0 lies 13 % above the lowest (N = 6, band 0 at T6). Over those two runs the wanted current spans 0.89 to 3.06 times code 0, a factor of 3.45, and 16 codes with steps of at most 8 % span no more than 1.08^15 = 3.17. The code currents follow the beta multiplier (1/(mu·R²), with the resistor corner adding to the temperature) and rise 3.2 times from slow_cold to fast_hot_low, while the wanted current moves far less, because cold raises g and the lock points stay near mid-window. Neither stage ratios nor the input diode can close this. The pump needs a reference that tracks C1/g more closely than the beta multiplier does, and this remains open. The larger band bank slows band 0, which should move the 300 MHz lock point at fast_hot_low up the window and lower its g, so the low end there may improve, but it has not been rerun. The gain trim fails a ratio whose wanted current lies more than half a step outside codes 0 and 15. On these estimates that is N = 6 at fast_hot_low and N = 6, 7 and 9 at slow_cold, where the calibration would mark the ratio invalid. The logic measures g as a chord over four taps rather than this local slope, so its own figures will differ somewhat, and the model bench has not been run at the crossings.
+At slow_passives_low the codes hold the wanted current with 25 % to spare, but at the other two crossings they cannot hold it. At slow_cold code 15 lies 8 % below the highest wanted current (N = 9), and at fast_hot_low code 0 lies 13 % above the lowest (N = 6, band 0 at T6). Over those two runs the wanted current spans 0.89 to 3.06 times code 0, a factor of 3.45, and 16 codes with steps of at most 8 % span no more than 1.08^15 = 3.17. The code currents follow the beta multiplier (1/(mu·R²), with the resistor corner adding to the temperature) and rise 3.2 times from slow_cold to fast_hot_low, while the wanted current moves far less, because cold raises g and the lock points stay near mid-window. Neither stage ratios nor the input diode can close this, and the bias block's V/R reference replaced the beta multiplier's current (see Unit current against the trim span). The larger band bank slows band 0, which should move the 300 MHz lock point at fast_hot_low up the window and lower its g, so the low end there may improve, but it has not been rerun. The gain trim fails a ratio whose wanted current lies more than half a step outside codes 0 and 15. On these estimates that is N = 6 at fast_hot_low and N = 6, 7 and 9 at slow_cold, where the calibration would mark the ratio invalid. The logic measures g as a chord over four taps rather than this local slope, so its own figures will differ somewhat, and the model bench has not been run at the crossings.
 
 ## Unit current against the trim span
 
-The codes of the rebuilt reference were read from the pump bench at the three corners and at the two temperature crossings (commit ad226eb). Every code scales with ibias_cp, so code 0 and code 15 stand for the unit current.
+The codes on the bias block's V/R reference were read from the pump bench at every corner, crossing and temperature end (commit 69a792f). Every code scales with ibias_cp, so code 0 stands for the unit current. Typical at −40 C and 125 C come from hand-run copies of the typical run with only the temperature changed.
 
 | Corner | Process, supply, temperature | Code 0 | Code 8 | Code 15 |
 |---|---|---|---|---|
-| typical | tt, 1.2 V, 27 C | 4.687 uA | 8.138 uA | 13.27 uA |
-| slow | ss, 1.14 V, 125 C | 4.357 uA | 7.534 uA | 12.26 uA |
-| slow_cold | ss, 1.14 V, −40 C | 3.674 uA | 6.304 uA | 10.21 uA |
-| fast | ff, 1.26 V, −40 C | 5.362 uA | 9.330 uA | 15.21 uA |
-| fast_hot_low | ff, 1.14 V, 125 C | 5.674 uA | 9.708 uA | 15.75 uA |
+| typical | tt, 1.2 V, −40 C | 4.547 uA | 7.870 uA | 12.81 uA |
+| typical | tt, 1.2 V, 27 C | 4.572 uA | 7.943 uA | 12.95 uA |
+| typical | tt, 1.2 V, 125 C | 4.579 uA | 7.941 uA | 12.95 uA |
+| slow_cold | ss, 1.14 V, −40 C, wcs | 3.937 uA | 6.747 uA | 10.87 uA |
+| slow | ss, 1.14 V, 125 C, wcs | 4.121 uA | 7.132 uA | 11.61 uA |
+| fast | ff, 1.26 V, −40 C, bcs | 5.143 uA | 8.958 uA | 14.61 uA |
+| fast_hot_low | ff, 1.14 V, 125 C, bcs | 4.940 uA | 8.441 uA | 13.70 uA |
+| slow_passives_low | ss, 1.14 V, 125 C, bcs | 5.139 uA | 8.861 uA | 14.40 uA |
+| fast_passives_high | ff, 1.26 V, −40 C, wcs | 4.102 uA | 7.180 uA | 11.74 uA |
 
-Code 0 spreads 1.54 times over these five runs, against 3.24 times for the beta multiplier (2.27 to 7.35 uA on 26 fingers). From −40 to 125 C it rises 19 % at the slow process and 6 % at the fast process. ibias_cp itself moves less (5.41 to 5.53 uA at ss in the hand-run deck above), and most of the cold drop at slow comes from the pump's own chain, whose code 0 falls from 0.94 to about 0.82 of ibias_cp there. Against the loop model's requests on the earlier reference, code 0 at fast_hot_low now lies 1.38 times below the 7.8 uA asked at fast and 125 C, and code 15 at slow_cold 1.40 times above the 7.3 uA asked at slow and −40 C. The model has not been run on the new reference, and typical at −40 C and 125 C was not run with the pump bench.
+Code 0 spreads 1.31 times over all nine runs (3.94 to 5.14 uA), against 3.24 times for the beta multiplier (2.27 to 7.35 uA on 26 fingers, and 3.25 to 8.93 uA of ibias_cp). From −40 to 125 C it moves +0.7 % at typical, +4.7 % at the slow process and −3.9 % at the fast process. The codes span 2.76 to 2.86.
+
+What is left of the spread is mostly the pump's own mirror chain. A hand run with a sense source in each stage's diode, code 0 and vctrl at T16, gave code 0 over ibias_cp as 0.912 at typical, 0.906 at slow, 0.963 at fast, 0.788 at slow_cold and 1.018 at fast_hot_low, against 0.818 from the finger ratios alone. Each of its five stages adds 3 to 8 % with the corner, from the drain voltage of its 0.5 um devices against that of their diode. ibias_cp itself moves within ±4 % from the V/R current, plus the NMOS mirror's few percent.
+
+With a spare of 10 % plus the unit current's drift at each side, and taking the drift as the larger of the two temperature ends' (4.7 % at slow), the codes hold a wanted current within code 0 × 1.147 and code 15 / 1.147. At slow_cold that is 4.52 to 9.48 uA, at fast_hot_low 5.67 to 11.95 uA, at fast 5.90 to 12.74 uA and at slow 4.73 to 10.12 uA. Against the loop model's requests on the beta multiplier, the 7.8 to 8.5 uA asked at fast and 125 C (N = 6 to 8) now lie above code 0 by 1.58 to 1.72 times, and the 7.3 uA asked at slow and −40 C lies below code 15 by 1.49 times. The model has not been run on this reference, so the wanted currents at every corner and temperature end, and the spare that remains, are not known from it.
 
 ## Results of the pump bench
 
@@ -133,19 +164,19 @@ Code 0 spreads 1.54 times over these five runs, against 3.24 times for the beta 
 | vref_v | vref at the corner's supply |
 | vref_supply_pct | change of vref from 1.14 to 1.26 V, in % of vref_v |
 
-| Figure | typical | slow | fast | slow_cold | fast_hot_low |
-|---|---|---|---|---|---|
-| code0_ua | 4.687 | 4.357 | 5.362 | 3.674 | 5.674 |
-| up_ua_code08 | 8.138 | 7.534 | 9.330 | 6.304 | 9.708 |
-| code15_ua | 13.27 | 12.26 | 15.21 | 10.21 | 15.75 |
-| span | 2.831 | 2.814 | 2.837 | 2.778 | 2.776 |
-| step_max_pct | 7.618 | 7.605 | 7.624 | 7.569 | 7.617 |
-| mismatch_max_pct | 0.580 | 0.771 | 0.549 | 0.303 | 1.439 |
-| leak_na | 0.0035 | 0.134 | 0.0096 | 0.0004 | 0.178 |
-| vref_v | 0.8500 | 0.9068 | 0.7834 | 0.9188 | 0.7929 |
-| vref_supply_pct | 0.32 | 0.45 | 0.31 | 0.32 | 0.44 |
+| Figure | typical | slow | fast | slow_cold | fast_hot_low | slow_passives_low | fast_passives_high |
+|---|---|---|---|---|---|---|---|
+| code0_ua | 4.572 | 4.121 | 5.143 | 3.937 | 4.940 | 5.139 | 4.102 |
+| up_ua_code08 | 7.943 | 7.132 | 8.958 | 6.747 | 8.441 | 8.861 | 7.180 |
+| code15_ua | 12.95 | 11.61 | 14.61 | 10.87 | 13.70 | 14.40 | 11.74 |
+| span | 2.833 | 2.818 | 2.841 | 2.762 | 2.774 | 2.802 | 2.862 |
+| step_max_pct | 7.620 | 7.609 | 7.630 | 7.563 | 7.628 | 7.591 | 7.660 |
+| mismatch_max_pct | 0.584 | 0.783 | 0.560 | 0.294 | 1.519 | 0.877 | 0.629 |
+| leak_na | 0.0035 | 0.134 | 0.0096 | 0.0004 | 0.178 | 0.134 | 0.0096 |
+| vref_v | 0.8500 | 0.9097 | 0.7819 | 0.9190 | 0.7942 | 0.9776 | 0.7492 |
+| vref_supply_pct | 0.18 | 0.22 | 0.21 | 0.20 | 0.26 | 0.74 | 0.21 |
 
-The commands were `signoff sim signoff/reimon.toml pump --corner CORNER` at the three corners and `signoff sim benches/crossings.toml pump --corner CORNER` at the two temperature crossings, on commit ad226eb. The rows pump_step (at most 8 %), pump_match (at most 3 %) and pump_leak (at most 1 nA) are met at all five. slow_passives_low and fast_passives_high were not run on the new reference. The span is 2.78 to 2.84 against the ideal 2.95, because the PMOS output mirror loses a little gain as its current rises.
+The commands were `signoff sim signoff/reimon.toml pump --corner CORNER` at the three corners and `signoff sim benches/crossings.toml pump --corner CORNER` at the four crossings, on commit 69a792f, about 10 s of CPU time each. The rows pump_step (at most 8 %), pump_match (at most 3 %) and pump_leak (at most 1 nA) are met at all seven. The span is 2.76 to 2.86 against the ideal 2.95, because the PMOS output mirror loses a little gain as its current rises.
 
 ## Hand runs
 
