@@ -416,7 +416,7 @@ xnsv drive buffer_en vctrl vss sg13_lv_nmos w=60u l=0.13u ng=6 ; vctrl is outsid
 xpsv drive buffer_enb vctrl vdd sg13_lv_pmos w=10u l=0.13u ng=4
 
 * plate sense
-xnss plate_sense buffer_en plate vss sg13_lv_nmos w=4u l=0.13u ; at 0.5 um the sense followed drive at mid-rail taps at slow, 1.14 v and -40 c, and the plate lagged 10 mv
+xnss plate_sense buffer_en plate vss sg13_lv_nmos w=12u l=0.13u ; at 4 um the plate still lagged 4.9 mv at t16 (0.689 v on vref) at slow, 1.14 v and -40 c
 xpss plate_sense buffer_enb plate vdd sg13_lv_pmos w=0.5u l=0.13u
 xra drive sense vss rppd w=0.5u l=320u b=0 ; sense is 0.8 plate and 0.2 drive, which puts most of the switch resistance inside the loop
 xrb sense plate_sense vss rppd w=0.5u l=80u b=0
