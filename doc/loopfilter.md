@@ -8,7 +8,7 @@ The loop filter cell holds the loop's R, C1 and C2, the 32-tap string that gives
 | vref | in | the bias block's reference, the top of the tap string |
 | tap_sel0 to tap_sel4 | in | selected tap T0 to T31 |
 | preset | in | high drives vctrl and the C1 plate from the selected tap |
-| tap_en | in | high powers the string, the bias, the buffer and the comparator |
+| tap_en | in | high powers the string, the buffer's reference and the comparator |
 | above | out | high when the C1 plate lies above the selected tap, low while tap_en is low |
 
 ## Filter
@@ -21,11 +21,20 @@ The bottom plates of both capacitors are on vss, so their substrate capacitance 
 
 The string hangs from the bias block's vref (0.850 V at typical) and ends in an 8 um NMOS switch at vss gated by tap_en, so it carries current only while tap_en is high. It has no top switch, because its drop would move every tap with the corner. It has 31 segments of 2.639 kOhm (rppd, 1 um by 10 um) between T0 and T31, a top resistor of 47 um (12.15 kOhm) and a bottom resistor of 437.39 um, which with the switch's 75 Ohm makes 112.5 kOhm. That is 206.5 kOhm in all and 4.12 uA, and at nominal vref Tk lies at 0.4632 V + k·10.865 mV, from 0.4632 V (T0) to 0.800 V (T31), at every supply. The taps follow vref over process and temperature (see the pump document, Bias). A five-level tree of transmission gates (2 um devices) picks the tap, with tap_sel0 at the level next to the string, and its output node `tap` feeds both the buffer and the comparator.
 
-The tap errors of the vdd-divided string are no longer valid and have not been taken again on the new string.
+The taps were read from operating points of a hand-run deck with the bias block driving vref and tap_en high (commit 69a792f). At typical they lie within 0.1 mV of the nominal voltages, and elsewhere they follow vref.
+
+| Tap | typical, 27 C | ss, 1.14 V, −40 C | ss, 1.14 V, 125 C | ff, 1.26 V, −40 C | ff, 1.26 V, 125 C |
+|---|---|---|---|---|---|
+| vref | 0.8500 V | 0.9190 V | 0.9097 V | 0.7819 V | 0.7963 V |
+| T0 | 0.4632 V | 0.5009 V | 0.4972 V | 0.4252 V | 0.4346 V |
+| T16 | 0.6371 V | 0.6888 V | 0.6826 V | 0.5856 V | 0.5973 V |
+| T31 | 0.8000 V | 0.8650 V | 0.8562 V | 0.7360 V | 0.7496 V |
+
+At typical the taps move 0.18 % from 1.14 to 1.26 V. vref falls by 10 to 16 mV when tap_en rises and recovers within 1 mV in 100 ns. The taps then need 124 to 363 ns to come within 0.5 mV (see the pump document, Bias), so tap_en should still lead preset by at least 200 ns.
 
 ## Preset buffer
 
-The buffer is powered only while both preset and tap_en are high. It is a single-stage current-mirror amplifier whose output node `drive` is connected to the plate (NMOS 40 um, PMOS 6 um) and to vctrl (NMOS 60 um, PMOS 10 um) by transmission gates. C1 is the dominant pole, so the buffer needs no compensation capacitor. The preset must drive each node from at most 0.7 kOhm. A hand-run DC test on the moved string drew 2 uA from each node during a preset, at every fourth tap and at T31.
+The buffer is powered only while both preset and tap_en are high. It is a single-stage current-mirror amplifier whose output node `drive` is connected to the plate (NMOS 40 um, PMOS 6 um) and to vctrl (NMOS 60 um, PMOS 10 um) by transmission gates. C1 is the dominant pole, so the buffer needs no compensation capacitor. The preset must drive each node from at most 0.7 kOhm. A hand-run DC test on the vdd-divided string drew 2 uA from each node during a preset, at every fourth tap and at T31. It was not repeated on the string on vref, whose taps at the slow process lie up to 65 mV higher.
 
 | Largest drive resistance (hand-run, DC) | typical | slow | slow_cold |
 |---|---|---|---|
@@ -34,11 +43,11 @@ The buffer is powered only while both preset and tap_en are high. It is a single
 
 vctrl lies outside the buffer's loop, so its switch alone sets its resistance, and the NMOS was widened more than the PMOS to keep the leakage down. The plate lies inside the loop, so its figure is the switch divided by the loop gain. Near T31 at 1.14 V only the plate switch's PMOS conducts, and its width is set by the settling of the T0 to T31 preset at slow.
 
-At the slow_cold crossing both nodes exceed 0.7 kOhm between about T16 and T24 (vctrl 1.04 kOhm at T16 and 0.92 kOhm at T24), where the gates have only 0.47 to 0.67 V of drive at 1.14 V and −40 C. Doubling the NMOS switches alone brought vctrl at T20 to 1.11 kOhm, and doubling the PMOS switches alone to 0.80 kOhm. Adding the conductances of those two runs, meeting the limit there would take twice the NMOS width and three times the PMOS width of the vctrl switch. The wider PMOS adds about 1.5 nA of leakage into the filter at 125 C, so the switches were left as they are. The preset still settles within 1.6 mV at slow_cold (see Results).
+At the slow_cold crossing both nodes exceed 0.7 kOhm between about T16 and T24 (vctrl 1.04 kOhm at T16 and 0.92 kOhm at T24), where the gates have only 0.47 to 0.67 V of drive at 1.14 V and −40 C. Doubling the NMOS switches alone brought vctrl at T20 to 1.11 kOhm, and doubling the PMOS switches alone to 0.80 kOhm. Adding the conductances of those two runs, meeting the limit there would take twice the NMOS width and three times the PMOS width of the vctrl switch. The wider PMOS adds about 1.5 nA of leakage into the filter at 125 C, so the switches were left as they are. The preset still settles within 5 mV at slow_cold (see Results).
 
 An NMOS pair (16 uA) serves the upper taps and a PMOS pair (4 uA, in its own well tied to its tail) serves the lower ones, because at the slow process and −40 C the NMOS tail runs out of headroom near T0. Both pairs work in weak inversion. Their currents meet in two PMOS mirrors with wide-swing cascodes, and the output mirrors are 40 times larger, so the buffer sources or sinks up to about 640 uA, which slews C1 and C2 at about 4.5 V/us. The input tails were kept at their first values, because doubling them instead kicked the tap node by 25 mV as the buffer woke, and the plate then followed the tap's slow recovery. The cascodes keep each output device at the drain voltage of its diode, which holds the systematic offset between +0.2 and −2.2 mV (largest at T31, hand-run DC on the first string at the corners and at two crossings).
 
-The feedback input is not `drive` itself but `sense`, which a 4:1 rppd divider (164 kOhm and 41 kOhm) and a sense switch (NMOS 4 um, PMOS 0.5 um) make 0.8·plate + 0.2·drive. Most of the switch resistance therefore sits inside the loop, and the buffer overdrives `drive` while the plate lags. The 0.2 share of `drive` keeps the sense node defined while the sense switch is open. The sense switch must stay well under the 41 kOhm leg at mid-rail taps at slow and −40 C, or the buffer settles `sense` while the plate still lags.
+The feedback input is not `drive` itself but `sense`, which a 4:1 rppd divider (164 kOhm and 41 kOhm) and a sense switch (NMOS 12 um, PMOS 0.5 um) make 0.8·plate + 0.2·drive. Most of the switch resistance therefore sits inside the loop, and the buffer overdrives `drive` while the plate lags. The 0.2 share of `drive` keeps the sense node defined while the sense switch is open. The sense switch must stay well under the 41 kOhm leg at mid-rail taps at slow and −40 C, or the buffer settles `sense` while the plate still lags. On vref the taps at the slow process lie about 8 % above nominal (T16 at 0.689 V at −40 C), where a 4 um NMOS left the plate 4.9 mV off after 300 ns, 8 um 3.0 mV and 12 um 2.0 mV (hand runs with the bias block driving vref).
 
 While preset is low the output header and footer are off and stack with the output devices, the mirror gates rest at the PMOS reference level `pref`, and each input tail keeps a small current. Waking the buffer then hardly disturbs the tap. Two weak diodes pull the idle `drive` node to between 0.15 V (27 C) and 0.6 V (125 C), away from vdd, where the open PMOS switches would conduct.
 
@@ -46,28 +55,29 @@ The reference (about 5 uA through 177 kOhm of rppd) and the cascode bias run whe
 
 ## Tap comparator
 
-The comparator is an NMOS pair (2.5 uA tail from the reference) with a PMOS mirror load, a second gain stage and an inverter. `above` is high when the plate lies above the tap, and a PMOS pull-up on the second stage holds it low while tap_en is low. A hand-run DC sweep put its trip point within 0.9 mV of the tap at T0, T1, T16, T30 and T31 at every corner. That sweep was run on the first string, whose taps lay 15.5 mV apart. On the moved string they lie 11.5 to 12.8 mV apart, and the preset bench read `above` correctly at T1, T16 and T30 at every corner and crossing.
+The comparator is an NMOS pair (2.5 uA tail from the reference) with a PMOS mirror load, a second gain stage and an inverter. `above` is high when the plate lies above the tap, and a PMOS pull-up on the second stage holds it low while tap_en is low. A hand-run DC sweep put its trip point within 0.9 mV of the tap at T0, T1, T16, T30 and T31 at every corner. That sweep was run on the first string, whose taps lay 15.5 mV apart. On vref they lie 10.9 mV apart at typical (9.9 to 11.7 mV over the corners). A hand-run DC sweep of vctrl with the bias block driving vref (commit 69a792f) put the trip point 0.22 to 0.79 mV below the tap at T0, T16 and T31 at typical, ss, ff, slow_cold and fast_hot_low.
 
 ## Supply current and leakage
 
-| Condition (hand-run, DC) | slow | typical | fast |
+| Condition (hand-run, DC, vdd-divided string) | slow | typical | fast |
 |---|---|---|---|
 | tap_en high, preset low, T0 selected | 16.2 uA | 20.1 uA | 25.2 uA |
 | tap_en low | 0.08 uA | under 0.01 uA | under 0.01 uA |
 
-While preset is high the buffer adds about 550 uA at typical. The current into the filter (vctrl and plate together) with preset low was taken from a source holding vctrl, at the slow corner and 125 C.
+On vref the string's 4.12 uA comes from the bias block's pass device and no longer from the cell's own supply. While preset is high the buffer adds about 550 uA at typical. The current into the filter (vctrl and plate together) with preset low was taken from a source holding vctrl, at the slow corner and 125 C.
 
 | Filter voltage | tap_en high | tap_en low |
 |---|---|---|
-| 0.34 V | 1.25 nA | 1.25 nA |
-| 0.46 V (low end of the moved window) | 1.07 nA | 1.07 nA |
-| 0.81 V | 0.51 nA | 0.51 nA |
+| 0.40 V | 1.15 nA | 1.15 nA |
+| 0.50 V (T0 at slow) | 1.00 nA | 1.00 nA |
+| 0.70 V | 0.68 nA | 0.68 nA |
+| 0.85 V (T31 at slow) | 0.43 nA | 0.43 nA |
 
-The current flows into the filter and comes almost entirely from the reverse-biased drain junctions of the PMOS switches (6 um, 10 um and 0.5 um) to their n-well at vdd, about 75 pA per um. The PMOS widths are held down for this reason. Both were widened for C1 = 140 pF (from 5 um and 6 um), which raised the leakage over the 1 nA that the first cut met, by up to 0.07 nA inside the moved window. These figures come from a .dc sweep of a source on vctrl at the slow corner, taken before the sense switch's NMOS was widened to 4 um. The sweep was not repeated, and the wider NMOS drain draws a little current out of the plate rather than into it. At 1.07 nA against a pump current of at least 4 uA, the static phase offset is under 6 ps.
+The current flows into the filter and comes almost entirely from the reverse-biased drain junctions of the PMOS switches (6 um, 10 um and 0.5 um) to their n-well at vdd, about 75 pA per um. The PMOS widths are held down for this reason. Both were widened for C1 = 140 pF (from 5 um and 6 um), which raised the leakage over the 1 nA that the first cut met, by up to 0.07 nA inside the moved window. These figures come from a .dc sweep of a source on vctrl at the slow corner and 125 C with the bias block driving vref (commit 69a792f, sense switch then 4 um). An 8 um sense switch moved them by 0.002 nA. At 1.0 nA against a pump current of at least 3.9 uA, the static phase offset is under 6 ps.
 
 ## Testbench
 
-`benches/preset.sp` is a plain deck. It drives tap_en, preset and tap_sel0 to tap_sel4 as logic through 1 kOhm with 100 ps edges. vctrl carries 50 fF for the regulator's input (`cload_vctrl`) and the charge pump itself, disabled. `above` carries 5 fF for the logic input. The filter starts discharged with tap_en low, where the operating point has the buffer off at every corner. tap_en rises at 50 ns, and presets follow at 300 ns (to T0), 1400 ns (T0 to T31) and 2500 ns (T31 to T0). Each is held for 800 ns, and the selection changes 200 ns before the second and the third. Three comparator checks follow, at T1, T16 and T30. Each presets the plate to the tap for 500 ns, releases it, selects the tap above and then the tap below, and reads `above` 180 ns after each change.
+`benches/preset.sp` is a plain deck. It drives tap_en, preset and tap_sel0 to tap_sel4 as logic through 1 kOhm with 100 ps edges. vctrl carries 50 fF for the regulator's input (`cload_vctrl`) and the charge pump itself, disabled. `above` carries 5 fF for the logic input. vref comes from a 0.85 V source through 2.1 kOhm, the bias block's output resistance at low frequency at slow, because the bench's cell list holds the loop filter and the pump only. The bench therefore sees the nominal taps at every corner, and the corners' own taps are covered by hand-run copies with the bias block in place of the source. The filter starts discharged with tap_en low, where the operating point has the buffer off at every corner. tap_en rises at 50 ns, and presets follow at 300 ns (to T0), 1400 ns (T0 to T31) and 2500 ns (T31 to T0). Each is held for 800 ns, and the selection changes 200 ns before the second and the third. Three comparator checks follow, at T1, T16 and T30. Each presets the plate to the tap for 500 ns, releases it, selects the tap above and then the tap below, and reads `above` 180 ns after each change.
 
 | Figure | Meaning |
 |---|---|
@@ -77,10 +87,16 @@ The current flows into the filter and comes almost entirely from the reverse-bia
 
 ## Results
 
-In the preset bench vref comes from a 0.85 V source through 2.1 kOhm, the bias block's output resistance at slow, since the bench's cell list holds only the loop filter and the pump. The bench was run on the string on vref with `signoff sim signoff/reimon.toml preset --corner CORNER` (commit ad226eb). The runs on the vdd-divided string are superseded.
+The bench was run on the string on vref with `signoff sim signoff/reimon.toml preset --corner CORNER` at the three corners (commit 13508da, vref from the 0.85 V source). Each run took about 2.5 minutes of CPU time. Hand-run copies of the same deck, with the bias block driving vref from the corner's own reference and the pump's and the regulator's input diodes on its outputs, were run at the three corners and the four crossings on the same commit. The runs on the vdd-divided string are superseded.
 
-| Corner | error_mv | settle_ns | above_ok |
-|---|---|---|---|
-| typical | 1.387 | 198.5 | 1 |
+| Corner | error_mv (source) | settle_ns (source) | error_mv (bias) | settle_ns (bias) | above_ok |
+|---|---|---|---|---|---|
+| typical | 1.387 | 198.3 | 1.396 | 199.0 | 1 |
+| slow | 2.871 | 245.0 | 3.569 | 268.8 | 1 |
+| fast | 1.041 | 147.3 | 0.970 | 142.6 | 1 |
+| slow_cold | not run | | 2.050 | 268.4 | 1 |
+| fast_hot_low | not run | | 1.997 | 190.6 | 1 |
+| slow_passives_low | not run | | 4.328 | 271.3 | 1 |
+| fast_passives_high | not run | | 0.858 | 161.0 | 1 |
 
-The row preset_settle (at most 5 mV) is met at typical. slow, fast and the crossings were not run on the new string, nor the bench with the bias block itself driving vref. error_mv is the worst of all six presets, not only the largest step. Mismatch was not simulated, and the random offset of the buffer and the comparator pairs comes on top of these figures.
+The row preset_settle (at most 5 mV) is met in every run, and `above` read right in every run. The tightest case is slow_passives_low, where vref is 0.978 V and T31 lies at 0.920 V with 1.14 V of supply. error_mv is the worst of all six presets, not only the largest step. Mismatch was not simulated, and the random offset of the buffer and the comparator pairs comes on top of these figures.
