@@ -60,11 +60,12 @@ destroy $nominal_plot $low_plot $high_plot
 alter vdd dc = $&supply
 alter ven_bias dc = $&supply
 
-* t0 - 50 mv to t31 + 62.5 mv, codes read at 0.6375 v (t16)
-let low = 0.4125
+* the taps follow vref, about 8 % above nominal at slow and 8 % below at fast, so the sweep
+* runs from 0.3875 v to 0.9375 v; codes are read at 0.6375 v (t16)
+let low = 0.3875
 let spacing = 0.025
-let high = 0.8625 + spacing / 2
-let middle = 9
+let high = 0.9375 + spacing / 2
+let middle = 10
 let up_current = vector(16)
 let dn_current = vector(16)
 let mismatch_max_pct = 0

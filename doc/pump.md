@@ -152,7 +152,7 @@ With a spare of 10 % plus the unit current's drift at each side, and taking the 
 
 ## Results of the pump bench
 
-`benches/pump.sp` is a plain deck with the bias block as the current source, the regulator's input diode on ibias_reg and the tap string's 206 kOhm of rppd on vref. It first reads vref from operating points at the corner's supply, at 1.14 V and at 1.26 V. For each code it then sets up and then down and sweeps vctrl by .dc from 0.4125 V to 0.8625 V in steps of 25 mV, which covers T0 to T31 with about 50 mV to spare. The code currents are read at 0.6375 V (T16). The mismatch is 2·abs(up − down)/(up + down) at every point of every sweep. With en low, one sweep for each up/down state gives the leakage, the largest current into vctrl. Each corner takes about 20 s of CPU time.
+`benches/pump.sp` is a plain deck with the bias block as the current source, the regulator's input diode on ibias_reg and the tap string's 206 kOhm of rppd on vref. It first reads vref from operating points at the corner's supply, at 1.14 V and at 1.26 V. For each code it then sets up and then down and sweeps vctrl by .dc from 0.3875 V to 0.9375 V in steps of 25 mV, which covers T0 to T31 at every corner and crossing, since the taps follow vref (0.408 to 0.920 V). The code currents are read at 0.6375 V (T16). The mismatch is 2·abs(up − down)/(up + down) at every point of every sweep. With en low, one sweep for each up/down state gives the leakage, the largest current into vctrl. Each corner takes about 20 s of CPU time.
 
 | Figure | Meaning |
 |---|---|
