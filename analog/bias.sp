@@ -33,7 +33,7 @@ xnoff nbias enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xncasc_off casc enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * regulator output, 10 uA at typical
-xnreg ibias_reg nbias vss vss sg13_lv_nmos w=4u l=4u ng=2
+xnreg ibias_reg nbias vss vss sg13_lv_nmos w=4.2u l=4u ng=2
 
 * flat voltage
 * the pmos source-gate voltage falls with temperature and the core current through the
