@@ -60,12 +60,12 @@ destroy $nominal_plot $low_plot $high_plot
 alter vdd dc = $&supply
 alter ven_bias dc = $&supply
 
-* the taps follow vref over the corners, so the sweep runs in steps of two taps from two taps
-* below t0 to three above t31 of this corner's string, and the codes are read at t16
-let spacing = 0.0255635 * vref_v
-let low = 0.519379 * vref_v
-let high = 0.979522 * vref_v + spacing / 2
-let middle = 9
+* the taps follow vref over the corners, so the sweep steps over this corner's own taps,
+* t0 to t31, and the codes are read at t16
+let spacing = 0.0127818 * vref_v
+let low = 0.544941 * vref_v
+let high = 0.941176 * vref_v + spacing / 2
+let middle = 16
 let up_current = vector(16)
 let dn_current = vector(16)
 let mismatch_max_pct = 0

@@ -8,12 +8,19 @@ The bias block holds a beta multiplier, a reference voltage vref for the loop fi
 |---|---|---|
 | en | in | high enables the block |
 | ibias_cp | out (sink) | the pump's reference, about 5 uA at typical |
-| ibias_reg | out (sink) | the regulator's bias, about 9.6 uA at typical |
+| ibias_reg | out (sink) | the regulator's bias, about 10 uA at typical |
 | vref | out | 0.850 V at typical, top of the tap string |
 
 ### Core
 
-Two NMOS devices of width ratio 4 share a gate, an rppd of 46 squares (about 12 kOhm) sits in the source of the wide one, and a PMOS mirror forces equal currents in both branches. The core current goes as 1/(mu·R²) and rises with temperature about as T^1.5. The wide device has an NMOS cascode whose gate comes from a long NMOS diode fed by the PMOS mirror. pbias follows vdd, and without the cascode the wide device's drain followed it too, so the core current rose 7 % from 1.14 to 1.26 V (3.4 % with the cascode). ibias_reg is a 1:1 mirror of the core diode.
+Two NMOS devices of width ratio 4 share a gate, an rppd of 46 squares (about 12 kOhm) sits in the source of the wide one, and a PMOS mirror forces equal currents in both branches. The core current goes as 1/(mu·R²) and rises with temperature about as T^1.5. The wide device has an NMOS cascode whose gate comes from a long NMOS diode fed by the PMOS mirror. pbias follows vdd, and without the cascode the wide device's drain followed it too, so the core current rose 7 % from 1.14 to 1.26 V (3.4 % with the cascode). ibias_reg mirrors the core diode at 4.2/4 of its width.
+
+| Output (hand-run DC, commit 60f8f3c) | typical | slow | fast | slow_cold | fast_hot_low |
+|---|---|---|---|---|---|
+| ibias_cp | 5.01 uA | 4.54 uA | 5.33 uA | 5.03 uA | 4.80 uA |
+| ibias_reg | 10.12 uA | 13.12 uA | 8.86 uA | 6.02 uA | 18.30 uA |
+
+The currents were taken with the pump's 22-finger input diode on ibias_cp, a PMOS diode of 4/2 um (two fingers) on ibias_reg and the string's 206 kOhm on vref. The cascoded core's current rises more with temperature than before (ibias_reg 11.56 uA at slow and 9.83 uA at fast on the earlier core).
 
 A weak PMOS (0.15/8 um) pulls the start-up node high whenever the core is off, and the start-up NMOS then injects current from the PMOS gate into the NMOS gate. Once the core runs, a sense NMOS on the NMOS gate holds the start-up node near ground.
 
