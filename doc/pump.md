@@ -50,7 +50,7 @@ At typical the taps move 0.18 % from 1.14 to 1.26 V (T16 from 0.6365 to 0.6376 V
 
 A transient of the same deck with en stepped at 100 ns (1 kOhm, 0.1 ns edge) had vref within 1 % of its final value 222 to 378 ns after en at typical, ss, ff and the four crossings. With en high and vdd ramped from 0 in 1 us, vref was within 1 % by 5 to 18 ns after the ramp's end. When en rises vref first dips below ground, by 42 to 141 mV for a few tens of ns, through the Miller capacitor. When tap_en rises the string's 4.12 uA pulls vref down by 10 to 16 mV, and vref is back within 1 mV after 100 ns. T16 then settles within 0.5 mV 124 to 363 ns after tap_en, and lies 3 to 5 mV high at 150 to 250 ns while vref is already settled. That second step is in the taps alone and may come from the rppd model's self-heating, which the deck did not separate. vref's output resistance at low frequency was 0.65 to 2.1 kOhm in an AC run of an earlier version with the same amplifier (ff to ss).
 
-The pump bench prints vref at the corner's supply and its change from 1.14 to 1.26 V (on commit 69a792f).
+The pump bench prints vref at the corner's supply and its change from 1.14 to 1.26 V (on commit 4a3046b, whose vref is that of 69a792f).
 
 | Corner | vref_v | vref_supply_pct |
 |---|---|---|
@@ -137,33 +137,33 @@ At slow_passives_low the codes hold the wanted current with 25 % to spare, but a
 
 ## Unit current against the trim span
 
-The codes on the bias block's V/R reference were read from the pump bench at every corner, crossing and temperature end (commit 69a792f). Every code scales with ibias_cp, so code 0 stands for the unit current. Typical at −40 C and 125 C come from hand-run copies of the typical run with only the temperature changed.
+The codes on the bias block's V/R reference were read from the pump bench at every corner, crossing and temperature end (commit 4a3046b). Every code scales with ibias_cp, so code 0 stands for the unit current. Typical at −40 C and 125 C come from hand-run copies of the typical run with only the temperature changed.
 
 | Corner | Process, supply, temperature | Code 0 | Code 8 | Code 15 |
 |---|---|---|---|---|
-| typical | tt, 1.2 V, −40 C | 4.547 uA | 7.870 uA | 12.81 uA |
-| typical | tt, 1.2 V, 27 C | 4.572 uA | 7.943 uA | 12.95 uA |
-| typical | tt, 1.2 V, 125 C | 4.579 uA | 7.941 uA | 12.95 uA |
-| slow_cold | ss, 1.14 V, −40 C, wcs | 3.937 uA | 6.747 uA | 10.87 uA |
-| slow | ss, 1.14 V, 125 C, wcs | 4.121 uA | 7.132 uA | 11.61 uA |
-| fast | ff, 1.26 V, −40 C, bcs | 5.143 uA | 8.958 uA | 14.61 uA |
-| fast_hot_low | ff, 1.14 V, 125 C, bcs | 4.940 uA | 8.441 uA | 13.70 uA |
-| slow_passives_low | ss, 1.14 V, 125 C, bcs | 5.139 uA | 8.861 uA | 14.40 uA |
-| fast_passives_high | ff, 1.26 V, −40 C, wcs | 4.102 uA | 7.180 uA | 11.74 uA |
+| typical | tt, 1.2 V, −40 C | 4.547 uA | 7.869 uA | 12.81 uA |
+| typical | tt, 1.2 V, 27 C | 4.573 uA | 7.943 uA | 12.95 uA |
+| typical | tt, 1.2 V, 125 C | 4.579 uA | 7.940 uA | 12.95 uA |
+| slow_cold | ss, 1.14 V, −40 C, wcs | 3.916 uA | 6.714 uA | 10.83 uA |
+| slow | ss, 1.14 V, 125 C, wcs | 4.106 uA | 7.104 uA | 11.57 uA |
+| fast | ff, 1.26 V, −40 C, bcs | 5.170 uA | 9.001 uA | 14.67 uA |
+| fast_hot_low | ff, 1.14 V, 125 C, bcs | 4.958 uA | 8.474 uA | 13.76 uA |
+| slow_passives_low | ss, 1.14 V, 125 C, bcs | 5.092 uA | 8.777 uA | 14.26 uA |
+| fast_passives_high | ff, 1.26 V, −40 C, wcs | 4.133 uA | 7.229 uA | 11.81 uA |
 
-Code 0 spreads 1.31 times over all nine runs (3.94 to 5.14 uA), against 3.24 times for the beta multiplier (2.27 to 7.35 uA on 26 fingers, and 3.25 to 8.93 uA of ibias_cp). From −40 to 125 C it moves +0.7 % at typical, +4.7 % at the slow process and −3.9 % at the fast process. The codes span 2.76 to 2.86.
+Code 0 spreads 1.32 times over all nine runs (3.92 to 5.17 uA), against 3.24 times for the beta multiplier (2.27 to 7.35 uA on 26 fingers, and 3.25 to 8.93 uA of ibias_cp). From −40 to 125 C it moves +0.7 % at typical, +4.9 % at the slow process and −4.1 % at the fast process. The codes span 2.77 to 2.86.
 
-What is left of the spread is mostly the pump's own mirror chain. A hand run with a sense source in each stage's diode, code 0 and vctrl at T16, gave code 0 over ibias_cp as 0.912 at typical, 0.906 at slow, 0.963 at fast, 0.788 at slow_cold and 1.018 at fast_hot_low, against 0.818 from the finger ratios alone. Each of its five stages adds 3 to 8 % with the corner, from the drain voltage of its 0.5 um devices against that of their diode. ibias_cp itself moves within ±4 % from the V/R current, plus the NMOS mirror's few percent.
+What is left of the spread is mostly the pump's own mirror chain. A hand run with a sense source in each stage's diode, code 0 and vctrl at T16, gave code 0 over ibias_cp as 0.912 at typical, 0.906 at slow, 0.963 at fast, 0.788 at slow_cold and 1.018 at fast_hot_low, against 0.818 from the finger ratios alone. Each of its five stages adds 3 to 8 % with the corner, from the drain voltage of its 0.5 um devices against that of their diode. ibias_cp itself moves within ±8 % (4.54 to 5.33 uA, table under Core).
 
-With a spare of 10 % plus the unit current's drift at each side, and taking the drift as the larger of the two temperature ends' (4.7 % at slow), the codes hold a wanted current within code 0 × 1.147 and code 15 / 1.147. At slow_cold that is 4.52 to 9.48 uA, at fast_hot_low 5.67 to 11.95 uA, at fast 5.90 to 12.74 uA and at slow 4.73 to 10.12 uA. Against the loop model's requests on the beta multiplier, the 7.8 to 8.5 uA asked at fast and 125 C (N = 6 to 8) now lie above code 0 by 1.58 to 1.72 times, and the 7.3 uA asked at slow and −40 C lies below code 15 by 1.49 times. The model has not been run on this reference, so the wanted currents at every corner and temperature end, and the spare that remains, are not known from it.
+With a spare of 10 % plus the unit current's drift at each side, and taking the drift as the larger of the two processes' (4.9 % at slow), the codes hold a wanted current between code 0 × 1.149 and code 15 / 1.149. At slow_cold that is 4.50 to 9.43 uA, at slow 4.72 to 10.07 uA, at fast 5.94 to 12.77 uA and at fast_hot_low 5.70 to 11.98 uA. Against the loop model's requests on the beta multiplier, the 7.8 to 8.5 uA asked at fast and 125 C (N = 6 to 8) now lie above code 0 by 1.57 to 1.71 times, and the 7.3 uA asked at slow and −40 C lies below code 15 by 1.48 times. The model has not been run on this reference, so the wanted currents at every corner and temperature end, and the spare that remains, are not known from it.
 
 ## Results of the pump bench
 
-`benches/pump.sp` is a plain deck with the bias block as the current source, the regulator's input diode on ibias_reg and the tap string's 206 kOhm of rppd on vref. It first reads vref from operating points at the corner's supply, at 1.14 V and at 1.26 V. For each code it then sets up and then down and sweeps vctrl by .dc from 0.3875 V to 0.9375 V in steps of 25 mV, which covers T0 to T31 at every corner and crossing, since the taps follow vref (0.408 to 0.920 V). The code currents are read at 0.6375 V (T16). The mismatch is 2·abs(up − down)/(up + down) at every point of every sweep. With en low, one sweep for each up/down state gives the leakage, the largest current into vctrl. Each corner takes about 20 s of CPU time.
+`benches/pump.sp` is a plain deck with the bias block as the current source, the regulator's input diode on ibias_reg and the tap string's 206 kOhm of rppd on vref. It first reads vref from operating points at the corner's supply, at 1.14 V and at 1.26 V. For each code it then sets up and then down and sweeps vctrl by .dc over the corner's own taps, from T0 to T31 in steps of one tap, which it computes from vref (T0 is 0.5449·vref and the step 0.01278·vref). The code currents are read at T16. The mismatch is 2·abs(up − down)/(up + down) at every point of every sweep. With en low, one sweep for each up/down state gives the leakage, the largest current into vctrl. Each corner takes about 20 s of CPU time.
 
 | Figure | Meaning |
 |---|---|
-| up_ua_codeNN, dn_ua_codeNN | up and down current of code NN at T16 |
+| up_ua_codeNN, dn_ua_codeNN | up and down current of code NN at the corner's T16 |
 | code0_ua, code15_ua, span | up current of codes 0 and 15, and their ratio |
 | step_max_pct | largest step between adjacent codes, up or down |
 | mismatch_max_pct | largest up/down mismatch over codes and window |
@@ -173,17 +173,17 @@ With a spare of 10 % plus the unit current's drift at each side, and taking the 
 
 | Figure | typical | slow | fast | slow_cold | fast_hot_low | slow_passives_low | fast_passives_high |
 |---|---|---|---|---|---|---|---|
-| code0_ua | 4.572 | 4.121 | 5.143 | 3.937 | 4.940 | 5.139 | 4.102 |
-| up_ua_code08 | 7.943 | 7.132 | 8.958 | 6.747 | 8.441 | 8.861 | 7.180 |
-| code15_ua | 12.95 | 11.61 | 14.61 | 10.87 | 13.70 | 14.40 | 11.74 |
-| span | 2.833 | 2.818 | 2.841 | 2.762 | 2.774 | 2.802 | 2.862 |
-| step_max_pct | 7.620 | 7.609 | 7.630 | 7.563 | 7.628 | 7.591 | 7.660 |
-| mismatch_max_pct | 0.584 | 0.783 | 0.560 | 0.294 | 1.519 | 0.877 | 0.629 |
-| leak_na | 0.0035 | 0.134 | 0.0096 | 0.0004 | 0.178 | 0.134 | 0.0096 |
+| code0_ua | 4.573 | 4.106 | 5.170 | 3.916 | 4.958 | 5.092 | 4.133 |
+| up_ua_code08 | 7.943 | 7.104 | 9.001 | 6.714 | 8.474 | 8.777 | 7.229 |
+| code15_ua | 12.95 | 11.57 | 14.67 | 10.83 | 13.76 | 14.26 | 11.81 |
+| span | 2.833 | 2.818 | 2.837 | 2.765 | 2.775 | 2.801 | 2.858 |
+| step_max_pct | 7.620 | 7.607 | 7.627 | 7.571 | 7.633 | 7.586 | 7.656 |
+| mismatch_max_pct | 0.584 | 0.705 | 0.560 | 0.263 | 1.520 | 2.247 | 0.629 |
+| leak_na | 0.0028 | 0.119 | 0.0090 | 0.0002 | 0.172 | 0.113 | 0.0097 |
 | vref_v | 0.8500 | 0.9097 | 0.7819 | 0.9190 | 0.7942 | 0.9776 | 0.7492 |
 | vref_supply_pct | 0.18 | 0.22 | 0.21 | 0.20 | 0.26 | 0.74 | 0.21 |
 
-The commands were `signoff sim signoff/reimon.toml pump --corner CORNER` at the three corners and `signoff sim benches/crossings.toml pump --corner CORNER` at the four crossings, on commit 69a792f, about 10 s of CPU time each. The rows pump_step (at most 8 %), pump_match (at most 3 %) and pump_leak (at most 1 nA) are met at all seven. The span is 2.76 to 2.86 against the ideal 2.95, because the PMOS output mirror loses a little gain as its current rises.
+The commands were `signoff sim signoff/reimon.toml pump --corner CORNER` at the three corners and `signoff sim benches/crossings.toml pump --corner CORNER` at the four crossings, on commit 4a3046b, about 10 s of CPU time each. The rows pump_step (at most 8 %), pump_match (at most 3 %) and pump_leak (at most 1 nA) are met at all seven and at typical's two temperature ends. The span is 2.77 to 2.86 against the ideal 2.95, because the PMOS output mirror loses a little gain as its current rises. The mismatch grows at the top of the string at 1.14 V, where the UP source runs out of headroom: a sweep to three taps above T31 gave 2.88 % at slow_cold and 4.44 % at slow_passives_low (T34 at 0.958 V).
 
 ## Hand runs
 
