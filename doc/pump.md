@@ -183,7 +183,7 @@ With a spare of 10 % plus the unit current's drift at each side, and taking the 
 | vref_v | 0.8500 | 0.9097 | 0.7819 | 0.9190 | 0.7942 | 0.9776 | 0.7492 |
 | vref_supply_pct | 0.18 | 0.22 | 0.21 | 0.20 | 0.26 | 0.74 | 0.21 |
 
-The commands were `signoff sim signoff/reimon.toml pump --corner CORNER` at the three corners and `signoff sim benches/crossings.toml pump --corner CORNER` at the four crossings, on commit 4a3046b, about 10 s of CPU time each. The rows pump_step (at most 8 %), pump_match (at most 3 %) and pump_leak (at most 1 nA) are met at all seven and at typical's two temperature ends. The span is 2.77 to 2.86 against the ideal 2.95, because the PMOS output mirror loses a little gain as its current rises. The mismatch grows at the top of the string at 1.14 V, where the UP source runs out of headroom: a sweep to three taps above T31 gave 2.88 % at slow_cold and 4.44 % at slow_passives_low (T34 at 0.958 V).
+The commands were `signoff sim signoff/reimon.toml pump --corner CORNER` at the three corners and `signoff sim benches/crossings.toml pump --corner CORNER` at the four crossings, on commit 4a3046b, about 10 s of CPU time each. The rows pump_step (at most 8 %), pump_match (at most 3 %) and pump_leak (at most 1 nA) are met at all seven and at typical's two temperature ends. The span is 2.77 to 2.86 against the ideal 2.95, because the PMOS output mirror loses a little gain as its current rises. The mismatch grows at the top of the string at 1.14 V, where the UP source runs out of headroom: a sweep to three taps above T31 (commit 60f8f3c) gave 2.88 % at slow_cold and 4.44 % at slow_passives_low (T34 at 0.958 V).
 
 ## Hand runs
 
