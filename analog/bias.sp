@@ -15,7 +15,7 @@ xnwide wide_drain nbias degen vss sg13_lv_nmos w=16u l=4u ng=8
 xrdegen degen vss vss rppd w=1u l=46u b=0
 
 * wide-device cascode
-* without it the core current rose 7 % from 1.14 to 1.26 V, since pbias follows vdd
+* without it the core current rose 7 % from 1.14 to 1.26 v, since pbias follows vdd
 xncasc pbias casc wide_drain vss sg13_lv_nmos w=8u l=1u ng=4
 xncasc_diode casc casc vss vss sg13_lv_nmos w=0.3u l=4u ng=1
 xpcasc_feed casc pbias vdd vdd sg13_lv_pmos w=4u l=2u ng=1
@@ -37,7 +37,7 @@ xnreg ibias_reg nbias vss vss sg13_lv_nmos w=4.2u l=4u ng=2
 
 * flat voltage
 * the pmos source-gate voltage falls with temperature and the core current through the
-* resistor rises, so their sum stays within about 1.5 % from -40 to 125 c
+* resistors rises, so their sum stays within 2 % from -40 to 125 c at each corner
 xpflat flat pbias vdd vdd sg13_lv_pmos w=8u l=2u ng=1
 xrflat flat flat_tap vss rppd w=0.5u l=8.8u b=0
 xrflat_tap flat_tap flat_diode vss rppd w=0.5u l=8.8u b=0
