@@ -30,7 +30,7 @@ The taps were read from operating points of a hand-run deck with the bias block 
 | T16 | 0.6371 V | 0.6888 V | 0.6826 V | 0.5856 V | 0.5973 V |
 | T31 | 0.8000 V | 0.8650 V | 0.8562 V | 0.7360 V | 0.7496 V |
 
-At typical the taps move 0.18 % from 1.14 to 1.26 V. vref falls by 10 to 16 mV when tap_en rises and recovers within 1 mV in 100 ns. The taps then need 124 to 363 ns to come within 0.5 mV (see the pump document, Bias), so tap_en should still lead preset by at least 200 ns.
+At typical the taps move 0.18 % from 1.14 to 1.26 V. vref falls by 10 to 16 mV when tap_en rises and recovers within 1 mV in 100 ns. The taps then need 124 to 363 ns to come within 0.5 mV (see the pump document, Bias), and 200 ns after tap_en they still lie up to 4.5 mV from their final value (ss, 125 C). A preset within 400 ns of tap_en therefore starts from a tap that is still moving.
 
 ## Preset buffer
 
