@@ -2,22 +2,73 @@
 
 ## Bias
 
-The bias block is a beta multiplier. Two NMOS devices of width ratio 4 share a gate, the wide one carries an rppd resistor of 46 squares (about 12 kOhm) in its source, and a PMOS mirror forces equal currents in both branches. The core current is therefore set by the resistor and the NMOS transconductance factor and goes as 1/(mu·R²), which rises with temperature roughly as T^1.5. NMOS mirrors of the core diode sink the two outputs.
+The bias block holds a beta multiplier, a reference voltage vref for the loop filter's tap string, and the pump's reference current.
 
-A weak PMOS (0.15/8 um) pulls the start-up node high whenever the core is off, and the start-up NMOS then injects current from the PMOS gate into the NMOS gate. Once the core runs, a sense NMOS on the NMOS gate holds the start-up node near ground. With en low, the PMOS gate is pulled to vdd, the NMOS gate and the start-up node to ground, so the core and both outputs carry leakage only.
+| Port | Direction | Use |
+|---|---|---|
+| en | in | high enables the block |
+| ibias_cp | out (sink) | the pump's reference, about 5 uA at typical |
+| ibias_reg | out (sink) | the regulator's bias, about 10 uA at typical |
+| vref | out | 0.850 V at typical, top of the tap string |
 
-| Output | Typical | Slow | Fast |
-|---|---|---|---|
-| ibias_cp | 5.17 uA | 5.94 uA | 5.01 uA |
-| ibias_reg | 10.13 uA | 11.56 uA | 9.83 uA |
+### Core
 
-The currents were taken with a PMOS diode of 4/2 um (two fingers) at vdd on each output. At the temperature crossings ibias_cp is 3.25 uA at slow and -40 C and 8.93 uA at fast and 125 C. After a step on en the outputs are within 1 % of their final value about 0.1 us after the edge at every corner. With en high during a vdd ramp from 0 in 1 us they are within 1 % by 0.99 us, when the ramp ends. Both start-up cases were also run at -40 C and 125 C at each corner. With en low the outputs sink at most 6 nA (slow corner).
+Two NMOS devices of width ratio 4 share a gate, an rppd of 46 squares (about 12 kOhm) sits in the source of the wide one, and a PMOS mirror forces equal currents in both branches. The core current goes as 1/(mu·R²) and rises with temperature about as T^1.5. The wide device has an NMOS cascode whose gate comes from a long NMOS diode fed by the PMOS mirror. pbias follows vdd, and without the cascode the wide device's drain followed it too, so the core current rose 7 % from 1.14 to 1.26 V (3.4 % with the cascode). ibias_reg mirrors the core diode at 4.2/4 of its width.
+
+| Output (hand-run DC, commit 60f8f3c) | typical | slow | fast | slow_cold | fast_hot_low |
+|---|---|---|---|---|---|
+| ibias_cp | 5.01 uA | 4.54 uA | 5.33 uA | 5.03 uA | 4.80 uA |
+| ibias_reg | 10.12 uA | 13.12 uA | 8.86 uA | 6.02 uA | 18.30 uA |
+
+The currents were taken with the pump's 22-finger input diode on ibias_cp, a PMOS diode of 4/2 um (two fingers) on ibias_reg and the string's 206 kOhm on vref. The cascoded core's current rises more with temperature than before (ibias_reg 11.56 uA at slow and 9.83 uA at fast on the earlier core).
+
+A weak PMOS (0.15/8 um) pulls the start-up node high whenever the core is off, and the start-up NMOS then injects current from the PMOS gate into the NMOS gate. Once the core runs, a sense NMOS on the NMOS gate holds the start-up node near ground.
+
+### Reference voltage
+
+A PMOS mirror feeds about 5 uA of core current into two 8.8 um rppd (0.5 um wide) in series over a PMOS diode whose well is tied to its source. The diode's source-gate voltage falls with temperature while the core current through the resistors rises, so their sum, the node `flat` (about 0.457 V at typical), stays nearly constant. An amplifier (NMOS pair, PMOS mirror load) drives a PMOS pass device, and an rppd divider of 269.4 um over 315 um feeds vref back to it, so vref is about 1.86 times `flat`. The divider carries about 1.5 uA at all times and the tap string's 4.12 uA is the only load that switches. A 0.35 pF Miller capacitor in series with about 15 kOhm of rppd compensates the loop. Without the resistor the zero of the Miller capacitor sat near the loop's crossover, and vref rang by 6 mV pp at typical once the string was switched in.
+
+vref follows the process, because the diode's threshold does. It is about 8 % higher at the slow process and 8 % lower at the fast process than at typical, and with the passives at the other side it reaches 0.978 V (ss, bcs, 1.14 V, 125 C) and 0.749 V (ff, wcs, 1.26 V, −40 C). Every tap moves with it in proportion.
+
+### Pump reference
+
+A second amplifier forces the midpoint of the `flat` resistors across a 168 um rppd (0.5 um wide, about 86 kOhm) through a PMOS source. A copy of that PMOS feeds an NMOS diode, and its mirror sinks ibias_cp. The current therefore goes as V/R instead of 1/(mu·R²). The midpoint lies higher at the slow process and in the cold, which offsets the pump's own mirror chain, whose gain is lowest at the slow process and −40 C (see Unit current against the trim span). The NMOS mirror is 1/8 um, in strong inversion, so that its diode's drain voltage lies near that of the pump's input. A wide diode in weak inversion at 0.2 to 0.4 V, against 0.66 to 0.90 V at ibias_cp, gave 10 to 25 % more output than input current. An NMOS follower on the rppd was tried first, but under the pump's input diode it had no drain voltage left at the slow process and −40 C (ibias_cp at 0.30 V), and a core-current leg added for temperature made the drift of the pump's codes larger and was removed.
+
+With en low the core is off, both amplifier outputs are pulled to vdd, and vref, the cascode gate and the NMOS diode of ibias_cp are pulled to vss. The block then draws 0.03 uA at most (ss, 125 C), against 52.5 uA enabled at typical with the string on (63.0 uA at slow, 48.0 uA at fast), outputs excluded.
+
+### Results
+
+vref and the taps were taken from operating points of a hand-run deck on commit 69a792f: the bias block, the loop filter with tap_en high, the disabled pump on ibias_cp and the regulator's input diode on ibias_reg, at the corner's own supply.
+
+| vref (T0, T16, T31) | −40 C | 27 C | 125 C | Over temperature |
+|---|---|---|---|---|
+| typical, 1.2 V | 0.8515 V (0.4636, 0.6380, 0.8014) | 0.8500 V (0.4632, 0.6371, 0.8000) | 0.8524 V (0.4656, 0.6395, 0.8023) | 0.28 % |
+| ss, 1.14 V, wcs | 0.9190 V (0.5009, 0.6888, 0.8650) | 0.9146 V | 0.9097 V (0.4972, 0.6826, 0.8562) | 1.0 % |
+| ff, 1.26 V, bcs | 0.7819 V (0.4252, 0.5856, 0.7360) | 0.7846 V | 0.7963 V (0.4346, 0.5973, 0.7496) | 1.8 % |
+
+At typical the taps move 0.18 % from 1.14 to 1.26 V (T16 from 0.6365 to 0.6376 V, T31 from 0.7993 to 0.8007 V).
+
+A transient of the same deck with en stepped at 100 ns (1 kOhm, 0.1 ns edge) had vref within 1 % of its final value 222 to 378 ns after en at typical, ss, ff and the four crossings. With en high and vdd ramped from 0 in 1 us, vref was within 1 % by 5 to 18 ns after the ramp's end. When en rises vref first dips below ground, by 42 to 141 mV for a few tens of ns, through the Miller capacitor. When tap_en rises the string's 4.12 uA pulls vref down by 10 to 16 mV, and vref is back within 1 mV after 100 ns. T16 then settles within 0.5 mV 124 to 363 ns after tap_en, and lies 3 to 5 mV high at 150 to 250 ns while vref is already settled. That second step is in the taps alone and may come from the rppd model's self-heating, which the deck did not separate. vref's output resistance at low frequency was 0.65 to 2.1 kOhm in an AC run of an earlier version with the same amplifier (ff to ss).
+
+The pump bench prints vref at the corner's supply and its change from 1.14 to 1.26 V (on commit 4a3046b, whose vref is that of 69a792f).
+
+| Corner | vref_v | vref_supply_pct |
+|---|---|---|
+| typical | 0.8500 V | 0.18 % |
+| slow | 0.9097 V | 0.22 % |
+| fast | 0.7819 V | 0.21 % |
+| slow_cold | 0.9190 V | 0.20 % |
+| fast_hot_low | 0.7942 V | 0.26 % |
+| slow_passives_low | 0.9776 V | 0.74 % |
+| fast_passives_high | 0.7492 V | 0.21 % |
+| typical at −40 C (hand-run copy) | 0.8515 V | 0.21 % |
+| typical at 125 C (hand-run copy) | 0.8524 V | 0.22 % |
 
 ## Charge pump
 
 ### Current reference and trim
 
-The pump takes ibias_cp through a PMOS diode of 26 unit fingers, which sets the scale of every code (see Trim span). A chain of four switched mirror stages multiplies that current by a fixed ratio for each trim bit, so the codes form a geometric progression without a decoder. Each stage has a base leg and a leg switched by its bit. The unit fingers of a stage are identical, so the ratio is set by finger counts alone.
+The pump takes ibias_cp through a 4 um enable switch and a PMOS diode of 22 unit fingers, which sets the scale of every code (see Trim span). A chain of four switched mirror stages multiplies that current by a fixed ratio for each trim bit, so the codes form a geometric progression without a decoder. Each stage has a base leg and a leg switched by its bit. The unit fingers of a stage are identical, so the ratio is set by finger counts alone.
 
 | Bit | Stage | Ratio |
 |---|---|---|
@@ -46,7 +97,7 @@ Icp = (2π·fn)²·N·C1/Kvco = (2π·fn)²·C1/(fref·g),
 
 which is 33.4 uA·V / g at C1 = 140 pF and does not depend on N. The 16 codes must hold this current at every corner, band and ratio with 20 % to spare, so code 0 must lie at least 1.2 times below the lowest wanted current and code 15 at least 1.2 times above the highest. The low margin below is the lowest wanted current over code 0, and the high margin is code 15 over the highest wanted current.
 
-g was measured with a copy of the ring bench whose list of lock points holds the target of every ratio (300 to 600 MHz in 50 MHz steps) instead of 300 and 600 MHz alone. The copy was run by hand with the same corner settings that signoff writes. For each target it picks the band whose crossing lies nearest mid-window (0.543·vdd, between T15 and T16), brackets the target with two points and takes g from their slope, as the ring bench does at 600 MHz (`gain_600_per_v`). The logic's band search picks the band with a tap nearest T16 inside T12 to T20, so the two pick the same band except where two bands lie about equally near. C1 is 140 pF moved by the kit's cap corner (154 pF at wcs, 126 pF at bcs), and the code currents are those of the pump bench below at 0.54·vdd, not at each lock point.
+The measurements in the rest of this section were made on the beta multiplier's current and with the taps on vdd, before the bias block's V/R reference. g was measured with a copy of the ring bench whose list of lock points holds the target of every ratio (300 to 600 MHz in 50 MHz steps) instead of 300 and 600 MHz alone. The copy was run by hand with the same corner settings that signoff writes. For each target it picks the band whose crossing lies nearest mid-window (0.543·vdd, between T15 and T16), brackets the target with two points and takes g from their slope, as the ring bench does at 600 MHz (`gain_600_per_v`). The logic's band search picks the band with a tap nearest T16 inside T12 to T20, so the two pick the same band except where two bands lie about equally near. C1 is 140 pF moved by the kit's cap corner (154 pF at wcs, 126 pF at bcs), and the code currents are those of the pump bench below at 0.54·vdd, not at each lock point.
 
 At the three corners the copy was made from the current ring bench, which waits for vreg to settle and brackets each lock point, and run on the current schematics. Each run took 12 to 17 minutes of CPU time.
 
@@ -82,32 +133,57 @@ The crossings were run earlier, before the band bank was made 12 % larger and th
 | fast_hot_low | 126 pF | 0.509 to 0.626 V | 2.58 to 4.62 | 6.51 to 11.67 uA | 7.35 uA | 20.39 uA | 0.89 | 1.75 |
 | slow_passives_low | 126 pF | 0.601 to 0.626 V | 3.62 to 4.20 | 7.16 to 8.32 uA | 5.72 uA | 15.97 uA | 1.25 | 1.92 |
 
-At slow_passives_low the codes hold the wanted current with 25 % to spare, but at the other two crossings they cannot hold it. At slow_cold code 15 lies 8 % below the highest wanted current (N = 9), and at fast_hot_low code 0 lies 13 % above the lowest (N = 6, band 0 at T6). Over those two runs the wanted current spans 0.89 to 3.06 times code 0, a factor of 3.45, and 16 codes with steps of at most 8 % span no more than 1.08^15 = 3.17. The code currents follow the beta multiplier (1/(mu·R²), with the resistor corner adding to the temperature) and rise 3.2 times from slow_cold to fast_hot_low, while the wanted current moves far less, because cold raises g and the lock points stay near mid-window. Neither stage ratios nor the input diode can close this. The pump needs a reference that tracks C1/g more closely than the beta multiplier does, and this remains open. The larger band bank slows band 0, which should move the 300 MHz lock point at fast_hot_low up the window and lower its g, so the low end there may improve, but it has not been rerun. The gain trim fails a ratio whose wanted current lies more than half a step outside codes 0 and 15. On these estimates that is N = 6 at fast_hot_low and N = 6, 7 and 9 at slow_cold, where the calibration would mark the ratio invalid. The logic measures g as a chord over four taps rather than this local slope, so its own figures will differ somewhat, and the model bench has not been run at the crossings.
+At slow_passives_low the codes hold the wanted current with 25 % to spare, but at the other two crossings they cannot hold it. At slow_cold code 15 lies 8 % below the highest wanted current (N = 9), and at fast_hot_low code 0 lies 13 % above the lowest (N = 6, band 0 at T6). Over those two runs the wanted current spans 0.89 to 3.06 times code 0, a factor of 3.45, and 16 codes with steps of at most 8 % span no more than 1.08^15 = 3.17. The code currents follow the beta multiplier (1/(mu·R²), with the resistor corner adding to the temperature) and rise 3.2 times from slow_cold to fast_hot_low, while the wanted current moves far less, because cold raises g and the lock points stay near mid-window. Neither stage ratios nor the input diode can close this, and the bias block's V/R reference replaced the beta multiplier's current (see Unit current against the trim span). The larger band bank slows band 0, which should move the 300 MHz lock point at fast_hot_low up the window and lower its g, so the low end there may improve, but it has not been rerun. The gain trim fails a ratio whose wanted current lies more than half a step outside codes 0 and 15. On these estimates that is N = 6 at fast_hot_low and N = 6, 7 and 9 at slow_cold, where the calibration would mark the ratio invalid. The logic measures g as a chord over four taps rather than this local slope, so its own figures will differ somewhat, and the model bench has not been run at the crossings.
+
+## Unit current against the trim span
+
+The codes on the bias block's V/R reference were read from the pump bench at every corner, crossing and temperature end (commit 4a3046b). Every code scales with ibias_cp, so code 0 stands for the unit current. Typical at −40 C and 125 C come from hand-run copies of the typical run with only the temperature changed.
+
+| Corner | Process, supply, temperature | Code 0 | Code 8 | Code 15 |
+|---|---|---|---|---|
+| typical | tt, 1.2 V, −40 C | 4.547 uA | 7.869 uA | 12.81 uA |
+| typical | tt, 1.2 V, 27 C | 4.573 uA | 7.943 uA | 12.95 uA |
+| typical | tt, 1.2 V, 125 C | 4.579 uA | 7.940 uA | 12.95 uA |
+| slow_cold | ss, 1.14 V, −40 C, wcs | 3.916 uA | 6.714 uA | 10.83 uA |
+| slow | ss, 1.14 V, 125 C, wcs | 4.106 uA | 7.104 uA | 11.57 uA |
+| fast | ff, 1.26 V, −40 C, bcs | 5.170 uA | 9.001 uA | 14.67 uA |
+| fast_hot_low | ff, 1.14 V, 125 C, bcs | 4.958 uA | 8.474 uA | 13.76 uA |
+| slow_passives_low | ss, 1.14 V, 125 C, bcs | 5.092 uA | 8.777 uA | 14.26 uA |
+| fast_passives_high | ff, 1.26 V, −40 C, wcs | 4.133 uA | 7.229 uA | 11.81 uA |
+
+Code 0 spreads 1.32 times over all nine runs (3.92 to 5.17 uA), against 3.24 times for the beta multiplier (2.27 to 7.35 uA on 26 fingers, and 3.25 to 8.93 uA of ibias_cp). From −40 to 125 C it moves +0.7 % at typical, +4.9 % at the slow process and −4.1 % at the fast process. The codes span 2.77 to 2.86.
+
+What is left of the spread is mostly the pump's own mirror chain. A hand run with a sense source in each stage's diode, code 0 and vctrl at T16, gave code 0 over ibias_cp as 0.912 at typical, 0.906 at slow, 0.963 at fast, 0.788 at slow_cold and 1.018 at fast_hot_low, against 0.818 from the finger ratios alone. Each of its five stages adds 3 to 8 % with the corner, from the drain voltage of its 0.5 um devices against that of their diode. ibias_cp itself moves within ±8 % (4.54 to 5.33 uA, table under Core).
+
+With a spare of 10 % plus the unit current's drift at each side, and taking the drift as the larger of the two processes' (4.9 % at slow), the codes hold a wanted current between code 0 × 1.149 and code 15 / 1.149. At slow_cold that is 4.50 to 9.43 uA, at slow 4.72 to 10.07 uA, at fast 5.94 to 12.77 uA and at fast_hot_low 5.70 to 11.98 uA. Against the loop model's requests on the beta multiplier, the 7.8 to 8.5 uA asked at fast and 125 C (N = 6 to 8) now lie above code 0 by 1.57 to 1.71 times, and the 7.3 uA asked at slow and −40 C lies below code 15 by 1.48 times. The model has not been run on this reference, so the wanted currents at every corner and temperature end, and the spare that remains, are not known from it.
 
 ## Results of the pump bench
 
-`benches/pump.sp` is a plain deck with the bias block as the current source and the regulator's input diode on ibias_reg. For each code it sets up and then down and sweeps vctrl by .dc from 0.30 vdd to 0.70 vdd in steps of 0.02 vdd, which covers both the first and the moved control window. The code currents are read at 0.54 vdd, the middle of the moved window. The mismatch is 2·abs(up − down)/(up + down) at every point of every sweep. With en low, one sweep for each up/down state gives the leakage, the largest current into vctrl. Each corner takes about 20 s of CPU time.
+`benches/pump.sp` is a plain deck with the bias block as the current source, the regulator's input diode on ibias_reg and the tap string's 206 kOhm of rppd on vref. It first reads vref from operating points at the corner's supply, at 1.14 V and at 1.26 V. For each code it then sets up and then down and sweeps vctrl by .dc over the corner's own taps, from T0 to T31 in steps of one tap, which it computes from vref (T0 is 0.5449·vref and the step 0.01278·vref). The code currents are read at T16. The mismatch is 2·abs(up − down)/(up + down) at every point of every sweep. With en low, one sweep for each up/down state gives the leakage, the largest current into vctrl. Each corner takes about 20 s of CPU time.
 
 | Figure | Meaning |
 |---|---|
-| up_ua_codeNN, dn_ua_codeNN | up and down current of code NN at 0.54 vdd |
+| up_ua_codeNN, dn_ua_codeNN | up and down current of code NN at the corner's T16 |
 | code0_ua, code15_ua, span | up current of codes 0 and 15, and their ratio |
 | step_max_pct | largest step between adjacent codes, up or down |
 | mismatch_max_pct | largest up/down mismatch over codes and window |
 | leak_na | largest current into vctrl with en low |
+| vref_v | vref at the corner's supply |
+| vref_supply_pct | change of vref from 1.14 to 1.26 V, in % of vref_v |
 
 | Figure | typical | slow | fast | slow_cold | fast_hot_low | slow_passives_low | fast_passives_high |
 |---|---|---|---|---|---|---|---|
-| code0_ua | 4.136 | 4.720 | 4.203 | 2.271 | 7.352 | 5.717 | 3.232 |
-| up_ua_code08 | 7.198 | 8.150 | 7.352 | 3.931 | 12.58 | 9.840 | 5.682 |
-| code15_ua | 11.75 | 13.25 | 12.02 | 6.399 | 20.39 | 15.97 | 9.320 |
-| span | 2.841 | 2.808 | 2.860 | 2.817 | 2.774 | 2.793 | 2.883 |
-| step_max_pct | 7.629 | 7.599 | 7.651 | 7.606 | 7.597 | 7.582 | 7.681 |
-| mismatch_max_pct | 0.603 | 0.746 | 0.619 | 0.361 | 1.300 | 0.691 | 0.705 |
-| leak_na | 0.0044 | 0.147 | 0.011 | 0.0005 | 0.201 | 0.147 | 0.011 |
-| CPU time | 18 s | 16 s | 20 s | 24 s | 16 s | 18 s | 20 s |
+| code0_ua | 4.573 | 4.106 | 5.170 | 3.916 | 4.958 | 5.092 | 4.133 |
+| up_ua_code08 | 7.943 | 7.104 | 9.001 | 6.714 | 8.474 | 8.777 | 7.229 |
+| code15_ua | 12.95 | 11.57 | 14.67 | 10.83 | 13.76 | 14.26 | 11.81 |
+| span | 2.833 | 2.818 | 2.837 | 2.765 | 2.775 | 2.801 | 2.858 |
+| step_max_pct | 7.620 | 7.607 | 7.627 | 7.571 | 7.633 | 7.586 | 7.656 |
+| mismatch_max_pct | 0.584 | 0.705 | 0.560 | 0.263 | 1.520 | 2.247 | 0.629 |
+| leak_na | 0.0028 | 0.119 | 0.0090 | 0.0002 | 0.172 | 0.113 | 0.0097 |
+| vref_v | 0.8500 | 0.9097 | 0.7819 | 0.9190 | 0.7942 | 0.9776 | 0.7492 |
+| vref_supply_pct | 0.18 | 0.22 | 0.21 | 0.20 | 0.26 | 0.74 | 0.21 |
 
-The commands were `signoff sim signoff/reimon.toml pump --corner CORNER` at the three corners and `signoff sim benches/crossings.toml pump --corner CORNER` at the crossings. The rows pump_step (at most 8 %), pump_match (at most 3 %) and pump_leak (at most 1 nA) are met at all seven. The span is 2.84 against the ideal 2.95, because the PMOS output mirror loses a little gain as its current rises.
+The commands were `signoff sim signoff/reimon.toml pump --corner CORNER` at the three corners and `signoff sim benches/crossings.toml pump --corner CORNER` at the four crossings, on commit 4a3046b, about 10 s of CPU time each. The rows pump_step (at most 8 %), pump_match (at most 3 %) and pump_leak (at most 1 nA) are met at all seven and at typical's two temperature ends. The span is 2.77 to 2.86 against the ideal 2.95, because the PMOS output mirror loses a little gain as its current rises. The mismatch grows at the top of the string at 1.14 V, where the UP source runs out of headroom: a sweep to three taps above T31 (commit 60f8f3c) gave 2.88 % at slow_cold and 4.44 % at slow_passives_low (T34 at 0.958 V).
 
 ## Hand runs
 
