@@ -35,9 +35,12 @@ rtap_sel4 tap_sel4_drive tap_sel4 1k
 * cells under test
 xfilter vctrl vref tap_sel0 tap_sel1 tap_sel2 tap_sel3 tap_sel4 preset tap_en above vdd 0 loopfilter
 
-* the bias block's vref, through its output resistance at slow (2.1 kohm up to 100 khz)
-vvref vref_drive 0 0.85
-rvref vref_drive vref 2.1k
+* the bias block drives vref and the pump's bias input; the regulator's input diode takes ibias_reg
+ven_bias en_bias_drive 0 {vdd}
+ren_bias en_bias_drive en_bias 1k
+xbias en_bias pump_bias ibias_reg vref vdd 0 bias
+xregload ibias_reg ibias_reg vdd vdd sg13_lv_pmos w=4u l=2u ng=2
+cregload ibias_reg 0 10f
 
 * loads
 * the regulator's input and its wire, and the disabled pump
@@ -46,7 +49,6 @@ cload_above above 0 5f
 xpump pump_low pump_high pump_low pump_high pump_low pump_low pump_low pump_low pump_low pump_bias vctrl vdd 0 chargepump
 rpump_low pump_low 0 1k
 rpump_high pump_high vdd 1k
-ipump_bias pump_bias 0 0
 
 * the filter starts discharged and tap_en low, where the operating point has the buffer off at every corner
 .ic v(vctrl)=0 v(xfilter.plate)=0

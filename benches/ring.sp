@@ -5,10 +5,12 @@ reimon ring bench, every band at both control limits and both lock-window limits
 .csparam set_ratio=1.25
 .param ramp=50n
 
-* tap string ends, T0 and T31, in volts of vctrl at nominal vref
-.param tap_low=0.4632 tap_high=0.800
+* tap string ends, T0 and T31, in volts of vctrl at nominal vref; vref moves with the process,
+* so each run scales the taps by its own vref once the bias has settled
+.param tap_low=0.4632 tap_high=0.800 vref_nominal=0.850
 .csparam tap_low={tap_low}
 .csparam tap_high={tap_high}
+.csparam vref_nominal={vref_nominal}
 .options method=trap reltol=1e-3 rshunt=1e13 xmu=0.4
 
 * supply and ammeter of the ring's own supply pin; the supply ramps from zero with en high, so the
@@ -71,17 +73,8 @@ cw_clk_mon clk_mon 0 8f
 set noaskquit
 
 let vth = supply/2
-let tap_step = (tap_high - tap_low)/31
 let v_low = tap_low
-let v_high = tap_high
-let v_window_low = tap_low + 12*tap_step
-let v_window_high = tap_low + 20*tap_step
-let v_mid = tap_low + 16*tap_step
 let level = vector(4)
-let level[0] = v_low
-let level[1] = v_high
-let level[2] = v_window_low
-let level[3] = v_window_high
 
 * bands: frequency, vreg, duty, ring supply current, at T0, T31, T12 and T20
 let f = vector(32)*0
@@ -133,6 +126,21 @@ while settled = 0
   end
 end
 
+* taps on this run's vref
+meas tran vref_mean avg v(vref) from=$&span_start to=$&now
+let scale = vref_mean/vref_nominal
+let tap_step = scale*(tap_high - tap_low)/31
+let v_low = scale*tap_low
+let v_high = scale*tap_high
+let v_window_low = v_low + 12*tap_step
+let v_window_high = v_low + 20*tap_step
+let v_mid = v_low + 16*tap_step
+let level[0] = v_low
+let level[1] = v_high
+let level[2] = v_window_low
+let level[3] = v_window_high
+echo "taps on vref $&vref_mean V: T0 $&v_low V, T12 $&v_window_low V, T20 $&v_window_high V, T31 $&v_high V"
+
 * run to the end of each window, then measure it
 let point = 0
 let lock = 0
@@ -181,7 +189,7 @@ while lock < 2
   let level0 = bit0*supply
   let level1 = bit1*supply
   let level2 = bit2*supply
-  let step = vctrl_now - v_low
+  let step = vctrl_now - tap_low
   alter v_band0 dc = $&level0
   alter v_band1 dc = $&level1
   alter v_band2 dc = $&level2
@@ -421,7 +429,7 @@ while lock < 2
   let relative = gain/target[lock]
   let headroom = supply - vreg_at
   let power = supply*current_at*1e3
-  let tap_at = (vctrl_at - tap_low)/tap_step
+  let tap_at = (vctrl_at - v_low)/tap_step
   if lock = 0
     echo "kvco_600_ghz_per_v = $&kvco"
     echo "gain_600_per_v = $&relative"
