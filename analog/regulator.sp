@@ -6,9 +6,17 @@ xbias ibias ibias vdd vdd sg13_lv_pmos w=5.34u l=2u ng=2
 xbiasn nbias ibias vdd vdd sg13_lv_pmos w=5.34u l=2u ng=2
 xnbias nbias nbias vss vss sg13_lv_nmos w=8u l=0.5u ng=1
 xtail tail nbias vss vss sg13_lv_nmos w=320u l=0.5u ng=80
-xbiasc pcas nbias vss vss sg13_lv_nmos w=8u l=0.5u ng=1
-* pcas hangs from vdd, so the fold nodes follow vdd and the cascodes stay saturated at 1.14 V
-xpcas pcas pcas vdd vdd sg13_lv_pmos w=1.5u l=1.5u ng=1
+* bias line filter
+* The fold sources' gates follow vdd through the capacitor above about 0.6 MHz, because the
+* bias block's sink leaves ibias a few percent off vdd at 10 MHz.
+xrfilter ibias pfilter vss rppd w=1u l=200u b=0
+xcfilter pfilter vdd cap_cmim w=58u l=58u
+
+* pcas is referred to vss, so the fold nodes, and the input pair's drains with them, stay
+* still when vdd moves; its rise with temperature offsets the cascodes' falling threshold
+xpcas pcas pfilter vdd vdd sg13_lv_pmos w=5.34u l=2u ng=2
+xrpcas pcas vss vss rppd w=1u l=75u b=0
+xcpcas pcas vss cap_cmim w=26u l=26u
 
 * enable
 xeninvn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -24,10 +32,10 @@ xinref fref vctrl tail vss sg13_lv_nmos w=800u l=1u ng=160
 xinfb ffb fb tail vss sg13_lv_nmos w=800u l=1u ng=160
 * fold sources 24 times ibias at a high vdsat, which lowers their noise; at 21 times the
 * cascode branches ran dry at ff, 125 C and 1.14 V, where the tail takes more of the current
-xsrcref fref ibias vdd vdd sg13_lv_pmos w=128u l=2u ng=32
-xsrcfb ffb ibias vdd vdd sg13_lv_pmos w=128u l=2u ng=32
-xcasref mir pcas fref vdd sg13_lv_pmos w=64u l=0.5u ng=16
-xcasfb amp pcas ffb vdd sg13_lv_pmos w=64u l=0.5u ng=16
+xsrcref fref pfilter vdd vdd sg13_lv_pmos w=128u l=2u ng=32
+xsrcfb ffb pfilter vdd vdd sg13_lv_pmos w=128u l=2u ng=32
+xcasref mir pcas fref fref sg13_lv_pmos w=64u l=0.5u ng=16
+xcasfb amp pcas ffb ffb sg13_lv_pmos w=64u l=0.5u ng=16
 * short mirror, so its pole stays far above the crossover
 xmirdiode mir mir vss vss sg13_lv_nmos w=8u l=1u ng=4
 xmirout amp mir vss vss sg13_lv_nmos w=8u l=1u ng=4
@@ -66,6 +74,7 @@ xcfb5 fb vss cap_cmim w=78u l=78u
 cw_ibias ibias vss 10f
 cw_nbias nbias vss 10f
 cw_pcas pcas vss 10f
+cw_pfilter pfilter vss 10f
 cw_tail tail vss 40f
 cw_enb enb vss 2f
 cw_en en vss 2f
