@@ -1,9 +1,9 @@
 Regulator: set ratio, input range, loop, supply rejection and noise with every band as load
 
 * options
-* window ends as fractions of vdd, lock points as vreg
-.csparam window_low = 0.386
-.csparam window_high = 0.70
+* taps T0 and T31 of the string at nominal vref, in vctrl
+.csparam window_low = 0.4632
+.csparam window_high = 0.800
 .csparam vsupply = {vdd}
 * sparse solver, because KLU breaks .noise
 .option sparse noopiter
@@ -25,25 +25,35 @@ vddr vddr 0 {vdd} ac 0
 vddv vddv 0 {vdd} ac 0
 ven en_drive 0 {vdd}
 ren en_drive en 1k
-vctrl vctrl 0 0.6 ac 0
+
+* vctrl behind the loop filter's R and C2, the C1 plate held
+* The drive resistor is 1 mOhm for the bandwidth and noise runs and 1 TOhm for the rejection
+* run, where vctrl sees the filter alone. The preset switches are left out.
+vdrive drive 0 0.6 ac 0
+rdrive drive vctrl 1m
+vplate plate 0 0.6
+xrfilter vctrl plate 0 rppd w=2u l=34.45u b=0
+xcfilter vctrl 0 cap_cmim w=43.15u l=43.15u
+cw_filter vctrl 0 30f
+vprobe vctrl vctrl_in 0
 
 * loop injection at the sense input
 vinject vreg sense 0 ac 0
 iinject 0 sense 0 ac 0
 
 * ring load transient, vreg forced
-vload0 vload0 0 pwl(0 0.6 70n 0.6 71n 0.7 98n 0.7 99n 0.8 121n 0.8 122n 0.9 143n 0.9)
-vload1 vload1 0 pwl(0 0.6 70n 0.6 71n 0.7 98n 0.7 99n 0.8 121n 0.8 122n 0.9 143n 0.9)
-vload2 vload2 0 pwl(0 0.6 70n 0.6 71n 0.7 98n 0.7 99n 0.8 121n 0.8 122n 0.9 143n 0.9)
-vload3 vload3 0 pwl(0 0.6 70n 0.6 71n 0.7 98n 0.7 99n 0.8 121n 0.8 122n 0.9 143n 0.9)
-vload4 vload4 0 pwl(0 0.6 70n 0.6 71n 0.7 98n 0.7 99n 0.8 121n 0.8 122n 0.9 143n 0.9)
-vload5 vload5 0 pwl(0 0.6 70n 0.6 71n 0.7 98n 0.7 99n 0.8 121n 0.8 122n 0.9 143n 0.9)
-vload6 vload6 0 pwl(0 0.6 70n 0.6 71n 0.7 98n 0.7 99n 0.8 121n 0.8 122n 0.9 143n 0.9)
-vload7 vload7 0 pwl(0 0.6 70n 0.6 71n 0.7 98n 0.7 99n 0.8 121n 0.8 122n 0.9 143n 0.9)
+vload0 vload0 0 pwl(0 0.6 70n 0.6 71n 0.7 98n 0.7 99n 0.8 121n 0.8 122n 0.9 143n 0.9 144n 1.0 165n 1.0)
+vload1 vload1 0 pwl(0 0.6 70n 0.6 71n 0.7 98n 0.7 99n 0.8 121n 0.8 122n 0.9 143n 0.9 144n 1.0 165n 1.0)
+vload2 vload2 0 pwl(0 0.6 70n 0.6 71n 0.7 98n 0.7 99n 0.8 121n 0.8 122n 0.9 143n 0.9 144n 1.0 165n 1.0)
+vload3 vload3 0 pwl(0 0.6 70n 0.6 71n 0.7 98n 0.7 99n 0.8 121n 0.8 122n 0.9 143n 0.9 144n 1.0 165n 1.0)
+vload4 vload4 0 pwl(0 0.6 70n 0.6 71n 0.7 98n 0.7 99n 0.8 121n 0.8 122n 0.9 143n 0.9 144n 1.0 165n 1.0)
+vload5 vload5 0 pwl(0 0.6 70n 0.6 71n 0.7 98n 0.7 99n 0.8 121n 0.8 122n 0.9 143n 0.9 144n 1.0 165n 1.0)
+vload6 vload6 0 pwl(0 0.6 70n 0.6 71n 0.7 98n 0.7 99n 0.8 121n 0.8 122n 0.9 143n 0.9 144n 1.0 165n 1.0)
+vload7 vload7 0 pwl(0 0.6 70n 0.6 71n 0.7 98n 0.7 99n 0.8 121n 0.8 122n 0.9 143n 0.9 144n 1.0 165n 1.0)
 
 * cells under test
 xbias en icp ibias vddr 0 bias
-xreg vctrl en ibias sense gate vddr 0 regulator
+xreg vctrl_in en ibias sense gate vddr 0 regulator
 xvco gate vreg b0 b1 b2 ring0 ring1 ring2 vddv 0 vco_core
 xbuf ring0 ring1 ring2 vreg clk div mon vddv 0 outbuf
 
@@ -79,10 +89,13 @@ iring vreg 0 0
 .control
 set num_threads=1
 let ratio_set = 1.25
-let levels_count = 4
-compose levels values 0.6 0.7 0.8 0.9
-compose lockpoints values 0.6 0.68 0.77 0.85
-let current = vector(32)
+let levels_count = 5
+compose levels values 0.6 0.7 0.8 0.9 1.0
+* taps where the set ratio is judged, and the lock window T12 to T20 for the small-signal runs
+compose taps values 0 6 12 16 20 26 31
+compose locked values 0 0 1 1 1 0 0
+let tap_step = (window_high - window_low) / 31
+let current = vector(40)
 let failures = 0
 let ratio_worst = 0
 let margin_worst = 1
@@ -99,14 +112,16 @@ let margin = 0
 let bandwidth = 0
 let capacitance = 0
 let rejection = 0
+let rejection_ideal = 0
+let ripple = 0
 let noise = 0
 let tail_margin = 0
 let output = 0
 let headroom = 0
 
 * ring current per band and level, over whole periods
-compose starts values 0 70e-9 98e-9 121e-9 143e-9
-tran 25p 143n 0 25p
+compose starts values 0 70e-9 98e-9 121e-9 143e-9 165e-9
+tran 25p 165n 0 25p
 foreach band 0 1 2 3 4 5 6 7
   let b = $band
   let j = 0
@@ -133,14 +148,16 @@ end
 setplot const
 destroy all
 
-* set ratio with every band, small-signal runs with the lightest and heaviest band
+* set ratio with every band over the window, small-signal runs in the lock window
 let k = 0
-while k < 4
-  let point = lockpoints[k]
-  let control = point / ratio_set
-  alter vctrl dc = $&control
+while k < length(taps)
+  let control = window_low + taps[k] * tap_step
+  let point = control * ratio_set
+  alter vdrive dc = $&control
+  alter vplate dc = $&control
+  * load segment, extrapolated at the window ends
   let j = 0
-  repeat 2
+  repeat 3
     if point > levels[j + 1]
       let j = j + 1
     end
@@ -150,7 +167,8 @@ while k < 4
   let band_low = 0
   let band_high = 0
   let pass = 0
-  while pass < 10
+  let passes = 8 + 2 * locked[k]
+  while pass < passes
     if pass < 8
       let b = pass
     else
@@ -217,29 +235,34 @@ while k < 4
       let const.margin = 180 + crossover_phase
 
       * closed-loop bandwidth and vctrl load
-      alter vctrl acmag = 1
+      alter vdrive acmag = 1
       ac dec 20 1meg 1g
-      alter vctrl acmag = 0
-      let response_db = db(v(vreg))
+      alter vdrive acmag = 0
+      let response_db = db(v(vreg) / v(vctrl))
       let corner_db = response_db[0] - 3
       meas ac bandwidth when response_db=$&corner_db fall=1
       let const.bandwidth = bandwidth / 1e6
-      let input_cap = mag(i(vctrl)) / (2 * pi * frequency)
+      let input_cap = mag(i(vprobe) / v(vctrl)) / (2 * pi * frequency)
       meas ac input_capacitance find input_cap at=10e6
       let const.capacitance = input_capacitance * 1e12
 
-      * supply rejection
+      * supply rejection, vctrl behind the filter and, for the log, from the source
       alter vddr acmag = 1
       alter vddv acmag = 1
       ac lin 1 10meg 10meg
+      let const.rejection_ideal = -db(v(vreg))
+      alter rdrive = 1e12
+      ac lin 1 10meg 10meg
+      alter rdrive = 1e-3
       alter vddr acmag = 0
       alter vddv acmag = 0
       let const.rejection = -db(v(vreg))
+      let const.ripple = db(v(vctrl))
       setplot const
       destroy all
 
       * output noise
-      noise v(vreg) vctrl dec 10 1meg 25meg
+      noise v(vreg) vdrive dec 10 1meg 25meg
       setplot noise1
       let const.noise = vecmax(onoise_spectrum) * 1e9
       setplot const
@@ -250,7 +273,7 @@ while k < 4
       let capacitance_worst = max(capacitance_worst, capacitance)
       let rejection_worst = min(rejection_worst, rejection)
       let noise_worst = max(noise_worst, noise)
-      echo "band $&b vreg $&point V: crossover $&crossover MHz, phase margin $&margin deg, bandwidth $&bandwidth MHz, rejection $&rejection dB, noise $&noise nV/rtHz, vctrl load $&capacitance pF"
+      echo "band $&b vreg $&point V: crossover $&crossover MHz, phase margin $&margin deg, bandwidth $&bandwidth MHz, rejection $&rejection dB ($&rejection_ideal dB from the source, vctrl at $&ripple dB of vdd), noise $&noise nV/rtHz, vctrl load $&capacitance pF"
     end
     let pass = pass + 1
   end
@@ -260,7 +283,7 @@ end
 * input stage at the window ends, band 7 as load
 let m = 0
 while m < 2
-  let control = (window_low + m * (window_high - window_low)) * vsupply
+  let control = window_low + m * (window_high - window_low)
   let point = control * ratio_set
   let j = m * (levels_count - 2)
   let first = 7 * levels_count + j
@@ -268,7 +291,8 @@ while m < 2
   let offset = current[first] - slope * levels[j]
   alter @gring[gain] = $&slope
   alter iring dc = $&offset
-  alter vctrl dc = $&control
+  alter vdrive dc = $&control
+  alter vplate dc = $&control
   op
   let const.tail_margin = @n.xreg.xtail.nsg13_lv_nmos[vds] - @n.xreg.xtail.nsg13_lv_nmos[vdss]
   let const.output = v(vreg)
