@@ -2,10 +2,10 @@
 
 * bias
 * the tail runs at low current density, so it stays saturated at the low control limit
-xbias ibias ibias vdd vdd sg13_lv_pmos w=5.34u l=2u ng=2
-xbiasn nbias ibias vdd vdd sg13_lv_pmos w=5.34u l=2u ng=2
+xbias ibias ibias vdd vdd sg13_lv_pmos w=10.68u l=2u ng=4
+xbiasn nbias ibias vdd vdd sg13_lv_pmos w=10.68u l=2u ng=4
 xnbias nbias nbias vss vss sg13_lv_nmos w=8u l=0.5u ng=1
-xtail tail nbias vss vss sg13_lv_nmos w=320u l=0.5u ng=80
+xtail tail nbias vss vss sg13_lv_nmos w=480u l=0.5u ng=120
 * bias line filter
 * The fold sources' gates follow vdd through the capacitor above about 0.6 MHz, because the
 * bias block's sink leaves ibias a few percent off vdd at 10 MHz.
@@ -14,8 +14,8 @@ xcfilter pfilter vdd cap_cmim w=58u l=58u
 
 * pcas is referred to vss, so the fold nodes, and the input pair's drains with them, stay
 * still when vdd moves; its rise with temperature offsets the cascodes' falling threshold
-xpcas pcas pfilter vdd vdd sg13_lv_pmos w=5.34u l=2u ng=2
-xrpcas pcas vss vss rppd w=1u l=75u b=0
+xpcas pcas pfilter vdd vdd sg13_lv_pmos w=10.68u l=2u ng=4
+xrpcas pcas vss vss rppd w=1u l=104u b=0
 xcpcas pcas vss cap_cmim w=26u l=26u
 
 * enable
@@ -32,8 +32,8 @@ xinref fref vctrl tail vss sg13_lv_nmos w=800u l=1u ng=160
 xinfb ffb fb tail vss sg13_lv_nmos w=800u l=1u ng=160
 * fold sources 24 times ibias at a high vdsat, which lowers their noise; at 21 times the
 * cascode branches ran dry at ff, 125 C and 1.14 V, where the tail takes more of the current
-xsrcref fref pfilter vdd vdd sg13_lv_pmos w=128u l=2u ng=32
-xsrcfb ffb pfilter vdd vdd sg13_lv_pmos w=128u l=2u ng=32
+xsrcref fref pfilter vdd vdd sg13_lv_pmos w=384u l=2u ng=96
+xsrcfb ffb pfilter vdd vdd sg13_lv_pmos w=384u l=2u ng=96
 xcasref mir pcas fref fref sg13_lv_pmos w=64u l=0.5u ng=16
 xcasfb amp pcas ffb ffb sg13_lv_pmos w=64u l=0.5u ng=16
 * short mirror, so its pole stays far above the crossover
@@ -59,16 +59,21 @@ xdiode gate gate vdd vdd sg13_lv_pmos w=28.5u l=0.26u ng=6
 * 10 kOhm units, because with 100 kOhm the input pair's gate capacitance on fb left the
 * capacitive ratio 2 % off the resistive one, a doublet that settled over 4 us. xcfb5 is
 * 1 pF short of a quarter of the top capacitance to allow for that gate capacitance.
-xrfb1 vreg fb vss rppd w=2u l=80u b=0
-xrfb2 fb div1 vss rppd w=2u l=80u b=0
-xrfb3 div1 div2 vss rppd w=2u l=80u b=0
-xrfb4 div2 div3 vss rppd w=2u l=80u b=0
-xrfb5 div3 vss vss rppd w=2u l=80u b=0
+xrfb1 vreg fb vss rppd w=2u l=160u b=0
+xrfb2 fb div1 vss rppd w=2u l=160u b=0
+xrfb3 div1 div2 vss rppd w=2u l=160u b=0
+xrfb4 div2 div3 vss rppd w=2u l=160u b=0
+xrfb5 div3 vss vss rppd w=2u l=160u b=0
 xcfb1 vreg fb cap_cmim w=82u l=82u
 xcfb2 vreg fb cap_cmim w=82u l=82u
 xcfb3 vreg fb cap_cmim w=82u l=82u
 xcfb4 vreg fb cap_cmim w=82u l=82u
-xcfb5 fb vss cap_cmim w=78u l=78u
+xcfb5 vreg fb cap_cmim w=82u l=82u
+xcfb6 vreg fb cap_cmim w=82u l=82u
+xcfb7 vreg fb cap_cmim w=82u l=82u
+xcfb8 vreg fb cap_cmim w=82u l=82u
+xcfb9 fb vss cap_cmim w=82u l=82u
+xcfb10 fb vss cap_cmim w=76u l=76u
 
 * wire loads
 cw_ibias ibias vss 10f
