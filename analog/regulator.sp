@@ -3,7 +3,7 @@
 * bias
 * the tail runs at low current density, so it stays saturated at the low control limit
 xbias ibias ibias vdd vdd sg13_lv_pmos w=10.68u l=2u ng=4
-xbiasn nbias ibias vdd vdd sg13_lv_pmos w=10.68u l=2u ng=4
+xbiasn nbias pfilter vdd vdd sg13_lv_pmos w=10.68u l=2u ng=4
 xnbias nbias nbias vss vss sg13_lv_nmos w=8u l=0.5u ng=1
 xtail tail nbias vss vss sg13_lv_nmos w=480u l=0.5u ng=120
 * bias line filter
@@ -15,7 +15,7 @@ xcfilter pfilter vdd cap_cmim w=58u l=58u
 * pcas is referred to vss, so the fold nodes, and the input pair's drains with them, stay
 * still when vdd moves; its rise with temperature offsets the cascodes' falling threshold
 xpcas pcas pfilter vdd vdd sg13_lv_pmos w=10.68u l=2u ng=4
-xrpcas pcas vss vss rppd w=1u l=104u b=0
+xrpcas pcas vss vss rppd w=1u l=90u b=0
 xcpcas pcas vss cap_cmim w=26u l=26u
 
 * enable
