@@ -42,8 +42,8 @@ xmirout amp mir vss vss sg13_lv_nmos w=8u l=1u ng=4
 
 * lag-lead
 * zero near 4 MHz, and the mid-band gain puts the crossover at 20 to 80 MHz over corners and load
-xrz amp zero vss rppd w=4u l=50u b=0
-xcz zero vss cap_cmim w=87.9u l=87.9u
+xrz amp zero vss rppd w=4u l=46u b=0
+xcz zero vss cap_cmim w=91.6u l=91.6u
 
 * pass gate driver
 * The sink's 1.5 kOhm degeneration caps its transconductance at high load, where the pass
