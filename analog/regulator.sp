@@ -6,14 +6,18 @@ xbias ibias ibias vdd vdd sg13_lv_pmos w=10.68u l=2u ng=4
 xbiasn nbias pfilter vdd vdd sg13_lv_pmos w=10.68u l=2u ng=4
 xnbias nbias nbias vss vss sg13_lv_nmos w=8u l=0.5u ng=1
 xtail tail nbias vss vss sg13_lv_nmos w=480u l=0.5u ng=120
+
 * bias line filter
-* The fold sources' gates follow vdd through the capacitor above about 0.6 MHz, because the
-* bias block's sink leaves ibias a few percent off vdd at 10 MHz.
+* The fold sources and the tail mirror take their gates from pfilter, which follows vdd through
+* the capacitor above about 0.6 MHz. ibias itself sits 0.5 to 0.9 dB off vdd at 10 MHz, and
+* that error moved the fold nodes and the tail.
 xrfilter ibias pfilter vss rppd w=1u l=200u b=0
 xcfilter pfilter vdd cap_cmim w=58u l=58u
 
-* pcas is referred to vss, so the fold nodes, and the input pair's drains with them, stay
-* still when vdd moves; its rise with temperature offsets the cascodes' falling threshold
+* cascode gate
+* pcas is one ibias through rppd, referred to vss, so the fold nodes and the input pair's
+* drains on them stay still when vdd moves. From vdd they put the ripple on vctrl through the
+* pair's gate-drain overlap. The cascode wells sit on their sources to keep body effect off.
 xpcas pcas pfilter vdd vdd sg13_lv_pmos w=10.68u l=2u ng=4
 xrpcas pcas vss vss rppd w=1u l=90u b=0
 xcpcas pcas vss cap_cmim w=26u l=26u
@@ -30,8 +34,8 @@ xoffgate gate en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 * nmos pair, wide for weak inversion, long for flicker
 xinref fref vctrl tail vss sg13_lv_nmos w=800u l=1u ng=160
 xinfb ffb fb tail vss sg13_lv_nmos w=800u l=1u ng=160
-* fold sources 24 times ibias at a high vdsat, which lowers their noise; at 21 times the
-* cascode branches ran dry at ff, 125 C and 1.14 V, where the tail takes more of the current
+* fold sources 36 times ibias against a tail of 60 times, the branch share that kept the
+* cascodes alive at ff, 125 C and 1.14 V; their vdsat leaves them saturated at ss, 125 C, 1.14 V
 xsrcref fref pfilter vdd vdd sg13_lv_pmos w=384u l=2u ng=96
 xsrcfb ffb pfilter vdd vdd sg13_lv_pmos w=384u l=2u ng=96
 xcasref mir pcas fref fref sg13_lv_pmos w=64u l=0.5u ng=16
@@ -41,7 +45,7 @@ xmirdiode mir mir vss vss sg13_lv_nmos w=8u l=1u ng=4
 xmirout amp mir vss vss sg13_lv_nmos w=8u l=1u ng=4
 
 * lag-lead
-* zero near 4 MHz, and the mid-band gain puts the crossover at 20 to 80 MHz over corners and load
+* zero near 4 MHz, and the mid-band gain puts the crossover at 34 to 85 MHz over corners and load
 xrz amp zero vss rppd w=4u l=46u b=0
 xcz zero vss cap_cmim w=91.6u l=91.6u
 
@@ -56,9 +60,10 @@ xcsink sink vss cap_cmim w=32u l=32u
 xdiode gate gate vdd vdd sg13_lv_pmos w=28.5u l=0.26u ng=6
 
 * feedback divider, vreg = 1.25 vctrl
-* 10 kOhm units, because with 100 kOhm the input pair's gate capacitance on fb left the
-* capacitive ratio 2 % off the resistive one, a doublet that settled over 4 us. xcfb5 is
-* 1 pF short of a quarter of the top capacitance to allow for that gate capacitance.
+* The resistors' noise above the divider's corner falls with R times C squared, so 20 kOhm units
+* carry 80 pF across the top. The bottom pair is about 1.4 pF short of a quarter of it, which
+* allows for the input pair's gate capacitance on fb and holds the capacitive ratio within
+* 0.5 % of the resistive one. With 100 kOhm units and no allowance the two parted by 2 %.
 xrfb1 vreg fb vss rppd w=2u l=160u b=0
 xrfb2 fb div1 vss rppd w=2u l=160u b=0
 xrfb3 div1 div2 vss rppd w=2u l=160u b=0
