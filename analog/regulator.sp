@@ -46,8 +46,8 @@ xmirout amp mir vss vss sg13_lv_nmos w=8u l=1u ng=4
 
 * lag-lead
 * zero near 4 MHz, and the mid-band gain puts the crossover at 34 to 85 MHz over corners and load
-xrz amp zero vss rppd w=4u l=46u b=0
-xcz zero vss cap_cmim w=91.6u l=91.6u
+xrz amp zero vss rppd w=4u l=43u b=0
+xcz zero vss cap_cmim w=94.8u l=94.8u
 
 * pass gate driver
 * The sink's 1.5 kOhm degeneration caps its transconductance at high load, where the pass
