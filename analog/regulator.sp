@@ -45,7 +45,7 @@ xmirdiode mir mir vss vss sg13_lv_nmos w=8u l=1u ng=4
 xmirout amp mir vss vss sg13_lv_nmos w=8u l=1u ng=4
 
 * lag-lead
-* zero near 4 MHz, and the mid-band gain puts the crossover at 34 to 85 MHz over corners and load
+* zero near 4 MHz, and the mid-band gain puts the crossover at 32 to 80 MHz over corners and load
 xrz amp zero vss rppd w=4u l=43u b=0
 xcz zero vss cap_cmim w=94.8u l=94.8u
 

@@ -15,25 +15,31 @@ The regulator sets the ring supply vreg to 1.25 times the loop filter voltage vc
 
 ### Error amplifier
 
-The input pair is NMOS (800/1 um each) and runs in weak inversion. An NMOS pair covers the whole control window, from 0.386·vdd to 0.70·vdd, at every corner. A PMOS pair runs out of headroom above about 0.6 V at 1.14 V. The tail (320/0.5 um, 40 times ibias) runs at a low current density, so it stays saturated at the low control limit, where vctrl is 0.44 V at 1.14 V.
+The input pair is NMOS (800/1 um each) and runs in weak inversion, so it covers the whole control window, vctrl from T0 (0.4632 V) to T31 (0.800 V), at every corner. A PMOS pair runs out of headroom above about 0.6 V at 1.14 V. The tail (480/0.5 um, 60 times ibias) runs at a low current density and stays saturated at T0.
 
-The pair drains fold into PMOS cascodes (64/0.5 um) fed by fold sources of 128/2 um at 24 times ibias. The fold sources run at a high vdsat, which keeps their transconductance and so their noise low. An NMOS mirror (8/1 um) turns the difference into the single-ended output amp, which is referred to vss. The mirror is short so that its pole stays well above the crossover. The cascode gate pcas hangs from vdd through a PMOS diode (1.5/1.5 um), so the fold nodes follow vdd and the cascodes keep their drain voltage at 1.14 V. The stack is tight at the slow corner. At vreg 0.85 V there, amp must sit high to drive the sink, so the output cascode reaches the edge of triode and the amplifier's gain drops. The DC loop gain leaves vreg within 0.4 % of its set ratio at every lock point of the three sign-off corners.
+The pair drains fold into PMOS cascodes (64/0.5 um) fed by fold sources of 384/2 um at 36 times ibias. An NMOS mirror (8/1 um) turns the difference into the single-ended output amp, which is referred to vss. The mirror is short so that its pole stays well above the crossover. The tail and fold currents were raised from 40 and 24 times ibias for noise, and the fold sources were widened with their bias diode so that their vdsat stays near 0.26 V at ss and 125 C.
+
+### Supply path through the input pair
+
+The pair's drains are the fold nodes, and the pair's gate-drain overlap (about 0.3 pF) couples whatever the fold nodes carry onto vctrl, which sees about 2.5 kOhm at 10 MHz through the filter's R and C2. The regulator then passes that ripple to vreg at 1.25 times. The cascode gate pcas is therefore referred to vss: one ibias through about 22 kOhm of rppd, with 1 pF to vss. The fold nodes sit one cascode gate-source voltage above it (0.69 to 0.80 V over the lock window, the corners and both temperature ends), and the cascodes' wells are tied to their sources so that vdd does not reach them through body effect.
+
+With the fold nodes still, the fold sources see the supply across them. Their gates and the tail mirror's PMOS are therefore fed from pfilter, ibias through 50 kOhm of rppd with 5 pF to vdd, which follows vdd from about 0.6 MHz up. ibias alone sat 0.5 to 0.9 dB off vdd at 10 MHz, because the bias block's sink leaves it there, and that error moved the fold nodes and the tail. The filter also takes the bias block's noise off the tail and fold currents above its corner.
+
+What remains on vctrl is 38 to 50 dB under the supply ripple at 10 MHz, against 25 dB with the fold nodes hung from vdd. Most of it is the fold nodes' own swing, part of it the loop's response to the ripple on vreg, and it grows at 125 C, where the fold sources run closer to their vdsat.
 
 ### Pass gate driver and compensation
 
 amp drives an NMOS sink (32/0.5 um) whose drain current flows through a PMOS diode at vdd. The diode (28.5/0.26 um) and the pass device (600/0.26 um in vco_core) form a 1:21 mirror, so the pass gate is a low-impedance node that follows vdd at 10 MHz, and the pass current follows the sink current.
 
-A series rppd and cap_cmim (about 3.4 kOhm and 11.6 pF) from amp to vss form a lag-lead network with its zero near 4 MHz. Above the zero the amplifier has a flat gain, and the loop crosses over on the vreg node, which integrates above its own pole at 3 to 11 MHz. The sink has 1.5 kOhm of rppd in its source. This caps its transconductance at high load, where the pass device's gm would otherwise triple the crossover, and 1.5 pF across the resistor gives phase lead near the crossover. The crossover then lies between 19 MHz (slow corner, vreg 0.6 V) and 77 MHz (fast corner, vreg 0.85 V).
+A series rppd and cap_cmim (about 2.9 kOhm and 13.5 pF) from amp to vss form a lag-lead network with its zero near 4 MHz. Above the zero the amplifier has a flat gain, and the loop crosses over on the vreg node, which integrates above its own pole at 3 to 11 MHz. The sink has 1.5 kOhm of rppd in its source. This caps its transconductance at high load, where the pass device's gm would otherwise triple the crossover, and 1.5 pF across the resistor gives phase lead near the crossover. Over the lock window the crossover lies between 32 MHz (slow, 125 C) and 80 MHz (fast, −40 C).
 
 ### Feedback divider
 
-Five rppd units of 10 kOhm set vreg = 1.25·vctrl and draw about 16 uA. cap_cmim of 40 pF across the top unit and 9 pF from fb to vss hold the same ratio at high frequency, with the bottom capacitor 1 pF short of a quarter of the top one to allow for the input pair's gate capacitance on fb. A step of vctrl at typical (bias, regulator and the supply stage with the fitted ring load) then gave a fast step in vreg 0.6 % above its final value, settling with a time constant near 0.4 us. The first divider used 100 kOhm units and a bottom capacitor of exactly a quarter, and the gate capacitance left its fast ratio 2 % above the resistive one, settling over about 4 us. That doublet drifted the loop bench's settling run by about 300 ps of phase error after lock. By estimate from their thermal noise (8 kOhm seen from fb), the resistors put about 14 nV/rtHz on vreg below 0.4 MHz, where the loop suppresses it, and about 5 nV/rtHz at 1 MHz; the noise analysis of the regulator bench includes them.
+Five rppd units of 20 kOhm set vreg = 1.25·vctrl and draw about 8 uA. 80 pF of cap_cmim across the top unit and 18.6 pF from fb to vss hold the same ratio at high frequency. The bottom capacitance is about 1.4 pF short of a quarter of the top one to allow for the input pair's gate capacitance on fb, which leaves the capacitive ratio within 0.5 % of the resistive one (the response from vctrl to vreg rises 0.04 dB between 10 kHz and 300 kHz at typical). Above the divider's corner near 100 kHz the resistors' noise on vreg falls with R·C², so the units were doubled from 10 kOhm and the capacitance with them. The earlier divider (10 kOhm units, 40 pF) put 5.1 nV/rtHz on vreg at 1 MHz, the larger part of the regulator's noise there. A divider of 100 kOhm units with a bottom capacitor of exactly a quarter once left the two ratios 2 % apart, a doublet that settled over 4 us and drifted the loop's settling run.
 
 ### Pass device and decoupling
 
-The pass device is 600/0.26 um. At the slow corner and vreg 0.85 V it carries 2.1 mA with 76 mV of saturation margin, which is short of the 0.1 V that the frequency plan asks at every lock point. vreg carries 240 pF of cap_cmim (16 units of 100 um square, about 0.16 mm²).
-
-The loop has one integrator below the crossover, so its gain at 10 MHz is roughly the crossover frequency over 10 MHz, only 2 to 8. The supply rejection is then set by the pass device's output conductance against the sum of the decoupling's admittance, the ring's load conductance and the loop's transconductance at 10 MHz. More decoupling alone gains little, because the loop gain falls with it. The decoupling was doubled from 120 pF with the loop's gain raised to match, which keeps the crossover and raises the rejection at every lock point.
+The pass device is 600/0.26 um and vreg carries 240 pF of cap_cmim, both in vco_core. The loop has one integrator below the crossover, so its gain at 10 MHz is roughly the crossover frequency over 10 MHz, only 3 to 8. The supply rejection is then set by the pass device's output conductance against the sum of the decoupling's admittance, the ring's load conductance and the loop's transconductance at 10 MHz. It is lowest at T20, where the pass device has the least saturation margin (0.07 V at slow and 125 C, 0.14 V at slow and −40 C).
 
 ### Enable
 
@@ -41,89 +47,77 @@ With en low, ibias and the pass gate are pulled to vdd and the tail bias and amp
 
 ## Bench
 
-benches/regulator.sp is a plain deck with the bias block, the regulator, vco_core and outbuf (clk_out loaded with 100 fF, the divider and prescaler inputs with 10 fF each, ibias_cp with the pump's input device). It runs in four steps.
+benches/regulator.sp is a plain deck with the bias block, the regulator, vco_core and outbuf (clk_out loaded with 100 fF, the divider and prescaler inputs with 10 fF each, ibias_cp with the pump's input device). vctrl sits behind the loop filter's own elements, as in the ripple bench and the loop: the filter's R (rppd 2/34.45 um, 4.5 kOhm) to the C1 plate, which a source holds (C1 is 140 pF, an AC ground at 10 MHz), C2 (cap_cmim 43.15 um square) to vss and the filter's 30 fF of wire. The preset switches are left out. A drive source reaches vctrl through 1 mOhm for the operating points, the bandwidth and the noise, and through 1 TOhm for the rejection, where vctrl sees the filter alone. The taps are the fixed voltages of the string at nominal vref, T0 = 0.4632 V to T31 = 0.800 V in steps of 10.865 mV. The bench runs in four steps.
 
-1. A transient of 143 ns forces vreg from a source to 0.6, 0.7, 0.8 and 0.9 V on eight copies of vco_core, one per band, with their pass devices off. The ring current of each band at each level is the average source current over a whole number of ring periods. A level fails the run if the ring gives fewer than two periods in its window.
-2. At each lock point (vreg 0.6, 0.68, 0.77 and 0.85 V, vctrl = vreg/1.25) every band is applied as a load in turn and an operating point gives the set-ratio error and the power. The ring is parked (its nodes follow vreg, so it draws nothing) and a current source with a transconductance stands for its measured current, interpolated between the levels.
-3. For the lightest and the heaviest band at each lock point, ac analyses give the loop gain, the closed-loop bandwidth from vctrl to vreg, the load on vctrl and the rejection from vdd to vreg at 10 MHz, and a noise analysis gives the output noise from 1 to 25 MHz. The loop gain comes from voltage and current injection at the sense input (Middlebrook's method), so the loop is never opened and the divider still loads vreg. The eight bands draw the same current within 1 % at every level, so these two bound the load.
-4. At both ends of the control window, with band 7 as load, an operating point gives the tail's saturation margin (Vds minus the model's vdsat).
+1. A transient of 165 ns forces vreg from a source to 0.6, 0.7, 0.8, 0.9 and 1.0 V on eight copies of vco_core, one per band, with their pass devices off. The ring current of each band at each level is the average source current over a whole number of ring periods. A level fails the run if the ring gives fewer than two periods in its window.
+2. At T0, T6, T12, T16, T20, T26 and T31 (vreg 0.579 to 1.000 V) every band is applied as a load in turn and an operating point gives the set-ratio error and the power. The ring is parked (its nodes follow vreg, so it draws nothing) and a current source with a transconductance stands for its measured current, interpolated between the levels and extrapolated below 0.6 V.
+3. At the lock window's T12, T16 and T20 (vreg 0.742, 0.797 and 0.851 V), for the lightest and the heaviest band, ac analyses give the loop gain, the closed-loop bandwidth from vctrl to vreg, the load on vctrl and the rejection from vdd to vreg at 10 MHz, and a noise analysis gives the output noise from 1 to 25 MHz. The loop gain comes from voltage and current injection at the sense input (Middlebrook's method), so the loop is never opened and the divider still loads vreg. The eight bands draw the same current within 1 %, so these two bound the load.
+4. At T0 and T31, with band 7 as load, an operating point gives the tail's saturation margin (Vds minus the model's vdsat).
 
-The noise run uses the sparse solver, because KLU breaks .noise. The bench prints each lock point and the ring currents in the log and these figures:
+The noise run uses the sparse solver, because KLU breaks .noise. The noise is taken with vctrl from the source, so the filter resistor's own noise, which has its own term in the jitter budget, is not counted. The log gives each point, with the rejection from the source and the ripple on vctrl beside the judged rejection, and the ring currents. The bench prints these figures:
 
 | Figure | Meaning |
 |---|---|
-| ratio_error_max_pct | largest deviation of vreg/vctrl from 1.25 over every band and lock point |
-| input_margin_min_v | smaller tail saturation margin of the two window ends |
-| phase_margin_min_deg | smallest phase margin over the small-signal points |
+| ratio_error_max_pct | largest deviation of vreg/vctrl from 1.25 over every band from T0 to T31 |
+| input_margin_min_v | smaller tail saturation margin at T0 and T31 |
+| phase_margin_min_deg | smallest phase margin at T12, T16 and T20 |
 | bandwidth_min_mhz | smallest −3 dB frequency from vctrl to vreg |
 | input_capacitance_max_pf | largest capacitance that the regulator puts on vctrl at 10 MHz, the loop closed |
-| rejection_10mhz_min_db | smallest rejection from vdd to vreg at 10 MHz |
+| rejection_10mhz_min_db | smallest rejection from vdd to vreg at 10 MHz, vctrl behind the filter |
 | noise_max_nv | largest output noise density from 1 to 25 MHz |
 | power_mw | largest vdd power of the regulator and the bias block |
 
-The judged range is the lock window, vreg from 0.6 to 0.85 V. Near the top of the control window vreg reaches the regulator's top (0.96 V at the slow corner, 1.02 V at the fast corner), which is range margin only.
+The regulator's rows run at both temperature ends (−40 C and 125 C) of every corner, 60 to 125 s a run, well inside the bench's 10 minutes.
 
 ## Results
 
-The final netlist has the 10 kOhm feedback divider and the fold sources at 24 times ibias, both made after the third attempt (see the failure notes). The runs were `signoff sim signoff/reimon.toml regulator --corner typical` (and slow, fast) and `signoff sim benches/crossings.toml regulator --corner NAME`.
+The runs were `signoff sim -j 2 signoff/reimon.toml regulator --corner typical` (and slow, fast), each at −40 C and 125 C, and `signoff sim -j 2 benches/crossings.toml regulator --corner fast_hot_low`, on commit cc32000. With the rows' temperature ends the slow_cold crossing (ss, 1.14 V, −40 C) is the slow corner's −40 C run.
 
-| Figure | Limit | typical | slow | fast | slow_cold | fast_hot_low | slow_passives_low | fast_passives_high |
+| Figure | Limit | typical −40 C | typical 125 C | slow −40 C | slow 125 C | fast −40 C | fast 125 C | fast_hot_low 125 C |
 |---|---|---|---|---|---|---|---|---|
-| ratio_error_max_pct | at most 2 | 0.32 | 0.62 | 0.18 | 0.40 | 0.38 | 0.92 | 0.20 |
-| input_margin_min_v | at least 0 | 0.113 | 0.081 | 0.150 | 0.059 | 0.118 | 0.069 | 0.160 |
-| phase_margin_min_deg | at least 55 | 62.7 | 68.2 | 57.9 | 71.3 | 58.9 | 60.5 | 69.3 |
-| bandwidth_min_mhz | at least 30 | 56.4 | 29.9 | 97.7 | 25.9 | 65.1 | 34.2 | 81.2 |
-| input_capacitance_max_pf |  | 1.59 | 1.80 | 1.54 | 1.53 | 2.23 | 1.79 | 1.58 |
-| rejection_10mhz_min_db | at least 35 | 37.3 | 33.4 | 39.6 | 33.4 | 23.7 | 35.3 | 37.9 |
-| noise_max_nv | at most 5 | 7.35 | 8.87 | 6.62 | 7.59 | 9.62 | 10.15 | 6.05 |
-| power_mw | budget 0.5 | 0.79 | 0.81 | 0.86 | 0.50 | 1.15 | 0.95 | 0.71 |
+| ratio_error_max_pct | at most 2 | 1.39 | 1.32 | 1.57 | 1.41 | 1.43 | 1.19 | 2.44 |
+| input_margin_min_v | at least 0 | 0.091 | 0.101 | 0.066 | 0.083 | 0.115 | 0.117 | 0.121 |
+| phase_margin_min_deg | at least 55 | 71.2 | 64.8 | 79.3 | 71.0 | 60.5 | 57.3 | 59.9 |
+| bandwidth_min_mhz | at least 30 | 109.8 | 95.4 | 53.1 | 61.2 | 144.3 | 127.1 | 115.9 |
+| input_capacitance_max_pf | | 1.57 | 1.90 | 1.54 | 1.84 | 1.63 | 1.99 | 2.06 |
+| rejection_10mhz_min_db | at least 35 | 33.1 | 31.5 | 31.2 | 29.7 | 34.6 | 32.6 | 28.1 |
+| noise_max_nv | at most 5 | 4.47 | 5.28 | 5.32 | 5.86 | 3.98 | 4.95 | 5.01 |
+| power_mw | budget 0.5 | 1.05 | 1.59 | 0.82 | 1.25 | 1.34 | 2.02 | 1.75 |
+| elapsed time | | 101 s | 62 s | 91 s | 66 s | 123 s | 66 s | 66 s |
 
-The bandwidth at the slow corner (29.9 MHz) now misses its 30 MHz row by 0.1 MHz, where the third attempt gave 32.8 MHz, and the noise rose by about 2 nV/rtHz at every corner, most of it from the divider's resistors near 1 MHz. The rejection row is met at typical and fast and missed at slow (33.4 dB). At fast_hot_low the regulator now holds its ratio (0.38 %, from 3.24 %), but the rejection there is 23.7 dB.
+The set ratio is worst at the window's ends, never inside the lock window, where every run holds it within 0.4 %. At −40 C the largest error lies at T31 (vreg 1.0 V), where the pass device reaches the edge of triode (saturation margin +0.06 to −0.04 V at the three corners) and the loop gain falls. At 125 C it lies at T0 (vreg 0.58 V, 1.2 to 1.4 %), where the ring draws under 1 mA. At fast_hot_low the pass device carries 5.1 to 6.1 mA at T31 with a margin of −0.06 to −0.12 V, which leaves vreg 2.4 to 2.6 % short at both temperature ends. That lies above the lock window, in the range margin, and it is the only run that misses 2 %.
 
-### Third attempt
+The rejection is lowest at T20 in every run. The table below gives it at T12 and T20 with vctrl behind the filter, from the source, and the ripple that reaches vctrl.
 
-The figures below were taken on the netlist of the third attempt (100 kOhm divider, fold sources at 21 times ibias).
-
-The runs were `signoff sim signoff/reimon.toml regulator --corner typical` (and slow, fast).
-
-| Figure | Limit | Typical | Slow | Fast |
-|---|---|---|---|---|
-| ratio_error_max_pct | at most 2 | 0.19 | 0.31 | 0.13 |
-| input_margin_min_v | at least 0 | 0.112 | 0.078 | 0.150 |
-| phase_margin_min_deg | at least 55 | 61.4 | 65.3 | 56.4 |
-| bandwidth_min_mhz | at least 30 | 55.7 | 32.8 | 95.5 |
-| input_capacitance_max_pf | | 1.68 | 1.95 | 1.61 |
-| rejection_10mhz_min_db | at least 35 | 36.3 | 31.5 | 38.6 |
-| noise_max_nv | at most 5 | 5.33 | 6.56 | 4.41 |
-| power_mw | budget 0.5 | 0.72 | 0.73 | 0.79 |
-| CPU time | | 173 s | 167 s | 219 s |
-
-At the slow corner the phase margin runs from 65 degrees (vreg 0.6 V) to 78 degrees (0.85 V) and the crossover from 19 to 27 MHz. At the fast corner the phase margin runs from 56 degrees (0.6 V) to 63 degrees (0.85 V) and the crossover from 48 to 77 MHz.
-
-The rejection falls at the top of the lock window. At the slow corner it is 37.3 dB at vreg 0.6 V, 37.7 dB at 0.68 V, 36.3 dB at 0.77 V and 31.5 dB at 0.85 V, where the pass device has 76 mV of saturation margin (172 mV at 0.77 V). The frequency plan keeps lock points where vdd − vreg is at least vdsat + 0.1 V, which at the slow corner ends near vreg 0.83 V. At typical the smallest figure is 36.3 dB and at fast 38.6 dB, both at 0.85 V.
-
-The noise is highest at the low end of the lock window and peaks at 1 MHz, where the flicker noise of the mirror adds to the thermal noise of the pair and the fold sources. It runs from 6.56 nV/rtHz (vreg 0.6 V) to 5.91 nV/rtHz (0.85 V) at the slow corner, from 5.33 to 5.02 nV/rtHz at typical and from 4.41 to 4.27 nV/rtHz at fast.
-
-#### Crossing corners
-
-The runs were `signoff sim benches/crossings.toml regulator --corner NAME` on the same netlist.
-
-| Figure | Limit | slow_cold | fast_hot_low | slow_passives_low | fast_passives_high |
+| Run | T12 judged (dB) | T12 from the source (dB) | T20 judged (dB) | T20 from the source (dB) | vctrl (dB of vdd) |
 |---|---|---|---|---|---|
-| ratio_error_max_pct | at most 2 | 0.30 | 3.24 | 0.43 | 0.17 |
-| input_margin_min_v | at least 0 | 0.059 | 0.115 | 0.066 | 0.159 |
-| phase_margin_min_deg | at least 55 | 70.5 | 57.1 | 58.4 | 67.8 |
-| bandwidth_min_mhz | at least 30 | 25.8 | 4.9 | 39.0 | 80.2 |
-| input_capacitance_max_pf | | 1.55 | 5.39 | 1.83 | 1.67 |
-| rejection_10mhz_min_db | at least 35 | 33.3 | 17.1 | 32.7 | 37.2 |
-| noise_max_nv | at most 5 | 6.28 | 124 | 6.52 | 4.57 |
-| power_mw | budget 0.5 | 0.46 | 1.03 | 0.86 | 0.66 |
-| CPU time | | 156 s | 136 s | 173 s | 175 s |
+| typical −40 C | 36.2 | 38.7 | 33.1 | 34.5 | −48.6 to −49.4 |
+| typical 125 C | 33.6 | 38.2 | 31.5 | 35.5 | −41.4 to −42.9 |
+| slow −40 C | 34.6 | 36.7 | 31.2 | 32.5 | −48.2 to −49.0 |
+| slow 125 C | 32.1 | 36.8 | 29.7 | 33.3 | −40.2 to −41.2 |
+| fast −40 C | 37.6 | 40.6 | 34.6 | 36.0 | −48.9 to −50.3 |
+| fast 125 C | 34.8 | 39.8 | 32.6 | 37.1 | −41.6 to −43.5 |
+| fast_hot_low 125 C | 32.2 | 37.7 | 28.2 | 32.3 | −37.7 to −40.3 |
 
-Two crossings miss rows that the sign-off corners meet. At fast_hot_low (ff, 125 C, 1.14 V) the regulator tops out at vreg 0.84 V, so the lock point at 0.85 V is beyond its range (ratio error 3.2 %, crossover 2.7 MHz, rejection 17.1 dB) and the one at 0.77 V runs with a crossover of 18 MHz and 26.8 dB of rejection. The tail current there rises well above the fold current's share, so the cascode branches run nearly dry and the pair leaves saturation. At slow_cold (ss, −40 C, 1.14 V) the ring draws only 0.32 mA at vreg 0.6 V, and the bandwidth there is 25.8 MHz (35.7 MHz at 0.68 V).
+The earlier netlist, with pcas hung from vdd, gave 22.7 dB at typical and T16 in a hand-run deck of the bench's own elements (39.4 dB from the source, vctrl at −25.1 dB of vdd).
+
+The ripple bench (`signoff sim signoff/reimon.toml ripple --corner typical`, and slow, on commit cc32000) runs the chain with vctrl behind the filter's elements and the ring running, under 30 mV peak at 10 MHz on vdd.
+
+| Corner | Target | Band, tap | Frequency (MHz) | Period jitter at clk_out (ps pp) | Ring's own (ps pp) | vctrl ripple (mV pp) | vreg ripple (mV pp) | Rejection (dB) |
+|---|---|---|---|---|---|---|---|---|
+| typical | 300 MHz | 0, T14 | 300.3 | 15.0 | 11.0 | 0.26 | 1.03 | 35.3 |
+| typical | 600 MHz | 5, T16 | 602.3 | 6.7 | 5.1 | 0.29 | 1.17 | 34.2 |
+| slow | 300 MHz | 3, T16 | 301.1 | 19.6 | 14.8 | 0.55 | 1.58 | 31.6 |
+| slow | 600 MHz | 7, T17 | 602.8 | 9.9 | 7.5 | 0.56 | 1.62 | 31.3 |
+
+Before the change the review of the second landing (finding S1) measured 50.0 ps at typical and 49.3 ps at slow, with 3.3 mV pp on vctrl at typical and 300 MHz. With the 46 um lag-lead resistor (commit 4f6cbd0) the bench gave 13.8 and 6.4 ps at typical and 18.9 and 9.8 ps at slow, so that change bought 2.8 degrees of phase margin at fast and 125 C for about 1 ps of jitter at 300 MHz. At the fast corner the bench stopped before its ripple runs, because band search found band 0 short of 300 MHz between T1 and T3 (the band bank's span, not a regulator figure), so no fast figure exists. The bench's taps come from the loop filter of this revision.
+
+The noise peaks at 1 MHz at the low end of the lock window. At slow and 125 C it is 5.9 nV/rtHz at T12, of which the fold sources give 2.5 and 2.2, the input pair 2.2 each, the divider 1.7 and the mirror 1.6 and 1.5 (a hand-run noise analysis of the bench's deck). At typical and 27 C it is 4.6 nV/rtHz at T16.
 
 ## Open points
 
-The rejection row (35 dB) is missed at the slow corner at vreg 0.85 V, and the noise row (5 nV/rtHz) is met at the fast corner only. The fast_hot_low and slow_cold crossings miss further rows (see Crossing corners). Three recorded attempts are described in the failure notes. Both rows are bound by the fast corner's phase margin, because the crossover at the slow corner is 2.5 to 3 times lower and any gain added at slow raises the fast crossover. The pass device has 76 mV of saturation margin at slow and vreg 0.85 V, short of the frequency plan's 0.1 V, and a pass device wide enough for it cost phase margin at the fast corner. The levers left are a bias for the pair that rises with temperature, so that the loop gain no longer falls at 125 C, and a second gain stage with its own compensation.
+The rejection row (35 dB) is missed in every run, by 0.4 dB (fast, −40 C) to 5.3 dB (slow, 125 C), and 6.9 dB at fast_hot_low. Two terms make it. The regulator's own rejection from an ideal vctrl is 32.3 to 37.1 dB at T20, where the loop gain at 10 MHz is lowest and the pass device is nearest triode (0.07 V of saturation margin at slow and 125 C, 0.05 V at fast_hot_low). The ripple left on vctrl (−37.7 to −50 dB of vdd) then costs 1.3 to 5 dB, most at 125 C. There the fold nodes swing most, from the fold sources running closer to their vdsat and from the loop's own response, and the pair's overlap and the tail carry that to vctrl. A wider pass device raises the T20 figure, and the fold nodes would move less with a cascode gate that rises less with temperature than one ibias through rppd.
 
-The power of the regulator and the bias block (at most 0.79 mW, at the fast corner) is above its 0.5 mW budget. The 800/1 um input pair puts about 1.7 pF on vctrl, which the loop filter's C2 and its preset deck must allow for.
+The noise row (5 nV/rtHz) is missed at slow at both temperature ends (5.3 and 5.9) and at typical and 125 C (5.3), where the fold sources carry more current and the weak-inversion pair has less transconductance. fast_hot_low gives 5.01.
+
+The power of the regulator and the bias block rose to 0.8 to 2.0 mW, against the 0.5 mW budget, with the tail at 60 and the fold sources at 36 times ibias. The 800/1 um input pair puts 1.5 to 2.1 pF on vctrl at 10 MHz.
