@@ -118,6 +118,8 @@ The noise peaks at 1 MHz at the low end of the lock window. At slow and 125 C it
 
 The rejection row (35 dB) is missed in every run, by 0.4 dB (fast, −40 C) to 5.3 dB (slow, 125 C), and 6.9 dB at fast_hot_low. Two terms make it. The regulator's own rejection from an ideal vctrl is 32.3 to 37.1 dB at T20, where the loop gain at 10 MHz is lowest and the pass device is nearest triode (0.07 V of saturation margin at slow and 125 C, 0.05 V at fast_hot_low). The ripple left on vctrl (−37.7 to −50 dB of vdd) then costs 1.3 to 5 dB, most at 125 C. There the fold nodes swing most, from the fold sources running closer to their vdsat and from the loop's own response, and the pair's overlap and the tail carry that to vctrl. A wider pass device raises the T20 figure, and the fold nodes would move less with a cascode gate that rises less with temperature than one ibias through rppd.
 
+At fast_hot_low and T31 the driver runs out of range. amp stops at 0.85 V, the sink then carries 0.3 mA and holds the pass gate at 0.58 V, which leaves the pass device 0.12 V inside triode at 5.1 mA (a hand-run operating point of the bench's deck, 125 C). A wider pass device or a larger gate swing gives that range back.
+
 The noise row (5 nV/rtHz) is missed at slow at both temperature ends (5.3 and 5.9) and at typical and 125 C (5.3), where the fold sources carry more current and the weak-inversion pair has less transconductance. fast_hot_low gives 5.01.
 
 The power of the regulator and the bias block rose to 0.8 to 2.0 mW, against the 0.5 mW budget, with the tail at 60 and the fold sources at 36 times ibias. The 800/1 um input pair puts 1.5 to 2.1 pF on vctrl at 10 MHz.
