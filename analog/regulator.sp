@@ -3,22 +3,15 @@
 * bias
 * the tail runs at low current density, so it stays saturated at the low control limit
 xbias ibias ibias vdd vdd sg13_lv_pmos w=10.68u l=2u ng=4
-xbiasn nbias pfilter vdd vdd sg13_lv_pmos w=10.68u l=2u ng=4
+xbiasn nbias ibias vdd vdd sg13_lv_pmos w=10.68u l=2u ng=4
 xnbias nbias nbias vss vss sg13_lv_nmos w=8u l=0.5u ng=1
 xtail tail nbias vss vss sg13_lv_nmos w=480u l=0.5u ng=120
-
-* bias line filter
-* The fold sources and the tail mirror take their gates from pfilter, which follows vdd through
-* the capacitor above about 0.6 MHz. ibias itself sits 0.5 to 0.9 dB off vdd at 10 MHz, and
-* that error moved the fold nodes and the tail.
-xrfilter ibias pfilter vss rppd w=1u l=200u b=0
-xcfilter pfilter vdd cap_cmim w=58u l=58u
 
 * cascode gate
 * pcas is one ibias through rppd, referred to vss, so the fold nodes and the input pair's
 * drains on them stay still when vdd moves. From vdd they put the ripple on vctrl through the
 * pair's gate-drain overlap. The cascode wells sit on their sources to keep body effect off.
-xpcas pcas pfilter vdd vdd sg13_lv_pmos w=10.68u l=2u ng=4
+xpcas pcas ibias vdd vdd sg13_lv_pmos w=10.68u l=2u ng=4
 xrpcas pcas vss vss rppd w=1u l=90u b=0
 xcpcas pcas vss cap_cmim w=26u l=26u
 
@@ -36,8 +29,8 @@ xinref fref vctrl tail vss sg13_lv_nmos w=800u l=1u ng=160
 xinfb ffb fb tail vss sg13_lv_nmos w=800u l=1u ng=160
 * fold sources 36 times ibias against a tail of 60 times, the branch share that kept the
 * cascodes alive at ff, 125 C and 1.14 V; their vdsat leaves them saturated at ss, 125 C, 1.14 V
-xsrcref fref pfilter vdd vdd sg13_lv_pmos w=384u l=2u ng=96
-xsrcfb ffb pfilter vdd vdd sg13_lv_pmos w=384u l=2u ng=96
+xsrcref fref ibias vdd vdd sg13_lv_pmos w=384u l=2u ng=96
+xsrcfb ffb ibias vdd vdd sg13_lv_pmos w=384u l=2u ng=96
 xcasref mir pcas fref fref sg13_lv_pmos w=64u l=0.5u ng=16
 xcasfb amp pcas ffb ffb sg13_lv_pmos w=64u l=0.5u ng=16
 * short mirror, so its pole stays far above the crossover
@@ -84,7 +77,6 @@ xcfb10 fb vss cap_cmim w=76u l=76u
 cw_ibias ibias vss 10f
 cw_nbias nbias vss 10f
 cw_pcas pcas vss 10f
-cw_pfilter pfilter vss 10f
 cw_tail tail vss 40f
 cw_enb enb vss 2f
 cw_en en vss 2f
