@@ -7,6 +7,12 @@ xbiasn nbias ibias vdd vdd sg13_lv_pmos w=10.68u l=2u ng=4
 xnbias nbias nbias vss vss sg13_lv_nmos w=8u l=0.5u ng=1
 xtail tail nbias vss vss sg13_lv_nmos w=480u l=0.5u ng=120
 
+* bias line decoupling
+* ibias sits 0.5 to 0.9 dB off vdd at 10 MHz, where the bias block's sink holds it, and the fold
+* sources and the tail mirror pass that error on. 5 pF to vdd cut it, which was worth 0.8 ps of
+* period jitter at 300 MHz at the slow corner.
+xcbias ibias vdd cap_cmim w=58u l=58u
+
 * cascode gate
 * pcas is one ibias through rppd, referred to vss, so the fold nodes and the input pair's
 * drains on them stay still when vdd moves. From vdd they put the ripple on vctrl through the
@@ -74,7 +80,7 @@ xcfb9 fb vss cap_cmim w=82u l=82u
 xcfb10 fb vss cap_cmim w=76u l=76u
 
 * wire loads
-cw_ibias ibias vss 10f
+cw_ibias ibias vss 20f
 cw_nbias nbias vss 10f
 cw_pcas pcas vss 10f
 cw_tail tail vss 40f

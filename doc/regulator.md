@@ -23,7 +23,7 @@ The pair drains fold into PMOS cascodes (64/0.5 um) fed by fold sources of 384/2
 
 The pair's drains are the fold nodes, and the pair's gate-drain overlap (about 0.3 pF) couples whatever the fold nodes carry onto vctrl, which sees about 2.5 kOhm at 10 MHz through the filter's R and C2. The regulator then passes that ripple to vreg at 1.25 times. The cascode gate pcas is therefore referred to vss: one ibias through about 22 kOhm of rppd, with 1 pF to vss. The fold nodes sit one cascode gate-source voltage above it (0.69 to 0.80 V over the lock window, the corners and both temperature ends), and the cascodes' wells are tied to their sources so that vdd does not reach them through body effect.
 
-With the fold nodes still, the fold sources see the supply across them. Their gates and the tail mirror's PMOS are therefore fed from pfilter, ibias through 50 kOhm of rppd with 5 pF to vdd, which follows vdd from about 0.6 MHz up. ibias alone sat 0.5 to 0.9 dB off vdd at 10 MHz, because the bias block's sink leaves it there, and that error moved the fold nodes and the tail. The filter also takes the bias block's noise off the tail and fold currents above its corner.
+With the fold nodes still, the fold sources see the supply across them. Their gates hang from the ibias diode at vdd, so their current moves with vdd only through their output conductance, their drain capacitance and the diode's tracking error at 10 MHz. A filter on their gate line (50 kOhm of rppd with 5 pF to vdd) changed the rejection by under 0.3 dB at slow and 125 C and stretched start-up to 1.5 us at slow and −40 C, so it was left out.
 
 What remains on vctrl is 38 to 50 dB under the supply ripple at 10 MHz, against 25 dB with the fold nodes hung from vdd. Most of it is the fold nodes' own swing, part of it the loop's response to the ripple on vreg, and it grows at 125 C, where the fold sources run closer to their vdsat.
 
@@ -44,6 +44,8 @@ The pass device is 600/0.26 um and vreg carries 240 pF of cap_cmim, both in vco_
 ### Enable
 
 With en low, ibias and the pass gate are pulled to vdd and the tail bias and amp to vss. The pass device, the pair and the sink then carry leakage only.
+
+From a 50 ns ramp of vdd and en, vreg reaches 90 % of its value at T16 in 0.52 us at slow and −40 C with a 400 Ohm load (a hand-run transient), against 0.36 us before the fold sources were tripled in width. Their gate capacitance is charged by the bias block's current.
 
 ## Bench
 
