@@ -23,9 +23,9 @@ The pair drains fold into PMOS cascodes (64/0.5 um) fed by fold sources of 384/2
 
 The pair's drains are the fold nodes, and the pair's gate-drain overlap (about 0.3 pF) couples whatever the fold nodes carry onto vctrl, which sees about 2.5 kOhm at 10 MHz through the filter's R and C2. The regulator then passes that ripple to vreg at 1.25 times. The cascode gate pcas is therefore referred to vss: one ibias through about 22 kOhm of rppd, with 1 pF to vss. The fold nodes sit one cascode gate-source voltage above it (0.69 to 0.80 V over the lock window, the corners and both temperature ends), and the cascodes' wells are tied to their sources so that vdd does not reach them through body effect.
 
-With the fold nodes still, the fold sources see the supply across them. Their gates hang from the ibias diode at vdd, so their current moves with vdd only through their output conductance, their drain capacitance and the diode's tracking error at 10 MHz. A filter on their gate line (50 kOhm of rppd with 5 pF to vdd) changed the rejection by under 0.3 dB at slow and 125 C and stretched start-up to 1.5 us at slow and −40 C, so it was left out.
+With the fold nodes still, the fold sources see the supply across them. Their gates hang from the ibias diode at vdd, so their current moves with vdd through their output conductance, their drain capacitance and the diode's tracking error. ibias sits 0.5 to 0.9 dB off vdd at 10 MHz, where the bias block's sink holds it, so 5 pF of cap_cmim from ibias to vdd carry the fold sources' and the tail mirror's gates with the supply. That capacitor was worth 0.8 ps of period jitter at 300 MHz at the slow corner (ripple bench, 20.3 ps without it). A 50 kOhm rppd between ibias and those gates added nothing measurable and stretched start-up to 1.5 us at slow and −40 C, so it was left out.
 
-What remains on vctrl is 38 to 50 dB under the supply ripple at 10 MHz, against 25 dB with the fold nodes hung from vdd. Most of it is the fold nodes' own swing, part of it the loop's response to the ripple on vreg, and it grows at 125 C, where the fold sources run closer to their vdsat.
+What remains on vctrl is 37 to 50 dB under the supply ripple at 10 MHz, against 25 dB with the fold nodes hung from vdd. Most of it is the fold nodes' own swing, part of it the loop's response to the ripple on vreg, and it grows at 125 C, where the fold sources run closer to their vdsat.
 
 ### Pass gate driver and compensation
 
@@ -45,7 +45,7 @@ The pass device is 600/0.26 um and vreg carries 240 pF of cap_cmim, both in vco_
 
 With en low, ibias and the pass gate are pulled to vdd and the tail bias and amp to vss. The pass device, the pair and the sink then carry leakage only.
 
-From a 50 ns ramp of vdd and en, vreg reaches 90 % of its value at T16 in 0.52 us at slow and −40 C with a 400 Ohm load (a hand-run transient), against 0.36 us before the fold sources were tripled in width. Their gate capacitance is charged by the bias block's current.
+From a 50 ns ramp of vdd and en, vreg reaches 90 % of its value at T16 in 0.91 us at slow and −40 C with a 400 Ohm load (a hand-run transient), against 0.36 us before the fold sources were tripled in width and the bias line got its capacitor (0.52 us without the capacitor). The bias block's current charges that gate capacitance.
 
 ## Bench
 
@@ -73,54 +73,54 @@ The regulator's rows run at both temperature ends (−40 C and 125 C) of every c
 
 ## Results
 
-The runs were `signoff sim -j 2 signoff/reimon.toml regulator --corner typical` (and slow, fast), each at −40 C and 125 C, and `signoff sim -j 2 benches/crossings.toml regulator --corner fast_hot_low`, on commit cc32000. With the rows' temperature ends the slow_cold crossing (ss, 1.14 V, −40 C) is the slow corner's −40 C run.
+The runs were `signoff sim -j 2 signoff/reimon.toml regulator --corner typical` (and slow, fast), each at −40 C and 125 C, and `signoff sim -j 2 benches/crossings.toml regulator --corner fast_hot_low`, on commit 9bb4541. With the rows' temperature ends the slow_cold crossing (ss, 1.14 V, −40 C) is the slow corner's −40 C run.
 
 | Figure | Limit | typical −40 C | typical 125 C | slow −40 C | slow 125 C | fast −40 C | fast 125 C | fast_hot_low 125 C |
 |---|---|---|---|---|---|---|---|---|
-| ratio_error_max_pct | at most 2 | 1.39 | 1.32 | 1.57 | 1.41 | 1.43 | 1.19 | 2.44 |
+| ratio_error_max_pct | at most 2 | 1.38 | 1.32 | 1.57 | 1.41 | 1.42 | 1.19 | 2.42 |
 | input_margin_min_v | at least 0 | 0.091 | 0.101 | 0.066 | 0.083 | 0.115 | 0.117 | 0.121 |
-| phase_margin_min_deg | at least 55 | 71.2 | 64.8 | 79.3 | 71.0 | 60.5 | 57.3 | 59.9 |
-| bandwidth_min_mhz | at least 30 | 109.8 | 95.4 | 53.1 | 61.2 | 144.3 | 127.1 | 115.9 |
-| input_capacitance_max_pf | | 1.57 | 1.90 | 1.54 | 1.84 | 1.63 | 1.99 | 2.06 |
-| rejection_10mhz_min_db | at least 35 | 33.1 | 31.5 | 31.2 | 29.7 | 34.6 | 32.6 | 28.1 |
-| noise_max_nv | at most 5 | 4.47 | 5.28 | 5.32 | 5.86 | 3.98 | 4.95 | 5.01 |
-| power_mw | budget 0.5 | 1.05 | 1.59 | 0.82 | 1.25 | 1.34 | 2.02 | 1.75 |
-| elapsed time | | 101 s | 62 s | 91 s | 66 s | 123 s | 66 s | 66 s |
+| phase_margin_min_deg | at least 55 | 71.2 | 64.7 | 79.3 | 71.0 | 60.5 | 57.3 | 59.8 |
+| bandwidth_min_mhz | at least 30 | 110.0 | 95.5 | 53.2 | 61.2 | 144.6 | 127.4 | 116.1 |
+| input_capacitance_max_pf |  | 1.57 | 1.90 | 1.54 | 1.84 | 1.63 | 1.99 | 2.06 |
+| rejection_10mhz_min_db | at least 35 | 33.1 | 31.4 | 31.2 | 29.6 | 34.6 | 32.5 | 28.0 |
+| noise_max_nv | at most 5 | 4.53 | 5.28 | 5.32 | 5.87 | 4.39 | 4.95 | 5.01 |
+| power_mw | budget 0.5 | 1.05 | 1.59 | 0.82 | 1.25 | 1.34 | 2.03 | 1.76 |
+| elapsed time | | 75 s | 69 s | 57 s | 58 s | 65 s | 58 s | 57 s |
 
 The set ratio is worst at the window's ends, never inside the lock window, where every run holds it within 0.4 %. At −40 C the largest error lies at T31 (vreg 1.0 V), where the pass device reaches the edge of triode (saturation margin +0.06 to −0.04 V at the three corners) and the loop gain falls. At 125 C it lies at T0 (vreg 0.58 V, 1.2 to 1.4 %), where the ring draws under 1 mA. At fast_hot_low the pass device carries 5.1 to 6.1 mA at T31 with a margin of −0.06 to −0.12 V, which leaves vreg 2.4 to 2.6 % short at both temperature ends. That lies above the lock window, in the range margin, and it is the only run that misses 2 %.
 
-The rejection is lowest at T20 in every run. The table below gives it at T12 and T20 with vctrl behind the filter, from the source, and the ripple that reaches vctrl.
+The rejection is lowest at T20 in every run. The table below gives it at T12 and T20 with vctrl behind the filter and from the source, and the ripple that reaches vctrl.
 
 | Run | T12 judged (dB) | T12 from the source (dB) | T20 judged (dB) | T20 from the source (dB) | vctrl (dB of vdd) |
 |---|---|---|---|---|---|
-| typical −40 C | 36.2 | 38.7 | 33.1 | 34.5 | −48.6 to −49.4 |
-| typical 125 C | 33.6 | 38.2 | 31.5 | 35.5 | −41.4 to −42.9 |
+| typical −40 C | 36.2 | 38.7 | 33.1 | 34.5 | −48.5 to −49.3 |
+| typical 125 C | 33.6 | 38.3 | 31.4 | 35.5 | −41.2 to −42.7 |
 | slow −40 C | 34.6 | 36.7 | 31.2 | 32.5 | −48.2 to −49.0 |
-| slow 125 C | 32.1 | 36.8 | 29.7 | 33.3 | −40.2 to −41.2 |
-| fast −40 C | 37.6 | 40.6 | 34.6 | 36.0 | −48.9 to −50.3 |
-| fast 125 C | 34.8 | 39.8 | 32.6 | 37.1 | −41.6 to −43.5 |
-| fast_hot_low 125 C | 32.2 | 37.7 | 28.2 | 32.3 | −37.7 to −40.3 |
+| slow 125 C | 32.0 | 36.8 | 29.6 | 33.3 | −40.0 to −41.0 |
+| fast −40 C | 37.6 | 40.6 | 34.6 | 36.0 | −48.8 to −50.2 |
+| fast 125 C | 34.7 | 39.8 | 32.5 | 37.2 | −41.4 to −43.3 |
+| fast_hot_low 125 C | 32.0 | 37.7 | 28.0 | 32.3 | −37.3 to −40.0 |
 
 The earlier netlist, with pcas hung from vdd, gave 22.7 dB at typical and T16 in a hand-run deck of the bench's own elements (39.4 dB from the source, vctrl at −25.1 dB of vdd).
 
-The ripple bench (`signoff sim signoff/reimon.toml ripple --corner typical`, and slow, on commit cc32000) runs the chain with vctrl behind the filter's elements and the ring running, under 30 mV peak at 10 MHz on vdd.
+The ripple bench (`signoff sim signoff/reimon.toml ripple --corner typical`, and slow) runs the chain with vctrl behind the filter's elements and the ring running, under 30 mV peak at 10 MHz on vdd. The typical run was made on commit 9bb4541 and the slow run on its netlist before the commit, which differs in comments only.
 
 | Corner | Target | Band, tap | Frequency (MHz) | Period jitter at clk_out (ps pp) | Ring's own (ps pp) | vctrl ripple (mV pp) | vreg ripple (mV pp) | Rejection (dB) |
 |---|---|---|---|---|---|---|---|---|
-| typical | 300 MHz | 0, T14 | 300.3 | 15.0 | 11.0 | 0.26 | 1.03 | 35.3 |
-| typical | 600 MHz | 5, T16 | 602.3 | 6.7 | 5.1 | 0.29 | 1.17 | 34.2 |
-| slow | 300 MHz | 3, T16 | 301.1 | 19.6 | 14.8 | 0.55 | 1.58 | 31.6 |
-| slow | 600 MHz | 7, T17 | 602.8 | 9.9 | 7.5 | 0.56 | 1.62 | 31.3 |
+| typical | 300 MHz | 0, T14 | 300.3 | 15.3 | 11.0 | 0.27 | 1.04 | 35.2 |
+| typical | 600 MHz | 5, T16 | 602.3 | 6.7 | 5.2 | 0.29 | 1.18 | 34.2 |
+| slow | 300 MHz | 3, T16 | 301.1 | 19.5 | 14.9 | 0.57 | 1.60 | 31.5 |
+| slow | 600 MHz | 7, T17 | 602.8 | 9.9 | 7.6 | 0.57 | 1.64 | 31.3 |
 
-Before the change the review of the second landing (finding S1) measured 50.0 ps at typical and 49.3 ps at slow, with 3.3 mV pp on vctrl at typical and 300 MHz. With the 46 um lag-lead resistor (commit 4f6cbd0) the bench gave 13.8 and 6.4 ps at typical and 18.9 and 9.8 ps at slow, so that change bought 2.8 degrees of phase margin at fast and 125 C for about 1 ps of jitter at 300 MHz. At the fast corner the bench stopped before its ripple runs, because band search found band 0 short of 300 MHz between T1 and T3 (the band bank's span, not a regulator figure), so no fast figure exists. The bench's taps come from the loop filter of this revision.
+Before the change the review of the second landing (finding S1) measured 50.0 ps at typical and 49.3 ps at slow, with 3.3 mV pp on vctrl at typical and 300 MHz. The lag-lead resistor went from 46 to 43 um for phase margin at fast and 125 C (54.5 to 57.3 degrees), which cost about 1 ps at 300 MHz (13.8 and 18.9 ps at typical and slow with 46 um and the bias line filter, commit 4f6cbd0). At the fast corner the bench stopped before its ripple runs, because band search found band 0 short of 300 MHz between T1 and T3 (the band bank's span, not a regulator figure), so no fast figure exists. The bench's taps come from the loop filter of this revision.
 
 The noise peaks at 1 MHz at the low end of the lock window. At slow and 125 C it is 5.9 nV/rtHz at T12, of which the fold sources give 2.5 and 2.2, the input pair 2.2 each, the divider 1.7 and the mirror 1.6 and 1.5 (a hand-run noise analysis of the bench's deck). At typical and 27 C it is 4.6 nV/rtHz at T16.
 
 ## Open points
 
-The rejection row (35 dB) is missed in every run, by 0.4 dB (fast, −40 C) to 5.3 dB (slow, 125 C), and 6.9 dB at fast_hot_low. Two terms make it. The regulator's own rejection from an ideal vctrl is 32.3 to 37.1 dB at T20, where the loop gain at 10 MHz is lowest and the pass device is nearest triode (0.07 V of saturation margin at slow and 125 C, 0.05 V at fast_hot_low). The ripple left on vctrl (−37.7 to −50 dB of vdd) then costs 1.3 to 5 dB, most at 125 C. There the fold nodes swing most, from the fold sources running closer to their vdsat and from the loop's own response, and the pair's overlap and the tail carry that to vctrl. A wider pass device raises the T20 figure, and the fold nodes would move less with a cascode gate that rises less with temperature than one ibias through rppd.
+The rejection row (35 dB) is missed in every run, by 0.4 dB (fast, −40 C) to 5.4 dB (slow, 125 C), and 7.0 dB at fast_hot_low. Two terms make it. The regulator's own rejection from an ideal vctrl is 32.3 to 37.2 dB at T20, where the loop gain at 10 MHz is lowest and the pass device is nearest triode (0.07 V of saturation margin at slow and 125 C, 0.05 V at fast_hot_low). The ripple left on vctrl (−37 to −50 dB of vdd) then costs 1.3 to 5 dB, most at 125 C. There the fold nodes swing most, from the fold sources running closer to their vdsat and from the loop's own response, and the pair's overlap and the tail carry that to vctrl. The frequency plan asks for at least 0.1 V of saturation margin at every lock point, which the pass device in vco_core does not give at slow and 125 C. An NMOS diode across the pcas resistor, which held the fold nodes 0.1 V lower at 125 C, moved vctrl's ripple by under 2 dB and raised the noise, and longer fold sources (3 um) moved it by under 1 dB, so neither was kept.
 
-At fast_hot_low and T31 the driver runs out of range. amp stops at 0.85 V, the sink then carries 0.3 mA and holds the pass gate at 0.58 V, which leaves the pass device 0.12 V inside triode at 5.1 mA (a hand-run operating point of the bench's deck, 125 C). A wider pass device or a larger gate swing gives that range back.
+At fast_hot_low and T31 the driver runs out of range. amp stops at 0.85 V, the sink then carries 0.3 mA and holds the pass gate at 0.58 V, which leaves the pass device 0.12 V inside triode at 5.1 mA (a hand-run operating point of the bench's deck, 125 C). The range there needs a wider pass device or a larger gate swing.
 
 The noise row (5 nV/rtHz) is missed at slow at both temperature ends (5.3 and 5.9) and at typical and 125 C (5.3), where the fold sources carry more current and the weak-inversion pair has less transconductance. fast_hot_low gives 5.01.
 
