@@ -35,7 +35,7 @@ A series rppd and cap_cmim (about 2.9 kOhm and 13.5 pF) from amp to vss form a l
 
 ### Feedback divider
 
-Five rppd units of 20 kOhm set vreg = 1.25·vctrl and draw about 8 uA. 80 pF of cap_cmim across the top unit and 18.6 pF from fb to vss hold the same ratio at high frequency. The bottom capacitance is about 1.4 pF short of a quarter of the top one to allow for the input pair's gate capacitance on fb, which leaves the capacitive ratio within 0.5 % of the resistive one (the response from vctrl to vreg rises 0.04 dB between 10 kHz and 300 kHz at typical). Above the divider's corner near 100 kHz the resistors' noise on vreg falls with R·C², so the units were doubled from 10 kOhm and the capacitance with them. The earlier divider (10 kOhm units, 40 pF) put 5.1 nV/rtHz on vreg at 1 MHz, the larger part of the regulator's noise there. A divider of 100 kOhm units with a bottom capacitor of exactly a quarter once left the two ratios 2 % apart, a doublet that settled over 4 us and drifted the loop's settling run.
+Five rppd units of 20 kOhm set vreg = 1.25·vctrl and draw about 8 uA. 80 pF of cap_cmim across the top unit and 18.6 pF from fb to vss hold the same ratio at high frequency. The bottom capacitance is about 1.4 pF short of a quarter of the top one to allow for the input pair's gate capacitance on fb, which leaves the capacitive ratio within 0.5 % of the resistive one (the response from vctrl to vreg moves by at most 0.04 dB between 10 kHz and 300 kHz in hand-run ac analyses at typical and at both ends of slow and fast). Above the divider's corner near 100 kHz the resistors' noise on vreg falls with R·C², so the units were doubled from 10 kOhm and the capacitance with them. The earlier divider (10 kOhm units, 40 pF) put 5.1 nV/rtHz on vreg at 1 MHz, the larger part of the regulator's noise there. A divider of 100 kOhm units with a bottom capacitor of exactly a quarter once left the two ratios 2 % apart, a doublet that settled over 4 us and drifted the loop's settling run.
 
 ### Pass device and decoupling
 
