@@ -2,13 +2,24 @@
 
 * bias
 * the tail runs at low current density, so it stays saturated at the low control limit
-xbias ibias ibias vdd vdd sg13_lv_pmos w=5.34u l=2u ng=2
-xbiasn nbias ibias vdd vdd sg13_lv_pmos w=5.34u l=2u ng=2
+xbias ibias ibias vdd vdd sg13_lv_pmos w=10.68u l=2u ng=4
+xbiasn nbias ibias vdd vdd sg13_lv_pmos w=10.68u l=2u ng=4
 xnbias nbias nbias vss vss sg13_lv_nmos w=8u l=0.5u ng=1
-xtail tail nbias vss vss sg13_lv_nmos w=320u l=0.5u ng=80
-xbiasc pcas nbias vss vss sg13_lv_nmos w=8u l=0.5u ng=1
-* pcas hangs from vdd, so the fold nodes follow vdd and the cascodes stay saturated at 1.14 V
-xpcas pcas pcas vdd vdd sg13_lv_pmos w=1.5u l=1.5u ng=1
+xtail tail nbias vss vss sg13_lv_nmos w=480u l=0.5u ng=120
+
+* bias line decoupling
+* ibias sits 0.5 to 0.9 dB off vdd at 10 MHz, where the bias block's sink holds it, and the fold
+* sources and the tail mirror pass that error on. 5 pF to vdd cut it, which was worth 0.8 ps of
+* period jitter at 300 MHz at the slow corner.
+xcbias ibias vdd cap_cmim w=58u l=58u
+
+* cascode gate
+* pcas is one ibias through rppd, referred to vss, so the fold nodes and the input pair's
+* drains on them stay still when vdd moves. From vdd they put the ripple on vctrl through the
+* pair's gate-drain overlap. The cascode wells sit on their sources to keep body effect off.
+xpcas pcas ibias vdd vdd sg13_lv_pmos w=10.68u l=2u ng=4
+xrpcas pcas vss vss rppd w=1u l=90u b=0
+xcpcas pcas vss cap_cmim w=26u l=26u
 
 * enable
 xeninvn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -22,20 +33,20 @@ xoffgate gate en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 * nmos pair, wide for weak inversion, long for flicker
 xinref fref vctrl tail vss sg13_lv_nmos w=800u l=1u ng=160
 xinfb ffb fb tail vss sg13_lv_nmos w=800u l=1u ng=160
-* fold sources 24 times ibias at a high vdsat, which lowers their noise; at 21 times the
-* cascode branches ran dry at ff, 125 C and 1.14 V, where the tail takes more of the current
-xsrcref fref ibias vdd vdd sg13_lv_pmos w=128u l=2u ng=32
-xsrcfb ffb ibias vdd vdd sg13_lv_pmos w=128u l=2u ng=32
-xcasref mir pcas fref vdd sg13_lv_pmos w=64u l=0.5u ng=16
-xcasfb amp pcas ffb vdd sg13_lv_pmos w=64u l=0.5u ng=16
+* fold sources 36 times ibias against a tail of 60 times, the branch share that kept the
+* cascodes alive at ff, 125 C and 1.14 V; their vdsat leaves them saturated at ss, 125 C, 1.14 V
+xsrcref fref ibias vdd vdd sg13_lv_pmos w=384u l=2u ng=96
+xsrcfb ffb ibias vdd vdd sg13_lv_pmos w=384u l=2u ng=96
+xcasref mir pcas fref fref sg13_lv_pmos w=64u l=0.5u ng=16
+xcasfb amp pcas ffb ffb sg13_lv_pmos w=64u l=0.5u ng=16
 * short mirror, so its pole stays far above the crossover
 xmirdiode mir mir vss vss sg13_lv_nmos w=8u l=1u ng=4
 xmirout amp mir vss vss sg13_lv_nmos w=8u l=1u ng=4
 
 * lag-lead
-* zero near 4 MHz, and the mid-band gain puts the crossover at 20 to 80 MHz over corners and load
-xrz amp zero vss rppd w=4u l=50u b=0
-xcz zero vss cap_cmim w=87.9u l=87.9u
+* zero near 4 MHz, and the mid-band gain puts the crossover at 32 to 80 MHz over corners and load
+xrz amp zero vss rppd w=4u l=43u b=0
+xcz zero vss cap_cmim w=94.8u l=94.8u
 
 * pass gate driver
 * The sink's 1.5 kOhm degeneration caps its transconductance at high load, where the pass
@@ -48,22 +59,28 @@ xcsink sink vss cap_cmim w=32u l=32u
 xdiode gate gate vdd vdd sg13_lv_pmos w=28.5u l=0.26u ng=6
 
 * feedback divider, vreg = 1.25 vctrl
-* 10 kOhm units, because with 100 kOhm the input pair's gate capacitance on fb left the
-* capacitive ratio 2 % off the resistive one, a doublet that settled over 4 us. xcfb5 is
-* 1 pF short of a quarter of the top capacitance to allow for that gate capacitance.
-xrfb1 vreg fb vss rppd w=2u l=80u b=0
-xrfb2 fb div1 vss rppd w=2u l=80u b=0
-xrfb3 div1 div2 vss rppd w=2u l=80u b=0
-xrfb4 div2 div3 vss rppd w=2u l=80u b=0
-xrfb5 div3 vss vss rppd w=2u l=80u b=0
+* The resistors' noise above the divider's corner falls with R times C squared, so 20 kOhm units
+* carry 80 pF across the top. The bottom pair is about 1.4 pF short of a quarter of it, which
+* allows for the input pair's gate capacitance on fb and holds the capacitive ratio within
+* 0.5 % of the resistive one. With 100 kOhm units and no allowance the two parted by 2 %.
+xrfb1 vreg fb vss rppd w=2u l=160u b=0
+xrfb2 fb div1 vss rppd w=2u l=160u b=0
+xrfb3 div1 div2 vss rppd w=2u l=160u b=0
+xrfb4 div2 div3 vss rppd w=2u l=160u b=0
+xrfb5 div3 vss vss rppd w=2u l=160u b=0
 xcfb1 vreg fb cap_cmim w=82u l=82u
 xcfb2 vreg fb cap_cmim w=82u l=82u
 xcfb3 vreg fb cap_cmim w=82u l=82u
 xcfb4 vreg fb cap_cmim w=82u l=82u
-xcfb5 fb vss cap_cmim w=78u l=78u
+xcfb5 vreg fb cap_cmim w=82u l=82u
+xcfb6 vreg fb cap_cmim w=82u l=82u
+xcfb7 vreg fb cap_cmim w=82u l=82u
+xcfb8 vreg fb cap_cmim w=82u l=82u
+xcfb9 fb vss cap_cmim w=82u l=82u
+xcfb10 fb vss cap_cmim w=76u l=76u
 
 * wire loads
-cw_ibias ibias vss 10f
+cw_ibias ibias vss 20f
 cw_nbias nbias vss 10f
 cw_pcas pcas vss 10f
 cw_tail tail vss 40f
