@@ -1,9 +1,11 @@
 Regulator: set ratio, input range, loop, supply rejection and noise with every band as load
 
 * options
-* taps T0 and T31 of the string at nominal vref, in vctrl
+* taps T0 and T31 of the string at nominal vref, in vctrl; the taps follow the bias block's vref,
+* which moves with the process, so the window is scaled by this run's vref
 .csparam window_low = 0.4632
 .csparam window_high = 0.800
+.csparam vref_nominal = 0.850
 .csparam vsupply = {vdd}
 * sparse solver, because KLU breaks .noise
 .option sparse noopiter
@@ -42,14 +44,15 @@ vinject vreg sense 0 ac 0
 iinject 0 sense 0 ac 0
 
 * ring load transient, vreg forced
-vload0 vload0 0 pwl(0 0.6 70n 0.6 71n 0.7 98n 0.7 99n 0.8 121n 0.8 122n 0.9 143n 0.9 144n 1.0 165n 1.0)
-vload1 vload1 0 pwl(0 0.6 70n 0.6 71n 0.7 98n 0.7 99n 0.8 121n 0.8 122n 0.9 143n 0.9 144n 1.0 165n 1.0)
-vload2 vload2 0 pwl(0 0.6 70n 0.6 71n 0.7 98n 0.7 99n 0.8 121n 0.8 122n 0.9 143n 0.9 144n 1.0 165n 1.0)
-vload3 vload3 0 pwl(0 0.6 70n 0.6 71n 0.7 98n 0.7 99n 0.8 121n 0.8 122n 0.9 143n 0.9 144n 1.0 165n 1.0)
-vload4 vload4 0 pwl(0 0.6 70n 0.6 71n 0.7 98n 0.7 99n 0.8 121n 0.8 122n 0.9 143n 0.9 144n 1.0 165n 1.0)
-vload5 vload5 0 pwl(0 0.6 70n 0.6 71n 0.7 98n 0.7 99n 0.8 121n 0.8 122n 0.9 143n 0.9 144n 1.0 165n 1.0)
-vload6 vload6 0 pwl(0 0.6 70n 0.6 71n 0.7 98n 0.7 99n 0.8 121n 0.8 122n 0.9 143n 0.9 144n 1.0 165n 1.0)
-vload7 vload7 0 pwl(0 0.6 70n 0.6 71n 0.7 98n 0.7 99n 0.8 121n 0.8 122n 0.9 143n 0.9 144n 1.0 165n 1.0)
+* band 0 runs near 40 MHz at 0.6 V and 90 MHz at 0.7 V at slow and -40 C, so the low levels last longer
+vload0 vload0 0 pwl(0 0.6 110n 0.6 111n 0.7 155n 0.7 156n 0.8 185n 0.8 186n 0.9 210n 0.9 211n 1.0 235n 1.0)
+vload1 vload1 0 pwl(0 0.6 110n 0.6 111n 0.7 155n 0.7 156n 0.8 185n 0.8 186n 0.9 210n 0.9 211n 1.0 235n 1.0)
+vload2 vload2 0 pwl(0 0.6 110n 0.6 111n 0.7 155n 0.7 156n 0.8 185n 0.8 186n 0.9 210n 0.9 211n 1.0 235n 1.0)
+vload3 vload3 0 pwl(0 0.6 110n 0.6 111n 0.7 155n 0.7 156n 0.8 185n 0.8 186n 0.9 210n 0.9 211n 1.0 235n 1.0)
+vload4 vload4 0 pwl(0 0.6 110n 0.6 111n 0.7 155n 0.7 156n 0.8 185n 0.8 186n 0.9 210n 0.9 211n 1.0 235n 1.0)
+vload5 vload5 0 pwl(0 0.6 110n 0.6 111n 0.7 155n 0.7 156n 0.8 185n 0.8 186n 0.9 210n 0.9 211n 1.0 235n 1.0)
+vload6 vload6 0 pwl(0 0.6 110n 0.6 111n 0.7 155n 0.7 156n 0.8 185n 0.8 186n 0.9 210n 0.9 211n 1.0 235n 1.0)
+vload7 vload7 0 pwl(0 0.6 110n 0.6 111n 0.7 155n 0.7 156n 0.8 185n 0.8 186n 0.9 210n 0.9 211n 1.0 235n 1.0)
 
 * cells under test
 xbias en icp ibias vref vddr 0 bias
@@ -95,8 +98,10 @@ compose levels values 0.6 0.7 0.8 0.9 1.0
 * taps where the set ratio is judged, and the lock window T12 to T20 for the small-signal runs
 compose taps values 0 6 12 16 20 26 31
 compose locked values 0 0 1 1 1 0 0
-let tap_step = (window_high - window_low) / 31
 let current = vector(40)
+let window_start = 0
+let window_end = 0
+let tap_step = 0
 let failures = 0
 let ratio_worst = 0
 let margin_worst = 1
@@ -121,8 +126,15 @@ let output = 0
 let headroom = 0
 
 * ring current per band and level, over whole periods
-compose starts values 0 70e-9 98e-9 121e-9 143e-9 165e-9
-tran 25p 165n 0 25p
+compose starts values 0 110e-9 155e-9 185e-9 210e-9 235e-9
+tran 25p 235n 0 25p
+meas tran vref_run avg v(vref) from=170n to=235n
+let const.window_start = window_low * vref_run / vref_nominal
+let const.window_end = window_high * vref_run / vref_nominal
+let const.tap_step = (const.window_end - const.window_start) / 31
+let taps_low = const.window_start
+let taps_high = const.window_end
+echo "taps on vref $&vref_run V: T0 $&taps_low V, T31 $&taps_high V"
 foreach band 0 1 2 3 4 5 6 7
   let b = $band
   let j = 0
@@ -152,7 +164,7 @@ destroy all
 * set ratio with every band over the window, small-signal runs in the lock window
 let k = 0
 while k < length(taps)
-  let control = window_low + taps[k] * tap_step
+  let control = window_start + taps[k] * tap_step
   let point = control * ratio_set
   alter vdrive dc = $&control
   alter vplate dc = $&control
@@ -284,7 +296,7 @@ end
 * input stage at the window ends, band 7 as load
 let m = 0
 while m < 2
-  let control = window_low + m * (window_high - window_low)
+  let control = window_start + m * (window_end - window_start)
   let point = control * ratio_set
   let j = m * (levels_count - 2)
   let first = 7 * levels_count + j
