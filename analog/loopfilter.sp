@@ -95,17 +95,20 @@ cw_tap_sel4b tap_sel4b vss 3f
 
 * tap string
 * no top switch: the bottom one alone stops the string current, and a top switch's drop would move every tap with the corner
-xrtop vref t31 vss rppd w=1u l=47u b=0 ; 12.15 kohm, t31 at 0.800 v with vref at 0.850 v
-xrs31 t31 t30 vss rppd w=1u l=10u b=0 ; 2.64 kohm, 4.12 ua through the string
-xrs30 t30 t29 vss rppd w=1u l=10u b=0
-xrs29 t29 t28 vss rppd w=1u l=10u b=0
-xrs28 t28 t27 vss rppd w=1u l=10u b=0
-xrs27 t27 t26 vss rppd w=1u l=10u b=0
-xrs26 t26 t25 vss rppd w=1u l=10u b=0
-xrs25 t25 t24 vss rppd w=1u l=10u b=0
-xrs24 t24 t23 vss rppd w=1u l=10u b=0
-xrs23 t23 t22 vss rppd w=1u l=10u b=0
-xrs22 t22 t21 vss rppd w=1u l=10u b=0
+* vref sits about 8 % high at the slow process, so the nine taps above t22 take a third of a
+* step each, which keeps t31 inside the regulator's reach at 1.14 v; they serve only the limit
+* count, and every lock tap and gain-trim tap lies at or below t22
+xrtop vref t31 vss rppd w=1u l=106.4u b=0 ; t31 near 0.736 v with vref at 0.850 v
+xrs31 t31 t30 vss rppd w=1u l=3.4u b=0
+xrs30 t30 t29 vss rppd w=1u l=3.4u b=0
+xrs29 t29 t28 vss rppd w=1u l=3.4u b=0
+xrs28 t28 t27 vss rppd w=1u l=3.4u b=0
+xrs27 t27 t26 vss rppd w=1u l=3.4u b=0
+xrs26 t26 t25 vss rppd w=1u l=3.4u b=0
+xrs25 t25 t24 vss rppd w=1u l=3.4u b=0
+xrs24 t24 t23 vss rppd w=1u l=3.4u b=0
+xrs23 t23 t22 vss rppd w=1u l=3.4u b=0
+xrs22 t22 t21 vss rppd w=1u l=10u b=0 ; 2.64 kohm, 4.12 ua through the string
 xrs21 t21 t20 vss rppd w=1u l=10u b=0
 xrs20 t20 t19 vss rppd w=1u l=10u b=0
 xrs19 t19 t18 vss rppd w=1u l=10u b=0

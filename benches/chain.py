@@ -8,8 +8,12 @@ from benches import sources
 from reimon import measure, spice
 
 TAPS = 32
-# T0 and T31 in volts, on the bias block's vref and so the same at every supply
-WINDOW = (0.4632, 0.800)
+# nominal taps in volts on the bias block's vref, the same at every supply: equal steps from T0 up
+# to T22, and a third of a step above it
+TAP_LOW = 0.4632
+TAP_STEP = 0.010865
+TOP_TAP = 22
+TOP_STEP = 0.003884
 
 # Every counting run starts the chain from its DC operating point with the supply and the logic
 # levels up, so the bias and the regulator begin at their working point instead of taking the bias
@@ -62,8 +66,7 @@ DIVIDER_STATE = ("xdiv.bit0_q", "xdiv.bit1_q", "xdiv.bit2_q", "xdiv.bit3_q", "xd
 
 def tap_voltage(vdd, tap):
     """Nominal voltage of a tap; vdd is kept for the callers and has no effect."""
-    low, high = WINDOW
-    return low + (high - low) * tap / (TAPS - 1)
+    return TAP_LOW + TAP_STEP * min(tap, TOP_TAP) + TOP_STEP * max(tap - TOP_TAP, 0)
 
 
 def restart():

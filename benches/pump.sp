@@ -64,7 +64,7 @@ alter ven_bias dc = $&supply
 * t0 to t31, and the codes are read at t16
 let spacing = 0.0127818 * vref_v
 let low = 0.544941 * vref_v
-let high = 0.941176 * vref_v + spacing / 2
+let high = 0.867294 * vref_v + spacing / 2
 let middle = 16
 let up_current = vector(16)
 let dn_current = vector(16)

@@ -3,8 +3,10 @@ Regulator: set ratio, input range, loop, supply rejection and noise with every b
 * options
 * taps T0 and T31 of the string at nominal vref, in vctrl; the taps follow the bias block's vref,
 * which moves with the process, so the window is scaled by this run's vref
+* equal steps from T0 to T22, a third of a step above
 .csparam window_low = 0.4632
-.csparam window_high = 0.800
+.csparam tap_pitch = 0.010865
+.csparam top_pitch = 0.003884
 .csparam vref_nominal = 0.850
 .csparam vsupply = {vdd}
 * sparse solver, because KLU breaks .noise
@@ -102,6 +104,7 @@ let current = vector(40)
 let window_start = 0
 let window_end = 0
 let tap_step = 0
+let top_step = 0
 let failures = 0
 let ratio_worst = 0
 let margin_worst = 1
@@ -130,8 +133,9 @@ compose starts values 0 110e-9 155e-9 185e-9 210e-9 235e-9
 tran 25p 235n 0 25p
 meas tran vref_run avg v(vref) from=170n to=235n
 let const.window_start = window_low * vref_run / vref_nominal
-let const.window_end = window_high * vref_run / vref_nominal
-let const.tap_step = (const.window_end - const.window_start) / 31
+let const.window_end = (window_low + 22 * tap_pitch + 9 * top_pitch) * vref_run / vref_nominal
+let const.tap_step = tap_pitch * vref_run / vref_nominal
+let const.top_step = top_pitch * vref_run / vref_nominal
 let taps_low = const.window_start
 let taps_high = const.window_end
 echo "taps on vref $&vref_run V: T0 $&taps_low V, T31 $&taps_high V"
@@ -165,6 +169,9 @@ destroy all
 let k = 0
 while k < length(taps)
   let control = window_start + taps[k] * tap_step
+  if taps[k] > 22
+    let control = window_start + 22 * tap_step + (taps[k] - 22) * top_step
+  end
   let point = control * ratio_set
   alter vdrive dc = $&control
   alter vplate dc = $&control

@@ -7,8 +7,9 @@ reimon ring bench, every band at both control limits and both lock-window limits
 
 * tap string ends, T0 and T31, in volts of vctrl at nominal vref; vref moves with the process,
 * so each run scales the taps by its own vref once the bias has settled
-.param tap_low=0.4632 tap_high=0.800 vref_nominal=0.850
+.param tap_low=0.4632 tap_step=0.010865 tap_high=0.7372 vref_nominal=0.850
 .csparam tap_low={tap_low}
+.csparam tap_step={tap_step}
 .csparam tap_high={tap_high}
 .csparam vref_nominal={vref_nominal}
 .options method=trap reltol=1e-3 rshunt=1e13 xmu=0.4
@@ -129,12 +130,12 @@ end
 * taps on this run's vref
 meas tran vref_mean avg v(vref) from=$&span_start to=$&now
 let scale = vref_mean/vref_nominal
-let tap_step = scale*(tap_high - tap_low)/31
+let step_here = scale*tap_step
 let v_low = scale*tap_low
 let v_high = scale*tap_high
-let v_window_low = v_low + 12*tap_step
-let v_window_high = v_low + 20*tap_step
-let v_mid = v_low + 16*tap_step
+let v_window_low = v_low + 12*step_here
+let v_window_high = v_low + 20*step_here
+let v_mid = v_low + 16*step_here
 let level[0] = v_low
 let level[1] = v_high
 let level[2] = v_window_low
@@ -429,7 +430,7 @@ while lock < 2
   let relative = gain/target[lock]
   let headroom = supply - vreg_at
   let power = supply*current_at*1e3
-  let tap_at = (vctrl_at - v_low)/tap_step
+  let tap_at = (vctrl_at - v_low)/step_here
   if lock = 0
     echo "kvco_600_ghz_per_v = $&kvco"
     echo "gain_600_per_v = $&relative"

@@ -6,9 +6,10 @@ reimon ring tuning curves, every band at nine taps
 .param ramp=50n
 
 * tap string ends, T0 and T31, in volts of vctrl at nominal vref
-.param tap_low=0.4632 tap_high=0.800
+.param tap_low=0.4632 tap_step=0.010865 top_step=0.003884
 .csparam tap_low={tap_low}
-.csparam tap_high={tap_high}
+.csparam tap_step={tap_step}
+.csparam top_step={top_step}
 .options method=trap reltol=1e-3 rshunt=1e13 xmu=0.4
 
 * supply and ammeter of the ring's own supply pin
@@ -121,7 +122,10 @@ while point < 72
   let level = floor(point/8)
   let band = point - 8*level
   let tap_now = taps[level]
-  let vctrl_now = tap_low + (tap_high - tap_low)*tap_now/31
+  let vctrl_now = tap_low + tap_step*tap_now
+  if tap_now > 22
+    let vctrl_now = tap_low + tap_step*22 + top_step*(tap_now - 22)
+  end
   if band = 0
     if level = 0
       let guess = 20e6

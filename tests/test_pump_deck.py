@@ -31,7 +31,8 @@ def test_known_currents(tmp_path):
     assert figures["dn_ua_code15"] == pytest.approx(1.96 * 1.05 ** 15, rel=1e-3)
     assert figures["step_max_pct"] == pytest.approx(5.0, rel=1e-3)
     assert figures["mismatch_max_pct"] == pytest.approx(200 * 0.04 / 3.96, rel=1e-3)
-    assert figures["leak_na"] == pytest.approx(0.8, rel=1e-3)
+    # the last sweep point, T0 plus 25 steps, is the highest vctrl at or below T31 plus half a step
+    assert figures["leak_na"] == pytest.approx(0.4632 + 25 * 0.010865, rel=1e-3)
     assert figures["vref_v"] == pytest.approx(0.85, rel=1e-3)
     assert figures["vref_supply_pct"] == pytest.approx(100 * 0.0012 / 0.85, rel=1e-3)
 
