@@ -6,8 +6,8 @@ Every block is one `.subckt` in `analog/NAME.sp`, with ports in the order below 
 |---|---|
 | pfd | ref fb rst up upb dn dnb vdd vss |
 | chargepump | up upb dn dnb trim0 trim1 trim2 trim3 en ibias vctrl vdd vss |
-| loopfilter | vctrl tap_sel0 tap_sel1 tap_sel2 tap_sel3 tap_sel4 preset tap_en above vdd vss |
-| bias | en ibias_cp ibias_reg vdd vss |
+| loopfilter | vctrl vref tap_sel0 tap_sel1 tap_sel2 tap_sel3 tap_sel4 preset tap_en above vdd vss |
+| bias | en ibias_cp ibias_reg vref vdd vss |
 | regulator | vctrl en ibias vreg gate vdd vss |
 | vco_core | gate vreg band0 band1 band2 ring0 ring1 ring2 vdd vss |
 | outbuf | ring0 ring1 ring2 vreg clk_out clk_div clk_mon vdd vss |
@@ -24,6 +24,7 @@ Every block is one `.subckt` in `analog/NAME.sp`, with ports in the order below 
 | en | high enables the block; low leaves it drawing leakage only |
 | ibias | bias current, sunk by the bias block |
 | vctrl | loop filter voltage, the regulator's reference |
+| vref | the bias block's reference voltage, the top of the tap string |
 | tap_sel[4:0] | tap T0 to T31 of the filter string |
 | tap_en | high powers the tap string, its buffer and the comparator |
 | preset | high drives vctrl and the C1 plate from the selected tap |
@@ -41,11 +42,17 @@ Every block is one `.subckt` in `analog/NAME.sp`, with ports in the order below 
 
 ## Control window
 
-The tap string divides vdd. Tap Tk lies at vdd·(0.386 + 0.314·k/31), so the 32 taps run from 0.386·vdd at T0 to 0.70·vdd at T31, 11.5 mV apart at 1.14 V and 12.8 mV at 1.26 V. The regulator sets vreg to 1.25·vctrl, which puts the ring supply between the limits below.
+The tap string hangs from the bias block's reference vref (0.850 V at typical), so a tap is one voltage at every supply. Between T0 and T22 the taps are 10.865 mV apart at nominal vref, and above T22 a third of that. The upper taps serve only the limit count, and the closer spacing keeps T31 inside the regulator's reach at 1.14 V where vref runs high. The regulator sets vreg to 1.25·vctrl.
 
-| Limit | Fraction of vdd | vctrl at 1.14 V | vreg at 1.14 V | vctrl at 1.26 V | vreg at 1.26 V |
-|---|---|---|---|---|---|
-| T0 | 0.386 | 0.440 V | 0.550 V | 0.486 V | 0.608 V |
-| T31 | 0.70 | 0.798 V | 0.998 V | 0.882 V | 1.103 V |
+| Tap | vctrl at nominal vref | vreg |
+|---|---|---|
+| T0 | 0.4632 V | 0.579 V |
+| T12 | 0.5936 V | 0.742 V |
+| T16 | 0.6371 V | 0.796 V |
+| T20 | 0.6805 V | 0.851 V |
+| T22 | 0.7022 V | 0.878 V |
+| T31 | 0.7372 V | 0.922 V |
 
-T0 is set by the fast corner at 1.26 V and 125 C, where band 0 must stay at or below 270 MHz, and by the slow corner at 1.14 V and −40 C, where every band must still oscillate. T31 is the regulator's top at 1.14 V. The lock points of every ratio lie inside the window, and band search keeps them near its middle.
+vref, and so every tap, follows the process by about ±8 % (0.78 V at the fast process, 0.92 V at the slow one) and moves less than 2 % over temperature and 0.3 % over the supply range. The benches that set vctrl at a tap therefore scale the nominal taps by their own run's vref, and the model and the loop bench read the taps from the string itself.
+
+T0 is set by the fast corner at 125 C, where band 0 must stay at or below 270 MHz, and by the slow corner at −40 C, where every band must still oscillate. T31 lies at the regulator's top at 1.14 V at the slow process. The lock window is T12 to T20, and every target from 300 to 600 MHz has a lock point in it in some band at every corner and temperature end.
