@@ -19,9 +19,9 @@ The bottom plates of both capacitors are on vss, so their substrate capacitance 
 
 ## Tap string and select
 
-The string hangs from the bias block's vref (0.850 V at typical) and ends in an 8 um NMOS switch at vss gated by tap_en, so it carries current only while tap_en is high. It has no top switch, because its drop would move every tap with the corner. It has 31 segments of 2.639 kOhm (rppd, 1 um by 10 um) between T0 and T31, a top resistor of 47 um (12.15 kOhm) and a bottom resistor of 437.39 um, which with the switch's 75 Ohm makes 112.5 kOhm. That is 206.5 kOhm in all and 4.12 uA, and at nominal vref Tk lies at 0.4632 V + k·10.865 mV, from 0.4632 V (T0) to 0.800 V (T31), at every supply. The taps follow vref over process and temperature (see the pump document, Bias). A five-level tree of transmission gates (2 um devices) picks the tap, with tap_sel0 at the level next to the string, and its output node `tap` feeds both the buffer and the comparator.
+The string hangs from the bias block's vref (0.850 V at typical) and ends in an 8 um NMOS switch at vss gated by tap_en, so it carries current only while tap_en is high. It has no top switch, because its drop would move every tap with the corner. Between T0 and T22 it has 22 segments of 2.639 kOhm (rppd, 1 um by 10 um), and between T22 and T31 nine segments of 3.4 um, a third of a step each. A top resistor of 106.4 um and a bottom resistor of 437.39 um, which with the switch's 75 Ohm makes 112.5 kOhm, complete it, 4.12 uA in all. At nominal vref Tk lies at 0.4632 V + k·10.865 mV up to T22 (0.7022 V), and T31 at 0.7372 V, at every supply. The upper nine taps are closer because vref follows the process (see the pump document, Bias): at the slow process it sits about 8 % high, and equal steps put T31 at vreg 1.08 V, beyond what the regulator gives at 1.14 V, where the set ratio then failed by 6 to 8 % in the regulator bench. Every lock tap and every tap of the gain trim lies at or below T22, so the closer spacing above it serves only the limit count. A five-level tree of transmission gates (2 um devices) picks the tap, with tap_sel0 at the level next to the string, and its output node `tap` feeds both the buffer and the comparator.
 
-The taps were read from operating points of a hand-run deck with the bias block driving vref and tap_en high (commit 69a792f). At typical they lie within 0.1 mV of the nominal voltages, and elsewhere they follow vref.
+The taps were read from operating points of a hand-run deck with the bias block driving vref and tap_en high (commit 69a792f, equal steps up to T31). At typical they lie within 0.1 mV of the nominal voltages, and elsewhere they follow vref. With the closer upper taps (commit 684f563) an operating point of the string alone from 0.850 V gave T0 0.4632 V, T20 0.6805 V, T22 0.7022 V and T31 0.7372 V.
 
 | Tap | typical, 27 C | ss, 1.14 V, −40 C | ss, 1.14 V, 125 C | ff, 1.26 V, −40 C | ff, 1.26 V, 125 C |
 |---|---|---|---|---|---|

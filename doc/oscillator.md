@@ -19,17 +19,17 @@ The bank is sized by two cases at the lock window's edges. Band 0 at T12 must co
 
 ## Control window
 
-The taps of the loop filter's string hang from the bias block's supply-independent reference, so each tap is one vctrl at every supply. At nominal vref T0 is 0.4632 V and T31 is 0.800 V, in 31 steps of 10.865 mV. The lock window is T12 to T20.
+The taps of the loop filter's string hang from the bias block's supply-independent reference, so each tap is one vctrl at every supply. At nominal vref T0 is 0.4632 V, the taps up to T22 are 10.865 mV apart, and the nine above are a third of that, up to T31 at 0.7372 V. The lock window is T12 to T20. vref follows the process by about ±8 %, so the ring bench scales the nominal taps by its own run's vref (0.78 V at the fast process, 0.92 V at the slow one).
 
 | Tap | vctrl | vreg (1.25 vctrl) |
 |---|---|---|
 | T0 | 0.4632 V | 0.579 V |
 | T12 | 0.5936 V | 0.742 V |
-| T16 | 0.6378 V | 0.797 V |
+| T16 | 0.6371 V | 0.796 V |
 | T20 | 0.6805 V | 0.851 V |
-| T31 | 0.800 V | 1.000 V |
+| T31 | 0.7372 V | 0.922 V |
 
-Every target from 300 to 600 MHz in 50 MHz steps lies between T12 and T20 of some band at every corner and at both temperature ends, so band search never falls back on a point outside the window. The top band reaches 600 MHz at the slow corner at or below T20, that is with vreg at most 0.85 V. At T0 band 0 counts 168 MHz at the fast corner and 125 C, far below the 270 MHz that leaves 10 % under the range limit, and every band still runs at the slow corner and −40 C (band 0 at 35 MHz). T31 is the regulator's top, vreg 1.0 V.
+Every target from 300 to 600 MHz in 50 MHz steps lies between T12 and T20 of some band at every corner and at both temperature ends, so band search never falls back on a point outside the window. The top band reaches 600 MHz at the slow corner at or below T20, that is with vreg at most 0.85 V. At T0 band 0 counts 168 MHz at the fast corner and 125 C, far below the 270 MHz that leaves 10 % under the range limit, and every band still runs at the slow corner and −40 C (band 0 at 35 MHz). T31 lies at the regulator's top at 1.14 V at the slow process, where vref is highest.
 
 ## Output buffer
 
@@ -41,7 +41,7 @@ The input inverter's switching point sits low. A 5/2.5 um inverter gave a duty c
 
 ## Ring bench
 
-`benches/ring.sp` is a plain deck with the bias, regulator, vco_core and outbuf, connected and loaded as in the macro, with the macro's wire loads between them. outbuf drives the input stages of the divider and the prescaler (their first inverters, with 3 fF each behind them) in place of those cells, whose counters draw on vdd and not on vreg, as in the counting runs of the other benches. The supply, en and the logic levels rise from zero over 50 ns, so every run begins with the start-up of the bias and the regulator. vctrl comes from the tap voltage through the filter's 9 kOhm, and the band bits come through 1 kOhm. The tap voltages are absolute, with T0 and T31 set once, in the deck's parameters tap_low and tap_high.
+`benches/ring.sp` is a plain deck with the bias, regulator, vco_core and outbuf, connected and loaded as in the macro, with the macro's wire loads between them. outbuf drives the input stages of the divider and the prescaler (their first inverters, with 3 fF each behind them) in place of those cells, whose counters draw on vdd and not on vreg, as in the counting runs of the other benches. The supply, en and the logic levels rise from zero over 50 ns, so every run begins with the start-up of the bias and the regulator. vctrl comes from the tap voltage through the filter's 9 kOhm, and the band bits come through 1 kOhm. The tap voltages are set once, in the deck's parameters tap_low, tap_step and tap_high at nominal vref, and every run scales them by its own vref, read once the bias has settled.
 
 One transient runs through every point, and the `.control` block pauses it at the end of each window (`stop when` and `resume`), measures the window and sets the band bits and vctrl for the next point (`alter`). The ring is counted over two periods of clk_out at vdd/2, from the second to the fourth rising edge of the window, with the duty cycle, the mean vreg and the ring's own supply current over the same periods. Each window is sized from the frequency of the previous band, which is always slower, so the slow cases get long windows and the fast ones short windows. The points run in this order:
 
