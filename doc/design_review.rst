@@ -167,3 +167,58 @@ The first transistor landing was reviewed once more, with every leaf netlist and
      - medium
      - The release is placed from the reference's own timing, and edges are paired by count from the detector's reset release.
      - ``reimon.measure.paired_edges`` and ``phase_errors`` under unit test (feedback 12 ns late in a 20 ns period reads +12 ns). The loop bench prints the first error as the detector sees it (phase_error_initial_ps).
+
+Review of the second landing
+----------------------------
+
+The landing that built the logic, the model, the corner benches and the drawn core was reviewed with the whole CI run repeated, the logic bench and the model mutated in scratch copies, and the ripple bench's decks rerun one change at a time. Its findings are S1 to S22. The rows below are those of the oscillator chain, the regulator, the bias block and the frequency plan. S6 to S15, S17, S19, S21 and S22 concern the logic, the model and the loop bench's settling run, and stand on the pending list until they are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - Period jitter under 30 mV at 10 MHz on vdd was 50.0, 49.3 and 102.4 ps. The regulator's input pair had its drains on fold nodes that followed vdd, and its gate-drain overlap put 3.3 mV pp on vctrl, which the regulator passed to vreg. The regulator bench drove vctrl from an ideal source and so did not see it.
+     - critical
+     - The cascode gate of the fold is referred to vss (one ibias through rppd) with the cascode wells on their sources, so the pair's drains no longer follow vdd. The regulator bench takes vctrl behind the filter's own R and C2 with the plate held, and judges the rows at both temperature ends.
+     - Ripple bench at every corner (row period_jitter), which prints vctrl's ripple and the ring's own period jitter beside clk_out's. Regulator bench rows regulator_rejection, regulator_ratio and the others at −40 and 125 C of every corner.
+   * - S2
+     - outbuf's comparator tails hung from vdd and added 3 to 4 ps pp at 300 MHz.
+     - high
+     - outbuf is a current-mirror level shifter from the ring's own levels with one driver stage on vdd.
+     - Ripple bench figures period_jitter and ring_jitter side by side; the difference is outbuf's share.
+   * - S3
+     - At fast the ripple bench's 300 MHz point ran at 233.6 MHz, placed at T1 by extrapolation.
+     - high
+     - Every target lies in the lock window (S4). Each ripple point runs at the lock vctrl interpolated from counts at the taps beside band search's tap, and a point more than 2 % from its target fails the run.
+     - Ripple bench at every corner; ``benches.search.crossing`` under unit test.
+   * - S4
+     - At fast and −40 C band 0 ran 464 MHz at T12, so 300 to 450 MHz lay below the lock window, four ratios failed calibration and relock at fast took 5.94 us.
+     - high
+     - Bank unit 380 fF and fixed load 430 fF, sized with the taps on vref so that each band step and its overlap fit the window.
+     - Ring bench at every corner and both temperature ends, with every band at T12 and T20 and the count of targets without a band in the window (own row lock_window_targets, limit 0); model rows relock, relock_drift and model_calibration.
+   * - S5
+     - The pump's unit current came from the beta multiplier and spread 2.75 times over the crossings, against a span of 2.95 for the 16 codes, so codes fell outside the span at the temperature ends.
+     - high
+     - The pump's reference is a flat voltage over an rppd (1/R instead of 1/(mu R^2)), which cut the unit current's spread to 1.32 times.
+     - Pump bench at every corner and the crossings (codes 0, 8 and 15); model figures trim_spare_low_pct and trim_spare_high_pct at the corner and both its temperature ends (own row trim_spare, at least 10 %); row model_calibration.
+   * - S16
+     - The tap string divided vdd, so a preset stored at one supply limit lay about 10 % off at the other.
+     - medium
+     - The string hangs from the bias block's vref, which moves 0.2 to 0.3 % over 1.14 to 1.26 V.
+     - Pump bench figure vref_supply_pct at every corner and crossing. Row relock_supply stands on the pending list until the model's case is built.
+   * - S18
+     - With the taps on vdd the lock window sat 0.72 to 0.84 V of vreg at 1.14 V but 0.80 to 0.93 V at 1.26 V, and at fast and 125 C vreg stopped near 0.86 V, so the upper taps could not be reached.
+     - high
+     - The string on vref fixes the window in vreg at every supply. vref follows the process by about ±8 %, so the nine taps above T22 take a third of a step, which keeps T31 within the regulator's reach at the slow process. The ring and regulator benches scale the taps by their own run's vref, and the model and loop bench read the taps from the string.
+     - Ring bench row lock_window_targets at both temperature ends; regulator bench row regulator_ratio from T0 to T31 of the corner's own taps at both temperature ends.
+   * - S20
+     - A temperature leg alone could not fit the unit current to the span, since slow and fast differ about 1.5 times at one temperature.
+     - high
+     - The pump reference is set by the flat voltage over an rppd; the wanted current still rises with temperature, which the unit current must follow (see S5).
+     - Model figures trim_spare_low_pct and trim_spare_high_pct at both temperature ends (row trim_spare); row model_calibration.
