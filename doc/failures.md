@@ -26,6 +26,8 @@ With the folded-cascode regulator the loop bench's band search found no edges in
 
 The transistor run then started with vreg at 0.15 V and found no feedback edge, because under `uic` the bias line and the regulator's mirrors started from zero with the supply ramp. The run now starts from an operating point with the supply up, in which every net of the bias and the regulator, the grounded cap_cmim nodes of the pump and regulator, C1, C2 and the preset buffer's nets are held at the settling run's locked values, and ring0 is held low so that the ring starts unbalanced. With the nets of the bias and regulator held, the operating point converged where the whole macro's had not, and vreg stayed within 1 mV of its locked value through the start pass at typical (4.5 minutes of CPU for 130 ns).
 
+With the new bank, bias and regulator the settling run at typical started half a tap off the lock point (T18 for a lock at 0.655 V), overshot to −1.1 ns and still read −55 ps 2.0 us after release, so the lock row read 101 ps against 100 ps. The settling window is now 2.6 us.
+
 ## Regulator
 
 The first regulator had a PMOS input pair only. Its tail ran out of headroom once vctrl passed about 0.6 V at 1.2 V, so vreg stopped near 0.82 V however high vctrl went. Its notes described an NMOS pair in parallel that the netlist never had, and said that vreg followed vctrl with a slope near 0.5, which the loop bench contradicted (vreg/vctrl of 1.247 at lock at typical). The error amplifier is now an NMOS pair alone, which covers the control window from 0.386·vdd to 0.70·vdd at every corner.
@@ -80,6 +82,20 @@ The feedback divider was first built from 100 kOhm units with a 40 pF and 10 pF 
 
 At the crossing of the fast process, 125 C and 1.14 V the fold sources at 21 times ibias, with the tail at 40 times, left the cascode branches nearly without current, so the pair left saturation and vreg topped out at 0.84 V (ratio error 3.2 %, bandwidth 4.9 MHz, rejection 17 dB). Fold sources at 24 times gave 0.38 %, 65 MHz, 58.9 degrees and 23.7 dB there (`signoff sim benches/crossings.toml regulator --corner fast_hot_low`), and 57.9 degrees and 39.6 dB at the fast corner.
 
+The regulator bench drove vctrl from an ideal source, so it measured 33 to 40 dB of rejection while the ripple bench saw 22 to 24 dB. In the ripple bench vctrl sits behind the filter's R and C2, and the input pair's drains folded into nodes that followed vdd, because the cascode gate pcas hung from vdd. The pair's 314 fF of gate-drain overlap then put 3.3 mV pp of the 60 mV pp ripple on vctrl, and the regulator passed it to vreg. The cascode gate is now one ibias through about 22 kOhm of rppd to vss with 1 pF, with the cascode wells on their sources, so the fold nodes sit at 0.69 to 0.80 V whatever vdd does, and the regulator bench measures the rejection with vctrl behind the filter's R and C2. vctrl then carries −37 to −50 dB of the ripple. On the way:
+
+1. NMOS cascodes on the pair, their gate riding on the tail, left the cascode gate's current source without headroom at 1.14 V (0.08 V at slow and T20), and vctrl went to −31 dB. They were dropped.
+2. pcas from one ibias through rppd rises with temperature. With 104 um of resistor the fold sources reached triode at ss and 125 C (vctrl −37 dB), and with 75 um the output cascode was in triode at ff and −40 C (the small-signal ratio about 5 % low). 90 um is the compromise.
+3. The tail at 60 times and the fold sources at 36 times ibias cut the noise but the phase margin at fast fell to 52 degrees. The lag-lead resistor went from 50 to 43 um.
+4. An RC filter on the bias line (50 kOhm, 5 pF to vdd) stretched the start-up at slow and −40 C to 1.48 us with the line still creeping at 6 us. The resistor bought nothing measurable and was removed. The 5 pF to vdd stayed, because without it the slow corner's period jitter at 300 MHz was 20.3 ps.
+5. Cross-coupled capacitors from ffb to vctrl made vctrl's ripple worse, an NMOS clamp on pcas raised the noise, and fold sources of 3 um length or at 40 times ibias did not help (hand-run decks).
+
+The rejection row is still missed at every corner by 0.4 to 5.4 dB (attempts: the vss-referred fold, the tail and fold rescale, the bias-line filter, and the trials above). From an ideal vctrl the regulator alone gives 32.3 to 37.2 dB at T20, where the loop gain at 10 MHz is lowest and the pass device is nearest triode, and the remaining vctrl ripple costs another 1.3 to 5 dB, most at 125 C. The noise row is missed at slow and at typical and 125 C (5.3 to 5.9 nV/rtHz), where the fold sources, the pair, the divider and the mirror give it in near-equal parts.
+
+Once vref followed the process, the regulator bench judged the set ratio over the corner's own taps. With equal steps up to T31, vref 8 % high at the slow process asked for vreg 1.08 V at T31 at 1.14 V, and the set ratio failed by 6.0 % (125 C) and 7.8 % (−40 C). The nine taps above T22 now take a third of a step, which puts T31 near vreg 1.0 V there, and the ratio is 1.0 to 1.6 % (regulator bench at slow, commit 684f563). At the same corner T20 lies at vreg 0.92 V, near the pass device's triode edge, and the rejection there is 24 to 26 dB.
+
+The bench's first ring-current level lasted 70 ns. With the larger band bank band 0 runs near 40 MHz at vreg 0.6 V at slow and −40 C, and the bench stopped with band 0 counted as stopped. The 0.6 V level now lasts 110 ns and the 0.7 V level 45 ns.
+
 ## Bias and charge pump
 
 A test deck with the resistor length written as `l={rlen}u` gave a 5 GOhm rppd, because ngspice does not attach a unit suffix to a brace expression. The length is now written as `{rlen*1u}`.
@@ -107,6 +123,17 @@ The replica node carried a 1 pF cap_cmim (with its wiring and gates about 1.4 pF
 The trim span was checked against lock-point gains measured at every ratio (see the pump document, Trim span). On the ring and regulator before the band bank grew by 12 %, code 15 held the highest wanted current with only 12 % to spare at slow (N = 10) and 15 % at fast (N = 12), with the input diode at 27 fingers. A 26-finger diode raised every code by 3.7 %. Rerun on the current ring and regulator, typical, slow and fast meet the 20 % at both ends (22 % at the low end of fast). At the slow_cold and fast_hot_low crossings, run only on the earlier schematics, the wanted current lies outside the codes altogether (code 15 8 % low at slow_cold, code 0 13 % high at fast_hot_low), because the beta multiplier's current moves 3.2 times between them and the wanted current does not. This needs a different pump reference and is open.
 
 The pump's codes were first centred on the wanted current from the ring's measured gain (26 fingers at the input diode). The logic's gain trim, mirrored by the loop model, asks for its own rise target instead, and at the slow corner and −40 C it asked above code 15 for four ratios, which then kept their reset codes and relocked in up to 7.7 us after a temperature swing. The input diode went to 22 fingers, so every code rose by 17 %.
+
+The beta multiplier's current goes as 1/(mu R^2). Over the crossings it spread 3.24 times on the pump's 26 input fingers, more than the 16 codes span, and slow and fast differed about 1.5 times at one temperature. The pump's reference is now a flat voltage forced across an rppd, which goes as 1/R, and the unit current spreads 1.32 times. On the way:
+
+1. vref moved 1.2 % from 1.14 to 1.26 V because the core current did (7 %). A PMOS cascode and longer core devices left the core current moving 6.9 and 5.8 %. An NMOS cascode on the wide core device brought it to 3.4 % and vref to 0.2 to 0.3 %. One size of its bias diode (1/1 um) sent the core to about 1.5 uA.
+2. An NMOS follower on the pump's rppd had no drain voltage left at slow and −40 C, where the pump's input sat at 0.30 V and code 0 gave 3.33 uA. A PMOS source with an NMOS mirror and a 4 um enable switch at the pump's input replaced it.
+3. Both amplifiers of the bias block rang (vref 6 mV pp, the pump current swinging 2 to 8 uA). An rppd in series with each Miller capacitor stopped it.
+4. The weak-inversion NMOS output mirror gave 10 to 25 % more current than its input, and 8 um of length did not help. A 1/8 um mirror in strong inversion is within 0 to 3 %.
+5. At slow_passives_low vref sat at 0.97 V at 1.14 V and moved 1.17 % with the supply. A pass device of 8 um in place of 2 um brought it to 0.74 %.
+6. With the bias driving vref, the preset at slow_cold was 4.92 mV off, since T16 sits at 0.689 V there. A 12 um sense switch brought it to 2.05 mV.
+
+vref is a PMOS diode's source-gate voltage plus the core current through rppd, amplified 1.86 times. The diode's threshold follows the process, so vref is 0.78 V at the fast process and 0.92 V at the slow one, and every tap follows. That moved the lock window up by 8 % in vreg at the slow process (T20 at 0.92 V, where the regulator's rejection is 24 dB) and put T31 beyond the regulator's reach there (see Regulator). No row limits vref's process spread, and the benches read the taps at the corner. A reference that holds its value over the process is still open.
 
 ## PFD, divider and prescaler
 
@@ -161,6 +188,14 @@ In the first runs of the plain ring deck the first window opened 300 ns after th
 The same run at typical and −40 C ended without figures at the 300 MHz lock point. Its second point was placed one Newton step on with the slope of band 0 between T0 and mid-window (11 per volt, inflated by the unsettled T0 point), the pair read 338 and 320 MHz, and 300 MHz lay 2.1 spacings outside it. The lock points now step on with the slope of the last measured pair until the target lies within half a spacing of the pair, and the run fails after five steps.
 
 At the fast corner, 1.26 V and 125 C, band 0 counted 274 MHz at T0 (vreg 0.621 V), 1.6 % over the 270 MHz that leaves 10 % below the range limit. Moving T0 lower would also move the control window of the regulator, pump and loop-model benches, which are sized at 0.386·vdd, so band 0 got more capacitance instead. The bank of every ring node went from 225, 450 and 900 fF to 252, 504 and 1008 fF, which adds 189 fF a node to band 0 and nothing to band 7. The band frequencies at that corner fit an effective fixed load of 1.32 pF a node, which predicts 258 MHz for band 0. The same run then gave 257 MHz, and 249 MHz once the regulator of the frozen revision was merged (`signoff sim -j 1 signoff/reimon.toml ring --corner fast --at temp=125`).
+
+With the taps on vref, band 0 of the old bank read 375 MHz at T12 at fast and 125 C, so 300 and 350 MHz had no band in the window. A fit of the band frequencies to the ring's own load (750 to 960 fF a node) gave a bank unit of 380 fF and a fixed load of 480 fF, but then band 7 at T20 at slow and 125 C ran 610 MHz against the 639 MHz predicted, because the wider switches' residual capacitance and the wire estimates added about 55 fF. A fixed load of 430 fF gives 631 MHz.
+
+The ring bench read band 5 at T20 at fast and 125 C as 628 MHz against 680 MHz in the waveform, because ngspice placed the first rising edge of the window 0.24 ns early, at the window's start, where clk_out lay at zero. Each window is now counted from its second rising edge.
+
+The ring bench first set the taps at their nominal voltages. vref follows the process by about ±8 %, so the corners' own taps lie elsewhere, and the count of targets in the window was taken at the wrong voltages. The bench now scales the taps by its own run's vref once the bias has settled. With the taps scaled and the closer upper taps, no target lacks a band at any corner or temperature end, and the nearest target lies 3.5 % inside its band's window (slow, 125 C, 550 MHz; commit 684f563).
+
+The old output buffer added 3.7 ps of period jitter under the ripple with a clean vreg, and 2.9 ps with ideal tails, because its latch and driver chain slow down as vdd falls (−0.15 ps per mV). A level shifter with a chain of three inverters still gave 2.5 ps. A current-mirror level shifter with one driver stage gives 0.02 to 0.81 ps. Gating its pull-up from a second vreg inverter gave a 60 % duty cycle, gating it straight from ring0 fixed that, and a 5/2.5 um input inverter gave 44.3 % at slow and −40 C, which 10/4.5 um brought to 48.0 %. A 6 um shifter drew 0.6 mA (1.09 mA at fast with vreg at 1.0 V), and 3 um draws 0.29 mA.
 
 ## Measurements
 
@@ -217,6 +252,8 @@ At fast the ripple bench gives no figure. Band 0 runs at 466 MHz at T12, so 300 
 The first spur run stepped the feedback offset by 30 ps and measured the second and third cycles of each block. vctrl settles with R·C2 (about 13 ns) after a step, so about a fifth of the step in vctrl's tone (30 to 40 µV) was still present at the start of the measured cycles, against a result near 1.5 µV. The offsets are now 20 ps apart and each block has two settling cycles.
 
 The corner benches' band search first opened its first window at 400 ns. In the sign-off run at slow, mismatch sample 4 of the spur bench still had vreg moving by 8.1 mV in the 40 ns before it, so the start check failed the run and the spur row had no figure for that sample. The first window now opens after the bias block's own settling time of 1 us, as in the loop bench. This was not yet run again.
+
+The ripple bench ran each point at the tap that band search kept, whose frequency can lie half a tap (about 2.5 %) from the target, and at fast it once ran a 300 MHz point at 233.6 MHz, placed at T1 by extrapolation. Each point now runs at the lock vctrl interpolated from counts at the taps beside the kept one, and a point more than 2 % from its target fails the run.
 
 ## Monitor
 
