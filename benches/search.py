@@ -9,6 +9,7 @@ from benches import chain as oscillator, macro, sources
 from reimon import measure, spice
 
 FREF = 50e6
+LOCK_WINDOW = (12, 20)
 SETTLE = 9e-9
 # the low tap can leave band 0 near 150 MHz, so it is counted longer
 COUNT = (30e-9, 16e-9)
@@ -175,11 +176,12 @@ def choose(frequencies, taps, target, window, string=(0, oscillator.TAPS - 1)):
 def search(corner, folder, targets):
     """Band and tap for each target, with the tap levels of this corner."""
     levels = tap_levels(corner, folder)
-    count_taps = len(levels)
-    # the middle half of the string is the lock window; each band is counted at two taps about
-    # its middle, since a ring's frequency is far from exponential over the whole window
-    lowest, highest = count_taps // 4, count_taps - 1 - count_taps // 4
-    low, high = (3 * lowest + highest + 2) // 4, (lowest + 3 * highest + 2) // 4
+    if len(levels) != oscillator.TAPS:
+        raise measure.MeasurementError(f"the tap string has {len(levels)} taps, not {oscillator.TAPS}")
+    # each band is counted at the ends of the lock window, as the logic's search scans it; the
+    # window lies in the string's equal steps, so the taps interpolate in log frequency
+    lowest, highest = LOCK_WINDOW
+    low, high = LOCK_WINDOW
     windows = [(band, levels[tap], length) for tap, length in zip((low, high), COUNT) for band in range(8)]
     counted = count(corner, folder, "search", windows)
     frequencies = [(counted[band][0], counted[8 + band][0]) for band in range(8)]

@@ -6,11 +6,11 @@ Two command benches hold the oscillator's period jitter under supply ripple and 
 
 The oscillator chain is the macro (`analog/pll.sp`) without the detector, lock window, pump and filter: bias, regulator, vco_core and outbuf with their wire loads, clk_out loaded by 100 fF, and the pump's bias input replaced by 50 kOhm to vdd. vctrl comes from a source standing for the C1 plate through the loop filter's own elements on vctrl, which the bench copies out of the corner's netlist (the rppd R, the cap_cmim C2 and the wire load). C1 is left out because its reactance at 10 MHz and at the reference rate is small against R and the loop holds its voltage.
 
-The tap voltages are read from a short run of the loop filter cell at the corner's supply. The middle half of the string (T8 to T23) is the lock window. Each band is counted at T12 and T19 in one transient that starts from the chain's DC operating point with the supply and en up, so the bias and the regulator begin at their working point instead of taking the bias block's 1 us start-up (which the ring bench still runs from a supply ramp). ring0 is held low in that operating point, so the ring starts at once, and the first window opens at 150 ns, once vreg has recovered from the ring's load step. The run fails when vreg's mean moves by 5 mV or more between the two 20 ns halves before the first window, so a late start cannot pass as a slow band. Windows last 30 ns at T12 and 16 ns at T19 after 9 ns of settling (40 ns more after a tap change), with a 40 ps largest step. The counting runs leave out the divider and the prescaler, which load only clk_div and clk_mon and cost more than half of the run, and their flip-flops have no single DC solution for the operating point; their input stages load the buffer in their place. For each band the tap that gives the target is interpolated in log frequency, the bands whose tap falls inside the lock window are candidates, and the one nearest the window's middle is kept. A target that no band reaches inside the window takes the pair of smallest predicted error over the whole string, as the logic does, and one beyond the string fails the run, as does a band whose frequency falls as the tap rises. A band that gives fewer than three edges in a window is no candidate.
+The tap voltages are read from a short run of the loop filter cell and the bias block, which drives the string's top (vref), at the corner's supply. The lock window is T12 to T20. Each band is counted at T12 and T20, the ends of the lock window, in one transient that starts from the chain's DC operating point with the supply and en up, so the bias and the regulator begin at their working point instead of taking the bias block's 1 us start-up (which the ring bench still runs from a supply ramp). ring0 is held low in that operating point, so the ring starts at once, and the first window opens at 150 ns, once vreg has recovered from the ring's load step. The run fails when vreg's mean moves by 5 mV or more between the two 20 ns halves before the first window, so a late start cannot pass as a slow band. Windows last 30 ns at T12 and 16 ns at T20 after 9 ns of settling (40 ns more after a tap change), with a 40 ps largest step. The counting runs leave out the divider and the prescaler, which load only clk_div and clk_mon and cost more than half of the run, and their flip-flops have no single DC solution for the operating point; their input stages load the buffer in their place. For each band the tap that gives the target is interpolated in log frequency, the bands whose tap falls inside the lock window are candidates, and the one nearest the window's middle is kept. A target that no band reaches inside the window takes the pair of smallest predicted error over the whole string, as the logic does, and one beyond the string fails the run, as does a band whose frequency falls as the tap rises. A band that gives fewer than three edges in a window is no candidate.
 
 ## Period jitter under supply ripple
 
-The ripple bench (`benches/ripple.py`, bench `ripple`) runs the chain at the band and tap that band search keeps for 300 and 600 MHz, with the input stages of the divider and the prescaler loading outbuf, as in the counting runs: the counters behind them draw on vdd and cost more than half of a chain run (at typical, run by hand, the period jitter read 49.9 and 23.9 ps without the counters against 52.1 and 23.8 ps with them in the sign-off run of 66e084f). The supply is vdd in series with 30 mV peak at 10 MHz, through 0.5 Ohm. The run starts from its DC operating point, with ring0 held low, and measures over one ripple period after 250 ns (run by hand over 1 us at 300 MHz and typical, the period jitter of each ripple period read 48.5 ps from 150 ns and 49.5 to 50.1 ps from 250 ns on), with a largest step of 1/100 of the ring period (1/200 gave 23.76 ps against 23.81 ps at 600 MHz and typical, run by hand, for 1.7 times the CPU, but at 300 MHz a 200-step run read 49.8 ps where the sign-off run at 100 steps read 52.1 ps) and the trapezoidal method.
+The ripple bench (`benches/ripple.py`, bench `ripple`) runs the chain at the lock point of 300 and 600 MHz, with the input stages of the divider and the prescaler loading outbuf, as in the counting runs: the counters behind them draw on vdd and cost more than half of a chain run. The band is the one that band search keeps. The chain is counted in that band at the kept tap and the taps either side (30 ns windows), and the lock vctrl is interpolated where the band crosses the target, so the point runs at the frequency that the loop would hold and not at the tap's, which can lie half a tap (about 2.5 %) away. A point whose measured frequency lies more than 2 % from its target fails the run. The supply is vdd in series with 30 mV peak at 10 MHz, through 0.5 Ohm. The run starts from its DC operating point, with ring0 held low, and measures over one ripple period after 250 ns (run by hand over 1 us at 300 MHz and typical, the period jitter of each ripple period read 48.5 ps from 150 ns and 49.5 to 50.1 ps from 250 ns on), with a largest step of 1/100 of the ring period and the trapezoidal method. The ring's own period jitter is read at ring0, cut at half the instantaneous vreg, so the difference from clk_out's is the output buffer's share.
 
 | Figure | Meaning |
 |---|---|
@@ -21,8 +21,11 @@ The ripple bench (`benches/ripple.py`, bench `ripple`) runs the chain at the ban
 | vdd_ripple_300_mv, vdd_ripple_600_mv | vdd's 10 MHz component at the macro's pin, peak to peak |
 | frequency_300_mhz, frequency_600_mhz | mean frequency over the window |
 | band_300, tap_300, band_600, tap_600 | the band and tap that band search kept |
+| vctrl_300_v, vctrl_600_v, gain_300_per_v, gain_600_per_v | the interpolated lock vctrl and the relative gain there (per volt of vctrl) |
+| ring_jitter_pp_ps, ring_jitter_300_ps, ring_jitter_600_ps | period jitter of ring0 itself, cut at half of vreg |
+| vctrl_ripple_300_mv, vctrl_ripple_600_mv | vctrl's 10 MHz component, peak to peak |
 
-The 10 MHz components are the Fourier coefficients of vdd and vreg over the one ripple period. The runs are noiseless, so the figure is the deterministic jitter that the ripple causes and not random jitter.
+The 10 MHz components are the Fourier coefficients of vdd, vctrl and vreg over the one ripple period. The runs are noiseless, so the figure is the deterministic jitter that the ripple causes and not random jitter.
 
 ## Reference spur
 
