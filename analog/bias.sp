@@ -60,10 +60,10 @@ xrref_zero ref_zero vref vss rppd w=0.5u l=30u b=0
 xpref_off ref_out en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xnref_off vref enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
-* pump current, the flat divider's midpoint over an rppd
-* the midpoint sits higher at the slow process and cold, which offsets the pump's mirror chain
-* (14 % low gain at slow and -40 c). an nmos follower on the rppd ran out of drain voltage
-* there, so a pmos source and an nmos mirror drive ibias_cp
+* pump current, the flat divider's midpoint over an rppd plus a share of the core current
+* the gain trim asks about 1.5 times more current at 125 c than at -40 c, and the core share
+* supplies that rise. an nmos follower on the rppd ran out of drain voltage at the slow
+* process and -40 c, so a pmos source and an nmos mirror drive ibias_cp
 xnpump_tail pump_tail nbias vss vss sg13_lv_nmos w=2u l=4u ng=1
 xnpump_in pump_gate flat_tap pump_tail vss sg13_lv_nmos w=10u l=1u ng=2
 xnpump_fb pump_mirror pump_sense pump_tail vss sg13_lv_nmos w=10u l=1u ng=2
@@ -76,6 +76,7 @@ xrpump_zero pump_zero pump_sense vss rppd w=0.5u l=30u b=0
 xppump_copy pump_diode pump_gate vdd vdd sg13_lv_pmos w=1.1u l=1u ng=1
 xnpump_diode pump_diode pump_diode vss vss sg13_lv_nmos w=1u l=8u ng=1 ; strong inversion, so that its drain sits near the pump input's
 xnpump_out ibias_cp pump_diode vss vss sg13_lv_nmos w=1u l=8u ng=1
+* core share, about 0.3 of the core diode
 xnpump_core ibias_cp nbias vss vss sg13_lv_nmos w=1.26u l=4u ng=1
 xppump_off pump_gate en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xnpump_off pump_diode enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
