@@ -49,13 +49,13 @@ xn0legc n0legc n1c n0leg vss sg13_lv_nmos w=1u l=0.5u ng=1
 xp0sw vbp trim0b n0legc vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 * up reference, half the pump current
-xpvbpen vbps enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xpvbp vbp vbp vbps vdd sg13_lv_pmos w=8u l=0.5u ng=4
+xpvbpen vbps enb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xpvbp vbp vbp vbps vdd sg13_lv_pmos w=16u l=0.5u ng=8
 xpvbpoff vbp en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * down reference, a quarter of the pump current plus the replica correction
-xpvbnen vbnps enb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xpvbn vbn vbp vbnps vdd sg13_lv_pmos w=4u l=0.5u ng=2
+xpvbnen vbnps enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xpvbn vbn vbp vbnps vdd sg13_lv_pmos w=8u l=0.5u ng=4
 xnvbn vbn vbn vbns vss sg13_lv_nmos w=4u l=1u ng=2
 xnvbnen vbns en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xnvbnoff vbn enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -66,8 +66,8 @@ xntail ntail ntail vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 xntailoff ntail enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * replica branch at half scale
-xprepen repps enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xprep repp vbp repps vdd sg13_lv_pmos w=8u l=0.5u ng=4
+xprepen repps enb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xprep repp vbp repps vdd sg13_lv_pmos w=16u l=0.5u ng=8
 xprepsw rep vss repp vdd sg13_lv_pmos w=1u l=0.13u ng=2
 xnrepsw rep vdd repn vss sg13_lv_nmos w=0.5u l=0.13u ng=2
 xnrep repn vbn repns vss sg13_lv_nmos w=8u l=1u ng=4
@@ -90,8 +90,8 @@ xnrepa_fold repa_fold repa_fold vss vss sg13_lv_nmos w=1u l=1u ng=1
 xnrepa_out vbn repa_fold vss vss sg13_lv_nmos w=1u l=1u ng=1
 
 * output sources
-xpupen ups enb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
-xpup pup vbp ups vdd sg13_lv_pmos w=16u l=0.5u ng=8
+xpupen ups enb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8
+xpup pup vbp ups vdd sg13_lv_pmos w=32u l=0.5u ng=16
 xndn ndn vbn dns vss sg13_lv_nmos w=16u l=1u ng=8
 xndnen dns en vss vss sg13_lv_nmos w=4u l=0.13u ng=4
 
@@ -166,7 +166,7 @@ cw_p1leg p1leg vss 1f
 cw_n0base n0base vss 1f
 cw_n0leg n0leg vss 1f
 cw_n0legc n0legc vss 1f
-cw_vbp vbp vss 6f
+cw_vbp vbp vss 9f
 cw_vbps vbps vss 1f
 cw_vbnps vbnps vss 1f
 cw_vbns vbns vss 1f
@@ -189,8 +189,8 @@ cw_upon_x upon_x vss 1f
 cw_upoff_x upoff_x vss 1f
 cw_dnon_x dnon_x vss 1f
 cw_dnoff_x dnoff_x vss 1f
-cw_pup pup vss 3f
-cw_ups ups vss 2f
+cw_pup pup vss 5f
+cw_ups ups vss 3f
 cw_ndn ndn vss 3f
 cw_dns dns vss 2f
 cw_dump dump vss 15f
