@@ -73,11 +73,11 @@ xppump_source pump_sense pump_gate vdd vdd sg13_lv_pmos w=2u l=1u ng=1
 xrpump pump_sense vss vss rppd w=0.5u l=168u b=0
 xcpump pump_gate pump_zero cap_cmim w=15u l=15u
 xrpump_zero pump_zero pump_sense vss rppd w=0.5u l=30u b=0
-xppump_copy pump_diode pump_gate vdd vdd sg13_lv_pmos w=1.1u l=1u ng=1
+xppump_copy pump_diode pump_gate vdd vdd sg13_lv_pmos w=1.08u l=1u ng=1
 xnpump_diode pump_diode pump_diode vss vss sg13_lv_nmos w=1u l=8u ng=1 ; strong inversion, so that its drain sits near the pump input's
 xnpump_out ibias_cp pump_diode vss vss sg13_lv_nmos w=1u l=8u ng=1
 * core share, about 0.3 of the core diode
-xnpump_core ibias_cp nbias vss vss sg13_lv_nmos w=1.26u l=4u ng=1
+xnpump_core ibias_cp nbias vss vss sg13_lv_nmos w=1.24u l=4u ng=1
 xppump_off pump_gate en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xnpump_off pump_diode enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
