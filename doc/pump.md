@@ -15,10 +15,10 @@ The bias block holds a beta multiplier, a reference voltage vref for the loop fi
 
 Two NMOS devices of width ratio 4 share a gate, an rppd of 46 squares (about 12 kOhm) sits in the source of the wide one, and a PMOS mirror forces equal currents in both branches. The core current goes as 1/(mu·R²) and rises with temperature about as T^1.5. The wide device has an NMOS cascode whose gate comes from a long NMOS diode fed by the PMOS mirror. pbias follows vdd, and without the cascode the wide device's drain followed it too, so the core current rose 7 % from 1.14 to 1.26 V (3.4 % with the cascode). ibias_reg mirrors the core diode at 4.2/4 of its width.
 
-| Output (hand-run DC, commit 60f8f3c) | typical | slow | fast | slow_cold | fast_hot_low |
+| Output (hand-run DC) | typical | slow | fast | slow_cold | fast_hot_low |
 |---|---|---|---|---|---|
-| ibias_cp | 5.01 uA | 4.54 uA | 5.33 uA | 5.03 uA | 4.80 uA |
-| ibias_reg | 10.12 uA | 13.12 uA | 8.86 uA | 6.02 uA | 18.30 uA |
+| ibias_cp (commit 7e6f08a) | 5.93 uA | 6.62 uA | 5.80 uA | 4.59 uA | 8.55 uA |
+| ibias_reg (commit 60f8f3c) | 10.12 uA | 13.12 uA | 8.86 uA | 6.02 uA | 18.30 uA |
 
 The currents were taken with the pump's 22-finger input diode on ibias_cp, a PMOS diode of 4/2 um (two fingers) on ibias_reg and the string's 206 kOhm on vref. The cascoded core's current rises more with temperature than before (ibias_reg 11.56 uA at slow and 9.83 uA at fast on the earlier core).
 
@@ -32,7 +32,13 @@ vref follows the process, because the diode's threshold does. It is about 8 % hi
 
 ### Pump reference
 
-A second amplifier forces the midpoint of the `flat` resistors across a 168 um rppd (0.5 um wide, about 86 kOhm) through a PMOS source. A copy of that PMOS feeds an NMOS diode, and its mirror sinks ibias_cp. The current therefore goes as V/R instead of 1/(mu·R²). The midpoint lies higher at the slow process and in the cold, which offsets the pump's own mirror chain, whose gain is lowest at the slow process and −40 C (see Unit current against the trim span). The NMOS mirror is 1/8 um, in strong inversion, so that its diode's drain voltage lies near that of the pump's input. A wide diode in weak inversion at 0.2 to 0.4 V, against 0.66 to 0.90 V at ibias_cp, gave 10 to 25 % more output than input current. An NMOS follower on the rppd was tried first, but under the pump's input diode it had no drain voltage left at the slow process and −40 C (ibias_cp at 0.30 V), and a core-current leg added for temperature made the drift of the pump's codes larger and was removed.
+ibias_cp is the sum of two currents. A second amplifier forces the midpoint of the `flat` resistors across a 168 um rppd (0.5 um wide, about 86 kOhm) through a PMOS source, and a copy of that PMOS at 1.08/2 of its width feeds an NMOS diode, whose mirror sinks the first part. That part goes as V/R and barely moves with temperature. An NMOS of 1.24/4 um on the core's NMOS gate sinks the second part, 0.31 of the core diode's current, which goes as 1/(mu·R²) and rises about as T^1.5.
+
+The core share is needed because the gain trim asks for more current when hot. The trim holds Icp·Kvco/(N·C1), so the wanted current goes as C1/Kvco, and the ring's relative gain falls with temperature. On the V/R part alone the loop model asked 1.3 to 1.5 times more at 125 C than at −40 C at the slow corner while the codes rose by 5 %, and at the slow corner and 125 C three ratios asked for more than code 15 (see Unit current against the trim span). The two binding ends are the upper edge at the slow corner and 125 C and the lower edge at the fast corner and −40 C, and the share was set so that both keep about the same spare. The share cannot be made much larger, because the core current also rises at the bcs resistors and at the fast process, where less current is wanted.
+
+The NMOS mirror of the V/R part is 1/8 um, in strong inversion, so that its diode's drain voltage lies near that of the pump's input. A wide diode in weak inversion at 0.2 to 0.4 V, against 0.66 to 0.90 V at ibias_cp, gave 10 to 25 % more output than input current. An NMOS follower on the rppd was tried first, but under the pump's input diode it had no drain voltage left at the slow process and −40 C (ibias_cp at 0.30 V).
+
+A hand-run transient (commit 7e6f08a) stepped en at 100 ns through 1 kOhm with a 0.1 ns edge, with the pump enabled at code 8 on ibias_cp, the regulator's input diode on ibias_reg and the string on vref. ibias_cp was within 1 % of its final value 254 to 356 ns after en, and the pump's output current 217 to 354 ns after en, at typical, slow, fast, slow_cold and fast_hot_low.
 
 With en low the core is off, both amplifier outputs are pulled to vdd, and vref, the cascode gate and the NMOS diode of ibias_cp are pulled to vss. The block then draws 0.03 uA at most (ss, 125 C), against 52.5 uA enabled at typical with the string on (63.0 uA at slow, 48.0 uA at fast), outputs excluded.
 
@@ -81,7 +87,7 @@ The ideal steps lie between 7.1 and 7.7 % and the ideal span is 2.95. The NMOS m
 
 ### Output stage and up/down match
 
-The UP source (eight fingers) mirrors vbp at twice the diode current. The DN sink is not mirrored from the chain. A replica branch at half scale, with a PMOS copy of the UP source, an NMOS copy of the DN sink and on-state copies of both steering switches, is held at vctrl by the replica amplifier. That amplifier (NMOS input pair, folded push-pull output) adds its output current to a diode-connected NMOS at vbn, which sets the gates of the replica and of the DN sink. The DN sink therefore carries the UP current at whatever drain voltage vctrl gives, so the match does not depend on the headroom at T0 and T31. A 0.5 pF cap_cmim (18 um square) on the replica node sets the dominant pole of that loop. The replica was first at a quarter scale with 1 pF, and its node then took about 450 ns to charge to vctrl after enable.
+The UP source (16 fingers) mirrors vbp at twice the diode current. The vbp diode, the UP source, its replica copy and the down reference are twice as wide as first drawn, because the UP source ran short of headroom at T31 with the larger codes of the pump reference's core share (see Unit current against the trim span). The DN sink is not mirrored from the chain. A replica branch at half scale, with a PMOS copy of the UP source, an NMOS copy of the DN sink and on-state copies of both steering switches, is held at vctrl by the replica amplifier. That amplifier (NMOS input pair, folded push-pull output) adds its output current to a diode-connected NMOS at vbn, which sets the gates of the replica and of the DN sink. The DN sink therefore carries the UP current at whatever drain voltage vctrl gives, so the match does not depend on the headroom at T0 and T31. A 0.5 pF cap_cmim (18 um square) on the replica node sets the dominant pole of that loop. The replica was first at a quarter scale with 1 pF, and its node then took about 450 ns to charge to vctrl after enable.
 
 Current steering switches send each source either to vctrl or to the dump node. A unity-gain buffer (NMOS input, 16 uA tail) holds the dump node at vctrl, about 8 mV above it while both sources are idle.
 
@@ -137,25 +143,47 @@ At slow_passives_low the codes hold the wanted current with 25 % to spare, but a
 
 ## Unit current against the trim span
 
-The codes on the bias block's V/R reference were read from the pump bench at every corner, crossing and temperature end (commit 4a3046b). Every code scales with ibias_cp, so code 0 stands for the unit current. Typical at −40 C and 125 C come from hand-run copies of the typical run with only the temperature changed.
+Every code scales with ibias_cp, so code 0 stands for the unit current. The model bench sweeps the pump at each corner and at both temperature ends, and its code currents at T16 (commit 7e6f08a) are given below together with those of the pump bench at the crossings.
 
 | Corner | Process, supply, temperature | Code 0 | Code 8 | Code 15 |
 |---|---|---|---|---|
-| typical | tt, 1.2 V, −40 C | 4.547 uA | 7.869 uA | 12.81 uA |
-| typical | tt, 1.2 V, 27 C | 4.573 uA | 7.943 uA | 12.95 uA |
-| typical | tt, 1.2 V, 125 C | 4.579 uA | 7.940 uA | 12.95 uA |
-| slow_cold | ss, 1.14 V, −40 C, wcs | 3.916 uA | 6.714 uA | 10.83 uA |
-| slow | ss, 1.14 V, 125 C, wcs | 4.106 uA | 7.104 uA | 11.57 uA |
-| fast | ff, 1.26 V, −40 C, bcs | 5.170 uA | 9.001 uA | 14.67 uA |
-| fast_hot_low | ff, 1.14 V, 125 C, bcs | 4.958 uA | 8.474 uA | 13.76 uA |
-| slow_passives_low | ss, 1.14 V, 125 C, bcs | 5.092 uA | 8.777 uA | 14.26 uA |
-| fast_passives_high | ff, 1.26 V, −40 C, wcs | 4.133 uA | 7.229 uA | 11.81 uA |
+| typical | tt, 1.2 V, −40 C | 4.52 uA | 7.84 uA | 12.78 uA |
+| typical | tt, 1.2 V, 27 C | 5.40 uA | 9.38 uA | 15.30 uA |
+| typical | tt, 1.2 V, 125 C | 7.24 uA | 12.51 uA | 20.37 uA |
+| slow | ss, 1.14 V, −40 C, wcs | 3.62 uA | 6.22 uA | 10.09 uA |
+| slow | ss, 1.14 V, 125 C, wcs | 5.92 uA | 10.22 uA | 16.61 uA |
+| fast | ff, 1.26 V, −40 C, bcs | 5.61 uA | 9.80 uA | 16.01 uA |
+| fast | ff, 1.26 V, 125 C, bcs | 9.00 uA | 15.47 uA | 25.15 uA |
+| fast_hot_low (pump bench) | ff, 1.14 V, 125 C, bcs | 8.555 uA | 14.68 uA | 23.82 uA |
+| slow_passives_low (pump bench) | ss, 1.14 V, 125 C, bcs | 7.782 uA | 13.35 uA | 21.62 uA |
+| fast_passives_high (pump bench) | ff, 1.26 V, −40 C, wcs | 4.345 uA | 7.628 uA | 12.50 uA |
 
-Code 0 spreads 1.32 times over all nine runs (3.92 to 5.17 uA), against 3.24 times for the beta multiplier (2.27 to 7.35 uA on 26 fingers, and 3.25 to 8.93 uA of ibias_cp). From −40 to 125 C it moves +0.7 % at typical, +4.9 % at the slow process and −4.1 % at the fast process. The codes span 2.77 to 2.86.
+The gain trim measures the rise that the trial code (code 8) gives and picks the code whose bounds hold the wanted rise, so the room on each side is counted against the bounds of codes 0 and 15, 0.542 and 1.719 times the trial code's current. The model prints, for each temperature end, how far the asked currents lie inside those edges at the closest. The rows model_calibration and trim_spare read its figures cal_failed_ratios and trim_spare_min_pct (at least 10 %). On commit 7e6f08a (`signoff sim signoff/reimon.toml model --corner CORNER`) it gave:
 
-What is left of the spread is mostly the pump's own mirror chain. A hand run with a sense source in each stage's diode, code 0 and vctrl at T16, gave code 0 over ibias_cp as 0.912 at typical, 0.906 at slow, 0.963 at fast, 0.788 at slow_cold and 1.018 at fast_hot_low, against 0.818 from the finger ratios alone. Each of its five stages adds 3 to 8 % with the corner, from the drain voltage of its 0.5 um devices against that of their diode. ibias_cp itself moves within ±8 % (4.54 to 5.33 uA, table under Core).
+| Corner | Temperature | Asked current | Above the lower edge | Below the upper edge |
+|---|---|---|---|---|
+| typical | −40 C | 7.31 to 8.33 uA | +71.5 % | +61.8 % |
+| typical | 27 C | 7.95 to 9.74 uA | +55.9 % | +65.6 % |
+| typical | 125 C | 10.89 to 12.40 uA | +60.4 % | +73.3 % |
+| slow | −40 C | 7.35 to 9.27 uA | +116.7 % | +15.5 % |
+| slow | 125 C | 10.64 to 15.76 uA | +91.5 % | +11.3 % |
+| fast | −40 C | 5.95 to 7.03 uA | +11.8 % | +139.8 % |
+| fast | 125 C | 9.61 to 10.56 uA | +14.4 % | +152.1 % |
 
-With a spare of 10 % plus the unit current's drift at each side, and taking the drift as the larger of the two processes' (4.9 % at slow), the codes hold a wanted current between code 0 × 1.149 and code 15 / 1.149. At slow_cold that is 4.50 to 9.43 uA, at slow 4.72 to 10.07 uA, at fast 5.94 to 12.77 uA and at fast_hot_low 5.70 to 11.98 uA. Against the loop model's requests on the beta multiplier, the 7.8 to 8.5 uA asked at fast and 125 C (N = 6 to 8) now lie above code 0 by 1.57 to 1.71 times, and the 7.3 uA asked at slow and −40 C lies below code 15 by 1.48 times. The model has not been run on this reference, so the wanted currents at every corner and temperature end, and the spare that remains, are not known from it.
+No ratio failed calibration at the three corners. The asked currents rise 1.45 to 1.7 times from −40 C to 125 C at every corner, and the code currents now rise about 1.6 times with them. slow_cold is the slow corner's −40 C end, and its code currents from the pump bench (3.619, 6.225 and 10.10 uA) agree with the model's. The spare is set by the whole count of the trial's rise, so it moves in steps of 1 to 2 % at the binding ratios (N = 11 at slow and 125 C, 53 counts, and N = 11 at fast and −40 C, 135 counts).
+
+The pump reference was changed in steps, each judged by the model at the corners named:
+
+| Commit | Pump reference | slow | fast | typical |
+|---|---|---|---|---|
+| 3dffc78 | V/R part alone, copy 2/2 | −16.0 %, 3 ratios failed | not run | not run |
+| 517e3b2 | copy 1.3/2, core share 1.1/4 um | +11.3 %, none failed | +8.6 %, none failed | not run |
+| 1d17014 | copy 1.1/2, core share 1.26/4 um | +11.3 %, none failed | +11.0 %, none failed | +54.2 %, none failed |
+| 7e6f08a | copy 1.08/2, core share 1.24/4 um, output stage at twice the width | +11.3 %, none failed | +11.8 %, none failed | +55.9 %, none failed |
+
+The figures are trim_spare_min_pct. On 3dffc78 the codes rose 4.6 % from −40 to 125 C at slow while the asked currents rose from 8.0 to 9.7 uA to 10.6 to 14.5 uA, and N = 7, 10 and 11 asked for 12.3 to 14.5 uA against code 15's 11.57 uA. On 517e3b2 the fast corner's −40 C end had its lowest asked current (5.97 uA, N = 11) 8.6 % above the lower edge. On 1d17014 the pump bench at slow_passives_low (ss, 1.14 V, 125 C, bcs) gave a mismatch of 3.75 % against the specification's 3 %, because code 15 there had risen to 21.7 uA and the UP source ran short of headroom at T31 (0.92 V). Doubling the width of the output mirror (vbp diode, UP source, its replica copy, the down reference and their enable switches) brought it to 2.78 %. Doubling the steering switches as well gave 2.40 %, but that was not kept, because it would load the switch drivers and move the up/down timing. Doubling the replica's switch alone made the mismatch worse (3.33 %).
+
+What is left of the spread of the V/R part is mostly the pump's own mirror chain. A hand run with a sense source in each stage's diode, code 0 and vctrl at T16 (commit 4a3046b), gave code 0 over ibias_cp as 0.912 at typical, 0.906 at slow, 0.963 at fast, 0.788 at slow_cold and 1.018 at fast_hot_low, against 0.818 from the finger ratios alone. The PMOS mirrors of the chain (0.5 um) run at a larger drain voltage than their diodes at the fast process (0.64 against 0.37 V at fast, −40 C and code 0, in a hand-run operating point on commit 517e3b2) and at a smaller one at slow_cold (0.32 against 0.46 V), so their gain follows the process. This sets the ratio between the two binding ends, and longer PMOS mirrors in the chain would give the trim more room, but they have not been tried.
 
 ## Results of the pump bench
 
@@ -173,17 +201,17 @@ With a spare of 10 % plus the unit current's drift at each side, and taking the 
 
 | Figure | typical | slow | fast | slow_cold | fast_hot_low | slow_passives_low | fast_passives_high |
 |---|---|---|---|---|---|---|---|
-| code0_ua | 4.573 | 4.106 | 5.170 | 3.916 | 4.958 | 5.092 | 4.133 |
-| up_ua_code08 | 7.943 | 7.104 | 9.001 | 6.714 | 8.474 | 8.777 | 7.229 |
-| code15_ua | 12.95 | 11.57 | 14.67 | 10.83 | 13.76 | 14.26 | 11.81 |
-| span | 2.833 | 2.818 | 2.837 | 2.765 | 2.775 | 2.801 | 2.858 |
-| step_max_pct | 7.620 | 7.607 | 7.627 | 7.571 | 7.633 | 7.586 | 7.656 |
-| mismatch_max_pct | 0.584 | 0.705 | 0.560 | 0.263 | 1.520 | 2.247 | 0.629 |
-| leak_na | 0.0028 | 0.119 | 0.0090 | 0.0002 | 0.172 | 0.113 | 0.0097 |
+| code0_ua | 5.401 | 5.927 | 5.616 | 3.619 | 8.555 | 7.782 | 4.345 |
+| up_ua_code08 | 9.382 | 10.22 | 9.803 | 6.225 | 14.68 | 13.35 | 7.628 |
+| code15_ua | 15.31 | 16.61 | 16.02 | 10.10 | 23.82 | 21.62 | 12.50 |
+| span | 2.834 | 2.803 | 2.852 | 2.789 | 2.785 | 2.778 | 2.878 |
+| step_max_pct | 7.648 | 7.613 | 7.682 | 7.602 | 7.631 | 7.585 | 7.712 |
+| mismatch_max_pct | 0.551 | 0.775 | 0.538 | 0.250 | 1.201 | 2.736 | 0.612 |
+| leak_na | 0.0028 | 0.119 | 0.0091 | 0.0002 | 0.172 | 0.113 | 0.0098 |
 | vref_v | 0.8500 | 0.9097 | 0.7819 | 0.9190 | 0.7942 | 0.9776 | 0.7492 |
 | vref_supply_pct | 0.18 | 0.22 | 0.21 | 0.20 | 0.26 | 0.74 | 0.21 |
 
-The commands were `signoff sim signoff/reimon.toml pump --corner CORNER` at the three corners and `signoff sim benches/crossings.toml pump --corner CORNER` at the four crossings, on commit 4a3046b, about 10 s of CPU time each. The rows pump_step (at most 8 %), pump_match (at most 3 %) and pump_leak (at most 1 nA) are met at all seven and at typical's two temperature ends. The span is 2.77 to 2.86 against the ideal 2.95, because the PMOS output mirror loses a little gain as its current rises. The mismatch grows at the top of the string at 1.14 V, where the UP source runs out of headroom: a sweep to three taps above T31 (commit 60f8f3c) gave 2.88 % at slow_cold and 4.44 % at slow_passives_low (T34 at 0.958 V).
+The commands were `signoff sim signoff/reimon.toml pump --corner CORNER` at the three corners and `signoff sim benches/crossings.toml pump --corner CORNER` at the four crossings, on commit 7e6f08a. The rows pump_step (at most 8 %), pump_match (at most 3 %) and pump_leak (at most 1 nA) are met at all seven. The pump bench was not run at the temperature ends of typical, slow and fast. The span is 2.78 to 2.88 against the ideal 2.95, because the PMOS output mirror loses a little gain as its current rises. The mismatch grows at the top of the string at 1.14 V, where the UP source runs out of headroom, and it is largest at slow_passives_low, where vref is highest and the codes are large (2.74 % at code 15 and T31). A sweep to three taps above T31 on the earlier output stage (commit 60f8f3c) gave 2.88 % at slow_cold and 4.44 % at slow_passives_low (T34 at 0.958 V).
 
 ## Hand runs
 
@@ -194,4 +222,4 @@ These decks were run by hand at the corner settings, with the bias block as the 
 - With the filter of the first cut (9 kOhm, 70 pF, 1.4 pF) on vctrl and both pulses at 300 ps at typical, the replica node, vbn and vbp stayed within 0.1, 3 and 5 mV over 0.8 us of pulses, with the extremes of vbn and vbp at switching edges.
 - After a code change the UP current settles within about 40 ns, with one overshoot near 30 ns. Stepping the code every 30 ns and averaging the last 12 ns, as the loop bench does, reads up to 2 % low at the codes where trim1 turns on.
 
-Not run: the pump with the real PFD and loop filter cells (the pfdcp bench), mismatch samples, the net charge per cycle on the half-scale replica, and the model bench with the 26-finger diode.
+Not run: the pump with the real PFD and loop filter cells (the pfdcp bench), mismatch samples, the net charge per cycle and the settling after a code change on the half-scale replica and on the output stage at twice the width, the model bench with the 26-finger diode, and the model bench at the crossings.
