@@ -34,13 +34,13 @@ vref follows the process, because the diode's threshold does. It is about 8 % hi
 
 ibias_cp is the sum of two currents. A second amplifier forces the midpoint of the `flat` resistors across a 168 um rppd (0.5 um wide, about 86 kOhm) through a PMOS source, and a copy of that PMOS at 1.08/2 of its width feeds an NMOS diode, whose mirror sinks the first part. That part goes as V/R and barely moves with temperature. An NMOS of 1.24/4 um on the core's NMOS gate sinks the second part, 0.31 of the core diode's current, which goes as 1/(mu·R²) and rises about as T^1.5.
 
-The core share is needed because the gain trim asks for more current when hot. The trim holds Icp·Kvco/(N·C1), so the wanted current goes as C1/Kvco, and the ring's relative gain falls with temperature. On the V/R part alone the loop model asked 1.3 to 1.5 times more at 125 C than at −40 C at the slow corner while the codes rose by 5 %, and at the slow corner and 125 C three ratios asked for more than code 15 (see Unit current against the trim span). The two binding ends are the upper edge at the slow corner and 125 C and the lower edge at the fast corner and −40 C, and the share was set so that both keep about the same spare. The share cannot be made much larger, because the core current also rises at the bcs resistors and at the fast process, where less current is wanted.
+The core share is needed because the gain trim asks for more current when hot. The trim holds Icp·Kvco/(N·C1), so the wanted current goes as C1/Kvco, and the ring's relative gain falls with temperature. On the V/R part alone the loop model asked 1.3 to 1.5 times more at 125 C than at −40 C at the slow corner while the codes rose by 5 %, and at the slow corner and 125 C three ratios asked for more than code 15 (see Unit current against the trim span). The two binding ends are the upper edge at the slow corner and 125 C and the lower edge at the fast corner and −40 C, and the share was set so that both keep about the same spare. The share cannot be made much larger, because the core current goes as 1/R² and so rises most at the bcs resistors, where C1 is low and less current is wanted.
 
 The NMOS mirror of the V/R part is 1/8 um, in strong inversion, so that its diode's drain voltage lies near that of the pump's input. A wide diode in weak inversion at 0.2 to 0.4 V, against 0.66 to 0.90 V at ibias_cp, gave 10 to 25 % more output than input current. An NMOS follower on the rppd was tried first, but under the pump's input diode it had no drain voltage left at the slow process and −40 C (ibias_cp at 0.30 V).
 
 A hand-run transient (commit 7e6f08a) stepped en at 100 ns through 1 kOhm with a 0.1 ns edge, with the pump enabled at code 8 on ibias_cp, the regulator's input diode on ibias_reg and the string on vref. ibias_cp was within 1 % of its final value 254 to 356 ns after en, and the pump's output current 217 to 354 ns after en, at typical, slow, fast, slow_cold and fast_hot_low.
 
-With en low the core is off, both amplifier outputs are pulled to vdd, and vref, the cascode gate and the NMOS diode of ibias_cp are pulled to vss. The block then draws 0.03 uA at most (ss, 125 C), against 52.5 uA enabled at typical with the string on (63.0 uA at slow, 48.0 uA at fast), outputs excluded.
+With en low the core is off, both amplifier outputs are pulled to vdd, and vref, the cascode gate and the NMOS diode of ibias_cp are pulled to vss. The block then draws 0.03 uA at most (ss, 125 C), against 52.5 uA enabled at typical with the string on (63.0 uA at slow, 48.0 uA at fast), outputs excluded. These supply figures were taken before the core share was added and were not taken again.
 
 ### Results
 
