@@ -213,6 +213,8 @@ What is left of the spread of the V/R part is mostly the pump's own mirror chain
 
 The commands were `signoff sim signoff/reimon.toml pump --corner CORNER` at the three corners and `signoff sim benches/crossings.toml pump --corner CORNER` at the four crossings, on commit 7e6f08a. The rows pump_step (at most 8 %), pump_match (at most 3 %) and pump_leak (at most 1 nA) are met at all seven. The pump bench was not run at the temperature ends of typical, slow and fast. The span is 2.78 to 2.88 against the ideal 2.95, because the PMOS output mirror loses a little gain as its current rises. The mismatch grows at the top of the string at 1.14 V, where the UP source runs out of headroom, and it is largest at slow_passives_low, where vref is highest and the codes are large (2.74 % at code 15 and T31). A sweep to three taps above T31 on the earlier output stage (commit 60f8f3c) gave 2.88 % at slow_cold and 4.44 % at slow_passives_low (T34 at 0.958 V).
 
+The preset bench (`signoff sim signoff/reimon.toml preset --corner CORNER`, row preset_settle, at most 5 mV) read 1.40 mV at typical, 3.57 mV at slow and 0.97 mV at fast on the circuits of commit 7e6f08a.
+
 ## Hand runs
 
 These decks were run by hand at the corner settings, with the bias block as the current source. All but the first were run on the quarter-scale replica and the 23-finger input diode, before the changes above.
