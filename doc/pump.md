@@ -183,7 +183,7 @@ The pump reference was changed in steps, each judged by the model at the corners
 
 The figures are trim_spare_min_pct. On 3dffc78 the codes rose 4.6 % from −40 to 125 C at slow while the asked currents rose from 8.0 to 9.7 uA to 10.6 to 14.5 uA, and N = 7, 10 and 11 asked for 12.3 to 14.5 uA against code 15's 11.57 uA. On 517e3b2 the fast corner's −40 C end had its lowest asked current (5.97 uA, N = 11) 8.6 % above the lower edge. On 1d17014 the pump bench at slow_passives_low (ss, 1.14 V, 125 C, bcs) gave a mismatch of 3.75 % against the specification's 3 %, because code 15 there had risen to 21.7 uA and the UP source ran short of headroom at T31 (0.92 V). In hand-run copies of that deck (codes 12 to 15), doubling the width of the output mirror (vbp diode, UP source, its replica copy, the down reference and their enable switches) brought it to 2.78 %, and the pump bench gave the same on commit 905493a. Doubling the UP steering switches as well gave 2.40 %, but that was not kept, because it would load the switch drivers and move the up/down timing. Doubling the replica's switch with the output mirror, but not the UP steering switches, made the mismatch worse (3.33 %).
 
-What is left of the spread of the V/R part is mostly the pump's own mirror chain. A hand run with a sense source in each stage's diode, code 0 and vctrl at T16 (commit 4a3046b), gave code 0 over ibias_cp as 0.912 at typical, 0.906 at slow, 0.963 at fast, 0.788 at slow_cold and 1.018 at fast_hot_low, against 0.818 from the finger ratios alone. The PMOS mirrors of the chain (0.5 um) run at a larger drain voltage than their diodes at the fast process (0.64 against 0.37 V at fast, −40 C and code 0, in a hand-run operating point on commit 517e3b2) and at a smaller one at slow_cold (0.32 against 0.46 V), so their gain follows the process. This sets the ratio between the two binding ends, and longer PMOS mirrors in the chain would give the trim more room, but they have not been tried.
+What is left of the spread of the V/R part is mostly the pump's own mirror chain. A hand run with a sense source in each stage's diode, code 0 and vctrl at T16 (commit 4a3046b), gave code 0 over ibias_cp as 0.912 at typical, 0.906 at slow, 0.963 at fast, 0.788 at slow_cold and 1.018 at fast_hot_low, against 0.818 from the finger ratios alone. The PMOS mirrors of the chain (0.5 um) run at a larger drain voltage than their diodes at the fast process (0.64 against 0.37 V at fast, −40 C and code 0, in a hand-run operating point on commit 517e3b2) and at a smaller one at slow_cold (0.32 against 0.46 V), so their gain follows the process. This sets part of the ratio between the two binding ends. The chain's PMOS mirrors and input diode at 1 um instead of 0.5 um (pump bench on a working copy of commit 58ea331) moved code 8 by −3.5 % at fast, −2.1 % at slow, +1.0 % at slow_cold and −4.0 % at fast_hot_low. That gains only 1.4 % between the fast corner's −40 C end and the slow corner's 125 C end, about one count of the trial's rise, so the longer devices were not kept and the model was not run on them.
 
 ## Results of the pump bench
 
