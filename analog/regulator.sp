@@ -18,8 +18,8 @@ xcbias ibias vdd cap_cmim w=58u l=58u
 * drains on them stay still when vdd moves. From vdd they put the ripple on vctrl through the
 * pair's gate-drain overlap. The cascode wells sit on their sources to keep body effect off.
 xpcas pcas ibias vdd vdd sg13_lv_pmos w=10.68u l=2u ng=4
-xrpcas pcas vss vss rppd w=1u l=90u b=0
-xcpcas pcas vss cap_cmim w=26u l=26u
+xrpcas pcas vss vss rppd w=1u l=75u b=0
+xcpcas pcas vss cap_cmim w=45u l=45u
 
 * enable
 xeninvn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
