@@ -17,6 +17,9 @@ xcbias ibias vdd cap_cmim w=58u l=58u
 * pcas is one ibias through rppd, referred to vss, so the fold nodes and the input pair's
 * drains on them stay still when vdd moves. From vdd they put the ripple on vctrl through the
 * pair's gate-drain overlap. The cascode wells sit on their sources to keep body effect off.
+* The resistor is kept short because pcas rises with the bias current. At 22 kOhm the 13.5 uA
+* of the slow corner put the fold nodes at 0.86 V, where the fold sources leave saturation at
+* 1.14 V and 125 C and pass the supply on.
 xpcas pcas ibias vdd vdd sg13_lv_pmos w=10.68u l=2u ng=4
 xrpcas pcas vss vss rppd w=1u l=75u b=0
 xcpcas pcas vss cap_cmim w=45u l=45u

@@ -21,11 +21,36 @@ The pair drains fold into PMOS cascodes (64/0.5 um) fed by fold sources of 384/2
 
 ### Supply path through the input pair
 
-The pair's drains are the fold nodes, and the pair's gate-drain overlap (about 0.3 pF) couples whatever the fold nodes carry onto vctrl, which sees about 2.5 kOhm at 10 MHz through the filter's R and C2. The regulator then passes that ripple to vreg at 1.25 times. The cascode gate pcas is therefore referred to vss: one ibias through about 22 kOhm of rppd, with 1 pF to vss. The fold nodes sit one cascode gate-source voltage above it (0.69 to 0.80 V over the lock window, the corners and both temperature ends), and the cascodes' wells are tied to their sources so that vdd does not reach them through body effect.
+The pair's drains are the fold nodes, and the pair's gate-drain overlap (about 0.3 pF) couples whatever the fold nodes carry onto vctrl, which sees about 2.5 kOhm at 10 MHz through the filter's R and C2. The regulator then passes that ripple to vreg at 1.25 times. The cascode gate pcas is therefore referred to vss: one ibias through about 18 kOhm of rppd (1/75 um), with 3 pF to vss. The fold nodes sit one cascode gate-source voltage above it, and the cascodes' wells are tied to their sources so that vdd does not reach them through body effect.
 
 With the fold nodes still, the fold sources see the supply across them. Their gates hang from the ibias diode at vdd, so their current moves with vdd through their output conductance, their drain capacitance and the diode's tracking error. ibias sits 0.5 to 0.9 dB off vdd at 10 MHz, where the bias block's sink holds it, so 5 pF of cap_cmim from ibias to vdd carry the fold sources' and the tail mirror's gates with the supply. That capacitor was worth 0.8 ps of period jitter at 300 MHz at the slow corner (ripple bench, 20.3 ps without it). A 50 kOhm rppd between ibias and those gates added nothing measurable and stretched start-up to 1.5 us at slow and −40 C, so it was left out.
 
 What remains on vctrl is 37 to 50 dB under the supply ripple at 10 MHz, against 25 dB with the fold nodes hung from vdd. Most of it is the fold nodes' own swing, part of it the loop's response to the ripple on vreg, and it grows at 125 C, where the fold sources run closer to their vdsat.
+
+### Fold node level
+
+The fold sources have little room. At 1.14 V and 125 C their vdsat is near 0.27 V, so the fold nodes must stay below about 0.85 V, while pcas rises with the bias current times the rppd, both of which are highest at the slow corner. The bias block gives 13.5 uA there (against 11.6 uA from the earlier bias block), and with 22 kOhm the fold nodes sat at 0.86 V. The fold sources were then at the edge of triode, their current followed vdd, and the fold node at the reference input carried 15 mV pp of the 60 mV pp supply ripple. vctrl took 0.97 mV pp of it and the period jitter at 300 MHz rose to 20.2 ps.
+
+Hand-run copies of the ripple bench's 300 MHz deck at the slow corner (band 4, C1 plate at 0.6559 V, 684f563 netlists unless stated) separated the causes. The bias block's own ripple on ibias was worth only 0.3 ps, and the current level was worth 5 ps.
+
+| Deck | Period jitter (ps pp) | Ring's own (ps pp) | vctrl (mV pp) | vreg (mV pp) | fref (mV pp) | fref mean (V) |
+|---|---|---|---|---|---|---|
+| as on 684f563 (pcas 90 um, 1 pF) | 20.23 | 19.78 | 0.97 | 2.19 | 15.3 | 0.856 |
+| ibias from an ideal 13.55 uA sink | 19.92 | 19.53 | 0.95 | 2.16 | 15.2 | 0.856 |
+| ibias from an ideal 13.1 uA sink | 18.26 | 17.71 | 0.81 | 1.98 | 12.6 | 0.843 |
+| ibias from an ideal 11.6 uA sink | 15.05 | 14.60 | 0.53 | 1.67 | 7.7 | 0.795 |
+| vctrl from a source | 9.06 | 8.55 | 0 | 1.05 | 15.3 | 0.856 |
+| pcas 90 um, 3 pF | 19.07 | 18.49 | 0.84 | 2.05 | 13.5 | 0.856 |
+| fold sources, bias diode and its mirrors at twice the width | 16.06 | 15.45 | 0.66 | 1.75 | 10.8 | 0.867 |
+| pcas 80 um, 6 pF | 15.95 | 15.29 | 0.61 | 1.73 | 9.4 | 0.824 |
+| pcas 75 um, 1 pF | 16.10 | 15.46 | 0.65 | 1.76 | 9.6 | 0.808 |
+| pcas 70 um, 1 pF | 15.41 | 14.93 | 0.60 | 1.71 | 8.7 | 0.792 |
+| pcas 60 um, 1 pF | 15.29 | 14.70 | 0.57 | 1.69 | 7.9 | 0.762 |
+| pcas 75 um, 3 pF (kept) | 15.32 | 14.71 | 0.57 | 1.68 | 8.6 | 0.808 |
+
+The resistor cannot go much shorter. At the slow corner and −40 C pcas falls to about 0.13 V, and the reference cascode must still stay above the mirror diode (0.57 V). At T31 the output side is already at the top of its range there. With 60 um the regulator bench at slow gave 1.76 % of ratio error at −40 C (T31), against 1.56 % with 90 um, so 75 um was kept and the capacitor took the rest. An NMOS diode (8/1 um) across the resistor held the fold nodes at 0.76 V at slow and 125 C and left the cold corners alone, but at fast and 125 C it left vreg 45 mV short at T31 in a hand-run operating point, so it was dropped. Widening the fold sources lowers their vdsat only slowly, because they run in moderate inversion.
+
+With vctrl from a source the jitter falls to about 9 ps, so the ripple on vctrl is still about half of the jitter at slow.
 
 ### Pass gate driver and compensation
 
