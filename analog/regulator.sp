@@ -43,8 +43,8 @@ xsrcfb ffb ibias vdd vdd sg13_lv_pmos w=384u l=2u ng=96
 xcasref mir pcas fref fref sg13_lv_pmos w=64u l=0.5u ng=16
 xcasfb amp pcas ffb ffb sg13_lv_pmos w=64u l=0.5u ng=16
 * short mirror, so its pole stays far above the crossover
-xmirdiode mir mir vss vss sg13_lv_nmos w=8u l=1u ng=4
-xmirout amp mir vss vss sg13_lv_nmos w=8u l=1u ng=4
+xmirdiode mir mir vss vss sg13_lv_nmos w=12u l=1u ng=6
+xmirout amp mir vss vss sg13_lv_nmos w=12u l=1u ng=6
 
 * lag-lead
 * zero near 4 MHz, and the mid-band gain puts the crossover at 32 to 80 MHz over corners and load
