@@ -17,7 +17,7 @@ The regulator sets the ring supply vreg to 1.25 times the loop filter voltage vc
 
 The input pair is NMOS (800/1 um each) and runs in weak inversion, so it covers the whole control window, vctrl from T0 (0.4632 V) to T31 (0.800 V), at every corner. A PMOS pair runs out of headroom above about 0.6 V at 1.14 V. The tail (480/0.5 um, 60 times ibias) runs at a low current density and stays saturated at T0.
 
-The pair drains fold into PMOS cascodes (64/0.5 um) fed by fold sources of 384/2 um at 36 times ibias. An NMOS mirror (8/1 um) turns the difference into the single-ended output amp, which is referred to vss. The mirror is short so that its pole stays well above the crossover. The tail and fold currents were raised from 40 and 24 times ibias for noise, and the fold sources were widened with their bias diode so that their vdsat stays near 0.26 V at ss and 125 C.
+The pair drains fold into PMOS cascodes (64/0.5 um) fed by fold sources of 384/2 um at 36 times ibias. An NMOS mirror (12/1 um) turns the difference into the single-ended output amp, which is referred to vss. The mirror is short so that its pole stays well above the crossover. Its width sets the floor of amp. At T0 at the fast corner and 125 C the sink must nearly turn off, and with 8/1 um the output device of the mirror went into triode at amp = 0.20 V, the pair's branch currents parted by 66 uA and vreg stood 2.1 to 2.3 % high (regulator bench, fast, 125 C). 12/1 um brought that to 1.56 %, with 55.8 degrees of phase margin there against 57.0 degrees. The tail and fold currents were raised from 40 and 24 times ibias for noise, and the fold sources were widened with their bias diode so that their vdsat stays near 0.26 V at ss and 125 C.
 
 ### Supply path through the input pair
 
@@ -98,55 +98,59 @@ The regulator's rows run at both temperature ends (−40 C and 125 C) of every c
 
 ## Results
 
-The runs were `signoff sim -j 2 signoff/reimon.toml regulator --corner typical` (and slow, fast), each at −40 C and 125 C, and `signoff sim -j 2 benches/crossings.toml regulator --corner fast_hot_low`, on commit 9bb4541. With the rows' temperature ends the slow_cold crossing (ss, 1.14 V, −40 C) is the slow corner's −40 C run.
+The runs were `signoff sim -j 2 signoff/reimon.toml regulator --corner typical` (and slow, fast), each at −40 C and 125 C, on commit 73a0f60. The bias block of that revision gives ibias 13.1 uA at slow, 10.1 uA at typical and 8.9 uA at fast, and the bench's window follows each run's vref (0.784 to 0.921 V). With the rows' temperature ends the slow_cold crossing (ss, 1.14 V, −40 C) is the slow corner's −40 C run. The crossings were not run on this revision.
 
-| Figure | Limit | typical −40 C | typical 125 C | slow −40 C | slow 125 C | fast −40 C | fast 125 C | fast_hot_low 125 C |
-|---|---|---|---|---|---|---|---|---|
-| ratio_error_max_pct | at most 2 | 1.38 | 1.32 | 1.57 | 1.41 | 1.42 | 1.19 | 2.42 |
-| input_margin_min_v | at least 0 | 0.091 | 0.101 | 0.066 | 0.083 | 0.115 | 0.117 | 0.121 |
-| phase_margin_min_deg | at least 55 | 71.2 | 64.7 | 79.3 | 71.0 | 60.5 | 57.3 | 59.8 |
-| bandwidth_min_mhz | at least 30 | 110.0 | 95.5 | 53.2 | 61.2 | 144.6 | 127.4 | 116.1 |
-| input_capacitance_max_pf |  | 1.57 | 1.90 | 1.54 | 1.84 | 1.63 | 1.99 | 2.06 |
-| rejection_10mhz_min_db | at least 35 | 33.1 | 31.4 | 31.2 | 29.6 | 34.6 | 32.5 | 28.0 |
-| noise_max_nv | at most 5 | 4.53 | 5.28 | 5.32 | 5.87 | 4.39 | 4.95 | 5.01 |
-| power_mw | budget 0.5 | 1.05 | 1.59 | 0.82 | 1.25 | 1.34 | 2.03 | 1.76 |
-| elapsed time | | 75 s | 69 s | 57 s | 58 s | 65 s | 58 s | 57 s |
+| Figure | Limit | typical −40 C | typical 125 C | slow −40 C | slow 125 C | fast −40 C | fast 125 C |
+|---|---|---|---|---|---|---|---|
+| ratio_error_max_pct | at most 2 | 0.94 | 0.97 | 1.73 | 1.03 | 0.53 | 1.56 |
+| input_margin_min_v | at least 0 | 0.094 | 0.097 | 0.099 | 0.103 | 0.087 | 0.090 |
+| phase_margin_min_deg | at least 55 | 72.7 | 63.1 | 83.6 | 70.9 | 60.0 | 55.8 |
+| bandwidth_min_mhz | at least 30 | 78.3 | 104.7 | 40.4 | 64.5 | 135.2 | 120.0 |
+| input_capacitance_max_pf |  | 1.58 | 1.88 | 1.56 | 1.88 | 1.64 | 1.93 |
+| rejection_10mhz_min_db | at least 35 | 32.1 | 32.1 | 26.0 | 25.2 | 36.4 | 35.1 |
+| noise_max_nv | at most 5 | 5.33 | 5.11 | 6.38 | 5.46 | 4.23 | 4.94 |
+| power_mw | budget 0.5 | 0.93 | 1.71 | 0.81 | 1.41 | 1.11 | 2.11 |
 
-The set ratio is worst at the window's ends, never inside the lock window, where every run holds it within 0.4 %. At −40 C the largest error lies at T31 (vreg 1.0 V), where the pass device reaches the edge of triode (saturation margin +0.06 to −0.04 V at the three corners) and the loop gain falls. At 125 C it lies at T0 (vreg 0.58 V, 1.2 to 1.4 %), where the ring draws under 1 mA. At fast_hot_low the pass device carries 5.1 to 6.1 mA at T31 with a margin of −0.06 to −0.12 V, which leaves vreg 2.4 to 2.6 % short at both temperature ends. That lies above the lock window, in the range margin, and it is the only run that misses 2 %.
+The same bench on the earlier netlists gave the figures below. The slow run of 684f563 is the one quoted with that revision, the fast run of 684f563 was made with its regulator netlist on this branch, and bd9664d has the shorter pcas resistor and the 8/1 um mirror.
 
-The rejection is lowest at T20 in every run. The table below gives it at T12 and T20 with vctrl behind the filter and from the source, and the ripple that reaches vctrl.
-
-| Run | T12 judged (dB) | T12 from the source (dB) | T20 judged (dB) | T20 from the source (dB) | vctrl (dB of vdd) |
+| Figure | slow 684f563 | slow bd9664d −40 C / 125 C | typical bd9664d −40 C / 125 C | fast 684f563 −40 C / 125 C | fast bd9664d −40 C / 125 C |
 |---|---|---|---|---|---|
-| typical −40 C | 36.2 | 38.7 | 33.1 | 34.5 | −48.5 to −49.3 |
-| typical 125 C | 33.6 | 38.3 | 31.4 | 35.5 | −41.2 to −42.7 |
-| slow −40 C | 34.6 | 36.7 | 31.2 | 32.5 | −48.2 to −49.0 |
-| slow 125 C | 32.0 | 36.8 | 29.6 | 33.3 | −40.0 to −41.0 |
-| fast −40 C | 37.6 | 40.6 | 34.6 | 36.0 | −48.8 to −50.2 |
-| fast 125 C | 34.7 | 39.8 | 32.5 | 37.2 | −41.4 to −43.3 |
-| fast_hot_low 125 C | 32.0 | 37.7 | 28.0 | 32.3 | −37.3 to −40.0 |
+| ratio_error_max_pct | 1.56 | 1.66 / 1.07 | 0.87 / 1.52 | 0.58 / 2.12 | 0.61 / 2.27 |
+| phase_margin_min_deg | 71.5 | 83.3 / 71.3 | 72.5 / 64.2 | 59.7 / 56.2 | 59.8 / 57.0 |
+| bandwidth_min_mhz | 42.9 | 39.7 / 60.5 | 76.7 / 101.2 | 137.8 / 114.4 | 134.9 / 112.2 |
+| rejection_10mhz_min_db | 24.1 | 25.8 / 25.0 | 31.9 / 31.9 | 36.1 / 33.7 | 36.2 / 34.8 |
+| noise_max_nv | 6.6 | 6.32 / 5.65 | 5.32 / 5.29 | 4.23 / 5.14 | 4.25 / 5.30 |
 
-The earlier netlist, with pcas hung from vdd, gave 22.7 dB at typical and T16 in a hand-run deck of the bench's own elements (39.4 dB from the source, vctrl at −25.1 dB of vdd).
+The set ratio is worst at the window's ends, never inside the lock window. At −40 C the largest error lies at T31, where the pass device is at the edge of triode and amp is at the top of its range, with the output cascode in triode. At slow and −40 C the shorter pcas resistor moved it from 1.56 to 1.66 % and the wider mirror to 1.73 %. At fast and 125 C it lies at T0 (vctrl 0.438 V on that run's vref), where the sink must nearly turn off, and the wider mirror brought it under the limit.
 
-The ripple bench (`signoff sim signoff/reimon.toml ripple --corner typical`, and slow) runs the chain with vctrl behind the filter's elements and the ring running, under 30 mV peak at 10 MHz on vdd. The typical run was made on commit 9bb4541 and the slow run on its netlist before the commit, which differs in comments only.
+The rejection is lowest at T20 in every run, where the pass device has the least saturation margin. At typical the judged rejection is 34.5 to 36.1 dB at T12 and 32.1 dB at T20, with vctrl 43 to 50 dB under the supply ripple.
 
-| Corner | Target | Band, tap | Frequency (MHz) | Period jitter at clk_out (ps pp) | Ring's own (ps pp) | vctrl ripple (mV pp) | vreg ripple (mV pp) | Rejection (dB) |
-|---|---|---|---|---|---|---|---|---|
-| typical | 300 MHz | 0, T14 | 300.3 | 15.3 | 11.0 | 0.27 | 1.04 | 35.2 |
-| typical | 600 MHz | 5, T16 | 602.3 | 6.7 | 5.2 | 0.29 | 1.18 | 34.2 |
-| slow | 300 MHz | 3, T16 | 301.1 | 19.5 | 14.9 | 0.57 | 1.60 | 31.5 |
-| slow | 600 MHz | 7, T17 | 602.8 | 9.9 | 7.6 | 0.57 | 1.64 | 31.3 |
+The ripple bench (`signoff sim signoff/reimon.toml ripple --corner slow`, and typical, fast) runs the chain with vctrl behind the filter's elements and the ring running, under 30 mV peak at 10 MHz on vdd. The slow run of 684f563 is the one quoted with that revision, and the other runs were made on this branch.
 
-Before the change the review of the second landing (finding S1) measured 50.0 ps at typical and 49.3 ps at slow, with 3.3 mV pp on vctrl at typical and 300 MHz. The lag-lead resistor went from 46 to 43 um for phase margin at fast and 125 C (54.5 to 57.3 degrees), which cost about 1 ps at 300 MHz (13.8 and 18.9 ps at typical and slow with 46 um and the bias line filter, commit 4f6cbd0). At the fast corner the bench stopped before its ripple runs, because band search found band 0 short of 300 MHz between T1 and T3 (the band bank's span, not a regulator figure), so no fast figure exists. The bench's taps come from the loop filter of this revision.
+| Commit | Corner | Target | Band, tap | Frequency (MHz) | Period jitter at clk_out (ps pp) | Ring's own (ps pp) | vctrl ripple (mV pp) | vreg ripple (mV pp) | Rejection (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| 684f563 | slow | 300 MHz | 4, T14 | 300.7 | 20.23 | 19.78 | 0.97 | 2.19 | 28.8 |
+| 684f563 | slow | 600 MHz | 7, T15 | 601.2 | 10.68 | 10.60 | 0.98 | 2.27 | 28.4 |
+| bd9664d | slow | 300 MHz | 4, T14 | 300.7 | 15.04 | 14.74 | 0.57 | 1.68 | 31.1 |
+| bd9664d | slow | 600 MHz | 7, T15 | 601.2 | 8.31 | 8.20 | 0.59 | 1.76 | 30.7 |
+| bd9664d | typical | 300 MHz | 3, T14 | 300.8 | 12.03 | 11.48 | 0.24 | 1.00 | 35.6 |
+| bd9664d | typical | 600 MHz | 6, T18 | 601.9 | 5.73 | 5.57 | 0.27 | 1.16 | 34.3 |
+| bd9664d | fast | 300 MHz | 1, T16 | 300.5 | 11.11 | 10.27 | 0.19 | 0.80 | 37.5 |
+| bd9664d | fast | 600 MHz | 6, T16 | 600.8 | 5.29 | 5.18 | 0.19 | 0.79 | 37.6 |
+| 73a0f60 | slow | 300 MHz | 4, T14 | 300.8 | 14.36 | 14.02 | 0.52 | 1.61 | 31.4 |
+| 73a0f60 | slow | 600 MHz | 7, T15 | 601.4 | 8.01 | 7.89 | 0.54 | 1.69 | 31.0 |
+RIPPLE_TYPICAL_FAST
 
-The noise peaks at 1 MHz at the low end of the lock window. At slow and 125 C it is 5.9 nV/rtHz at T12, of which the fold sources give 2.5 and 2.2, the input pair 2.2 each, the divider 1.7 and the mirror 1.6 and 1.5 (a hand-run noise analysis of the bench's deck). At typical and 27 C it is 4.6 nV/rtHz at T16.
+With vctrl held by a source the slow 300 MHz deck gives about 9 ps, so the ripple that still reaches vctrl makes up the other part of the jitter at slow (see Fold node level). An earlier regulator, with pcas hung from vdd, measured 50.0 ps at typical and 49.3 ps at slow in the review of the second landing (finding S1).
+
+The noise peaks at 1 MHz. On the netlist of commit 9bb4541 at slow and 125 C it was 5.9 nV/rtHz at T12, of which the fold sources gave 2.5 and 2.2, the input pair 2.2 each, the divider 1.7 and the mirror 1.6 and 1.5 (a hand-run noise analysis of the bench's deck). That split was not measured again on 73a0f60.
 
 ## Open points
 
-The rejection row (35 dB) is missed in every run, by 0.4 dB (fast, −40 C) to 5.4 dB (slow, 125 C), and 7.0 dB at fast_hot_low. Two terms make it. The regulator's own rejection from an ideal vctrl is 32.3 to 37.2 dB at T20, where the loop gain at 10 MHz is lowest and the pass device is nearest triode (0.07 V of saturation margin at slow and 125 C, 0.05 V at fast_hot_low). The ripple left on vctrl (−37 to −50 dB of vdd) then costs 1.3 to 5 dB, most at 125 C. There the fold nodes swing most, from the fold sources running closer to their vdsat and from the loop's own response, and the pair's overlap and the tail carry that to vctrl. The frequency plan asks for at least 0.1 V of saturation margin at every lock point, which the pass device in vco_core does not give at slow and 125 C. An NMOS diode across the pcas resistor, which held the fold nodes 0.1 V lower at 125 C, moved vctrl's ripple by under 2 dB and raised the noise, and longer fold sources (3 um) moved it by under 1 dB, so neither was kept.
+The rejection row (35 dB) is met at fast (36.4 and 35.1 dB) and missed at typical (32.1 dB) and at slow (26.0 and 25.2 dB) on 73a0f60. The slow runs judge T20 at vreg 0.92 V, where the bench's taps sit about 8 % above nominal with vref, and the pass device there has 0.05 V of saturation margin at −40 C (a hand-run operating point with the bench's load). Two terms make the figure. The figures that follow in this paragraph come from commit 9bb4541. The regulator's own rejection from an ideal vctrl is 32.3 to 37.2 dB at T20, where the loop gain at 10 MHz is lowest and the pass device is nearest triode (0.07 V of saturation margin at slow and 125 C, 0.05 V at fast_hot_low). The ripple left on vctrl (−37 to −50 dB of vdd) then costs 1.3 to 5 dB, most at 125 C. There the fold nodes swing most, from the fold sources running closer to their vdsat and from the loop's own response, and the pair's overlap and the tail carry that to vctrl. The frequency plan asks for at least 0.1 V of saturation margin at every lock point, which the pass device in vco_core does not give at slow and 125 C. An NMOS diode across the pcas resistor, which held the fold nodes 0.1 V lower at 125 C, moved vctrl's ripple by under 2 dB and raised the noise, and longer fold sources (3 um) moved it by under 1 dB, so neither was kept.
 
-At fast_hot_low and T31 the driver runs out of range. amp stops at 0.85 V, the sink then carries 0.3 mA and holds the pass gate at 0.58 V, which leaves the pass device 0.12 V inside triode at 5.1 mA (a hand-run operating point of the bench's deck, 125 C). The range there needs a wider pass device or a larger gate swing.
+At fast_hot_low and T31 the driver ran out of range on 9bb4541, and this was not run again. amp stops at 0.85 V, the sink then carries 0.3 mA and holds the pass gate at 0.58 V, which leaves the pass device 0.12 V inside triode at 5.1 mA (a hand-run operating point of the bench's deck, 125 C). The range there needs a wider pass device or a larger gate swing.
 
-The noise row (5 nV/rtHz) is missed at slow at both temperature ends (5.3 and 5.9) and at typical and 125 C (5.3), where the fold sources carry more current and the weak-inversion pair has less transconductance. fast_hot_low gives 5.01.
+The noise row (5 nV/rtHz) is met at fast (4.23 and 4.94) and missed at typical (5.33 and 5.11) and at slow (6.38 and 5.46) on 73a0f60. The worst points are T20 at −40 C, where the fold sources carry more current against a weak-inversion pair. The wider mirror lowered the noise by 0.1 to 0.35 nV/rtHz at fast and at 125 C.
 
 The power of the regulator and the bias block rose to 0.8 to 2.0 mW, against the 0.5 mW budget, with the tail at 60 and the fold sources at 36 times ibias. The 800/1 um input pair puts 1.5 to 2.1 pF on vctrl at 10 MHz.
