@@ -147,10 +147,10 @@ The noise peaks at 1 MHz. On the netlist of commit 9bb4541 at slow and 125 C it 
 
 ## Open points
 
-The rejection row (35 dB) is met at fast (36.4 and 35.1 dB) and missed at typical (32.1 dB) and at slow (26.0 and 25.2 dB) on 73a0f60. The slow runs judge T20 at vreg 0.92 V, where the bench's taps sit about 8 % above nominal with vref, and the pass device there has 0.05 V of saturation margin at −40 C (a hand-run operating point with the bench's load). Two terms make the figure. The figures that follow in this paragraph come from commit 9bb4541. The regulator's own rejection from an ideal vctrl is 32.3 to 37.2 dB at T20, where the loop gain at 10 MHz is lowest and the pass device is nearest triode (0.07 V of saturation margin at slow and 125 C, 0.05 V at fast_hot_low). The ripple left on vctrl (−37 to −50 dB of vdd) then costs 1.3 to 5 dB, most at 125 C. There the fold nodes swing most, from the fold sources running closer to their vdsat and from the loop's own response, and the pair's overlap and the tail carry that to vctrl. The frequency plan asks for at least 0.1 V of saturation margin at every lock point, which the pass device in vco_core does not give at slow and 125 C. An NMOS diode across the pcas resistor, which held the fold nodes 0.1 V lower at 125 C, moved vctrl's ripple by under 2 dB and raised the noise, and longer fold sources (3 um) moved it by under 1 dB, so neither was kept.
+The rejection row (35 dB) is met at fast (36.4 and 35.1 dB) and missed at typical (32.1 dB) and at slow (26.0 and 25.2 dB) on 73a0f60. The slow runs judge T20 at vreg 0.92 V, where the bench's taps sit about 8 % above nominal with vref, and the pass device there has 0.05 V of saturation margin at −40 C (the bench's log). Two terms make the figure. The figures that follow in this paragraph come from commit 9bb4541. The regulator's own rejection from an ideal vctrl is 32.3 to 37.2 dB at T20, where the loop gain at 10 MHz is lowest and the pass device is nearest triode (0.07 V of saturation margin at slow and 125 C, 0.05 V at fast_hot_low). The ripple left on vctrl (−37 to −50 dB of vdd) then costs 1.3 to 5 dB, most at 125 C. There the fold nodes swing most, from the fold sources running closer to their vdsat and from the loop's own response, and the pair's overlap and the tail carry that to vctrl. The frequency plan asks for at least 0.1 V of saturation margin at every lock point, which the pass device in vco_core does not give at slow and 125 C. An NMOS diode across the pcas resistor, which held the fold nodes 0.1 V lower at 125 C, moved vctrl's ripple by under 2 dB and raised the noise, and longer fold sources (3 um) moved it by under 1 dB, so neither was kept.
 
 At fast_hot_low and T31 the driver ran out of range on 9bb4541, and this was not run again. amp stops at 0.85 V, the sink then carries 0.3 mA and holds the pass gate at 0.58 V, which leaves the pass device 0.12 V inside triode at 5.1 mA (a hand-run operating point of the bench's deck, 125 C). The range there needs a wider pass device or a larger gate swing.
 
-The noise row (5 nV/rtHz) is met at fast (4.23 and 4.94) and missed at typical (5.33 and 5.11) and at slow (6.38 and 5.46) on 73a0f60. The worst points are T20 at −40 C, where the fold sources carry more current against a weak-inversion pair. The wider mirror lowered the noise by 0.1 to 0.35 nV/rtHz at fast and at 125 C.
+The noise row (5 nV/rtHz) is met at fast (4.23 and 4.94) and missed at typical (5.33 and 5.11) and at slow (6.38 and 5.46) on 73a0f60. At typical and −40 C the worst point is T20. The wider mirror lowered the noise at 125 C by 0.18 to 0.36 nV/rtHz and left it within 0.06 nV/rtHz at −40 C.
 
 The power of the regulator and the bias block rose to 0.8 to 2.0 mW, against the 0.5 mW budget, with the tail at 60 and the fold sources at 36 times ibias. The 800/1 um input pair puts 1.5 to 2.1 pF on vctrl at 10 MHz.
