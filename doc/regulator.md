@@ -29,7 +29,7 @@ What remains on vctrl is 37 to 50 dB under the supply ripple at 10 MHz, against 
 
 ### Fold node level
 
-The fold sources have little room. At 1.14 V and 125 C their vdsat is near 0.27 V, so the fold nodes must stay below about 0.85 V, while pcas rises with the bias current times the rppd, both of which are highest at the slow corner. The bias block gives 13.5 uA there (against 11.6 uA from the earlier bias block), and with 22 kOhm the fold nodes sat at 0.86 V. The fold sources were then at the edge of triode, their current followed vdd, and the fold node at the reference input carried 15 mV pp of the 60 mV pp supply ripple. vctrl took 0.97 mV pp of it and the period jitter at 300 MHz rose to 20.2 ps.
+The fold sources have little room. At 1.14 V and 125 C their vdsat is near 0.27 V, so the fold nodes must stay below about 0.85 V, while pcas rises with the bias current times the rppd, both of which are highest at the slow corner. The bias block gives 13.1 uA at slow against 11.6 uA from the earlier one (about 13.5 uA in the slow ripple deck at 125 C), and with 22 kOhm the fold nodes sat at 0.86 V. The fold sources were then at the edge of triode, their current followed vdd, and the fold node at the reference input carried 15 mV pp of the 60 mV pp supply ripple. vctrl took 0.97 mV pp of it and the period jitter at 300 MHz rose to 20.2 ps.
 
 Hand-run copies of the ripple bench's 300 MHz deck at the slow corner (band 4, C1 plate at 0.6559 V, 684f563 netlists unless stated) separated the causes. The bias block's own ripple on ibias was worth only 0.3 ps, and the current level was worth 5 ps.
 
@@ -70,7 +70,7 @@ The pass device is 600/0.26 um and vreg carries 240 pF of cap_cmim, both in vco_
 
 With en low, ibias and the pass gate are pulled to vdd and the tail bias and amp to vss. The pass device, the pair and the sink then carry leakage only.
 
-From a 50 ns ramp of vdd and en, vreg reaches 90 % of its value at T16 in 0.91 us at slow and −40 C with a 400 Ohm load (a hand-run transient), against 0.36 us before the fold sources were tripled in width and the bias line got its capacitor (0.52 us without the capacitor). The bias block's current charges that gate capacitance.
+From a 50 ns ramp of vdd and en, vreg reaches 90 % of its value at T16 in 0.91 us at slow and −40 C with a 400 Ohm load (a hand-run transient), against 0.36 us before the fold sources were tripled in width and the bias line got its capacitor (0.52 us without the capacitor). The bias block's current charges that gate capacitance. This was not run again after the pcas capacitor went from 1 to 3 pF and the mirror to 12/1 um.
 
 ## Bench
 
@@ -111,7 +111,7 @@ The runs were `signoff sim -j 2 signoff/reimon.toml regulator --corner typical` 
 | noise_max_nv | at most 5 | 5.33 | 5.11 | 6.38 | 5.46 | 4.23 | 4.94 |
 | power_mw | budget 0.5 | 0.93 | 1.71 | 0.81 | 1.41 | 1.11 | 2.11 |
 
-The same bench on the earlier netlists gave the figures below. The slow run of 684f563 is the one quoted with that revision, the fast run of 684f563 was made with its regulator netlist on this branch, and bd9664d has the shorter pcas resistor and the 8/1 um mirror.
+The same bench on the earlier netlists gave the figures below. The slow column of 684f563 gives the worse of its two temperature ends, and bd9664d has the shorter pcas resistor with the 8/1 um mirror.
 
 | Figure | slow 684f563 | slow bd9664d −40 C / 125 C | typical bd9664d −40 C / 125 C | fast 684f563 −40 C / 125 C | fast bd9664d −40 C / 125 C |
 |---|---|---|---|---|---|
@@ -125,7 +125,7 @@ The set ratio is worst at the window's ends, never inside the lock window. At �
 
 The rejection is lowest at T20 in every run, where the pass device has the least saturation margin. At typical the judged rejection is 34.5 to 36.1 dB at T12 and 32.1 dB at T20, with vctrl 43 to 50 dB under the supply ripple.
 
-The ripple bench (`signoff sim signoff/reimon.toml ripple --corner slow`, and typical, fast) runs the chain with vctrl behind the filter's elements and the ring running, under 30 mV peak at 10 MHz on vdd. The slow run of 684f563 is the one quoted with that revision, and the other runs were made on this branch.
+The ripple bench (`signoff sim signoff/reimon.toml ripple --corner slow`, and typical, fast) runs the chain with vctrl behind the filter's elements and the ring running, under 30 mV peak at 10 MHz on vdd. The 684f563 rows were run before the change.
 
 | Commit | Corner | Target | Band, tap | Frequency (MHz) | Period jitter at clk_out (ps pp) | Ring's own (ps pp) | vctrl ripple (mV pp) | vreg ripple (mV pp) | Rejection (dB) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -139,7 +139,10 @@ The ripple bench (`signoff sim signoff/reimon.toml ripple --corner slow`, and ty
 | bd9664d | fast | 600 MHz | 6, T16 | 600.8 | 5.29 | 5.18 | 0.19 | 0.79 | 37.6 |
 | 73a0f60 | slow | 300 MHz | 4, T14 | 300.8 | 14.36 | 14.02 | 0.52 | 1.61 | 31.4 |
 | 73a0f60 | slow | 600 MHz | 7, T15 | 601.4 | 8.01 | 7.89 | 0.54 | 1.69 | 31.0 |
-RIPPLE_TYPICAL_FAST
+| 73a0f60 | typical | 300 MHz | 3, T14 | 300.8 | 11.61 | 11.09 | 0.22 | 0.97 | 35.9 |
+| 73a0f60 | typical | 600 MHz | 6, T18 | 601.9 | 5.60 | 5.43 | 0.25 | 1.13 | 34.5 |
+| 73a0f60 | fast | 300 MHz | 1, T16 | 300.4 | 10.44 | 10.01 | 0.18 | 0.78 | 37.7 |
+| 73a0f60 | fast | 600 MHz | 6, T16 | 600.8 | 5.16 | 5.05 | 0.18 | 0.77 | 37.8 |
 
 With vctrl held by a source the slow 300 MHz deck gives about 9 ps, so the ripple that still reaches vctrl makes up the other part of the jitter at slow (see Fold node level). An earlier regulator, with pcas hung from vdd, measured 50.0 ps at typical and 49.3 ps at slow in the review of the second landing (finding S1).
 
@@ -153,4 +156,4 @@ At fast_hot_low and T31 the driver ran out of range on 9bb4541, and this was not
 
 The noise row (5 nV/rtHz) is met at fast (4.23 and 4.94) and missed at typical (5.33 and 5.11) and at slow (6.38 and 5.46) on 73a0f60. At typical and −40 C the worst point is T20. The wider mirror lowered the noise at 125 C by 0.18 to 0.36 nV/rtHz and left it within 0.06 nV/rtHz at −40 C.
 
-The power of the regulator and the bias block rose to 0.8 to 2.0 mW, against the 0.5 mW budget, with the tail at 60 and the fold sources at 36 times ibias. The 800/1 um input pair puts 1.5 to 2.1 pF on vctrl at 10 MHz.
+The power of the regulator and the bias block is 0.8 to 2.1 mW, against the 0.5 mW budget, with the tail at 60 and the fold sources at 36 times ibias. The 800/1 um input pair puts 1.5 to 2.1 pF on vctrl at 10 MHz.
