@@ -42,8 +42,8 @@ xsrcref fref ibias vdd vdd sg13_lv_pmos w=384u l=2u ng=96
 xsrcfb ffb ibias vdd vdd sg13_lv_pmos w=384u l=2u ng=96
 xcasref mir pcas fref fref sg13_lv_pmos w=64u l=0.5u ng=16
 xcasfb amp pcas ffb ffb sg13_lv_pmos w=64u l=0.5u ng=16
-* short mirror, so its pole stays far above the crossover; 12 um rather than 8 um lowers the
-* floor of amp, where the sink must nearly turn off at T0 at fast and 125 C
+* Short mirror, so its pole stays far above the crossover. 12 um rather than 8 um lowers the
+* floor of amp, where the sink must nearly turn off at T0 at fast and 125 C.
 xmirdiode mir mir vss vss sg13_lv_nmos w=12u l=1u ng=6
 xmirout amp mir vss vss sg13_lv_nmos w=12u l=1u ng=6
 
