@@ -48,7 +48,7 @@ Hand-run copies of the ripple bench's 300 MHz deck at the slow corner (band 4, C
 | pcas 60 um, 1 pF | 15.29 | 14.70 | 0.57 | 1.69 | 7.9 | 0.762 |
 | pcas 75 um, 3 pF (kept) | 15.32 | 14.71 | 0.57 | 1.68 | 8.6 | 0.808 |
 
-The resistor cannot go much shorter. At the slow corner and −40 C pcas falls to about 0.13 V, and the reference cascode must still stay above the mirror diode (0.57 V). At T31 the output side is already at the top of its range there. With 60 um the regulator bench at slow gave 1.76 % of ratio error at −40 C (T31), against 1.56 % with 90 um, so 75 um was kept and the capacitor took the rest. An NMOS diode (8/1 um) across the resistor held the fold nodes at 0.76 V at slow and 125 C and left the cold corners alone, but at fast and 125 C it left vreg 45 mV short at T31 in a hand-run operating point, so it was dropped. Widening the fold sources lowers their vdsat only slowly, because they run in moderate inversion.
+The resistor cannot go much shorter. At the slow corner and −40 C pcas falls to about 0.13 V, and the reference cascode must still stay above the mirror diode (0.57 V). At T31 the output side is already at the top of its range there. With 60 um the regulator bench at slow gave 1.76 % of ratio error at −40 C (T31), against 1.56 % with 90 um, so 75 um was kept and the capacitor took the rest. An NMOS diode (8/1 um) across the resistor held the fold nodes at 0.76 V at slow and 125 C and left the cold corners alone, but at fast and 125 C it left vreg 45 mV short at T31 in a hand-run operating point (245 Ohm load), so it was dropped. Widening the fold sources lowers their vdsat only slowly, because they run in moderate inversion.
 
 With vctrl from a source the jitter falls to about 9 ps, so the ripple on vctrl is still about half of the jitter at slow.
 
