@@ -17,9 +17,12 @@ xcbias ibias vdd cap_cmim w=58u l=58u
 * pcas is one ibias through rppd, referred to vss, so the fold nodes and the input pair's
 * drains on them stay still when vdd moves. From vdd they put the ripple on vctrl through the
 * pair's gate-drain overlap. The cascode wells sit on their sources to keep body effect off.
+* The resistor is kept short because pcas rises with the bias current. At 22 kOhm the 13.5 uA
+* of the slow corner put the fold nodes at 0.86 V, where the fold sources leave saturation at
+* 1.14 V and 125 C and pass the supply on.
 xpcas pcas ibias vdd vdd sg13_lv_pmos w=10.68u l=2u ng=4
-xrpcas pcas vss vss rppd w=1u l=90u b=0
-xcpcas pcas vss cap_cmim w=26u l=26u
+xrpcas pcas vss vss rppd w=1u l=75u b=0
+xcpcas pcas vss cap_cmim w=45u l=45u
 
 * enable
 xeninvn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -39,9 +42,10 @@ xsrcref fref ibias vdd vdd sg13_lv_pmos w=384u l=2u ng=96
 xsrcfb ffb ibias vdd vdd sg13_lv_pmos w=384u l=2u ng=96
 xcasref mir pcas fref fref sg13_lv_pmos w=64u l=0.5u ng=16
 xcasfb amp pcas ffb ffb sg13_lv_pmos w=64u l=0.5u ng=16
-* short mirror, so its pole stays far above the crossover
-xmirdiode mir mir vss vss sg13_lv_nmos w=8u l=1u ng=4
-xmirout amp mir vss vss sg13_lv_nmos w=8u l=1u ng=4
+* Short mirror, so its pole stays far above the crossover. 12 um rather than 8 um lowers the
+* floor of amp, where the sink must nearly turn off at T0 at fast and 125 C.
+xmirdiode mir mir vss vss sg13_lv_nmos w=12u l=1u ng=6
+xmirout amp mir vss vss sg13_lv_nmos w=12u l=1u ng=6
 
 * lag-lead
 * zero near 4 MHz, and the mid-band gain puts the crossover at 32 to 80 MHz over corners and load
