@@ -348,7 +348,9 @@ def settling(corner, folder, preset):
         "cabove above 0 5f",
         ".save " + " ".join(signals),
         f".ic v(xpll.xosc.theta)={-START_PHASE}",
-        ".options method=trap reltol=1e-4",
+        # the whole-macro runs' shunts and xmu: without them the run at fast stopped on a time step
+        # too small at the detector's rst node 0.65 us after release
+        ".options method=trap reltol=1e-4 xmu=0.4 rshunt=1e13",
         f".tran {SETTLE_STEP:g} {stop:.6e} 0 {SETTLE_STEP:g}",
     ])
     wave = spice.run("settling", body, signals, folder, corner["header"], corner["netlist"], minutes=40)

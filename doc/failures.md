@@ -26,6 +26,8 @@ With the folded-cascode regulator the loop bench's band search found no edges in
 
 The transistor run then started with vreg at 0.15 V and found no feedback edge, because under `uic` the bias line and the regulator's mirrors started from zero with the supply ramp. The run now starts from an operating point with the supply up, in which every net of the bias and the regulator, the grounded cap_cmim nodes of the pump and regulator, C1, C2 and the preset buffer's nets are held at the settling run's locked values, and ring0 is held low so that the ring starts unbalanced. With the nets of the bias and regulator held, the operating point converged where the whole macro's had not, and vreg stayed within 1 mV of its locked value through the start pass at typical (4.5 minutes of CPU for 130 ns).
 
+With the new pump output stage and regulator the settling run at fast stopped with a time step too small at the detector's rst node, 0.65 us after release (sign-off run of 181d978). The same deck with the whole-macro runs' options (xmu = 0.4, rshunt = 1e13) and with the gear method both ran through by hand, and the settling run now takes the former.
+
 With the new bank, bias and regulator the settling run at typical started half a tap off the lock point (T18 for a lock at 0.655 V), overshot to −1.1 ns and still read −55 ps 2.0 us after release, so the lock row read 101 ps against 100 ps. The settling window is now 2.6 us.
 
 ## Regulator
