@@ -135,6 +135,8 @@ The beta multiplier's current goes as 1/(mu R^2). Over the crossings it spread 3
 5. At slow_passives_low vref sat at 0.97 V at 1.14 V and moved 1.17 % with the supply. A pass device of 8 um in place of 2 um brought it to 0.74 %.
 6. With the bias driving vref, the preset at slow_cold was 4.92 mV off, since T16 sits at 0.689 V there. A 12 um sense switch brought it to 2.05 mV.
 
+With the flat/R reference alone the unit current barely moved with temperature, while the current that the gain trim asks rises 1.45 to 1.7 times from −40 to 125 C at every corner (the ring's relative gain falls with temperature). At slow and 125 C three ratios asked for 12.3 to 14.5 uA against code 15's 11.57 uA (trim spare −16 %, relock 3.26 us, relock_drift 4.02 us). A share of the core current (about 0.31 of the core diode's, which rises as T^1.5) beside the flat/R current brought the spare to +11.3 % at slow and +8.6 % at fast (517e3b2), then +11.0 % and +11.3 % (1d17014) and +11.8 % and +11.3 % (7e6f08a), with no ratio failing. The regulator's later change moved the binding ends to slow at −40 C (upper edge, +5.9 %) and fast at 125 C (lower edge, +9.8 %) in the sign-off run of 181d978. Larger codes at slow_passives_low pushed the pump's up/down mismatch to 3.75 %, and an output mirror of twice the width brought it to 2.78 %. Longer pump mirrors (1 um) gained only 1.4 % between the binding ends and were not kept.
+
 vref is a PMOS diode's source-gate voltage plus the core current through rppd, amplified 1.86 times. The diode's threshold follows the process, so vref is 0.78 V at the fast process and 0.92 V at the slow one, and every tap follows. That moved the lock window up by 8 % in vreg at the slow process (T20 at 0.92 V, where the regulator's rejection is 24 dB) and put T31 beyond the regulator's reach there (see Regulator). No row limits vref's process spread, and the benches read the taps at the corner. A reference that holds its value over the process is still open.
 
 ## PFD, divider and prescaler

@@ -170,6 +170,8 @@ The gain trim measures the rise that the trial code (code 8) gives and picks the
 | fast | −40 C | 5.95 to 7.03 uA | +11.8 % | +139.8 % |
 | fast | 125 C | 9.61 to 10.56 uA | +14.4 % | +152.1 % |
 
+The same circuits with the regulator's later pcas and mirror change (sign-off run of 181d978) gave spares of +11.8 % and +9.8 % at the lower edge at fast (−40 and 125 C), +5.9 % and +28.2 % at the upper edge at slow (−40 and 125 C), and +55.9 % at typical, so the row trim_spare is missed at slow and fast and stands on the pending list. At −40 C the slow corner's upper edge and the fast corner's lower edge then leave 17.7 % between them, less than the 20 % that both need, so no split of the flat and core legs holds both. A leg that raises the unit current at the slow process against the fast one is needed.
+
 No ratio failed calibration at the three corners. The asked currents rise 1.45 to 1.7 times from −40 C to 125 C at every corner, and the code currents now rise about 1.6 times with them. slow_cold is the slow corner's −40 C end, and its code currents from the pump bench (3.619, 6.225 and 10.10 uA) agree with the model's. The spare is set by the whole count of the trial's rise, so it moves in steps of 1 to 2 % at the binding ratios (N = 11 at slow and 125 C, 53 counts, and N = 11 at fast and −40 C, 135 counts).
 
 The pump reference was changed in steps, each judged by the model at the corners named:
