@@ -235,6 +235,8 @@ At fast and −40 C the limit check failed N = 6, because band 0 counts 197 at T
 
 The jitter runs were brought back with a reference run beside the kick run and kicks of 20 fC. Their first run held vreg through 10 Ohm, which dropped 36 mV under the ring's 3.6 mA, so the ring ran at 563 MHz instead of 603 MHz; the source now has 0.1 Ohm. The .noise runs had no AC value on their input source, so ngspice stopped before any noise was computed, which the first estimate had never reached.
 
+relock_drift (calibrated at one temperature end, relocked at the other) is still missed at the slow corner after three attempts. The second landing gave 3.60 us at slow and 5.30 us at fast, with ratios preset below the lock window at fast. With the string on vref, the new band bank and the flat/R pump reference, fast came to 1.92 us but slow rose to 4.02 us, because three ratios asked for more pump current at 125 C than code 15 gives and kept their reset codes. With the pump reference tracking the wanted current no ratio fails, and slow gave 3.34 us on the pump's own branch (7e6f08a) and 3.50 us in the sign-off run of 181d978, where typical gave 2.62 us and fast 2.34 us. The worst changes start from presets 12 to 25 mV off their lock point, where the model's common tap shift leaves the stored taps. The tracker's comparison against half-step points, the shift scaled for each ratio from its calibration and relock counted as the logic closes the loop are the next changes, and none is built yet.
+
 ## Lock window, ripple and spur benches
 
 The first lock window had the drain and gate of its two transmission gates swapped in the netlist, so the master and slave nodes sat near mid-rail and `wide` never moved. The lines now read drain, gate, source.
