@@ -126,21 +126,21 @@ The lock window's threshold is highest at slow_cold and lowest at fast. Located 
 
 ### Ring and regulator at the crossings
 
-The ring and regulator benches were run once more at the four crossings after the string moved onto vref, the bank was resized and the regulator's fold was referred to vss (`signoff sim benches/crossings.toml BENCH --corner CORNER`; ring on 684f563 and its parent, regulator on 74f4937). Both benches run each crossing at −40 and 125 C, because their rows name both ends, so slow_cold repeats the slow corner's −40 C run.
+The ring and regulator benches were run once more at the four crossings after the string moved onto vref, the bank was resized and the regulator's fold was referred to vss (`signoff sim benches/crossings.toml BENCH --corner CORNER`; ring on 684f563 and 74f4937, regulator on 74f4937). Both benches run each crossing at −40 and 125 C, because their rows name both ends, so slow_cold repeats the slow corner's −40 C run.
 
 | Figure (row, limit), −40 C / 125 C | fast_hot_low | slow_passives_low | fast_passives_high |
 |---|---|---|---|
-| vref in the ring bench | 0.782 / 0.793 V | 0.955 / 0.985 V | 0.751 / 0.731 V |
+| vref in the ring bench | 0.782 / 0.802 V | 0.955 / 0.985 V | 0.751 / 0.731 V |
 | ring.window_misses (lock_window_targets, 0) | 0 / 0 | 0 / 0 | 0 / 0 |
-| ring.f_low_mhz (range_low, at most 300) | 123.6 / 167.4 | 83.5 / 112.1 | 76.8 / 126.3 |
-| ring.f_high_mhz (range_high, at least 600) | 1533 / 1182 | 1161 / 985 | 945 / 827 |
+| ring.f_low_mhz (range_low, at most 300) | 94.6 / 158.8 | 83.5 / 112.1 | 76.8 / 126.3 |
+| ring.f_high_mhz (range_high, at least 600) | 1117 / 1043 | 1161 / 985 | 945 / 827 |
 | regulator.ratio_error_max_pct (at most 2) | 0.62 / 1.40 | 2.25 / 4.17 | 0.65 / 2.31 |
 | regulator.phase_margin_min_deg (at least 55) | 62.0 / 57.4 | 72.5 / 65.8 | 71.9 / 64.5 |
 | regulator.bandwidth_min_mhz (at least 30) | 120.6 / 113.3 | 65.5 / 37.9 | 99.2 / 88.3 |
 | regulator.rejection_10mhz_min_db (at least 35) | 34.0 / 31.6 | 23.2 / 13.4 | 35.6 / 35.6 |
 | regulator.noise_max_nv (at most 5) | 4.40 / 4.96 | 6.06 / 5.44 | 4.54 / 5.11 |
 
-The ring holds every row at every crossing (fast_hot_low from the oscillator's own run, the others on 684f563's parent). The regulator misses where vref is furthest from nominal. At slow_passives_low vref sits 16 % high, so T31 asks vreg 1.07 V at 1.14 V and T20 lies near 0.99 V, where the pass device is in triode. At fast_passives_high vref sits 14 % low, and the set ratio misses at 125 C. Both stand on the pending list (regulator_crossings, vref_process).
+The ring holds every row at every crossing. The regulator misses where vref is furthest from nominal. At slow_passives_low vref sits 16 % high, so T31 asks vreg 1.07 V at 1.14 V and T20 lies near 0.99 V, where the pass device is in triode. At fast_passives_high vref sits 14 % low, and the set ratio misses at 125 C. Both stand on the pending list (regulator_crossings, vref_process).
 
 ## Open points
 
