@@ -21,38 +21,42 @@ Reimon is a per-tile integer-N clock generator for a many-core accelerator on IH
 
 ## Results
 
-Every row of the specification, then the project's own block rows, as the sign-off run of CI (`make check`, that is `signoff run signoff/reimon.toml`, in a fresh clone with an empty HOME) printed them for revision e2187ed ("Loop bench: the whole-macro runs with the ring bench's xmu and shunts, whose operating point failed at slow with the drawn decoupling's tiling"). "Schematic" means the SPICE netlists of `analog/` with their wire-load estimates. vco_core is drawn, and its extracted netlist is judged in `signoff/vco_core.toml` (`make check` runs it first), whose figures are the two rows marked "extracted"; the macro's benches still simulate vco_core's schematic (Oscillator, section Layout). "Model" means the sampled loop model built from block runs at the same corner. Rows marked pending stand on `signoff/pending` with their reasons.
+Every row of the specification, then the project's own block rows, as the sign-off run of CI (`make check`, that is `signoff run signoff/vco_core.toml` and `signoff run signoff/reimon.toml`, in a fresh clone with an empty HOME) printed them for revision 74f4937 ("Pump document and failure notes: the trim spares of the sign-off run and the attempts on the pump reference"). "Schematic" means the SPICE netlists of `analog/` with their wire-load estimates. vco_core is drawn, and its extracted netlist is judged in `signoff/vco_core.toml`, whose figures are the rows marked "extracted"; the macro's benches still simulate vco_core's schematic (Oscillator, section Layout). "Model" means the sampled loop model built from block runs at the same corner. Rows marked pending stand on `signoff/pending` with their reasons. The taps of the loop filter hang from the bias block's reference vref, which follows the process (0.78 V at fast, 0.91 V at slow), so each corner's taps are its own (Block interfaces, section Control window).
 
 | Row | Limit | Typical | Slow | Fast | Source, bench |
 |---|---|---|---|---|---|
-| range_low: band 0 at T0, −40 C / 125 C | at most 300 MHz | 93.9 / 146.9 | 34.1 / 78.1 | 199.5 / 250.0 | schematic, ring |
-| range_high: band 7 at T31, −40 C / 125 C | at least 600 MHz | 1524 / 1237 | 1136 / 949 | 1955 / 1484 | schematic, ring |
-| band_overlap, −40 C / 125 C | at least 5 % | 422 / 179 | 866 / 267 | 248 / 116 | schematic, ring |
-| period_jitter, 30 mV at 10 MHz on vdd, worst of 300 and 600 MHz | at most 20 ps pp | 50.0 (pending) | 49.3 (pending) | 102.4 (pending) | schematic, ripple |
-| relock, worst of 42 ratio changes | at most 3 us | 2.26 | 2.52 | 5.94 (pending) | model |
-| relock_drift, calibrated at one end, relocked at the other | at most 3 us | 2.80 | 3.60 (pending) | 5.30 (pending) | model |
-| bandwidth_min, bandwidth_max | 1.2 to 3 MHz | 1.52 to 1.88 | 1.97 to 2.28 | 1.42 to 2.10 | model |
-| peaking | at most 2 dB | 1.32 | 0.94 | 1.62 | model |
-| jitter_rms, 10 kHz to 25 MHz at 600 MHz | at most 12 ps rms | 7.72 | | | model, with .noise and the ring's impulse sensitivity |
-| spur at 600 MHz, mismatch samples | at most −35 dBc | | −66.8, worst of 8 | | schematic, pfdcp |
+| range_low: band 0 at T0, −40 C / 125 C | at most 300 MHz | 69.9 / 110.0 | 41.6 / 83.7 | 98.4 / 159.4 | schematic, ring |
+| range_high: band 7 at T31, −40 C / 125 C | at least 600 MHz | 1066 / 945 | 1003 / 850 | 1125 / 1048 | schematic, ring |
+| band_overlap, −40 C / 125 C | at least 5 % | 271 / 115 | 295 / 133 | 242 / 96 | schematic, ring |
+| lock_window_targets: targets with no band in T12 to T20, −40 C / 125 C | 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic, ring |
+| period_jitter, 30 mV at 10 MHz on vdd, worst of 300 and 600 MHz | at most 20 ps pp | 11.9 | 17.4 | 10.7 | schematic, ripple |
+| ring's own period jitter under the same ripple |  | 10.8 | 17.0 | 10.0 | schematic, ripple |
+| relock, worst of 42 ratio changes | at most 3 us | 2.16 | 2.50 | 1.78 | model |
+| relock_drift, calibrated at one end, relocked at the other | at most 3 us | 2.62 | 3.50 (pending) | 2.34 | model |
+| bandwidth_min, bandwidth_max | 1.2 to 3 MHz | 1.67 to 1.87 | 2.03 to 2.44 | 1.35 to 1.52 | model |
+| peaking | at most 2 dB | 1.21 | 0.93 | 1.70 | model |
+| jitter_rms, 10 kHz to 25 MHz at 600 MHz | at most 12 ps rms | 7.65 |  |  | model, with .noise and the ring's impulse sensitivity |
+| spur at 600 MHz, mismatch samples | at most −35 dBc |  | −73.0, worst of 8 |  | schematic, pfdcp |
 | monitor_count at 300 and 600 MHz | within 1 count | 0 | 0 | 0 | schematic with the synthesised counter, monitor |
-| lock_typical, lock: phase error over the last 20 cycles | at most 100 ps | 20.4 | 15.1 | 40.0 | schematic, loop settling run |
+| lock_typical, lock: phase error over the last 20 cycles | at most 100 ps | 18.0 | 61.0 | 5.0 | schematic, loop settling run |
 | lock_count: cycles of ten more than 1 % off | 0 | 0 | 0 | 0 | schematic, loop transistor run |
 | lock_correction: judged cycles of the wrong sign | 0 | 0 | 0 | 0 | schematic, loop transistor run |
-| model_agreement: model against the settling run | within 20 % | 7.7 | 6.4 | 7.1 | model and schematic, loop |
-| power at 600 MHz, analog macro | at most 14 mW | 4.62 | 3.48 | 6.85 | schematic, loop transistor run |
-| logic bench, calibration failure, reset unknowns, monitor ratios, monitor flag | 0, 0, 0, 0, 2 windows | 0, 0, 0, 0, 2 | | | Icarus, logic |
-| setup and hold slack, route violations, logic power, total power | | pending: the flow is not built | | | |
-| model_calibration: ratios that the logic's calibration fails | 0 | 0 | 0 | 4 (pending) | model |
-| pump_step, pump_match, pump_leak | 8 %, 3 %, 1 nA | 7.61, 0.57, 0.004 | 7.58, 0.70, 0.147 | 7.63, 0.57, 0.011 | schematic, pump |
-| preset_settle | at most 5 mV | 1.81 | 2.63 | 1.16 | schematic, preset |
+| model_agreement: model against the settling run | within 20 % | 3.7 | 8.7 | 4.2 | model and schematic, loop |
+| power at 600 MHz, analog macro | at most 14 mW | 4.83 | 4.21 | 4.49 | schematic, loop transistor run |
+| logic bench, calibration failure, reset unknowns, monitor ratios, monitor flag | 0, 0, 0, 0, 2 windows | 0, 0, 0, 0, 2 |  |  | Icarus, logic |
+| setup and hold slack, route violations, logic power, total power |  | pending: the flow is not built |  |  |  |
+| model_calibration: ratios that the logic's calibration fails | 0 | 0 | 0 | 0 | model |
+| trim_spare: asked pump current inside the codes' span | at least 10 % | 55.9 | 5.9 (pending) | 9.8 (pending) | model |
+| pump_step, pump_match, pump_leak | 8 %, 3 %, 1 nA | 7.65, 0.55, 0.003 | 7.61, 0.58, 0.119 | 7.68, 0.54, 0.009 | schematic, pump |
+| vref and its change over 1.14 to 1.26 V |  | 0.850 V, 0.18 % | 0.910 V, 0.22 % | 0.782 V, 0.21 % | schematic, pump |
+| preset_settle | at most 5 mV | 1.27 | 3.51 | 0.90 | schematic, preset |
 | divider_count, pfd_reset | 0, 400 ps | 0, 207 | 0, 290 | 0, 148 | schematic, divider |
 | pfd_start | 1 | 1 | 1 | 1 | schematic, pfdstart |
-| regulator ratio, input, phase, bandwidth | 2 %, 0 V, 55 deg, 30 MHz | 0.32, 0.113, 62.7, 56.4 | 0.62, 0.081, 68.2, 29.9 (pending) | 0.18, 0.150, 57.9, 97.7 | schematic, regulator |
-| regulator rejection, noise | 35 dB, 5 nV/rtHz | 37.3, 7.35 (pending) | 33.4, 8.87 (pending) | 39.6, 6.62 (pending) | schematic, regulator |
+| regulator ratio, input, phase, bandwidth, worst of −40 and 125 C | 2 %, 0 V, 55 deg, 30 MHz | 0.97, 0.094, 63.1, 78.3 | 1.73, 0.099, 70.9, 40.4 | 1.56, 0.087, 55.8, 120.0 | schematic, regulator |
+| regulator rejection, noise, worst of −40 and 125 C | 35 dB, 5 nV/rtHz | 32.1, 5.33 (pending) | 25.2, 6.37 (pending) | 35.1, 4.94 | schematic, regulator |
 | lock_window_short, lock_window_wide | 0.5 ns, 1.0 ns | 0.718, 0.718 | 0.994, 0.897 | 0.566, 0.472 | schematic, lockwindow |
-| core_top: top band with vreg at 1.0 V, −40 C / 125 C | at least 600 MHz | 1389 / 1150 | 1123 / 943 | 1712 / 1392 | extracted, core |
-| vco_core area, extracted wiring capacitance | | 226,637 um², 1,240 fF | | | extracted, drc, lvs and pex |
+| core_top: top band with vreg at 1.0 V, −40 C / 125 C | at least 600 MHz | 1272 / 1053 | 1023 / 859 | 1575 / 1279 | extracted, core |
+| vco_core area, extracted wiring capacitance | | 226,637 um², 1,302 fF | | | extracted, drc, lvs and pex |
 
 The loop rows come from the loop bench's two runs (`doc/loop.md`, which holds their figures at each corner). The settling run keeps the detector, pump, filter, bias, regulator, pass device and decoupling as transistors around an oscillator and divider fitted at the same corner. The transistor run starts the whole macro in lock 500 ps off and runs ten reference cycles. The crossings of the corners are recorded in the block documents and in `doc/corners.md`.
 
@@ -63,7 +67,7 @@ The project needs the tools of the `chip` machine image on PATH: ngspice 45 with
 | Command | What it does |
 |---|---|
 | `make loop` | sets up the Python environment and runs the loop bench at the typical corner: calibration, the settling run and ten cycles of the whole transistor deck started in lock, printing their figures (about half an hour of CPU) |
-| `make check` | the unit tests, the core's GDS, then `signoff run signoff/vco_core.toml` and `signoff run signoff/reimon.toml` whole; fails unless each verdict is SIGNOFF PASS or SIGNOFF OPEN (this is what `.ci/run` calls; 23 minutes on 8 cores for revision e2187ed) |
+| `make check` | the unit tests, the core's GDS, then `signoff run signoff/vco_core.toml` and `signoff run signoff/reimon.toml` whole; fails unless each verdict is SIGNOFF PASS or SIGNOFF OPEN (this is what `.ci/run` calls; 32 minutes on 8 cores for revision 74f4937) |
 | `make gds` | writes the drawn vco_core to `build/gds/vco_core.gds` from `layout/vco_core.py` |
 
 Other targets run one bench at one corner (`make ring CORNER=slow`, also `pump`, `preset`, `divider`, `pfdstart`, `regulator`, `lockwindow`, `ripple`, `pfdcp`, `monitor`, `model` and `loop`), the logic bench (`make logic`), the logic's generic synthesis with a latch check (`make synth`), the whole transistor loop from the preset (`make whole-loop`, near an hour of CPU, never part of `signoff run`) and the loop on behavioural cells (`make loop-behavioural`). The crossings of the corners (slow and cold, fast and hot at low supply, passives against transistors) run one bench at a time with `signoff sim benches/crossings.toml BENCH --corner NAME`.

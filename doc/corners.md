@@ -61,42 +61,35 @@ Every figure below comes from the schematics.
 
 ### Ripple
 
-The sign-off run of revision 1ed96f8, in a fresh clone:
+The sign-off run of revision 74f4937, in a fresh clone:
 
-| Corner | Target (MHz) | Band, tap | Frequency (MHz) | Period jitter (ps pp) | vreg (V) | vreg ripple (mV pp) | Rejection (dB) | CPU (s) |
-|---|---|---|---|---|---|---|---|---|
-| typical | 300 | 0, T14 | 309.4 | 49.9 | 0.791 | 4.43 | 22.6 | 34 |
-| typical | 600 | 5, T16 | 598.0 | 23.9 | 0.821 | 4.57 | 22.4 | 53 |
-| slow | 300 | 3, T16 | 298.6 | 49.2 | 0.782 | 4.55 | 22.4 | 30 |
-| slow | 600 | 7, T17 | 600.1 | 23.7 | 0.797 | 4.64 | 22.2 | 57 |
-| fast | 300 | 1, T1 | 233.6 | 104.5 | 0.624 | 3.99 | 23.5 | 28 |
-| fast | 600 | 1, T16 | 606.6 | 21.6 | 0.862 | 4.63 | 22.2 | 56 |
+| Corner | Target (MHz) | Band, tap | Frequency (MHz) | vctrl (V) | Gain (per V) | Period jitter (ps pp) | Ring's own (ps pp) | vctrl ripple (mV pp) | vreg ripple (mV pp) | Rejection (dB) | vreg (V) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| typical | 300 | 2, T17 | 300.6 | 0.646 | 3.81 | 11.9 | 10.8 | 0.24 | 1.06 | 35.1 | 0.807 |
+| typical | 600 | 6, T18 | 601.9 | 0.658 | 3.54 | 5.6 | 5.4 | 0.25 | 1.13 | 34.5 | 0.822 |
+| slow | 300 | 3, T18 | 300.4 | 0.700 | 2.82 | 17.4 | 17.0 | 0.62 | 2.18 | 28.8 | 0.875 |
+| slow | 600 | 7, T15 | 601.3 | 0.666 | 3.01 | 8.0 | 7.9 | 0.54 | 1.69 | 31.0 | 0.832 |
+| fast | 300 | 1, T17 | 300.1 | 0.587 | 4.80 | 10.7 | 10.0 | 0.18 | 0.78 | 37.7 | 0.734 |
+| fast | 600 | 6, T16 | 600.8 | 0.581 | 4.76 | 5.2 | 5.1 | 0.18 | 0.77 | 37.8 | 0.726 |
 
-The band search took 50 to 77 s of CPU at each corner before the two runs. At fast, band search keeps band 1 at T1 for 300 MHz, far below the lock window, because band 0 runs too fast there (the open finding lock_window_fast_band0), so that run measures the ring at 233.6 MHz, where its relative gain is largest.
-The row period_jitter (at most 20 ps) and its stretch row (10 ps) are missed at every corner, by a factor of about 2.5 at 300 MHz. The jitter follows the ripple left on vreg. At 300 MHz and typical, 4.43 mV pp on vreg moves the 3.23 ns period by 50 ps pp, about 1.5 %.
-
-With the ring oscillating, the rejection at 10 MHz measured here is 22 to 24 dB at every corner, 10 to 17 dB below the 33.4 to 39.6 dB that the regulator bench's ac analysis gives at the lock points in the same run, and 11 to 13 dB below the 35 dB of the loop budget. The regulator bench's ac analysis linearises the ring at its operating point, where it does not oscillate, so it leaves out whatever the running ring adds. That difference has not been traced.
-
-The same bench at slow on the regulator before its last sizing (the one that gave 68.7 ps at typical by hand) gave 24.6 ps at 300 MHz and 14.6 ps at 600 MHz, with 29.9 and 26.4 dB of rejection. The present regulator therefore rejects about 10 dB less at slow in this bench than that one did.
+The row period_jitter (at most 20 ps) is met at every corner, and its stretch row (10 ps) only at fast's 600 MHz point. The output buffer adds 0.1 to 1.2 ps to the ring's own jitter. The jitter follows vreg's ripple, and that follows the lock point's vreg: at slow the 300 MHz point sits at T18, vreg 0.875 V, where the pass device has the least saturation margin, and the rejection there is 28.8 dB. vctrl carries 0.18 to 0.62 mV pp of the 60 mV pp ripple, against 3.3 mV pp before the regulator's fold was referred to vss.
 
 ### Spur
 
-`signoff sim signoff/reimon.toml pfdcp --corner slow`, eight fixed-seed mismatch samples, one run each (34 min of CPU in all):
+The sign-off run of revision 74f4937 (`pfdcp` at slow, eight fixed-seed mismatch samples, one run each):
 
 | Sample | spur_dbc | static_offset_ps | vctrl_tone_uv | kvco_ghz_per_v | icp_ua | trim | vctrl_v | vreg_v |
 |---|---|---|---|---|---|---|---|---|
-| 1 | −88.3 | 3.6 | 1.87 | 2.064 | 11.16 | 14 | 0.6356 | 0.7851 |
-| 2 | −100.4 | 8.2 | 0.47 | 2.046 | 11.03 | 12 | 0.6384 | 0.7854 |
-| 3 | −68.5 | −42.1 | 18.44 | 2.047 | 10.95 | 12 | 0.6360 | 0.7845 |
-| 4 | −90.5 | 1.6 | 1.45 | 2.050 | 11.13 | 14 | 0.6374 | 0.7872 |
-| 5 | −76.3 | −10.6 | 7.44 | 2.065 | 11.03 | 14 | 0.6308 | 0.7777 |
-| 6 | −74.4 | −18.0 | 9.12 | 2.081 | 10.87 | 13 | 0.6350 | 0.7831 |
-| 7 | −102.1 | 10.7 | 0.38 | 2.096 | 10.92 | 13 | 0.6387 | 0.7883 |
-| 8 | −76.7 | −12.2 | 7.01 | 2.083 | 10.88 | 12 | 0.6349 | 0.7825 |
+| 1 | −93.5 | 13.7 | 1.17 | 1.795 | 12.43 | 11 | 0.6737 | 0.8363 |
+| 2 | −93.9 | 12.9 | 1.12 | 1.799 | 12.34 | 10 | 0.6463 | 0.8039 |
+| 3 | −74.6 | −26.3 | 10.39 | 1.798 | 12.74 | 11 | 0.6725 | 0.8353 |
+| 4 | −89.5 | 11.8 | 1.87 | 1.800 | 12.53 | 10 | 0.6649 | 0.8271 |
+| 5 | −82.7 | −2.6 | 4.07 | 1.800 | 12.88 | 11 | 0.6709 | 0.8331 |
+| 6 | −82.4 | −8.3 | 4.22 | 1.793 | 12.72 | 12 | 0.6841 | 0.8492 |
+| 7 | −73.0 | 51.8 | 12.38 | 1.799 | 12.41 | 13 | 0.6696 | 0.8334 |
+| 8 | −88.5 | 13.4 | 2.09 | 1.793 | 12.42 | 9 | 0.6699 | 0.8329 |
 
-The row spur (at most −35 dBc) is met by every sample, the worst being sample 3 at −68.5 dBc. Every sample locked in band 7 at T17, and gain trim wanted 10.76 to 11.02 µA. The tone grows with the static phase offset, which the detector's and pump's mismatch sets. In sample 3 the offset (−42 ps) lies outside the ±20 ps that the run steps through, so its charge and tone there are extrapolated along the fitted lines.
-
-These samples were run on the circuits as they stood before the last regulator and ring-core sizing, the pump's input mirror at 26 fingers and the wider plate-sense switch of the loop filter. The spur was not run again on the present circuits.
+The row spur (at most −35 dBc) is met by every sample, the worst at −73.0 dBc. Every sample locked in band 7 at T14 to T16.
 
 The first run of this command failed in all eight samples, because band search counted the first bands before the chain had started at slow (see the band search above).
 
@@ -144,4 +137,4 @@ The ring holds every row at every crossing. The regulator misses where vref is f
 
 ## Open points
 
-Period jitter misses its row at typical and slow because the regulator leaves 19 to 21 dB of rejection at 10 MHz with the ring running, against the 35 dB of the loop budget. The row stays pending until the bench meets it at every corner. At fast the ring is so fast that 300 MHz falls near T2, outside the middle half of the string, so the frequency plan's lock window does not hold the lowest ratio there. That run failed in band search, which then allowed only the middle half of the string. Band search now takes the pair of smallest predicted error over the whole string when no band reaches a target inside the lock window, as the logic does, so the fast corner gets a figure at the tap that the logic would preset. The spur was run before the last changes to the regulator, ring core, pump and loop filter, and has not been run again on them.
+The regulator's rejection at the top of the lock window (T20) misses 35 dB at typical and slow, and at the slow process T20 lies high because vref follows the process. The spur was run with the sign-off run's eight mismatch samples only. The model bench was not run at the crossings.

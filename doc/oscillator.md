@@ -29,7 +29,7 @@ The taps of the loop filter's string hang from the bias block's supply-independe
 | T20 | 0.6805 V | 0.851 V |
 | T31 | 0.7372 V | 0.922 V |
 
-Every target from 300 to 600 MHz in 50 MHz steps lies between T12 and T20 of some band at every corner and at both temperature ends, so band search never falls back on a point outside the window. The top band reaches 600 MHz at the slow corner at or below T20, that is with vreg at most 0.85 V. At T0 band 0 counts 168 MHz at the fast corner and 125 C, far below the 270 MHz that leaves 10 % under the range limit, and every band still runs at the slow corner and −40 C (band 0 at 35 MHz). T31 lies at the regulator's top at 1.14 V at the slow process, where vref is highest.
+The figures of this section and of the band table below come from ring runs at the nominal taps (commit 885c41e). With each run's taps scaled by its own vref and the closer upper taps, the sign-off run of 74f4937 again found no target without a band in the window at any corner or temperature end, and the README gives its range figures. Every target from 300 to 600 MHz in 50 MHz steps lies between T12 and T20 of some band at every corner and at both temperature ends, so band search never falls back on a point outside the window. The top band reaches 600 MHz at the slow corner at or below T20, that is with vreg at most 0.85 V. At T0 band 0 counts 168 MHz at the fast corner and 125 C, far below the 270 MHz that leaves 10 % under the range limit, and every band still runs at the slow corner and −40 C (band 0 at 35 MHz). T31 lies at the regulator's top at 1.14 V at the slow process, where vref is highest.
 
 ## Output buffer
 
