@@ -101,7 +101,7 @@ The plan was reviewed before design work began, and a second reading of the plan
      - The tap string divides vdd while the ring follows the absolute filter voltage, so a supply change from 1.26 V to 1.14 V moves a stored preset by 65 mV (13 %).
      - medium
      - The tap string must be fed from a supply-independent reference, with a model case that calibrates at one supply limit and relocks at the other.
-     - Still open: pending item tap_reference.
+     - The string hangs from the bias block's vref (S16, S18); the pump bench prints vref_supply_pct at every corner. The model's supply case, row relock_supply, is still to come and stands on the pending list.
 
 Review of the first landing
 ---------------------------

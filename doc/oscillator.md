@@ -143,7 +143,7 @@ Every lock point lies between T13.3 and T18.6. The gain is 2.9 to 5.0 per volt a
 
 ## Supply ripple
 
-`signoff sim signoff/reimon.toml ripple --corner NAME` at revision 885c41e runs the chain with 30 mV peak at 10 MHz on vdd and prints the period jitter at clk_out beside ring0's own (ring0 cut at half of vreg). outbuf's share is the difference. The ripple bench still takes its taps from the loop filter's netlist on this revision, whose string divides vdd, so its taps differ from the fixed taps above.
+`signoff sim signoff/reimon.toml ripple --corner NAME` at revision 885c41e runs the chain with 30 mV peak at 10 MHz on vdd and prints the period jitter at clk_out beside ring0's own (ring0 cut at half of vreg). outbuf's share is the difference. That revision's ripple bench took its taps from a loop filter whose string still divided vdd, and the sign-off run of 74f4937, on the string on vref, gives the corner document's figures.
 
 | Corner | Point | band, tap | clk_out (ps pp) | ring0 (ps pp) | outbuf's share (ps) | vreg ripple (mV pp) |
 |---|---|---|---|---|---|---|
