@@ -180,7 +180,6 @@ def search(corner, folder, targets):
         raise measure.MeasurementError(f"the tap string has {len(levels)} taps, not {oscillator.TAPS}")
     # each band is counted at the ends of the lock window, as the logic's search scans it; the
     # window lies in the string's equal steps, so the taps interpolate in log frequency
-    lowest, highest = LOCK_WINDOW
     low, high = LOCK_WINDOW
     windows = [(band, levels[tap], length) for tap, length in zip((low, high), COUNT) for band in range(8)]
     counted = count(corner, folder, "search", windows)
@@ -190,7 +189,7 @@ def search(corner, folder, targets):
         note(f"search: band {band} at T{low} and T{high}: {shown}")
     picked = {}
     for target in targets:
-        band, tap, exact = choose(frequencies, (low, high), target, (lowest, highest))
+        band, tap, exact = choose(frequencies, (low, high), target, LOCK_WINDOW)
         note(f"search: {target / 1e6:.0f} MHz in band {band} at T{tap} (T{exact:.2f}), "
                    f"vctrl {levels[tap]:.4f} V")
         picked[target] = (band, tap)

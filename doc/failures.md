@@ -96,6 +96,8 @@ The rejection row is still missed at every corner by 0.4 to 5.4 dB (attempts: th
 
 Once vref followed the process, the regulator bench judged the set ratio over the corner's own taps. With equal steps up to T31, vref 8 % high at the slow process asked for vreg 1.08 V at T31 at 1.14 V, and the set ratio failed by 6.0 % (125 C) and 7.8 % (−40 C). The nine taps above T22 now take a third of a step, which puts T31 near vreg 1.0 V there, and the ratio is 1.0 to 1.6 % (regulator bench at slow, commit 684f563). At the same corner T20 lies at vreg 0.92 V, near the pass device's triode edge, and the rejection there is 24 to 26 dB.
 
+Scaling the window by the run's vref first failed in the regulator bench itself: vectors made with `let const.NAME` after the transient did not exist once the later analyses changed the current plot, and every operating point stopped on "no such variable". They are now created in the const plot before the transient and assigned after it.
+
 The bench's first ring-current level lasted 70 ns. With the larger band bank band 0 runs near 40 MHz at vreg 0.6 V at slow and −40 C, and the bench stopped with band 0 counted as stopped. The 0.6 V level now lasts 110 ns and the 0.7 V level 45 ns.
 
 ## Bias and charge pump

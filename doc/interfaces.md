@@ -53,6 +53,6 @@ The tap string hangs from the bias block's reference vref (0.850 V at typical), 
 | T22 | 0.7022 V | 0.878 V |
 | T31 | 0.7372 V | 0.922 V |
 
-vref, and so every tap, follows the process by about ±8 % (0.78 V at the fast process, 0.92 V at the slow one) and moves less than 2 % over temperature and 0.3 % over the supply range. The benches that set vctrl at a tap therefore scale the nominal taps by their own run's vref, and the model and the loop bench read the taps from the string itself.
+vref, and so every tap, follows the process by about ±8 % and moves less than 2 % over temperature and 0.3 % over the supply range: the pump bench read 0.850, 0.910 and 0.782 V at typical, slow and fast, moving 0.18 to 0.22 % from 1.14 to 1.26 V, in the sign-off run of 74f4937 (schematic), and hand-run operating points of the bias block gave 0.28 to 1.8 % over −40 to 125 C (see the pump document, Bias). The benches that set vctrl at a tap therefore scale the nominal taps by their own run's vref, and the model and the loop bench read the taps from the string itself.
 
 T0 is set by the fast corner at 125 C, where band 0 must stay at or below 270 MHz, and by the slow corner at −40 C, where every band must still oscillate. T31 lies at the regulator's top at 1.14 V at the slow process. The lock window is T12 to T20, and every target from 300 to 600 MHz has a lock point in it in some band at every corner and temperature end.
