@@ -324,6 +324,164 @@ cw_mux4_0 mux4_0 vss 1f
 cw_mux4_1 mux4_1 vss 1f
 cw_tap tap vss 5f
 
+* comparator's upper tap
+* the same select, one tap higher, so the comparator judges the plate against the half-step point above the selected tap
+xnn0_0a t1 tap_sel0b next1_0 vss sg13_lv_nmos w=1u l=0.13u ; narrow, since it only charges the comparator gates, yet it settles within 100 ns at the low taps at slow
+xpn0_0a t1 tap_sel0 next1_0 vdd sg13_lv_pmos w=1u l=0.13u
+xnn0_0b t2 tap_sel0 next1_0 vss sg13_lv_nmos w=1u l=0.13u
+xpn0_0b t2 tap_sel0b next1_0 vdd sg13_lv_pmos w=1u l=0.13u
+xnn0_1a t3 tap_sel0b next1_1 vss sg13_lv_nmos w=1u l=0.13u
+xpn0_1a t3 tap_sel0 next1_1 vdd sg13_lv_pmos w=1u l=0.13u
+xnn0_1b t4 tap_sel0 next1_1 vss sg13_lv_nmos w=1u l=0.13u
+xpn0_1b t4 tap_sel0b next1_1 vdd sg13_lv_pmos w=1u l=0.13u
+xnn0_2a t5 tap_sel0b next1_2 vss sg13_lv_nmos w=1u l=0.13u
+xpn0_2a t5 tap_sel0 next1_2 vdd sg13_lv_pmos w=1u l=0.13u
+xnn0_2b t6 tap_sel0 next1_2 vss sg13_lv_nmos w=1u l=0.13u
+xpn0_2b t6 tap_sel0b next1_2 vdd sg13_lv_pmos w=1u l=0.13u
+xnn0_3a t7 tap_sel0b next1_3 vss sg13_lv_nmos w=1u l=0.13u
+xpn0_3a t7 tap_sel0 next1_3 vdd sg13_lv_pmos w=1u l=0.13u
+xnn0_3b t8 tap_sel0 next1_3 vss sg13_lv_nmos w=1u l=0.13u
+xpn0_3b t8 tap_sel0b next1_3 vdd sg13_lv_pmos w=1u l=0.13u
+xnn0_4a t9 tap_sel0b next1_4 vss sg13_lv_nmos w=1u l=0.13u
+xpn0_4a t9 tap_sel0 next1_4 vdd sg13_lv_pmos w=1u l=0.13u
+xnn0_4b t10 tap_sel0 next1_4 vss sg13_lv_nmos w=1u l=0.13u
+xpn0_4b t10 tap_sel0b next1_4 vdd sg13_lv_pmos w=1u l=0.13u
+xnn0_5a t11 tap_sel0b next1_5 vss sg13_lv_nmos w=1u l=0.13u
+xpn0_5a t11 tap_sel0 next1_5 vdd sg13_lv_pmos w=1u l=0.13u
+xnn0_5b t12 tap_sel0 next1_5 vss sg13_lv_nmos w=1u l=0.13u
+xpn0_5b t12 tap_sel0b next1_5 vdd sg13_lv_pmos w=1u l=0.13u
+xnn0_6a t13 tap_sel0b next1_6 vss sg13_lv_nmos w=1u l=0.13u
+xpn0_6a t13 tap_sel0 next1_6 vdd sg13_lv_pmos w=1u l=0.13u
+xnn0_6b t14 tap_sel0 next1_6 vss sg13_lv_nmos w=1u l=0.13u
+xpn0_6b t14 tap_sel0b next1_6 vdd sg13_lv_pmos w=1u l=0.13u
+xnn0_7a t15 tap_sel0b next1_7 vss sg13_lv_nmos w=1u l=0.13u
+xpn0_7a t15 tap_sel0 next1_7 vdd sg13_lv_pmos w=1u l=0.13u
+xnn0_7b t16 tap_sel0 next1_7 vss sg13_lv_nmos w=1u l=0.13u
+xpn0_7b t16 tap_sel0b next1_7 vdd sg13_lv_pmos w=1u l=0.13u
+xnn0_8a t17 tap_sel0b next1_8 vss sg13_lv_nmos w=1u l=0.13u
+xpn0_8a t17 tap_sel0 next1_8 vdd sg13_lv_pmos w=1u l=0.13u
+xnn0_8b t18 tap_sel0 next1_8 vss sg13_lv_nmos w=1u l=0.13u
+xpn0_8b t18 tap_sel0b next1_8 vdd sg13_lv_pmos w=1u l=0.13u
+xnn0_9a t19 tap_sel0b next1_9 vss sg13_lv_nmos w=1u l=0.13u
+xpn0_9a t19 tap_sel0 next1_9 vdd sg13_lv_pmos w=1u l=0.13u
+xnn0_9b t20 tap_sel0 next1_9 vss sg13_lv_nmos w=1u l=0.13u
+xpn0_9b t20 tap_sel0b next1_9 vdd sg13_lv_pmos w=1u l=0.13u
+xnn0_10a t21 tap_sel0b next1_10 vss sg13_lv_nmos w=1u l=0.13u
+xpn0_10a t21 tap_sel0 next1_10 vdd sg13_lv_pmos w=1u l=0.13u
+xnn0_10b t22 tap_sel0 next1_10 vss sg13_lv_nmos w=1u l=0.13u
+xpn0_10b t22 tap_sel0b next1_10 vdd sg13_lv_pmos w=1u l=0.13u
+xnn0_11a t23 tap_sel0b next1_11 vss sg13_lv_nmos w=1u l=0.13u
+xpn0_11a t23 tap_sel0 next1_11 vdd sg13_lv_pmos w=1u l=0.13u
+xnn0_11b t24 tap_sel0 next1_11 vss sg13_lv_nmos w=1u l=0.13u
+xpn0_11b t24 tap_sel0b next1_11 vdd sg13_lv_pmos w=1u l=0.13u
+xnn0_12a t25 tap_sel0b next1_12 vss sg13_lv_nmos w=1u l=0.13u
+xpn0_12a t25 tap_sel0 next1_12 vdd sg13_lv_pmos w=1u l=0.13u
+xnn0_12b t26 tap_sel0 next1_12 vss sg13_lv_nmos w=1u l=0.13u
+xpn0_12b t26 tap_sel0b next1_12 vdd sg13_lv_pmos w=1u l=0.13u
+xnn0_13a t27 tap_sel0b next1_13 vss sg13_lv_nmos w=1u l=0.13u
+xpn0_13a t27 tap_sel0 next1_13 vdd sg13_lv_pmos w=1u l=0.13u
+xnn0_13b t28 tap_sel0 next1_13 vss sg13_lv_nmos w=1u l=0.13u
+xpn0_13b t28 tap_sel0b next1_13 vdd sg13_lv_pmos w=1u l=0.13u
+xnn0_14a t29 tap_sel0b next1_14 vss sg13_lv_nmos w=1u l=0.13u
+xpn0_14a t29 tap_sel0 next1_14 vdd sg13_lv_pmos w=1u l=0.13u
+xnn0_14b t30 tap_sel0 next1_14 vss sg13_lv_nmos w=1u l=0.13u
+xpn0_14b t30 tap_sel0b next1_14 vdd sg13_lv_pmos w=1u l=0.13u
+xnn0_15a t31 tap_sel0b next1_15 vss sg13_lv_nmos w=1u l=0.13u
+xpn0_15a t31 tap_sel0 next1_15 vdd sg13_lv_pmos w=1u l=0.13u
+xnn0_15b t31 tap_sel0 next1_15 vss sg13_lv_nmos w=1u l=0.13u
+xpn0_15b t31 tap_sel0b next1_15 vdd sg13_lv_pmos w=1u l=0.13u
+xnn1_0a next1_0 tap_sel1b next2_0 vss sg13_lv_nmos w=1u l=0.13u
+xpn1_0a next1_0 tap_sel1 next2_0 vdd sg13_lv_pmos w=1u l=0.13u
+xnn1_0b next1_1 tap_sel1 next2_0 vss sg13_lv_nmos w=1u l=0.13u
+xpn1_0b next1_1 tap_sel1b next2_0 vdd sg13_lv_pmos w=1u l=0.13u
+xnn1_1a next1_2 tap_sel1b next2_1 vss sg13_lv_nmos w=1u l=0.13u
+xpn1_1a next1_2 tap_sel1 next2_1 vdd sg13_lv_pmos w=1u l=0.13u
+xnn1_1b next1_3 tap_sel1 next2_1 vss sg13_lv_nmos w=1u l=0.13u
+xpn1_1b next1_3 tap_sel1b next2_1 vdd sg13_lv_pmos w=1u l=0.13u
+xnn1_2a next1_4 tap_sel1b next2_2 vss sg13_lv_nmos w=1u l=0.13u
+xpn1_2a next1_4 tap_sel1 next2_2 vdd sg13_lv_pmos w=1u l=0.13u
+xnn1_2b next1_5 tap_sel1 next2_2 vss sg13_lv_nmos w=1u l=0.13u
+xpn1_2b next1_5 tap_sel1b next2_2 vdd sg13_lv_pmos w=1u l=0.13u
+xnn1_3a next1_6 tap_sel1b next2_3 vss sg13_lv_nmos w=1u l=0.13u
+xpn1_3a next1_6 tap_sel1 next2_3 vdd sg13_lv_pmos w=1u l=0.13u
+xnn1_3b next1_7 tap_sel1 next2_3 vss sg13_lv_nmos w=1u l=0.13u
+xpn1_3b next1_7 tap_sel1b next2_3 vdd sg13_lv_pmos w=1u l=0.13u
+xnn1_4a next1_8 tap_sel1b next2_4 vss sg13_lv_nmos w=1u l=0.13u
+xpn1_4a next1_8 tap_sel1 next2_4 vdd sg13_lv_pmos w=1u l=0.13u
+xnn1_4b next1_9 tap_sel1 next2_4 vss sg13_lv_nmos w=1u l=0.13u
+xpn1_4b next1_9 tap_sel1b next2_4 vdd sg13_lv_pmos w=1u l=0.13u
+xnn1_5a next1_10 tap_sel1b next2_5 vss sg13_lv_nmos w=1u l=0.13u
+xpn1_5a next1_10 tap_sel1 next2_5 vdd sg13_lv_pmos w=1u l=0.13u
+xnn1_5b next1_11 tap_sel1 next2_5 vss sg13_lv_nmos w=1u l=0.13u
+xpn1_5b next1_11 tap_sel1b next2_5 vdd sg13_lv_pmos w=1u l=0.13u
+xnn1_6a next1_12 tap_sel1b next2_6 vss sg13_lv_nmos w=1u l=0.13u
+xpn1_6a next1_12 tap_sel1 next2_6 vdd sg13_lv_pmos w=1u l=0.13u
+xnn1_6b next1_13 tap_sel1 next2_6 vss sg13_lv_nmos w=1u l=0.13u
+xpn1_6b next1_13 tap_sel1b next2_6 vdd sg13_lv_pmos w=1u l=0.13u
+xnn1_7a next1_14 tap_sel1b next2_7 vss sg13_lv_nmos w=1u l=0.13u
+xpn1_7a next1_14 tap_sel1 next2_7 vdd sg13_lv_pmos w=1u l=0.13u
+xnn1_7b next1_15 tap_sel1 next2_7 vss sg13_lv_nmos w=1u l=0.13u
+xpn1_7b next1_15 tap_sel1b next2_7 vdd sg13_lv_pmos w=1u l=0.13u
+xnn2_0a next2_0 tap_sel2b next3_0 vss sg13_lv_nmos w=1u l=0.13u
+xpn2_0a next2_0 tap_sel2 next3_0 vdd sg13_lv_pmos w=1u l=0.13u
+xnn2_0b next2_1 tap_sel2 next3_0 vss sg13_lv_nmos w=1u l=0.13u
+xpn2_0b next2_1 tap_sel2b next3_0 vdd sg13_lv_pmos w=1u l=0.13u
+xnn2_1a next2_2 tap_sel2b next3_1 vss sg13_lv_nmos w=1u l=0.13u
+xpn2_1a next2_2 tap_sel2 next3_1 vdd sg13_lv_pmos w=1u l=0.13u
+xnn2_1b next2_3 tap_sel2 next3_1 vss sg13_lv_nmos w=1u l=0.13u
+xpn2_1b next2_3 tap_sel2b next3_1 vdd sg13_lv_pmos w=1u l=0.13u
+xnn2_2a next2_4 tap_sel2b next3_2 vss sg13_lv_nmos w=1u l=0.13u
+xpn2_2a next2_4 tap_sel2 next3_2 vdd sg13_lv_pmos w=1u l=0.13u
+xnn2_2b next2_5 tap_sel2 next3_2 vss sg13_lv_nmos w=1u l=0.13u
+xpn2_2b next2_5 tap_sel2b next3_2 vdd sg13_lv_pmos w=1u l=0.13u
+xnn2_3a next2_6 tap_sel2b next3_3 vss sg13_lv_nmos w=1u l=0.13u
+xpn2_3a next2_6 tap_sel2 next3_3 vdd sg13_lv_pmos w=1u l=0.13u
+xnn2_3b next2_7 tap_sel2 next3_3 vss sg13_lv_nmos w=1u l=0.13u
+xpn2_3b next2_7 tap_sel2b next3_3 vdd sg13_lv_pmos w=1u l=0.13u
+xnn3_0a next3_0 tap_sel3b next4_0 vss sg13_lv_nmos w=1u l=0.13u
+xpn3_0a next3_0 tap_sel3 next4_0 vdd sg13_lv_pmos w=1u l=0.13u
+xnn3_0b next3_1 tap_sel3 next4_0 vss sg13_lv_nmos w=1u l=0.13u
+xpn3_0b next3_1 tap_sel3b next4_0 vdd sg13_lv_pmos w=1u l=0.13u
+xnn3_1a next3_2 tap_sel3b next4_1 vss sg13_lv_nmos w=1u l=0.13u
+xpn3_1a next3_2 tap_sel3 next4_1 vdd sg13_lv_pmos w=1u l=0.13u
+xnn3_1b next3_3 tap_sel3 next4_1 vss sg13_lv_nmos w=1u l=0.13u
+xpn3_1b next3_3 tap_sel3b next4_1 vdd sg13_lv_pmos w=1u l=0.13u
+xnn4_0a next4_0 tap_sel4b tap_next vss sg13_lv_nmos w=1u l=0.13u
+xpn4_0a next4_0 tap_sel4 tap_next vdd sg13_lv_pmos w=1u l=0.13u
+xnn4_0b next4_1 tap_sel4 tap_next vss sg13_lv_nmos w=1u l=0.13u
+xpn4_0b next4_1 tap_sel4b tap_next vdd sg13_lv_pmos w=1u l=0.13u
+cw_next1_0 next1_0 vss 1f
+cw_next1_1 next1_1 vss 1f
+cw_next1_2 next1_2 vss 1f
+cw_next1_3 next1_3 vss 1f
+cw_next1_4 next1_4 vss 1f
+cw_next1_5 next1_5 vss 1f
+cw_next1_6 next1_6 vss 1f
+cw_next1_7 next1_7 vss 1f
+cw_next1_8 next1_8 vss 1f
+cw_next1_9 next1_9 vss 1f
+cw_next1_10 next1_10 vss 1f
+cw_next1_11 next1_11 vss 1f
+cw_next1_12 next1_12 vss 1f
+cw_next1_13 next1_13 vss 1f
+cw_next1_14 next1_14 vss 1f
+cw_next1_15 next1_15 vss 1f
+cw_next2_0 next2_0 vss 1f
+cw_next2_1 next2_1 vss 1f
+cw_next2_2 next2_2 vss 1f
+cw_next2_3 next2_3 vss 1f
+cw_next2_4 next2_4 vss 1f
+cw_next2_5 next2_5 vss 1f
+cw_next2_6 next2_6 vss 1f
+cw_next2_7 next2_7 vss 1f
+cw_next3_0 next3_0 vss 1f
+cw_next3_1 next3_1 vss 1f
+cw_next3_2 next3_2 vss 1f
+cw_next3_3 next3_3 vss 1f
+cw_next4_0 next4_0 vss 1f
+cw_next4_1 next4_1 vss 1f
+cw_tap_next tap_next vss 5f
+
 * reference and cascode bias
 xpre ref_top tap_enb vdd vdd sg13_lv_pmos w=1u l=0.13u
 xrrt ref_top ncas vss rppd w=0.5u l=250u b=0 ; about 5 ua
@@ -427,13 +585,14 @@ cw_sense sense vss 2f
 cw_plate_sense plate_sense vss 2f
 
 * tap comparator
-xnct comp_tail nbias vss vss sg13_lv_nmos w=1u l=1u
-xnc1 comp_load plate comp_tail vss sg13_lv_nmos w=10u l=0.5u ng=2
-xnc2 comp_first tap comp_tail vss sg13_lv_nmos w=10u l=0.5u ng=2
-xpc1 comp_load comp_load vdd vdd sg13_lv_pmos w=1u l=0.5u
-xpc2 comp_first comp_load vdd vdd sg13_lv_pmos w=1u l=0.5u
-xpc3 comp_second comp_first vdd vdd sg13_lv_pmos w=2u l=0.5u
-xnc3 comp_second nbias vss vss sg13_lv_nmos w=1u l=1u
+xnct comp_tail nbias vss vss sg13_lv_nmos w=4u l=1u ; 10 ua, so the large pair still turns within 200 ns at 3 mv
+xnc1 comp_load plate comp_tail vss sg13_lv_nmos w=40u l=1u ng=8 ; large, so the pair's offset stays well under the half step of 5.4 mv
+xnc2 comp_first tap comp_tail vss sg13_lv_nmos w=20u l=1u ng=4 ; half on each tap, so the pair balances at their midpoint
+xnc2n comp_first tap_next comp_tail vss sg13_lv_nmos w=20u l=1u ng=4
+xpc1 comp_load comp_load vdd vdd sg13_lv_pmos w=8u l=1u ; 8 um2, so their mismatch refers to the input at a fraction, and short enough to leave the pair its headroom at t20 at slow
+xpc2 comp_first comp_load vdd vdd sg13_lv_pmos w=8u l=1u
+xpc3 comp_second comp_first vdd vdd sg13_lv_pmos w=16u l=1u ; twice the load, for the tail's current
+xnc3 comp_second nbias vss vss sg13_lv_nmos w=4u l=1u
 xpco comp_second tap_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; above stays low while tap_en is low
 xnab above comp_second vss vss sg13_lv_nmos w=0.5u l=0.13u
 xpab above comp_second vdd vdd sg13_lv_pmos w=1u l=0.13u

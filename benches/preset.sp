@@ -17,16 +17,18 @@ vpreset preset_drive 0 pwl(0 0 300n 0 300.1n {vdd} 1100n {vdd} 1100.1n 0
 + 5700n 0 5700.1n {vdd} 6200n {vdd} 6200.1n 0)
 rpreset preset_drive preset 1k
 
-* taps 0, 31 at 1200 ns, 0 at 2300 ns, then 1 2 0, 16 17 15, 30 31 29 for the comparator
+* taps 0, 31 at 1200 ns, 0 at 2300 ns, then 1 1 0, 16 16 15, 20 20 19 for the comparator
 vtap_sel0 tap_sel0_drive 0 pwl(0 0 1200n 0 1200.1n {vdd} 2300n {vdd} 2300.1n 0 3400n 0 3400.1n {vdd}
-+ 4100n {vdd} 4100.1n 0 5200n 0 5200.1n {vdd} 5600n {vdd} 5600.1n 0 6300n 0 6300.1n {vdd})
++ 4300n {vdd} 4300.1n 0 5400n 0 5400.1n {vdd} 5600n {vdd} 5600.1n 0 6500n 0 6500.1n {vdd})
 rtap_sel0 tap_sel0_drive tap_sel0 1k
-vtap_sel1 tap_sel1_drive 0 pwl(0 0 1200n 0 1200.1n {vdd} 2300n {vdd} 2300.1n 0 4100n 0 4100.1n {vdd}
-+ 4300n {vdd} 4300.1n 0 5400n 0 5400.1n {vdd} 6500n {vdd} 6500.1n 0)
+vtap_sel1 tap_sel1_drive 0 pwl(0 0 1200n 0 1200.1n {vdd} 2300n {vdd} 2300.1n 0 5400n 0 5400.1n {vdd}
++ 5600n {vdd} 5600.1n 0 6500n 0 6500.1n {vdd})
 rtap_sel1 tap_sel1_drive tap_sel1 1k
-vtap_sel2 tap_sel2_drive 0 pwl(0 0 1200n 0 1200.1n {vdd} 2300n {vdd} 2300.1n 0 5400n 0 5400.1n {vdd})
+vtap_sel2 tap_sel2_drive 0 pwl(0 0 1200n 0 1200.1n {vdd} 2300n {vdd} 2300.1n 0 5400n 0 5400.1n {vdd}
++ 6500n {vdd} 6500.1n 0)
 rtap_sel2 tap_sel2_drive tap_sel2 1k
-vtap_sel3 tap_sel3_drive 0 pwl(0 0 1200n 0 1200.1n {vdd} 2300n {vdd} 2300.1n 0 5400n 0 5400.1n {vdd})
+vtap_sel3 tap_sel3_drive 0 pwl(0 0 1200n 0 1200.1n {vdd} 2300n {vdd} 2300.1n 0 5400n 0 5400.1n {vdd}
++ 5600n {vdd} 5600.1n 0)
 rtap_sel3 tap_sel3_drive tap_sel3 1k
 vtap_sel4 tap_sel4_drive 0 pwl(0 0 1200n 0 1200.1n {vdd} 2300n {vdd} 2300.1n 0 4500n 0 4500.1n {vdd}
 + 5400n {vdd} 5400.1n 0 5600n 0 5600.1n {vdd})
@@ -82,7 +84,8 @@ while index lt 6
   let index = index + 1
 end
 
-* comparator after presets to T1, T16 and T30, read with the tap above and then the tap below selected
+* comparator after presets to T1, T16 and T20, read with the preset tap and then the tap below selected,
+* that is against the half-step points above and below the plate
 compose reads values 4280n 4480n 5380n 5580n 6480n 6680n
 compose expected values 0 1 0 1 0 1
 let above_ok = 1

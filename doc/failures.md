@@ -177,6 +177,8 @@ On the moved string the same preset from T1 to T16 failed again at the slow_cold
 
 A DC test of the preset drive on the moved string found 1.20 kOhm into vctrl and 0.78 kOhm into the plate near T20 at slow_cold, against the 0.7 kOhm limit. Both switches are weakest there at 1.14 V and −40 C. Widening the vctrl PMOS enough to meet the limit would add about 1.5 nA of leakage at 125 C, so the switches were kept, and the preset bench still settles within 1.6 mV at that crossing. The case is open.
 
+The tap comparator was first made to judge half-step points by splitting the reference side of its old pair (10 um by 0.5 um with a 1 um by 0.5 um PMOS load) over `tap` and `tap_next`. Eight mismatch samples at typical then put its trip point from −8.5 to +5.4 mV off the midpoint, as far as a whole half step, mostly from the short PMOS load. A 40 um by 1 um pair with a 4 um by 2 um load and its 2.5 uA tail brought the spread to a standard deviation of 1.1 mV, but in the preset bench at slow it still read `above` wrong at T1 180 ns after the select change, because the larger gates slowed both the comparator and the 0.5 um second tree. A 10 uA tail and 1 um gates in the second tree fixed the speed, but the longer load then left the pair no headroom at T20 at slow (125 C, 1.14 V), where the trip point fell 6.9 mV below the midpoint. An 8 um by 1 um load of the same area holds the systematic offset within 0.44 mV and the spread at 1.15 mV.
+
 ## Ring and control window
 
 The control window first ran from 0.30·vdd to 0.70·vdd, which put vreg near 0.44 V at T0, at the threshold voltage. There the ring crawled at 31 to 152 MHz at 125 C and stopped at −40 C at the typical and slow corners, and band 0 gained about 4 per volt. T0 was moved to 0.386·vdd (vreg 0.55 V at 1.14 V, 0.61 V at 1.26 V), sized from a check deck for band 0 under 270 MHz at the fast corner and 125 C and every band running at the slow corner and −40 C.

@@ -1,6 +1,6 @@
 # Loop filter
 
-The loop filter cell holds the loop's R, C1 and C2, the 32-tap string that gives the preset voltages, a buffer that presets both filter nodes to the selected tap, and the comparator that tells the logic whether the C1 plate lies above that tap. Everything except R, C1 and C2 draws current only while tap_en is high.
+The loop filter cell holds the loop's R, C1 and C2, the 32-tap string that gives the preset voltages, a buffer that presets both filter nodes to the selected tap, and the comparator that tells the logic whether the C1 plate lies above the half-step point over that tap. Everything except R, C1 and C2 draws current only while tap_en is high.
 
 | Port | Direction | Use |
 |---|---|---|
@@ -55,7 +55,17 @@ The reference (about 5 uA through 177 kOhm of rppd) and the cascode bias run whe
 
 ## Tap comparator
 
-The comparator is an NMOS pair (2.5 uA tail from the reference) with a PMOS mirror load, a second gain stage and an inverter. `above` is high when the plate lies above the tap, and a PMOS pull-up on the second stage holds it low while tap_en is low. A hand-run DC sweep put its trip point within 0.9 mV of the tap at T0, T1, T16, T30 and T31 at every corner. That sweep was run on the first string, whose taps lay 15.5 mV apart. On vref they lie 10.9 mV apart at typical (9.9 to 11.7 mV over the corners). A hand-run DC sweep of vctrl with the bias block driving vref (commit 69a792f) put the trip point 0.22 to 0.79 mV below the tap at T0, T16 and T31 at typical, ss, ff, slow_cold and fast_hot_low.
+The comparator tells the logic on which side of a half-step point the C1 plate lies, so that tap tracking can leave the stored tap nearest the plate (Architecture, Logic). A second tree of transmission gates (1 um devices) shares the select lines and picks the tap one above the selected one, onto `tap_next` (T31 for code 31). The reference side of the NMOS pair is split into two equal halves (20 um by 1 um each), one on `tap` and one on `tap_next`, against 40 um by 1 um on the plate, so the pair balances where the plate lies at the midpoint of T(s) and T(s+1), s being the tap_sel code. `above` is therefore high when the plate lies above T(s) plus half a step. The tail carries 10 uA from the reference, the PMOS mirror load is 8 um by 1 um, and a second gain stage (16 um by 1 um on 10 uA) and an inverter follow. A PMOS pull-up on the second stage holds `above` low while tap_en is low. The logic reads `above` once a monitor window, but the comparator and the second tree answer within 200 ns of a select change, as the testbench reads them.
+
+The pair and its load are large because the random offset must stay well under the half step (5.4 mV at typical). Hand-run DC sweeps of vctrl with the bias block driving vref (the plate following vctrl with preset low) gave these trip points against the midpoint of the two taps.
+
+| Case | Trip point against the midpoint |
+|---|---|
+| T1, T12, T16 and T20 at typical, slow and fast, each at its own temperature and at the other end | −0.42 to +0.07 mV |
+| T22, where the step above is a third of a step | −0.44 to −0.38 mV (T22 at slow and −40 C lay beyond the sweep) |
+| 16 mismatch samples at typical, T16 (MOS mismatch only) | mean −0.03 mV, standard deviation 1.15 mV, worst −1.93 mV |
+
+The model takes the comparator's offset as at most 4 mV, three standard deviations of those samples plus the largest systematic offset. Mismatch of the string moves the taps and their midpoints together, so it does not add to the offset.
 
 ## Supply current and leakage
 
@@ -77,7 +87,7 @@ The current flows into the filter and comes almost entirely from the reverse-bia
 
 ## Testbench
 
-`benches/preset.sp` is a plain deck. It drives tap_en, preset and tap_sel0 to tap_sel4 as logic through 1 kOhm with 100 ps edges. vctrl carries 50 fF for the regulator's input (`cload_vctrl`) and the charge pump itself, disabled. `above` carries 5 fF for the logic input. vref comes from a 0.85 V source through 2.1 kOhm, the bias block's output resistance at low frequency at slow, because the bench's cell list holds the loop filter and the pump only. The bench therefore sees the nominal taps at every corner, and the corners' own taps are covered by hand-run copies with the bias block in place of the source. The filter starts discharged with tap_en low, where the operating point has the buffer off at every corner. tap_en rises at 50 ns, and presets follow at 300 ns (to T0), 1400 ns (T0 to T31) and 2500 ns (T31 to T0). Each is held for 800 ns, and the selection changes 200 ns before the second and the third. Three comparator checks follow, at T1, T16 and T30. Each presets the plate to the tap for 500 ns, releases it, selects the tap above and then the tap below, and reads `above` 180 ns after each change.
+`benches/preset.sp` is a plain deck. It drives tap_en, preset and tap_sel0 to tap_sel4 as logic through 1 kOhm with 100 ps edges. vctrl carries 50 fF for the regulator's input (`cload_vctrl`) and the charge pump itself, disabled. `above` carries 5 fF for the logic input. vref and the pump's bias come from the bias block itself, with the regulator's input diode on ibias_reg, so every corner is judged on its own taps. The filter starts discharged with tap_en low, where the operating point has the buffer off at every corner. tap_en rises at 50 ns, and presets follow at 300 ns (to T0), 1400 ns (T0 to T31) and 2500 ns (T31 to T0). Each is held for 800 ns, and the selection changes 200 ns before the second and the third. Three comparator checks follow, at T1, T16 and T30. Each presets the plate to the tap for 500 ns, releases it, keeps the preset tap selected (the half-step point above the plate) and then selects the tap below (the half-step point below it), and reads `above` 180 ns after each change.
 
 | Figure | Meaning |
 |---|---|
