@@ -28,7 +28,7 @@ Every block is one `.subckt` in `analog/NAME.sp`, with ports in the order below 
 | tap_sel[4:0] | tap T0 to T31 of the filter string |
 | tap_en | high powers the tap string, its buffer and the comparator |
 | preset | high drives vctrl and the C1 plate from the selected tap |
-| above | high when the C1 plate lies above the selected tap |
+| above | high when the C1 plate lies above the midpoint of the selected tap and the one above it |
 | vreg | regulated ring supply, sensed by the regulator |
 | gate | gate of the pass device, driven by the regulator |
 | band[2:0] | band code, 7 fastest |
