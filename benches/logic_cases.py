@@ -9,9 +9,10 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge
 
 from benches.logic_harness import (BUSY, CAL_ERROR, CALIBRATE, CLEAR_ERROR, CONTROL, EDGE_COUNT, EDGE_INDEX,
-                                   ENABLE, PERIOD_NS, RATIO, REFUSED, SELF_TEST, SKIP_CALIBRATION, TEST_DONE,
-                                   Harness, Timeout)
+                                   ENABLE, GAIN, GAIN_INDEX, OUTSIDE, PERIOD_NS, RATIO, REFUSED, SELF_TEST,
+                                   SKIP_CALIBRATION, TEST_DONE, Harness, Timeout)
 from model.plant import Plant
+from model.sequence import CONTROLLER, closure_cycles, parameter
 
 RATIOS = range(6, 13)
 SEED = 20261221
@@ -37,20 +38,38 @@ def ideal_trim(plant):
     return min(range(16), key=lambda k: abs(math.log(plant.pump_amps(k) / plant.code8)))
 
 
+def controller_parameter(name):
+    return parameter(CONTROLLER.read_text(), name, CONTROLLER)
+
+
 def central_codes(plant):
-    """The codes a correct calibration gives on the plant, for cases that skip it."""
+    """The most central pair within half a tap step of each target, as band search picks it."""
     codes = {}
     for n in RATIOS:
         target = n * 50e6
         options = []
         for band in range(8):
             for tap in range(12, 21):
-                error = abs(math.log(plant.ring_hz(band, plant.tap_voltage(tap)) / target))
-                if error < 0.028:
-                    options.append((abs(tap - 16), error, band, tap))
+                hz = plant.ring_hz(band, plant.tap_voltage(tap))
+                step = (plant.ring_hz(band, plant.tap_voltage(tap + 1))
+                        - plant.ring_hz(band, plant.tap_voltage(tap - 1))) / 2
+                if abs(hz - target) <= step / 2:
+                    options.append((abs(tap - 16), abs(hz - target), band, tap))
         _, _, band, tap = min(options)
         codes[n] = {"band": band, "tap": tap, "trim": ideal_trim(plant)}
     return codes
+
+
+def weight(n, running, gains):
+    """Sixteenths of a tap that ratio n follows for each step of the running ratio."""
+    if gains[n] == 0:
+        return 16
+    quotient = (32 * n * gains[running] + running * gains[n]) // (2 * running * gains[n])
+    return min(quotient, 63)
+
+
+def follower_tap(base, shift):
+    return min(31, max(0, base + (shift + 8) // 16))
 
 
 def nearest_tap(plant, band, hz):
@@ -83,6 +102,12 @@ async def running_harness(dut, ratio):
     await harness.start()
     await start_running(harness, ratio)
     return harness
+
+
+async def relock(harness):
+    """Cycles from a ratio write until lock returns; lock must fall on the edge after the write."""
+    await harness.wait_for(lambda: not harness.locked(), 1, step=1)
+    return await harness.wait_for(harness.locked, LOCK_LIMIT, step=2)
 
 
 async def window_after(harness, cycle):
@@ -146,8 +171,16 @@ async def calibration(dut):
         problems.append("writes during the calibration not refused")
     if status & CAL_ERROR:
         problems.append("calibration error raised")
+    if status & OUTSIDE:
+        problems.append("a stored tap outside the lock window")
     if await harness.read(RATIO) != 6:
         problems.append("ratio changed by a write during the calibration")
+    charge = controller_parameter("CHARGE_CYCLES") * PERIOD_NS * 1e-9
+    widths = sorted({round(t * 1e12) for t in harness.charges})
+    dut._log.info("trim charges %s ps against %d cycles", widths, controller_parameter("CHARGE_CYCLES"))
+    if len(harness.charges) != len(RATIOS) or any(abs(t - charge) > 1e-12 for t in harness.charges):
+        problems.append(f"trim charges of {widths} ps against {charge * 1e12:.0f} ps")
+    central = central_codes(plant)
     for n, code in codes.items():
         hz = plant.ring_hz(code["band"], plant.tap_voltage(code["tap"]))
         error = hz / (n * 50e6) - 1
@@ -161,6 +194,9 @@ async def calibration(dut):
             problems.append(f"N={n} tap {code['tap']} outside the lock window")
         if abs(code["trim"] - ideal_trim(plant)) > 1:
             problems.append(f"N={n} trim {code['trim']}")
+        if (code["band"], code["tap"]) != (central[n]["band"], central[n]["tap"]):
+            problems.append(f"N={n} band {code['band']} T{code['tap']}, most central "
+                            f"band {central[n]['band']} T{central[n]['tap']}")
     good_codes.update(codes)
     waited = await harness.wait_for(harness.locked, LOCK_LIMIT, step=4)
     dut._log.info("locked %d cycles after the calibration ended", waited)
@@ -172,6 +208,7 @@ async def ratio_changes(dut):
     rng = random.Random(SEED)
     harness = await running_harness(dut, 6)
     route = euler_route(6, rng)
+    harness.closure_delays.clear()
     counts = {n: [] for n in RATIOS}
     problems = []
     for previous, ratio in zip(route, route[1:]):
@@ -182,9 +219,9 @@ async def ratio_changes(dut):
         written = harness.cycle
         await harness.write(RATIO, ratio)
         try:
-            waited = await harness.wait_for(harness.locked, LOCK_LIMIT, step=2)
+            waited = await relock(harness)
         except Timeout:
-            problems.append(f"{previous}->{ratio}: no lock")
+            problems.append(f"{previous}->{ratio}: lock held or not back")
             continue
         window = await window_after(harness, written)
         counts[ratio].append(window["count"])
@@ -203,6 +240,11 @@ async def ratio_changes(dut):
     late = [c for c in harness.closures if not (c[0] == 1 and c[1] == 0)]
     if late:
         problems.append(f"{len(late)} closures with the detector reset out of order")
+    closure = closure_cycles()
+    dut._log.info("write to restart release: %s cycles, sequence model %d",
+                  sorted(set(harness.closure_delays)), closure)
+    if len(harness.closure_delays) != len(route) - 1 or set(harness.closure_delays) != {closure}:
+        problems.append(f"write to closure {sorted(set(harness.closure_delays))} cycles against {closure}")
 
     await harness.write(RATIO, 13)
     status = await harness.status()
@@ -255,26 +297,121 @@ async def frequency_error(dut):
     assert worst <= 2 and not problems, "; ".join(problems) or f"flagged after {worst} windows"
 
 
-async def tracked_drift(dut, scale):
+@cocotb.test()
+async def count_error_rewrite(dut):
     harness = await running_harness(dut, 9)
-    plant = harness.plant
-    before = await harness.codes()
-    plant.ring_scale = scale
-    await harness.cycles(12 * 256)
-    after = await harness.codes()
-    shifts = {n: after[n]["tap"] - before[n]["tap"] for n in RATIOS}
-    plate_tap = (plant.plate / plant.vdd - plant.tap_low) / (plant.tap_high - plant.tap_low) * 31
-    dut._log.info("ring x%.2f: plate at tap %.2f, stored taps moved %s", scale, plate_tap, shifts)
+    await harness.cycles(300)
+    harness.plant.mon_scale = 1.02
+    await harness.wait_for(lambda: harness.dut.lock_detector.deviation.value == 1, 6 * 256, step=1)
+    await harness.write(RATIO, 9)
+    rewritten = harness.cycle
+    held = 0
+    for _ in range(3 * 256):
+        await harness.cycles(1)
+        held += harness.locked()
+    dut._log.info("count 2 %% high and N=9 written again: %d locked cycles in the next %d", held, 3 * 256)
     problems = []
-    if abs(after[9]["tap"] - plate_tap) > 1.5:
-        problems.append(f"running tap {after[9]['tap']} against the plate at {plate_tap:.2f}")
-    direction = 1 if scale < 1 else -1
-    if len(set(shifts.values())) != 1 or shifts[9] * direction < 1:
-        problems.append(f"stored taps moved unequally or the wrong way: {shifts}")
+    if held:
+        problems.append(f"lock high {held} cycles at a wrong count after the rewrite")
+    harness.plant.mon_scale = 1.0
+    try:
+        await harness.wait_for(harness.locked, 4 * 256, step=1)
+    except Timeout:
+        problems.append("no lock after the error was removed")
+    good = [w for w in harness.windows
+            if w["cycle"] > rewritten and w["valid"] and not w["deviation"] and w["ratio"] == 9]
+    if not good:
+        problems.append("lock back with no good window")
+    assert not problems, "; ".join(problems)
+
+
+@cocotb.test()
+async def dead_ring(dut):
+    harness = await running_harness(dut, 10)
+    await harness.cycles(300)
+    harness.plant.ring_scale = 0.0
+    stopped = harness.cycle
+    try:
+        waited = await harness.wait_for(lambda: not harness.locked(), 32, step=1)
+    except Timeout:
+        waited = None
+    dut._log.info("ring stopped while locked: lock low after %s cycles", waited)
+    assert waited is not None and waited <= 8, f"lock still high {harness.cycle - stopped} cycles after the ring stopped"
+
+
+@cocotb.test()
+async def phase_kick(dut):
+    harness = await running_harness(dut, 8)
+    await harness.cycles(300)
+    assert harness.locked(), "not locked before the kick"
+    first = len(harness.wide_cycles)
+    changes = len(harness.lock_changes)
+    harness.plant.delay_feedback(3e-9)
+    await harness.cycles(400)
+    wide = harness.wide_cycles[first:]
+    falls = [c for c, value in harness.lock_changes[changes:] if value == 0]
+    rises = [c for c, value in harness.lock_changes[changes:] if value == 1]
+    lock_cycles = parameter(Path(CONTROLLER).with_name("lock_detect.sv").read_text(), "LOCK_CYCLES", "lock_detect.sv")
+    problems = []
+    if not wide or not falls or not rises:
+        problems.append(f"wide comparisons {wide}, lock falls {falls}, rises {rises}")
+    else:
+        dut._log.info("kick of 3 ns: wide comparisons in cycles %d to %d (%d), lock low from %d to %d",
+                      wide[0], wide[-1], len(wide), falls[0], rises[0])
+        if not 0 < falls[0] - wide[0] <= 3:
+            problems.append(f"lock fell {falls[0] - wide[0]} cycles after the first wide comparison")
+        if rises[0] - wide[-1] != lock_cycles + 3:
+            problems.append(f"lock rose {rises[0] - wide[-1]} cycles after the last wide comparison, "
+                            f"not {lock_cycles} and the synchroniser's 3")
+        if len(falls) != 1 or len(rises) != 1:
+            problems.append(f"lock fell at {falls} and rose at {rises}")
+    assert not problems, "; ".join(problems)
+
+
+async def stored_state(harness):
+    codes = await harness.codes()
+    gains = {}
+    for n in RATIOS:
+        await harness.write(GAIN_INDEX, n)
+        gains[n] = await harness.read(GAIN) & 255
+    return codes, gains
+
+
+async def tracked_drift(dut, scale):
+    plant = Plant()
+    harness = Harness(dut, plant)
+    await harness.start()
+    await harness.power_up(9)
+    await harness.wait_for(harness.locked, LOCK_LIMIT, step=4)
+    before, gains = await stored_state(harness)
+    plant.ring_scale = scale
+    running = []
+    for _ in range(14 * 2):
+        await harness.cycles(128)
+        running.append((await harness.read(9)) >> 3 & 31)
+    after = await harness.codes()
+    plate_tap = plant.tap_position(plant.plate)
+    moves = after[9]["tap"] - before[9]["tap"]
+    taps = [before[9]["tap"]] + running
+    steps = [b - a for a, b in zip(taps, taps[1:]) if b != a]
+    dut._log.info("ring x%.2f: plate at T%.2f, running tap T%d to T%d in steps %s, gains %s", scale,
+                  plate_tap, before[9]["tap"], after[9]["tap"], steps, gains)
+    problems = []
+    if after[9]["tap"] != round(plate_tap):
+        problems.append(f"running tap T{after[9]['tap']} with the plate at T{plate_tap:.2f}")
+    if not moves or any(step != (1 if moves > 0 else -1) for step in steps):
+        problems.append(f"running tap moved in steps {steps}")
+    for n in RATIOS:
+        if n == 9:
+            continue
+        shift = max(-496, min(496, moves * weight(n, 9, gains)))
+        wanted = follower_tap(before[n]["tap"], shift)
+        if after[n]["tap"] != wanted:
+            problems.append(f"N={n} T{before[n]['tap']} to T{after[n]['tap']}, rule T{wanted}")
 
     # another ratio written after the drift presets from its corrected tap
     await harness.write(RATIO, 11)
-    await harness.wait_for(harness.locked, LOCK_LIMIT, step=2)
+    await relock(harness)
     code = after[11]
     wanted = nearest_tap(plant, code["band"], 550e6)
     if abs(code["tap"] - wanted) > 1:
@@ -422,6 +559,35 @@ async def unit_current_above_span(dut):
     def change(harness):
         harness.plant.unit_scale = 2.5
     await failing_calibration(dut, "unit_current_above_span", change, list(RATIOS), "trim")
+
+
+@cocotb.test()
+async def tap_outside_window(dut):
+    # band 7 reaches 600 MHz only above the lock window
+    harness = await running_harness(dut, 8)
+    plant = harness.plant
+    scale_ring(600e6, 7, 21.3)(harness)
+    await harness.write(CONTROL, ENABLE | CALIBRATE)
+    await harness.cycles(8)
+    await harness.wait_for(lambda: not harness.busy(), 60000, step=64)
+    status = await harness.status()
+    codes = await harness.codes()
+    code = codes[12]
+    hz = plant.ring_hz(code["band"], plant.tap_voltage(code["tap"]))
+    wanted = nearest_tap(plant, 7, 600e6)
+    dut._log.info("ring x%.4f: N=12 at band %d T%d, %+.2f %% off, nearest band 7 T%d, status %#x",
+                  plant.ring_scale, code["band"], code["tap"], 100 * (hz / 600e6 - 1), wanted, status)
+    problems = []
+    if (code["band"], code["tap"]) != (7, wanted) or not code["valid"]:
+        problems.append(f"N=12 stored at band {code['band']} T{code['tap']}, valid {code['valid']}")
+    if not status & OUTSIDE:
+        problems.append("no status for a tap outside the window")
+    if status & CAL_ERROR:
+        problems.append("calibration error raised")
+    others = [n for n in RATIOS if n != 12 and not 12 <= codes[n]["tap"] <= 20]
+    if others:
+        problems.append(f"taps outside the window at {others}")
+    assert not problems, "; ".join(problems)
 
 
 async def trimmed_calibration(dut, unit_scale):

@@ -6,13 +6,14 @@ from model.plant import Controls, Plant
 
 PERIOD_NS = 20
 CONTROL, RATIO, STATUS, COUNT, VALID = 0, 1, 2, 3, 4
-EDGE_INDEX, EDGE_COUNT = 5, 13
+EDGE_INDEX, EDGE_COUNT, GAIN_INDEX, GAIN = 5, 13, 14, 15
 ENABLE, CALIBRATE, CLEAR_ERROR, SKIP_CALIBRATION, SELF_TEST = 1, 2, 4, 8, 16
-LOCK, CAL_ERROR, DEVIATION, BUSY, REFUSED, TEST_DONE = 1, 2, 4, 8, 16, 32
+LOCK, CAL_ERROR, DEVIATION, BUSY, REFUSED, TEST_DONE, OUTSIDE = 1, 2, 4, 8, 16, 32, 64
 
-# controller states that can end a ratio's calibration in failure
+# controller states that can end a ratio's calibration in failure, and the trim's charge
 FAIL_STATE = 15
 FAIL_CAUSES = {8: "limit", 10: "gain", 13: "trim"}
+CHARGE_STATE, RISE_STATE = 11, 12
 
 CONTROL_NAMES = ("en_bias", "en_reg", "en_cp", "trim", "tap_sel", "tap_en",
                  "preset", "band", "ratio", "restart")
@@ -36,6 +37,13 @@ class Harness:
         self.restart_last = 1
         self.failures = []
         self.state_last = 0
+        self.charges = []
+        self.charge_start = None
+        self.write_cycle = None
+        self.closure_delays = []
+        self.wide_cycles = []
+        self.lock_changes = []
+        self.lock_last = 0
 
     async def start(self):
         dut = self.dut
@@ -68,18 +76,23 @@ class Harness:
         self.windows.clear()
         self.restart_last = 1
         self.failures.clear()
+        self.charges.clear()
+        self.closure_delays.clear()
+        self.wide_cycles.clear()
+        self.lock_changes.clear()
+        self.write_cycle = None
         await self.cycles(4)
         await FallingEdge(dut.clk_ref)
         dut.rst_n.value = 1
         await self.cycles(4)
 
     async def _plant_loop(self):
+        # The plant runs the reference cycle that began at the last rising edge. Its comparisons
+        # lie near that edge, so wide and above are driven half a cycle after it.
         dut = self.dut
         while True:
             plant = self.plant
             await FallingEdge(dut.clk_ref)
-            dut.wide.value = plant.wide
-            dut.above.value = plant.above()
             await ReadOnly()
             self.cycle += 1
             try:
@@ -89,17 +102,38 @@ class Harness:
                 values = dict(Controls().__dict__)
                 rst = 1
             values["rst"] = rst
+            if int(dut.we.value) == 1 and int(dut.addr.value) == RATIO:
+                self.write_cycle = self.cycle
             if self.restart_last and not values["restart"]:
                 self.closures.append((plant.rst_state, rst))
+                if self.write_cycle is not None:
+                    self.closure_delays.append(self.cycle - 1 - self.write_cycle)
+                    self.write_cycle = None
             self.restart_last = values["restart"]
             state = int(dut.sequencer.state.value)
             if state == FAIL_STATE and self.state_last != FAIL_STATE:
                 cause = FAIL_CAUSES.get(self.state_last, str(self.state_last))
                 self.failures.append((int(dut.sequencer.cal_slot.value) + 6, cause))
+            if state == CHARGE_STATE and self.state_last != CHARGE_STATE:
+                self.charge_start = plant.sourced
+            if state == RISE_STATE and self.state_last != RISE_STATE and self.charge_start is not None:
+                self.charges.append(plant.sourced - self.charge_start)
+                self.charge_start = None
             self.state_last = state
+            lock = int(dut.lock.value)
+            if lock != self.lock_last:
+                self.lock_changes.append((self.cycle, lock))
+                self.lock_last = lock
             if self.stop_mon_at is not None and self.cycle >= self.stop_mon_at:
                 plant.mon_dead = True
+            compared = len(plant.widths)
             plant.step(Controls(**values), rst)
+            if any(width > plant.wide_threshold for width in plant.widths[compared:]):
+                self.wide_cycles.append(self.cycle)
+            del plant.widths[:-4]
+            await Timer(1, unit="ps")
+            dut.wide.value = plant.wide
+            dut.above.value = plant.above()
 
     async def _mon_clock(self):
         # edges placed on a continuous time line so the rounding to 1 ps does not accumulate

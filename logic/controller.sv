@@ -15,7 +15,7 @@ module controller #(
     parameter int LOCK_TAP_HIGH = 20,
     parameter int TRIAL_CODE = 8,
     // charge rise in counts per unit of N, in sixteenths, at the wanted loop gain
-    parameter int RISE_PER_RATIO = 119
+    parameter int RISE_PER_RATIO = 122
 ) (
     input  logic        clk_ref,
     input  logic        rst_n,
@@ -56,11 +56,13 @@ module controller #(
     output logic        window_abort,
     output logic        window_valid,
     output logic        closed,
-    output logic        relock_clear,
     output logic        busy,
     output logic        cal_error,
     output logic        refused,
-    output logic [6:0]  valid
+    output logic [6:0]  valid,
+    output logic        outside,
+    input  logic [3:0]  read_gain_ratio,
+    output logic [7:0]  read_gain
 );
 
     typedef enum logic [4:0] {
@@ -69,7 +71,8 @@ module controller #(
         S_GAIN_HIGH, S_GAIN_LOW, S_CHARGE, S_RISE, S_TRIM,
         S_STORE, S_FAIL,
         S_OPEN, S_FLOAT, S_RELOCK, S_RUN,
-        S_MEASURE_SETTLE, S_MEASURE_WAIT, S_TEST
+        S_MEASURE_SETTLE, S_MEASURE_WAIT, S_TEST,
+        S_SELECT_DRAIN, S_WALK
     } state_t;
 
     state_t state, resume;
@@ -79,6 +82,40 @@ module controller #(
     logic [2:0] band_store [0:6];
     logic [4:0] tap_store [0:6];
     logic [3:0] trim_store [0:6];
+
+    // Tracking keeps each ratio's tap as a base and an offset in sixteenths of a tap. The
+    // base is the calibrated or written tap, and it takes the running ratio's own moves.
+    logic signed [9:0] shift_store [0:6];
+    logic [7:0] gain_store [0:6];
+    logic [5:0] weight [0:6];
+
+    function automatic logic [4:0] tap_now(input logic [4:0] base, input logic signed [9:0] shift);
+        logic signed [9:0] rounded;
+        logic signed [6:0] sum;
+        rounded = (shift + 10'sd8) >>> 4;
+        sum = $signed({2'b0, base}) + 7'(rounded);
+        if (sum < 0)
+            tap_now = 5'd0;
+        else if (sum > 7'sd31)
+            tap_now = 5'd31;
+        else
+            tap_now = sum[4:0];
+    endfunction
+
+    logic [4:0] tap_current [0:6];
+    for (genvar i = 0; i < 7; i++) begin : current_taps
+        assign tap_current[i] = tap_now(tap_store[i], shift_store[i]);
+    end
+
+    always_comb begin
+        outside = 1'b0;
+        for (int i = 0; i < 7; i++)
+            if (valid[i] && (tap_current[i] < 5'(LOCK_TAP_LOW) || tap_current[i] > 5'(LOCK_TAP_HIGH)))
+                outside = 1'b1;
+    end
+
+    assign read_gain = (read_gain_ratio >= 4'd6 && read_gain_ratio <= 4'd12)
+                       ? gain_store[read_gain_ratio[2:0] - 3'd6] : 8'd0;
 
     // band scan counts at T12, T16 and T20, index 3 * band + point
     logic [11:0] scan_count [0:23];
@@ -113,38 +150,88 @@ module controller #(
         endcase
     endfunction
 
-    // candidate (band, tap) from the scan counts
+    // Candidates pass through two register stages, one (band, tap) pair a cycle: the scan
+    // counts are picked first and the prediction's multiply runs in the next cycle.
     logic [2:0]  cand_band;
     logic [4:0]  cand_tap;
-    logic [11:0] cand_base, cand_next;
-    logic signed [13:0] cand_delta;
-    logic signed [6:0]  cand_offset;
-    logic signed [23:0] cand_pred;
-    logic signed [23:0] cand_diff;
-    logic [23:0] cand_err;
-    logic [4:0]  cand_dist;
-    logic        cand_ok;
+    logic        cand_issue;
 
-    always_comb begin
-        if (cand_tap <= 5'(MID_TAP)) begin
-            cand_base = scan_count[3 * cand_band];
-            cand_next = scan_count[3 * cand_band + 1];
-            cand_offset = $signed({2'b0, cand_tap}) - 7'(LOCK_TAP_LOW);
+    logic        pick_valid;
+    logic [2:0]  pick_band;
+    logic [4:0]  pick_tap;
+    logic [11:0] pick_base;
+    logic signed [13:0] pick_delta;
+    logic signed [6:0]  pick_offset;
+
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            pick_valid <= 1'b0;
+            pick_band <= '0;
+            pick_tap <= '0;
+            pick_base <= '0;
+            pick_delta <= '0;
+            pick_offset <= '0;
         end else begin
-            cand_base = scan_count[3 * cand_band + 1];
-            cand_next = scan_count[3 * cand_band + 2];
-            cand_offset = $signed({2'b0, cand_tap}) - 7'(MID_TAP);
+            pick_valid <= cand_issue;
+            pick_band <= cand_band;
+            pick_tap <= cand_tap;
+            if (cand_tap <= 5'(MID_TAP)) begin
+                pick_base <= scan_count[3 * cand_band];
+                pick_delta <= $signed({2'b0, scan_count[3 * cand_band + 1]}) - $signed({2'b0, scan_count[3 * cand_band]});
+                pick_offset <= $signed({2'b0, cand_tap}) - 7'(LOCK_TAP_LOW);
+            end else begin
+                pick_base <= scan_count[3 * cand_band + 1];
+                pick_delta <= $signed({2'b0, scan_count[3 * cand_band + 2]}) - $signed({2'b0, scan_count[3 * cand_band + 1]});
+                pick_offset <= $signed({2'b0, cand_tap}) - 7'(MID_TAP);
+            end
         end
-        cand_delta = $signed({2'b0, cand_next}) - $signed({2'b0, cand_base});
-        cand_pred = $signed({9'b0, cand_base, 3'b0}) + 24'(2 * cand_delta * cand_offset);
-        cand_diff = cand_pred - $signed({9'b0, target, 3'b0});
-        cand_err = cand_diff < 0 ? 24'(-cand_diff) : 24'(cand_diff);
-        cand_dist = cand_tap >= 5'(MID_TAP) ? cand_tap - 5'(MID_TAP) : 5'(MID_TAP) - cand_tap;
-        cand_ok = cand_tap >= 5'(LOCK_TAP_LOW) && cand_tap <= 5'(LOCK_TAP_HIGH)
-                  && cand_delta > 0 && cand_err <= 24'(cand_delta);
     end
 
-    logic        best_ok;
+    // prediction in eighths of a count, accepted within half a tap step
+    logic signed [23:0] pick_pred;
+    logic signed [23:0] pick_diff;
+    logic [23:0] pick_err;
+    logic        pick_near;
+
+    always_comb begin
+        pick_pred = $signed({9'b0, pick_base, 3'b0}) + 24'(2 * pick_delta * pick_offset);
+        pick_diff = pick_pred - $signed({9'b0, target, 3'b0});
+        pick_err = pick_diff < 0 ? 24'(-pick_diff) : 24'(pick_diff);
+        pick_near = pick_delta > 0 && pick_err <= 24'(pick_delta);
+    end
+
+    // class 2 lies in the lock window, class 1 outside it, class 0 is no crossing at all
+    logic        judge_valid;
+    logic [1:0]  judge_class;
+    logic [23:0] judge_err;
+    logic [4:0]  judge_dist;
+    logic [2:0]  judge_band;
+    logic [4:0]  judge_tap;
+
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            judge_valid <= 1'b0;
+            judge_class <= '0;
+            judge_err <= '0;
+            judge_dist <= '0;
+            judge_band <= '0;
+            judge_tap <= '0;
+        end else begin
+            judge_valid <= pick_valid;
+            judge_err <= pick_err;
+            judge_band <= pick_band;
+            judge_tap <= pick_tap;
+            judge_dist <= pick_tap >= 5'(MID_TAP) ? pick_tap - 5'(MID_TAP) : 5'(MID_TAP) - pick_tap;
+            if (!pick_near)
+                judge_class <= 2'd0;
+            else if (pick_tap >= 5'(LOCK_TAP_LOW) && pick_tap <= 5'(LOCK_TAP_HIGH))
+                judge_class <= 2'd2;
+            else
+                judge_class <= 2'd1;
+        end
+    end
+
+    logic [1:0]  best_class;
     logic [23:0] best_err;
     logic [4:0]  best_dist;
     logic [2:0]  best_band;
@@ -153,13 +240,28 @@ module controller #(
     logic        side_high;
 
     always_comb begin
-        if (cand_ok != best_ok)
-            best_better = cand_ok;
-        else if (cand_ok)
-            best_better = cand_dist < best_dist || (cand_dist == best_dist && cand_err < best_err);
+        if (judge_class != best_class)
+            best_better = judge_class > best_class;
+        else if (judge_class != 2'd0)
+            best_better = judge_dist < best_dist || (judge_dist == best_dist && judge_err < best_err);
         else
-            best_better = cand_err < best_err;
+            best_better = judge_err < best_err;
     end
+
+    // counting walk from a pair outside the window
+    logic        walk_first, walk_up, walk_counted;
+    logic [4:0]  walk_tap, walk_prev_tap;
+    logic [11:0] walk_prev;
+    logic [11:0] walk_miss, walk_prev_miss;
+    logic        walk_dir;
+    logic        walk_crossed, walk_end, walk_stuck;
+
+    assign walk_miss = measured >= target ? measured - target : target - measured;
+    assign walk_prev_miss = walk_prev >= target ? walk_prev - target : target - walk_prev;
+    assign walk_dir = walk_first ? measured < target : walk_up;
+    assign walk_crossed = !walk_first && (walk_up ? measured >= target : measured <= target);
+    assign walk_end = walk_dir ? walk_tap == 5'd31 : walk_tap == 5'd0;
+    assign walk_stuck = measured == 0 || (!walk_first && (walk_up ? measured <= walk_prev : measured >= walk_prev));
 
     // gain trim
     logic [11:0] gain_high, gain_low;
@@ -200,31 +302,108 @@ module controller #(
         endcase
     endfunction
 
-    // Tracking sets the comparator one tap either side of the stored tap in turn. Against
-    // the stored tap itself the tap would toggle every window while the plate lies between two.
+    // The comparator judges the plate against the midpoint above tap_sel, so an up probe sets
+    // the stored tap k and a down probe k - 1.
     logic probe_up, probe_armed;
     logic [4:0] run_tap;
     logic [4:0] probe_tap;
+    logic move_up, move_down;
 
-    assign run_tap = tap_store[slot];
-    always_comb begin
-        if (probe_up)
-            probe_tap = run_tap == 5'd31 ? 5'd31 : run_tap + 5'd1;
+    assign run_tap = tap_current[slot];
+    assign probe_tap = probe_up ? run_tap : (run_tap == 5'd0 ? 5'd0 : run_tap - 5'd1);
+    assign move_up = probe_up && above && run_tap != 5'd31;
+    assign move_down = !probe_up && !above && run_tap != 5'd0;
+
+    function automatic logic signed [9:0] follow(input logic signed [9:0] shift, input logic [5:0] step,
+                                                 input logic up);
+        logic signed [10:0] sum;
+        sum = up ? 11'(shift) + $signed({5'b0, step}) : 11'(shift) - $signed({5'b0, step});
+        if (sum > 11'sd496)
+            follow = 10'sd496;
+        else if (sum < -11'sd496)
+            follow = -10'sd496;
         else
-            probe_tap = run_tap == 5'd0 ? 5'd0 : run_tap - 5'd1;
+            follow = sum[9:0];
+    endfunction
+
+    // Weights of the other ratios, round(16 * Nj * dr / (Nr * dj)), one bit a cycle after each
+    // loop closure. They are ready long before the first probe is judged.
+    logic        weight_busy, weight_ready;
+    logic [2:0]  weight_slot;
+    logic [2:0]  weight_bit;
+    logic        weight_setup;
+    logic [16:0] weight_rest;
+    logic [12:0] weight_divisor;
+    logic [6:0]  weight_quotient;
+    logic        weight_over;
+    logic [3:0]  weight_ratio;
+    logic [16:0] weight_dividend;
+    logic [18:0] weight_shifted;
+
+    assign weight_ratio = {1'b0, weight_slot} + 4'd6;
+    assign weight_dividend = 17'(weight_ratio * gain_store[slot]) * 17'd32 + 17'(selected * gain_store[weight_slot]);
+    assign weight_shifted = {6'b0, weight_divisor} << weight_bit;
+
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            weight_busy <= 1'b0;
+            weight_ready <= 1'b0;
+            weight_slot <= '0;
+            weight_bit <= '0;
+            weight_setup <= 1'b0;
+            weight_rest <= '0;
+            weight_divisor <= '0;
+            weight_quotient <= '0;
+            weight_over <= 1'b0;
+            for (int i = 0; i < 7; i++)
+                weight[i] <= 6'd16;
+        end else if (state == S_FLOAT) begin
+            weight_busy <= 1'b1;
+            weight_ready <= 1'b0;
+            weight_slot <= '0;
+            weight_setup <= 1'b1;
+        end else if (weight_busy) begin
+            if (weight_setup) begin
+                weight_rest <= weight_dividend;
+                weight_divisor <= 13'(selected * gain_store[weight_slot]) << 1;
+                weight_over <= {4'b0, weight_dividend} >= (21'(selected * gain_store[weight_slot]) << 8);
+                weight_quotient <= '0;
+                weight_bit <= 3'd6;
+                weight_setup <= 1'b0;
+            end else begin
+                if ({2'b0, weight_rest} >= weight_shifted) begin
+                    weight_rest <= weight_rest - weight_shifted[16:0];
+                    weight_quotient[weight_bit] <= 1'b1;
+                end
+                if (weight_bit == 3'd0) begin
+                    if (gain_store[weight_slot] == 0)
+                        weight[weight_slot] <= 6'd16;
+                    else if (weight_over || weight_quotient[6])
+                        weight[weight_slot] <= 6'd63;
+                    else
+                        weight[weight_slot] <= weight_quotient[5:0] | 6'({2'b0, weight_rest} >= weight_shifted);
+                    weight_setup <= 1'b1;
+                    weight_slot <= weight_slot + 1'b1;
+                    if (weight_slot == 3'd6) begin
+                        weight_busy <= 1'b0;
+                        weight_ready <= 1'b1;
+                    end
+                end else
+                    weight_bit <= weight_bit - 1'b1;
+            end
+        end
     end
 
     logic ratio_ok;
     assign ratio_ok = ratio_data >= 4'd6 && ratio_data <= 4'd12;
 
     assign read_code = (read_ratio >= 4'd6 && read_ratio <= 4'd12)
-                       ? {trim_store[read_ratio[2:0] - 3'd6], tap_store[read_ratio[2:0] - 3'd6],
+                       ? {trim_store[read_ratio[2:0] - 3'd6], tap_current[read_ratio[2:0] - 3'd6],
                           band_store[read_ratio[2:0] - 3'd6]}
                        : 12'd0;
 
     assign busy = state != S_OFF && state != S_RUN;
     assign window_valid = state == S_RUN;
-    assign relock_clear = state == S_OPEN || state == S_FLOAT;
 
     logic running;
     assign running = state == S_OPEN || state == S_FLOAT || state == S_RELOCK || state == S_RUN;
@@ -258,12 +437,19 @@ module controller #(
             cal_slot <= '0;
             cand_band <= '0;
             cand_tap <= '0;
-            best_ok <= 1'b0;
+            cand_issue <= 1'b0;
+            best_class <= '0;
             best_err <= '1;
             best_dist <= '1;
             best_band <= '0;
             best_tap <= 5'(MID_TAP);
             side_high <= 1'b0;
+            walk_first <= 1'b0;
+            walk_up <= 1'b0;
+            walk_counted <= 1'b0;
+            walk_tap <= '0;
+            walk_prev_tap <= '0;
+            walk_prev <= '0;
             gain_high <= '0;
             gain_low <= '0;
             rise <= '0;
@@ -278,6 +464,8 @@ module controller #(
                 band_store[i] <= 3'd4;
                 tap_store[i] <= 5'(MID_TAP);
                 trim_store[i] <= 4'(TRIAL_CODE);
+                shift_store[i] <= '0;
+                gain_store[i] <= '0;
             end
             for (int i = 0; i < 24; i++)
                 scan_count[i] <= '0;
@@ -298,6 +486,7 @@ module controller #(
                 else if (code_ratio >= 4'd6 && code_ratio <= 4'd12) begin
                     band_store[code_ratio[2:0] - 3'd6] <= code_data[2:0];
                     tap_store[code_ratio[2:0] - 3'd6] <= code_data[7:3];
+                    shift_store[code_ratio[2:0] - 3'd6] <= '0;
                     trim_store[code_ratio[2:0] - 3'd6] <= code_data[11:8];
                     valid[code_ratio[2:0] - 3'd6] <= 1'b1;
                 end
@@ -385,26 +574,70 @@ module controller #(
                 S_RATIO: begin
                     cand_band <= '0;
                     cand_tap <= '0;
-                    best_ok <= 1'b0;
+                    cand_issue <= 1'b1;
+                    walk_first <= 1'b1;
+                    walk_counted <= 1'b0;
+                    best_class <= '0;
                     best_err <= '1;
                     best_dist <= '1;
                     state <= S_SELECT;
                 end
 
                 // one candidate a cycle, 8 bands by 32 taps
-                S_SELECT: begin
-                    if (best_better) begin
-                        best_ok <= cand_ok;
-                        best_err <= cand_err;
-                        best_dist <= cand_dist;
-                        best_band <= cand_band;
-                        best_tap <= cand_tap;
+                S_SELECT, S_SELECT_DRAIN: begin
+                    if (judge_valid && best_better) begin
+                        best_class <= judge_class;
+                        best_err <= judge_err;
+                        best_dist <= judge_dist;
+                        best_band <= judge_band;
+                        best_tap <= judge_tap;
                     end
-                    cand_tap <= cand_tap + 1'b1;
-                    if (cand_tap == 5'd31) begin
-                        cand_band <= cand_band + 1'b1;
-                        if (cand_band == 3'd7)
+                    if (state == S_SELECT) begin
+                        cand_tap <= cand_tap + 1'b1;
+                        if (cand_tap == 5'd31) begin
+                            cand_band <= cand_band + 1'b1;
+                            if (cand_band == 3'd7) begin
+                                cand_issue <= 1'b0;
+                                state <= S_SELECT_DRAIN;
+                            end
+                        end
+                    end else if (!cand_issue && !pick_valid && !judge_valid)
+                        state <= S_WALK;
+                end
+
+                // A pair outside the window, or no crossing at all, is counted tap by tap from
+                // its prediction until the count crosses the target.
+                S_WALK: begin
+                    if (walk_first && best_class == 2'd2)
+                        state <= S_LIMIT;
+                    else if (walk_first && !walk_counted) begin
+                        band <= best_band;
+                        tap_sel <= best_tap;
+                        walk_tap <= best_tap;
+                        walk_counted <= 1'b1;
+                        measure_preset <= 1'b1;
+                        resume <= S_WALK;
+                        timer <= 16'(SETTLE_CYCLES);
+                        state <= S_MEASURE_SETTLE;
+                    end else begin
+                        walk_first <= 1'b0;
+                        walk_up <= walk_dir;
+                        walk_prev <= measured;
+                        walk_prev_tap <= walk_tap;
+                        if (walk_crossed) begin
+                            best_tap <= walk_miss <= walk_prev_miss ? walk_tap : walk_prev_tap;
                             state <= S_LIMIT;
+                        end else if (measured == target || walk_end || walk_stuck) begin
+                            best_tap <= walk_tap;
+                            state <= S_LIMIT;
+                        end else begin
+                            walk_tap <= walk_dir ? walk_tap + 5'd1 : walk_tap - 5'd1;
+                            tap_sel <= walk_dir ? walk_tap + 5'd1 : walk_tap - 5'd1;
+                            measure_preset <= 1'b1;
+                            resume <= S_WALK;
+                            timer <= 16'(SETTLE_CYCLES);
+                            state <= S_MEASURE_SETTLE;
+                        end
                     end
                 end
 
@@ -453,10 +686,11 @@ module controller #(
                     end
                 end
 
-                // The detector's reset falls on the next falling edge. The next reference edge then
-                // sets up, and with the divider in restart nothing clears it, so the pump charges
-                // for CHARGE_CYCLES - 0.5 cycles.
+                // The detector's reset falls on the next falling edge and the next reference edge
+                // sets up. The pump is switched off CHARGE_CYCLES edges later, half a cycle before
+                // the reset returns, so it charges for exactly CHARGE_CYCLES reference periods.
                 S_CHARGE: if (timer == 0) begin
+                    en_cp <= 1'b0;
                     pfd_hold <= 1'b1;
                     measure_preset <= 1'b0;
                     resume <= S_RISE;
@@ -465,6 +699,7 @@ module controller #(
                 end
 
                 S_RISE: begin
+                    en_cp <= 1'b1;
                     rise <= $signed({1'b0, measured}) - $signed({1'b0, gain_low});
                     measure_preset <= 1'b1;
                     trim_step <= '0;
@@ -497,6 +732,8 @@ module controller #(
                         band_store[cal_slot] <= best_band;
                         tap_store[cal_slot] <= best_tap;
                         trim_store[cal_slot] <= trim_code;
+                        shift_store[cal_slot] <= '0;
+                        gain_store[cal_slot] <= gain_high - gain_low > 12'd255 ? 8'd255 : 8'(gain_high - gain_low);
                         valid[cal_slot] <= 1'b1;
                     end else begin
                         valid[cal_slot] <= 1'b0;
@@ -523,8 +760,10 @@ module controller #(
                     preset <= 1'b1;
                     ratio <= selected;
                     band <= band_store[slot];
-                    tap_sel <= tap_store[slot];
+                    tap_sel <= run_tap;
                     trim <= trim_store[slot];
+                    tap_store[slot] <= run_tap;
+                    shift_store[slot] <= '0;
                     probe_armed <= 1'b0;
                     if (timer == 0) begin
                         preset <= 1'b0;
@@ -554,13 +793,13 @@ module controller #(
                         probe_armed <= 1'b0;
                     else if (window_done) begin
                         probe_armed <= 1'b1;
-                        if (probe_armed) begin
+                        if (probe_armed && weight_ready) begin
                             probe_up <= !probe_up;
-                            for (int i = 0; i < 7; i++) begin
-                                if (probe_up && above && tap_store[i] != 5'd31)
-                                    tap_store[i] <= tap_store[i] + 5'd1;
-                                if (!probe_up && !above && tap_store[i] != 5'd0)
-                                    tap_store[i] <= tap_store[i] - 5'd1;
+                            if (move_up || move_down) begin
+                                tap_store[slot] <= move_up ? run_tap + 5'd1 : run_tap - 5'd1;
+                                for (int i = 0; i < 7; i++)
+                                    if (i != int'(slot) && valid[i])
+                                        shift_store[i] <= follow(shift_store[i], weight[i], move_up);
                             end
                         end
                     end

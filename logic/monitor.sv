@@ -8,11 +8,14 @@ module monitor (
     input  logic        abort,
     output logic [11:0] count,
     output logic        done,
-    output logic        deviation
+    output logic        deviation,
+    output logic        stalled
 );
 
     localparam int Width = 12;
     localparam int Tolerance = 2;
+    // a ring at 300 MHz leaves the snapshot unchanged for at most one cycle in a row
+    localparam int StallCycles = 3;
 
     // mon_clk domain
     // rst_n is released without a mon_clk synchroniser. The first increment
@@ -44,6 +47,25 @@ module monitor (
             gray_sync <= gray_meta;
         end
     end
+
+    // stalled counter
+    logic [Width-1:0] gray_last;
+    logic [1:0] unchanged;
+
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            gray_last <= '0;
+            unchanged <= '0;
+        end else begin
+            gray_last <= gray_sync;
+            if (gray_sync != gray_last)
+                unchanged <= '0;
+            else if (unchanged != 2'(StallCycles))
+                unchanged <= unchanged + 1'b1;
+        end
+    end
+
+    assign stalled = unchanged == 2'(StallCycles);
 
     // gray to binary
     logic [Width-1:0] snapshot;

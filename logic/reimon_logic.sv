@@ -39,6 +39,8 @@ module reimon_logic (
     localparam logic [3:0] ADDR_VALID = 4'h4;
     localparam logic [3:0] ADDR_EDGE_INDEX = 4'h5;
     localparam logic [3:0] ADDR_EDGE_COUNT = 4'hD;
+    localparam logic [3:0] ADDR_GAIN_INDEX = 4'hE;
+    localparam logic [3:0] ADDR_GAIN = 4'hF;
 
     // reset release
     logic reset_meta, reset_n;
@@ -65,18 +67,21 @@ module reimon_logic (
     // registers
     logic enable, skip_calibration;
     logic calibrate, clear_error, self_test, ratio_write, code_write;
-    logic [3:0] edge_index;
+    logic [3:0] edge_index, gain_index;
 
     always_ff @(posedge clk_ref or negedge reset_n) begin
         if (!reset_n) begin
             enable <= 1'b0;
             skip_calibration <= 1'b0;
             edge_index <= '0;
+            gain_index <= '0;
         end else if (we && addr == ADDR_CONTROL) begin
             enable <= wdata[0];
             skip_calibration <= wdata[3];
         end else if (we && addr == ADDR_EDGE_INDEX)
             edge_index <= wdata[3:0];
+        else if (we && addr == ADDR_GAIN_INDEX)
+            gain_index <= wdata[3:0];
     end
 
     assign calibrate = we && addr == ADDR_CONTROL && wdata[1];
@@ -86,7 +91,7 @@ module reimon_logic (
     assign code_write = we && addr >= 4'd6 && addr <= 4'd12;
 
     // monitor
-    logic        window_abort, window_valid, window_done, window_deviation;
+    logic        window_abort, window_valid, window_done, window_deviation, stalled;
     logic [11:0] window_count;
 
     monitor monitor_counter (
@@ -97,12 +102,14 @@ module reimon_logic (
         .abort(window_abort),
         .count(window_count),
         .done(window_done),
-        .deviation(window_deviation)
+        .deviation(window_deviation),
+        .stalled(stalled)
     );
 
     // sequencer and calibration
-    logic        pfd_hold, closed, relock_clear, busy, refused, deviation;
+    logic        pfd_hold, closed, busy, refused, deviation, outside;
     logic [6:0]  valid;
+    logic [7:0]  gain;
     logic [11:0] read_code, edge_count;
     logic        test_done;
 
@@ -142,11 +149,13 @@ module reimon_logic (
         .window_abort(window_abort),
         .window_valid(window_valid),
         .closed(closed),
-        .relock_clear(relock_clear),
         .busy(busy),
         .cal_error(cal_error),
         .refused(refused),
-        .valid(valid)
+        .valid(valid),
+        .outside(outside),
+        .read_gain_ratio(gain_index),
+        .read_gain(gain)
     );
 
     // The detector's reset is released on the falling edge after the restart is released,
@@ -162,8 +171,9 @@ module reimon_logic (
         .clk_ref(clk_ref),
         .rst_n(reset_n),
         .closed(closed),
-        .clear(relock_clear),
         .wide(wide_sync),
+        .stalled(stalled),
+        .slot(ratio[2:0] - 3'd6),
         .window_valid(window_valid),
         .window_done(window_done),
         .window_deviation(window_deviation),
@@ -179,11 +189,13 @@ module reimon_logic (
             case (addr)
                 ADDR_CONTROL: rdata <= {12'd0, skip_calibration, 2'd0, enable};
                 ADDR_RATIO:   rdata <= {12'd0, ratio};
-                ADDR_STATUS:  rdata <= {10'd0, test_done, refused, busy, deviation, cal_error, lock};
+                ADDR_STATUS:  rdata <= {9'd0, outside, test_done, refused, busy, deviation, cal_error, lock};
                 ADDR_COUNT:   rdata <= {4'd0, window_count};
                 ADDR_VALID:   rdata <= {3'd0, valid, 6'd0};
                 ADDR_EDGE_INDEX: rdata <= {12'd0, edge_index};
                 ADDR_EDGE_COUNT: rdata <= {4'd0, edge_count};
+                ADDR_GAIN_INDEX: rdata <= {12'd0, gain_index};
+                ADDR_GAIN:    rdata <= {8'd0, gain};
                 default:      rdata <= (addr >= 4'd6 && addr <= 4'd12)
                                        ? {valid[addr[2:0] - 3'd6], 3'd0, read_code} : 16'd0;
             endcase

@@ -44,7 +44,9 @@ class Plant:
         self.vdd = data["vdd"]
         self.period = 1.0 / data["ref_hz"]
         taps = data["taps"]
-        self.tap_low, self.tap_high, self.tap_count = taps["low"], taps["high"], taps["count"]
+        self.tap_count = taps["count"]
+        steps = [taps["step"] if k < taps["knee"] else taps["upper_step"] for k in range(self.tap_count - 1)]
+        self.taps = taps["t0"] + np.concatenate(([0.0], np.cumsum(steps)))
         flt = data["filter"]
         self.r, self.c1, self.c2 = flt["r"], flt["c1"], flt["c2"]
         self.preset_tau = flt["preset_tau"]
@@ -74,6 +76,7 @@ class Plant:
         self.reset()
 
     def reset(self):
+        self.sourced = 0.0
         self.plate = 0.0
         self.vctrl = 0.0
         self.phase = 0.0
@@ -90,7 +93,11 @@ class Plant:
 
     # block curves
     def tap_voltage(self, tap):
-        return self.vdd * (self.tap_low + (self.tap_high - self.tap_low) * tap / (self.tap_count - 1))
+        return float(np.interp(tap, np.arange(self.tap_count), self.taps))
+
+    def tap_position(self, volts):
+        """Fractional tap of a voltage on the string."""
+        return float(np.interp(volts, self.taps, np.arange(self.tap_count)))
 
     def ring_hz(self, band, vctrl):
         mid = self.band0_mid * self.band_step ** band
@@ -110,13 +117,23 @@ class Plant:
         return self.ring_hz(self.controls.band, self.vctrl) / 8 * self.mon_scale
 
     def above(self):
+        # the comparator judges the plate against the midpoint of tap_sel and the tap above it
         c = self.controls
-        return int(bool(c.tap_en) and self.plate > self.tap_voltage(c.tap_sel))
+        top = min(c.tap_sel + 1, self.tap_count - 1)
+        threshold = (self.tap_voltage(c.tap_sel) + self.tap_voltage(top)) / 2
+        return int(bool(c.tap_en) and self.plate > threshold)
+
+    def delay_feedback(self, seconds):
+        """Move the divider's next edges later, as a phase kick."""
+        hz = self.ring_hz(self.controls.band, self.vctrl)
+        self.phase -= hz * seconds
 
     # filter: constant pump current for a time h, exact
     def _filter(self, h, amps):
         if h <= 0:
             return
+        if amps > 0:
+            self.sourced += h
         charge = self.c1 * self.plate + self.c2 * self.vctrl + amps * h
         difference = self.vctrl - self.plate
         steady = amps * self.tau2 / self.c2

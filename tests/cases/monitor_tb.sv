@@ -10,6 +10,7 @@ module monitor_tb;
     logic [11:0] count;
     logic done;
     logic deviation;
+    logic stalled;
 
     real half_period = 0.0;
     int failures = 0;

@@ -5,9 +5,12 @@ vdd = 1.2
 ref_hz = 50e6
 
 [taps]
-# Tk lies at vdd * (low + (high - low) * k / 31)
-low = 0.386
-high = 0.70
+# The string hangs from vref (0.850 V at typical), so the taps do not follow vdd. Tk lies at
+# t0 + k * step up to T(knee), and the taps above the knee are upper_step apart.
+t0 = 0.4632
+step = 0.010865
+knee = 22
+upper_step = 0.003884
 count = 32
 
 [filter]
@@ -28,8 +31,8 @@ vreg_ratio = 1.25
 band0_mid_hz = 282e6
 band_step = 1.15
 # relative gain d(ln f)/d(vctrl) per volt, given at vreg points (T0, mid string, T31)
-gain_vreg = [0.5790, 0.8145, 1.0500]
-gain_per_volt = [4.5, 4.4, 2.3]
+gain_vreg = [0.5790, 0.7895, 0.9215]
+gain_per_volt = [4.5, 4.41, 3.45]
 
 [detector]
 # lock-window cell threshold on the longer of the up and down pulses
