@@ -397,6 +397,8 @@ async def tracked_drift(dut, scale):
     dut._log.info("ring x%.2f: plate at T%.2f, running tap T%d to T%d in steps %s, gains %s", scale,
                   plate_tap, before[9]["tap"], after[9]["tap"], steps, gains)
     problems = []
+    if not all(gains.values()):
+        problems.append(f"gain differences not stored: {gains}")
     if after[9]["tap"] != round(plate_tap):
         problems.append(f"running tap T{after[9]['tap']} with the plate at T{plate_tap:.2f}")
     if not moves or any(step != (1 if moves > 0 else -1) for step in steps):

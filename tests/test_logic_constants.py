@@ -35,7 +35,7 @@ def test_trim_bounds_follow_the_pump():
 def test_rise_target_holds_code_8():
     # the count rise of the gain trim's charge at code 8, per unit of N, in sixteenths
     text = CONTROLLER.read_text()
-    cycles = parameter(text, "CHARGE_CYCLES") - 0.5
+    cycles = parameter(text, "CHARGE_CYCLES")
     plant = Plant()
     volts = plant.pump_amps(8) * cycles * 20e-9 / (plant.c1 + plant.c2)
     rises = []

@@ -20,8 +20,18 @@ def preset(plant, tap, band=5, cycles=20):
 def test_tap_string_ends():
     plant = Plant()
     assert plant.tap_voltage(0) == pytest.approx(0.4632, abs=1e-4)
-    assert plant.tap_voltage(31) == pytest.approx(0.840, abs=1e-4)
-    assert plant.tap_voltage(16) - plant.tap_voltage(15) == pytest.approx(0.01215, abs=1e-4)
+    assert plant.tap_voltage(22) == pytest.approx(0.7022, abs=1e-4)
+    assert plant.tap_voltage(31) == pytest.approx(0.7372, abs=1e-4)
+    assert plant.tap_voltage(16) - plant.tap_voltage(15) == pytest.approx(0.010865, abs=1e-6)
+    assert plant.tap_voltage(23) - plant.tap_voltage(22) == pytest.approx(0.003884, abs=1e-6)
+    assert plant.tap_position(plant.tap_voltage(17.25)) == pytest.approx(17.25)
+
+
+def test_taps_do_not_follow_vdd():
+    data = load()
+    data["vdd"] = 1.08
+    low = Plant(data)
+    assert [low.tap_voltage(k) for k in range(32)] == [Plant().tap_voltage(k) for k in range(32)]
 
 
 def test_pump_codes_geometric():
@@ -123,19 +133,50 @@ def test_monitor_clock_and_comparator():
     assert plant.mon_hz() == pytest.approx(plant.ring_hz(5, plant.vctrl) / 8)
     plant.mon_dead = True
     assert plant.mon_hz() == 0.0
-    plant.step(running(plant, tap_sel=15), 1)
-    assert plant.above() == 1
-    plant.step(running(plant, tap_sel=17), 1)
+
+
+@pytest.mark.parametrize("offset, probes", [(0.3, {15: 1, 16: 0}), (-0.3, {15: 1, 16: 0}),
+                                            (0.7, {16: 1, 17: 0}), (-0.7, {14: 1, 15: 0})])
+def test_comparator_at_midpoints(offset, probes):
+    # tap_sel = s compares the plate with the midpoint of Ts and Ts+1
+    plant = Plant()
+    preset(plant, 16, cycles=40)
+    plant.plate = plant.tap_voltage(16 + offset)
+    for tap, above in probes.items():
+        plant.controls = running(plant, tap_sel=tap)
+        assert plant.above() == above
+    plant.controls = running(plant, tap_sel=15, tap_en=0)
     assert plant.above() == 0
-    plant.step(running(plant, tap_sel=15, tap_en=0), 1)
+    plant.plate = plant.tap_voltage(31) - 1e-3
+    plant.controls = running(plant, tap_sel=31)
     assert plant.above() == 0
+
+
+def test_trim_charge_time():
+    plant = Plant()
+    preset(plant, 10)
+    plant.step(running(plant, tap_sel=10), 0)
+    for _ in range(48):
+        plant.step(running(plant, tap_sel=10), 0)
+    plant.step(running(plant, tap_sel=10, en_cp=0), 1)
+    assert plant.sourced == pytest.approx(48 * 20e-9, abs=1e-15)
+
+
+def test_phase_kick_widens_the_next_comparison():
+    plant = Plant()
+    close_loop(plant, 5, 17, 12, 300)
+    plant.delay_feedback(3e-9)
+    plant.widths.clear()
+    for _ in range(2):
+        plant.step(running(plant, tap_sel=17, band=5, ratio=12, restart=0), 0)
+    assert max(plant.widths) == pytest.approx(3e-9, rel=0.1)
 
 
 def test_missing_or_garbled_data(tmp_path):
     with pytest.raises(FileNotFoundError):
         load(tmp_path / "none.toml")
     broken = tmp_path / "broken.toml"
-    broken.write_text('vdd = 1.2\nref_hz = 50e6\n[taps]\nlow = 0.386\n')
+    broken.write_text('vdd = 1.2\nref_hz = 50e6\n[taps]\nt0 = 0.4632\n')
     with pytest.raises(KeyError):
         Plant(load(broken))
     garbled = tmp_path / "garbled.toml"
