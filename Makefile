@@ -4,7 +4,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test check gds layout-plot loop ring pump preset divider pfdstart regulator lockwindow ripple pfdcp monitor model logic synth signoff loop-behavioural whole-loop
+.PHONY: setup test check gds layout-plot loop ring pump preset divider pfdstart regulator lockwindow ripple pfdcp monitor model logic synth timing signoff loop-behavioural whole-loop
 
 $(PYTHON): requirements.txt
 	python3 -m venv $(VENV)
@@ -30,6 +30,15 @@ synth:
 	mkdir -p build/synth
 	yosys -q -l build/synth/yosys.log -p "read_slang $(LOGIC_SOURCES) --top reimon_logic; synth -top reimon_logic; check -assert; select -assert-none t:\$$dlatch t:\$$adlatch t:\$$dlatchsr t:\$$_DLATCH_* t:\$$_DLATCHSR_*; stat" 
 	@echo "synthesis: no latches"
+
+# The logic mapped onto the kit's slow cells (1.08 V, 125 C) and timed against its SDC with a 5 % derate.
+# There are no wires and no buffer trees, so the reset net's recovery is not meaningful here.
+SLOW_LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+timing:
+	mkdir -p build/timing
+	yosys -q -l build/timing/yosys.log -p "read_liberty -lib $(SLOW_LIBERTY); read_slang $(LOGIC_SOURCES) --top reimon_logic; synth -top reimon_logic -flatten; dfflibmap -liberty $(SLOW_LIBERTY); abc -liberty $(SLOW_LIBERTY) -D 20000; hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; opt_clean -purge; check -assert; write_verilog -noattr -noexpr build/timing/reimon_logic.v"
+	LIBERTY=$(SLOW_LIBERTY) NETLIST=build/timing/reimon_logic.v sta -exit logic/timing.tcl > build/timing/sta.log
+	grep -E "^worst slack|^tns" build/timing/sta.log
 
 # the two-run lock: settling run on the fitted oscillator, then ten cycles of the whole deck
 loop: $(PYTHON)

@@ -6,8 +6,8 @@ The logic starts the macro, calibrates a band and pump code for every ratio, clo
 |---|---|---|
 | reimon_logic | reimon_logic.sv | top level, reset release, register bus, detector reset |
 | controller | controller.sv | sequencer, band search, gain trim, stored codes, tap tracking, self-test |
-| lock_detect | lock_detect.sv | lock on phase, loss of lock on phase or count |
-| monitor | monitor.sv | ring/8 count over 256 reference cycles, deviation from 32N |
+| lock_detect | lock_detect.sv | lock on phase, loss of lock on phase, a stalled count or a deviating count, deviation flag of each ratio |
+| monitor | monitor.sv | ring/8 count over 256 reference cycles, deviation from 32N, stalled count |
 | synchronizer | synchronizer.sv | two-flop synchronizer for `wide` and `above` |
 
 ## Ports of reimon_logic
@@ -31,10 +31,10 @@ The logic starts the macro, calibrates a band and pump code for every ratio, clo
 | ratio | out | 4 | divide ratio N |
 | restart | out | 1 | holds the divider in its start state |
 | rst | out | 1 | PFD reset, high holds both flip-flops, changed on the falling edge of clk_ref |
-| above | in | 1 | comparator, C1 plate above the selected tap (asynchronous) |
+| above | in | 1 | comparator, C1 plate above the midpoint of the selected tap and the one above it, or above T31 when T31 is selected (asynchronous) |
 | wide | in | 1 | lock-window cell, last up or down pulse longer than about 1 ns (asynchronous) |
 | mon_clk | in | 1 | prescaler output, ring/8 |
-| lock | out | 1 | loop locked, as in the status register |
+| lock | out | 1 | loop locked, as in the status register, driven by a flip-flop |
 | cal_error | out | 1 | sticky calibration error, as in the status register |
 
 rst_n sets every output to a known value. After reset the macro is off, with restart and rst high.
@@ -47,12 +47,14 @@ The bus is synchronous to clk_ref. A write takes effect at the rising edge where
 |---|---|---|---|
 | 0x0 | CONTROL | read/write | [0] enable, [1] calibrate, [2] clear_error, [3] skip_calibration, [4] self_test |
 | 0x1 | RATIO | read/write | [3:0] divide ratio |
-| 0x2 | STATUS | read | [0] lock, [1] cal_error, [2] deviation, [3] busy, [4] refused, [5] test_done |
+| 0x2 | STATUS | read | [0] lock, [1] cal_error, [2] deviation, [3] busy, [4] refused, [5] test_done, [6] outside |
 | 0x3 | COUNT | read | [11:0] count of the last complete monitor window |
 | 0x4 | VALID | read | bit N is set when ratio N (6 to 12) holds valid codes |
 | 0x5 | EDGE_INDEX | read/write | [3:0] self-test result shown at EDGE_COUNT, 2·band + limit (limit 0 at T0, 1 at T31) |
 | 0x6 to 0xC | CODES | read/write | at address N: [2:0] band, [7:3] tap, [11:8] trim, [15] valid (read only) |
 | 0xD | EDGE_COUNT | read | [11:0] self-test count selected by EDGE_INDEX |
+| 0xE | GAIN_INDEX | read/write | [3:0] ratio N whose gain count is shown at GAIN |
+| 0xF | GAIN | read | [7:0] gain count d of ratio GAIN_INDEX, 0 for N outside 6 to 12 |
 
 | Field | Meaning |
 |---|---|
@@ -64,12 +66,14 @@ The bus is synchronous to clk_ref. A write takes effect at the rising edge where
 | RATIO | a write requests ratio N, and a read returns the ratio driven to the divider |
 | lock | 64 consecutive comparisons under the lock window with no deviating monitor window since |
 | cal_error | a ratio failed calibration, or a write asked for a ratio without valid codes |
-| deviation | the last monitor window of the running loop counted more than 2 away from 32N |
+| deviation | the last monitor window of the running ratio counted more than 2 away from 32N |
 | busy | start-up, calibration or loop closure in progress |
 | refused | the last ratio or code write was refused, or a calibrate or self_test request came while the macro was not running |
 | test_done | a self-test has finished since the last one started |
+| outside | a ratio with valid codes has its stored tap outside the lock window T12 to T20 |
+| gain count d | the count at T(t+2) less the count at T(t−2) in the ratio's last passing calibration, saturating at 255 |
 
-A RATIO write is accepted while the macro is off if N lies in 6 to 12, and while it runs if ratio N also holds valid codes. Any other RATIO write, and a CODES write during start-up or calibration, is refused and sets `refused`. A refused write of a ratio whose codes are invalid also sets cal_error. A CODES write marks the ratio valid and is used at the next loop closure of that ratio.
+A RATIO write is accepted while the macro is off if N lies in 6 to 12, and while it runs if ratio N also holds valid codes. Any other RATIO write, and a CODES write during start-up or calibration, is refused and sets `refused`. A refused write of a ratio whose codes are invalid also sets cal_error. A CODES write marks the ratio valid, makes the written tap the ratio's base tap with no tracking offset, and is used at the next loop closure of that ratio. It leaves the ratio's gain count as it was, which is 0 after reset.
 
 ## Start-up
 
@@ -89,19 +93,23 @@ Every count in the calibration is one monitor window. The controller sets band a
 
 ### Band search
 
-Each band is counted at T12, T16 and T20, which is 24 windows for all ratios. For a ratio N with target count 32N, the controller then visits every (band, tap) pair in turn, one a cycle, and predicts its count by linear interpolation between the two nearest measured taps of that band, extrapolating outside T12 to T20. A pair is a candidate when its tap lies in the lock window T12 to T20, where the pass device keeps its headroom, and its prediction lies within half a tap step of the target. Among the candidates the pair with the tap nearest T16 wins, and between equal distances the smaller error. When no pair qualifies, the pair with the smallest error over the whole string is taken, and the limit check decides.
+Each band is counted at T12, T16 and T20, which is 24 windows for all ratios. For a ratio N with target count 32N, the controller then visits every (band, tap) pair in turn, one a cycle, and predicts its count by linear interpolation between the two nearest measured taps of that band, extrapolating outside T12 to T20. The pairs pass through two register stages, the first picking the band's counts and the second forming the prediction, so the multiply has a reference period to itself and the search of one ratio takes about 260 cycles.
+
+A pair whose prediction lies within half a tap step of the target is a candidate. Candidates in the lock window T12 to T20, where the pass device keeps its headroom, rank above those outside it. Within each rank the pair with the tap nearest T16 wins, and between equal distances the smaller error. When no pair qualifies, the pair with the smallest error over the whole string is taken.
+
+A pair from the window is stored as predicted. Any other pair rests on an extrapolation, so it is counted at its own tap first. The controller then counts one tap at a time toward the target until the count crosses it, at the end of the string, or when the count stops moving toward the target (a count of 0 included), and keeps the counted tap nearer the target. A stored tap outside the window sets `outside` in STATUS and is not an error in itself.
 
 The chosen band is then counted at the control limit on the target's side, T31 when the target lies above the band's count at T16 and T0 otherwise. A limit count short of the target, or a count of 0, fails the ratio.
 
 ### Gain trim
 
-The filter is preset to two taps four steps apart around the chosen tap (T(t−2) and T(t+2), moved inside the string at its ends) and counted at each. A ring gain under 1/32 of the target count over those four taps fails the ratio. From the lower tap, with the preset off, the pump code set to 8 and the divider held in restart, the controller releases the PFD reset for 48 cycles. The first reference edge sets up, and no feedback edge clears it, so the pump charges the filter for 47.5 reference cycles. The rise of the count over the lower tap's count is Icp·Kvco/(C1 + C2) at code 8, in counts.
+The filter is preset to two taps four steps apart around the chosen tap (T(t−2) and T(t+2), moved inside the string at its ends) and counted at each. The difference of the two counts is the ratio's gain count d, which tap tracking uses. A gain count under 1/32 of the target count fails the ratio. From the lower tap, with the preset off, the pump code set to 8 and the divider held in restart, the controller releases the PFD reset. The next reference edge sets up, and no feedback edge clears it. The controller switches the pump off (en_cp low) on the 48th edge after that one and sets the reset again half a cycle later, so the pump charges the filter for exactly 48 reference periods (CHARGE_CYCLES, 960 ns). en_cp returns high once the count after the charge is taken. The rise of the count over the lower tap's count is Icp·Kvco/(C1 + C2) at code 8, in counts.
 
-The wanted rise is N·119/16 counts, the rise that code 8 gives with the typical block data. The wanted current against code 8 is the wanted rise over the measured rise, and it is compared with the 15 geometric means of adjacent code currents (from the pump's stage ratios 14/13, 15/13, 4/3 and 16/9, in units of 1/1024). The code is the number of means that it exceeds. A wanted current more than half a step beyond code 0 or code 15 fails the ratio.
+The wanted rise is N·122/16 counts (RISE_PER_RATIO), the mean rise per unit of N that code 8 gives at the central lock points of the typical block data. The wanted current against code 8 is the wanted rise over the measured rise, and it is compared with the 15 geometric means of adjacent code currents (from the pump's stage ratios 14/13, 15/13, 4/3 and 16/9, in units of 1/1024). The code is the number of means that it exceeds. A wanted current more than half a step beyond code 0 or code 15 fails the ratio.
 
 ### Results and errors
 
-A ratio that passes stores its band, tap and trim and is marked valid. A ratio that fails is marked invalid, sets the sticky cal_error, and keeps its previous codes. At the end the selected ratio is loaded and the loop closed, on its kept codes if it failed.
+A ratio that passes stores its band, tap, trim and gain count, clears its tracking offset and is marked valid. A ratio that fails is marked invalid, sets the sticky cal_error, and keeps its previous codes. At the end the selected ratio is loaded and the loop closed, on its kept codes if it failed.
 
 ## Self-test
 
@@ -116,35 +124,55 @@ A ratio write while running, and the end of a calibration, run the same sequence
 3. restart falls on a rising edge of clk_ref, and rst falls on the next falling edge. The divider's first feedback edge comes N ring cycles after its release, close to the next reference edge, so the PFD's first comparison pairs those two edges. A reset released with the restart still held would let the reference set up with no feedback edge to clear it, and the loop would start a cycle off.
 4. The monitor window stays in abort for 160 cycles (3.2 us) after closure and then runs continuously, locked or not.
 
-Since every write aborts the running window, a ratio change never shows as a deviation.
+Since every write aborts the running window, a ratio change never shows as a deviation. From the write's clock edge to the edge on which restart falls is PRESET_CYCLES + FLOAT_CYCLES + 2 = 22 cycles, which `closure_cycles()` in `model/sequence.py` reads from the controller's parameters and the bench measures at every ratio change. lock falls on the edge after the write.
 
 ## Lock
 
-`wide` and `above` pass through two-flop synchronizers. The lock detector counts consecutive cycles with `wide` low while the loop is closed, and any high cycle restarts the count. Lock is declared at 64 cycles and lost on the first high `wide`. Each monitor window of the running loop sets or clears the deviation flag, and lock is held off while the flag is set, so after a bad count lock can return only after a good window. Loop closure clears the flag.
+`wide` and `above` pass through two-flop synchronizers. The lock detector counts consecutive cycles with `wide` low while the loop is closed, and any high cycle restarts the count. Lock is declared at 64 cycles and lost on the first high `wide`. A wide comparison on a reference edge therefore drops lock on the third edge after it, and the last wide comparison of a disturbance is followed by lock on the 67th edge. The lock output is a flip-flop.
+
+The lock-window cell changes `wide` only when a comparison ends, so a comparison that never ends (a dead ring, a divider that stops) leaves it low. The monitor therefore also watches its synchronised Gray count, and when the count has not changed for three reference cycles it reports a stalled count, which restarts the lock count like a wide comparison. A ring at 300 MHz moves the count at least every other cycle, and any ring below about 133 MHz is reported as stalled. A ring that stops while locked drops lock within 6 cycles in the bench. A single lost feedback edge ends its comparison a reference period later, which reads as wide.
+
+Each ratio has its own deviation flag. A monitor window of the running loop sets or clears the flag of the ratio it counted, and lock is held off while the running ratio's flag is set. Loop closures, ratio writes and calibrations leave the flags alone, so after a bad count lock returns only after a good window of that ratio, whatever is written meanwhile. Reset clears every flag.
 
 ## Tap tracking
 
-While locked, the comparator is set one tap above and one tap below the running ratio's stored tap in turn, changing at the end of each monitor window. At the next window's end, a plate above the upper tap moves the stored tap up one step, and a plate below the lower tap moves it down. The same step is applied to the stored tap of every ratio, saturating at T0 and T31, so a temperature drift seen at one ratio corrects every preset. Comparing against the stored tap itself would toggle it every window whenever the plate lies between two taps, and drag every other ratio with it. The first window after lock only sets the comparator.
+While locked, the comparator probes the half-step points either side of the running ratio's stored tap k, alternating once a monitor window. An up probe sets tap_sel = k and asks whether the plate lies above k + 1/2, and a down probe sets tap_sel = k − 1 and asks whether it lies above k − 1/2. At the end of the window an up probe with `above` high moves the stored tap to k + 1 (not beyond T31), and a down probe with `above` low moves it to k − 1 (not below T0), so the tap settles on the one nearest the plate. The first window after lock only sets the comparator.
+
+Each ratio keeps a base tap and a signed offset in sixteenths of a tap, and its stored tap is the base plus floor((offset + 8)/16), held to T0 to T31. Calibration and CODES writes set the base and clear the offset. When a ratio's loop closes, its stored tap as it stands becomes its base and its offset is cleared, and its own moves then step the base.
+
+Every other ratio j with valid codes follows each move s = ±1 of the running ratio r. Its offset changes by s·q_j, saturating at ±496, where
+
+q_j = round(16·N_j·d_r / (N_r·d_j)), at most 63, and 16 when d_j = 0.
+
+The weights are worked out by a serial divider in the first 56 cycles after each loop closure, while the window is still held. Since every tap of the lock window is one step (10.865 mV at nominal vref) and a count is 32N at its target, d/N is a ratio's relative gain per tap, and q_j converts a step of r into the taps that j needs for the same fractional drift. A ratio whose codes were written over the bus has d = 0 until it is calibrated, and it then follows every step one for one.
+
+## Timing constraints
+
+`logic/reimon_logic.sdc` constrains clk_ref at 20 ns and mon_clk at 7.1 ns. The ring bench's range_high at the fast corner and −40 C is 1125 MHz, and mon_clk is the ring divided by 8. The Gray count into the reference domain is bounded by a maximum delay of one mon_clk period rather than cut, so its bits always arrive within one count of each other. Paths from the reference domain into the counter (its reset) are false, as are `above`, `wide` and `rst_n`, which reach flip-flops through synchronizers only. The bus ports carry 5 ns of input and output delay and the macro controls 2 ns of output delay.
 
 ## Testbench
 
-`python3 -m benches.logic` builds the logic with Icarus and runs the cocotb cases of `benches/logic_cases.py` against the plant of `model/plant.py`. The plant steps once a reference cycle. It integrates the pump into the series R and C1 with C2 exactly between detector events, runs the divider and the tri-state PFD as event models with rst, and gives mon_clk from each band's curve against vctrl, `above` from the plate and `wide` from the last pulse width. Its block data are in `tests/cases/plant_typical.toml` (R = 4.5 kOhm, C1 = 140 pF, C2 = 2.8 pF, 8.115 uA at code 8, bands 15 % apart from 282 MHz at mid string, about 2.6 GHz/V at 600 MHz).
+`python3 -m benches.logic` builds the logic with Icarus and runs the cocotb cases of `benches/logic_cases.py` against the plant of `model/plant.py`. The plant steps once a reference cycle. It integrates the pump into the series R and C1 with C2 exactly between detector events, runs the divider and the tri-state PFD as event models with rst, and gives mon_clk from each band's curve against vctrl, `above` from the plate against the midpoint of two taps and `wide` from the last pulse width. Since the plant has run the whole reference cycle by the falling edge, `wide` and `above` are driven then, half a cycle after the comparisons they report. Its block data are in `tests/cases/plant_typical.toml` (R = 4.5 kOhm, C1 = 140 pF, C2 = 2.8 pF, 8.115 uA at code 8, bands 15 % apart from 282 MHz at mid string, about 2.6 GHz/V at 600 MHz). Its taps are the string's fixed voltages at nominal vref, T0 = 0.4632 V and 10.865 mV steps to T22, then 3.884 mV steps to T31 = 0.7372 V, and the ring's gain points lie at the vreg of T0, mid string and T31.
 
 | Case | Passes when |
 |---|---|
 | reset_unknowns | no output and no register read is x or z during and after reset |
-| calibration | ratio and code writes refused while it runs, no error, every ratio valid, preset within 3 % of N·50 MHz, tap in T12 to T20, trim within 1 of the nearest code, then lock |
-| ratio_changes | all 42 changes, each at a random point of a window (seed 20261221), relock, no deviation, every count within 1 of 32N, rst released half a cycle after restart at every closure, ratio 13 refused |
+| calibration | ratio and code writes refused while it runs, no error, outside clear, every ratio valid at the most central pair within half a tap step of its target (band and tap equal), preset within 3 % of N·50 MHz, trim within 1 of the nearest code, every trim charge exactly CHARGE_CYCLES reference periods as the plant's pump sees it, then lock |
+| ratio_changes | all 42 changes, each at a random point of a window (seed 20261221), lock low on the edge after the write and back within 400 cycles, no deviation, every count within 1 of 32N, rst released half a cycle after restart at every closure, write to restart release equal to `closure_cycles()` at every change, ratio 13 refused |
 | frequency_error | a 2 % error of mon_clk (both signs, N = 6 and 12) is flagged within two windows and drops lock, and lock returns only after a good window |
-| tap_tracking_slow, tap_tracking_fast | after the ring slows or speeds up by 10 % at N = 9, the running tap lies within 1.5 taps of the plate, every stored tap moved by the same step in the right direction, and ratio 11 presets within one tap of its nearest |
+| count_error_rewrite | at N = 9 a 2 % count error is flagged, N = 9 is written again with the error still there, lock stays low for the next three windows, and returns after a good window once the error is gone |
+| dead_ring | the ring stops while locked at N = 10, and lock falls within 8 cycles |
+| phase_kick | a 3 ns delay of the feedback edges while locked at N = 8: lock falls within 3 cycles of the first wide comparison, rises exactly LOCK_CYCLES + 3 cycles after the last one, and changes once each way |
+| tap_tracking_slow, tap_tracking_fast | after a calibration at N = 9 the ring slows or speeds up by 10 %, every gain count is stored, the running tap moves one way one step at a time and ends on the tap nearest the plate, every other ratio's tap equals the tracking rule worked out from the stored gain counts and the running ratio's moves, and ratio 11 presets within one tap of its nearest |
 | self_test | every self-test count within 2 counts or 0.5 % of the plant's band edge, test_done set, and lock again at the running ratio |
 | power_down | enable cleared while locked switches every block off and keeps the codes, and enable with skip_calibration relocks at the same ratio |
 | beyond_band7_high, beyond_band0_low | with the ring scaled so that band 7 at T31 lies 3 % under 600 MHz (or band 0 at T0 3 % over 300 MHz), the recalibration raises the error, fails N = 12 (or 6) at the limit check, keeps its codes and refuses its write |
 | mon_clk_dead, mon_clk_stops | with mon_clk absent, or stopping in the eleventh window of the recalibration, every ratio fails at the limit check and keeps its codes |
 | unit_current_below_span, unit_current_above_span | with the pump's unit current scaled by 0.4 or 2.5, beyond the trim span, every ratio fails at the trim and keeps its codes |
+| tap_outside_window | with the ring scaled so that band 7 reaches 600 MHz at T21.3, the recalibration stores N = 12 at band 7 on the tap nearest 600 MHz, sets outside, raises no error, and keeps every other ratio in the window |
 | unit_current_low, unit_current_high | with the pump's unit current scaled by 0.68 or 1.57, no error and every trim within 1 of the nearest code (13 and 2) |
 
-The failure cases start from good codes loaded over the bus, run at N = 8, change the plant and write `calibrate`. The bench reads which check failed each ratio from the controller's state. With the ring scaled down for band 7, N = 10 also fails, at the trim, because its lock point then lies near T31 where the ring's gain is too low for code 15. The bench prints the figures below and lists each failed case as a miss. A missing simulator, a crash or a missing results file fails the run.
+The failure cases start from good codes loaded over the bus, run at N = 8, change the plant and write `calibrate`. The bench reads which check failed each ratio from the controller's state. The bench prints the figures below and lists each failed case as a miss. A missing simulator, a crash or a missing results file fails the run.
 
 | Figure | Meaning |
 |---|---|
