@@ -119,11 +119,11 @@ The wanted rise is N·122/16 counts (RISE_PER_RATIO), the mean rise per unit of 
 | monitor_ratio_errors | 0 |
 | flag_windows | 2 |
 
-The calibration stored the most central pair of every ratio, with every preset within 2.3 % of its target and trim 8 at the typical plant, and trims 13 to 14 and 1 to 2 with the unit current at 0.68 and 1.57. Every trim charge lasted 960 ns as the plant's pump saw it. After a ratio change lock came 86 to 128 cycles after the write, and restart fell 22 cycles after it at every change. With the ring scaled so that band 7 reaches 600 MHz at T21.3, N = 12 was stored at band 7, T21 (1.25 % under its target) with outside set. A 3 ns phase kick gave six wide comparisons, and lock fell 3 cycles after the first and rose 67 after the last. After a 10 % drift of the ring at N = 9 the running tap moved two steps to the tap nearest the plate (T19 with the plate at T18.83, T15 with it at T14.51). In the typical plant d/N lies between 5.6 and 6.2 for every ratio, so every weight is 15 to 17 and the other ratios followed two steps as well. A 2 % error at N = 6 is flagged in the second window when it starts late in the first, since a part window then counts less than 3 away from 32N.
+The calibration stored the most central pair of every ratio, with every preset within 2.3 % of its target and trim 8 at the typical plant, and trims 13 to 14 and 1 to 2 with the unit current at 0.68 and 1.57. Every trim charge lasted 960 ns as the plant's pump saw it. After a ratio change lock came 86 to 128 cycles after the write, and restart fell 22 cycles after it at every change. With the ring scaled so that band 7 reaches 600 MHz at T21.3, N = 12 was stored at band 7, T21 (1.25 % under its target) with outside set. A 3 ns phase kick gave six wide comparisons, and lock fell 3 cycles after the first and rose 67 after the last. After a 10 % drift of the ring at N = 9 the running tap moved two steps to the tap nearest the plate (T19 with the plate at T18.83, T15 with it at T14.51). In the typical plant d/N lies between 5.86 and 6.18 for every ratio, so with N = 9 running every weight rounds to 16 and the other ratios followed two steps as well. This plant therefore checks the rule's arithmetic but cannot tell a scaled shift from a common one. A 2 % error at N = 6 is flagged in the second window when it starts late in the first, since a part window then counts less than 3 away from 32N.
 
 `make synth` reads the sources with yosys `read_slang`, runs a generic `synth`, and fails on any latch. It gives 10,670 generic cells with 1,006 flip-flops and no latch.
 
-`make timing` maps the logic onto the kit's slow cells (1.08 V, 125 C) and runs OpenSTA with the SDC and a 5 % derate, without wires or buffer trees. The worst setup slack is 4.84 ns in the mon_clk domain (the counter's increment), 6.56 ns on the Gray bus against its 7.1 ns bound, and 6.61 ns for clk_ref (the tracking weights' divider). The worst hold slack is 0.28 ns. The recovery of the reset net is not checked there, because one flip-flop drives every reset pin until the flow buffers it.
+`make timing` maps the logic onto the kit's slow cells (1.08 V, 125 C) and runs OpenSTA with the SDC and a 5 % derate, without wires or buffer trees. The worst setup slack is 4.84 ns in the mon_clk domain (the counter's increment), 6.56 ns on the Gray bus against its 7.1 ns bound, and 6.61 ns for clk_ref. The worst hold slack is 0.28 ns. The recovery of the reset net is not checked there, because one flip-flop drives every reset pin until the flow buffers it.
 
 ## Not built
 
