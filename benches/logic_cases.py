@@ -340,6 +340,23 @@ async def dead_ring(dut):
 
 
 @cocotb.test()
+async def lost_feedback_edge(dut):
+    # one lost edge ends its comparison a period late, which reads as wide
+    harness = await running_harness(dut, 10)
+    await harness.cycles(300)
+    first = len(harness.wide_cycles)
+    harness.plant.drop_feedback_edge()
+    lost = harness.cycle
+    try:
+        waited = await harness.wait_for(lambda: not harness.locked(), 32, step=1)
+    except Timeout:
+        waited = None
+    wide = harness.wide_cycles[first:]
+    dut._log.info("feedback edge lost in cycle %d: wide comparisons %s, lock low after %s cycles", lost, wide, waited)
+    assert waited is not None and waited <= 5, f"lock held after a lost feedback edge (wide comparisons {wide})"
+
+
+@cocotb.test()
 async def phase_kick(dut):
     harness = await running_harness(dut, 8)
     await harness.cycles(300)
@@ -378,35 +395,36 @@ async def stored_state(harness):
 
 
 async def tracked_drift(dut, scale):
-    plant = Plant()
+    # The relative gain falls 4 % a band, so band 0 has 1.23 times the gain of band 5, as the
+    # ring bench found between 300 and 600 MHz at the slow corner and -40 C (6.14 and 4.98 per volt).
+    plant = Plant(band_gain=0.96)
     harness = Harness(dut, plant)
     await harness.start()
-    await harness.power_up(9)
+    await harness.power_up(12)
     await harness.wait_for(harness.locked, LOCK_LIMIT, step=4)
     before, gains = await stored_state(harness)
     plant.ring_scale = scale
     running = []
     for _ in range(14 * 2):
         await harness.cycles(128)
-        running.append((await harness.read(9)) >> 3 & 31)
+        running.append((await harness.read(12)) >> 3 & 31)
     after = await harness.codes()
     plate_tap = plant.tap_position(plant.plate)
-    moves = after[9]["tap"] - before[9]["tap"]
-    taps = [before[9]["tap"]] + running
+    moves = after[12]["tap"] - before[12]["tap"]
+    taps = [before[12]["tap"]] + running
     steps = [b - a for a, b in zip(taps, taps[1:]) if b != a]
-    dut._log.info("ring x%.2f: plate at T%.2f, running tap T%d to T%d in steps %s, gains %s", scale,
-                  plate_tap, before[9]["tap"], after[9]["tap"], steps, gains)
+    weights = {n: weight(n, 12, gains) for n in RATIOS if n != 12}
+    dut._log.info("ring x%.2f: plate at T%.2f, running tap T%d to T%d in steps %s, gains %s, weights %s",
+                  scale, plate_tap, before[12]["tap"], after[12]["tap"], steps, gains, weights)
     problems = []
-    if not all(gains.values()):
-        problems.append(f"gain differences not stored: {gains}")
-    if after[9]["tap"] != round(plate_tap):
-        problems.append(f"running tap T{after[9]['tap']} with the plate at T{plate_tap:.2f}")
+    if not all(gains.values()) or not all(code["valid"] for code in before.values()):
+        problems.append(f"calibration incomplete: gains {gains}")
+    if after[12]["tap"] != round(plate_tap):
+        problems.append(f"running tap T{after[12]['tap']} with the plate at T{plate_tap:.2f}")
     if not moves or any(step != (1 if moves > 0 else -1) for step in steps):
         problems.append(f"running tap moved in steps {steps}")
-    for n in RATIOS:
-        if n == 9:
-            continue
-        shift = max(-496, min(496, moves * weight(n, 9, gains)))
+    for n, q in weights.items():
+        shift = max(-496, min(496, moves * q))
         wanted = follower_tap(before[n]["tap"], shift)
         if after[n]["tap"] != wanted:
             problems.append(f"N={n} T{before[n]['tap']} to T{after[n]['tap']}, rule T{wanted}")
@@ -428,7 +446,7 @@ async def tap_tracking_slow(dut):
 
 @cocotb.test()
 async def tap_tracking_fast(dut):
-    await tracked_drift(dut, 1.10)
+    await tracked_drift(dut, 1.12)
 
 
 @cocotb.test()

@@ -39,7 +39,7 @@ class Plant:
     detector events, and the divider and tri-state detector are event models.
     """
 
-    def __init__(self, data=None, ring_scale=1.0, unit_scale=1.0):
+    def __init__(self, data=None, ring_scale=1.0, unit_scale=1.0, band_gain=1.0):
         data = data if data is not None else load()
         self.vdd = data["vdd"]
         self.period = 1.0 / data["ref_hz"]
@@ -59,6 +59,8 @@ class Plant:
         self.band_step = ring["band_step"]
         self.wide_threshold = data["detector"]["wide_s"]
         self.ring_scale = ring_scale
+        # relative gain of each band against the one below it, for plants whose gain falls with the band
+        self.band_gain = band_gain
         self.unit_scale = unit_scale
         self.mon_scale = 1.0
         self.mon_dead = False
@@ -101,7 +103,8 @@ class Plant:
 
     def ring_hz(self, band, vctrl):
         mid = self.band0_mid * self.band_step ** band
-        return self.ring_scale * mid * math.exp(float(np.interp(vctrl, self._grid, self._shape)))
+        shape = float(np.interp(vctrl, self._grid, self._shape))
+        return self.ring_scale * mid * math.exp(self.band_gain ** band * shape)
 
     def pump_amps(self, code):
         amps = self.code8 / self.bit_ratios[3]
@@ -122,6 +125,10 @@ class Plant:
         top = min(c.tap_sel + 1, self.tap_count - 1)
         threshold = (self.tap_voltage(c.tap_sel) + self.tap_voltage(top)) / 2
         return int(bool(c.tap_en) and self.plate > threshold)
+
+    def drop_feedback_edge(self):
+        """Lose the divider's next edge."""
+        self.next_edge += float(max(self.controls.ratio, 1))
 
     def delay_feedback(self, seconds):
         """Move the divider's next edges later, as a phase kick."""

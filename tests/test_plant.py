@@ -62,6 +62,14 @@ def test_bands_step_up():
     assert plant.ring_hz(3, plant.tap_voltage(20)) > plant.ring_hz(3, plant.tap_voltage(12))
 
 
+def test_band_gain_falls_per_band():
+    plant = Plant(band_gain=0.96)
+    mid = plant.tap_voltage(15.5)
+    assert plant.ring_hz(5, mid) == pytest.approx(Plant().ring_hz(5, mid))
+    gains = [math.log(plant.ring_hz(b, mid + 1e-3) / plant.ring_hz(b, mid - 1e-3)) for b in (0, 5)]
+    assert gains[1] / gains[0] == pytest.approx(0.96 ** 5, rel=1e-3)
+
+
 def test_preset_settles_both_nodes():
     plant = Plant()
     preset(plant, 31, cycles=15)
@@ -114,6 +122,16 @@ def test_loop_settles():
     assert plant.ring_hz(5, plant.vctrl) == pytest.approx(600e6, rel=1e-4)
     assert plant.wide == 0
     assert max(plant.widths) < 20e-12
+
+
+def test_lost_feedback_edge_widens_a_comparison():
+    plant = Plant()
+    close_loop(plant, 5, 17, 12, 300)
+    plant.drop_feedback_edge()
+    plant.widths.clear()
+    for _ in range(3):
+        plant.step(running(plant, tap_sel=17, band=5, ratio=12, restart=0), 0)
+    assert max(plant.widths) > 15e-9
 
 
 def test_wide_threshold():

@@ -107,7 +107,83 @@ The filter is preset to two taps four steps apart around the chosen tap (T(t−2
 
 The wanted rise is N·122/16 counts (RISE_PER_RATIO), the mean rise per unit of N that code 8 gives at the central lock points of the typical block data. The wanted current against code 8 is the wanted rise over the measured rise, and it is compared with the 15 geometric means of adjacent code currents (from the pump's stage ratios 14/13, 15/13, 4/3 and 16/9, in units of 1/1024). The code is the number of means that it exceeds. A wanted current more than half a step beyond code 0 or code 15 fails the ratio.
 
-### Results
+### Results and errors
+
+A ratio that passes stores its band, tap, trim and gain count, clears its tracking offset and is marked valid. A ratio that fails is marked invalid, sets the sticky cal_error, and keeps its previous codes. At the end the selected ratio is loaded and the loop closed, on its kept codes if it failed.
+
+## Self-test
+
+A self_test request while running opens the loop and counts each band preset at T0 and then at T31, band 0 first, one window each (16 windows, about 4,400 cycles). The counts are read through EDGE_INDEX and EDGE_COUNT, where a count of 32·N stands for N·50 MHz. They share the store of the band search, so they stay valid until the next calibration, which clears test_done. The loop then closes again on the running ratio. The trim codes of the last calibration are read from the CODES registers.
+
+## Loop closure and ratio change
+
+A ratio write while running, and the end of a calibration, run the same sequence.
+
+1. The window is aborted, the loop opened (restart and rst high), the ratio's band, trim, tap and N loaded, and the filter preset for 16 cycles.
+2. preset falls, and the loop stays open for 4 more cycles. The preset switch on vctrl leaves its channel charge on C2 (about 6 mV at the slow corner, which the loop bench's settling run showed as about 300 ps of extra phase error in the first comparisons), and in those cycles it spreads into C1 through R.
+3. restart falls on a rising edge of clk_ref, and rst falls on the next falling edge. The divider's first feedback edge comes N ring cycles after its release, close to the next reference edge, so the PFD's first comparison pairs those two edges. A reset released with the restart still held would let the reference set up with no feedback edge to clear it, and the loop would start a cycle off.
+4. The monitor window stays in abort for 160 cycles (3.2 us) after closure and then runs continuously, locked or not.
+
+Since every write aborts the running window, a ratio change never shows as a deviation. From the write's clock edge to the edge on which restart falls is PRESET_CYCLES + FLOAT_CYCLES + 2 = 22 cycles, which `closure_cycles()` in `model/sequence.py` reads from the controller's parameters and the bench measures at every ratio change. lock falls on the edge after the write.
+
+## Lock
+
+`wide` and `above` pass through two-flop synchronizers. The lock detector counts consecutive cycles with `wide` low while the loop is closed, and any high cycle restarts the count. Lock is declared at 64 cycles and lost on the first high `wide`. A wide comparison on a reference edge therefore drops lock on the third edge after it, and the last wide comparison of a disturbance is followed by lock on the 67th edge. The lock output is a flip-flop.
+
+The lock-window cell changes `wide` only when a comparison ends, so a comparison that never ends (a dead ring, a divider that stops) leaves it low. The monitor therefore also watches its synchronised Gray count, and when the count has not changed for three reference cycles it reports a stalled count, which restarts the lock count like a wide comparison. A ring at 300 MHz moves the count at least every other cycle, and any ring below about 133 MHz is reported as stalled. A ring that stops while locked drops lock within 6 cycles in the bench. A single lost feedback edge ends its comparison a reference period later, which reads as wide.
+
+Each ratio has its own deviation flag. A monitor window of the running loop sets or clears the flag of the ratio it counted, and lock is held off while the running ratio's flag is set. Loop closures, ratio writes and calibrations leave the flags alone, so after a bad count lock returns only after a good window of that ratio, whatever is written meanwhile. Reset clears every flag.
+
+## Tap tracking
+
+While locked, the comparator probes the half-step points either side of the running ratio's stored tap k, alternating once a monitor window. An up probe sets tap_sel = k and asks whether the plate lies above k + 1/2, and a down probe sets tap_sel = k − 1 and asks whether it lies above k − 1/2. At the end of the window an up probe with `above` high moves the stored tap to k + 1 (not beyond T31), and a down probe with `above` low moves it to k − 1 (not below T0), so the tap settles on the one nearest the plate. The first window after lock only sets the comparator.
+
+Each ratio keeps a base tap and a signed offset in sixteenths of a tap, and its stored tap is the base plus floor((offset + 8)/16), held to T0 to T31. Calibration and CODES writes set the base and clear the offset. When a ratio's loop closes, its stored tap as it stands becomes its base and its offset is cleared, and its own moves then step the base.
+
+Every other ratio j with valid codes follows each move s = ±1 of the running ratio r. Its offset changes by s·q_j, saturating at ±496, where
+
+q_j = round(16·N_j·d_r / (N_r·d_j)), at most 63, and 16 when d_j = 0.
+
+The weights are worked out by a serial divider in the first 56 cycles after each loop closure, while the window is still held. Since every tap of the lock window is one step (10.865 mV at nominal vref) and a count is 32N at its target, d/N is a ratio's relative gain per tap, and q_j converts a step of r into the taps that j needs for the same fractional drift. A ratio whose codes were written over the bus has d = 0 until it is calibrated, and it then follows every step one for one.
+
+## Timing constraints
+
+`logic/reimon_logic.sdc` constrains clk_ref at 20 ns and mon_clk at 7.1 ns. The ring bench's range_high at the fast corner and −40 C is 1125 MHz, and mon_clk is the ring divided by 8. The Gray count into the reference domain is bounded by a maximum delay of one mon_clk period rather than cut, so its bits always arrive within one count of each other. Paths from the reference domain into the counter (its reset) are false, as are `above`, `wide` and `rst_n`, which reach flip-flops through synchronizers only. The bus ports carry 5 ns of input and output delay and the macro controls 2 ns of output delay.
+
+## Testbench
+
+`python3 -m benches.logic` builds the logic with Icarus and runs the cocotb cases of `benches/logic_cases.py` against the plant of `model/plant.py`. The plant steps once a reference cycle. It integrates the pump into the series R and C1 with C2 exactly between detector events, runs the divider and the tri-state PFD as event models with rst, and gives mon_clk from each band's curve against vctrl, `above` from the plate against the midpoint of two taps and `wide` from the last pulse width. Since the plant has run the whole reference cycle by the falling edge, `wide` and `above` are driven then, half a cycle after the comparisons they report. Its block data are in `tests/cases/plant_typical.toml` (R = 4.5 kOhm, C1 = 140 pF, C2 = 2.8 pF, 8.115 uA at code 8, bands 15 % apart from 282 MHz at mid string, about 2.6 GHz/V at 600 MHz). The tracking cases use a variant whose relative gain falls 4 % a band, so band 0 has 1.23 times the gain of band 5, as the ring bench found between 300 and 600 MHz at the slow corner and −40 C (6.14 and 4.98 per volt). Its taps are the string's fixed voltages at nominal vref, T0 = 0.4632 V and 10.865 mV steps to T22, then 3.884 mV steps to T31 = 0.7372 V, and the ring's gain points lie at the vreg of T0, mid string and T31.
+
+| Case | Passes when |
+|---|---|
+| reset_unknowns | no output and no register read is x or z during and after reset |
+| calibration | ratio and code writes refused while it runs, no error, outside clear, every ratio valid at the most central pair within half a tap step of its target (band and tap equal), preset within 3 % of N·50 MHz, trim within 1 of the nearest code, every trim charge exactly CHARGE_CYCLES reference periods as the plant's pump sees it, then lock |
+| ratio_changes | all 42 changes, each at a random point of a window (seed 20261221), lock low on the edge after the write and back within 400 cycles, no deviation, every count within 1 of 32N, rst released half a cycle after restart at every closure, write to restart release equal to `closure_cycles()` at every change, ratio 13 refused |
+| frequency_error | a 2 % error of mon_clk (both signs, N = 6 and 12) is flagged within two windows and drops lock, and lock returns only after a good window |
+| count_error_rewrite | at N = 9 a 2 % count error is flagged, N = 9 is written again with the error still there, lock stays low for the next three windows, and returns after a good window once the error is gone |
+| dead_ring | the ring stops while locked at N = 10, and lock falls within 8 cycles |
+| lost_feedback_edge | one feedback edge is lost while locked at N = 10, and lock falls within 5 cycles |
+| phase_kick | a 3 ns delay of the feedback edges while locked at N = 8: lock falls within 3 cycles of the first wide comparison, rises exactly LOCK_CYCLES + 3 cycles after the last one, and changes once each way |
+| tap_tracking_slow, tap_tracking_fast | on a plant whose relative gain falls 4 % a band, a calibration at N = 12, then the ring slowed by 10 % or sped up by 12 %: every gain count is stored, the running tap moves one way one step at a time and ends on the tap nearest the plate, every other ratio's tap equals the tracking rule worked out from the stored gain counts and the running ratio's moves, and ratio 11 presets within one tap of its nearest |
+| self_test | every self-test count within 2 counts or 0.5 % of the plant's band edge, test_done set, and lock again at the running ratio |
+| power_down | enable cleared while locked switches every block off and keeps the codes, and enable with skip_calibration relocks at the same ratio |
+| beyond_band7_high, beyond_band0_low | with the ring scaled so that band 7 at T31 lies 3 % under 600 MHz (or band 0 at T0 3 % over 300 MHz), the recalibration raises the error, fails N = 12 (or 6) at the limit check, keeps its codes and refuses its write |
+| mon_clk_dead, mon_clk_stops | with mon_clk absent, or stopping in the eleventh window of the recalibration, every ratio fails at the limit check and keeps its codes |
+| unit_current_below_span, unit_current_above_span | with the pump's unit current scaled by 0.4 or 2.5, beyond the trim span, every ratio fails at the trim and keeps its codes |
+| tap_outside_window | with the ring scaled so that band 7 reaches 600 MHz at T21.3, the recalibration stores N = 12 at band 7 on the tap nearest 600 MHz, sets outside, raises no error, and keeps every other ratio in the window |
+| unit_current_low, unit_current_high | with the pump's unit current scaled by 0.68 or 1.57, no error and every trim within 1 of the nearest code (13 and 2) |
+
+The failure cases start from good codes loaded over the bus, run at N = 8, change the plant and write `calibrate`. The bench reads which check failed each ratio from the controller's state. The bench prints the figures below and lists each failed case as a miss. A missing simulator, a crash or a missing results file fails the run.
+
+| Figure | Meaning |
+|---|---|
+| failed_tests | cocotb cases that failed |
+| cal_error_missed | failure cases that raised no calibration error or left a failing ratio valid |
+| unknown_outputs | outputs found x or z after reset |
+| monitor_ratio_errors | ratios with a count of the running loop more than 1 from 32N, or with none |
+| flag_windows | windows, counted from the one in which the 2 % error starts, until the flag |
+
+## Results
 
 `signoff sim signoff/reimon.toml logic --corner typical` ran the 20 cases in 72 s of CPU time.
 
