@@ -185,7 +185,7 @@ The failure cases start from good codes loaded over the bus, run at N = 8, chang
 
 ## Results
 
-`signoff sim signoff/reimon.toml logic --corner typical` ran the 20 cases in 72 s of CPU time.
+`signoff sim signoff/reimon.toml logic --corner typical` ran the 21 cases in 77 s of CPU time.
 
 | Figure | Value |
 |---|---|
@@ -195,7 +195,7 @@ The failure cases start from good codes loaded over the bus, run at N = 8, chang
 | monitor_ratio_errors | 0 |
 | flag_windows | 2 |
 
-The calibration stored the most central pair of every ratio, with every preset within 2.3 % of its target and trim 8 at the typical plant, and trims 13 to 14 and 1 to 2 with the unit current at 0.68 and 1.57. Every trim charge lasted 960 ns as the plant's pump saw it. After a ratio change lock came 86 to 128 cycles after the write, and restart fell 22 cycles after it at every change. With the ring scaled so that band 7 reaches 600 MHz at T21.3, N = 12 was stored at band 7, T21 (1.25 % under its target) with outside set. A 3 ns phase kick gave six wide comparisons, and lock fell 3 cycles after the first and rose 67 after the last. After a 10 % drift of the ring at N = 9 the running tap moved two steps to the tap nearest the plate (T19 with the plate at T18.83, T15 with it at T14.51). In the typical plant d/N lies between 5.86 and 6.18 for every ratio, so with N = 9 running every weight rounds to 16 and the other ratios followed two steps as well. This plant therefore checks the rule's arithmetic but cannot tell a scaled shift from a common one. A 2 % error at N = 6 is flagged in the second window when it starts late in the first, since a part window then counts less than 3 away from 32N.
+The calibration stored the most central pair of every ratio, with every preset within 2.3 % of its target and trim 8 at the typical plant, and trims 13 to 14 and 1 to 2 with the unit current at 0.68 and 1.57. Every trim charge lasted 960 ns as the plant's pump saw it. After a ratio change lock came 86 to 128 cycles after the write, and restart fell 22 cycles after it at every change. With the ring scaled so that band 7 reaches 600 MHz at T21.3, N = 12 was stored at band 7, T21 (1.25 % under its target) with outside set. A 3 ns phase kick gave six wide comparisons, and lock fell 3 cycles after the first and rose 67 after the last. A lost feedback edge gave three wide comparisons and dropped lock 4 cycles later, and a stopped ring dropped it after 6. On the tracking plant the gain counts ran from 36 at N = 6 to 58 at N = 12, so with N = 12 running the weights were 13 to 15. After the ring slowed by 10 % the running tap moved three steps to T20 with the plate at T19.85, and after it sped up by 12 % three steps to T14 with the plate at T14.04. N = 6 then followed two steps where a common shift would have given three, as the rule asks. A 2 % error at N = 6 is flagged in the second window when it starts late in the first, since a part window then counts less than 3 away from 32N.
 
 `make synth` reads the sources with yosys `read_slang`, runs a generic `synth`, and fails on any latch. It gives 10,670 generic cells with 1,006 flip-flops and no latch.
 
