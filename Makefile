@@ -25,7 +25,7 @@ logic: $(PYTHON)
 	signoff sim $(CONFIG) logic --corner typical
 
 # generic synthesis of the logic, failing on any latch
-LOGIC_SOURCES := logic/synchronizer.sv logic/lock_detect.sv logic/monitor.sv logic/controller.sv logic/reimon_logic.sv
+LOGIC_SOURCES := logic/synchronizer.sv logic/lock_detect.sv logic/monitor.sv logic/weight_divider.sv logic/controller.sv logic/reimon_logic.sv
 synth:
 	mkdir -p build/synth
 	yosys -q -l build/synth/yosys.log -p "read_slang $(LOGIC_SOURCES) --top reimon_logic; synth -top reimon_logic; check -assert; select -assert-none t:\$$dlatch t:\$$adlatch t:\$$dlatchsr t:\$$_DLATCH_* t:\$$_DLATCHSR_*; stat" 

@@ -6,7 +6,7 @@ import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = ["synchronizer.sv", "lock_detect.sv", "monitor.sv", "controller.sv", "reimon_logic.sv"]
+SOURCES = ["synchronizer.sv", "lock_detect.sv", "monitor.sv", "weight_divider.sv", "controller.sv", "reimon_logic.sv"]
 CAL_CASES = ["beyond_band7_high", "beyond_band0_low", "mon_clk_dead", "mon_clk_stops",
              "unit_current_below_span", "unit_current_above_span"]
 # figure, and its value when the case that sets it did not finish

@@ -326,73 +326,25 @@ module controller #(
             follow = sum[9:0];
     endfunction
 
-    // Weights of the other ratios, round(16 * Nj * dr / (Nr * dj)), one bit a cycle after each
-    // loop closure. They are ready long before the first probe is judged.
-    logic        weight_busy, weight_ready;
-    logic [2:0]  weight_slot;
-    logic [2:0]  weight_bit;
-    logic        weight_setup;
-    logic [16:0] weight_rest;
-    logic [12:0] weight_divisor;
-    logic [6:0]  weight_quotient;
-    logic        weight_over;
-    logic [3:0]  weight_ratio;
-    logic [16:0] weight_dividend;
-    logic [18:0] weight_shifted;
+    // The weights are worked out after each loop closure, long before the first probe is judged.
+    logic        weight_ready;
+    logic [55:0] gain_bus;
+    logic [41:0] weight_bus;
 
-    assign weight_ratio = {1'b0, weight_slot} + 4'd6;
-    assign weight_dividend = 17'(weight_ratio * gain_store[slot]) * 17'd32 + 17'(selected * gain_store[weight_slot]);
-    assign weight_shifted = {6'b0, weight_divisor} << weight_bit;
-
-    always_ff @(posedge clk_ref or negedge rst_n) begin
-        if (!rst_n) begin
-            weight_busy <= 1'b0;
-            weight_ready <= 1'b0;
-            weight_slot <= '0;
-            weight_bit <= '0;
-            weight_setup <= 1'b0;
-            weight_rest <= '0;
-            weight_divisor <= '0;
-            weight_quotient <= '0;
-            weight_over <= 1'b0;
-            for (int i = 0; i < 7; i++)
-                weight[i] <= 6'd16;
-        end else if (state == S_FLOAT) begin
-            weight_busy <= 1'b1;
-            weight_ready <= 1'b0;
-            weight_slot <= '0;
-            weight_setup <= 1'b1;
-        end else if (weight_busy) begin
-            if (weight_setup) begin
-                weight_rest <= weight_dividend;
-                weight_divisor <= 13'(selected * gain_store[weight_slot]) << 1;
-                weight_over <= {4'b0, weight_dividend} >= (21'(selected * gain_store[weight_slot]) << 8);
-                weight_quotient <= '0;
-                weight_bit <= 3'd6;
-                weight_setup <= 1'b0;
-            end else begin
-                if ({2'b0, weight_rest} >= weight_shifted) begin
-                    weight_rest <= weight_rest - weight_shifted[16:0];
-                    weight_quotient[weight_bit] <= 1'b1;
-                end
-                if (weight_bit == 3'd0) begin
-                    if (gain_store[weight_slot] == 0)
-                        weight[weight_slot] <= 6'd16;
-                    else if (weight_over || weight_quotient[6])
-                        weight[weight_slot] <= 6'd63;
-                    else
-                        weight[weight_slot] <= weight_quotient[5:0] | 6'({2'b0, weight_rest} >= weight_shifted);
-                    weight_setup <= 1'b1;
-                    weight_slot <= weight_slot + 1'b1;
-                    if (weight_slot == 3'd6) begin
-                        weight_busy <= 1'b0;
-                        weight_ready <= 1'b1;
-                    end
-                end else
-                    weight_bit <= weight_bit - 1'b1;
-            end
-        end
+    for (genvar i = 0; i < 7; i++) begin : weight_lanes
+        assign gain_bus[8 * i +: 8] = gain_store[i];
+        assign weight[i] = weight_bus[6 * i +: 6];
     end
+
+    weight_divider divider (
+        .clk_ref(clk_ref),
+        .rst_n(rst_n),
+        .start(state == S_FLOAT),
+        .running(selected),
+        .gains(gain_bus),
+        .weights(weight_bus),
+        .ready(weight_ready)
+    );
 
     logic ratio_ok;
     assign ratio_ok = ratio_data >= 4'd6 && ratio_data <= 4'd12;

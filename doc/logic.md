@@ -8,6 +8,7 @@ The logic starts the macro, calibrates a band and pump code for every ratio, clo
 | controller | controller.sv | sequencer, band search, gain trim, stored codes, tap tracking, self-test |
 | lock_detect | lock_detect.sv | lock on phase, loss of lock on phase, a stalled count or a deviating count, deviation flag of each ratio |
 | monitor | monitor.sv | ring/8 count over 256 reference cycles, deviation from 32N, stalled count |
+| weight_divider | weight_divider.sv | tracking weights of every ratio, one quotient bit a cycle |
 | synchronizer | synchronizer.sv | two-flop synchronizer for `wide` and `above` |
 
 ## Ports of reimon_logic
@@ -144,7 +145,7 @@ Every other ratio j with valid codes follows each move s = ±1 of the running ra
 
 q_j = round(16·N_j·d_r / (N_r·d_j)), at most 63, and 16 when d_j = 0.
 
-The weights are worked out by a serial divider in the first 56 cycles after each loop closure, while the window is still held. Since every tap of the lock window is one step (10.865 mV at nominal vref) and a count is 32N at its target, d/N is a ratio's relative gain per tap, and q_j converts a step of r into the taps that j needs for the same fractional drift. A ratio whose codes were written over the bus has d = 0 until it is calibrated, and it then follows every step one for one.
+The weights are worked out by a serial divider (`weight_divider`) in the first 56 cycles after each loop closure, while the window is still held. `tests/test_logic_weights.py` checks its 4,445 weights from 635 sets of gain counts, corners and random ones, against the rounding rule. Since every tap of the lock window is one step (10.865 mV at nominal vref) and a count is 32N at its target, d/N is a ratio's relative gain per tap, and q_j converts a step of r into the taps that j needs for the same fractional drift. A ratio whose codes were written over the bus has d = 0 until it is calibrated, and it then follows every step one for one.
 
 ## Timing constraints
 
@@ -197,9 +198,9 @@ The failure cases start from good codes loaded over the bus, run at N = 8, chang
 
 The calibration stored the most central pair of every ratio, with every preset within 2.3 % of its target and trim 8 at the typical plant, and trims 13 to 14 and 1 to 2 with the unit current at 0.68 and 1.57. Every trim charge lasted 960 ns as the plant's pump saw it. After a ratio change lock came 86 to 128 cycles after the write, and restart fell 22 cycles after it at every change. With the ring scaled so that band 7 reaches 600 MHz at T21.3, N = 12 was stored at band 7, T21 (1.25 % under its target) with outside set. A 3 ns phase kick gave six wide comparisons, and lock fell 3 cycles after the first and rose 67 after the last. A lost feedback edge gave three wide comparisons and dropped lock 4 cycles later, and a stopped ring dropped it after 6. On the tracking plant the gain counts ran from 36 at N = 6 to 58 at N = 12, so with N = 12 running the weights were 13 to 15. After the ring slowed by 10 % the running tap moved three steps to T20 with the plate at T19.85, and after it sped up by 12 % three steps to T14 with the plate at T14.04. N = 6 then followed two steps where a common shift would have given three, as the rule asks. A 2 % error at N = 6 is flagged in the second window when it starts late in the first, since a part window then counts less than 3 away from 32N.
 
-`make synth` reads the sources with yosys `read_slang`, runs a generic `synth`, and fails on any latch. It gives 10,670 generic cells with 1,006 flip-flops and no latch.
+`make synth` reads the sources with yosys `read_slang`, runs a generic `synth`, and fails on any latch. It gives 10,532 generic cells with 1,006 flip-flops and no latch.
 
-`make timing` maps the logic onto the kit's slow cells (1.08 V, 125 C) and runs OpenSTA with the SDC and a 5 % derate, without wires or buffer trees. The worst setup slack is 4.84 ns in the mon_clk domain (the counter's increment), 6.56 ns on the Gray bus against its 7.1 ns bound, and 6.61 ns for clk_ref. The worst hold slack is 0.28 ns. The recovery of the reset net is not checked there, because one flip-flop drives every reset pin until the flow buffers it.
+`make timing` maps the logic onto the kit's slow cells (1.08 V, 125 C) and runs OpenSTA with the SDC and a 5 % derate, without wires or buffer trees. The worst setup slack is 4.88 ns in the mon_clk domain (the counter's increment), 6.56 ns on the Gray bus against its 7.1 ns bound, 8.30 ns between clk_ref flip-flops and 7.62 ns to the `rst` output. The worst hold slack is 0.28 ns. The recovery of the reset net is not checked there, because one flip-flop drives every reset pin until the flow buffers it.
 
 ## Not built
 
