@@ -143,9 +143,9 @@ Each ratio keeps a base tap and a signed offset in sixteenths of a tap, and its 
 
 Every other ratio j with valid codes follows each move s = ±1 of the running ratio r. Its offset changes by s·q_j, saturating at ±496, where
 
-q_j = round(16·N_j·d_r / (N_r·d_j)), at most 63, and 16 when d_j = 0.
+q_j = round(16·N_j·d_r / (N_r·d_j)), rounded half up, at most 63, and 16 when d_j = 0.
 
-The weights are worked out by a serial divider (`weight_divider`) in the first 56 cycles after each loop closure, while the window is still held. `tests/test_logic_weights.py` checks its 4,445 weights from 635 sets of gain counts, corners and random ones, against the rounding rule. Since every tap of the lock window is one step (10.865 mV at nominal vref) and a count is 32N at its target, d/N is a ratio's relative gain per tap, and q_j converts a step of r into the taps that j needs for the same fractional drift. A ratio whose codes were written over the bus has d = 0 until it is calibrated, and it then follows every step one for one.
+The weights are worked out by a serial divider (`weight_divider`) in the first 56 cycles after each loop closure, while the window is still held. `tests/test_logic_weights.py` checks its 4,445 weights from 635 sets of gain counts, corners and random ones, against the rounding rule. Since every tap of the lock window is one step (10.865 mV at nominal vref) and a count is 32N at its target, d/N is a ratio's relative gain per tap, and q_j converts a step of r into the taps that j needs for the same fractional drift. A ratio whose codes were written over the bus has d = 0 until it is calibrated. It then follows every step one for one, and while it runs the ratios with a gain count do not follow at all.
 
 ## Timing constraints
 
