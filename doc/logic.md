@@ -131,7 +131,7 @@ Since every write aborts the running window, a ratio change never shows as a dev
 
 `wide` and `above` pass through two-flop synchronizers. The lock detector counts consecutive cycles with `wide` low while the loop is closed, and any high cycle restarts the count. Lock is declared at 64 cycles and lost on the first high `wide`. A wide comparison on a reference edge therefore drops lock on the third edge after it, and the last wide comparison of a disturbance is followed by lock on the 67th edge. The lock output is a flip-flop.
 
-The lock-window cell changes `wide` only when a comparison ends, so a comparison that never ends (a dead ring, a divider that stops) leaves it low. The monitor therefore also watches its synchronised Gray count, and when the count has not changed for three reference cycles it reports a stalled count, which restarts the lock count like a wide comparison. A ring at 300 MHz moves the count at least every other cycle, and any ring below about 133 MHz is reported as stalled. A ring that stops while locked drops lock within 6 cycles in the bench. A single lost feedback edge ends its comparison a reference period later, which reads as wide.
+The lock-window cell changes `wide` only when a comparison ends, so a comparison that never ends leaves it low. For a dead ring the monitor therefore also watches its synchronised Gray count, and when the count has not changed for three reference cycles it reports a stalled count, which restarts the lock count like a wide comparison. A ring at 300 MHz moves the count at least every other cycle, and any ring below about 133 MHz is reported as stalled. A ring that stops while locked drops lock within 6 cycles in the bench. A single lost feedback edge ends its comparison a reference period later, which reads as wide. A divider that stops for good while the ring runs is not seen this way: the pump then drives the ring to its limit, and lock falls when the monitor window counts it, at most one window (5.12 us) later.
 
 Each ratio has its own deviation flag. A monitor window of the running loop sets or clears the flag of the ratio it counted, and lock is held off while the running ratio's flag is set. Loop closures, ratio writes and calibrations leave the flags alone, so after a bad count lock returns only after a good window of that ratio, whatever is written meanwhile. Reset clears every flag.
 
