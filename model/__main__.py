@@ -3,13 +3,16 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from benches.chain import TAPS
-from model import blocks, calibration, jitter
+from model import blocks, calibration, jitter, sequence
 from model.loop import ModelError, bandwidth_peaking, relock
 from reimon import measure, spice
 
 ENDS = (-40.0, 125.0)
-PRESET = calibration.LOGIC["PRESET_CYCLES"] / calibration.FREF
+SUPPLIES = (1.14, 1.26)
+CLOSURE = sequence.closure_cycles() / calibration.FREF
+RESTART_POINTS = 5
 LOCK_PS = 100.0
+HOLD = 20
 WINDOW = 20e-6
 JITTER_CORNER = "typical"
 
@@ -25,42 +28,66 @@ def poles(corner, data, stored):
     return {ratio: result[f"n{ratio}"]["pole"] for ratio in stored}
 
 
-def relock_all(data, stored, pole, tracked=False):
-    """Worst relock over every ratio change on data, with the stored codes.
+def relock_change(data, old_lock, ratio, setting, pole):
+    """Worst relock into one ratio over the preset's residual sign and the divider's restart phase.
 
-    With tracked, the running ratio's stored tap has followed its plate to
-    the tap nearest its lock point on data, and the same shift is applied to
-    every stored tap, as after a temperature swing.
+    The preset leaves both filter nodes data["preset"] off the tap at closure,
+    and the divider restarts up to one ring period after the reference edge.
     """
-    taps = data["taps"]
-    ratios = [ratio for ratio in stored if ratio in pole]
-    worst, worst_change = 0.0, None
-    for old in ratios:
-        old_lock = calibration.curves(data)[stored[old]["band"]].inverse(calibration.FREF * old)
-        shift = 0
-        if tracked:
-            nearest = min(range(TAPS), key=lambda tap: abs(taps[tap] - old_lock))
-            shift = nearest - stored[old]["tap"]
-        for new in ratios:
-            if new == old:
-                continue
-            setting = dict(stored[new])
-            setting["tap"] = min(max(setting["tap"] + shift, 0), TAPS - 1)
-            loop, lock = calibration.locked_loop(data, new, setting, pole[new])
-            preset = float(taps[setting["tap"]])
-            follow = math.exp(-2 * math.pi * pole[new] * PRESET)
-            start = (preset, preset, preset + (old_lock - preset) * follow)
-            result = relock(loop, loop.curve, start, preset_time=PRESET, lock_ps=LOCK_PS, window=WINDOW)
+    loop, lock = calibration.locked_loop(data, ratio, setting, pole)
+    tap = float(data["taps"][setting["tap"]])
+    follow = math.exp(-2 * math.pi * pole * CLOSURE)
+    worst = None
+    for sign in (-1, 1):
+        preset = tap + sign * data["preset"]
+        start = (preset, preset, preset + (old_lock - preset) * follow)
+        ring_period = 1 / loop.curve.scalar(start[2])
+        for point in range(RESTART_POINTS):
+            restart = ring_period * point / (RESTART_POINTS - 1)
+            result = relock(loop, loop.curve, start, preset_time=CLOSURE, lock_ps=LOCK_PS, hold=HOLD,
+                            window=WINDOW, restart=restart)
             time = result["relock"]
             if time is None:
                 # counted as the whole window, so the row fails with a finite figure
-                log(f"relock {old} -> {new}: no relock within {WINDOW * 1e6:g} us")
-                time = PRESET + WINDOW
-            log(f"relock {old} -> {new}: band {setting['band']} T{setting['tap']} code {setting['trim']}, "
-                f"preset {1e3 * (preset - lock):+.1f} mV from lock, {time * 1e6:.3f} us")
-            if time > worst:
-                worst, worst_change = time, (old, new)
-    return worst, worst_change
+                time = CLOSURE + WINDOW
+            if worst is None or time > worst["time"]:
+                worst = {"time": time, "start": preset - lock, "restart": restart, "relocked": result["relock"]}
+    return {**worst, "lock": lock, "tap": setting["tap"], "band": setting["band"], "trim": setting["trim"]}
+
+
+def relock_all(data, stored, pole, tracked=False, where=""):
+    """Worst relock over every ratio change on data, counted from the write, with the stored codes.
+
+    With tracked, every stored tap lies where tap tracking leaves it after the
+    old ratio has run on data for long enough to settle.
+    """
+    ratios = [ratio for ratio in stored if ratio in pole]
+    worst = None
+    for old in ratios:
+        old_lock = calibration.curves(data)[stored[old]["band"]].inverse(calibration.FREF * old)
+        if tracked:
+            placements = calibration.tracked_taps(data, stored, old)
+        else:
+            placements = [{ratio: setting["tap"] for ratio, setting in stored.items()}]
+        for placed in placements:
+            for new in ratios:
+                if new == old:
+                    continue
+                result = relock_change(data, old_lock, new, {**stored[new], "tap": placed[new]}, pole[new])
+                result.update(old=old, new=new, old_tap=placed[old], calibrated=stored[new]["tap"])
+                if result["relocked"] is None:
+                    log(f"{where}relock {old} -> {new}: no relock within {WINDOW * 1e6:g} us of closure")
+                log(f"{where}relock {describe(result)}")
+                if worst is None or result["time"] > worst["time"]:
+                    worst = result
+    return worst
+
+
+def describe(result):
+    return (f"{result['old']} (T{result['old_tap']}) -> {result['new']}: band {result['band']} "
+            f"T{result['tap']} (T{result['calibrated']} as calibrated) code {result['trim']}, "
+            f"start {1e3 * result['start']:+.1f} mV from lock, restart {1e12 * result['restart']:.0f} ps, "
+            f"{result['time'] * 1e6:.3f} us")
 
 
 def trim_spares(data, where):
@@ -104,18 +131,20 @@ def stored_codes(data, where):
     return codes, len(faults)
 
 
-def measure_end(corner, temp):
-    """The blocks at one temperature end of the corner, in a folder of their own."""
-    other = blocks.at_temperature(corner, temp)
+def measure_end(corner, temp=None, vdd=None):
+    """The blocks at one temperature or supply end of the corner, in a folder of their own."""
+    other = blocks.at_temperature(corner, temp) if vdd is None else blocks.at_supply(corner, vdd)
     return other, blocks.measure_all(other, tagged=True)
 
 
 def main():
     corner = spice.corner()
-    # the temperature ends are measured beside the corner's own blocks, one ngspice run each at a time
-    pool = ThreadPoolExecutor(max_workers=len(ENDS))
+    # the ends are measured beside the corner's own blocks, within the ngspice runs allowed at once
+    extra = [("temp", temp) for temp in ENDS if not math.isclose(temp, corner["temp"])]
+    extra += [("vdd", vdd) for vdd in SUPPLIES if not math.isclose(vdd, corner["vdd"])]
+    pool = ThreadPoolExecutor(max_workers=len(extra))
     try:
-        ends = {temp: pool.submit(measure_end, corner, temp) for temp in ENDS if temp != corner["temp"]}
+        ends = {key: pool.submit(measure_end, corner, **dict([key])) for key in extra}
         figures = run(corner, ends)
     finally:
         pool.shutdown(wait=True, cancel_futures=True)
@@ -123,10 +152,24 @@ def main():
         print(f"{name} = {value:.6g}")
 
 
+def label(where):
+    return f"{where['temp']:g} C, {where['vdd']:g} V"
+
+
+def cross(calibrated, relocked):
+    """Worst relock on one set of blocks with the codes calibrated on another, taps tracked."""
+    corner, data, _ = relocked
+    stored = calibrated[2]
+    where = f"calibrated at {label(calibrated[1])}, relocked at {label(data)}"
+    worst = relock_all(data, stored, poles(corner, data, stored), tracked=True, where=f"[{where}] ")
+    log(f"{where}: worst {describe(worst)}")
+    return worst["time"]
+
+
 def run(corner, ends):
-    """Every figure of the corner; ends holds the futures of the temperature ends' blocks."""
+    """Every figure of the corner; ends holds the futures of the temperature and supply ends' blocks."""
     home = blocks.measure_all(corner)
-    stored, failures = stored_codes(home, f"{corner['temp']:g} C")
+    stored, failures = stored_codes(home, label(home))
     pole = poles(corner, home, stored)
 
     figures = {}
@@ -146,11 +189,11 @@ def run(corner, ends):
     codes = [setting["trim"] for setting in stored.values()]
     figures["trim_code_min"] = min(codes)
     figures["trim_code_max"] = max(codes)
-    spares = [trim_spares(home, f"{corner['temp']:g} C")]
+    spares = [trim_spares(home, label(home))]
 
-    worst, change = relock_all(home, stored, pole)
-    figures["relock_us"] = worst * 1e6
-    log(f"worst relock {worst * 1e6:.3f} us, {change[0]} -> {change[1]}")
+    worst = relock_all(home, stored, pole)
+    figures["relock_us"] = worst["time"] * 1e6
+    log(f"worst relock {describe(worst)}")
 
     # jitter at 600 MHz, where the row is set
     if corner["name"] == JITTER_CORNER:
@@ -165,26 +208,24 @@ def run(corner, ends):
         for name, value in terms.items():
             figures[f"jitter_{name}_ps"] = value * 1e12
 
-    # drift: both temperature ends of this corner, each calibrated on one and relocked on the other
-    sets = {corner["temp"]: (home, stored, pole)} if corner["temp"] in ENDS else {}
-    for temp in ENDS:
-        if temp in sets:
+    # each pair of ends calibrated on one and relocked on the other, both ways round
+    sets = {}
+    for key, value in [("temp", temp) for temp in ENDS] + [("vdd", vdd) for vdd in SUPPLIES]:
+        if math.isclose(value, corner[key]):
+            sets[key, value] = (corner, home, stored)
             continue
-        other, data = ends[temp].result()
-        kept, more = stored_codes(data, f"{temp:g} C")
-        spares.append(trim_spares(data, f"{temp:g} C"))
-        failures += more
-        sets[temp] = (data, kept, poles(other, data, kept))
-    drift = 0.0
-    for calibrated, relocked in (ENDS, ENDS[::-1]):
-        data, _, pole_there = sets[relocked]
-        stored_there = sets[calibrated][1]
-        worst, change = relock_all(data, stored_there, pole_there, tracked=True)
-        untracked, _ = relock_all(data, stored_there, pole_there)
-        log(f"calibrated at {calibrated:g} C, relocked at {relocked:g} C: worst {worst * 1e6:.3f} us "
-            f"({change[0]} -> {change[1]}), {untracked * 1e6:.3f} us with the stored taps left as calibrated")
-        drift = max(drift, worst)
-    figures["relock_drift_us"] = drift * 1e6
+        other, data = ends[key, value].result()
+        kept, more = stored_codes(data, label(data))
+        spare = trim_spares(data, label(data))
+        # the calibration rows cover the corner and its temperature ends
+        if key == "temp":
+            spares.append(spare)
+            failures += more
+        sets[key, value] = (other, data, kept)
+    figures["relock_drift_us"] = 1e6 * max(cross(sets["temp", ENDS[0]], sets["temp", ENDS[1]]),
+                                           cross(sets["temp", ENDS[1]], sets["temp", ENDS[0]]))
+    figures["relock_supply_us"] = 1e6 * max(cross(sets["vdd", SUPPLIES[0]], sets["vdd", SUPPLIES[1]]),
+                                            cross(sets["vdd", SUPPLIES[1]], sets["vdd", SUPPLIES[0]]))
     figures["cal_failed_ratios"] = failures
     figures["trim_spare_low_pct"] = 100 * min(spare[0] for spare in spares)
     figures["trim_spare_high_pct"] = 100 * min(spare[1] for spare in spares)

@@ -6,6 +6,8 @@ import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
 
+from pathlib import Path
+
 import numpy as np
 from scipy import optimize
 
@@ -30,6 +32,9 @@ SWEEP_STEP = (40e-12, 25e-12, 20e-12, 20e-12, 20e-12)
 SWEEP_PARTS = 4
 
 DIVIDER_CYCLES = 3
+
+PRESET_DECK = Path(__file__).resolve().parent.parent / "benches" / "preset.sp"
+PRESET_STOP = 3350e-9
 
 PUMP_CODES = 16
 PUMP_MARGIN = 0.05
@@ -62,6 +67,56 @@ def at_temperature(corner, temp):
     header = folder / "header.spice"
     header.write_text(re.sub(r"^\.temp\s.*$", f".temp {temp:g}", text, flags=re.MULTILINE | re.IGNORECASE))
     return {**corner, "temp": float(temp), "header": header, "dir": folder}
+
+
+def at_supply(corner, vdd):
+    """The corner with its header moved to another supply, in a folder of its own."""
+    text = corner["header"].read_text()
+    if not re.search(r"^\.param\s+vdd\s*=", text, re.MULTILINE | re.IGNORECASE):
+        raise measure.MeasurementError(f"no vdd parameter in {corner['header']}")
+    folder = corner["dir"] / f"vdd_{vdd:g}"
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(re.sub(r"^\.param\s+vdd\s*=.*$", f".param vdd={vdd:g}", text,
+                             flags=re.MULTILINE | re.IGNORECASE))
+    return {**corner, "vdd": float(vdd), "header": header, "dir": folder}
+
+
+def preset_residual(corner):
+    """Largest error of the filter nodes against the tap 300 ns after a preset step.
+
+    The preset bench's deck runs up to its third step, which takes the string
+    from T0 to T31 and back, and without its comparator reads.
+    """
+    text = PRESET_DECK.read_text()
+    trims = [(r"^tran 0\.5n 6700n$", f"tran 0.5n {PRESET_STOP * 1e9:g}n"), (r"^while index lt 6$", "while index lt 3"),
+             (r"^\* comparator after presets.*?(?=^echo \"error_mv)", ""), (r"^echo \"above_ok.*$", "")]
+    for pattern, replacement in trims:
+        text, found = re.subn(pattern, replacement, text, count=1, flags=re.MULTILINE | re.DOTALL)
+        if found != 1:
+            raise measure.MeasurementError(f"{PRESET_DECK} has changed: no line matches {pattern}")
+    lines = text.splitlines()
+    deck = [lines[0], f".include {corner['header']}", f".include {corner['netlist']}", *lines[1:]]
+    folder = Path(corner["dir"])
+    spice.write_spiceinit(folder)
+    path = folder / "preset.sp"
+    path.write_text("\n".join(deck) + "\n")
+    output, code, cpu = spice.ngspice(path, 10)
+    log_path = path.with_name("preset.log")
+    log_path.write_text(output)
+    if code != 0:
+        raise spice.SimulationError(f"preset: ngspice ran past 10 minutes or failed, see {log_path}")
+    found = re.findall(r"^error_mv = (\S+)$", output, re.MULTILINE)
+    try:
+        error = float(found[-1]) * 1e-3 if len(found) == 1 else math.nan
+    except ValueError:
+        error = math.nan
+    if re.search(r"^\s*(error|fatal)\b|failed|no such|could not find|timestep too small", output,
+                 re.IGNORECASE | re.MULTILINE) or not 0 <= error < 0.1:
+        raise measure.MeasurementError(f"the preset deck gave no error_mv, or a garbled one, see {log_path}")
+    print(f"{folder.name}/preset: {cpu:.0f} s of CPU", file=sys.stderr, flush=True)
+    log(f"preset: both nodes within {error * 1e3:.2f} mV of the tap 300 ns after the largest step")
+    return error
 
 
 def bands(corner, taps):
@@ -282,14 +337,14 @@ def measure_all(corner, tagged=False):
     The blocks need nothing from each other, so the pump's and the divider's
     runs go beside the filter's and the band sweep's.
     """
-    prefix = f"[{corner['temp']:g} C] " if tagged else ""
+    prefix = f"[{corner['temp']:g} C, {corner['vdd']:g} V] " if tagged else ""
     _where.prefix = prefix
 
     def beside(function, *arguments):
         _where.prefix = prefix
         return function(corner, *arguments)
 
-    log(f"blocks at {corner['name']}, {corner['temp']:g} C")
+    log(f"blocks at {corner['name']}, {corner['temp']:g} C, {corner['vdd']:g} V")
     taps = search.tap_levels(corner, corner["dir"])
     if taps.size != TAPS:
         raise measure.MeasurementError(f"the tap string has {taps.size} taps, not {TAPS}")
@@ -297,6 +352,6 @@ def measure_all(corner, tagged=False):
     with ThreadPoolExecutor(max_workers=2) as pool:
         pump = pool.submit(beside, pump_currents, taps)
         delay = pool.submit(beside, divider_delay)
-        values = {"filter": filter_values(corner), "bands": bands(corner, taps)}
+        values = {"filter": filter_values(corner), "preset": preset_residual(corner), "bands": bands(corner, taps)}
         values.update(pump=pump.result(), delay=delay.result())
     return {"vdd": corner["vdd"], "temp": corner["temp"], "taps": taps, **values}

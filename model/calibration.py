@@ -20,6 +20,15 @@ PRESCALE = 8
 # filter steps per reference cycle in the trim's charge
 CHARGE_STEPS = 40
 
+# Bound of the tap comparator's input offset, to be set from the loop filter's comparator run. A lock
+# point this close to a half-step point may leave the tracked tap on either side, so both are tried.
+COMPARATOR_OFFSET_V = 3e-3
+
+# tap tracking's weights and accumulators, in sixteenths of a tap
+DIFFERENCE_MAX = 255
+WEIGHT_MAX = 63
+ACCUMULATOR_MAX = 496
+
 
 def controller_constants(path=CONTROLLER):
     """Parameters and code boundaries of the controller, read from its source."""
@@ -158,8 +167,8 @@ def calibrate_ratio(blocks, ratio):
     if gain_high <= gain_low or 32 * (gain_high - gain_low) < target:
         raise CalibrationFault(f"N = {ratio}: band {band} counts {gain_low} at T{low} and {gain_high} at T{low + 4}")
 
-    # the trial code charges the filter from the lower tap for all but half a cycle of the hold
-    duration = (LOGIC["CHARGE_CYCLES"] - 0.5) / FREF
+    # the trial code charges the filter from the lower tap
+    duration = LOGIC["CHARGE_CYCLES"] / FREF
     charged = charge(blocks, tap_level(blocks, low), LOGIC["TRIAL_CODE"], duration)
     rise = count(float(band_curves[band](charged))) - gain_low
 
@@ -169,6 +178,7 @@ def calibrate_ratio(blocks, ratio):
     trial = pump_current(blocks, LOGIC["TRIAL_CODE"], tap_level(blocks, low))[0]
     asked = trial * wanted / (1024 * rise) if rise > 0 else math.inf
     setting = {"band": band, "tap": tap, "rise": rise, "asked": asked, "charged": charged,
+               "difference": min(gain_high - gain_low, DIFFERENCE_MAX),
                "gain": (float(band_curves[band](tap_level(blocks, low + 4)))
                         - float(band_curves[band](tap_level(blocks, low))))
                        / (tap_level(blocks, low + 4) - tap_level(blocks, low))}
@@ -207,7 +217,7 @@ def kept(stored, faults):
     result = dict(stored)
     for ratio in faults:
         result[ratio] = {**LOGIC["reset"], "rise": 0, "asked": math.nan, "charged": math.nan, "gain": math.nan,
-                         "kept": True}
+                         "difference": 0, "kept": True}
     return dict(sorted(result.items()))
 
 
@@ -233,3 +243,50 @@ def locked_loop(blocks, ratio, setting, pole):
     return Loop(fref=FREF, ratio=ratio, icp_up=up, icp_down=down, resistance=blocks["filter"]["resistance"],
                 c1=blocks["filter"]["c1"], c2=blocks["filter"]["c2"], kvco=curve.gain(vctrl), pole=pole,
                 delay=blocks["delay"], curve=curve), vctrl
+
+
+def weight(ratio, difference, running, running_difference):
+    """Sixteenths of a tap that a ratio's stored tap follows for each tap step of the running ratio."""
+    if difference == 0:
+        return 16
+    numerator = 16 * ratio * running_difference
+    denominator = running * difference
+    # rounded half up, as the logic's divider rounds
+    return min((2 * numerator + denominator) // (2 * denominator), WEIGHT_MAX)
+
+
+def tracked_taps(blocks, stored, running):
+    """Every ratio's stored tap where tap tracking leaves it once the running ratio has settled on blocks.
+
+    stored holds the codes as calibration left them. The running ratio's tap
+    ends on the tap nearest its lock point, or on either neighbour of a
+    half-step point that lies within the comparator's offset of it. Returns
+    one {ratio: tap} for each tap the running ratio may be left on.
+    """
+    # Tracking probes once a monitor window, up and down in turn, so it moves one tap per two windows
+    # at most, a dwell of about 10.24 us per tap of drift. The settled state is taken.
+    taps = [tap_level(blocks, tap) for tap in range(TAPS)]
+    plate = curves(blocks)[stored[running]["band"]].inverse(FREF * running)
+    ends = []
+    for tap in range(TAPS):
+        below = -math.inf if tap == 0 else (taps[tap - 1] + taps[tap]) / 2
+        above = math.inf if tap == TAPS - 1 else (taps[tap] + taps[tap + 1]) / 2
+        if below - COMPARATOR_OFFSET_V <= plate <= above + COMPARATOR_OFFSET_V:
+            ends.append(tap)
+    result = []
+    for end in ends:
+        moves = end - stored[running]["tap"]
+        placed = {}
+        for ratio, setting in stored.items():
+            if ratio == running:
+                placed[ratio] = end
+                continue
+            if setting.get("kept"):
+                # a ratio without valid codes keeps its reset tap
+                placed[ratio] = setting["tap"]
+                continue
+            step = weight(ratio, setting["difference"], running, stored[running]["difference"])
+            accumulated = max(-ACCUMULATOR_MAX, min(ACCUMULATOR_MAX, moves * step))
+            placed[ratio] = min(max(setting["tap"] + (accumulated + 8) // 16, 0), TAPS - 1)
+        result.append(placed)
+    return result

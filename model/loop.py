@@ -162,14 +162,15 @@ class Curve:
 
 
 def relock(loop, curve, start, preset_time=0.0, lock_ps=100.0, hold=20, window=20e-6, steps=100,
-           initial_error=None, begin=0.0):
+           initial_error=None, begin=0.0, restart=0.0):
     """Transient from the loop's closure after a preset.
 
     start is (vctrl, plate, vf) at closure, where vf is the regulator-and-ring
-    state referred to vctrl. The divider restarts on the reference edge at
-    closure, so the first feedback edge comes N ring cycles and the divider
-    delay later, or initial_error after the first reference edge when given.
-    With begin the run starts that long after closure, from start.
+    state referred to vctrl. The divider restarts restart seconds after the
+    reference edge at closure, so the first feedback edge comes that, N ring
+    cycles and the divider delay later, or initial_error after the first
+    reference edge when given. With begin the run starts that long after
+    closure, from start.
     Returns the detector's errors as (time, error) pairs, the edges paired by
     count, and the relock time after closure plus preset_time (None when the
     error never stays under lock_ps for hold comparisons inside window).
@@ -198,7 +199,7 @@ def relock(loop, curve, start, preset_time=0.0, lock_ps=100.0, hold=20, window=2
     state = [float(start[0]), float(start[1])] + ([float(start[2])] if wp else [])
     # the ring follows the pole's output, or vctrl itself without a pole
     tuned = 2 if wp else 0
-    phase = 0.0
+    phase = -curve.scalar(state[tuned]) * restart
     if initial_error is not None:
         # set the phase so the first crossing falls at T + initial_error - d
         phase = loop.ratio - curve.scalar(state[tuned]) * (period + initial_error - loop.delay - begin)
@@ -216,6 +217,8 @@ def relock(loop, curve, start, preset_time=0.0, lock_ps=100.0, hold=20, window=2
     good = 0
     if not 0 <= begin < period:
         raise ModelError(f"start {begin} s after closure is not inside the first reference period")
+    if not 0 <= restart < period:
+        raise ModelError(f"divider restart {restart} s after closure is not inside the first reference period")
     time = begin
     limit = int(round((window - begin) / h))
 
