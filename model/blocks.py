@@ -334,8 +334,8 @@ def divider_delay(corner):
 def measure_all(corner, tagged=False):
     """Every block figure the model needs at one temperature; with tagged, each log line names it.
 
-    The blocks need nothing from each other, so the pump's and the divider's
-    runs go beside the filter's and the band sweep's.
+    The blocks need nothing from each other, so the pump's, the divider's and
+    the preset's runs go beside the filter's and the band sweep's.
     """
     prefix = f"[{corner['temp']:g} C, {corner['vdd']:g} V] " if tagged else ""
     _where.prefix = prefix
@@ -349,9 +349,10 @@ def measure_all(corner, tagged=False):
     if taps.size != TAPS:
         raise measure.MeasurementError(f"the tap string has {taps.size} taps, not {TAPS}")
     log("taps: " + ", ".join(f"T{tap} {taps[tap]:.4f} V" for tap in (0, *SCAN_TAPS, TAPS - 1)))
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=3) as pool:
         pump = pool.submit(beside, pump_currents, taps)
         delay = pool.submit(beside, divider_delay)
-        values = {"filter": filter_values(corner), "preset": preset_residual(corner), "bands": bands(corner, taps)}
-        values.update(pump=pump.result(), delay=delay.result())
+        preset = pool.submit(beside, preset_residual)
+        values = {"filter": filter_values(corner), "bands": bands(corner, taps)}
+        values.update(pump=pump.result(), delay=delay.result(), preset=preset.result())
     return {"vdd": corner["vdd"], "temp": corner["temp"], "taps": taps, **values}

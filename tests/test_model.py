@@ -1,11 +1,12 @@
 import math
 
+import control
 import numpy as np
 import pytest
 
 from benches import chain
 from model import agreement, blocks, calibration, jitter
-from model.loop import Curve, Loop, ModelError, bandwidth_peaking, relock, second_order
+from model.loop import Curve, Loop, ModelError, bandwidth_peaking, relock, responses, second_order
 from model.plant import Plant
 
 ICP = 8e-6
@@ -81,12 +82,12 @@ def test_step_response_starts_with_its_sign_and_settles(step):
     lock = curve.inverse(600e6)
     result = relock(loop, curve, (lock, lock, lock), initial_error=step, preset_time=0.3e-6, hold=100)
     errors = np.array([error for _, error in result["errors"]])
-    assert errors[0] == pytest.approx(step, rel=0.02)
+    assert errors[0] == pytest.approx(step, rel=0.02, abs=0)
     assert np.all(np.abs(errors[-100:]) < 100e-12)
     assert abs(errors[-1]) < 20e-12
     assert 0.3e-6 < result["relock"] < 0.3e-6 + 3e-6
     paired = result["fb"] - result["ref"]
-    assert paired[0] == pytest.approx(step, rel=0.02)
+    assert paired[0] == pytest.approx(step, rel=0.02, abs=0)
 
 
 def test_ring_follows_vctrl_without_a_pole():
@@ -134,7 +135,7 @@ def test_filter_fit_recovers_values():
     r, c1, c2 = 4.5e3, 140e-12, 2.8e-12
     admittance = 1j * omega * c2 + 1j * omega * c1 / (1 + 1j * omega * r * c1)
     fitted = blocks.fit_filter(frequency, admittance)
-    assert fitted == pytest.approx((r, c1, c2), rel=1e-3)
+    assert fitted == pytest.approx((r, c1, c2), rel=1e-3, abs=0)
 
 
 def test_filter_fit_fails_on_garbled_data():
@@ -331,7 +332,7 @@ def test_kick_sensitivity_recovers_steps_and_sign():
         # an advance of the phase brings later edges earlier
         kicked = kicked - (reference > kick) * step * charge / (2 * np.pi) * period
     phases, found, found_period = jitter.sensitivity(reference, kicked, kicks, charge, 1.5)
-    assert found_period == pytest.approx(period, rel=2e-3)
+    assert found_period == pytest.approx(period, rel=2e-3, abs=0)
     assert found == pytest.approx(steps, rel=5e-3, abs=1e10)
     assert np.all((phases >= 0) & (phases < 1))
 
@@ -349,7 +350,7 @@ def test_integrated_jitter_closed_form():
     level = 1e-2
     phase_noise = level / frequency ** 2
     expected = math.sqrt(level * (1 / jitter.BAND[0] - 1 / jitter.BAND[1])) / (2 * math.pi * 600e6)
-    assert jitter.integrated(frequency, phase_noise, 600e6) == pytest.approx(expected, rel=0.005)
+    assert jitter.integrated(frequency, phase_noise, 600e6) == pytest.approx(expected, rel=0.005, abs=0)
     with pytest.raises(ModelError):
         jitter.integrated(frequency[frequency < 1e6], phase_noise[frequency < 1e6], 600e6)
     with pytest.raises(ModelError):
@@ -361,17 +362,17 @@ def test_ring_phase_noise_counts_flicker_by_the_isf_mean():
     cycle = (np.arange(8) + 0.5) / 8
     white = np.full((8, frequency.size), 1e-24)
     flat = jitter.ring_phase_noise(frequency, white, cycle, (cycle, np.full(8, 2e13)), 1)
-    assert flat == pytest.approx(4e26 * 1e-24 / (2 * np.pi * frequency) ** 2, rel=1e-9)
+    assert flat == pytest.approx(4e26 * 1e-24 / (2 * np.pi * frequency) ** 2, rel=1e-9, abs=0)
     # flicker on an ISF of zero mean reaches the phase only through its white part
     flicker = white + 1e-18 / frequency
     isf = (cycle, 2e13 * np.sin(2 * np.pi * cycle))
     odd = jitter.ring_phase_noise(frequency, flicker, cycle, isf, 1)
     # the white level is read at 1 GHz, where the flicker adds 0.1 %
-    assert odd == pytest.approx(jitter.ring_phase_noise(frequency, white, cycle, isf, 1), rel=2e-3)
+    assert odd == pytest.approx(jitter.ring_phase_noise(frequency, white, cycle, isf, 1), rel=2e-3, abs=0)
     even = jitter.ring_phase_noise(frequency, flicker, cycle, (cycle, np.full(8, 2e13)), 1)
     assert even[0] > 100 * flat[0]
     three = jitter.ring_phase_noise(frequency, white, cycle, (cycle, np.full(8, 2e13)), 3)
-    assert three == pytest.approx(3 * flat, rel=1e-9)
+    assert three == pytest.approx(3 * flat, rel=1e-9, abs=0)
 
 
 def test_vco_noise_is_suppressed_inside_the_loop():
@@ -405,3 +406,186 @@ def test_trim_spare_measures_both_edges():
 def test_trim_spare_without_rise_is_outside():
     low, high = calibration.trim_spare(8000, 0, [100 + step for step in range(17)])
     assert low == math.inf and high == -math.inf
+
+
+def exponential_blocks(up=9e-6, down=7e-6, relative=3.0):
+    """Measured blocks with one exponential band, flat pump currents and a plain filter."""
+    data = measured_blocks()
+    for band in data["bands"].values():
+        band["frequency"] = 600e6 * np.exp(relative * (band["vctrl"] - 0.6))
+    data["pump"]["up"] = np.full((16, 3), up)
+    data["pump"]["down"] = np.full((16, 3), down)
+    return data
+
+
+def test_locked_loop_takes_the_blocks_at_the_lock_point():
+    data = exponential_blocks()
+    setting = {"band": 3, "tap": 16, "trim": 5}
+    loop, lock = calibration.locked_loop(data, RATIO, setting, 30e6)
+    assert lock == pytest.approx(0.6, abs=1e-9)
+    assert (loop.icp_up, loop.icp_down) == pytest.approx((9e-6, 7e-6), rel=1e-6, abs=0)
+    assert (loop.resistance, loop.c1, loop.c2) == pytest.approx((9e3, 70e-12, 1.4e-12), rel=1e-6, abs=0)
+    assert loop.kvco == pytest.approx(3.0 * 600e6, rel=1e-4)
+    omega = math.sqrt(8e-6 * 3.0 * 600e6 / (RATIO * 70e-12))
+    assert math.sqrt((loop.icp_up + loop.icp_down) / 2 * loop.kvco / (loop.ratio * loop.c1)) == pytest.approx(omega)
+    assert loop.resistance * loop.c1 * omega / 2 == pytest.approx(9e3 * 70e-12 * omega / 2)
+
+
+@pytest.mark.parametrize("resistance", [3e3, 9e3])
+def test_open_loop_gain_matches_closed_form(resistance):
+    # L(s) = Icp Kvco (1 + s R C1) / (s^2 N C1) for the continuous loop
+    loop = continuous_loop(resistance)
+    frequencies = np.logspace(4, 7.5, 36)
+    gain, _ = responses(loop, frequencies)
+    s = 2j * math.pi * frequencies
+    expected = ICP * KVCO * (1 + s * resistance * C1) / (s ** 2 * RATIO * C1)
+    assert np.max(np.abs(gain / expected - 1)) < 0.01
+    # the loop crosses unity gain near 2 zeta omega_n for a large zeta
+    omega = 2 * math.pi * natural()
+    crossing = frequencies[np.argmin(np.abs(np.abs(gain) - 1))] * 2 * math.pi
+    zeta = resistance * C1 * omega / 2
+    if zeta > 1.5:
+        assert crossing == pytest.approx(2 * zeta * omega, rel=0.15)
+
+
+def second_order_integrals(loop):
+    """Integrals over all frequency (Hz) of w^2/|D|^2 and 1/|D|^2, D = wn^2 - w^2 + 2j zeta wn w."""
+    omega = math.sqrt(loop.icp_up * loop.kvco / (loop.ratio * loop.c1))
+    zeta = loop.resistance * loop.c1 * omega / 2
+    return omega, zeta, 1 / (8 * zeta * omega), 1 / (8 * zeta * omega ** 3)
+
+
+@pytest.mark.parametrize("kind", ["ring", "vctrl", "current", "vreg"])
+def test_jitter_transfer_of_a_white_source(kind):
+    loop = continuous_loop(9e3)
+    omega, zeta, square, flat = second_order_integrals(loop)
+    frequency = np.logspace(0, 11, 4000)
+    level = 1e-16
+    if kind == "ring":
+        # white frequency noise: phase noise level/f^2, high-passed by the loop
+        power = level / frequency ** 2
+        expected = level * (2 * math.pi) ** 2 * square
+        terms = jitter.output_terms(loop, frequency, {"x": ("ring", power)})
+    elif kind == "vctrl":
+        power = np.full(frequency.size, level)
+        expected = level * (2 * math.pi * KVCO) ** 2 * square
+        terms = jitter.output_terms(loop, frequency, {"x": ("vctrl", power)})
+    elif kind == "current":
+        power = np.full(frequency.size, level * 1e-12)
+        expected = level * 1e-12 * (2 * math.pi * KVCO / C1) ** 2 * (flat + (9e3 * C1) ** 2 * square)
+        terms = jitter.output_terms(loop, frequency, {"x": ("current", power)})
+    else:
+        power = np.full(frequency.size, level)
+        expected = level * (2 * math.pi * KVCO / 1.25) ** 2 * square
+        terms = jitter.output_terms(loop, frequency, {"x": ("vreg", power, 1.25)})
+    assert np.trapezoid(terms["x"], frequency) == pytest.approx(expected, rel=0.02, abs=0)
+
+
+def step_settling(loop, step, lock_ps=100.0):
+    """Last time the second-order loop's phase error from a step of step seconds lies at lock_ps or more."""
+    omega = math.sqrt((loop.icp_up + loop.icp_down) / 2 * loop.kvco / (loop.ratio * loop.c1))
+    zeta = loop.resistance * loop.c1 * omega / 2
+    times = np.linspace(0, 10e-6, 200001)
+    _, error = control.step_response(control.tf([1, 0, 0], [1, 2 * zeta * omega, omega ** 2]), times)
+    outside = np.nonzero(np.abs(step * error) >= lock_ps * 1e-12)[0]
+    return float(times[outside[-1]])
+
+
+@pytest.mark.parametrize("step", [2e-9, -2e-9])
+def test_relock_follows_the_pump_current(step):
+    # a slow loop (fn near 0.1 MHz) keeps the proportional kick to a few percent, so it stays linear
+    curve = line_curve()
+    lock = curve.inverse(600e6)
+    times = []
+    for icp in (0.15e-6, 0.3e-6):
+        loop = sampled_loop(kvco=curve.gain(lock), icp_up=icp, icp_down=icp, resistance=45e3, c2=C1 / 1000,
+                            pole=None, delay=0.0, curve=curve)
+        result = relock(loop, curve, (lock, lock), initial_error=step, hold=60)
+        # the detector first compares one reference period after closure
+        assert result["relock"] == pytest.approx(step_settling(loop, step) + 20e-9, abs=40e-9)
+        times.append(result["relock"])
+    assert times[1] < 0.7 * times[0]
+
+
+def test_relock_reports_the_last_entry_under_the_limit():
+    # a light damping lets the error cross through 100 ps and come back out
+    curve = line_curve()
+    lock = curve.inverse(600e6)
+    loop = sampled_loop(kvco=curve.gain(lock), resistance=1.5e3, c2=C1 / 1000, pole=None, delay=0.0, curve=curve)
+    result = relock(loop, curve, (lock, lock), initial_error=2e-9, preset_time=0.44e-6, hold=20)
+    times = np.array([when for when, _ in result["errors"]])
+    errors = np.abs([error for _, error in result["errors"]])
+    bad = errors >= 100e-12
+    last_bad = times[bad][-1]
+    dip = np.nonzero(~bad & (times < last_bad))[0]
+    assert dip.size and np.count_nonzero(bad[dip[0]:]) > 0
+    assert result["relock"] == pytest.approx(0.44e-6 + times[times > last_bad][0])
+    assert np.all(errors[times > last_bad] < 100e-12)
+
+
+def test_restart_delays_the_first_feedback_edge():
+    curve = line_curve()
+    lock = curve.inverse(600e6)
+    loop = sampled_loop(kvco=curve.gain(lock), curve=curve, delay=0.0)
+    prompt = relock(loop, curve, (lock,) * 3)
+    late = relock(loop, curve, (lock,) * 3, restart=1 / 600e6)
+    assert late["errors"][0][1] - prompt["errors"][0][1] == pytest.approx(1 / 600e6, rel=0.02, abs=0)
+    with pytest.raises(ModelError):
+        relock(loop, curve, (lock,) * 3, restart=25e-9)
+
+
+def test_trim_charge_lasts_exactly_the_charge_cycles():
+    data = exponential_blocks(up=6e-6, down=6e-6)
+    setting = calibration.calibrate_ratio(data, RATIO)
+    low = 0 if setting["tap"] < 2 else setting["tap"] - 2
+    expected = data["taps"][low] + 6e-6 * calibration.LOGIC["CHARGE_CYCLES"] / calibration.FREF / (70e-12 + 1.4e-12)
+    assert setting["charged"] == pytest.approx(expected, abs=1e-5)
+
+
+def test_weight_is_the_ratio_of_gains_per_tap():
+    # d_r / N_r against d_j / N_j, in sixteenths, rounded half up and saturating
+    assert calibration.weight(12, 80, 6, 40) == 16
+    assert calibration.weight(6, 40, 12, 120) == 24
+    assert calibration.weight(9, 60, 6, 45) == 18
+    assert calibration.weight(12, 10, 6, 200) == 63
+    assert calibration.weight(8, 0, 6, 40) == 16
+    assert calibration.weight(12, 90, 6, 0) == 0
+    # 16 * 7 * 5 / (6 * 32) = 2.917, and 16 * 6 * 3 / (8 * 36) = 1.0
+    assert calibration.weight(7, 32, 6, 5) == 3
+    assert calibration.weight(6, 36, 8, 3) == 1
+
+
+def tracking_blocks(plate_tap, offset):
+    """Blocks whose N = 6 band locks offset volts above plate_tap, and a stored ratio set for it."""
+    data = measured_blocks()
+    taps = data["taps"]
+    lock = taps[plate_tap] + offset
+    for band in data["bands"].values():
+        band["frequency"] = 300e6 * np.exp(3.0 * (band["vctrl"] - lock))
+    stored = {6: {"band": 0, "tap": 16, "trim": 8, "difference": 40},
+              9: {"band": 0, "tap": 14, "trim": 8, "difference": 45},
+              12: {"band": 0, "tap": 20, "trim": 8, "difference": 120},
+              11: {"band": 0, "tap": 16, "trim": 8, "difference": 0, "kept": True}}
+    return data, stored
+
+
+def test_tracking_leaves_the_nearest_tap_and_scales_the_others():
+    data, stored = tracking_blocks(19, 0.0)
+    (placed,) = calibration.tracked_taps(data, stored, 6)
+    # three moves up: N = 9 follows 16 * 9 * 40 / (6 * 45) = 21.3 -> 21 sixteenths a move, 63 in all
+    # N = 12 follows 16 * 12 * 40 / (6 * 120) = 10.7 -> 11, 33 in all
+    assert placed == {6: 19, 9: 14 + (63 + 8) // 16, 12: 20 + (33 + 8) // 16, 11: 16}
+    data, stored = tracking_blocks(13, 0.0)
+    (placed,) = calibration.tracked_taps(data, stored, 6)
+    # three moves down: -63 and -33 sixteenths round to -4 and -2 taps
+    assert placed == {6: 13, 9: 10, 12: 18, 11: 16}
+
+
+def test_tracking_near_a_half_step_may_leave_either_tap():
+    step = float(measured_blocks()["taps"][20] - measured_blocks()["taps"][19])
+    data, stored = tracking_blocks(19, step / 2 - calibration.COMPARATOR_OFFSET_V / 2)
+    assert [placed[6] for placed in calibration.tracked_taps(data, stored, 6)] == [19, 20]
+    data, stored = tracking_blocks(19, step / 2 - 2 * calibration.COMPARATOR_OFFSET_V)
+    assert [placed[6] for placed in calibration.tracked_taps(data, stored, 6)] == [19]
+    data, stored = tracking_blocks(19, -step / 2 + calibration.COMPARATOR_OFFSET_V / 2)
+    assert [placed[6] for placed in calibration.tracked_taps(data, stored, 6)] == [18, 19]
