@@ -1,6 +1,6 @@
 # Loop model
 
-The loop model is a sampled charge-pump loop in numpy, scipy and control (package `model`). It is built at each corner from block runs made at that corner, calibrates every ratio with the logic's own arithmetic, and gives the closed-loop bandwidth and peaking, the relock time after every ratio change, the relock time after a temperature swing and, at the typical corner, the integrated jitter at 600 MHz. The same code serves the loop bench, which compares the model's phase-step response with its settling run.
+The loop model is a sampled charge-pump loop in numpy, scipy and control (package `model`). It is built at each corner from block runs made at that corner, calibrates every ratio with the logic's own arithmetic, and gives the closed-loop bandwidth and peaking, the relock time after every ratio change, after a temperature swing and after a supply change and, at the typical corner, the integrated jitter at 600 MHz. The same code serves the loop bench, which compares the model's phase-step response with its settling run.
 
 ## Measured inputs
 
@@ -13,12 +13,13 @@ The loop model is a sampled charge-pump loop in numpy, scipy and control (packag
 | divider delay | `divider`, N = 12 at 600 MHz from a 200 Ohm clock, the detector as load | divider, pfd | median clock-to-fb delay |
 | band curves | `bands0` to `bands3`, every band at T0, T12, T16, T20 and T31 in four transients side by side (T0; T12; T16 and T20; T31) | bias, regulator, vco_core, outbuf | every band's frequency, vreg and supply current at the five taps |
 | regulator response | `regulator_ac`, AC of vreg/vctrl at every ratio's lock point | bias, regulator, vco_core's supply stage | DC gain, and the pole whose phase lag matches at 3 MHz |
+| preset residual | `preset`, the preset bench's deck (`benches/preset.sp`) up to its third step, without its comparator reads | loopfilter, bias, chargepump | largest error of vctrl and the plate against the tap 300 ns after a step (error_mv) |
 
 The pump copies drive the trim pins with the code's bits, so the currents are those of the codes as the logic writes them. In the band sweep the buffer drives the input inverters of the divider and the prescaler in place of those cells. The sweep is the chain's counting run (`benches/chain.py`): each of its four transients starts from the DC operating point with ring0 held low and counts from 150 ns. T0 is counted over 100 ns, because band 0 runs near 34 MHz there at slow and −40 C, T12 over 25 ns and T16, T20 and T31 over 20 ns, so every count holds three periods or more. The runs are bound by their largest time step, which is 40 ps at T0, 25 ps at T12 and 20 ps from T16 up; run by hand at typical, counts at 40 ps against 20 ps moved by under 0.013 % at T0 and by up to 0.1 % at T12. T31 has a run of its own because a tap step needs time to settle: when T31 followed T20 in one run, band 0 at T31 was counted 20 ns after the step and read 541.4 MHz at typical, against 580.2 MHz from a run that starts at T31, and bands 1 to 7 read 0.65 % to 0.06 % low; T20 after T16, a step of 48 mV, read the same in both.
 
 The band curves are interpolated linearly in log frequency against vctrl between the five taps. In the regulator run the ring is a linear load on vreg, whose current and conductance are the sweep's supply current and its slope against vreg. That current also holds the regulator's own and the bias, so the load is somewhat overstated. The pole is fitted at 3 MHz because the loop crosses over near there, and it stands for the regulator's whole lag at the loop's frequencies.
 
-At the other temperature end of the corner (−40 C or 125 C, and both at the typical corner) the same runs are repeated with the header's `.temp` changed.
+At the other temperature end of the corner (−40 C or 125 C, and both at the typical corner) the same runs are repeated with the header's `.temp` changed, in folders `temp_-40` and `temp_125`. At the other supply end (1.14 V or 1.26 V, and both at the typical corner) they are repeated at the corner's own process and temperature with the header's `vdd` changed, in folders `vdd_1.14` and `vdd_1.26`. All of these sets are measured side by side with the corner's own, within the ngspice runs that `reimon.spice` allows at once.
 
 ## Calibration
 
@@ -26,8 +27,8 @@ The model runs the logic's calibration on the blocks in hand. It reads the contr
 
 1. Band search counts every band at T12, T16 and T20 from the sweep's counts. For each (band, tap) pair it predicts the count by the logic's linear interpolation in eighths of a count, and picks the pair exactly as the controller does: a tap in T12 to T20 within half a tap step of 32N wins by its distance from T16, then by its error, and without such a pair the smallest error over the string is taken.
 2. The limit check counts the chosen band at T31 when 32N lies at or above its T16 count, and at T0 otherwise, from the sweep's count there. A count of 0, or one that does not reach 32N on that side, fails the ratio.
-3. Gain trim counts the band at T(t−2) and T(t+2), moved inside the string at its ends. A difference under N counts between the two taps fails the ratio.
-4. The pump at the trial code 8 charges the filter from the lower tap for 47.5 reference cycles. The filter's two nodes are integrated exactly over 40 steps a cycle with the up current measured at the present vctrl, and the rise is the count at the settled voltage less the lower tap's count.
+3. Gain trim counts the band at T(t−2) and T(t+2), moved inside the string at its ends. A difference under N counts between the two taps fails the ratio. The difference, saturated at 255, is stored with the codes for tap tracking.
+4. The pump at the trial code 8 charges the filter from the lower tap for exactly CHARGE_CYCLES reference cycles. The filter's two nodes are integrated exactly over 40 steps a cycle with the up current measured at the present vctrl, and the rise is the count at the settled voltage less the lower tap's count.
 5. The code is the number of the 15 inner boundaries that N·119·64 exceeds after each boundary is multiplied by the rise. A value at or below the lowest boundary, or above the highest, fails the ratio.
 
 The boundaries follow the pump's designed stage ratios (14/13, 15/13, 4/3 and 16/9), not the currents measured per code. A pump whose codes do not follow those ratios therefore gets a wrong code, as the logic would give it, and the loop then runs on the current that the code really delivers.
@@ -44,15 +45,29 @@ The pump delivers Icp·θe/(2π·fref) once a reference period, and the detector
 
 L(z) = Icp·T/(2π) · C·exp(A(T − d))·(zI − exp(AT))⁻¹·B.
 
-The reference-to-output phase transfer, referred to the reference, is H(jω) = Icp·G(jω)/(2π·(1 + L(exp(jωT)))), with Icp the mean of the up and down currents of the stored code at the lock point. The bandwidth is the −3 dB frequency of H and the peaking its maximum above the value at 1 kHz. With C2, the pole and the delay set to zero and fref far above the loop, H is the second-order type-2 response, with ωn² = Icp·Kvco/(N·C1), ζ = R·C1·ωn/2, a bandwidth of ωn·(1 + 2ζ² + ((1 + 2ζ²)² + 1)^½)^½ and a peak power gain of (1 + 4ζ²x)/((1 − x)² + 4ζ²x) at x = ((1 + 8ζ²)^½ − 1)/(4ζ²). `tests/test_model.py` holds the model to these formulas within 1 %.
+The reference-to-output phase transfer, referred to the reference, is H(jω) = Icp·G(jω)/(2π·(1 + L(exp(jωT)))), with Icp the mean of the up and down currents of the stored code at the lock point. The bandwidth is the −3 dB frequency of H and the peaking its maximum above the value at 1 kHz. With C2, the pole and the delay set to zero and fref far above the loop, H is the second-order type-2 response, with ωn² = Icp·Kvco/(N·C1), ζ = R·C1·ωn/2, a bandwidth of ωn·(1 + 2ζ² + ((1 + 2ζ²)² + 1)^½)^½ and a peak power gain of (1 + 4ζ²x)/((1 − x)² + 4ζ²x) at x = ((1 + 8ζ²)^½ − 1)/(4ζ²). `tests/test_model.py` holds the model to these formulas within 1 %, and the open-loop gain of that loop to Icp·Kvco·(1 + sRC1)/(s²·N·C1).
 
 ## Relock
 
 The relock transient is stepped at 100 steps a reference period. The filter and the pole are integrated exactly for the pump charge of each step, the ring's phase follows the band curve at the pole's output, and the detector is a tri-state machine fed by the reference edges and by each Nth ring cycle delayed by d. An edge that falls inside a step is placed exactly, so the charge of a short pulse is right.
 
-A ratio write loads the stored codes and presets vctrl and the C1 plate to the stored tap for 16 reference cycles (0.32 us), as the logic does. The pole's state starts at the old ratio's lock point and follows the preset, so vreg settling is counted. The divider restarts on the reference edge that closes the loop. relock_us is the time from the write to the comparison after which the detector's error stays under 100 ps for 20 comparisons, worst over the 42 ratio changes. A change that does not relock within 20 us of closure is counted as 20.32 us.
+A ratio write opens the loop, loads the stored codes and presets vctrl and the C1 plate to the stored tap. The loop closes `model.sequence.closure_cycles()` reference periods after the write, a count read from the controller's preset and float cycles. At closure both filter nodes lie off the tap by the preset's residual, measured on the same set of blocks, with either sign. The pole's state starts at the old ratio's lock point and follows the preset from the write, so vreg settling is counted. The divider restarts on the reference edge that closes the loop or up to one ring period later, and the model tries 0, 1/4, 1/2, 3/4 and one whole period of the ring at closure. Every change is counted at the worst of these ten starts.
 
-For relock_drift_us the codes are calibrated on the blocks at one temperature end and the loop is relocked on the blocks at the other, both ways round. While the old ratio runs, its stored tap has followed the C1 plate to the tap nearest its new lock point, and the same shift is applied to every stored tap, as the logic's tap tracking does. The log also gives the worst relock with the taps left as calibrated.
+relock_us is the time from the write to the comparison after which the detector's error stays under 100 ps for 20 comparisons, worst over the 42 ratio changes. An error that dips under 100 ps and comes out again before it settles is counted to its last entry. A change that does not relock within 20 us of closure is counted as the closure time plus 20 us.
+
+## Tap tracking
+
+For relock_drift_us the codes are calibrated on the blocks at one temperature end and the loop is relocked on the blocks at the other, both ways round. For relock_supply_us the same is done with the blocks at 1.14 V and 1.26 V. In both cases the old ratio of every change has run on the new blocks long enough for tap tracking to settle, and every stored tap lies where the logic's tracking leaves it.
+
+The tap comparator judges the C1 plate against the midpoint of two adjacent taps. Once a monitor window the logic asks whether the plate lies above the half-step point over the running ratio's stored tap, and in the next window whether it lies above the one below, so the tap moves one step toward the plate at most every two windows. A dwell of about 10.24 us for each tap of drift therefore reaches the settled state, which is the state the model takes. The supply is taken to change slowly enough for that.
+
+| Ratio | Stored tap after the dwell |
+|---|---|
+| running ratio r | the tap nearest its lock point on the new blocks, or either neighbour of a half-step point within COMPARATOR_OFFSET_V of the lock point (the worse is taken) |
+| every other ratio j with valid codes | its calibrated tap plus floor((a_j + 8)/16), within T0 to T31 |
+| a ratio that failed calibration | its reset tap |
+
+Here a_j = s·q_j in sixteenths of a tap, saturating at ±496, and s is the running ratio's total move in taps. The weight is q_j = round(16·N_j·d_r/(N_r·d_j)), rounded half up and saturating at 63, and 16 when d_j is 0, where d is the gain trim's stored count difference. Since every tap in the lock window is one equal step, the weight is the ratio of r's relative gain per tap to j's, so a drift common to every ratio moves each stored tap by the steps its own gain asks. COMPARATOR_OFFSET_V in `model/calibration.py` is the comparator's offset bound. Each ratio's pole is measured on the new blocks at the lock point of its stored band. The calibration rows (model_calibration, trim_spare) cover the corner and its temperature ends, and the supply ends' calibrations are only logged.
 
 ## Jitter
 
@@ -81,6 +96,7 @@ In the loop bench, after the settling run, `model.agreement` builds the model fr
 | peaking_db | largest peaking over the ratios (row peaking) |
 | relock_us | worst relock over the 42 ratio changes (rows relock, relock_stretch) |
 | relock_drift_us | worst relock with codes from the other temperature end (row relock_drift) |
+| relock_supply_us | worst relock with codes from the other supply end (row relock_supply) |
 | cal_failed_ratios | ratios that fail calibration, over the temperatures calibrated (row model_calibration) |
 | trim_code_min, trim_code_max | range of pump codes stored |
 | jitter_rms_ps | integrated jitter at 600 MHz, typical corner only (row jitter_rms) |
@@ -137,4 +153,4 @@ The band sweeps take most of it, about 4.5 minutes for each temperature. At typi
 
 ## Not yet modelled
 
-The pump's up and down currents are taken from DC sweeps, not from the detector's pulses, so the reference spur and the detector's dead zone are outside the model. The supply is the corner's vdd throughout, so the tap string's dependence on vdd is not covered. The gain taps between the swept taps use the band curves' interpolation, not counts at those taps.
+The pump's up and down currents are taken from DC sweeps, not from the detector's pulses, so the reference spur and the detector's dead zone are outside the model. The gain taps between the swept taps use the band curves' interpolation, not counts at those taps.
