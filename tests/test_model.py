@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from benches import chain
-from model import agreement, blocks, calibration, jitter
+from model import agreement, blocks, calibration, jitter, sequence
 from model.loop import Curve, Loop, ModelError, bandwidth_peaking, relock, responses, second_order
 from model.plant import Plant
 
@@ -589,3 +589,13 @@ def test_tracking_near_a_half_step_may_leave_either_tap():
     assert [placed[6] for placed in calibration.tracked_taps(data, stored, 6)] == [19]
     data, stored = tracking_blocks(19, -step / 2 + calibration.COMPARATOR_OFFSET_V / 2)
     assert [placed[6] for placed in calibration.tracked_taps(data, stored, 6)] == [18, 19]
+
+
+def test_closure_follows_the_controller(tmp_path):
+    text = calibration.CONTROLLER.read_text()
+    preset = calibration.LOGIC["PRESET_CYCLES"]
+    longer = tmp_path / "controller.sv"
+    longer.write_text(text.replace(f"parameter int PRESET_CYCLES = {preset}", f"parameter int PRESET_CYCLES = {preset + 5}"))
+    assert sequence.closure_cycles(longer) == sequence.closure_cycles() + 5
+    with pytest.raises(ModelError):
+        sequence.closure_cycles(tmp_path / "missing.sv")

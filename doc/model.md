@@ -88,6 +88,20 @@ The divider and the reference are taken as noiseless. The jitter is a model esti
 
 In the loop bench, after the settling run, `model.agreement` builds the model from that bench's own calibration: its band, the fitted frequency against vreg mapped to vctrl through its regulator curve (the regulator run is repeated, which takes seconds), its pump code with the down current taken equal to the up current, its divider delay, and R, C1, C2 and the regulator's pole from the runs above with the fitted ring current as the load. The model starts from the settling run's vctrl, plate and vreg 1 ns after the detector's release, so both start with the preset buffer's offset and the charge that its switches leave on vctrl. The first feedback edge is placed at the settling run's first error, and the model runs as many comparisons as the settling run. model_error_pct is the largest difference between the two error sequences, paired by count, in percent of the first error.
 
+## Unit tests
+
+`tests/test_model.py` holds each function that a row rests on to a closed form, on a loop with C2, the pole and the delay set aside where the form needs it.
+
+| Function | Closed form |
+|---|---|
+| `bandwidth_peaking`, `responses` | second-order bandwidth and peaking, and L(s) = Icp·Kvco·(1 + sRC1)/(s²·N·C1) within 1 % |
+| `calibration.locked_loop` | up and down currents, R, C1, C2 and Kvco of an exponential band at its lock point |
+| `jitter.output_terms` | the integral over frequency of a white source through each transfer, against 2πKvco·s/D(s) and its kin with D(s) = s² + 2ζωn·s + ωn² |
+| `jitter.integrated` | the rms of a 1/f² phase noise over the band |
+| `relock` | the last 100 ps crossing of the second-order step response at two pump currents (fn near 0.1 MHz, so the sampled loop stays linear), and the last entry after an error that dips under 100 ps and comes back out |
+| `calibration.calibrate_ratio` | the trim's charge of exactly CHARGE_CYCLES periods of a flat current |
+| `calibration.weight`, `calibration.tracked_taps` | the tracking rule on hand-worked cases, near and away from a half-step point |
+
 ## Figures
 
 | Figure | Meaning |
