@@ -5,7 +5,6 @@ import re
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
-
 from pathlib import Path
 
 import numpy as np

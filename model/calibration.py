@@ -24,7 +24,7 @@ CHARGE_STEPS = 40
 # point this close to a half-step point may leave the tracked tap on either side, so both are tried.
 COMPARATOR_OFFSET_V = 3e-3
 
-# tap tracking's weights and accumulators, in sixteenths of a tap
+# saturation of tap tracking's stored count difference, weight and accumulator
 DIFFERENCE_MAX = 255
 WEIGHT_MAX = 63
 ACCUMULATOR_MAX = 496
