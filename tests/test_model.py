@@ -283,7 +283,7 @@ def test_slow_ring_fails_the_limit_check():
 def test_charge_holds_its_charge():
     data = measured_blocks()
     current = data["pump"]["up"][8, 0]
-    duration = 47.5 / calibration.FREF
+    duration = calibration.LOGIC["CHARGE_CYCLES"] / calibration.FREF
     expected = 0.6 + current * duration / (70e-12 + 1.4e-12)
     assert calibration.charge(data, 0.6, 8, duration) == pytest.approx(expected, rel=1e-3)
 
