@@ -110,8 +110,9 @@ def preset_residual(corner):
         error = float(found[-1]) * 1e-3 if len(found) == 1 else math.nan
     except ValueError:
         error = math.nan
-    if re.search(r"^\s*(error|fatal)\b|failed|no such|could not find|timestep too small", output,
-                 re.IGNORECASE | re.MULTILINE) or not 0 <= error < 0.1:
+    # gmin and source stepping may fail on the way to the transient operating point, which then holds
+    if re.search(r"^\s*(error|fatal)\b|meas.*failed|op failed|no such|could not find|timestep too small|interrupted",
+                 output, re.IGNORECASE | re.MULTILINE) or not 0 <= error < 0.1:
         raise measure.MeasurementError(f"the preset deck gave no error_mv, or a garbled one, see {log_path}")
     print(f"{folder.name}/preset: {cpu:.0f} s of CPU", file=sys.stderr, flush=True)
     log(f"preset: both nodes within {error * 1e3:.2f} mV of the tap 300 ns after the largest step")

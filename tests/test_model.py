@@ -599,3 +599,35 @@ def test_closure_follows_the_controller(tmp_path):
     assert sequence.closure_cycles(longer) == sequence.closure_cycles() + 5
     with pytest.raises(ModelError):
         sequence.closure_cycles(tmp_path / "missing.sv")
+
+
+@pytest.mark.parametrize("output, expected", [
+    ("Warning: source stepping failed\nNote: Transient op finished successfully\nerror_mv = 1.78872\n", 1.78872e-3),
+    ("error_mv = 1.2\nError: measure  end_error  find(AT) : out of interval\n", None),
+    (" meas tran sample find error at=3e-07 failed!\nerror_mv = 0\n", None),
+    ("settle_ns = 198\n", None),
+    ("error_mv = nan\n", None),
+])
+def test_preset_residual_reads_the_deck(tmp_path, monkeypatch, output, expected):
+    (tmp_path / "header.spice").write_text(".param vdd=1.2\n")
+    corner = {"header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice", "dir": tmp_path}
+    monkeypatch.setattr(blocks.spice, "write_spiceinit", lambda folder: None)
+    monkeypatch.setattr(blocks.spice, "ngspice", lambda path, minutes: (output, 0, 1.0))
+    if expected is None:
+        with pytest.raises(blocks.measure.MeasurementError):
+            blocks.preset_residual(corner)
+    else:
+        assert blocks.preset_residual(corner) == pytest.approx(expected, rel=1e-9, abs=0)
+    deck = (tmp_path / "preset.sp").read_text()
+    assert "tran 0.5n 3350n" in deck and "while index lt 3" in deck and "above_ok" not in deck
+
+
+def test_supply_end_moves_only_the_supply(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* typical\n.temp 27\n.param vdd=1.2\n")
+    other = blocks.at_supply({"header": header, "dir": tmp_path, "vdd": 1.2, "temp": 27.0}, 1.14)
+    assert other["vdd"] == 1.14 and other["temp"] == 27.0
+    assert other["header"].read_text() == "* typical\n.temp 27\n.param vdd=1.14\n"
+    header.write_text("* typical\n.temp 27\n")
+    with pytest.raises(blocks.measure.MeasurementError):
+        blocks.at_supply({"header": header, "dir": tmp_path, "vdd": 1.2, "temp": 27.0}, 1.14)
