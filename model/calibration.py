@@ -20,9 +20,11 @@ PRESCALE = 8
 # filter steps per reference cycle in the trim's charge
 CHARGE_STEPS = 40
 
-# Bound of the tap comparator's input offset, to be set from the loop filter's comparator run. A lock
-# point this close to a half-step point may leave the tracked tap on either side, so both are tried.
-COMPARATOR_OFFSET_V = 3e-3
+# Bound of the tap comparator's offset: three standard deviations of 16 mismatch samples at typical
+# (1.15 mV) and the largest systematic offset over the corners (0.44 mV), from hand-run DC sweeps of the
+# loop filter of 95bcffa. A lock point this close to a half-step point may leave the tracked tap on
+# either side, so both are tried.
+COMPARATOR_OFFSET_V = 4e-3
 
 # saturation of tap tracking's stored count difference, weight and accumulator
 DIFFERENCE_MAX = 255

@@ -585,7 +585,7 @@ def test_tracking_near_a_half_step_may_leave_either_tap():
     step = float(measured_blocks()["taps"][20] - measured_blocks()["taps"][19])
     data, stored = tracking_blocks(19, step / 2 - calibration.COMPARATOR_OFFSET_V / 2)
     assert [placed[6] for placed in calibration.tracked_taps(data, stored, 6)] == [19, 20]
-    data, stored = tracking_blocks(19, step / 2 - 2 * calibration.COMPARATOR_OFFSET_V)
+    data, stored = tracking_blocks(19, step / 2 - calibration.COMPARATOR_OFFSET_V - 0.2e-3)
     assert [placed[6] for placed in calibration.tracked_taps(data, stored, 6)] == [19]
     data, stored = tracking_blocks(19, -step / 2 + calibration.COMPARATOR_OFFSET_V / 2)
     assert [placed[6] for placed in calibration.tracked_taps(data, stored, 6)] == [18, 19]
