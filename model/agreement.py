@@ -1,4 +1,4 @@
-"""The model's phase-step response against the loop bench's settling run, on that bench's calibration."""
+"""The model's responses against the loop bench's two settling runs, on that bench's calibration."""
 
 import sys
 
@@ -20,6 +20,26 @@ def error_pct(measured, modelled):
     if not np.all(np.isfinite(measured)) or not np.all(np.isfinite(modelled)) or measured[0] == 0:
         raise ModelError("phase-error response not finite or without a step")
     return float(100 * np.max(np.abs(modelled[:measured.size] - measured)) / abs(measured[0]))
+
+
+def peak(errors):
+    """The phase error of largest magnitude, with its sign."""
+    errors = np.asarray(errors, dtype=float)
+    return float(errors[np.argmax(np.abs(errors))])
+
+
+def peak_error_pct(measured, modelled):
+    """Difference of the largest phase errors of two responses over the first's comparisons, in percent of the first's."""
+    measured = np.asarray(measured, dtype=float)
+    modelled = np.asarray(modelled, dtype=float)
+    if measured.size < 2 or modelled.size < measured.size:
+        raise ModelError(f"{measured.size} measured and {modelled.size} modelled comparisons")
+    if not np.all(np.isfinite(measured)) or not np.all(np.isfinite(modelled[:measured.size])):
+        raise ModelError("phase-error response not finite")
+    largest = peak(measured)
+    if largest == 0:
+        raise ModelError("phase-error response without a peak")
+    return float(100 * abs(peak(modelled[:measured.size]) - largest) / abs(largest))
 
 
 def settling_run(path, level, release):
@@ -44,14 +64,10 @@ def oscillator_curve(oscillator, curve):
     return Curve(vctrl, np.interp(vreg, vregs, frequencies)), (vctrl, vreg)
 
 
-def model_error_pct(corner, folder, preset):
-    """Compare the settling run at this corner with the model built from the loop bench's own calibration."""
+def model_loop(corner, preset):
+    """The model's loop and band curve from the loop bench's own calibration, with the regulator's vreg at each tap."""
     # imported here because the loop bench imports this module
     from benches import loop as bench
-
-    vdd = corner["vdd"]
-    release = bench.reference_edge(bench.CLOSE + bench.HOLD_BEFORE) - bench.HOLD_BEFORE
-    wave, measured = settling_run(folder / "settling.data", vdd / 2, release)
 
     oscillator = preset["oscillator"]
     curve, (vctrls, vregs) = oscillator_curve(oscillator, preset["curve"])
@@ -66,7 +82,15 @@ def model_error_pct(corner, folder, preset):
     # the pump's down current is taken equal to the chosen code's up current
     loop = Loop(fref=1 / bench.PERIOD, ratio=bench.RATIO, icp_up=preset["current"], icp_down=preset["current"],
                 kvco=curve.gain(lock), pole=pole, delay=oscillator["delay"], curve=curve, **passives)
+    return loop, curve, (vctrls, vregs)
 
+
+def modelled_run(loop, curve, regulator, path, level, release):
+    """One settling run's phase errors and the model's, the model started from the run's state just after release."""
+    from benches import loop as bench
+
+    wave, measured = settling_run(path, level, release)
+    vctrls, vregs = regulator
     # both start from the run's own state just after the release, which holds the preset buffer's
     # offset and the charge its switches leave on vctrl
     moment = release + START_AFTER
@@ -76,8 +100,26 @@ def model_error_pct(corner, folder, preset):
     begin = bench.PERIOD - bench.HOLD_BEFORE + START_AFTER
     window = (measured.size + 2) * bench.PERIOD
     result = relock(loop, curve, state, window=window, hold=10 ** 6, initial_error=measured[0], begin=begin)
-    modelled = result["fb"] - result["ref"]
-    for index in range(min(measured.size, modelled.size)):
-        print(f"agreement: comparison {index + 1}: settling {measured[index] * 1e12:8.1f} ps, "
-              f"model {modelled[index] * 1e12:8.1f} ps", file=sys.stderr)
-    return error_pct(measured, modelled)
+    return measured, result["fb"] - result["ref"]
+
+
+def compare(corner, folder, preset, step_name, frequency_step_name):
+    """model_error_pct on the phase-step run and peak_error_pct on the frequency-step run, with both peaks."""
+    from benches import loop as bench
+
+    release = bench.reference_edge(bench.CLOSE + bench.HOLD_BEFORE) - bench.HOLD_BEFORE
+    level = corner["vdd"] / 2
+    loop, curve, regulator = model_loop(corner, preset)
+    figures = {}
+    for name, figure in ((step_name, "model_error_pct"), (frequency_step_name, "peak_error_pct")):
+        measured, modelled = modelled_run(loop, curve, regulator, folder / f"{name}.data", level, release)
+        for index in range(min(measured.size, modelled.size)):
+            print(f"agreement: {name} comparison {index + 1}: run {measured[index] * 1e12:8.1f} ps, "
+                  f"model {modelled[index] * 1e12:8.1f} ps", file=sys.stderr)
+        if figure == "model_error_pct":
+            figures[figure] = error_pct(measured, modelled)
+        else:
+            figures[figure] = peak_error_pct(measured, modelled)
+            figures["frequency_step_peak_ps"] = peak(measured) * 1e12
+            figures["frequency_step_model_peak_ps"] = peak(modelled[:measured.size]) * 1e12
+    return figures
