@@ -45,6 +45,10 @@ FIT_START = 60e-9
 FIT_SETTLE = 8e-9
 FIT_COUNT = 20e-9
 FIT_SOURCE = 10
+# the macro's instances that the fit counts, with the wire loads on their nets
+RING_SIDE = ("xvco", "xbuf", "xdiv", "xpre")
+RING_PORTS = ("gate", "vreg", "band0", "band1", "band2", "ratio0", "ratio1", "ratio2", "ratio3", "restart", "fb",
+              "clk_out", "mon_clk", "vdd", "vss")
 
 # regulator: vctrl stepped over taps around the middle, with the fitted ring load
 REGULATOR_TAPS = tuple(range(MIDDLE_TAP - 10, MIDDLE_TAP + 11, 2))
@@ -63,6 +67,9 @@ START_PHASE = 0.02
 # -1.1 ns and still read -55 ps 2.0 us after release, so the window is 2.6 us.
 SETTLE_WINDOW = 2.6e-6
 SETTLE_STEP = 200e-12
+# The frequency-step run presets the tap next to the calibrated one on the side away from the
+# lock point, so it starts one to one and a half taps (about 5 %) off, with the same phase error.
+STEP_RUN = "frequency_step"
 
 # transistor run
 PRESET_NETS = ("drive", "sense", "plate_sense")
@@ -75,6 +82,9 @@ RESTART = 50e-9
 WHOLE_LAG = 0.5e-9
 CYCLES = 10
 WHOLE_STEP = 1 / (50 * TARGET)
+# xmu and the shunts as in the ring bench: without them the operating point at slow failed every
+# stepping method once the decoupling was drawn as 32 units
+WHOLE_OPTIONS = ".options method=trap reltol=1e-3 xmu=0.4 rshunt=1e13"
 JUDGED_PS = 50.0
 JUDGED_MIN = 5
 
@@ -110,17 +120,33 @@ def search(corner, folder, levels):
     return band, result[band, MIDDLE_TAP]
 
 
+def ring_side():
+    """The macro's ring, output buffer, divider and prescaler with the wire loads on their nets, as subcircuit ring_side."""
+    _, body = macro.subckt(macro.MACRO.read_text(), "pll")
+    kept = [line for line in body if line.split()[0] in RING_SIDE]
+    if len(kept) != len(RING_SIDE):
+        raise measure.MeasurementError("analog/pll.sp lacks one of " + ", ".join(RING_SIDE))
+    nets = {net for line in kept for net in macro.nodes(line)} - {"vss"}
+    loads = [line for line in body if line[0].lower() == "c" and macro.nodes(line)[1] == "vss"
+             and macro.nodes(line)[0] in nets]
+    missing = sorted(set(RING_PORTS) - nets - {"vss"})
+    if missing:
+        raise measure.MeasurementError("the macro's ring side has no net " + ", ".join(missing))
+    return "\n".join([".subckt ring_side " + " ".join(RING_PORTS), *kept, *loads, ".ends ring_side"])
+
+
 def fit(corner, folder, band, guess, delay):
     """Frequency, ring supply current and divider delay of one band against vreg from a source.
 
     The pass device is held off, so the source's current is the ring's and
-    the output buffer's load on vreg. The ring runs with the counting loads,
-    and the divider's delay comes from its own run, as in the model.
+    the output buffer's load on vreg. The ring runs with the loads it has in
+    the macro, clk_out and mon_clk loaded as in the transistor run, and the
+    divider's delay comes from its own run, as in the model.
     """
     vdd = corner["vdd"]
     center = guess["vreg"] + math.log(TARGET / guess["frequency"]) / RELATIVE_GAIN
     levels = [min(center + offset, vdd - 0.05) for offset in FIT_OFFSETS]
-    points, windows = [f"0 0 {RAMP:g} {levels[0]:.5f}"], []
+    points, windows = [f"0 {levels[0]:.5f}"], []
     time = FIT_START
     for number, level in enumerate(levels):
         if number:
@@ -128,18 +154,27 @@ def fit(corner, folder, band, guess, delay):
             time += FIT_SETTLE
         windows.append((time, time + FIT_COUNT))
         time += FIT_COUNT
-    controls = (sources.static("en", 1, RAMP) + sources.static_code("band", band, 3, RAMP)
-                + sources.static("gate", 1, RAMP))
+    controls = (sources.static_code("band", band, 3) + sources.static("gate", 1)
+                + sources.static_code("ratio", RATIO, 4) + chain.restart())
     signals = ["v(clk_out)", "v(vreg)", "i(v_vreg)"]
     body = "\n".join([
-        f"vdd vdd 0 pwl(0 0 {RAMP:g} {{vdd}})",
+        ring_side(),
+        "vdd vdd 0 {vdd}",
         f"v_vreg vreg_drive 0 pwl({' '.join(points)})",
         f"r_vreg vreg_drive vreg {FIT_SOURCE}",
         *controls,
-        *chain.COUNTING,
+        f"xring {macro.instance_ports(RING_PORTS)} ring_side",
+        "cload clk_out 0 100f",
+        "cmonitor mon_clk 0 5f",
         ".save " + " ".join(signals),
-        ".options method=trap reltol=1e-4",
-        f".tran {1 / (50 * 1.4 * TARGET):.4g} {time:.6e}",
+        # The run starts from its operating point, as the transistor run does. From a supply ramp the
+        # band bank's switch nodes were still settling after 300 ns and the ring read 0.26 % slow
+        # (typical, hand-run copies of this deck).
+        chain.kick("xring.", dividers=True),
+        # The transistor run's options and step: they read the ring 0.36 % faster than reltol 1e-4
+        # with xmu 0.5 and a 24 ps step (typical, hand-run), and the fit stands for that run's ring.
+        WHOLE_OPTIONS,
+        f".tran {WHOLE_STEP:.4g} {time:.6e} 0 {WHOLE_STEP:.4g}",
     ])
     wave = spice.run("fit", body, signals, folder, corner["header"], corner["netlist"])
     level = vdd / 2
@@ -222,7 +257,7 @@ def choose_tap(oscillator, curve):
     vreg_target = float(np.interp(TARGET, frequencies, vregs))
     log(f"tap: target at T{exact:.2f}, preset T{tap}, "
         f"gain {gain / 1e9:.3f} GHz/V, vreg at the target {vreg_target:.4f} V")
-    return tap, gain
+    return tap, gain, exact
 
 
 def trim(corner, pump, vctrl, kvco):
@@ -244,10 +279,10 @@ def calibrate(corner, folder):
         band, guess = search(corner, folder, levels)
         oscillator = fit(corner, folder, band, guess, delay.result())
         curve = regulator_curve(corner, folder, oscillator, levels)
-        tap, gain = choose_tap(oscillator, curve)
+        tap, gain, exact = choose_tap(oscillator, curve)
         code, current = trim(corner, pump.result(), levels[tap], gain)
-    return {"band": band, "tap": tap, "trim": code, "gain": gain, "current": current, "oscillator": oscillator,
-            "curve": curve}
+    return {"band": band, "tap": tap, "lock_tap": exact, "trim": code, "gain": gain, "current": current,
+            "oscillator": oscillator, "curve": curve}
 
 
 # settling run
@@ -324,15 +359,23 @@ def held_states(netlist_text):
     return found
 
 
-def settling(corner, folder, preset):
-    """The loop from the preset, the feedback LAG late at the first comparison, until held."""
+def step_tap(preset):
+    """The tap next to the calibrated one, on the side away from the lock point."""
+    tap = preset["tap"] + (1 if preset["lock_tap"] <= preset["tap"] else -1)
+    if not 0 <= tap < TAPS:
+        raise measure.MeasurementError(f"no tap T{tap} beside the calibrated T{preset['tap']}")
+    return tap
+
+
+def settling(corner, folder, preset, tap, name):
+    """The loop from the preset at a tap, the feedback LAG late at the first comparison, until held."""
     vdd = corner["vdd"]
     first = reference_edge(CLOSE + HOLD_BEFORE)
     release = first - HOLD_BEFORE
     restart = first + LAG - START_PHASE * RATIO / TARGET - preset["oscillator"]["delay"]
     stop = release + SETTLE_WINDOW
     # restart is held from the start, so the fitted phase stays put until the divider restarts
-    controls = closing(preset, release, None) + sources.scheduled("restart", [(0, 1), (restart, 0)])
+    controls = closing({**preset, "tap": tap}, release, None) + sources.scheduled("restart", [(0, 1), (restart, 0)])
     ports, cell = settling_macro()
     held = held_states(corner["netlist"].read_text())
     signals = ["v(ref)", "v(fb)", "v(xpll.vctrl)", "v(xpll.xlf.plate)", "v(xpll.vreg)", "i(v.xpll.v_pump)"]
@@ -353,7 +396,7 @@ def settling(corner, folder, preset):
         ".options method=trap reltol=1e-4 xmu=0.4 rshunt=1e13",
         f".tran {SETTLE_STEP:g} {stop:.6e} 0 {SETTLE_STEP:g}",
     ])
-    wave = spice.run("settling", body, signals, folder, corner["header"], corner["netlist"], minutes=40)
+    wave = spice.run(name, body, signals, folder, corner["header"], corner["netlist"], minutes=40)
     figures, window = lock_figures(wave["time"], wave["v(ref)"], wave["v(fb)"], vdd / 2, release)
     inside = (wave["time"] >= window[0]) & (wave["time"] <= window[1])
     vreg = float(np.mean(wave["v(xpll.vreg)"][inside]))
@@ -432,9 +475,7 @@ def whole(corner, folder, preset, vctrl, state, reference_delay, release, stop, 
         "cabove above 0 5f",
         ".save " + " ".join(signals),
         ".ic " + " ".join(start),
-        # xmu and the shunts as in the ring bench: without them the operating point at slow failed
-        # every stepping method once the decoupling was drawn as 32 units
-        ".options method=trap reltol=1e-3 xmu=0.4 rshunt=1e13",
+        WHOLE_OPTIONS,
         f".tran {WHOLE_STEP:.4g} {stop:.6e} 0 {WHOLE_STEP:.4g}",
     ])
     return spice.run(name, body, signals, folder, corner["header"], corner["netlist"], minutes=40)
@@ -475,7 +516,11 @@ def transistor(corner, folder, preset, vctrl, state):
     start, stop = ref_edges[0], ref_edges[-1]
     inside = (time >= start) & (time <= stop)
     vctrl_run = float(np.mean(wave["v(xpll.vctrl)"][inside]))
+    frequency, fitted = start_frequency(time, wave["v(xpll.vreg)"], fb_edges, preset["oscillator"]["table"])
     return {
+        "start_frequency_error_pct": abs(frequency),
+        "start_frequency_error_signed_pct": frequency,
+        "start_fit_error_pct": fitted,
         "count_errors": measure.period_errors(ref_edges, fb_edges, 0.01),
         "correction_sign_errors": wrong,
         "judged_cycles": judged,
@@ -484,6 +529,26 @@ def transistor(corner, folder, preset, vctrl, state):
         "vctrl_start_v": float(np.interp(release, time, wave["v(xpll.vctrl)"])),
         "vreg_ratio_transistor": float(np.mean(wave["v(xpll.vreg)"][inside])) / vctrl_run,
     }
+
+
+def start_frequency(time, vreg, fb_edges, table):
+    """Mean frequency error of the feedback over the ten cycles, against N times fref and against the fitted oscillator.
+
+    Both are signed, positive where the feedback runs fast. The second takes
+    the fitted frequency at each cycle's mean vreg, so the loop's own pull on
+    vreg drops out of it.
+    """
+    periods = np.diff(fb_edges)
+    against_reference = 100 * (PERIOD / float(np.mean(periods)) - 1)
+    vregs, frequencies, _ = zip(*table)
+    errors = []
+    for begin, end, period in zip(fb_edges[:-1], fb_edges[1:], periods):
+        inside = (time >= begin) & (time <= end)
+        fitted = float(np.interp(np.mean(vreg[inside]), vregs, frequencies)) / RATIO
+        errors.append(1 / (period * fitted) - 1)
+        log(f"transistor run: feedback period {period * 1e9:.4f} ns, vreg {np.mean(vreg[inside]):.5f} V, "
+            f"fitted oscillator {RATIO * fitted / 1e6:.2f} MHz, run {RATIO / period / 1e6:.2f} MHz")
+    return against_reference, 100 * float(np.mean(errors))
 
 
 # whole loop from the preset, by request
@@ -533,16 +598,23 @@ def main():
     if WHOLE_LOOP:
         figures.update(whole_loop(corner, folder, preset))
     else:
-        settled, state = settling(corner, folder, preset)
+        tap = step_tap(preset)
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            stepped = pool.submit(settling, corner, folder, preset, tap, STEP_RUN)
+            settled, state = settling(corner, folder, preset, preset["tap"], "settling")
+            stepped, _ = stepped.result()
         figures.update(settled)
         figures["vreg_ratio_settling"] = figures.pop("vreg_ratio")
         for name, value in {**settled, **state}.items():
             log(f"settling run: {name} = {value:.6g}")
-        # the model's comparison needs only the settling run, so it goes beside the transistor run
+        for name, value in stepped.items():
+            log(f"frequency-step run from T{tap}: {name} = {value:.6g}")
+        figures["frequency_step_tap"] = tap
+        # the model's comparison needs only the settling runs, so it goes beside the transistor run
         with ThreadPoolExecutor(max_workers=1) as pool:
-            compared = pool.submit(agreement.model_error_pct, corner, folder, preset)
+            compared = pool.submit(agreement.compare, corner, folder, preset, "settling", STEP_RUN)
             locked = transistor(corner, folder, preset, settled["plate_v"], state)
-            figures["model_error_pct"] = compared.result()
+            figures.update(compared.result())
         figures.update(locked)
         figures["vreg_ratio_difference_pct"] = 100 * abs(locked["vreg_ratio_transistor"]
                                                          / figures["vreg_ratio_settling"] - 1)

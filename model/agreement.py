@@ -122,4 +122,7 @@ def compare(corner, folder, preset, step_name, frequency_step_name):
             figures[figure] = peak_error_pct(measured, modelled)
             figures["frequency_step_peak_ps"] = peak(measured) * 1e12
             figures["frequency_step_model_peak_ps"] = peak(modelled[:measured.size]) * 1e12
+            # unjudged: the largest difference over the whole response, of the run's peak
+            figures["frequency_step_error_pct"] = float(100 * np.max(np.abs(modelled[:measured.size] - measured))
+                                                        / abs(peak(measured)))
     return figures
