@@ -9,18 +9,22 @@ Four short runs give the preset codes, much as the logic's calibration will.
 | Run | Cells | What it gives |
 |---|---|---|
 | search | bias, regulator, vco_core, outbuf with the divider's and prescaler's input stages as its loads; vctrl at T16 from a source through 9 kOhm | every band's frequency at the middle tap; the band nearest 600 MHz is taken |
-| fit | vco_core with its pass device held off, outbuf with the same loads; vreg from a source through 10 Ohm | the chosen band's frequency and the ring's supply current at seven vreg levels 30 mV apart around the expected lock point |
+| fit | vco_core with its pass device held off, outbuf, divider and prescaler with the wire loads of their nets, as `analog/pll.sp` instantiates them, 100 fF on clk_out and 5 fF on mon_clk; vreg from a source through 10 Ohm | the chosen band's frequency and the ring's supply current at seven vreg levels 30 mV apart around the expected lock point |
 | divider | the divider at N = 12 from a 600 MHz clock through 200 Ohm, the PFD as its load (the model's own divider run) | the divider's clock-to-output delay |
 | regulator | bias, regulator, pass device and decoupling, the fitted ring current as the load; vctrl stepped over T6 to T26 | vreg at each tap |
 | pump | a bias and pump copy for every code and direction on one vctrl, swept in DC (the model's own pump run) | the up current of every code at the preset tap |
 
-The search and regulator runs start from their DC operating point with the supply up, so the bias and the regulator begin at their working point instead of taking the bias block's 1 us start-up; the search holds ring0 low in that operating point so that the ring starts at once, and counts from 150 ns, after vreg has recovered from the ring's load step (the run fails if vreg still moves by 5 mV in the 40 ns before). The ring bench keeps the start from a supply ramp, so the start-up itself is still run at every corner. The preset tap is the tap nearest the point where the chosen band reaches 600 MHz, interpolated over the regulator curve, and the gain from vctrl is taken there. The pump code is the one whose current is nearest the first-cut target Icp = (2π·0.55 MHz)²·N·C1/Kvco.
+The search, fit and regulator runs start from their DC operating point with the supply up, so the bias and the regulator begin at their working point instead of taking the bias block's 1 us start-up; the search holds ring0 low in that operating point so that the ring starts at once, and counts from 150 ns, after vreg has recovered from the ring's load step (the run fails if vreg still moves by 5 mV in the 40 ns before). The ring bench keeps the start from a supply ramp, so the start-up itself is still run at every corner.
 
-## Settling run
+The fit stands for the ring of the transistor run, so it counts the ring as that run does: from an operating point with ring0 and the divider's and prescaler's flip-flop outputs held low, with the transistor run's options (reltol 1e-3, xmu 0.4) and its 33 ps largest step. Hand-run copies of the fit deck at typical showed why. From a supply ramp the band bank's switch nodes were still settling 300 ns later, and the ring read about 0.26 % slow. The transistor run's options read the ring 0.36 % faster than reltol 1e-4 with xmu 0.5 and a 24 ps step. The macro's 3 fF on each ring node slow it by 0.19 %. Together these made the macro's ring in the transistor run about 0.45 % faster than the fitted oscillator at the same vreg (Design review, S22). The fit leaves out the detector's input on fb and the regulator on gate and vreg, none of which loads the ring. The preset tap is the tap nearest the point where the chosen band reaches 600 MHz, interpolated over the regulator curve, and the gain from vctrl is taken there. The pump code is the one whose current is nearest the first-cut target Icp = (2π·0.55 MHz)²·N·C1/Kvco.
+
+## Settling runs
 
 The pfd, chargepump, loopfilter, bias and regulator are transistors, and so are vco_core's pass device, vreg decoupling and their wire loads, which the bench reads out of vco_core in the corner's netlist, because they are the regulator's output stage and its dominant pole. The pump drives vctrl through the same 0 V current probe as in the transistor run. The rest of the macro (`analog/pll.sp`) is replaced by one behavioural cell, written into the deck with the fit run's table in its comments. Its phase, counted in feedback cycles, integrates f(vreg)/N while restart is low. Its output is high for two of every N ring cycles, lags by the fitted divider delay, and drives fb through 500 Ohm. It draws the fitted ring current from vreg. Apart from this cell and the current probe, which holds 0 V, the run has no ideal element between the blocks.
 
-The run starts from its DC operating point with the supply up and the preset on, so the filter stands at the preset tap and the bias and regulator at their working point. The PFD's rst is released 5 ns before the first reference edge after 200 ns and the preset four reference cycles before that, as the logic does, and restart is released so that the first feedback edge follows that reference edge by 2 ns. The run goes on for 2.0 us with a 200 ps largest step (100 steps a reference cycle). The phase error is the feedback edge time less the reference edge time at the PFD inputs at vdd/2, with edges paired by count from the release of rst, as the detector pairs them.
+The run starts from its DC operating point with the supply up and the preset on, so the filter stands at the preset tap and the bias and regulator at their working point. The PFD's rst is released 5 ns before the first reference edge after 200 ns and the preset four reference cycles before that, as the logic does, and restart is released so that the first feedback edge follows that reference edge by 2 ns. The run goes on for 2.6 us with a 200 ps largest step (100 steps a reference cycle). The phase error is the feedback edge time less the reference edge time at the PFD inputs at vdd/2, with edges paired by count from the release of rst, as the detector pairs them.
+
+A second run, the frequency-step run, is the same deck with the preset at the tap next to the calibrated one, on the side away from the lock point. It starts one to one and a half taps off the lock point (a frequency step of about 5 %) with the same 2 ns phase error. The two runs go side by side. The frequency-step run gives only the model comparison below and is not judged on lock.
 
 ## Transistor run
 
@@ -42,6 +46,12 @@ The bench reads the cells it rebuilds (the supply stage of vco_core, the filter'
 | count_errors | transistor | row lock_count |
 | correction_sign_errors, judged_cycles | transistor | row lock_correction, and the cycles it judged |
 | transistor_error_initial_ps | transistor | first error of the ten cycles |
+| start_frequency_error_pct | transistor | absolute mean frequency error of the ten feedback periods against N·fref (row loop_start_frequency, at most 0.2 %), signed as start_frequency_error_signed_pct, positive when the feedback runs fast |
+| start_fit_error_pct | transistor | mean of each cycle's feedback frequency against the fitted oscillator's at that cycle's mean vreg, signed, so the loop's own pull on vreg drops out |
+| model_error_pct | settling run and the model | row model_agreement, see the model document |
+| peak_error_pct | frequency-step run and the model | row model_peak, see the model document |
+| frequency_step_tap, frequency_step_peak_ps, frequency_step_model_peak_ps | frequency-step run and the model | the preset tap of the frequency-step run, and the largest phase error of the run and of the model |
+| frequency_step_error_pct | frequency-step run and the model | largest difference of the two responses over the run, in percent of the run's largest error (not judged) |
 | vctrl_start_v | transistor | vctrl when rst is released |
 | power_mw | transistor | supply power over the ten cycles, with the prescaler running and 100 fF on clk_out (row power) |
 | band, tap, trim, kvco_ghz_per_v, icp_ua | calibration | preset codes, gain from vctrl and the chosen pump current |

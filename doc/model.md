@@ -1,6 +1,6 @@
 # Loop model
 
-The loop model is a sampled charge-pump loop in numpy, scipy and control (package `model`). It is built at each corner from block runs made at that corner, calibrates every ratio with the logic's own arithmetic, and gives the closed-loop bandwidth and peaking, the relock time after every ratio change, the relock time after a temperature swing and, at the typical corner, the integrated jitter at 600 MHz. The same code serves the loop bench, which compares the model's phase-step response with its settling run.
+The loop model is a sampled charge-pump loop in numpy, scipy and control (package `model`). It is built at each corner from block runs made at that corner, calibrates every ratio with the logic's own arithmetic, and gives the closed-loop bandwidth and peaking, the relock time after every ratio change, the relock time after a temperature swing and, at the typical corner, the integrated jitter at 600 MHz. The same code serves the loop bench, which compares the model's responses with its two settling runs.
 
 ## Measured inputs
 
@@ -73,6 +73,19 @@ The divider and the reference are taken as noiseless. The jitter is a model esti
 
 In the loop bench, after the settling run, `model.agreement` builds the model from that bench's own calibration: its band, the fitted frequency against vreg mapped to vctrl through its regulator curve (the regulator run is repeated, which takes seconds), its pump code with the down current taken equal to the up current, its divider delay, and R, C1, C2 and the regulator's pole from the runs above with the fitted ring current as the load. The model starts from the settling run's vctrl, plate and vreg 1 ns after the detector's release, so both start with the preset buffer's offset and the charge that its switches leave on vctrl. The first feedback edge is placed at the settling run's first error, and the model runs as many comparisons as the settling run. model_error_pct is the largest difference between the two error sequences, paired by count, in percent of the first error.
 
+The same model, started in the same way from the frequency-step run's state, gives peak_error_pct: the difference between the model's and the run's largest phase error (each taken with its sign), in percent of the run's. A settling time or a difference scaled by the 2 ns step is nearly blind to a factor of two in the loop's parameters (Design review, S8 and S21), while the peak after a frequency step follows the proportional path.
+
+`tests/test_agreement.py` checks what the two rows can tell, with no simulation. A model loop at the loop bench's typical values (Icp 8.8 uA, R 4.5 kOhm, C1 140 pF, C2 2.8 pF, N = 12, 2.3 GHz/V at 600 MHz, a 36 MHz pole and 0.3 ns of divider delay) stands for the settling runs, and the same loop with one parameter doubled or halved stands for a wrong model. The unchanged loop gives 0 % on both figures.
+
+| Changed parameter | model_error_pct, doubled / halved | peak_error_pct, doubled / halved |
+|---|---|---|
+| Icp | 32.6 / 30.3 % | 42.8 / 72.9 % |
+| R | 30.5 / 24.0 % | 35.3 / 48.6 % |
+| Kvco | 32.6 / 30.3 % | 12.4 / 12.0 % |
+| C1 | 6.8 / 11.0 % | 6.2 / 7.0 % |
+
+A factor of two in C1 stays under both limits of 20 %, so the two rows cannot tell it, and the test lists both cases as expected failures. C1 sets the integral path, which acts after the peak. The largest difference over the whole frequency-step response, in percent of the run's peak, reaches 35.7 % and 40.0 % for C1 doubled and halved, and at least 44.8 % for every other change. The bench prints it as frequency_step_error_pct, which no row judges.
+
 ## Figures
 
 | Figure | Meaning |
@@ -86,6 +99,8 @@ In the loop bench, after the settling run, `model.agreement` builds the model fr
 | jitter_rms_ps | integrated jitter at 600 MHz, typical corner only (row jitter_rms) |
 | jitter_ring_ps, jitter_resistor_ps, jitter_regulator_ps, jitter_pump_ps | each source's share |
 | loop.model_error_pct | model against the settling run (row model_agreement) |
+| loop.peak_error_pct | model's largest phase error against the frequency-step run's (row model_peak) |
+| loop.frequency_step_error_pct | largest difference over the frequency-step run, of its peak (not judged) |
 
 ## Planted fault
 
