@@ -1,11 +1,9 @@
-import math
-
 import numpy as np
 import pytest
 
 from benches.chain import TAP_STEP
 from model import agreement
-from model.loop import Curve, Loop, relock
+from model.loop import Curve, Loop, ModelError, relock
 
 # the loop bench's typical lock at 600 MHz
 LOCK = 0.658
@@ -46,6 +44,19 @@ def figures(model):
     frequency_step = agreement.peak_error_pct(response(loop(), LOCK + TAP_STEP),
                                               response(model, LOCK + TAP_STEP, longer))
     return phase_step, frequency_step
+
+
+def test_peak_error():
+    measured = np.array([2e-9, -1e-9, -5e-9, -3e-9])
+    assert agreement.peak(measured) == -5e-9
+    assert agreement.peak_error_pct(measured, measured + np.array([0, 0, 1e-9, 0])) == pytest.approx(20)
+    assert agreement.peak_error_pct(measured, np.array([2e-9, 6e-9, -1e-9, 0, -9e-9])) == pytest.approx(220)
+    with pytest.raises(ModelError):
+        agreement.peak_error_pct(measured, measured[:3])
+    with pytest.raises(ModelError):
+        agreement.peak_error_pct(np.zeros(4), measured)
+    with pytest.raises(ModelError):
+        agreement.peak_error_pct(measured, np.array([2e-9, np.nan, 0, 0]))
 
 
 def test_one_tap_is_a_frequency_step_of_about_five_percent():
