@@ -67,6 +67,11 @@ START_PHASE = 0.02
 # -1.1 ns and still read -55 ps 2.0 us after release, so the window is 2.6 us.
 SETTLE_WINDOW = 2.6e-6
 SETTLE_STEP = 200e-12
+# At fast the settling run has stopped on a time step too small at the detector's rst or ref node,
+# at a time that moves with the fitted oscillator (0.86 us on the fit before it counted the macro's
+# loads; 1.04 us after, where gear stopped at 0.38 us and 20 fF on ref at 0.80 us). The same deck
+# with a 100 ps step ran through, so a run that stops this way is repeated once at that step.
+SETTLE_RETRY_STEP = 100e-12
 # The frequency-step run presets the tap next to the calibrated one on the side away from the
 # lock point, so it starts one to one and a half taps (about 5 %) off, with the same phase error.
 STEP_RUN = "frequency_step"
@@ -380,7 +385,7 @@ def settling(corner, folder, preset, tap, name):
     held = held_states(corner["netlist"].read_text())
     signals = ["v(ref)", "v(fb)", "v(xpll.vctrl)", "v(xpll.xlf.plate)", "v(xpll.vreg)", "i(v.xpll.v_pump)"]
     signals += [f"v(xpll.{node})" for node in held]
-    body = "\n".join([
+    deck = [
         macro.supply_stage(corner["netlist"].read_text()),
         fitted_oscillator(corner, preset["oscillator"]),
         cell,
@@ -394,9 +399,18 @@ def settling(corner, folder, preset, tap, name):
         # the whole-macro runs' shunts and xmu: without them the run at fast stopped on a time step
         # too small at the detector's rst node 0.65 us after release
         ".options method=trap reltol=1e-4 xmu=0.4 rshunt=1e13",
-        f".tran {SETTLE_STEP:g} {stop:.6e} 0 {SETTLE_STEP:g}",
-    ])
-    wave = spice.run(name, body, signals, folder, corner["header"], corner["netlist"], minutes=40)
+    ]
+    try:
+        wave = spice.run(name, "\n".join(deck + [f".tran {SETTLE_STEP:g} {stop:.6e} 0 {SETTLE_STEP:g}"]), signals,
+                         folder, corner["header"], corner["netlist"], minutes=40)
+    except spice.SimulationError:
+        output = folder / f"{name}.log"
+        if not output.exists() or "Timestep too small" not in output.read_text():
+            raise
+        output.rename(folder / f"{name}_stopped.log")
+        log(f"{name}: stopped on a time step too small, repeated with a {SETTLE_RETRY_STEP * 1e12:.0f} ps step")
+        wave = spice.run(name, "\n".join(deck + [f".tran {SETTLE_RETRY_STEP:g} {stop:.6e} 0 {SETTLE_RETRY_STEP:g}"]),
+                         signals, folder, corner["header"], corner["netlist"], minutes=60)
     figures, window = lock_figures(wave["time"], wave["v(ref)"], wave["v(fb)"], vdd / 2, release)
     inside = (wave["time"] >= window[0]) & (wave["time"] <= window[1])
     vreg = float(np.mean(wave["v(xpll.vreg)"][inside]))
