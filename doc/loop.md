@@ -22,7 +22,7 @@ The fit stands for the ring of the transistor run, so it counts the ring as that
 
 The pfd, chargepump, loopfilter, bias and regulator are transistors, and so are vco_core's pass device, vreg decoupling and their wire loads, which the bench reads out of vco_core in the corner's netlist, because they are the regulator's output stage and its dominant pole. The pump drives vctrl through the same 0 V current probe as in the transistor run. The rest of the macro (`analog/pll.sp`) is replaced by one behavioural cell, written into the deck with the fit run's table in its comments. Its phase, counted in feedback cycles, integrates f(vreg)/N while restart is low. Its output is high for two of every N ring cycles, lags by the fitted divider delay, and drives fb through 500 Ohm. It draws the fitted ring current from vreg. Apart from this cell and the current probe, which holds 0 V, the run has no ideal element between the blocks.
 
-The run starts from its DC operating point with the supply up and the preset on, so the filter stands at the preset tap and the bias and regulator at their working point. The PFD's rst is released 5 ns before the first reference edge after 200 ns and the preset four reference cycles before that, as the logic does, and restart is released so that the first feedback edge follows that reference edge by 2 ns. The run goes on for 2.6 us with a 200 ps largest step (100 steps a reference cycle). The phase error is the feedback edge time less the reference edge time at the PFD inputs at vdd/2, with edges paired by count from the release of rst, as the detector pairs them.
+The run starts from its DC operating point with the supply up and the preset on, so the filter stands at the preset tap and the bias and regulator at their working point. The PFD's rst is released 5 ns before the first reference edge after 200 ns and the preset four reference cycles before that, as the logic does, and restart is released so that the first feedback edge follows that reference edge by 2 ns. The run goes on for 2.6 us with a 200 ps largest step (100 steps a reference cycle). At fast the run has stopped on a time step too small at the detector's rst or ref node, at a time that moves with the fitted oscillator, while the same deck with a 100 ps step ran through. A run that stops this way is therefore repeated once with a 100 ps step, and the bench's log says so. The phase error is the feedback edge time less the reference edge time at the PFD inputs at vdd/2, with edges paired by count from the release of rst, as the detector pairs them.
 
 A second run, the frequency-step run, is the same deck with the preset at the tap next to the calibrated one, on the side away from the lock point. It starts one to one and a half taps off the lock point (a frequency step of about 5 %) with the same 2 ns phase error. The two runs go side by side. The frequency-step run gives only the model comparison below and is not judged on lock.
 
