@@ -16,7 +16,7 @@ Four short runs give the preset codes, much as the logic's calibration will.
 
 The search, fit and regulator runs start from their DC operating point with the supply up, so the bias and the regulator begin at their working point instead of taking the bias block's 1 us start-up; the search holds ring0 low in that operating point so that the ring starts at once, and counts from 150 ns, after vreg has recovered from the ring's load step (the run fails if vreg still moves by 5 mV in the 40 ns before). The ring bench keeps the start from a supply ramp, so the start-up itself is still run at every corner.
 
-The fit stands for the ring of the transistor run, so it counts the ring as that run does. It starts from an operating point with ring0 and the divider's and prescaler's flip-flop outputs held low, and it uses the transistor run's options (reltol 1e-3, xmu 0.4) and its 33 ps largest step. Hand-run copies of the fit deck at typical showed why. From a supply ramp the band bank's switch nodes were still settling 300 ns later, and the ring read about 0.26 % slow. The transistor run's options read the ring 0.36 % faster than reltol 1e-4 with xmu 0.5 and a 24 ps step. The macro's 3 fF on each ring node slow it by 0.19 %. Together these made the macro's ring in the transistor run about 0.45 % faster than the fitted oscillator at the same vreg (Design review, S22). The fit leaves out the detector's input on fb and the regulator on gate and vreg, none of which loads the ring. The preset tap is the tap nearest the point where the chosen band reaches 600 MHz, interpolated over the regulator curve, and the gain from vctrl is taken there. The pump code is the one whose current is nearest the first-cut target Icp = (2π·0.55 MHz)²·N·C1/Kvco.
+The fit stands for the ring of the transistor run, so it counts the ring as that run does. It starts from an operating point with ring0 and the divider's and prescaler's flip-flop outputs held low, and it uses the transistor run's options (reltol 1e-3, xmu 0.4) and its 33 ps largest step. Hand-run copies of the fit deck at typical showed why. From a supply ramp the band bank's switch nodes were still settling 300 ns later, and the ring read about 0.26 % slow. The transistor run's options read the ring 0.36 % faster than reltol 1e-4 with xmu 0.5 and a 24 ps step. The macro's 3 fF on each ring node slow it by 0.19 %. Together these made the macro's ring in the transistor run about 0.45 % faster than the fitted oscillator at the same vreg (Design review, S22). The fit leaves out the detector's input on fb and the regulator on gate and vreg, none of which loads the ring. With this fit the transistor run's ring ran within 0.05 % of the fitted oscillator at the same vreg at typical, slow and fast (start_fit_error_pct −0.041, −0.054 and −0.046 %), and the phase error of its ten cycles fell from +500 ps to +51, +65 and +131 ps without crossing zero. The preset tap is the tap nearest the point where the chosen band reaches 600 MHz, interpolated over the regulator curve, and the gain from vctrl is taken there. The pump code is the one whose current is nearest the first-cut target Icp = (2π·0.55 MHz)²·N·C1/Kvco.
 
 ## Settling runs
 
