@@ -46,7 +46,7 @@ The bench reads the cells it rebuilds (the supply stage of vco_core, the filter'
 | count_errors | transistor | row lock_count |
 | correction_sign_errors, judged_cycles | transistor | row lock_correction, and the cycles it judged |
 | transistor_error_initial_ps | transistor | first error of the ten cycles |
-| start_frequency_error_pct | transistor | absolute mean frequency error of the ten feedback periods against N·fref (row loop_start_frequency, at most 0.2 %), signed as start_frequency_error_signed_pct, positive when the feedback runs fast; it includes the loop's own pull-in of the 500 ps start |
+| start_frequency_error_pct | transistor | absolute mean frequency error of the ten feedback periods against N·fref (row loop_start_frequency, at most 0.2 %), signed as start_frequency_error_signed_pct, positive when the feedback runs fast; it includes the loop's own pull-in of the 500 ps start, 0.20 to 0.24 % at typical, slow and fast |
 | start_fit_error_pct | transistor | mean of each cycle's feedback frequency against the fitted oscillator's at that cycle's mean vreg, signed, so the loop's own pull on vreg drops out |
 | model_error_pct | settling run and the model | row model_agreement, see the model document |
 | peak_error_pct | frequency-step run and the model | row model_peak, see the model document |
