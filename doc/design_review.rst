@@ -171,7 +171,7 @@ The first transistor landing was reviewed once more, with every leaf netlist and
 Review of the second landing
 ----------------------------
 
-The landing that built the logic, the model, the corner benches and the drawn core was reviewed with the whole CI run repeated, the logic bench and the model mutated in scratch copies, and the ripple bench's decks rerun one change at a time. Its findings are S1 to S22. The rows below are those of the oscillator chain, the regulator, the bias block and the frequency plan. S6 to S15, S17, S19, S21 and S22 concern the logic, the model and the loop bench's settling run, and stand on the pending list until they are built.
+The landing that built the logic, the model, the corner benches and the drawn core was reviewed with the whole CI run repeated, the logic bench and the model mutated in scratch copies, and the ripple bench's decks rerun one change at a time. Its findings are S1 to S22, each below with its fix and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -207,18 +207,88 @@ The landing that built the logic, the model, the corner benches and the drawn co
      - high
      - The pump's reference is a flat voltage over an rppd (1/R instead of 1/(mu R^2)), which cut the unit current's spread to 1.32 times.
      - Pump bench at every corner and the crossings (codes 0, 8 and 15); model figures trim_spare_low_pct and trim_spare_high_pct at the corner and both its temperature ends (own row trim_spare, at least 10 %); row model_calibration.
+   * - S6
+     - The model closed the loop 16 cycles after a ratio write where the logic takes 22, started the filter exactly on the tap and the ring's phase at the reference edge, which left 0.25 to 0.35 us of relock uncounted.
+     - high
+     - Relock is counted from the write: the loop closes closure_cycles() reference periods later (read from the controller's parameters, 22 today), both filter nodes start off the tap by the preset's residual measured by the preset deck at the model's corner (worse sign taken), and the divider restarts at five points from 0 to one ring period after the reference edge (worst taken).
+     - Rows relock, relock_drift and relock_supply; logic bench case ratio_changes compares the measured write-to-restart cycles with closure_cycles() at all 42 changes; tests/test_model.py holds the closure count to the controller's parameters and the restart phase to a closed form.
+   * - S7
+     - relock_drift moved the running ratio's tap to the nearest tap and copied the shift to every ratio, where the logic's probe left it within one step either side.
+     - high
+     - The model mirrors the logic's tracking rule (S19): the running ratio ends on the tap nearest its lock point, or on either neighbour of a half-step point within the comparator's offset bound (4 mV, the worse taken), and every other ratio takes the weighted shift of its own gain count.
+     - Row relock_drift at every corner; tests/test_model.py cases on the tracking rule near and away from a half-step point.
+   * - S8
+     - model_agreement divided by the 2 ns step, so C1 doubled passed at 7 %, C1 halved at 11 % and Kvco doubled at 10 %.
+     - high
+     - The loop bench runs a second settling run from one tap off the lock tap (about 5 % in frequency) with the same phase error, and prints peak_error_pct (row model_peak) and the response's largest difference of its peak (own row model_step_shape).
+     - Rows model_agreement, model_peak and model_step_shape at every corner; tests/test_agreement.py (see S21).
+   * - S9
+     - The model's unit tests passed with the pump current doubled in relock, C1 or Kvco doubled, up and down swapped, a jitter transfer halved, the regulator's gain inverted and settling judged at the first crossing.
+     - high
+     - Closed-form tests of the locked loop, the open-loop gain, bandwidth and peaking, each jitter transfer with a white source, relock against the pump current and after a dip under 100 ps, the restart phase, the trim's charge and the tracking rule. pytest's default absolute tolerance of 1e-12, which had let any jitter figure pass, is set to zero for small values.
+     - tests/test_model.py. 25 mutations were applied to scratch copies (a factor of two or a swapped sign in each function); 24 failed a test. The one that passed, the sign of the filter zero in the noise transfer, cannot change any figure, since the magnitudes of 1 - jwRC1 and 1 + jwRC1 are equal.
+   * - S10
+     - Band search's fallback stored a pair outside the lock window as valid (ring scaled by 0.5975, N = 12 stored at band 6, T25 with no error).
+     - high
+     - A pair outside T12 to T20, or one without a predicted crossing, is counted at its own tap first, and the search then counts one tap at a time toward the target and keeps the counted tap nearer it. Pairs inside the window rank above those outside it. A stored tap outside the window sets STATUS bit outside.
+     - Logic bench case tap_outside_window (ring scaled so that band 7 reaches 600 MHz at T21.3: N = 12 stored at band 7, T21, 1.25 % low, outside set, no error). On the plant with vref taps the case as first written (scale 0.5975) no longer reproduces the silent store; the old RTL failed the new case by marking N = 12 invalid with no outside bit.
+   * - S11
+     - The gain trim's open-loop charge lasted 48.5 reference cycles where the document, the constant and the model took 47.5.
+     - medium
+     - The pump is switched off on the 48th edge after up sets, so the charge lasts exactly CHARGE_CYCLES (48) reference periods; RISE_PER_RATIO was worked out again for it (122), and the model takes CHARGE_CYCLES periods with no offset.
+     - Logic bench case calibration checks every charge's width as the plant's pump sees it (960 ns); the old RTL gave 970 ns. tests/test_logic_constants.py ties RISE_PER_RATIO to the plant; the model reads CHARGE_CYCLES from the controller.
+   * - S12
+     - A comparison that never ended left lock high: ring scaled to 0 while locked, lock stayed high 183 cycles.
+     - high
+     - The monitor reports a stalled count when its synchronised Gray count has not changed for three reference cycles, and a stall restarts the lock count as a wide comparison does.
+     - Logic bench cases dead_ring (lock falls within 6 cycles) and lost_feedback_edge (within 4). A divider that stops for good while the ring runs is caught only by the next monitor window and stands on the pending list.
+   * - S13
+     - Writing the same ratio again cleared a deviating count, so lock returned on phase alone (354 locked cycles at a 2 % count error).
+     - high
+     - Each ratio has its own deviation flag, set and cleared only by that ratio's monitor windows; writes, closures and calibrations leave the flags alone.
+     - Logic bench case count_error_rewrite (0 locked cycles of 768 with the error present; the old RTL gave 308).
+   * - S14
+     - The logic bench passed with lock ignoring the lock-window detector and with band search's central preference removed.
+     - medium
+     - A phase kick while locked, timed against the detector, and the calibration case compares each stored pair with the most central pair.
+     - Logic bench cases phase_kick and calibration; planted faults lock_ignores_wide (2 cases fail) and search_not_central (4 cases fail), both listed in signoff/reimon.toml.
+   * - S15
+     - The logic was not ready for the flow: no SDC, lock combinational, and +0.79 ns of setup slack at slow before any wire.
+     - high
+     - lock is a flip-flop; band search's multiply runs through two register stages; logic/reimon_logic.sdc constrains clk_ref at 20 ns and mon_clk at 7.1 ns, bounds the Gray bus by a maximum delay and cuts above, wide and rst_n.
+     - make timing (the kit's slow cells at 1.08 V and 125 C, the SDC, a 5 % derate, no wires): worst setup slack +4.88 ns, worst hold slack +0.28 ns. Flow rows setup_slack and hold_slack stand on the pending list until the flow is built.
    * - S16
      - The tap string divided vdd, so a preset stored at one supply limit lay about 10 % off at the other.
      - medium
      - The string hangs from the bias block's vref, which moves 0.2 to 0.3 % over 1.14 to 1.26 V.
-     - Pump bench figure vref_supply_pct at every corner and crossing. Row relock_supply stands on the pending list until the model's case is built.
+     - Pump bench figure vref_supply_pct at every corner and crossing. Row relock_supply (the model calibrated at one supply end and relocked at the other, at the corner's process and temperature).
+   * - S17
+     - The model document's figures came from an older run than the README's.
+     - low
+     - The model document's results are those of the README's sign-off run.
+     - Reading of the model document against the README table.
    * - S18
      - With the taps on vdd the lock window sat 0.72 to 0.84 V of vreg at 1.14 V but 0.80 to 0.93 V at 1.26 V, and at fast and 125 C vreg stopped near 0.86 V, so the upper taps could not be reached.
      - high
      - The string on vref fixes the window in vreg at every supply. vref follows the process by about ±8 %, so the nine taps above T22 take a third of a step, which keeps T31 within the regulator's reach at the slow process. The ring and regulator benches scale the taps by their own run's vref, and the model and loop bench read the taps from the string.
      - Ring bench row lock_window_targets at both temperature ends; regulator bench row regulator_ratio from T0 to T31 of the corner's own taps at both temperature ends.
+   * - S19
+     - A supply change moved a stored tap 66 mV, and after temperature drift a shift common to every ratio was not enough, while the tracker left up to one full step.
+     - high
+     - The string hangs from vref (S18). The loop filter's comparator judges the plate against the midpoint of the selected tap and the one above it (a second select tree and a split input pair), so the tracker's probes at k and k - 1 leave the tap nearest the plate. Each other ratio follows each step of the running ratio by round(16 N_j d_r / (N_r d_j)) sixteenths of a tap, d being the gain trim's count difference stored at calibration.
+     - Preset bench reads the comparator at the preset tap and the one below at T1, T16 and T20 of every corner; hand-run DC sweeps of the comparator over corners and 16 mismatch samples (Loop filter, Tap comparator); logic bench cases tap_tracking_slow and tap_tracking_fast and tests/test_logic_weights.py; rows relock_drift and relock_supply.
    * - S20
      - A temperature leg alone could not fit the unit current to the span, since slow and fast differ about 1.5 times at one temperature.
      - high
      - The pump reference is set by the flat voltage over an rppd; the wanted current still rises with temperature, which the unit current must follow (see S5).
      - Model figures trim_spare_low_pct and trim_spare_high_pct at both temperature ends (row trim_spare); row model_calibration.
+   * - S21
+     - A settling time is blind to a factor of two in Icp or Kvco, and a 40 ps offset of the transistor loop moves its 100 ps crossing by up to 14.5 %.
+     - high
+     - The frequency-step settling run and rows model_peak and model_step_shape (S8).
+     - tests/test_agreement.py: on a model loop at the loop bench's typical values every factor of two in Icp, R and Kvco fails model_agreement or model_peak; a factor of two in C1 passes both (6.8 and 11.0 %, 6.2 and 7.0 %, kept as expected failures) and fails model_step_shape (35.7 and 40.0 %).
+   * - S22
+     - The transistor run's ten cycles did not start in lock: from +500 ps the phase error fell about 100 ps a cycle and crossed zero by the sixth cycle, because the macro's ring ran about 0.45 % faster than the fitted oscillator.
+     - medium
+     - The fit runs the macro's ring side (vco_core, outbuf, divider and prescaler with their wire loads and the transistor run's loads) from an operating point with the transistor run's simulator options. The 0.45 % came from the fit's supply ramp (0.26 % slow), the options (0.36 % fast) and the ring nodes' wire loads (0.19 % slow).
+     - Own row loop_start_fit (the ring against the fitted oscillator at each cycle's vreg, at most 0.2 %). The own row loop_start_frequency, the mean against N times fref, includes the loop's own pull-in of the 500 ps start and is missed (pending list).
