@@ -56,28 +56,27 @@ def log(text):
     print(f"{prefix}{text}", file=sys.stderr, flush=True)
 
 
-def at_temperature(corner, temp):
-    """The corner with its header moved to another temperature, in a folder of its own."""
+def moved_header(corner, line, replacement, folder_name):
+    """The corner's header with one line replaced, written to a folder of its own."""
     text = corner["header"].read_text()
-    if not re.search(r"^\.temp\s", text, re.MULTILINE | re.IGNORECASE):
-        raise measure.MeasurementError(f"no .temp line in {corner['header']}")
-    folder = corner["dir"] / f"temp_{temp:g}"
+    if not re.search(line, text, re.MULTILINE | re.IGNORECASE):
+        raise measure.MeasurementError(f"no line matching {line} in {corner['header']}")
+    folder = corner["dir"] / folder_name
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
-    header.write_text(re.sub(r"^\.temp\s.*$", f".temp {temp:g}", text, flags=re.MULTILINE | re.IGNORECASE))
+    header.write_text(re.sub(line, replacement, text, flags=re.MULTILINE | re.IGNORECASE))
+    return header, folder
+
+
+def at_temperature(corner, temp):
+    """The corner at another temperature, in a folder of its own."""
+    header, folder = moved_header(corner, r"^\.temp\s.*$", f".temp {temp:g}", f"temp_{temp:g}")
     return {**corner, "temp": float(temp), "header": header, "dir": folder}
 
 
 def at_supply(corner, vdd):
-    """The corner with its header moved to another supply, in a folder of its own."""
-    text = corner["header"].read_text()
-    if not re.search(r"^\.param\s+vdd\s*=", text, re.MULTILINE | re.IGNORECASE):
-        raise measure.MeasurementError(f"no vdd parameter in {corner['header']}")
-    folder = corner["dir"] / f"vdd_{vdd:g}"
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(re.sub(r"^\.param\s+vdd\s*=.*$", f".param vdd={vdd:g}", text,
-                             flags=re.MULTILINE | re.IGNORECASE))
+    """The corner at another supply, in a folder of its own."""
+    header, folder = moved_header(corner, r"^\.param\s+vdd\s*=.*$", f".param vdd={vdd:g}", f"vdd_{vdd:g}")
     return {**corner, "vdd": float(vdd), "header": header, "dir": folder}
 
 
