@@ -21,7 +21,7 @@ Reimon is a per-tile integer-N clock generator for a many-core accelerator on IH
 
 ## Results
 
-Every row of the specification, then the project's own block rows, as the sign-off run of CI (`make check`, that is `signoff run signoff/vco_core.toml` and `signoff run signoff/reimon.toml`, in a fresh clone with an empty HOME) printed them for revision 74f4937 ("Pump document and failure notes: the trim spares of the sign-off run and the attempts on the pump reference"). "Schematic" means the SPICE netlists of `analog/` with their wire-load estimates. vco_core is drawn, and its extracted netlist is judged in `signoff/vco_core.toml`, whose figures are the rows marked "extracted"; the macro's benches still simulate vco_core's schematic (Oscillator, section Layout). "Model" means the sampled loop model built from block runs at the same corner. Rows marked pending stand on `signoff/pending` with their reasons. The taps of the loop filter hang from the bias block's reference vref, which follows the process (0.78 V at fast, 0.91 V at slow), so each corner's taps are its own (Block interfaces, section Control window).
+Every row of the specification, then the project's own block rows, as the sign-off run of CI (`make check`, that is `signoff run signoff/vco_core.toml` and `signoff run signoff/reimon.toml`, in a fresh clone with an empty HOME) printed them for revision e40a81f ("Design review: the second landing's findings S6 to S15, S17, S19, S21 and S22 with their fixes and tests; failure notes of the logic, the loop bench's fit and relock_drift's fourth attempt"). "Schematic" means the SPICE netlists of `analog/` with their wire-load estimates. vco_core is drawn, and its extracted netlist is judged in `signoff/vco_core.toml`, whose figures are the rows marked "extracted"; the macro's benches still simulate vco_core's schematic (Oscillator, section Layout). "Model" means the sampled loop model built from block runs at the same corner. Rows marked pending stand on `signoff/pending` with their reasons. The taps of the loop filter hang from the bias block's reference vref, which follows the process (0.78 V at fast, 0.91 V at slow), so each corner's taps are its own (Block interfaces, section Control window).
 
 | Row | Limit | Typical | Slow | Fast | Source, bench |
 |---|---|---|---|---|---|
@@ -29,27 +29,32 @@ Every row of the specification, then the project's own block rows, as the sign-o
 | range_high: band 7 at T31, −40 C / 125 C | at least 600 MHz | 1066 / 945 | 1003 / 850 | 1125 / 1048 | schematic, ring |
 | band_overlap, −40 C / 125 C | at least 5 % | 271 / 115 | 295 / 133 | 242 / 96 | schematic, ring |
 | lock_window_targets: targets with no band in T12 to T20, −40 C / 125 C | 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic, ring |
-| period_jitter, 30 mV at 10 MHz on vdd, worst of 300 and 600 MHz | at most 20 ps pp | 11.9 | 17.4 | 10.7 | schematic, ripple |
-| ring's own period jitter under the same ripple |  | 10.8 | 17.0 | 10.0 | schematic, ripple |
-| relock, worst of 42 ratio changes | at most 3 us | 2.16 | 2.50 | 1.78 | model |
-| relock_drift, calibrated at one end, relocked at the other | at most 3 us | 2.62 | 3.50 (pending) | 2.34 | model |
-| bandwidth_min, bandwidth_max | 1.2 to 3 MHz | 1.67 to 1.87 | 2.03 to 2.44 | 1.35 to 1.52 | model |
-| peaking | at most 2 dB | 1.21 | 0.93 | 1.70 | model |
+| period_jitter, 30 mV at 10 MHz on vdd, worst of 300 and 600 MHz | at most 20 ps pp | 11.5 | 17.5 | 10.7 | schematic, ripple |
+| ring's own period jitter under the same ripple |  | 10.8 | 16.9 | 10.0 | schematic, ripple |
+| relock, worst of 42 ratio changes | at most 3 us | 2.38 | 3.00 | 2.00 | model |
+| relock_drift, calibrated at one end, relocked at the other | at most 3 us | 3.04 (pending) | 3.96 (pending) | 2.50 | model |
+| relock_supply, calibrated at one supply end, relocked at the other | at most 3 us | 2.84 | 3.54 (pending) | 2.26 | model |
+| bandwidth_min, bandwidth_max | 1.2 to 3 MHz | 1.67 to 1.87 | 2.03 to 2.43 | 1.35 to 1.52 | model |
+| peaking | at most 2 dB | 1.21 | 0.93 | 1.69 | model |
 | jitter_rms, 10 kHz to 25 MHz at 600 MHz | at most 12 ps rms | 7.65 |  |  | model, with .noise and the ring's impulse sensitivity |
-| spur at 600 MHz, mismatch samples | at most −35 dBc |  | −73.0, worst of 8 |  | schematic, pfdcp |
+| spur at 600 MHz, mismatch samples | at most −35 dBc |  | −76.7, worst of 8 |  | schematic, pfdcp |
 | monitor_count at 300 and 600 MHz | within 1 count | 0 | 0 | 0 | schematic with the synthesised counter, monitor |
-| lock_typical, lock: phase error over the last 20 cycles | at most 100 ps | 18.0 | 61.0 | 5.0 | schematic, loop settling run |
+| lock_typical, lock: phase error over the last 20 cycles | at most 100 ps | 23.3 | 36.1 | 4.4 | schematic, loop settling run |
 | lock_count: cycles of ten more than 1 % off | 0 | 0 | 0 | 0 | schematic, loop transistor run |
 | lock_correction: judged cycles of the wrong sign | 0 | 0 | 0 | 0 | schematic, loop transistor run |
-| model_agreement: model against the settling run | within 20 % | 3.7 | 8.7 | 4.2 | model and schematic, loop |
-| power at 600 MHz, analog macro | at most 14 mW | 4.83 | 4.21 | 4.49 | schematic, loop transistor run |
+| model_agreement: model against the settling run | within 20 % | 3.6 | 6.1 | 4.1 | model and schematic, loop |
+| model_peak: largest phase error after a one-tap frequency step, model against the run | within 20 % | 7.8 | 2.7 | 1.8 | model and schematic, loop |
+| model_step_shape: the same response's largest difference, of its peak | within 20 % | 8.4 | 3.8 | 2.4 | model and schematic, loop |
+| loop_start_frequency: mean of ten feedback periods against N·fref | at most 0.2 % | 0.236 (pending) | 0.227 (pending) | 0.200 (pending) | schematic, loop transistor run |
+| loop_start_fit: the same against the fitted oscillator at each cycle's vreg | at most 0.2 % | 0.041 | 0.054 | 0.046 | schematic, loop transistor run |
+| power at 600 MHz, analog macro | at most 14 mW | 4.84 | 4.22 | 4.52 | schematic, loop transistor run |
 | logic bench, calibration failure, reset unknowns, monitor ratios, monitor flag | 0, 0, 0, 0, 2 windows | 0, 0, 0, 0, 2 |  |  | Icarus, logic |
 | setup and hold slack, route violations, logic power, total power |  | pending: the flow is not built |  |  |  |
 | model_calibration: ratios that the logic's calibration fails | 0 | 0 | 0 | 0 | model |
-| trim_spare: asked pump current inside the codes' span | at least 10 % | 55.9 | 5.9 (pending) | 9.8 (pending) | model |
+| trim_spare: asked pump current inside the codes' span | at least 10 % | 59.3 | 5.2 (pending) | 11.1 | model |
 | pump_step, pump_match, pump_leak | 8 %, 3 %, 1 nA | 7.65, 0.55, 0.003 | 7.61, 0.58, 0.119 | 7.68, 0.54, 0.009 | schematic, pump |
 | vref and its change over 1.14 to 1.26 V |  | 0.850 V, 0.18 % | 0.910 V, 0.22 % | 0.782 V, 0.21 % | schematic, pump |
-| preset_settle | at most 5 mV | 1.27 | 3.51 | 0.90 | schematic, preset |
+| preset_settle | at most 5 mV | 1.40 | 3.33 | 0.90 | schematic, preset |
 | divider_count, pfd_reset | 0, 400 ps | 0, 207 | 0, 290 | 0, 148 | schematic, divider |
 | pfd_start | 1 | 1 | 1 | 1 | schematic, pfdstart |
 | regulator ratio, input, phase, bandwidth, worst of −40 and 125 C | 2 %, 0 V, 55 deg, 30 MHz | 0.97, 0.094, 63.1, 78.3 | 1.73, 0.099, 70.9, 40.4 | 1.56, 0.087, 55.8, 120.0 | schematic, regulator |
@@ -58,7 +63,7 @@ Every row of the specification, then the project's own block rows, as the sign-o
 | core_top: top band with vreg at 1.0 V, −40 C / 125 C | at least 600 MHz | 1272 / 1053 | 1023 / 859 | 1575 / 1279 | extracted, core |
 | vco_core area, extracted wiring capacitance | | 226,637 um², 1,302 fF | | | extracted, drc, lvs and pex |
 
-The loop rows come from the loop bench's two runs (`doc/loop.md`, which holds their figures at each corner). The settling run keeps the detector, pump, filter, bias, regulator, pass device and decoupling as transistors around an oscillator and divider fitted at the same corner. The transistor run starts the whole macro in lock 500 ps off and runs ten reference cycles. The crossings of the corners are recorded in the block documents and in `doc/corners.md`.
+The loop rows come from the loop bench's runs (`doc/loop.md`, which holds their figures at each corner). The two settling runs keep the detector, pump, filter, bias, regulator, pass device and decoupling as transistors around an oscillator and divider fitted at the same corner, one from a 2 ns phase step and one from a preset one tap off the lock tap. The transistor run starts the whole macro in lock 500 ps off and runs ten reference cycles. The relock rows are counted from the ratio write, with the sequencer's 22 cycles to loop closure, the preset's residual and the divider's restart phase, and the drift and supply rows with every stored tap where the logic's tap tracking leaves it (Loop model, section Relock). The crossings of the corners are recorded in the block documents and in `doc/corners.md`.
 
 ## Running it
 

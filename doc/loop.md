@@ -62,18 +62,27 @@ The bench reads the cells it rebuilds (the supply stage of vco_core, the filter'
 
 ## Results
 
-Figures of the loop bench at each corner, from the sign-off run of revision 1ed96f8 in a fresh clone (the settling window of 2.0 us).
+Figures of the loop bench at each corner, from the sign-off run of revision e40a81f in a fresh clone.
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
-| band, tap, pump code | 5, T16, 8 | 7, T17, 9 | 1, T16, 8 |
-| gain from vctrl (GHz/V) | 2.30 | 2.23 | 2.10 |
-| pump current (uA) | 8.42 | 10.22 | 8.61 |
-| phase_error_ps | 20.4 | 15.1 | 40.2 |
-| settle_us | 0.9 | 0.7 | 1.4 |
-| model_error_pct | 7.7 | 6.4 | 7.1 |
+| band, tap, pump code | 6, T18, 7 | 7, T14, 9 | 6, T15, 1 |
+| gain from vctrl (GHz/V) | 2.29 | 2.05 | 2.96 |
+| pump current (uA) | 8.85 | 11.01 | 6.05 |
+| phase_error_ps | 23.3 | 36.1 | 4.4 |
+| settle_us | 1.18 | 1.78 | 1.30 |
+| model_error_pct | 3.6 | 6.1 | 4.1 |
+| frequency-step tap | T19 | T13 | T14 |
+| frequency-step peak, run and model (ns) | −5.10, −4.70 | +5.71, +5.56 | +9.80, +9.62 |
+| peak_error_pct | 7.8 | 2.7 | 1.8 |
+| frequency_step_error_pct | 8.4 | 3.8 | 2.4 |
+| start_frequency_error_signed_pct | +0.236 | +0.227 | +0.200 |
+| start_fit_error_signed_pct | −0.041 | −0.054 | −0.046 |
 | count_errors, correction_sign_errors (10 judged cycles) | 0, 0 | 0, 0 | 0, 0 |
-| power_mw | 4.63 | 3.49 | 6.86 |
+| vreg_ratio_difference_pct | 0.0001 | 0.0026 | 0.0004 |
+| power_mw | 4.84 | 4.22 | 4.52 |
+
+Every row of the bench is met at every corner except loop_start_frequency, which measures the loop's own pull-in of the 500 ps start as well as the ring (pending list). In that run the two settling runs took 406 and 465 s of CPU at typical side by side, and the two passes of the transistor run 92 and 215 s (slow 396, 434, 65 and 205 s; fast 432, 456, 100 and 229 s). No settling run needed the repeat at a 100 ps step.
 
 An earlier run of the bench, with the preset released at closure, gave count_errors 0, correction_sign_errors 0 of 10 judged cycles, vreg/vctrl agreeing within 0.0014 % and power 4.55, 3.40 and 6.78 mW at typical, slow and fast. That run's model differences were 31, 33 and 23 %, all in the first comparisons: when the preset opened at closure its switch left about 6 mV on vctrl, which slowed the ring for a reference cycle. The logic and the bench now open the preset four cycles before closing the loop.
 

@@ -129,6 +129,7 @@ A factor of two in C1 stays under both limits of 20 %, so those two rows cannot 
 | jitter_rms_ps | integrated jitter at 600 MHz, typical corner only (row jitter_rms) |
 | jitter_ring_ps, jitter_resistor_ps, jitter_regulator_ps, jitter_pump_ps | each source's share |
 | loop.model_error_pct | model against the settling run (row model_agreement) |
+| loop.peak_error_pct, loop.frequency_step_error_pct | model against the frequency-step settling run, its largest phase error and its whole response (rows model_peak and model_step_shape) |
 | loop.peak_error_pct | model's largest phase error against the frequency-step run's (row model_peak) |
 | loop.frequency_step_error_pct | largest difference over the frequency-step run, of its peak (not judged) |
 
@@ -140,45 +141,47 @@ On a patched copy, `signoff sim signoff/reimon.toml model --corner typical` fail
 
 ## Results
 
-The runs below were made on the frozen regulator, pump and window, each with `signoff sim signoff/reimon.toml model --corner CORNER` (typical in the project tree, slow and fast in a scratch worktree of the same commit).
+These are the figures of the sign-off run of revision e40a81f, the run that the README's table holds (`make check` in a fresh clone, the model bench at each corner beside the other benches).
 
 | Figure | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|
-| bw_min_mhz | 1.674 | 1.952 | 1.267 | at least 1.2 |
-| bw_max_mhz | 1.835 | 2.231 | 1.503 | at most 3.0 |
-| peaking_db | 1.216 | 0.947 | 1.796 | at most 2.0 |
-| relock_us | 2.20 | 2.46 | 2.60 | at most 3 (stretch 1.5) |
-| relock_drift_us | 2.72 | 7.74 | 4.64 | at most 3 |
-| cal_failed_ratios | 0 | 4 | 3 | 0 |
-| trim codes | 11 to 13 | 10 to 11 | 8 to 13 | |
+| bw_min_mhz | 1.669 | 2.028 | 1.345 | at least 1.2 |
+| bw_max_mhz | 1.875 | 2.430 | 1.517 | at most 3.0 |
+| peaking_db | 1.211 | 0.927 | 1.695 | at most 2.0 |
+| relock_us | 2.38 | 3.00 | 2.00 | at most 3 (stretch 1.5) |
+| relock_drift_us | 3.04 | 3.96 | 2.50 | at most 3 |
+| relock_supply_us | 2.84 | 3.54 | 2.26 | at most 3 |
+| cal_failed_ratios | 0 | 0 | 0 | 0 |
+| trim codes | 6 to 8 | 9 to 12 | 1 to 3 | |
+| trim_spare_min_pct | 59.3 | 5.2 | 11.1 | at least 10 |
 
-The jitter at typical (N = 12, band 5, T16, code 11) is 7.92 ps, which meets the row of 12 ps. The resistor, the regulator and the pump each lie over their share of the budget.
+The jitter at typical (N = 12, band 6, T18, code 8) is 7.65 ps, which meets the row of 12 ps. The resistor, the regulator and the pump each lie over their share of the budget.
 
 | Source | Jitter | Budget |
 |---|---|---|
-| ring | 1.42 ps | 3.0 ps |
-| resistor | 6.13 ps | 5.0 ps |
-| regulator | 4.40 ps | 4.0 ps |
-| pump | 1.98 ps | 1.5 ps (others) |
-| total | 7.92 ps | 12 ps |
+| ring | 1.40 ps | 3.0 ps |
+| resistor | 5.92 ps | 5.0 ps |
+| regulator | 4.23 ps | 4.0 ps |
+| pump | 1.90 ps | 1.5 ps (others) |
+| total | 7.65 ps | 12 ps |
 
-Every corner meets bandwidth, peaking and relock, and none meets the relock stretch of 1.5 us. The rows missed are these.
+Every corner meets bandwidth, peaking, relock and model_calibration, and relock at slow sits exactly at its limit (6 to 8, a preset 9.1 mV off its lock point and the divider's restart 2.4 ns late). None meets the relock stretch of 1.5 us. The rows missed are these, and they stand on the pending list.
 
-- relock_drift at slow (7.74 us, calibrated at −40 C and relocked at 125 C, 6 to 12). At slow and −40 C the trim of N = 7, 8, 10 and 12 asks for 6.9 to 7.3 uA, above the 6.39 uA of code 15, because the pump's current falls with the bias at −40 C. Those ratios keep band 4, T16 and code 8, and relock slowly at 125 C.
-- model_calibration at slow (4, the trims above) and at fast (3). At fast the limit check fails N = 6 at −40 C and N = 6 and 7 at 125 C, because band 0 at T0 already runs above 300 and 350 MHz. At fast and −40 C band 0 runs at 464 MHz at T12, so N = 7 to 9 are placed at T5 to T10, outside the lock window, by the search's fallback.
-- relock_drift at fast (4.64 us, calibrated at −40 C and relocked at 125 C, 8 to 12), where the presets of N = 7 to 9 lie outside the lock window as above and N = 6 and 7 are left out at 125 C.
+- relock_drift at typical (3.04 us, calibrated at −40 C and relocked at 125 C, 12 to 9) and at slow (3.96 us, calibrated at 125 C and relocked at −40 C, 9 to 7). At slow N = 9 on band 6 tracked no tap, while N = 7 on band 4 would need three taps down, so N = 7 started 32.9 mV off its lock point. The lock points of different bands do not drift by a common share of frequency, and the weight from each ratio's gain count cannot see that.
+- relock_supply at slow (3.54 us, calibrated at 1.26 V and relocked at 1.14 V at 125 C, 10 to 12), where N = 12 on band 7 started 22.0 mV off.
+- trim_spare at slow (5.2 %, the upper edge at −40 C).
 
 ## CPU time
 
-The CPU time is the user and system time of `signoff sim` as given by `/usr/bin/time`, with other runs sharing the machine.
+The CPU time is the sum of the ngspice runs' CPU time that the model bench logs, in the sign-off run of e40a81f, where every bench of every corner ran at once on 8 cores.
 
-| Corner | CPU | Wall clock |
+| Corner | ngspice CPU | Wall clock |
 |---|---|---|
-| typical | 1351 s | 23 min 8 s |
-| slow | 728 s | 13 min 34 s |
-| fast | 894 s | 14 min 53 s |
+| typical | 1724 s | 17 min |
+| slow | 1012 s | 13 min |
+| fast | 983 s | 13 min |
 
-The band sweeps take most of it, about 4.5 minutes for each temperature. At typical the jitter runs add about 6 minutes.
+The band sweeps at the corner, its two temperature ends and its two supply ends take most of it, and at typical the jitter runs add about 6 minutes.
 
 ## Not yet modelled
 
