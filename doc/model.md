@@ -135,9 +135,9 @@ A factor of two in C1 stays under both limits of 20 %, so those two rows cannot 
 
 ## Planted fault
 
-`tests/faults/trim_bits_reversed.patch` wires the pump's trim inputs in reverse order. The trial code 8 then drives the 14/13 stage instead of the 16/9 stage, so the gain trim measures a rise about 0.6 times the designed one and asks for more current than code 15 gives.
+`tests/faults/trim_bits_reversed.patch` wires the pump's trim inputs in reverse order, so the trial code 8 drives the 14/13 stage instead of the 16/9 stage. The gain trim then measures a rise about 0.6 times the designed one, asks for a code near the top of the span, and gets a current that follows the reversed weights. The fault entry names row model_calibration.
 
-On a patched copy, `signoff sim signoff/reimon.toml model --corner typical` failed the trim of every ratio at 27 C, asking for 8.7 to 10.5 uA where the logic's span, scaled from the trial code's 4.45 uA, ends at 7.65 uA. Every ratio then ran on band 4, T16 and code 8, which delivers 4.4 uA instead of about 9 uA, and the smallest bandwidth fell to 0.845 MHz (N = 11 and 12) with 2.10 dB of peaking. The run was stopped after its 27 C figures and its first temperature end, to free the machine for the corner runs, so these are the per-ratio figures from its log rather than printed figures. With the pump's input diode at 22 fingers the same patched run at typical failed the trim of N = 6, 7 and 11 at 27 C (asking 9.4 to 9.7 uA) and trimmed the others to code 15. N = 11 then ran on band 4, T16 and code 8 (5.2 uA) with a bandwidth of 0.966 MHz, under the 1.2 MHz of row bandwidth_min, while N = 8 to 10 on code 15 reached 2.93 MHz. That run was also stopped after its 27 C figures. A complete run before the blocks were frozen printed bw_min_mhz = 0.793 (row bandwidth_min, which the fault entry names), peaking_db = 2.24 and relock_us = 10.1, against 1.735 MHz, 1.23 dB and 2.34 us without the patch.
+In the sign-off run of e40a81f the patched copy calibrated every ratio at 27 C of the typical corner to codes 13 to 15, whose reversed currents lay close to the asked ones except N = 10 (11.6 uA for 8.1 uA asked) and N = 12 (15.3 uA for 9.5 uA), so the bandwidth stayed within 1.67 to 2.95 MHz. One ratio failed its trim at a temperature end (cal_failed_ratios = 1, against 0 without the patch) and the trim spare fell to −0.8 %, which is the catch. At slow the patched model stopped with an error, because a ratio that failed its trim kept band 4 and T16 and locked at 0.748 V, where the regulator's response is no longer a low-pass at 3 MHz. Before the trim's charge was set to exactly 48 periods and RISE_PER_RATIO to 122, the same patch dropped bandwidth_min to 0.79 to 0.85 MHz at typical, and the fault entry named that row.
 
 ## Results
 
