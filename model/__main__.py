@@ -2,7 +2,6 @@ import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from benches.chain import TAPS
 from model import blocks, calibration, jitter, sequence
 from model.loop import ModelError, bandwidth_peaking, relock
 from reimon import measure, spice
@@ -118,13 +117,15 @@ def stored_codes(data, where):
             f"T{calibration.LOGIC['reset']['tap']} and code {calibration.LOGIC['reset']['trim']}")
     codes = calibration.kept(stored, faults)
 
-    # a kept band whose lock point lies off the tap string cannot hold the ratio, so it is left out
+    # A failed ratio on its kept band is modelled only with its lock point inside the lock window, since
+    # the regulator is sized and measured over the window alone; the failure itself counts in the figures.
     taps = data["taps"]
+    low, high = taps[calibration.LOGIC["LOCK_TAP_LOW"]], taps[calibration.LOGIC["LOCK_TAP_HIGH"]]
     for ratio in faults:
         lock = calibration.curves(data)[codes[ratio]["band"]].inverse(calibration.FREF * ratio)
-        if not taps[0] <= lock <= taps[TAPS - 1]:
-            log(f"{where}: N {ratio} on band {codes[ratio]['band']} would lock at {lock:.3f} V, off the tap string, "
-                f"and is left out")
+        if not low <= lock <= high:
+            log(f"{where}: N {ratio} on band {codes[ratio]['band']} would lock at {lock:.3f} V, outside the lock "
+                f"window, and is left out")
             del codes[ratio]
     if not codes:
         raise ModelError(f"no ratio can be run at {where}")

@@ -74,7 +74,7 @@ The model takes the comparator's offset as at most 4 mV, three standard deviatio
 | tap_en high, preset low, T0 selected | 16.2 uA | 20.1 uA | 25.2 uA |
 | tap_en low | 0.08 uA | under 0.01 uA | under 0.01 uA |
 
-On vref the string's 4.12 uA comes from the bias block's pass device and no longer from the cell's own supply. While preset is high the buffer adds about 550 uA at typical. The current into the filter (vctrl and plate together) with preset low was taken from a source holding vctrl, at the slow corner and 125 C.
+On vref the string's 4.12 uA comes from the bias block's pass device and no longer from the cell's own supply. The half-step comparator draws about 22 uA more than the first comparator while tap_en is high (37.6 against 15.7 uA from the cell's supply at typical with T16 selected and preset low, hand-run DC with the bias block driving vref), its 10 uA tail and 10 uA second stage. While preset is high the buffer adds about 550 uA at typical. The current into the filter (vctrl and plate together) with preset low was taken from a source holding vctrl, at the slow corner and 125 C.
 
 | Filter voltage | tap_en high | tap_en low |
 |---|---|---|
