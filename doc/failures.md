@@ -249,7 +249,7 @@ At fast and −40 C the limit check failed N = 6, because band 0 counts 197 at T
 
 The jitter runs were brought back with a reference run beside the kick run and kicks of 20 fC. Their first run held vreg through 10 Ohm, which dropped 36 mV under the ring's 3.6 mA, so the ring ran at 563 MHz instead of 603 MHz; the source now has 0.1 Ohm. The .noise runs had no AC value on their input source, so ngspice stopped before any noise was computed, which the first estimate had never reached.
 
-The planted trim fault (the pump's trim bits reversed) was not caught in the sign-off runs of e40a81f and 136e638. With the patch the model at slow stopped with "regulator response lags by -6.2 degrees at 3 MHz": a ratio that failed its trim kept band 4 and T16 and locked at 0.748 V, above the lock window, where the regulator is not sized and its response is no longer a low-pass, and signoff counts no catch from a row whose run crashed. A failed ratio whose kept band locks outside T12 to T20 is now left out of the loop figures with a log line, and its failure still counts in cal_failed_ratios; the landing CI run of b65eb9d passed with it.
+The planted trim fault (the pump's trim bits reversed) was not caught in the sign-off runs of e40a81f and 136e638: the patched model at slow stopped on a failed ratio whose kept band locked above the lock window, where the regulator's response is no longer a low-pass, and signoff counts no catch from a crashed run. Such a ratio is now left out of the loop figures and still counts in cal_failed_ratios; the run of 75ae2ee caught the fault (Loop model, section Planted fault).
 
 relock_drift (calibrated at one temperature end, relocked at the other) is still missed at the slow corner after three attempts. The second landing gave 3.60 us at slow and 5.30 us at fast, with ratios preset below the lock window at fast. With the string on vref, the new band bank and the flat/R pump reference, fast came to 1.92 us but slow rose to 4.02 us, because three ratios asked for more pump current at 125 C than code 15 gives and kept their reset codes. With the pump reference tracking the wanted current no ratio fails, and slow gave 3.34 us on the pump's own branch (7e6f08a) and 3.50 us in the sign-off run of 181d978, where typical gave 2.62 us and fast 2.34 us. The worst changes start from presets 12 to 25 mV off their lock point, where the model's common tap shift leaves the stored taps. The fourth attempt built the tracker's comparison against half-step points, the shift scaled for each ratio by its own gain count, and relock counted as the logic closes the loop (22 cycles from the write, the preset's residual, the divider's restart phase). It gave 3.04 us at typical and 3.96 us at slow with the comparator's offset bound of 4 mV, and 3.80 us at slow with a bound of 3 mV. The worst changes start 24 to 28 mV off their lock point. The lock points of different bands do not drift by a common share of frequency (at slow from 125 to −40 C the ratios that keep their band move two taps down, while a ratio that changes band moves the other way), so a weight from the gain count alone sends some ratios the wrong way, and a running ratio within the offset of a half-step point can move one tap more than it should. relock_supply, built in the same change, misses at slow (3.54 us) for the same reason, the supply moving the lock points of bands 4 and 7 in opposite directions.
 
