@@ -4,7 +4,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test check gds layout-plot loop ring pump preset divider pfdstart regulator lockwindow ripple pfdcp monitor model logic synth timing signoff loop-behavioural whole-loop
+.PHONY: setup test check gds extracted layout-plot loop ring pump preset divider pfdstart regulator lockwindow ripple pfdcp monitor model logic synth timing signoff loop-behavioural whole-loop
 
 $(PYTHON): requirements.txt
 	python3 -m venv $(VENV)
@@ -52,7 +52,7 @@ signoff: $(PYTHON)
 	signoff run $(CONFIG)
 
 # the tests, then the whole sign-off of the drawn core and of the macro; open items must all be on signoff/pending
-check: $(PYTHON) gds
+check: $(PYTHON) extracted
 	$(PYTHON) -m pytest -q tests
 	@echo "open items (signoff/pending):" && cat signoff/pending
 	signoff run signoff/vco_core.toml | tee build/signoff_vco_core.log
@@ -65,16 +65,19 @@ loop-behavioural: $(PYTHON)
 	cd build/behavioural && ngspice -b $(CURDIR)/benches/loop_behavioural.sp > ngspice.log
 	$(PYTHON) -m benches.lock_report build/behavioural/loop_behavioural.data
 
-# the drawn oscillator core, run by a Python with the klayout module or by KLayout itself, and the
-# schematic that its LVS compares, which is the core's less the wire-load estimates the extraction replaces
+# the drawn oscillator core, by a Python with the klayout module or by KLayout itself
 gds:
-	mkdir -p build/lvs
-	grep -v '^cw_' analog/vco_core.sp > build/lvs/vco_core.sp
 ifdef PYTHON_EXE
 	$(PYTHON_EXE) layout/vco_core.py build/gds/vco_core.gds
 else
 	klayout -zz -r layout/vco_core.py -rd output=build/gds/vco_core.gds
 endif
+
+# Magic's netlist of the drawn core, one transistor a finger, with the fingers merged back into
+# single-finger kit devices with m; the macro's benches simulate this netlist
+extracted: gds
+	signoff extract signoff/vco_core.toml vco_core
+	python3 layout/merge_fingers.py build/extracted/vco_core.spice build/extracted/vco_core_merged.spice analog/vco_core.sp
 
 # plan view of the drawn core for the oscillator document
 layout-plot: gds

@@ -95,28 +95,4 @@ xc22 ring2 sw22 cap_cmim w=25.92u l=39.09u
 xs22 sw22 sel2 vss vss sg13_lv_nmos w=72u l=0.13u ng=24
 xu22 sw22 sel2 vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1
 
-* wire loads
-* estimates for the macro's benches, which still simulate this schematic; the drawn core's
-* extraction carries its own, and its LVS compares the layout with this netlist less these lines
-cw_vreg vreg vss 120f
-cw_gate gate vss 40f
-cw_ring0 ring0 vss 36f
-cw_ring1 ring1 vss 36f
-cw_ring2 ring2 vss 36f
-cw_sel0 sel0 vss 10f
-cw_sel1 sel1 vss 14f
-cw_sel2 sel2 vss 20f
-cw_sw00 sw00 vss 11f
-cw_sw01 sw01 vss 17f
-cw_sw02 sw02 vss 32f
-cw_sw10 sw10 vss 11f
-cw_sw11 sw11 vss 17f
-cw_sw12 sw12 vss 32f
-cw_sw20 sw20 vss 11f
-cw_sw21 sw21 vss 17f
-cw_sw22 sw22 vss 32f
-cw_band0 band0 vss 5f
-cw_band1 band1 vss 5f
-cw_band2 band2 vss 5f
-
 .ends vco_core

@@ -1,8 +1,9 @@
-"""Merge the parallel fingers of Magic's extracted netlist: python3 layout/merge_fingers.py IN OUT [--ng]
+"""Merge the parallel fingers of Magic's extracted netlist: python3 layout/merge_fingers.py IN OUT [SCHEMATIC] [--ng]
 
 Fingers with the same model, gate, bulk, source and drain nets, length and finger width become one
 device line. Junction areas and perimeters are summed on the net that they sit on, whichever way
-round each finger was written, and every other line is copied as it stands.
+round each finger was written, and every other line is copied as it stands. With a schematic, each
+merged device takes the name of the schematic's device on the same nets, so a bench can probe it.
 
 By default a merged device keeps Magic's single fingers as m copies (ng=1), which simulates exactly
 as Magic's netlist. With --ng it becomes one device of ng fingers, which the kit's model gives only
@@ -33,7 +34,30 @@ def logical_lines(text):
     return lines
 
 
-def merge(text, fingered=False):
+def schematic_names(text):
+    """Name, drain and source of each schematic device by model, gate, bulk, channel nets and length."""
+    names = {}
+    for line in logical_lines(text):
+        words = line.split()
+        if len(words) > 5 and words[0][0] in "xX" and MOS.match(words[5]):
+            name, drain, gate, source, bulk, model = words[:6]
+            params = dict(word.split("=", 1) for word in words[6:])
+            key = (model.lower(), gate, bulk, tuple(sorted((drain, source))), value(params["l"]))
+            if key in names:
+                raise ValueError(f"{name} and {names[key][0]} share their nets and length")
+            names[key] = (name, drain, source)
+    return names
+
+
+def renamed(key, names):
+    model, gate, bulk, channel, length, _ = key
+    found = names.get((model, gate, bulk, channel, value(length)))
+    if found is None:
+        raise ValueError(f"no schematic device {model} with gate {gate} between {channel[0]} and {channel[1]}")
+    return found
+
+
+def merge(text, fingered=False, names=None):
     output, groups = [], defaultdict(list)
     for line in logical_lines(text):
         words = line.split()
@@ -47,7 +71,8 @@ def merge(text, fingered=False):
                 output.append(key)
             groups[key].append((name, drain, source, params))
         elif line.strip().lower().startswith(".ends"):
-            output = [merged(item, groups[item], fingered) if isinstance(item, tuple) else item for item in output]
+            output = [merged(item, groups[item], fingered, renamed(item, names) if names else None)
+                      if isinstance(item, tuple) else item for item in output]
             groups.clear()
             output.append(line)
         else:
@@ -55,8 +80,11 @@ def merge(text, fingered=False):
     return "\n".join(output) + "\n"
 
 
-def merged(key, fingers, fingered):
+def merged(key, fingers, fingered, schematic=None):
     model, gate, bulk, (first, second), length, width = key
+    name = fingers[0][0]
+    if schematic:
+        name, first, second = schematic
     junction = {net: [0.0, 0.0] for net in (first, second)}
     for _, drain, source, params in fingers:
         for net, side in ((drain, "d"), (source, "s")):
@@ -68,7 +96,7 @@ def merged(key, fingers, fingered):
     scale, size = (1, f"w={width * count:.6g} l={length} ng={count}") if fingered else (count, f"w={width:.6g} l={length} ng=1 m={count}")
     (area_d, perimeter_d), (area_s, perimeter_s) = ([part / scale for part in junction[net]] for net in (first, second))
     rest = "".join(f" {k}={v}" for k, v in fingers[0][3].items() if k not in ("w", "l", "ng", "m", "ad", "as", "pd", "ps"))
-    return (f"{fingers[0][0]} {first} {gate} {second} {bulk} {model} {size} "
+    return (f"{name} {first} {gate} {second} {bulk} {model} {size} "
             f"ad={area_d:.6g} pd={perimeter_d:.6g} as={area_s:.6g} ps={perimeter_s:.6g}{rest}")
 
 
@@ -76,8 +104,14 @@ def main():
     arguments = [word for word in sys.argv[1:] if word != "--ng"]
     with open(arguments[0]) as handle:
         text = handle.read()
+    names = None
+    if len(arguments) > 2:
+        with open(arguments[2]) as handle:
+            names = schematic_names(handle.read())
+    text = merge(text, fingered="--ng" in sys.argv, names=names)
+    text = text.replace("extracted by Magic", "extracted by Magic, fingers merged by layout/merge_fingers.py", 1)
     with open(arguments[1], "w") as handle:
-        handle.write(merge(text, fingered="--ng" in sys.argv))
+        handle.write(text)
 
 
 if __name__ == "__main__":

@@ -51,3 +51,30 @@ def test_other_lines_are_kept():
 def test_a_multiplied_device_is_refused():
     with pytest.raises(ValueError):
         merge_fingers.merge(EXTRACTED.replace("pre_layout=0\nX1", "m=2 pre_layout=0\nX1"))
+
+
+SCHEMATIC = """.subckt cell a b vdd vss
+xn a b vss vss sg13_lv_nmos w=4u l=0.26u ng=2
+xp vdd b a vdd sg13_lv_pmos w=2u l=0.13u ng=1
+.ends cell
+"""
+
+
+def test_merged_devices_take_the_schematic_names():
+    merged = devices(merge_fingers.merge(EXTRACTED, names=merge_fingers.schematic_names(SCHEMATIC)))
+    assert sorted(merged) == ["xn", "xp"]
+    assert merged["xn"][1:6] == ["a", "b", "vss", "vss", "sg13_lv_nmos"]
+    # drain and source as the schematic has them, each with its own junction
+    assert merged["xp"][1:6] == ["vdd", "b", "a", "vdd", "sg13_lv_pmos"]
+    values = parameters(merged["xp"])
+    assert values["ad"] == pytest.approx(0.38e-12) and values["as"] == pytest.approx(0.38e-12)
+
+
+def test_a_device_missing_from_the_schematic_is_refused():
+    with pytest.raises(ValueError):
+        merge_fingers.merge(EXTRACTED, names=merge_fingers.schematic_names(SCHEMATIC.replace("l=0.13u", "l=0.26u")))
+
+
+def test_two_schematic_devices_on_the_same_nets_are_refused():
+    with pytest.raises(ValueError):
+        merge_fingers.schematic_names(SCHEMATIC + "xq vss b a vss sg13_lv_nmos w=2u l=0.26u ng=1\n")
