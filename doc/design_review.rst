@@ -292,3 +292,23 @@ The landing that built the logic, the model, the corner benches and the drawn co
      - medium
      - The fit runs the macro's ring side (vco_core, outbuf, divider and prescaler with their wire loads and the transistor run's loads) from an operating point with the transistor run's simulator options. The 0.45 % came from the fit's supply ramp (0.26 % slow), the options (0.36 % fast) and the ring nodes' wire loads (0.19 % slow).
      - Own row loop_start_fit (the ring against the fitted oscillator at each cycle's vreg, at most 0.2 %). The own row loop_start_frequency, the mean against N times fref, includes the loop's own pull-in of the 500 ps start and is missed (pending list).
+
+Review of the third landing
+---------------------------
+
+The landing that moved the regulator's input stage off vdd, hung the taps on a reference and repaired the logic and the model was reviewed with the whole CI run repeated in a clean clone, the supply path run at three crossings, the drawn core extracted and merged against its schematic, the logic mutated and taken through the kit's OpenROAD flow, and relock reproduced in the model. Its findings are T1 to T24. The rows below are those built so far, and the others stand on the pending list under review_third_landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T7
+     - The macro's benches simulated vco_core's schematic with wire-load estimates (36 fF on each ring node and 120 fF on vreg, against about 100 and 614 fF extracted), although the drawn core's merged extraction matched Magic's netlist and ran as fast as the schematic.
+     - medium
+     - ``make extracted`` extracts the core and merges its fingers into single-finger kit devices with m, named as the schematic's devices. The models configuration gives vco_core its layout and that netlist as ``extracted``, and the schematic loses its wire-load estimates.
+     - Every bench of ``signoff/reimon.toml`` that lists vco_core runs the extraction, which signoff matches against the schematic first. The schematic-to-extracted table of every band at typical (Oscillator, section Extracted core in the macro) and the rows ring, ripple, regulator, model and loop at every corner in the sign-off run.

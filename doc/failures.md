@@ -334,4 +334,6 @@ With the decoupling drawn as 32 units of 100 x 50 um in place of 16 of 100 x 100
 
 With those options the sign-off run of e2187ed in a fresh clone with an empty HOME took 23 minutes: the drawn core's configuration under a minute, the spec check 1,001 s and the faults 304 s. Every whole-macro operating point came from dynamic gmin stepping, and the two passes of the transistor run took 126 to 196 s of CPU for the second pass.
 
-Magic's netlist of the drawn core holds one transistor for each finger. `layout/merge_fingers.py` merges the parallel fingers and keeps every extracted capacitor. Merged into one device of ng fingers, the core ran 9.6 % faster than Magic's netlist (1523 against 1389 MHz at typical and −40 C), because the kit's model divides the outer fringe capacitance by ng, so a multi-finger device carries it once where Magic's fingers carry it each. Kept as m single fingers, the merged netlist matched Magic's f_top_mhz within 0.002 % at typical at both temperature ends, in 4.6 and 7.1 s of CPU against 32 s (single hand runs while other jobs loaded the machine). The models configuration does not use it yet. Whether the drawn ring follows the fingers' fringe or the multi-finger model is not settled, so the extracted core's figures may read the ring up to about 9 % slow.
+Magic's netlist of the drawn core holds one transistor for each finger. `layout/merge_fingers.py` merges the parallel fingers and keeps every extracted capacitor. Merged into one device of ng fingers, the core ran 9.6 % faster than Magic's netlist (1523 against 1389 MHz at typical and −40 C), because the kit's model divides the outer fringe capacitance by ng, so a multi-finger device carries it once where Magic's fingers carry it each. Kept as m single fingers, the merged netlist matched Magic's f_top_mhz within 0.002 % at typical at both temperature ends, in 4.6 and 7.1 s of CPU against 32 s (single hand runs while other jobs loaded the machine). Whether the drawn ring follows the fingers' fringe or the multi-finger model is not settled, so the extracted core's figures may read the ring up to about 9 % slow.
+
+The first run of the regulator bench on the merged netlist in the models configuration stopped at both temperature ends with "no such device or model name n.xvco.xpass.nsg13_lv_pmos", because the merged devices kept the name of their first finger in Magic's netlist (X1 for the pass device), and the bench reads the pass device's headroom by name. The merge now takes each device's name, drain and source from the schematic device on the same nets, and refuses a device that has no such match or two.

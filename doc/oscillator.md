@@ -160,7 +160,7 @@ With the comparator buffer (revision d017b6a, with the present bank) the same be
 
 vco_core is the one drawn block. `layout/vco_core.py` places the kit's PCells (library SG13_dev) and draws their wires, vias and pins, and `make gds` writes `build/gds/vco_core.gds`. From left to right the core holds the supply and gate pins, the pass device (four rows of 30 fingers beside the supply pin, their drains straight into the decoupling plate), the vreg decoupling and the ring with its band bank. The ring's supply current therefore comes from the pass device through the decoupling. The decoupling is 32 cap_cmim units of 100 x 50 um under one TopMetal1 plate (vreg) and one Metal5 plate (vss), because the kit allows at most 5625 um² in one MIM device (MIM.g). The three stages stand side by side, each ring node a full-width Metal4 bus with the same Metal5 drop to its bank, so every node sees the same wire. Each bank capacitor has its switch and pull-up directly beside it. The script's BANK table holds each capacitor's width and height and its switch, and `tests/test_vco_core.py` checks it against the schematic.
 
-`signoff/vco_core.toml` judges the drawn core on its own. Its LVS compares the layout with `analog/vco_core.sp` less the wire-load estimates, which `make gds` writes to `build/lvs/vco_core.sp`, because the extraction carries its own. The core bench (`benches/core.sp`) holds vreg at 1.0 V from a source through 0.5 Ohm with the pass device off, sets the top band, loads the ring with outbuf and its loads as in the macro, and counts eight periods of clk_out. `tests/faults/band_switch_open.patch` leaves the band switches' drain vias to their capacitors out, and LVS catches it.
+`signoff/vco_core.toml` judges the drawn core on its own. Its LVS compares the layout with `analog/vco_core.sp`, which holds no wire-load estimates since the extraction carries the wiring. The core bench (`benches/core.sp`) holds vreg at 1.0 V from a source through 0.5 Ohm with the pass device off, sets the top band, loads the ring with outbuf and its loads as in the macro, and counts eight periods of clk_out on Magic's netlist. `tests/faults/band_switch_open.patch` leaves the band switches' drain vias to their capacitors out, and LVS catches it.
 
 Figures of `signoff run signoff/vco_core.toml` on revision a9d9095, whose circuits are those of 885c41e (the extracted core, Magic's netlist with capacitance only):
 
@@ -175,4 +175,35 @@ Figures of `signoff run signoff/vco_core.toml` on revision a9d9095, whose circui
 | −40 C, extracted | 1272 | 1023 | 1575 |
 | 125 C, extracted | 1053 | 859 | 1279 |
 
-The extracted top band at 1.0 V runs 0.98 to 1.0 times the ring bench's band 7 at T31 (vreg 0.99 V, with the regulator and wire-load estimates), for example 859 against 858 MHz at the slow corner and 125 C. The first bank's extracted core ran at 0.91 to 0.93 of its schematic without wire loads, and that comparison was not repeated for this bank. Magic's netlist holds one transistor for each finger, so the macro's benches still simulate the schematic with its wire-load estimates, and the table of every band against its extraction is still to be recorded.
+The extracted top band at 1.0 V runs 0.98 to 1.0 times the ring bench's band 7 at T31 (vreg 0.99 V, with the regulator and the wire-load estimates of that time), for example 859 against 858 MHz at the slow corner and 125 C.
+
+## Extracted core in the macro
+
+Every bench of `signoff/reimon.toml` that includes vco_core simulates its extraction. `make extracted` builds the GDS, runs `signoff extract signoff/vco_core.toml vco_core`, and merges the fingers of Magic's netlist with `layout/merge_fingers.py` into `build/extracted/vco_core_merged.spice`, which the configuration names as the cell's `extracted` netlist. signoff matches that netlist against the schematic before each run. Magic writes one transistor for each finger (525 against 31 in the schematic), which made the ring bench 5 to 17 times slower. The merge joins the fingers that share their model, nets, length and finger width into one single-finger kit device with m, sums their junction areas on the net that each sits on, keeps every extracted capacitor, and names each merged device after the schematic device on the same nets, so probes such as the regulator bench's headroom of `xpass` still reach it. In hand runs at typical, the netlist merged this way matched Magic's f_top_mhz within 0.002 % at both temperature ends. A merge into one device of ng fingers ran 9.6 % fast, because the kit's model gives a multi-finger device one finger's outer fringe capacitance (Design failures, section Layout of vco_core), so it is not used.
+
+The table compares the three netlists in the ring bench at the typical corner. "Bare" is `analog/vco_core.sp` as it stands (`signoff sim signoff/reimon.toml ring --corner typical --schematic`), "estimated" is the schematic of revision 93f8591 with its wire-load estimates (36 fF on each ring node, 120 fF on vreg), and "extracted" is the merged extraction (`signoff sim signoff/reimon.toml ring --corner typical`). The bare and extracted runs are of revision 5a20a76. Frequencies are at T12 and T20 of the run's own taps, and the gain is the slope between them in MHz per volt of vreg.
+
+| Band | T12, bare / estimated / extracted (MHz) | T20, bare / estimated / extracted (MHz) | Extracted over bare, T12 and T20 | Gain, bare / estimated / extracted (MHz/V) | Gain, extracted over bare |
+|---|---|---|---|---|---|
+| −40 C | | | | | |
+| 0 | 195.0 / 193.1 / 191.0 | 294.7 / 291.9 / 289.0 | 0.979, 0.981 | 947 / 939 / 932 | 0.984 |
+| 1 | 216.8 / 213.6 / 211.1 | 327.6 / 323.1 / 319.7 | 0.974, 0.976 | 1050 / 1036 / 1029 | 0.980 |
+| 2 | 243.6 / 239.4 / 236.2 | 368.0 / 361.7 / 357.5 | 0.970, 0.971 | 1179 / 1158 / 1148 | 0.974 |
+| 3 | 278.5 / 272.1 / 268.1 | 420.2 / 410.2 / 405.5 | 0.963, 0.965 | 1341 / 1307 / 1301 | 0.970 |
+| 4 | 324.3 / 314.9 / 308.8 | 488.2 / 474.4 / 466.1 | 0.952, 0.955 | 1552 / 1510 / 1492 | 0.961 |
+| 5 | 388.9 / 373.7 / 365.7 | 584.1 / 561.6 / 551.3 | 0.940, 0.944 | 1849 / 1780 / 1757 | 0.950 |
+| 6 | 484.5 / 460.0 / 447.5 | 724.1 / 687.0 / 671.8 | 0.924, 0.928 | 2269 / 2150 / 2124 | 0.936 |
+| 7 | 642.3 / 594.5 / 575.4 | 949.7 / 881.1 / 858.0 | 0.896, 0.903 | 2912 / 2714 / 2676 | 0.919 |
+| 125 C | | | | | |
+| 0 | 207.0 / 205.0 / 202.9 | 277.6 / 275.0 / 272.5 | 0.981, 0.981 | 653 / 647 / 642 | 0.984 |
+| 1 | 229.8 / 226.7 / 224.5 | 308.2 / 304.0 / 301.2 | 0.977, 0.977 | 723 / 714 / 709 | 0.980 |
+| 2 | 258.3 / 253.8 / 250.9 | 346.1 / 340.1 / 336.6 | 0.971, 0.973 | 811 / 797 / 792 | 0.977 |
+| 3 | 294.6 / 287.9 / 284.5 | 394.6 / 385.4 / 381.4 | 0.966, 0.966 | 923 / 900 / 894 | 0.969 |
+| 4 | 343.0 / 333.3 / 327.5 | 457.8 / 445.3 / 438.6 | 0.955, 0.958 | 1060 / 1035 / 1026 | 0.968 |
+| 5 | 410.0 / 394.6 / 386.5 | 546.3 / 526.2 / 516.7 | 0.943, 0.946 | 1258 / 1214 / 1201 | 0.955 |
+| 6 | 508.4 / 482.0 / 471.5 | 674.8 / 639.8 / 627.9 | 0.927, 0.931 | 1535 / 1455 / 1444 | 0.941 |
+| 7 | 666.9 / 618.0 / 601.7 | 878.3 / 815.7 / 796.8 | 0.902, 0.907 | 1951 / 1823 / 1800 | 0.923 |
+
+The extracted core runs at 0.90 to 0.98 of the bare schematic and 0.96 to 0.99 of the estimated one, far from the 0.45 to 0.8 that a ring without band capacitors can lose, because the bank's and the fixed load's cap_cmim dominate each node. The loss grows towards band 7, where the ring nodes' wiring (about 100 fF a node, against the 36 fF estimated) is the largest share of the load. The gain falls with the frequency, so the relative gain (gain over frequency) moves by at most 2 %, and the gain trim takes up the rest, since it sets the pump code from the counted gain. No band size, window or loop value was changed.
+
+On the extracted core every target from 300 to 600 MHz in 50 MHz steps keeps a band between T12 and T20 at every corner and temperature end (lock_window_targets 0). The smallest distance of a target from its band's nearer window edge, taken over the best band for each target, is 4.1 % at the slow corner and 125 C (550 MHz), 5.0 % at typical and 125 C, and 8.2 % at fast and 125 C (600 MHz) (`signoff sim signoff/reimon.toml ring` at revision 5a20a76). The range rows on the extracted core are range_low 41.3 to 159.0 MHz and range_high 828 to 1105 MHz over the three corners and both temperature ends, against 41.6 to 159.4 and 850 to 1125 MHz on the estimated schematic. The README table gives the sign-off run's figures of every row on the extracted core.
