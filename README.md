@@ -25,45 +25,58 @@ Every row of the specification, then the project's own block rows, as the sign-o
 
 | Row | Limit | Typical | Slow | Fast | Source, bench |
 |---|---|---|---|---|---|
-| range_low: band 0 at T0, −40 C / 125 C | at most 300 MHz | 69.9 / 110.0 | 41.6 / 83.7 | 98.4 / 159.4 | schematic, ring |
-| range_high: band 7 at T31, −40 C / 125 C | at least 600 MHz | 1066 / 945 | 1003 / 850 | 1125 / 1048 | schematic, ring |
-| band_overlap, −40 C / 125 C | at least 5 % | 271 / 115 | 295 / 133 | 242 / 96 | schematic, ring |
-| lock_window_targets: targets with no band in T12 to T20, −40 C / 125 C | 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic, ring |
-| period_jitter, 30 mV at 10 MHz on vdd, worst of 300 and 600 MHz | at most 20 ps pp | 11.5 | 17.5 | 10.7 | schematic, ripple |
-| ring's own period jitter under the same ripple |  | 10.8 | 16.9 | 10.0 | schematic, ripple |
-| relock, worst of 42 ratio changes | at most 3 us | 2.38 | 3.00 | 2.00 | model |
-| relock_drift, calibrated at one end, relocked at the other | at most 3 us | 3.04 (pending) | 3.96 (pending) | 2.50 | model |
-| relock_supply, calibrated at one supply end, relocked at the other | at most 3 us | 2.84 | 3.54 (pending) | 2.26 | model |
-| bandwidth_min, bandwidth_max | 1.2 to 3 MHz | 1.67 to 1.87 | 2.03 to 2.43 | 1.35 to 1.52 | model |
-| peaking | at most 2 dB | 1.21 | 0.93 | 1.69 | model |
-| jitter_rms, 10 kHz to 25 MHz at 600 MHz | at most 12 ps rms | 7.65 |  |  | model, with .noise and the ring's impulse sensitivity |
-| spur at 600 MHz, mismatch samples | at most −35 dBc |  | −76.7, worst of 8 |  | schematic, pfdcp |
-| monitor_count at 300 and 600 MHz | within 1 count | 0 | 0 | 0 | schematic with the synthesised counter, monitor |
-| lock_typical, lock: phase error over the last 20 cycles | at most 100 ps | 23.3 | 36.1 | 4.4 | schematic, loop settling run |
-| lock_count: cycles of ten more than 1 % off | 0 | 0 | 0 | 0 | schematic, loop transistor run |
-| lock_correction: judged cycles of the wrong sign | 0 | 0 | 0 | 0 | schematic, loop transistor run |
-| model_agreement: model against the settling run | within 20 % | 3.6 | 6.1 | 4.1 | model and schematic, loop |
-| model_peak: largest phase error after a one-tap frequency step, model against the run | within 20 % | 7.8 | 2.7 | 1.8 | model and schematic, loop |
-| model_step_shape: the same response's largest difference, of its peak | within 20 % | 8.4 | 3.8 | 2.4 | model and schematic, loop |
-| loop_start_frequency: mean of ten feedback periods against N·fref | at most 0.2 % | 0.236 (pending) | 0.227 (pending) | 0.200 (pending) | schematic, loop transistor run |
-| loop_start_fit: the same against the fitted oscillator at each cycle's vreg | at most 0.2 % | 0.041 | 0.054 | 0.046 | schematic, loop transistor run |
-| power at 600 MHz, analog macro | at most 14 mW | 4.84 | 4.22 | 4.52 | schematic, loop transistor run |
+| range_low: band 0 at T0, −40 C / 125 C | at most 300 MHz | 68.9 / 108.3 | 41.3 / 79.2 | 92.8 / 159.0 | extracted core, ring |
+| range_high: band 7 at T31, −40 C / 125 C | at least 600 MHz | 1041 / 925 | 974 / 828 | 1105 / 1031 | extracted core, ring |
+| band_overlap, −40 C / 125 C | at least 5 % | 280 / 119 | 304 / 137 | 249 / 99 | extracted core, ring |
+| lock_window_targets: targets with no band in T12 to T20, −40 C / 125 C | 0 | 0 / 0 | 0 / 0 | 0 / 0 | extracted core, ring |
+| period_jitter, 30 mV at 10 MHz on vdd, worst of 300 and 600 MHz | at most 20 ps pp | 11.8 | 14.2 | 10.4 | schematic and extracted core, ripple |
+| ring's own period jitter under the same ripple |  | 10.8 | 14.0 | 9.8 | schematic and extracted core, ripple |
+| relock, worst of 42 ratio changes | at most 3 us | 2.48 | 2.86 | 1.90 | model |
+| relock_drift, calibrated at one end, relocked at the other | at most 3 us | 3.08 (pending) | 3.92 (pending) | 2.30 | model |
+| relock_supply, calibrated at one supply end, relocked at the other | at most 3 us | 2.92 | 3.48 (pending) | 2.24 | model |
+| bandwidth_min, bandwidth_max | 1.2 to 3 MHz | 1.65 to 1.83 | 1.99 to 2.34 | 1.33 to 1.51 | model |
+| peaking | at most 2 dB | 1.22 | 0.92 | 1.71 | model |
+| jitter_rms, 10 kHz to 25 MHz at 600 MHz | at most 12 ps rms | 8.50 |  |  | model, with .noise and the ring's impulse sensitivity |
+| spur at 600 MHz, mismatch samples | at most −35 dBc |  | −75.3, worst of 8 |  | schematic and extracted core, pfdcp |
+| monitor_count at 300 and 600 MHz | within 1 count | 0 | 0 | 0 | schematic and extracted core with the synthesised counter, monitor |
+| lock_typical, lock: phase error over the last 20 cycles | at most 100 ps | 5.6 | 13.8 | 6.4 | schematic, loop settling run |
+| lock_count: cycles of ten more than 1 % off | 0 | 0 | 0 | 0 | schematic and extracted core, loop transistor run |
+| lock_correction: judged cycles of the wrong sign | 0 | 0 | 0 | 0 | schematic and extracted core, loop transistor run |
+| model_agreement: model against the settling run | within 20 % | 5.0 | 7.8 | 4.8 | model and schematic, loop |
+| model_peak: largest phase error after a one-tap frequency step, model against the run | within 20 % | 2.5 | 1.8 | 10.2 | model and schematic, loop |
+| model_step_shape: the same response's largest difference, of its peak | within 20 % | 3.2 | 3.4 | 14.0 | model and schematic, loop |
+| loop_start_frequency: mean of ten feedback periods against N·fref | at most 0.2 % | 0.228 (pending) | 0.236 (pending) | 0.199 | schematic and extracted core, loop transistor run |
+| loop_start_fit: the same against the fitted oscillator at each cycle's vreg | at most 0.2 % | 0.033 | 0.053 | 0.050 | schematic and extracted core, loop transistor run |
+| power at 600 MHz, analog macro | at most 14 mW | 4.96 | 4.34 | 4.62 | schematic and extracted core, loop transistor run |
 | logic bench, calibration failure, reset unknowns, monitor ratios, monitor flag | 0, 0, 0, 0, 2 windows | 0, 0, 0, 0, 2 |  |  | Icarus, logic |
 | setup and hold slack, route violations, logic power, total power |  | pending: the flow is not built |  |  |  |
 | model_calibration: ratios that the logic's calibration fails | 0 | 0 | 0 | 0 | model |
-| trim_spare: asked pump current inside the codes' span | at least 10 % | 59.3 | 5.2 (pending) | 11.1 | model |
+| trim_spare: asked pump current inside the codes' span | at least 10 % | 46.8 | 7.7 (pending) | 12.5 | model |
 | pump_step, pump_match, pump_leak | 8 %, 3 %, 1 nA | 7.65, 0.55, 0.003 | 7.61, 0.58, 0.119 | 7.68, 0.54, 0.009 | schematic, pump |
 | vref and its change over 1.14 to 1.26 V |  | 0.850 V, 0.18 % | 0.910 V, 0.22 % | 0.782 V, 0.21 % | schematic, pump |
 | preset_settle | at most 5 mV | 1.40 | 3.33 | 0.90 | schematic, preset |
 | divider_count, pfd_reset | 0, 400 ps | 0, 207 | 0, 290 | 0, 148 | schematic, divider |
 | pfd_start | 1 | 1 | 1 | 1 | schematic, pfdstart |
-| regulator ratio, input, phase, bandwidth, worst of −40 and 125 C | 2 %, 0 V, 55 deg, 30 MHz | 0.97, 0.094, 63.1, 78.3 | 1.73, 0.099, 70.9, 40.4 | 1.56, 0.087, 55.8, 120.0 | schematic, regulator |
-| regulator rejection, noise, worst of −40 and 125 C | 35 dB, 5 nV/rtHz | 32.1, 5.33 (pending) | 25.2, 6.37 (pending) | 35.1, 4.94 | schematic, regulator |
+| regulator ratio, input, phase, bandwidth, worst of −40 and 125 C | 2 %, 0 V, 55 deg, 30 MHz | 0.97, 0.094, 64.9, 76.8 | 1.73, 0.099, 72.5, 39.3 | 1.56, 0.087, 57.5, 126.2 | schematic and extracted core, regulator |
+| regulator rejection, noise, worst of −40 and 125 C | 35 dB, 5 nV/rtHz | 32.2, 5.34 (pending) | 25.3, 6.38 (pending) | 35.3, 4.94 | schematic and extracted core, regulator |
 | lock_window_short, lock_window_wide | 0.5 ns, 1.0 ns | 0.718, 0.718 | 0.994, 0.897 | 0.566, 0.472 | schematic, lockwindow |
 | core_top: top band with vreg at 1.0 V, −40 C / 125 C | at least 600 MHz | 1272 / 1053 | 1023 / 859 | 1575 / 1279 | extracted, core |
 | vco_core area, extracted wiring capacitance | | 226,637 um², 1,302 fF | | | extracted, drc, lvs and pex |
 
 The loop rows come from the loop bench's runs (`doc/loop.md`, which holds their figures at each corner). The two settling runs keep the detector, pump, filter, bias, regulator, pass device and decoupling as transistors around an oscillator and divider fitted at the same corner, one from a 2 ns phase step and one from a preset one tap off the lock tap. The transistor run starts the whole macro in lock 500 ps off and runs ten reference cycles. The relock rows are counted from the ratio write, with the sequencer's 22 cycles to loop closure, the preset's residual and the divider's restart phase, and the drift and supply rows with every stored tap where the logic's tap tracking leaves it (Loop model, section Relock). The crossings of the corners are recorded in the block documents and in `doc/corners.md`.
+
+The macro's benches simulate the drawn core's extraction. Against the same core's schematic without wire loads, the ring bench at the typical corner (revision 5a20a76, `signoff sim signoff/reimon.toml ring --corner typical`, with and without `--schematic`) counts every band as below. The full table, with the schematic of the former wire-load estimates beside it, is in the oscillator document (section Extracted core in the macro).
+
+| Band | Extracted at T12 / T20, −40 C (MHz) | Extracted over schematic at T12 and T20, −40 C / 125 C | Gain, extracted over schematic, −40 C / 125 C |
+|---|---|---|---|
+| 0 | 191.0 / 289.0 | 0.979, 0.981 / 0.981, 0.981 | 0.984 / 0.984 |
+| 1 | 211.1 / 319.7 | 0.974, 0.976 / 0.977, 0.977 | 0.980 / 0.980 |
+| 2 | 236.2 / 357.5 | 0.970, 0.971 / 0.971, 0.973 | 0.974 / 0.977 |
+| 3 | 268.1 / 405.5 | 0.963, 0.965 / 0.966, 0.966 | 0.970 / 0.969 |
+| 4 | 308.8 / 466.1 | 0.952, 0.955 / 0.955, 0.958 | 0.961 / 0.968 |
+| 5 | 365.7 / 551.3 | 0.940, 0.944 / 0.943, 0.946 | 0.950 / 0.955 |
+| 6 | 447.5 / 671.8 | 0.924, 0.928 / 0.927, 0.931 | 0.936 / 0.941 |
+| 7 | 575.4 / 858.0 | 0.896, 0.903 / 0.902, 0.907 | 0.919 / 0.923 |
 
 ## Running it
 

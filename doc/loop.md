@@ -62,27 +62,41 @@ The bench reads the cells it rebuilds (the supply stage of vco_core, the filter'
 
 ## Results
 
-Figures of the loop bench at each corner, from the sign-off run of revision e40a81f in a fresh clone.
+Figures of the loop bench at each corner, from the sign-off run of revision e40a81f in a fresh clone (schematic core with wire-load estimates), and of revision e431c90 in a fresh clone with an empty HOME (the drawn core's merged extraction).
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
-| band, tap, pump code | 6, T18, 7 | 7, T14, 9 | 6, T15, 1 |
-| gain from vctrl (GHz/V) | 2.29 | 2.05 | 2.96 |
-| pump current (uA) | 8.85 | 11.01 | 6.05 |
-| phase_error_ps | 23.3 | 36.1 | 4.4 |
-| settle_us | 1.18 | 1.78 | 1.30 |
-| model_error_pct | 3.6 | 6.1 | 4.1 |
-| frequency-step tap | T19 | T13 | T14 |
-| frequency-step peak, run and model (ns) | −5.10, −4.70 | +5.71, +5.56 | +9.80, +9.62 |
-| peak_error_pct | 7.8 | 2.7 | 1.8 |
-| frequency_step_error_pct | 8.4 | 3.8 | 2.4 |
-| start_frequency_error_signed_pct | +0.236 | +0.227 | +0.200 |
-| start_fit_error_signed_pct | −0.041 | −0.054 | −0.046 |
-| count_errors, correction_sign_errors (10 judged cycles) | 0, 0 | 0, 0 | 0, 0 |
-| vreg_ratio_difference_pct | 0.0001 | 0.0026 | 0.0004 |
-| power_mw | 4.84 | 4.22 | 4.52 |
+| band, tap, pump code: e40a81f | 6, T18, 7 | 7, T14, 9 | 6, T15, 1 |
+| band, tap, pump code: e431c90 | 6, T18, 7 | 7, T15, 9 | 6, T16, 1 |
+| gain from vctrl (GHz/V): e40a81f | 2.29 | 2.05 | 2.96 |
+| gain from vctrl (GHz/V): e431c90 | 2.27 | 2.01 | 2.92 |
+| pump current (uA) | 8.85 | 11.00 | 6.05 |
+| phase_error_ps: e40a81f | 23.3 | 36.1 | 4.4 |
+| phase_error_ps: e431c90 | 5.6 | 13.8 | 6.4 |
+| settle_us: e40a81f | 1.18 | 1.78 | 1.30 |
+| settle_us: e431c90 | 1.54 | 1.42 | 0.98 |
+| model_error_pct: e40a81f | 3.6 | 6.1 | 4.1 |
+| model_error_pct: e431c90 | 5.0 | 7.8 | 4.8 |
+| frequency-step tap: e40a81f | T19 | T13 | T14 |
+| frequency-step tap: e431c90 | T17 | T14 | T17 |
+| frequency-step peak, run and model (ns): e40a81f | −5.10, −4.70 | +5.71, +5.56 | +9.80, +9.62 |
+| frequency-step peak, run and model (ns): e431c90 | +7.00, +6.82 | +5.05, +4.96 | −6.70, −6.02 |
+| peak_error_pct: e40a81f | 7.8 | 2.7 | 1.8 |
+| peak_error_pct: e431c90 | 2.5 | 1.8 | 10.2 |
+| frequency_step_error_pct: e40a81f | 8.4 | 3.8 | 2.4 |
+| frequency_step_error_pct: e431c90 | 3.2 | 3.4 | 14.0 |
+| start_frequency_error_signed_pct: e40a81f | +0.236 | +0.227 | +0.200 |
+| start_frequency_error_signed_pct: e431c90 | +0.228 | +0.236 | +0.199 |
+| start_fit_error_signed_pct: e40a81f | −0.041 | −0.054 | −0.046 |
+| start_fit_error_signed_pct: e431c90 | −0.033 | −0.053 | −0.050 |
+| count_errors, correction_sign_errors (judged cycles): e40a81f | 0, 0 (10) | 0, 0 (10) | 0, 0 (10) |
+| count_errors, correction_sign_errors (judged cycles): e431c90 | 0, 0 (10) | 0, 0 (9) | 0, 0 (10) |
+| vreg_ratio_difference_pct: e40a81f | 0.0001 | 0.0026 | 0.0004 |
+| vreg_ratio_difference_pct: e431c90 | 0.0001 | 0.0024 | 0.0005 |
+| power_mw: e40a81f | 4.84 | 4.22 | 4.52 |
+| power_mw: e431c90 | 4.96 | 4.34 | 4.62 |
 
-Every row of the bench is met at every corner except loop_start_frequency, which measures the loop's own pull-in of the 500 ps start as well as the ring (pending list). In that run the two settling runs took 406 and 465 s of CPU at typical side by side, and the two passes of the transistor run 92 and 215 s (slow 396, 434, 65 and 205 s; fast 432, 456, 100 and 229 s). No settling run needed the repeat at a 100 ps step.
+Every row of the bench is met at every corner in both runs except loop_start_frequency, which measures the loop's own pull-in of the 500 ps start as well as the ring (pending list). On the extracted core the fast corner's response to a preset one tap off (from T17 towards the lock point near T16, with a negative peak) differs most from the model, 10.2 % at its peak and 14.0 % over the whole response, against 1.8 and 2.4 % for the schematic core's step from T14. The cause was not traced, and both figures remain inside their 20 % rows. In the run of e40a81f the two settling runs took 406 and 465 s of CPU at typical side by side, and the two passes of the transistor run 92 and 215 s (slow 396, 434, 65 and 205 s; fast 432, 456, 100 and 229 s). No settling run needed the repeat at a 100 ps step.
 
 An earlier run of the bench, with the preset released at closure, gave count_errors 0, correction_sign_errors 0 of 10 judged cycles, vreg/vctrl agreeing within 0.0014 % and power 4.55, 3.40 and 6.78 mW at typical, slow and fast. That run's model differences were 31, 33 and 23 %, all in the first comparisons: when the preset opened at closure its switch left about 6 mV on vctrl, which slowed the ring for a reference cycle. The logic and the bench now open the preset four cycles before closing the loop.
 

@@ -141,39 +141,39 @@ In the sign-off run of e40a81f the patched copy calibrated every ratio at 27 C o
 
 ## Results
 
-These are the figures of the sign-off run of revision e40a81f, the run that the README's table holds (`make check` in a fresh clone, the model bench at each corner beside the other benches).
+These are the figures of the sign-off run of revision e431c90, the run that the README's table holds (`make check` in a fresh clone with an empty HOME, the model bench at each corner beside the other benches). Its blocks include the drawn core's merged extraction (Oscillator, section Extracted core in the macro).
 
 | Figure | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|
-| bw_min_mhz | 1.669 | 2.028 | 1.345 | at least 1.2 |
-| bw_max_mhz | 1.875 | 2.430 | 1.517 | at most 3.0 |
-| peaking_db | 1.211 | 0.927 | 1.695 | at most 2.0 |
-| relock_us | 2.38 | 3.00 | 2.00 | at most 3 (stretch 1.5) |
-| relock_drift_us | 3.04 | 3.96 | 2.50 | at most 3 |
-| relock_supply_us | 2.84 | 3.54 | 2.26 | at most 3 |
+| bw_min_mhz | 1.652 | 1.991 | 1.332 | at least 1.2 |
+| bw_max_mhz | 1.826 | 2.341 | 1.512 | at most 3.0 |
+| peaking_db | 1.219 | 0.921 | 1.709 | at most 2.0 |
+| relock_us | 2.48 | 2.86 | 1.90 | at most 3 (stretch 1.5) |
+| relock_drift_us | 3.08 | 3.92 | 2.30 | at most 3 |
+| relock_supply_us | 2.92 | 3.48 | 2.24 | at most 3 |
 | cal_failed_ratios | 0 | 0 | 0 | 0 |
-| trim codes | 6 to 8 | 9 to 12 | 1 to 3 | |
-| trim_spare_min_pct | 59.3 | 5.2 | 11.1 | at least 10 |
+| trim codes | 5 to 7 | 8 to 11 | 1 to 4 | |
+| trim_spare_min_pct | 46.8 | 7.7 | 12.5 | at least 10 |
 
-The jitter at typical (N = 12, band 6, T18, code 8) is 7.65 ps, which meets the row of 12 ps. The resistor, the regulator and the pump each lie over their share of the budget.
+The jitter at typical (N = 12, band 7, T13, code 5) is 8.50 ps, which meets the row of 12 ps. On the extracted core N = 12 calibrates to band 7 where the schematic with wire-load estimates chose band 6 at T18, and its smaller pump current (7.73 uA) raises the resistor's share. The resistor, the regulator and the pump each lie over their share of the budget.
 
 | Source | Jitter | Budget |
 |---|---|---|
-| ring | 1.40 ps | 3.0 ps |
-| resistor | 5.92 ps | 5.0 ps |
-| regulator | 4.23 ps | 4.0 ps |
-| pump | 1.90 ps | 1.5 ps (others) |
-| total | 7.65 ps | 12 ps |
+| ring | 1.76 ps | 3.0 ps |
+| resistor | 6.99 ps | 5.0 ps |
+| regulator | 4.00 ps | 4.0 ps |
+| pump | 2.05 ps | 1.5 ps (others) |
+| total | 8.50 ps | 12 ps |
 
-Every corner meets bandwidth, peaking, relock and model_calibration, and relock at slow sits exactly at its limit (6 to 8, a preset 9.1 mV off its lock point and the divider's restart 2.4 ns late). None meets the relock stretch of 1.5 us. The rows missed are these, and they stand on the pending list.
+Every corner meets bandwidth, peaking, relock and model_calibration. The worst relock at slow is 2.86 us (6 to 9, a preset 6.5 mV off its lock point and the divider's restart 2.2 ns late). None meets the relock stretch of 1.5 us. The rows missed are these, and they stand on the pending list.
 
-- relock_drift at typical (3.04 us, calibrated at −40 C and relocked at 125 C, 12 to 9) and at slow (3.96 us, calibrated at 125 C and relocked at −40 C, 9 to 7). At slow N = 9 on band 6 tracked no tap, while N = 7 on band 4 would need three taps down, so N = 7 started 32.9 mV off its lock point. The lock points of different bands do not drift by a common share of frequency, and the weight from each ratio's gain count cannot see that.
-- relock_supply at slow (3.54 us, calibrated at 1.26 V and relocked at 1.14 V at 125 C, 10 to 12), where N = 12 on band 7 started 22.0 mV off.
-- trim_spare at slow (5.2 %, the upper edge at −40 C).
+- relock_drift at typical (3.08 us, calibrated at 125 C and relocked at −40 C, 12 to 10, which started at T12 where its lock point lay 24.8 mV away) and at slow (3.92 us, calibrated at 125 C and relocked at −40 C, 11 to 6, 30.5 mV off). The lock points of different bands do not drift by a common share of frequency, and the weight from each ratio's gain count cannot see that.
+- relock_supply at slow (3.48 us, calibrated at 1.26 V and relocked at 1.14 V at 125 C, 6 to 9, 18.1 mV off).
+- trim_spare at slow (7.7 %, the upper edge).
 
 ## CPU time
 
-The CPU time is the sum of the ngspice runs' CPU time that the model bench logs, in the sign-off run of e40a81f, where every bench of every corner ran at once on 8 cores.
+The CPU time is the sum of the ngspice runs' CPU time that the model bench logs, in the sign-off run of e40a81f (on the schematic core), where every bench of every corner ran at once on 8 cores.
 
 | Corner | ngspice CPU | Wall clock |
 |---|---|---|
