@@ -21,7 +21,7 @@ Reimon is a per-tile integer-N clock generator for a many-core accelerator on IH
 
 ## Results
 
-Every row of the specification, then the project's own block rows, as the sign-off run of CI (`make check`, that is `signoff run signoff/vco_core.toml` and `signoff run signoff/reimon.toml`, in a fresh clone with an empty HOME) printed them for revision e40a81f ("Design review: the second landing's findings S6 to S15, S17, S19, S21 and S22 with their fixes and tests; failure notes of the logic, the loop bench's fit and relock_drift's fourth attempt"); the same run of revision 75ae2ee printed the same figures in every row. "Schematic" means the SPICE netlists of `analog/` with their wire-load estimates. vco_core is drawn, and every bench that includes it simulates its extraction with the fingers merged (Oscillator, section Extracted core in the macro), so "schematic and extracted core" marks the rows of such benches. The core's own row core_top runs on Magic's netlist in `signoff/vco_core.toml`. "Model" means the sampled loop model built from block runs at the same corner. Rows marked pending stand on `signoff/pending` with their reasons. The taps of the loop filter hang from the bias block's reference vref, which follows the process (0.78 V at fast, 0.91 V at slow), so each corner's taps are its own (Block interfaces, section Control window).
+Every row of the specification, then the project's own block rows, as the sign-off run of CI (`make check`, that is `signoff run signoff/vco_core.toml` and `signoff run signoff/reimon.toml`, in a fresh clone with an empty HOME) printed them for revision e431c90 ("Oscillator document: the extracted core in the macro and its table against the bare and estimated schematics; design review T7; pending list without vco_core_in_models and with the third landing's other findings"), the first with the drawn core's extraction in the macro's benches. Its verdicts were SIGNOFF PASS for vco_core and SIGNOFF OPEN for reimon (spec 41 of 51 with every miss on the pending list, planted faults 5 of 5 caught). "Schematic" means the SPICE netlists of `analog/` with their wire-load estimates. vco_core is drawn, and every bench that includes it simulates its extraction with the fingers merged (Oscillator, section Extracted core in the macro), so "schematic and extracted core" marks the rows of such benches. The core's own row core_top runs on Magic's netlist in `signoff/vco_core.toml`. "Model" means the sampled loop model built from block runs at the same corner, on the extracted core. Rows marked pending stand on `signoff/pending` with their reasons. The taps of the loop filter hang from the bias block's reference vref, which follows the process (0.78 V at fast, 0.91 V at slow), so each corner's taps are its own (Block interfaces, section Control window).
 
 | Row | Limit | Typical | Slow | Fast | Source, bench |
 |---|---|---|---|---|---|
@@ -85,7 +85,7 @@ The project needs the tools of the `chip` machine image on PATH: ngspice 45 with
 | Command | What it does |
 |---|---|
 | `make loop` | sets up the Python environment and runs the loop bench at the typical corner: calibration, the settling run and ten cycles of the whole transistor deck started in lock, printing their figures (about half an hour of CPU) |
-| `make check` | the unit tests, the core's GDS and merged extraction, then `signoff run signoff/vco_core.toml` and `signoff run signoff/reimon.toml` whole; fails unless each verdict is SIGNOFF PASS or SIGNOFF OPEN (this is what `.ci/run` calls; 47 minutes on 8 cores for revision 75ae2ee, in a fresh clone with an empty HOME) |
+| `make check` | the unit tests, the core's GDS and merged extraction, then `signoff run signoff/vco_core.toml` and `signoff run signoff/reimon.toml` whole; fails unless each verdict is SIGNOFF PASS or SIGNOFF OPEN (this is what `.ci/run` calls; 53 minutes and 272 minutes of CPU on 8 cores for revision e431c90, in a fresh clone with an empty HOME) |
 | `make gds` | writes the drawn vco_core to `build/gds/vco_core.gds` from `layout/vco_core.py` |
 | `make extracted` | extracts the drawn vco_core with `signoff extract` and merges its fingers into `build/extracted/vco_core_merged.spice`, the netlist that the macro's benches simulate |
 
