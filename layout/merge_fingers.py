@@ -34,18 +34,22 @@ def logical_lines(text):
     return lines
 
 
+def transistor(line):
+    """Name, drain, gate, source, bulk, model and parameters of a kit MOS line, or None."""
+    words = line.split()
+    if len(words) > 5 and words[0][0] in "xX" and MOS.match(words[5]):
+        return (*words[:6], dict(word.split("=", 1) for word in words[6:]))
+    return None
+
+
 def schematic_names(text):
     """Name, drain and source of each schematic device by model, gate, bulk, channel nets and length."""
     names = {}
-    for line in logical_lines(text):
-        words = line.split()
-        if len(words) > 5 and words[0][0] in "xX" and MOS.match(words[5]):
-            name, drain, gate, source, bulk, model = words[:6]
-            params = dict(word.split("=", 1) for word in words[6:])
-            key = (model.lower(), gate, bulk, tuple(sorted((drain, source))), value(params["l"]))
-            if key in names:
-                raise ValueError(f"{name} and {names[key][0]} share their nets and length")
-            names[key] = (name, drain, source)
+    for name, drain, gate, source, bulk, model, params in filter(None, map(transistor, logical_lines(text))):
+        key = (model.lower(), gate, bulk, tuple(sorted((drain, source))), value(params["l"]))
+        if key in names:
+            raise ValueError(f"{name} and {names[key][0]} share their nets and length")
+        names[key] = (name, drain, source)
     return names
 
 
@@ -60,10 +64,9 @@ def renamed(key, names):
 def merge(text, fingered=False, names=None):
     output, groups = [], defaultdict(list)
     for line in logical_lines(text):
-        words = line.split()
-        if len(words) > 5 and words[0][0] in "xX" and MOS.match(words[5]):
-            name, drain, gate, source, bulk, model = words[:6]
-            params = dict(word.split("=", 1) for word in words[6:])
+        device = transistor(line)
+        if device:
+            name, drain, gate, source, bulk, model, params = device
             if value(params.get("m", "1")) != 1 or value(params.get("ng", "1")) != 1:
                 raise ValueError(f"{name} is not a single finger")
             key = (model.lower(), gate, bulk, tuple(sorted((drain, source))), params["l"], value(params["w"]))
