@@ -1,7 +1,7 @@
 """Generates doc/tuning.png, the tuning curve of every band at the typical corner.
 
-Runs benches/ring_taps.sp by hand on the kit's typical models at 1.2 V and 27 C, or reads
-the log of an earlier run given with --log.
+Runs benches/ring_taps.sp by hand on the kit's typical models at 1.2 V and 27 C, with vco_core
+from its merged extraction (make extracted), or reads the log of an earlier run given with --log.
 """
 
 import argparse
@@ -29,7 +29,10 @@ def run_deck(folder):
     deck = [title]
     deck += [f".lib {models / name} {section}" for name, section in MODELS]
     deck += [".temp 27", ".param vdd=1.2"]
-    deck += [f".include {ROOT / 'analog' / cell}.sp" for cell in CELLS]
+    extracted = ROOT / "build/extracted/vco_core_merged.spice"
+    if not extracted.exists():
+        raise SystemExit(f"{extracted} is missing: run make extracted")
+    deck += [f".include {extracted if cell == 'vco_core' else ROOT / 'analog' / f'{cell}.sp'}" for cell in CELLS]
     deck.append(body)
     (folder / "ring_taps.sp").write_text("\n".join(deck))
     result = subprocess.run(["ngspice", "-b", "ring_taps.sp"], cwd=folder, capture_output=True, text=True,
