@@ -155,7 +155,7 @@ These are the figures of the sign-off run of revision e431c90, the run that the 
 | trim codes | 5 to 7 | 8 to 11 | 1 to 4 | |
 | trim_spare_min_pct | 46.8 | 7.7 | 12.5 | at least 10 |
 
-The jitter at typical (N = 12, band 7, T13, code 5) is 8.50 ps, which meets the row of 12 ps. On the extracted core N = 12 calibrates to band 7 where the schematic with wire-load estimates chose band 6 at T18, and its smaller pump current (7.73 uA) raises the resistor's share. The resistor, the regulator and the pump each lie over their share of the budget.
+The jitter at typical (N = 12, band 7, T13, code 5) is 8.50 ps, which meets the row of 12 ps. On the extracted core N = 12 calibrates to band 7 at T13 with 7.73 uA of pump current, where the schematic with wire-load estimates chose band 6 at T18, code 8 (sign-off run of e40a81f, total 7.65 ps, resistor 5.92 ps). The resistor's share rose most, and its cause was not separated from the change of band and tap. The resistor, the regulator and the pump each lie over their share of the budget.
 
 | Source | Jitter | Budget |
 |---|---|---|

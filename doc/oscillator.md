@@ -206,4 +206,4 @@ The table compares the three netlists in the ring bench at the typical corner. "
 
 The extracted core runs at 0.90 to 0.98 of the bare schematic and 0.96 to 0.99 of the estimated one, far from the 0.45 to 0.8 that a ring without band capacitors can lose, because the bank's and the fixed load's cap_cmim dominate each node. The loss grows towards band 7, where the ring nodes' wiring (about 100 fF a node, against the 36 fF estimated) is the largest share of the load. The gain falls with the frequency, so the relative gain (gain over frequency) moves by at most 2 %, and the gain trim takes up the rest, since it sets the pump code from the counted gain. No band size, window or loop value was changed.
 
-On the extracted core every target from 300 to 600 MHz in 50 MHz steps keeps a band between T12 and T20 at every corner and temperature end (lock_window_targets 0). The smallest distance of a target from its band's nearer window edge, taken over the best band for each target, is 4.1 % at the slow corner and 125 C (550 MHz), 5.0 % at typical and 125 C, and 8.2 % at fast and 125 C (600 MHz) (`signoff sim signoff/reimon.toml ring` at revision 5a20a76). The range rows on the extracted core are range_low 41.3 to 159.0 MHz and range_high 828 to 1105 MHz over the three corners and both temperature ends, against 41.6 to 159.4 and 850 to 1125 MHz on the estimated schematic. The README table gives the sign-off run's figures of every row on the extracted core.
+On the extracted core every target from 300 to 600 MHz in 50 MHz steps keeps a band between T12 and T20 at every corner and temperature end (lock_window_targets 0). The smallest distance of a target from its band's nearer window edge, taken over the best band for each target, is 4.1 % at the slow corner and 125 C (550 MHz), 4.5 % at typical and 125 C (600 MHz), and 8.2 % at fast and 125 C (600 MHz), read from the ring runs of the sign-off run of 8df8104 (extracted core). The range rows on the extracted core are range_low 41.3 to 159.0 MHz and range_high 828 to 1105 MHz over the three corners and both temperature ends (the same run), against 41.6 to 159.4 and 850 to 1125 MHz on the estimated schematic in the sign-off run of e40a81f. The README table gives the sign-off run's figures of every row on the extracted core.
