@@ -64,7 +64,7 @@ def test_merged_devices_take_the_schematic_names():
     merged = devices(merge_fingers.merge(EXTRACTED, names=merge_fingers.schematic_names(SCHEMATIC)))
     assert sorted(merged) == ["xn", "xp"]
     assert merged["xn"][1:6] == ["a", "b", "vss", "vss", "sg13_lv_nmos"]
-    # drain and source as the schematic has them, each with its own junction
+    # drain and source as the schematic has them
     assert merged["xp"][1:6] == ["vdd", "b", "a", "vdd", "sg13_lv_pmos"]
     values = parameters(merged["xp"])
     assert values["ad"] == pytest.approx(0.38e-12) and values["as"] == pytest.approx(0.38e-12)
