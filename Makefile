@@ -2,6 +2,7 @@ CONFIG := signoff/reimon.toml
 CORNER ?= typical
 VENV := build/venv
 PYTHON := $(VENV)/bin/python3
+EXTRACTED := build/extracted/vco_core_merged.spice
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: setup test check gds extracted layout-plot loop ring pump preset divider pfdstart regulator lockwindow ripple pfdcp monitor model logic synth timing signoff loop-behavioural whole-loop
@@ -17,7 +18,11 @@ setup: $(PYTHON)
 test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-ring pump preset divider pfdstart regulator lockwindow ripple pfdcp monitor model: $(PYTHON)
+# benches that include vco_core simulate its merged extraction
+ring regulator ripple pfdcp monitor model: $(PYTHON) $(EXTRACTED)
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+pump preset divider pfdstart lockwindow: $(PYTHON)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # the logic closed around its plant in Icarus; no corner bears on it
@@ -41,18 +46,18 @@ timing:
 	grep -E "^worst slack|^tns" build/timing/sta.log
 
 # the two-run lock: settling run on the fitted oscillator, then ten cycles of the whole deck
-loop: $(PYTHON)
+loop: $(PYTHON) $(EXTRACTED)
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # the whole transistor loop from the preset, near an hour of CPU at typical
-whole-loop: $(PYTHON)
+whole-loop: $(PYTHON) $(EXTRACTED)
 	REIMON_WHOLE_LOOP=1 signoff sim $(CONFIG) loop --corner $(CORNER)
 
 signoff: $(PYTHON)
 	signoff run $(CONFIG)
 
 # the tests, then the whole sign-off of the drawn core and of the macro; open items must all be on signoff/pending
-check: $(PYTHON) extracted
+check: $(PYTHON) $(EXTRACTED)
 	$(PYTHON) -m pytest -q tests
 	@echo "open items (signoff/pending):" && cat signoff/pending
 	signoff run signoff/vco_core.toml | tee build/signoff_vco_core.log
@@ -75,9 +80,12 @@ endif
 
 # Magic's netlist of the drawn core, one transistor a finger, with the fingers merged back into
 # single-finger kit devices with m; the macro's benches simulate this netlist
-extracted: gds
+extracted: $(EXTRACTED)
+
+$(EXTRACTED): layout/vco_core.py layout/merge_fingers.py analog/vco_core.sp signoff/vco_core.toml
+	$(MAKE) gds
 	signoff extract signoff/vco_core.toml vco_core
-	python3 layout/merge_fingers.py build/extracted/vco_core.spice build/extracted/vco_core_merged.spice analog/vco_core.sp
+	python3 layout/merge_fingers.py build/extracted/vco_core.spice $@ analog/vco_core.sp
 
 # plan view of the drawn core for the oscillator document
 layout-plot: gds
