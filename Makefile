@@ -24,11 +24,12 @@ ring pump preset divider pfdstart regulator lockwindow ripple pfdcp monitor mode
 logic: $(PYTHON)
 	signoff sim $(CONFIG) logic --corner typical
 
-# generic synthesis of the logic, failing on any latch
-LOGIC_SOURCES := logic/synchronizer.sv logic/lock_detect.sv logic/monitor.sv logic/weight_divider.sv logic/controller.sv logic/reimon_logic.sv
+# generic synthesis of the logic, failing on any latch; the kit's cells are read as black boxes
+# for the hand-placed clock gates
+LOGIC_SOURCES := logic/synchronizer.sv logic/lock_detect.sv logic/monitor.sv logic/weight_divider.sv logic/clock_gate.sv logic/controller.sv logic/reimon_logic.sv
 synth:
 	mkdir -p build/synth
-	yosys -q -l build/synth/yosys.log -p "read_slang $(LOGIC_SOURCES) --top reimon_logic; synth -top reimon_logic; check -assert; select -assert-none t:\$$dlatch t:\$$adlatch t:\$$dlatchsr t:\$$_DLATCH_* t:\$$_DLATCHSR_*; stat" 
+	yosys -q -l build/synth/yosys.log -p "read_liberty -lib $(SLOW_LIBERTY); read_slang $(LOGIC_SOURCES) --top reimon_logic; synth -top reimon_logic; check -assert; select -assert-none t:\$$dlatch t:\$$adlatch t:\$$dlatchsr t:\$$_DLATCH_* t:\$$_DLATCHSR_*; stat" 
 	@echo "synthesis: no latches"
 
 # The logic mapped onto the kit's slow cells (1.08 V, 125 C) and timed against its SDC with a 5 % derate.

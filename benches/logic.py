@@ -6,7 +6,11 @@ import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = ["synchronizer.sv", "lock_detect.sv", "monitor.sv", "weight_divider.sv", "controller.sv", "reimon_logic.sv"]
+SOURCES = ["synchronizer.sv", "lock_detect.sv", "monitor.sv", "weight_divider.sv", "clock_gate.sv", "controller.sv",
+           "reimon_logic.sv"]
+# the kit's models of its standard cells, for the clock gates
+CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
+CELL_MODELS = [CELLS / "sg13g2_stdcell.v", CELLS / "sg13g2_udp.v"]
 CAL_CASES = ["beyond_band7_high", "beyond_band0_low", "mon_clk_dead", "mon_clk_stops",
              "unit_current_below_span", "unit_current_above_span"]
 # figure, and its value when the case that sets it did not finish
@@ -47,6 +51,9 @@ def main():
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} not found")
+    for model in CELL_MODELS:
+        if not model.exists():
+            raise BenchError(f"no cell model {model}")
     from cocotb_tools.runner import get_runner
 
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
@@ -57,7 +64,7 @@ def main():
         stale.unlink(missing_ok=True)
 
     runner = get_runner("icarus")
-    runner.build(sources=[ROOT / "logic" / name for name in SOURCES], hdl_toplevel="reimon_logic",
+    runner.build(sources=[ROOT / "logic" / name for name in SOURCES] + CELL_MODELS, hdl_toplevel="reimon_logic",
                  build_dir=work / "sim", build_args=["-g2012"], timescale=("1ns", "1ps"), always=True)
     runner.test(hdl_toplevel="reimon_logic", test_module="benches.logic_cases", build_dir=work / "sim",
                 test_dir=work, results_xml=str(xml_path), timescale=("1ns", "1ps"),

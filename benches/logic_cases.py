@@ -8,8 +8,8 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge
 
-from benches.logic_harness import (BUSY, CAL_ERROR, CALIBRATE, CLEAR_ERROR, CONTROL, EDGE_COUNT, EDGE_INDEX,
-                                   ENABLE, GAIN, GAIN_INDEX, OUTSIDE, PERIOD_NS, RATIO, REFUSED, SELF_TEST,
+from benches.logic_harness import (BUSY, CAL_ERROR, CALIBRATE, CALIBRATION_LIMIT, CLEAR_ERROR, CONTROL, EDGE_COUNT,
+                                   EDGE_INDEX, ENABLE, GAIN, GAIN_INDEX, OUTSIDE, PERIOD_NS, RATIO, REFUSED, SELF_TEST,
                                    SKIP_CALIBRATION, TEST_DONE, Harness, Timeout)
 from model.plant import Plant
 from model.sequence import CONTROLLER, closure_cycles, parameter
@@ -163,7 +163,7 @@ async def calibration(dut):
     await harness.write(RATIO, 9)
     await harness.write(9, 0x7FF)
     during = await harness.status()
-    await harness.wait_for(lambda: not harness.busy(), 40000, step=64)
+    await harness.wait_for(lambda: not harness.busy(), CALIBRATION_LIMIT, step=64)
     status = await harness.status()
     codes = await harness.codes()
     problems = []
@@ -511,7 +511,7 @@ async def failing_calibration(dut, name, change, invalid, cause):
     change(harness)
     await harness.write(CONTROL, ENABLE | CALIBRATE)
     await harness.cycles(8)
-    await harness.wait_for(lambda: not harness.busy(), 40000, step=64)
+    await harness.wait_for(lambda: not harness.busy(), CALIBRATION_LIMIT, step=64)
     status = await harness.status()
     after = await harness.codes()
     raised = bool(status & CAL_ERROR) and all(not after[n]["valid"] for n in invalid)
@@ -589,7 +589,7 @@ async def tap_outside_window(dut):
     scale_ring(600e6, 7, 21.3)(harness)
     await harness.write(CONTROL, ENABLE | CALIBRATE)
     await harness.cycles(8)
-    await harness.wait_for(lambda: not harness.busy(), 60000, step=64)
+    await harness.wait_for(lambda: not harness.busy(), CALIBRATION_LIMIT, step=64)
     status = await harness.status()
     codes = await harness.codes()
     code = codes[12]

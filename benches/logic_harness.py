@@ -5,6 +5,8 @@ from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 from model.plant import Controls, Plant
 
 PERIOD_NS = 20
+# cycles that a whole calibration may take, start-up included
+CALIBRATION_LIMIT = 80000
 CONTROL, RATIO, STATUS, COUNT, VALID = 0, 1, 2, 3, 4
 EDGE_INDEX, EDGE_COUNT, GAIN_INDEX, GAIN = 5, 13, 14, 15
 ENABLE, CALIBRATE, CLEAR_ERROR, SKIP_CALIBRATION, SELF_TEST = 1, 2, 4, 8, 16
@@ -232,7 +234,7 @@ class Harness:
         for n, code in codes.items():
             await self.write(n, code["band"] | code["tap"] << 3 | code["trim"] << 8)
 
-    async def power_up(self, ratio=6, skip=False, limit=40000):
+    async def power_up(self, ratio=6, skip=False, limit=CALIBRATION_LIMIT):
         await self.write(RATIO, ratio)
         await self.write(CONTROL, ENABLE | (SKIP_CALIBRATION if skip else 0))
         await self.cycles(4)

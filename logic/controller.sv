@@ -7,7 +7,8 @@ module controller #(
     parameter int PRESET_CYCLES = 16,
     parameter int SETTLE_CYCLES = 16,
     parameter int CHARGE_CYCLES = 48,
-    parameter int RELOCK_CYCLES = 160,
+    // the first window after closure waits for lock at most this long, so a dead loop is still counted
+    parameter int LOCK_WAIT_CYCLES = 256,
     // preset opens this long before the loop closes, so its switches' charge settles into C1
     parameter int FLOAT_CYCLES = 4,
     parameter int MID_TAP = 16,
@@ -33,7 +34,7 @@ module controller #(
     input  logic [3:0]  read_ratio,
     output logic [11:0] read_code,
     input  logic [3:0]  read_edge,
-    output logic [11:0] edge_count,
+    output logic [9:0]  edge_count,
     output logic        test_done,
 
     input  logic        above,
@@ -55,6 +56,7 @@ module controller #(
 
     output logic        window_abort,
     output logic        window_valid,
+    output logic        count_valid,
     output logic        closed,
     output logic        busy,
     output logic        cal_error,
@@ -71,12 +73,12 @@ module controller #(
         S_GAIN_HIGH, S_GAIN_LOW, S_CHARGE, S_RISE, S_TRIM,
         S_STORE, S_FAIL,
         S_OPEN, S_FLOAT, S_RELOCK, S_RUN,
-        S_MEASURE_SETTLE, S_MEASURE_WAIT, S_TEST,
-        S_SELECT_DRAIN, S_WALK
+        S_MEASURE_SETTLE, S_MEASURE_WAIT, S_TEST, S_WALK
     } state_t;
 
     state_t state, resume;
-    logic [15:0] timer;
+    logic [8:0] timer;
+    logic       test_only;
 
     // stored codes, index N - 6
     logic [2:0] band_store [0:6];
@@ -117,29 +119,29 @@ module controller #(
     assign read_gain = (read_gain_ratio >= 4'd6 && read_gain_ratio <= 4'd12)
                        ? gain_store[read_gain_ratio[2:0] - 3'd6] : 8'd0;
 
-    // band scan counts at T12, T16 and T20, index 3 * band + point
-    logic [11:0] scan_count [0:23];
-    logic [2:0]  scan_band;
-    logic [1:0]  scan_point;
-
-    // The self-test keeps its counts in the scan store, index 2 * band + limit (0 at T0,
-    // 1 at T31), so they last until the next calibration.
+    // Band edges, index 2 * band + limit (0 at T0, 1 at T31). Calibration and the self-test
+    // both count every band at both control limits, so the edges of the last of them are kept.
+    logic [9:0]  band_edge [0:15];
     logic [3:0]  edge_index;
 
-    assign edge_count = scan_count[read_edge];
+    assign edge_count = band_edge[read_edge];
 
     logic [3:0]  selected;
     logic [2:0]  slot;
-    logic [11:0] measured;
+    logic [9:0]  measured;
+    logic [9:0]  counted;
     logic        measure_preset;
+
+    // counts above the ring's range saturate
+    assign counted = window_count > 12'd1023 ? 10'd1023 : window_count[9:0];
 
     // ratio under calibration
     logic [2:0]  cal_slot;
     logic [3:0]  cal_ratio;
-    logic [11:0] target;
+    logic [9:0]  target;
 
     assign cal_ratio = {1'b0, cal_slot} + 4'd6;
-    assign target = {3'b0, cal_ratio, 5'b0};
+    assign target = {1'b0, cal_ratio, 5'b0};
     assign slot = selected[2:0] - 3'd6;
 
     function automatic logic [4:0] scan_tap(input logic [1:0] point);
@@ -150,109 +152,87 @@ module controller #(
         endcase
     endfunction
 
-    // Candidates pass through two register stages, one (band, tap) pair a cycle: the scan
-    // counts are picked first and the prediction's multiply runs in the next cycle.
-    logic [2:0]  cand_band;
+    // band scan, every band at T12, T16 and T20
+    logic [2:0]  scan_band;
+    logic [1:0]  scan_point;
+    logic [9:0]  count_low, count_mid, count_high;
+    logic signed [10:0] delta_low, delta_high;
+
+    assign delta_low = $signed({1'b0, count_mid}) - $signed({1'b0, count_low});
+    assign delta_high = $signed({1'b0, count_high}) - $signed({1'b0, count_mid});
+
+    // Each counted band is swept for every ratio while the next band is counted, one
+    // (ratio, tap) pair a cycle. The prediction of each tap, in eighths of a count, is built by
+    // adding the band's step per tap from T0 upward, so the sweep needs no multiplier. It meets
+    // 8 times the T16 count at T16.
+    logic        sweep_active;
+    logic [2:0]  sweep_band, sweep_slot;
     logic [4:0]  cand_tap;
-    logic        cand_issue;
+    logic [9:0]  cand_target;
+    logic signed [16:0] cand_pred, pred_start, pred_step;
+    logic signed [10:0] cand_delta;
+    logic signed [16:0] cand_diff;
+    logic [14:0] cand_err;
+    logic        cand_near;
 
-    logic        pick_valid;
-    logic [2:0]  pick_band;
-    logic [4:0]  pick_tap;
-    logic [11:0] pick_base;
-    logic signed [13:0] pick_delta;
-    logic signed [6:0]  pick_offset;
-
-    always_ff @(posedge clk_ref or negedge rst_n) begin
-        if (!rst_n) begin
-            pick_valid <= 1'b0;
-            pick_band <= '0;
-            pick_tap <= '0;
-            pick_base <= '0;
-            pick_delta <= '0;
-            pick_offset <= '0;
-        end else begin
-            pick_valid <= cand_issue;
-            pick_band <= cand_band;
-            pick_tap <= cand_tap;
-            if (cand_tap <= 5'(MID_TAP)) begin
-                pick_base <= scan_count[3 * cand_band];
-                pick_delta <= $signed({2'b0, scan_count[3 * cand_band + 1]}) - $signed({2'b0, scan_count[3 * cand_band]});
-                pick_offset <= $signed({2'b0, cand_tap}) - 7'(LOCK_TAP_LOW);
-            end else begin
-                pick_base <= scan_count[3 * cand_band + 1];
-                pick_delta <= $signed({2'b0, scan_count[3 * cand_band + 2]}) - $signed({2'b0, scan_count[3 * cand_band + 1]});
-                pick_offset <= $signed({2'b0, cand_tap}) - 7'(MID_TAP);
-            end
-        end
-    end
-
-    // prediction in eighths of a count, accepted within half a tap step
-    logic signed [23:0] pick_pred;
-    logic signed [23:0] pick_diff;
-    logic [23:0] pick_err;
-    logic        pick_near;
-
-    always_comb begin
-        pick_pred = $signed({9'b0, pick_base, 3'b0}) + 24'(2 * pick_delta * pick_offset);
-        pick_diff = pick_pred - $signed({9'b0, target, 3'b0});
-        pick_err = pick_diff < 0 ? 24'(-pick_diff) : 24'(pick_diff);
-        pick_near = pick_delta > 0 && pick_err <= 24'(pick_delta);
-    end
+    assign pred_start = $signed({4'b0, count_low, 3'b0}) - (17'(delta_low) <<< 4) - (17'(delta_low) <<< 3);
+    assign pred_step = cand_tap < 5'(MID_TAP) ? 17'(delta_low) <<< 1 : 17'(delta_high) <<< 1;
+    assign cand_target = {1'b0, 4'({1'b0, sweep_slot} + 4'd6), 5'b0};
+    assign cand_delta = cand_tap <= 5'(MID_TAP) ? delta_low : delta_high;
+    assign cand_diff = cand_pred - $signed({4'b0, cand_target, 3'b0});
+    assign cand_err = cand_diff < 0 ? 15'(-cand_diff) : 15'(cand_diff);
+    assign cand_near = cand_delta > 0 && cand_err <= 15'(cand_delta);
 
     // class 2 lies in the lock window, class 1 outside it, class 0 is no crossing at all
     logic        judge_valid;
+    logic [2:0]  judge_slot;
     logic [1:0]  judge_class;
-    logic [23:0] judge_err;
-    logic [4:0]  judge_dist;
-    logic [2:0]  judge_band;
+    logic [14:0] judge_err;
     logic [4:0]  judge_tap;
+    logic [4:0]  judge_dist;
+    logic        judge_side;
 
-    always_ff @(posedge clk_ref or negedge rst_n) begin
-        if (!rst_n) begin
-            judge_valid <= 1'b0;
-            judge_class <= '0;
-            judge_err <= '0;
-            judge_dist <= '0;
-            judge_band <= '0;
-            judge_tap <= '0;
-        end else begin
-            judge_valid <= pick_valid;
-            judge_err <= pick_err;
-            judge_band <= pick_band;
-            judge_tap <= pick_tap;
-            judge_dist <= pick_tap >= 5'(MID_TAP) ? pick_tap - 5'(MID_TAP) : 5'(MID_TAP) - pick_tap;
-            if (!pick_near)
-                judge_class <= 2'd0;
-            else if (pick_tap >= 5'(LOCK_TAP_LOW) && pick_tap <= 5'(LOCK_TAP_HIGH))
-                judge_class <= 2'd2;
-            else
-                judge_class <= 2'd1;
-        end
-    end
-
-    logic [1:0]  best_class;
-    logic [23:0] best_err;
+    // best pair so far of each ratio
+    logic [1:0]  best_class [0:6];
+    logic [14:0] best_err [0:6];
+    logic [2:0]  best_band [0:6];
+    logic [4:0]  best_tap [0:6];
+    logic        best_side [0:6];
     logic [4:0]  best_dist;
-    logic [2:0]  best_band;
-    logic [4:0]  best_tap;
     logic        best_better;
-    logic        side_high;
 
+    assign judge_dist = judge_tap >= 5'(MID_TAP) ? judge_tap - 5'(MID_TAP) : 5'(MID_TAP) - judge_tap;
+    assign best_dist = best_tap[judge_slot] >= 5'(MID_TAP) ? best_tap[judge_slot] - 5'(MID_TAP)
+                                                         : 5'(MID_TAP) - best_tap[judge_slot];
+
+    // the first pair of band 0 always replaces what a previous calibration left
     always_comb begin
-        if (judge_class != best_class)
-            best_better = judge_class > best_class;
+        if (sweep_band == 3'd0 && judge_tap == 5'd0)
+            best_better = 1'b1;
+        else if (judge_class != best_class[judge_slot])
+            best_better = judge_class > best_class[judge_slot];
         else if (judge_class != 2'd0)
-            best_better = judge_dist < best_dist || (judge_dist == best_dist && judge_err < best_err);
+            best_better = judge_dist < best_dist || (judge_dist == best_dist && judge_err < best_err[judge_slot]);
         else
-            best_better = judge_err < best_err;
+            best_better = judge_err < best_err[judge_slot];
     end
+
+    // pair of the ratio under calibration
+    logic [1:0]  chosen_class;
+    logic [2:0]  chosen_band;
+    logic [4:0]  chosen_tap;
+    logic        chosen_side;
+
+    assign chosen_class = best_class[cal_slot];
+    assign chosen_band = best_band[cal_slot];
+    assign chosen_tap = best_tap[cal_slot];
+    assign chosen_side = best_side[cal_slot];
 
     // counting walk from a pair outside the window
     logic        walk_first, walk_up, walk_counted;
     logic [4:0]  walk_tap, walk_prev_tap;
-    logic [11:0] walk_prev;
-    logic [11:0] walk_miss, walk_prev_miss;
+    logic [9:0]  walk_prev;
+    logic [9:0]  walk_miss, walk_prev_miss;
     logic        walk_dir;
     logic        walk_crossed, walk_end, walk_stuck;
 
@@ -264,18 +244,20 @@ module controller #(
     assign walk_stuck = measured == 0 || (!walk_first && (walk_up ? measured <= walk_prev : measured >= walk_prev));
 
     // gain trim
-    logic [11:0] gain_high, gain_low;
+    logic [9:0]  gain_high, gain_low;
     logic [4:0]  gain_tap_low;
-    logic signed [12:0] rise;
+    logic        gain_short;
+    logic signed [10:0] rise;
     logic [4:0]  trim_step;
     logic [3:0]  trim_code;
     logic        trim_fault;
-    logic [23:0] wanted;
-    logic [23:0] scaled;
+    logic [16:0] wanted;
+    logic [20:0] scaled;
 
-    assign gain_tap_low = best_tap < 5'd2 ? 5'd0 : (best_tap > 5'd29 ? 5'd27 : best_tap - 5'd2);
-    assign wanted = 24'(cal_ratio) * 24'(RISE_PER_RATIO) * 24'd64;
-    assign scaled = 24'(rise[11:0]) * 24'(trim_bound(trim_step));
+    assign gain_tap_low = chosen_tap < 5'd2 ? 5'd0 : (chosen_tap > 5'd29 ? 5'd27 : chosen_tap - 5'd2);
+    assign gain_short = gain_high <= measured || {gain_high - measured, 5'b0} < {5'b0, target};
+    assign wanted = 17'(cal_ratio) * 17'(RISE_PER_RATIO) * 17'd64;
+    assign scaled = 21'(rise[9:0]) * 21'(trim_bound(trim_step));
 
     // Boundaries between codes, in 1/1024 of the code 8 current, are the geometric means of
     // adjacent codes from the pump's stage ratios 14/13, 15/13, 4/3 and 16/9. The first and
@@ -302,6 +284,11 @@ module controller #(
         endcase
     endfunction
 
+    logic trim_last, trim_pass;
+
+    assign trim_last = trim_step == 5'd16 || rise <= 0;
+    assign trim_pass = !trim_fault && rise > 0 && wanted <= scaled;
+
     // The comparator judges the plate against the midpoint above tap_sel, so an up probe sets
     // the stored tap k and a down probe k - 1.
     logic probe_up, probe_armed;
@@ -326,8 +313,42 @@ module controller #(
             follow = sum[9:0];
     endfunction
 
+    // A calibration starts from the soft start or from a request while running, and its first
+    // count follows at once, so the datapath takes its initial values on that edge.
+    logic running;
+    logic start_test, start_calibration;
+
+    assign running = state == S_OPEN || state == S_FLOAT || state == S_RELOCK || state == S_RUN;
+    assign start_test = self_test && running;
+    assign start_calibration = !start_test && ((calibrate && running)
+        || (state == S_SOFT && timer == 0 && tap_sel == 5'(MID_TAP) && !skip_calibration));
+
+    // clock gates
+    // The calibration's datapath is clocked only on the edges that change it, and the weight
+    // divider only from a loop closure until its weights are ready.
+    logic datapath_enable, datapath_clk;
+    logic divider_enable, divider_clk;
+    logic weight_ready;
+
+    always_comb begin
+        case (state)
+            S_TEST, S_SCAN, S_SELECT, S_RATIO, S_WALK, S_GAIN_HIGH, S_GAIN_LOW, S_RISE, S_TRIM, S_STORE, S_FAIL:
+                datapath_enable = 1'b1;
+            S_MEASURE_WAIT:
+                datapath_enable = window_done;
+            default:
+                datapath_enable = 1'b0;
+        endcase
+        if (sweep_active || judge_valid || start_test || start_calibration)
+            datapath_enable = 1'b1;
+    end
+
+    assign divider_enable = state == S_FLOAT || !weight_ready;
+
+    clock_gate datapath_gate (.clk(clk_ref), .enable(datapath_enable), .gated_clk(datapath_clk));
+    clock_gate divider_gate (.clk(clk_ref), .enable(divider_enable), .gated_clk(divider_clk));
+
     // The weights are worked out after each loop closure, long before the first probe is judged.
-    logic        weight_ready;
     logic [55:0] gain_bus;
     logic [41:0] weight_bus;
 
@@ -337,7 +358,7 @@ module controller #(
     end
 
     weight_divider divider (
-        .clk_ref(clk_ref),
+        .clk_ref(divider_clk),
         .rst_n(rst_n),
         .start(state == S_FLOAT),
         .running(selected),
@@ -354,48 +375,35 @@ module controller #(
                           band_store[read_ratio[2:0] - 3'd6]}
                        : 12'd0;
 
-    assign busy = state != S_OFF && state != S_RUN;
+    // busy ends when the loop closes
+    assign busy = state != S_OFF && state != S_RELOCK && state != S_RUN;
     assign window_valid = state == S_RUN;
 
-    logic running;
-    assign running = state == S_OPEN || state == S_FLOAT || state == S_RELOCK || state == S_RUN;
+    logic code_refused;
+    assign code_refused = (busy && !running) || (running && code_ratio == selected);
 
-    always_ff @(posedge clk_ref or negedge rst_n) begin
+    // calibration datapath
+    always_ff @(posedge datapath_clk or negedge rst_n) begin
         if (!rst_n) begin
-            state <= S_OFF;
-            resume <= S_OFF;
-            timer <= '0;
-            en_bias <= 1'b0;
-            en_reg <= 1'b0;
-            en_cp <= 1'b0;
-            trim <= 4'(TRIAL_CODE);
-            tap_sel <= '0;
-            tap_en <= 1'b0;
-            preset <= 1'b0;
-            band <= '0;
-            ratio <= 4'd6;
-            restart <= 1'b1;
-            pfd_hold <= 1'b1;
-            window_abort <= 1'b1;
-            closed <= 1'b0;
-            cal_error <= 1'b0;
-            refused <= 1'b0;
-            valid <= '0;
-            selected <= 4'd6;
             measured <= '0;
-            measure_preset <= 1'b1;
+            cal_slot <= '0;
+            edge_index <= '0;
             scan_band <= '0;
             scan_point <= '0;
-            cal_slot <= '0;
-            cand_band <= '0;
+            count_low <= '0;
+            count_mid <= '0;
+            count_high <= '0;
+            sweep_active <= 1'b0;
+            sweep_band <= '0;
+            sweep_slot <= '0;
             cand_tap <= '0;
-            cand_issue <= 1'b0;
-            best_class <= '0;
-            best_err <= '1;
-            best_dist <= '1;
-            best_band <= '0;
-            best_tap <= 5'(MID_TAP);
-            side_high <= 1'b0;
+            cand_pred <= '0;
+            judge_valid <= 1'b0;
+            judge_slot <= '0;
+            judge_class <= '0;
+            judge_err <= '0;
+            judge_tap <= '0;
+            judge_side <= 1'b0;
             walk_first <= 1'b0;
             walk_up <= 1'b0;
             walk_counted <= 1'b0;
@@ -408,19 +416,181 @@ module controller #(
             trim_step <= '0;
             trim_code <= '0;
             trim_fault <= 1'b0;
+            for (int i = 0; i < 7; i++) begin
+                best_class[i] <= '0;
+                best_err[i] <= '1;
+                best_band[i] <= '0;
+                best_tap[i] <= 5'(MID_TAP);
+                best_side[i] <= 1'b0;
+                gain_store[i] <= '0;
+            end
+            for (int i = 0; i < 16; i++)
+                band_edge[i] <= '0;
+
+        end else begin
+            // sweep of the last counted band, one ratio after another
+            if (sweep_active) begin
+                cand_tap <= cand_tap + 1'b1;
+                cand_pred <= cand_pred + pred_step;
+                if (cand_tap == 5'd31) begin
+                    cand_pred <= pred_start;
+                    sweep_slot <= sweep_slot + 1'b1;
+                    if (sweep_slot == 3'd6)
+                        sweep_active <= 1'b0;
+                end
+            end
+
+            judge_valid <= sweep_active;
+            judge_slot <= sweep_slot;
+            judge_tap <= cand_tap;
+            judge_err <= cand_err;
+            // the target's side for the limit check, from the band's count at mid string
+            judge_side <= cand_target >= count_mid;
+            if (!cand_near)
+                judge_class <= 2'd0;
+            else if (cand_tap >= 5'(LOCK_TAP_LOW) && cand_tap <= 5'(LOCK_TAP_HIGH))
+                judge_class <= 2'd2;
+            else
+                judge_class <= 2'd1;
+
+            if (judge_valid && best_better) begin
+                best_class[judge_slot] <= judge_class;
+                best_err[judge_slot] <= judge_err;
+                best_band[judge_slot] <= sweep_band;
+                best_tap[judge_slot] <= judge_tap;
+                best_side[judge_slot] <= judge_side;
+            end
+
+            case (state)
+                S_SCAN: begin
+                    case (scan_point)
+                        2'd0: count_low <= measured;
+                        2'd1: count_mid <= measured;
+                        default: count_high <= measured;
+                    endcase
+                    if (scan_point == 2'd2) begin
+                        scan_point <= '0;
+                        scan_band <= scan_band + 1'b1;
+                        sweep_active <= 1'b1;
+                        sweep_band <= scan_band;
+                        sweep_slot <= '0;
+                        cand_tap <= '0;
+                        cand_pred <= pred_start;
+                    end else
+                        scan_point <= scan_point + 1'b1;
+                end
+
+                S_SELECT: cal_slot <= '0;
+
+                S_RATIO: begin
+                    walk_first <= 1'b1;
+                    walk_counted <= 1'b0;
+                end
+
+                S_WALK: if (!(walk_first && chosen_class == 2'd2)) begin
+                    if (walk_first && !walk_counted) begin
+                        walk_tap <= chosen_tap;
+                        walk_counted <= 1'b1;
+                    end else begin
+                        walk_first <= 1'b0;
+                        walk_up <= walk_dir;
+                        walk_prev <= measured;
+                        walk_prev_tap <= walk_tap;
+                        if (walk_crossed)
+                            best_tap[cal_slot] <= walk_miss <= walk_prev_miss ? walk_tap : walk_prev_tap;
+                        else if (measured == target || walk_end || walk_stuck)
+                            best_tap[cal_slot] <= walk_tap;
+                        else
+                            walk_tap <= walk_dir ? walk_tap + 5'd1 : walk_tap - 5'd1;
+                    end
+                end
+
+                S_GAIN_HIGH: gain_high <= measured;
+
+                S_GAIN_LOW: gain_low <= measured;
+
+                S_RISE: begin
+                    rise <= $signed({1'b0, measured}) - $signed({1'b0, gain_low});
+                    trim_step <= '0;
+                    trim_code <= '0;
+                    trim_fault <= 1'b0;
+                end
+
+                // count the boundaries that the wanted current exceeds
+                S_TRIM: begin
+                    if (rise <= 0)
+                        trim_fault <= 1'b1;
+                    else if (trim_step == 5'd0)
+                        trim_fault <= wanted <= scaled;
+                    else if (trim_step == 5'd16)
+                        trim_fault <= trim_fault || wanted > scaled;
+                    else if (wanted > scaled)
+                        trim_code <= trim_code + 1'b1;
+                    trim_step <= trim_step + 1'b1;
+                end
+
+                S_STORE, S_FAIL: begin
+                    if (state == S_STORE)
+                        gain_store[cal_slot] <= gain_high - gain_low > 10'd255 ? 8'd255 : 8'(gain_high - gain_low);
+                    cal_slot <= cal_slot + 1'b1;
+                    edge_index <= '0;
+                end
+
+                S_TEST: begin
+                    band_edge[edge_index] <= measured;
+                    edge_index <= edge_index + 1'b1;
+                end
+
+                S_MEASURE_WAIT: if (window_done)
+                    measured <= counted;
+
+                default: ;
+            endcase
+
+            if (start_calibration) begin
+                scan_band <= '0;
+                scan_point <= '0;
+            end
+            if (start_test)
+                edge_index <= '0;
+        end
+    end
+
+    // sequencer
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            state <= S_OFF;
+            resume <= S_OFF;
+            timer <= '0;
+            test_only <= 1'b0;
+            en_bias <= 1'b0;
+            en_reg <= 1'b0;
+            en_cp <= 1'b0;
+            trim <= 4'(TRIAL_CODE);
+            tap_sel <= '0;
+            tap_en <= 1'b0;
+            preset <= 1'b0;
+            band <= '0;
+            ratio <= 4'd6;
+            restart <= 1'b1;
+            pfd_hold <= 1'b1;
+            window_abort <= 1'b1;
+            count_valid <= 1'b0;
+            closed <= 1'b0;
+            cal_error <= 1'b0;
+            refused <= 1'b0;
+            valid <= '0;
+            selected <= 4'd6;
+            measure_preset <= 1'b1;
             probe_up <= 1'b0;
             probe_armed <= 1'b0;
-            edge_index <= '0;
             test_done <= 1'b0;
             for (int i = 0; i < 7; i++) begin
                 band_store[i] <= 3'd4;
                 tap_store[i] <= 5'(MID_TAP);
                 trim_store[i] <= 4'(TRIAL_CODE);
                 shift_store[i] <= '0;
-                gain_store[i] <= '0;
             end
-            for (int i = 0; i < 24; i++)
-                scan_count[i] <= '0;
 
         end else begin
             if (timer != 0)
@@ -431,9 +601,10 @@ module controller #(
                 refused <= 1'b0;
             end
 
-            // bus writes of codes outside a calibration
+            // Bus writes of codes outside a calibration. The running ratio's codes are refused,
+            // because tracking would judge the running plate against the new tap.
             if (code_write) begin
-                if (busy && !running)
+                if (code_refused)
                     refused <= 1'b1;
                 else if (code_ratio >= 4'd6 && code_ratio <= 4'd12) begin
                     band_store[code_ratio[2:0] - 3'd6] <= code_data[2:0];
@@ -457,7 +628,7 @@ module controller #(
                     closed <= 1'b0;
                     if (enable) begin
                         en_bias <= 1'b1;
-                        timer <= 16'(BIAS_CYCLES);
+                        timer <= 9'(BIAS_CYCLES);
                         state <= S_BIAS;
                     end
                 end
@@ -467,13 +638,13 @@ module controller #(
                     en_reg <= 1'b1;
                     tap_en <= 1'b1;
                     tap_sel <= '0;
-                    timer <= 16'(TAP_LEAD_CYCLES);
+                    timer <= 9'(TAP_LEAD_CYCLES);
                     state <= S_TAP_LEAD;
                 end
 
                 S_TAP_LEAD: if (timer == 0) begin
                     preset <= 1'b1;
-                    timer <= 16'(SOFT_STEP_CYCLES);
+                    timer <= 9'(SOFT_STEP_CYCLES);
                     state <= S_SOFT;
                 end
 
@@ -481,159 +652,105 @@ module controller #(
                     if (tap_sel == 5'(MID_TAP)) begin
                         en_cp <= 1'b1;
                         if (skip_calibration) begin
-                            timer <= 16'(PRESET_CYCLES);
+                            timer <= 9'(PRESET_CYCLES);
                             state <= S_OPEN;
                         end else begin
                             test_done <= 1'b0;
-                            scan_band <= '0;
-                            scan_point <= '0;
+                            test_only <= 1'b0;
                             band <= '0;
                             tap_sel <= scan_tap(2'd0);
                             measure_preset <= 1'b1;
                             resume <= S_SCAN;
+                            timer <= 9'(SETTLE_CYCLES);
                             state <= S_MEASURE_SETTLE;
-                            timer <= 16'(SETTLE_CYCLES);
                         end
                     end else begin
                         tap_sel <= tap_sel + 1'b1;
-                        timer <= 16'(SOFT_STEP_CYCLES);
+                        timer <= 9'(SOFT_STEP_CYCLES);
                     end
                 end
 
                 // every band at three taps
                 S_SCAN: begin
-                    scan_count[3 * scan_band + scan_point] <= measured;
-                    if (scan_point == 2'd2 && scan_band == 3'd7) begin
-                        cal_slot <= '0;
-                        state <= S_RATIO;
-                    end else begin
+                    if (scan_point == 2'd2 && scan_band == 3'd7)
+                        state <= S_SELECT;
+                    else begin
                         if (scan_point == 2'd2) begin
-                            scan_point <= '0;
-                            scan_band <= scan_band + 1'b1;
                             band <= scan_band + 1'b1;
                             tap_sel <= scan_tap(2'd0);
-                        end else begin
-                            scan_point <= scan_point + 1'b1;
+                        end else
                             tap_sel <= scan_tap(scan_point + 1'b1);
-                        end
                         measure_preset <= 1'b1;
                         resume <= S_SCAN;
-                        timer <= 16'(SETTLE_CYCLES);
+                        timer <= 9'(SETTLE_CYCLES);
                         state <= S_MEASURE_SETTLE;
                     end
                 end
 
-                S_RATIO: begin
-                    cand_band <= '0;
-                    cand_tap <= '0;
-                    cand_issue <= 1'b1;
-                    walk_first <= 1'b1;
-                    walk_counted <= 1'b0;
-                    best_class <= '0;
-                    best_err <= '1;
-                    best_dist <= '1;
-                    state <= S_SELECT;
-                end
+                // the last band's sweep
+                S_SELECT: if (!sweep_active && !judge_valid)
+                    state <= S_RATIO;
 
-                // one candidate a cycle, 8 bands by 32 taps
-                S_SELECT, S_SELECT_DRAIN: begin
-                    if (judge_valid && best_better) begin
-                        best_class <= judge_class;
-                        best_err <= judge_err;
-                        best_dist <= judge_dist;
-                        best_band <= judge_band;
-                        best_tap <= judge_tap;
-                    end
-                    if (state == S_SELECT) begin
-                        cand_tap <= cand_tap + 1'b1;
-                        if (cand_tap == 5'd31) begin
-                            cand_band <= cand_band + 1'b1;
-                            if (cand_band == 3'd7) begin
-                                cand_issue <= 1'b0;
-                                state <= S_SELECT_DRAIN;
-                            end
-                        end
-                    end else if (!cand_issue && !pick_valid && !judge_valid)
-                        state <= S_WALK;
-                end
+                S_RATIO: state <= S_WALK;
 
                 // A pair outside the window, or no crossing at all, is counted tap by tap from
                 // its prediction until the count crosses the target.
                 S_WALK: begin
-                    if (walk_first && best_class == 2'd2)
+                    if (walk_first && chosen_class == 2'd2)
                         state <= S_LIMIT;
                     else if (walk_first && !walk_counted) begin
-                        band <= best_band;
-                        tap_sel <= best_tap;
-                        walk_tap <= best_tap;
-                        walk_counted <= 1'b1;
-                        measure_preset <= 1'b1;
+                        band <= chosen_band;
+                        tap_sel <= chosen_tap;
                         resume <= S_WALK;
-                        timer <= 16'(SETTLE_CYCLES);
+                        timer <= 9'(SETTLE_CYCLES);
                         state <= S_MEASURE_SETTLE;
-                    end else begin
-                        walk_first <= 1'b0;
-                        walk_up <= walk_dir;
-                        walk_prev <= measured;
-                        walk_prev_tap <= walk_tap;
-                        if (walk_crossed) begin
-                            best_tap <= walk_miss <= walk_prev_miss ? walk_tap : walk_prev_tap;
-                            state <= S_LIMIT;
-                        end else if (measured == target || walk_end || walk_stuck) begin
-                            best_tap <= walk_tap;
-                            state <= S_LIMIT;
-                        end else begin
-                            walk_tap <= walk_dir ? walk_tap + 5'd1 : walk_tap - 5'd1;
-                            tap_sel <= walk_dir ? walk_tap + 5'd1 : walk_tap - 5'd1;
-                            measure_preset <= 1'b1;
-                            resume <= S_WALK;
-                            timer <= 16'(SETTLE_CYCLES);
-                            state <= S_MEASURE_SETTLE;
-                        end
+                    end else if (walk_crossed || measured == target || walk_end || walk_stuck)
+                        state <= S_LIMIT;
+                    else begin
+                        tap_sel <= walk_dir ? walk_tap + 5'd1 : walk_tap - 5'd1;
+                        resume <= S_WALK;
+                        timer <= 9'(SETTLE_CYCLES);
+                        state <= S_MEASURE_SETTLE;
                     end
                 end
 
                 // The target's side is taken from the band's count at mid string, because a
                 // prediction extrapolated far beyond T12 to T20 can fall on the wrong side.
                 S_LIMIT: begin
-                    side_high <= target >= scan_count[3 * best_band + 1];
-                    band <= best_band;
-                    tap_sel <= target >= scan_count[3 * best_band + 1] ? 5'd31 : 5'd0;
-                    measure_preset <= 1'b1;
+                    band <= chosen_band;
+                    tap_sel <= chosen_side ? 5'd31 : 5'd0;
                     resume <= S_LIMIT_CHECK;
-                    timer <= 16'(SETTLE_CYCLES);
+                    timer <= 9'(SETTLE_CYCLES);
                     state <= S_MEASURE_SETTLE;
                 end
 
                 S_LIMIT_CHECK: begin
-                    if (measured == 0 || (side_high ? measured < target : measured > target))
+                    if (measured == 0 || (chosen_side ? measured < target : measured > target))
                         state <= S_FAIL;
                     else begin
                         tap_sel <= gain_tap_low + 5'd4;
                         resume <= S_GAIN_HIGH;
-                        timer <= 16'(SETTLE_CYCLES);
+                        timer <= 9'(SETTLE_CYCLES);
                         state <= S_MEASURE_SETTLE;
                     end
                 end
 
                 // ring gain over four taps
                 S_GAIN_HIGH: begin
-                    gain_high <= measured;
                     tap_sel <= gain_tap_low;
                     resume <= S_GAIN_LOW;
-                    timer <= 16'(SETTLE_CYCLES);
+                    timer <= 9'(SETTLE_CYCLES);
                     state <= S_MEASURE_SETTLE;
                 end
 
                 S_GAIN_LOW: begin
-                    gain_low <= measured;
-                    if (gain_high <= measured || {gain_high - measured, 5'b0} < {5'b0, target})
+                    if (gain_short)
                         state <= S_FAIL;
                     else begin
                         trim <= 4'(TRIAL_CODE);
                         preset <= 1'b0;
                         pfd_hold <= 1'b0;
-                        timer <= 16'(CHARGE_CYCLES);
+                        timer <= 9'(CHARGE_CYCLES);
                         state <= S_CHARGE;
                     end
                 end
@@ -646,46 +763,29 @@ module controller #(
                     pfd_hold <= 1'b1;
                     measure_preset <= 1'b0;
                     resume <= S_RISE;
-                    timer <= 16'(SETTLE_CYCLES);
+                    timer <= 9'(SETTLE_CYCLES);
                     state <= S_MEASURE_SETTLE;
                 end
 
                 S_RISE: begin
                     en_cp <= 1'b1;
-                    rise <= $signed({1'b0, measured}) - $signed({1'b0, gain_low});
                     measure_preset <= 1'b1;
-                    trim_step <= '0;
-                    trim_code <= '0;
-                    trim_fault <= 1'b0;
                     state <= S_TRIM;
                 end
 
-                // count the boundaries that the wanted current exceeds
-                S_TRIM: begin
-                    if (rise <= 0)
-                        trim_fault <= 1'b1;
-                    else if (trim_step == 5'd0)
-                        trim_fault <= wanted <= scaled;
-                    else if (trim_step == 5'd16)
-                        trim_fault <= trim_fault || wanted > scaled;
-                    else if (wanted > scaled)
-                        trim_code <= trim_code + 1'b1;
-                    trim_step <= trim_step + 1'b1;
-                    if (trim_step == 5'd16 || rise <= 0) begin
-                        if (trim_fault || rise <= 0 || wanted > scaled)
-                            state <= S_FAIL;
-                        else
-                            state <= S_STORE;
-                    end
+                S_TRIM: if (trim_last) begin
+                    if (trim_pass)
+                        state <= S_STORE;
+                    else
+                        state <= S_FAIL;
                 end
 
                 S_STORE, S_FAIL: begin
                     if (state == S_STORE) begin
-                        band_store[cal_slot] <= best_band;
-                        tap_store[cal_slot] <= best_tap;
+                        band_store[cal_slot] <= chosen_band;
+                        tap_store[cal_slot] <= chosen_tap;
                         trim_store[cal_slot] <= trim_code;
                         shift_store[cal_slot] <= '0;
-                        gain_store[cal_slot] <= gain_high - gain_low > 12'd255 ? 8'd255 : 8'(gain_high - gain_low);
                         valid[cal_slot] <= 1'b1;
                     end else begin
                         valid[cal_slot] <= 1'b0;
@@ -693,12 +793,13 @@ module controller #(
                     end
                     measure_preset <= 1'b1;
                     if (cal_slot == 3'd6) begin
-                        timer <= 16'(PRESET_CYCLES);
-                        state <= S_OPEN;
-                    end else begin
-                        cal_slot <= cal_slot + 1'b1;
+                        band <= '0;
+                        tap_sel <= '0;
+                        resume <= S_TEST;
+                        timer <= 9'(SETTLE_CYCLES);
+                        state <= S_MEASURE_SETTLE;
+                    end else
                         state <= S_RATIO;
-                    end
                 end
 
                 // load the stored codes and preset with the loop open
@@ -719,7 +820,7 @@ module controller #(
                     probe_armed <= 1'b0;
                     if (timer == 0) begin
                         preset <= 1'b0;
-                        timer <= 16'(FLOAT_CYCLES);
+                        timer <= 9'(FLOAT_CYCLES);
                         state <= S_FLOAT;
                     end
                 end
@@ -729,17 +830,19 @@ module controller #(
                     restart <= 1'b0;
                     pfd_hold <= 1'b0;
                     closed <= 1'b1;
-                    timer <= 16'(RELOCK_CYCLES);
+                    timer <= 9'(LOCK_WAIT_CYCLES);
                     state <= S_RELOCK;
                 end
 
-                // windows start a fixed time after closure
-                S_RELOCK: if (timer == 0) begin
+                // the first window starts at lock
+                S_RELOCK: if (lock || timer == 0) begin
                     window_abort <= 1'b0;
                     state <= S_RUN;
                 end
 
                 S_RUN: begin
+                    if (window_done)
+                        count_valid <= 1'b1;
                     tap_sel <= lock ? probe_tap : run_tap;
                     if (!lock)
                         probe_armed <= 1'b0;
@@ -757,19 +860,18 @@ module controller #(
                     end
                 end
 
-                // self-test: every band at both control limits
+                // every band at both control limits, band 0 first
                 S_TEST: begin
-                    scan_count[edge_index] <= measured;
                     if (edge_index == 4'd15) begin
-                        test_done <= 1'b1;
-                        timer <= 16'(PRESET_CYCLES);
+                        if (test_only)
+                            test_done <= 1'b1;
+                        timer <= 9'(PRESET_CYCLES);
                         state <= S_OPEN;
                     end else begin
-                        edge_index <= edge_index + 1'b1;
                         band <= edge_index[3:1] + {2'b0, edge_index[0]};
                         tap_sel <= edge_index[0] ? 5'd0 : 5'd31;
                         resume <= S_TEST;
-                        timer <= 16'(SETTLE_CYCLES);
+                        timer <= 9'(SETTLE_CYCLES);
                         state <= S_MEASURE_SETTLE;
                     end
                 end
@@ -785,7 +887,6 @@ module controller #(
                 end
 
                 S_MEASURE_WAIT: if (window_done) begin
-                    measured <= window_count;
                     window_abort <= 1'b1;
                     state <= resume;
                 end
@@ -802,10 +903,11 @@ module controller #(
                     selected <= ratio_data;
                     refused <= 1'b0;
                     window_abort <= 1'b1;
+                    count_valid <= 1'b0;
                     closed <= 1'b0;
                     restart <= 1'b1;
                     pfd_hold <= 1'b1;
-                    timer <= 16'(PRESET_CYCLES);
+                    timer <= 9'(PRESET_CYCLES);
                     state <= S_OPEN;
                 end else begin
                     refused <= 1'b1;
@@ -817,18 +919,18 @@ module controller #(
             if (calibrate) begin
                 if (running) begin
                     test_done <= 1'b0;
+                    test_only <= 1'b0;
                     window_abort <= 1'b1;
+                    count_valid <= 1'b0;
                     closed <= 1'b0;
                     restart <= 1'b1;
                     pfd_hold <= 1'b1;
                     preset <= 1'b1;
-                    scan_band <= '0;
-                    scan_point <= '0;
                     band <= '0;
                     tap_sel <= scan_tap(2'd0);
                     measure_preset <= 1'b1;
                     resume <= S_SCAN;
-                    timer <= 16'(SETTLE_CYCLES);
+                    timer <= 9'(SETTLE_CYCLES);
                     state <= S_MEASURE_SETTLE;
                 end else
                     refused <= 1'b1;
@@ -836,24 +938,27 @@ module controller #(
 
             if (self_test) begin
                 if (running) begin
+                    test_done <= 1'b0;
+                    test_only <= 1'b1;
                     window_abort <= 1'b1;
+                    count_valid <= 1'b0;
                     closed <= 1'b0;
                     restart <= 1'b1;
                     pfd_hold <= 1'b1;
-                    test_done <= 1'b0;
-                    edge_index <= '0;
                     band <= '0;
                     tap_sel <= '0;
                     measure_preset <= 1'b1;
                     resume <= S_TEST;
-                    timer <= 16'(SETTLE_CYCLES);
+                    timer <= 9'(SETTLE_CYCLES);
                     state <= S_MEASURE_SETTLE;
                 end else
                     refused <= 1'b1;
             end
 
-            if (!enable)
+            if (!enable) begin
+                count_valid <= 1'b0;
                 state <= S_OFF;
+            end
         end
     end
 

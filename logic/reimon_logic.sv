@@ -107,10 +107,11 @@ module reimon_logic (
     );
 
     // sequencer and calibration
-    logic        pfd_hold, closed, busy, refused, deviation, outside;
+    logic        pfd_hold, closed, busy, refused, deviation, outside, count_valid;
     logic [6:0]  valid;
     logic [7:0]  gain;
-    logic [11:0] read_code, edge_count;
+    logic [11:0] read_code;
+    logic [9:0]  edge_count;
     logic        test_done;
 
     controller sequencer (
@@ -148,6 +149,7 @@ module reimon_logic (
         .pfd_hold(pfd_hold),
         .window_abort(window_abort),
         .window_valid(window_valid),
+        .count_valid(count_valid),
         .closed(closed),
         .busy(busy),
         .cal_error(cal_error),
@@ -190,10 +192,10 @@ module reimon_logic (
                 ADDR_CONTROL: rdata <= {12'd0, skip_calibration, 2'd0, enable};
                 ADDR_RATIO:   rdata <= {12'd0, ratio};
                 ADDR_STATUS:  rdata <= {9'd0, outside, test_done, refused, busy, deviation, cal_error, lock};
-                ADDR_COUNT:   rdata <= {4'd0, window_count};
+                ADDR_COUNT:   rdata <= {count_valid, 3'd0, window_count};
                 ADDR_VALID:   rdata <= {3'd0, valid, 6'd0};
                 ADDR_EDGE_INDEX: rdata <= {12'd0, edge_index};
-                ADDR_EDGE_COUNT: rdata <= {4'd0, edge_count};
+                ADDR_EDGE_COUNT: rdata <= {6'd0, edge_count};
                 ADDR_GAIN_INDEX: rdata <= {12'd0, gain_index};
                 ADDR_GAIN:    rdata <= {8'd0, gain};
                 default:      rdata <= (addr >= 4'd6 && addr <= 4'd12)
