@@ -8,15 +8,22 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge
 
-from benches.logic_harness import (BUSY, CAL_ERROR, CALIBRATE, CALIBRATION_LIMIT, CLEAR_ERROR, CONTROL, EDGE_COUNT,
-                                   EDGE_INDEX, ENABLE, GAIN, GAIN_INDEX, OUTSIDE, PERIOD_NS, RATIO, REFUSED, SELF_TEST,
-                                   SKIP_CALIBRATION, TEST_DONE, Harness, Timeout)
+from benches.logic_harness import (BUSY, CAL_ERROR, CALIBRATE, CALIBRATION_LIMIT, CLEAR_ERROR, CONTROL, COUNT,
+                                   COUNT_VALID, DEVIATION, EDGE_COUNT, EDGE_INDEX, ENABLE, GAIN, GAIN_INDEX, LOCK,
+                                   OUTSIDE, PERIOD_NS, RATIO, REFUSED, SELF_TEST, SKIP_CALIBRATION, STATUS, TEST_DONE,
+                                   Harness, Timeout)
 from model.plant import Plant
 from model.sequence import CONTROLLER, closure_cycles, parameter
 
 RATIOS = range(6, 13)
 SEED = 20261221
 LOCK_LIMIT = 400
+# lock rises this many cycles after the last wide comparison, and a stopped ring drops it within
+# the second figure
+LOCK_RISE_CYCLES = 67
+DEAD_RING_CYCLES = 6
+# a window of the running loop; the first one after a write ends this long after lock rises
+WINDOW_CYCLES = 256
 OUTPUTS = ("rdata", "en_bias", "en_reg", "en_cp", "trim", "tap_sel", "tap_en", "preset", "band",
            "ratio", "restart", "rst", "lock", "cal_error")
 
@@ -336,7 +343,8 @@ async def dead_ring(dut):
     except Timeout:
         waited = None
     dut._log.info("ring stopped while locked: lock low after %s cycles", waited)
-    assert waited is not None and waited <= 8, f"lock still high {harness.cycle - stopped} cycles after the ring stopped"
+    assert waited is not None and waited <= DEAD_RING_CYCLES, \
+        f"lock still high {harness.cycle - stopped} cycles after the ring stopped"
 
 
 @cocotb.test()
@@ -368,7 +376,6 @@ async def phase_kick(dut):
     wide = harness.wide_cycles[first:]
     falls = [c for c, value in harness.lock_changes[changes:] if value == 0]
     rises = [c for c, value in harness.lock_changes[changes:] if value == 1]
-    lock_cycles = parameter(Path(CONTROLLER).with_name("lock_detect.sv").read_text(), "LOCK_CYCLES", "lock_detect.sv")
     problems = []
     if not wide or not falls or not rises:
         problems.append(f"wide comparisons {wide}, lock falls {falls}, rises {rises}")
@@ -377,11 +384,122 @@ async def phase_kick(dut):
                       wide[0], wide[-1], len(wide), falls[0], rises[0])
         if not 0 < falls[0] - wide[0] <= 3:
             problems.append(f"lock fell {falls[0] - wide[0]} cycles after the first wide comparison")
-        if rises[0] - wide[-1] != lock_cycles + 3:
+        if rises[0] - wide[-1] != LOCK_RISE_CYCLES:
             problems.append(f"lock rose {rises[0] - wide[-1]} cycles after the last wide comparison, "
-                            f"not {lock_cycles} and the synchroniser's 3")
+                            f"not {LOCK_RISE_CYCLES}")
         if len(falls) != 1 or len(rises) != 1:
             problems.append(f"lock fell at {falls} and rose at {rises}")
+    assert not problems, "; ".join(problems)
+
+
+@cocotb.test()
+async def codes_write_running(dut):
+    harness = await running_harness(dut, 8)
+    await harness.cycles(300)
+    before = await harness.codes()
+    problems = []
+
+    # another ratio's codes go through
+    other = {"band": before[9]["band"], "tap": min(before[9]["tap"] + 1, 20), "trim": before[9]["trim"]}
+    await harness.load_codes({9: other})
+    status = await harness.status()
+    stored = (await harness.codes())[9]
+    if status & REFUSED or {k: stored[k] for k in other} != other:
+        problems.append(f"write of N=9 not stored: status {status:#x}, codes {stored}")
+
+    # the running ratio's codes are refused and tracking goes on against its own tap
+    asked = {"band": (before[8]["band"] + 1) % 8, "tap": 12, "trim": before[8]["trim"]}
+    await harness.load_codes({8: asked})
+    status = await harness.status()
+    if not status & REFUSED:
+        problems.append("write of the running ratio's codes not refused")
+    await harness.cycles(6 * WINDOW_CYCLES)
+    after = await harness.codes()
+    status = await harness.status()
+    dut._log.info("N=8 running at band %d T%d, band %d T%d written: band %d T%d after six windows, status %#x",
+                  before[8]["band"], before[8]["tap"], asked["band"], asked["tap"], after[8]["band"],
+                  after[8]["tap"], status)
+    if (after[8]["band"], after[8]["trim"]) != (before[8]["band"], before[8]["trim"]):
+        problems.append(f"running ratio's codes changed to {after[8]}")
+    if status & OUTSIDE:
+        problems.append("stored taps outside the lock window after the write")
+    assert not problems, "; ".join(problems)
+
+
+async def watch_registers(harness, cycles):
+    """STATUS and COUNT read in turn, each with the cycle of its read."""
+    reads = []
+    start = harness.cycle
+    while harness.cycle - start < cycles:
+        for address in (STATUS, COUNT):
+            value = await harness.read(address)
+            reads.append((harness.cycle, address, value))
+    return reads
+
+
+@cocotb.test()
+async def status_after_write(dut):
+    harness = await running_harness(dut, 6)
+    await harness.cycles(300)
+    harness.closure_cycles.clear()
+    changes = len(harness.lock_changes)
+    await harness.write(RATIO, 12)
+    written = harness.cycle
+    reads = await watch_registers(harness, 900)
+    problems = []
+
+    closure = harness.closure_cycles[0] if harness.closure_cycles else None
+    rises = [c for c, value in harness.lock_changes[changes:] if value == 1]
+    windows = [w for w in harness.windows if w["cycle"] > written and w["valid"]]
+    idle = [c for c, address, value in reads if address == STATUS and not value & BUSY]
+    if closure is None or not rises or not windows or not idle:
+        problems.append(f"closure {closure}, lock rises {rises}, windows {len(windows)}, busy clear at {idle[:1]}")
+        assert not problems, "; ".join(problems)
+    first = windows[0]
+    dut._log.info("N 6 to 12 written in cycle %d: closure %d, busy clear by %d, lock %d, first window ends %d "
+                  "with %d", written, closure, idle[0], rises[0], first["cycle"], first["count"])
+
+    # busy ends at closure, before lock; STATUS is read every other cycle and one cycle late
+    if not closure <= idle[0] <= closure + 4 or idle[0] >= rises[0]:
+        problems.append(f"busy cleared at {idle[0]}, closure at {closure}, lock at {rises[0]}")
+
+    # the first window starts at lock
+    if first["cycle"] - rises[0] != WINDOW_CYCLES:
+        problems.append(f"first window ended {first['cycle'] - rises[0]} cycles after lock, not {WINDOW_CYCLES}")
+
+    # COUNT reads invalid until that window completes, then valid at 32N
+    counts = [(c, value) for c, address, value in reads if address == COUNT]
+    early = [c for c, value in counts if c <= first["cycle"] and value & COUNT_VALID]
+    late = [(c, value & 0xFFF) for c, value in counts if c > first["cycle"] + 1]
+    if early:
+        problems.append(f"COUNT valid before the new ratio's first window, from cycle {early[0]}")
+    if not late or any(not value & COUNT_VALID or abs((value & 0xFFF) - 32 * 12) > 1
+                       for c, value in counts if c > first["cycle"] + 1):
+        problems.append(f"COUNT after the first window {late[:3]}, valid bit "
+                        f"{[bool(v & COUNT_VALID) for c, v in counts if c > first['cycle'] + 1][:3]}")
+    assert not problems, "; ".join(problems)
+
+
+@cocotb.test()
+async def dead_loop_after_write(dut):
+    # a write that never locks still counts a window and raises the flag
+    harness = await running_harness(dut, 8)
+    await harness.cycles(300)
+    harness.plant.ring_scale = 0.0
+    await harness.write(RATIO, 10)
+    reads = await watch_registers(harness, 2 * WINDOW_CYCLES + 400)
+    flagged = [(c, value) for c, address, value in reads if address == STATUS and value & DEVIATION]
+    counted = [(c, value) for c, address, value in reads if address == COUNT and value & COUNT_VALID]
+    locked = [c for c, address, value in reads if address == STATUS and value & LOCK]
+    dut._log.info("dead ring, N=10 written: flag from %s, valid count %s",
+                  flagged[0][0] if flagged else None, [v & 0xFFF for c, v in counted[:1]])
+    problems = []
+    if not flagged:
+        problems.append("no deviation flag")
+    if not counted or abs((counted[0][1] & 0xFFF) - 32 * 10) <= 2:
+        problems.append(f"no valid count that shows the dead loop: {counted[:1]}")
+    if locked:
+        problems.append(f"lock high at {locked[0]}")
     assert not problems, "; ".join(problems)
 
 

@@ -11,6 +11,7 @@ CONTROL, RATIO, STATUS, COUNT, VALID = 0, 1, 2, 3, 4
 EDGE_INDEX, EDGE_COUNT, GAIN_INDEX, GAIN = 5, 13, 14, 15
 ENABLE, CALIBRATE, CLEAR_ERROR, SKIP_CALIBRATION, SELF_TEST = 1, 2, 4, 8, 16
 LOCK, CAL_ERROR, DEVIATION, BUSY, REFUSED, TEST_DONE, OUTSIDE = 1, 2, 4, 8, 16, 32, 64
+COUNT_VALID = 1 << 15
 
 # controller states that can end a ratio's calibration in failure, and the trim's charge
 FAIL_STATE = 15
@@ -35,6 +36,7 @@ class Harness:
         self.done_count = 0
         self.stop_mon_at = None
         self.closures = []
+        self.closure_cycles = []
         self.windows = []
         self.restart_last = 1
         self.failures = []
@@ -75,6 +77,7 @@ class Harness:
         self.plant = plant
         self.stop_mon_at = None
         self.closures.clear()
+        self.closure_cycles.clear()
         self.windows.clear()
         self.restart_last = 1
         self.failures.clear()
@@ -108,6 +111,7 @@ class Harness:
                 self.write_cycle = self.cycle
             if self.restart_last and not values["restart"]:
                 self.closures.append((plant.rst_state, rst))
+                self.closure_cycles.append(self.cycle)
                 if self.write_cycle is not None:
                     self.closure_delays.append(self.cycle - 1 - self.write_cycle)
                     self.write_cycle = None
