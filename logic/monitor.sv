@@ -16,6 +16,7 @@ module monitor (
     localparam int Tolerance = 2;
     // a ring at 300 MHz leaves the snapshot unchanged for at most one cycle in a row
     localparam int StallCycles = 3;
+    localparam int StallWidth = $clog2(StallCycles + 1);
 
     // mon_clk domain
     // rst_n is released without a mon_clk synchroniser. The first increment
@@ -50,7 +51,7 @@ module monitor (
 
     // stalled counter
     logic [Width-1:0] gray_last;
-    logic [1:0] unchanged;
+    logic [StallWidth-1:0] unchanged;
 
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
@@ -60,12 +61,12 @@ module monitor (
             gray_last <= gray_sync;
             if (gray_sync != gray_last)
                 unchanged <= '0;
-            else if (unchanged != 2'(StallCycles))
+            else if (unchanged != StallWidth'(StallCycles))
                 unchanged <= unchanged + 1'b1;
         end
     end
 
-    assign stalled = unchanged == 2'(StallCycles);
+    assign stalled = unchanged == StallWidth'(StallCycles);
 
     // gray to binary
     logic [Width-1:0] snapshot;
