@@ -5,10 +5,11 @@ The logic starts the macro, calibrates a band and pump code for every ratio, clo
 | Module | File | Function |
 |---|---|---|
 | reimon_logic | reimon_logic.sv | top level, reset release, register bus, detector reset |
-| controller | controller.sv | sequencer, band search, gain trim, stored codes, tap tracking, self-test |
+| controller | controller.sv | sequencer, band search, gain trim, stored codes, band edges, tap tracking, self-test |
 | lock_detect | lock_detect.sv | lock on phase, loss of lock on phase, a stalled count or a deviating count, deviation flag of each ratio |
 | monitor | monitor.sv | ring/8 count over 256 reference cycles, deviation from 32N, stalled count |
 | weight_divider | weight_divider.sv | tracking weights of every ratio, one quotient bit a cycle |
+| clock_gate | clock_gate.sv | the kit's integrated clock gate sg13g2_lgcp_1, instantiated by hand |
 | synchronizer | synchronizer.sv | two-flop synchronizer for `wide` and `above` |
 
 ## Ports of reimon_logic
@@ -49,11 +50,11 @@ The bus is synchronous to clk_ref. A write takes effect at the rising edge where
 | 0x0 | CONTROL | read/write | [0] enable, [1] calibrate, [2] clear_error, [3] skip_calibration, [4] self_test |
 | 0x1 | RATIO | read/write | [3:0] divide ratio |
 | 0x2 | STATUS | read | [0] lock, [1] cal_error, [2] deviation, [3] busy, [4] refused, [5] test_done, [6] outside |
-| 0x3 | COUNT | read | [11:0] count of the last complete monitor window |
+| 0x3 | COUNT | read | [11:0] count of the last complete monitor window, [15] count_valid |
 | 0x4 | VALID | read | bit N is set when ratio N (6 to 12) holds valid codes |
 | 0x5 | EDGE_INDEX | read/write | [3:0] self-test result shown at EDGE_COUNT, 2·band + limit (limit 0 at T0, 1 at T31) |
 | 0x6 to 0xC | CODES | read/write | at address N: [2:0] band, [7:3] tap, [11:8] trim, [15] valid (read only) |
-| 0xD | EDGE_COUNT | read | [11:0] self-test count selected by EDGE_INDEX |
+| 0xD | EDGE_COUNT | read | [9:0] band edge selected by EDGE_INDEX |
 | 0xE | GAIN_INDEX | read/write | [3:0] ratio N whose gain count is shown at GAIN |
 | 0xF | GAIN | read | [7:0] gain count d of ratio GAIN_INDEX, 0 for N outside 6 to 12 |
 
@@ -68,13 +69,14 @@ The bus is synchronous to clk_ref. A write takes effect at the rising edge where
 | lock | 64 consecutive comparisons under the lock window with no deviating monitor window since |
 | cal_error | a ratio failed calibration, or a write asked for a ratio without valid codes |
 | deviation | the last monitor window of the running ratio counted more than 2 away from 32N |
-| busy | start-up, calibration or loop closure in progress |
+| busy | start-up, calibration, self-test or loop closure in progress, cleared on the edge that closes the loop |
+| count_valid | COUNT holds a full window of the running ratio, counted after its loop closed |
 | refused | the last ratio or code write was refused, or a calibrate or self_test request came while the macro was not running |
 | test_done | a self-test has finished since the last one started |
 | outside | a ratio with valid codes has its stored tap outside the lock window T12 to T20 |
 | gain count d | the count at T(t+2) less the count at T(t−2) in the ratio's last passing calibration, saturating at 255 |
 
-A RATIO write is accepted while the macro is off if N lies in 6 to 12, and while it runs if ratio N also holds valid codes. Any other RATIO write, and a CODES write during start-up or calibration, is refused and sets `refused`. A refused write of a ratio whose codes are invalid also sets cal_error. A CODES write marks the ratio valid, makes the written tap the ratio's base tap with no tracking offset, and is used at the next loop closure of that ratio. It leaves the ratio's gain count as it was, which is 0 after reset.
+A RATIO write is accepted while the macro is off if N lies in 6 to 12, and while it runs if ratio N also holds valid codes. Any other RATIO write, a CODES write during start-up or calibration, and a CODES write of the running ratio while the loop is being closed or runs are refused and set `refused`. The running ratio's codes are refused because tracking would judge the running plate against the written tap and pass every step it then takes on to the other ratios. Its codes can be written after another ratio has been selected. A refused write of a ratio whose codes are invalid also sets cal_error. A CODES write marks the ratio valid, makes the written tap the ratio's base tap with no tracking offset, and is used at the next loop closure of that ratio. It leaves the ratio's gain count as it was, which is 0 after reset.
 
 ## Start-up
 
@@ -83,20 +85,22 @@ A RATIO write is accepted while the macro is off if N lies in 6 to 12, and while
 | bias | en_bias | 64 |
 | tap lead | en_reg, tap_en, tap_sel = T0 | 12 (the preset buffer needs tap_en 200 ns ahead of preset) |
 | soft start | preset, tap_sel stepping T0 to T16 | 16 a tap, 272 in all |
-| calibration | as below | about 16,600 |
+| calibration | as below | about 19,300 |
 | loop closure | as below | 176 |
 
 The regulator therefore starts with its reference at the bottom of the string, and vctrl walks up in 12 mV steps, so the ring supply rises without an inrush step.
 
 ## Calibration
 
-Every count in the calibration is one monitor window. The controller sets band and tap, holds the window in abort for 16 cycles while the preset settles, and takes the count at the end of the next window. A stopped mon_clk therefore returns a count of 0 and the calibration goes on.
+Every count in the calibration is one monitor window. The controller sets band and tap, holds the window in abort for 16 cycles while the preset settles, and takes the count at the end of the next window. A stopped mon_clk therefore returns a count of 0 and the calibration goes on. The controller keeps counts as 10 bits, saturating at 1023. The ring's highest frequency, 1125 MHz, counts 720.
+
+A calibration counts 68 windows when no pair needs a walk: 24 for the band scan, four for each ratio (limit, two gain taps and the charge) and 16 for the band edges.
 
 ### Band search
 
-Each band is counted at T12, T16 and T20, which is 24 windows for all ratios. For a ratio N with target count 32N, the controller then visits every (band, tap) pair in turn, one a cycle, and predicts its count by linear interpolation between the two nearest measured taps of that band, extrapolating outside T12 to T20. The pairs pass through two register stages, the first picking the band's counts and the second forming the prediction, so the multiply has a reference period to itself and the search of one ratio takes about 260 cycles.
+Each band is counted at T12, T16 and T20, band 0 first, which is 24 windows for all ratios. After a band's third count the controller sweeps that band for every ratio, one (ratio, tap) pair a cycle, 224 cycles in all, while the next band is being counted. Each tap's count is predicted by linear interpolation between the two nearest counted taps of the band, extrapolating outside T12 to T20. The prediction is kept in eighths of a count and built by adding the band's step per tap from T0 upward, so the sweep needs no multiplier, and it equals 8 times the T16 count at T16. The prediction and its error are registered once before the comparison with the ratio's best pair.
 
-A pair whose prediction lies within half a tap step of the target is a candidate. Candidates in the lock window T12 to T20, where the pass device keeps its headroom, rank above those outside it. Within each rank the pair with the tap nearest T16 wins, and between equal distances the smaller error. When no pair qualifies, the pair with the smallest error over the whole string is taken.
+A pair whose prediction lies within half a tap step of the target 32N is a candidate. Candidates in the lock window T12 to T20, where the pass device keeps its headroom, rank above those outside it. Within each rank the pair with the tap nearest T16 wins, and between equal distances the smaller error. When no pair qualifies, the pair with the smallest error over the whole string is taken. Each ratio keeps only its best pair so far (rank, error, band, tap and the target's side of the band's T16 count), 27 bits, and no band's counts outlive the next band's scan. Every ratio sees the pairs in the same order as a search over all bands at once, band 0 first and T0 first, so the stored pair is the same.
 
 A pair from the window is stored as predicted. Any other pair rests on an extrapolation, so it is counted at its own tap first. The controller then counts one tap at a time toward the target until the count crosses it, at the end of the string, or when the count stops moving toward the target (a count of 0 included), and keeps the counted tap nearer the target. A stored tap outside the window sets `outside` in STATUS and is not an error in itself.
 
@@ -108,85 +112,13 @@ The filter is preset to two taps four steps apart around the chosen tap (T(t−2
 
 The wanted rise is N·122/16 counts (RISE_PER_RATIO), the mean rise per unit of N that code 8 gives at the central lock points of the typical block data. The wanted current against code 8 is the wanted rise over the measured rise, and it is compared with the 15 geometric means of adjacent code currents (from the pump's stage ratios 14/13, 15/13, 4/3 and 16/9, in units of 1/1024). The code is the number of means that it exceeds. A wanted current more than half a step beyond code 0 or code 15 fails the ratio.
 
-### Results and errors
+### Band edges
 
-A ratio that passes stores its band, tap, trim and gain count, clears its tracking offset and is marked valid. A ratio that fails is marked invalid, sets the sticky cal_error, and keeps its previous codes. At the end the selected ratio is loaded and the loop closed, on its kept codes if it failed.
+After the last ratio every band is counted at T0 and then at T31, band 0 first (16 windows), into the band-edge store, 16 counts of 10 bits at index 2·band + limit. The self-test counts the same 16 windows into the same store. The store is the only count kept after a calibration. The self-test must report every band at both control limits, and tracking's band moves need the step between neighbouring bands, which the two limits give at both ends of the string, so one store of 160 bits serves both. The store of every scan count that it replaces held 288 bits.
 
-## Self-test
+### Results
 
-A self_test request while running opens the loop and counts each band preset at T0 and then at T31, band 0 first, one window each (16 windows, about 4,400 cycles). The counts are read through EDGE_INDEX and EDGE_COUNT, where a count of 32·N stands for N·50 MHz. They share the store of the band search, so they stay valid until the next calibration, which clears test_done. The loop then closes again on the running ratio. The trim codes of the last calibration are read from the CODES registers.
-
-## Loop closure and ratio change
-
-A ratio write while running, and the end of a calibration, run the same sequence.
-
-1. The window is aborted, the loop opened (restart and rst high), the ratio's band, trim, tap and N loaded, and the filter preset for 16 cycles.
-2. preset falls, and the loop stays open for 4 more cycles. The preset switch on vctrl leaves its channel charge on C2 (about 6 mV at the slow corner, which the loop bench's settling run showed as about 300 ps of extra phase error in the first comparisons), and in those cycles it spreads into C1 through R.
-3. restart falls on a rising edge of clk_ref, and rst falls on the next falling edge. The divider's first feedback edge comes N ring cycles after its release, close to the next reference edge, so the PFD's first comparison pairs those two edges. A reset released with the restart still held would let the reference set up with no feedback edge to clear it, and the loop would start a cycle off.
-4. The monitor window stays in abort for 160 cycles (3.2 us) after closure and then runs continuously, locked or not.
-
-Since every write aborts the running window, a ratio change never shows as a deviation. From the write's clock edge to the edge on which restart falls is PRESET_CYCLES + FLOAT_CYCLES + 2 = 22 cycles, which `closure_cycles()` in `model/sequence.py` reads from the controller's parameters and the bench measures at every ratio change. lock falls on the edge after the write.
-
-## Lock
-
-`wide` and `above` pass through two-flop synchronizers. The lock detector counts consecutive cycles with `wide` low while the loop is closed, and any high cycle restarts the count. Lock is declared at 64 cycles and lost on the first high `wide`. A wide comparison on a reference edge therefore drops lock on the third edge after it, and the last wide comparison of a disturbance is followed by lock on the 67th edge. The lock output is a flip-flop.
-
-The lock-window cell changes `wide` only when a comparison ends, so a comparison that never ends leaves it low. For a dead ring the monitor therefore also watches its synchronised Gray count, and when the count has not changed for three reference cycles it reports a stalled count, which restarts the lock count like a wide comparison. A ring at 300 MHz moves the count at least every other cycle, and any ring below about 133 MHz is reported as stalled. A ring that stops while locked drops lock within 6 cycles in the bench. A single lost feedback edge ends its comparison a reference period later, which reads as wide. A divider that stops for good while the ring runs is not seen this way: the pump then drives the ring to its limit, and lock falls when the monitor window counts it, at most one window (5.12 us) later.
-
-Each ratio has its own deviation flag. A monitor window of the running loop sets or clears the flag of the ratio it counted, and lock is held off while the running ratio's flag is set. Loop closures, ratio writes and calibrations leave the flags alone, so after a bad count lock returns only after a good window of that ratio, whatever is written meanwhile. Reset clears every flag.
-
-## Tap tracking
-
-While locked, the comparator probes the half-step points either side of the running ratio's stored tap k, alternating once a monitor window. An up probe sets tap_sel = k and asks whether the plate lies above k + 1/2, and a down probe sets tap_sel = k − 1 and asks whether it lies above k − 1/2. At the end of the window an up probe with `above` high moves the stored tap to k + 1 (not beyond T31), and a down probe with `above` low moves it to k − 1 (not below T0), so the tap settles on the one nearest the plate. The first window after lock only sets the comparator.
-
-Each ratio keeps a base tap and a signed offset in sixteenths of a tap, and its stored tap is the base plus floor((offset + 8)/16), held to T0 to T31. Calibration and CODES writes set the base and clear the offset. When a ratio's loop closes, its stored tap as it stands becomes its base and its offset is cleared, and its own moves then step the base.
-
-Every other ratio j with valid codes follows each move s = ±1 of the running ratio r. Its offset changes by s·q_j, saturating at ±496, where
-
-q_j = round(16·N_j·d_r / (N_r·d_j)), rounded half up, at most 63, and 16 when d_j = 0.
-
-The weights are worked out by a serial divider (`weight_divider`) in the first 56 cycles after each loop closure, while the window is still held. `tests/test_logic_weights.py` checks its 4,445 weights from 635 sets of gain counts, corners and random ones, against the rounding rule. Since every tap of the lock window is one step (10.865 mV at nominal vref) and a count is 32N at its target, d/N is a ratio's relative gain per tap, and q_j converts a step of r into the taps that j needs for the same fractional drift. A ratio whose codes were written over the bus has d = 0 until it is calibrated. It then follows every step one for one, and while it runs the ratios with a gain count do not follow at all.
-
-## Timing constraints
-
-`logic/reimon_logic.sdc` constrains clk_ref at 20 ns and mon_clk at 7.1 ns. The ring bench's range_high at the fast corner and −40 C is 1125 MHz, and mon_clk is the ring divided by 8. The Gray count into the reference domain is bounded by a maximum delay of one mon_clk period rather than cut, so its bits always arrive within one count of each other. Paths from the reference domain into the counter (its reset) are false, as are `above`, `wide` and `rst_n`, which reach flip-flops through synchronizers only. The bus ports carry 5 ns of input and output delay and the macro controls 2 ns of output delay.
-
-## Testbench
-
-`python3 -m benches.logic` builds the logic with Icarus and runs the cocotb cases of `benches/logic_cases.py` against the plant of `model/plant.py`. The plant steps once a reference cycle. It integrates the pump into the series R and C1 with C2 exactly between detector events, runs the divider and the tri-state PFD as event models with rst, and gives mon_clk from each band's curve against vctrl, `above` from the plate against the midpoint of two taps and `wide` from the last pulse width. Since the plant has run the whole reference cycle by the falling edge, `wide` and `above` are driven then, half a cycle after the comparisons they report. Its block data are in `tests/cases/plant_typical.toml` (R = 4.5 kOhm, C1 = 140 pF, C2 = 2.8 pF, 8.115 uA at code 8, bands 15 % apart from 282 MHz at mid string, about 2.6 GHz/V at 600 MHz). The tracking cases use a variant whose relative gain falls 4 % a band, so band 0 has 1.23 times the gain of band 5, as the ring bench found between 300 and 600 MHz at the slow corner and −40 C (6.14 and 4.98 per volt). Its taps are the string's fixed voltages at nominal vref, T0 = 0.4632 V and 10.865 mV steps to T22, then 3.884 mV steps to T31 = 0.7372 V, and the ring's gain points lie at the vreg of T0, mid string and T31.
-
-| Case | Passes when |
-|---|---|
-| reset_unknowns | no output and no register read is x or z during and after reset |
-| calibration | ratio and code writes refused while it runs, no error, outside clear, every ratio valid at the most central pair within half a tap step of its target (band and tap equal), preset within 3 % of N·50 MHz, trim within 1 of the nearest code, every trim charge exactly CHARGE_CYCLES reference periods as the plant's pump sees it, then lock |
-| ratio_changes | all 42 changes, each at a random point of a window (seed 20261221), lock low on the edge after the write and back within 400 cycles, no deviation, every count within 1 of 32N, rst released half a cycle after restart at every closure, write to restart release equal to `closure_cycles()` at every change, ratio 13 refused |
-| frequency_error | a 2 % error of mon_clk (both signs, N = 6 and 12) is flagged within two windows and drops lock, and lock returns only after a good window |
-| count_error_rewrite | at N = 9 a 2 % count error is flagged, N = 9 is written again with the error still there, lock stays low for the next three windows, and returns after a good window once the error is gone |
-| dead_ring | the ring stops while locked at N = 10, and lock falls within 8 cycles |
-| lost_feedback_edge | one feedback edge is lost while locked at N = 10, and lock falls within 5 cycles |
-| phase_kick | a 3 ns delay of the feedback edges while locked at N = 8: lock falls within 3 cycles of the first wide comparison, rises exactly LOCK_CYCLES + 3 cycles after the last one, and changes once each way |
-| tap_tracking_slow, tap_tracking_fast | on a plant whose relative gain falls 4 % a band, a calibration at N = 12, then the ring slowed by 10 % or sped up by 12 %: every gain count is stored, the running tap moves one way one step at a time and ends on the tap nearest the plate, every other ratio's tap equals the tracking rule worked out from the stored gain counts and the running ratio's moves, and ratio 11 presets within one tap of its nearest |
-| self_test | every self-test count within 2 counts or 0.5 % of the plant's band edge, test_done set, and lock again at the running ratio |
-| power_down | enable cleared while locked switches every block off and keeps the codes, and enable with skip_calibration relocks at the same ratio |
-| beyond_band7_high, beyond_band0_low | with the ring scaled so that band 7 at T31 lies 3 % under 600 MHz (or band 0 at T0 3 % over 300 MHz), the recalibration raises the error, fails N = 12 (or 6) at the limit check, keeps its codes and refuses its write |
-| mon_clk_dead, mon_clk_stops | with mon_clk absent, or stopping in the eleventh window of the recalibration, every ratio fails at the limit check and keeps its codes |
-| unit_current_below_span, unit_current_above_span | with the pump's unit current scaled by 0.4 or 2.5, beyond the trim span, every ratio fails at the trim and keeps its codes |
-| tap_outside_window | with the ring scaled so that band 7 reaches 600 MHz at T21.3, the recalibration stores N = 12 at band 7 on the tap nearest 600 MHz, sets outside, raises no error, and keeps every other ratio in the window |
-| unit_current_low, unit_current_high | with the pump's unit current scaled by 0.68 or 1.57, no error and every trim within 1 of the nearest code (13 and 2) |
-
-The failure cases start from good codes loaded over the bus, run at N = 8, change the plant and write `calibrate`. The bench reads which check failed each ratio from the controller's state. The bench prints the figures below and lists each failed case as a miss. A missing simulator, a crash or a missing results file fails the run.
-
-| Figure | Meaning |
-|---|---|
-| failed_tests | cocotb cases that failed |
-| cal_error_missed | failure cases that raised no calibration error or left a failing ratio valid |
-| unknown_outputs | outputs found x or z after reset |
-| monitor_ratio_errors | ratios with a count of the running loop more than 1 from 32N, or with none |
-| flag_windows | windows, counted from the one in which the 2 % error starts, until the flag |
-
-## Results
-
-`signoff sim signoff/reimon.toml logic --corner typical` ran the 21 cases in 77 s of CPU time.
+`signoff sim signoff/reimon.toml logic --corner typical` at REVISION ran the 24 cases in WALL s of wall time.
 
 | Figure | Value |
 |---|---|
@@ -196,12 +128,24 @@ The failure cases start from good codes loaded over the bus, run at N = 8, chang
 | monitor_ratio_errors | 0 |
 | flag_windows | 2 |
 
-The calibration stored the most central pair of every ratio, with every preset within 2.3 % of its target and trim 8 at the typical plant, and trims 13 to 14 and 1 to 2 with the unit current at 0.68 and 1.57. Every trim charge lasted 960 ns as the plant's pump saw it. After a ratio change lock came 86 to 128 cycles after the write, and restart fell 22 cycles after it at every change. With the ring scaled so that band 7 reaches 600 MHz at T21.3, N = 12 was stored at band 7, T21 (1.25 % under its target) with outside set. A 3 ns phase kick gave six wide comparisons, and lock fell 3 cycles after the first and rose 67 after the last. A lost feedback edge gave three wide comparisons and dropped lock 4 cycles later, and a stopped ring dropped it after 6. On the tracking plant the gain counts ran from 36 at N = 6 to 58 at N = 12, so with N = 12 running the weights were 13 to 15. After the ring slowed by 10 % the running tap moved three steps to T20 with the plate at T19.85, and after it sped up by 12 % three steps to T14 with the plate at T14.04. N = 6 then followed two steps where a common shift would have given three, as the rule asks. A 2 % error at N = 6 is flagged in the second window when it starts late in the first, since a part window then counts less than 3 away from 32N.
+The calibration stored the most central pair of every ratio, the same pairs as the search over a store of every count, with every preset within 2.3 % of its target and trim 8 at the typical plant, and trims 13 to 14 and 1 to 2 with the unit current at 0.68 and 1.57. Every trim charge lasted 960 ns as the plant's pump saw it. After a ratio change lock came 86 to 128 cycles after the write, and restart fell 22 cycles after it at every change. After the write of N = 12 at N = 6, busy was clear at the first STATUS read after closure, 93 cycles before lock, and the first window counted 384. With the ring stopped, the write of N = 10 counted 0 and raised the flag. A CODES write of band 3, T12 to N = 8 running on band 2, T17 was refused and N = 8 stayed on band 2, T17. With the ring scaled so that band 7 reaches 600 MHz at T21.3, N = 12 was stored at band 7, T21 (1.25 % under its target) with outside set. A 3 ns phase kick gave six wide comparisons, and lock fell 3 cycles after the first and rose 67 after the last. A lost feedback edge gave three wide comparisons and dropped lock 4 cycles later, and a stopped ring dropped it after 6. On the tracking plant the gain counts ran from 36 at N = 6 to 58 at N = 12, so with N = 12 running the weights were 13 to 15. After the ring slowed by 10 % the running tap moved three steps to T20 with the plate at T19.85, and after it sped up by 12 % three steps to T14 with the plate at T14.04. N = 6 then followed two steps where a common shift would have given three, as the rule asks. The band edges at the typical plant ran from 85 (band 0, T0) to 727 (band 7, T31). A 2 % error at N = 6 is flagged in the second window when it starts late in the first, since a part window then counts less than 3 away from 32N.
 
-`make synth` reads the sources with yosys `read_slang`, runs a generic `synth`, and fails on any latch. It gives 10,532 generic cells with 1,006 flip-flops and no latch.
+Each planted logic fault, applied to a copy, fails the bench at b757162:
 
-`make timing` maps the logic onto the kit's slow cells (1.08 V, 125 C) and runs OpenSTA with the SDC and a 5 % derate, without wires or buffer trees. The worst setup slack is 4.88 ns in the mon_clk domain (the counter's increment), 6.56 ns on the Gray bus against its 7.1 ns bound, 8.30 ns between clk_ref flip-flops and 7.62 ns to the `rst` output. The worst hold slack is 0.28 ns. The recovery of the reset net is not checked there, because one flip-flop drives every reset pin until the flow buffers it.
+| Fault | Cases that fail |
+|---|---|
+| lock_cycles_48 | phase_kick |
+| stall_threshold_4 | dead_ring |
+| lock_ignores_wide | lost_feedback_edge, phase_kick |
+| search_not_central | calibration, tap_outside_window, unit_current_low, unit_current_high |
+| tap_tracking_own_ratio | tap_tracking_slow, tap_tracking_fast |
+
+`make synth` reads the kit's Liberty as black boxes and the sources with yosys `read_slang`, runs a generic `synth`, and fails on any latch. At b757162 it gives 8,990 generic cells with 1,017 flip-flops, two sg13g2_lgcp_1 and no latch.
+
+Mapped onto the kit's typical cells (yosys `synth`, `dfflibmap`, `abc` and `stat -liberty` on the 1.2 V, 25 C Liberty), the logic of b757162 takes 7,957 cells on 117,872 um² with 1,017 flip-flops, against 8,772 cells on 126,427 um² with 1,006 flip-flops for the store of every count (caca80e). The flip-flops are about level, because the best pair of each ratio (182 bits) and the band edges (160 bits) together outweigh the 288-bit store, and the area falls by 7 %. Most of the saving is in power rather than area: 657 of the flip-flops are clocked only while calibrating or working out weights.
+
+`make timing` maps the logic onto the kit's slow cells (1.08 V, 125 C) and runs OpenSTA with the SDC and a 5 % derate, without wires or buffer trees. At b757162 the worst setup slack is 4.84 ns in the mon_clk domain (the counter's increment) and 6.56 ns on the Gray bus against its 7.1 ns bound. The worst hold slack is 0.28 ns. The recovery of the reset net is not checked there, because one flip-flop drives every reset pin until the flow buffers it.
 
 ## Not built
 
-The OpenROAD flow of the logic is not part of this document, and the logic has not been through it.
+The OpenROAD flow of the logic is not part of this document. The area has not reached a third of the earlier logic's.
