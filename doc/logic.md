@@ -118,7 +118,7 @@ After the last ratio every band is counted at T0 and then at T31, band 0 first (
 
 ### Results
 
-`signoff sim signoff/reimon.toml logic --corner typical` at REVISION ran the 24 cases in WALL s of wall time.
+`signoff sim signoff/reimon.toml logic --corner typical` at 5e0b855 ran the 24 cases in 92 s of wall time (the earlier logic's 21 cases took 65 s on the same machine).
 
 | Figure | Value |
 |---|---|
