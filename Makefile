@@ -4,7 +4,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test check gds extracted layout-plot loop ring pump preset divider pfdstart regulator lockwindow ripple pfdcp monitor model logic synth timing signoff loop-behavioural whole-loop
+.PHONY: setup test check gds extracted layout-plot loop ring pump preset divider pfdstart regulator lockwindow ripple pfdcp monitor model logic synth timing signoff loop-behavioural whole-loop flow logic-sources
 
 $(PYTHON): requirements.txt
 	python3 -m venv $(VENV)
@@ -30,6 +30,13 @@ synth:
 	mkdir -p build/synth
 	yosys -q -l build/synth/yosys.log -p "read_slang $(LOGIC_SOURCES) --top reimon_logic; synth -top reimon_logic; check -assert; select -assert-none t:\$$dlatch t:\$$adlatch t:\$$dlatchsr t:\$$_DLATCH_* t:\$$_DLATCHSR_*; stat" 
 	@echo "synthesis: no latches"
+
+logic-sources:
+	@echo $(LOGIC_SOURCES)
+
+# the logic through the kit's OpenROAD flow, slow and fast corners, in build/flow
+flow:
+	flow/run.sh build/flow
 
 # The logic mapped onto the kit's slow cells (1.08 V, 125 C) and timed against its SDC with a 5 % derate.
 # There are no wires and no buffer trees, so the reset net's recovery is not meaningful here.

@@ -7,12 +7,18 @@ create_clock -name mon_clk -period 7.1 [get_ports mon_clk]
 
 # Gray count into the reference domain
 # The bus is bounded rather than cut, so that the bits arrive within one mon_clk period of
-# each other and the snapshot is never more than one count off.
-set_max_delay 7.1 -from [get_clocks mon_clk] -to [get_clocks clk_ref]
+# each other and the snapshot is never more than one count off. The bound ignores clock
+# latency, since the two clocks have no phase relation that a tree could shift.
+set_max_delay 7.1 -ignore_clock_latency -from [get_clocks mon_clk] -to [get_clocks clk_ref]
 
 # The counter's reset is released without a mon_clk synchroniser. The first increment after
 # release changes one bit, so a late release costs one count at most.
 set_false_path -from [get_clocks clk_ref] -to [get_clocks mon_clk]
+
+# The clocks are asynchronous, so no hold check between them means anything, and a checked
+# one makes the flow pad the Gray bus with hold cells.
+set_false_path -hold -from [get_clocks mon_clk] -to [get_clocks clk_ref]
+set_false_path -hold -from [get_clocks clk_ref] -to [get_clocks mon_clk]
 
 # asynchronous inputs, each behind a two-flop synchroniser
 set_false_path -from [get_ports {above wide}]
@@ -27,3 +33,7 @@ set_output_delay 2.0 -clock clk_ref [get_ports {en_bias en_reg en_cp trim[*] tap
 
 set_load 0.02 [all_outputs]
 set_input_transition 0.2 [all_inputs]
+
+# 5 % derate, early and late
+set_timing_derate -late 1.05
+set_timing_derate -early 0.95

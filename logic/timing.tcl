@@ -7,10 +7,6 @@ read_verilog $::env(NETLIST)
 link_design reimon_logic
 read_sdc [file join [file dirname [info script]] reimon_logic.sdc]
 
-# 5 % derate, no wires
-set_timing_derate -late 1.05
-set_timing_derate -early 0.95
-
 report_checks -path_delay max -group_path_count 3 -digits 3
 report_checks -path_delay min -digits 3
 report_worst_slack -max -digits 3
