@@ -27,8 +27,14 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(REIMON_ROOT)/flow/post_cts.tcl
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
-export CTS_BUF_LIST = sg13g2_buf_1 sg13g2_buf_2 sg13g2_buf_4
+export CTS_BUF_LIST = sg13g2_buf_1 sg13g2_buf_2
 export HOLD_SLACK_MARGIN = 0.1
+
+# The flow's own arguments, and no dummy loads. These balance the tree's branches at a cost in
+# power, and the skew stayed at 0.2 ns without them.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
+    -distance_between_buffers $(CTS_BUF_DISTANCE) -sink_clustering_size $(CTS_CLUSTER_SIZE) \
+    -buf_list {$(CTS_BUF_LIST)} -dont_use_dummy_load
 
 # routing
 export MAKE_TRACKS = $(REIMON_ROOT)/flow/make_tracks.tcl

@@ -21,13 +21,36 @@ report_checks -path_delay min -scenes fast -digits 3
 report_checks -path_delay max -from [get_clocks mon_clk] -to [get_clocks clk_ref] -scenes slow -digits 3
 report_check_types -max_slew -max_capacitance -max_fanout -violators
 
+# gray bus
+# Cells between a mon_clk register's output and a clk_ref register's input, on every endpoint
+# of the crossing.
+set gray_paths 0
+set gray_cells [dict create]
+foreach path_end [find_timing_paths -from [get_clocks mon_clk] -to [get_clocks clk_ref] \
+        -path_delay max -group_path_count 1000 -endpoint_path_count 1] {
+    incr gray_paths
+    set data {}
+    foreach pin [lreverse [[$path_end path] pins]] {
+        if {[get_property $pin is_register_clock]} {
+            set data {}
+        } else {
+            lappend data $pin
+        }
+    }
+    foreach pin [lrange $data 1 end-1] {
+        dict set gray_cells [get_full_name [$pin instance]] 1
+    }
+}
+puts "gray_bus_paths = $gray_paths"
+puts "gray_bus_cells = [dict size $gray_cells]"
+
 # antennas
 puts "antenna_violations = [check_antennas]"
 
 # cells
 set block [ord::get_db_block]
-set counts [dict create cells 0 flip_flops 0 clock_gates 0 clock_buffers 0 hold_cells 0 \
-    antenna_diodes 0 taps 0 fill 0]
+set counts [dict create cells 0 flip_flops 0 clock_gates 0 clock_buffers 0 clock_loads 0 \
+    hold_cells 0 antenna_diodes 0 taps 0 fill 0]
 set area 0.0
 set micron [$block getDbUnitsPerMicron]
 set hold_places {}
@@ -52,8 +75,10 @@ foreach inst [$block getInsts] {
         dict incr counts flip_flops
     } elseif {[string match sg13g2_*gcp* $master_name]} {
         dict incr counts clock_gates
-    } elseif {[string match clkbuf_* $name] || [string match clkload* $name]} {
+    } elseif {[string match clkbuf* $name]} {
         dict incr counts clock_buffers
+    } elseif {[string match clkload* $name]} {
+        dict incr counts clock_loads
     } elseif {[string match hold* $name]} {
         dict incr counts hold_cells
         foreach iterm [$inst getITerms] {
