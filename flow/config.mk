@@ -14,7 +14,7 @@ export TYP_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib
 export LIB_FILES = $(TYP_LIB_FILES)
 
 # The platform appends its do-not-use list to ours, so the list is overridden whole. It leaves
-# out sg13g2_lgcp_1, which the RTL instantiates by hand to gate the calibration's clock.
+# out sg13g2_lgcp_1, the kit's clock gate, which the RTL instantiates by hand.
 override export DONT_USE_CELLS = sg13g2_sighold sg13g2_slgcp_1 sg13g2_dfrbp_2
 
 # floorplan and placement

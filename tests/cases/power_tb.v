@@ -128,6 +128,10 @@ module power_tb;
             $dumpvars(0, dut);
             repeat (2048) @(posedge clk_ref);
             $display("power_tb: running for 2048 cycles, lock %b, tap %0d", lock, tap_sel);
+            if (lock !== 1'b1) begin
+                $display("power_tb: lock lost while running");
+                $finish;
+            end
         end else if (mode == "calibration") begin
             write_register(4'h0, 16'h0003);
             $dumpvars(0, dut);
@@ -138,6 +142,10 @@ module power_tb;
             @(negedge clk_ref);
             @(negedge clk_ref);
             $display("power_tb: calibration for %0d cycles, cal_error %b, valid %b", cycles, cal_error, rdata[12:6]);
+            if (cal_error !== 1'b0 || rdata[12:6] !== 7'h7f) begin
+                $display("power_tb: calibration failed");
+                $finish;
+            end
         end else begin
             $display("power_tb: unknown mode %0s", mode);
             $finish;

@@ -86,6 +86,7 @@ The project needs the tools of the `chip` machine image on PATH: ngspice 45 with
 |---|---|
 | `make loop` | sets up the Python environment and runs the loop bench at the typical corner: calibration, the settling run and ten cycles of the whole transistor deck started in lock, printing their figures (about half an hour of CPU) |
 | `make check` | the unit tests, the core's GDS and merged extraction, then `signoff run signoff/vco_core.toml` and `signoff run signoff/reimon.toml` whole; fails unless each verdict is SIGNOFF PASS or SIGNOFF OPEN (this is what `.ci/run` calls; in fresh clones with an empty HOME on 8 cores, 53 minutes and 272 minutes of CPU for revision e431c90, and 67 minutes and 356 minutes of CPU for 05f16a3, whose figures were the same in every row, so the machine's speed, not the work, moved the time) |
+| `make flow` | takes the logic through the kit's stock OpenROAD flow (`flow/run.sh`, platform ihp-sg13g2, slow and fast corners) in `build/flow`, up to the routed design and its parasitics; `signoff sim signoff/reimon.toml flow --corner typical` runs it and prints slack, violations, power and cells (Logic, section OpenROAD flow) |
 | `make gds` | writes the drawn vco_core to `build/gds/vco_core.gds` from `layout/vco_core.py` |
 | `make extracted` | extracts the drawn vco_core with `signoff extract` and merges its fingers into `build/extracted/vco_core_merged.spice`, the netlist that the macro's benches simulate |
 
@@ -98,7 +99,8 @@ Other targets run one bench at one corner (`make ring CORNER=slow`, also `pump`,
 | `analog/` | one leaf cell a file, and `pll.sp`, the analog macro that the benches include |
 | `logic/` | the synthesisable SystemVerilog: sequencer and calibrations, lock detection, the monitor counter and the register block |
 | `model/` | the sampled loop model, its block measurements, the calibration that mirrors the logic, the jitter estimate, and the logic bench's plant |
-| `benches/` | plain ngspice decks (`ring`, `pump`, `preset`, `regulator`, `lockwindow`) and command benches (`divider`, `pfdstart`, `loop`, `ripple`, `pfdcp`, `monitor`, `logic`), with the bench sources, the loop bench's variants of the macro, and the behavioural cells with their loop deck |
+| `benches/` | plain ngspice decks (`ring`, `pump`, `preset`, `regulator`, `lockwindow`) and command benches (`divider`, `pfdstart`, `loop`, `ripple`, `pfdcp`, `monitor`, `logic`, `flow`), with the bench sources, the loop bench's variants of the macro, and the behavioural cells with their loop deck |
+| `flow/` | the logic's configuration for the kit's OpenROAD flow, its run script, the step after the clock tree, the routing tracks, and the report and power scripts of the flow bench |
 | `reimon/` | the deck runner, the waveform measurements, tone and spread measurements and the count-to-frequency script |
 | `layout/` | the layout script of vco_core, its plan-view script and the finger merge of its extracted netlist |
 | `signoff/` | the configurations `reimon.toml` and `vco_core.toml`, the locked limits and the pending list |

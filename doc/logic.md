@@ -149,7 +149,7 @@ The weights are worked out by a serial divider (`weight_divider`) in the first 5
 
 ## Timing constraints
 
-`logic/reimon_logic.sdc` constrains clk_ref at 20 ns and mon_clk at 7.1 ns. The ring bench's range_high at the fast corner and −40 C is 1125 MHz, and mon_clk is the ring divided by 8. The Gray count into the reference domain is bounded by a maximum delay of one mon_clk period rather than cut, so its bits always arrive within one count of each other. Paths from the reference domain into the counter (its reset) are false, as are `above`, `wide` and `rst_n`, which reach flip-flops through synchronizers only. The bus ports carry 5 ns of input and output delay and the macro controls 2 ns of output delay.
+`logic/reimon_logic.sdc` constrains clk_ref at 20 ns and mon_clk at 7.1 ns. The ring bench's range_high at the fast corner and −40 C is 1125 MHz, and mon_clk is the ring divided by 8. The Gray count into the reference domain is bounded by a maximum delay of one mon_clk period rather than cut, so its bits always arrive within one count of each other. The bound ignores clock latency, since the two clocks have no phase relation for a clock tree to shift. Hold is not checked between the two clocks in either direction, so the flow adds no delay cells to the Gray bus. Paths from the reference domain into the counter (its reset) are false, as are `above`, `wide` and `rst_n`, which reach flip-flops through synchronizers only. The bus ports carry 5 ns of input and output delay and the macro controls 2 ns of output delay. The SDC also sets the 5 % derate, early and late, so that every tool that reads it times with the derate.
 
 ## Testbench
 
