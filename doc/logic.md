@@ -202,6 +202,65 @@ The calibration stored the most central pair of every ratio, with every preset w
 
 `make timing` maps the logic onto the kit's slow cells (1.08 V, 125 C) and runs OpenSTA with the SDC and a 5 % derate, without wires or buffer trees. The worst setup slack is 4.88 ns in the mon_clk domain (the counter's increment), 6.56 ns on the Gray bus against its 7.1 ns bound, 8.30 ns between clk_ref flip-flops and 7.62 ns to the `rst` output. The worst hold slack is 0.28 ns. The recovery of the reset net is not checked there, because one flip-flop drives every reset pin until the flow buffers it.
 
-## Not built
+## OpenROAD flow
 
-The OpenROAD flow of the logic is not part of this document, and the logic has not been through it.
+`flow/run.sh` takes the logic through the kit's stock OpenROAD flow (`$FLOW_HOME`, platform ihp-sg13g2) in a run folder outside the sources, `build/flow` by default (`make flow`). It stops after the flow's final report, with the routed design, its netlist and its extracted parasitics, and writes no GDS. The sources are the Makefile's LOGIC_SOURCES, which the flow reads through its slang front end (SYNTH_HDL_FRONTEND = slang), the same read_slang that `make synth` uses. Each run starts from an empty folder, since the flow's own dependencies see neither the SDC nor its configuration.
+
+| Setting | Value |
+|---|---|
+| corners | the kit's sg13g2_stdcell Liberty at slow (1.08 V, 125 C) and fast (1.32 V, −40 C), both repaired, and typical for synthesis |
+| derate | 5 %, early and late, from the SDC, which every step reads |
+| floorplan | 50 % of the core in cells, placement density 0.62 |
+| clock tree | sg13g2_buf_1 and sg13g2_buf_2, clusters of at most 8 sinks, 100 um between buffers, no dummy loads |
+| repair after the clock tree | the flow's own step skipped, and `flow/post_cts.tcl` reads the SDC again with the tree built, repairs setup and hold with a hold margin of 0.1 ns, and legalises |
+| routing tracks | 0.48 um in x and 0.42 um in y on Metal1 to Metal5 |
+| global routing | layer adjustment 0.3 on Metal2 to Metal5 |
+| fill cells | sg13g2_fill_1, _2, _4 and _8, no decap cells |
+| do-not-use cells | the platform's list without sg13g2_lgcp_1, so that a clock gate instantiated in the RTL stays |
+| seed | OR_SEED 20261221 |
+
+Liberty's fanout limit of 8 binds the clock tree as it binds the data nets, which sets the cluster size. Hand runs of the clock-tree step on revision 7d50605, timed with placement parasitics at typical, gave 1.09 mW in the clock tree with the flow's default tree of sg13g2_buf_4 and dummy loads, and 0.75 mW with the two smallest buffers and no dummy loads, with the skew at 0.2 ns either way. The worst clock-pin slew rose from 90 to 149 ps at typical.
+
+### Flow bench
+
+`python3 -m benches.flow` runs the flow in `$SIGNOFF_DIR` (or `build/flow`), then reads the result. Timing loads both Liberty corners, the SDC with propagated clocks, and the parasitics that the flow extracted from the routed design. Violations are the detailed router's count from its final report, which must agree with the count in its log, plus the nets that `check_antennas` finds on the final design. The bench fails when the flow fails or a report, a figure or a summary line is missing.
+
+Power is taken at the typical library on the routed netlist with its extracted parasitics, with clk_ref at 50 MHz and mon_clk at 75 MHz (600 MHz over 8). Its switching activity comes from a zero-delay simulation of the routed netlist in Icarus with the kit's cell models, driven by `tests/cases/power_tb.v`. Icarus cannot parse the models' specify blocks, so the bench simulates a run-time copy without them. The testbench stands in for the macro. Its ring runs at 282 MHz times 1.15 a band at T16 and moves 4.5 % a tap, and with the loop closed it runs at N times 50 MHz with the C1 plate at that frequency's tap. The pump raises the plate by 0.11 of a tap a cycle at trim 8 during the gain trim's charge, `wide` is high for the first 20 cycles after each closure, and `above` tells whether the plate lies above the half-step over the selected tap. Each run writes the codes of N = 12, closes the loop without calibration, waits for lock and two more windows, and then records one of two modes. Apart from the calibrate write, the bus holds the STATUS address with no writes.
+
+| Mode | Recorded stretch |
+|---|---|
+| running | 2048 reference cycles (eight monitor windows) locked at N = 12, with tap tracking |
+| calibration | from a calibrate write to the end of busy, which must end with every ratio valid and no error |
+
+power_mw is the larger of the two modes. A simulation without delays has no glitches, so combinational power is the functional part only. The clock nets take their activity from the clocks, and the antenna diodes' pins are the only ones without recorded activity. The figure with OpenSTA's default activity, without a simulation, is printed beside them for comparison.
+
+| Figure | Meaning |
+|---|---|
+| setup_slack_ns, hold_slack_ns | worst slack of the slow and fast corners, 5 % derate, after routing with extracted parasitics |
+| violations | detailed routing violations plus antenna violations after the flow |
+| power_mw | the larger of power_running_mw and power_calibration_mw |
+| power_running_mw, power_calibration_mw | total power in each mode, with its sequential, combinational and clock groups |
+| power_default_activity_mw | total power with OpenSTA's default activity |
+| cells, cell_area_um2 | instances and their area, without fill |
+| flip_flops, clock_gates, clock_buffers, clock_loads, hold_cells | instances of each kind among the cells |
+| gray_bus_paths, gray_bus_cells | endpoints of the Gray bus, and cells between its mon_clk and clk_ref registers |
+| flow_minutes | wall time of the flow |
+
+### Flow results
+
+`signoff sim signoff/reimon.toml flow --corner typical` on revision c679678, on 3 cores (NUM_CORES=3), took 17.6 minutes of wall time and 44 minutes of CPU. The flow itself took 17.0 minutes, of which detailed routing took 13.3, global routing 1.2 and synthesis 0.5. Two runs of the same configuration gave the same figures.
+
+| Figure | Value |
+|---|---|
+| setup_slack_ns | 4.30 (slow; fast 6.00) |
+| hold_slack_ns | 0.097 (fast; slow 0.237) |
+| violations | 0 (routing 0, antennas 0) |
+| power_mw | 3.61 |
+| power_running_mw | 3.51 (sequential 2.75, combinational 0.02, clock tree 0.74) |
+| power_calibration_mw | 3.61 (sequential 2.83, combinational 0.03, clock tree 0.74) |
+| power_default_activity_mw | 5.04 |
+| cells | 11,119, of them 1,006 flip-flops, no clock gate, 241 clock-tree buffers, 4 hold cells and 3 antenna diodes |
+| cell_area_um2 | 151,459 on a die of 594 by 594 um |
+| gray_bus_paths, gray_bus_cells | 12, 0 |
+
+Setup, hold and violations meet the rows setup_slack, hold_slack and route_violations. Power misses logic_power (1 mW). The 1,006 flip-flops are clocked every reference cycle, and their clock pins alone take 2.75 mW of the sequential power with the calibration's datapath idle. The calibration adds only 0.1 mW. The four hold cells (sg13g2_dlygate4sd3_1) lie between the first and second stages of the Gray count's synchroniser and between its second stage and the stall detector's copy, all in the clk_ref domain. None lies on the Gray bus, where nothing stands between the mon_clk and clk_ref registers. At the slow corner the worst setup slack lies in the mon_clk domain (4.30 ns), and the Gray bus has 6.49 ns against its 7.1 ns bound, clk_ref paths 6.05 ns and the asynchronous checks 9.29 ns.
