@@ -219,7 +219,7 @@ The calibration stored the most central pair of every ratio, with every preset w
 | do-not-use cells | the platform's list without sg13g2_lgcp_1, so that a clock gate instantiated in the RTL stays |
 | seed | OR_SEED 20261221 |
 
-Liberty's fanout limit of 8 binds the clock tree as it binds the data nets, which sets the cluster size. Hand runs of the clock-tree step on revision 7d50605, timed with placement parasitics at typical, gave 1.09 mW in the clock tree with the flow's default tree of sg13g2_buf_4 and dummy loads, and 0.75 mW with the two smallest buffers and no dummy loads, with the skew at 0.2 ns either way. The worst clock-pin slew rose from 90 to 149 ps at typical.
+Liberty's fanout limit of 8 binds the clock tree as it binds the data nets, which sets the cluster size. Hand runs of the clock-tree step on revision 7d50605, timed with placement parasitics at typical, gave 1.09 mW in the clock tree with sg13g2_buf_1 to sg13g2_buf_4 allowed (the tool chose sg13g2_buf_4 throughout) and dummy loads, and 0.75 mW with the two smallest buffers and no dummy loads, with the skew at 0.2 ns either way. The worst clock-pin slew rose from 90 to 149 ps at typical.
 
 ### Flow bench
 
