@@ -116,7 +116,87 @@ The wanted rise is N·122/16 counts (RISE_PER_RATIO), the mean rise per unit of 
 
 After the last ratio every band is counted at T0 and then at T31, band 0 first (16 windows), into the band-edge store, 16 counts of 10 bits at index 2·band + limit. The self-test counts the same 16 windows into the same store. The store is the only count kept after a calibration. The self-test must report every band at both control limits, and tracking's band moves need the step between neighbouring bands, which the two limits give at both ends of the string, so one store of 160 bits serves both. The store of every scan count that it replaces held 288 bits.
 
-### Results
+### Results and errors
+
+A ratio that passes stores its band, tap, trim and gain count, clears its tracking offset and is marked valid. A ratio that fails is marked invalid, sets the sticky cal_error, and keeps its previous codes. At the end the selected ratio is loaded and the loop closed, on its kept codes if it failed.
+
+## Self-test
+
+A self_test request while running opens the loop and counts each band preset at T0 and then at T31, band 0 first, one window each (16 windows, about 4,400 cycles), into the band-edge store. The counts are read through EDGE_INDEX and EDGE_COUNT, where a count of 32·N stands for N·50 MHz. A calibration fills the same store, so the counts read after it are the calibration's until the next self-test, and a calibration clears test_done. The loop then closes again on the running ratio. The trim codes of the last calibration are read from the CODES registers.
+
+## Loop closure and ratio change
+
+A ratio write while running, and the end of a calibration, run the same sequence.
+
+1. The window is aborted, the loop opened (restart and rst high), the ratio's band, trim, tap and N loaded, and the filter preset for 16 cycles.
+2. preset falls, and the loop stays open for 4 more cycles. The preset switch on vctrl leaves its channel charge on C2 (about 6 mV at the slow corner, which the loop bench's settling run showed as about 300 ps of extra phase error in the first comparisons), and in those cycles it spreads into C1 through R.
+3. restart falls on a rising edge of clk_ref, and rst falls on the next falling edge. The divider's first feedback edge comes N ring cycles after its release, close to the next reference edge, so the PFD's first comparison pairs those two edges. A reset released with the restart still held would let the reference set up with no feedback edge to clear it, and the loop would start a cycle off.
+4. busy falls on the edge that closes the loop. The monitor window stays in abort until lock rises, and then runs continuously. If lock has not risen 256 cycles after closure (LOCK_WAIT_CYCLES), the window starts anyway, so that a loop that never locks still shows in the count and raises the deviation flag.
+5. COUNT's valid bit falls with the write and rises at the end of the first complete window of the new ratio, so firmware never takes the old ratio's count for the new one's.
+
+Since every write aborts the running window, a ratio change never shows as a deviation. From the write's clock edge to the edge on which restart falls is PRESET_CYCLES + FLOAT_CYCLES + 2 = 22 cycles, which `closure_cycles()` in `model/sequence.py` reads from the controller's parameters and the bench measures at every ratio change. lock falls on the edge after the write. A CODES write of the running ratio is refused from the write until the next ratio change, since tracking would otherwise judge the running plate against the written tap and pass each step on to the other ratios.
+
+## Lock
+
+`wide` and `above` pass through two-flop synchronizers. The lock detector counts consecutive cycles with `wide` low while the loop is closed, and any high cycle restarts the count. Lock is declared at 64 cycles and lost on the first high `wide`. A wide comparison on a reference edge therefore drops lock on the third edge after it, and the last wide comparison of a disturbance is followed by lock on the 67th edge. The lock output is a flip-flop.
+
+The lock-window cell changes `wide` only when a comparison ends, so a comparison that never ends leaves it low. For a dead ring the monitor therefore also watches its synchronised Gray count, and when the count has not changed for three reference cycles it reports a stalled count, which restarts the lock count like a wide comparison. A ring at 300 MHz moves the count at least every other cycle, and any ring below about 133 MHz is reported as stalled. A ring that stops while locked drops lock within 6 cycles in the bench. A single lost feedback edge ends its comparison a reference period later, which reads as wide. A divider that stops for good while the ring runs is not seen this way: the pump then drives the ring to its limit, and lock falls when the monitor window counts it, at most one window (5.12 us) later.
+
+Each ratio has its own deviation flag. A monitor window of the running loop sets or clears the flag of the ratio it counted, and lock is held off while the running ratio's flag is set. Loop closures, ratio writes and calibrations leave the flags alone, so after a bad count lock returns only after a good window of that ratio, whatever is written meanwhile. Reset clears every flag.
+
+## Tap tracking
+
+While locked, the comparator probes the half-step points either side of the running ratio's stored tap k, alternating once a monitor window. An up probe sets tap_sel = k and asks whether the plate lies above k + 1/2, and a down probe sets tap_sel = k − 1 and asks whether it lies above k − 1/2. At the end of the window an up probe with `above` high moves the stored tap to k + 1 (not beyond T31), and a down probe with `above` low moves it to k − 1 (not below T0), so the tap settles on the one nearest the plate. The first window after lock only sets the comparator.
+
+Each ratio keeps a base tap and a signed offset in sixteenths of a tap, and its stored tap is the base plus floor((offset + 8)/16), held to T0 to T31. Calibration and CODES writes set the base and clear the offset. When a ratio's loop closes, its stored tap as it stands becomes its base and its offset is cleared, and its own moves then step the base.
+
+Every other ratio j with valid codes follows each move s = ±1 of the running ratio r. Its offset changes by s·q_j, saturating at ±496, where
+
+q_j = round(16·N_j·d_r / (N_r·d_j)), rounded half up, at most 63, and 16 when d_j = 0.
+
+The weights are worked out by a serial divider (`weight_divider`) in the first 56 cycles after each loop closure, while the window is still held. `tests/test_logic_weights.py` checks its 4,445 weights from 635 sets of gain counts, corners and random ones, against the rounding rule. Since every tap of the lock window is one step (10.865 mV at nominal vref) and a count is 32N at its target, d/N is a ratio's relative gain per tap, and q_j converts a step of r into the taps that j needs for the same fractional drift. A ratio whose codes were written over the bus has d = 0 until it is calibrated. It then follows every step one for one, and while it runs the ratios with a gain count do not follow at all.
+
+## Timing constraints
+
+`logic/reimon_logic.sdc` constrains clk_ref at 20 ns and mon_clk at 7.1 ns. The ring bench's range_high at the fast corner and −40 C is 1125 MHz, and mon_clk is the ring divided by 8. The Gray count into the reference domain is bounded by a maximum delay of one mon_clk period rather than cut, so its bits always arrive within one count of each other. The bound ignores clock latency, since the two clocks have no phase relation for a clock tree to shift. Hold is not checked between the two clocks in either direction, so the flow adds no delay cells to the Gray bus. Paths from the reference domain into the counter (its reset) are false, as are `above`, `wide` and `rst_n`, which reach flip-flops through synchronizers only. The bus ports carry 5 ns of input and output delay and the macro controls 2 ns of output delay. The SDC also sets the 5 % derate, early and late, so that every tool that reads it times with the derate.
+
+## Testbench
+
+`python3 -m benches.logic` builds the logic with Icarus and runs the cocotb cases of `benches/logic_cases.py` against the plant of `model/plant.py`. The plant steps once a reference cycle. It integrates the pump into the series R and C1 with C2 exactly between detector events, runs the divider and the tri-state PFD as event models with rst, and gives mon_clk from each band's curve against vctrl, `above` from the plate against the midpoint of two taps and `wide` from the last pulse width. Since the plant has run the whole reference cycle by the falling edge, `wide` and `above` are driven then, half a cycle after the comparisons they report. Its block data are in `tests/cases/plant_typical.toml` (R = 4.5 kOhm, C1 = 140 pF, C2 = 2.8 pF, 8.115 uA at code 8, bands 15 % apart from 282 MHz at mid string, about 2.6 GHz/V at 600 MHz). The tracking cases use a variant whose relative gain falls 4 % a band, so band 0 has 1.23 times the gain of band 5, as the ring bench found between 300 and 600 MHz at the slow corner and −40 C (6.14 and 4.98 per volt). Its taps are the string's fixed voltages at nominal vref, T0 = 0.4632 V and 10.865 mV steps to T22, then 3.884 mV steps to T31 = 0.7372 V, and the ring's gain points lie at the vreg of T0, mid string and T31.
+
+| Case | Passes when |
+|---|---|
+| reset_unknowns | no output and no register read is x or z during and after reset |
+| calibration | ratio and code writes refused while it runs, no error, outside clear, every ratio valid at the most central pair within half a tap step of its target (band and tap equal), preset within 3 % of N·50 MHz, trim within 1 of the nearest code, every trim charge exactly CHARGE_CYCLES reference periods as the plant's pump sees it, then lock |
+| ratio_changes | all 42 changes, each at a random point of a window (seed 20261221), lock low on the edge after the write and back within 400 cycles, no deviation, every count within 1 of 32N, rst released half a cycle after restart at every closure, write to restart release equal to `closure_cycles()` at every change, ratio 13 refused |
+| frequency_error | a 2 % error of mon_clk (both signs, N = 6 and 12) is flagged within two windows and drops lock, and lock returns only after a good window |
+| count_error_rewrite | at N = 9 a 2 % count error is flagged, N = 9 is written again with the error still there, lock stays low for the next three windows, and returns after a good window once the error is gone |
+| dead_ring | the ring stops while locked at N = 10, and lock falls within 6 cycles |
+| lost_feedback_edge | one feedback edge is lost while locked at N = 10, and lock falls within 5 cycles |
+| phase_kick | a 3 ns delay of the feedback edges while locked at N = 8: lock falls within 3 cycles of the first wide comparison, rises exactly 67 cycles after the last one, and changes once each way |
+| codes_write_running | at N = 8 a CODES write of N = 9 is stored, and a CODES write of N = 8 is refused with `refused` set, leaves N = 8's band and trim unchanged over six windows, and leaves no stored tap outside the lock window |
+| status_after_write | after a write of N = 12 at N = 6, busy reads clear within 4 cycles of closure and before lock, the first window ends exactly 256 cycles after lock, and COUNT reads invalid until it ends and valid within 1 of 384 after |
+| dead_loop_after_write | with the ring stopped, a write of N = 10 never locks, and still gives a valid count far from 320 and the deviation flag |
+| tap_tracking_slow, tap_tracking_fast | on a plant whose relative gain falls 4 % a band, a calibration at N = 12, then the ring slowed by 10 % or sped up by 12 %: every gain count is stored, the running tap moves one way one step at a time and ends on the tap nearest the plate, every other ratio's tap equals the tracking rule worked out from the stored gain counts and the running ratio's moves, and ratio 11 presets within one tap of its nearest |
+| self_test | every self-test count within 2 counts or 0.5 % of the plant's band edge, test_done set, and lock again at the running ratio |
+| power_down | enable cleared while locked switches every block off and keeps the codes, and enable with skip_calibration relocks at the same ratio |
+| beyond_band7_high, beyond_band0_low | with the ring scaled so that band 7 at T31 lies 3 % under 600 MHz (or band 0 at T0 3 % over 300 MHz), the recalibration raises the error, fails N = 12 (or 6) at the limit check, keeps its codes and refuses its write |
+| mon_clk_dead, mon_clk_stops | with mon_clk absent, or stopping in the eleventh window of the recalibration, every ratio fails at the limit check and keeps its codes |
+| unit_current_below_span, unit_current_above_span | with the pump's unit current scaled by 0.4 or 2.5, beyond the trim span, every ratio fails at the trim and keeps its codes |
+| tap_outside_window | with the ring scaled so that band 7 reaches 600 MHz at T21.3, the recalibration stores N = 12 at band 7 on the tap nearest 600 MHz, sets outside, raises no error, and keeps every other ratio in the window |
+| unit_current_low, unit_current_high | with the pump's unit current scaled by 0.68 or 1.57, no error and every trim within 1 of the nearest code (13 and 2) |
+
+The failure cases start from good codes loaded over the bus, run at N = 8, change the plant and write `calibrate`. The bench reads which check failed each ratio from the controller's state. The bench prints the figures below and lists each failed case as a miss. A missing simulator, a crash or a missing results file fails the run.
+
+| Figure | Meaning |
+|---|---|
+| failed_tests | cocotb cases that failed |
+| cal_error_missed | failure cases that raised no calibration error or left a failing ratio valid |
+| unknown_outputs | outputs found x or z after reset |
+| monitor_ratio_errors | ratios with a count of the running loop more than 1 from 32N, or with none |
+| flag_windows | windows, counted from the one in which the 2 % error starts, until the flag |
+
+## Results
 
 `signoff sim signoff/reimon.toml logic --corner typical` at 5e0b855 ran the 24 cases in 92 s of wall time (the earlier logic's 21 cases took 65 s on the same machine).
 
