@@ -402,7 +402,7 @@ def settling(corner, folder, preset, tap, name):
     ]
     try:
         wave = spice.run(name, "\n".join(deck + [f".tran {SETTLE_STEP:g} {stop:.6e} 0 {SETTLE_STEP:g}"]), signals,
-                         folder, corner["header"], corner["netlist"], minutes=40)
+                         folder, corner["header"], corner["netlist"])
     except spice.SimulationError:
         output = folder / f"{name}.log"
         if not output.exists() or "Timestep too small" not in output.read_text():
@@ -410,7 +410,7 @@ def settling(corner, folder, preset, tap, name):
         output.rename(folder / f"{name}_stopped.log")
         log(f"{name}: stopped on a time step too small, repeated with a {SETTLE_RETRY_STEP * 1e12:.0f} ps step")
         wave = spice.run(name, "\n".join(deck + [f".tran {SETTLE_RETRY_STEP:g} {stop:.6e} 0 {SETTLE_RETRY_STEP:g}"]),
-                         signals, folder, corner["header"], corner["netlist"], minutes=60)
+                         signals, folder, corner["header"], corner["netlist"])
     figures, window = lock_figures(wave["time"], wave["v(ref)"], wave["v(fb)"], vdd / 2, release)
     inside = (wave["time"] >= window[0]) & (wave["time"] <= window[1])
     vreg = float(np.mean(wave["v(xpll.vreg)"][inside]))
@@ -492,7 +492,7 @@ def whole(corner, folder, preset, vctrl, state, reference_delay, release, stop, 
         WHOLE_OPTIONS,
         f".tran {WHOLE_STEP:.4g} {stop:.6e} 0 {WHOLE_STEP:.4g}",
     ])
-    return spice.run(name, body, signals, folder, corner["header"], corner["netlist"], minutes=40)
+    return spice.run(name, body, signals, folder, corner["header"], corner["netlist"])
 
 
 def transistor(corner, folder, preset, vctrl, state):
@@ -592,7 +592,7 @@ def whole_loop(corner, folder, preset):
         ".options method=trap reltol=1e-3",
         f".tran {WHOLE_LOOP_STEP:g} {stop:g} 0 {WHOLE_LOOP_STEP:g}",
     ])
-    wave = spice.run("loop", body, signals, folder, corner["header"], corner["netlist"], minutes=85)
+    wave = spice.run("loop", body, signals, folder, corner["header"], corner["netlist"])
     time = wave["time"]
     figures, (start, stop) = lock_figures(time, wave["v(ref)"], wave["v(fb)"], corner["vdd"] / 2, release)
     inside = (time >= start) & (time <= stop)

@@ -103,8 +103,8 @@ def synthesise(folder, process):
 
 def run_tool(command, folder, name):
     try:
-        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=300)
-    except (OSError, subprocess.TimeoutExpired) as error:
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    except OSError as error:
         raise spice.SimulationError(f"{name}: {error}") from error
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
@@ -212,7 +212,7 @@ def simulate(name, body, folder, corner):
     text = [name, f".include {corner['header']}", f".include {corner['netlist']}", body, *control, ".end"]
     path = folder / f"{name}.sp"
     path.write_text("\n".join(text) + "\n")
-    spice.checked(name, path, 30)
+    spice.checked(name, path)
     return spice.read_wrdata(data, signals), count.windows(count.read_vcd(vcd))
 
 

@@ -64,8 +64,7 @@ def filter_capacitance(corner, folder):
         "iprobe 0 vctrl dc 0 ac 1",
         ".ac lin 3 9e3 11e3",
     ])
-    wave = spice.run("capacitance", body, ["imag(v(vctrl))"], folder, corner["header"], corner["netlist"],
-                     minutes=5)
+    wave = spice.run("capacitance", body, ["imag(v(vctrl))"], folder, corner["header"], corner["netlist"])
     frequency, reactance = wave["time"], wave["imag(v(vctrl))"]
     if np.any(reactance >= 0):
         raise measure.MeasurementError("the filter does not look capacitive at 10 kHz")
@@ -86,7 +85,7 @@ def code_currents(corner, folder, vctrl):
         ".options method=trap reltol=1e-4",
         f".tran 100p {CODE_TIME * 16:g} 0 100p",
     ])
-    wave = spice.run("codes", body, ["i(vctrl)"], folder, corner["header"], corner["netlist"], minutes=5)
+    wave = spice.run("codes", body, ["i(vctrl)"], folder, corner["header"], corner["netlist"])
     currents = []
     for code in range(16):
         start, stop = CODE_TIME * (code + CODE_SETTLE), CODE_TIME * (code + 1)
@@ -157,7 +156,7 @@ def spur_run(corner, folder, lock, code):
         f".tran {SPUR_STEP:g} {stop:.6e} 0 {SPUR_STEP:g}",
     ])
     signals = ["v(vctrl)", "i(v.xdetector.v_pump)", "v(vreg)"]
-    wave = spice.run("spur", body, signals, folder, corner["header"], corner["netlist"], minutes=20)
+    wave = spice.run("spur", body, signals, folder, corner["header"], corner["netlist"])
     time = wave["time"]
     blocks = []
     for number, offset in enumerate(OFFSETS):

@@ -57,7 +57,7 @@ def jitter_run(corner, folder, target, band, vctrl):
         f".tran {step:.4g} {stop:.6e} 0 {step:.4g}",
     ])
     name = f"ripple_{target / 1e6:.0f}"
-    wave = spice.run(name, body, signals, folder, corner["header"], corner["netlist"], minutes=20)
+    wave = spice.run(name, body, signals, folder, corner["header"], corner["netlist"])
     time = wave["time"]
     # clk_out swings to the rippled supply, so it is cut at half of it
     edges = measure.edges(time, wave["v(clk_out)"] - wave["v(vdd)"] / 2, 0.0, SETTLE, stop)

@@ -83,7 +83,7 @@ def tap_levels(corner, folder):
         "cvctrl vctrl 0 1p",
         ".tran 1n 4n",
     ]
-    wave = spice.run("taps", "\n".join(body_lines), signals, folder, corner["header"], corner["netlist"], minutes=5)
+    wave = spice.run("taps", "\n".join(body_lines), signals, folder, corner["header"], corner["netlist"])
     levels = np.array([float(wave[signal][-1]) for signal in signals])
     if np.any(np.diff(levels) <= 0):
         raise measure.MeasurementError("tap voltages do not rise from t0 up")
@@ -122,7 +122,7 @@ def count(corner, folder, name, windows):
         ".options method=trap reltol=1e-3",
         f".tran {STEP:g} {time:.6e} 0 {STEP:g}",
     ])
-    wave = spice.run(name, body, signals, folder, corner["header"], corner["netlist"], minutes=20)
+    wave = spice.run(name, body, signals, folder, corner["header"], corner["netlist"])
     oscillator.started(wave["time"], wave["v(xchain.vreg)"], oscillator.START)
     level = corner["vdd"] / 2
     found = []

@@ -99,11 +99,11 @@ def preset_residual(corner):
     spice.write_spiceinit(folder)
     path = folder / "preset.sp"
     path.write_text("\n".join(deck) + "\n")
-    output, code, cpu = spice.ngspice(path, 10)
+    output, code, cpu = spice.ngspice(path)
     log_path = path.with_name("preset.log")
     log_path.write_text(output)
     if code != 0:
-        raise spice.SimulationError(f"preset: ngspice ran past 10 minutes or failed, see {log_path}")
+        raise spice.SimulationError(f"preset: ngspice exit {code}, see {log_path}")
     found = re.findall(r"^error_mv = (\S+)$", output, re.MULTILINE)
     try:
         error = float(found[-1]) * 1e-3 if len(found) == 1 else math.nan
@@ -173,7 +173,7 @@ def filter_values(corner):
         f".ac dec 20 {FILTER_POINTS[0]:g} {FILTER_POINTS[1]:g}",
     ])
     wave = spice.run("filter", body, ["real(i(vtest))", "imag(i(vtest))"], corner["dir"], corner["header"],
-                     corner["netlist"], minutes=5)
+                     corner["netlist"])
     # current leaves the source's positive node into the filter
     admittance = -(wave["real(i(vtest))"] + 1j * wave["imag(i(vtest))"])
     r, c1, c2 = fit_filter(wave["time"], admittance)
@@ -237,8 +237,7 @@ def regulator(corner, points):
         ]
         signals += [f"real(v(vreg_{name}))", f"imag(v(vreg_{name}))"]
     lines.append(f".ac dec 20 {REGULATOR_POINTS[0]:g} {REGULATOR_POINTS[1]:g}")
-    wave = spice.run("regulator_ac", "\n".join(lines), signals, corner["dir"], corner["header"], corner["netlist"],
-                     minutes=5)
+    wave = spice.run("regulator_ac", "\n".join(lines), signals, corner["dir"], corner["header"], corner["netlist"])
     result = {}
     for name, vctrl, _, current, conductance in points:
         response = wave[f"real(v(vreg_{name}))"] + 1j * wave[f"imag(v(vreg_{name}))"]
@@ -277,8 +276,7 @@ def pump_currents(corner, taps):
     # The 32 biases' operating point comes only from source stepping: gmin stepping failed twice
     # first at fast and 125 C, where the run took 131 s of CPU, against 29 s going straight to it
     lines += [".options reltol=1e-4 gmin=1e-15 gminsteps=0", f".dc vctrl {low:.6f} {high + 1e-6:.6f} {PUMP_STEP * vdd:.6f}"]
-    wave = spice.run("pump_codes", "\n".join(lines), signals, corner["dir"], corner["header"], corner["netlist"],
-                     minutes=10)
+    wave = spice.run("pump_codes", "\n".join(lines), signals, corner["dir"], corner["header"], corner["netlist"])
 
     # the sense source carries the pump's output current from vctrl, so an up current reads negative
     up = np.array([-wave[f"i(vsense_up{code})"] for code in range(PUMP_CODES)])
@@ -317,8 +315,7 @@ def divider_delay(corner):
         ".options method=trap",
         f".tran {period / 50:.6g} {stop:.6g} 0 {period / 50:.6g} uic",
     ])
-    wave = spice.run("divider", body, ["v(clk)", "v(fb)"], corner["dir"], corner["header"], corner["netlist"],
-                     minutes=10)
+    wave = spice.run("divider", body, ["v(clk)", "v(fb)"], corner["dir"], corner["header"], corner["netlist"])
     level = corner["vdd"] / 2
     clock = measure.edges(wave["time"], wave["v(clk)"], level, release)
     divided = measure.edges(wave["time"], wave["v(fb)"], level, release, minimum=DIVIDER_CYCLES)

@@ -92,7 +92,7 @@ def kick_run(corner, band, vreg, name, charge):
         ".options method=trap reltol=1e-5",
         f".tran {step:.4g} {stop:.6e} 0 {step:.4g}",
     ])
-    wave = spice.run(name, body, signals, corner["dir"], corner["header"], corner["netlist"], minutes=20)
+    wave = spice.run(name, body, signals, corner["dir"], corner["header"], corner["netlist"])
     return wave, np.array(times) + KICK_WIDTH / 2
 
 
@@ -132,8 +132,7 @@ def kicks(corner, band, vreg):
 def spectrum(name, corner, body, output, source):
     """Noise amplitude spectrum (per root hertz) at output, squared."""
     deck = "\n".join([body, f".noise {output} {source} dec 10 {SPOTS[0]:g} {SPOTS[1]:g}"])
-    wave = spice.run(name, deck, ["noise1.onoise_spectrum"], corner["dir"], corner["header"], corner["netlist"],
-                     minutes=5)
+    wave = spice.run(name, deck, ["noise1.onoise_spectrum"], corner["dir"], corner["header"], corner["netlist"])
     density = wave["noise1.onoise_spectrum"]
     if np.any(density < 0) or density.size < 8:
         raise ModelError(f"{name}: noise spectrum garbled")
@@ -281,8 +280,7 @@ def detector_on_time(corner):
         ".options method=trap",
         f".tran 5p {4 * period:g} 0 5p",
     ])
-    wave = spice.run("detector", body, ["v(up)", "v(dn)"], corner["dir"], corner["header"], corner["netlist"],
-                     minutes=5)
+    wave = spice.run("detector", body, ["v(up)", "v(dn)"], corner["dir"], corner["header"], corner["netlist"])
     level = corner["vdd"] / 2
     widths = []
     for name in ("v(up)", "v(dn)"):

@@ -54,11 +54,12 @@ ERROR = re.compile(r"^\s*(error|fatal)|no such vector|could not find|timestep to
                    r"|unknown subckt|unable to find definition|iteration limit reached", re.IGNORECASE | re.MULTILINE)
 
 
-def run(name, body, signals, folder, header=None, netlist=None, minutes=60):
+def run(name, body, signals, folder, header=None, netlist=None):
     """Run one transient deck and return its saved signals as arrays.
 
     body holds instances, sources and the .tran line; signals are ngspice
-    vector expressions written with wrdata after the run.
+    vector expressions written with wrdata after the run. The run ends at
+    its own stop time, and signoff's minutes bound the bench's wall time.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -83,17 +84,15 @@ def run(name, body, signals, folder, header=None, netlist=None, minutes=60):
     deck = [f"{name}"] + includes + [body.strip()] + control + [".end"]
     path = folder / f"{name}.sp"
     path.write_text("\n".join(deck) + "\n")
-    checked(name, path, minutes)
+    checked(name, path)
     return read_wrdata(data, signals)
 
 
-def checked(name, path, minutes):
-    """Run a deck, keep its output beside it as NAME.log, and fail on a time-out, an exit code or an error line."""
-    output, code, cpu = ngspice(path, minutes)
+def checked(name, path):
+    """Run a deck, keep its output beside it as NAME.log, and fail on an exit code or an error line."""
+    output, code, cpu = ngspice(path)
     log = path.with_name(f"{name}.log")
     log.write_text(output)
-    if code is None:
-        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes")
     if code != 0:
         raise SimulationError(f"{name}: ngspice exit {code}, see {log}")
     found = ERROR.search(output)
@@ -110,32 +109,20 @@ RUNS_AT_ONCE = 4
 _runs = threading.BoundedSemaphore(RUNS_AT_ONCE)
 
 
-def ngspice(path, minutes):
-    """Run one deck in batch mode in its folder: its output, exit code (None past the time limit) and CPU seconds.
+def ngspice(path):
+    """Run one deck in batch mode in its folder: its output, exit code and CPU seconds.
 
     The run's own CPU time comes from wait4, since runs go side by side in threads.
     """
     with _runs, tempfile.TemporaryFile(mode="w+") as output:
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=output,
                                    stderr=subprocess.STDOUT, text=True)
-        killed = threading.Event()
-
-        def stop():
-            killed.set()
-            process.kill()
-
-        timer = threading.Timer(minutes * 60, stop)
-        timer.start()
-        try:
-            _, status, usage = os.wait4(process.pid, 0)
-        finally:
-            timer.cancel()
+        _, status, usage = os.wait4(process.pid, 0)
         # wait4 reaped the child, so the Popen object is told its code
         process.returncode = os.waitstatus_to_exitcode(status)
         output.seek(0)
         text = output.read()
-    code = None if killed.is_set() else process.returncode
-    return text, code, usage.ru_utime + usage.ru_stime
+    return text, process.returncode, usage.ru_utime + usage.ru_stime
 
 
 def read_wrdata(path, signals):

@@ -612,7 +612,7 @@ def test_preset_residual_reads_the_deck(tmp_path, monkeypatch, output, expected)
     (tmp_path / "header.spice").write_text(".param vdd=1.2\n")
     corner = {"header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice", "dir": tmp_path}
     monkeypatch.setattr(blocks.spice, "write_spiceinit", lambda folder: None)
-    monkeypatch.setattr(blocks.spice, "ngspice", lambda path, minutes: (output, 0, 1.0))
+    monkeypatch.setattr(blocks.spice, "ngspice", lambda path: (output, 0, 1.0))
     if expected is None:
         with pytest.raises(blocks.measure.MeasurementError):
             blocks.preset_residual(corner)

@@ -12,8 +12,8 @@ LIBERTY = CELLS / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
 def simulate(folder, sources):
     compiled = folder / "bench.vvp"
     subprocess.run(["iverilog", "-g2012", "-s", "monitor_tb", "-o", str(compiled), str(BENCH), *map(str, sources)],
-                   check=True, capture_output=True, text=True, timeout=120)
-    result = subprocess.run(["vvp", "-n", str(compiled)], check=True, capture_output=True, text=True, timeout=300)
+                   check=True, capture_output=True, text=True)
+    result = subprocess.run(["vvp", "-n", str(compiled)], check=True, capture_output=True, text=True)
     return result.stdout
 
 
@@ -42,7 +42,7 @@ def test_synthesised_counter(tmp_path):
         "select -assert-none t:$_DLATCH* t:$dlatch t:sg13g2_dl*",
         f"write_verilog -noattr -noexpr {netlist}",
     ])
-    subprocess.run(["yosys", "-q", "-p", script], check=True, capture_output=True, text=True, timeout=300)
+    subprocess.run(["yosys", "-q", "-p", script], check=True, capture_output=True, text=True)
     timed = tmp_path / "monitor_timed.v"
     timed.write_text("`timescale 1ns / 1ps\n" + netlist.read_text())
     models = [CELLS / "verilog" / "sg13g2_stdcell.v", CELLS / "verilog" / "sg13g2_udp.v"]

@@ -18,7 +18,7 @@ def run(tmp_path, source, sink, cells=CELLS):
     cell_lines = cells.read_text().splitlines() if cells else []
     path = tmp_path / "pump.sp"
     path.write_text("\n".join(header + cell_lines + body) + "\n")
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=tmp_path, capture_output=True, text=True)
     figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
     return result, {name: float(value) for name, value in figures.items()}
 

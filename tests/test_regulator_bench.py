@@ -21,8 +21,7 @@ def run_case(tmp_path, lines):
     deck = CASE.read_text().replace("LOOP_LINES", "\n".join(lines))
     path = tmp_path / "case.sp"
     path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=60)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=tmp_path, capture_output=True, text=True)
     figures = dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", result.stdout, re.M))
     return {name: float(value) for name, value in figures.items()}
 

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from reimon.spice import SimulationError, read_wrdata
+from reimon.spice import SimulationError, ngspice, read_wrdata, run
 
 CASE = Path(__file__).parent / "cases" / "two_signals.data"
 SIGNALS = ["v(ref)", "i(vdd)"]
@@ -83,3 +83,25 @@ def test_repeated_time_point_keeps_the_later_sample(tmp_path):
     assert waves["time"] == pytest.approx([0.0, 1e-10, 2e-10, 2.5e-10], abs=1e-22)
     assert waves["v(ref)"] == pytest.approx([0.0, 0.65, 1.2, 1.2], abs=1e-15)
     assert waves["i(vdd)"][1] == pytest.approx(-1.3e-3, abs=1e-18)
+
+
+def test_run_returns_the_saved_signals(tmp_path):
+    body = "\n".join(["vin in 0 pulse(0 1 0 1n 1n 5n 10n)", "r1 in out 1k", "r2 out 0 1k", ".tran 0.1n 20n"])
+    waves = run("divider", body, ["v(in)", "v(out)"], tmp_path)
+    assert waves["time"][-1] == pytest.approx(20e-9, rel=1e-6)
+    assert waves["v(out)"] == pytest.approx(waves["v(in)"] / 2, abs=1e-9)
+    assert (tmp_path / "divider.log").exists()
+
+
+def test_unknown_subcircuit_fails_the_run(tmp_path):
+    body = "\n".join(["vin in 0 1", "x1 in 0 absent_cell", ".tran 1n 10n"])
+    with pytest.raises(SimulationError):
+        run("missing", body, ["v(in)"], tmp_path)
+
+
+def test_exit_code_is_reported(tmp_path):
+    path = tmp_path / "broken.sp"
+    path.write_text("broken\n.control\nquit 3\n.endc\n.end\n")
+    _, code, cpu = ngspice(path)
+    assert code == 3
+    assert cpu >= 0

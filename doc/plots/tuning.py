@@ -35,8 +35,7 @@ def run_deck(folder):
     deck += [f".include {extracted if cell == 'vco_core' else ROOT / 'analog' / f'{cell}.sp'}" for cell in CELLS]
     deck.append(body)
     (folder / "ring_taps.sp").write_text("\n".join(deck))
-    result = subprocess.run(["ngspice", "-b", "ring_taps.sp"], cwd=folder, capture_output=True, text=True,
-                            timeout=3600)
+    result = subprocess.run(["ngspice", "-b", "ring_taps.sp"], cwd=folder, capture_output=True, text=True)
     log = folder / "ring_taps.log"
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
