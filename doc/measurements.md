@@ -36,3 +36,27 @@ Without hysteresis the bounce on a falling edge counts as a rising crossing, so 
 The suite was run against the current `reimon` and against the version before these fixes, where exactly the three tests of the faults above failed. Each of nineteen deliberate single-line changes to `measure.py` and `spice.py` (swapped edge direction, doubled frequency, inverted phase or power sign, dropped hysteresis, dropped nan and column checks, among others) made at least one test fail.
 
 After the change to count pairing the suite was run again and passed. Thirty-one single-line changes to the new functions and to `average_power` were then tried one at a time on a copy of the code. They included an inverted phase or power sign, feedback edges counted from before the release, hysteresis dropped for either clock, `stop` dropped for the feedback, a halved or doubled tolerance or window, a sign test that passes zero charge, a threshold that judges an error equal to it, and dropped length, order and finiteness checks. Each made at least one test fail except one that accepts a zero half width, which the window check refuses in any case.
+
+# Run time of the benches
+
+Every ngspice run of a bench ends at its own stop time, and a search ends after a set number of steps, so the amount of work in a bench does not depend on the load of the machine. The only wall-clock limit is the `minutes` of each bench in signoff/reimon.toml, which signoff applies to each run of the bench at one corner or sample.
+
+## Wall limits
+
+Each bench's `minutes` is at least three times its longest wall time under CI's own parallel load, rounded up to a whole minute. A limit that was already above that stays. The wall times are those of CI's run of e431c90 (`.ci/run` on a fresh clone, 8 cores, 53 minutes), read as the span between the first and last file times of each run folder, including the planted faults' reruns.
+
+| Bench | Longest run | Wall time (min) | Three times (min) | minutes |
+|---|---|---|---|---|
+| ring | typical, -40 C | 3.19 | 9.6 | 15 |
+| pump | typical | 0.34 | 1.0 | 5 |
+| preset | fast | 2.82 | 8.5 | 10 |
+| divider | typical | 4.15 | 12.5 | 13 |
+| pfdstart | fast | 1.19 | 3.6 | 10 |
+| monitor | fast | 6.04 | 18.1 | 30 |
+| loop | typical | 27.07 | 81.2 | 95 |
+| logic | typical | 1.91 | 5.7 | 10 |
+| regulator | slow, -40 C | 4.20 | 12.6 | 13 |
+| model | typical | 23.11 | 69.3 | 70 |
+| lockwindow | typical | 0.74 | 2.2 | 10 |
+| ripple | fast | 6.07 | 18.2 | 30 |
+| pfdcp | slow, sample 4 | 7.34 | 22.0 | 23 |
