@@ -1,6 +1,6 @@
 # Tests of the measurement code
 
-The unit tests in `tests/test_measure.py` and `tests/test_spice.py` check `reimon.measure` and `reimon.spice.read_wrdata` on waveforms whose answers are known in closed form. Every waveform is built in the test itself, apart from one short wrdata file in `tests/cases`, and no test runs ngspice. The suite runs in about one second with `make test`.
+The unit tests in `tests/test_measure.py` and `tests/test_spice.py` check `reimon.measure` and `reimon.spice.read_wrdata` on waveforms whose answers are known in closed form. Every waveform is built in the test itself, apart from one short wrdata file in `tests/cases`. Three tests of `reimon.spice.run` and `reimon.spice.ngspice` run ngspice on a resistor divider, on a deck with an unknown subcircuit and on a deck that quits with exit code 3, and check the saved signals, the refused run and the reported code. These tests take well under a second.
 
 ## Coverage
 
@@ -47,16 +47,16 @@ Each bench's `minutes` is at least three times its longest wall time under CI's 
 
 | Bench | Longest run | Wall time (min) | Three times (min) | minutes |
 |---|---|---|---|---|
-| ring | typical, -40 C | 3.19 | 9.6 | 15 |
-| pump | typical | 0.34 | 1.0 | 5 |
-| preset | fast | 2.82 | 8.5 | 10 |
-| divider | typical | 4.15 | 12.5 | 13 |
-| pfdstart | fast | 1.19 | 3.6 | 10 |
-| monitor | fast | 6.04 | 18.1 | 30 |
-| loop | typical | 27.07 | 81.2 | 95 |
-| logic | typical | 1.91 | 5.7 | 10 |
-| regulator | slow, -40 C | 4.20 | 12.6 | 13 |
-| model | typical | 23.11 | 69.3 | 70 |
-| lockwindow | typical | 0.74 | 2.2 | 10 |
-| ripple | fast | 6.07 | 18.2 | 30 |
-| pfdcp | slow, sample 4 | 7.34 | 22.0 | 23 |
+| ring | typical, -40 C | 3.19 | 9.58 | 15 |
+| pump | typical | 0.34 | 1.03 | 5 |
+| preset | fast | 2.82 | 8.45 | 10 |
+| divider | typical | 4.15 | 12.45 | 13 |
+| pfdstart | fast | 1.19 | 3.58 | 10 |
+| monitor | fast | 6.04 | 18.12 | 30 |
+| loop | typical | 27.07 | 81.21 | 95 |
+| logic | typical | 1.91 | 5.74 | 10 |
+| regulator | slow, -40 C | 4.20 | 12.60 | 13 |
+| model | typical | 23.11 | 69.32 | 70 |
+| lockwindow | typical | 0.74 | 2.23 | 10 |
+| ripple | fast | 6.07 | 18.22 | 30 |
+| pfdcp | slow, sample 4 | 7.34 | 22.02 | 23 |
