@@ -33,7 +33,8 @@ SWEEP_PARTS = 4
 DIVIDER_CYCLES = 3
 
 PRESET_DECK = Path(__file__).resolve().parent.parent / "benches" / "preset.sp"
-PRESET_STOP = 3350e-9
+# the last read, 300 ns after the third preset rise at 2500 ns
+PRESET_STOP = 2805e-9
 
 PUMP_CODES = 16
 PUMP_MARGIN = 0.05
@@ -83,11 +84,14 @@ def at_supply(corner, vdd):
 def preset_residual(corner):
     """Largest error of the filter nodes against the tap 300 ns after a preset step.
 
-    The preset bench's deck runs up to its third step, which takes the string
-    from T0 to T31 and back, and without its comparator reads.
+    The preset bench's deck runs over its first three steps, which take the
+    string from T0 to T31 and back, until its last error read, and without
+    its settling-time and comparator reads.
     """
     text = PRESET_DECK.read_text()
     trims = [(r"^tran 0\.5n 6700n$", f"tran 0.5n {PRESET_STOP * 1e9:g}n"), (r"^while index lt 6$", "while index lt 3"),
+             (r"^let settle_ns = 0\n", ""), (r"^  meas tran last_in .*?^  let settle_ns = [^\n]*\n", ""),
+             (r"^echo \"settle_ns[^\n]*\n", ""),
              (r"^\* comparator after presets.*?(?=^echo \"error_mv)", ""), (r"^echo \"above_ok.*$", "")]
     for pattern, replacement in trims:
         text, found = re.subn(pattern, replacement, text, count=1, flags=re.MULTILINE | re.DOTALL)

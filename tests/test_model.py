@@ -619,7 +619,8 @@ def test_preset_residual_reads_the_deck(tmp_path, monkeypatch, output, expected)
     else:
         assert blocks.preset_residual(corner) == pytest.approx(expected, rel=1e-9, abs=0)
     deck = (tmp_path / "preset.sp").read_text()
-    assert "tran 0.5n 3350n" in deck and "while index lt 3" in deck and "above_ok" not in deck
+    assert "tran 0.5n 2805n" in deck and "while index lt 3" in deck and "above_ok" not in deck
+    assert "settle_ns" not in deck and "last_in" not in deck and "error_mv = max" in deck
 
 
 def test_supply_end_moves_only_the_supply(tmp_path):
