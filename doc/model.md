@@ -13,7 +13,7 @@ The loop model is a sampled charge-pump loop in numpy, scipy and control (packag
 | divider delay | `divider`, N = 12 at 600 MHz from a 200 Ohm clock, the detector as load | divider, pfd | median clock-to-fb delay |
 | band curves | `bands0` to `bands3`, every band at T0, T12, T16, T20 and T31 in four transients side by side (T0; T12; T16 and T20; T31) | bias, regulator, vco_core, outbuf | every band's frequency, vreg and supply current at the five taps |
 | regulator response | `regulator_ac`, AC of vreg/vctrl at every ratio's lock point | bias, regulator, vco_core's supply stage | DC gain, and the pole whose phase lag matches at 3 MHz |
-| preset residual | `preset`, the preset bench's deck (`benches/preset.sp`) up to its third step, without its comparator reads | loopfilter, bias, chargepump | largest error of vctrl and the plate against the tap 300 ns after a step (error_mv) |
+| preset residual | `preset`, the preset bench's deck (`benches/preset.sp`) over its first three steps until the last error read at 2.8 us, without its settling-time and comparator reads | loopfilter, bias, chargepump | largest error of vctrl and the plate against the tap 300 ns after a step (error_mv) |
 
 The pump copies drive the trim pins with the code's bits, so the currents are those of the codes as the logic writes them. In the band sweep the buffer drives the input inverters of the divider and the prescaler in place of those cells. The sweep is the chain's counting run (`benches/chain.py`): each of its four transients starts from the DC operating point with ring0 held low and counts from 150 ns. T0 is counted over 100 ns, because band 0 runs near 34 MHz there at slow and −40 C, T12 over 25 ns and T16, T20 and T31 over 20 ns, so every count holds three periods or more. The runs are bound by their largest time step, which is 40 ps at T0, 25 ps at T12 and 20 ps from T16 up; run by hand at typical, counts at 40 ps against 20 ps moved by under 0.013 % at T0 and by up to 0.1 % at T12. T31 has a run of its own because a tap step needs time to settle: when T31 followed T20 in one run, band 0 at T31 was counted 20 ns after the step and read 541.4 MHz at typical, against 580.2 MHz from a run that starts at T31, and bands 1 to 7 read 0.65 % to 0.06 % low; T20 after T16, a step of 48 mV, read the same in both.
 

@@ -94,7 +94,7 @@ The noise run uses the sparse solver, because KLU breaks .noise. The noise is ta
 | noise_max_nv | largest output noise density from 1 to 25 MHz |
 | power_mw | largest vdd power of the regulator and the bias block |
 
-The regulator's rows run at both temperature ends (−40 C and 125 C) of every corner, 60 to 125 s a run, well inside the bench's 10 minutes.
+The regulator's rows run at both temperature ends (−40 C and 125 C) of every corner, 60 to 125 s a run, well inside the bench's 13 minutes.
 
 ## Results
 
