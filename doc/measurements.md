@@ -78,7 +78,7 @@ The table gives the CPU time of the ngspice runs that each command bench logs, s
 | pfdstart, three corners | 146 |
 | all | 17821 |
 
-The model's preset run now stops at 2805 ns, just after its third and last error read, and drops the settling-time reads of the preset bench's deck, which the model does not use. At typical every figure of the model bench is unchanged, and so is each of the five residuals (1.40, 1.29, 1.73, 1.64 and 1.17 mV at the corner, -40 C, 125 C, 1.14 V and 1.26 V). The five old and new preset decks of that run, run in pairs side by side, took 204.5 s and 181.2 s of CPU. CI runs the deck 22 times, eleven in the model bench's three corners and eleven more under the trim fault, at about 75 s each under its load, so the cut saves about 3 minutes of CPU.
+The model's preset run now stops at 2805 ns, just after its third and last error read, and drops the settling-time reads of the preset bench's deck, which the model does not use. At typical every figure of the model bench is unchanged, and so is each of the five residuals (1.40, 1.29, 1.73, 1.64 and 1.17 mV at the corner, -40 C, 125 C, 1.14 V and 1.26 V). The five preset decks of the run before and the five of the run after, run by hand with `ngspice -b` in pairs side by side, took 204.5 s and 181.2 s of CPU. CI runs the deck 22 times, eleven in the model bench's three corners and eleven more under the trim fault, at about 75 s each under its load, so the cut saves about 3 minutes of CPU.
 
 | Run | Revision | Command | ngspice CPU | Preset runs | Wall |
 |---|---|---|---|---|---|
@@ -90,8 +90,8 @@ Both runs kept to three ngspice processes at once, on a machine shared with othe
 These were examined and kept.
 
 - Every one of the model's five sets at typical, and of the three at slow and at fast, is both calibrated and relocked, since the drift and supply rows take each pair both ways round. Calibration reads the bands, taps, pump codes and filter (for the trim's charge), and relock reads all of these with the divider delay, the preset residual and the regulator pole, so no set measures anything that nothing reads. No two sets share a condition.
-- The preset run with a largest step of 1 ns in place of 0.5 ns takes about 40 % less CPU, but moves the residual by 0.02, 0.32 and 0.04 % at typical, slow and fast, so it was not taken.
-- In the model's pump run, 37 of its 42 s go to the operating point by source stepping and the 32 sweep points take the rest. A higher Newton iteration limit still fell back to source stepping and took 73 s.
-- The loop bench's settling run from the calibrated tap gives lock, lock_typical, settle_us, the vreg ratio, the transistor run's start and model_agreement, and the frequency-step run gives model_peak and model_step_shape. In CI's run of e431c90 the frequency-step run last read 100 ps or more at comparison 104, 123 and 73 of its 130 at typical, slow and fast, so neither run is longer than what it reads.
+- The preset run with a largest step of 1 ns in place of 0.5 ns takes about 40 % less CPU, but moves the residual by 0.02, 0.32 and 0.04 % at typical, slow and fast, so it was not taken. These are hand runs of the new deck, on the header of the run before at typical and on the headers of CI's run of e431c90 at slow and fast.
+- In the model's pump run, 37 of its 42 s go to the operating point by source stepping and the 32 sweep points take the rest, in hand runs of the typical deck of the run before with the sweep cut to its first point. A higher Newton iteration limit (itl1 = 1000) still fell back to source stepping and took 73 s.
+- The loop bench's settling run from the calibrated tap gives lock, lock_typical, settle_us, the vreg ratio, the transistor run's start and model_agreement, and the frequency-step run gives model_peak and model_step_shape. In CI's run of e431c90 the frequency-step run's phase error last reached 100 ps at comparison 104, 123 and 73 of its 130 at typical, slow and fast, so neither run is longer than what it reads.
 - The transistor run's first pass runs the first 80 ns of the whole deck to find the first feedback edge, and the second pass repeats them with the reference placed 500 ps ahead of that edge. A single pass would have to place the reference from inside the run.
 - The trim fault reruns the whole model at the three corners of model_calibration. The only model row judged at one corner is jitter_rms, which the reversed trim bits do not move (6.5 ps with the fault and 8.5 ps without, at typical).
