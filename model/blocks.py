@@ -33,7 +33,8 @@ SWEEP_PARTS = 4
 DIVIDER_CYCLES = 3
 
 PRESET_DECK = Path(__file__).resolve().parent.parent / "benches" / "preset.sp"
-PRESET_STOP = 3350e-9
+# the last read, 300 ns after the third preset rise at 2500 ns
+PRESET_STOP = 2805e-9
 
 PUMP_CODES = 16
 PUMP_MARGIN = 0.05
@@ -83,11 +84,14 @@ def at_supply(corner, vdd):
 def preset_residual(corner):
     """Largest error of the filter nodes against the tap 300 ns after a preset step.
 
-    The preset bench's deck runs up to its third step, which takes the string
-    from T0 to T31 and back, and without its comparator reads.
+    The preset bench's deck runs over its first three steps, which take the
+    string from T0 to T31 and back, until its last error read, and without
+    its settling-time and comparator reads.
     """
     text = PRESET_DECK.read_text()
     trims = [(r"^tran 0\.5n 6700n$", f"tran 0.5n {PRESET_STOP * 1e9:g}n"), (r"^while index lt 6$", "while index lt 3"),
+             (r"^let settle_ns = 0\n", ""), (r"^  meas tran last_in .*?^  let settle_ns = [^\n]*\n", ""),
+             (r"^echo \"settle_ns[^\n]*\n", ""),
              (r"^\* comparator after presets.*?(?=^echo \"error_mv)", ""), (r"^echo \"above_ok.*$", "")]
     for pattern, replacement in trims:
         text, found = re.subn(pattern, replacement, text, count=1, flags=re.MULTILINE | re.DOTALL)
@@ -99,11 +103,11 @@ def preset_residual(corner):
     spice.write_spiceinit(folder)
     path = folder / "preset.sp"
     path.write_text("\n".join(deck) + "\n")
-    output, code, cpu = spice.ngspice(path, 10)
+    output, code, cpu = spice.ngspice(path)
     log_path = path.with_name("preset.log")
     log_path.write_text(output)
     if code != 0:
-        raise spice.SimulationError(f"preset: ngspice ran past 10 minutes or failed, see {log_path}")
+        raise spice.SimulationError(f"preset: ngspice exit {code}, see {log_path}")
     found = re.findall(r"^error_mv = (\S+)$", output, re.MULTILINE)
     try:
         error = float(found[-1]) * 1e-3 if len(found) == 1 else math.nan
@@ -173,7 +177,7 @@ def filter_values(corner):
         f".ac dec 20 {FILTER_POINTS[0]:g} {FILTER_POINTS[1]:g}",
     ])
     wave = spice.run("filter", body, ["real(i(vtest))", "imag(i(vtest))"], corner["dir"], corner["header"],
-                     corner["netlist"], minutes=5)
+                     corner["netlist"])
     # current leaves the source's positive node into the filter
     admittance = -(wave["real(i(vtest))"] + 1j * wave["imag(i(vtest))"])
     r, c1, c2 = fit_filter(wave["time"], admittance)
@@ -237,8 +241,7 @@ def regulator(corner, points):
         ]
         signals += [f"real(v(vreg_{name}))", f"imag(v(vreg_{name}))"]
     lines.append(f".ac dec 20 {REGULATOR_POINTS[0]:g} {REGULATOR_POINTS[1]:g}")
-    wave = spice.run("regulator_ac", "\n".join(lines), signals, corner["dir"], corner["header"], corner["netlist"],
-                     minutes=5)
+    wave = spice.run("regulator_ac", "\n".join(lines), signals, corner["dir"], corner["header"], corner["netlist"])
     result = {}
     for name, vctrl, _, current, conductance in points:
         response = wave[f"real(v(vreg_{name}))"] + 1j * wave[f"imag(v(vreg_{name}))"]
@@ -277,8 +280,7 @@ def pump_currents(corner, taps):
     # The 32 biases' operating point comes only from source stepping: gmin stepping failed twice
     # first at fast and 125 C, where the run took 131 s of CPU, against 29 s going straight to it
     lines += [".options reltol=1e-4 gmin=1e-15 gminsteps=0", f".dc vctrl {low:.6f} {high + 1e-6:.6f} {PUMP_STEP * vdd:.6f}"]
-    wave = spice.run("pump_codes", "\n".join(lines), signals, corner["dir"], corner["header"], corner["netlist"],
-                     minutes=10)
+    wave = spice.run("pump_codes", "\n".join(lines), signals, corner["dir"], corner["header"], corner["netlist"])
 
     # the sense source carries the pump's output current from vctrl, so an up current reads negative
     up = np.array([-wave[f"i(vsense_up{code})"] for code in range(PUMP_CODES)])
@@ -317,8 +319,7 @@ def divider_delay(corner):
         ".options method=trap",
         f".tran {period / 50:.6g} {stop:.6g} 0 {period / 50:.6g} uic",
     ])
-    wave = spice.run("divider", body, ["v(clk)", "v(fb)"], corner["dir"], corner["header"], corner["netlist"],
-                     minutes=10)
+    wave = spice.run("divider", body, ["v(clk)", "v(fb)"], corner["dir"], corner["header"], corner["netlist"])
     level = corner["vdd"] / 2
     clock = measure.edges(wave["time"], wave["v(clk)"], level, release)
     divided = measure.edges(wave["time"], wave["v(fb)"], level, release, minimum=DIVIDER_CYCLES)

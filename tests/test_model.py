@@ -612,14 +612,15 @@ def test_preset_residual_reads_the_deck(tmp_path, monkeypatch, output, expected)
     (tmp_path / "header.spice").write_text(".param vdd=1.2\n")
     corner = {"header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice", "dir": tmp_path}
     monkeypatch.setattr(blocks.spice, "write_spiceinit", lambda folder: None)
-    monkeypatch.setattr(blocks.spice, "ngspice", lambda path, minutes: (output, 0, 1.0))
+    monkeypatch.setattr(blocks.spice, "ngspice", lambda path: (output, 0, 1.0))
     if expected is None:
         with pytest.raises(blocks.measure.MeasurementError):
             blocks.preset_residual(corner)
     else:
         assert blocks.preset_residual(corner) == pytest.approx(expected, rel=1e-9, abs=0)
     deck = (tmp_path / "preset.sp").read_text()
-    assert "tran 0.5n 3350n" in deck and "while index lt 3" in deck and "above_ok" not in deck
+    assert "tran 0.5n 2805n" in deck and "while index lt 3" in deck and "above_ok" not in deck
+    assert "settle_ns" not in deck and "last_in" not in deck and "error_mv = max" in deck
 
 
 def test_supply_end_moves_only_the_supply(tmp_path):

@@ -1,6 +1,6 @@
 # Tests of the measurement code
 
-The unit tests in `tests/test_measure.py` and `tests/test_spice.py` check `reimon.measure` and `reimon.spice.read_wrdata` on waveforms whose answers are known in closed form. Every waveform is built in the test itself, apart from one short wrdata file in `tests/cases`, and no test runs ngspice. The suite runs in about one second with `make test`.
+The unit tests in `tests/test_measure.py` and `tests/test_spice.py` check `reimon.measure` and `reimon.spice.read_wrdata` on waveforms whose answers are known in closed form. Every waveform is built in the test itself, apart from one short wrdata file in `tests/cases`. Three tests of `reimon.spice.run` and `reimon.spice.ngspice` run ngspice on a resistor divider, on a deck with an unknown subcircuit and on a deck that quits with exit code 3, and check the saved signals, the refused run and the reported code. These tests take well under a second.
 
 ## Coverage
 
@@ -36,3 +36,62 @@ Without hysteresis the bounce on a falling edge counts as a rising crossing, so 
 The suite was run against the current `reimon` and against the version before these fixes, where exactly the three tests of the faults above failed. Each of nineteen deliberate single-line changes to `measure.py` and `spice.py` (swapped edge direction, doubled frequency, inverted phase or power sign, dropped hysteresis, dropped nan and column checks, among others) made at least one test fail.
 
 After the change to count pairing the suite was run again and passed. Thirty-one single-line changes to the new functions and to `average_power` were then tried one at a time on a copy of the code. They included an inverted phase or power sign, feedback edges counted from before the release, hysteresis dropped for either clock, `stop` dropped for the feedback, a halved or doubled tolerance or window, a sign test that passes zero charge, a threshold that judges an error equal to it, and dropped length, order and finiteness checks. Each made at least one test fail except one that accepts a zero half width, which the window check refuses in any case.
+
+# Run time of the benches
+
+Every ngspice run of a bench ends at its own stop time, and a search ends after a set number of steps, so the amount of work in a bench does not depend on the load of the machine. The only wall-clock limit is the `minutes` of each bench in signoff/reimon.toml, which signoff applies to each run of the bench at one corner or sample.
+
+## Wall limits
+
+Each bench's `minutes` is at least three times its longest wall time under CI's own parallel load, rounded up to a whole minute. A limit that was already above that stays. The wall times are those of CI's run of e431c90 (`.ci/run` on a fresh clone, 8 cores, 53 minutes), read as the span between the first and last file times of each run folder, including the planted faults' reruns.
+
+| Bench | Longest run | Wall time (min) | Three times (min) | minutes |
+|---|---|---|---|---|
+| ring | typical, -40 C | 3.19 | 9.58 | 15 |
+| pump | typical | 0.34 | 1.03 | 5 |
+| preset | fast | 2.82 | 8.45 | 10 |
+| divider | typical | 4.15 | 12.45 | 13 |
+| pfdstart | fast | 1.19 | 3.58 | 10 |
+| monitor | fast | 6.04 | 18.12 | 30 |
+| loop | typical | 27.07 | 81.21 | 95 |
+| logic | typical | 1.91 | 5.74 | 10 |
+| regulator | slow, -40 C | 4.20 | 12.60 | 13 |
+| model | typical | 23.11 | 69.32 | 70 |
+| lockwindow | typical | 0.74 | 2.23 | 10 |
+| ripple | fast | 6.07 | 18.22 | 30 |
+| pfdcp | slow, sample 4 | 7.34 | 22.02 | 23 |
+
+## CPU time
+
+The table gives the CPU time of the ngspice runs that each command bench logs, summed over its corners or samples, in CI's run of e431c90. Deck benches (ring, pump, preset, regulator, lockwindow) are run by signoff itself and log no CPU time, and the model's own Python, about 155 s at typical, comes on top.
+
+| Bench | ngspice CPU (s) |
+|---|---|
+| loop, three corners | 5026 |
+| model, three corners | 4826 |
+| model under the planted fault trim_bits_reversed, three corners | 3982 |
+| pfdcp, eight samples at slow | 1432 |
+| monitor, three corners | 931 |
+| ripple, three corners | 656 |
+| divider, three corners | 467 |
+| divider under the planted fault divider_load_bits, three corners | 355 |
+| pfdstart, three corners | 146 |
+| all | 17821 |
+
+The model's preset run now stops at 2805 ns, just after its third and last error read, and drops the settling-time reads of the preset bench's deck, which the model does not use. At typical every figure of the model bench is unchanged, and so is each of the five residuals (1.40, 1.29, 1.73, 1.64 and 1.17 mV at the corner, -40 C, 125 C, 1.14 V and 1.26 V). The five preset decks of the run before and the five of the run after, run by hand with `ngspice -b` in pairs side by side, took 204.5 s and 181.2 s of CPU. CI runs the deck 22 times, eleven in the model bench's three corners and eleven more under the trim fault, at about 75 s each under its load, so the cut saves about 3 minutes of CPU.
+
+| Run | Revision | Command | ngspice CPU | Preset runs | Wall |
+|---|---|---|---|---|---|
+| before | e61a820 | `signoff sim signoff/reimon.toml model --corner typical` | 1603 s | 206 s | 11.3 min |
+| after | 3c35f5d | the same | 1943 s | 276 s | 13.6 min |
+
+Both runs kept to three ngspice processes at once, on a machine shared with other work whose load rose during the second, so their CPU times differ by more than the cut. The paired runs of the preset decks are the comparison.
+
+These were examined and kept.
+
+- Every one of the model's five sets at typical, and of the three at slow and at fast, is both calibrated and relocked, since the drift and supply rows take each pair both ways round. Calibration reads the bands, taps, pump codes and filter (for the trim's charge), and relock reads all of these with the divider delay, the preset residual and the regulator pole, so no set measures anything that nothing reads. No two sets share a condition.
+- The preset run with a largest step of 1 ns in place of 0.5 ns takes about 40 % less CPU, but moves the residual by 0.02, 0.32 and 0.04 % at typical, slow and fast, so it was not taken. These are hand runs of the new deck, on the header of the run before at typical and on the headers of CI's run of e431c90 at slow and fast.
+- In the model's pump run, 37 of its 42 s go to the operating point by source stepping and the 32 sweep points take the rest, in hand runs of the typical deck of the run before with the sweep cut to its first point. A higher Newton iteration limit (itl1 = 1000) still fell back to source stepping and took 73 s.
+- The loop bench's settling run from the calibrated tap gives lock, lock_typical, settle_us, the vreg ratio, the transistor run's start and model_agreement, and the frequency-step run gives model_peak and model_step_shape. In CI's run of e431c90 the frequency-step run's phase error last reached 100 ps at comparison 104, 123 and 73 of its 130 at typical, slow and fast, so neither run is longer than what it reads.
+- The transistor run's first pass runs the first 80 ns of the whole deck to find the first feedback edge, and the second pass repeats them with the reference placed 500 ps ahead of that edge. A single pass would have to place the reference from inside the run.
+- The trim fault reruns the whole model at the three corners of model_calibration. The only model row judged at one corner is jitter_rms, which the reversed trim bits do not move (6.5 ps with the fault and 8.5 ps without, at typical).
