@@ -89,15 +89,9 @@ def describe(result):
             f"{result['time'] * 1e6:.3f} us")
 
 
-def trim_spares(data, where):
+def trim_spares(spares, where):
     """Smallest spare of the asked pump currents to the codes' span edges, low and high, over every ratio."""
-    spares = []
-    for ratio in calibration.RATIOS:
-        try:
-            spares.append(calibration.calibrate_ratio(data, ratio)["spare"])
-        except calibration.CalibrationFault as fault:
-            if fault.spare is not None:
-                spares.append(fault.spare)
+    spares = list(spares.values())
     if not spares:
         raise ModelError(f"no ratio reaches the gain trim at {where}")
     low, high = min(spare[0] for spare in spares), min(spare[1] for spare in spares)
@@ -107,8 +101,8 @@ def trim_spares(data, where):
 
 
 def stored_codes(data, where):
-    """Stored codes of every ratio, a failed ratio on the codes that the logic keeps, and the failures."""
-    stored, faults = calibration.calibrate(data)
+    """Stored codes of every ratio, a failed ratio on the codes that the logic keeps, the failures and the spares."""
+    stored, faults, spares = calibration.calibrate_with_spares(data)
     for ratio, setting in stored.items():
         log(f"{where}: N {ratio}: band {setting['band']} T{setting['tap']} code {setting['trim']}, "
             f"rise {setting['rise']} counts, {setting['asked'] * 1e6:.2f} uA asked")
@@ -129,7 +123,7 @@ def stored_codes(data, where):
             del codes[ratio]
     if not codes:
         raise ModelError(f"no ratio can be run at {where}")
-    return codes, len(faults)
+    return codes, len(faults), trim_spares(spares, where)
 
 
 def measure_end(corner, temp=None, vdd=None):
@@ -170,7 +164,7 @@ def cross(calibrated, relocked):
 def run(corner, ends):
     """Every figure of the corner; ends holds the futures of the temperature and supply ends' blocks."""
     home = blocks.measure_all(corner)
-    stored, failures = stored_codes(home, label(home))
+    stored, failures, spare = stored_codes(home, label(home))
     pole = poles(corner, home, stored)
 
     figures = {}
@@ -190,7 +184,7 @@ def run(corner, ends):
     codes = [setting["trim"] for setting in stored.values()]
     figures["trim_code_min"] = min(codes)
     figures["trim_code_max"] = max(codes)
-    spares = [trim_spares(home, label(home))]
+    spares = [spare]
 
     worst = relock_all(home, stored, pole)
     figures["relock_us"] = worst["time"] * 1e6
@@ -216,8 +210,7 @@ def run(corner, ends):
             sets[key, value] = (corner, home, stored)
             continue
         other, data = ends[key, value].result()
-        kept, more = stored_codes(data, label(data))
-        spare = trim_spares(data, label(data))
+        kept, more, spare = stored_codes(data, label(data))
         # the calibration rows cover the corner and its temperature ends
         if key == "temp":
             spares.append(spare)

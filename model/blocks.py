@@ -26,8 +26,9 @@ SWEEP_TAPS = (0,) + SCAN_TAPS + (TAPS - 1,)
 SWEEP_DWELL = (130e-9, 50e-9, 38e-9, 38e-9, 40e-9)
 SWEEP_COUNT = (100e-9, 25e-9, 20e-9, 20e-9, 20e-9)
 # Largest time step at each tap, which bounds a counting run's CPU (benches.chain.STEP): 86 steps a
-# period of band 7 at T0 and 57 at T12 at typical (290 and 700 MHz), and 20 ps from T16 up
-SWEEP_STEP = (40e-12, 25e-12, 20e-12, 20e-12, 20e-12)
+# period of band 7 at T0 and 57 at T12 at typical (290 and 700 MHz), 20 ps at T16 and T20, and 18 ps
+# at T31, where band 7 reaches 1098 MHz at fast and -40 C (50 steps a period)
+SWEEP_STEP = (40e-12, 25e-12, 20e-12, 20e-12, 18e-12)
 SWEEP_PARTS = 4
 
 DIVIDER_CYCLES = 3

@@ -205,13 +205,22 @@ def trim_spare(wanted, rise, bounds):
 
 def calibrate(blocks):
     """Stored (band, tap, trim) of every ratio, and the faults of those the logic would fail."""
-    stored, faults = {}, {}
+    stored, faults, _ = calibrate_with_spares(blocks)
+    return stored, faults
+
+
+def calibrate_with_spares(blocks):
+    """As calibrate, with the trim spare of every ratio that reached the gain trim."""
+    stored, faults, spares = {}, {}, {}
     for ratio in RATIOS:
         try:
             stored[ratio] = calibrate_ratio(blocks, ratio)
+            spares[ratio] = stored[ratio]["spare"]
         except CalibrationFault as fault:
             faults[ratio] = str(fault)
-    return stored, faults
+            if fault.spare is not None:
+                spares[ratio] = fault.spare
+    return stored, faults, spares
 
 
 def kept(stored, faults):
