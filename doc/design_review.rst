@@ -312,3 +312,33 @@ The landing that moved the regulator's input stage off vdd, hung the taps on a r
      - medium
      - ``make extracted`` extracts the core and merges its fingers into single-finger kit devices with m, named as the schematic's devices. The models configuration gives vco_core its layout and that netlist as ``extracted``, and the schematic loses its wire-load estimates.
      - Every bench of ``signoff/reimon.toml`` that lists vco_core runs the extraction, which signoff matches against the schematic first. The schematic-to-extracted table of every band at typical (Oscillator, section Extracted core in the macro) and the rows ring, ripple, regulator, model and loop at every corner in the sign-off run.
+   * - T10
+     - The logic drew 5.3 mW with its inputs still and 6.9 mW at default activity through the flow's clock-tree step, against logic_power's 1 mW. Its 1,006 flip-flops were clocked every cycle, 863 of them in the calibration's datapath with a store of all 24 band counts, and the clock tree was built of sg13g2_buf_16.
+     - high
+     - The calibration's datapath (570 flip-flops) and the weight divider (87) are clocked through the kit's sg13g2_lgcp_1, instantiated by hand and taken off the flow's do-not-use list, only on the edges that change them. The band search keeps each ratio's best pair, and the only counts kept are the band edges at T0 and T31, which the self-test reports. The clock tree uses sg13g2_buf_1 and sg13g2_buf_2.
+     - The flow bench's power from a gate-level simulation of the routed netlist, running and calibrating (Logic, section Flow results). logic_power stays on the pending list at its figure, and the cell area fell by only 7 %.
+   * - T11
+     - A CODES write to the running ratio made tracking judge the running plate against the written tap and pass each step on to the other ratios, and five of six ended outside the lock window.
+     - high
+     - Such a write is refused and sets ``refused``. Writes of other ratios still go through.
+     - Logic-bench case codes_write_running, which fails on the logic of caca80e.
+   * - T12
+     - The logic bench passed with LOCK_CYCLES at 48 and with the stall threshold at 4, since it read the first from the RTL and allowed 8 cycles for a dead ring.
+     - medium
+     - The bench holds the documented constants as its own numbers: lock rises exactly 67 cycles after the last wide comparison, and a dead ring drops lock within 6 cycles.
+     - Planted faults lock_cycles_48 (caught by phase_kick) and stall_threshold_4 (caught by dead_ring), each a [[fault]] on logic_bench.
+   * - T13
+     - After a write of N = 12 at N = 6, busy fell 3.66 us after the write, and COUNT read N = 6's 192 for 321 cycles with lock high.
+     - medium
+     - busy falls at loop closure, the first window starts at lock (or 256 cycles after closure without lock, so that a dead loop still counts), and COUNT carries a valid bit that is clear from a ratio write until a full window of the new ratio.
+     - Logic-bench cases status_after_write and dead_loop_after_write, which fail on the logic of caca80e.
+   * - T14
+     - The SDC checked hold between the two asynchronous clocks and counted clock latency in the Gray bus's bound, so the flow put 23 hold cells on the bus.
+     - medium
+     - ``set_max_delay -ignore_clock_latency`` bounds the bus at 7.1 ns and ``set_false_path -hold`` cuts hold both ways. The flow (``flow/``) takes the kit's track pitches, layer adjustment, corner settings and fill cells.
+     - The flow bench's gray_bus_cells (0) and hold_cells, and the rows setup_slack, hold_slack and route_violations. The flow's run time is recorded in the logic document.
+   * - T24
+     - CI failed on a shared machine: the model ran past signoff's 45 minutes, two model runs hit the bench's own 10-minute kill of ngspice, and seven pfdcp samples ran past 15 minutes.
+     - high
+     - No wall-clock kill in any bench or script: ngspice runs end at their stop time, and signoff's ``minutes`` is the only wall limit, at least three times each bench's wall time in CI's run. The model calibrates each set of blocks once, its trim spares taken from that calibration. ``.ci/run`` prints its total CPU time.
+     - The tests of ``reimon.spice``, the wall-limit table in the measurement document, and CI run on a clean clone beside a second full run (measurement document, section Run time of the benches). CI's CPU stays above what a 2-core machine holds in 120 minutes, which stands on the pending list.
