@@ -345,8 +345,28 @@ module controller #(
 
     assign divider_enable = state == S_FLOAT || !weight_ready;
 
+    // The stored codes change only on a bus write, a store, the load at S_OPEN and a tracking
+    // move. While a window is counted and while the loop runs, the sequencer holds still until
+    // the window ends, a request arrives, the timer runs or the tap output must follow lock.
+    logic store_enable, store_clk;
+    logic sequencer_enable, sequencer_clk;
+    logic requested, waiting, track_move;
+    logic [4:0] tap_next;
+
+    assign requested = calibrate || self_test || clear_error || ratio_write || code_write || !enable;
+    assign waiting = state == S_MEASURE_WAIT || state == S_RUN;
+    assign tap_next = lock ? probe_tap : run_tap;
+    assign track_move = state == S_RUN && lock && window_done && probe_armed && weight_ready
+                        && (move_up || move_down);
+
+    assign store_enable = code_write || state == S_STORE || state == S_FAIL || state == S_OPEN || track_move;
+    assign sequencer_enable = !waiting || timer != 0 || window_done || requested
+                              || (state == S_RUN && (tap_sel != tap_next || (!lock && probe_armed)));
+
     clock_gate datapath_gate (.clk(clk_ref), .enable(datapath_enable), .gated_clk(datapath_clk));
     clock_gate divider_gate (.clk(clk_ref), .enable(divider_enable), .gated_clk(divider_clk));
+    clock_gate store_gate (.clk(clk_ref), .enable(store_enable), .gated_clk(store_clk));
+    clock_gate sequencer_gate (.clk(clk_ref), .enable(sequencer_enable), .gated_clk(sequencer_clk));
 
     // The weights are worked out after each loop closure, long before the first probe is judged.
     logic [55:0] gain_bus;
@@ -556,8 +576,58 @@ module controller #(
         end
     end
 
+    // stored codes
+    always_ff @(posedge store_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            valid <= '0;
+            for (int i = 0; i < 7; i++) begin
+                band_store[i] <= 3'd4;
+                tap_store[i] <= 5'(MID_TAP);
+                trim_store[i] <= 4'(TRIAL_CODE);
+                shift_store[i] <= '0;
+            end
+
+        end else begin
+            // Bus writes of codes outside a calibration. The running ratio's codes are refused,
+            // because tracking would judge the running plate against the new tap.
+            if (code_write && !code_refused && code_ratio >= 4'd6 && code_ratio <= 4'd12) begin
+                band_store[code_ratio[2:0] - 3'd6] <= code_data[2:0];
+                tap_store[code_ratio[2:0] - 3'd6] <= code_data[7:3];
+                shift_store[code_ratio[2:0] - 3'd6] <= '0;
+                trim_store[code_ratio[2:0] - 3'd6] <= code_data[11:8];
+                valid[code_ratio[2:0] - 3'd6] <= 1'b1;
+            end
+
+            case (state)
+                S_STORE: begin
+                    band_store[cal_slot] <= chosen_band;
+                    tap_store[cal_slot] <= chosen_tap;
+                    trim_store[cal_slot] <= trim_code;
+                    shift_store[cal_slot] <= '0;
+                    valid[cal_slot] <= 1'b1;
+                end
+
+                S_FAIL: valid[cal_slot] <= 1'b0;
+
+                S_OPEN: begin
+                    tap_store[slot] <= run_tap;
+                    shift_store[slot] <= '0;
+                end
+
+                S_RUN: if (track_move) begin
+                    tap_store[slot] <= move_up ? run_tap + 5'd1 : run_tap - 5'd1;
+                    for (int i = 0; i < 7; i++)
+                        if (i != int'(slot) && valid[i])
+                            shift_store[i] <= follow(shift_store[i], weight[i], move_up);
+                end
+
+                default: ;
+            endcase
+        end
+    end
+
     // sequencer
-    always_ff @(posedge clk_ref or negedge rst_n) begin
+    always_ff @(posedge sequencer_clk or negedge rst_n) begin
         if (!rst_n) begin
             state <= S_OFF;
             resume <= S_OFF;
@@ -579,18 +649,11 @@ module controller #(
             closed <= 1'b0;
             cal_error <= 1'b0;
             refused <= 1'b0;
-            valid <= '0;
             selected <= 4'd6;
             measure_preset <= 1'b1;
             probe_up <= 1'b0;
             probe_armed <= 1'b0;
             test_done <= 1'b0;
-            for (int i = 0; i < 7; i++) begin
-                band_store[i] <= 3'd4;
-                tap_store[i] <= 5'(MID_TAP);
-                trim_store[i] <= 4'(TRIAL_CODE);
-                shift_store[i] <= '0;
-            end
 
         end else begin
             if (timer != 0)
@@ -601,19 +664,8 @@ module controller #(
                 refused <= 1'b0;
             end
 
-            // Bus writes of codes outside a calibration. The running ratio's codes are refused,
-            // because tracking would judge the running plate against the new tap.
-            if (code_write) begin
-                if (code_refused)
-                    refused <= 1'b1;
-                else if (code_ratio >= 4'd6 && code_ratio <= 4'd12) begin
-                    band_store[code_ratio[2:0] - 3'd6] <= code_data[2:0];
-                    tap_store[code_ratio[2:0] - 3'd6] <= code_data[7:3];
-                    shift_store[code_ratio[2:0] - 3'd6] <= '0;
-                    trim_store[code_ratio[2:0] - 3'd6] <= code_data[11:8];
-                    valid[code_ratio[2:0] - 3'd6] <= 1'b1;
-                end
-            end
+            if (code_write && code_refused)
+                refused <= 1'b1;
 
             case (state)
                 S_OFF: begin
@@ -781,16 +833,8 @@ module controller #(
                 end
 
                 S_STORE, S_FAIL: begin
-                    if (state == S_STORE) begin
-                        band_store[cal_slot] <= chosen_band;
-                        tap_store[cal_slot] <= chosen_tap;
-                        trim_store[cal_slot] <= trim_code;
-                        shift_store[cal_slot] <= '0;
-                        valid[cal_slot] <= 1'b1;
-                    end else begin
-                        valid[cal_slot] <= 1'b0;
+                    if (state == S_FAIL)
                         cal_error <= 1'b1;
-                    end
                     measure_preset <= 1'b1;
                     if (cal_slot == 3'd6) begin
                         band <= '0;
@@ -815,8 +859,6 @@ module controller #(
                     band <= band_store[slot];
                     tap_sel <= run_tap;
                     trim <= trim_store[slot];
-                    tap_store[slot] <= run_tap;
-                    shift_store[slot] <= '0;
                     probe_armed <= 1'b0;
                     if (timer == 0) begin
                         preset <= 1'b0;
@@ -843,20 +885,13 @@ module controller #(
                 S_RUN: begin
                     if (window_done)
                         count_valid <= 1'b1;
-                    tap_sel <= lock ? probe_tap : run_tap;
+                    tap_sel <= tap_next;
                     if (!lock)
                         probe_armed <= 1'b0;
                     else if (window_done) begin
                         probe_armed <= 1'b1;
-                        if (probe_armed && weight_ready) begin
+                        if (probe_armed && weight_ready)
                             probe_up <= !probe_up;
-                            if (move_up || move_down) begin
-                                tap_store[slot] <= move_up ? run_tap + 5'd1 : run_tap - 5'd1;
-                                for (int i = 0; i < 7; i++)
-                                    if (i != int'(slot) && valid[i])
-                                        shift_store[i] <= follow(shift_store[i], weight[i], move_up);
-                            end
-                        end
                     end
                 end
 

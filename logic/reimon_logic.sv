@@ -68,8 +68,11 @@ module reimon_logic (
     logic enable, skip_calibration;
     logic calibrate, clear_error, self_test, ratio_write, code_write;
     logic [3:0] edge_index, gain_index;
+    logic register_clk;
 
-    always_ff @(posedge clk_ref or negedge reset_n) begin
+    clock_gate register_gate (.clk(clk_ref), .enable(we), .gated_clk(register_clk));
+
+    always_ff @(posedge register_clk or negedge reset_n) begin
         if (!reset_n) begin
             enable <= 1'b0;
             skip_calibration <= 1'b0;
