@@ -359,6 +359,8 @@ module controller #(
     assign track_move = state == S_RUN && lock && window_done && probe_armed && weight_ready
                         && (move_up || move_down);
 
+    // A new assignment made in S_MEASURE_WAIT or S_RUN needs its condition in sequencer_enable,
+    // and a new write of a stored code its condition in store_enable, or the gated clock drops it.
     assign store_enable = code_write || state == S_STORE || state == S_FAIL || state == S_OPEN || track_move;
     assign sequencer_enable = !waiting || timer != 0 || window_done || requested
                               || (state == S_RUN && (tap_sel != tap_next || (!lock && probe_armed)));

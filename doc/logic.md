@@ -146,6 +146,22 @@ Mapped onto the kit's typical cells (yosys `synth`, `dfflibmap`, `abc` and `stat
 
 `make timing` maps the logic onto the kit's slow cells (1.08 V, 125 C) and runs OpenSTA with the SDC and a 5 % derate, without wires or buffer trees. At b757162 the worst setup slack is 4.84 ns in the mon_clk domain (the counter's increment) and 6.56 ns on the Gray bus against its 7.1 ns bound. The worst hold slack is 0.28 ns. The recovery of the reset net is not checked there, because one flip-flop drives every reset pin until the flow buffers it.
 
+## Clock gating
+
+Most of the logic holds still while the loop runs, so each group of flip-flops that changes only on known edges takes clk_ref through its own sg13g2_lgcp_1. The cell's latch is transparent while the clock is low and holds the enable through the high phase, so the gated clock cannot glitch. Every enable is decoded from clk_ref registers and bus inputs and is true on every edge on which a flip-flop of its group would change. The resets are asynchronous and reach the gated flip-flops directly.
+
+| Gate | Flip-flops | Group | Enabled |
+|---|---|---|---|
+| datapath_gate | 570 | calibration datapath, best pairs, band edges and gains | in S_SCAN, S_SELECT, S_RATIO, S_WALK, S_GAIN_HIGH, S_GAIN_LOW, S_RISE, S_TRIM, S_STORE, S_FAIL and S_TEST, while a sweep or judgement runs, at the end of a counted window, and on the edge that starts a calibration or self-test |
+| divider_gate | 87 | weight divider | in S_FLOAT and until the weights are ready |
+| store_gate | 161 | band, tap, trim and shift of the seven ratios, and their valid bits | on a CODES write, in S_STORE, S_FAIL and S_OPEN, and on a tracking move |
+| sequencer_gate | 56 | sequencer state, timer, macro controls and status | always outside S_MEASURE_WAIT and S_RUN. In those two states only while the timer counts, at the end of a window, on a bus request or a disable, and in S_RUN when tap_sel must follow lock or a probe is disarmed |
+| register_gate | 10 | enable, skip_calibration, edge and gain index | on every bus write |
+
+Clocked every reference cycle are 110 flip-flops: the reset release, the synchronizers, the monitor's Gray synchronizer, stall counter and window, the lock detector, the read-data register and the detector's reset on the falling edge. The monitor's 23 mon_clk flip-flops run at the divided ring. The monitor keeps no gate, because its bench maps monitor.sv alone onto the kit's cells. These counts are those of `make timing` at ccbcaa7.
+
+A new assignment in S_MEASURE_WAIT or S_RUN, or a new write of a stored code, needs its condition in sequencer_enable or store_enable, or the gated clock drops it.
+
 ## OpenROAD flow
 
 `flow/run.sh` takes the logic through the kit's stock OpenROAD flow (`$FLOW_HOME`, platform ihp-sg13g2) in a run folder outside the sources, `build/flow` by default (`make flow`). It stops after the flow's final report, with the routed design, its netlist and its extracted parasitics, and writes no GDS. The sources are the Makefile's LOGIC_SOURCES, which the flow reads through its slang front end (SYNTH_HDL_FRONTEND = slang), the same read_slang that `make synth` uses. Each run starts from an empty folder, since the flow's own dependencies see neither the SDC nor its configuration.
