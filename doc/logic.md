@@ -162,6 +162,21 @@ Clocked every reference cycle are 110 flip-flops: the reset release, the synchro
 
 A new assignment in S_MEASURE_WAIT or S_RUN, or a new write of a stored code, needs its condition in sequencer_enable or store_enable, or the gated clock drops it.
 
+`signoff sim signoff/reimon.toml flow --corner typical` on ccbcaa7, on 3 cores, took 16.1 minutes of flow and met logic_power with the five gates. The logic bench passed all 24 cases on the same revision with the figures of the results above.
+
+| Figure | Value |
+|---|---|
+| power_mw | 0.840 |
+| power_running_mw | 0.606 (sequential 0.438, combinational 0.019, clock tree 0.149) |
+| power_calibration_mw | 0.840 (sequential 0.624, combinational 0.023, clock tree 0.193) |
+| power_default_activity_mw | 2.16 |
+| setup_slack_ns | 4.05 (slow; fast 5.91) |
+| hold_slack_ns | 0.100 (fast; slow 0.235) |
+| violations | 0 (routing 0, antennas 0) |
+| cells | 10,376, of them 1,017 flip-flops, 5 clock gates, 220 clock-tree buffers, no hold cell and 4 antenna diodes |
+| cell_area_um2 | 142,628 on a die of 577 by 577 um |
+| gray_bus_paths, gray_bus_cells | 12, 0 |
+
 ## OpenROAD flow
 
 `flow/run.sh` takes the logic through the kit's stock OpenROAD flow (`$FLOW_HOME`, platform ihp-sg13g2) in a run folder outside the sources, `build/flow` by default (`make flow`). It stops after the flow's final report, with the routed design, its netlist and its extracted parasitics, and writes no GDS. The sources are the Makefile's LOGIC_SOURCES, which the flow reads through its slang front end (SYNTH_HDL_FRONTEND = slang), the same read_slang that `make synth` uses. Each run starts from an empty folder, since the flow's own dependencies see neither the SDC nor its configuration.
