@@ -242,20 +242,8 @@ Clocked every reference cycle are 110 flip-flops: the reset release, the synchro
 
 A new assignment in S_MEASURE_WAIT or S_RUN, or a new write of a stored code, needs its condition in sequencer_enable or store_enable, or the gated clock drops it.
 
-`signoff sim signoff/reimon.toml flow --corner typical` on ccbcaa7, on 3 cores, took 16.1 minutes of flow and met logic_power with the five gates. The logic bench passed all 24 cases on the same revision with the figures of the results above.
+`signoff sim signoff/reimon.toml flow --corner typical` on ccbcaa7, on 3 cores, met logic_power with the five gates (section Flow results). The logic bench passed all 24 cases on the same revision with the figures of the results above.
 
-| Figure | Value |
-|---|---|
-| power_mw | 0.840 |
-| power_running_mw | 0.606 (sequential 0.438, combinational 0.019, clock tree 0.149) |
-| power_calibration_mw | 0.840 (sequential 0.624, combinational 0.023, clock tree 0.193) |
-| power_default_activity_mw | 2.16 |
-| setup_slack_ns | 4.05 (slow; fast 5.91) |
-| hold_slack_ns | 0.100 (fast; slow 0.235) |
-| violations | 0 (routing 0, antennas 0) |
-| cells | 10,376, of them 1,017 flip-flops, 5 clock gates, 220 clock-tree buffers, no hold cell and 4 antenna diodes |
-| cell_area_um2 | 142,628 on a die of 577 by 577 um |
-| gray_bus_paths, gray_bus_cells | 12, 0 |
 
 ## OpenROAD flow
 
@@ -303,19 +291,25 @@ power_mw is the larger of the two modes. A simulation without delays has no glit
 
 ### Flow results
 
-`signoff sim signoff/reimon.toml flow --corner typical` on revision c679678, on 3 cores (NUM_CORES=3), took 17.6 minutes of wall time and 44 minutes of CPU. The flow itself took 17.0 minutes, of which detailed routing took 13.3, global routing 1.2 and synthesis 0.5. Two runs of the same configuration gave the same figures.
+`signoff sim signoff/reimon.toml flow --corner typical` ran three times on the way to the row logic_power, each on 3 cores (NUM_CORES=3): on c679678 (the logic before clock gating), on 4bfff14 (the calibration's datapath and the weight divider gated) and on ccbcaa7 (all five gates). The last is the logic as it stands.
 
-| Figure | Value |
-|---|---|
-| setup_slack_ns | 4.30 (slow; fast 6.00) |
-| hold_slack_ns | 0.097 (fast; slow 0.237) |
-| violations | 0 (routing 0, antennas 0) |
-| power_mw | 3.61 |
-| power_running_mw | 3.51 (sequential 2.75, combinational 0.02, clock tree 0.74) |
-| power_calibration_mw | 3.61 (sequential 2.83, combinational 0.03, clock tree 0.74) |
-| power_default_activity_mw | 5.04 |
-| cells | 11,119, of them 1,006 flip-flops, no clock gate, 241 clock-tree buffers, 4 hold cells and 3 antenna diodes |
-| cell_area_um2 | 151,459 on a die of 594 by 594 um |
-| gray_bus_paths, gray_bus_cells | 12, 0 |
+| Figure | c679678 | 4bfff14 | ccbcaa7 |
+|---|---|---|---|
+| power_mw (the larger mode) | 3.61 | 1.60 | 0.840 |
+| power_running_mw | 3.51 | 1.37 | 0.606 |
+| sequential, combinational, clock tree (running) | 2.75, 0.02, 0.74 | 1.05, 0.02, 0.31 | 0.438, 0.019, 0.149 |
+| power_calibration_mw | 3.61 | 1.60 | 0.840 |
+| sequential, combinational, clock tree (calibrating) | 2.83, 0.03, 0.74 | 1.23, 0.02, 0.35 | 0.624, 0.023, 0.193 |
+| power_default_activity_mw | 5.04 | 3.09 | 2.16 |
+| setup_slack_ns, slow / fast | 4.30 / 6.00 | 4.28 / 5.99 | 4.05 / 5.91 |
+| hold_slack_ns, fast / slow | 0.097 / 0.237 | 0.103 / 0.251 | 0.100 / 0.235 |
+| violations (routing, antennas) | 0 (0, 0) | 0 (0, 0) | 0 (0, 0) |
+| cells | 11,119 | 10,038 | 10,376 |
+| flip-flops, clock gates, clock-tree buffers, hold cells | 1,006, 0, 241, 4 | 1,017, 2, 222, 1 | 1,017, 5, 220, 0 |
+| cell_area_um2, die | 151,459, 594 um square | 140,350, 572 um square | 142,628, 577 um square |
+| gray_bus_paths, gray_bus_cells | 12, 0 | 12, 0 | 12, 0 |
+| flow wall time | 17.0 min | 18.6 min | 16.1 min |
 
-Setup, hold and violations meet the rows setup_slack, hold_slack and route_violations. Power misses logic_power (1 mW). The 1,006 flip-flops are clocked every reference cycle, and their clock pins alone take 2.75 mW of the sequential power with the calibration's datapath idle. The calibration adds only 0.1 mW. The four hold cells (sg13g2_dlygate4sd3_1) lie between the first and second stages of the Gray count's synchroniser and between its second stage and the stall detector's copy, all in the clk_ref domain. None lies on the Gray bus, where nothing stands between the mon_clk and clk_ref registers. At the slow corner the worst setup slack lies in the mon_clk domain (4.30 ns), and the Gray bus has 6.49 ns against its 7.1 ns bound, clk_ref paths 6.05 ns and the asynchronous checks 9.29 ns.
+Every run meets setup_slack, hold_slack and route_violations, and the last meets logic_power. Without gating the clock pins of the 1,006 flip-flops took 2.75 mW with the calibration idle. The hold cells of the earlier runs (sg13g2_dlygate4sd3_1) lay in the clk_ref domain around the Gray count's synchroniser, and none on the Gray bus, where nothing stands between the mon_clk and clk_ref registers. At the slow corner the worst setup slack lies in the mon_clk domain, and the Gray bus keeps about 6.5 ns against its 7.1 ns bound.
+
+The flow's time goes to detailed routing: 15.4 of the 18.6 minutes on 4bfff14, with 49 minutes of CPU for the whole bench, where the first three router passes each cover the whole die (4,198 violations after the first). The cell area is 7 % below the logic before the store change, not the third that was aimed at, because the best pairs of the seven ratios (182 bits) and the band edges (160 bits) outweigh the 288-bit store they replace, and the flip-flops are kept at about 1,000.
