@@ -337,3 +337,11 @@ With those options the sign-off run of e2187ed in a fresh clone with an empty HO
 Magic's netlist of the drawn core holds one transistor for each finger. `layout/merge_fingers.py` merges the parallel fingers and keeps every extracted capacitor. Merged into one device of ng fingers, the core ran 9.6 % faster than Magic's netlist (1523 against 1389 MHz at typical and −40 C), because the kit's model divides the outer fringe capacitance by ng, so a multi-finger device carries it once where Magic's fingers carry it each. Kept as m single fingers, the merged netlist matched Magic's f_top_mhz within 0.002 % at typical at both temperature ends, in 4.6 and 7.1 s of CPU against 32 s (single hand runs while other jobs loaded the machine). Whether the drawn ring follows the fingers' fringe or the multi-finger model is not settled, so the extracted core's figures may read the ring up to about 9 % slow.
 
 The first run of the regulator bench on the merged netlist in the models configuration stopped at both temperature ends with "no such device or model name n.xvco.xpass.nsg13_lv_pmos", because the merged devices kept the name of their first finger in Magic's netlist (X1 for the pass device), and the bench reads the pass device's headroom by name. The merge now takes each device's name, drain and source from the schematic device on the same nets, and refuses a device that has no such match or two.
+
+## Logic power through the flow
+
+The first run of the flow bench (c679678), on the logic with a store of every band count and no clock gating, drew 3.61 mW against 1 mW. Its 1,006 flip-flops were clocked every reference cycle, and their clock pins took 2.75 mW with the calibration idle, so the calibration's own activity added only 0.1 mW. The clock tree, first built of sg13g2_buf_4 with dummy loads (1.09 mW in hand runs of the clock-tree step), now uses sg13g2_buf_1 and sg13g2_buf_2 without dummy loads (0.75 mW).
+
+The second run (4bfff14) gated the calibration's datapath and the weight divider through sg13g2_lgcp_1 and drew 1.60 mW, 1.37 mW of it while running: about 360 flip-flops of the stored codes, the sequencer and the bus registers were still clocked every cycle. The third (ccbcaa7) gates those groups too, leaving 110 flip-flops on clk_ref and the monitor's 23 on mon_clk, and draws 0.840 mW while calibrating and 0.606 mW while running.
+
+The band search that keeps only each ratio's best pair was first built as one search per ratio that counted the bands again for each. It saved about 155 flip-flops but took about 3.5 times as long, and the calibration case then chose T16 over T17 at N = 9, where the two lie within a count of the half-step bound (T17 inside by 0.17 counts, T16 outside by 0.43), so one count's difference in window phase moved the choice. The search now sweeps every ratio over each band while the next band is counted, keeps the scan's timing, and stores the same pairs as the store of every count.
