@@ -87,6 +87,10 @@ The model's preset run now stops at 2805 ns, just after its third and last error
 
 Both runs kept to three ngspice processes at once, on a machine shared with other work whose load rose during the second, so their CPU times differ by more than the cut. The paired runs of the preset decks are the comparison.
 
+The model calibrates each set of blocks once. It had calibrated every ratio a second time only to read the trim spares, which the first calibration already gives; the stored codes and every figure are the same, and the saving is Python time only, which was not measured apart.
+
+The logic's flow bench took 49 minutes of CPU on 3 cores (4bfff14), 41 of them in detailed routing, whose first three passes each cover the whole die. A hand run of the flow with 40 % of the core in cells and a placement density of 0.5, in place of 50 % and 0.62, took those three passes in 21 minutes of CPU in place of 30.5, with 3,636 violations after the first pass in place of 4,198. It was stopped before the end of routing, its power was not measured, and the settings were not changed.
+
 These were examined and kept.
 
 - Every one of the model's five sets at typical, and of the three at slow and at fast, is both calibrated and relocked, since the drift and supply rows take each pair both ways round. Calibration reads the bands, taps, pump codes and filter (for the trim's charge), and relock reads all of these with the divider delay, the preset residual and the regulator pole, so no set measures anything that nothing reads. No two sets share a condition.
