@@ -84,11 +84,13 @@ The project needs the tools of the `chip` machine image on PATH: ngspice 45 with
 
 | Command | What it does |
 |---|---|
-| `make loop` | sets up the Python environment and runs the loop bench at the typical corner: calibration, the settling run and ten cycles of the whole transistor deck started in lock, printing their figures (about half an hour of CPU) |
+| `make loop` | sets up the Python environment, builds the core's merged extraction and runs the loop bench at the typical corner: calibration, the settling run and ten cycles of the whole transistor deck started in lock, printing their figures and one line for each row (below) |
 | `make check` | the unit tests, the core's GDS and merged extraction, then `signoff run signoff/vco_core.toml` and `signoff run signoff/reimon.toml` whole; fails unless each verdict is SIGNOFF PASS or SIGNOFF OPEN (this is what `.ci/run` calls, which prints the run's total CPU time, user and system of itself and every process it waited for, as its last line, a failed run's too; in fresh clones with an empty HOME on 8 cores, 53 minutes and 272 minutes of CPU for revision e431c90, and 67 minutes and 356 minutes of CPU for 05f16a3, whose figures were the same in every row, so the machine's speed, not the work, moved the time) |
 | `make flow` | takes the logic through the kit's stock OpenROAD flow (`flow/run.sh`, platform ihp-sg13g2, slow and fast corners) in `build/flow`, up to the routed design and its parasitics; `signoff sim signoff/reimon.toml flow --corner typical` runs it and prints slack, violations, power and cells (Logic, section OpenROAD flow) |
 | `make gds` | writes the drawn vco_core to `build/gds/vco_core.gds` from `layout/vco_core.py` |
 | `make extracted` | extracts the drawn vco_core with `signoff extract` and merges its fingers into `build/extracted/vco_core_merged.spice`, the netlist that the macro's benches simulate |
+
+`make loop` on a fresh clone with an empty HOME (revision e600c5c) took 60 minutes of wall time and 32 minutes of CPU on 8 cores shared with two whole CI runs. Run alone in the review of the third landing, it took 19.8 minutes. Its last lines are one line for each row of the loop bench, then "Not a sign-off". Like every `signoff sim`, it exits with status 1 when any row misses, and make then reports `Error 1`. Today that is loop_start_frequency (0.228 % against 0.2 %), which stands on `signoff/pending` because its figure holds the transistor run's own pull-in of its deliberate 500 ps start. A locked loop shows lock_typical and lock (5.6 ps against 100 ps), lock_count and lock_correction (0 cycles) and loop_start_fit as met. A broken loop shows one of these as missed, or a line "runs failed" in place of the bench's figures.
 
 Other targets run one bench at one corner (`make ring CORNER=slow`, also `pump`, `preset`, `divider`, `pfdstart`, `regulator`, `lockwindow`, `ripple`, `pfdcp`, `monitor`, `model` and `loop`), the logic bench (`make logic`), the logic's generic synthesis with a latch check (`make synth`), its timing on the kit's slow cells against `logic/reimon_logic.sdc` with a 5 % derate and no wires (`make timing`, which needs OpenSTA's `sta` and is not part of `make check`), the whole transistor loop from the preset (`make whole-loop`, near an hour of CPU, never part of `signoff run`) and the loop on behavioural cells (`make loop-behavioural`). The crossings of the corners (slow and cold, fast and hot at low supply, passives against transistors) run one bench at a time with `signoff sim benches/crossings.toml BENCH --corner NAME`.
 
