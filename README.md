@@ -49,7 +49,10 @@ Every row of the specification, then the project's own block rows, as the sign-o
 | loop_start_fit: the same against the fitted oscillator at each cycle's vreg | at most 0.2 % | 0.033 | 0.053 | 0.050 | schematic and extracted core, loop transistor run |
 | power at 600 MHz, analog macro | at most 14 mW | 4.96 | 4.34 | 4.62 | schematic and extracted core, loop transistor run |
 | logic bench, calibration failure, reset unknowns, monitor ratios, monitor flag | 0, 0, 0, 0, 2 windows | 0, 0, 0, 0, 2 |  |  | Icarus, logic |
-| setup and hold slack, route violations, logic power, total power |  | pending: the flow is not built |  |  |  |
+| setup_slack, hold_slack: worst of the slow and fast libraries, 5 % derate, after routing | at least 0 ns | 4.05, 0.100 |  |  | routed logic, flow |
+| route_violations: routing DRC and antenna | 0 | 0 |  |  | routed logic, flow |
+| logic_power at 50 MHz and 75 MHz, worse of calibrating and running | at most 1 mW | 0.840 (0.606 running) |  |  | routed logic with gate-level activity, flow |
+| total_power_mw (goal): power and logic_power | at most 14 mW | 5.80 |  |  | loop transistor run and flow |
 | model_calibration: ratios that the logic's calibration fails | 0 | 0 | 0 | 0 | model |
 | trim_spare: asked pump current inside the codes' span | at least 10 % | 46.8 | 7.7 (pending) | 12.5 | model |
 | pump_step, pump_match, pump_leak | 8 %, 3 %, 1 nA | 7.65, 0.55, 0.003 | 7.61, 0.58, 0.119 | 7.68, 0.54, 0.009 | schematic, pump |

@@ -99,3 +99,33 @@ These were examined and kept.
 - The loop bench's settling run from the calibrated tap gives lock, lock_typical, settle_us, the vreg ratio, the transistor run's start and model_agreement, and the frequency-step run gives model_peak and model_step_shape. In CI's run of e431c90 the frequency-step run's phase error last reached 100 ps at comparison 104, 123 and 73 of its 130 at typical, slow and fast, so neither run is longer than what it reads.
 - The transistor run's first pass runs the first 80 ns of the whole deck to find the first feedback edge, and the second pass repeats them with the reference placed 500 ps ahead of that edge. A single pass would have to place the reference from inside the run.
 - The trim fault reruns the whole model at the three corners of model_calibration. The only model row judged at one corner is jitter_rms, which the reversed trim bits do not move (6.5 ps with the fault and 8.5 ps without, at typical).
+
+## CI on a shared machine
+
+Two runs of `.ci/run` on revision e600c5c, each in its own fresh clone with an empty HOME, were started together on the 8 cores, and `make loop` on a third clone shared the machine with them for their first hour (load 26 to 37). Both ended with exit status 0, vco_core SIGNOFF PASS and reimon SIGNOFF OPEN (spec 45 of 51 with every miss on the pending list, goals 1 of 1, planted faults 7 of 7 caught), with the same figures in every row.
+
+| Run | Wall time | CPU time (the run's last line) | spec check | faults check |
+|---|---|---|---|---|
+| first | 99.7 min | 366 min | 4,534 s | 1,313 s |
+| second | 99.4 min | 365 min | 4,526 s | 1,292 s |
+
+The longest run of each bench in the first, read as in the wall-limit table above, against its limit:
+
+| Bench | Longest run | Wall time (min) | minutes |
+|---|---|---|---|
+| loop | typical | 45.7 | 95 |
+| model | typical | 40.9 | 70 |
+| flow | (no corners) | 40.9 | 65 |
+| pfdcp | slow, sample 1 | 13.4 | 23 |
+| ripple | fast | 11.2 | 30 |
+| monitor | typical | 11.1 | 30 |
+| regulator | typical, -40 C | 8.7 | 13 |
+| divider | fast | 8.6 | 13 |
+| ring | slow, -40 C | 5.7 | 15 |
+| preset | slow | 5.5 | 10 |
+| logic | (no corners) | 4.2 | 10 |
+| pfdstart | slow | 2.7 | 10 |
+| lockwindow | slow | 1.3 | 10 |
+| pump | typical | 0.7 | 5 |
+
+Every bench kept within its limit with two whole runs on the machine, the closest being regulator and divider at two thirds of theirs. A run of `.ci/run` alone was not made on this revision. At 366 minutes of CPU it needs at least 46 minutes on 8 cores, and about three hours on 2, where CI's limit is 120 minutes. The logic's flow adds 49 minutes of CPU to the 272 to 356 of the runs before it.
