@@ -21,7 +21,7 @@ Reimon is a per-tile integer-N clock generator for a many-core accelerator on IH
 
 ## Results
 
-Every row of the specification, then the project's own block rows, as the sign-off run of CI (`make check`, that is `signoff run signoff/vco_core.toml` and `signoff run signoff/reimon.toml`, in a fresh clone with an empty HOME) printed them for revision e431c90 ("Oscillator document: the extracted core in the macro and its table against the bare and estimated schematics; design review T7; pending list without vco_core_in_models and with the third landing's other findings"), the first with the drawn core's extraction in the macro's benches. Its verdicts were SIGNOFF PASS for vco_core and SIGNOFF OPEN for reimon (spec 41 of 51 with every miss on the pending list, planted faults 5 of 5 caught). "Schematic" means the SPICE netlists of `analog/` with their wire-load estimates. vco_core is drawn, and every bench that includes it simulates its extraction with the fingers merged (Oscillator, section Extracted core in the macro), so "schematic and extracted core" marks the rows of such benches. The core's own row core_top runs on Magic's netlist in `signoff/vco_core.toml`. "Model" means the sampled loop model built from block runs at the same corner, on the extracted core. Rows marked pending stand on `signoff/pending` with their reasons. The taps of the loop filter hang from the bias block's reference vref, which follows the process (0.78 V at fast, 0.91 V at slow), so each corner's taps are its own (Block interfaces, section Control window).
+Every row of the specification, then the project's own block rows, as the sign-off run of CI (`make check`, that is `signoff run signoff/vco_core.toml` and `signoff run signoff/reimon.toml`, in a fresh clone with an empty HOME) printed them for revision e600c5c ("Pending list: the flow rows and the power goal met; CI's CPU and the logic's area as open items; T10 to T14 and T24 off the review's unbuilt list"), the first with the logic through the kit's OpenROAD flow. Its verdicts were SIGNOFF PASS for vco_core and SIGNOFF OPEN for reimon (spec 45 of 51 with every miss on the pending list, the power goal met, planted faults 7 of 7 caught). Every row that the run of e431c90 also had gave the same figure. "Schematic" means the SPICE netlists of `analog/` with their wire-load estimates. vco_core is drawn, and every bench that includes it simulates its extraction with the fingers merged (Oscillator, section Extracted core in the macro), so "schematic and extracted core" marks the rows of such benches. The core's own row core_top runs on Magic's netlist in `signoff/vco_core.toml`. "Model" means the sampled loop model built from block runs at the same corner, on the extracted core. Rows marked pending stand on `signoff/pending` with their reasons. The taps of the loop filter hang from the bias block's reference vref, which follows the process (0.78 V at fast, 0.91 V at slow), so each corner's taps are its own (Block interfaces, section Control window).
 
 | Row | Limit | Typical | Slow | Fast | Source, bench |
 |---|---|---|---|---|---|
@@ -88,7 +88,7 @@ The project needs the tools of the `chip` machine image on PATH: ngspice 45 with
 | Command | What it does |
 |---|---|
 | `make loop` | sets up the Python environment, builds the core's merged extraction and runs the loop bench at the typical corner: calibration, the settling run and ten cycles of the whole transistor deck started in lock, printing their figures and one line for each row (below) |
-| `make check` | the unit tests, the core's GDS and merged extraction, then `signoff run signoff/vco_core.toml` and `signoff run signoff/reimon.toml` whole; fails unless each verdict is SIGNOFF PASS or SIGNOFF OPEN (this is what `.ci/run` calls, which prints the run's total CPU time, user and system of itself and every process it waited for, as its last line, a failed run's too; in fresh clones with an empty HOME on 8 cores, 53 minutes and 272 minutes of CPU for revision e431c90, and 67 minutes and 356 minutes of CPU for 05f16a3, whose figures were the same in every row, so the machine's speed, not the work, moved the time) |
+| `make check` | the unit tests, the core's GDS and merged extraction, then `signoff run signoff/vco_core.toml` and `signoff run signoff/reimon.toml` whole; fails unless each verdict is SIGNOFF PASS or SIGNOFF OPEN (this is what `.ci/run` calls, which prints the run's total CPU time, user and system of itself and every process it waited for, as its last line, a failed run's too; in fresh clones with an empty HOME on 8 cores, 53 minutes and 272 minutes of CPU for revision e431c90 before the logic's flow, and 99.7 minutes and 366 minutes of CPU for e600c5c with the flow while a second whole run shared the machine; measurement document, section CI on a shared machine) |
 | `make flow` | takes the logic through the kit's stock OpenROAD flow (`flow/run.sh`, platform ihp-sg13g2, slow and fast corners) in `build/flow`, up to the routed design and its parasitics; `signoff sim signoff/reimon.toml flow --corner typical` runs it and prints slack, violations, power and cells (Logic, section OpenROAD flow) |
 | `make gds` | writes the drawn vco_core to `build/gds/vco_core.gds` from `layout/vco_core.py` |
 | `make extracted` | extracts the drawn vco_core with `signoff extract` and merges its fingers into `build/extracted/vco_core_merged.spice`, the netlist that the macro's benches simulate |
