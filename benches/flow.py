@@ -56,8 +56,8 @@ def route_violations(flow):
 
 
 def cell_models(folder):
-    # Icarus cannot parse the kit's specify blocks, so the simulation reads a copy without them. The
-    # copies of the inputs that the timing checks would have driven (delayed_*) become the inputs.
+    # A zero-delay run needs no timing checks, so the simulation reads a copy of the kit's models
+    # without their specify blocks, and the inputs' timing-check copies (delayed_*) become the inputs.
     source = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
     text = (source / "sg13g2_stdcell.v").read_text()
     text = re.sub(r"\bspecify\b.*?\bendspecify\b", "", text, flags=re.S)

@@ -268,7 +268,7 @@ Liberty's fanout limit of 8 binds the clock tree as it binds the data nets, whic
 
 `python3 -m benches.flow` runs the flow in `$SIGNOFF_DIR` (or `build/flow`), then reads the result. Timing loads both Liberty corners, the SDC with propagated clocks, and the parasitics that the flow extracted from the routed design. Violations are the detailed router's count from its final report, which must agree with the count in its log, plus the nets that `check_antennas` finds on the final design. The bench fails when the flow fails or a report, a figure or a summary line is missing.
 
-Power is taken at the typical library on the routed netlist with its extracted parasitics, with clk_ref at 50 MHz and mon_clk at 75 MHz (600 MHz over 8). Its switching activity comes from a zero-delay simulation of the routed netlist in Icarus with the kit's cell models, driven by `tests/cases/power_tb.v`. Icarus cannot parse the models' specify blocks, so the bench simulates a run-time copy without them. The testbench stands in for the macro. Its ring runs at 282 MHz times 1.15 a band at T16 and moves 4.5 % a tap, and with the loop closed it runs at N times 50 MHz with the C1 plate at that frequency's tap. The pump raises the plate by 0.11 of a tap a cycle at trim 8 during the gain trim's charge, `wide` is high for the first 20 cycles after each closure, and `above` tells whether the plate lies above the half-step over the selected tap. Each run writes the codes of N = 12, closes the loop without calibration, waits for lock and two more windows, and then records one of two modes. Apart from the calibrate write, the bus holds the STATUS address with no writes.
+Power is taken at the typical library on the routed netlist with its extracted parasitics, with clk_ref at 50 MHz and mon_clk at 75 MHz (600 MHz over 8). Its switching activity comes from a zero-delay simulation of the routed netlist in Icarus with the kit's cell models, driven by `tests/cases/power_tb.v`. The bench simulates a run-time copy of the models without their specify blocks and timing-check copies of the inputs, which a zero-delay run does not need. The logic bench reads the same models as they are, which Icarus also compiles, warning that it does not support their edge-sensitive paths. The testbench stands in for the macro. Its ring runs at 282 MHz times 1.15 a band at T16 and moves 4.5 % a tap, and with the loop closed it runs at N times 50 MHz with the C1 plate at that frequency's tap. The pump raises the plate by 0.11 of a tap a cycle at trim 8 during the gain trim's charge, `wide` is high for the first 20 cycles after each closure, and `above` tells whether the plate lies above the half-step over the selected tap. Each run writes the codes of N = 12, closes the loop without calibration, waits for lock and two more windows, and then records one of two modes. Apart from the calibrate write, the bus holds the STATUS address with no writes.
 
 | Mode | Recorded stretch |
 |---|---|
