@@ -19,6 +19,17 @@ Reimon is a per-tile integer-N clock generator for a many-core accelerator on IH
                                         └───────────┘
 ```
 
+## Quick start
+
+On a machine with the tools listed under Running it, two commands set up and run everything from a fresh clone:
+
+```
+make loop     # Python environment, the core's extraction, then the two-run lock at the typical corner
+make check    # the unit tests and the whole sign-off of vco_core and of the macro, as .ci/run calls it
+```
+
+Both go through `signoff`, the project's sign-off command, whose last line is its verdict. Only SIGNOFF PASS is signed off.
+
 ## Results
 
 Every row of the specification, then the project's own block rows, as the sign-off run of CI (`make check`, that is `signoff run signoff/vco_core.toml` and `signoff run signoff/reimon.toml`, in a fresh clone with an empty HOME) printed them for revision e600c5c ("Pending list: the flow rows and the power goal met; CI's CPU and the logic's area as open items; T10 to T14 and T24 off the review's unbuilt list"), the first with the logic through the kit's OpenROAD flow. Its verdicts were SIGNOFF PASS for vco_core and SIGNOFF OPEN for reimon (spec 45 of 51 with every miss on the pending list, the power goal met, planted faults 7 of 7 caught). Every row that the run of e431c90 also had gave the same figure. "Schematic" means the SPICE netlists of `analog/` with their wire-load estimates. vco_core is drawn, and every bench that includes it simulates its extraction with the fingers merged (Oscillator, section Extracted core in the macro), so "schematic and extracted core" marks the rows of such benches. The core's own row core_top runs on Magic's netlist in `signoff/vco_core.toml`. "Model" means the sampled loop model built from block runs at the same corner, on the extracted core. Rows marked pending stand on `signoff/pending` with their reasons. The taps of the loop filter hang from the bias block's reference vref, which follows the process (0.78 V at fast, 0.91 V at slow), so each corner's taps are its own (Block interfaces, section Control window).
