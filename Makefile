@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python3
 EXTRACTED := build/extracted/vco_core_merged.spice
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test check gds extracted layout-plot loop ring pump preset divider pfdstart regulator lockwindow ripple pfdcp monitor model logic synth timing signoff loop-behavioural whole-loop flow logic-sources
+.PHONY: setup test check gds extracted layout-plot loop ring pump preset divider pfdstart regulator lockwindow ripple pfdcp monitor model logic synth timing signoff loop-behavioural whole-loop self-test flow logic-sources
 
 $(PYTHON): requirements.txt
 	python3 -m venv $(VENV)
@@ -60,6 +60,11 @@ loop: $(PYTHON) $(EXTRACTED)
 # the whole transistor loop from the preset, near an hour of CPU at typical
 whole-loop: $(PYTHON) $(EXTRACTED)
 	REIMON_WHOLE_LOOP=1 signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# one band of the self-test on transistors, counted at both control limits through the prescaler
+# and the co-simulated monitor, over an hour of CPU at typical
+self-test: $(PYTHON) $(EXTRACTED)
+	REIMON_SELF_TEST=1 signoff sim $(CONFIG) monitor --corner $(CORNER)
 
 signoff: $(PYTHON)
 	signoff run $(CONFIG)

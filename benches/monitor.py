@@ -263,6 +263,14 @@ def main():
         except (spice.SimulationError, measure.MeasurementError) as error:
             log(f"monitor: {error}")
             return 1
+    if os.environ.get("REIMON_SELF_TEST") == "1":
+        # imported here, since the self-test module reads this one's synthesis and judge
+        from benches import self_test
+        try:
+            return self_test.run(corner)
+        except (spice.SimulationError, measure.MeasurementError) as error:
+            log(f"self-test: {error}")
+            return 1
     levels = LEVELS.get(corner["name"])
     if levels is None:
         log(f"no vreg levels for corner {corner['name']}")

@@ -89,7 +89,10 @@ def run(name, body, signals, folder, header=None, netlist=None):
 
 
 def checked(name, path):
-    """Run a deck, keep its output beside it as NAME.log, and fail on an exit code or an error line."""
+    """Run a deck, keep its output beside it as NAME.log, and fail on an exit code or an error line.
+
+    Returns the run's CPU seconds.
+    """
     output, code, cpu = ngspice(path)
     log = path.with_name(f"{name}.log")
     log.write_text(output)
@@ -99,6 +102,7 @@ def checked(name, path):
     if found:
         raise SimulationError(f"{name}: ngspice said '{found.group(0).strip()}', see {log}")
     print(f"{path.parent.name}/{name}: {cpu:.0f} s of CPU", file=sys.stderr, flush=True)
+    return cpu
 
 
 # A bench runs at most this many ngspice processes at once, however many of its runs could go side by
