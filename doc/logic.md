@@ -122,7 +122,7 @@ A ratio that passes stores its band, tap, trim and gain count, clears its tracki
 
 ## Self-test
 
-A self_test request while running opens the loop and counts each band preset at T0 and then at T31, band 0 first, one window each (16 windows, about 4,400 cycles), into the band-edge store. The counts are read through EDGE_INDEX and EDGE_COUNT, where a count of 32·N stands for N·50 MHz. A calibration fills the same store, so the counts read after it are the calibration's until the next self-test, and a calibration clears test_done. The loop then closes again on the running ratio. The trim codes of the last calibration are read from the CODES registers.
+A self_test request while running opens the loop and counts each band preset at T0 and then at T31, band 0 first, one window each (16 windows, about 4,400 cycles), into the band-edge store. The counts are read through EDGE_INDEX and EDGE_COUNT, where a count of 32·N stands for N·50 MHz. A calibration fills the same store, so the counts read after it are the calibration's until the next self-test, and a calibration clears test_done. The loop then closes again on the running ratio. The trim codes of the last calibration are read from the CODES registers. One band of the self-test has been run on transistors through the prescaler and the synthesised monitor (see the monitor document, Self-test on transistors).
 
 ## Loop closure and ratio change
 

@@ -89,3 +89,38 @@ Row monitor_count (at most 1 count) is met at every corner. In every window the 
 
 The vreg levels come from the level search before the merge, which changed the regulator and the band bank. The search has not been run on the merged blocks, so the levels may no longer be exactly what the ring needs at 300 and 600 MHz. The ring nodes are driven at exactly 6 and 12 times 50 MHz in any case.
 
+
+## Self-test on transistors
+
+The logic's self-test counts every band at T0 and at T31 through this counter (see the logic document, Self-test). `make self-test` runs one band of it on transistors at the typical corner, through the monitor bench with REIMON_SELF_TEST=1. The normal bench is unchanged by it and `signoff run` never sets it. A whole self-test is 16 windows of 256 reference cycles, near 8 hours of CPU at the mean of the run below (28 minutes a window), so one band at both limits stands for it.
+
+The deck is the macro's oscillator chain (bias, regulator, vco_core from its merged extraction, outbuf, divider and prescaler) with the macro's wire loads, its instances taken from `analog/pll.sp` as the loop bench's band search takes them. The band is fixed, the divider is held in restart and the pump is absent, as during the self-test. The C1 plate is held by a source at the tap, as the preset holds it, and vctrl follows through the filter's own resistor and C2. The taps are those of the filter's string on the bias block's vref, read by the band search's DC run of the string. mon_clk from the prescaler drives the synthesised counter through d_cosim with the clock-pin load and the bridges of the normal bench, and the reference is the normal bench's. The counter's ratio input is 12, which sets only its deviation flag.
+
+Band 6 is used, because it is the loop bench's band for N = 12 at typical, so its T31 count is the one that the calibration's limit check judges at 600 MHz.
+
+Each limit is one run, and the two run side by side with one ngspice each. The chain starts from a 50 ns supply ramp with uic, since the flip-flops of the divider, the prescaler and the counter leave the operating point without a single solution. vreg rises about 450 ns after the ramp begins, when the bias block starts. In a hand run of the same deck stopped at 1 us, vreg at T31 still crept by about 0.5 mV in each 50 ns at 1 us, so the counter is released at 1605 ns and its first window is used. The largest time step is that of the model's band sweep at the same tap (40 ps at T0, 18 ps at T31).
+
+Each count is compared with the model's band edge, the frequency that the model's band sweep measures for that band and tap. The bench runs the sweep's T0 and T31 parts again, as the model bench runs them, before each limit's run in the same thread. The tolerance is one count (1.5625 MHz) plus 0.3 % of the model's frequency. One count is the counter's own resolution, because a window holds a whole number of mon_clk edges, and 0.3 % bounds the sweep's own error, whose counts moved by up to 0.27 % at T31 between a 40 and a 20 ps step. The count must also equal the mon_clk rising edges on the analog waveform in the same window, as in the normal bench. A difference beyond the tolerance, an unequal edge count or a vreg that still moves when the window opens ends the run with exit code 1 and a message.
+
+| Figure | Meaning |
+|---|---|
+| tN_vctrl_v | the string's tap N (0 or 31) |
+| tN_vreg_v, tN_vreg_drift_mv | mean vreg from the release to the window's done, and its change from the first to the last tenth of that span |
+| tN_model_vreg_v | vreg in the model's sweep at the same tap |
+| tN_count, tN_edges | the counter's count and the mon_clk rising edges in the window |
+| tN_frequency_mhz | the count as a ring frequency |
+| tN_model_mhz, tN_difference_mhz, tN_tolerance_mhz | the model's band edge, the count's frequency less it, and the tolerance |
+| tN_cpu_s | CPU time of the chain's run |
+
+No row reads these figures, so signoff reports monitor_count as not measured and `make self-test` ends with `Error 1` even when both limits agree. A failed run shows instead that the command of bench monitor exited with 1, with the reason.
+
+### Result
+
+The mode was run once at typical on commit 4283528 with `make self-test`, on a machine shared with other runs (load 11 to 18 on 8 cores). The two chain runs took 1014 s (T0) and 2392 s (T31) of CPU, and the model's sweep parts 55 and 52 s, 58.6 minutes in all and 45 minutes of wall time.
+
+| Limit | vctrl (V) | vreg (V) | Count | mon_clk edges | Frequency (MHz) | Model (MHz) | Model's vreg (V) | Difference (MHz) | Tolerance (MHz) |
+|---|---|---|---|---|---|---|---|---|---|
+| T0 | 0.46322 | 0.58184 | 124 | 124 | 193.75 | 193.84 | 0.58192 | −0.09 | 2.14 |
+| T31 | 0.73721 | 0.91595 | 488 | 488 | 762.50 | 762.66 | 0.91660 | −0.16 | 3.85 |
+
+Both counts lie within 0.11 counts of the model's band edges (124.06 and 488.10 counts), and each equals the mon_clk edges in its window, so the prescaler and the counter neither lost nor gained an edge. vreg moved by 0.14 mV (T0) and 0.04 mV (T31) from the first to the last tenth of the span. The logic bench's typed-in plant puts band 6 at 308 MHz at T0 and 988 MHz at T31, so its band edges serve the logic's tests only and are not a prediction of the chain.
