@@ -7,11 +7,11 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from benches import chain, macro, sources
+from benches import chain, logic_cosim, macro, sources
 from benches.chain import TAPS
 from benches.search import tap_levels
 from model import agreement, blocks
-from reimon import measure, spice
+from reimon import count, measure, spice
 
 FREF = 50e6
 PERIOD = 1 / FREF
@@ -55,17 +55,27 @@ REGULATOR_TAPS = tuple(range(MIDDLE_TAP - 10, MIDDLE_TAP + 11, 2))
 REGULATOR_STEP = 150e-9
 
 # settling run
-# The run starts from its operating point with the preset holding the filter at the tap, as the
-# regulator curve does; the logic opens the preset four reference periods before it closes the loop.
+# The logic is co-simulated from reset as in normal operation: the bus writes the codes of N = 12,
+# selects N = 12 and enables the macro without calibration. The start-up then presets the filter at
+# the written tap, opens it four reference periods before closure, restarts the divider and releases
+# rst on the falling edge after, and the lock detector judges the loop from wide.
 FLOAT_CYCLES = 4
 CLOSE = 0.2e-6
 LAG = 2e-9
 HOLD_BEFORE = 5e-9
-START_PHASE = 0.02
+RESET_RELEASE = 30e-9
+# the reset release takes two reference edges inside the logic
+FIRST_WRITE = 5
+# the logic's input pin and wire on mon_clk
+MON_CLK_LOAD = "5f"
 # The preset lies up to half a tap (about 1.4 % in frequency) off the lock point, on top of the
 # 2 ns phase error. From such a start (T18 for 0.655 V at typical) the phase error overshot to
 # -1.1 ns and still read -55 ps 2.0 us after release, so the window is 2.6 us.
 SETTLE_WINDOW = 2.6e-6
+# The run goes on past the window for the logic's lock. In the frequency-step run of 868d30a at
+# typical the phase error stayed over 0.45 ns (about the lock window's threshold less the detector's
+# reset pulse) until comparison 78, and lock follows 67 cycles after the last wide comparison.
+LOCK_WINDOW = 3.6e-6
 SETTLE_STEP = 200e-12
 # At fast the settling run has stopped on a time step too small at the detector's rst or ref node,
 # at a time that moves with the fitted oscillator (0.86 us on the fit before it counted the macro's
@@ -298,10 +308,11 @@ def fitted_oscillator(corner, oscillator):
     The phase theta counts feedback cycles. It integrates f(vreg)/N while
     restart is low and holds while it is high. fb is high for the first two
     of every N ring cycles, as the divider's output is, and lags by the
-    measured divider delay at the running frequency.
+    measured divider delay at the running frequency. fb stays low while
+    theta lies below -0.5, so a start over a cycle back gives no early edge.
     """
     table = oscillator["table"]
-    frequency = ", ".join(f"{vreg:.5f}, {value / 1e9:.6f}" for vreg, value, _ in table)
+    frequency = frequency_table(oscillator)
     points = ", ".join(f"{vreg:.4f} V {value / 1e6:.1f} MHz {current * 1e3:.3f} mA" for vreg, value, current in table)
     half = corner["vdd"] / 2
     # two ring cycles of N, centred on this phase
@@ -316,7 +327,8 @@ def fitted_oscillator(corner, oscillator):
         f"b_phase vss theta i=1e-12*v(run)*v(ghz)*1e9/{RATIO}",
         "c_phase theta vss 1p",
         f"b_lagged lagged vss v=v(theta) - v(ghz)*1e9*{oscillator['delay']:.5e}/{RATIO}",
-        f"b_out out vss v={half:.4f}*(1 + tanh(100*(cos(2*pi*v(lagged) - {center:.6f}) - cos({center:.6f}))))",
+        f"b_out out vss v={half:.4f}*(1 + tanh(100*(cos(2*pi*v(lagged) - {center:.6f}) - cos({center:.6f}))))"
+        "*0.5*(1 + tanh(50*(v(theta) + 0.5)))",
         "r_out out fb 500",
         ".ends oscillator",
     ])
@@ -372,37 +384,85 @@ def step_tap(preset):
     return tap
 
 
+def frequency_table(oscillator):
+    return ", ".join(f"{vreg:.5f}, {value / 1e9:.6f}" for vreg, value, _ in oscillator["table"])
+
+
+def monitor_clock(oscillator, vdd):
+    """mon_clk for the logic: the fitted band's frequency over 8 at the run's vreg, with a ring's rounded edges.
+
+    The fitted oscillator has no prescaler. The ring runs while the divider
+    is held, so this phase is not held by restart.
+    """
+    return [
+        f"b_mon_phase 0 mon_phase i=1e-12*max(pwl(v(xpll.vreg), {frequency_table(oscillator)}), 0)*1e9/8",
+        "c_mon_phase mon_phase 0 1p",
+        f"b_mon mon_clk_drive 0 v={vdd:.4f}*0.5*(1 + tanh(4*sin(2*pi*v(mon_phase)))/tanh(4))",
+        "r_mon mon_clk_drive mon_clk 1k",
+        f"c_mon mon_clk 0 {MON_CLK_LOAD}",
+    ]
+
+
+def edge_time(number):
+    """Mid-swing time of the reference's rising edge of that number, the first being 0."""
+    return number * PERIOD + EDGE / 2
+
+
+def released(time, rst, level):
+    """Time at which rst falls through level, once and for good, in a run."""
+    found = measure.crossings(time, rst, level, False)
+    if found.size == 0:
+        raise measure.MeasurementError("rst never fell")
+    if found.size > 1 or rst[-1] >= level:
+        raise measure.MeasurementError(f"rst fell {found.size} times or did not stay low")
+    return float(found[0])
+
+
 def settling(corner, folder, preset, tap, name):
-    """The loop from the preset at a tap, the feedback LAG late at the first comparison, until held."""
+    """The loop closed by the co-simulated logic from the codes at a tap, until held.
+
+    The divider's stand-in starts LAG behind a ring at the target, so the
+    first comparison is about LAG late. The release and the first error are
+    read from the run.
+    """
     vdd = corner["vdd"]
-    first = reference_edge(CLOSE + HOLD_BEFORE)
-    release = first - HOLD_BEFORE
-    restart = first + LAG - START_PHASE * RATIO / TARGET - preset["oscillator"]["delay"]
-    stop = release + SETTLE_WINDOW
-    # restart is held from the start, so the fitted phase stays put until the divider restarts
-    controls = closing({**preset, "tap": tap}, release, None) + sources.scheduled("restart", [(0, 1), (restart, 0)])
+    build = logic_cosim.synthesise(folder, corner["process"])
+    writes = [(FIRST_WRITE, RATIO, logic_cosim.code_word(preset["band"], tap, preset["trim"])),
+              (FIRST_WRITE + 1, logic_cosim.ADDR_RATIO, RATIO),
+              (FIRST_WRITE + 2, logic_cosim.ADDR_CONTROL, logic_cosim.ENABLE | logic_cosim.SKIP_CALIBRATION)]
+    enabled = edge_time(FIRST_WRITE + 2)
+    expected = enabled + logic_cosim.startup_cycles() * PERIOD + PERIOD / 2
+    stop = expected + LOCK_WINDOW
+    start_phase = 1 + (LAG - preset["oscillator"]["delay"]) * TARGET / RATIO
     ports, cell = settling_macro()
     held = held_states(corner["netlist"].read_text())
-    signals = ["v(ref)", "v(fb)", "v(xpll.vctrl)", "v(xpll.xlf.plate)", "v(xpll.vreg)", "i(v.xpll.v_pump)"]
+    signals = ["v(ref)", "v(fb)", "v(rst)", "v(xpll.vctrl)", "v(xpll.xlf.plate)", "v(xpll.vreg)", "i(v.xpll.v_pump)"]
     signals += [f"v(xpll.{node})" for node in held]
+    vcd = folder / f"{name}.vcd"
     deck = [
         macro.supply_stage(corner["netlist"].read_text()),
         fitted_oscillator(corner, preset["oscillator"]),
         cell,
         "vdd vdd 0 {vdd}",
         *reference(),
-        *controls,
         f"xpll {macro.instance_ports(ports)} pll_settling",
         "cabove above 0 5f",
+        *monitor_clock(preset["oscillator"], vdd),
+        *logic_cosim.bus(writes, PERIOD, edge_time),
+        *logic_cosim.deck_lines(build, vdd, "ref", "mon_clk", RESET_RELEASE),
         ".save " + " ".join(signals),
-        f".ic v(xpll.xosc.theta)={-START_PHASE}",
+        f".ic v(xpll.xosc.theta)={-start_phase:.6f}",
         # the whole-macro runs' shunts and xmu: without them the run at fast stopped on a time step
         # too small at the detector's rst node 0.65 us after release
         ".options method=trap reltol=1e-4 xmu=0.4 rshunt=1e13",
     ]
+    # ngspice drops trtol to 1 once there is an XSPICE device, which doubles the time points
+    control = {"before": ["set xtrtol=7"], "after": [f"eprvcd {' '.join(logic_cosim.recorded(build))} > {vcd.name}"]}
+    if vcd.exists():
+        vcd.unlink()
     try:
         wave = spice.run(name, "\n".join(deck + [f".tran {SETTLE_STEP:g} {stop:.6e} 0 {SETTLE_STEP:g}"]), signals,
-                         folder, corner["header"], corner["netlist"])
+                         folder, corner["header"], corner["netlist"], **control)
     except spice.SimulationError:
         output = folder / f"{name}.log"
         if not output.exists() or "Timestep too small" not in output.read_text():
@@ -410,21 +470,52 @@ def settling(corner, folder, preset, tap, name):
         output.rename(folder / f"{name}_stopped.log")
         log(f"{name}: stopped on a time step too small, repeated with a {SETTLE_RETRY_STEP * 1e12:.0f} ps step")
         wave = spice.run(name, "\n".join(deck + [f".tran {SETTLE_RETRY_STEP:g} {stop:.6e} 0 {SETTLE_RETRY_STEP:g}"]),
-                         signals, folder, corner["header"], corner["netlist"])
-    figures, window = lock_figures(wave["time"], wave["v(ref)"], wave["v(fb)"], vdd / 2, release)
+                         signals, folder, corner["header"], corner["netlist"], **control)
+    logic = logic_figures(logic_cosim.events(count.read_vcd(vcd)), preset, tap, enabled, expected)
+    release = released(wave["time"], wave["v(rst)"], vdd / 2)
+    if abs(release - logic["release"]) > 1e-9:
+        raise measure.MeasurementError(f"rst crossed mid-supply at {release * 1e9:.3f} ns, the logic released it at "
+                                       f"{logic['release'] * 1e9:.3f} ns")
+    figures, window = lock_figures(wave["time"], wave["v(ref)"], wave["v(fb)"], vdd / 2, release,
+                                   release + SETTLE_WINDOW)
     inside = (wave["time"] >= window[0]) & (wave["time"] <= window[1])
     vreg = float(np.mean(wave["v(xpll.vreg)"][inside]))
     figures["vctrl_v"] = float(np.mean(wave["v(xpll.vctrl)"][inside]))
     figures["plate_v"] = float(np.mean(wave["v(xpll.xlf.plate)"][inside]))
     figures["headroom_v"] = vdd - vreg
     figures["vreg_ratio"] = vreg / figures["vctrl_v"]
+    figures.update({key: value for key, value in logic.items() if key.startswith("logic_")})
     state = {node: float(np.mean(wave[f"v(xpll.{node})"][inside])) for node in held}
     return figures, state
 
 
-def lock_figures(time, ref, fb, level, release):
-    """Phase error over the last HELD reference cycles, the first error and the settling time."""
-    ref_edges, fb_edges = measure.paired_edges(time, ref, fb, level, release)
+def logic_figures(changes, preset, tap, enabled, expected):
+    """The logic's closure against the codes written, and its lock time from the release and from the enabling write."""
+    done = logic_cosim.closure(changes, PERIOD)
+    wanted = {"band": preset["band"], "ratio": RATIO, "tap": tap, "trim": preset["trim"]}
+    for key, value in wanted.items():
+        if done[key] != value:
+            raise measure.MeasurementError(f"the logic closed the loop with {key} {done[key]}, where {value} was written")
+    if done["cal_error"] != "0":
+        raise measure.MeasurementError("the logic raised cal_error")
+    if done["release"] > expected + 1e-9:
+        raise measure.MeasurementError(f"the logic released rst at {done['release'] * 1e6:.4f} us, after the "
+                                       f"{expected * 1e6:.4f} us that the run's window was set from")
+    if done["lock"] is None:
+        raise measure.MeasurementError("the logic never declared lock")
+    return {
+        **done,
+        "logic_start_cycles": int(round((done["restart"] - enabled) / PERIOD)),
+        "logic_lock_cycles": done["lock_cycles"],
+        "logic_lock_us": (done["lock"] - done["release"]) * 1e6,
+        "logic_write_lock_us": (done["lock"] - enabled) * 1e6,
+        "logic_lock_losses": done["lock_losses"],
+    }
+
+
+def lock_figures(time, ref, fb, level, release, stop=None):
+    """Phase error over the last HELD reference cycles before stop, the first error and the settling time."""
+    ref_edges, fb_edges = measure.paired_edges(time, ref, fb, level, release, stop)
     errors = fb_edges - ref_edges
     if errors.size < HELD + 1:
         raise measure.MeasurementError("fewer reference cycles than the hold window")

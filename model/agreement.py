@@ -55,15 +55,25 @@ def shape_error_pct(measured, modelled):
     return float(100 * np.max(np.abs(modelled - measured)) / abs(largest))
 
 
-def settling_run(path, level, release):
-    """Waveforms of the settling run and its phase errors, paired by count from the detector's release."""
+def settling_run(path, level):
+    """Waveforms of the settling run, its release and its phase errors, paired by count over its window.
+
+    The release is where rst fell in the run, as the logic drove it, and
+    the window is the loop bench's SETTLE_WINDOW from there.
+    """
+    from benches import loop as bench
+
     lines = path.read_text().splitlines() if path.exists() else []
     if not lines:
         raise ModelError(f"no settling run waveform at {path}")
     names = lines[0].split()[1:]
     wave = spice.read_wrdata(path, names)
-    ref, fb = measure.paired_edges(wave["time"], wave["v(ref)"], wave["v(fb)"], level, release)
-    return wave, fb - ref
+    if "v(rst)" not in wave:
+        raise ModelError(f"{path} holds no v(rst)")
+    release = bench.released(wave["time"], wave["v(rst)"], level)
+    ref, fb = measure.paired_edges(wave["time"], wave["v(ref)"], wave["v(fb)"], level, release,
+                                   release + bench.SETTLE_WINDOW)
+    return wave, release, ref[0], fb - ref
 
 
 def oscillator_curve(oscillator, curve):
@@ -98,11 +108,11 @@ def model_loop(corner, preset):
     return loop, curve, (vctrls, vregs)
 
 
-def modelled_run(loop, curve, regulator, path, level, release):
+def modelled_run(loop, curve, regulator, path, level):
     """One settling run's phase errors and the model's, the model started from the run's state just after release."""
     from benches import loop as bench
 
-    wave, measured = settling_run(path, level, release)
+    wave, release, first, measured = settling_run(path, level)
     vctrls, vregs = regulator
     # both start from the run's own state just after the release, which holds the preset buffer's
     # offset and the charge its switches leave on vctrl
@@ -110,7 +120,7 @@ def modelled_run(loop, curve, regulator, path, level, release):
     state = [float(np.interp(moment, wave["time"], wave[name]))
              for name in ("v(xpll.vctrl)", "v(xpll.xlf.plate)", "v(xpll.vreg)")]
     state[2] = float(np.interp(state[2], vregs, vctrls))
-    begin = bench.PERIOD - bench.HOLD_BEFORE + START_AFTER
+    begin = bench.PERIOD - (first - release) + START_AFTER
     window = (measured.size + 2) * bench.PERIOD
     result = relock(loop, curve, state, window=window, hold=10 ** 6, initial_error=measured[0], begin=begin)
     return measured, result["fb"] - result["ref"]
@@ -120,12 +130,11 @@ def compare(corner, folder, preset, step_name, frequency_step_name):
     """model_error_pct on the phase-step run and peak_error_pct on the frequency-step run, with both peaks."""
     from benches import loop as bench
 
-    release = bench.reference_edge(bench.CLOSE + bench.HOLD_BEFORE) - bench.HOLD_BEFORE
     level = corner["vdd"] / 2
     loop, curve, regulator = model_loop(corner, preset)
     figures = {}
     for name, figure in ((step_name, "model_error_pct"), (frequency_step_name, "peak_error_pct")):
-        measured, modelled = modelled_run(loop, curve, regulator, folder / f"{name}.data", level, release)
+        measured, modelled = modelled_run(loop, curve, regulator, folder / f"{name}.data", level)
         for index in range(min(measured.size, modelled.size)):
             print(f"agreement: {name} comparison {index + 1}: run {measured[index] * 1e12:8.1f} ps, "
                   f"model {modelled[index] * 1e12:8.1f} ps", file=sys.stderr)

@@ -54,12 +54,13 @@ ERROR = re.compile(r"^\s*(error|fatal)|no such vector|could not find|timestep to
                    r"|unknown subckt|unable to find definition|iteration limit reached", re.IGNORECASE | re.MULTILINE)
 
 
-def run(name, body, signals, folder, header=None, netlist=None):
+def run(name, body, signals, folder, header=None, netlist=None, before=(), after=()):
     """Run one transient deck and return its saved signals as arrays.
 
     body holds instances, sources and the .tran line; signals are ngspice
-    vector expressions written with wrdata after the run. The run ends at
-    its own stop time, and signoff's minutes bound the bench's wall time.
+    vector expressions written with wrdata after the run. before and after
+    are further control lines around run and wrdata. The run ends at its
+    own stop time, and signoff's minutes bound the bench's wall time.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -77,8 +78,10 @@ def run(name, body, signals, folder, header=None, netlist=None):
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=10",
+        *before,
         "run",
         f"wrdata {data} " + " ".join(signals),
+        *after,
         ".endc",
     ]
     deck = [f"{name}"] + includes + [body.strip()] + control + [".end"]

@@ -316,7 +316,7 @@ def test_agreement_error():
 
 def test_missing_settling_waveform_fails(tmp_path):
     with pytest.raises(ModelError):
-        agreement.settling_run(tmp_path / "settling.data", 0.6, 0.0)
+        agreement.settling_run(tmp_path / "settling.data", 0.6)
 
 
 
