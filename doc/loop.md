@@ -22,9 +22,13 @@ The fit stands for the ring of the transistor run, so it counts the ring as that
 
 The pfd, chargepump, loopfilter, bias and regulator are transistors, and so are vco_core's pass device, vreg decoupling and their wire loads, which the bench reads out of vco_core in the corner's netlist, because they are the regulator's output stage and its dominant pole. The pump drives vctrl through the same 0 V current probe as in the transistor run. The rest of the macro (`analog/pll.sp`) is replaced by one behavioural cell, written into the deck with the fit run's table in its comments. Its phase, counted in feedback cycles, integrates f(vreg)/N while restart is low. Its output is high for two of every N ring cycles, lags by the fitted divider delay, and drives fb through 500 Ohm. It draws the fitted ring current from vreg. Apart from this cell and the current probe, which holds 0 V, the run has no ideal element between the blocks.
 
-The run starts from its DC operating point with the supply up and the preset on, so the filter stands at the preset tap and the bias and regulator at their working point. The PFD's rst is released 5 ns before the first reference edge after 200 ns and the preset four reference cycles before that, as the logic does, and restart is released so that the first feedback edge follows that reference edge by 2 ns. The run goes on for 2.6 us with a 200 ps largest step (100 steps a reference cycle). At fast the run has stopped on a time step too small at the detector's rst or ref node, at a time that moves with the fitted oscillator, while the same deck with a 100 ps step ran through. A run that stops this way is therefore repeated once with a 100 ps step, and the bench's log says so. The phase error is the feedback edge time less the reference edge time at the PFD inputs at vdd/2, with edges paired by count from the release of rst, as the detector pairs them.
+The logic is the synthesised reimon_logic, co-simulated in Icarus through d_cosim. In its run folder the bench maps the Makefile's logic sources onto the kit's standard cells of the corner's process with Yosys (flattened, no latches, the hand-placed sg13g2_lgcp_1 kept, about 7,900 cells at typical) and compiles the netlist with the kit's Verilog cell models, whose delays are zero. The logic's inputs pass through adc_bridge at vdd/2. Its outputs drive the macro through dac_bridge with 100 ps edges and 1 kOhm, which stand for its output cells. The bridges and the co-simulation each take 1 ps of delay. band and ratio end on digital nodes, because the fitted cell stands for one band at N = 12, and the bench checks their values at closure. mon_clk is made by the bench from the fitted band's frequency over 8 at the run's vreg, with a ring's rounded edges and a phase that restart does not hold. The monitor is not under test here, but a static mon_clk would read as a stalled count and hold lock low.
 
-A second run, the frequency-step run, is the same deck with the preset at the tap next to the calibrated one, on the side away from the lock point. It starts one to one and a half taps off the lock point (a frequency step of about 5 %) with the same 2 ns phase error. The two runs go side by side. The frequency-step run gives only the model comparison below and is not judged on lock.
+The run follows normal operation from reset, starting from its DC operating point with the logic in reset and the macro off. rst_n is released at 30 ns. On the fifth, sixth and seventh reference edges the bus writes the CODES register of N = 12 with the calibrated band, tap and trim, then RATIO = 12, then CONTROL with enable and skip_calibration. From the enabling write to the edge on which restart falls the start-up takes 390 reference cycles: bias, the tap lead, the soft start from T0 to T16, the 16-cycle preset at the written tap and four cycles with the loop open (Logic, sections Start-up and Loop closure and ratio change). rst falls on the next falling edge of the reference, and the lock detector judges the loop from the lock-window cell's `wide`. The fitted cell's phase starts one feedback cycle and 2 ns, less its divider delay, behind its edge, so that a ring at the target would meet the first reference edge after the release 2 ns late. Its output stays low while the phase lies more than half a cycle behind, so it gives no edge before that. The release is read from the run as rst's fall through vdd/2, and the first phase error as the first pair of edges after it.
+
+The run goes on for 3.6 us after the release with a 200 ps largest step (100 steps a reference cycle). The figures below come from its first 2.6 us and the logic's lock from the whole run, because lock follows the last wide comparison by 67 cycles. At fast the run has stopped on a time step too small at the detector's rst or ref node, at a time that moves with the fitted oscillator, while the same deck with a 100 ps step ran through. A run that stops this way is therefore repeated once with a 100 ps step, and the bench's log says so. The phase error is the feedback edge time less the reference edge time at the PFD inputs at vdd/2, with edges paired by count from the release of rst, as the detector pairs them. The bench fails when the logic closes the loop on other codes than those written, raises cal_error, releases rst later than its start-up count gives, or never declares lock.
+
+A second run, the frequency-step run, is the same deck with the tap next to the calibrated one, on the side away from the lock point, written in the CODES register. It starts one to one and a half taps off the lock point (a frequency step of about 5 %), so its first phase error is the 2 ns plus what that step adds over the first feedback cycle. The two runs go side by side. The frequency-step run gives only the model comparison below and the logic's lock time, and is not judged on the phase error.
 
 ## Transistor run
 
@@ -55,10 +59,15 @@ The bench reads the cells it rebuilds (the supply stage of vco_core, the filter'
 | vctrl_start_v | transistor | vctrl when rst is released |
 | power_mw | transistor | supply power over the ten cycles, with the prescaler running and 100 fF on clk_out (row power) |
 | band, tap, trim, kvco_ghz_per_v, icp_ua | calibration | preset codes, gain from vctrl and the chosen pump current |
+| logic_lock_us | settling | time from rst's release to the logic's lock |
+| logic_lock_cycles | settling | reference cycles from the edge on which restart fell to the edge on which lock rose |
+| logic_write_lock_us | settling | time from the enabling write to lock, start-up included |
+| logic_start_cycles | settling | reference cycles from the enabling write to the edge on which restart fell |
+| logic_lock_losses | settling | falls of lock after it first rose, within the run |
 
 ## Whole loop
 
-`make whole-loop` sets REIMON_WHOLE_LOOP=1 and runs the whole transistor macro from the preset instead of the two runs, after the same calibration. It closes the loop as the settling run does, but the transistor divider's first edge follows the Nth ring edge after restart, so it lands within one ring period of 2 ns late. It prints the settling run's lock figures and the power.
+`make whole-loop` sets REIMON_WHOLE_LOOP=1 and runs the whole transistor macro from the preset instead of the two runs, after the same calibration. It closes the loop from the bench's own sources for the logic's outputs, with rst released 5 ns before the first reference edge after 1.2 us and the preset four cycles before that, and the transistor divider's first edge follows the Nth ring edge after restart, so it lands within one ring period of 2 ns late. It prints the settling run's lock figures and the power.
 
 ## Results
 

@@ -86,7 +86,7 @@ The divider and the reference are taken as noiseless. The jitter is a model esti
 
 ## Comparison with the loop bench
 
-In the loop bench, after the settling run, `model.agreement` builds the model from that bench's own calibration: its band, the fitted frequency against vreg mapped to vctrl through its regulator curve (the regulator run is repeated, which takes seconds), its pump code with the down current taken equal to the up current, its divider delay, and R, C1, C2 and the regulator's pole from the runs above with the fitted ring current as the load. The model starts from the settling run's vctrl, plate and vreg 1 ns after the detector's release, so both start with the preset buffer's offset and the charge that its switches leave on vctrl. The first feedback edge is placed at the settling run's first error, and the model runs as many comparisons as the settling run. model_error_pct is the largest difference between the two error sequences, paired by count, in percent of the first error.
+In the loop bench, after the settling run, `model.agreement` builds the model from that bench's own calibration: its band, the fitted frequency against vreg mapped to vctrl through its regulator curve (the regulator run is repeated, which takes seconds), its pump code with the down current taken equal to the up current, its divider delay, and R, C1, C2 and the regulator's pole from the runs above with the fitted ring current as the load. The model starts from the settling run's vctrl, plate and vreg 1 ns after the detector's release, read from the run as rst's fall, so both start with the preset buffer's offset and the charge that its switches leave on vctrl. The first feedback edge is placed at the settling run's first error, and the model runs as many comparisons as the settling run's 2.6 us window holds. model_error_pct is the largest difference between the two error sequences, paired by count, in percent of the first error.
 
 The same model, started in the same way from the frequency-step run's state, gives peak_error_pct, the difference between the model's and the run's largest phase error (each taken with its sign) in percent of the run's. A settling time or a difference scaled by the 2 ns step is nearly blind to a factor of two in the loop's parameters (Design review, S8 and S21), while the peak after a frequency step follows the proportional path. In the loop bench at typical, slow and fast the frequency-step run's largest phase error was −5.10, +5.78 and +9.80 ns against the model's −4.70, +5.62 and +9.62 ns, so peak_error_pct was 7.8, 2.7 and 1.8 %, and model_error_pct was 3.6, 6.2 and 4.1 %.
 
