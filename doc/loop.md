@@ -109,6 +109,25 @@ Every row of the bench is met at every corner in both runs except loop_start_fre
 
 An earlier run of the bench, with the preset released at closure, gave count_errors 0, correction_sign_errors 0 of 10 judged cycles, vreg/vctrl agreeing within 0.0014 % and power 4.55, 3.40 and 6.78 mW at typical, slow and fast. That run's model differences were 31, 33 and 23 %, all in the first comparisons: when the preset opened at closure its switch left about 6 mV on vctrl, which slowed the ring for a reference cycle. The logic and the bench now open the preset four cycles before closing the loop.
 
+### Settling run closed by the logic
+
+`signoff sim signoff/reimon.toml loop --corner typical` on 1864dd1, the first revision with the co-simulated logic, calibrated band 6, T18 and trim 7 as the run of 868d30a before it. The logic released the divider's restart 390 reference cycles after the enabling write, closed the loop on band 6, T18, trim 7 and N = 12, and declared lock 2.33 us after the release of rst, 117 cycles after restart fell, and held it to the end of the run. The run was stopped while its frequency-step run was being repeated with a 100 ps step (it had stopped on a time step too small 0.91 us after its release, as the run of 868d30a did), so the frequency-step run, the transistor run and the model's frequency-step rows have no figures from it. The settling run's figures below are read from its waveforms and VCD with the bench's own functions, and model_error_pct with the model bench's comparison on that run's calibration.
+
+| Figure | 868d30a, bench sources | 1864dd1, co-simulated logic |
+|---|---|---|
+| phase_error_ps | 5.59 | 6.00 |
+| phase_error_initial_ps | 2057 | 2569 |
+| settle_us | 1.54 | 1.52 |
+| vctrl_v | 0.66303 | 0.66302 |
+| plate_v | 0.66298 | 0.66296 |
+| headroom_v | 0.37223 | 0.37223 |
+| model_error_pct | 4.96 | 4.22 |
+| logic_lock_us, logic_lock_cycles | | 2.33, 117 |
+| logic_start_cycles, logic_write_lock_us | | 390, 10.14 |
+| settling run CPU | 522 s | 1454 s |
+
+The first error is 0.51 ns larger because the ring at T18 runs slow of the target through the whole first feedback cycle after restart, where the bench's earlier restart came 0.4 ns before the edge. The phase error stays over 0.45 ns until comparison 51, so lock came at 2.33 us of the 2.6 us window. The logic's start-up adds 7.8 us of run before the release at the same 200 ps largest step, and the run goes on 1.0 us past the window for the lock, so the settling run takes 2.8 times its CPU of 868d30a (both runs at typical on a machine shared with other work).
+
 ## CPU time
 
 0.5 us of the whole deck at typical (0.3 us of preset and 0.2 us of closed loop) took 652 s of CPU with a 25 ps largest step on the deck version that started with `uic`, and 623 s with the KLU solver. The whole loop from the preset at typical took 42 minutes of CPU and locked to 18 ps (8 minutes of tuning, 34 in the loop), run by hand on the first landing.
