@@ -64,6 +64,8 @@ CLOSE = 0.2e-6
 LAG = 2e-9
 HOLD_BEFORE = 5e-9
 RESET_RELEASE = 30e-9
+# the frequency-step run starts this far into a feedback cycle, closed by the bench's sources
+START_PHASE = 0.02
 # the reset release takes two reference edges inside the logic
 FIRST_WRITE = 5
 # the logic's input pin and wire on mon_clk
@@ -434,11 +436,54 @@ def settling(corner, folder, preset, tap, name):
     expected = enabled + logic_cosim.startup_cycles() * PERIOD + PERIOD / 2
     stop = expected + LOCK_WINDOW
     start_phase = 1 + (LAG - preset["oscillator"]["delay"]) * TARGET / RATIO
+    vcd = folder / f"{name}.vcd"
+    deck = [
+        *monitor_clock(preset["oscillator"], vdd),
+        *logic_cosim.bus(writes, PERIOD, edge_time),
+        *logic_cosim.deck_lines(build, vdd, "ref", "mon_clk", RESET_RELEASE),
+        f".ic v(xpll.xosc.theta)={-start_phase:.6f}",
+    ]
+    # ngspice drops trtol to 1 once there is an XSPICE device, which doubles the time points
+    control = {"before": ["set xtrtol=7"], "after": [f"eprvcd {' '.join(logic_cosim.recorded(build))} > {vcd.name}"]}
+    if vcd.exists():
+        vcd.unlink()
+    wave, held = settling_run(corner, folder, preset, name, deck, stop, control)
+    logic = logic_figures(logic_cosim.events(count.read_vcd(vcd)), preset, tap, enabled, expected)
+    release = released(wave["time"], wave["v(rst)"], vdd / 2)
+    if abs(release - logic["release"]) > 1e-9:
+        raise measure.MeasurementError(f"rst crossed mid-supply at {release * 1e9:.3f} ns, the logic released it at "
+                                       f"{logic['release'] * 1e9:.3f} ns")
+    figures, state = settled(wave, vdd, release, held)
+    figures.update({key: value for key, value in logic.items() if key.startswith("logic_")})
+    return figures, state
+
+
+def stepped_settling(corner, folder, preset, tap, name):
+    """The loop from the preset at a tap, closed by the bench's sources standing for the logic, until held.
+
+    This run is the model's step-response stimulus, so it starts from the
+    operating point with the filter preset and the feedback LAG late at the
+    first comparison, without the logic's start-up.
+    """
+    first = reference_edge(CLOSE + HOLD_BEFORE)
+    release = first - HOLD_BEFORE
+    restart = first + LAG - START_PHASE * RATIO / TARGET - preset["oscillator"]["delay"]
+    # restart is held from the start, so the fitted phase stays put until the divider restarts
+    deck = [
+        *closing({**preset, "tap": tap}, release, None),
+        *sources.scheduled("restart", [(0, 1), (restart, 0)]),
+        f".ic v(xpll.xosc.theta)={-START_PHASE}",
+    ]
+    wave, held = settling_run(corner, folder, preset, name, deck, release + SETTLE_WINDOW)
+    return settled(wave, corner["vdd"], released(wave["time"], wave["v(rst)"], corner["vdd"] / 2), held)
+
+
+def settling_run(corner, folder, preset, name, controls, stop, control=None):
+    """One settling run with the given logic or its stand-ins, repeated once at a finer step if it stops."""
     ports, cell = settling_macro()
     held = held_states(corner["netlist"].read_text())
     signals = ["v(ref)", "v(fb)", "v(rst)", "v(xpll.vctrl)", "v(xpll.xlf.plate)", "v(xpll.vreg)", "i(v.xpll.v_pump)"]
     signals += [f"v(xpll.{node})" for node in held]
-    vcd = folder / f"{name}.vcd"
     deck = [
         macro.supply_stage(corner["netlist"].read_text()),
         fitted_oscillator(corner, preset["oscillator"]),
@@ -447,19 +492,13 @@ def settling(corner, folder, preset, tap, name):
         *reference(),
         f"xpll {macro.instance_ports(ports)} pll_settling",
         "cabove above 0 5f",
-        *monitor_clock(preset["oscillator"], vdd),
-        *logic_cosim.bus(writes, PERIOD, edge_time),
-        *logic_cosim.deck_lines(build, vdd, "ref", "mon_clk", RESET_RELEASE),
+        *controls,
         ".save " + " ".join(signals),
-        f".ic v(xpll.xosc.theta)={-start_phase:.6f}",
         # the whole-macro runs' shunts and xmu: without them the run at fast stopped on a time step
         # too small at the detector's rst node 0.65 us after release
         ".options method=trap reltol=1e-4 xmu=0.4 rshunt=1e13",
     ]
-    # ngspice drops trtol to 1 once there is an XSPICE device, which doubles the time points
-    control = {"before": ["set xtrtol=7"], "after": [f"eprvcd {' '.join(logic_cosim.recorded(build))} > {vcd.name}"]}
-    if vcd.exists():
-        vcd.unlink()
+    control = control or {}
     try:
         wave = spice.run(name, "\n".join(deck + [f".tran {SETTLE_STEP:g} {stop:.6e} 0 {SETTLE_STEP:g}"]), signals,
                          folder, corner["header"], corner["netlist"], **control)
@@ -471,11 +510,11 @@ def settling(corner, folder, preset, tap, name):
         log(f"{name}: stopped on a time step too small, repeated with a {SETTLE_RETRY_STEP * 1e12:.0f} ps step")
         wave = spice.run(name, "\n".join(deck + [f".tran {SETTLE_RETRY_STEP:g} {stop:.6e} 0 {SETTLE_RETRY_STEP:g}"]),
                          signals, folder, corner["header"], corner["netlist"], **control)
-    logic = logic_figures(logic_cosim.events(count.read_vcd(vcd)), preset, tap, enabled, expected)
-    release = released(wave["time"], wave["v(rst)"], vdd / 2)
-    if abs(release - logic["release"]) > 1e-9:
-        raise measure.MeasurementError(f"rst crossed mid-supply at {release * 1e9:.3f} ns, the logic released it at "
-                                       f"{logic['release'] * 1e9:.3f} ns")
+    return wave, held
+
+
+def settled(wave, vdd, release, held):
+    """The lock figures over the window after release, the mean levels over its held cycles, and the slow states."""
     figures, window = lock_figures(wave["time"], wave["v(ref)"], wave["v(fb)"], vdd / 2, release,
                                    release + SETTLE_WINDOW)
     inside = (wave["time"] >= window[0]) & (wave["time"] <= window[1])
@@ -484,7 +523,6 @@ def settling(corner, folder, preset, tap, name):
     figures["plate_v"] = float(np.mean(wave["v(xpll.xlf.plate)"][inside]))
     figures["headroom_v"] = vdd - vreg
     figures["vreg_ratio"] = vreg / figures["vctrl_v"]
-    figures.update({key: value for key, value in logic.items() if key.startswith("logic_")})
     state = {node: float(np.mean(wave[f"v(xpll.{node})"][inside])) for node in held}
     return figures, state
 
@@ -706,7 +744,7 @@ def main():
     else:
         tap = step_tap(preset)
         with ThreadPoolExecutor(max_workers=1) as pool:
-            stepped = pool.submit(settling, corner, folder, preset, tap, STEP_RUN)
+            stepped = pool.submit(stepped_settling, corner, folder, preset, tap, STEP_RUN)
             settled, state = settling(corner, folder, preset, preset["tap"], "settling")
             stepped, _ = stepped.result()
         figures.update(settled)
