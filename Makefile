@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python3
 EXTRACTED := build/extracted/vco_core_merged.spice
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test check gds extracted layout-plot loop ring pump preset divider pfdstart regulator lockwindow ripple pfdcp monitor model logic synth timing signoff loop-behavioural whole-loop flow logic-sources
+.PHONY: setup test check gds extracted layout-plot loop ring pump preset divider pfdstart regulator lockwindow ripple pfdcp monitor model logic synth timing signoff loop-behavioural whole-loop ratio-change flow logic-sources
 
 $(PYTHON): requirements.txt
 	python3 -m venv $(VENV)
@@ -60,6 +60,11 @@ loop: $(PYTHON) $(EXTRACTED)
 # the whole transistor loop from the preset, near an hour of CPU at typical
 whole-loop: $(PYTHON) $(EXTRACTED)
 	REIMON_WHOLE_LOOP=1 signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# one ratio change with a band change on the whole transistor macro, beside the model's relock; about
+# an hour of CPU at typical, under the longer time-out of signoff/reimon_long.toml
+ratio-change: $(PYTHON) $(EXTRACTED)
+	REIMON_RATIO_CHANGE=1 signoff sim signoff/reimon_long.toml loop --corner $(CORNER)
 
 signoff: $(PYTHON)
 	signoff run $(CONFIG)

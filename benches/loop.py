@@ -603,6 +603,10 @@ def whole_loop(corner, folder, preset):
 
 
 def main():
+    if os.environ.get("REIMON_RATIO_CHANGE") == "1":
+        from benches import ratio_change
+        ratio_change.main()
+        return
     corner = spice.corner()
     folder = corner["dir"]
     preset = calibrate(corner, folder)

@@ -109,6 +109,12 @@ RUNS_AT_ONCE = 4
 _runs = threading.BoundedSemaphore(RUNS_AT_ONCE)
 
 
+def limit_runs(count):
+    """Fewer ngspice processes at once for a bench that must leave cores to others; set before any run."""
+    global _runs
+    _runs = threading.BoundedSemaphore(min(count, RUNS_AT_ONCE))
+
+
 def ngspice(path):
     """Run one deck in batch mode in its folder: its output, exit code and CPU seconds.
 
