@@ -272,7 +272,7 @@ def main():
         "preset_residual_plate_mv": 1e3 * (plate_closure - tap),
         "closure_error_initial_ps": errors[0] * 1e12,
         "phase_error_peak_ps": float(errors[np.argmax(np.abs(errors))]) * 1e12,
-        "phase_error_ps": measure.worst_abs(errors[-HELD:]) * 1e12,
+        "held_phase_error_ps": measure.worst_abs(errors[-HELD:]) * 1e12,
         "relocked_transistor": int(relocked is not None),
         "relock_transistor_us": (relocked if relocked is not None else stop - write) * 1e6,
         "relock_model_us": modelled["time"] * 1e6,
