@@ -60,6 +60,67 @@ The bench reads the cells it rebuilds (the supply stage of vco_core, the filter'
 
 `make whole-loop` sets REIMON_WHOLE_LOOP=1 and runs the whole transistor macro from the preset instead of the two runs, after the same calibration. It closes the loop as the settling run does, but the transistor divider's first edge follows the Nth ring edge after restart, so it lands within one ring period of 2 ns late. It prints the settling run's lock figures and the power.
 
+## Ratio change
+
+`make ratio-change` sets REIMON_RATIO_CHANGE=1 and runs one ratio change on the whole transistor macro (`benches/ratio_change.py`), after the model's own block runs at the corner. It runs under `signoff/reimon_long.toml`, which is the sign-off configuration with twice the time-outs, because on a shared machine the run outlasts the loop bench's 95 minutes. signoff then reports the bench's lock rows as not measured, since the run prints none of their figures, and `make` returns an error.
+
+The stored codes of every ratio come from the model's calibration on those block runs (Loop model, section Calibration), since the loop bench's own calibration covers N = 12 alone and picks its pump code by the first-cut target rather than by the logic's gain trim. The model's relock (Loop model, section Relock) is worked out for every change between ratios stored on different bands, with the model bench's own function, and the change with the longest relock is run. The preset erases the old ratio's state long before closure, so the model's relock into a ratio is the same from every old ratio, and among equal relocks the widest band step is taken.
+
+The old ratio starts in lock as the transistor run does. The run starts from an operating point with ring0 held low and both filter nodes held at a set vctrl. The slow nets of the bias, the regulator and the idle pump are held at their operating point at that vctrl with the ring as a linear load on vreg, as in the model's regulator run. A first pass counts the ring from 60 to 100 ns, once vreg has settled from the operating point, and moves vctrl by the band curve's gain while the ring lies more than 0.2 % off N·fref (at most twice). It then finds the first feedback edge after the divider's restart at 100 ns. The second pass places a reference edge on that feedback edge, releases rst 5 ns before it and lets five comparisons pass before the write.
+
+The logic's outputs follow the sequencer from the write's clock edge (Logic, section Loop closure and ratio change), as bench sources through 1 kOhm with 100 ps edges that start at the reference edge's mid-swing.
+
+| Reference cycle after the write | Change |
+|---|---|
+| 0 | restart high |
+| 0.5 | rst high |
+| 1 | ratio, band, tap_sel and trim of the new ratio, preset high |
+| 17 | preset low |
+| 22 | restart low (closure) |
+| 22.5 | rst low |
+
+The run goes on for the specification's 3 us relock limit after the write and 20 more reference cycles, with a largest step of 50 a ring cycle of the faster ratio. Relock is counted as the model counts it. The comparisons are paired by count from the release of rst, a comparison's time is its later edge, and relock is the time from the write to the first comparison after the last one at or over 100 ps, with at least 20 comparisons after it. Beside the model's figure, the bench runs the model's transient once more from the transistor run's own closure, with its vctrl and plate at closure and its first phase error.
+
+| Figure | Meaning |
+|---|---|
+| relock_transistor_us, relocked_transistor | relock from the write on transistors; where no relock is held within the run, relocked_transistor is 0 and the figure is the run's length after the write |
+| relock_model_us | the model bench's relock for the same change, worst of its ten starts |
+| relock_model_matched_us | the model's relock from the transistor run's closure |
+| old_phase_error_ps | largest error of the five comparisons before the write |
+| preset_residual_vctrl_mv, preset_residual_plate_mv | vctrl and the C1 plate at closure less the new tap |
+| closure_error_initial_ps, phase_error_peak_ps | first and largest error after closure |
+| held_phase_error_ps | largest error over the last 20 comparisons |
+| vctrl_locked_v, lock_point_model_v | vctrl over the last 20 comparisons, and the model's lock point of the new ratio |
+
+`tests/test_ratio_change.py` checks the relock count and the choice of the change on hand-made edges, with no simulation.
+
+### Result at typical
+
+The run of `make ratio-change` on revision 24806e1 calibrated N = 6 to 12 to bands 2, 4, 5, 5, 6, 6 and 7. Relock into N = 11 set the model's figure from every old ratio on another band (2.480 us, the figure the model bench gives for relock_us at typical), so the change from N = 6 on band 2 to N = 11 on band 6 was run.
+
+| Figure | N = 6 (old) | N = 11 (new) |
+|---|---|---|
+| band, tap, pump code | 2, T17, 7 | 6, T17, 7 |
+| lock point in the model | 0.6492 V | 0.6425 V |
+| vctrl locked on transistors | 0.6468 V (set by the first pass) | 0.6410 V |
+
+| Figure | Value |
+|---|---|
+| phase error before the write | −1.9, 86.3, 177.4, 263.7 and 333.6 ps |
+| vctrl and plate at closure against T17 (0.6479 V) | −1.67 mV and −1.65 mV |
+| first comparison after closure | −1446 ps |
+| largest phase error | −2356 ps, 0.62 us after the write |
+| relock on transistors | 2.00 us |
+| model, worst of its ten starts | 2.48 us |
+| model from the transistor run's closure | 2.04 us |
+| largest error over the last 20 comparisons | 2.3 ps |
+
+The ring ran fast at closure, so the feedback came early, the pump drew vctrl down to 0.6397 V within 0.3 us of closure, and the error then fell without crossing zero and stayed under 100 ps from 2.00 us after the write. On transistors the change relocked 0.48 us sooner than the model's figure. That figure is the worst of ten starts, with the preset's residual at its worse sign (1.40 mV above the tap, 6.9 mV above the model's lock point) and the divider restarting 1.77 ns after the closing edge. The transistor run's preset left both filter nodes 1.67 mV below the tap, which is the favourable sign, so it started 5.3 mV above its own lock point. Started from that closure state, the model relocked in 2.04 us, within 0.04 us of the transistors. This residual was read at closure, after the preset switch's charge had spread over both nodes, while the preset bench reads its 1.40 mV 300 ns after a step with the preset still on. The macro's ring locked N = 11 1.5 mV below the model's lock point, so at a given vctrl it runs about 0.6 % faster than the model's band curve, which is interpolated between the swept taps. At the model's lock point of N = 6 the first pass counted it 0.96 % fast.
+
+The old ratio was not held fully in lock. Its error grew by about 85 ps a cycle over the five comparisons, so the ring ran about 0.4 % slower than the first pass had counted it at the same vctrl 100 ns earlier, and the cause was not traced. The preset holds the filter at the new tap for 16 cycles and the regulator's pole settles within them, so the old ratio's state does not reach the relock, and the model's start does not depend on it either.
+
+The run took 60 minutes of CPU in ngspice and 58 minutes of wall clock, with the block runs two at a time and the rest one at a time. The block runs took 329 s, the two first passes 117 and 157 s, and the 3.62 us of the change run 2,995 s with a 36.4 ps largest step (828 s a simulated microsecond). It was run at typical alone, and the other corners and the other changes were not run.
+
 ## Results
 
 Figures of the loop bench at each corner, from the sign-off run of revision e40a81f in a fresh clone (schematic core with wire-load estimates), and of revision e431c90 in a fresh clone with an empty HOME (the drawn core's merged extraction).

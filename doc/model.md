@@ -55,6 +55,8 @@ A ratio write opens the loop, loads the stored codes and presets vctrl and the C
 
 relock_us is the time from the write to the comparison after which the detector's error stays under 100 ps for 20 comparisons, worst over the 42 ratio changes. An error that dips under 100 ps and comes out again before it settles is counted to its last entry. A change that does not relock within 20 us of closure is counted as the closure time plus 20 us.
 
+One change has also been run on the whole transistor macro with these codes (Loop bench, section Ratio change).
+
 ## Tap tracking
 
 For relock_drift_us the codes are calibrated on the blocks at one temperature end and the loop is relocked on the blocks at the other, both ways round. For relock_supply_us the same is done with the blocks at 1.14 V and 1.26 V. In both cases the old ratio of every change has run on the new blocks long enough for tap tracking to settle, and every stored tap lies where the logic's tracking leaves it.
