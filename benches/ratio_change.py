@@ -2,11 +2,10 @@
 
 import math
 import sys
-import threading
 
 import numpy as np
 
-from benches import chain, loop, macro, sources
+from benches import loop, macro, sources
 from benches.loop import EDGE, HELD, LOCK_PS, PERIOD
 from model import __main__ as model_bench
 from model import blocks, calibration, sequence
