@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python3
 EXTRACTED := build/extracted/vco_core_merged.spice
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test check gds extracted layout-plot loop ring pump preset divider pfdstart regulator lockwindow ripple pfdcp monitor model logic synth timing signoff loop-behavioural whole-loop self-test flow logic-sources
+.PHONY: setup test check gds extracted layout-plot loop ring pump preset divider pfdstart regulator lockwindow ripple pfdcp monitor model logic synth timing signoff loop-behavioural whole-loop self-test ratio-change flow logic-sources
 
 $(PYTHON): requirements.txt
 	python3 -m venv $(VENV)
@@ -65,6 +65,11 @@ whole-loop: $(PYTHON) $(EXTRACTED)
 # and the co-simulated monitor, over an hour of CPU at typical
 self-test: $(PYTHON) $(EXTRACTED)
 	REIMON_SELF_TEST=1 signoff sim $(CONFIG) monitor --corner $(CORNER)
+
+# one ratio change with a band change on the whole transistor macro, beside the model's relock; about
+# an hour of CPU at typical
+ratio-change: $(PYTHON) $(EXTRACTED)
+	REIMON_RATIO_CHANGE=1 signoff sim $(CONFIG) loop --corner $(CORNER)
 
 signoff: $(PYTHON)
 	signoff run $(CONFIG)
