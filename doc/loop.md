@@ -28,7 +28,7 @@ The run follows normal operation from reset, starting from its DC operating poin
 
 The run goes on for 3.6 us after the release with a 200 ps largest step (100 steps a reference cycle). The figures below come from its first 2.6 us and the logic's lock from the whole run, because lock follows the last wide comparison by 67 cycles. At fast the run has stopped on a time step too small at the detector's rst or ref node, at a time that moves with the fitted oscillator, while the same deck with a 100 ps step ran through. A run that stops this way is therefore repeated once with a 100 ps step, and the bench's log says so. The phase error is the feedback edge time less the reference edge time at the PFD inputs at vdd/2, with edges paired by count from the release of rst, as the detector pairs them. The bench fails when the logic closes the loop on other codes than those written, raises cal_error, releases rst later than its start-up count gives, or never declares lock.
 
-A second run, the frequency-step run, is the same deck with the tap next to the calibrated one, on the side away from the lock point, written in the CODES register. It starts one to one and a half taps off the lock point (a frequency step of about 5 %), so its first phase error is the 2 ns plus what that step adds over the first feedback cycle. The two runs go side by side. The frequency-step run gives only the model comparison below and the logic's lock time, and is not judged on the phase error.
+A second run, the frequency-step run, gives the model comparison below and is not judged on lock. It is the deck above with the logic's outputs taken from the bench's sources (1 kOhm and 100 ps edges, as the logic's output cells) and without the logic's start-up, because it serves as the model's step stimulus and the start-up would only cost CPU. It starts from its DC operating point with the preset on at the tap next to the calibrated one, on the side away from the lock point. The preset opens four reference cycles before rst is released, 5 ns before the first reference edge after 200 ns, and restart is released so that the first feedback edge follows that reference edge by 2 ns. It runs for 2.6 us after the release and starts one to one and a half taps off the lock point (a frequency step of about 5 %) with that 2 ns phase error. The two runs go side by side.
 
 ## Transistor run
 
