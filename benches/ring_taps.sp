@@ -5,11 +5,13 @@ reimon ring tuning curves, every band at nine taps
 .csparam set_ratio=1.25
 .param ramp=50n
 
-* tap string ends, T0 and T31, in volts of vctrl at nominal vref
-.param tap_low=0.4632 tap_step=0.010865 top_step=0.003884
+* tap string, T0 and the steps below and above T22, in volts of vctrl at nominal vref; vref moves
+* with the process, so the run scales the taps by its own vref once the bias has settled
+.param tap_low=0.4632 tap_step=0.010865 top_step=0.003884 vref_nominal=0.850
 .csparam tap_low={tap_low}
 .csparam tap_step={tap_step}
 .csparam top_step={top_step}
+.csparam vref_nominal={vref_nominal}
 .options method=trap reltol=1e-3 rshunt=1e13 xmu=0.4
 
 * supply and ammeter of the ring's own supply pin
@@ -117,6 +119,11 @@ while settled = 0
   end
 end
 
+* taps on this run's vref
+meas tran vref_mean avg v(vref) from=$&span_start to=$&now
+let scale = vref_mean/vref_nominal
+echo "taps on vref $&vref_mean V, scale $&scale"
+
 let point = 0
 while point < 72
   let level = floor(point/8)
@@ -126,10 +133,11 @@ while point < 72
   if tap_now > 22
     let vctrl_now = tap_low + tap_step*22 + top_step*(tap_now - 22)
   end
+  let vctrl_now = scale*vctrl_now
   if band = 0
     if level = 0
       let guess = 20e6
-      let settle = 2n
+      let settle = 100n
     else
       let guess = f_last0
       let settle = 100n
@@ -146,7 +154,7 @@ while point < 72
   let level0 = bit0*supply
   let level1 = bit1*supply
   let level2 = bit2*supply
-  let step = vctrl_now - v_low
+  let step = vctrl_now - tap_low
   alter v_band0 dc = $&level0
   alter v_band1 dc = $&level1
   alter v_band2 dc = $&level2
