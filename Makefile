@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python3
 EXTRACTED := build/extracted/vco_core_merged.spice
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test check gds extracted layout-plot loop ring pump preset divider pfdstart regulator lockwindow ripple pfdcp monitor model logic synth timing signoff loop-behavioural whole-loop flow logic-sources
+.PHONY: setup test check gds extracted layout-plot datasheet plots loop ring pump preset divider pfdstart regulator lockwindow ripple pfdcp monitor model logic synth timing signoff loop-behavioural whole-loop flow logic-sources
 
 $(PYTHON): requirements.txt
 	python3 -m venv $(VENV)
@@ -94,6 +94,11 @@ $(EXTRACTED): layout/vco_core.py layout/merge_fingers.py analog/vco_core.sp sign
 	$(MAKE) gds
 	signoff extract signoff/vco_core.toml vco_core
 	python3 layout/merge_fingers.py build/extracted/vco_core.spice $@ analog/vco_core.sp
+
+# doc/datasheet.md from the sign-off outputs of RUN (a project tree where signoff run has finished) at COMMIT
+RUN ?= .
+datasheet: $(PYTHON)
+	$(PYTHON) doc/datasheet.py $(RUN) $(if $(COMMIT),--commit $(COMMIT))
 
 # plan view of the drawn core for the oscillator document
 layout-plot: gds

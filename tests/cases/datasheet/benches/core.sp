@@ -1,0 +1,3 @@
+core bench
+xvco gate vreg band0 band1 band2 ring0 ring1 ring2 vdd 0 vco_core
+.end

@@ -1,0 +1,33 @@
+include = "signoff/reimon.limits.toml"
+
+[library]
+cells = ["bias", "regulator", "vco_core"]
+
+[[cell]]
+name = "vco_core"
+layout = "build/gds/{cell}.gds"
+
+[[bench]]
+name = "ring"
+deck = "benches/ring.sp"
+
+[[bench]]
+name = "pump"
+deck = "benches/pump.sp"
+
+[[bench]]
+name = "model"
+command = "python3 -m model"
+cell = ["bias", "regulator", "vco_core"]
+
+[[bench]]
+name = "flow"
+command = "python3 -m benches.flow"
+no_corners = "the flow times its own library corners"
+
+[[spec]]
+name = "pump_leak"
+figure = "pump.leak_na"
+max = 1
+unit = "nA"
+about = "current into vctrl with en low"

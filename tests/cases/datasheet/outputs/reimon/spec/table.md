@@ -1,0 +1,8 @@
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| top band at the high control limit | at least 600 | 828.1 | MHz | slow temp=125 | 828.1 | 1105 | met on the schematic |
+| worst relock after any ratio change | at most 3 | 3.4 | us | slow | 1.9 | 3.4 | missed on the schematic |
+| relock, stretch goal | at most 1.5 | 3.4 | us | slow | 1.9 | 3.4 | missed on the schematic (stretch) |
+| supply power \| locked | at most 14 | 4.96 | mW | typical | 4.96 | 4.96 | met on the schematic |
+| logic power of the routed netlist | at most 1 | 0.84 | mW | typical | 0.84 | 0.84 | met |
+| current into vctrl with en low | at most 1 | 0.002764 | nA | typical | 0.002764 | 0.119 | met on the schematic |
