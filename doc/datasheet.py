@@ -226,6 +226,7 @@ def configuration_rows(run, outputs, name, commit, pending):
             "source": source(run, configuration, row, measured), "status": status, "commit": commit,
             "open": pending.get(key) if key and item is not None and item["status"] != "pass" else None,
             "fault": item["text"] if item is not None and not measured else "",
+            "failed": item["text"] if item is not None and item["status"] != "pass" and not key else None,
         })
     return rows, report
 
@@ -419,6 +420,11 @@ def write(run, outputs, commit, how, names, recorded_path, out, release_label):
     lines += table(["Configuration", "Row", "Parameter", "Limit", "Worst", "Unit", "Corner", "Source", "Status", "Run"],
                    [[row["configuration"], row["name"], row["about"], row["limit"], row["worst"] or "none",
                      row["unit"], row["where"], row["source"], row["status"], row["commit"]] for row in rows])
+
+    failed = [row for row in rows if row["failed"] is not None]
+    if failed:
+        lines += ["", "## Failed rows", "", "These rows failed in this run and are not on the pending list.", ""]
+        lines += table(["Row", "Status", "Report"], [[row["name"], row["status"], row["failed"]] for row in failed])
 
     unmet = [row for row in rows if row["open"] is not None]
     lines += ["", "## Open rows", ""]

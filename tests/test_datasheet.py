@@ -50,6 +50,8 @@ def test_rows_sources_and_open_rows(tmp_path):
     assert "| vco_core | 226,637 um² (vco_core sign-off, from its layout) | not measured by block |" in text
     assert "| logic | 142,628 um² of cells (recorded flow run, ccbcaa7) | 0.84 mW (row logic_power) |" in text
     assert "](plots/tuning.png)" in text
+    assert table["lock"][4:9] == ["none", "ps", "", "schematic and extracted core", "not measured"]
+    assert "| lock | not measured | bench loop: runs failed |" in text
 
 
 def test_one_configuration(tmp_path):

@@ -35,3 +35,10 @@ figure = "flow.power_mw"
 max = 1
 unit = "mW"
 about = "logic power of the routed netlist"
+
+[[spec]]
+name = "lock"
+figure = "loop.phase_error_ps"
+max = 100
+unit = "ps"
+about = "phase error over the last 20 reference cycles"

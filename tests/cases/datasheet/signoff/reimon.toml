@@ -31,3 +31,8 @@ figure = "pump.leak_na"
 max = 1
 unit = "nA"
 about = "current into vctrl with en low"
+
+[[bench]]
+name = "loop"
+command = "python3 -m benches.loop"
+cell = ["bias", "regulator", "vco_core"]

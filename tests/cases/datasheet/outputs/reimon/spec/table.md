@@ -6,3 +6,4 @@
 | supply power \| locked | at most 14 | 4.96 | mW | typical | 4.96 | 4.96 | met on the schematic |
 | logic power of the routed netlist | at most 1 | 0.84 | mW | typical | 0.84 | 0.84 | met |
 | current into vctrl with en low | at most 1 | 0.002764 | nA | typical | 0.002764 | 0.119 | met on the schematic |
+| phase error over the last 20 reference cycles | at most 100 |  | ps |  |  |  | not measured |
