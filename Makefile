@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python3
 EXTRACTED := build/extracted/vco_core_merged.spice
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test check gds extracted layout-plot datasheet plots loop ring pump preset divider pfdstart regulator lockwindow ripple pfdcp monitor model logic synth timing signoff loop-behavioural whole-loop flow logic-sources
+.PHONY: setup test check gds extracted layout-plot datasheet loop ring pump preset divider pfdstart regulator lockwindow ripple pfdcp monitor model logic synth timing signoff loop-behavioural whole-loop flow logic-sources
 
 $(PYTHON): requirements.txt
 	python3 -m venv $(VENV)

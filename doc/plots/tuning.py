@@ -103,6 +103,10 @@ def plot(curves, path):
     figure.tight_layout()
     figure.savefig(path)
 
+    # a 64-colour palette keeps the file to a few tens of kB
+    from PIL import Image
+    Image.open(path).convert("RGB").quantize(64, dither=Image.Dither.NONE).save(path, optimize=True)
+
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])

@@ -76,7 +76,9 @@ The time step is left to ngspice's truncation-error control with a 100 ps ceilin
 
 The first rising edge of a window was once reported 0.24 ns early, at the window's start, while clk_out lay at zero (fast corner, 125 C, band 5 at T20). The count then read 628 MHz where the waveform ran at 680 MHz, and the 600 MHz lock point that followed showed a gain of 10.4 per volt. Counting from the second rising edge removed it, and each window is 4.3 periods of its estimate long.
 
-`benches/ring_taps.sp` counts every band at nine taps in the same way, and `doc/plots/tuning.py` runs it at the typical corner and 27 C and draws the tuning curves into `doc/tuning.png`. Run by hand at revision 0145509 (`doc/plots/tuning.py --out build/plots/tuning.png`), the deck took 5.3 minutes and counted band 0 at 192 to 279 MHz and band 7 at 589 to 837 MHz between T12 and T20. `doc/tuning.png` has not yet been redrawn from it. The script now takes vco_core from its merged extraction and stops if `make extracted` has not run, and it has not been run since.
+`benches/ring_taps.sp` counts every band at nine taps in the same way, on taps scaled by the run's own vref. `doc/plots/tuning.py` runs it by hand at the typical, slow and fast corners, each at its own process, supply and temperature with vco_core from its merged extraction, two runs side by side, and draws the curves below. On revision 2ff7c2c the runs took 357, 307 and 470 s of CPU at typical, slow and fast. Between T12 and T20 they counted band 0 at 192 to 278 MHz and band 7 at 576 to 820 MHz at typical, 169 to 232 and 529 to 717 MHz at slow (125 C, vref 0.916 V), and 218 to 326 and 622 to 911 MHz at fast (−40 C, vref 0.784 V).
+
+![Tuning curves of every band at the typical, slow and fast corners](plots/tuning.png)
 
 ## Results
 
