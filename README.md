@@ -90,6 +90,7 @@ The project needs the tools of the `chip` machine image on PATH: ngspice 45 with
 | `make loop` | sets up the Python environment, builds the core's merged extraction and runs the loop bench at the typical corner: calibration, the settling run and ten cycles of the whole transistor deck started in lock, printing their figures and one line for each row (below) |
 | `make check` | the unit tests, the core's GDS and merged extraction, then `signoff run signoff/vco_core.toml` and `signoff run signoff/reimon.toml` whole; fails unless each verdict is SIGNOFF PASS or SIGNOFF OPEN (this is what `.ci/run` calls, which prints the run's total CPU time, user and system of itself and every process it waited for, as its last line, a failed run's too; in fresh clones with an empty HOME on 8 cores, 53 minutes and 272 minutes of CPU for revision e431c90 before the logic's flow, and 99.7 minutes and 366 minutes of CPU for e600c5c with the flow while a second whole run shared the machine; measurement document, section CI on a shared machine) |
 | `make flow` | takes the logic through the kit's stock OpenROAD flow (`flow/run.sh`, platform ihp-sg13g2, slow and fast corners) in `build/flow`, up to the routed design and its parasitics; `signoff sim signoff/reimon.toml flow --corner typical` runs it and prints slack, violations, power and cells (Logic, section OpenROAD flow) |
+| `make datasheet RUN=TREE` | writes `doc/datasheet.md` from the sign-off outputs that `signoff run` left in TREE/build/signoff (both configurations), the pending list and configuration of TREE, `doc/recorded_runs.toml` and this tree's documents; the commit is read from git in TREE, or given as COMMIT, and any missing file or unread line stops it |
 | `make gds` | writes the drawn vco_core to `build/gds/vco_core.gds` from `layout/vco_core.py` |
 | `make extracted` | extracts the drawn vco_core with `signoff extract` and merges its fingers into `build/extracted/vco_core_merged.spice`, the netlist that the macro's benches simulate |
 
