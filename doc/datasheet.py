@@ -434,7 +434,8 @@ def write(run, outputs, commit, how, names, recorded_path, out, release_label):
     if unmet:
         lines += ["These rows are unmet in this run and stand on the pending list with the reason below.", ""]
         lines += table(["Row", "Worst", "Reason and figures"],
-                       [[row["name"], f"{row['worst']} {row['unit']}".strip() if row["worst"] else row["fault"],
+                       [[row["name"], f"{row['worst']} {row['unit']}".strip() if row["worst"]
+                         else f"not measured: {row['fault']}",
                          row["open"]] for row in unmet])
     else:
         lines += ["No row of this run is open."]
@@ -471,7 +472,7 @@ def write(run, outputs, commit, how, names, recorded_path, out, release_label):
     lines += table(registers[0], registers[1:]) + [""] + table(fields[0], fields[1:])
 
     lines += ["", "## Area and power by block", ""]
-    lines += area_power(reports, runs)
+    lines += area_power(reports, rows, runs)
 
     lines += ["", "## Plots", ""]
     for path, caption in PLOTS:
@@ -496,39 +497,49 @@ MODES = [
 ]
 
 
-def area_power(reports, runs):
-    lines = []
+def row_figure(report, rows, name, configuration):
+    """A row's worst figure from the report, or words for a row that the run did not measure."""
+    row = next((row for row in rows if row["configuration"] == configuration and row["name"] == name), None)
+    if report is None:
+        return None, f"the {configuration} configuration is not part of this run"
+    if row is None:
+        raise DatasheetError(f"the {configuration} run has no row {name}")
+    if f"spec.{name}" in report["figures"]:
+        return report["figures"][f"spec.{name}"], None
+    if row["worst"]:
+        raise DatasheetError(f"the {configuration} report has no figure spec.{name}")
+    return None, "not measured in this run (see the failed rows)"
+
+
+def area_power(reports, rows, runs):
     vco = reports.get("vco_core")
-    macro = reports.get("reimon")
     logic_area = recorded_figure(runs, "flow", "cell_area_um2")
     flow_run = next(run for run in runs if run["name"] == "flow")
     if vco is not None and "vco_core.area_um2" not in vco["figures"]:
         raise DatasheetError("the vco_core report has no figure vco_core.area_um2")
-    if macro is not None:
-        for figure in ("spec.power", "spec.logic_power"):
-            if figure not in macro["figures"]:
-                raise DatasheetError(f"the reimon report has no figure {figure}")
-    rows = []
+    macro_power, macro_words = row_figure(reports.get("reimon"), rows, "power", "reimon")
+    logic_power, logic_words = row_figure(reports.get("reimon"), rows, "logic_power", "reimon")
+
+    table_rows = []
     for block in blocks():
         if block == "vco_core":
             area = f"{number(vco['figures']['vco_core.area_um2'])} um² (vco_core sign-off, from its layout)" if vco \
                 else "drawn; the vco_core configuration is not part of this run"
         else:
             area = "not drawn"
-        rows.append([block, area, "not measured by block"])
-    logic_power = (f"{number(macro['figures']['spec.logic_power'])} mW (row logic_power)" if macro
-                   else "the reimon configuration is not part of this run")
-    rows.append(["logic", f"{number(logic_area['value'])} {logic_area['unit']} of cells (recorded flow run, "
-                 f"{flow_run['commit']})", logic_power])
-    lines += table(["Block", "Area", "Power"], rows)
-    lines.append("")
-    if macro:
-        lines.append(f"The analog macro takes {number(macro['figures']['spec.power'])} mW as a whole (row power, "
-                     f"locked at 600 MHz with the monitor running, typical corner). No specification row measures the "
-                     f"power of a single analog block, so the sign-off's outputs give the analog blocks none of their own.")
+        table_rows.append([block, area, "not measured by block"])
+    table_rows.append(["logic", f"{number(logic_area['value'])} {logic_area['unit']} of cells (recorded flow run, "
+                       f"{flow_run['commit']})", f"row logic_power {logic_words}" if logic_words
+                       else f"{number(logic_power)} mW (row logic_power)"])
+    lines = table(["Block", "Area", "Power"], table_rows) + [""]
+    if macro_words:
+        lines.append(f"The analog macro's power as a whole (row power) is {macro_words}.")
     else:
-        lines.append("The reimon configuration is not part of this run, so the macro's power is not given here.")
-    lines += ["", "Only vco_core is drawn. The other analog blocks have no layout, so their area is not known."]
+        lines.append(f"The analog macro takes {number(macro_power)} mW as a whole (row power, locked at 600 MHz with "
+                     f"the monitor running, typical corner).")
+    lines += [" ".join([lines.pop(), "No specification row measures the power of a single analog block, so the "
+                        "sign-off's outputs give the analog blocks none of their own."]),
+              "", "Only vco_core is drawn. The other analog blocks have no layout, so their area is not known."]
     return lines
 
 
