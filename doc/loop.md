@@ -26,6 +26,10 @@ The run starts from its DC operating point with the supply up and the preset on,
 
 A second run, the frequency-step run, is the same deck with the preset at the tap next to the calibrated one, on the side away from the lock point. It starts one to one and a half taps off the lock point (a frequency step of about 5 %) with the same 2 ns phase error. The two runs go side by side. The frequency-step run gives only the model comparison below and is not judged on lock.
 
+`make loop` on revision 380c46a (the circuit and benches of 868d30a) preset N = 12 on band 6 at T18 with pump code 7 at the typical corner. Its settling run, below, started 2057 ps late, settled within 100 ps 1.54 us after the release and ended 5.6 ps off over the last 20 cycles, and vctrl came to 0.663 V. The plot is drawn by `doc/plots/lock.py` from the run folder. The run took 34 minutes of CPU, with its ngspice runs held to one core.
+
+![Lock transient of the settling run at N = 12, typical corner](plots/lock.png)
+
 ## Transistor run
 
 The whole macro, with a 0 V current probe between the pump's output and vctrl in the bench's copy of the macro, starts from an operating point with the supply up. In that operating point every cap_cmim unit of C1 and C2 is held at the settled plate voltage of the settling run on both of its nodes, and so are the preset buffer's output and sense nets. Every grounded cap_cmim of the pump and the regulator, and every net of the bias block and the regulator, is held at its voltage over the settling run's last 20 cycles, because the pump's replica capacitor would otherwise take over a microsecond to settle and the bias line several hundred nanoseconds. ring0 is held low, so the ring starts from an unbalanced state. The preset is off, and the pump sees no pulse while rst is high. restart is released at 50 ns.
