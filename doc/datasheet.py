@@ -534,6 +534,12 @@ def area_power(reports, rows, runs):
     lines = table(["Block", "Area", "Power"], table_rows) + [""]
     if macro_words:
         lines.append(f"The analog macro's power as a whole (row power) is {macro_words}.")
+        recorded = [run for run in runs if "power_mw" in run["figures"] and run["name"] == "loop"]
+        for run in recorded:
+            power = run["figures"]["power_mw"]
+            lines.append(f"The recorded run {run['name']} (`{run['command']}` on {run['commit']}, {run['corner']}) "
+                         f"measured {number(power['value'])} {power['unit']}.")
+        lines = lines[:-len(recorded) - 1] + [" ".join(lines[-len(recorded) - 1:])]
     else:
         lines.append(f"The analog macro takes {number(macro_power)} mW as a whole (row power, locked at 600 MHz with "
                      f"the monitor running, typical corner).")
