@@ -25,8 +25,9 @@ from reimon import measure, spice  # noqa: E402
 RATIO = 12
 FREF = 50e6
 NUMBER = r"([-+0-9.eE]+)"
-# the bench prints each figure with six digits and logs the loop with three or four
-AGREEMENT = 0.02
+# the bench prints each figure with six digits and logs the loop with three or four, which moved a
+# term by 0.04 % at most in the run of 74c016c
+AGREEMENT = 0.01
 
 
 def one(log, pattern):

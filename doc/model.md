@@ -84,6 +84,10 @@ The ring and its buffer run alone at the lock point's vreg, held from the bench 
 
 The divider and the reference are taken as noiseless. The jitter is a model estimate from .noise and simulated sensitivities, since the devices in an ngspice transient are silent.
 
+`doc/plots/phase_noise.py` draws each term's phase noise at the output from the files and log that the bench leaves in its run folder, through the model's own functions, and stops unless every term integrates to the figure the bench printed within 1 %. From `make model` on revision 74c016c (the circuit and model of 868d30a) at the typical corner, N = 12 on band 7 at T13 with code 5, the terms were 1.76 ps (ring), 6.99 ps (resistor), 2.05 ps (pump) and 4.00 ps (regulator), 8.50 ps in all. The run took 38 minutes of CPU with its ngspice runs held to one or two cores.
+
+![Output phase noise at 600 MHz by source, typical corner](plots/phase_noise.png)
+
 ## Comparison with the loop bench
 
 In the loop bench, after the settling run, `model.agreement` builds the model from that bench's own calibration: its band, the fitted frequency against vreg mapped to vctrl through its regulator curve (the regulator run is repeated, which takes seconds), its pump code with the down current taken equal to the up current, its divider delay, and R, C1, C2 and the regulator's pole from the runs above with the fitted ring current as the load. The model starts from the settling run's vctrl, plate and vreg 1 ns after the detector's release, so both start with the preset buffer's offset and the charge that its switches leave on vctrl. The first feedback edge is placed at the settling run's first error, and the model runs as many comparisons as the settling run. model_error_pct is the largest difference between the two error sequences, paired by count, in percent of the first error.
