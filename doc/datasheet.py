@@ -441,7 +441,7 @@ def write(run, outputs, commit, how, names, recorded_path, out, release_label):
         lines += ["No row of this run is open."]
     spec_keys = {f"{row['configuration']}:spec:{row['name']}" for row in rows}
     others = [(key, text) for key, text in pending.items() if ":" not in key]
-    lines += ["", "Items of the pending list that are not specification rows:", ""]
+    lines += ["", "Items of the pending list at the run's commit that are not specification rows:", ""]
     lines += table(["Item", "State"], others) if others else ["none"]
     stray = [key for key in pending if ":spec:" in key and key.split(":")[0] in names and key not in spec_keys]
     if stray:

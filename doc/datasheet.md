@@ -24,7 +24,7 @@ Every row as the run's own table gives it, worst value over its corners. The run
 
 No row of this run is open.
 
-Items of the pending list that are not specification rows:
+Items of the pending list at the run's commit that are not specification rows:
 
 | Item | State |
 |---|---|
