@@ -1,9 +1,6 @@
 """Writes doc/datasheet.md from a sign-off run's own outputs and the recorded make-target runs.
 
-The run is a project tree in which `signoff run` has left build/signoff/NAME/ for each
-configuration: report.json, spec/table.md and spec/values.csv, beside the configuration and the
-pending list that it judged. Pins, modes and registers come from this tree's documents and
-sources, and area and power from the run's figures and the recorded runs.
+The run is a project tree in which `signoff run` has left build/signoff/NAME/ for each configuration.
 """
 
 import argparse
@@ -37,7 +34,7 @@ PLOTS = [
     ("plots/phase_noise.png", "Output phase noise at 600 MHz split by source, closed loop (`doc/plots/phase_noise.py` "
      "on the run folder of `make model` on 74c016c, typical corner). The divider and the reference are taken as "
      "noiseless."),
-    ("plots/vco_core_layout.png", "Plan view of the drawn vco_core (`make layout-plot`)."),
+    ("plots/vco_core_layout.png", "Plan view of the drawn vco_core (`make layout-plot`, committed with 9b9add1, the last change of layout/vco_core.py)."),
 ]
 
 

@@ -202,4 +202,4 @@ Output phase noise at 600 MHz split by source, closed loop (`doc/plots/phase_noi
 
 ![vco_core_layout](plots/vco_core_layout.png)
 
-Plan view of the drawn vco_core (`make layout-plot`).
+Plan view of the drawn vco_core (`make layout-plot`, committed with 9b9add1, the last change of layout/vco_core.py).
