@@ -34,7 +34,8 @@ PLOTS = [
     ("plots/phase_noise.png", "Output phase noise at 600 MHz split by source, closed loop (`doc/plots/phase_noise.py` "
      "on the run folder of `make model` on 74c016c, typical corner). The divider and the reference are taken as "
      "noiseless."),
-    ("plots/vco_core_layout.png", "Plan view of the drawn vco_core (`make layout-plot`, committed with 9b9add1, the last change of layout/vco_core.py)."),
+    ("plots/vco_core_layout.png", "Plan view of the drawn vco_core (`make layout-plot`, committed with 9b9add1, "
+     "the last change of layout/vco_core.py)."),
 ]
 
 
