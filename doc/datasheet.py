@@ -28,12 +28,12 @@ PLOTS = [
     ("plots/tuning.png", "Tuning curves of every band at the typical, slow and fast corners, on each corner's own taps "
      "(`doc/plots/tuning.py`, benches/ring_taps.sp run by hand on 2ff7c2c with the merged extraction of vco_core). "
      "The shaded band is 300 to 600 MHz and the lock window T12 to T20."),
-    ("plots/lock.png", "Lock transient of the loop bench's settling run at N = 12 (`doc/plots/lock.py` on the run folder "
-     "of `make loop` on 380c46a, typical corner), from the preset with the feedback 2 ns late. The shaded band is "
-     "the row's 100 ps."),
+    ("plots/lock.png", "Lock transient of the loop bench's settling run at N = 12 (`doc/plots/lock.py` on the loop "
+     "bench's folder of `signoff run signoff/reimon.toml --release` on 868d30a, typical corner), from the preset with "
+     "the feedback 2 ns late. The shaded band is the row's 100 ps."),
     ("plots/phase_noise.png", "Output phase noise at 600 MHz split by source, closed loop (`doc/plots/phase_noise.py` "
-     "on the run folder of `make model` on 74c016c, typical corner). The divider and the reference are taken as "
-     "noiseless."),
+     "on the model bench's folder of `signoff run signoff/reimon.toml --release` on 868d30a, typical corner). The "
+     "divider and the reference are taken as noiseless."),
     ("plots/vco_core_layout.png", "Plan view of the drawn vco_core (`make layout-plot`, committed with 9b9add1, "
      "the last change of layout/vco_core.py)."),
 ]

@@ -194,11 +194,11 @@ Tuning curves of every band at the typical, slow and fast corners, on each corne
 
 ![lock](plots/lock.png)
 
-Lock transient of the loop bench's settling run at N = 12 (`doc/plots/lock.py` on the run folder of `make loop` on 380c46a, typical corner), from the preset with the feedback 2 ns late. The shaded band is the row's 100 ps.
+Lock transient of the loop bench's settling run at N = 12 (`doc/plots/lock.py` on the loop bench's folder of `signoff run signoff/reimon.toml --release` on 868d30a, typical corner), from the preset with the feedback 2 ns late. The shaded band is the row's 100 ps.
 
 ![phase_noise](plots/phase_noise.png)
 
-Output phase noise at 600 MHz split by source, closed loop (`doc/plots/phase_noise.py` on the run folder of `make model` on 74c016c, typical corner). The divider and the reference are taken as noiseless.
+Output phase noise at 600 MHz split by source, closed loop (`doc/plots/phase_noise.py` on the model bench's folder of `signoff run signoff/reimon.toml --release` on 868d30a, typical corner). The divider and the reference are taken as noiseless.
 
 ![vco_core_layout](plots/vco_core_layout.png)
 

@@ -84,7 +84,7 @@ The ring and its buffer run alone at the lock point's vreg, held from the bench 
 
 The divider and the reference are taken as noiseless. The jitter is a model estimate from .noise and simulated sensitivities, since the devices in an ngspice transient are silent.
 
-`doc/plots/phase_noise.py` draws each term's phase noise at the output from the files and log that the bench leaves in its run folder, through the model's own functions, and stops unless every term integrates to the figure the bench printed within 1 %. From `make model` on revision 74c016c (the circuit and model of 868d30a) at the typical corner, N = 12 on band 7 at T13 with code 5, the terms were 1.76 ps (ring), 6.99 ps (resistor), 2.05 ps (pump) and 4.00 ps (regulator), 8.50 ps in all. The run took 38 minutes of CPU with its ngspice runs held to one or two cores.
+`doc/plots/phase_noise.py` draws each term's phase noise at the output from the files and log that the bench leaves in its run folder, through the model's own functions, and stops unless every term integrates to the figure the bench printed within 1 %. From `make model` on revision 74c016c (the circuit and model of 868d30a) at the typical corner, N = 12 on band 7 at T13 with code 5, the terms were 1.76 ps (ring), 6.99 ps (resistor), 2.05 ps (pump) and 4.00 ps (regulator), 8.50 ps in all. The run took 38 minutes of CPU with its ngspice runs held to one or two cores. The model bench of `signoff run signoff/reimon.toml --release` on 868d30a printed the same figures from the same kick runs, and the plot below is drawn from that run's folder.
 
 ![Output phase noise at 600 MHz by source, typical corner](plots/phase_noise.png)
 
