@@ -26,7 +26,7 @@ The run starts from its DC operating point with the supply up and the preset on,
 
 A second run, the frequency-step run, is the same deck with the preset at the tap next to the calibrated one, on the side away from the lock point. It starts one to one and a half taps off the lock point (a frequency step of about 5 %) with the same 2 ns phase error. The two runs go side by side. The frequency-step run gives only the model comparison below and is not judged on lock.
 
-`make loop` on revision 380c46a (the circuit and benches of 868d30a) preset N = 12 on band 6 at T18 with pump code 7 at the typical corner. Its settling run, below, started 2057 ps late, settled within 100 ps 1.54 us after the release and ended 5.6 ps off over the last 20 cycles, and vctrl came to 0.663 V. The run took 34 minutes of CPU, with its ngspice runs held to one core. The settling run of `signoff run signoff/reimon.toml --release` on 868d30a wrote the same waveforms, byte for byte, and `doc/plots/lock.py` draws the plot below from that run's folder.
+`make loop` on revision 380c46a (the circuit and benches of 868d30a) preset N = 12 on band 6 at T18 with pump code 7 at the typical corner. Its settling run started 2057 ps late, settled within 100 ps 1.54 us after the release and ended 5.6 ps off over the last 20 cycles, and vctrl came to 0.663 V. The run took 34 minutes of CPU, with its ngspice runs held to one core. The settling run of `signoff run signoff/reimon.toml --release` on 868d30a wrote the same waveforms, byte for byte, and `doc/plots/lock.py` draws the plot below from that run's folder.
 
 ![Lock transient of the settling run at N = 12, typical corner](plots/lock.png)
 
