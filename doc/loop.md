@@ -30,6 +30,10 @@ The run goes on for 3.6 us after the release with a 200 ps largest step (100 ste
 
 A second run, the frequency-step run, gives the model comparison below and is not judged on lock. It is the deck above with the logic's outputs taken from the bench's sources (1 kOhm and 100 ps edges, as the logic's output cells) and without the logic's start-up, because it serves as the model's step stimulus and the start-up would only cost CPU. It starts from its DC operating point with the preset on at the tap next to the calibrated one, on the side away from the lock point. The preset opens four reference cycles before rst is released, 5 ns before the first reference edge after 200 ns, and restart is released so that the first feedback edge follows that reference edge by 2 ns. It runs for 2.6 us after the release and starts one to one and a half taps off the lock point (a frequency step of about 5 %) with that 2 ns phase error. The two runs go side by side.
 
+`make loop` on revision 380c46a (the circuit and benches of 868d30a) preset N = 12 on band 6 at T18 with pump code 7 at the typical corner. Its settling run started 2057 ps late, settled within 100 ps 1.54 us after the release and ended 5.6 ps off over the last 20 cycles, and vctrl came to 0.663 V. The run took 34 minutes of CPU, with its ngspice runs held to one core. The settling run of `signoff run signoff/reimon.toml --release` on 868d30a wrote the same waveforms, byte for byte, and `doc/plots/lock.py` draws the plot below from that run's folder.
+
+![Lock transient of the settling run at N = 12, typical corner](plots/lock.png)
+
 ## Transistor run
 
 The whole macro, with a 0 V current probe between the pump's output and vctrl in the bench's copy of the macro, starts from an operating point with the supply up. In that operating point every cap_cmim unit of C1 and C2 is held at the settled plate voltage of the settling run on both of its nodes, and so are the preset buffer's output and sense nets. Every grounded cap_cmim of the pump and the regulator, and every net of the bias block and the regulator, is held at its voltage over the settling run's last 20 cycles, because the pump's replica capacitor would otherwise take over a microsecond to settle and the bias line several hundred nanoseconds. ring0 is held low, so the ring starts from an unbalanced state. The preset is off, and the pump sees no pulse while rst is high. restart is released at 50 ns.
@@ -172,22 +176,23 @@ An earlier run of the bench, with the preset released at closure, gave count_err
 
 ### Settling run closed by the logic
 
-`signoff sim signoff/reimon.toml loop --corner typical` on 1864dd1, the first revision with the co-simulated logic, calibrated band 6, T18 and trim 7 as the run of 868d30a before it. The logic released the divider's restart 390 reference cycles after the enabling write, closed the loop on band 6, T18, trim 7 and N = 12, and declared lock 2.33 us after the release of rst, 117 cycles after restart fell, and held it to the end of the run. The run was stopped while its frequency-step run was being repeated with a 100 ps step (it had stopped on a time step too small 0.91 us after its release, as the run of 868d30a did), so the frequency-step run, the transistor run and the model's frequency-step rows have no figures from it. The settling run's figures below are read from its waveforms and VCD with the bench's own functions, and model_error_pct with the model bench's comparison on that run's calibration.
+`make loop` on e37163e at typical, the revision whose frequency-step run keeps the bench's sources, calibrated band 6, T18 and trim 7 as the run of 868d30a before it. The logic released the divider's restart 390 reference cycles after the enabling write, closed the loop on band 6, T18, trim 7 and N = 12, and declared lock 2.33 us after the release of rst, 117 cycles after restart fell, and held it to the end of the run. Every row of the bench gave the figure below or, for the frequency-step and transistor runs, the figure of 868d30a within 0.01 % (loop_start_frequency 0.227 %, still pending). The bench took 38.7 minutes of wall time and 37 minutes of CPU on a machine shared with other runs.
 
-| Figure | 868d30a, bench sources | 1864dd1, co-simulated logic |
+| Figure | 868d30a, bench sources | e37163e, co-simulated logic |
 |---|---|---|
 | phase_error_ps | 5.59 | 6.00 |
 | phase_error_initial_ps | 2057 | 2569 |
 | settle_us | 1.54 | 1.52 |
 | vctrl_v | 0.66303 | 0.66302 |
-| plate_v | 0.66298 | 0.66296 |
+| plate_v | 0.66298 | 0.66297 |
 | headroom_v | 0.37223 | 0.37223 |
-| model_error_pct | 4.96 | 4.22 |
+| model_error_pct | 4.96 | 4.29 |
+| peak_error_pct, frequency_step_error_pct | 2.52, 3.19 | 2.52, 3.19 |
 | logic_lock_us, logic_lock_cycles | | 2.33, 117 |
 | logic_start_cycles, logic_write_lock_us | | 390, 10.14 |
-| settling run CPU | 522 s | 1454 s |
+| settling run CPU | 522 s | 1454 s (1864dd1) |
 
-The first error is 0.51 ns larger because the ring at T18 runs slow of the target through the whole first feedback cycle after restart, where the bench's earlier restart came 0.4 ns before the edge. The phase error stays over 0.45 ns until comparison 51, so lock came at 2.33 us of the 2.6 us window. The logic's start-up adds 7.8 us of run before the release at the same 200 ps largest step, and the run goes on 1.0 us past the window for the lock, so the settling run takes 2.8 times its CPU of 868d30a (both runs at typical on a machine shared with other work).
+The first error is 0.51 ns larger because the ring at T18 runs slow of the target through the whole first feedback cycle after restart, where the bench's earlier restart came 0.4 ns before the edge. The phase error stays over 0.45 ns until comparison 51, so lock came at 2.33 us of the 2.6 us window. The logic's start-up adds 7.8 us of run before the release at the same 200 ps largest step, and the run goes on 1.0 us past the window for the lock, so the settling run takes 2.8 times its CPU with the bench's sources (1864dd1 against 868d30a, both at typical on a shared machine). The frequency-step run keeps the bench's sources for that reason.
 
 ## CPU time
 
