@@ -176,7 +176,7 @@ An earlier run of the bench, with the preset released at closure, gave count_err
 
 ### Settling run closed by the logic
 
-`make loop` on e37163e at typical, the revision whose frequency-step run keeps the bench's sources, calibrated band 6, T18 and trim 7 as the run of 868d30a before it. The logic released the divider's restart 390 reference cycles after the enabling write, closed the loop on band 6, T18, trim 7 and N = 12, and declared lock 2.33 us after the release of rst, 117 cycles after restart fell, and held it to the end of the run. Every row of the bench gave the figure below or, for the frequency-step and transistor runs, the figure of 868d30a within 0.01 % (loop_start_frequency 0.227 %, still pending). The bench took 38.7 minutes of wall time and 37 minutes of CPU on a machine shared with other runs.
+`make loop` on e37163e at typical, the revision whose frequency-step run keeps the bench's sources, calibrated band 6, T18 and trim 7 as the run of 868d30a before it. The logic released the divider's restart 390 reference cycles after the enabling write, closed the loop on band 6, T18, trim 7 and N = 12, and declared lock 2.33 us after the release of rst, 117 cycles after restart fell, and held it to the end of the run. The frequency-step and transistor runs gave the figures of 868d30a within 0.005 points of each percentage and 0.001 mW of power (loop_start_frequency 0.227 %, still pending). The bench took 38.7 minutes of wall time and 37 minutes of CPU on a machine shared with other runs.
 
 | Figure | 868d30a, bench sources | e37163e, co-simulated logic |
 |---|---|---|
