@@ -1,6 +1,5 @@
 """The synthesised logic in an ngspice deck through d_cosim: synthesis, bridges, bus writes and its recorded events."""
 
-import os
 import re
 import subprocess
 import threading
@@ -104,30 +103,12 @@ def synthesise(folder, process):
 
 
 def _synthesise(folder, process):
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / monitor.CELLS
-    if process not in monitor.LIBERTY:
-        raise spice.SimulationError(f"no standard-cell library for process {process!r}")
-    liberty = kit / "lib" / f"sg13g2_stdcell_{monitor.LIBERTY[process]}.lib"
-    models = [kit / "verilog" / "sg13g2_stdcell.v", kit / "verilog" / "sg13g2_udp.v"]
-    for path in [liberty, *models]:
-        if not path.exists():
-            raise spice.SimulationError(f"missing {path}")
+    liberty, models = monitor.kit_cells(process)
     folder.mkdir(parents=True, exist_ok=True)
     raw = folder / f"{TOP}_netlist.raw"
     script = folder / "logic_synth.ys"
-    script.write_text("\n".join([
-        f"read_liberty -lib {liberty}",
-        "read_slang " + " ".join(str(path) for path in source_files()) + f" --top {TOP}",
-        f"synth -top {TOP} -flatten",
-        f"dfflibmap -liberty {liberty}",
-        f"abc -liberty {liberty}",
-        "hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO",
-        "opt_clean -purge",
-        "check -assert",
-        "select -assert-none t:$_DLATCH* t:$dlatch t:sg13g2_dl*",
-        f"stat -liberty {liberty}",
-        f"write_verilog -noattr -noexpr {raw}",
-    ]) + "\n")
+    read = "read_slang " + " ".join(str(path) for path in source_files()) + f" --top {TOP}"
+    script.write_text(monitor.mapping_script(liberty, read, TOP, raw))
     monitor.run_tool(["yosys", "-q", "-l", "logic_synth.log", "-s", script.name], folder, "logic_yosys")
     # Icarus needs a timescale on the top module for d_cosim
     netlist = folder / f"{TOP}_netlist.v"

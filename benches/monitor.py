@@ -65,22 +65,25 @@ def log(text):
     print(text, file=sys.stderr)
 
 
-def synthesise(folder, process):
-    """monitor.sv mapped to the kit's standard cells and compiled for Icarus."""
+def kit_cells(process):
+    """The kit's Liberty file for a process and its Verilog cell models, failing on any that is missing."""
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / CELLS
     if process not in LIBERTY:
         raise spice.SimulationError(f"no standard-cell library for process {process!r}")
     liberty = kit / "lib" / f"sg13g2_stdcell_{LIBERTY[process]}.lib"
     models = [kit / "verilog" / "sg13g2_stdcell.v", kit / "verilog" / "sg13g2_udp.v"]
-    for path in [SOURCE, liberty, *models]:
+    for path in [liberty, *models]:
         if not path.exists():
             raise spice.SimulationError(f"missing {path}")
-    netlist = folder / "monitor_netlist.v"
-    script = folder / "monitor_synth.ys"
-    script.write_text("\n".join([
+    return liberty, models
+
+
+def mapping_script(liberty, read, top, output):
+    """Yosys script that maps a design onto the kit's cells, flattened and failing on any latch."""
+    return "\n".join([
         f"read_liberty -lib {liberty}",
-        f"read_slang {SOURCE}",
-        "synth -top monitor -flatten",
+        read,
+        f"synth -top {top} -flatten",
         f"dfflibmap -liberty {liberty}",
         f"abc -liberty {liberty}",
         "hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO",
@@ -88,8 +91,18 @@ def synthesise(folder, process):
         "check -assert",
         "select -assert-none t:$_DLATCH* t:$dlatch t:sg13g2_dl*",
         f"stat -liberty {liberty}",
-        "write_verilog -noattr -noexpr " + str(netlist.with_suffix(".raw")),
-    ]) + "\n")
+        f"write_verilog -noattr -noexpr {output}",
+    ]) + "\n"
+
+
+def synthesise(folder, process):
+    """monitor.sv mapped to the kit's standard cells and compiled for Icarus."""
+    liberty, models = kit_cells(process)
+    if not SOURCE.exists():
+        raise spice.SimulationError(f"missing {SOURCE}")
+    netlist = folder / "monitor_netlist.v"
+    script = folder / "monitor_synth.ys"
+    script.write_text(mapping_script(liberty, f"read_slang {SOURCE}", "monitor", netlist.with_suffix(".raw")))
     run_tool(["yosys", "-q", "-l", "monitor_synth.log", "-s", script.name], folder, "yosys")
     # Icarus needs a timescale on the top module for d_cosim
     netlist.write_text("`timescale 1ns / 1ps\n" + netlist.with_suffix(".raw").read_text())
@@ -198,22 +211,22 @@ def deck(corner, ratio, vreg, compiled, mon_clk_load):
     return "\n".join(lines)
 
 
-def simulate(name, body, folder, corner):
-    """One transient with the counter's outputs written as VCD and mon_clk and ref as samples."""
+def simulate(name, body, folder, corner, signals=("v(mon_clk)", "v(ref)")):
+    """One transient with the counter's outputs written as VCD and the signals as samples, and its CPU seconds."""
     spice.write_spiceinit(folder)
     data, vcd = folder / f"{name}.data", folder / f"{name}.vcd"
     for path in (data, vcd):
         if path.exists():
             path.unlink()
-    signals = ["v(mon_clk)", "v(ref)"]
+    signals = list(signals)
     # ngspice drops trtol to 1 once there is an XSPICE device, which doubles the time points
     control = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10", "set xtrtol=7", "run",
                f"wrdata {data} " + " ".join(signals), f"eprvcd {' '.join(OUTPUTS)} > {vcd}", ".endc"]
     text = [name, f".include {corner['header']}", f".include {corner['netlist']}", body, *control, ".end"]
     path = folder / f"{name}.sp"
     path.write_text("\n".join(text) + "\n")
-    spice.checked(name, path)
-    return spice.read_wrdata(data, signals), count.windows(count.read_vcd(vcd))
+    cpu = spice.checked(name, path)
+    return spice.read_wrdata(data, signals), count.windows(count.read_vcd(vcd)), cpu
 
 
 def judge(corner, ratio, waves, windows):
@@ -287,7 +300,7 @@ def main():
             finished = {ratio: run.result() for ratio, run in runs.items()}
         counts, edges = {}, {}
         for ratio in RATIOS:
-            counts[ratio], edges[ratio] = judge(corner, ratio, *finished[ratio])
+            counts[ratio], edges[ratio] = judge(corner, ratio, *finished[ratio][:2])
         worst = count.count_error(counts)
     except (spice.SimulationError, measure.MeasurementError) as error:
         log(f"monitor: {error}")

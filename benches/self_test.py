@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 from benches import chain, macro, monitor, search, sources
 from model import blocks
-from reimon import count, measure, spice
+from reimon import count, measure
 
 # the loop bench's band for N = 12 at typical, whose T31 count is the limit check of 600 MHz
 BAND = 6
@@ -97,29 +97,13 @@ def deck(corner, tap, level, compiled, mon_clk_load, netlist_text):
     return "\n".join(lines)
 
 
-def simulate(name, body, folder, corner):
-    """One run: mon_clk, ref and vreg as samples, the counter's windows, and the run's CPU seconds."""
-    spice.write_spiceinit(folder)
-    data, vcd = folder / f"{name}.data", folder / f"{name}.vcd"
-    for path in (data, vcd):
-        if path.exists():
-            path.unlink()
-    signals = ["v(mon_clk)", "v(ref)", "v(xchain.vreg)"]
-    control = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10", "set xtrtol=7", "run",
-               f"wrdata {data} " + " ".join(signals), f"eprvcd {' '.join(OUTPUTS)} > {vcd}", ".endc"]
-    text = [name, f".include {corner['header']}", f".include {corner['netlist']}", body, *control, ".end"]
-    path = folder / f"{name}.sp"
-    path.write_text("\n".join(text) + "\n")
-    cpu = spice.checked(name, path)
-    return spice.read_wrdata(data, signals), count.windows(count.read_vcd(vcd)), cpu
-
-
 def limit_run(corner, taps, tap, compiled, mon_clk_load, netlist_text):
     """The model's figure at one limit, then the chain's run there; both in this thread, one after the other."""
     model = predicted(corner, taps, tap)
     log(f"model: band {BAND} at T{tap}: {model['frequency'] / 1e6:.3f} MHz, vreg {model['vreg']:.4f} V")
     body = deck(corner, tap, float(taps[tap]), compiled, mon_clk_load, netlist_text)
-    waves, windows, cpu = simulate(f"self_test_t{tap}", body, corner["dir"], corner)
+    waves, windows, cpu = monitor.simulate(f"self_test_t{tap}", body, corner["dir"], corner,
+                                           ("v(mon_clk)", "v(ref)", "v(xchain.vreg)"))
     chain.started(waves["time"], waves["v(xchain.vreg)"], RELEASE)
     found, edges = monitor.judge(corner, RATIO, waves, windows)
     time, vreg = waves["time"], waves["v(xchain.vreg)"]
