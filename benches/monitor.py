@@ -154,6 +154,23 @@ def ring_drive(name, frequency, delay):
             f"r_{name} {name}_drive {name} {RING_SOURCE}"]
 
 
+def counter(corner, compiled):
+    """The co-simulated counter and its input bridges.
+
+    The bridges switch at mid-supply with no band, so a slow edge never
+    reaches the flops as x.
+    """
+    return [
+        f".model logic_in adc_bridge in_low={corner['vdd'] / 2:.4f} in_high={corner['vdd'] / 2:.4f} "
+        "rise_delay=1e-12 fall_delay=1e-12",
+        "a_inputs [ref rst_n mon_clk ratio3 ratio2 ratio1 ratio0 abort] "
+        "[d_ref d_rst_n d_mon_clk d_ratio3 d_ratio2 d_ratio1 d_ratio0 d_abort] logic_in",
+        f".model counter d_cosim simulation=\"ivlng\" sim_args=[\"{compiled.name}\"]",
+        "a_counter [d_ref d_rst_n d_mon_clk d_ratio3 d_ratio2 d_ratio1 d_ratio0 d_abort] "
+        "[" + " ".join(OUTPUTS) + "] counter",
+    ]
+
+
 def deck(corner, ratio, vreg, compiled, mon_clk_load):
     frequency = ratio * count.REFERENCE_HZ
     period = 1 / frequency
@@ -195,14 +212,7 @@ def deck(corner, ratio, vreg, compiled, mon_clk_load):
         f"c_mon_clk mon_clk 0 {mon_clk_load:.4g}",
 
         "* counter",
-        "* The bridges switch at mid-supply with no band, so a slow edge never reaches the flops as x.",
-        f".model logic_in adc_bridge in_low={corner['vdd'] / 2:.4f} in_high={corner['vdd'] / 2:.4f} "
-        "rise_delay=1e-12 fall_delay=1e-12",
-        "a_inputs [ref rst_n mon_clk ratio3 ratio2 ratio1 ratio0 abort] "
-        "[d_ref d_rst_n d_mon_clk d_ratio3 d_ratio2 d_ratio1 d_ratio0 d_abort] logic_in",
-        f".model counter d_cosim simulation=\"ivlng\" sim_args=[\"{compiled.name}\"]",
-        "a_counter [d_ref d_rst_n d_mon_clk d_ratio3 d_ratio2 d_ratio1 d_ratio0 d_abort] "
-        "[" + " ".join(OUTPUTS) + "] counter",
+        *counter(corner, compiled),
 
         ".save v(mon_clk) v(ref)",
         f".options {STALLING.get((corner['name'], ratio), OPTIONS)}",

@@ -24,8 +24,6 @@ STOP = RELEASE + (3 + count.WINDOW_CYCLES + 3) * monitor.REFERENCE_PERIOD
 # to 0.27 % at T31 between a 40 and a 20 ps step, so that share bounds the sweep's own error.
 SWEEP_ERROR = 0.003
 
-OUTPUTS = monitor.OUTPUTS
-
 
 def log(text):
     print(text, file=sys.stderr, flush=True)
@@ -82,13 +80,7 @@ def deck(corner, tap, level, compiled, mon_clk_load, netlist_text):
         f"c_mon_clk mon_clk 0 {mon_clk_load:.4g}",
 
         "* counter",
-        f".model logic_in adc_bridge in_low={corner['vdd'] / 2:.4f} in_high={corner['vdd'] / 2:.4f} "
-        "rise_delay=1e-12 fall_delay=1e-12",
-        "a_inputs [ref rst_n mon_clk ratio3 ratio2 ratio1 ratio0 abort] "
-        "[d_ref d_rst_n d_mon_clk d_ratio3 d_ratio2 d_ratio1 d_ratio0 d_abort] logic_in",
-        f".model counter d_cosim simulation=\"ivlng\" sim_args=[\"{compiled.name}\"]",
-        "a_counter [d_ref d_rst_n d_mon_clk d_ratio3 d_ratio2 d_ratio1 d_ratio0 d_abort] "
-        "[" + " ".join(OUTPUTS) + "] counter",
+        *monitor.counter(corner, compiled),
 
         ".save v(mon_clk) v(ref) v(xchain.vreg)",
         ".options method=trap reltol=1e-3",
