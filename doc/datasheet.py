@@ -178,11 +178,8 @@ def source(run, configuration, row, values):
 
 
 def corner_words(where):
-    words = []
-    for word in where.split():
-        key, _, value = word.partition("=")
-        words.append(f"{value} C" if key == "temp" else f"{key} {value}" if value else word)
-    return ", ".join(words)
+    words = re.sub(r"\s*\btemp=(\S+)", r", \1 C", where)
+    return re.sub(r"\b(\w+)=(\S+)", r"\1 \2", words)
 
 
 def configuration_rows(run, outputs, name, commit, pending):
