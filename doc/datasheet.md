@@ -119,6 +119,9 @@ Runs made on request by a make target or `signoff sim`, whose figures stand in t
 | timing | `make timing` | b757162 | the kit's slow library (1.08 V, 125 C), no wires or buffer trees | setup_slack_ns 4.84 ns, gray_bus_slack_ns 6.56 ns, hold_slack_ns 0.28 ns | OpenSTA with the SDC and a 5 % derate; Logic, section Results |
 | loop | `make loop` | 380c46a | typical | phase_error_ps 5.595 ps, phase_error_initial_ps 2056.8 ps, settle_us 1.54 us, count_errors 0 cycles, correction_sign_errors 0 cycles, model_error_pct 4.9565 %, peak_error_pct 2.5157 %, frequency_step_error_pct 3.1904 %, start_frequency_error_pct 0.22768 %, start_fit_error_pct 0.033108 %, vreg_ratio_difference_pct 9.1761e-05 %, power_mw 4.9585 mW | the circuit and benches of 868d30a; exits 1 on loop_start_frequency, which is pending; Loop bench, section Settling runs |
 | model | `make model` | 74c016c | typical | relock_us 2.48 us, relock_drift_us 3.0801 us, relock_supply_us 2.9201 us, bw_min_mhz 1.6517 MHz, bw_max_mhz 1.8265 MHz, peaking_db 1.2186 dB, jitter_rms_ps 8.49998 ps, jitter_ring_ps 1.76396 ps, jitter_resistor_ps 6.99395 ps, jitter_pump_ps 2.05479 ps, jitter_regulator_ps 4.00007 ps, cal_failed_ratios 0, trim_spare_min_pct 46.8014 % | the circuit and model of 868d30a; exits 1 on relock_drift, which is pending; Loop model, section Jitter |
+| self-test | `make self-test` | 4283528 | typical | t0_count 124, t0_frequency_mhz 193.75 MHz, t0_model_mhz 193.84 MHz, t31_count 488, t31_frequency_mhz 762.5 MHz, t31_model_mhz 762.66 MHz | band 6 at T0 and T31 through the prescaler and the co-simulated monitor, 58.6 minutes of CPU; Monitor, section Self-test on transistors |
+| ratio-change | `make ratio-change` | 24806e1 | typical | relock_transistor_us 2 us, relock_model_us 2.48 us, relock_model_matched_us 2.04 us, held_phase_error_ps 2.3 ps | N = 6 on band 2 to N = 11 on band 6 on the whole transistor macro, 60 minutes of CPU; Loop bench, section Ratio change |
+| loop, settling run closed by the logic | `make loop` | e37163e | typical | phase_error_ps 6 ps, logic_lock_us 2.33 us, logic_lock_cycles 117, logic_write_lock_us 10.14 us, model_error_pct 4.29 % | the synthesised logic co-simulated through d_cosim closes the settling run; Loop bench, section Settling run closed by the logic |
 
 ## Pins
 

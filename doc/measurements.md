@@ -129,3 +129,18 @@ The longest run of each bench in the first, read as in the wall-limit table abov
 | pump | typical | 0.7 | 5 |
 
 Every bench kept within its limit with two whole runs on the machine, the closest being regulator and divider at two thirds of theirs. A run of `.ci/run` alone was not made on this revision. At 366 minutes of CPU it needs at least 46 minutes on 8 cores, and about three hours on 2, where CI's limit is 120 minutes. The logic's flow adds 49 minutes of CPU to the 272 to 356 of the runs before it.
+
+## Release check
+
+`signoff run --release` was run on both configurations in a fresh clone of 868d30a with an empty HOME and the project's Python environment on PATH, on a machine shared with other runs. vco_core gave SIGNOFF PASS in 51 s, so the drawn core passes the release bars. The macro gave SIGNOFF FAIL after 70 minutes (349 minutes of CPU), with lock, goals (total_power_mw 5.80 mW) and faults (7 of 7 caught) passed and spec at 45 of 51. A release lets no pending row stand unless the locked limits mark it out of reach, so the six rows still missed fail the check there:
+
+| Row | Worst | Limit | Corner |
+|---|---|---|---|
+| relock_drift | 3.92 us | at most 3 us | slow |
+| relock_supply | 3.48 us | at most 3 us | slow |
+| loop_start_frequency | 0.236 % | at most 0.2 % | slow |
+| trim_spare | 7.70 % | at least 10 % | slow |
+| regulator_rejection | 25.3 dB | at least 35 dB | slow, 125 C |
+| regulator_noise | 6.38 nV/rtHz | at most 5 nV/rtHz | slow, −40 C |
+
+regulator_rejection, regulator_noise and trim_spare have three recorded attempts, but none of them is marked out of reach in the locked limits, and a new design of the reference and the regulator is planned for them. relock_drift, relock_supply and loop_start_frequency wait on the fast-relock gear, the tracking of band moves and the start-frequency figure. A first run of the release check without the Python environment on PATH failed on a missing scipy in the loop and model benches and is not counted.
