@@ -19,18 +19,11 @@ Reimon is a per-tile integer-N clock generator for a many-core accelerator on IH
                                         └───────────┘
 ```
 
-## Quick start
-
-On a machine with the tools listed under Running it, two commands set up and run everything from a fresh clone:
-
-```
-make loop     # Python environment, the core's extraction, then the two-run lock at the typical corner
-make check    # the unit tests and the whole sign-off of vco_core and of the macro, as .ci/run calls it
-```
-
-Both go through `signoff`, the project's sign-off command, whose last line is its verdict. Only SIGNOFF PASS is signed off.
-
 ## Results
+
+The datasheet (`doc/datasheet.md`) gives every row with its limit, corner, source and run, the pins, modes, registers, area and power, and the plots: the tuning curves of every band at three corners, the lock transient, the phase noise by source and the drawn core. It is generated from a sign-off run by `make datasheet`.
+
+![Tuning curves](doc/plots/tuning.png)
 
 Every row of the specification, then the project's own block rows, as the sign-off run of CI (`make check`, that is `signoff run signoff/vco_core.toml` and `signoff run signoff/reimon.toml`, in a fresh clone with an empty HOME) printed them for revision e600c5c ("Pending list: the flow rows and the power goal met; CI's CPU and the logic's area as open items; T10 to T14 and T24 off the review's unbuilt list"), the first with the logic through the kit's OpenROAD flow. Its verdicts were SIGNOFF PASS for vco_core and SIGNOFF OPEN for reimon (spec 45 of 51 with every miss on the pending list, the power goal met, planted faults 7 of 7 caught). Every row that the run of e431c90 also had gave the same figure. "Schematic" means the SPICE netlists of `analog/` with their wire-load estimates. vco_core is drawn, and every bench that includes it simulates its extraction with the fingers merged (Oscillator, section Extracted core in the macro), so "schematic and extracted core" marks the rows of such benches. The core's own row core_top runs on Magic's netlist in `signoff/vco_core.toml`. "Model" means the sampled loop model built from block runs at the same corner, on the extracted core. Rows marked pending stand on `signoff/pending` with their reasons. The taps of the loop filter hang from the bias block's reference vref, which follows the process (0.78 V at fast, 0.91 V at slow), so each corner's taps are its own (Block interfaces, section Control window).
 
@@ -92,6 +85,17 @@ The macro's benches simulate the drawn core's extraction. Against the same core'
 | 6 | 447.5 / 671.8 | 0.924, 0.928 / 0.927, 0.931 | 0.936 / 0.941 |
 | 7 | 575.4 / 858.0 | 0.896, 0.903 / 0.902, 0.907 | 0.919 / 0.923 |
 
+## Quick start
+
+On a machine with the tools listed under Running it, two commands set up and run everything from a fresh clone:
+
+```
+make loop     # Python environment, the core's extraction, then the two-run lock at the typical corner
+make check    # the unit tests and the whole sign-off of vco_core and of the macro, as .ci/run calls it
+```
+
+Both go through `signoff`, the project's sign-off command, whose last line is its verdict. Only SIGNOFF PASS is signed off.
+
 ## Running it
 
 The project needs the tools of the `chip` machine image on PATH: ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Icarus Verilog, Yosys with read_slang, GNU make, Python 3 with venv, and `signoff`, the project's sign-off command. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on `signoff/pending`. The Python packages (numpy, scipy, control, cocotb, pytest) are installed by the Makefile into `build/venv`.
@@ -122,4 +126,4 @@ Other targets run one bench at one corner (`make ring CORNER=slow`, also `pump`,
 | `layout/` | the layout script of vco_core, its plan-view script and the finger merge of its extracted netlist |
 | `signoff/` | the configurations `reimon.toml` and `vco_core.toml`, the locked limits and the pending list |
 | `tests/` | unit tests, the planted faults (`tests/faults`) and the test cases |
-| `doc/` | block documents, the design review, the design failures and the plots |
+| `doc/` | block documents, the generated datasheet with its generator and the list of runs made on request, the design review, the design failures and the plots with their scripts |
