@@ -194,6 +194,8 @@ An earlier run of the bench, with the preset released at closure, gave count_err
 
 The first error is 0.51 ns larger because the ring at T18 runs slow of the target through the whole first feedback cycle after restart, where the bench's earlier restart came 0.4 ns before the edge. The phase error stays over 0.45 ns until comparison 51, so lock came at 2.33 us of the 2.6 us window. The logic's start-up adds 7.8 us of run before the release at the same 200 ps largest step, and the run goes on 1.0 us past the window for the lock, so the settling run takes 2.8 times its CPU with the bench's sources (1864dd1 against 868d30a, both at typical on a shared machine). The frequency-step run keeps the bench's sources for that reason.
 
+In the sign-off run of 6fa1c12 (CI, fresh clone) the logic declared lock 2.33, 1.81 and 1.57 us after the release of rst at typical, slow and fast (117, 91 and 79 cycles after restart fell) and never lost it, with phase_error_ps 6.0, 10.4 and 3.4 and model_error_pct 4.3, 6.5 and 3.7 %. The settling run took 1027 s of CPU at typical and 1023 s at fast. At slow its first attempt stopped on a time step too small at 11.2 us, in the filter's resistor about 3.2 us after the release, and the repeat with a 100 ps step took 1494 s, so the slow corner's loop bench set the end of the sign-off's spec stage.
+
 ## CPU time
 
 0.5 us of the whole deck at typical (0.3 us of preset and 0.2 us of closed loop) took 652 s of CPU with a 25 ps largest step on the deck version that started with `uic`, and 623 s with the KLU solver. The whole loop from the preset at typical took 42 minutes of CPU and locked to 18 ps (8 minutes of tuning, 34 in the loop), run by hand on the first landing.

@@ -130,6 +130,8 @@ The longest run of each bench in the first, read as in the wall-limit table abov
 
 Every bench kept within its limit with two whole runs on the machine, the closest being regulator and divider at two thirds of theirs. A run of `.ci/run` alone was not made on this revision. At 366 minutes of CPU it needs at least 46 minutes on 8 cores, and about three hours on 2, where CI's limit is 120 minutes. The logic's flow adds 49 minutes of CPU to the 272 to 356 of the runs before it.
 
+On revision 6fa1c12, with the loop's settling run closed by the co-simulated logic, one `.ci/run` in a fresh clone with an empty HOME ran with no other work on the machine after its first five minutes. It exited 0 in 83.9 minutes and 361 minutes of CPU (376 unit tests passed, 2 expected failures, vco_core SIGNOFF PASS, reimon SIGNOFF OPEN with spec 45 of 51, the goal met and faults 7 of 7 caught). The spec stage took 62 minutes and ended on the loop bench at slow, whose settling run stopped on a time step too small 3.2 us after the release and was repeated whole with a 100 ps step. The faults stage took 21 minutes after it.
+
 ## Release check
 
 `signoff run --release` was run on both configurations in a fresh clone of 868d30a with an empty HOME and the project's Python environment on PATH, on a machine shared with other runs. vco_core gave SIGNOFF PASS in 51 s, so the drawn core passes the release bars. The macro gave SIGNOFF FAIL after 70 minutes (349 minutes of CPU), with lock, goals (total_power_mw 5.80 mW) and faults (7 of 7 caught) passed and spec at 45 of 51. A release lets no pending row stand unless the locked limits mark it out of reach, so the six rows still missed fail the check there:
