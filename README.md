@@ -110,7 +110,7 @@ The project needs the tools of the `chip` machine image on PATH: ngspice 45 with
 | `make gds` | writes the drawn vco_core to `build/gds/vco_core.gds` from `layout/vco_core.py` |
 | `make extracted` | extracts the drawn vco_core with `signoff extract` and merges its fingers into `build/extracted/vco_core_merged.spice`, the netlist that the macro's benches simulate |
 
-`make loop` on a fresh clone with an empty HOME (revision e600c5c) took 60 minutes of wall time and 32 minutes of CPU on 8 cores shared with two whole CI runs. Run alone in the review of the third landing, it took 19.8 minutes. Its last lines are one line for each row of the loop bench, then "Not a sign-off". Like every `signoff sim`, it exits with status 1 when any row misses, and make then reports `Error 1`. Today that is loop_start_frequency (0.228 % against 0.2 %), which stands on `signoff/pending` because its figure holds the transistor run's own pull-in of its deliberate 500 ps start. A locked loop shows lock_typical and lock (5.6 ps against 100 ps), lock_count and lock_correction (0 cycles) and loop_start_fit as met. A broken loop shows one of these as missed, or a line "runs failed" in place of the bench's figures.
+`make loop` on a fresh clone with an empty HOME (revision e600c5c) took 60 minutes of wall time and 32 minutes of CPU on 8 cores shared with two whole CI runs. Run alone in the review of the third landing, it took 19.8 minutes. Its last lines are one line for each row of the loop bench, then "Not a sign-off". Like every `signoff sim`, it exits with status 1 when any row misses, and make then reports `Error 1`. Today that is loop_start_frequency (0.227 % against 0.2 % on e37163e), which stands on `signoff/pending` because its figure holds the transistor run's own pull-in of its deliberate 500 ps start. A locked loop shows lock_typical and lock (6.0 ps against 100 ps on e37163e, whose settling run is closed by the co-simulated logic and took the bench to 38.7 minutes of wall time and 37 of CPU on a shared machine), lock_count and lock_correction (0 cycles) and loop_start_fit as met. A broken loop shows one of these as missed, or a line "runs failed" in place of the bench's figures.
 
 Other targets run one bench at one corner (`make ring CORNER=slow`, also `pump`, `preset`, `divider`, `pfdstart`, `regulator`, `lockwindow`, `ripple`, `pfdcp`, `monitor`, `model` and `loop`), the logic bench (`make logic`), the logic's generic synthesis with a latch check (`make synth`), its timing on the kit's slow cells against `logic/reimon_logic.sdc` with a 5 % derate and no wires (`make timing`, which needs OpenSTA's `sta` and is not part of `make check`), the whole transistor loop from the preset (`make whole-loop`, near an hour of CPU, never part of `signoff run`), one band of the self-test on transistors at both control limits (`make self-test`, never part of `signoff run`), one ratio change with a band change on the whole transistor loop beside the model's relock for it (`make ratio-change`, about an hour of CPU, never part of `signoff run`) and the loop on behavioural cells (`make loop-behavioural`). The crossings of the corners (slow and cold, fast and hot at low supply, passives against transistors) run one bench at a time with `signoff sim benches/crossings.toml BENCH --corner NAME`.
 
