@@ -345,3 +345,7 @@ The first run of the flow bench (c679678), on the logic with a store of every ba
 The second run (4bfff14) gated the calibration's datapath and the weight divider through sg13g2_lgcp_1 and drew 1.60 mW, 1.37 mW of it while running: about 360 flip-flops of the stored codes, the sequencer and the bus registers were still clocked every cycle. The third (ccbcaa7) gates those groups too, leaving 110 flip-flops on clk_ref and the monitor's 23 on mon_clk, and draws 0.840 mW while calibrating and 0.606 mW while running.
 
 The band search that keeps only each ratio's best pair was first built as one search per ratio that counted the bands again for each. It saved about 155 flip-flops but took about 3.5 times as long, and the calibration case then chose T16 over T17 at N = 9, where the two lie within a count of the half-step bound (T17 inside by 0.17 counts, T16 outside by 0.43), so one count's difference in window phase moved the choice. The search now sweeps every ratio over each band while the next band is counted, keeps the scan's timing, and stores the same pairs as the store of every count.
+
+## Settling run closed by the logic at slow
+
+In CI's run of 6fa1c12 the loop bench's settling run at slow, now closed by the co-simulated logic, stopped on a time step too small in the filter's resistor 3.2 us after the release (11.2 us into the run). The cause was not traced further. The bench's repeat with a 100 ps step, built for such stops at the detector's nodes at fast, ran through (1494 s of CPU), but it reruns the logic's whole 7.8 us start-up, so the slow corner set CI's wall time. A repeat that resumes from the stop, or a run that brings the transistor blocks in at the release, is not built.

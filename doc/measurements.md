@@ -43,7 +43,7 @@ Every ngspice run of a bench ends at its own stop time, and a search ends after 
 
 ## Wall limits
 
-Each bench's `minutes` is at least three times its longest wall time under CI's own parallel load, rounded up to a whole minute. A limit that was already above that stays. The wall times are those of CI's run of e431c90 (`.ci/run` on a fresh clone, 8 cores, 53 minutes), read as the span between the first and last file times of each run folder, including the planted faults' reruns.
+Each bench's `minutes` is at least three times its longest wall time under CI's own parallel load, rounded up to a whole minute. A limit that was already above that stays. The wall times are those of CI's run of e431c90 (`.ci/run` on a fresh clone, 8 cores, 53 minutes), read as the span between the first and last file times of each run folder, including the planted faults' reruns. The loop's row is from CI's run of 6fa1c12 read the same way, and the monitor's from its self-test mode, the longer of its two runs (in CI's run of 6fa1c12 the normal bench took at most 5.25 minutes). The loop's limit also holds its ratio-change mode, which took 58 minutes on a shared machine.
 
 | Bench | Longest run | Wall time (min) | Three times (min) | minutes |
 |---|---|---|---|---|
@@ -52,8 +52,8 @@ Each bench's `minutes` is at least three times its longest wall time under CI's 
 | preset | fast | 2.82 | 8.45 | 10 |
 | divider | typical | 4.15 | 12.45 | 13 |
 | pfdstart | fast | 1.19 | 3.58 | 10 |
-| monitor | fast | 6.04 | 18.12 | 30 |
-| loop | typical | 27.07 | 81.21 | 95 |
+| monitor | self-test mode, typical (4283528, shared machine) | 45 | 135 | 150 |
+| loop | slow (6fa1c12, logic in the settling run) | 51.24 | 153.72 | 190 |
 | logic | typical | 1.91 | 5.74 | 10 |
 | regulator | slow, -40 C | 4.20 | 12.60 | 13 |
 | model | typical | 23.11 | 69.32 | 70 |
