@@ -2,7 +2,6 @@
 
 import re
 import subprocess
-import threading
 from pathlib import Path
 
 from benches import monitor, sources
@@ -33,10 +32,6 @@ LOGIC_DELAY = 1e-12
 OUTPUT_EDGE = sources.EDGE
 OUTPUT_RESISTANCE = "1k"
 QUEUE = 256
-
-_built = {}
-_building = threading.Lock()
-
 
 def code_word(band, tap, trim):
     """CODES register value: band in [2:0], tap in [7:3], trim in [11:8]."""
@@ -90,19 +85,8 @@ def ports(text, module=TOP):
 
 
 def synthesise(folder, process):
-    """reimon_logic mapped onto the kit's cells, flattened and without latches, and compiled for Icarus.
-
-    Both settling runs of a bench share one build in its run folder.
-    """
+    """reimon_logic mapped onto the kit's cells, flattened and without latches, and compiled for Icarus."""
     folder = Path(folder)
-    with _building:
-        key = (folder.resolve(), process)
-        if key not in _built:
-            _built[key] = _synthesise(folder, process)
-        return _built[key]
-
-
-def _synthesise(folder, process):
     liberty, models = monitor.kit_cells(process)
     folder.mkdir(parents=True, exist_ok=True)
     raw = folder / f"{TOP}_netlist.raw"
@@ -119,8 +103,7 @@ def _synthesise(folder, process):
     if not compiled.exists():
         raise spice.SimulationError(f"iverilog wrote no {compiled.name}")
     inputs, outputs = ports(netlist.read_text())
-    cells = re.search(r"Number of cells:?\s+(\d+)", (folder / "logic_synth.log").read_text())
-    return {"compiled": compiled, "inputs": inputs, "outputs": outputs, "cells": int(cells.group(1)) if cells else None}
+    return {"compiled": compiled, "inputs": inputs, "outputs": outputs}
 
 
 def bus(writes, period, edge, width=16):

@@ -74,9 +74,9 @@ MON_CLK_LOAD = "5f"
 # 2 ns phase error. From such a start (T18 for 0.655 V at typical) the phase error overshot to
 # -1.1 ns and still read -55 ps 2.0 us after release, so the window is 2.6 us.
 SETTLE_WINDOW = 2.6e-6
-# The run goes on past the window for the logic's lock. In the frequency-step run of 868d30a at
-# typical the phase error stayed over 0.45 ns (about the lock window's threshold less the detector's
-# reset pulse) until comparison 78, and lock follows 67 cycles after the last wide comparison.
+# The run goes on past the window for the logic's lock, which follows the last wide comparison by 67
+# cycles. The limit was set for a start one tap off, whose error stayed over 0.45 ns until comparison
+# 78 at typical (868d30a); from the calibrated tap lock came 1.57 to 2.33 us after the release (6fa1c12).
 LOCK_WINDOW = 3.6e-6
 SETTLE_STEP = 200e-12
 # At fast the settling run has stopped on a time step too small at the detector's rst or ref node,
