@@ -24,6 +24,14 @@ NOT_NETLISTS = {"model": "model", "logic": "RTL in Icarus on the model", "flow":
 MACRO_DIRECTIONS = {"ref": "in", "fb": "out", "clk_out": "out", "vdd": "supply", "vss": "supply"}
 MACRO_DESCRIPTIONS = {"ref": "50 MHz reference clock", "vdd": "1.2 V supply", "vss": "ground"}
 
+# words written after a row's worst value, for what the row's bench leaves out
+CHAIN_WITHOUT_PUMP = ("oscillator chain without the charge pump; the pump's coupling of the supply ripple onto vctrl "
+                      "is not included")
+ROW_NOTES = {
+    "period_jitter": "fails at slow transistors, 1.14 V, -40 C, which the ripple bench does not run; " + CHAIN_WITHOUT_PUMP,
+    "period_jitter_stretch": CHAIN_WITHOUT_PUMP,
+}
+
 PLOTS = [
     ("plots/tuning.png", "Tuning curves of every band at the typical, slow and fast corners, on each corner's own taps "
      "(`doc/plots/tuning.py`, benches/ring_taps.sp run by hand on 2ff7c2c with the merged extraction of vco_core). "
@@ -362,6 +370,11 @@ def table(header, rows):
     return lines
 
 
+def worst_cell(row):
+    worst = row["worst"] or "none"
+    return f"{worst}; {ROW_NOTES[row['name']]}" if row["name"] in ROW_NOTES else worst
+
+
 def number(value, digits=4):
     return f"{value:,.{digits}g}" if abs(value) < 10 ** digits else f"{value:,.0f}"
 
@@ -416,7 +429,7 @@ def write(run, outputs, commit, how, names, recorded_path, out, release_label):
         "",
     ]
     lines += table(["Configuration", "Row", "Parameter", "Limit", "Worst", "Unit", "Corner", "Source", "Status", "Run"],
-                   [[row["configuration"], row["name"], row["about"], row["limit"], row["worst"] or "none",
+                   [[row["configuration"], row["name"], row["about"], row["limit"], worst_cell(row),
                      row["unit"], row["where"], row["source"], row["status"], row["commit"]] for row in rows])
 
     failed = [row for row in rows if row["failed"] is not None]

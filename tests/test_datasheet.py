@@ -1,3 +1,4 @@
+import importlib.util
 import shutil
 import subprocess
 import sys
@@ -52,6 +53,22 @@ def test_rows_sources_and_open_rows(tmp_path):
     assert "](plots/tuning.png)" in text
     assert table["lock"][4:9] == ["none", "ps", "", "schematic and extracted core", "not measured"]
     assert "| lock | not measured | bench loop: runs failed |" in text
+    assert table["period_jitter"][4] == ("14.2; fails at slow transistors, 1.14 V, -40 C, which the ripple bench does not "
+                                         "run; oscillator chain without the charge pump; the pump's coupling of the "
+                                         "supply ripple onto vctrl is not included")
+    assert table["period_jitter"][7:9] == ["schematic and extracted core", "met on the schematic"]
+    assert table["range_high"][4] == "828.1"
+
+
+def test_committed_datasheet_carries_the_row_notes():
+    """doc/datasheet.md's rows give each note of the generator after their worst value."""
+    spec = importlib.util.spec_from_file_location("datasheet", ROOT / "doc/datasheet.py")
+    datasheet = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(datasheet)
+    table = rows((ROOT / "doc/datasheet.md").read_text())
+    for name, note in datasheet.ROW_NOTES.items():
+        assert name in table, name
+        assert table[name][4].endswith(f"; {note}"), name
 
 
 def test_one_configuration(tmp_path):

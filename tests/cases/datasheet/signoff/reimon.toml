@@ -36,3 +36,15 @@ about = "current into vctrl with en low"
 name = "loop"
 command = "python3 -m benches.loop"
 cell = ["bias", "regulator", "vco_core"]
+
+[[bench]]
+name = "ripple"
+command = "python3 -m benches.ripple"
+cell = ["bias", "regulator", "vco_core"]
+
+[[spec]]
+name = "period_jitter"
+figure = "ripple.period_jitter_pp_ps"
+max = 20
+unit = "ps"
+about = "period jitter, peak to peak, supply ripple 30 mV at 10 MHz"

@@ -33,7 +33,7 @@ Every row of the specification, then the project's own block rows, as the sign-o
 | range_high: band 7 at T31, −40 C / 125 C | at least 600 MHz | 1041 / 925 | 974 / 828 | 1105 / 1031 | schematic and extracted core, ring |
 | band_overlap, −40 C / 125 C | at least 5 % | 280 / 119 | 304 / 137 | 249 / 99 | schematic and extracted core, ring |
 | lock_window_targets: targets with no band in T12 to T20, −40 C / 125 C | 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic and extracted core, ring |
-| period_jitter, 30 mV at 10 MHz on vdd, worst of 300 and 600 MHz | at most 20 ps pp | 11.8 | 14.2 | 10.4 | schematic and extracted core, ripple |
+| period_jitter, 30 mV at 10 MHz on vdd, worst of 300 and 600 MHz | at most 20 ps pp | 11.8 | 14.2; fails at slow transistors, 1.14 V, −40 C, which the ripple bench does not run (pending, period_jitter_crossings) | 10.4 | schematic and extracted core, ripple: oscillator chain without the charge pump; the pump's coupling of the supply ripple onto vctrl is not included |
 | ring's own period jitter under the same ripple |  | 10.8 | 14.0 | 9.8 | schematic and extracted core, ripple |
 | relock, worst of 42 ratio changes | at most 3 us | 2.48 | 2.86 | 1.90 | model |
 | relock_drift, calibrated at one end, relocked at the other | at most 3 us | 3.08 (pending) | 3.92 (pending) | 2.30 | model |

@@ -61,7 +61,7 @@ Every figure below comes from the schematics.
 
 ### Ripple
 
-The sign-off run of revision 74f4937, in a fresh clone:
+The sign-off run of revision 74f4937, in a fresh clone. Period jitter: oscillator chain without the charge pump; the pump's coupling of the supply ripple onto vctrl is not included.
 
 | Corner | Target (MHz) | Band, tap | Frequency (MHz) | vctrl (V) | Gain (per V) | Period jitter (ps pp) | Ring's own (ps pp) | vctrl ripple (mV pp) | vreg ripple (mV pp) | Rejection (dB) | vreg (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -72,7 +72,7 @@ The sign-off run of revision 74f4937, in a fresh clone:
 | fast | 300 | 1, T17 | 300.1 | 0.587 | 4.80 | 10.7 | 10.0 | 0.18 | 0.78 | 37.7 | 0.734 |
 | fast | 600 | 6, T16 | 600.8 | 0.581 | 4.76 | 5.2 | 5.1 | 0.18 | 0.77 | 37.8 | 0.726 |
 
-The row period_jitter (at most 20 ps) is met at every corner, and its stretch row (10 ps) only at fast's 600 MHz point. The output buffer adds 0.1 to 1.2 ps to the ring's own jitter. The jitter follows vreg's ripple, and that follows the lock point's vreg: at slow the 300 MHz point sits at T18, vreg 0.875 V, where the pass device has the least saturation margin, and the rejection there is 28.8 dB. vctrl carries 0.18 to 0.62 mV pp of the 60 mV pp ripple, against 3.3 mV pp before the regulator's fold was referred to vss.
+The row period_jitter (at most 20 ps) is met at the three corners that the bench runs. It fails at slow transistors, 1.14 V, −40 C, which the ripple bench does not run, and at slow transistors with low passives (pending list, period_jitter_crossings). Its stretch row (10 ps) is met only at fast's 600 MHz point. The output buffer adds 0.1 to 1.2 ps to the ring's own jitter. The jitter follows vreg's ripple, and that follows the lock point's vreg: at slow the 300 MHz point sits at T18, vreg 0.875 V, where the pass device has the least saturation margin, and the rejection there is 28.8 dB. vctrl carries 0.18 to 0.62 mV pp of the 60 mV pp ripple, against 3.3 mV pp before the regulator's fold was referred to vss.
 
 ### Spur
 

@@ -7,3 +7,4 @@
 | logic power of the routed netlist | at most 1 | 0.84 | mW | typical | 0.84 | 0.84 | met |
 | current into vctrl with en low | at most 1 | 0.002764 | nA | typical | 0.002764 | 0.119 | met on the schematic |
 | phase error over the last 20 reference cycles | at most 100 |  | ps |  |  |  | not measured |
+| period jitter, peak to peak, supply ripple 30 mV at 10 MHz | at most 20 | 14.2 | ps | slow | 10.4 | 14.2 | met on the schematic |
