@@ -277,7 +277,7 @@ The corner benches' band search first opened its first window at 400 ns. In the 
 
 The ripple bench ran each point at the tap that band search kept, whose frequency can lie half a tap (about 2.5 %) from the target, and at fast it once ran a 300 MHz point at 233.6 MHz, placed at T1 by extrapolation. Each point now runs at the lock vctrl interpolated from counts at the taps beside the kept one, and a point more than 2 % from its target fails the run.
 
-The ripple bench runs the typical, slow and fast corners at their own temperatures only, and the oscillator chain without the charge pump. Its row read met, and the README, the datasheet and the corner document gave period jitter as met at every corner, while it fails at slow transistors, 1.14 V, −40 C and at slow transistors with low passives (review of the third landing, T1), and the pump's output on vctrl carries part of the supply ripple onto it, which the chain leaves out. The three documents now say both beside the figure, and the pending list names the crossings (period_jitter_crossings). The repair and a ripple run of the whole macro are not built.
+The ripple bench runs the typical, slow and fast corners at their own temperatures only, and the oscillator chain without the charge pump. Its row read met, the README and the datasheet gave it as met and the corner document as met at every corner, while it fails at slow transistors, 1.14 V, −40 C and at slow transistors with low passives (review of the third landing, T1), and the pump's output on vctrl carries part of the supply ripple onto it, which the chain leaves out. The three documents now say both beside the figure, and the pending list names the crossings (period_jitter_crossings). The repair and a ripple run of the whole macro are not built.
 
 ## Monitor
 

@@ -75,7 +75,7 @@ The bench reads the cells it rebuilds (the supply stage of vco_core, the filter'
 
 ## Ratio change
 
-`make ratio-change` sets REIMON_RATIO_CHANGE=1 and runs one ratio change on the whole transistor macro (`benches/ratio_change.py`), after the model's own block runs at the corner. The loop bench's wall limit is 190 minutes for this run, which took 58 minutes on a shared machine. signoff then reports the bench's lock rows as not measured, since the run prints none of their figures, and `make` returns an error.
+`make ratio-change` sets REIMON_RATIO_CHANGE=1 and runs one ratio change on the whole transistor macro (`benches/ratio_change.py`), after the model's own block runs at the corner. The loop bench's wall limit of 420 minutes holds this run, which took 58 minutes on a shared machine. signoff then reports the bench's lock rows as not measured, since the run prints none of their figures, and `make` returns an error.
 
 The stored codes of every ratio come from the model's calibration on those block runs (Loop model, section Calibration), since the loop bench's own calibration covers N = 12 alone and picks its pump code by the first-cut target rather than by the logic's gain trim. The model's relock (Loop model, section Relock) is worked out for every change between ratios stored on different bands, with the model bench's own function, and the change with the longest relock is run. The preset erases the old ratio's state long before closure, so the model's relock into a ratio is the same from every old ratio, and among equal relocks the widest band step is taken.
 

@@ -43,23 +43,24 @@ Every ngspice run of a bench ends at its own stop time, and a search ends after 
 
 ## Wall limits
 
-Each bench's `minutes` is at least three times its longest wall time under CI's own parallel load, rounded up to a whole minute. A limit that was already above that stays. The wall times are those of CI's run of e431c90 (`.ci/run` on a fresh clone, 8 cores, 53 minutes), read as the span between the first and last file times of each run folder, including the planted faults' reruns. The loop's row is from CI's run of 6fa1c12 read the same way, and the monitor's from its self-test mode, the longer of its two runs (in CI's run of 6fa1c12 the normal bench took at most 5.25 minutes). The loop's limit also holds its ratio-change mode, which took 58 minutes on a shared machine.
+Each bench's `minutes` is at least three times its longest wall time under CI's own parallel load, rounded up to a whole minute. A limit that was already above that stays. The wall times are those of CI's run of e431c90 (`.ci/run` on a fresh clone, 8 cores, 53 minutes), read as the span between the first and last file times of each run folder, including the planted faults' reruns. The monitor's row is from its self-test mode, the longer of its two runs (in CI's run of 6fa1c12 the normal bench took at most 5.25 minutes). Rows marked 778fa84 are from CI's run of that revision (`.ci/run` on a fresh clone, alone on a machine of 8 Xeon cores at 2.0 GHz, 216 minutes), read the same way, where the benches took 1.3 to 2.7 times their earlier wall times for the same work; a limit was raised only where three times that run's time exceeded it. The loop's limit also holds its ratio-change mode, which took 58 minutes on a shared machine.
 
 | Bench | Longest run | Wall time (min) | Three times (min) | minutes |
 |---|---|---|---|---|
 | ring | typical, -40 C | 3.19 | 9.58 | 15 |
 | pump | typical | 0.34 | 1.03 | 5 |
-| preset | fast | 2.82 | 8.45 | 10 |
-| divider | typical | 4.15 | 12.45 | 13 |
+| preset | fast (778fa84) | 6.11 | 18.33 | 19 |
+| divider | slow, planted fault divider_load_bits (778fa84) | 9.71 | 29.13 | 30 |
 | pfdstart | fast | 1.19 | 3.58 | 10 |
 | monitor | self-test mode, typical (4283528, shared machine) | 45 | 135 | 150 |
-| loop | slow (6fa1c12, logic in the settling run) | 51.24 | 153.72 | 190 |
-| logic | typical | 1.91 | 5.74 | 10 |
-| regulator | slow, -40 C | 4.20 | 12.60 | 13 |
-| model | typical | 23.11 | 69.32 | 70 |
+| loop | slow (778fa84, logic in the settling run, repeated at 100 ps) | 139.90 | 419.70 | 420 |
+| logic | typical (778fa84) | 4.93 | 14.79 | 15 |
+| regulator | typical, -40 C (778fa84) | 9.98 | 29.94 | 30 |
+| model | typical (778fa84) | 41.61 | 124.83 | 125 |
 | lockwindow | typical | 0.74 | 2.23 | 10 |
 | ripple | fast | 6.07 | 18.22 | 30 |
-| pfdcp | slow, sample 4 | 7.34 | 22.02 | 23 |
+| pfdcp | slow, sample 6 (778fa84) | 10.80 | 32.40 | 33 |
+| flow | (no corners; 778fa84) | 56.71 | 170.13 | 171 |
 
 ## CPU time
 
