@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python3
 EXTRACTED := build/extracted/vco_core_merged.spice
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test check gds extracted layout-plot datasheet loop ring pump preset divider pfdstart regulator lockwindow ripple pfdcp monitor model logic synth timing signoff loop-behavioural whole-loop self-test ratio-change flow logic-sources
+.PHONY: setup test check gds extracted layout-plot datasheet loop loop-logic ring pump preset divider pfdstart regulator lockwindow ripple pfdcp monitor model logic synth timing signoff loop-behavioural whole-loop self-test ratio-change flow logic-sources
 
 $(PYTHON): requirements.txt
 	python3 -m venv $(VENV)
@@ -56,6 +56,11 @@ timing:
 # the two-run lock: settling run on the fitted oscillator, then ten cycles of the whole deck
 loop: $(PYTHON) $(EXTRACTED)
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# the loop bench with the settling run closed by the co-simulated logic at any corner (sign-off
+# runs it at typical only), about an hour of CPU a corner
+loop-logic: $(PYTHON) $(EXTRACTED)
+	REIMON_LOGIC_SETTLING=1 signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # the whole transistor loop from the preset, near an hour of CPU at typical
 whole-loop: $(PYTHON) $(EXTRACTED)

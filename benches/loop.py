@@ -87,6 +87,14 @@ SETTLE_RETRY_STEP = 100e-12
 # The frequency-step run presets the tap next to the calibrated one on the side away from the
 # lock point, so it starts one to one and a half taps (about 5 %) off, with the same phase error.
 STEP_RUN = "frequency_step"
+# The settling run closed by the co-simulated logic runs the logic's 390-cycle start-up on the
+# transistor blocks: 50 to 64 minutes of CPU a corner on CI's machine (778fa84), where the slow
+# corner's run stopped at 11.2 us and was repeated whole. Sign-off runs it at typical beside the
+# settling run with the bench's sources; REIMON_LOGIC_SETTLING=1 (make loop-logic) asks for it at
+# any corner.
+LOGIC_RUN = "settling_logic"
+LOGIC_CORNERS = ("typical",)
+LOGIC_SETTLING = os.environ.get("REIMON_LOGIC_SETTLING") == "1"
 
 # transistor run
 PRESET_NETS = ("drive", "sense", "plate_sense")
@@ -461,9 +469,11 @@ def settling(corner, folder, preset, tap, name):
 def stepped_settling(corner, folder, preset, tap, name):
     """The loop from the preset at a tap, closed by the bench's sources standing for the logic, until held.
 
-    This run is the model's step-response stimulus, so it starts from the
-    operating point with the filter preset and the feedback LAG late at the
-    first comparison, without the logic's start-up.
+    From the calibrated tap this is the settling run whose lock figures the
+    rows judge and whose state starts the transistor run; from the tap beside
+    it, the frequency-step run. Both are step-response stimuli for the model,
+    so they start from the operating point with the filter preset and the
+    feedback LAG late at the first comparison, without the logic's start-up.
     """
     first = reference_edge(CLOSE + HOLD_BEFORE)
     release = first - HOLD_BEFORE
@@ -747,22 +757,30 @@ def main():
         figures.update(whole_loop(corner, folder, preset))
     else:
         tap = step_tap(preset)
-        with ThreadPoolExecutor(max_workers=1) as pool:
+        with_logic = LOGIC_SETTLING or corner["name"] in LOGIC_CORNERS
+        with ThreadPoolExecutor(max_workers=3) as pool:
             stepped = pool.submit(stepped_settling, corner, folder, preset, tap, STEP_RUN)
-            settled, state = settling(corner, folder, preset, preset["tap"], "settling")
+            closed = pool.submit(settling, corner, folder, preset, preset["tap"], LOGIC_RUN) if with_logic else None
+            settled, state = stepped_settling(corner, folder, preset, preset["tap"], "settling")
+            for name, value in {**settled, **state}.items():
+                log(f"settling run: {name} = {value:.6g}")
             stepped, _ = stepped.result()
-        figures.update(settled)
-        figures["vreg_ratio_settling"] = figures.pop("vreg_ratio")
-        for name, value in {**settled, **state}.items():
-            log(f"settling run: {name} = {value:.6g}")
-        for name, value in stepped.items():
-            log(f"frequency-step run from T{tap}: {name} = {value:.6g}")
-        figures["frequency_step_tap"] = tap
-        # the model's comparison needs only the settling runs, so it goes beside the transistor run
-        with ThreadPoolExecutor(max_workers=1) as pool:
+            for name, value in stepped.items():
+                log(f"frequency-step run from T{tap}: {name} = {value:.6g}")
+            # the model's comparison and the transistor run need only the runs with the bench's
+            # sources, so they go beside the logic's run
             compared = pool.submit(agreement.compare, corner, folder, preset, "settling", STEP_RUN)
             locked = transistor(corner, folder, preset, settled["plate_v"], state)
             figures.update(compared.result())
+            if closed is not None:
+                logic, _ = closed.result()
+                for name, value in logic.items():
+                    log(f"settling run closed by the logic: {name} = {value:.6g}")
+                figures.update({name if name.startswith("logic_") else f"logic_{name}": value
+                                for name, value in logic.items()})
+        figures.update(settled)
+        figures["vreg_ratio_settling"] = figures.pop("vreg_ratio")
+        figures["frequency_step_tap"] = tap
         figures.update(locked)
         figures["vreg_ratio_difference_pct"] = 100 * abs(locked["vreg_ratio_transistor"]
                                                          / figures["vreg_ratio_settling"] - 1)
