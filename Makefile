@@ -57,8 +57,8 @@ timing:
 loop: $(PYTHON) $(EXTRACTED)
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-# the loop bench with the settling run closed by the co-simulated logic at any corner (sign-off
-# runs it at typical only), about an hour of CPU a corner
+# the loop bench with the settling run closed by the co-simulated logic beside its own runs, about
+# an hour of CPU a corner more; never part of signoff run
 loop-logic: $(PYTHON) $(EXTRACTED)
 	REIMON_LOGIC_SETTLING=1 signoff sim $(CONFIG) loop --corner $(CORNER)
 

@@ -89,11 +89,10 @@ SETTLE_RETRY_STEP = 100e-12
 STEP_RUN = "frequency_step"
 # The settling run closed by the co-simulated logic runs the logic's 390-cycle start-up on the
 # transistor blocks: 50 to 64 minutes of CPU a corner on CI's machine (778fa84), where the slow
-# corner's run stopped at 11.2 us and was repeated whole. Sign-off runs it at typical beside the
-# settling run with the bench's sources; REIMON_LOGIC_SETTLING=1 (make loop-logic) asks for it at
-# any corner.
+# corner's run stopped at 11.2 us and was repeated whole, and at typical alone it held CI's spec
+# stage past 90 minutes (848f5bb). REIMON_LOGIC_SETTLING=1 (make loop-logic) asks for it, beside
+# the settling run with the bench's sources.
 LOGIC_RUN = "settling_logic"
-LOGIC_CORNERS = ("typical",)
 LOGIC_SETTLING = os.environ.get("REIMON_LOGIC_SETTLING") == "1"
 
 # transistor run
@@ -757,7 +756,7 @@ def main():
         figures.update(whole_loop(corner, folder, preset))
     else:
         tap = step_tap(preset)
-        with_logic = LOGIC_SETTLING or corner["name"] in LOGIC_CORNERS
+        with_logic = LOGIC_SETTLING
         with ThreadPoolExecutor(max_workers=3) as pool:
             stepped = pool.submit(stepped_settling, corner, folder, preset, tap, STEP_RUN)
             closed = pool.submit(settling, corner, folder, preset, preset["tap"], LOGIC_RUN) if with_logic else None

@@ -22,17 +22,20 @@ The fit stands for the ring of the transistor run, so it counts the ring as that
 
 The pfd, chargepump, loopfilter, bias and regulator are transistors, and so are vco_core's pass device, vreg decoupling and their wire loads, which the bench reads out of vco_core in the corner's netlist, because they are the regulator's output stage and its dominant pole. The pump drives vctrl through the same 0 V current probe as in the transistor run. The rest of the macro (`analog/pll.sp`) is replaced by one behavioural cell, written into the deck with the fit run's table in its comments. Its phase, counted in feedback cycles, integrates f(vreg)/N while restart is low. Its output is high for two of every N ring cycles, lags by the fitted divider delay, and drives fb through 500 Ohm. It draws the fitted ring current from vreg. Apart from this cell and the current probe, which holds 0 V, the run has no ideal element between the blocks.
 
+Two runs share this deck in the sign-off run and go side by side. They take the logic's outputs from the bench's sources (1 kOhm and 100 ps edges, as the logic's output cells) and leave out the logic's start-up. They start from their DC operating point with the preset on. The preset opens four reference cycles before rst is released, 5 ns before the first reference edge after 200 ns. restart is released so that the first feedback edge follows that reference edge by 2 ns. Each run goes on for 2.6 us after the release with a 200 ps largest step (100 steps a reference cycle).
+
+- The settling run presets the calibrated tap. Its lock figures are the ones the rows judge at every corner. The model's agreement is taken against it, and its last 20 cycles give the transistor run its start.
+- The frequency-step run presets the tap next to the calibrated one, on the side away from the lock point. It starts one to one and a half taps off the lock point (a frequency step of about 5 %) with the same 2 ns phase error. It gives the model comparison below and is not judged on lock.
+
+A third run, closed by the co-simulated logic, goes beside them by request: `make loop-logic CORNER=typical` (REIMON_LOGIC_SETTLING=1). It is not part of the sign-off run. Its 390-cycle start-up on the transistor blocks took 50 to 64 minutes of CPU a corner on CI's machine in CI's run of 778fa84, where the slow corner's run stopped at 11.2 us and was repeated whole, and with this run at every corner CI ran past its 120 minutes. With it at typical alone, CI's spec stage still ran past 90 minutes (848f5bb, section CPU time). Its figures carry the prefix logic_.
+
 The logic is the synthesised reimon_logic, co-simulated in Icarus through d_cosim. In its run folder the bench maps the Makefile's logic sources onto the kit's standard cells of the corner's process with Yosys (flattened, no latches, the hand-placed sg13g2_lgcp_1 kept, about 7,900 cells at typical) and compiles the netlist with the kit's Verilog cell models, whose delays are zero. The logic's inputs pass through adc_bridge at vdd/2. Its outputs drive the macro through dac_bridge with 100 ps edges and 1 kOhm, which stand for its output cells. The bridges and the co-simulation each take 1 ps of delay. band and ratio end on digital nodes, because the fitted cell stands for one band at N = 12, and the bench checks their values at closure. mon_clk is made by the bench from the fitted band's frequency over 8 at the run's vreg, with a ring's rounded edges and a phase that restart does not hold. The monitor is not under test here, but a static mon_clk would read as a stalled count and hold lock low.
 
-The run follows normal operation from reset, starting from its DC operating point with the logic in reset and the macro off. rst_n is released at 30 ns. On the fifth, sixth and seventh reference edges the bus writes the CODES register of N = 12 with the calibrated band, tap and trim, then RATIO = 12, then CONTROL with enable and skip_calibration. From the enabling write to the edge on which restart falls the start-up takes 390 reference cycles: bias, the tap lead, the soft start from T0 to T16, the 16-cycle preset at the written tap and four cycles with the loop open (Logic, sections Start-up and Loop closure and ratio change). rst falls on the next falling edge of the reference, and the lock detector judges the loop from the lock-window cell's `wide`. The fitted cell's phase starts one feedback cycle and 2 ns, less its divider delay, behind its edge, so that a ring at the target would meet the first reference edge after the release 2 ns late. Its output stays low while the phase lies more than half a cycle behind, so it gives no edge before that. The release is read from the run as rst's fall through vdd/2, and the first phase error as the first pair of edges after it.
+The logic's run follows normal operation from reset, starting from its DC operating point with the logic in reset and the macro off. rst_n is released at 30 ns. On the fifth, sixth and seventh reference edges the bus writes the CODES register of N = 12 with the calibrated band, tap and trim, then RATIO = 12, then CONTROL with enable and skip_calibration. From the enabling write to the edge on which restart falls the start-up takes 390 reference cycles: bias, the tap lead, the soft start from T0 to T16, the 16-cycle preset at the written tap and four cycles with the loop open (Logic, sections Start-up and Loop closure and ratio change). rst falls on the next falling edge of the reference, and the lock detector judges the loop from the lock-window cell's `wide`. The fitted cell's phase starts one feedback cycle and 2 ns, less its divider delay, behind its edge, so that a ring at the target would meet the first reference edge after the release 2 ns late. Its output stays low while the phase lies more than half a cycle behind, so it gives no edge before that. The release is read from the run as rst's fall through vdd/2, and the first phase error as the first pair of edges after it.
 
-The run goes on for 3.6 us after the release with a 200 ps largest step (100 steps a reference cycle). The figures below come from its first 2.6 us and the logic's lock from the whole run, because lock follows the last wide comparison by 67 cycles. At fast the run has stopped on a time step too small at the detector's rst or ref node, at a time that moves with the fitted oscillator, while the same deck with a 100 ps step ran through. A run that stops this way is therefore repeated once with a 100 ps step, and the bench's log says so. The phase error is the feedback edge time less the reference edge time at the PFD inputs at vdd/2, with edges paired by count from the release of rst, as the detector pairs them. The bench fails when the logic closes the loop on other codes than those written, raises cal_error, releases rst later than its start-up count gives, or never declares lock.
+The logic's run goes on for 3.6 us after the release with the same 200 ps largest step. Its lock figures come from its first 2.6 us and the logic's lock from the whole run, because lock follows the last wide comparison by 67 cycles. The bench fails when the logic closes the loop on other codes than those written, raises cal_error, releases rst later than its start-up count gives, or never declares lock.
 
-A second run, the frequency-step run, gives the model comparison below and is not judged on lock. It is the deck above with the logic's outputs taken from the bench's sources (1 kOhm and 100 ps edges, as the logic's output cells) and without the logic's start-up, because it serves as the model's step stimulus and the start-up would only cost CPU. It starts from its DC operating point with the preset on at the tap next to the calibrated one, on the side away from the lock point. The preset opens four reference cycles before rst is released, 5 ns before the first reference edge after 200 ns, and restart is released so that the first feedback edge follows that reference edge by 2 ns. It runs for 2.6 us after the release and starts one to one and a half taps off the lock point (a frequency step of about 5 %) with that 2 ns phase error. The two runs go side by side.
-
-`make loop` on revision 380c46a (the circuit and benches of 868d30a) preset N = 12 on band 6 at T18 with pump code 7 at the typical corner. Its settling run started 2057 ps late, settled within 100 ps 1.54 us after the release and ended 5.6 ps off over the last 20 cycles, and vctrl came to 0.663 V. The run took 34 minutes of CPU, with its ngspice runs held to one core. The settling run of `signoff run signoff/reimon.toml --release` on 868d30a wrote the same waveforms, byte for byte, and `doc/plots/lock.py` draws the plot below from that run's folder.
-
-![Lock transient of the settling run at N = 12, typical corner](plots/lock.png)
+In every run the phase error is the feedback edge time less the reference edge time at the PFD inputs at vdd/2, with edges paired by count from the release of rst, as the detector pairs them. At fast a settling run has stopped on a time step too small at the detector's rst or ref node, at a time that moves with the fitted oscillator, while the same deck with a 100 ps step ran through. A run that stops this way is therefore repeated once with a 100 ps step, and the bench's log says so.
 
 ## Transistor run
 
@@ -63,11 +66,15 @@ The bench reads the cells it rebuilds (the supply stage of vco_core, the filter'
 | vctrl_start_v | transistor | vctrl when rst is released |
 | power_mw | transistor | supply power over the ten cycles, with the prescaler running and 100 fF on clk_out (row power) |
 | band, tap, trim, kvco_ghz_per_v, icp_ua | calibration | preset codes, gain from vctrl and the chosen pump current |
-| logic_lock_us | settling | time from rst's release to the logic's lock |
-| logic_lock_cycles | settling | reference cycles from the edge on which restart fell to the edge on which lock rose |
-| logic_write_lock_us | settling | time from the enabling write to lock, start-up included |
-| logic_start_cycles | settling | reference cycles from the enabling write to the edge on which restart fell |
-| logic_lock_losses | settling | falls of lock after it first rose, within the run |
+| logic_phase_error_ps | the logic's run | largest error over the last 20 reference cycles of its window |
+| logic_phase_error_initial_ps, logic_settle_us, logic_vctrl_v, logic_plate_v, logic_headroom_v, logic_vreg_ratio | the logic's run | the settling run's figures of the same names, from the logic's run |
+| logic_lock_us | the logic's run | time from rst's release to the logic's lock |
+| logic_lock_cycles | the logic's run | reference cycles from the edge on which restart fell to the edge on which lock rose |
+| logic_write_lock_us | the logic's run | time from the enabling write to lock, start-up included |
+| logic_start_cycles | the logic's run | reference cycles from the enabling write to the edge on which restart fell |
+| logic_lock_losses | the logic's run | falls of lock after it first rose, within the run |
+
+The logic's figures are printed only by `make loop-logic`.
 
 ## Whole loop
 

@@ -99,7 +99,7 @@ These were examined and kept.
 - In the model's pump run, 37 of its 42 s go to the operating point by source stepping and the 32 sweep points take the rest, in hand runs of the typical deck of the run before with the sweep cut to its first point. A higher Newton iteration limit (itl1 = 1000) still fell back to source stepping and took 73 s.
 - The loop bench's settling run from the calibrated tap gives lock, lock_typical, settle_us, the vreg ratio, the transistor run's start and model_agreement, and the frequency-step run gives model_peak and model_step_shape. In CI's run of e431c90 the frequency-step run's phase error last reached 100 ps at comparison 104, 123 and 73 of its 130 at typical, slow and fast, so neither run is longer than what it reads.
 - The transistor run's first pass runs the first 80 ns of the whole deck to find the first feedback edge, and the second pass repeats them with the reference placed 500 ps ahead of that edge. A single pass would have to place the reference from inside the run.
-- The trim fault reruns the whole model at the three corners of model_calibration. The only model row judged at one corner is jitter_rms, which the reversed trim bits do not move (6.5 ps with the fault and 8.5 ps without, at typical).
+- The trim fault reran the whole model at the three corners of model_calibration, about 130 minutes of CPU in CI's run of 778fa84. It now names row pump_step, whose bench sweeps every trim code in under a minute a corner (Loop model, section Planted fault).
 
 ## CI on a shared machine
 

@@ -141,7 +141,7 @@ A factor of two in C1 stays under both limits of 20 %, so those two rows cannot 
 
 ## Planted fault
 
-`tests/faults/trim_bits_reversed.patch` wires the pump's trim inputs in reverse order, so the trial code 8 drives the 14/13 stage instead of the 16/9 stage. The gain trim then measures a rise about 0.6 times the designed one, asks for a code near the top of the span, and gets a current that follows the reversed weights. The fault entry names row model_calibration.
+`tests/faults/trim_bits_reversed.patch` wires the pump's trim inputs in reverse order, so the trial code 8 drives the 14/13 stage instead of the 16/9 stage. The gain trim then measures a rise about 0.6 times the designed one, asks for a code near the top of the span, and gets a current that follows the reversed weights. The fault entry now names row pump_step of the pump bench, which sweeps every trim code in under a minute a corner. The paragraph below records the model's own catch of the same patch, by row model_calibration, which CI no longer reruns: its three model runs took about 130 minutes of CPU in CI's run of 778fa84. `signoff sim signoff/reimon.toml pump --corner typical` on a copy with the patch applied read pump_step 73.7 % against 8 %.
 
 In the sign-off run of e40a81f the patched copy calibrated every ratio at 27 C of the typical corner to codes 13 to 15, whose reversed currents lay close to the asked ones except N = 10 (11.6 uA for 8.1 uA asked) and N = 12 (15.3 uA for 9.5 uA), so the bandwidth stayed within 1.67 to 2.95 MHz. One ratio failed its trim at a temperature end (cal_failed_ratios = 1, against 0 without the patch) and the trim spare fell to −0.8 %, which is the catch. At slow the patched model first stopped with an error, because a ratio that failed its trim kept band 4 and T16 and locked at 0.748 V, above the lock window, where the regulator's response is no longer a low-pass at 3 MHz, and signoff counts no catch from a row with a crashed run. A failed ratio whose kept band locks outside the lock window is now left out of the loop figures with a log line, as one that locks off the string was before, and its failure still counts in cal_failed_ratios. In the sign-off run of 75ae2ee (`.ci/run` on a fresh clone with an empty HOME) the patched model ran at every corner: cal_failed_ratios came to 1 at typical, 13 at slow (of the 21 calibrations of seven ratios at the corner and its two temperature ends), where the bandwidth spread to 1.10 to 3.65 MHz, and 0 at fast, where the reversed codes 8 to 10 at 27 C still gave the bandwidth 1.41 to 2.44 MHz; signoff counted the catch by model_calibration. Before the trim's charge was set to exactly 48 periods and RISE_PER_RATIO to 122, the same patch dropped bandwidth_min to 0.79 to 0.85 MHz at typical, and the fault entry named that row.
 
