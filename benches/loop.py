@@ -89,9 +89,9 @@ SETTLE_RETRY_STEP = 100e-12
 STEP_RUN = "frequency_step"
 # The settling run closed by the co-simulated logic runs the logic's 390-cycle start-up on the
 # transistor blocks: 50 to 64 minutes of CPU a corner on CI's machine (778fa84), where the slow
-# corner's run stopped at 11.2 us and was repeated whole, and at typical alone it held CI's spec
-# stage past 90 minutes (848f5bb). REIMON_LOGIC_SETTLING=1 (make loop-logic) asks for it, beside
-# the settling run with the bench's sources.
+# corner's run stopped at 11.2 us and was repeated whole; at typical alone, CI's run of 848f5bb was
+# still in its spec stage after 70 minutes with it half done. REIMON_LOGIC_SETTLING=1 (make
+# loop-logic) asks for it, beside the settling run with the bench's sources.
 LOGIC_RUN = "settling_logic"
 LOGIC_SETTLING = os.environ.get("REIMON_LOGIC_SETTLING") == "1"
 

@@ -341,4 +341,4 @@ The landing that moved the regulator's input stage off vdd, hung the taps on a r
      - CI failed on a shared machine: the model ran past signoff's 45 minutes, two model runs hit the bench's own 10-minute kill of ngspice, and seven pfdcp samples ran past 15 minutes.
      - high
      - No wall-clock kill in any bench or script: ngspice runs end at their stop time, and signoff's ``minutes`` is the only wall limit, at least three times each bench's wall time in CI's run. The model calibrates each set of blocks once, its trim spares taken from that calibration. ``.ci/run`` prints its total CPU time.
-     - The tests of ``reimon.spice``, the wall-limit table in the measurement document, and CI run on a clean clone beside a second full run (measurement document, section CI on a shared machine), and CI's run of 6fa1c12 alone. CI's CPU (361 minutes) stays above what a 2-core machine holds in 120 minutes, and its wall time (83.9 minutes alone) above the 60 aimed at, both on the pending list as ci_cpu.
+     - The tests of ``reimon.spice``, the wall-limit table in the measurement document, and CI run on a clean clone beside a second full run (measurement document, section CI on a shared machine), and CI's runs alone of 6fa1c12 and, on a slower machine where 778fa84 took 216 minutes, of 60381cc (94.2 minutes, 589 of CPU; measurement document). Both stay over the 60 minutes aimed at and a 2-core machine's 120 (ci_cpu).

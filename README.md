@@ -25,7 +25,7 @@ The datasheet (`doc/datasheet.md`) gives every row with its limit, corner, sourc
 
 ![Tuning curves](doc/plots/tuning.png)
 
-Every row of the specification, then the project's own block rows, as the sign-off run of CI (`make check`, that is `signoff run signoff/vco_core.toml` and `signoff run signoff/reimon.toml`, in a fresh clone with an empty HOME) printed them for revision 6fa1c12 ("Release check of both configurations recorded; the datasheet lists the self-test, ratio-change and logic-in-the-loop runs"), the first with the loop's settling run closed by the synthesised logic. Its verdicts were SIGNOFF PASS for vco_core and SIGNOFF OPEN for reimon (spec 45 of 51 with every miss on the pending list, the power goal met, planted faults 7 of 7 caught). Every row outside the loop bench gave the figure of the release run of 868d30a (Measurement document, section Release check), and the loop bench's rows moved only where its settling run now starts from the logic. "Schematic" means the SPICE netlists of `analog/` with their wire-load estimates. vco_core is drawn, and every bench that includes it simulates its extraction with the fingers merged (Oscillator, section Extracted core in the macro), so "schematic and extracted core" marks the rows of such benches. The core's own row core_top runs on Magic's netlist in `signoff/vco_core.toml`. "Model" means the sampled loop model built from block runs at the same corner, on the extracted core. Rows marked pending stand on `signoff/pending` with their reasons. The taps of the loop filter hang from the bias block's reference vref, which follows the process (0.78 V at fast, 0.91 V at slow), so each corner's taps are its own (Block interfaces, section Control window).
+Every row of the specification, then the project's own block rows, as the sign-off run of CI (`make check`, that is `signoff run signoff/vco_core.toml` and `signoff run signoff/reimon.toml`, in a fresh clone with an empty HOME) printed them for revision 60381cc ("Loop bench: the settling run closed by the co-simulated logic by request only"). Its verdicts were SIGNOFF PASS for vco_core and SIGNOFF OPEN for reimon (spec 45 of 51 with every miss on the pending list, the power goal met, planted faults 7 of 7 caught). Every row outside the loop bench gave the figure of CI's runs of 6fa1c12 and 778fa84. The loop's settling run is closed by the bench's sources in that run; the run closed by the co-simulated logic is made by request (`make loop-logic`), and its figures below are those of CI's run of 778fa84. "Schematic" means the SPICE netlists of `analog/` with their wire-load estimates. vco_core is drawn, and every bench that includes it simulates its extraction with the fingers merged (Oscillator, section Extracted core in the macro), so "schematic and extracted core" marks the rows of such benches. The core's own row core_top runs on Magic's netlist in `signoff/vco_core.toml`. "Model" means the sampled loop model built from block runs at the same corner, on the extracted core. Rows marked pending stand on `signoff/pending` with their reasons. The taps of the loop filter hang from the bias block's reference vref, which follows the process (0.78 V at fast, 0.91 V at slow), so each corner's taps are its own (Block interfaces, section Control window).
 
 | Row | Limit | Typical | Slow | Fast | Source, bench |
 |---|---|---|---|---|---|
@@ -43,14 +43,14 @@ Every row of the specification, then the project's own block rows, as the sign-o
 | jitter_rms, 10 kHz to 25 MHz at 600 MHz | at most 12 ps rms | 8.50 |  |  | model, with .noise and the ring's impulse sensitivity |
 | spur at 600 MHz, mismatch samples | at most −35 dBc |  | −75.3, worst of 8 |  | schematic and extracted core, pfdcp |
 | monitor_count at 300 and 600 MHz | within 1 count | 0 | 0 | 0 | schematic and extracted core with the synthesised counter, monitor |
-| lock_typical, lock: phase error over the last 20 cycles | at most 100 ps | 6.0 | 10.4 | 3.4 | schematic, loop settling run closed by the co-simulated logic |
-| the logic's lock after the release of rst, in the same run | | 2.33 us | 1.81 us | 1.57 us | schematic with the synthesised logic, loop settling run |
+| lock_typical, lock: phase error over the last 20 cycles | at most 100 ps | 5.7 | 14.1 | 6.4 | schematic, loop settling run closed by the bench's sources |
+| the same error, and the logic's lock after the release of rst, in the settling run closed by the co-simulated logic (CI's run of 778fa84; by request since 60381cc) | | 6.0 ps, 2.33 us | 10.4 ps, 1.81 us | 3.4 ps, 1.57 us | schematic with the synthesised logic, `make loop-logic` |
 | lock_count: cycles of ten more than 1 % off | 0 | 0 | 0 | 0 | schematic and extracted core, loop transistor run |
 | lock_correction: judged cycles of the wrong sign | 0 | 0 | 0 | 0 | schematic and extracted core, loop transistor run |
-| model_agreement: model against the settling run | within 20 % | 4.3 | 6.5 | 3.7 | model and schematic, loop |
+| model_agreement: model against the settling run | within 20 % | 5.0 | 7.8 | 4.8 | model and schematic, loop |
 | model_peak: largest phase error after a one-tap frequency step, model against the run | within 20 % | 2.5 | 1.8 | 10.2 | model and schematic, loop |
 | model_step_shape: the same response's largest difference, of its peak | within 20 % | 3.2 | 3.4 | 14.0 | model and schematic, loop |
-| loop_start_frequency: mean of ten feedback periods against N·fref | at most 0.2 % | 0.227 (pending) | 0.238 (pending) | 0.197 | schematic and extracted core, loop transistor run |
+| loop_start_frequency: mean of ten feedback periods against N·fref | at most 0.2 % | 0.228 (pending) | 0.236 (pending) | 0.199 | schematic and extracted core, loop transistor run |
 | loop_start_fit: the same against the fitted oscillator at each cycle's vreg | at most 0.2 % | 0.033 | 0.053 | 0.050 | schematic and extracted core, loop transistor run |
 | power at 600 MHz, analog macro | at most 14 mW | 4.96 | 4.34 | 4.62 | schematic and extracted core, loop transistor run |
 | logic bench, calibration failure, reset unknowns, monitor ratios, monitor flag | 0, 0, 0, 0, 2 windows | 0, 0, 0, 0, 2 |  |  | Icarus, logic |
@@ -71,7 +71,7 @@ Every row of the specification, then the project's own block rows, as the sign-o
 | core_top: top band with vreg at 1.0 V, −40 C / 125 C | at least 600 MHz | 1272 / 1053 | 1023 / 859 | 1575 / 1279 | extracted, core |
 | vco_core area, extracted wiring capacitance | | 226,637 um², 1,302 fF | | | extracted, drc, lvs and pex |
 
-The loop rows come from the loop bench's runs (`doc/loop.md`, which holds their figures at each corner). The two settling runs keep the detector, pump, filter, bias, regulator, pass device and decoupling as transistors around an oscillator and divider fitted at the same corner, one from a 2 ns phase step and one from a preset one tap off the lock tap. The transistor run starts the whole macro in lock 500 ps off and runs ten reference cycles. The relock rows are counted from the ratio write, with the sequencer's 22 cycles to loop closure, the preset's residual and the divider's restart phase, and the drift and supply rows with every stored tap where the logic's tap tracking leaves it (Loop model, section Relock). The crossings of the corners are recorded in the block documents and in `doc/corners.md`.
+The loop rows come from the loop bench's runs (`doc/loop.md`, which holds their figures at each corner). The two settling runs, closed by the bench's sources standing for the logic, keep the detector, pump, filter, bias, regulator, pass device and decoupling as transistors around an oscillator and divider fitted at the same corner, one from a 2 ns phase step and one from a preset one tap off the lock tap. The transistor run starts the whole macro in lock 500 ps off and runs ten reference cycles. The relock rows are counted from the ratio write, with the sequencer's 22 cycles to loop closure, the preset's residual and the divider's restart phase, and the drift and supply rows with every stored tap where the logic's tap tracking leaves it (Loop model, section Relock). The crossings of the corners are recorded in the block documents and in `doc/corners.md`.
 
 The macro's benches simulate the drawn core's extraction. Against the same core's schematic without wire loads, the ring bench at the typical corner (revision 5a20a76, `signoff sim signoff/reimon.toml ring --corner typical`, with and without `--schematic`) counts every band as below. The full table, with the schematic of the former wire-load estimates beside it, is in the oscillator document (section Extracted core in the macro).
 
@@ -104,15 +104,15 @@ The project needs the tools of the `chip` machine image on PATH: ngspice 45 with
 | Command | What it does |
 |---|---|
 | `make loop` | sets up the Python environment, builds the core's merged extraction and runs the loop bench at the typical corner: calibration, the settling run and ten cycles of the whole transistor deck started in lock, printing their figures and one line for each row (below) |
-| `make check` | the unit tests, the core's GDS and merged extraction, then `signoff run signoff/vco_core.toml` and `signoff run signoff/reimon.toml` whole; fails unless each verdict is SIGNOFF PASS or SIGNOFF OPEN (this is what `.ci/run` calls, which prints the run's total CPU time, user and system of itself and every process it waited for, as its last line, a failed run's too; in fresh clones with an empty HOME on 8 cores, 53 minutes and 272 minutes of CPU for revision e431c90 before the logic's flow, 99.7 minutes and 366 minutes of CPU for e600c5c with the flow while a second whole run shared the machine, and 83.9 minutes and 361 minutes of CPU for 6fa1c12 with the logic in the loop, nearly alone on the machine; measurement document, section CI on a shared machine) |
+| `make check` | the unit tests, the core's GDS and merged extraction, then `signoff run signoff/vco_core.toml` and `signoff run signoff/reimon.toml` whole; fails unless each verdict is SIGNOFF PASS or SIGNOFF OPEN (this is what `.ci/run` calls, which prints the run's total CPU time, user and system of itself and every process it waited for, as its last line, a failed run's too; in fresh clones with an empty HOME on 8 cores, 53 minutes and 272 minutes of CPU for revision e431c90 before the logic's flow, 99.7 minutes and 366 minutes of CPU for e600c5c with the flow while a second whole run shared the machine, 83.9 minutes and 361 minutes of CPU for 6fa1c12 with the logic in the loop, nearly alone on the machine, and 94.2 minutes and 589 minutes of CPU for 60381cc alone on a slower machine of 8 Xeon cores at 2.0 GHz, on which 778fa84 had taken 216 minutes; measurement document, sections CI on a shared machine and CI on the 2.0 GHz machine) |
 | `make flow` | takes the logic through the kit's stock OpenROAD flow (`flow/run.sh`, platform ihp-sg13g2, slow and fast corners) in `build/flow`, up to the routed design and its parasitics; `signoff sim signoff/reimon.toml flow --corner typical` runs it and prints slack, violations, power and cells (Logic, section OpenROAD flow) |
 | `make datasheet RUN=TREE` | writes `doc/datasheet.md` from the sign-off outputs that `signoff run` left in TREE/build/signoff (both configurations), the pending list and configuration of TREE, `doc/recorded_runs.toml` and this tree's documents; the commit is read from git in TREE, or given as COMMIT, and any missing file or unread line stops it |
 | `make gds` | writes the drawn vco_core to `build/gds/vco_core.gds` from `layout/vco_core.py` |
 | `make extracted` | extracts the drawn vco_core with `signoff extract` and merges its fingers into `build/extracted/vco_core_merged.spice`, the netlist that the macro's benches simulate |
 
-`make loop` on a fresh clone with an empty HOME (revision e600c5c) took 60 minutes of wall time and 32 minutes of CPU on 8 cores shared with two whole CI runs. Run alone in the review of the third landing, it took 19.8 minutes. Its last lines are one line for each row of the loop bench, then "Not a sign-off". Like every `signoff sim`, it exits with status 1 when any row misses, and make then reports `Error 1`. Today that is loop_start_frequency (0.227 % against 0.2 % on e37163e), which stands on `signoff/pending` because its figure holds the transistor run's own pull-in of its deliberate 500 ps start. A locked loop shows lock_typical and lock (6.0 ps against 100 ps on e37163e, whose settling run is closed by the co-simulated logic and took the bench to 38.7 minutes of wall time and 37 of CPU on a shared machine), lock_count and lock_correction (0 cycles) and loop_start_fit as met. A broken loop shows one of these as missed, or a line "runs failed" in place of the bench's figures.
+`make loop` on a fresh clone with an empty HOME (revision e600c5c) took 60 minutes of wall time and 32 minutes of CPU on 8 cores shared with two whole CI runs. Run alone in the review of the third landing, it took 19.8 minutes. Its last lines are one line for each row of the loop bench, then "Not a sign-off". Like every `signoff sim`, it exits with status 1 when any row misses, and make then reports `Error 1`. Today that is loop_start_frequency (0.227 % against 0.2 % on e37163e), which stands on `signoff/pending` because its figure holds the transistor run's own pull-in of its deliberate 500 ps start. A locked loop shows lock_typical and lock (5.7 ps against 100 ps in CI's run of 60381cc), lock_count and lock_correction (0 cycles) and loop_start_fit as met. A broken loop shows one of these as missed, or a line "runs failed" in place of the bench's figures.
 
-Other targets run one bench at one corner (`make ring CORNER=slow`, also `pump`, `preset`, `divider`, `pfdstart`, `regulator`, `lockwindow`, `ripple`, `pfdcp`, `monitor`, `model` and `loop`), the logic bench (`make logic`), the logic's generic synthesis with a latch check (`make synth`), its timing on the kit's slow cells against `logic/reimon_logic.sdc` with a 5 % derate and no wires (`make timing`, which needs OpenSTA's `sta` and is not part of `make check`), the whole transistor loop from the preset (`make whole-loop`, near an hour of CPU, never part of `signoff run`), one band of the self-test on transistors at both control limits (`make self-test`, never part of `signoff run`), one ratio change with a band change on the whole transistor loop beside the model's relock for it (`make ratio-change`, about an hour of CPU, never part of `signoff run`) and the loop on behavioural cells (`make loop-behavioural`). The crossings of the corners (slow and cold, fast and hot at low supply, passives against transistors) run one bench at a time with `signoff sim benches/crossings.toml BENCH --corner NAME`.
+Other targets run one bench at one corner (`make ring CORNER=slow`, also `pump`, `preset`, `divider`, `pfdstart`, `regulator`, `lockwindow`, `ripple`, `pfdcp`, `monitor`, `model` and `loop`), the logic bench (`make logic`), the logic's generic synthesis with a latch check (`make synth`), its timing on the kit's slow cells against `logic/reimon_logic.sdc` with a 5 % derate and no wires (`make timing`, which needs OpenSTA's `sta` and is not part of `make check`), the loop bench with its settling run also closed by the co-simulated logic (`make loop-logic`, about an hour of CPU more, never part of `signoff run`), the whole transistor loop from the preset (`make whole-loop`, near an hour of CPU, never part of `signoff run`), one band of the self-test on transistors at both control limits (`make self-test`, never part of `signoff run`), one ratio change with a band change on the whole transistor loop beside the model's relock for it (`make ratio-change`, about an hour of CPU, never part of `signoff run`) and the loop on behavioural cells (`make loop-behavioural`). The crossings of the corners (slow and cold, fast and hot at low supply, passives against transistors) run one bench at a time with `signoff sim benches/crossings.toml BENCH --corner NAME`.
 
 ## Layout of the repository
 

@@ -356,5 +356,5 @@ In CI's run of 6fa1c12 the loop bench's settling run at slow, now closed by the 
 
 CI's run of 778fa84, alone on a machine of 8 Xeon cores at 2.0 GHz, took 216 minutes and 954 minutes of CPU, and the same work on ccc5575 did not finish in CI's 120 minutes. On that machine the divider bench, whose decks and cells had not changed since e431c90, took 2.2 times the ngspice CPU of CI's run of e431c90, the ripple and pfdcp benches 1.5 and 1.6 times, and the loop bench 3.3 times, because its settling runs now carried the logic. Two things set the time. The logic's settling run takes 50 to 64 minutes of CPU a corner, mostly for the logic's 390-cycle start-up on the transistor blocks. At slow that run stopped at 11.2 us and was repeated whole, so the slow loop bench ran 140 minutes. The planted trim fault then reran the model at three corners, about 130 minutes of CPU and 47 minutes of wall time after the spec stage. A larger largest step does not help the logic's run much. In hand runs of its deck at typical, 400 ps in place of 200 ps took 28 % less CPU over the start-up's first 1.5 us, but only 3 % less over the first microsecond after a release, where the detector's and pump's edges set the steps.
 
-The loop bench now closes its settling run by the bench's sources at every corner, as it did before 6fa1c12. That run gives the lock rows, the model's agreement and the transistor run's start. The logic's run goes beside it at typical, where row lock_logic judges it. At slow and fast it runs by request (`make loop-logic`). The trim fault is now caught by the pump bench's row pump_step.
+The loop bench now closes its settling run by the bench's sources at every corner, as it did before 6fa1c12. That run gives the lock rows, the model's agreement and the transistor run's start. The trim fault is now caught by the pump bench's row pump_step. The logic's run was first kept at typical beside the bench's own settling run (848f5bb). In CI's run of that revision the spec stage was still running after 70 minutes, with the logic's run about half done, and CI was stopped there. The logic's run is therefore made by request only (`make loop-logic`).
 

@@ -27,7 +27,7 @@ Two runs share this deck in the sign-off run and go side by side. They take the 
 - The settling run presets the calibrated tap. Its lock figures are the ones the rows judge at every corner. The model's agreement is taken against it, and its last 20 cycles give the transistor run its start.
 - The frequency-step run presets the tap next to the calibrated one, on the side away from the lock point. It starts one to one and a half taps off the lock point (a frequency step of about 5 %) with the same 2 ns phase error. It gives the model comparison below and is not judged on lock.
 
-A third run, closed by the co-simulated logic, goes beside them by request: `make loop-logic CORNER=typical` (REIMON_LOGIC_SETTLING=1). It is not part of the sign-off run. Its 390-cycle start-up on the transistor blocks took 50 to 64 minutes of CPU a corner on CI's machine in CI's run of 778fa84, where the slow corner's run stopped at 11.2 us and was repeated whole, and with this run at every corner CI ran past its 120 minutes. With it at typical alone, CI's spec stage still ran past 90 minutes (848f5bb, section CPU time). Its figures carry the prefix logic_.
+A third run, closed by the co-simulated logic, goes beside them by request: `make loop-logic CORNER=typical` (REIMON_LOGIC_SETTLING=1). It is not part of the sign-off run. Its 390-cycle start-up on the transistor blocks took 50 to 64 minutes of CPU a corner on CI's machine in CI's run of 778fa84, where the slow corner's run stopped at 11.2 us and was repeated whole, and with this run at every corner CI ran past its 120 minutes. With it at typical alone, CI's run of 848f5bb was still in its spec stage after 70 minutes, with that run about half done (Measurement document, section CI on the 2.0 GHz machine). Its figures carry the prefix logic_.
 
 The logic is the synthesised reimon_logic, co-simulated in Icarus through d_cosim. In its run folder the bench maps the Makefile's logic sources onto the kit's standard cells of the corner's process with Yosys (flattened, no latches, the hand-placed sg13g2_lgcp_1 kept, about 7,900 cells at typical) and compiles the netlist with the kit's Verilog cell models, whose delays are zero. The logic's inputs pass through adc_bridge at vdd/2. Its outputs drive the macro through dac_bridge with 100 ps edges and 1 kOhm, which stand for its output cells. The bridges and the co-simulation each take 1 ps of delay. band and ratio end on digital nodes, because the fitted cell stands for one band at N = 12, and the bench checks their values at closure. mon_clk is made by the bench from the fitted band's frequency over 8 at the run's vreg, with a ring's rounded edges and a phase that restart does not hold. The monitor is not under test here, but a static mon_clk would read as a stalled count and hold lock low.
 
@@ -202,6 +202,8 @@ An earlier run of the bench, with the preset released at closure, gave count_err
 The first error is 0.51 ns larger because the ring at T18 runs slow of the target through the whole first feedback cycle after restart, where the bench's earlier restart came 0.4 ns before the edge. The phase error stays over 0.45 ns until comparison 51, so lock came at 2.33 us of the 2.6 us window. The logic's start-up adds 7.8 us of run before the release at the same 200 ps largest step, and the run goes on 1.0 us past the window for the lock, so the settling run takes 2.8 times its CPU with the bench's sources (1864dd1 against 868d30a, both at typical on a shared machine). The frequency-step run keeps the bench's sources for that reason.
 
 In the sign-off run of 6fa1c12 (CI, fresh clone) the logic declared lock 2.33, 1.81 and 1.57 us after the release of rst at typical, slow and fast (117, 91 and 79 cycles after restart fell) and never lost it, with phase_error_ps 6.0, 10.4 and 3.4 and model_error_pct 4.3, 6.5 and 3.7 %. The settling run took 1027 s of CPU at typical and 1023 s at fast. At slow its first attempt stopped on a time step too small at 11.2 us, in the filter's resistor about 3.2 us after the release, and the repeat with a 100 ps step took 1494 s, so the slow corner's loop bench set the end of the sign-off's spec stage.
+
+Since 60381cc the sign-off run closes its settling run by the bench's sources again, and the logic's run is made by `make loop-logic`. In CI's run of 60381cc the settling run gave phase_error_ps 5.7, 14.1 and 6.4 ps and model_error_pct 5.0, 7.8 and 4.8 % at typical, slow and fast, within 0.4 ps and 0.1 point of the run of e431c90, which closed it the same way. The transistor runs gave loop_start_frequency 0.228, 0.236 and 0.199 %, count and correction-sign errors 0, and power 4.96, 4.34 and 4.62 mW. At slow the settling run stopped on a time step too small at 2.06 us, 1.86 us after the release, and its repeat at a 100 ps step took 1017 s of CPU. The logic's run was last made in CI's run of 778fa84, with the figures of 6fa1c12 above, and `make loop-logic` runs the same code for it.
 
 ## CPU time
 

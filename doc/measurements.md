@@ -133,6 +133,19 @@ Every bench kept within its limit with two whole runs on the machine, the closes
 
 On revision 6fa1c12, with the loop's settling run closed by the co-simulated logic, one `.ci/run` in a fresh clone with an empty HOME ran with no other work on the machine after its first five minutes. It exited 0 in 83.9 minutes and 361 minutes of CPU (376 unit tests passed, 2 expected failures, vco_core SIGNOFF PASS, reimon SIGNOFF OPEN with spec 45 of 51, the goal met and faults 7 of 7 caught). The spec stage took 62 minutes and ended on the loop bench at slow, whose settling run stopped on a time step too small 3.2 us after the release and was repeated whole with a 100 ps step. The faults stage took 21 minutes after it.
 
+## CI on the 2.0 GHz machine
+
+CI's run of 778fa84 (`.ci/run` in a fresh clone with an empty HOME, alone on a machine of 8 Xeon cores at 2.0 GHz) exited 0 after 216 minutes and 954 minutes of CPU. The same work on ccc5575 did not finish in CI's 120 minutes. The divider bench, whose decks and cells had not changed since e431c90, took 2.2 times the ngspice CPU of CI's run of e431c90 there (1023 s against 467 s). The logged ngspice CPU of that run was 16580 s for the loop bench and 7922 s for the model bench. The model under the planted trim fault took 7946 s, and the pfdcp bench 2283 s. The loop bench's settling runs closed by the logic took 3009, 3814 and 3152 s at typical, slow and fast. At slow the run before the logged repeat had stopped at 11.2 us, so the slow loop bench ran 140 minutes, and the trim fault's model runs then took 47 minutes after the spec stage.
+
+Two changes followed.
+
+- The trim fault names row pump_step (Loop model, section Planted fault).
+- The loop bench closes its settling run by the bench's sources at every corner, and the logic's run is made by request (Loop bench, section Settling runs).
+
+A first version kept the logic's run at typical (848f5bb). Its CI run was stopped 70 minutes into the spec stage with that run about half done.
+
+CI's run of 60381cc, in a fresh clone with an empty HOME and alone on the same machine, exited 0 in 94.2 minutes and 589 minutes of CPU. 377 unit tests passed, with 2 expected failures. vco_core gave SIGNOFF PASS. reimon gave SIGNOFF OPEN: spec 45 of 51 with every miss on the pending list, the goal met, and faults 7 of 7 caught. The spec stage took 4719 s and the faults stage 761 s. Every figure outside the loop bench equals that of the run of 778fa84. The spec stage ended on the flow (48.0 minutes, from 30.6 minutes in) and on the loop bench at slow (52.5 minutes, from 24.3 minutes in). There the settling run with the bench's sources stopped on a time step too small at 2.06 us and was repeated at a 100 ps step (1017 s of CPU). The loop bench's logged ngspice CPU came to 8565 s over the three corners, the model's to 7644 s and the divider fault's to 750 s. The machine's load average read 15 to 22 in the run's first hour and 6 at the 64th minute of the spec stage, when only the loop's transistor runs, the slow settling run's repeat and the flow were left.
+
 ## Release check
 
 `signoff run --release` was run on both configurations in a fresh clone of 868d30a with an empty HOME and the project's Python environment on PATH, on a machine shared with other runs. vco_core gave SIGNOFF PASS in 51 s, so the drawn core passes the release bars. The macro gave SIGNOFF FAIL after 70 minutes (349 minutes of CPU), with lock, goals (total_power_mw 5.80 mW) and faults (7 of 7 caught) passed and spec at 45 of 51. A release lets no pending row stand unless the locked limits mark it out of reach, so the six rows still missed fail the check there:
